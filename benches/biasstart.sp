@@ -1,0 +1,70 @@
+Bias start-up from a supply ramp
+
+.param wire=1 mismatch=0
+.options method=trap
+
+* ramp supply and enable together from zero
+vsup vdd 0 pwl(0 0 20n {vdd})
+ven en_s 0 pwl(0 0 20n {vdd})
+ren en_s en 1k
+
+xbias en pbias nbias pico ptdc vdd 0 bias
+
+* load pico with the ICO base sources and DAC reference
+Npico vctl_load pico vdd vdd pmos_slvt nfin=55 delvtrand={mismatch*agauss(0,0.01/sqrt(55),1)}
+vpico vctl_load 0 0.35
+
+* load ptdc with sixteen TDC unit stacks
+Ntdc_a tdc_mid ptdc vdd vdd pmos_rvt nfin=32 delvtrand={mismatch*agauss(0,0.01/sqrt(32),1)}
+Ntdc_b tdc_out ptdc tdc_mid vdd pmos_rvt nfin=32 delvtrand={mismatch*agauss(0,0.01/sqrt(32),1)}
+vptdc tdc_out 0 {vdd/2}
+
+* load pbias and nbias like the proportional path
+Nprop_t prop_tail pbias vdd vdd pmos_lvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)}
+vpbias prop_tail 0 0.55
+Nprop_u prop_unit nbias 0 0 nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}
+vnbias prop_unit 0 0.35
+
+* add wire between blocks
+Cw_pico pico 0 {1f*wire}
+Cw_ptdc ptdc 0 {1f*wire}
+Cw_pbias pbias 0 {1f*wire}
+Cw_nbias nbias 0 {1f*wire}
+Cw_en en 0 {1f*wire}
+
+.control
+set num_threads=1
+tran 50p 1u 0 50p
+
+* take end values and the enable crossing
+let npts = length(time)
+let ipico = i(vpico)
+let itdc = i(vptdc)
+let ipico_end = ipico[npts-1]
+let itdc_end = itdc[npts-1]
+let vfinal = v(vdd)[npts-1]
+meas tran ten when v(en)=$&vfinal/2 rise=1
+
+* check that both branches carry current
+let ok = (ipico_end gt 20e-6)*(itdc_end gt 1e-6)
+if ok eq 0
+  echo "biasstart: no current at the end of the ramp"
+else
+
+* find the last instant outside 2 % of the end value
+  let outside = (abs(ipico/ipico_end - 1) gt 0.02) + (abs(itdc/itdc_end - 1) gt 0.02)
+  let tlast = vecmax((outside gt 0)*time)
+  let settle = (tlast - ten)*1e9
+  if tlast ge time[npts-1] - 100e-9
+    echo "biasstart: still moving in the last 100 ns, no settling time"
+  else
+    echo "bias_settle_ns = $&settle"
+  end
+end
+echo "bias_ok = $&ok"
+let ipico_ua = ipico_end*1e6
+let itdc_ua = itdc_end*1e6
+echo "pico_current_ua = $&ipico_ua"
+echo "ptdc_current_ua = $&itdc_ua"
+.endc
+.end

@@ -1,0 +1,416 @@
+Oscillator tuning range over irange, band and DAC code
+
+.param wire=1 mismatch=0
+.options method=trap
+
+* supply the blocks, ICO on its own source
+vsup vdd 0 {vdd}
+vsupico vdd_ico 0 {vdd}
+ven en_s 0 {vdd}
+ren en_s en 1k
+
+* place the blocks
+xbias en pbias nbias pico ptdc vdd 0 bias
+xico vctl band0 band1 band2 band3 irange0 irange1 irange2 pico en
++ op0 op1 op2 op3 on0 on1 on2 on3 vdd_ico 0 ico
+xdac therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15
++ therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30
++ bin0 bin1 bin2 bin3 bin4 irange0 irange1 irange2 pico vctl_dac vdd 0 dac
+vdacmeter vctl_dac vctl 0
+xprop up upb dn dnb kp0 kp1 kp2 kp3 kp4 pbias nbias vctl vdd 0 prop
+xrestore op0 on0 clk vdd 0 restore
+
+* idle the proportional path at kp 16
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vkp0 kp0 0 0
+vkp1 kp1 0 0
+vkp2 kp2 0 0
+vkp3 kp3 0 0
+vkp4 kp4 0 {vdd}
+
+* load clk with a divider input replica and the buffer
+* The replica nodes carry the gate load of the next stage, because a fF node with a strong driver stops ngspice at a 5 ps step.
+Nload_p1 div1 clk vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}
+Nload_n1 div1 clk 0 0 nmos_lvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}
+Nload_p2 div2 div1 vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}
+Nload_n2 div2 div1 0 0 nmos_lvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}
+Cbuf clk 0 2f
+Cw_div1 div1 0 {0.5f*wire}
+Cw_div2 div2 0 {0.5f*wire}
+
+* load ptdc with a TDC unit stack
+Ntdc_a tdc_mid ptdc vdd vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}
+Ntdc_b tdc_out ptdc tdc_mid vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}
+Cw_tdc_mid tdc_mid 0 {0.15f*wire}
+vtdc tdc_out 0 {vdd/2}
+
+* add wire between blocks
+Cw_pico pico 0 {1f*wire}
+Cw_pbias pbias 0 {1f*wire}
+Cw_nbias nbias 0 {1f*wire}
+Cw_ptdc ptdc 0 {1f*wire}
+Cw_vctl vctl 0 {1f*wire}
+Cw_op0 op0 0 {1f*wire}
+Cw_op1 op1 0 {1f*wire}
+Cw_op2 op2 0 {1f*wire}
+Cw_op3 op3 0 {1f*wire}
+Cw_on0 on0 0 {1f*wire}
+Cw_on1 on1 0 {1f*wire}
+Cw_on2 on2 0 {1f*wire}
+Cw_on3 on3 0 {1f*wire}
+Cw_clk clk 0 {1f*wire}
+Cw_en en 0 {1f*wire}
+
+* drive code bits through 1 kohm
+* The sweep rewrites every source as a piecewise-linear schedule.
+vband0 band0_s 0 pwl(0 0)
+rband0 band0_s band0 1k
+vband1 band1_s 0 pwl(0 0)
+rband1 band1_s band1 1k
+vband2 band2_s 0 pwl(0 0)
+rband2 band2_s band2 1k
+vband3 band3_s 0 pwl(0 0)
+rband3 band3_s band3 1k
+virange0 irange0_s 0 pwl(0 0)
+rirange0 irange0_s irange0 1k
+virange1 irange1_s 0 pwl(0 0)
+rirange1 irange1_s irange1 1k
+virange2 irange2_s 0 pwl(0 0)
+rirange2 irange2_s irange2 1k
+vtherm0 therm0_s 0 pwl(0 0)
+rtherm0 therm0_s therm0 1k
+vtherm1 therm1_s 0 pwl(0 0)
+rtherm1 therm1_s therm1 1k
+vtherm2 therm2_s 0 pwl(0 0)
+rtherm2 therm2_s therm2 1k
+vtherm3 therm3_s 0 pwl(0 0)
+rtherm3 therm3_s therm3 1k
+vtherm4 therm4_s 0 pwl(0 0)
+rtherm4 therm4_s therm4 1k
+vtherm5 therm5_s 0 pwl(0 0)
+rtherm5 therm5_s therm5 1k
+vtherm6 therm6_s 0 pwl(0 0)
+rtherm6 therm6_s therm6 1k
+vtherm7 therm7_s 0 pwl(0 0)
+rtherm7 therm7_s therm7 1k
+vtherm8 therm8_s 0 pwl(0 0)
+rtherm8 therm8_s therm8 1k
+vtherm9 therm9_s 0 pwl(0 0)
+rtherm9 therm9_s therm9 1k
+vtherm10 therm10_s 0 pwl(0 0)
+rtherm10 therm10_s therm10 1k
+vtherm11 therm11_s 0 pwl(0 0)
+rtherm11 therm11_s therm11 1k
+vtherm12 therm12_s 0 pwl(0 0)
+rtherm12 therm12_s therm12 1k
+vtherm13 therm13_s 0 pwl(0 0)
+rtherm13 therm13_s therm13 1k
+vtherm14 therm14_s 0 pwl(0 0)
+rtherm14 therm14_s therm14 1k
+vtherm15 therm15_s 0 pwl(0 0)
+rtherm15 therm15_s therm15 1k
+vtherm16 therm16_s 0 pwl(0 0)
+rtherm16 therm16_s therm16 1k
+vtherm17 therm17_s 0 pwl(0 0)
+rtherm17 therm17_s therm17 1k
+vtherm18 therm18_s 0 pwl(0 0)
+rtherm18 therm18_s therm18 1k
+vtherm19 therm19_s 0 pwl(0 0)
+rtherm19 therm19_s therm19 1k
+vtherm20 therm20_s 0 pwl(0 0)
+rtherm20 therm20_s therm20 1k
+vtherm21 therm21_s 0 pwl(0 0)
+rtherm21 therm21_s therm21 1k
+vtherm22 therm22_s 0 pwl(0 0)
+rtherm22 therm22_s therm22 1k
+vtherm23 therm23_s 0 pwl(0 0)
+rtherm23 therm23_s therm23 1k
+vtherm24 therm24_s 0 pwl(0 0)
+rtherm24 therm24_s therm24 1k
+vtherm25 therm25_s 0 pwl(0 0)
+rtherm25 therm25_s therm25 1k
+vtherm26 therm26_s 0 pwl(0 0)
+rtherm26 therm26_s therm26 1k
+vtherm27 therm27_s 0 pwl(0 0)
+rtherm27 therm27_s therm27 1k
+vtherm28 therm28_s 0 pwl(0 0)
+rtherm28 therm28_s therm28 1k
+vtherm29 therm29_s 0 pwl(0 0)
+rtherm29 therm29_s therm29 1k
+vtherm30 therm30_s 0 pwl(0 0)
+rtherm30 therm30_s therm30 1k
+vbin0 bin0_s 0 pwl(0 0)
+rbin0 bin0_s bin0 1k
+vbin1 bin1_s 0 pwl(0 0)
+rbin1 bin1_s bin1 1k
+vbin2 bin2_s 0 pwl(0 0)
+rbin2 bin2_s bin2 1k
+vbin3 bin3_s 0 pwl(0 0)
+rbin3 bin3_s bin3 1k
+vbin4 bin4_s 0 pwl(0 0)
+rbin4 bin4_s bin4 1k
+
+* kick the ring differentially
+* The operating point is the balanced state of the ring, which needs a push to start.
+ikickp 0 op0 pwl(0 0 10p 50u 30p 50u 40p 0)
+ikickn on0 0 pwl(0 0 10p 50u 30p 50u 40p 0)
+
+.control
+set num_threads=1
+let vv = @vsup[dc]
+let vh = vv/2
+let edge = 20e-12
+let settle = 350e-12
+let fail = 0
+set names = ( vband0 vband1 vband2 vband3 virange0 virange1 virange2 )
+set names = ( $names vtherm0 vtherm1 vtherm2 vtherm3 vtherm4 vtherm5 vtherm6 vtherm7 )
+set names = ( $names vtherm8 vtherm9 vtherm10 vtherm11 vtherm12 vtherm13 vtherm14 vtherm15 )
+set names = ( $names vtherm16 vtherm17 vtherm18 vtherm19 vtherm20 vtherm21 vtherm22 vtherm23 )
+set names = ( $names vtherm24 vtherm25 vtherm26 vtherm27 vtherm28 vtherm29 vtherm30 )
+set names = ( $names vbin0 vbin1 vbin2 vbin3 vbin4 )
+
+* keep results across the three runs
+* Vectors made after the first transient belong to its plot, so every shared one is made here.
+let frange = vector(8)*0
+let fband = vector(32)*0
+let fcode = vector(2)*0
+let idac = vector(2)*0
+let iico = vector(2)*0
+let vcode = vector(2)*0
+let guess = 0
+let ta = 0
+let tb = 0
+let krange = 0
+let kband = 0
+let fmin = 0
+let fmax = 0
+let phase = 0
+let nwin = 0
+let wband = 0
+let wrange = 0
+let wcode = 0
+let wlen = 0
+let wper = 0
+let bit = 0
+let level = 0
+let index = 0
+let w = 0
+let t = 0
+let tstop = 0
+let best = 0
+let middle = 0
+let k = 0
+let b = 0
+
+let phase = 1
+while phase le 3
+
+* set band, irange, code and length of each window
+  if phase eq 1
+    let nwin = 10
+    let wband = vector(nwin)*0 + 8
+    let wrange = vector(nwin)
+    let wcode = vector(nwin)*0 + 512
+    let wlen = vector(nwin)*0 + 1.2e-9
+    let wlen[0] = 2e-9
+    let wlen[1] = 2e-9
+    let wlen[2] = 1.6e-9
+    let wlen[3] = 1.6e-9
+    let wper = vector(nwin)*0 + 1
+    let wrange = vector(nwin)
+    let wrange[8] = 0
+    let wband[8] = 0
+    let wcode[8] = 0
+    let wlen[8] = 3e-9
+    let wband[9] = 15
+    let wrange[9] = 7
+    let wcode[9] = 1023
+    let wlen[9] = 1e-9
+    let wper[9] = 2
+  end
+  if phase eq 2
+    let nwin = 32
+    let wband = floor(vector(nwin)/2)
+    let wrange = vector(nwin)*0 + krange
+    let wcode = 1023*(vector(nwin) - 2*floor(vector(nwin)/2))
+    let guess = 0.8e9*frange[krange]*(0.4 + 0.6*(wband le 8)*wband/8 + 0.6*(wband gt 8))
+    let wlen = settle + 2.2/guess + 2*edge
+    let wper = vector(nwin)*0 + 1
+  end
+  if phase eq 3
+    let nwin = 2
+    let wband = vector(nwin)*0 + kband
+    let wrange = vector(nwin)*0 + krange
+    let wcode = vector(nwin)*0 + 448
+    let wcode[1] = 576
+    let wlen = vector(nwin)*0 + 1.4e-9
+    let wper = vector(nwin)*0 + 4
+  end
+
+* rewrite every code bit
+  let bit = 0
+  while bit lt 43
+    set pw = ( )
+    let w = 0
+    let t = 0
+    while w lt nwin
+      if bit lt 4
+        let level = floor(wband[w]/2^bit) - 2*floor(wband[w]/2^(bit+1))
+      else
+        if bit lt 7
+          let level = floor(wrange[w]/2^(bit-4)) - 2*floor(wrange[w]/2^(bit-3))
+        else
+          if bit lt 38
+            let level = floor(wcode[w]/32) gt (bit-7)
+          else
+            let level = floor(wcode[w]/2^(bit-38)) - 2*floor(wcode[w]/2^(bit-37))
+          end
+        end
+      end
+      let level = level*vv
+      set pw = ( $pw $&t $&level )
+      let t = t + wlen[w] - edge
+      set pw = ( $pw $&t $&level )
+      let t = t + edge
+      let w = w + 1
+    end
+    let index = bit + 1
+    set source = $names[$&index]
+    alter $source pwl = [ $pw ]
+    let bit = bit + 1
+  end
+
+  let tstop = t
+  tran 5p $&tstop 0 5p
+
+* measure each window after settling
+* A measure that fails keeps its old value, so both are reset and checked against the window.
+  let w = 0
+  let t = 0
+  while w lt nwin
+    let tstart = t + settle
+    let tend = t + wlen[w] - edge
+    let count = wper[w] + 1
+    let ta = -1
+    let tb = -1
+    meas tran ta when v(clk)=$&vh rise=1 td=$&tstart
+    meas tran tb when v(clk)=$&vh rise=$&count td=$&tstart
+    if (ta lt tstart) or (tb le ta) or (tb gt tend)
+      echo "window $&w of run $&phase is too short"
+      let fail = 1
+    end
+    let freq = wper[w]/(tb - ta)/1e9
+    if phase eq 1
+      if w lt 8
+        let frange[w] = freq
+      end
+      if w eq 8
+        let fmin = freq
+      end
+      if w eq 9
+        let fmax = freq
+      end
+    end
+    if phase eq 2
+      let fband[w] = freq
+    end
+    if phase eq 3
+      let fcode[w] = freq
+      meas tran ida avg i(vdacmeter) from=$&ta to=$&tb
+      meas tran iba avg i(vsupico) from=$&ta to=$&tb
+      meas tran vca avg v(vctl) from=$&ta to=$&tb
+      let idac[w] = ida
+      let iico[w] = ida - iba
+      let vcode[w] = vca
+    end
+    let t = t + wlen[w]
+    let w = w + 1
+  end
+
+* pick irange with band 8 nearest 5 GHz, then the band centred best on 5 GHz
+  if phase eq 1
+    let best = 1e9
+    let k = 0
+    while k lt 8
+      if abs(frange[k] - 5) lt best
+        let best = abs(frange[k] - 5)
+        let krange = k
+      end
+      let k = k + 1
+    end
+  end
+  if phase eq 2
+    let best = 1e9
+    let b = 0
+    while b lt 16
+      let middle = (fband[2*b] + fband[2*b+1])/2
+      if abs(middle - 5) lt best
+        let best = abs(middle - 5)
+        let kband = b
+      end
+      let b = b + 1
+    end
+  end
+
+  let phase = phase + 1
+end
+
+if fail eq 1
+  print frange fband fcode
+  echo "osc: sweep incomplete, no figures"
+  quit 1
+end
+
+* find least overlap, as a share of the lower band's span
+let overlap = 1e9
+let stepmax = 0
+let spanmin = 1e9
+let b = 0
+while b lt 15
+  let span = fband[2*b+1] - fband[2*b]
+  let share = 100*(fband[2*b+1] - fband[2*b+2])/span
+  if share lt overlap
+    let overlap = share
+  end
+  let step = 100*(fband[2*b+2]/fband[2*b] - 1)
+  if step gt stepmax
+    let stepmax = step
+  end
+  let b = b + 1
+end
+let b = 0
+while b lt 16
+  let span = 100*(fband[2*b+1]/fband[2*b] - 1)
+  if span lt spanmin
+    let spanmin = span
+  end
+  let b = b + 1
+end
+
+* derive gain at 5 GHz from codes 448 and 576
+let dacstep = 1000*(fcode[1] - fcode[0])/128
+let kico = 1000*(fcode[1] - fcode[0])/((idac[1] - idac[0])*1e6)
+let code5 = 448 + 128*(5 - fcode[0])/(fcode[1] - fcode[0])
+let share5 = (code5 - 448)/128
+let ico5 = 1e6*(iico[0] + share5*(iico[1] - iico[0]))
+let vctl5 = vcode[0] + share5*(vcode[1] - vcode[0])
+let lsb = 1e6*(idac[1] - idac[0])/128
+
+echo "fmin_ghz = $&fmin"
+echo "fmax_ghz = $&fmax"
+echo "overlap_min_pct = $&overlap"
+echo "band_step_max_pct = $&stepmax"
+echo "dac_span_min_pct = $&spanmin"
+echo "kico_mhz_per_ua = $&kico"
+echo "dac_step_mhz = $&dacstep"
+echo "dac_lsb_ua = $&lsb"
+echo "ico_current_ua = $&ico5"
+echo "vctl_v = $&vctl5"
+echo "irange_5g = $&krange"
+echo "band_5g = $&kband"
+echo "dac_code_5g = $&code5"
+.endc
+.end

@@ -1,0 +1,196 @@
+"""TDC measurements"""
+
+import numpy as np
+
+RAW_BITS = 42
+DONE_BIT = 41
+CLAMP_STEPS = 140
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file with one time column before every vector."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: not numeric") from error
+        if len(values) != 2 * len(names):
+            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {2 * len(names)}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time is not monotonic")
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def crossings(time, value, level, rising=True):
+    """Times where value crosses level in one direction, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be arrays of equal length, two or more points")
+    above = value > level
+    index = np.where(~above[:-1] & above[1:])[0] if rising else np.where(above[:-1] & ~above[1:])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def ring_step(time, difference, start, stop):
+    """Mean step (half period / 8) from the zero crossings of p0 - n0 inside a window."""
+    edges = np.sort(np.concatenate([crossings(time, difference, 0.0, rising)
+                                    for rising in (True, False)]))
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise MeasureError(f"ring crossed zero {edges.size} times between {start:.3e} and {stop:.3e} s")
+    return float(edges[-1] - edges[0]) / (edges.size - 1) / 8
+
+
+def pick_trim(steps, target=20e-12):
+    """Trim code whose step is nearest the target; steps maps code to step in seconds."""
+    if not steps:
+        raise MeasureError("no trim code was measured")
+    for code, step in steps.items():
+        if not 0 <= int(code) <= 31 or not np.isfinite(step) or step <= 0:
+            raise MeasureError(f"bad trim point {code}: {step}")
+    return min(sorted(steps), key=lambda code: abs(steps[code] - target))
+
+
+def interpolate_trim(steps, target=20e-12):
+    """Code where the ring frequency (1 / step) reaches the target, linear in code."""
+    codes = np.array(sorted(steps), dtype=float)
+    rates = np.array([1.0 / steps[int(code)] for code in codes])
+    if codes.size < 2 or np.any(np.diff(rates) <= 0):
+        raise MeasureError("ring rate does not rise with the trim code")
+    slope, offset = np.polyfit(codes, rates, 1)
+    return float(np.clip((1.0 / target - offset) / slope, 0, 31))
+
+
+def raw_words(time, raw, level):
+    """Raw words read at each rising edge of done; raw is a list of 42 waveforms, raw[0] first."""
+    if len(raw) != RAW_BITS:
+        raise MeasureError(f"{len(raw)} raw bits, expected {RAW_BITS}")
+    time = np.asarray(time, dtype=float)
+    done = np.asarray(raw[DONE_BIT], dtype=float)
+    edges = np.where((done[:-1] <= level) & (done[1:] > level))[0] + 1
+    words = []
+    for index in edges:
+        value = 0
+        for bit in range(RAW_BITS):
+            if raw[bit][index] > level:
+                value |= 1 << bit
+        words.append((float(time[index]), value))
+    return words
+
+
+def parse_decoded(text, count):
+    """Parse the decoder's lines: start_code stop_code d sign mag e8."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    if len(lines) != count:
+        raise MeasureError(f"decoder gave {len(lines)} lines for {count} words")
+    results = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) != 6:
+            raise MeasureError(f"decoder line is garbled: {line!r}")
+        try:
+            start, stop, d, sign, mag, e8 = (int(field) for field in fields)
+        except ValueError as error:
+            raise MeasureError(f"decoder line is garbled: {line!r}") from error
+        if not (0 <= start < 256 and 0 <= stop < 256 and 0 <= d < 256 and sign in (0, 1)
+                and 0 <= mag <= CLAMP_STEPS):
+            raise MeasureError(f"decoder line out of range: {line!r}")
+        results.append(dict(start=start, stop=stop, d=d, sign=sign, mag=mag, e8=e8))
+    return results
+
+
+def assign(events, dones, window):
+    """Give every event the conversions whose done rose within window after its stop edge."""
+    result = []
+    for event in events:
+        found = [item for item in dones if event["stop"] < item["time"] <= event["stop"] + window]
+        result.append(found)
+    return result
+
+
+def fit_lsb(intervals, codes):
+    """Least-squares line code = |interval| / lsb + offset; returns (lsb, offset)."""
+    x = np.abs(np.asarray(intervals, dtype=float))
+    y = np.asarray(codes, dtype=float)
+    if x.size != y.size or x.size < 3:
+        raise MeasureError("the fit needs three or more interval and code pairs")
+    if np.ptp(x) <= 0:
+        raise MeasureError("the fit needs more than one interval")
+    slope, offset = np.polyfit(x, y, 1)
+    if slope <= 0:
+        raise MeasureError(f"code falls with the interval (slope {slope:.3e} per s)")
+    return 1.0 / slope, float(offset)
+
+
+def range_of(intervals, codes, lsb, offset, tolerance=2.0):
+    """Largest |interval| up to which every point lies within tolerance steps of the line."""
+    x = np.abs(np.asarray(intervals, dtype=float))
+    y = np.asarray(codes, dtype=float)
+    if x.size == 0 or x.size != y.size:
+        raise MeasureError("no points for the range")
+    best = 0.0
+    for index in np.argsort(x, kind="stable"):
+        if abs(y[index] - (x[index] / lsb + offset)) > tolerance:
+            break
+        best = float(x[index])
+    return best
+
+
+def sign_errors(intervals, signs, lsb):
+    """Conversions whose sign is wrong, leaving out those within one step of zero."""
+    count = 0
+    for interval, sign in zip(intervals, signs):
+        if abs(interval) > lsb and sign != (1 if interval > 0 else 0):
+            count += 1
+    return count
+
+
+def near_zero_error(intervals, e8s, lsb, span=3.5):
+    """Largest decoded error against the interval, in steps, for intervals within span steps."""
+    errors = [abs(e8 / 8 - interval / lsb) for interval, e8 in zip(intervals, e8s)
+              if abs(interval) <= span * lsb]
+    if not errors:
+        raise MeasureError("no interval near zero")
+    return max(errors)
+
+
+def r11_errors(cases, lsb, offset, tolerance=2.0):
+    """Errors of the R11 cases: a conversion near the end of the window followed by a start
+    one reference period later. Each case gives the first interval, the follow-up interval
+    and the decoded results that belong to each."""
+    errors = 0
+    for case in cases:
+        first = case["first"]
+        if len(first) != 1:
+            errors += 1
+            continue
+        expected = min(abs(case["interval"]) / lsb + offset, CLAMP_STEPS)
+        if abs(first[0]["mag"] - expected) > tolerance:
+            errors += 1
+        follow = case["follow"]
+        if len(follow) > 1:
+            errors += 1
+        elif follow:
+            expected = abs(case["follow_interval"]) / lsb + offset
+            if abs(follow[0]["mag"] - expected) > tolerance:
+                errors += 1
+    return errors

@@ -1,0 +1,210 @@
+"""TDC measurement tests"""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import tdc_measure as tm  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+STEP = 20e-12
+
+
+def staircase(intervals, step=STEP, delay=2, phase=0.3):
+    """Codes of an ideal converter: d - 2 as the sampler gives it, quantised with a fixed phase."""
+    return [int(np.floor(abs(x) / step + phase)) + delay - 2 for x in intervals]
+
+
+# Fit
+
+def test_fit_reads_a_known_step():
+    intervals = np.linspace(0.1e-9, 2.4e-9, 24)
+    lsb, offset = tm.fit_lsb(intervals, staircase(intervals))
+    print(f"lsb {lsb * 1e12:.3f} ps, offset {offset:.3f}")
+    assert lsb == pytest.approx(STEP, rel=0.01)
+    assert abs(offset) < 0.5
+
+
+def test_fit_catches_a_factor_of_two():
+    intervals = np.linspace(0.1e-9, 2.4e-9, 24)
+    lsb, _ = tm.fit_lsb(intervals, staircase(intervals, step=2 * STEP))
+    assert lsb == pytest.approx(2 * STEP, rel=0.01)
+    assert not 16e-12 <= lsb <= 24e-12
+
+
+def test_fit_uses_both_signs_alike():
+    intervals = np.linspace(0.1e-9, 2.4e-9, 12)
+    both = np.concatenate([intervals, -intervals])
+    lsb, _ = tm.fit_lsb(both, staircase(both))
+    assert lsb == pytest.approx(STEP, rel=0.01)
+
+
+def test_fit_rejects_a_falling_code():
+    intervals = np.linspace(0.1e-9, 2.4e-9, 12)
+    with pytest.raises(tm.MeasureError):
+        tm.fit_lsb(intervals, staircase(intervals)[::-1])
+
+
+def test_fit_rejects_too_few_points():
+    with pytest.raises(tm.MeasureError):
+        tm.fit_lsb([1e-9, 2e-9], [50, 100])
+
+
+# Range
+
+def test_range_stops_at_the_wrap():
+    intervals = [0.2e-9 * k for k in range(1, 29)]
+    codes = [(c + 2) % 256 - 2 for c in staircase(intervals)]
+    lsb, offset = tm.fit_lsb(intervals[:12], codes[:12])
+    span = tm.range_of(intervals, codes, lsb, offset)
+    print(f"range {span * 1e9:.2f} ns")
+    assert span == pytest.approx(5.0e-9, abs=1e-12)
+
+
+def test_range_stops_at_the_first_bad_point():
+    intervals = [0.5e-9, 1.0e-9, 2.0e-9, 3.0e-9, 4.0e-9]
+    codes = staircase(intervals)
+    codes[3] += 3
+    span = tm.range_of(intervals, codes, STEP, 0.3)
+    assert span == pytest.approx(2.0e-9)
+
+
+# Trim choice, unequal values in both orders
+
+def test_pick_trim_takes_the_nearer_code():
+    assert tm.pick_trim({10: 20.6e-12, 11: 19.7e-12}) == 11
+    assert tm.pick_trim({11: 19.7e-12, 10: 20.6e-12}) == 11
+    assert tm.pick_trim({10: 19.7e-12, 11: 20.6e-12}) == 10
+    assert tm.pick_trim({11: 20.6e-12, 10: 19.7e-12}) == 10
+
+
+def test_pick_trim_rejects_bad_points():
+    with pytest.raises(tm.MeasureError):
+        tm.pick_trim({})
+    with pytest.raises(tm.MeasureError):
+        tm.pick_trim({40: 20e-12})
+    with pytest.raises(tm.MeasureError):
+        tm.pick_trim({3: float("nan")})
+
+
+def test_interpolate_trim_on_a_linear_rate():
+    steps = {code: 1.0 / (40e9 + 1e9 * code) for code in (0, 8, 16, 24, 31)}
+    assert tm.interpolate_trim(steps, 1.0 / 50e9) == pytest.approx(10.0)
+
+
+def test_interpolate_trim_rejects_a_falling_rate():
+    steps = {code: 1.0 / (80e9 - 1e9 * code) for code in (0, 8, 16)}
+    with pytest.raises(tm.MeasureError):
+        tm.interpolate_trim(steps)
+
+
+# Ring step
+
+def test_ring_step_of_a_known_period():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    wave = 0.6 * np.sin(2 * np.pi * t / 320e-12 + 0.4)
+    assert tm.ring_step(t, wave, 0.2e-9, 1.8e-9) == pytest.approx(20e-12, rel=1e-3)
+
+
+def test_ring_step_fails_on_a_stopped_ring():
+    t = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(tm.MeasureError):
+        tm.ring_step(t, 0.3 + 0 * t, 0.0, 1e-9)
+
+
+# Sign and errors near zero
+
+def test_sign_errors_count_only_outside_one_step():
+    intervals = [-100e-12, -30e-12, -10e-12, 10e-12, 30e-12, 100e-12]
+    assert tm.sign_errors(intervals, [0, 0, 1, 0, 1, 1], STEP) == 0
+    assert tm.sign_errors(intervals, [1, 0, 1, 0, 0, 1], STEP) == 2
+    assert tm.sign_errors(intervals, [0, 1, 0, 1, 1, 0], STEP) == 2
+
+
+def test_near_zero_error_picks_the_worst_in_both_orders():
+    intervals = [-40e-12, 0.0, 40e-12]
+    assert tm.near_zero_error(intervals, [-16, -1, 40], STEP) == pytest.approx(3.0)
+    assert tm.near_zero_error(intervals[::-1], [40, -1, -16], STEP) == pytest.approx(3.0)
+    assert tm.near_zero_error(intervals, [-40, 1, 16], STEP) == pytest.approx(3.0)
+    assert tm.near_zero_error(intervals[::-1], [16, 1, -40], STEP) == pytest.approx(3.0)
+
+
+# R11 cases
+
+def r11_case(interval, first, follow):
+    return dict(interval=interval, follow_interval=0.2e-9,
+                first=[dict(mag=m) for m in first], follow=[dict(mag=m) for m in follow])
+
+
+def test_r11_clean_cases():
+    cases = [r11_case(2.5e-9, [125], []), r11_case(3.0e-9, [140], []), r11_case(2.6e-9, [130], [10])]
+    assert tm.r11_errors(cases, STEP, 0.0) == 0
+
+
+def test_r11_finds_each_kind_of_fault():
+    cases = [r11_case(3.0e-9, [], [10]),            # first conversion lost
+             r11_case(3.0e-9, [108], []),           # start resampled late
+             r11_case(2.5e-9, [125], [3]),          # follow-up started late
+             r11_case(2.5e-9, [125], [10, 10])]     # two conversions for one follow-up
+    assert tm.r11_errors(cases, STEP, 0.0) == 4
+
+
+# Files and decoder output
+
+def test_read_wrdata_reads_two_vectors():
+    t, waves = tm.read_wrdata(os.path.join(CASES, "tdc_wrdata_two.txt"), ["a", "b"])
+    assert t.size == 6
+    assert waves["a"][2] == pytest.approx(0.2)
+    assert waves["b"][2] == pytest.approx(0.5)
+
+
+def test_read_wrdata_fails_on_garbled_missing_or_short_input():
+    with pytest.raises(tm.MeasureError):
+        tm.read_wrdata(os.path.join(CASES, "tdc_wrdata_garbled.txt"), ["a", "b"])
+    with pytest.raises(tm.MeasureError):
+        tm.read_wrdata(os.path.join(CASES, "tdc_wrdata_two.txt"), ["a", "b", "c"])
+    with pytest.raises(tm.MeasureError):
+        tm.read_wrdata(os.path.join(CASES, "tdc_no_such_file.txt"), ["a"])
+
+
+def test_parse_decoded_reads_fields():
+    with open(os.path.join(CASES, "tdc_decoded_good.txt")) as handle:
+        items = tm.parse_decoded(handle.read(), 2)
+    assert items[0] == dict(start=64, stop=81, d=17, sign=1, mag=15, e8=120)
+    assert items[1]["e8"] == -368
+
+
+def test_parse_decoded_fails_on_garbled_or_short_output():
+    with open(os.path.join(CASES, "tdc_decoded_garbled.txt")) as handle:
+        text = handle.read()
+    with pytest.raises(tm.MeasureError):
+        tm.parse_decoded(text, 2)
+    with pytest.raises(tm.MeasureError):
+        tm.parse_decoded("64 81 17 1 15 120\n", 2)
+    with pytest.raises(tm.MeasureError):
+        tm.parse_decoded("64 81 17 1 150 120\n", 1)
+
+
+def test_raw_words_reads_bits_at_done():
+    t = np.arange(0, 100e-12, 1e-12)
+    word = (1 << 40) | (0x5 << 8) | 0x3
+    raw = []
+    for bit in range(tm.RAW_BITS):
+        if bit == tm.DONE_BIT:
+            raw.append(np.where(t >= 50e-12, 0.7, 0.0))
+        else:
+            raw.append(np.full(t.size, 0.7 if (word >> bit) & 1 else 0.0))
+    words = tm.raw_words(t, raw, 0.35)
+    assert len(words) == 1
+    assert words[0][0] == pytest.approx(50e-12)
+    assert words[0][1] == word | (1 << tm.DONE_BIT)
+
+
+def test_raw_words_needs_every_bit():
+    t = np.arange(0, 10e-12, 1e-12)
+    with pytest.raises(tm.MeasureError):
+        tm.raw_words(t, [t] * 41, 0.35)
