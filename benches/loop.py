@@ -2,6 +2,7 @@
 """Closed-loop bench on transistors"""
 
 import os
+import re
 import subprocess
 import sys
 import time
@@ -80,13 +81,19 @@ def header(extra=""):
 
 
 def code_sources(codes):
+    """Static code bits through 1 kohm, like a logic output, with the top level's wire load."""
     lines = []
     for name, value in codes.items():
-        lines.append(f"v{name} {name} 0 {{{value}*vdd}}")
+        lines.append(f"v{name} {name}_src 0 {{{value}*vdd}}")
+        lines.append(f"r{name} {name}_src {name} 1k")
+        lines.append(f"cw{name} {name} 0 {{1f*wire}}")
+    for name in ("pbias", "nbias", "pico", "ptdc", "vctl", "clk", "fb") + tuple(f"op{i}" for i in range(4)) \
+            + tuple(f"on{i}" for i in range(4)):
+        lines.append(f"cw{name} {name} 0 {{1f*wire}}")
     return "\n".join(lines) + "\n"
 
 
-def oscillator_deck(irange, band, dac, kp=0, up=0, stop="3n", dump=False):
+def oscillator_deck(irange, band, dac, kp=16, up=0, dn=0, stop="3n", start="0", state=False):
     """Bias, ICO, DAC, prop and restorer alone, loaded by the divider and buffer."""
     codes = {}
     codes.update(bits("band", band, 4))
@@ -94,7 +101,7 @@ def oscillator_deck(irange, band, dac, kp=0, up=0, stop="3n", dump=False):
     codes.update({f"therm{i}": int((dac >> 5) > i) for i in range(31)})
     codes.update(bits("bin", dac & 31, 5))
     codes.update(bits("kp", kp, 5))
-    codes.update({"sel0": SEL[0], "sel1": SEL[1], "en": 1, "up": up, "upb": 1 - up, "dn": 0, "dnb": 1})
+    codes.update({"sel0": SEL[0], "sel1": SEL[1], "en": 1, "up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn})
     therm = " ".join(f"therm{i}" for i in range(31))
     return header() + code_sources(codes) + f"""
 xbias en pbias nbias pico ptdc vdd 0 bias
@@ -106,34 +113,52 @@ xdivider clk sel0 sel1 fb vdd 0 divider
 xoutbuf clk clk_out vdd 0 outbuf
 cout clk_out 0 20f
 {initial_conditions()}
-{bias_nodeset()}
-.tran 1p {stop} 0 {TMAX}
+.tran 1p {stop} {start} {TMAX} uic
 .control
 set num_threads=1
-{"op" + chr(10) + "print all > opnodes.txt" if dump else ""}
 run
 wrdata osc.txt v(clk) v(vctl)
+{"set filetype=ascii" + chr(10) + "write state.raw" if state else ""}
 .endc
 .end
 """
 
 
-def bias_nodeset():
-    """Guide the beta-multiplier's operating point with the last one found, away from zero current."""
-    lines = [f".nodeset v({name[5:]})={value:.6g}" for name, value in sorted(LAST_OP.items())
-             if name[5:] in ("pbias", "nbias", "pico", "ptdc") or name.startswith("xdut.xbias.")]
-    return "\n".join(lines)
+def bias_point(folder):
+    """Operating point of the bias alone; the whole chain has no reliable DC solution."""
+    deck = header() + """
+ven en_src 0 {vdd}
+ren en_src en 1k
+xbias en pbias nbias pico ptdc vdd 0 bias
+.control
+op
+print all
+.endc
+.end
+"""
+    _, text = run_ngspice(folder, "bias_point", deck)
+    values = {}
+    for line in text.splitlines():
+        name, equal, value = line.partition(" = ")
+        name = name.strip()
+        if equal and "#" not in name and (name in ("pbias", "nbias", "pico", "ptdc") or name.startswith("xbias.")):
+            values[name] = float(value)
+    if "pico" not in values:
+        raise SystemExit("loop: no bias operating point")
+    return values
 
 
 def initial_conditions():
-    return ".ic v(op0)=0 v(on0)={vdd} v(op1)=0 v(on1)={vdd}"
+    lines = [f".ic v({name})={value:.6g}" for name, value in sorted(BIAS.items())]
+    # start the ring mid-wave with every pair apart, away from its latched state
+    lines.append(".ic v(vdd)={vdd}")
+    lines.append(".ic v(vctl)=0.35 v(op0)=0 v(op1)=0 v(op2)=0.35 v(op3)=0.35 v(on0)=0.35 v(on1)=0.35 v(on2)=0 v(on3)=0")
+    return "\n".join(lines)
 
 
 def frequency(folder, name, **codes):
-    """Frequency at the restorer output; keeps the operating point as the last preset voltages."""
-    global LAST_OP
-    path, _ = run_ngspice(folder, name, oscillator_deck(dump=True, **codes))
-    LAST_OP = preset_voltages(path)
+    """Frequency at the restorer output."""
+    path, _ = run_ngspice(folder, name, oscillator_deck(**codes))
     t, data = lm.read_wrdata(os.path.join(path, "osc.txt"), ["clk", "vctl"])
     vdd = float(env["SIGNOFF_VDD"])
     edges = lm.crossings(t, data["clk"], vdd / 2)
@@ -149,7 +174,17 @@ def frequency(folder, name, **codes):
 def search_codes(folder):
     """Irange, band and DAC code nearest the target, as a short ICO run finds them."""
     best = None
-    for irange in IRANGE_ORDER:
+    low, high = 0, 7
+    while low < high:
+        irange = (low + high + 1) // 2
+        f, _ = frequency(folder, f"search_r{irange}", irange=irange, band=8, dac=512)
+        if f <= F_TARGET:
+            low = irange
+        else:
+            high = irange - 1
+    for irange in [low, low + 1, low - 1]:
+        if not 0 <= irange <= 7:
+            continue
         low, high = 0, 15
         while low < high:
             band = (low + high + 1) // 2
@@ -187,7 +222,6 @@ def proportional_gain(folder, irange, band, dac, f0):
     """Frequency step with UP held high at a probe kp, scaled to the wanted kp."""
     probe = 16
     f_up, _ = frequency(folder, "prop_probe", irange=irange, band=band, dac=dac, kp=probe, up=1)
-    frequency(folder, "preset", irange=irange, band=band, dac=dac, kp=probe)
     jump = f_up - f0
     if jump <= 0:
         raise SystemExit("loop: UP did not raise the frequency")
@@ -195,26 +229,58 @@ def proportional_gain(folder, irange, band, dac, f0):
     return min(max(kp, 1), 31), jump / probe
 
 
+LOOP_VECTORS = ["ref", "fb", "idd", "vctl", "code", "clk"]
 LOOP_NETS = {"pbias", "nbias", "pico", "ptdc", "vctl", "clk", "fb", "up", "upb", "dn", "dnb"} \
     | {f"op{i}" for i in range(4)} | {f"on{i}" for i in range(4)}
 
 
-def preset_voltages(path):
-    """Initial conditions for the loop deck from the oscillator deck's operating point."""
+def last_point(path):
+    """Node voltages at the last point of an ngspice ASCII raw file."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + index].split()[1] for index in range(count)]
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as error:
+        raise SystemExit(f"loop: {path} is not an ASCII raw file: {error}")
+    tokens = " ".join(lines[values_at:]).split()
+    if len(tokens) < count + 1 or len(tokens) % (count + 1):
+        raise SystemExit(f"loop: {path} has no complete point")
+    fields = tokens[-count:]
+    return {name: float(value) for name, value in zip(names, fields)}
+
+
+def preset_voltages(state):
+    """Initial conditions of the loop deck from the settled oscillator side."""
     values = {}
-    with open(os.path.join(path, "opnodes.txt")) as handle:
-        for line in handle:
-            name, _, value = line.partition("=")
-            name = name.strip()
-            if not value or "#" in name:
-                continue
-            if name in LOOP_NETS or name.split(".")[0] in ("xbias", "xprop", "xdac", "xico", "xrestore", "xdivider"):
-                values[f"xdut.{name}"] = float(value)
-            elif name == "clk_out" or name.startswith("xoutbuf."):
-                values[f"xdut.{name}" if name.startswith("x") else name] = float(value)
+    for name, value in state.items():
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        if "#" in name or name.startswith("i(") or name == "time":
+            continue
+        if name in LOOP_NETS or name.split(".")[0] in ("xbias", "xprop", "xdac", "xico", "xrestore", "xdivider",
+                                                      "xoutbuf"):
+            values[f"xdut.{name}"] = value
+        elif name == "clk_out":
+            values[name] = value
     if "xdut.vctl" not in values:
-        raise SystemExit(f"loop: no operating point in {path}")
+        raise SystemExit("loop: no settled state of the oscillator side")
     return values
+
+
+def control_levels(preset):
+    """Preset level of every control port, as the logic drives it in manual mode."""
+    dac = preset["dac"]
+    levels = {"en": 1, "sel0": preset["div_sel"] & 1, "sel1": preset["div_sel"] >> 1}
+    levels.update(bits("band", preset["band"], 4))
+    levels.update(bits("irange", preset["irange"], 3))
+    levels.update({f"therm{i}": int((dac >> 5) > i) for i in range(31)})
+    levels.update(bits("bin", dac & 31, 5))
+    levels.update(bits("kp", preset["kp"], 5))
+    levels.update(bits("trim", preset["tdc_trim"], 5))
+    return levels
 
 
 def logic_instance(preset):
@@ -232,6 +298,9 @@ def logic_instance(preset):
         + [f"irange{i}" for i in range(3)] + [f"kp{i}" for i in range(5)] + ["sel0", "sel1"] \
         + [f"trim{i}" for i in range(5)] + ["en"]
     dout = [f"d_{name}" for name in outputs]
+    # logic output resistance, so that each control port keeps its preset level while the
+    # bridges post their first events after time zero
+    resistors = [f"rlo_{name} lo_{name} {name} 50k" for name in outputs]
     raw_analog = " ".join(f"raw{i}" for i in range(42))
     raw_digital = " ".join(f"draw{i}" for i in range(42))
     # vlnggen lists a vector port from its MSB down
@@ -246,8 +315,20 @@ def logic_instance(preset):
         f"a_clk [ref rst_n {raw_analog}] [dclk drst {raw_digital}] adc_in",
         *ties,
         f"a_logic [{' '.join(din)}] [{' '.join(dout_msb_first)}] logic",
-        f"a_out [{' '.join(dout)}] [{' '.join(outputs)}] dac_out",
+        f"a_out [{' '.join(dout)}] [{' '.join('lo_' + name for name in outputs)}] dac_out",
+        *resistors,
     ]) + "\n"
+
+
+def upper_levels():
+    """Include the levels above the leaf cells that signoff's netlist holds."""
+    with open(env["SIGNOFF_NETLIST"]) as handle:
+        text = handle.read().lower()
+    lines = []
+    if not re.search(r"^\s*\.subckt\s+tdcsample\s", text, re.MULTILINE):
+        lines.append(f".include {os.path.join(ROOT, 'circuits', 'tdcsample.sp')}")
+    lines.append(f".include {os.path.join(ROOT, 'circuits', 'lanclk.sp')}")
+    return "\n".join(lines)
 
 
 def loop_deck(preset, stop, ref_delay, voltages, ref_on=True):
@@ -255,21 +336,25 @@ def loop_deck(preset, stop, ref_delay, voltages, ref_on=True):
              + " ".join(f"irange{i}" for i in range(3)) + " " + " ".join(f"therm{i}" for i in range(31)) + " "
              + " ".join(f"bin{i}" for i in range(5)) + " " + " ".join(f"kp{i}" for i in range(5))
              + " sel0 sel1 " + " ".join(f"trim{i}" for i in range(5)) + " ref "
-             + " ".join(f"raw{i}" for i in range(42)) + " vdd 0")
+             + " ".join(f"raw{i}" for i in range(42)) + " avdd 0")
     if ref_on:
         source = f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.4e} 20p 20p {T_REF / 2 - 20e-12:.4e} {T_REF:.4e})"
     else:
         source = "vref ref_src 0 0"
-    # start from the operating point of the oscillator side with a kick on the ring
+    # start from the settled oscillator side with the control ports at their preset levels
     voltages = dict(voltages)
-    vdd = float(env["SIGNOFF_VDD"])
-    voltages.update({"xdut.op0": 0.0, "xdut.on0": vdd, "xdut.op1": 0.0, "xdut.on1": vdd})
-    initial = "\n".join(f".ic v({name})={value:.6g}" for name, value in sorted(voltages.items()))
-    code = ("(" + "+".join(f"v(therm{i})" for i in range(31)) + ")*32/vdd+("
-            + "+".join(f"v(bin{i})*{1 << i}" for i in range(5)) + ")/vdd")
-    return header(f".include {os.path.join(ROOT, 'circuits', 'lanclk.sp')}") + f"""
+    for name, level in control_levels(preset).items():
+        voltages[name] = level * float(env["SIGNOFF_VDD"])
+    initial = "\n".join([".ic v(avdd)={vdd}"] + [f".ic v({name})={value:.6g}" for name, value in sorted(voltages.items())])
+    supply = float(env["SIGNOFF_VDD"])
+    code = ("(" + "+".join(f"v(therm{i})" for i in range(31)) + f")*32/{supply}+("
+            + "+".join(f"v(bin{i})*{1 << i}" for i in range(5)) + f")/{supply}")
+    # name the supply avdd: a node called vdd two subcircuits deep is replaced by the parameter vdd
+    deck = header(upper_levels()).replace("vdd vdd 0 {vdd}", "vdd avdd 0 {vdd}")
+    return deck + f"""
 {source}
 rref ref_src ref_in 50
+cpad ref_in 0 20f
 vrst rst_src 0 pwl(0 0 0.2n 0 0.22n {{vdd}})
 rrst rst_src rst_n 50
 xdut {ports} lanclk
@@ -282,21 +367,42 @@ set num_threads=1
 run
 rusage all
 let code = {code}
-wrdata loop.txt v(ref) v(xdut.fb) i(vdd) v(xdut.vctl) code
+wrdata loop.txt v(ref) v(xdut.fb) i(vdd) v(xdut.vctl) code v(xdut.clk)
 .endc
 .end
 """
 
 
+def prerun(folder, preset, irange, band, dac, kp, name):
+    """Whole deck with the reference held low: state, first feedback edge, ICO frequency with DN held."""
+    path, _ = run_ngspice(folder, f"{name}_state", oscillator_deck(irange, band, dac, kp=kp, stop="6n",
+                                                                   start="5.96n", state=True))
+    voltages = preset_voltages(last_point(os.path.join(path, "state.raw")))
+    path, _ = run_ngspice(folder, name, loop_deck(preset, 4.5e-9, 0, voltages, ref_on=False))
+    t, data = lm.read_wrdata(os.path.join(path, "loop.txt"), LOOP_VECTORS)
+    vdd = float(env["SIGNOFF_VDD"])
+    fb_edges = lm.crossings(t, data["fb"], vdd / 2)
+    fb_edges = fb_edges[fb_edges > 0.3e-9]
+    if fb_edges.size == 0:
+        raise SystemExit("loop: no feedback edge in the pre-run")
+    clock = lm.crossings(t, data["clk"], vdd / 2)
+    clock = clock[clock > fb_edges[0] + 0.5e-9]
+    if clock.size < 8:
+        raise SystemExit("loop: too few ICO edges in the pre-run")
+    f_down = (clock.size - 1) / (clock[-1] - clock[0])
+    return voltages, float(fb_edges[0]), f_down
+
+
 def main():
-    global env, IRANGE_ORDER
+    global env
     env = environment()
     folder = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
-    IRANGE_ORDER = [int(value) for value in os.environ.get("LOOP_IRANGE_ORDER", "3 4 2 5 1 6 0 7").split()]
     log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, {vdd} V")
 
     # find codes nearest the target
+    global BIAS
+    BIAS = bias_point(folder)
     irange, band, dac, slope, f0, _ = search_codes(folder)
     kp, _ = proportional_gain(folder, irange, band, dac, f0)
     ki = int(round(256 * BETA * TDC_STEP / (slope / F_TARGET * T_REF)))
@@ -306,19 +412,19 @@ def main():
               "div_sel": SEL[0] | (SEL[1] << 1), "tdc_trim": trim}
     log(f"preset {preset}, DAC step {slope / 1e6:.3f} MHz, {f0 / 1e9:.4f} GHz")
 
-    # take the preset voltages from the last operating point at the preset codes
-    voltages = dict(LAST_OP)
-
-    # find the first feedback edge with the reference held low
-    if not os.path.exists(LOGIC):
-        raise SystemExit(f"loop: {LOGIC} is missing; run make first")
-    path, _ = run_ngspice(folder, "prerun", loop_deck(preset, 4.5e-9, 0, voltages, ref_on=False))
-    t, data = lm.read_wrdata(os.path.join(path, "loop.txt"), ["ref", "fb", "idd", "vctl", "code"])
-    fb_edges = lm.crossings(t, data["fb"], vdd / 2)
-    fb_edges = fb_edges[fb_edges > 0.5e-9]
-    if fb_edges.size == 0:
-        raise SystemExit("loop: no feedback edge in the pre-run")
-    first_fb = float(fb_edges[0])
+    # correct the DAC code for what the whole deck adds to the oscillator side
+    f_rest, _ = frequency(folder, "rest_kp", irange=irange, band=band, dac=dac, kp=kp)
+    f_down, _ = frequency(folder, "down_kp", irange=irange, band=band, dac=dac, kp=kp, dn=1)
+    for attempt in range(2):
+        preset["dac"] = dac
+        voltages, first_fb, f_loop_down = prerun(folder, preset, irange, band, dac, kp, f"prerun_{attempt}")
+        f_loop = f_loop_down + (f_rest - f_down)
+        step = int(round((F_TARGET - f_loop) / slope))
+        log(f"whole deck at DAC {dac}: {f_loop / 1e9:.4f} GHz without DN, step {step}")
+        if step == 0:
+            break
+        dac = min(max(dac + step, 0), 1023)
+    preset["dac"] = dac
 
     # run the loop from a 200 ps phase error
     ref_delay = first_fb - INITIAL_ERROR - 12e-12
@@ -326,7 +432,7 @@ def main():
     started = time.time()
     path, text = run_ngspice(folder, "loop", loop_deck(preset, stop, ref_delay, voltages))
     cpu = time.time() - started
-    t, data = lm.read_wrdata(os.path.join(path, "loop.txt"), ["ref", "fb", "idd", "vctl", "code"])
+    t, data = lm.read_wrdata(os.path.join(path, "loop.txt"), LOOP_VECTORS)
     ref_edges = lm.crossings(t, data["ref"], vdd / 2)
     fb_edges = lm.crossings(t, data["fb"], vdd / 2)
     errors = lm.phase_errors(ref_edges, fb_edges, T_REF)
@@ -364,6 +470,5 @@ def main():
 
 if __name__ == "__main__":
     env = {}
-    LAST_OP = {}
-    IRANGE_ORDER = []
+    BIAS = {}
     main()

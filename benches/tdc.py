@@ -24,10 +24,10 @@ SETTLE = 0.3e-9                    # part of that window left out after a code c
 FIRST_CODES = [0, 8, 16, 24, 31]
 COARSE = [0.8e-9, 1.6e-9, 2.4e-9]
 R11 = [2.5e-9 + 0.1e-9 * index for index in range(8)]
-R11_FOLLOW = 0.2e-9
+R11_FOLLOW = 0.4e-9
 BEYOND = [4.5e-9]
-DONE_WINDOW = (0.25e-9, 0.65e-9)   # done rises this long after the stop edge
-TMAX = ["4p", "2p"]             # the second is a retry after a time step failure
+DONE_DELAY = (0.3e-9, 0.9e-9)      # done rises this long after the stop edge
+TMAX = ["3p", "2p"]                # the second is a retry after a time step failure
 
 
 def log(message):
@@ -75,15 +75,10 @@ def trim_sources(schedule):
     """Trim bits as PWL sources; schedule is a list of (time, code)."""
     lines = []
     for bit in range(5):
-        points = []
-        for index, (start, code) in enumerate(schedule):
-            level = VDD * ((code >> bit) & 1)
-            if index:
-                points.append(f"{start * 1e12:.1f}p {points_level}")
-                points.append(f"{(start + EDGE) * 1e12:.1f}p {level}")
-            else:
-                points.append(f"0 {level}")
-            points_level = level
+        levels = [VDD * ((code >> bit) & 1) for _, code in schedule]
+        points = [f"0 {levels[0]}"]
+        for (start, _), before, after in zip(schedule[1:], levels, levels[1:]):
+            points.append(f"{start * 1e12:.1f}p {before} {(start + EDGE) * 1e12:.1f}p {after}")
         lines.append(f"vtrim{bit} trim{bit} 0 pwl({' '.join(points)})")
         lines.append(f"Cw_trim{bit} trim{bit} vss {{1f*wire}}")
     return "\n".join(lines) + "\n"
@@ -148,7 +143,7 @@ def calibration_deck(codes):
     lines = [header("* TDC bench, ring step against trim"), trim_sources(schedule)]
     lines.append(f"xring ptdc trim0 trim1 trim2 trim3 trim4 en {ring_ports()} vdd vss tdcring")
 
-    # stand in for the sampler loads
+    # Stand in for the sampler loads
     for k in range(8):
         for node in (f"p{k}", f"n{k}"):
             lines.append(f"Nload_{node}_a vss {node} vss vss nmos_rvt nfin=2")
@@ -160,7 +155,7 @@ def calibration_deck(codes):
     lines.append("Nload_ref_b nref ptdc ref_mid vdd pmos_rvt nfin=2")
     lines.append("Nload_ref_n nref nref vss vss nmos_rvt nfin=4")
 
-    # start the ring from an unequal state, since its operating point has p equal to n
+    # Start the ring from an unequal state, because its operating point has p equal to n
     lines.append(".ic v(p0)={vdd} v(n0)=0")
     lines.append(".control")
     lines.append("set num_threads=1")
@@ -222,17 +217,17 @@ def conversion_deck(name, code, events, ics, stop):
     lines.append("vref ref 0 0")
     lines.append("vcal cal 0 0")
 
-    # drive up, dn and both through 50 ohm
+    # Drive up, dn and both through 50 ohm
     for signal, points in pfd_waves(events).items():
         text = " ".join(f"{t * 1e12:.2f}p {v:.4f}" for t, v in points)
         lines.append(f"v{signal} {signal}_src 0 pwl({text})")
         lines.append(f"R{signal} {signal}_src {signal} 50")
         lines.append(f"Cw_{signal} {signal} vss {{1f*wire}}")
 
-    # wire between blocks
+    # Load the nets between blocks
     for node in ring_ports().split() + raw.split():
         lines.append(f"Cw_{node} {node} vss {{1f*wire}}")
-    # start every driven node at its source value, so that uic does not kick the bias through its capacitors
+    # Start every driven node at its source value, so that uic does not kick the bias through its capacitors
     driven = dict(ics, vdd=VDD, vdd_bias=VDD, en=VDD, ref=0.0, cal=0.0, up=0.0, dn=0.0, both=0.0)
     driven.update({f"trim{bit}": VDD * ((code >> bit) & 1) for bit in range(5)})
     lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in sorted(driven.items())))
@@ -295,10 +290,6 @@ def stop_edge(first, interval):
     return first + abs(interval)
 
 
-def belongs(items, stop):
-    return [item for item in items if stop + DONE_WINDOW[0] < item["time"] <= stop + DONE_WINDOW[1]]
-
-
 def main():
     started = time.time()
     log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {VDD}")
@@ -320,7 +311,7 @@ def main():
     # Sweep the interval over both signs
     fine = [k * step for k in range(-3, 4)]
     coarse = [sign * value for value in COARSE for sign in (1, -1)]
-    linear, events_a, stop_a = schedule(fine + coarse + BEYOND)
+    _, events_a, stop_a = schedule(fine + coarse + BEYOND)
     cases, events_b, stop_b = r11_schedule()
     texts = run_all({
         "sweep": conversion_deck("sweep", code, events_a, ics, stop_a),
@@ -329,32 +320,35 @@ def main():
     results = {name: conversions(os.path.join(env["SIGNOFF_DIR"], name)) for name in texts}
 
     # Match conversions with their intervals
+    owned = {}
+    extra = 0
+    for name, events in (("sweep", events_a), ("r11", events_b)):
+        stops = [stop_edge(first_edge, interval) for first_edge, interval in events]
+        owned[name], rest = tm.assign(stops, results[name], *DONE_DELAY)
+        extra += len(rest)
     points, missing = [], 0
-    for first_edge, interval in linear:
-        found = belongs(results["sweep"], stop_edge(first_edge, interval))
+    for (first_edge, interval), found in zip(events_a[1:], owned["sweep"][1:]):
         if len(found) != 1:
             missing += 1
             log(f"sweep: interval {interval * 1e12:.0f} ps gave {len(found)} conversions")
             continue
         points.append(dict(interval=interval, **found[0]))
-    claimed = [item for name, events in (("sweep", events_a), ("r11", events_b))
-               for first_edge, interval in events
-               for item in belongs(results[name], stop_edge(first_edge, interval))]
-    extra = len(results["sweep"]) + len(results["r11"]) - len(claimed)
-    for case in cases:
-        case["first"] = belongs(results["r11"], stop_edge(case["first_time"], case["interval"]))
-        case["follow"] = belongs(results["r11"], stop_edge(case["follow_time"], case["follow_interval"]))
+    for index, case in enumerate(cases):
+        case["first"] = owned["r11"][1 + 2 * index]
+        case["follow"] = owned["r11"][2 + 2 * index]
     for item in points:
         log(f"interval {item['interval'] * 1e12:8.1f} ps: d {item['d']:3d} sign {item['sign']} "
             f"mag {item['mag']:3d} e8 {item['e8']:5d}")
     for case in cases:
-        log(f"r11 {case['interval'] * 1e12:.0f} ps: mag {[item['mag'] for item in case['first']]}, "
-            f"follow-up {[item['mag'] for item in case['follow']]}")
+        first = [(item["d"], item["mag"]) for item in case["first"]]
+        follow = [item["mag"] for item in case["follow"]]
+        log(f"r11 {case['interval'] * 1e12:.0f} ps: d and mag {first}, follow-up mag {follow}")
 
-    # Fit and figures
-    inside = [p for p in points if 3 * step < abs(p["interval"]) <= max(COARSE) + 1e-12]
+    # Fit over the sweep up to one reference period, the R11 conversions included
+    window = [dict(interval=case["interval"], **case["first"][0]) for case in cases if len(case["first"]) == 1]
+    inside = [p for p in points + window if 3 * step < abs(p["interval"]) <= T_REF + 1e-12]
     lsb, offset = tm.fit_lsb([p["interval"] for p in inside], [p["d"] - 2 for p in inside])
-    ranged = [p for p in points if abs(p["interval"]) > 3 * step]
+    ranged = [p for p in points + window if abs(p["interval"]) > 3 * step]
     span = tm.range_of([p["interval"] for p in ranged], [p["d"] - 2 for p in ranged], lsb, offset)
     signs = tm.sign_errors([p["interval"] for p in points], [p["sign"] for p in points], lsb)
     zero = tm.near_zero_error([p["interval"] for p in points], [p["e8"] for p in points], lsb)

@@ -9,7 +9,7 @@ Nen_n enb en vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1
 
 * mirror base current from pico
 Nbase_s base_a pico vdd vdd pmos_slvt nfin=10 delvtrand={mismatch*agauss(0,0.01/sqrt(10),1)}     $ two units of 5 fins, same density as the pico diode
-Nbase_w vctl enb base_a vdd pmos_slvt nfin=10 delvtrand={mismatch*agauss(0,0.01/sqrt(10),1)}     $ switch sized for a drop near 20 mV
+Nbase_w vctl enb base_a vdd pmos_slvt nfin=10 delvtrand={mismatch*agauss(0,0.01/sqrt(10),1)}     $ switch sized with its source
 Nrange0_s base0 pico vdd vdd pmos_slvt nfin=5 delvtrand={mismatch*agauss(0,0.01/sqrt(5),1)}      $ irange0 weight 1 unit
 Nrange0_w vctl rsel0 base0 vdd pmos_slvt nfin=5 delvtrand={mismatch*agauss(0,0.01/sqrt(5),1)}    $ switch sized with its source
 Nrange1_s base1 pico vdd vdd pmos_slvt nfin=10 delvtrand={mismatch*agauss(0,0.01/sqrt(10),1)}    $ irange1 weight 2 units

@@ -2,7 +2,7 @@
 
 .subckt saff clk inp inn q vdd vss
 
-* sense amplifier
+* Sense the inputs
 NP_pre_s sb clk vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ precharge only
 NP_pre_r rb clk vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ precharge only
 NP_latch_s sb rb vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ regeneration, light load on sb
@@ -14,13 +14,15 @@ NN_in_n dr inn tail vss nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2
 NN_short ds vdd dr vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ always on, keeps the decision static while inputs move
 NN_tail tail clk vss vss nmos_rvt nfin=3 delvtrand={mismatch*agauss(0,0.01/sqrt(3),1)} $ fast evaluation
 
-* output latch set directly by sb and rb
+* Latch the decision
+* The set devices drive q and qn straight from sb and rb, after Nikolic's improved SAFF,
+* and only a weak NMOS pair holds the state while the amplifier precharges.
 NP_set q sb vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ overpowers N_hold_q
 NP_reset qn rb vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ overpowers N_hold_qn
 NN_hold_q q qn vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ weak hold
 NN_hold_qn qn q vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ weak hold
 
-* wire load
+* Load local wires
 C_sb sb vss {0.15f*wire}
 C_rb rb vss {0.15f*wire}
 C_ds ds vss {0.15f*wire}

@@ -2,13 +2,13 @@
 
 .subckt tdcring ptdc trim0 trim1 trim2 trim3 trim4 en p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vdd vss
 
-* reference branch from ptdc
+* Take the reference from ptdc
 NP_ref_top ref_mid ptdc vdd vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ unit stack of the ptdc line
 NP_ref_bot ref_en ptdc ref_mid vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ unit stack of the ptdc line
 NN_ref_en nref en ref_en vss nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ opens the reference while en is low
 NN_ref_diode nref nref vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ sets the current of one trim fin
 
-* trim current DAC
+* Trim the source current
 NN_base pstarve nref base_src vss nmos_rvt nfin=23 delvtrand={mismatch*agauss(0,0.01/sqrt(23),1)} $ fixed 23 fins, mid code adds 16 more
 NN_base_sw base_src vdd vss vss nmos_rvt nfin=23 delvtrand={mismatch*agauss(0,0.01/sqrt(23),1)} $ always on, matches the switched branches
 NN_trim0 pstarve nref trim_src0 vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ binary weight 1
@@ -22,7 +22,7 @@ NN_trim3_sw trim_src3 trim3 vss vss nmos_rvt nfin=8 delvtrand={mismatch*agauss(0
 NN_trim4 pstarve nref trim_src4 vss nmos_rvt nfin=16 delvtrand={mismatch*agauss(0,0.01/sqrt(16),1)} $ binary weight 16
 NN_trim4_sw trim_src4 trim4 vss vss nmos_rvt nfin=16 delvtrand={mismatch*agauss(0,0.01/sqrt(16),1)} $ switch scaled with its branch
 
-* source bias line
+* Bias the sources
 NP_diode pstarve pstarve vdd vdd pmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ stage sources run at the DAC current
 NP_start p0 en vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ holds p0 high while en is low, so the ring starts from an unequal state
 
@@ -90,7 +90,7 @@ NN_p7 p7 n6 vss vss nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)
 NN_x7n n7 p7 vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ weak, keeps p and n apart
 NN_x7p p7 n7 vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ weak, keeps p and n apart
 
-* dummy gates matching the counter clock inverter on p7
+* Load every other node like p7
 NN_dummy_p0 vss p0 vss vss nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ gate area of the counter clock inverter
 NN_dummy_n0 vss n0 vss vss nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ gate area of the counter clock inverter
 NN_dummy_p1 vss p1 vss vss nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ gate area of the counter clock inverter
@@ -107,7 +107,7 @@ NN_dummy_p6 vss p6 vss vss nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqr
 NN_dummy_n6 vss n6 vss vss nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ gate area of the counter clock inverter
 NN_dummy_n7 vss n7 vss vss nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ gate area of the counter clock inverter
 
-* wire load
+* Load local wires
 C_ref_mid ref_mid vss {0.15f*wire}
 C_ref_en ref_en vss {0.15f*wire}
 C_nref nref vss {0.15f*wire}

@@ -7,10 +7,10 @@
 + raw28 raw29 raw30 raw31 raw32 raw33 raw34 raw35 raw36 raw37 raw38 raw39 raw40 raw41
 + vdd vss
 
-* replica of the ring bias
+* Mirror the ring bias
 NP_ref_top ref_mid ptdc vdd vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ unit stack of the ptdc line
 NP_ref_bot nref ptdc ref_mid vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ unit stack of the ptdc line
-NN_ref_diode nref nref vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ as in the ring
+NN_ref_diode nref nref vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ as in the ring, one trim fin
 NN_base psrc nref base_src vss nmos_rvt nfin=23 delvtrand={mismatch*agauss(0,0.01/sqrt(23),1)} $ as in the ring
 NN_base_sw base_src vdd vss vss nmos_rvt nfin=23 delvtrand={mismatch*agauss(0,0.01/sqrt(23),1)} $ as in the ring
 NN_trim0 psrc nref trim_src0 vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ as in the ring
@@ -25,7 +25,7 @@ NN_trim4 psrc nref trim_src4 vss nmos_rvt nfin=16 delvtrand={mismatch*agauss(0,0
 NN_trim4_sw trim_src4 trim4 vss vss nmos_rvt nfin=16 delvtrand={mismatch*agauss(0,0.01/sqrt(16),1)} $ as in the ring
 NP_diode psrc psrc vdd vdd pmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ as in the ring
 
-* start accepted only on a rising edge while armed
+* Accept a start while armed
 NP_start_nor_0 start_nor_s0 up vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_start_nor_1 startb dn start_nor_s0 vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_start_nor_0 startb up vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
@@ -59,7 +59,8 @@ NP_started_qb_1 startedb started started_qb_s0 vdd pmos_rvt nfin=1 delvtrand={mi
 NN_started_qb_0 startedb started_s vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_started_qb_1 startedb started vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 
-* stop accepted while a start is accepted or still possible
+* Accept a stop with its start
+* Armed is still set while a start that came with both is being latched, so the stop is kept.
 NP_stop_gate_0 stop_gate_s0 started vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_stop_gate_1 stop_blocked armed stop_gate_s0 vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_stop_gate_0 stop_blocked started vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
@@ -79,44 +80,46 @@ NP_stopped_qb_1 stoppedb stopped stopped_qb_s0 vdd pmos_rvt nfin=1 delvtrand={mi
 NN_stopped_qb_0 stoppedb stopped_s vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_stopped_qb_1 stoppedb stopped vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 
-* replica delay cells, slow rising and fast falling edges
+* Delay rising edges
+* Each cell ramps its output with one fin of the replica current, which tracks the trimmed
+* step, and pulls it down fast, so the sampler clears quickly.
 NP_dly_stop_in dly_stop_x stopped vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_dly_stop_in dly_stop_x stopped vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
-NP_dly_stop_src stop_late psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ two steps
-NN_dly_stop_pd stop_late dly_stop_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ fast reset
-NN_dly_stop_cap vss stop_late vss vss nmos_rvt nfin=46 delvtrand={mismatch*agauss(0,0.01/sqrt(46),1)} $ gate load sets the delay with the source
+NP_dly_stop_src stop_late psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ one replica fin of current
+NN_dly_stop_pd stop_late dly_stop_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the gate load fast
+NN_dly_stop_cap vss stop_late vss vss nmos_rvt nfin=46 delvtrand={mismatch*agauss(0,0.01/sqrt(46),1)} $ gate load for two steps
 NP_dly_start_b_in dly_start_b_x started vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_dly_start_b_in dly_start_b_x started vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
-NP_dly_start_b_src start_b psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ five steps
-NN_dly_start_b_pd start_b dly_start_b_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ fast reset
-NN_dly_start_b_cap vss start_b vss vss nmos_rvt nfin=108 delvtrand={mismatch*agauss(0,0.01/sqrt(108),1)} $ gate load sets the delay with the source
+NP_dly_start_b_src start_b psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ one replica fin of current
+NN_dly_start_b_pd start_b dly_start_b_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the gate load fast
+NN_dly_start_b_cap vss start_b vss vss nmos_rvt nfin=108 delvtrand={mismatch*agauss(0,0.01/sqrt(108),1)} $ gate load for five steps
 NP_dly_start_c_in dly_start_c_x start_b vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_dly_start_c_in dly_start_c_x start_b vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
-NP_dly_start_c_src start_c psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ five steps
-NN_dly_start_c_pd start_c dly_start_c_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ fast reset
-NN_dly_start_c_cap vss start_c vss vss nmos_rvt nfin=120 delvtrand={mismatch*agauss(0,0.01/sqrt(120),1)} $ gate load sets the delay with the source
+NP_dly_start_c_src start_c psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ one replica fin of current
+NN_dly_start_c_pd start_c dly_start_c_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the gate load fast
+NN_dly_start_c_cap vss start_c vss vss nmos_rvt nfin=120 delvtrand={mismatch*agauss(0,0.01/sqrt(120),1)} $ gate load for five more steps
 NP_dly_stop_b_in dly_stop_b_x stop_late vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_dly_stop_b_in dly_stop_b_x stop_late vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
-NP_dly_stop_b_src stop_b psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ five steps
-NN_dly_stop_b_pd stop_b dly_stop_b_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ fast reset
-NN_dly_stop_b_cap vss stop_b vss vss nmos_rvt nfin=108 delvtrand={mismatch*agauss(0,0.01/sqrt(108),1)} $ gate load sets the delay with the source
+NP_dly_stop_b_src stop_b psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ one replica fin of current
+NN_dly_stop_b_pd stop_b dly_stop_b_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the gate load fast
+NN_dly_stop_b_cap vss stop_b vss vss nmos_rvt nfin=108 delvtrand={mismatch*agauss(0,0.01/sqrt(108),1)} $ gate load for five steps
 NP_dly_stop_c_in dly_stop_c_x stop_b vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_dly_stop_c_in dly_stop_c_x stop_b vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
-NP_dly_stop_c_src stop_c psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ five steps
-NN_dly_stop_c_pd stop_c dly_stop_c_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ fast reset
-NN_dly_stop_c_cap vss stop_c vss vss nmos_rvt nfin=120 delvtrand={mismatch*agauss(0,0.01/sqrt(120),1)} $ gate load sets the delay with the source
+NP_dly_stop_c_src stop_c psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ one replica fin of current
+NN_dly_stop_c_pd stop_c dly_stop_c_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the gate load fast
+NN_dly_stop_c_cap vss stop_c vss vss nmos_rvt nfin=120 delvtrand={mismatch*agauss(0,0.01/sqrt(120),1)} $ gate load for five more steps
 NP_dly_done_in dly_done_x stop_c vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_dly_done_in dly_done_x stop_c vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
-NP_dly_done_src done_on psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ done rises 17.5 steps after the stop sample
-NN_dly_done_pd done_on dly_done_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ fast reset
-NN_dly_done_cap vss done_on vss vss nmos_rvt nfin=190 delvtrand={mismatch*agauss(0,0.01/sqrt(190),1)} $ gate load sets the delay with the source
+NP_dly_done_src done_on psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ one replica fin of current
+NN_dly_done_pd done_on dly_done_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the gate load fast
+NN_dly_done_cap vss done_on vss vss nmos_rvt nfin=190 delvtrand={mismatch*agauss(0,0.01/sqrt(190),1)} $ gate load, done about 350 ps after the stop sample
 NP_dly_clear_in dly_clear_x done_on vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_dly_clear_in dly_clear_x done_on vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
-NP_dly_clear_src done_off psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ done falls 7.5 steps later
-NN_dly_clear_pd done_off dly_clear_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ fast reset
-NN_dly_clear_cap vss done_off vss vss nmos_rvt nfin=160 delvtrand={mismatch*agauss(0,0.01/sqrt(160),1)} $ gate load sets the delay with the source
+NP_dly_clear_src done_off psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ one replica fin of current
+NN_dly_clear_pd done_off dly_clear_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the gate load fast
+NN_dly_clear_cap vss done_off vss vss nmos_rvt nfin=160 delvtrand={mismatch*agauss(0,0.01/sqrt(160),1)} $ gate load, done about 120 ps wide
 
-* done pulse and clear
+* Make done and clear
 NP_done_on_inv done_onb done_on vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_done_on_inv done_onb done_on vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_clear_inv1 clearb done_off vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
@@ -128,7 +131,7 @@ NP_done_nor_1 raw41 clear done_nor_s0 vdd pmos_rvt nfin=1 delvtrand={mismatch*ag
 NN_done_nor_0 raw41 done_onb vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_done_nor_1 raw41 clear vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 
-* sample clocks
+* Buffer the sample clocks
 NP_clk_start_1 clk_start_a_n started vdd vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ first of the bank clock buffer
 NN_clk_start_1 clk_start_a_n started vss vss nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ first of the bank clock buffer
 NP_clk_start_2 clk_start_a clk_start_a_n vdd vdd pmos_rvt nfin=6 delvtrand={mismatch*agauss(0,0.01/sqrt(6),1)} $ drives 8 SAFF and 4 TSPC clocks
@@ -154,16 +157,16 @@ NN_clk_stop_c1 clk_stop_c_n stop_c vss vss nmos_rvt nfin=1 delvtrand={mismatch*a
 NP_clk_stop_c2 clk_stop_c clk_stop_c_n vdd vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ drives 4 TSPC clocks
 NN_clk_stop_c2 clk_stop_c clk_stop_c_n vss vss nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ drives 4 TSPC clocks
 
-* ring cycle counter
+* Count ring cycles
 NP_cnt_clk cnt_clk p7 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ switches near the p7 and n7 crossing
 NN_cnt_clk cnt_clk p7 vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ switches near the p7 and n7 crossing
-* count bit i is the complement of cnt_o<i>
+* Count bit i is the complement of cnt_o<i>.
 X_cnt0 cnt_clk cnt_o0 cnt_o0 vdd vss tspc_dff
 X_cnt1 cnt_clk cnt_d1 cnt_o1 vdd vss tspc_dff
 X_cnt2 cnt_clk cnt_d2 cnt_o2 vdd vss tspc_dff
 X_cnt3 cnt_clk cnt_d3 cnt_o3 vdd vss tspc_dff
 
-* next count
+* Form the next count
 NP_cnt_n0 cnt_n0 cnt_o0 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_cnt_n0 cnt_n0 cnt_o0 vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_cnt_n1 cnt_n1 cnt_o1 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
@@ -197,7 +200,7 @@ NP_cnt_t3 cnt_d3 cnt_k3 cnt_n3 vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,
 NN_cnt_h3 cnt_d3 cnt_k3 cnt_o3 vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_cnt_h3 cnt_d3 cnt_k3n cnt_o3 vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 
-* phase samples
+* Sample the ring phases
 X_start_phase0 clk_start_a p0 n0 raw0 vdd vss saff
 X_start_phase1 clk_start_a p1 n1 raw1 vdd vss saff
 X_start_phase2 clk_start_a p2 n2 raw2 vdd vss saff
@@ -215,7 +218,8 @@ X_stop_phase5 clk_stop_a p5 n5 raw25 vdd vss saff
 X_stop_phase6 clk_stop_a p6 n6 raw26 vdd vss saff
 X_stop_phase7 clk_stop_a p7 n7 raw27 vdd vss saff
 
-* counter samples, inverting, so each output is the true count bit
+* Sample the counter
+* The sample flip-flops invert, so each output is the true count bit.
 X_start_count_a0 clk_start_a cnt_o0 raw8 vdd vss tspc_dff
 X_start_count_a1 clk_start_a cnt_o1 raw9 vdd vss tspc_dff
 X_start_count_a2 clk_start_a cnt_o2 raw10 vdd vss tspc_dff
@@ -241,9 +245,9 @@ X_stop_count_c1 clk_stop_c cnt_o1 raw37 vdd vss tspc_dff
 X_stop_count_c2 clk_stop_c cnt_o2 raw38 vdd vss tspc_dff
 X_stop_count_c3 clk_stop_c cnt_o3 raw39 vdd vss tspc_dff
 
-* sign, set when up leads dn
-* Compare up with its own complement, both delayed by about one sense-amplifier
-* aperture, which centres the decision within a few ps of equal edges.
+* Decide the sign
+* Up is compared with its complement, both delayed by inverters, to offset the aperture
+* of the sense amplifier. This centres the decision within a few ps of equal edges.
 NP_sign_up1 sign_up1 up vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_sign_up1 sign_up1 up vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_sign_up2 sign_up sign_up1 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
@@ -252,7 +256,7 @@ NP_sign_up3 sign_upb sign_up vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(
 NN_sign_up3 sign_upb sign_up vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 X_sign dn sign_up sign_upb raw40 vdd vss saff
 
-* wire load
+* Load local wires
 C_ref_mid ref_mid vss {0.15f*wire}
 C_nref nref vss {0.15f*wire}
 C_psrc psrc vss {0.15f*wire}

@@ -67,7 +67,7 @@ First review
      - A second whole transistor loop per corner ran past the CI budget.
      - serious
      - One loop bench per corner runs lock, hold and the 100 ps step.
-     - ``loop`` bench; its CPU time at tt is in the README.
+     - ``loop`` bench, one run per corner. At tt the main run took 30.7 CPU minutes for 141.6 ns in the sign-off run of 2026-12-20 (25.4 minutes alone).
    * - R11
      - For errors between 2.85 and 3.16 ns the start bank resampled before the holding registers loaded.
      - minor
@@ -83,3 +83,49 @@ First review
      - minor
      - Request and acknowledge for multi-bit fields.
      - *open*: apb_regs and its register cases.
+
+Second review
+-------------
+
+A second reading of the plan and the specification worked six more cases. Each
+was checked with the shortest run that shows it, where a part exists to run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - S1
+     - Band and irange are chosen once at start-up. If temperature or supply then moves the ICO by more than the DAC range left on one side, the DAC saturates and lock is lost with no error code.
+     - serious
+     - *Open*. At tt with the codes held (irange 4, band 9, DAC 465), the oscillator side moved by -2.4 % at -40 C and +2.7 % at 125 C at 0.70 V, inside the DAC's range of about 11 % on either side of mid-scale. With the supply moved as well it moved by -9.8 % (125 C, 0.665 V) and +19.7 % (-40 C, 0.735 V). These come from single ngspice runs of the loop bench's oscillator deck outside CI (schematic). The ICO's supply sensitivity must come down, and a saturated DAC must raise an error once the sequencer exists.
+     - *open*: an osc row that holds the codes over temperature at every corner; the saturation error in startup_seq.
+   * - S2
+     - The ICO can outrun the divider during search and gain trim, and a stopped fb hangs the sequencer.
+     - serious
+     - The divider divides correctly up to the top of the div sweep, 18.2 GHz, at tt, ss, ff and both crossings, above the ICO's highest frequency over all codes (14.1 GHz at ff from the osc bench, about 15.5 GHz with UP held on). The time-out of a missing count belongs to fb_count.
+     - ``div`` and ``osc`` benches at every corner; *open*: time-out in fb_count and startup_seq.
+   * - S3
+     - tdcsample sees only UP, DN and both, so the reference period that calibration needs cannot be measured at an arbitrary ICO frequency.
+     - serious
+     - *Open*. tdcsample has the ports ref and cal for a calibration mode that takes start and stop from two successive reference edges, independent of fb; the mode itself is not built and the top level ties cal low.
+     - *open*: calibration mode in tdcsample, exercised by the ``tdc`` bench on transistors.
+   * - S4
+     - A 3-bit TDC trim over +-40 % steps by about 11 %, so no code lands in the 5 % acceptance window on some good dies.
+     - serious
+     - tdc_trim is five bits over the same range, 2.6 % of the mid-code current a step.
+     - ``tdc`` bench trim choice at every corner; *open*: a continuous ring-speed sweep in the logic bench with startup_seq.
+   * - S5
+     - A stop delay of plain gates does not track the calibrated step, so the in-step weight and the integral gain grow at ss.
+     - serious
+     - The two-step stop delay and the B and C sample delays are replica starved stages on ptdc and tdc_trim.
+     - ``tdc`` bench steps around zero at every corner; *open*: the measured code distribution in the model.
+   * - S6
+     - No bench starts the beta-multiplier from a cold supply, so the lock-time budget rests on an assumed 0.1 us.
+     - serious
+     - biasstart raises vdd and en from zero with no preset voltages. The bias started at tt, ss, ff, slow-and-cold and fast-and-hot-at-low-supply, settling in 14.7 to 30.6 ns (biasstart bench, schematic).
+     - Rows ``bias_start`` and ``bias_settle`` at every corner; *open*: the bias wait of startup_seq and the model's lock time.

@@ -41,7 +41,7 @@ def main():
     bottom.set_ylabel("DAC code")
     bottom.set_xlabel("time (ns)")
     bottom.grid(True, alpha=0.3)
-    top.set_title(f"Lock from a 200 ps phase error, schematic ({args.run})", fontsize=9)
+    top.set_title(f"Lock from a 200 ps phase error, schematic\n{args.run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(args.output)
     print(f"plot_lock: wrote {args.output} from {len(rows)} cycles")

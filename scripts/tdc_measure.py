@@ -2,52 +2,11 @@
 
 import numpy as np
 
+from waveform import MeasureError, crossings, read_wrdata  # noqa: F401
+
 RAW_BITS = 42
 DONE_BIT = 41
 CLAMP_STEPS = 140
-
-
-class MeasureError(Exception):
-    pass
-
-
-def read_wrdata(path, names):
-    """Read an ngspice wrdata file with one time column before every vector."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    rows = []
-    for number, line in enumerate(lines, start=1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: not numeric") from error
-        if len(values) != 2 * len(names):
-            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {2 * len(names)}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path}: time is not monotonic")
-    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
-
-
-def crossings(time, value, level, rising=True):
-    """Times where value crosses level in one direction, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.size < 2:
-        raise MeasureError("time and value must be arrays of equal length, two or more points")
-    above = value > level
-    index = np.where(~above[:-1] & above[1:])[0] if rising else np.where(above[:-1] & ~above[1:])[0]
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def ring_step(time, difference, start, stop):
@@ -118,13 +77,19 @@ def parse_decoded(text, count):
     return results
 
 
-def assign(events, dones, window):
-    """Give every event the conversions whose done rose within window after its stop edge."""
-    result = []
-    for event in events:
-        found = [item for item in dones if event["stop"] < item["time"] <= event["stop"] + window]
-        result.append(found)
-    return result
+def assign(stops, dones, earliest, latest):
+    """Give each conversion to the latest stop edge at least earliest before its done edge,
+    if that stop is no more than latest before it. Returns one list per stop, and the rest."""
+    order = np.argsort(stops, kind="stable")
+    owned = [[] for _ in stops]
+    rest = []
+    for item in dones:
+        candidates = [index for index in order if stops[index] <= item["time"] - earliest]
+        if candidates and item["time"] - stops[candidates[-1]] <= latest:
+            owned[candidates[-1]].append(item)
+        else:
+            rest.append(item)
+    return owned, rest
 
 
 def fit_lsb(intervals, codes):

@@ -15,12 +15,15 @@ CONTROL_PORTS = ({"en", "sel0", "sel1"} | {f"band{i}" for i in range(4)} | {f"ir
 LOGIC_INPUTS = {"ref", "rst_n"} | {f"raw{i}" for i in range(42)}
 
 
-def load_bench():
+def load_bench(folder):
     spec = importlib.util.spec_from_file_location("loop_bench", os.path.join(ROOT, "benches", "loop.py"))
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    module.env = {"SIGNOFF_HEADER": "/header.spice", "SIGNOFF_NETLIST": "/cells.spice",
-                  "SIGNOFF_DIR": "/tmp", "SIGNOFF_VDD": "0.7"}
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(open(os.path.join(ROOT, "circuits", f"{cell}.sp")).read() for cell in BLOCKS + LEAVES
+                               if cell != "tdcsample"))
+    module.env = {"SIGNOFF_HEADER": "/header.spice", "SIGNOFF_NETLIST": str(netlist),
+                  "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "0.7"}
     return module
 
 
@@ -99,11 +102,12 @@ def test_top_has_every_block_of_the_plan():
     assert set(BLOCKS) <= instanced, f"missing: {set(BLOCKS) - instanced}"
 
 
-def test_loop_deck_has_bridges_only_at_the_logic():
-    bench = load_bench()
+def test_loop_deck_has_bridges_only_at_the_logic(tmp_path):
+    bench = load_bench(tmp_path)
     preset = {"band": 5, "irange": 3, "dac": 500, "kp": 16, "ki": 8, "div_sel": 2, "tdc_trim": 16}
     deck = bench.loop_deck(preset, 100e-9, 1e-9, {"xdut.vctl": 0.4})
     assert "behavioural" not in deck
+    assert "circuits/tdcsample.sp" in deck and "circuits/lanclk.sp" in deck
     allowed_sources = {"vdd", "vref", "vrst"}
     for line in element_lines(deck):
         words = line.split()
@@ -113,16 +117,20 @@ def test_loop_deck_has_bridges_only_at_the_logic():
         if kind == "v":
             assert words[0].lower() in allowed_sources, f"unexpected source: {line}"
         elif kind == "r":
-            assert words[0].lower() in {"rref", "rrst"}, f"unexpected resistor: {line}"
+            if words[0].lower().startswith("rlo_"):
+                assert words[1] == "lo_" + words[2] and words[2] in CONTROL_PORTS, f"unexpected resistor: {line}"
+            else:
+                assert words[0].lower() in {"rref", "rrst"}, f"unexpected resistor: {line}"
         elif kind == "c":
-            assert words[1] == "clk_out", f"unexpected capacitor: {line}"
+            assert words[0].lower() in {"cout", "cpad"}, f"unexpected capacitor: {line}"
         elif kind == "a":
             model = words[-1]
             groups = bracket_nodes(line)
             if model == "adc_in":
                 assert set(groups[0]) <= LOGIC_INPUTS, f"bridge input not at the logic: {line}"
             elif model == "dac_out":
-                assert set(groups[1]) <= CONTROL_PORTS, f"bridge output not a control port: {line}"
+                ports = {node[3:] for node in groups[1] if node.startswith("lo_")}
+                assert len(ports) == len(groups[1]) and ports <= CONTROL_PORTS, f"bridge output not a control port: {line}"
             elif model in ("tie_high", "tie_low"):
                 assert words[1].startswith("dp_")
             else:
@@ -131,12 +139,12 @@ def test_loop_deck_has_bridges_only_at_the_logic():
             pytest.fail(f"element not allowed in the loop deck: {line}")
 
 
-def test_loop_deck_covers_every_control_port():
-    bench = load_bench()
+def test_loop_deck_covers_every_control_port(tmp_path):
+    bench = load_bench(tmp_path)
     preset = {"band": 5, "irange": 3, "dac": 500, "kp": 16, "ki": 8, "div_sel": 2, "tdc_trim": 16}
     deck = bench.loop_deck(preset, 100e-9, 1e-9, {"xdut.vctl": 0.4})
     driven = set()
     for line in element_lines(deck):
         if line.split()[-1] == "dac_out":
-            driven |= set(bracket_nodes(line)[1])
+            driven |= {node[3:] for node in bracket_nodes(line)[1]}
     assert driven == CONTROL_PORTS

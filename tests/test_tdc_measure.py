@@ -208,3 +208,27 @@ def test_raw_words_needs_every_bit():
     t = np.arange(0, 10e-12, 1e-12)
     with pytest.raises(tm.MeasureError):
         tm.raw_words(t, [t] * 41, 0.35)
+
+
+# Assignment of conversions to stop edges
+
+def test_assign_gives_a_late_done_to_the_earlier_stop():
+    stops = [0.0, 3.1e-9, 3.4e-9]
+    dones = [dict(time=0.45e-9), dict(time=3.65e-9)]
+    owned, rest = tm.assign(stops, dones, 0.3e-9, 0.9e-9)
+    assert [len(items) for items in owned] == [1, 1, 0]
+    assert rest == []
+
+
+def test_assign_in_either_order_of_stops():
+    dones = [dict(time=3.9e-9)]
+    owned, _ = tm.assign([3.1e-9, 3.4e-9], dones, 0.2e-9, 0.9e-9)
+    assert [len(items) for items in owned] == [0, 1]
+    owned, _ = tm.assign([3.4e-9, 3.1e-9], dones, 0.2e-9, 0.9e-9)
+    assert [len(items) for items in owned] == [1, 0]
+
+
+def test_assign_leaves_a_stray_done():
+    owned, rest = tm.assign([1e-9], [dict(time=0.5e-9), dict(time=3e-9)], 0.2e-9, 0.9e-9)
+    assert owned == [[]]
+    assert len(rest) == 2

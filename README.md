@@ -14,7 +14,25 @@ The proportional path is analog. The PFD's UP and DN pulses steer a trimmed curr
  fb <--------------------------------------------- divider  /2 -> 2/3 -> /2 -> /1|/2 <----------------------------------------+
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below is schematic (hand-written SPICE on the ASAP7 models, estimated wire loads, no layout) and comes from `signoff run signoff/lanclk.toml`, the run that CI makes, unless the row says otherwise. The limits are the specification's. Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Lowest frequency over bands and DAC codes | at most 2.5 GHz | 1.24 | 0.84 | 1.75 | osc |
+| Highest frequency over bands and DAC codes | at least 5.0 GHz | 10.67 | 7.62 | 14.10 | osc |
+| Least overlap of adjacent bands | at least 15 % | 53.8 | 41.7 | 66.5 | osc |
+| TDC step at the calibrated trim | 16 to 24 ps | 19.38 | 19.41 | 19.16 | tdc |
+| TDC range | at least 3.2 ns | 4.5 (top of the sweep) | 4.5 | 4.5 | tdc |
+| Divider, highest input frequency at N = 8, 12, 16 | at least 5.5 GHz | 18.2 (top of the sweep) | 18.2 | 18.2 | div |
+| Bias start from a cold supply | starts | yes | yes | yes | biasstart |
+| Bias settling after en | at most 100 ns | 20.2 ns | 29.8 ns | 14.7 ns | biasstart |
+| Whole loop locks from a 200 ps error (lock_typical, lock_corners) | locked | 1 | 1 | no figure (time-step stall) | loop |
+| Mean phase error in lock, no offset trim | at most 30 ps | 0.64 ps | 12.3 ps | no figure | loop |
+| Analog supply power at 5.0 GHz, without the logic | (power row needs the logic) | 1.16 mW | 0.95 mW | no figure | loop |
+
+The loop row (lock_typical) is held at tt only; lock_corners holds the same bench at every corner and is still open. The jitter, spur, duty-cycle, mismatch-offset, model, logic-flow and power rows are not built yet.
 
 ## Getting started
 
@@ -47,4 +65,28 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`.
 | tests/ | pytest tests of the measurement scripts and the loop deck, RTL benches, test inputs in tests/cases/ |
 | doc/ | Plan review, logic guide, design notes of each block |
 
-LOOP_SECTION
+## The loop bench
+
+The loop bench (`benches/loop.py`, bench `loop`) runs the whole loop as transistors: every analog block of circuits/ under the top level circuits/lanclk.sp, with the RTL of rtl/ inside ngspice through d_cosim and Verilator. The only XSPICE elements are the bridges at the logic's boundary and the logic itself. The bench first finds the irange, band and DAC code nearest 5.0 GHz with short runs of the oscillator side, sets kp from the measured frequency step of the proportional path (so that it corrects a tenth of the phase error each reference cycle) and ki from the measured DAC step, and corrects the DAC code for the loading of the whole deck with a pre-run. It then settles the oscillator side at those codes, starts the whole deck from those node voltages, and places the first reference edge 200 ps ahead of the first feedback edge. The run lasts 44 reference cycles.
+
+The bench prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| locked | 1 when, over the last 16 reference cycles, every reference edge at the PFD has a feedback edge within 40 ps (two TDC steps), exactly one feedback edge falls in each reference period, and the feedback frequency counted over those cycles is within 0.1 % of the reference |
+| phase_error_ps | magnitude of the mean phase error over those 16 cycles (phase_error_signed_ps keeps the sign; positive means the feedback is late) |
+| analog_power_mw | mean supply power of the analog blocks over those 16 cycles, without the logic |
+| initial_error_ps, settle_cycles, worst_error_ps | error at the first edge, first cycle from which every error stays within 40 ps, largest error in the window |
+| sim_time_ns, steps_per_ns, cpu_minutes | simulated time, accepted time steps per ns and CPU time of the main run |
+
+`power_mw` is not printed yet, because the logic's OpenSTA power is not part of it, so the power row stays pending.
+
+In the sign-off run of 2026-12-20 at tt (schematic) the bench chose irange 4, band 9, DAC code 496 after the whole-deck correction of 31 codes, kp 14 and ki 7. The error was 185.8 ps at the first edge, stayed within 40 ps from cycle 18 on, and was 12.1 ps at most over the last 16 cycles. The DAC code rose from 496 to 499 and settled at 498, so the integral path moved the right way. The main run simulated 141.6 ns at 255 accepted time steps per ns in 30.7 CPU minutes (25.4 minutes when it ran alone). At ss the loop locked too (kp 21, 12.3 ps mean error). At ff the main run stopped at 21 ns on an ngspice time-step stall, which is on the pending list.
+
+![Lock transient at tt](doc/lock_transient.png)
+
+`scripts/plot_lock.py` draws the lock transient from the per-cycle record that the bench leaves in its run folder (`make plots` after a sign-off run). doc/lock_transient.png was made that way from the run named in its title.
+
+## Design notes
+
+Each block's design, figures and design failures are in doc/design_notes/. The plan review, with the test or run that covers each finding, is doc/design_review.rst. The logic and its d_cosim interface are described in doc/logic.md.

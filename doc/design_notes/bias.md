@@ -12,11 +12,11 @@ The bias is a beta-multiplier of nmos_lvt and pmos_lvt devices. The unit diode (
 
 ## Start-up
 
-While en is high and nbias is below about 0.2 V, a skewed NOR drives an nmos_lvt device that pulls pbias down, so current flows into the unit diode and the loop leaves the zero-current state. Once nbias rises the NOR output falls and the start-up device turns off.
+While en is high and nbias is still low, a skewed NOR (weak rvt pull-up, strong slvt pull-down) drives an nmos_lvt device that pulls pbias down, so current flows into the unit diode and the loop leaves the zero-current state. Once nbias rises the NOR output falls and the start-up device turns off.
 
 ## pico filter
 
-The pico branch runs near the ICO current (a 25-fin nmos_lvt mirror into a 32-fin pmos_slvt diode), so the ICO base sources mirror it with a ratio near one. The diode gate reaches pico through 500 kohm, and pico carries 2 pF to vdd (both scaled by the corner). An RC delay from en (200 kohm and 200 fF, 40 ns) keeps a 16-fin nmos_slvt bypass on for about 30 ns at tt, so the 2 pF charges through the bypass rather than the resistor. When the bypass opens, pico has already settled and the switch charge moves it by less than 0.1 mV.
+The pico branch runs near the ICO current (a 25-fin nmos_lvt mirror into a 32-fin pmos_slvt diode), so the ICO base sources mirror it with a ratio near one. The diode gate reaches pico through 500 kohm, and pico carries 2 pF to vdd (both scaled by the corner). An RC delay from en (200 kohm and 200 fF, 40 ns) keeps a 16-fin nmos_slvt bypass on for about 30 ns at tt, so the 2 pF charges through the bypass rather than the resistor. When the bypass opens, pico has already settled, and the switch charge is small against 2 pF.
 
 ## Measured figures
 
@@ -29,6 +29,8 @@ Figures from the biasstart bench, schematic. vdd and en ramp together from zero 
 | ff (0.735 V, -40 C, passives -20 %) | 1 | 14.7 | 630 | 13.0 |
 | ss, 0.665 V, -40 C, passives +20 % | 1 | 30.6 | 329 | 6.84 |
 | ff, 0.665 V, 125 C, passives -20 % | 1 | 15.0 | 582 | 11.5 |
+
+The bias also starts when en rises after the supply. With en ramped from 40 to 60 ns in the same deck, bias_settle_ns is 11.0 at ff, 0.665 V, 125 C and 25.6 at ss, 0.665 V, -40 C (schematic).
 
 The ptdc unit current moves from 6.8 to 13 uA over these corners, which the TDC trim must cover. The bias draws about 0.35 mA at tt including the pico branch (0.25 mW).
 

@@ -32,33 +32,69 @@ The base current is two units of pico plus irange units (1, 2 and 4), where one 
 
 The proportional path steers kp units of about 3.5 uA. While UP alone is high the source current flows into vctl, while DN alone is high the sink current flows out of vctl, and otherwise both flow into a dump node. A unity-gain buffer (pmos input, 40 uA tail from pbias) and 500 fF hold the dump node at vctl. The source side is mirrored from a copy of the sink bank, so source and sink match within 1 % at kp 16.
 
-en low cuts the base current and pulls op0 low, which stops the ring. The DAC has no enable, so its current still flows into the stopped ring.
+en low cuts the base current and pulls op0 low, which stops the ring. The DAC has no enable of its own, but en low also powers the bias down and pico rises to vdd, so the DAC current stops as well. With en held low the osc netlist draws 0.23 uA at tt (schematic).
 
 ## Measured figures
 
-Figures from the osc bench (bias, ico, dac, prop idle at kp 16, restore loaded by a divider input replica and 2 fF), schematic.
+Figures from the osc bench (bias, ico, dac, prop idle at kp 16, restore loaded by a divider input replica and 2 fF), schematic. The last two columns are the crossings: ss at 0.665 V and -40 C with passives +20 % (sc), and ff at 0.665 V and 125 C with passives -20 % (fh).
 
-| Figure | tt | ss | ff | Unit |
+| Figure | tt | ss | ff | sc | fh | Unit |
+|---|---|---|---|---|---|---|
+| fmin_ghz (irange 0, band 0, DAC 0) | 1.24 | 0.84 | 1.75 | 0.71 | 1.81 | GHz |
+| fmax_ghz (irange 7, band 15, DAC 1023) | 10.67 | 7.62 | 14.10 | 8.12 | 12.04 | GHz |
+| overlap_min_pct | 53.8 | 41.7 | 66.5 | 45.7 | 65.1 | % |
+| band_step_max_pct | 11.2 | 11.8 | 9.8 | 12.6 | 9.3 | % |
+| dac_span_min_pct | 21.3 | 16.5 | 27.7 | 21.1 | 24.2 | % |
+| kico_mhz_per_ua at 5 GHz | 9.19 | 9.26 | 12.87 | 10.54 | 12.29 | MHz/uA |
+| dac_step_mhz at 5 GHz | 1.22 | 1.05 | 1.33 | 1.15 | 1.26 | MHz |
+| dac_lsb_ua at 5 GHz | 0.132 | 0.114 | 0.103 | 0.109 | 0.103 | uA |
+| ico_current_ua at 5 GHz (base plus DAC) | 336 | 311 | 257 | 287 | 241 | uA |
+| vctl_v at 5 GHz | 0.367 | 0.364 | 0.332 | 0.385 | 0.280 | V |
+| irange, band, DAC code nearest 5.0 GHz | 5, 8, 387 | 7, 11, 456 | 2, 8, 383 | 7, 11, 354 | 2, 9, 381 | |
+
+The limits of the specification (fmin_ghz at most 2.5, fmax_ghz at least 5.0, overlap_min_pct at least 15) hold at every corner and at both crossings. At ss and sc the 5 GHz point needs the top irange, so the slow corners keep band and DAC range but no irange step. One osc run takes about 2 min of CPU when it runs alone.
+
+### Doubled wire load
+
+The osc bench with wire = 2 (schematic) shows how the margins move.
+
+| Figure | tt, wire 1 | tt, wire 2 | ss, wire 1 | ss, wire 2 |
 |---|---|---|---|---|
-| fmin_ghz (irange 0, band 0, DAC 0) | 1.22 | 0.84 | 1.75 | GHz |
-| fmax_ghz (irange 7, band 15, DAC 1023) | 10.71 | 7.33 | 14.08 | GHz |
-| overlap_min_pct | 55.0 | 42.5 | 66.7 | % |
-| largest band step | 10.7 | 11.8 | 9.6 | % |
-| smallest DAC span | 21.3 | 16.8 | 27.2 | % |
-| kico_mhz_per_ua at 5 GHz | 9.24 | 9.20 | 13.09 | MHz/uA |
-| dac_step_mhz at 5 GHz | 1.22 | 1.05 | 1.35 | MHz |
-| DAC LSB current at 5 GHz | 0.132 | 0.114 | 0.103 | uA |
-| ICO current at 5 GHz (base plus DAC) | 336 | 311 | 258 | uA |
-| vctl at 5 GHz | 0.367 | 0.364 | 0.332 | V |
-| irange, band, DAC code nearest 5.0 GHz | 5, 8, 388 | 7, 11, 455 | 2, 8, 385 | |
+| fmin_ghz | 1.24 | 1.19 | 0.84 | 0.81 |
+| fmax_ghz | 10.67 | 9.30 | 7.62 | 6.44 |
+| overlap_min_pct | 53.8 | 55.3 | 41.7 | 45.8 |
+| kico_mhz_per_ua | 9.19 | 8.03 | 9.26 | 9.05 |
+| irange, band, DAC code nearest 5.0 GHz | 5, 8, 387 | 6, 8, 336 | 7, 11, 456 | 7, 12, 410 |
 
-The limits of the specification (fmin_ghz at most 2.5, fmax_ghz at least 5.0, overlap_min_pct at least 15) hold at all three corners. At ss the 5 GHz point needs the top irange, so the slow corner has band and DAC range left but no irange step. One osc run takes about 2 min 50 s of CPU at tt.
+At ss the top frequency falls from 1.52 to 1.29 times 5 GHz. An extracted ring that runs at less than 0.66 of its schematic speed would therefore miss 5 GHz at ss.
 
-At tt and 5.0 GHz (irange 5, band 8, DAC 388) the restorer output runs at 5.02 GHz with a duty cycle of 49.0 % (schematic, no mismatch). The ICO supply pin draws 0.28 mA and the other four blocks with their loads 0.75 mA, about 0.72 mW in all.
+### Proportional path
 
-The ring's incremental resistance at 5 GHz is about 300 ohm at tt (vctl moves 5 mV for 16.9 uA of DAC current). With the 300 fF decoupling capacitor and the estimated 50 fF of device load on vctl, the control node pole is near 1.5 GHz, well above 100 MHz.
+Proportional current at kp 16 with vctl held at 0.39 V, from a DC check of bias and prop (schematic). Source and sink agree within 4 % at every corner. The kp for Kico x Ip = 0.10 x 5 GHz follows from the kico_mhz_per_ua above.
 
-Proportional path at tt with vctl held at 0.39 V (schematic): 55.7 uA sourced and 56.1 uA sunk at kp 16, so one kp step is about 3.5 uA. The unit is 26 DAC LSBs, and Kico x Ip at kp 16 is 9.24 x 55.9 = 516 MHz, or 0.103 of 5 GHz.
+| Corner | Sourced (uA) | Sunk (uA) | Unit (uA) | Unit / DAC LSB | kp for 500 MHz |
+|---|---|---|---|---|---|
+| tt | 55.7 | 56.1 | 3.48 | 26 | 15.6 |
+| ss | 40.7 | 41.8 | 2.54 | 22 | 21.2 |
+| ff | 73.0 | 72.3 | 4.56 | 44 | 8.5 |
+| sc | 36.6 | 37.9 | 2.29 | 21 | 20.7 |
+| fh | 66.1 | 67.7 | 4.13 | 40 | 9.8 |
+
+### Clock and power at 5 GHz
+
+A short transient of the osc netlist with the codes nearest 5.0 GHz held constant gives the restorer duty cycle (schematic, no mismatch). With the mismatch term on, six seeds at tt gave 49.5 to 50.2 % and frequencies from 4.49 to 5.21 GHz at fixed codes.
+
+| Corner | Frequency (GHz) | clk duty (%) |
+|---|---|---|
+| tt | 5.02 | 49.8 |
+| ss | 5.02 | 48.6 |
+| ff | 5.01 | 50.4 |
+| sc | 5.00 | 49.6 |
+| fh | 5.05 | 49.9 |
+
+At tt the ICO supply pin draws 0.28 mA and the other four blocks with their loads 0.75 mA, about 0.72 mW in all.
+
+The ring's incremental resistance at 5 GHz is about 300 ohm at tt (vctl moves 5 mV for 16.9 uA of DAC current). With the 300 fF decoupling capacitor and an estimated 50 fF of device load on vctl, the control node pole lies near 1.5 GHz, well above 100 MHz.
 
 ## Simulation notes
 
@@ -68,8 +104,10 @@ Nodes with fF loads and strong drivers make ngspice stop with "Timestep too smal
 
 ## Design failures
 
-**Ring latched in phase.** With cross-coupled pairs of 8 fins (a third of the stage) the ring has a stable static state in which op[k] equals on[k] and alternate stages are high. The operating point found that state and a kick of 100 uA did not leave it (osc bench, tt, schematic). The pairs were raised to 16 fins, and a ring started in that state with a 20 uA kick oscillates within 1 ns.
+**Ring latched in phase.** With cross-coupled pairs of 8 fins (a third of the stage) the ring has a stable static state in which op[k] equals on[k] and alternate stages are high. The operating point found that state on the osc bench (tt, schematic), and a single-ended kick of 100 uA did not leave it. The pairs were raised to 16 fins. A ring started in that state with a differential kick of 20 uA then oscillates within 1 ns, where the 8-fin pairs stay latched (tt, schematic).
 
-**Stacked restorer.** A restorer with a pmos limiter in series with each latch device stopped every transient at a 5 ps step with "Timestep too small" on the node between the two devices. The limiter was removed, the latch was made weak (one lvt fin against eight slvt input fins), and the output stage was skewed to restore the duty cycle.
+**Stacked restorer.** A restorer with a pmos limiter in series with each latch device stopped transients at a 5 ps step with "Timestep too small" on the node between the two devices. The limiter was removed, the latch was made weak (one lvt fin against eight slvt input fins), and the output stage was skewed to restore the duty cycle.
 
-**Tuning range too low.** The first band plan (4.8 fF fixed, 1.1 fF unit) put 5 GHz at the top irange at tt, which leaves no range for the slow corner. The fixed capacitor was cut to 2.2 fF and the unit raised to 1.3 fF, which moved 5 GHz to irange 5 and widened the band range.
+**Tuning range too low.** With 4.8 fF fixed on every node and the stronger cross-coupled pairs, 5 GHz needed the top irange at tt (irange 7, band 8, DAC 521 on the osc bench, tt, schematic), which leaves nothing for the slow corner. The fixed capacitor was cut to 2.2 fF, which moved 5 GHz to irange 5 and widened the band range from 2.8 to 3.4 in capacitance.
+
+**Unloaded fast nodes.** The first osc runs stopped with "Timestep too small" at a 5 ps maximum step whenever the restorer switched. The dummy output of the restorer and the divider replica in the testbench had only 0.15 fF and slewed in about 1 ps. The dummy output now carries 3 fF (the clk load it copies), and the replica nodes carry 0.5 fF of next-stage gate load, after which the osc runs complete at every corner.
