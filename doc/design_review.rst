@@ -67,7 +67,7 @@ First review
      - A second whole transistor loop per corner ran past the CI budget.
      - serious
      - One loop bench per corner runs lock, hold and the 100 ps step.
-     - ``loop`` bench, one run per corner. At tt the main run took 30.7 CPU minutes for 141.6 ns in the sign-off run of 2026-12-20 (25.4 minutes alone).
+     - ``loop`` bench, one run per corner. At tt the main run took 30.7 CPU minutes for 141.6 ns in the sign-off run of 2026-12-20 and 26.5 minutes in the clean-clone CI run; that CI run took about 37 minutes.
    * - R11
      - For errors between 2.85 and 3.16 ns the start bank resampled before the holding registers loaded.
      - minor

@@ -81,7 +81,7 @@ The bench prints these figures:
 
 `power_mw` is not printed yet, because the logic's OpenSTA power is not part of it, so the power row stays pending.
 
-In the sign-off run of 2026-12-20 at tt (schematic) the bench chose irange 4, band 9, DAC code 496 after the whole-deck correction of 31 codes, kp 14 and ki 7. The error was 185.8 ps at the first edge, stayed within 40 ps from cycle 18 on, and was 12.1 ps at most over the last 16 cycles. The DAC code rose from 496 to 499 and settled at 498, so the integral path moved the right way. The main run simulated 141.6 ns at 255 accepted time steps per ns in 30.7 CPU minutes (25.4 minutes when it ran alone). At ss the loop locked too (kp 21, 12.3 ps mean error). At ff the main run stopped at 21 ns on an ngspice time-step stall, which is on the pending list.
+In the sign-off run of 2026-12-20 at tt (schematic) the bench chose irange 4, band 9, DAC code 496 after the whole-deck correction of 31 codes, kp 14 and ki 7. The error was 185.8 ps at the first edge, stayed within 40 ps from cycle 18 on, and was 12.1 ps at most over the last 16 cycles. The DAC code rose from 496 to 499 and settled at 498, so the integral path moved the right way. The main run simulated 141.6 ns at 255 accepted time steps per ns in 30.7 CPU minutes (26.5 minutes in the clean-clone CI run of the same day, whose figures were otherwise the same). The whole CI run took about 37 minutes on 8 cores, 35 of them in `signoff run`. At ss the loop locked too (kp 21, 12.3 ps mean error). At ff the main run stopped at 21 ns on an ngspice time-step stall, which is on the pending list.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
