@@ -150,8 +150,9 @@ print all
 
 def initial_conditions():
     lines = [f".ic v({name})={value:.6g}" for name, value in sorted(BIAS.items())]
-    # start the ring mid-wave with every pair apart, away from its latched state
     lines.append(".ic v(vdd)={vdd}")
+
+    # start the ring mid-wave with every pair apart, away from its latched state
     lines.append(".ic v(vctl)=0.35 v(op0)=0 v(op1)=0 v(op2)=0.35 v(op3)=0.35 v(on0)=0.35 v(on1)=0.35 v(on2)=0 v(on3)=0")
     return "\n".join(lines)
 
@@ -349,7 +350,8 @@ def loop_deck(preset, stop, ref_delay, voltages, ref_on=True):
     supply = float(env["SIGNOFF_VDD"])
     code = ("(" + "+".join(f"v(therm{i})" for i in range(31)) + f")*32/{supply}+("
             + "+".join(f"v(bin{i})*{1 << i}" for i in range(5)) + f")/{supply}")
-    # name the supply avdd: a node called vdd two subcircuits deep is replaced by the parameter vdd
+    # name the supply avdd: ngspice replaced a supply node called vdd, passed into lanclk,
+    # by the corner parameter vdd in its expanded netlist
     deck = header(upper_levels()).replace("vdd vdd 0 {vdd}", "vdd avdd 0 {vdd}")
     return deck + f"""
 {source}
@@ -413,6 +415,8 @@ def main():
     log(f"preset {preset}, DAC step {slope / 1e6:.3f} MHz, {f0 / 1e9:.4f} GHz")
 
     # correct the DAC code for what the whole deck adds to the oscillator side
+    if not os.path.exists(LOGIC):
+        raise SystemExit(f"loop: {LOGIC} is missing; run make first")
     f_rest, _ = frequency(folder, "rest_kp", irange=irange, band=band, dac=dac, kp=kp)
     f_down, _ = frequency(folder, "down_kp", irange=irange, band=band, dac=dac, kp=kp, dn=1)
     for attempt in range(2):
@@ -424,6 +428,9 @@ def main():
         if step == 0:
             break
         dac = min(max(dac + step, 0), 1023)
+
+    # keep the last pre-run's state and edge: a last step of a few codes moves the first
+    # feedback edge by well under 1 ps
     preset["dac"] = dac
 
     # run the loop from a 200 ps phase error
