@@ -1,6 +1,6 @@
 Bias start-up from a supply ramp
 
-.param wire=1 mismatch=0
+.param mismatch=0
 .options method=trap
 
 * ramp supply and enable together from zero

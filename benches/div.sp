@@ -1,5 +1,5 @@
 Divider speed testbench
-.param wire=1 mismatch=0
+.param mismatch=0
 
 * set the supplies, the divider on its own
 vdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 Oscillator tuning range over irange, band and DAC code
 
-.param wire=1 mismatch=0
+.param mismatch=0
 .options method=trap
 
 * supply the blocks, ICO on its own source

@@ -1,5 +1,5 @@
 PFD functional testbench
-.param wire=1 mismatch=0
+.param mismatch=0
 .param tref=3.2n
 
 * set the supplies and the enable

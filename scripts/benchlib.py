@@ -1,0 +1,81 @@
+"""Environment, logging and ngspice runs of the command benches"""
+
+import os
+import re
+import subprocess
+import time
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+NAMES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+
+
+class StallError(RuntimeError):
+    """ngspice stopped on a time step that fell too small."""
+
+
+class Bench:
+    def __init__(self, tag, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in NAMES if not environ.get(name)]
+        if missing:
+            raise SystemExit(f"{tag}: not run by signoff, missing {', '.join(missing)}")
+        self.tag = tag
+        self.header_file = environ["SIGNOFF_HEADER"]
+        self.netlist = environ["SIGNOFF_NETLIST"]
+        self.folder = environ["SIGNOFF_DIR"]
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.corner = environ.get("SIGNOFF_CORNER", "?")
+        self.cpu = 0.0
+
+    def log(self, message):
+        print(f"[{self.tag}] {message}", flush=True)
+
+    def includes(self, cells=()):
+        """Include signoff's netlist and every listed level that it does not hold."""
+        with open(self.netlist) as handle:
+            text = handle.read().lower()
+        lines = [f".include {self.header_file}", f".include {self.netlist}"]
+        for cell in cells:
+            if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.MULTILINE):
+                lines.append(f".include {os.path.join(ROOT, 'circuits', cell + '.sp')}")
+        return "\n".join(lines) + "\n.param mismatch=0\n"
+
+    def spiceinit(self, path):
+        source = os.path.join(os.path.dirname(self.header_file), ".spiceinit")
+        if os.path.exists(source):
+            with open(source) as handle:
+                text = handle.read()
+        else:
+            pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+            text = f"set ng_nomodcheck\nset norefvalue\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
+        with open(os.path.join(path, ".spiceinit"), "w") as handle:
+            handle.write("set num_threads=1\n" + text)
+
+    def run(self, name, deck):
+        """Run one deck in its own folder; return the folder and the log.
+
+        A time-step stall raises StallError, so that a caller can retry with a
+        smaller step; any other ngspice error ends the bench.
+        """
+        path = os.path.join(self.folder, name)
+        os.makedirs(path, exist_ok=True)
+        with open(os.path.join(path, "run.sp"), "w") as handle:
+            handle.write(deck)
+        self.spiceinit(path)
+        started = time.time()
+        before = os.times().children_user + os.times().children_system
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=path, capture_output=True, text=True)
+        used = os.times().children_user + os.times().children_system - before
+        self.cpu += used
+        text = result.stdout + result.stderr
+        with open(os.path.join(path, "run.log"), "w") as handle:
+            handle.write(text)
+        lines = text.lower().splitlines()
+        if any("timestep too small" in line for line in lines):
+            self.log(f"{name}: time step too small after {time.time() - started:.0f} s")
+            raise StallError(path)
+        bad = [line for line in lines if "error" in line or "aborted" in line]
+        if result.returncode != 0 or bad:
+            raise SystemExit(f"{self.tag}: ngspice failed in {path}: {(bad or [result.returncode])[0]}")
+        self.log(f"{name}: {time.time() - started:.0f} s, {used / 60:.2f} CPU minutes")
+        return path, text
