@@ -7,6 +7,9 @@ module integ_acc (
     input  logic               run,
     input  logic [9:0]         preset,
     input  logic [7:0]         ki,
+    input  logic               freeze,
+    input  logic               load,
+    input  logic [9:0]         load_code,
     input  logic               valid,
     input  logic signed [11:0] error,
     output logic [9:0]         code,
@@ -42,13 +45,15 @@ module integ_acc (
     assign sum = $signed({2'b00, acc}) + product;
     assign sum_low = sum[Width-1:0];
 
-    // Load the preset or saturate the sum
+    // Load, hold or saturate the sum
     // The accumulator starts, and saturates, half an LSB above a whole code
     // so that the code moves after about the same error in either direction.
     always_comb begin
         if (!run)
             acc_next = {preset, Half[Fraction-1:0]};
-        else if (!valid)
+        else if (load)
+            acc_next = {load_code, Half[Fraction-1:0]};
+        else if (freeze || !valid)
             acc_next = acc;
         else if (sum < $signed({2'b00, Half}))
             acc_next = Half;

@@ -6,13 +6,15 @@ module tdc_decode (
     input  logic               clk_ref,
     input  logic               rst_n,
     input  logic [41:0]        raw,
+    input  logic               restart,
     output logic               valid,
     output logic signed [11:0] error,
     output logic [7:0]         start_code,
     output logic [7:0]         stop_code,
     output logic [7:0]         delta,
     output logic               sign,
-    output logic [7:0]         magnitude
+    output logic [7:0]         magnitude,
+    output logic [7:0]         period_steps
 );
 
     localparam logic [7:0] StopDelay = 8'd2;
@@ -53,7 +55,9 @@ module tdc_decode (
         end else begin
             toggle_sync <= toggle;
             toggle_seen <= toggle_sync;
-            if (fresh && discard != 2'd0)
+            if (restart)
+                discard <= 2'd2;
+            else if (fresh && discard != 2'd0)
                 discard <= discard - 2'd1;
         end
     end
@@ -83,6 +87,11 @@ module tdc_decode (
     // Subtract the codes
     assign delta = stop_code - start_code;
     assign sign  = result[40];
+
+    // Read a calibration period without the clamp
+    // In cal mode start and stop are two reference edges, so the count can
+    // pass the 140-step window and its wrap is left to the sequencer.
+    assign period_steps = delta - StopDelay;
 
     // Remove stop delay and clamp
     always_comb begin
