@@ -3,7 +3,11 @@
 LOGIC_SAVED_GOAL := $(.DEFAULT_GOAL)
 
 LOGIC_BUILD     := build/logic
-LOGIC_RTL       := rtl/reset_sync.sv rtl/tdc_bank.sv rtl/tdc_decode.sv rtl/integ_acc.sv rtl/lanclk_logic.sv
+LOGIC_RTL       := rtl/lanclk_pkg.sv rtl/reset_sync.sv rtl/cdc_handshake.sv rtl/tdc_bank.sv \
+                   rtl/tdc_decode.sv rtl/integ_acc.sv rtl/fb_count.sv rtl/ref_watch.sv \
+                   rtl/lock_detect.sv rtl/prop_trim.sv rtl/startup_seq.sv rtl/apb_regs.sv \
+                   rtl/lanclk_checks.sv rtl/lanclk_logic.sv
+LOGIC_COSIM     := $(LOGIC_RTL) rtl/cosim/lanclk_cosim.sv
 LOGIC_DECODE    := rtl/tdc_bank.sv rtl/tdc_decode.sv
 LOGIC_VERILATOR ?= verilator
 LOGIC_IVERILOG  ?= iverilog
@@ -29,15 +33,15 @@ $(LOGIC_BUILD)/tdc_decode_cli: $(LOGIC_DECODE) rtl/cosim/tdc_decode_cli.cpp mk/l
 # Shared library for d_cosim
 # vlnggen takes its shim from the first folder on sourcepath that holds one,
 # so a folder with the wide-port shim and the kit's headers is put first.
-$(LOGIC_BUILD)/lanclk_logic.so: $(LOGIC_RTL) rtl/cosim/verilator_shim.cpp mk/logic.mk
+$(LOGIC_BUILD)/lanclk_logic.so: $(LOGIC_COSIM) rtl/cosim/verilator_shim.cpp mk/logic.mk
 	rm -rf $(LOGIC_BUILD)/cosim
 	mkdir -p $(LOGIC_BUILD)/cosim/shim
 	cp rtl/cosim/verilator_shim.cpp $(LOGIC_BUILD)/cosim/shim/
 	ln -s $(LOGIC_SHIM_SRC)/ngspice $(LOGIC_BUILD)/cosim/shim/ngspice
 	ln -s $(LOGIC_SHIM_SRC)/verilator_main.cpp $(LOGIC_BUILD)/cosim/shim/verilator_main.cpp
 	echo 'set sourcepath = ( $(abspath $(LOGIC_BUILD)/cosim/shim) $$sourcepath )' > $(LOGIC_BUILD)/cosim/.spiceinit
-	cd $(LOGIC_BUILD)/cosim && $(LOGIC_NGSPICE) $(LOGIC_VLNGGEN) -- -Wall -Wno-PINCONNECTEMPTY --top-module lanclk_logic \
-	    --CFLAGS "$(LOGIC_CFLAGS)" $(abspath $(LOGIC_RTL)) < /dev/null > vlnggen.log 2>&1 \
+	cd $(LOGIC_BUILD)/cosim && $(LOGIC_NGSPICE) $(LOGIC_VLNGGEN) -- -Wall -Wno-PINCONNECTEMPTY --top-module lanclk_cosim \
+	    --CFLAGS "$(LOGIC_CFLAGS)" $(abspath $(LOGIC_COSIM)) < /dev/null > vlnggen.log 2>&1 \
 	    || { cat vlnggen.log; exit 1; }
 	@# vlnggen names the library after a .v source, and the sources are .sv
 	@library=$$(find $(LOGIC_BUILD)/cosim -maxdepth 1 -name '*.so'); \

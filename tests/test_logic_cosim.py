@@ -16,14 +16,18 @@ RESET_RELEASE = 7.0e-9
 DONE_AFTER_EDGE = 0.5e-9
 STOP_TIME = 45e-9
 
+DIN_BITS = 86
+DOUT_BITS = 63
 DIN_FIELDS = {
-    "band": (44, 4),
-    "irange": (48, 3),
-    "dac": (51, 10),
-    "kp": (61, 5),
-    "ki": (66, 8),
-    "div_sel": (74, 2),
-    "tdc_trim": (76, 5),
+    "manual": (46, 1),
+    "div_sel": (47, 2),
+    "band": (49, 4),
+    "irange": (53, 3),
+    "dac": (56, 10),
+    "kp": (66, 5),
+    "ki": (71, 8),
+    "tdc_range": (79, 2),
+    "tdc_trim": (81, 5),
 }
 DOUT_FIELDS = {
     "bin": (31, 5),
@@ -31,10 +35,19 @@ DOUT_FIELDS = {
     "irange": (40, 3),
     "kp": (43, 5),
     "div_sel": (48, 2),
-    "tdc_trim": (50, 5),
-    "en": (55, 1),
+    "tdc_range": (50, 2),
+    "tdc_trim": (52, 5),
+    "en": (57, 1),
+    "pfd_en": (58, 1),
+    "force_up": (59, 1),
+    "clk_en": (60, 1),
+    "tdc_cal": (61, 1),
+    "locked": (62, 1),
 }
-PRESET = {"band": 9, "irange": 5, "dac": 500, "kp": 19, "ki": 8, "div_sel": 2, "tdc_trim": 21}
+PRESET = {"manual": 1, "band": 9, "irange": 5, "dac": 500, "kp": 19, "ki": 8, "div_sel": 2,
+          "tdc_range": 1, "tdc_trim": 21}
+# Manual mode from the strap: the PFD, bias and output run, the rest idles
+CONTROLS = {"en": 1, "pfd_en": 1, "force_up": 0, "clk_en": 1, "tdc_cal": 0, "locked": 0}
 
 
 def raw_word(start_code, stop_code, sign):
@@ -53,7 +66,7 @@ def raw_word(start_code, stop_code, sign):
 
 def din_nodes(raw):
     nodes = []
-    for bit in range(81):
+    for bit in range(DIN_BITS):
         if bit == 0:
             name = "d_ref"
         elif bit == 1:
@@ -62,6 +75,8 @@ def din_nodes(raw):
             name = "d_done"
         elif bit < 43:
             name = "hi" if raw >> (bit - 2) & 1 else "lo"
+        elif bit in (44, 45):
+            name = "lo"
         else:
             name = None
             for field, (lsb, width) in DIN_FIELDS.items():
@@ -80,9 +95,9 @@ def field_source(name, lsb, width):
 
 
 def build_deck(raw):
-    outputs = " ".join(f"o{bit}" for bit in range(55, -1, -1))
-    digital = " ".join(f"o{bit}" for bit in range(56))
-    analog = " ".join(f"out{bit}" for bit in range(56))
+    outputs = " ".join(f"o{bit}" for bit in range(DOUT_BITS - 1, -1, -1))
+    digital = " ".join(f"o{bit}" for bit in range(DOUT_BITS))
+    analog = " ".join(f"out{bit}" for bit in range(DOUT_BITS))
     therm = " + ".join(f"v(out{bit})" for bit in range(31))
     bin_terms = " + ".join(f"{1 << k}*v(out{31 + k})" for k in range(5))
 
@@ -182,13 +197,13 @@ def ngspice_ready():
 
 
 def check_presets(figures):
-    expected = dict(PRESET, therm=PRESET["dac"] >> 5, bin=PRESET["dac"] & 31, en=1)
-    del expected["ki"]
+    expected = dict(PRESET, therm=PRESET["dac"] >> 5, bin=PRESET["dac"] & 31, **CONTROLS)
+    del expected["ki"], expected["manual"]
     for name, value in expected.items():
         for when in ("start", "reset"):
             got = as_code(figures[f"{name}_{when}"])
-            print(f"  {name} at {when}: {got} (preset {value})")
-            assert got == value, f"{name} shows {got} during reset, preset is {value}"
+            print(f"  {name} at {when}: {got} (expected {value})")
+            assert got == value, f"{name} shows {got} during reset, expected {value}"
 
 
 @pytest.mark.parametrize("sign", [1, 0], ids=["positive", "negative"])
