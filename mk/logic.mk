@@ -49,9 +49,10 @@ $(LOGIC_BUILD)/lanclk_logic.so: $(LOGIC_COSIM) rtl/cosim/verilator_shim.cpp mk/l
 	cp "$$library" $@
 
 # RTL benches
-$(LOGIC_BUILD)/tb_%.vvp: tests/logic/tb_%.sv $(LOGIC_RTL)
+$(LOGIC_BUILD)/tb_%.vvp: tests/logic/tb_%.sv $(LOGIC_COSIM)
 	@mkdir -p $(LOGIC_BUILD)
-	$(LOGIC_IVERILOG) -g2012 -Wall -o $@ -s tb_$* $< $(LOGIC_RTL)
+	$(LOGIC_IVERILOG) -g2012 -Wall -Wno-sensitivity-entire-vector -o $@ -s tb_$* $< $(LOGIC_COSIM) \
+	    2> $(LOGIC_BUILD)/tb_$*.compile.log || { cat $(LOGIC_BUILD)/tb_$*.compile.log; exit 1; }
 
 test-logic: $(LOGIC_BENCHES:%=$(LOGIC_BUILD)/%.vvp) $(LOGIC_BUILD)/tdc_decode_cli $(LOGIC_BUILD)/lanclk_logic.so
 	@passed=0; failed=0; \

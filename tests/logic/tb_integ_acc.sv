@@ -22,6 +22,9 @@ module tb_integ_acc;
     logic               run = 0;
     logic [9:0]         preset = 10'd512;
     logic [7:0]         ki = 8'd8;
+    logic               freeze = 0;
+    logic               load = 0;
+    logic [9:0]         load_code = '0;
     logic               valid = 0;
     logic signed [11:0] error = '0;
     logic [9:0]         code;
@@ -29,15 +32,18 @@ module tb_integ_acc;
     logic [4:0]         bin;
 
     integ_acc dut (
-        .clk_ref (clk_ref),
-        .run     (run),
-        .preset  (preset),
-        .ki      (ki),
-        .valid   (valid),
-        .error   (error),
-        .code    (code),
-        .therm   (therm),
-        .bin     (bin)
+        .clk_ref   (clk_ref),
+        .run       (run),
+        .preset    (preset),
+        .ki        (ki),
+        .freeze    (freeze),
+        .load      (load),
+        .load_code (load_code),
+        .valid     (valid),
+        .error     (error),
+        .code      (code),
+        .therm     (therm),
+        .bin       (bin)
     );
 
     always #(Period / 2) clk_ref = ~clk_ref;
@@ -165,12 +171,41 @@ module tb_integ_acc;
         check(code == 10'd700, $sformatf("code %0d moved without a result", code));
     endtask
 
+    task automatic test_freeze_and_load;
+        $display("freeze and load");
+        restart(400);
+        freeze = 1;
+        apply(255, 1120, 4);
+        check(code == 10'd400, $sformatf("frozen code moved to %0d", code));
+        freeze = 0;
+        apply(8, 256, 1);
+        check(code == 10'd401, $sformatf("after the freeze: code %0d", code));
+
+        // A load wins over a result in the same cycle
+        @(negedge clk_ref);
+        load = 1;
+        load_code = 10'd123;
+        valid = 1;
+        error = 12'sd1120;
+        @(posedge clk_ref);
+        #10 load = 0;
+        valid = 0;
+        $display("  loaded %0d", code);
+        check(code == 10'd123 && therm == thermometer_of(3) && bin == 5'd27,
+              $sformatf("load: code %0d therm %b bin %0d", code, therm, bin));
+        apply(8, -128, 1);
+        check(code == 10'd123, $sformatf("half an LSB down after a load: code %0d", code));
+        apply(8, -1, 1);
+        check(code == 10'd122, $sformatf("just over half an LSB down after a load: code %0d", code));
+    endtask
+
     initial begin
         test_thermometer();
         test_saturation();
         test_symmetry();
         test_resolution();
         test_hold();
+        test_freeze_and_load();
         if (failures == 0)
             $display("PASS tb_integ_acc: %0d checks", checks);
         else

@@ -18,17 +18,17 @@ module tb_lanclk_logic;
         end
     endtask
 
-    logic [80:0] din;
-    logic [55:0] dout;
+    logic [85:0] din;
+    logic [62:0] dout;
 
-    lanclk_logic dut (
+    lanclk_cosim dut (
         .din  (din),
         .dout (dout)
     );
 
     // Input fields
     logic        clk_ref = 0;
-    logic        rst_n = 0;
+    logic        rst_n;
     logic [41:0] raw = '0;
     logic [3:0]  band = 4'd9;
     logic [2:0]  irange = 3'd5;
@@ -36,10 +36,13 @@ module tb_lanclk_logic;
     logic [4:0]  kp = 5'd19;
     logic [7:0]  ki = 8'd8;
     logic [1:0]  div_sel = 2'd2;
+    logic [1:0]  tdc_range = 2'd1;
     logic [4:0]  tdc_trim = 5'd21;
     bit          clock_on = 0;
 
-    assign din = {tdc_trim, div_sel, ki, kp, dac, irange, band, raw, rst_n, clk_ref};
+    // Strap manual mode with fb and the count tap idle
+    assign din = {tdc_trim, tdc_range, ki, kp, dac, irange, band, div_sel, 1'b1, 1'b0, 1'b0, raw,
+                  rst_n, clk_ref};
 
     always #(Period / 2) if (clock_on) clk_ref = ~clk_ref;
 
@@ -61,8 +64,9 @@ module tb_lanclk_logic;
     task automatic check_presets(input string when);
         check(!$isunknown(dout), $sformatf("%s: unknown output bits %b", when, dout));
         check(dout[39:36] == band && dout[42:40] == irange && dout[47:43] == kp
-              && dout[49:48] == div_sel && dout[54:50] == tdc_trim && dout[55] == 1'b1,
-              $sformatf("%s: fields %b", when, dout[55:36]));
+              && dout[49:48] == div_sel && dout[51:50] == tdc_range && dout[56:52] == tdc_trim
+              && dout[62:57] == 6'b001011,
+              $sformatf("%s: fields %b", when, dout[62:36]));
         check(is_thermometer() && dac_code() == int'(dac),
               $sformatf("%s: dac code %0d, preset %0d", when, dac_code(), dac));
     endtask
@@ -85,9 +89,16 @@ module tb_lanclk_logic;
         #150 raw[41] = 1'b0;
     endtask
 
+    // Assert reset from unknown, as a power-on reset does
+    // The fb domain has no clock here, so only this edge resets it.
+    initial begin
+        rst_n = 1'bx;
+        #1 rst_n = 0;
+    end
+
     task automatic test_reset;
         $display("preset fields during reset");
-        #1;
+        #2;
         check_presets("before any clock");
         clock_on = 1;
         repeat (3) @(posedge clk_ref);
@@ -102,9 +113,9 @@ module tb_lanclk_logic;
         band = 4'd9;
         kp = 5'd19;
         #10;
-        $display("  dac %0d, band %0d, irange %0d, kp %0d, div_sel %0d, trim %0d, en %0d",
-                 dac_code(), dout[39:36], dout[42:40], dout[47:43], dout[49:48], dout[54:50],
-                 dout[55]);
+        $display("  dac %0d, band %0d, irange %0d, kp %0d, div_sel %0d, range %0d, trim %0d, controls %b",
+                 dac_code(), dout[39:36], dout[42:40], dout[47:43], dout[49:48], dout[51:50],
+                 dout[56:52], dout[62:57]);
     endtask
 
     // Release reset through the synchroniser

@@ -40,18 +40,22 @@ module tb_tdc_decode;
     logic signed [11:0] error;
     logic [7:0]         start_code, stop_code, delta, magnitude;
     logic               sign;
+    logic               restart = 0;
+    logic [7:0]         period_steps;
 
     tdc_decode decode (
-        .clk_ref    (clk_ref),
-        .rst_n      (rst_n),
-        .raw        (raw),
-        .valid      (valid),
-        .error      (error),
-        .start_code (start_code),
-        .stop_code  (stop_code),
-        .delta      (delta),
-        .sign       (sign),
-        .magnitude  (magnitude)
+        .clk_ref      (clk_ref),
+        .rst_n        (rst_n),
+        .raw          (raw),
+        .restart      (restart),
+        .valid        (valid),
+        .error        (error),
+        .start_code   (start_code),
+        .stop_code    (stop_code),
+        .delta        (delta),
+        .sign         (sign),
+        .magnitude    (magnitude),
+        .period_steps (period_steps)
     );
 
     always #(Period / 2) clk_ref = ~clk_ref;
@@ -229,6 +233,8 @@ module tb_tdc_decode;
                   $sformatf("codes %0d %0d %0d, expected %0d %0d %0d", start_code, stop_code,
                             delta, start, stop, d));
             check(sign == positive[0], $sformatf("sign %0d for %0d", sign, positive));
+            check(period_steps == 8'(d - 2),
+                  $sformatf("d %0d: period read %0d, expected %0d", d, period_steps, 8'(d - 2)));
             check(magnitude == 8'(magnitude_of(d)),
                   $sformatf("d %0d: magnitude %0d, expected %0d", d, magnitude, magnitude_of(d)));
             check(int'(error) == error_of(d, positive[0]),
@@ -331,6 +337,39 @@ module tb_tdc_decode;
         end
     endtask
 
+    // Calibration reads past the clamp and across the wrap
+    task automatic test_period;
+        $display("calibration reads, unclamped");
+        test_period_case(10, 172, 160);
+        test_period_case(200, 106, 160);
+        test_period_case(0, 250, 248);
+        test_period_case(30, 31, 255);
+    endtask
+
+    task automatic test_period_case(input int start, input int stop, input int expected);
+        strobe(word(start, stop, 1'b1), 500);
+        @(posedge clk_ref);
+        #10;
+        $display("  start %3d stop %3d: %0d steps", start, stop, period_steps);
+        check(valid && int'(period_steps) == expected,
+              $sformatf("start %0d stop %0d: %0d steps, expected %0d", start, stop, period_steps, expected));
+    endtask
+
+    // A restart discards the next two results
+    task automatic test_restart;
+        $display("restart discards two results");
+        @(negedge clk_ref);
+        restart = 1;
+        @(negedge clk_ref);
+        restart = 0;
+        for (int n = 0; n < 3; n++) begin
+            strobe(word(0, 20, 1'b1), 400);
+            @(posedge clk_ref);
+            #1;
+            check(valid == (n == 2), $sformatf("result %0d after restart: valid %0d", n, valid));
+        end
+    endtask
+
     initial begin
         rst_n = 0;
         test_phase_states();
@@ -338,6 +377,8 @@ module tb_tdc_decode;
         report_rows();
         test_codes();
         test_corners();
+        test_period();
+        test_restart();
         test_discard();
         test_stream(450);
         test_stream(3000);
