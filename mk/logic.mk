@@ -16,7 +16,8 @@ LOGIC_NGSPICE   ?= ngspice
 LOGIC_VLNGGEN   ?= /usr/local/share/ngspice/scripts/vlnggen
 LOGIC_SHIM_SRC  ?= $(dir $(LOGIC_VLNGGEN))src
 LOGIC_CFLAGS    := -O2
-LOGIC_BENCHES   := tb_tdc_decode tb_integ_acc tb_lanclk_logic
+LOGIC_BENCHES   := tb_tdc_decode tb_integ_acc tb_fb_count tb_lock_detect tb_ref_watch tb_apb_regs \
+                   tb_startup_seq tb_lanclk_logic
 
 .PHONY: logic test-logic
 
@@ -51,7 +52,7 @@ $(LOGIC_BUILD)/lanclk_logic.so: $(LOGIC_COSIM) rtl/cosim/verilator_shim.cpp mk/l
 # RTL benches
 $(LOGIC_BUILD)/tb_%.vvp: tests/logic/tb_%.sv $(LOGIC_COSIM)
 	@mkdir -p $(LOGIC_BUILD)
-	$(LOGIC_IVERILOG) -g2012 -Wall -Wno-sensitivity-entire-vector -o $@ -s tb_$* $< $(LOGIC_COSIM) \
+	$(LOGIC_IVERILOG) -g2012 -Wall -Wno-sensitivity-entire-vector -o $@ -s tb_$* $(LOGIC_COSIM) $< \
 	    2> $(LOGIC_BUILD)/tb_$*.compile.log || { cat $(LOGIC_BUILD)/tb_$*.compile.log; exit 1; }
 
 test-logic: $(LOGIC_BENCHES:%=$(LOGIC_BUILD)/%.vvp) $(LOGIC_BUILD)/tdc_decode_cli $(LOGIC_BUILD)/lanclk_logic.so

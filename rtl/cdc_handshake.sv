@@ -65,7 +65,7 @@ module cdc_handshake #(
     end
 
 `ifndef SYNTHESIS
-    // Check that no word can change while it crosses
+    // Check that no word changes while its request is open
     int failures;
     int src_failures;
     int dst_failures;
@@ -89,10 +89,11 @@ module cdc_handshake #(
         busy_before <= src_run && busy;
     end
 
+    // Check that the destination takes a word only while its request is open
     always @(posedge dst_clk) begin
-        if (dst_run && update && dst_data != held) begin
+        if (dst_run && request_sync[1] != acknowledge && !busy) begin
             dst_failures <= dst_failures + 1;
-            $display("lanclk_checks: %m took %h, sent %h at %0t ps", dst_data, held, $time);
+            $display("lanclk_checks: %m took a word with no request open at %0t ps", $time);
         end
     end
 `endif

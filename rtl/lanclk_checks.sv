@@ -47,8 +47,11 @@ module lanclk_checks
     always @(posedge clk_ref) begin
         if (run) begin
             // Check that codes stay in range
-            if ($isunknown({therm, bin, dac_code, div_sel, kp, pfd_en, locked, error, state}))
-                fail("unknown output or state bit");
+            // Icarus 13 gives $isunknown true for some wide concatenations
+            // without an unknown bit, so the reduction is used instead.
+            if ((^{therm, bin, dac_code, div_sel, kp, pfd_en, locked, error, state}) === 1'bx)
+                fail($sformatf("unknown bit in therm %b bin %b code %b div_sel %b kp %b pfd_en %b locked %b error %b state %b",
+                               therm, bin, dac_code, div_sel, kp, pfd_en, locked, error, state));
             else begin
                 if ((therm & (therm + 31'd1)) != '0)
                     fail($sformatf("therm %b is no thermometer", therm));
