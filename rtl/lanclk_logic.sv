@@ -289,7 +289,7 @@ module lanclk_logic
     assign kp        = run ? seq_kp : settings.kp;
     assign div_sel   = run ? seq_div_sel : (settings.n_sel == 2'd3) ? 2'd0 : settings.n_sel;
     assign locked    = run & locked_q & ~ref_lost_now;
-    assign error     = (ref_lost_now | ref_missing) ? ErrorRefLost : run ? seq_error : ErrorNone;
+    assign error     = (ref_lost_now | (ref_missing & rst_n)) ? ErrorRefLost : run ? seq_error : ErrorNone;
 
 `ifndef SYNTHESIS
     // Count assertion failures for the benches
