@@ -23,7 +23,7 @@ def test_known_counts_each_snapshot():
 
 def test_clean_log_counts_zero():
     lines = (CASES / "logic_reset_known.log").read_text().splitlines()
-    clean = [re.sub(r"[xz]+$", lambda bits: "0" * len(bits.group(0)), line) for line in lines]
+    clean = [re.sub(r"\S+$", lambda bits: re.sub("[xz]", "0", bits.group(0)), line) for line in lines]
     assert reset_bench.count_unknown("\n".join(clean), "after") == 0
 
 
