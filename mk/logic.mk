@@ -17,7 +17,7 @@ LOGIC_VLNGGEN   ?= /usr/local/share/ngspice/scripts/vlnggen
 LOGIC_SHIM_SRC  ?= $(dir $(LOGIC_VLNGGEN))src
 LOGIC_CFLAGS    := -O2
 LOGIC_BENCHES   := tb_tdc_decode tb_integ_acc tb_fb_count tb_lock_detect tb_ref_watch tb_apb_regs \
-                   tb_startup_seq tb_lanclk_logic
+                   tb_startup_seq tb_sequence tb_lanclk_logic
 
 .PHONY: logic test-logic
 
