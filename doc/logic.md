@@ -1,24 +1,148 @@
 # Loop logic
 
-The loop logic turns each TDC measurement into a step of the 10-bit DAC code that drives the integral path. It is synthesisable SystemVerilog in rtl/, clocked by the reference clock clk_ref (the refbuf output) and by the TDC's done strobe. In the loop deck it runs inside ngspice as one d_cosim instance, built by Verilator through ngspice's vlnggen script.
+The loop logic starts the PLL from a cold supply, calibrates the TDC, finds the oscillator's range and band, trims the loop gains and then closes the digital integral path. In lock it tracks slow drift by band hops and watches the reference. It is synthesisable SystemVerilog in rtl/, clocked mainly by the reference clock clk_ref (the refbuf output). The divider's count tap, fb and the TDC's done strobe clock small domains of their own, and the registers run on the APB clock pclk. In the loop deck the logic runs inside ngspice as one d_cosim instance, built by Verilator through ngspice's vlnggen script.
 
 | Module | Clock | Job |
 |---|---|---|
-| lanclk_logic | clk_ref | Top for the loop run: unpacks din, packs dout, passes the preset fields through |
-| reset_sync | clk_ref | Releases the internal reset (run) on the second clk_ref rising edge after rst_n rises |
-| tdc_decode | done, clk_ref | Holding registers, crossing to clk_ref, discard of the first two results, error in eighths of a step |
+| lanclk_logic | clk_ref | Product top: straps, reset, output selection during reset |
+| startup_seq | clk_ref | Bias wait, TDC calibration, range and band search, trim, acquisition, lock, band hops, error codes |
+| fb_count | clk_ref, count | Counts the divider tap in its own domain inside a window of clk_ref cycles and hands the count back |
+| prop_trim | clk_ref | kp, ki and the band hop in DAC codes, from three counts and the calibrated TDC step |
+| lock_detect | clk_ref | Lock and loss of lock from the decoded TDC error |
+| ref_watch | fb | Flags a missing reference after 16 fb cycles without a reference toggle |
+| apb_regs | pclk | Register map, request and acknowledge crossings, pclk watch of the reference |
+| cdc_handshake | both | Request and acknowledge crossing of one multi-bit word |
+| tdc_decode | done, clk_ref | Holding registers, crossing to clk_ref, discard of the first two results, error in eighths of a step, calibration read |
 | tdc_bank | none | Phase state, glitch compensation and 8-bit code of one TDC bank |
-| integ_acc | clk_ref | Accumulator, saturation, thermometer and binary DAC outputs |
+| integ_acc | clk_ref | Accumulator with freeze and load, saturation, thermometer and binary DAC outputs |
+| reset_sync | clk_ref, pclk | Releases the internal reset on the second clock edge after the reset input rises |
+| lanclk_checks | clk_ref | Assertions, simulation only |
+| lanclk_cosim | clk_ref | d_cosim wrapper with one input and one output vector (rtl/cosim/) |
 
-The start-up sequencer, band and range search, TDC and gain trims, lock detection, reference watch and APB registers are not built yet. Until they are, band, irange, kp, div_sel and tdc_trim follow the preset fields and en is held at 1, which is the manual mode of the register map.
+## Ports
 
-## Normal operation
+| Port | Direction | Meaning |
+|---|---|---|
+| clk_ref | in | Reference clock, 312.5 MHz |
+| rst_n | in | Asynchronous power-on reset, active low |
+| raw[41:0] | in | tdcsample outputs, raw[41] = done, raw[40] = sign |
+| fb, count | in | Divider output and its count tap (f_ico/2) |
+| pclk, presetn, psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | APB slave |
+| prdata[31:0], pready, pslverr | out | APB slave |
+| strap_manual, strap_n_sel, strap_band, strap_irange, strap_dac, strap_kp, strap_ki, strap_tdc_range, strap_tdc_trim | in | Reset values of the register map, strap_manual selects manual mode |
+| en | out | Bias, ICO and TDC ring enable |
+| pfd_en | out | PFD enable, low holds both PFD flip-flops reset |
+| force_up | out | Holds UP high and DN low for the gain trim |
+| clk_en | out | Output buffer enable, raised at the first lock |
+| tdc_cal | out | TDC calibration mode, start and stop from two reference edges |
+| tdc_range[1:0], tdc_trim[4:0] | out | TDC ring coarse range and fine trim |
+| band[3:0], irange[2:0] | out | ICO band and current range |
+| therm[30:0], bin[4:0] | out | DAC code, five thermometer MSBs and five binary LSBs |
+| kp[4:0] | out | Proportional path current |
+| div_sel[1:0] | out | 0 for N = 8, 1 for N = 12, 2 for N = 16 |
+| locked | out | Lock flag |
+| error[2:0] | out | Error code (table below) |
 
-While rst_n is low, dout shows the preset fields and the preset DAC code, with en = 1. This holds from time zero, before the first clk_ref edge. After run is released, every TDC result is decoded to a signed error e and the accumulator adds ki x e on a clk_ref rising edge.
+Before run is released (two clk_ref edges after rst_n rises), every analog output follows the straps, or the registers once a write has crossed, through combinational gates on rst_n. This holds from time zero, before any clock edge, because the transistor loop deck starts from those codes. In automatic mode en, pfd_en and clk_en are low during reset. In manual mode they are high from time zero.
 
-The TDC loads raw[40:0] into the holding registers on the rising edge of done (raw[41]) and flips a toggle bit. Two register banks alternate, so one result stays in place for two reference cycles. The toggle passes through one synchronising flip-flop on clk_ref, and the next clk_ref rising edge takes the result. The DAC code therefore changes on the second clk_ref rising edge after done, and the latency from done to the DAC update is between one and two reference cycles. The d_cosim smoke test measured 5.93 ns (1.85 cycles) with done 0.5 ns after clk_ref.
+## Start-up sequence
 
-The first two results after run rises are discarded, because the first measurements after a restart can be stale or partial. Done pulses that arrive before run rises are ignored.
+After reset, with CTRL.enable set and manual mode off, the sequencer steps through the states below. STATUS.state shows the number.
+
+| State | Name | What happens | Typical time |
+|---|---|---|---|
+| 0 | Idle | Disabled, or one cycle before a start. The divide ratio is taken here | |
+| 1 | Bias | en high, 20 clk_ref cycles (64 ns), twice the slowest bias settling measured (29.8 ns at ss), rounded up to whole cycles | 64 ns |
+| 2 | Calibrate | tdc_cal high. Coarse range from the slow end (0, 1, 2, 3) at trim 0, then fine trim from the slow end in steps of four and then one, until one reference period reads 152 to 168 steps (160 within 5%) | 0.04 to 0.15 us |
+| 3 | Range | DAC at 512, band 8, irange by successive approximation (three counts) | 0.20 us |
+| 4 | Band | band by successive approximation (four counts), plus one count at either end of the bank, then the nearer of the two bands around the target | 0.27 us |
+| 5 | Trim | Three long counts and three divisions in prop_trim | 0.50 us |
+| 6 | Acquire | pfd_en high, integral path running from DAC code 512 with the trimmed kp and ki | 0.5 to 1.0 us |
+| 7 | Locked | locked high, clk_en raised on entry and kept. Band hops track drift | |
+| 8 | Manual | Codes from the registers, integral path running | |
+| 9 | Halted | Stopped on error 1, 2, 4 or 6 until a restart | |
+
+Each reading in calibration is the third valid result after a change of range or trim, because the first two can span the change. A reading below the previous one means the count wrapped past 256, and it is treated as too fast. The ring must therefore read under 256 steps (a step above 12.5 ps) at range 0 and trim 0. A faster ring wraps there and can pass calibration at a wrong code.
+
+Frequency counts use windows of 16 clk_ref cycles in the search, where one count of the f_ico/2 tap is 1.6% at N = 8 (64 counts), 1.0% at N = 12 and 0.8% at N = 16. The target count is N/2 x 16. A probe keeps its bit when its count does not exceed the target. The band search ends with the counts of two neighbouring bands, the lower one at or below the target. The band nearer the target is taken, and error 1 is set if it misses the target by more than 1/12 (8.3%, half the DAC span at ss) or if the upper band does not count higher.
+
+### Gain trim
+
+prop_trim counts over 32-cycle windows at DAC codes 256 and 768 and then at 512 with force_up held (pfd_en and force_up both high, kp = 16). With count_mid = (count_low + count_high)/2:
+
+| Figure | Equation |
+|---|---|
+| dac_gain | count_high - count_low, counts for 512 DAC codes |
+| prop_gain | count_forced - count_mid, counts at kp = 16 |
+| kp | 16 x 0.10 x count_mid / prop_gain, so that Kico x Ip = 0.10 f_out |
+| ki | 256 x beta x count_mid x 512 / (period_steps x dac_gain), beta = 1.1e-3 (1153 / 2^20) |
+| hop_codes | band_step_count x 2 x 512 / dac_gain, the band step in DAC codes |
+
+period_steps is the calibrated reading of one reference period. One restoring divider gives each quotient in eleven cycles, rounded, and kp is limited to 1..31 and ki to 1..255. A trim with dac_gain or prop_gain not above zero stops with error 2. At 1.07 MHz per DAC step and 20 ps per TDC step ki comes to 8 (ki/256 = 0.032).
+
+### Lock and drift
+
+lock_detect raises locked after 64 consecutive results within 2 steps (LOCK_CFG). A result between 2 and 4 steps restarts the count but keeps lock. A result above 4 steps clears locked on the same clk_ref edge that takes it into the accumulator, so locked is never high while such an error is in the loop.
+
+In Acquire and Locked, a DAC code above 972 or below 51 (within 5% of either end) steps the band by one toward the target and loads the accumulator with the code moved by hop_codes the other way. Hops are 16 cycles apart at least and repeat as often as the code reaches an end. Error 5 is set only when the code reaches an end with no band left in that direction. The loop keeps running then.
+
+### Loss of reference
+
+ref_watch counts fb cycles without a synchronised reference toggle. After 16 it drives pfd_en low and locked low at once, without a clk_ref edge. Synchronised to clk_ref the same flag freezes the accumulator and the lock detector and sets error 3. When the reference returns, the flag clears, the decoder discards the next two results, and the sequencer restarts acquisition from the frozen DAC code. A loss before acquisition restarts the sequence at the bias wait. Error 3 clears at the next lock. At power-up no fb runs, so apb_regs watches the reference from pclk and reports it missing after 64 pclk cycles without a toggle.
+
+### Error codes
+
+| Code | Meaning | Sequencer |
+|---|---|---|
+| 0 | None | |
+| 1 | No band reaches the target with the DAC near mid-scale | Halted |
+| 2 | TDC calibration or gain trim out of range | Halted |
+| 3 | Reference lost or missing | Waits, then reacquires |
+| 4 | N not supported (n_sel = 3) | Halted |
+| 5 | Drift beyond the last band in lock | Keeps tracking |
+| 6 | Feedback count missing for two windows | Halted |
+
+A restart (CTRL.restart) or a disable clears the error and clk_en and starts again from Idle.
+
+## Registers
+
+The APB slave has no wait states (pready is always high). pslverr is raised for an unmapped or misaligned address, a write to STATUS, and a write to a code register outside manual mode. Code registers read the live values in every mode.
+
+| Offset | Register | Access | Reset |
+|---|---|---|---|
+| 0x00 | CTRL | read, write | enable 1, n_sel and manual from the straps |
+| 0x04 | STATUS | read | 0 |
+| 0x08 | BAND | read, write in manual mode | strap_band |
+| 0x0C | IRANGE | read, write in manual mode | strap_irange |
+| 0x10 | DAC | read, write in manual mode | strap_dac |
+| 0x14 | KP | read, write in manual mode | strap_kp |
+| 0x18 | KI | read, write in manual mode | strap_ki |
+| 0x1C | TDC_TRIM | read, write in manual mode | strap_tdc_trim |
+| 0x20 | TDC_RANGE | read, write in manual mode | strap_tdc_range |
+| 0x24 | LOCK_CFG | read, write | 0x4042 |
+
+| Register | Bits | Field |
+|---|---|---|
+| CTRL | 0 | enable |
+| CTRL | 2:1 | n_sel (0, 1, 2 for N = 8, 12, 16) |
+| CTRL | 3 | manual (reads 1 while strap_manual is high) |
+| CTRL | 4 | restart, write 1, reads 0 |
+| STATUS | 3:0 | state |
+| STATUS | 4 | locked |
+| STATUS | 5 | ref_lost |
+| STATUS | 8:6 | error |
+| BAND | 3:0 | band |
+| IRANGE | 2:0 | irange |
+| DAC | 9:0 | DAC code |
+| KP | 4:0 | kp |
+| KI | 7:0 | ki, eight fractional bits |
+| TDC_TRIM | 4:0 | fine trim |
+| TDC_RANGE | 1:0 | coarse range |
+| LOCK_CFG | 3:0 | lock threshold in steps (2) |
+| LOCK_CFG | 7:4 | unlock threshold in steps (4) |
+| LOCK_CFG | 15:8 | results to lock (64) |
+
+Every written field crosses to clk_ref as one word through a request and acknowledge handshake, and the live values come back the same way, so no field can show a mix of old and new bits. A DAC write in manual mode loads the accumulator once, and the integral path moves the code from there. In manual mode (strap_manual or CTRL.manual) the sequencer is bypassed: band, irange, kp, ki, tdc_range and tdc_trim follow the registers, en, pfd_en and clk_en are high, and locked still comes from lock_detect. Keep the LOCK_CFG unlock threshold at 4 steps or less, because the assertion on locked uses 4 steps.
 
 ## Decode
 
@@ -43,71 +167,72 @@ With the sample timing of tdcsample (B and C at 5 and 10 steps after E), the cou
 
 The accumulator has 10 integer and 11 fractional bits. ki (eight fractional bits) times e (in eighths of a step) is exact at that width, so a result of +e and one of -e cancel exactly. With ki = 8, an error of 32 steps moves the code by one LSB, and an in-step result moves it by 1/256 LSB. During reset the accumulator loads the preset code plus one half LSB, and it saturates at 0.5 and 1023.5 LSB. The code is the integer part, so it never wraps and it leaves either rail after about half an LSB of error. The thermometer outputs (therm[i] = code[9:5] > i) and the binary outputs (code[4:0]) are registered together with the accumulator.
 
-## Ports
+## Accumulator
 
-lanclk_logic has one input vector din[80:0] and one output vector dout[55:0], because vlnggen reorders separate ports.
+The accumulator has 10 integer and 11 fractional bits. ki (eight fractional bits) times e (in eighths of a step) is exact at that width, so a result of +e and one of -e cancel exactly. With ki = 8, an error of 32 steps moves the code by one LSB, and an in-step result moves it by 1/256 LSB. While run is low the accumulator loads the preset code plus one half LSB, and it saturates at 0.5 and 1023.5 LSB. A load (band hop or DAC write) sets the code plus one half LSB and wins over a result in the same cycle. While frozen it ignores results. The thermometer outputs (therm[i] = code[9:5] > i) and the binary outputs (code[4:0]) are registered together with the accumulator.
+
+The TDC loads raw[40:0] into the holding registers on the rising edge of done and flips a toggle bit. The toggle passes one synchronising flip-flop on clk_ref, so the DAC code changes on the second clk_ref rising edge after done. The d_cosim smoke test measured 5.93 ns (1.85 cycles) from done to the DAC update.
+
+## Using the logic in ngspice
+
+Run `make logic` to build build/logic/lanclk_logic.so from rtl/cosim/lanclk_cosim.sv and build/logic/tdc_decode_cli. The stock vlnggen shim cannot address ports wider than 32 bits, so the build places its own shim (rtl/cosim/verilator_shim.cpp) first on ngspice's source path and then runs vlnggen unchanged.
+
+The wrapper has one input vector din[85:0] and one output vector dout[62:0] and ties the APB port idle, with pclk on clk_ref and presetn on rst_n. Note that the input fields add up to 86 bits.
 
 | din bits | Signal |
 |---|---|
 | 0 | clk_ref |
 | 1 | rst_n |
-| 43:2 | raw[41:0] from tdcsample (raw[41] is done) |
-| 47:44 | band preset |
-| 50:48 | irange preset |
-| 60:51 | DAC code preset |
-| 65:61 | kp preset |
-| 73:66 | ki |
-| 75:74 | div_sel preset |
-| 80:76 | tdc_trim preset |
+| 43:2 | raw[41:0] (raw[41] is done, raw[40] the sign) |
+| 44 | fb |
+| 45 | count (divider tap, f_ico/2) |
+| 46 | strap_manual |
+| 48:47 | strap_n_sel[1:0] |
+| 52:49 | strap_band[3:0] |
+| 55:53 | strap_irange[2:0] |
+| 65:56 | strap_dac[9:0] |
+| 70:66 | strap_kp[4:0] |
+| 78:71 | strap_ki[7:0] |
+| 80:79 | strap_tdc_range[1:0] |
+| 85:81 | strap_tdc_trim[4:0] |
 
 | dout bits | Signal |
 |---|---|
-| 30:0 | therm[30:0] to the DAC |
-| 35:31 | bin[4:0] to the DAC |
+| 30:0 | therm[30:0] |
+| 35:31 | bin[4:0] |
 | 39:36 | band[3:0] |
 | 42:40 | irange[2:0] |
 | 47:43 | kp[4:0] |
-| 49:48 | div_sel (sel1 sel0) |
-| 54:50 | tdc_trim[4:0] |
-| 55 | en |
+| 49:48 | div_sel[1:0] |
+| 51:50 | tdc_range[1:0] |
+| 56:52 | tdc_trim[4:0] |
+| 57 | en |
+| 58 | pfd_en |
+| 59 | force_up |
+| 60 | clk_en |
+| 61 | tdc_cal |
+| 62 | locked |
 
-The modules inside have these ports.
-
-| Module | Port | Direction | Meaning |
-|---|---|---|---|
-| tdc_decode | clk_ref, rst_n, raw[41:0] | in | Reference clock, active-low reset, TDC word with done |
-| tdc_decode | valid | out | High for one clk_ref cycle when a counted result is ready |
-| tdc_decode | error[11:0] | out | Signed error e in eighths of a step |
-| tdc_decode | start_code, stop_code, delta, sign, magnitude | out | Decoded fields of the result being taken |
-| integ_acc | clk_ref, run | in | Reference clock, high to integrate (low loads the preset) |
-| integ_acc | preset[9:0], ki[7:0], valid, error[11:0] | in | Preset code, gain, result from tdc_decode |
-| integ_acc | code[9:0], therm[30:0], bin[4:0] | out | DAC code and its decoded form |
-
-## Using the logic in ngspice
-
-Run `make logic` to build build/logic/lanclk_logic.so and build/logic/tdc_decode_cli. The stock vlnggen shim cannot address ports wider than 32 bits, so the build places its own shim (rtl/cosim/verilator_shim.cpp) first on ngspice's source path and then runs vlnggen unchanged.
-
-vlnggen lists the bits of each vector from the MSB down. Position k of the input node list is din[80 - k], and position k of the output node list is dout[55 - k]. The instance below uses one digital node for each bit, named after its signal. The preset fields are tied to d_pullup or d_pulldown nodes, and raw41 is the done bit.
+vlnggen lists the bits of each vector from the MSB down. Position k of the input node list is din[85 - k], and position k of the output node list is dout[62 - k]. The instance below uses one digital node for each bit, named after its signal. raw41 is the done bit.
 
 ```
 .model lanclk_logic d_cosim simulation="build/logic/lanclk_logic.so" delay=10p
-alogic [trim_preset4 trim_preset3 trim_preset2 trim_preset1 trim_preset0
-+ div_sel_preset1 div_sel_preset0 ki7 ki6 ki5 ki4 ki3 ki2 ki1 ki0
-+ kp_preset4 kp_preset3 kp_preset2 kp_preset1 kp_preset0
-+ dac_preset9 dac_preset8 dac_preset7 dac_preset6 dac_preset5
-+ dac_preset4 dac_preset3 dac_preset2 dac_preset1 dac_preset0
-+ irange_preset2 irange_preset1 irange_preset0
-+ band_preset3 band_preset2 band_preset1 band_preset0
-+ raw41 raw40 raw39 raw38 raw37 raw36 raw35 raw34 raw33 raw32 raw31 raw30
-+ raw29 raw28 raw27 raw26 raw25 raw24 raw23 raw22 raw21 raw20 raw19 raw18
-+ raw17 raw16 raw15 raw14 raw13 raw12 raw11 raw10 raw9 raw8 raw7 raw6
-+ raw5 raw4 raw3 raw2 raw1 raw0 rst_n clk_ref]
-+ [en trim4 trim3 trim2 trim1 trim0 sel1 sel0 kp4 kp3 kp2 kp1 kp0
-+ irange2 irange1 irange0 band3 band2 band1 band0 bin4 bin3 bin2 bin1 bin0
-+ therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22
-+ therm21 therm20 therm19 therm18 therm17 therm16 therm15 therm14 therm13
-+ therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3
-+ therm2 therm1 therm0] lanclk_logic
+alogic [trim_strap4 trim_strap3 trim_strap2 trim_strap1 trim_strap0
++ range_strap1 range_strap0 ki7 ki6 ki5 ki4 ki3 ki2 ki1 ki0 kp_strap4
++ kp_strap3 kp_strap2 kp_strap1 kp_strap0 dac_strap9 dac_strap8 dac_strap7
++ dac_strap6 dac_strap5 dac_strap4 dac_strap3 dac_strap2 dac_strap1 dac_strap0
++ irange_strap2 irange_strap1 irange_strap0 band_strap3 band_strap2
++ band_strap1 band_strap0 n_sel1 n_sel0 manual count fb raw41 raw40 raw39
++ raw38 raw37 raw36 raw35 raw34 raw33 raw32 raw31 raw30 raw29 raw28 raw27
++ raw26 raw25 raw24 raw23 raw22 raw21 raw20 raw19 raw18 raw17 raw16 raw15
++ raw14 raw13 raw12 raw11 raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1
++ raw0 rst_n clk_ref]
++ [locked cal clk_en force_up pfd_en en trim4 trim3 trim2 trim1 trim0 range1
++ range0 sel1 sel0 kp4 kp3 kp2 kp1 kp0 irange2 irange1 irange0 band3 band2
++ band1 band0 bin4 bin3 bin2 bin1 bin0 therm30 therm29 therm28 therm27 therm26
++ therm25 therm24 therm23 therm22 therm21 therm20 therm19 therm18 therm17
++ therm16 therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7
++ therm6 therm5 therm4 therm3 therm2 therm1 therm0] lanclk_logic
 ```
 
 Analog signals enter through adc_bridge and leave through dac_bridge. Set every delay in ps, because XSPICE bridges and d_cosim default to 1 ns. The d_cosim smoke test uses these models:
@@ -126,18 +251,41 @@ $ printf '12220300000\n' | build/logic/tdc_decode_cli
 0 34 34 1 32 256
 ```
 
+## Assertions
+
+lanclk_checks (simulation only, left out under SYNTHESIS) and the checks inside cdc_handshake count their failures and print each one with the prefix `lanclk_checks:`. A bench reads the total as `assertion_failures` in lanclk_logic (for example dut.assertion_failures), or counts the printed lines. $error is not used, because a Verilated model stops at the first one.
+
+| Check | Rule |
+|---|---|
+| Codes in range | No unknown bit on the codes, locked, error or state while run is high; therm is a thermometer; 32 x therm ones + bin equals the DAC code; div_sel is never 3; error and state are defined codes |
+| Lock | locked is low on every clk_ref cycle after an edge that took an error above 4 steps, so it falls on that edge (R12) |
+| Crossings | A handshake word never changes while its request is open, and the destination takes a word only while a request is open (R13); a returned count is the same on the two edges around its handover |
+
 ## Verification
 
-Run `make test-logic` for the RTL testbenches (Icarus) and the decoder check. It prints each bench as it runs and ends with a count of passed and failed benches. Run `pytest tests/test_logic_cosim.py` after `make logic` for the d_cosim smoke test.
+Run `make test-logic` for the RTL testbenches (Icarus) and the decoder check. It prints each bench as it runs and ends with a count of passed and failed benches. Run `pytest tests/test_logic_cosim.py` after `make logic` for the d_cosim smoke test. The reset test is the command bench benches/reset.py, run by `signoff sim signoff/lanclk.toml reset`.
 
 | Bench | Covers | Result |
 |---|---|---|
-| tb_tdc_decode | all 256 stage patterns, every majority-table row at every phase state where it occurs (10,384 sample sets), every d with both signs, the wrap and the clamp, discard, one result a cycle with done early and late in the cycle | 13,324 checks pass |
-| tb_integ_acc | thermometer at every MSB code, saturation at both ends, +e and -e symmetry, in-step resolution | 92 checks pass |
-| tb_lanclk_logic | presets from time zero, presets changed in reset, discard, code moving each way from the second edge after done, no unknown output on any cycle | 207 checks pass |
+| tb_tdc_decode | all 256 stage patterns, every majority-table row at every phase state where it occurs, every d with both signs, the wrap and the clamp, the unclamped calibration read, restart and discard, one result a cycle | 13,843 checks pass |
+| tb_integ_acc | thermometer at every MSB code, saturation at both ends, +e and -e symmetry, in-step resolution, freeze, load | 97 checks pass |
+| tb_fb_count | counts within one of the ideal at N = 8, 12, 16 and a long window, 2% apart read apart in both orders, a stopped tap timing out after two windows, a clean count after that | 17 checks pass |
+| tb_lock_detect | lock on the 64th result, both signs, 2 1/8 steps never locking, locked falling on the edge that takes 4 1/8 steps and holding at 4, hysteresis, LOCK_CFG count | 18 checks pass |
+| tb_ref_watch | flag 17 to 20 fb cycles after the last reference edge at fb 12% slow, on target and 12% fast, release within 4 fb cycles | 10 checks pass |
+| tb_apb_regs | reset values, refused writes, back-to-back writes in manual mode with every clk_ref value checked against the written words, live read-back words checked whole on every pclk edge, restart, missing reference from pclk | 932 checks pass |
+| tb_startup_seq | calibration against a behavioural ring at typical, slow and cold, and fast and hot, a ring too slow and one too fast (error 2), the search walking from the slow end, a stopped count tap (error 6), n_sel 3 (error 4) | 36 checks pass |
+| tb_sequence | cold start to lock against a behavioural ICO, divider, PFD and TDC at N = 16, 12 and 8, drift of 12% each way with band hops, 0.5 us without reference, a target no band reaches (error 1) | 23 checks pass |
+| tb_lanclk_logic | straps from time zero through the cosim wrapper, discard, code moving each way from the second edge after done, no unknown output on any cycle | 207 checks pass |
 | check_cli.sh | ten words with glitched samples, the wrap and the clamp, five garbled lines | pass |
-| test_logic_cosim.py | presets during reset, an error of 32 steps of each sign through d_cosim, and the latency | 2 pass |
+| test_logic_cosim.py | straps during reset through d_cosim, an error of 32 steps of each sign, and the latency | 2 pass |
+| reset bench | Icarus from unknown state, reset asserted from unknown with fb and the count tap still, in both modes | 0 unknown output bits |
 
-`yosys -p "read_slang rtl/*.sv; synth -top lanclk_logic"` maps the design to 1,369 generic cells, 140 of them flip-flops, with no latch.
+tb_sequence measured these times from the release of rst_n (logic with a behavioural loop, not the fitted model): lock flag after 1.89 us at N = 16, 1.74 us at N = 12 with a slow TDC ring and 2.06 us at N = 8 with a fast one. At N = 16 the steps took 64 ns (bias), 0.15 us (calibration), 0.47 us (range and band search, seven counts), 0.50 us (trim) and 0.69 us (acquisition with the 0.2 us lock count). The search and the trim each run about 0.1 us over their shares of the lock-time budget, which the other steps absorb.
+
+`yosys -p "read_slang -DSYNTHESIS rtl/*.sv rtl/cosim/lanclk_cosim.sv; synth -top lanclk_logic"` maps the design to about 6,000 generic cells with no latch. Most of them are in startup_seq and prop_trim (the divider and its operands).
+
+## Timing notes
 
 The path from the holding registers to the accumulator crosses from done to clk_ref. For timing, you must constrain it to one reference period of setup. Its hold margin is the delay from a clk_ref edge to the done of the measurement that edge starts (about 0.4 ns or more), so it must not be timed as an ordinary hold check.
+
+The count domain of fb_count runs at up to half the ICO frequency (2.5 GHz at 5.0 GHz) and holds an 11-bit counter. The gate crosses into it through two flip-flops, and the held count crosses back with a toggle, so only the handshake flip-flops need false-path or maximum-delay constraints. The fb domain of ref_watch runs at the reference rate. Between pclk and clk_ref every multi-bit path goes through cdc_handshake.

@@ -29,3 +29,25 @@ The accumulator first saturated at the largest value it could hold (1023 plus 20
 ## Icarus crash in a testbench
 
 Icarus 13 crashed at time zero with a segmentation fault when a testbench task used a queue inside fork and join. The checker of that test now runs in an always block with a fixed array, and tb_tdc_decode passes its 13,324 checks.
+
+## Input vector of the d_cosim wrapper
+
+The input fields of the wrapper (clock, reset, raw, fb, count and the nine straps) add up to 86 bits, two more than the total given with the interface list of this round. The wrapper follows the field list and order, so din is [85:0] and dout is [62:0]. A deck written for 84 input nodes will not match it.
+
+## Unknown outputs without a clock in the fb and count domains
+
+In automatic mode en is low during reset, so fb and the count tap do not run. With rst_n low from time zero and no edge on it, Icarus never ran the asynchronous resets of ref_watch and fb_count, and pfd_en showed unknown through the ref_lost gate (tb_lanclk_logic, RTL). A real asynchronous reset is level-sensitive, so the design is unchanged. The benches and the reset test now drive rst_n from unknown to low, as a power-on reset does, which gives Icarus the edge. The reset test keeps fb and the count tap still.
+
+The error output also showed two unknown bits at time zero, from the pclk watch of the reference before its first pclk edge (reset bench, RTL). That term is now gated by rst_n, and the reset bench reads 0 unknown bits at time zero as well as after reset.
+
+## False unknowns from $isunknown in Icarus
+
+Icarus 13 returned true from $isunknown on a concatenation of 36 or more known bits, so the range check in lanclk_checks fired on every cycle of the search in tb_startup_seq. The check now tests the reduction XOR of the same bits against x, which Icarus and Verilator both evaluate correctly.
+
+## Destination check of the handshake
+
+The first destination check of cdc_handshake compared the word it had taken with the source word one destination edge later. With the read-back link sending continuously, the source had already loaded the next word, and the check fired 67 times in tb_apb_regs with no mixed word taken (RTL). The destination check now requires that a request is open whenever a word is taken, and the source check that the word does not change while the request is open.
+
+## Tool limits met in the RTL
+
+Verilator read a comment line that began with the word Verilator as a pragma and stopped with BADVLTPRAGMA, so that comment was reworded. Icarus 13 has no inside operator and no assignment pattern for a packed struct, and it treated an enum constant from a package as an implicit wire when used in a port expression, so those are written with plain comparisons, field assignments and a named signal.
