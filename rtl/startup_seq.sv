@@ -126,6 +126,8 @@ module startup_seq
 
     // Hops
     logic [4:0]       hop_wait;
+    logic             hop_apply;
+    logic [3:0]       hop_band;
     logic             tracking;
     logic             trimming;
 
@@ -216,6 +218,8 @@ module startup_seq
             trim_start      <= 1'b0;
             hop_codes       <= '0;
             hop_wait        <= '0;
+            hop_apply       <= 1'b0;
+            hop_band        <= settings.band;
             cal_fine        <= 1'b0;
             cal_stride_one  <= 1'b0;
             base_steps      <= '0;
@@ -500,13 +504,21 @@ module startup_seq
                         end
 
                         // Hop a band when the DAC nears either end
+                        // The band is applied one edge after the decision, on
+                        // the edge where the accumulator takes its load, so the
+                        // band and the DAC code change together.
+                        if (hop_apply) begin
+                            band      <= hop_band;
+                            hop_apply <= 1'b0;
+                        end
                         if (hop_wait != '0) begin
                             hop_wait <= hop_wait - 5'd1;
                         end else if (dac_now > HopHigh || dac_now < HopLow) begin
                             if ((dac_now > HopHigh && band == 4'd15) || (dac_now < HopLow && band == 4'd0)) begin
                                 error <= ErrorDrift;
                             end else begin
-                                band            <= (dac_now > HopHigh) ? band + 4'd1 : band - 4'd1;
+                                hop_band        <= (dac_now > HopHigh) ? band + 4'd1 : band - 4'd1;
+                                hop_apply       <= 1'b1;
                                 integ_load      <= 1'b1;
                                 integ_load_code <= (dac_now > HopHigh)
                                                    ? ((dac_now > hop_codes) ? dac_now - hop_codes : 10'd0)

@@ -265,32 +265,48 @@ module tb_sequence;
     endtask
 
     // Drift of the oscillator while locked, tracked by band hops
-    task automatic test_drift(input real low, input real high);
-        int hops, lost_cycles;
+    // The slow leg stays within the integral path's ramp tracking and must
+    // hold lock through its hop. The fast leg, 1.25% per us, holds the phase
+    // error near 3 steps, so lock may drop, but the band must follow.
+    task automatic drift_leg(input real target, input int cycles, output int hops, output int lost_cycles,
+                             output real worst);
         logic [3:0] last_band;
-        real target;
-        $display("oscillator drift from 1.00 to %.2f and on to %.2f while locked", low, high);
+        real error_ps;
         hops = 0;
         lost_cycles = 0;
+        worst = 0.0;
         last_band = band;
-        for (int leg = 0; leg < 2; leg++) begin
-            target = (leg == 0) ? low : high;
-            for (int n = 0; n < 3000; n++) begin
-                @(posedge clk_ref);
-                drift = drift + (target - drift) / real'(3000 - n);
-                if (band != last_band)
-                    hops++;
-                if (!locked)
-                    lost_cycles++;
-                last_band = band;
-            end
+        for (int n = 0; n < cycles; n++) begin
+            @(posedge clk_ref);
+            drift = drift + (target - drift) / real'(cycles - n);
+            if (band != last_band)
+                hops++;
+            if (!locked)
+                lost_cycles++;
+            error_ps = phase_error();
+            if (error_ps < 0.0)
+                error_ps = -error_ps;
+            if (error_ps > worst)
+                worst = error_ps;
+            last_band = band;
         end
+    endtask
+
+    task automatic test_drift;
+        int hops, lost_cycles;
+        real worst;
+        $display("oscillator drift while locked");
+        drift_leg(0.87, 9000, hops, lost_cycles, worst);
+        $display("  1.00 to 0.87 over 28.8 us: %0d hops, %0d cycles out of lock, worst phase error %.1f ps, band %0d dac %0d",
+                 hops, lost_cycles, worst, band, dac_code());
+        check(hops >= 1 && lost_cycles == 0, $sformatf("slow drift: %0d hops, %0d cycles out of lock", hops, lost_cycles));
+        drift_leg(1.13, 3000, hops, lost_cycles, worst);
         repeat (300) @(posedge clk_ref);
         #1.0;
-        $display("  %0d hops, %0d cycles out of lock, band %0d dac %0d, locked %0d, error %0d", hops,
-                 lost_cycles, band, dac_code(), locked, error);
-        check(hops >= 2, $sformatf("drift: %0d hops", hops));
-        check(locked && error == ErrorNone, $sformatf("drift: locked %0d error %0d", locked, error));
+        $display("  0.87 to 1.13 over 9.6 us: %0d hops, %0d cycles out of lock, band %0d dac %0d, locked %0d, error %0d",
+                 hops, lost_cycles, band, dac_code(), locked, error);
+        check(hops >= 2, $sformatf("fast drift: %0d hops", hops));
+        check(locked && error == ErrorNone, $sformatf("fast drift: locked %0d error %0d", locked, error));
         check(clk_en, "clk_en fell during drift");
         drift = 1.0;
         repeat (600) @(posedge clk_ref);
@@ -328,6 +344,27 @@ module tb_sequence;
         check(locked && error == ErrorNone, $sformatf("after loss: locked %0d error %0d", locked, error));
     endtask
 
+    // Drift past the top band in lock
+    task automatic test_last_band;
+        int hops, lost_cycles;
+        real worst;
+        $display("oscillator slow enough to lock in the top band, then drifting slower");
+        scale = 0.4183;
+        test_cold_start(2'd2, 40.6, "top band");
+        check(band == 4'd15 && irange == 3'd7, $sformatf("top band: irange %0d band %0d", irange, band));
+        drift_leg(0.92, 1500, hops, lost_cycles, worst);
+        repeat (100) @(posedge clk_ref);
+        #1.0;
+        $display("  drift to 0.92: error %0d, state %0d, band %0d, dac %0d, clk_en %0d", error,
+                 dut.sequencer.state_q, band, dac_code(), clk_en);
+        check(error == ErrorDrift && band == 4'd15, $sformatf("no band left: error %0d band %0d", error, band));
+        check(dut.sequencer.state_q == StateAcquire || dut.sequencer.state_q == StateLocked,
+              $sformatf("no band left: state %0d", dut.sequencer.state_q));
+        check(clk_en, "clk_en fell with no band left");
+        drift = 1.0;
+        scale = 1.0;
+    endtask
+
     // No band reaches the target
     task automatic test_unreachable;
         int cycles;
@@ -350,10 +387,11 @@ module tb_sequence;
 
     initial begin
         test_cold_start(2'd2, 40.6, "typical");
-        test_drift(0.88, 1.12);
+        test_drift();
         test_reference_loss();
         test_cold_start(2'd1, 77.3, "slow TDC ring");
         test_cold_start(2'd0, 12.0, "fast TDC ring");
+        test_last_band();
         test_unreachable();
         $display("assertion failures: %0d", dut.assertion_failures);
         check(dut.assertion_failures == 0, "assertions failed");

@@ -274,13 +274,13 @@ Run `make test-logic` for the RTL testbenches (Icarus) and the decoder check. It
 | tb_ref_watch | flag 17 to 20 fb cycles after the last reference edge at fb 12% slow, on target and 12% fast, release within 4 fb cycles | 10 checks pass |
 | tb_apb_regs | reset values, refused writes, back-to-back writes in manual mode with every clk_ref value checked against the written words, live read-back words checked whole on every pclk edge, restart, missing reference from pclk | 932 checks pass |
 | tb_startup_seq | calibration against a behavioural ring at typical, slow and cold, and fast and hot, a ring too slow and one too fast (error 2), the search walking from the slow end, a stopped count tap (error 6), n_sel 3 (error 4) | 36 checks pass |
-| tb_sequence | cold start to lock against a behavioural ICO, divider, PFD and TDC at N = 16, 12 and 8, drift of 12% each way with band hops, 0.5 us without reference, a target no band reaches (error 1) | 23 checks pass |
+| tb_sequence | cold start to lock against a behavioural ICO, divider, PFD and TDC at N = 16, 12 and 8, a drift of 13% over 28.8 us held in lock through a band hop, a faster drift back with two hops, 0.5 us without reference, drift past the top band (error 5, loop still tracking), a target no band reaches (error 1) | 32 checks pass |
 | tb_lanclk_logic | straps from time zero through the cosim wrapper, discard, code moving each way from the second edge after done, no unknown output on any cycle | 207 checks pass |
 | check_cli.sh | ten words with glitched samples, the wrap and the clamp, five garbled lines | pass |
 | test_logic_cosim.py | straps during reset through d_cosim, an error of 32 steps of each sign, and the latency | 2 pass |
 | reset bench | Icarus from unknown state, reset asserted from unknown with fb and the count tap still, in both modes | 0 unknown output bits |
 
-tb_sequence measured these times from the release of rst_n (logic with a behavioural loop, not the fitted model): lock flag after 1.89 us at N = 16, 1.74 us at N = 12 with a slow TDC ring and 2.06 us at N = 8 with a fast one. At N = 16 the steps took 64 ns (bias), 0.15 us (calibration), 0.47 us (range and band search, seven counts), 0.50 us (trim) and 0.69 us (acquisition with the 0.2 us lock count). The search and the trim each run about 0.1 us over their shares of the lock-time budget, which the other steps absorb.
+tb_sequence measured these times from the release of rst_n (logic with a behavioural loop, not the fitted model): lock flag after 1.89 us at N = 16, 1.74 us at N = 12 with a slow TDC ring, 2.06 us at N = 8 with a fast one, and 2.37 us at N = 16 in the top band, where the search needs one more count. After a loss of 0.5 us the loop locked again 0.74 us after the reference returned. At N = 16 the steps took 64 ns (bias), 0.15 us (calibration), 0.47 us (range and band search, seven counts), 0.50 us (trim) and 0.69 us (acquisition with the 0.2 us lock count). The search and the trim each run about 0.1 us over their shares of the lock-time budget, which the other steps absorb.
 
 `yosys -p "read_slang -DSYNTHESIS rtl/*.sv rtl/cosim/lanclk_cosim.sv; synth -top lanclk_logic"` maps the design to about 6,000 generic cells with no latch. Most of them are in startup_seq and prop_trim (the divider and its operands).
 

@@ -51,3 +51,7 @@ The first destination check of cdc_handshake compared the word it had taken with
 ## Tool limits met in the RTL
 
 Verilator read a comment line that began with the word Verilator as a pragma and stopped with BADVLTPRAGMA, so that comment was reworded. Icarus 13 has no inside operator and no assignment pattern for a packed struct, and it treated an enum constant from a package as an implicit wire when used in a port expression, so those are written with plain comparisons, field assignments and a named signal.
+
+## Band and DAC code changing on different edges
+
+As first written, a band hop changed the band on the edge where the sequencer decided it, while the accumulator took its new code one edge later. For one reference period the ICO ran a whole band step (6% in the behavioural loop) off, a phase kick of about one output cycle at N = 16. The fault was found by reading the code, not by a failing run. The band is now held for one edge and applied on the edge where the accumulator loads. With that, tb_sequence holds lock through a hop while the oscillator drifts 13% over 28.8 us (worst phase error 60 ps, logic with a behavioural loop).
