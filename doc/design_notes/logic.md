@@ -42,7 +42,7 @@ The error output also showed two unknown bits at time zero, from the pclk watch 
 
 ## False unknowns from $isunknown in Icarus
 
-Icarus 13 returned true from $isunknown on a concatenation of 36 or more known bits, so the range check in lanclk_checks fired on every cycle of the search in tb_startup_seq. The check now tests the reduction XOR of the same bits against x, which Icarus and Verilator both evaluate correctly.
+Icarus 13 returned true from $isunknown on a concatenation of 37 known bits (a 31-bit, a 5-bit and a 1-bit signal), so the range check in lanclk_checks fired on every cycle of the search in tb_startup_seq. The check now tests the reduction XOR of the same bits against x, which Icarus and Verilator both evaluate correctly.
 
 ## Destination check of the handshake
 
