@@ -269,7 +269,7 @@ module startup_seq
                 integ_run <= 1'b1;
                 preset_q  <= settings.dac;
                 if (state_q != StateManual || dac_write_now) begin
-                    integ_load      <= integ_run;
+                    integ_load      <= 1'b1;
                     integ_load_code <= settings.dac;
                 end
             end else if (!settings.enable || restart_now || state_q == StateManual) begin

@@ -38,6 +38,9 @@ module tb_startup_seq;
     logic [2:0]  error;
     logic [31:0] prdata;
     logic        pready, pslverr;
+    logic        psel = 0, penable = 0, pwrite = 0;
+    logic [7:0]  paddr = '0;
+    logic [31:0] pwdata = '0;
 
     lanclk_logic dut (
         .clk_ref         (clk_ref),
@@ -47,11 +50,11 @@ module tb_startup_seq;
         .count           (count),
         .pclk            (clk_ref),
         .presetn         (rst_n),
-        .psel            (1'b0),
-        .penable         (1'b0),
-        .pwrite          (1'b0),
-        .paddr           (8'd0),
-        .pwdata          (32'd0),
+        .psel            (psel),
+        .penable         (penable),
+        .pwrite          (pwrite),
+        .paddr           (paddr),
+        .pwdata          (pwdata),
         .prdata          (prdata),
         .pready          (pready),
         .pslverr         (pslverr),
@@ -218,7 +221,59 @@ module tb_startup_seq;
         n_sel = 2'd2;
     endtask
 
+    // One APB write on the reference clock, which is pclk here
+    task automatic write(input logic [7:0] address, input logic [31:0] data);
+        @(posedge clk_ref);
+        #1 psel = 1;
+        pwrite = 1;
+        paddr = address;
+        pwdata = data;
+        @(posedge clk_ref);
+        #1 penable = 1;
+        @(posedge clk_ref);
+        check(!pslverr, $sformatf("write to %h refused", address));
+        #1 psel = 0;
+        penable = 0;
+        pwrite = 0;
+    endtask
+
+    function automatic int dac_code();
+        return 32 * $countones(therm) + int'(bin);
+    endfunction
+
+    // Manual mode entered and left by register writes during a start
+    task automatic test_manual_by_register;
+        $display("manual mode by register during the bias wait");
+        ring_constant = 40.6;
+        power_up();
+        repeat (5) @(posedge clk_ref);
+        write(8'h00, 32'h0000000D);
+        repeat (12) @(posedge clk_ref);
+        #1;
+        $display("  manual set: state %0d, dac %0d (DAC register %0d)", dut.sequencer.state_q, dac_code(), 500);
+        check(dut.sequencer.state_q == StateManual && dac_code() == 500,
+              $sformatf("manual entry: code %0d, register 500", dac_code()));
+        write(8'h10, 32'd300);
+        repeat (12) @(posedge clk_ref);
+        #1;
+        $display("  state %0d, en %0d pfd_en %0d clk_en %0d, band %0d, dac %0d", dut.sequencer.state_q, en, pfd_en,
+                 clk_en, band, dac_code());
+        check(dut.sequencer.state_q == StateManual && en && pfd_en && clk_en && band == 4'd9 && dac_code() == 300,
+              "manual entry by register");
+        write(8'h10, 32'd700);
+        repeat (12) @(posedge clk_ref);
+        #1;
+        check(dac_code() == 700, $sformatf("second DAC write: code %0d", dac_code()));
+        write(8'h00, 32'h00000005);
+        repeat (12) @(posedge clk_ref);
+        #1;
+        $display("  manual cleared: state %0d, clk_en %0d", dut.sequencer.state_q, clk_en);
+        check((dut.sequencer.state_q == StateBias || dut.sequencer.state_q == StateCalibrate) && !clk_en,
+              $sformatf("leaving manual: state %0d", dut.sequencer.state_q));
+    endtask
+
     initial begin
+        test_manual_by_register();
         calibrate(40.6, "typical", 1'b1);
         test_no_count();
         calibrate(77.3, "slow and cold", 1'b1);

@@ -273,7 +273,7 @@ Run `make test-logic` for the RTL testbenches (Icarus) and the decoder check. It
 | tb_lock_detect | lock on the 64th result, both signs, 2 1/8 steps never locking, locked falling on the edge that takes 4 1/8 steps and holding at 4, hysteresis, LOCK_CFG count | 18 checks pass |
 | tb_ref_watch | flag 17 to 20 fb cycles after the last reference edge at fb 12% slow, on target and 12% fast, release within 4 fb cycles | 10 checks pass |
 | tb_apb_regs | reset values, refused writes, back-to-back writes in manual mode with every clk_ref value checked against the written words, live read-back words checked whole on every pclk edge, restart, missing reference from pclk | 932 checks pass |
-| tb_startup_seq | calibration against a behavioural ring at typical, slow and cold, and fast and hot, a ring too slow and one too fast (error 2), the search walking from the slow end, a stopped count tap (error 6), n_sel 3 (error 4) | 36 checks pass |
+| tb_startup_seq | manual mode entered and left by register writes during the bias wait, calibration against a behavioural ring at typical, slow and cold, and fast and hot, a ring too slow and one too fast (error 2), the search walking from the slow end, a stopped count tap (error 6), n_sel 3 (error 4) | 44 checks pass |
 | tb_sequence | cold start to lock against a behavioural ICO, divider, PFD and TDC at N = 16, 12 and 8, a drift of 13% over 28.8 us held in lock through a band hop, a faster drift back with two hops, 0.5 us without reference, drift past the top band (error 5, loop still tracking), a target no band reaches (error 1) | 32 checks pass |
 | tb_lanclk_logic | straps from time zero through the cosim wrapper, discard, code moving each way from the second edge after done, no unknown output on any cycle | 207 checks pass |
 | check_cli.sh | ten words with glitched samples, the wrap and the clamp, five garbled lines | pass |

@@ -55,3 +55,7 @@ Verilator read a comment line that began with the word Verilator as a pragma and
 ## Band and DAC code changing on different edges
 
 As first written, a band hop changed the band on the edge where the sequencer decided it, while the accumulator took its new code one edge later. For one reference period the ICO ran a whole band step (6% in the behavioural loop) off, a phase kick of about one output cycle at N = 16. The fault was found by reading the code, not by a failing run. The band is now held for one edge and applied on the edge where the accumulator loads. With that, tb_sequence holds lock through a hop while the oscillator drifts 13% over 28.8 us (worst phase error 60 ps, logic with a behavioural loop).
+
+## DAC code on entering manual mode by register
+
+When CTRL.manual was set during the bias wait, the DAC code came up at 512 instead of the DAC register's 500 (tb_startup_seq, RTL). The sequencer raised the accumulator's run on the same edge that it loaded the register value into its preset, so the accumulator had already taken the old preset. Entering manual mode now always loads the accumulator with the DAC register, and the bench checks the code on entry.
