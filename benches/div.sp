@@ -17,14 +17,20 @@ Cw_clk clk 0 {1f*wire}
 * load clk with the divider and the output buffer
 vsel0 sel0 0 0
 vsel1 sel1 0 0
-xdiv clk sel0 sel1 fb vdddiv 0 divider
-xout clk clk_out vdd 0 outbuf
+xdiv clk sel0 sel1 fb count vdddiv 0 divider
+xout clk vdd clk_out vdd 0 outbuf
 Cload clk_out 0 20f
 
 * load fb with a PFD input replica
 Cw_fb fb 0 {1f*wire}
 Nlp fbl fb vdd vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}
 Nln fbl fb 0 0 nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}
+
+* load count with wire and one minimum logic input
+Cw_count count 0 {1f*wire}
+Nkp countl count vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}
+Nkn countl count 0 0 nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}
+Cw_countl countl 0 {0.15f*wire}
 
 * Start every run from a state the divider never reaches by itself, (a, b) = (1, 0) in the 2/3 cell.
 .ic v(xdiv.h1)=0 v(xdiv.a)={vdd} v(xdiv.b)=0 v(xdiv.c)={vdd} v(xdiv.d)=0
@@ -85,8 +91,28 @@ foreach nn 8 12 16
           let pass = 1
         end
       end
+
+      * check the last two periods of the count tap against two input periods
+      let above = v(count) gt $vhalf
+      let crises = floor(mean((above[1,np-1] - above[0,np-2]) gt 0.5)*(np-1) + 0.5)
+      let cpass = 0
+      if crises >= 4
+        let edge = crises - 2
+        meas tran c2 when v(count)=$vhalf rise=$&edge
+        let edge = crises - 1
+        meas tran c3 when v(count)=$vhalf rise=$&edge
+        meas tran c4 when v(count)=$vhalf rise=$&crises
+        let worst = abs(c3 - c2 - 2*per)
+        if abs(c4 - c3 - 2*per) > worst
+          let worst = abs(c4 - c3 - 2*per)
+        end
+        if worst < 0.25*per
+          let cpass = 1
+        end
+      end
+      let pass = pass*cpass
       let fghz = 1000/$perps
-      echo N $nn at $&fghz GHz: $&rises rising edges, pass $&pass
+      echo N $nn at $&fghz GHz: $&rises fb and $&crises count rising edges, pass $&pass
 
       * measure divider power at N = 16 and 5 GHz over one output period
       if $perps = 200

@@ -6,27 +6,35 @@ PFD functional testbench
 * Raise en after the operating point, as the logic does. With en high the reset loop has no unique DC state.
 vdd vdd 0 {vdd}
 ven en 0 pulse(0 {vdd} 50p 20p 20p 1 2)
+vfu0 fu0 0 0
+
+* force UP from 1.0 ns to 4.5 ns on a fourth detector
+vfu fu 0 pulse(0 {vdd} 1n 20p 20p 3.48n 20n)
 
 * drive the reference through 50 ohm
 * Cpad on every 50 ohm input stands for the pad.
 vref ref_src 0 pulse(0 {vdd} 200p 20p 20p {tref/2-20p} {tref})
-rrefl ref_src refl_in 50
-rrefe ref_src refe_in 50
-rrefz ref_src refz_in 50
-Cpadrl refl_in 0 20f
-Cpadre refe_in 0 20f
-Cpadrz refz_in 0 20f
+rrefl ref_src refl_in {50*rscale}
+rrefe ref_src refe_in {50*rscale}
+rrefz ref_src refz_in {50*rscale}
+rreff ref_src reff_in {50*rscale}
+Cpadrl refl_in 0 {20f*cscale}
+Cpadre refe_in 0 {20f*cscale}
+Cpadrz refz_in 0 {20f*cscale}
+Cpadrf reff_in 0 {20f*cscale}
 
 * drive fb 100 ps late, 100 ps early and aligned
 vfbl fbl_src 0 pulse(0 {vdd} 300p 20p 20p {tref/2-20p} {tref})
 vfbe fbe_src 0 pulse(0 {vdd} 100p 20p 20p {tref/2-20p} {tref})
 vfbz fbz_src 0 pulse(0 {vdd} 200p 20p 20p {tref/2-20p} {tref})
-rfbl fbl_src fbl_in 50
-rfbe fbe_src fbe_in 50
-rfbz fbz_src fbz_in 50
-Cpadfl fbl_in 0 20f
-Cpadfe fbe_in 0 20f
-Cpadfz fbz_in 0 20f
+rfbl fbl_src fbl_in {50*rscale}
+rfbe fbe_src fbe_in {50*rscale}
+rfbz fbz_src fbz_in {50*rscale}
+rfbf fbz_src fbf_in {50*rscale}
+Cpadfl fbl_in 0 {20f*cscale}
+Cpadfe fbe_in 0 {20f*cscale}
+Cpadfz fbz_in 0 {20f*cscale}
+Cpadff fbf_in 0 {20f*cscale}
 
 * buffer every input alike
 xrbl refl_in refl vdd 0 refbuf
@@ -35,11 +43,14 @@ xrbz refz_in refz vdd 0 refbuf
 xfbl fbl_in fbl vdd 0 refbuf
 xfbe fbe_in fbe vdd 0 refbuf
 xfbz fbz_in fbz vdd 0 refbuf
+xrbf reff_in reff vdd 0 refbuf
+xfbf fbf_in fbf vdd 0 refbuf
 
 * place the detectors
-xpl refl fbl en upl upbl dnl dnbl bothl vdd 0 pfd
-xpe refe fbe en upe upbe dne dnbe bothe vdd 0 pfd
-xpz refz fbz en upz upbz dnz dnbz bothz vdd 0 pfd
+xpl refl fbl en fu0 upl upbl dnl dnbl bothl vdd 0 pfd
+xpe refe fbe en fu0 upe upbe dne dnbe bothe vdd 0 pfd
+xpz refz fbz en fu0 upz upbz dnz dnbz bothz vdd 0 pfd
+xpf reff fbf en fu upf upbf dnf dnbf bothf vdd 0 pfd
 
 * load the outputs like prop and the TDC
 .subckt gateload in vdd vss
@@ -66,6 +77,7 @@ Cw_both both vss {1f*wire}
 xll refl fbl upl upbl dnl dnbl bothl vdd 0 pfdload
 xle refe fbe upe upbe dne dnbe bothe vdd 0 pfdload
 xlz refz fbz upz upbz dnz dnbz bothz vdd 0 pfdload
+xlf reff fbf upf upbf dnf dnbf bothf vdd 0 pfdload
 
 * Tighten the charge tolerance and damp trap slightly (xmu), or trap stalls on a 1e-23 s step at the pulse corners.
 .options method=trap chgtol=1e-18 xmu=0.45 rshunt=1e10
@@ -97,6 +109,14 @@ meas tran t_dn_skew_fall trig v(dnz) val=$&vhalf td=6.4n fall=1 targ v(dnbz) val
 meas tran t_ref_to_up trig v(refz_in) val=$&vhalf td=6.4n rise=1 targ v(upz) val=$&vhalf td=6.4n rise=1
 meas tran t_fb_to_dn trig v(fbz_in) val=$&vhalf td=6.4n rise=1 targ v(dnz) val=$&vhalf td=6.4n rise=1
 
+* check the forced detector over the reference edge at 3.4 ns, then its first pulse after release
+meas tran up_forced min v(upf) from=2n to=4.4n
+meas tran upb_forced max v(upbf) from=2n to=4.4n
+meas tran dn_forced max v(dnf) from=2n to=4.4n
+meas tran dnb_forced min v(dnbf) from=2n to=4.4n
+meas tran both_forced max v(bothf) from=2n to=4.4n
+meas tran t_up_released trig v(upf) val=$&vhalf td=6.4n rise=1 targ v(upf) val=$&vhalf td=6.4n fall=1
+
 let up_late = t_up_late*1e12
 let dn_late = t_dn_late*1e12
 let up_early = t_up_early*1e12
@@ -114,6 +134,13 @@ if up_late - dn_late > 50
     let up_leads = 1
   end
 end
+
+* judge the forced levels against a tenth of the supply
+let vsup = v(vdd)[0]
+let force_ok = (up_forced gt 0.9*vsup)*(dnb_forced gt 0.9*vsup)*(upb_forced lt 0.1*vsup)*(dn_forced lt 0.1*vsup)*(both_forced lt 0.1*vsup)
+let up_forced_pct = up_forced/vsup*100
+let dn_forced_pct = dn_forced/vsup*100
+let released_width = t_up_released*1e12
 
 * pick the worst complement skew
 let skew = abs(t_up_skew_rise)
@@ -139,6 +166,10 @@ echo reset_width_ps = $&reset_width
 echo path_offset_ps = $&offset
 echo complement_skew_ps = $&skew
 echo up_leads = $&up_leads
+echo force_up_level_pct = $&up_forced_pct
+echo force_dn_level_pct = $&dn_forced_pct
+echo force_ok = $&force_ok
+echo released_up_width_ps = $&released_width
 .endc
 
 .end

@@ -1,6 +1,6 @@
 * Feedback divider
 
-.subckt divider clk sel0 sel1 fb vdd vss
+.subckt divider clk sel0 sel1 fb count vdd vss
 
 * divide clk by two
 Nh1p1 h1s h1 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ input stage only drives h1x
@@ -12,6 +12,13 @@ Nh1n3 h1m clk vss vss nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),
 Nh1p4 h1 h1y vdd vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ h1 clocks both flip-flops of the 2/3 cell
 Nh1n4 h1 clk h1n vss nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ stack of two, doubled against the h1 load
 Nh1n5 h1n h1y vss vss nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ stack of two, doubled against the h1 load
+
+* tap h1 for the frequency counter
+* The first inverter is minimum size because every fin on h1 slows the first stage, the divider's fastest node.
+Nkp1 kb h1 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ minimum load on h1
+Nkn1 kb h1 vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ minimum load on h1
+Nkp2 count kb vdd vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ drives 1 fF of wire and a logic input
+Nkn2 count kb vss vss nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ drives 1 fF of wire and a logic input
 
 * divide h1 by two or three
 Nap1 as1 a vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ NOR input stack, runs at 4 GHz at most
@@ -89,6 +96,7 @@ Cw_h1y h1y vss {0.15f*wire}
 Cw_h1m h1m vss {0.15f*wire}
 Cw_h1n h1n vss {0.15f*wire}
 Cw_h1 h1 vss {0.15f*wire}
+Cw_kb kb vss {0.15f*wire}
 Cw_as1 as1 vss {0.15f*wire}
 Cw_as2 as2 vss {0.15f*wire}
 Cw_ax ax vss {0.15f*wire}
