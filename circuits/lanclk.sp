@@ -4,11 +4,11 @@
 * passed into this subcircuit, was replaced by the corner parameter vdd in ngspice's
 * expanded netlist, which left every block unpowered.
 
-.subckt lanclk ref_in clk_out en band0 band1 band2 band3 irange0 irange1 irange2 therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 bin0 bin1 bin2 bin3 bin4 kp0 kp1 kp2 kp3 kp4 sel0 sel1 trim0 trim1 trim2 trim3 trim4 ref raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 raw8 raw9 raw10 raw11 raw12 raw13 raw14 raw15 raw16 raw17 raw18 raw19 raw20 raw21 raw22 raw23 raw24 raw25 raw26 raw27 raw28 raw29 raw30 raw31 raw32 raw33 raw34 raw35 raw36 raw37 raw38 raw39 raw40 raw41 avdd avss
+.subckt lanclk ref_in clk_out en pfd_en force_up clk_en cal band0 band1 band2 band3 irange0 irange1 irange2 therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 bin0 bin1 bin2 bin3 bin4 kp0 kp1 kp2 kp3 kp4 sel0 sel1 range0 range1 trim0 trim1 trim2 trim3 trim4 ref fb count raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 raw8 raw9 raw10 raw11 raw12 raw13 raw14 raw15 raw16 raw17 raw18 raw19 raw20 raw21 raw22 raw23 raw24 raw25 raw26 raw27 raw28 raw29 raw30 raw31 raw32 raw33 raw34 raw35 raw36 raw37 raw38 raw39 raw40 raw41 avdd avss
 
 * reference path
 xrefbuf ref_in ref avdd avss refbuf
-xpfd ref fb en up upb dn dnb both avdd avss pfd
+xpfd ref fb pfd_en force_up up upb dn dnb both avdd avss pfd
 
 * bias
 xbias en pbias nbias pico ptdc avdd avss bias
@@ -17,22 +17,20 @@ xbias en pbias nbias pico ptdc avdd avss bias
 xprop up upb dn dnb kp0 kp1 kp2 kp3 kp4 pbias nbias vctl avdd avss prop
 
 * integral path
-xtdcring ptdc trim0 trim1 trim2 trim3 trim4 en p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 avdd avss tdcring
-xtdcsample up dn both ref tdc_cal ptdc trim0 trim1 trim2 trim3 trim4 p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 raw8 raw9 raw10 raw11 raw12 raw13 raw14 raw15 raw16 raw17 raw18 raw19 raw20 raw21 raw22 raw23 raw24 raw25 raw26 raw27 raw28 raw29 raw30 raw31 raw32 raw33 raw34 raw35 raw36 raw37 raw38 raw39 raw40 raw41 avdd avss tdcsample
+xtdcring ptdc range0 range1 trim0 trim1 trim2 trim3 trim4 en p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 avdd avss tdcring
+xtdcsample up dn both ref cal ptdc range0 range1 trim0 trim1 trim2 trim3 trim4 p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 raw8 raw9 raw10 raw11 raw12 raw13 raw14 raw15 raw16 raw17 raw18 raw19 raw20 raw21 raw22 raw23 raw24 raw25 raw26 raw27 raw28 raw29 raw30 raw31 raw32 raw33 raw34 raw35 raw36 raw37 raw38 raw39 raw40 raw41 avdd avss tdcsample
 xdac therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 bin0 bin1 bin2 bin3 bin4 irange0 irange1 irange2 pico vctl avdd avss dac
 
 * oscillator and clock outputs
 xico vctl band0 band1 band2 band3 irange0 irange1 irange2 pico en op0 op1 op2 op3 on0 on1 on2 on3 avdd avss ico
 xrestore op0 on0 clk avdd avss restore
-xdivider clk sel0 sel1 fb avdd avss divider
-xoutbuf clk clk_out avdd avss outbuf
-
-* hold calibration mode off
-Ncaltie tdc_cal avdd avss avss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ tie-low; the sequencer drives cal once it exists
+xdivider clk sel0 sel1 fb count avdd avss divider
+xoutbuf clk clk_en clk_out avdd avss outbuf
 
 * wire load between blocks
 Cw_ref ref avss {1f*wire}
 Cw_fb fb avss {1f*wire}
+Cw_count count avss {1f*wire}
 Cw_up up avss {1f*wire}
 Cw_upb upb avss {1f*wire}
 Cw_dn dn avss {1f*wire}
@@ -44,7 +42,6 @@ Cw_pico pico avss {1f*wire}
 Cw_ptdc ptdc avss {1f*wire}
 Cw_vctl vctl avss {1f*wire}
 Cw_clk clk avss {1f*wire}
-Cw_tdc_cal tdc_cal avss {1f*wire}
 Cw_p0 p0 avss {1f*wire}
 Cw_p1 p1 avss {1f*wire}
 Cw_p2 p2 avss {1f*wire}
@@ -70,6 +67,10 @@ Cw_on1 on1 avss {1f*wire}
 Cw_on2 on2 avss {1f*wire}
 Cw_on3 on3 avss {1f*wire}
 Cw_en en avss {1f*wire}
+Cw_pfd_en pfd_en avss {1f*wire}
+Cw_force_up force_up avss {1f*wire}
+Cw_clk_en clk_en avss {1f*wire}
+Cw_cal cal avss {1f*wire}
 Cw_band0 band0 avss {1f*wire}
 Cw_band1 band1 avss {1f*wire}
 Cw_band2 band2 avss {1f*wire}
@@ -120,6 +121,8 @@ Cw_kp3 kp3 avss {1f*wire}
 Cw_kp4 kp4 avss {1f*wire}
 Cw_sel0 sel0 avss {1f*wire}
 Cw_sel1 sel1 avss {1f*wire}
+Cw_range0 range0 avss {1f*wire}
+Cw_range1 range1 avss {1f*wire}
 Cw_trim0 trim0 avss {1f*wire}
 Cw_trim1 trim1 avss {1f*wire}
 Cw_trim2 trim2 avss {1f*wire}
