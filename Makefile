@@ -8,6 +8,7 @@ PYTHON ?= python3
 all: logic
 
 include mk/logic.mk
+include mk/crossings.mk
 
 test: all test-own signoff
 
