@@ -7,8 +7,9 @@ PFD functional testbench
 vdd vdd 0 {vdd}
 ven en 0 pulse(0 {vdd} 50p 20p 20p 1 2)
 vfu0 fu0 0 0
+ven0 en0 0 0
 
-* force UP from 1.0 ns to 4.5 ns on a fourth detector
+* force UP from 1.0 ns to 4.5 ns on a fourth detector, and hold en low on a fifth
 vfu fu 0 pulse(0 {vdd} 1n 20p 20p 3.48n 20n)
 
 * drive the reference through 50 ohm
@@ -18,10 +19,12 @@ rrefl ref_src refl_in {50*rscale}
 rrefe ref_src refe_in {50*rscale}
 rrefz ref_src refz_in {50*rscale}
 rreff ref_src reff_in {50*rscale}
+rrefh ref_src refh_in {50*rscale}
 Cpadrl refl_in 0 {20f*cscale}
 Cpadre refe_in 0 {20f*cscale}
 Cpadrz refz_in 0 {20f*cscale}
 Cpadrf reff_in 0 {20f*cscale}
+Cpadrh refh_in 0 {20f*cscale}
 
 * drive fb 100 ps late, 100 ps early and aligned
 vfbl fbl_src 0 pulse(0 {vdd} 300p 20p 20p {tref/2-20p} {tref})
@@ -31,10 +34,12 @@ rfbl fbl_src fbl_in {50*rscale}
 rfbe fbe_src fbe_in {50*rscale}
 rfbz fbz_src fbz_in {50*rscale}
 rfbf fbz_src fbf_in {50*rscale}
+rfbh fbl_src fbh_in {50*rscale}
 Cpadfl fbl_in 0 {20f*cscale}
 Cpadfe fbe_in 0 {20f*cscale}
 Cpadfz fbz_in 0 {20f*cscale}
 Cpadff fbf_in 0 {20f*cscale}
+Cpadfh fbh_in 0 {20f*cscale}
 
 * buffer every input alike
 xrbl refl_in refl vdd 0 refbuf
@@ -45,12 +50,15 @@ xfbe fbe_in fbe vdd 0 refbuf
 xfbz fbz_in fbz vdd 0 refbuf
 xrbf reff_in reff vdd 0 refbuf
 xfbf fbf_in fbf vdd 0 refbuf
+xrbh refh_in refh vdd 0 refbuf
+xfbh fbh_in fbh vdd 0 refbuf
 
 * place the detectors
 xpl refl fbl en fu0 upl upbl dnl dnbl bothl vdd 0 pfd
 xpe refe fbe en fu0 upe upbe dne dnbe bothe vdd 0 pfd
 xpz refz fbz en fu0 upz upbz dnz dnbz bothz vdd 0 pfd
 xpf reff fbf en fu upf upbf dnf dnbf bothf vdd 0 pfd
+xph refh fbh en0 fu0 uph upbh dnh dnbh bothh vdd 0 pfd
 
 * load the outputs like prop and the TDC
 .subckt gateload in vdd vss
@@ -78,6 +86,7 @@ xll refl fbl upl upbl dnl dnbl bothl vdd 0 pfdload
 xle refe fbe upe upbe dne dnbe bothe vdd 0 pfdload
 xlz refz fbz upz upbz dnz dnbz bothz vdd 0 pfdload
 xlf reff fbf upf upbf dnf dnbf bothf vdd 0 pfdload
+xlh refh fbh uph upbh dnh dnbh bothh vdd 0 pfdload
 
 * Tighten the charge tolerance and damp trap slightly (xmu), or trap stalls on a 1e-23 s step at the pulse corners.
 .options method=trap chgtol=1e-18 xmu=0.45 rshunt=1e10
@@ -115,6 +124,8 @@ meas tran upb_forced max v(upbf) from=2n to=4.4n
 meas tran dn_forced max v(dnf) from=2n to=4.4n
 meas tran dnb_forced min v(dnbf) from=2n to=4.4n
 meas tran both_forced max v(bothf) from=2n to=4.4n
+meas tran up_held max v(uph) from=0.5n to=9.8n
+meas tran dn_held max v(dnh) from=0.5n to=9.8n
 meas tran t_up_released trig v(upf) val=$&vhalf td=6.4n rise=1 targ v(upf) val=$&vhalf td=6.4n fall=1
 
 let up_late = t_up_late*1e12
@@ -141,6 +152,12 @@ let force_ok = (up_forced gt 0.9*vsup)*(dnb_forced gt 0.9*vsup)*(upb_forced lt 0
 let up_forced_pct = up_forced/vsup*100
 let dn_forced_pct = dn_forced/vsup*100
 let released_width = t_up_released*1e12
+
+* take the larger output of the detector held by en
+let held_pct = up_held/vsup*100
+if dn_held > up_held
+  let held_pct = dn_held/vsup*100
+end
 
 * pick the worst complement skew
 let skew = abs(t_up_skew_rise)
@@ -170,6 +187,7 @@ echo force_up_level_pct = $&up_forced_pct
 echo force_dn_level_pct = $&dn_forced_pct
 echo force_ok = $&force_ok
 echo released_up_width_ps = $&released_width
+echo disabled_level_pct = $&held_pct
 .endc
 
 .end

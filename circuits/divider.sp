@@ -9,9 +9,9 @@ Nh1n1 h1x h1 vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1
 Nh1p3 h1y clk vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ precharge of h1y, one output gate
 Nh1n2 h1y h1x h1m vss nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ evaluate stack of two, doubled to match precharge
 Nh1n3 h1m clk vss vss nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ evaluate stack of two, doubled to match precharge
-Nh1p4 h1 h1y vdd vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ h1 clocks both flip-flops of the 2/3 cell
-Nh1n4 h1 clk h1n vss nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ stack of two, doubled against the h1 load
-Nh1n5 h1n h1y vss vss nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ stack of two, doubled against the h1 load
+Nh1p4 h1 h1y vdd vdd pmos_rvt nfin=3 delvtrand={mismatch*agauss(0,0.01/sqrt(3),1)} $ h1 clocks both flip-flops of the 2/3 cell and the count tap, 3 fins to keep fmax with the tap
+Nh1n4 h1 clk h1n vss nmos_rvt nfin=3 delvtrand={mismatch*agauss(0,0.01/sqrt(3),1)} $ stack of two, sized against the h1 load with the count tap
+Nh1n5 h1n h1y vss vss nmos_rvt nfin=3 delvtrand={mismatch*agauss(0,0.01/sqrt(3),1)} $ stack of two, sized against the h1 load with the count tap
 
 * tap h1 for the frequency counter
 * The first inverter is minimum size because every fin on h1 slows the first stage, the divider's fastest node.
