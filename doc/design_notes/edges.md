@@ -5,10 +5,10 @@ These four blocks carry the loop's edges. The reference buffer cleans up ref_in 
 | Block | File | Devices |
 |---|---|---|
 | Reference buffer | circuits/refbuf.sp | 4 |
-| PFD | circuits/pfd.sp | 42 |
-| Divider | circuits/divider.sp | 67 |
-| Output buffer | circuits/outbuf.sp | 4 |
-| Total | | 117 |
+| PFD | circuits/pfd.sp | 50 |
+| Divider | circuits/divider.sp | 71 |
+| Output buffer | circuits/outbuf.sp | 6 |
+| Total | | 131 |
 
 ## Divider
 
@@ -21,85 +21,137 @@ The divider is a chain of true single-phase clock (TSPC) stages with no reset: a
 | 1 | 0 | 16 |
 | 1 | 1 | 24 (unused) |
 
+The first divide-by-two output (h1) is also brought out as count, at half the clock frequency, for the frequency counter in the logic. A minimum inverter taps h1, so the fastest node of the divider sees only 2 more fins of gate, and a 2-fin inverter drives count with its 1 fF of wire and one logic input. The h1 driver has 3 fins on each side to carry the tap at full speed.
+
 The 2/3 cell holds two flip-flops, a and b. Flip-flop a has a NOR merged into its first stage and computes a = NOR(a, m) with m = NOR(b, not sel0). Flip-flop b follows with b = not a. With sel0 low the cell halves its clock, and with sel0 high it runs through three states. The fourth state (a = 1, b = 0) returns to the cycle on the next clock, so the divider starts from any power-up state. fb has a 50 % duty cycle at every N because the last two stages are toggles.
 
 | Port | Direction | Description |
 |---|---|---|
-| clk | in | Full-rail oscillator clock from the restorer, 7 fins of gate |
+| clk | in | Full-rail oscillator clock from the restorer, 8 fins of gate |
 | sel0, sel1 | in | Division select, static, full rail |
 | fb | out | Divided clock to the PFD fb input |
+| count | out | Clock divided by two, to the logic's frequency counter |
 
 The storage nodes of a TSPC flip-flop float while its clock is low. Because of this a DC operating point needs a shunt, so add `.options rshunt=1e10` to every deck that contains the divider.
 
 ## PFD
 
-Each input has a flip-flop with D tied high, built from two dynamic stages. The arm node (uarm, darm) is precharged while the input is low and the reset is released. The rising input edge then discharges the output node (upn, dnn) through a stack of two devices. A NAND of the two buffered outputs (bothn) feeds the both buffer and the reset NAND. The path from the NAND round the flip-flops sets the reset delay, about 35 ps at tt, so no separate delay line is needed. en low forces the reset, so both flip-flops stay cleared.
+Each input has a flip-flop with D tied high, built from two dynamic stages. The arm node (uarm, darm) is precharged while the input is low and the reset is released. The rising input edge then discharges the output node (upn, dnn) through a stack of two devices. A NAND of the two buffered outputs (bothn) feeds the both buffer and the reset NAND. The path from the NAND round the flip-flops sets the reset delay, about 36 ps at tt, so no separate delay line is needed. en low forces the reset, so both flip-flops stay cleared.
 
 The input device is placed next to the switched node in both stacks. With the opposite order, the falling reset would share charge from the stack node into uarm, and arming would pull charge out of upn. A weak stacked pmos keeper holds upn high while the flip-flop is armed.
 
-Each output is buffered in true and complement form. The complement (upb) takes two inverters from upn and the true output (up) takes a pass gate and one inverter, so the two cross at mid-swing within about 3 ps. The UP and DN halves are identical.
+Each output is buffered in true and complement form. The complement (upb) takes two gates from upn and the true output (up) takes a pass gate and one inverter, so the two cross at mid-swing within about 3 ps. Apart from the force gating below, the UP and DN halves are identical.
+
+force_up high holds UP high and DN low for the gain trim, which counts the oscillator with the proportional path fully on. It acts on the output buffers, not on the flip-flops. On the UP side the first gate is a NAND of upn and the inverted force_up, and on the DN side it is a NOR of dnn and force_up, so upi is held high and dni low. force_up also opens both pass gates, and a small device pulls upd low and dnd high. The stacked devices of the NAND and the NOR are doubled, so with force_up low both gates switch like the 2-fin inverters they replace. Because dni is held low, bothn stays high and no reset is raised while UP is forced. force_up overrides en at the outputs, and en low still holds both flip-flops reset underneath. When force_up falls, any flip-flops left set by the edges that came while it was high are cleared by one ordinary reset.
 
 | Port | Direction | Description |
 |---|---|---|
 | ref | in | Reference from the reference buffer, 3 fins of gate |
 | fb | in | Feedback from the divider, 3 fins of gate |
 | en | in | Active high, reset held while low |
+| force_up | in | Active high, UP held high and DN low |
 | up, upb | out | UP pulse and its complement to prop, up also to the TDC start |
 | dn, dnb | out | DN pulse and its complement to prop, dn also to the TDC |
 | both | out | AND of UP and DN, to the TDC stop |
 
 With en high and both inputs static, the reset loop has no unique DC state, so the operating point will not converge. Hold en low at time zero and raise it afterwards, as the start-up sequence does.
 
+While UP is forced, the DN keeper is on (dni is low), so each fb edge fires dnn against the keeper and dnn recovers when fb falls. This costs a few microamperes while fb is high and has no effect on the outputs.
+
 ## Reference and output buffers
 
 The reference buffer is two inverters (2 and 3 fins). It drives the PFD ref input, the TDC ref input, the logic and 1 fF of wire.
 
-The output buffer is two inverters, 3n/4p and 14n/18p, into 20 fF. Its input adds 7 fins of gate to clk. The pmos of the last stage is one size up so that rise and fall match at tt, which keeps the duty cycle of clk.
+The output buffer is a NAND of clk and clk_en followed by a 14n/18p inverter into 20 fF. clk_en low holds mid high and clk_out low, so the fabric never sees the frequencies of the band search. In the NAND the clk_en device (12 fins) sits next to vss and the clk device (4 fins) next to mid, so the stack pulls down about as hard as the 3-fin inverter it replaces. The input adds 8 fins of gate to clk. The pmos of the last stage is one size up so that rise and fall match at tt, which keeps the duty cycle of clk.
+
+clk_en is not synchronised to clk. When it changes while clk is high, the first or last pulse on clk_out is shortened, and it can be a runt.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | Full-rail oscillator clock |
+| clk_en | in | Active high, clk_out held low while low |
+| clk_out | out | Output clock into 20 fF |
 
 ## Simulation notes
 
 On the stiff nodes next to an ideal source, ngspice with the ASAP7 models and trap can ring from step to step and then stall on a 1e-23 s time step. The default charge tolerance (1e-14 C) is far above the charge on a sub-fF node, so both testbenches set `chgtol=1e-18 xmu=0.45`, where xmu adds a little damping to trap. Expect about 2.5 times the CPU time of the default settings. The pfd testbench also puts 20 fF of pad on each 50 ohm input.
 
-The div testbench drives clk from a sine source through a shaping inverter and a 3-fin restorer-like inverter, with the output buffer and 20 fF on the same clk. It starts every run from the state (a, b) = (1, 0) and checks the last two fb periods against N input periods, so a start-up glitch does not count. For each N it steps down through 18.2, 12.5, 8 and 5.6 GHz until one passes, then confirms 5 GHz, where it also measures the divider supply power at N = 16. fmax_ghz is therefore the highest passing point of that list, not a true maximum. A run takes 66 to 99 s of CPU time.
+The div testbench drives clk from a sine source through a shaping inverter and a 3-fin restorer-like inverter, with the output buffer and 20 fF on the same clk. It starts every run from the state (a, b) = (1, 0) and checks the last two fb periods against N input periods, so a start-up glitch does not count. In the same runs it checks the last two count periods against two input periods, and a point passes only when both hold. count is loaded with 1 fF of wire and a 1-fin inverter. For each N it steps down through 18.2, 12.5, 8 and 5.6 GHz until one passes, then confirms 5 GHz, where it also measures the divider supply power at N = 16. fmax_ghz is therefore the highest passing point of that list, not a true maximum. The divider power includes the count driver.
 
-In the pfd testbench fb is 100 ps late, 100 ps early or aligned with ref, and every input has its own 50 ohm source and reference buffer. Widths are taken at mid-swing. path_offset_ps is the fb-to-DN delay minus the ref-to-UP delay in the aligned case, and complement_skew_ps is the largest gap between up and upb (or dn and dnb) crossings.
+In the pfd testbench fb is 100 ps late, 100 ps early or aligned with ref, and every input has its own 50 ohm source and reference buffer. A fourth detector with aligned inputs has force_up high from 1.0 ns to 4.5 ns. Its outputs are taken over 2.0 to 4.4 ns, which holds a reference and an fb edge, and force_ok is 1 when up and dnb stay above 90 % of the supply and upb, dn and both stay below 10 %. released_up_width_ps is the width of its first UP pulse after release, at the same edge as up_width_zero_ps. A fifth detector has en held low while ref and fb toggle 100 ps apart, and disabled_level_pct is the larger of its up and dn peaks as a share of the supply. Widths are taken at mid-swing. path_offset_ps is the fb-to-DN delay minus the ref-to-UP delay in the aligned case, and complement_skew_ps is the largest gap between up and upb (or dn and dnb) crossings.
+
+The pfd testbench is not in the sign-off configuration yet. It was run through a configuration in the build folder that includes signoff/lanclk.toml and adds it as a deck bench.
 
 ## Results
 
-All figures are from schematic simulation. The crossings are slow and cold (ss, 0.665 V, -40 C) and fast and hot at low supply (ff, 0.665 V, 125 C).
+All figures are from schematic simulation. Testbench figures come from `signoff sim`, one bench at one corner. The crossings are slow and cold (ss, 0.665 V, -40 C), fast and hot at low supply (ff, 0.665 V, 125 C), and passives against transistors (ss with rscale and cscale at 0.8, ff with both at 1.2). The div and biasstart figures at the crossings come from `make crossings`, which also writes the Crossings document.
+
+| Figure | Bench | tt | ss | ff | ss cold | ff hot | ss, passives 0.8 | ff, passives 1.2 | tt, wire = 2 |
+|---|---|---|---|---|---|---|---|---|---|
+| fmax_ghz | div | 18.2 | 18.2 | 18.2 | 18.2 | 18.2 | 18.2 | 18.2 | 18.2 |
+| divider power at 5 GHz, N = 16 (uW) | div | 7.1 | 6.2 | 8.3 | 5.9 | 6.9 | 6.2 | 8.3 | 10.9 |
+| bias_ok | biasstart | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| bias_settle_ns | biasstart | 20.2 | 29.8 | 14.7 | 30.6 | 15.0 | 19.9 | 26.5 | 20.3 |
+| pico_current_ua | biasstart | 490 | 362 | 630 | 329 | 582 | 399 | 369 | 490 |
+| ptdc_current_ua | biasstart | 159 | 115 | 208 | 109 | 184 | 124 | 122 | 159 |
+
+fmax_n8_ghz, fmax_n12_ghz and fmax_n16_ghz are each 18.2 in every column, and the count tap passed at every point where fb did. The divider and the output buffer hold no resistor or capacitor scaled by rscale or cscale, so the passives columns of div repeat the ss and ff figures exactly. The divider power is higher than before the count tap (4.7 uW at tt), because the tap drives its 1 fF of wire and a logic input at 2.5 GHz.
+
+A finer sweep at ss was run in a scratch deck (the div testbench with 22.2, 20 and 18.2 GHz at N = 8, run by ngspice outside signoff). The divider before the count tap passed 20 GHz and failed 22.2 GHz. The final divider does the same.
+
+The PFD figures below come from the pfd testbench. The ss cold, ff hot and wire = 2 columns were run before the fifth detector (en held low) was added, which does not load the other four, so disabled_level_pct is given at tt, ss and ff only.
 
 | Figure | Bench | tt | ss | ff | ss cold | ff hot | tt, wire = 2 |
 |---|---|---|---|---|---|---|---|
-| fmax_ghz | div | 18.2 | 18.2 | 18.2 | 18.2 | 18.2 | 18.2 |
-| divider power at 5 GHz, N = 16 (uW) | div | 4.7 | 4.1 | 5.5 | 3.9 | 4.7 | 7.1 |
-| up_width_late_ps | pfd | 137.5 | 152.3 | 127.7 | 145.0 | 137.1 | 148.8 |
-| dn_width_late_ps | pfd | 38.4 | 53.4 | 28.4 | 46.2 | 38.0 | 48.9 |
-| up_width_early_ps | pfd | 37.2 | 51.4 | 27.6 | 44.8 | 36.6 | 46.5 |
-| dn_width_early_ps | pfd | 139.9 | 155.4 | 129.7 | 147.7 | 139.5 | 150.2 |
-| up_width_zero_ps | pfd | 37.9 | 52.8 | 28.1 | 45.6 | 37.6 | 47.4 |
-| dn_width_zero_ps | pfd | 39.9 | 55.5 | 29.6 | 47.8 | 39.7 | 49.5 |
-| both_width_ps | pfd | 30.8 | 42.3 | 23.1 | 36.8 | 30.5 | 37.3 |
-| reset_width_ps | pfd | 35.4 | 49.1 | 26.4 | 42.1 | 35.1 | 45.2 |
-| path_offset_ps | pfd | -1.8 | -2.5 | -1.4 | -2.0 | -1.8 | -1.7 |
-| complement_skew_ps | pfd | 1.5 | 2.3 | 1.2 | 1.6 | 1.6 | 3.0 |
+| up_width_late_ps | pfd | 135.7 | 149.9 | 126.1 | 143.2 | 134.9 | 146.2 |
+| dn_width_late_ps | pfd | 37.5 | 52.0 | 27.9 | 45.4 | 36.8 | 47.2 |
+| up_width_early_ps | pfd | 38.4 | 53.3 | 28.4 | 46.3 | 37.9 | 47.8 |
+| dn_width_early_ps | pfd | 142.5 | 159.0 | 131.8 | 150.5 | 142.5 | 153.0 |
+| up_width_zero_ps | pfd | 38.6 | 53.8 | 28.5 | 46.4 | 38.3 | 48.1 |
+| dn_width_zero_ps | pfd | 42.0 | 58.3 | 31.4 | 50.0 | 42.0 | 51.8 |
+| both_width_ps | pfd | 31.9 | 43.7 | 23.9 | 38.1 | 31.4 | 38.3 |
+| reset_width_ps | pfd | 36.4 | 50.3 | 27.2 | 43.3 | 36.0 | 46.0 |
+| path_offset_ps | pfd | -2.9 | -3.7 | -2.4 | -3.1 | -3.1 | -3.0 |
+| complement_skew_ps | pfd | 2.3 | 3.4 | 1.7 | 2.1 | 2.3 | 3.9 |
 | up_leads | pfd | 1 | 1 | 1 | 1 | 1 | 1 |
+| force_ok | pfd | 1 | 1 | 1 | 1 | 1 | 1 |
+| force_up_level_pct | pfd | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
+| force_dn_level_pct | pfd | 0.003 | 0.004 | 0.004 | 0.002 | 0.005 | 0.001 |
+| released_up_width_ps | pfd | 38.6 | 53.7 | 28.5 | 46.4 | 38.2 | 48.1 |
+| disabled_level_pct | pfd | 0.014 | 0.014 | 0.017 | | | |
 
-fmax_n8_ghz, fmax_n12_ghz and fmax_n16_ghz are each 18.2 in every column. The negative path offset comes from the TDC input load on ref, which the fb net does not carry. Over ten mismatch seeds at tt (pfd testbench, mismatch = 1) the path offset ranged from -3.3 ps to +0.1 ps.
+The negative path offset comes from the TDC input load on ref, which the fb net does not carry. It grew by about 1 ps with the force gating (-1.8 ps at tt before), because the NAND and the NOR load upn and dnn slightly differently. Over ten mismatch seeds at tt the offset of the previous PFD ranged from -3.3 ps to +0.1 ps. The seeds were not run again.
 
-A few checks were run once in scratch decks rather than in a testbench:
+The output buffer was run in a scratch deck (build folder, through a configuration that includes signoff/lanclk.toml) with clk at 5 GHz shaped as in the div testbench, 20 fF on clk_out, and clk_en low until 1.5 ns, high until 4 ns and low again. Duty and delay are taken at mid-swing on the first cycle after 2.55 ns.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Duty of clk_out (%) | 50.76 | 49.48 | 51.33 |
+| Duty of clk at the input (%) | 50.51 | 49.73 | 50.99 |
+| Delay, rising clk to rising clk_out (ps) | 30.4 | 43.6 | 21.6 |
+| Delay, falling clk to falling clk_out (ps) | 30.9 | 43.1 | 22.3 |
+| clk_out rise and fall, 10 to 90 % (ps) | 32.9/32.4 | 61.2/49.3 | 19.6/22.2 |
+| clk_out while clk_en is low, largest (mV) | 0.41 | 0.32 | 0.56 |
+
+The following checks were run once in scratch decks on the previous revision, before force_up, count and clk_en were added, and were not repeated:
 
 | Check | Corner | Result |
 |---|---|---|
 | Six dividers from random initial states (.ic on 15 nodes each), 5 GHz, sel 00, 01, 10, 11 | tt | Ratios 8, 12, 16, 24 |
 | Four dividers from random initial states, 2 GHz | ss | Ratios 8, 12, 16, 24 |
 | Four dividers from random initial states, 5 GHz | ff | Ratios 8, 12, 16, 24 |
-| PFD with en held low, ref and fb toggling | tt | up and dn below 0.3 mV |
 | PFD with fb stopped, 20 ns | ss | up held high, upn below 15 mV |
 | PFD aligned inputs, pulse height | ff | up reaches 0.746 V, upb falls to -16 mV |
-| Output buffer at 5 GHz into 20 fF, high time out minus in | tt, ss, ff, ss cold, ff hot | +0.4, +0.1, +0.4, +0.6, +0.4 ps |
-| Output buffer rise and fall, 10 to 90 % | tt, ss, ff | 33/32, 51/47, 22/23 ps |
 
-At 5 GHz and tt the output buffer and its input driver draw 83 uA, about 0.06 mW.
+### Run time
+
+| Bench | tt | ss | ff | Crossings |
+|---|---|---|---|---|
+| div, CPU s | 106 | 83 | 124 | 80 to 134 |
+| biasstart, CPU s | 13 | 13 | 13 | 14 to 16 |
+| pfd, CPU s | 35 | 37 | 54 | not run by make crossings |
+
+Wall times were within 25 s of the CPU times on a machine shared with other runs.
 
 ## Design failures
 
@@ -110,3 +162,5 @@ At 5 GHz and tt the output buffer and its input driver draw 83 uA, about 0.06 mW
 **No operating point.** Both the divider and the PFD failed the DC operating point at tt, and gmin and source stepping did not help. The TSPC storage nodes float while their clock is low, and the PFD reset loop with en high has no unique DC state. The testbenches now add a 1e10 ohm shunt and raise en after the operating point, and the PFD has keepers on upn and dnn.
 
 **Transient stalls.** The first div and pfd runs stopped with "timestep too small" (about 1e-23 s) on the node next to the source, at pulse corners and later with a sine source too, at tt, ss and ff (div and pfd testbenches, schematic). Raising itl4, changing the solver, gmin, trtol, or a pad capacitor alone did not help. A tighter charge tolerance with a little damping did, as described under simulation notes.
+
+**Count tap slowed the divider.** The first count tap, a minimum inverter on h1 with the h1 driver unchanged, lowered the divider's true limit at ss (scratch sweep of the div testbench at N = 8, schematic). It failed at 20 GHz, where the divider without the tap passed. The fmax_ghz figure did not show it, because 18.2 GHz is the top of the testbench's list. The h1 driver now has 3 fins in place of 2 on both sides, and the divider passes 20 GHz again at ss.
