@@ -10,6 +10,7 @@ vdddiv vdddiv 0 {vdd}
 vsrc src 0 sin({vdd/2} {vdd/2} 5e9 0 0 90)
 Nsp shp src vdd vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}
 Nsn shp src 0 0 nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}
+Cw_shp shp 0 {0.15f*wire}
 Nrp clk shp vdd vdd pmos_rvt nfin=3 delvtrand={mismatch*agauss(0,0.01/sqrt(3),1)}
 Nrn clk shp 0 0 nmos_rvt nfin=3 delvtrand={mismatch*agauss(0,0.01/sqrt(3),1)}
 Cw_clk clk 0 {1f*wire}

@@ -62,9 +62,9 @@ While UP is forced, the DN keeper is on (dni is low), so each fb edge fires dnn 
 
 The reference buffer is two inverters (2 and 3 fins). It drives the PFD ref input, the TDC ref input, the logic and 1 fF of wire.
 
-The output buffer is a NAND of clk and clk_en followed by a 14n/18p inverter into 20 fF. clk_en low holds mid high and clk_out low, so the fabric never sees the frequencies of the band search. In the NAND the clk_en device (12 fins) sits next to vss and the clk device (4 fins) next to mid, so the stack pulls down about as hard as the 3-fin inverter it replaces. The input adds 8 fins of gate to clk. The pmos of the last stage is one size up so that rise and fall match at tt, which keeps the duty cycle of clk.
+The output buffer is a NAND of clk and a latched clk_en, followed by a 14n/18p inverter into 20 fF. With clk_en low, mid is held high and clk_out low, so the fabric never sees the frequencies of the band search. clk_en comes from the reference domain and is asynchronous to clk, so it passes through a single-clock dynamic latch that is transparent while clk is low and holds while clk is high. The gate input of the NAND therefore changes only while mid is already high, and clk_out starts and stops on whole pulses. In the NAND the gate device (12 fins) sits next to vss and the clk device (4 fins) next to mid, so the stack pulls down about as hard as the 3-fin inverter it replaces. The buffer adds 10 fins of gate to clk, 8 in the NAND and 2 in the latch. The pmos of the last stage is one size up so that rise and fall match at tt, which keeps the duty cycle of clk.
 
-clk_en is not synchronised to clk. When it changes while clk is high, the first or last pulse on clk_out is shortened, and it can be a runt.
+The latch holds its state on charge while clk is high, which lasts about 100 ps at 5 GHz. If the oscillator stops with clk high, the gate keeps its last value until clk next falls.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -122,16 +122,18 @@ The PFD figures below come from the pfd testbench. The ss cold, ff hot and wire 
 
 The negative path offset comes from the TDC input load on ref, which the fb net does not carry. It grew by about 1 ps with the force gating (-1.8 ps at tt before), because the NAND and the NOR load upn and dnn slightly differently. Over ten mismatch seeds at tt the offset of the previous PFD ranged from -3.3 ps to +0.1 ps. The seeds were not run again.
 
-The output buffer was run in a scratch deck (build folder, through a configuration that includes signoff/lanclk.toml) with clk at 5 GHz shaped as in the div testbench, 20 fF on clk_out, and clk_en low until 1.5 ns, high until 4 ns and low again. Duty and delay are taken at mid-swing on the first cycle after 2.55 ns.
+The output buffer was run in a scratch deck (build folder, through a configuration that includes signoff/lanclk.toml) with clk at 5 GHz shaped as in the div testbench and 20 fF on clk_out. clk_en rises at 1.41 ns and falls at 4.00 ns, both while clk is high, which is the worst case for a shortened pulse. Duty and delay are taken at mid-swing on the first cycle after 2.55 ns.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Duty of clk_out (%) | 50.76 | 49.48 | 51.33 |
-| Duty of clk at the input (%) | 50.51 | 49.73 | 50.99 |
-| Delay, rising clk to rising clk_out (ps) | 30.4 | 43.6 | 21.6 |
-| Delay, falling clk to falling clk_out (ps) | 30.9 | 43.1 | 22.3 |
+| Duty of clk_out (%) | 50.73 | 49.42 | 51.32 |
+| Duty of clk at the input (%) | 50.43 | 49.62 | 50.91 |
+| Delay, rising clk to rising clk_out (ps) | 30.5 | 43.7 | 21.7 |
+| Delay, falling clk to falling clk_out (ps) | 31.1 | 43.3 | 22.5 |
 | clk_out rise and fall, 10 to 90 % (ps) | 32.9/32.4 | 61.2/49.3 | 19.6/22.2 |
-| clk_out while clk_en is low, largest (mV) | 0.41 | 0.32 | 0.56 |
+| First pulse after clk_en rises (ps) | 101.4 | 98.5 | 102.7 |
+| Last pulse before clk_en falls (ps) | 101.6 | 99.0 | 102.7 |
+| clk_out while clk_en is low, largest (mV) | 0.39 | 0.30 | 0.54 |
 
 The following checks were run once in scratch decks on the previous revision, before force_up, count and clk_en were added, and were not repeated:
 
@@ -164,3 +166,5 @@ Wall times were within 25 s of the CPU times on a machine shared with other runs
 **Transient stalls.** The first div and pfd runs stopped with "timestep too small" (about 1e-23 s) on the node next to the source, at pulse corners and later with a sine source too, at tt, ss and ff (div and pfd testbenches, schematic). Raising itl4, changing the solver, gmin, trtol, or a pad capacitor alone did not help. A tighter charge tolerance with a little damping did, as described under simulation notes.
 
 **Count tap slowed the divider.** The first count tap, a minimum inverter on h1 with the h1 driver unchanged, lowered the divider's true limit at ss (scratch sweep of the div testbench at N = 8, schematic). It failed at 20 GHz, where the divider without the tap passed. The fmax_ghz figure did not show it, because 18.2 GHz is the top of the testbench's list. The h1 driver now has 3 fins in place of 2 on both sides, and the divider passes 20 GHz again at ss.
+
+**Runt pulses at clk_en edges.** The first gated output buffer was a plain NAND of clk and clk_en. With clk_en changing while clk was high, the first pulse after enable was 62 ps wide and the last before disable 55 ps, against 101 ps for a whole pulse (scratch output buffer run, tt, schematic). A latch on clk_en, transparent while clk is low, now gives whole pulses at both edges.
