@@ -7,10 +7,10 @@ PFD functional testbench
 vdd vdd 0 {vdd}
 ven en 0 pulse(0 {vdd} 50p 20p 20p 1 2)
 vfu0 fu0 0 0
-ven0 en0 0 0
 
 * force UP from 1.0 ns to 4.5 ns on a fourth detector, and hold en low on a fifth
 vfu fu 0 pulse(0 {vdd} 1n 20p 20p 3.48n 20n)
+ven0 en0 0 0
 
 * drive the reference through 50 ohm
 * Cpad on every 50 ohm input stands for the pad.
@@ -124,9 +124,11 @@ meas tran upb_forced max v(upbf) from=2n to=4.4n
 meas tran dn_forced max v(dnf) from=2n to=4.4n
 meas tran dnb_forced min v(dnbf) from=2n to=4.4n
 meas tran both_forced max v(bothf) from=2n to=4.4n
+meas tran t_up_released trig v(upf) val=$&vhalf td=6.4n rise=1 targ v(upf) val=$&vhalf td=6.4n fall=1
+
+* check the detector held by en
 meas tran up_held max v(uph) from=0.5n to=9.8n
 meas tran dn_held max v(dnh) from=0.5n to=9.8n
-meas tran t_up_released trig v(upf) val=$&vhalf td=6.4n rise=1 targ v(upf) val=$&vhalf td=6.4n fall=1
 
 let up_late = t_up_late*1e12
 let dn_late = t_dn_late*1e12

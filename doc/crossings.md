@@ -38,22 +38,22 @@ Every figure that a bench printed, with or without a row.
 
 | Bench | Crossing | Figure | Value |
 |---|---|---|---|
-| div | ss_cold | power_uw | 5.89519 |
+| div | ss_cold | power_uw | 5.89734 |
 | div | ss_cold | fmax_n8_ghz | 18.1818 |
 | div | ss_cold | fmax_n12_ghz | 18.1818 |
 | div | ss_cold | fmax_n16_ghz | 18.1818 |
 | div | ss_cold | fmax_ghz | 18.1818 |
-| div | ff_hot_low | power_uw | 6.91371 |
+| div | ff_hot_low | power_uw | 6.91494 |
 | div | ff_hot_low | fmax_n8_ghz | 18.1818 |
 | div | ff_hot_low | fmax_n12_ghz | 18.1818 |
 | div | ff_hot_low | fmax_n16_ghz | 18.1818 |
 | div | ff_hot_low | fmax_ghz | 18.1818 |
-| div | ss_passives_low | power_uw | 6.17632 |
+| div | ss_passives_low | power_uw | 6.17641 |
 | div | ss_passives_low | fmax_n8_ghz | 18.1818 |
 | div | ss_passives_low | fmax_n12_ghz | 18.1818 |
 | div | ss_passives_low | fmax_n16_ghz | 18.1818 |
 | div | ss_passives_low | fmax_ghz | 18.1818 |
-| div | ff_passives_high | power_uw | 8.26128 |
+| div | ff_passives_high | power_uw | 8.27842 |
 | div | ff_passives_high | fmax_n8_ghz | 18.1818 |
 | div | ff_passives_high | fmax_n12_ghz | 18.1818 |
 | div | ff_passives_high | fmax_n16_ghz | 18.1818 |
@@ -79,11 +79,11 @@ Every figure that a bench printed, with or without a row.
 
 | Bench | Crossing | Exit status | CPU s | Wall s | Result |
 |---|---|---|---|---|---|
-| div | ss_cold | 0 | 100 | 107 | 1 of 1 rows met |
-| div | ff_hot_low | 0 | 98 | 115 | 1 of 1 rows met |
-| div | ss_passives_low | 0 | 80 | 93 | 1 of 1 rows met |
-| div | ff_passives_high | 0 | 134 | 155 | 1 of 1 rows met |
-| biasstart | ss_cold | 0 | 16 | 17 | 2 of 2 rows met |
+| div | ss_cold | 0 | 133 | 181 | 1 of 1 rows met |
+| div | ff_hot_low | 0 | 121 | 149 | 1 of 1 rows met |
+| div | ss_passives_low | 0 | 108 | 138 | 1 of 1 rows met |
+| div | ff_passives_high | 0 | 147 | 153 | 1 of 1 rows met |
+| biasstart | ss_cold | 0 | 17 | 18 | 2 of 2 rows met |
 | biasstart | ff_hot_low | 0 | 15 | 15 | 2 of 2 rows met |
-| biasstart | ss_passives_low | 0 | 14 | 14 | 2 of 2 rows met |
-| biasstart | ff_passives_high | 0 | 16 | 21 | 2 of 2 rows met |
+| biasstart | ss_passives_low | 0 | 15 | 16 | 2 of 2 rows met |
+| biasstart | ff_passives_high | 0 | 15 | 15 | 2 of 2 rows met |

@@ -76,7 +76,7 @@ The latch holds its state on charge while clk is high, which lasts about 100 ps 
 
 On the stiff nodes next to an ideal source, ngspice with the ASAP7 models and trap can ring from step to step and then stall on a 1e-23 s time step. The default charge tolerance (1e-14 C) is far above the charge on a sub-fF node, so both testbenches set `chgtol=1e-18 xmu=0.45`, where xmu adds a little damping to trap. Expect about 2.5 times the CPU time of the default settings. The pfd testbench also puts 20 fF of pad on each 50 ohm input.
 
-The div testbench drives clk from a sine source through a shaping inverter and a 3-fin restorer-like inverter, with the output buffer and 20 fF on the same clk. It starts every run from the state (a, b) = (1, 0) and checks the last two fb periods against N input periods, so a start-up glitch does not count. In the same runs it checks the last two count periods against two input periods, and a point passes only when both hold. count is loaded with 1 fF of wire and a 1-fin inverter. For each N it steps down through 18.2, 12.5, 8 and 5.6 GHz until one passes, then confirms 5 GHz, where it also measures the divider supply power at N = 16. fmax_ghz is therefore the highest passing point of that list, not a true maximum. The divider power includes the count driver.
+The div testbench drives clk from a sine source through a shaping inverter and a 3-fin restorer-like inverter, with the output buffer and 20 fF on the same clk. The shaping node carries 0.15 fF of wire like every local net. It starts every run from the state (a, b) = (1, 0) and checks the last two fb periods against N input periods, so a start-up glitch does not count. In the same runs it checks the last two count periods against two input periods, and a point passes only when both hold. count is loaded with 1 fF of wire and a 1-fin inverter. For each N it steps down through 18.2, 12.5, 8 and 5.6 GHz until one passes, then confirms 5 GHz, where it also measures the divider supply power at N = 16. fmax_ghz is therefore the highest passing point of that list, not a true maximum. The divider power includes the count driver.
 
 In the pfd testbench fb is 100 ps late, 100 ps early or aligned with ref, and every input has its own 50 ohm source and reference buffer. A fourth detector with aligned inputs has force_up high from 1.0 ns to 4.5 ns. Its outputs are taken over 2.0 to 4.4 ns, which holds a reference and an fb edge, and force_ok is 1 when up and dnb stay above 90 % of the supply and upb, dn and both stay below 10 %. released_up_width_ps is the width of its first UP pulse after release, at the same edge as up_width_zero_ps. A fifth detector has en held low while ref and fb toggle 100 ps apart, and disabled_level_pct is the larger of its up and dn peaks as a share of the supply. Widths are taken at mid-swing. path_offset_ps is the fb-to-DN delay minus the ref-to-UP delay in the aligned case, and complement_skew_ps is the largest gap between up and upb (or dn and dnb) crossings.
 
@@ -97,7 +97,7 @@ All figures are from schematic simulation. Testbench figures come from `signoff 
 
 fmax_n8_ghz, fmax_n12_ghz and fmax_n16_ghz are each 18.2 in every column, and the count tap passed at every point where fb did. The divider and the output buffer hold no resistor or capacitor scaled by rscale or cscale, so the passives columns of div repeat the ss and ff figures exactly. The divider power is higher than before the count tap (4.7 uW at tt), because the tap drives its 1 fF of wire and a logic input at 2.5 GHz.
 
-A finer sweep at ss was run in a scratch deck (the div testbench with 22.2, 20 and 18.2 GHz at N = 8, run by ngspice outside signoff). The divider before the count tap passed 20 GHz and failed 22.2 GHz. The final divider does the same.
+A finer sweep at ss was run in a scratch deck (the div testbench with 22.2, 20 and 18.2 GHz at N = 8, run by ngspice outside signoff, with the output buffer before its clk_en latch on clk). The divider before the count tap passed 20 GHz and failed 22.2 GHz. The final divider does the same.
 
 The PFD figures below come from the pfd testbench. The ss cold, ff hot and wire = 2 columns were run before the fifth detector (en held low) was added, which does not load the other four, so disabled_level_pct is given at tt, ss and ff only.
 
@@ -149,11 +149,11 @@ The following checks were run once in scratch decks on the previous revision, be
 
 | Bench | tt | ss | ff | Crossings |
 |---|---|---|---|---|
-| div, CPU s | 106 | 83 | 124 | 80 to 134 |
-| biasstart, CPU s | 13 | 13 | 13 | 14 to 16 |
+| div, CPU s | 136 | 102 | 142 | 108 to 147 |
+| biasstart, CPU s | 13 | 13 | 13 | 15 to 17 |
 | pfd, CPU s | 35 | 37 | 54 | not run by make crossings |
 
-Wall times were within 25 s of the CPU times on a machine shared with other runs.
+Wall times were up to 56 s above the CPU times on a machine shared with other runs.
 
 ## Design failures
 
@@ -168,3 +168,5 @@ Wall times were within 25 s of the CPU times on a machine shared with other runs
 **Count tap slowed the divider.** The first count tap, a minimum inverter on h1 with the h1 driver unchanged, lowered the divider's true limit at ss (scratch sweep of the div testbench at N = 8, schematic). It failed at 20 GHz, where the divider without the tap passed. The fmax_ghz figure did not show it, because 18.2 GHz is the top of the testbench's list. The h1 driver now has 3 fins in place of 2 on both sides, and the divider passes 20 GHz again at ss.
 
 **Runt pulses at clk_en edges.** The first gated output buffer was a plain NAND of clk and clk_en. With clk_en changing while clk was high, the first pulse after enable was 62 ps wide and the last before disable 55 ps, against 101 ps for a whole pulse (scratch output buffer run, tt, schematic). A latch on clk_en, transparent while clk is low, now gives whole pulses at both edges.
+
+**div testbench stall at ff.** With the latched output buffer on clk, the div testbench stopped at ff on "Timestep too small" (1.25e-23 s at 2.857 ns, node shp, N = 16 at 5 GHz), so divider_speed had no figure (div testbench, ff and ff with passives at 1.2, schematic). The shaping node between the sine source and the clk driver had no capacitor of its own. With 0.15 fF of local wire on it, the run completes at ff.
