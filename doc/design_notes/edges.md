@@ -135,6 +135,8 @@ The output buffer was run in a scratch deck (build folder, through a configurati
 | Last pulse before clk_en falls (ps) | 101.6 | 99.0 | 102.7 |
 | clk_out while clk_en is low, largest (mV) | 0.39 | 0.30 | 0.54 |
 
+One more check was run once in a scratch copy of the pfd testbench at tt, with the en-held detector also given the force_up pulse. up stayed at 0.700 V while forced and below 0.1 mV after release, dn stayed below 0.5 mV throughout, and the reset node never fell below 0.699 V, so the flip-flops stayed reset under the forced outputs.
+
 The following checks were run once in scratch decks on the previous revision, before force_up, count and clk_en were added, and were not repeated:
 
 | Check | Corner | Result |
