@@ -7,8 +7,8 @@ These four blocks carry the loop's edges. The reference buffer cleans up ref_in 
 | Reference buffer | circuits/refbuf.sp | 4 |
 | PFD | circuits/pfd.sp | 50 |
 | Divider | circuits/divider.sp | 71 |
-| Output buffer | circuits/outbuf.sp | 6 |
-| Total | | 131 |
+| Output buffer | circuits/outbuf.sp | 12 |
+| Total | | 137 |
 
 ## Divider
 
