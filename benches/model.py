@@ -1,0 +1,261 @@
+#!/usr/bin/env python3
+"""Loop model bench"""
+
+import json
+import math
+import os
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+from benchlib import Bench  # noqa: E402
+import compare  # noqa: E402
+import fit  # noqa: E402
+import loop_equations as eq  # noqa: E402
+import measure  # noqa: E402
+import sim  # noqa: E402
+
+RESET_NS = 20
+LOCK_HOLD = 64
+COLD_CYCLES = 1500
+KI_ADDRESS = int(os.environ.get("LANCLK_KI_ADDRESS", "-1"))
+STEP_PS = 100.0
+SETTLE_CYCLES = 60
+BEFORE = 3
+AFTER = 13
+ALPHA_TARGET = 0.10
+BETA_TARGET = 1.1e-3
+
+
+def stand_in_trim(params, codes, n, tdc_step):
+    """kp and ki as prop_trim sets them, for logic that has no trim of its own yet."""
+    ico = params["ico"]
+    f_out = n * eq.F_REF
+    irange, band, code = codes
+    unit = fit.ico_frequency(ico, irange, band, code, drive=1, kp=1) - fit.ico_frequency(ico, irange, band, code)
+    kp = min(max(int(round(ALPHA_TARGET * f_out / unit)), 1), 31)
+    slope = dac_step(ico, irange, band, code)
+    ki = min(max(int(round(256 * BETA_TARGET * tdc_step / (slope / f_out * eq.T_REF))), 1), 255)
+    return kp, ki
+
+
+def dac_step(ico, irange, band, code):
+    low, high = max(code - 16, 0), min(code + 16, 1023)
+    return (fit.ico_frequency(ico, irange, band, high) - fit.ico_frequency(ico, irange, band, low)) / (high - low)
+
+
+def loop_gains(params, n, irange, band, code, kp, ki, tdc_range, tdc_trim):
+    """alpha and beta of the loop at the codes that the logic settled on."""
+    ico = params["ico"]
+    f_out = n * eq.F_REF
+    up = fit.ico_frequency(ico, irange, band, code, drive=1, kp=kp) - fit.ico_frequency(ico, irange, band, code)
+    down = fit.ico_frequency(ico, irange, band, code) - fit.ico_frequency(ico, irange, band, code, drive=-1, kp=kp)
+    tdc_step = fit.ring_step(params["ring"], tdc_range, tdc_trim)
+
+    # UP and DN steps differ, and a symmetric error spends equal time on each side
+    alpha = eq.alpha_from((up + down) / 2, f_out)
+    beta = eq.beta_from(ki, dac_step(ico, irange, band, code), f_out, tdc_step)
+    return alpha, beta, tdc_step
+
+
+def cold_start(bench, binary, params, n):
+    """Cold start in the logic's own sequence; returns the lock time and the settled codes."""
+    folder = os.path.join(bench.folder, "vrun")
+    report = sim.run(binary, folder, f"cold_n{n}", params,
+                     {"manual": 0, "n_sel": measure.DIV_SEL[n], "cycles": COLD_CYCLES, "hold": LOCK_HOLD,
+                      "reset_ps": RESET_NS * 1e3, "ki_addr": KI_ADDRESS}, log=bench.log)
+    if report["errors"]:
+        bench.log(f"N = {n}: logic error codes {report['errors']}")
+    if report["locked_ps"] is None:
+        return None, report
+    fb = report["fb"]
+    last = -1
+    codes = {name: int(fb[name][last]) for name in ("band", "irange", "dac", "kp", "tdc_trim", "tdc_range")}
+    codes["lock_us"] = (report["locked_ps"] - RESET_NS * 1e3) * 1e-6
+    codes["ki"] = report["registers"].get(KI_ADDRESS, (None, 1))[0] if KI_ADDRESS >= 0 else None
+    return codes, report
+
+
+def settled_run(bench, binary, params, n, codes, name, step_ps=0.0, step_cycle=-1, cycles=None):
+    """Manual mode from the given codes with the reference placed on the first feedback edge."""
+    settings = {"manual": 1, "n_sel": measure.DIV_SEL[n], "band": codes["band"], "irange": codes["irange"],
+                "dac": codes["dac"], "kp": codes["kp"], "ki": codes["ki"], "tdc_range": codes["tdc_range"],
+                "tdc_trim": codes["tdc_trim"], "reset_ps": 1e5, "ref_delay": 1e5, "step_ps": step_ps, "step_cycle": step_cycle,
+                "cycles": cycles or SETTLE_CYCLES + BEFORE + AFTER + 2, "bias_settled": 1}
+    folder = os.path.join(bench.folder, "vrun")
+    probe = sim.run(binary, folder, f"{name}_probe", params, dict(settings, cycles=3), log=bench.log)
+    first = probe["fb"]["time_ps"]
+    if first.size == 0:
+        raise sim.ModelError("no feedback edge in the probe run")
+
+    # land the first reference edge on a feedback edge
+    later = first[first > 500.0]
+    if later.size == 0:
+        raise sim.ModelError("no feedback edge after 500 ps in the probe run")
+    settings["ref_delay"] = f"{later[0]:.3f}"
+
+    # hold the PFD in reset until just before the first reference edge
+    settings["reset_ps"] = f"{later[0] - 300.0:.3f}"
+    return sim.run(binary, folder, name, params, settings, log=bench.log)
+
+
+def equation_check(bench, report, alpha, beta, step_cycle, latency):
+    """Time-domain model against the equations on a phase step."""
+    cycles, errors, codes = sim.per_cycle(report)
+    keep = (cycles >= step_cycle - BEFORE) & (cycles < step_cycle + AFTER)
+    predicted = eq.step_response(alpha, beta, STEP_PS * 1e-12, AFTER, latency, before=BEFORE) * 1e12
+    # the equations count e = y - x, the testbench prints the feedback edge minus the reference edge
+    gap, cycle = compare.step_error_pct((cycles[keep], errors[keep]),
+                                        (np.arange(step_cycle - BEFORE, step_cycle + AFTER), predicted),
+                                        STEP_PS, step_cycle, AFTER)
+    for c, e in zip(cycles[keep], errors[keep]):
+        index = c - (step_cycle - BEFORE)
+        bench.log(f"  cycle {c - step_cycle:+3d}: model {e:8.2f} ps, equations {predicted[index]:8.2f} ps")
+    return gap, cycle
+
+
+def model_figures(bench, params, binary):
+    figures = {}
+    checks = {}
+    for n in (8, 12, 16):
+        codes, report = cold_start(bench, binary, params, n)
+        if codes is None:
+            bench.log(f"N = {n}: no lock flag from the logic in {COLD_CYCLES} cycles, so no lock time; "
+                      "kp and ki from the stand-in trim")
+            irange, band, code = fit.codes_for(params["ico"], n * eq.F_REF)
+            tdc_range, tdc_trim = 0, tdc_trim_for(params)
+            tdc_step = fit.ring_step(params["ring"], tdc_range, tdc_trim)
+            kp, ki = stand_in_trim(params, (irange, band, code), n, tdc_step)
+            codes = {"band": band, "irange": irange, "dac": code, "kp": kp, "ki": ki, "tdc_range": tdc_range,
+                     "tdc_trim": tdc_trim, "source": "stand-in trim"}
+        else:
+            figures[f"lock_n{n}_us"] = codes["lock_us"]
+            codes["source"] = "logic"
+            if codes["ki"] is None:
+                tdc_step = fit.ring_step(params["ring"], codes["tdc_range"], codes["tdc_trim"])
+                codes["ki"] = stand_in_trim(params, (codes["irange"], codes["band"], codes["dac"]), n, tdc_step)[1]
+                codes["source"] = "logic, ki from the stand-in trim"
+        alpha, beta, tdc_step = loop_gains(params, n, codes["irange"], codes["band"], codes["dac"], codes["kp"],
+                                           codes["ki"], codes["tdc_range"], codes["tdc_trim"])
+        bandwidth, peaking = eq.bandwidth_and_peaking(alpha, beta, LATENCY)
+        bench.log(f"N = {n}: codes {codes}, TDC step {tdc_step * 1e12:.2f} ps, alpha {alpha:.4f}, "
+                  f"beta {beta:.3e}, bandwidth {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB")
+        figures[f"bw_n{n}_mhz"] = bandwidth / 1e6
+        figures[f"peak_n{n}_db"] = peaking
+        figures[f"kp_n{n}"] = codes["kp"]
+        figures[f"ki_n{n}"] = codes["ki"]
+        checks[n] = (codes, alpha, beta)
+
+    # check the equations against the time-domain model at N = 16
+    codes, alpha, beta = checks[16]
+    step_cycle = SETTLE_CYCLES
+    report = settled_run(bench, binary, params, 16, codes, "check_n16", STEP_PS, step_cycle)
+    gap, cycle = equation_check(bench, report, alpha, beta, step_cycle, LATENCY)
+    figures["equation_check_pct"] = gap
+    bench.log(f"equations against the time-domain model: {gap:.1f} % of the step at cycle {cycle - step_cycle}")
+    return figures, checks
+
+
+def tdc_trim_for(params, target=20e-12):
+    ring = params["ring"]
+    return min(range(32), key=lambda trim: abs(fit.ring_step(ring, 0, trim) - target))
+
+
+def step_bench(bench, params, binary, checks):
+    """Transistor loop from lock with a 100 ps reference step, against the model."""
+    import loopdeck
+    codes, alpha, beta = checks[16]
+    preset = {"band": codes["band"], "irange": codes["irange"], "dac": codes["dac"], "kp": codes["kp"],
+              "ki": codes["ki"], "div_sel": measure.DIV_SEL[16], "tdc_range": codes["tdc_range"],
+              "tdc_trim": codes["tdc_trim"]}
+    bench.log(f"transistor step run from {preset}")
+    result = loopdeck.step_run(bench, preset, step_ps=STEP_PS, cycles_before=BEFORE, cycles_after=AFTER)
+    transistor = read_step_result(result)
+
+    # run the model with the same codes, except a DAC code that puts its own ICO in lock
+    report = settled_run(bench, binary, params, 16, codes, "step_n16", STEP_PS, SETTLE_CYCLES)
+    cycles, errors, dacs = sim.per_cycle(report)
+    model_cycles = cycles - SETTLE_CYCLES + BEFORE
+    gap, cycle = compare.step_error_pct((model_cycles, errors), (transistor["cycle"], transistor["error_ps"]),
+                                        STEP_PS, BEFORE, AFTER)
+    _, model_dac = compare.dac_movement(model_cycles, dacs, BEFORE)
+    _, transistor_dac = compare.dac_movement(transistor["cycle"], transistor["dac"], BEFORE)
+    for index in range(AFTER):
+        c = BEFORE + index
+        model_error = errors[model_cycles == c]
+        transistor_error = transistor["error_ps"][transistor["cycle"] == c]
+        bench.log(f"  cycle {index:+3d}: transistors {transistor_error[0]:8.2f} ps, DAC {transistor_dac[index]:+6.1f}; "
+                  f"model {model_error[0]:8.2f} ps, DAC {model_dac[index]:+6.1f}")
+    with open(os.path.join(bench.folder, "step_cycles.csv"), "w") as handle:
+        handle.write("cycle,model_error_ps,model_dac,transistor_error_ps,transistor_dac\n")
+        for c in range(AFTER + BEFORE):
+            m = errors[model_cycles == c]
+            t = transistor["error_ps"][transistor["cycle"] == c]
+            md = dacs[model_cycles == c]
+            td = transistor["dac"][transistor["cycle"] == c]
+            if m.size and t.size:
+                handle.write(f"{c - BEFORE},{m[0]:.3f},{md[0]:.2f},{t[0]:.3f},{td[0]:.2f}\n")
+    return {"step_error_pct": gap, "step_worst_cycle": cycle - BEFORE,
+            "step_dac_move_model": float(model_dac[-1]), "step_dac_move_transistors": float(transistor_dac[-1])}
+
+
+def read_step_result(result):
+    """Per-cycle arrays of the transistor step run, in ps and DAC codes."""
+    try:
+        errors = np.asarray(result["phase_errors"], dtype=float) * 1e12
+        codes = np.asarray(result["dac_codes"], dtype=float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise compare.CompareError(f"the transistor step run gave no usable result: {error}") from error
+    if errors.shape != codes.shape or errors.size < BEFORE + AFTER:
+        raise compare.CompareError(f"the transistor step run gave {errors.size} cycles, need {BEFORE + AFTER}")
+    return {"cycle": np.arange(errors.size), "error_ps": errors, "dac": codes}
+
+
+LATENCY = 1
+
+
+def main(argv):
+    mode = argv[1] if len(argv) > 1 else "model"
+    if mode not in ("model", "step"):
+        raise SystemExit(f"usage: {argv[0]} [step]")
+    bench = Bench(mode)
+    started = time.time()
+    bench.log(f"corner {bench.corner}, {bench.vdd} V")
+
+    # measure and fit the blocks
+    params = measure.measure_all(bench)
+    with open(os.path.join(bench.folder, "model_params.json"), "w") as handle:
+        json.dump(params, handle, indent=1, default=str)
+    ico = params["ico"]
+    bench.log(f"ICO fit: rms {ico['rms_error_pct']:.2f} %, held out {ico['held_out_pct']:+.2f} %; "
+              f"ring held out {params['ring']['held_out_pct']:+.2f} %")
+    spice_cpu = bench.cpu
+
+    # run the models around the logic
+    binary = sim.build(os.path.join(bench.folder, "vmodel"), log=bench.log)
+    figures, checks = model_figures(bench, params, binary)
+    if mode == "step":
+        figures.update(step_bench(bench, params, binary, checks))
+
+    figures["ico_fit_held_out_pct"] = ico["held_out_pct"]
+    figures["ring_fit_held_out_pct"] = params["ring"]["held_out_pct"]
+    figures["bias_settle_ns"] = params["bias_settle_s"] * 1e9
+    figures["dac_step_mhz"] = ico["dac_step_n16_hz"] / 1e6
+    figures["prop_up_mhz_per_kp"] = ico["prop_up_hz"] / 1e6
+    figures["prop_down_mhz_per_kp"] = ico["prop_down_hz"] / 1e6
+    figures["spice_cpu_minutes"] = spice_cpu / 60
+    times = os.times()
+    figures["cpu_minutes"] = (times.children_user + times.children_system + times.user + times.system) / 60
+    figures["wall_minutes"] = (time.time() - started) / 60
+    for name, value in figures.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            raise SystemExit(f"{mode}: {name} is not a number")
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

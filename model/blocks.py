@@ -1,0 +1,246 @@
+"""Block measurements for the loop model"""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+from waveform import MeasureError, crossings, read_wrdata  # noqa: E402
+
+RING_NODES = [f"op{k}" for k in range(4)] + [f"on{k}" for k in range(4)]
+TDC_NODES = [f"p{k}" for k in range(8)] + [f"n{k}" for k in range(8)]
+SETTLE = 2.2e-9
+OSC_STOP = 3.8e-9
+RING_WINDOW = 1.2e-9
+RING_SETTLE = 0.3e-9
+EDGE = 20e-12
+
+
+def bits(name, value, width):
+    return {f"{name}{index}": (value >> index) & 1 for index in range(width)}
+
+
+def dac_levels(code):
+    levels = {f"therm{i}": int((code >> 5) > i) for i in range(31)}
+    levels.update(bits("bin", code & 31, 5))
+    return levels
+
+
+class Cells:
+    """Port lists of the blocks, read from the netlist that a deck includes."""
+
+    def __init__(self, netlist, folder=os.path.join(ROOT, "circuits")):
+        self.ports = {}
+        texts = []
+        with open(netlist) as handle:
+            texts.append(handle.read())
+        for name in sorted(os.listdir(folder)):
+            if name.endswith(".sp"):
+                with open(os.path.join(folder, name)) as handle:
+                    texts.append(handle.read())
+        for text in texts:
+            text = re.sub(r"\n\+", " ", text)
+            for match in re.finditer(r"^\s*\.subckt\s+(\S+)\s+([^\n]*)", text, re.MULTILINE | re.IGNORECASE):
+                cell = match.group(1).lower()
+                if cell not in self.ports:
+                    self.ports[cell] = [port.lower() for port in match.group(2).split() if "=" not in port]
+
+    def has(self, cell, port):
+        return port in self.ports.get(cell, [])
+
+    def instance(self, name, cell, nets=None):
+        """One instance line; ports not named in nets take a net of their own name."""
+        if cell not in self.ports:
+            raise MeasureError(f"no subcircuit {cell} in the netlist")
+        nets = nets or {}
+        supplies = {"vdd": "vdd", "vss": "0", "avdd": "vdd", "avss": "0"}
+        names = [nets.get(port, supplies.get(port, port)) for port in self.ports[cell]]
+        return f"{name} {' '.join(names)} {cell}"
+
+
+# Deck pieces
+
+def header(bench, title, cells):
+    return "\n".join([title, bench.includes(cells), "vdd vdd 0 {vdd}", ".options method=trap rshunt=1e10"]) + "\n"
+
+
+def code_sources(levels, wired=()):
+    """Static code bits through 1 kohm, as a logic output drives them, with their wire load."""
+    lines = []
+    for name, level in sorted(levels.items()):
+        lines.append(f"v{name} {name}_src 0 {{{level}*vdd}}")
+        lines.append(f"r{name} {name}_src {name} {{1k*rscale}}")
+        lines.append(f"cw{name} {name} 0 {{1f*wire}}")
+    for name in wired:
+        lines.append(f"cw{name} {name} 0 {{1f*wire}}")
+    return "\n".join(lines) + "\n"
+
+
+def oscillator_deck(bench, cells, bias, irange, band, code, kp=16, up=0, dn=0, div_sel=2):
+    """Bias, ICO, DAC, prop and restorer, loaded by the divider and the output buffer."""
+    levels = {"en": 1, "clk_en": 1, "force_up": 0, "pfd_en": 0}
+    levels.update(bits("band", band, 4))
+    levels.update(bits("irange", irange, 3))
+    levels.update(dac_levels(code))
+    levels.update(bits("kp", kp, 5))
+    levels.update({"sel0": div_sel & 1, "sel1": div_sel >> 1, "up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn})
+    wired = ["pbias", "nbias", "pico", "ptdc", "vctl", "clk", "fb", "count"] + RING_NODES
+    lines = [header(bench, "* lanclk model, oscillator side", ["bias", "prop", "dac", "ico", "restore", "divider",
+                                                                "outbuf"]),
+             code_sources(levels, wired),
+             cells.instance("xbias", "bias"),
+             cells.instance("xprop", "prop"),
+             cells.instance("xdac", "dac"),
+             cells.instance("xico", "ico"),
+             cells.instance("xrestore", "restore"),
+             cells.instance("xdivider", "divider"),
+             cells.instance("xoutbuf", "outbuf"),
+             initial(bias),
+             "cout clk_out 0 {20f*cscale}",
+
+             # start the ring mid-wave, away from its latched state
+             ".ic v(vdd)={vdd} v(vctl)=0.35 v(op0)=0 v(op1)=0 v(op2)=0.35 v(op3)=0.35"
+             " v(on0)=0.35 v(on1)=0.35 v(on2)=0 v(on3)=0",
+             f".tran 1p {OSC_STOP * 1e9:.3f}n 0 4p uic",
+             ".control", "set num_threads=1", "run", "wrdata osc.txt v(clk) v(vctl)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_deck(bench, cells, bias, schedule):
+    """TDC ring on the bias, with range and trim stepped through a schedule of (time, range, trim)."""
+    lines = [header(bench, "* lanclk model, TDC ring step", ["bias", "tdcring"])]
+    lines.append("ven en_src 0 {vdd}")
+    lines.append("ren en_src en {1k*rscale}")
+    lines.append("cwen en 0 {1f*wire}")
+    for field, width, index in (("range", 2, 1), ("trim", 5, 2)):
+        for bit in range(width):
+            levels = [((entry[index] >> bit) & 1) for entry in schedule]
+            points = [f"0 {{{levels[0]}*vdd}}"]
+            for entry, before, after in zip(schedule[1:], levels, levels[1:]):
+                points.append(f"{entry[0] * 1e12:.1f}p {{{before}*vdd}} {(entry[0] + EDGE) * 1e12:.1f}p {{{after}*vdd}}")
+            lines.append(f"v{field}{bit} {field}{bit} 0 pwl({' '.join(points)})")
+            lines.append(f"cw{field}{bit} {field}{bit} 0 {{1f*wire}}")
+    lines.append(cells.instance("xbias", "bias"))
+    lines.append(cells.instance("xring", "tdcring"))
+
+    # load each phase as the sample flip-flops do
+    for node in TDC_NODES:
+        for part in ("a", "b"):
+            lines.append(f"Nload_{node}_{part} 0 {node} 0 0 nmos_rvt nfin=2 "
+                         "delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}")
+        lines.append(f"cw{node} {node} 0 {{1f*wire}}")
+    lines.append("cwptdc ptdc 0 {1f*wire}")
+    stop = schedule[-1][0] + RING_WINDOW
+    lines += [initial(bias), ".ic v(vdd)={vdd} v(p0)={vdd} v(n0)=0",
+              f".tran 1p {stop * 1e9:.3f}n 0 3p uic",
+              ".control", "set num_threads=1", "run", "let ring = v(p0) - v(n0)", "wrdata ring.txt ring",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_deck(bench, cells, ramp=20e-9, stop=400e-9):
+    """Bias from a cold supply, with vdd and en ramped together, loaded as in the loop."""
+    lines = [header(bench, "* lanclk model, bias settling", ["bias"]).replace("vdd vdd 0 {vdd}",
+                                                                            f"vdd vdd 0 pwl(0 0 {ramp * 1e9:.1f}n {{vdd}})"),
+             f"ven en_src 0 pwl(0 0 {ramp * 1e9:.1f}n {{vdd}})",
+             "ren en_src en {1k*rscale}",
+             "cwen en 0 {1f*wire}",
+             cells.instance("xbias", "bias"),
+
+             # load the gate lines as the ICO, DAC and TDC mirrors do, through sensing sources
+             "Nico_load ico_d pico vdd vdd pmos_slvt nfin=55 delvtrand={mismatch*agauss(0,0.01/sqrt(55),1)}",
+             "vsico ico_d 0 0.35",
+             "Ntdc_a tdc_mid ptdc vdd vdd pmos_rvt nfin=32 delvtrand={mismatch*agauss(0,0.01/sqrt(32),1)}",
+             "Ntdc_b tdc_d ptdc tdc_mid vdd pmos_rvt nfin=32 delvtrand={mismatch*agauss(0,0.01/sqrt(32),1)}",
+             "vstdc tdc_d 0 {vdd/2}",
+             "Nprop_t prop_tail pbias vdd vdd pmos_lvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)}",
+             "vpbias prop_tail 0 0.55",
+             "Nprop_u prop_unit nbias 0 0 nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}",
+             "vnbias prop_unit 0 0.35",
+             "cwpico pico 0 {1f*wire}", "cwptdc ptdc 0 {1f*wire}",
+             "cwpbias pbias 0 {1f*wire}", "cwnbias nbias 0 {1f*wire}",
+             f".tran 50p {stop * 1e9:.1f}n 0 50p",
+             ".control", "set num_threads=1", "run", "wrdata bias.txt i(vsico) i(vstdc) v(en)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_op_deck(bench, cells):
+    lines = [header(bench, "* lanclk model, bias operating point", ["bias"]),
+             "ven en_src 0 {vdd}", "ren en_src en {1k*rscale}",
+             cells.instance("xbias", "bias"),
+             ".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_point(text):
+    """Bias node voltages from the printed operating point."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*(xbias\.[\w.]+|pbias|nbias|pico|ptdc)\s+=\s+([-+0-9.eE]+)\s*$", line)
+        if match and "#" not in match.group(1):
+            values[match.group(1)] = float(match.group(2))
+    if any(node not in values for node in ("pbias", "nbias", "pico", "ptdc")):
+        raise MeasureError("no operating point of the bias")
+    return values
+
+
+def initial(bias):
+    """Start the bias at its operating point; the ring decks run with uic."""
+    return "\n".join(f".ic v({name})={value:.6g}" for name, value in sorted(bias.items())) + "\n"
+
+
+# Readers
+
+def oscillator_frequency(path):
+    t, data = read_wrdata(os.path.join(path, "osc.txt"), ["clk", "vctl"])
+    level = 0.5 * float(np.max(data["clk"]))
+    edges = crossings(t, data["clk"], level)
+    edges = edges[edges > SETTLE]
+    if edges.size < 3:
+        raise MeasureError(f"the ICO did not oscillate in {path}")
+    return float((edges.size - 1) / (edges[-1] - edges[0])), float(np.mean(data["vctl"][t > SETTLE]))
+
+
+def ring_steps(path, schedule):
+    """Step (half period / 8) of each scheduled range and trim."""
+    t, data = read_wrdata(os.path.join(path, "ring.txt"), ["ring"])
+    steps = {}
+    for entry in schedule:
+        start = entry[0] + RING_SETTLE
+        stop = entry[0] + RING_WINDOW
+        edges = np.sort(np.concatenate([crossings(t, data["ring"], 0.0, rising) for rising in (True, False)]))
+        edges = edges[(edges >= start) & (edges <= stop)]
+        if edges.size < 3:
+            raise MeasureError(f"the TDC ring stopped at range {entry[1]}, trim {entry[2]}")
+        steps[(entry[1], entry[2])] = float(edges[-1] - edges[0]) / (edges.size - 1) / 8
+    return steps
+
+
+def settling_time(t, current, start, tolerance=0.02):
+    """Time from start until the current stays within tolerance of its final value."""
+    t = np.asarray(t, dtype=float)
+    current = np.abs(np.asarray(current, dtype=float))
+    final = float(np.mean(current[t > t[-1] - 0.1 * (t[-1] - start)]))
+    if final <= 0:
+        raise MeasureError("the current never rose")
+    outside = np.nonzero((np.abs(current - final) > tolerance * final) & (t >= start))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= t.size or t[last + 1] > t[-1] - 0.1 * (t[-1] - start):
+        raise MeasureError("the current had not settled by the end of the run")
+    return float(t[last + 1] - start)
+
+
+def bias_settling(path):
+    """From en at half supply until both mirror currents stay within 2 % of their final value."""
+    t, data = read_wrdata(os.path.join(path, "bias.txt"), ["pico", "ptdc", "en"])
+    final = float(data["en"][-1])
+    rising = crossings(t, data["en"], final / 2)
+    if rising.size == 0:
+        raise MeasureError("en never rose")
+    start = float(rising[0])
+    return max(settling_time(t, data["pico"], start), settling_time(t, data["ptdc"], start))

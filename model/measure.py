@@ -1,0 +1,105 @@
+"""Block measurements at one corner"""
+
+import math
+
+import blocks
+import fit
+from loop_equations import F_REF
+
+PROBE_KP = 16
+TARGETS = {8: 8 * F_REF, 12: 12 * F_REF, 16: 16 * F_REF}
+DIV_SEL = {8: 0, 12: 1, 16: 2}
+TRAINING = [(4, 8, 512), (4, 8, 0), (4, 8, 1023), (4, 0, 512), (4, 4, 512), (4, 12, 512), (4, 15, 512),
+            (1, 8, 512), (7, 8, 512), (2, 12, 512)]
+RING_SCHEDULE = [(0, 0), (0, 16), (0, 31), (1, 16), (2, 16), (3, 16), (2, 4)]
+RING_HELD_OUT = (2, 4)
+BIAS = {}
+
+
+def oscillator(bench, cells, name, irange, band, code, **extra):
+    path, _ = bench.run(name, blocks.oscillator_deck(bench, cells, BIAS, irange, band, code, **extra))
+    f, vctl = blocks.oscillator_frequency(path)
+    bench.log(f"{name}: irange {irange}, band {band}, DAC {code}: {f / 1e9:.4f} GHz, vctl {vctl:.3f} V")
+    return f
+
+
+def measure_ico(bench, cells):
+    """Training points for the fit, then held-out points at the 5.0 and 2.5 GHz codes."""
+    points = []
+    for irange, band, code in TRAINING:
+        f = oscillator(bench, cells, f"ico_r{irange}_b{band}_d{code}", irange, band, code)
+        points.append({"irange": irange, "band": band, "code": code, "f": f})
+    params = fit.fit_ico(points)
+
+    # probe the proportional path at the 5.0 GHz codes
+    irange, band, code = fit.codes_for(params, TARGETS[16])
+    f_rest = oscillator(bench, cells, "ico_n16", irange, band, code)
+    f_up = oscillator(bench, cells, "prop_up", irange, band, code, kp=PROBE_KP, up=1)
+    f_down = oscillator(bench, cells, "prop_dn", irange, band, code, kp=PROBE_KP, dn=1)
+    if not f_down < f_rest < f_up:
+        raise fit.FitError("UP and DN do not move the ICO frequency in opposite directions")
+    scale = f_rest / fit.ico_frequency(params, irange, band, code)
+    local = dict(params, scale=params["scale"] * scale)
+    shares = fit.fit_prop(local, irange, band, code, PROBE_KP, f_up, f_down)
+    params["prop_up_share"] = shares["prop_up_share"]
+    params["prop_down_share"] = shares["prop_down_share"]
+
+    # check the fit where it was not trained
+    # The prop shares were taken with the scale matched at the probe point, so the
+    # probe point itself is still held out for the main law.
+    held = [{"irange": irange, "band": band, "code": code, "f": f_rest}]
+    low = fit.codes_for(params, TARGETS[8])
+    held.append({"irange": low[0], "band": low[1], "code": low[2],
+                 "f": oscillator(bench, cells, "ico_n8", *low, div_sel=0)})
+    params["held_out_pct"] = fit.held_out_error(params, held)
+    params["prop_up_hz"] = (f_up - f_rest) / PROBE_KP
+    params["prop_down_hz"] = (f_rest - f_down) / PROBE_KP
+    params["n16_codes"] = [irange, band, code]
+    step_code = min(code + 128, 1023)
+    f_step = oscillator(bench, cells, "dac_step", irange, band, step_code)
+    params["dac_step_n16_hz"] = (f_step - f_rest) / (step_code - code)
+    params["held_out_pct"] = fit.held_out_error(params, held + [
+        {"irange": irange, "band": band, "code": step_code, "f": f_step}])
+    params["n16_hz"] = f_rest
+    return params
+
+
+def measure_ring(bench, cells):
+    """Step against trim at the lowest range, one trim at the others, and one held-out point."""
+    ranges = 4 if cells.has("tdcring", "range0") else 1
+    settings = [entry for entry in RING_SCHEDULE if entry[0] < ranges]
+    schedule = [(index * blocks.RING_WINDOW, range_code, trim) for index, (range_code, trim) in enumerate(settings)]
+    path, _ = bench.run("tdc_ring", blocks.ring_deck(bench, cells, BIAS, schedule))
+    steps = blocks.ring_steps(path, schedule)
+    for (range_code, trim), step in sorted(steps.items()):
+        bench.log(f"tdc ring: range {range_code}, trim {trim}: {step * 1e12:.2f} ps")
+    held = {key: steps.pop(key) for key in [RING_HELD_OUT] if key in steps}
+    ring = fit.fit_ring(steps)
+    ring["ranges"] = ranges
+    ring["held_out_pct"] = 0.0
+    for (range_code, trim), step in held.items():
+        ring["held_out_pct"] = 100 * (fit.ring_step(ring, range_code, trim) / step - 1)
+    return ring
+
+
+def measure_bias(bench, cells):
+    path, _ = bench.run("bias_settle", blocks.bias_deck(bench, cells))
+    settle = blocks.bias_settling(path)
+    bench.log(f"bias settles in {settle * 1e9:.1f} ns")
+    return settle
+
+
+def measure_all(bench):
+    cells = blocks.Cells(bench.netlist)
+    _, text = bench.run("bias_op", blocks.bias_op_deck(bench, cells))
+    BIAS.clear()
+    BIAS.update(blocks.bias_point(text))
+    result = {"corner": bench.corner, "vdd": bench.vdd}
+    result["bias_settle_s"] = measure_bias(bench, cells)
+    result["ring"] = measure_ring(bench, cells)
+    result["ico"] = measure_ico(bench, cells)
+    result["div"] = {"ratios": {"0": 8, "1": 12, "2": 16}, "count_divide": 2}
+    for key, value in result["ico"].items():
+        if isinstance(value, float) and not math.isfinite(value):
+            raise fit.FitError(f"ICO fit gave {key} = {value}")
+    return result
