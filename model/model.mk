@@ -1,0 +1,14 @@
+# Model parameters for the logic bench
+
+MODEL_CORNERS ?= tt ss ff
+MODEL_PARAMS  := $(MODEL_CORNERS:%=tests/cases/model_params_%.args)
+
+.PHONY: model-params
+
+model-params: $(MODEL_PARAMS)
+
+# Fit the blocks at one corner
+# Each corner runs the whole model bench once through signoff, one corner at a time.
+tests/cases/model_params_%.args: model/*.py model/sv/*.sv benches/model.py
+	$(SIGNOFF) sim signoff/lanclk.toml model --corner $* -j 1 --out build/model_params/$*
+	$(PYTHON) model/write_params.py build/model_params/$*/spec/model/$*/model_params.json $* $@
