@@ -1,0 +1,15 @@
+# Loop model
+
+The model bench (benches/model.py) measures the blocks at the corner in short schematic runs, fits a current law to the ICO and a rate law to the TDC ring, and runs real-number models of the analog blocks around the logic in Verilator. The equations, the fits and the step comparison are in model/, with tests in tests/test_model_*.py.
+
+## Design failures
+
+**ICO measured while the bias settled.** The first oscillator decks started with uic and no initial condition on the bias, so pico began at 0 V and the ICO ran fast while the beta-multiplier settled over about 20 ns. A 2.6 ns run at irange 4, band 8, DAC 512 read 6.34 GHz against 4.73 GHz with the bias at its operating point. Every deck now starts from an operating point of the bias alone.
+
+**ICO frequency still moving after 1 ns.** With the bias preset, the frequency at the same codes still fell from 4.76 to 4.71 GHz between 0.9 and 2.1 ns. The control node settles with a tail of a few ns. The oscillator decks now run 3.8 ns and count edges over the last 1.6 ns only. What remains of the tail shows in the held-out error.
+
+**Zero-length wait in the ICO model.** When the phase fell within a femtosecond of a half-cycle boundary, the computed wait rounded to zero and the ICO process looped at one instant until Verilator stopped with "Inactive region did not converge". The wait is now at least 2 fs and the phase is snapped to the boundary at the edge.
+
+**Feedback edges before the first reference edge.** With the PFD enabled from time zero, the first feedback edge raised DN until the first reference edge about 3 ns later, which slowed the ICO before the step run had begun. Settled runs now hold reset, and with it the PFD, until 300 ps before the first reference edge, and place that edge on a feedback edge taken from a probe run with the PFD held off.
+
+**Bias settling in settled runs.** The model's bias settling (1 - exp(-t/tau) after en) stretched the first fb periods of a run meant to start in lock to 3.3 ns. Runs that start in lock now pass +bias_settled.

@@ -1,0 +1,85 @@
+# Loop model
+
+The loop model is a set of real-number SystemVerilog models of the PFD, proportional path, DAC, ICO, divider and TDC, placed around the real logic (lanclk_logic) and compiled with Verilator's timing support. Its parameters are fitted at each corner from short transistor runs of the blocks, which the model bench makes itself through signoff's header and netlist. The same script then works out the bandwidth and peaking from the per-cycle loop equations, checks those equations against the time-domain model on a phase step, and times a cold start to the lock flag at N = 8, 12 and 16. As a second bench it runs the transistor loop through a 100 ps phase step from lock and compares it with the model.
+
+## Running it
+
+You run the model bench at one corner with
+
+```
+signoff sim signoff/lanclk.toml model --corner tt
+signoff sim signoff/lanclk.toml step --corner tt
+```
+
+and the parameter files that the logic bench reads (it runs without corners) with `make model-params`, which runs the model bench at tt, ss and ff, one corner after the other, and writes tests/cases/model_params_{tt,ss,ff}.args. Each file holds one plusarg a line after a generated-file header. `python3 model/plot_step.py STEP_CSV PNG` draws the step comparison from the step bench's step_cycles.csv.
+
+## Block measurements
+
+Every deck runs the schematic blocks with uic from the bias operating point, because the bias otherwise spends its first 20 ns settling and the ICO frequency moves with it.
+
+| Measurement | Deck | Result |
+|---|---|---|
+| Bias operating point | bias alone, .op | initial conditions of every later deck |
+| Bias settling | bias with vdd and en ramped together over 20 ns, ICO, DAC, TDC and prop mirrors as loads | time from en at half supply until pico and ptdc currents stay within 2 % |
+| TDC ring step | bias and tdcring with sampler loads, range and trim stepped in one run | step (half the ring period over 8) at each setting, one setting held out |
+| ICO law | bias, ICO, DAC, prop, restorer, divider and buffer, 3.8 ns each, frequency over the last 1.6 ns | ten training points over irange, band and DAC code |
+| Proportional step | same deck with UP or DN held at kp 16, at the 5.0 GHz codes | source and sink unit currents |
+| DAC step | same deck at the 5.0 GHz codes and 128 codes above | local DAC step, held-out point |
+| Held-out points | 5.0 GHz codes, 2.5 GHz codes | fit error |
+
+The ICO law is
+
+f = scale x I^power / (1 + band_share x (15 - band))^band_power
+
+I = (2 + irange)(1 + dac_share x code) + kp x prop_up_share (UP alone) or - kp x prop_down_share (DN alone)
+
+in base-current units, because the base current is two units of pico plus irange units, the DAC reference is a fixed share of the same units and the prop unit comes from the beta-multiplier core alone. The five law parameters are fitted by least squares on log frequency. The two prop shares are then solved at the probe point. The ring law is 1/step = rate(range) x (1 + trim_slope x trim). The divider needs no fit, because its ratios are exact and its count tap runs at f/2.
+
+The TDC code distribution near zero is not measured in this release. The model uses the ideal quantiser: the ring phase is continuous, the three counter samples of each bank agree and the arbiter has no offset.
+
+## Models
+
+| Module | File | Content |
+|---|---|---|
+| pfd_model | model/sv/lanclk_edges.sv | set on ref and fb, reset 40 ps after both, en low holds reset, force_up holds UP high and DN low, both before the delay |
+| dac_model | model/sv/lanclk_edges.sv | code = 32 x thermometer count + binary |
+| ico_model | model/sv/lanclk_edges.sv | phase integrated exactly between control changes, frequency from the law, bias settling as 1 - exp(-t/tau) after en |
+| div_model | model/sv/lanclk_edges.sv | fb = f/N for div_sel 0, 1, 2 (N = 8, 12, 16), count = f/2 |
+| tdc_model | model/sv/tdc_model.sv | raw[41:0] in the sampler's bit layout, stop two steps after both, sign of UP at DN's rising edge, done 350 ps after stop, cal mode from two successive reference edges |
+| lanclk_model | model/sv/lanclk_model.sv | the blocks around lanclk_logic, with the logic's own port list |
+| tb_model | model/sv/tb_model.sv | reference with an optional phase step, reset, pclk, straps and one report line a feedback edge |
+
+The ICO wakes at its next half-cycle or at any control change, whichever comes first, so an UP pulse acts for exactly its own width. Every parameter comes in as a plusarg (ico_*, tdc_rate0 to tdc_rate3, tdc_trim_slope, bias_tau). `+bias_settled` starts both rings at full bias for runs that begin in lock.
+
+## Loop equations
+
+The phase error e is the feedback edge's delay behind the reference edge, one value a reference cycle. The proportional path removes alpha x e in the error's own cycle, and the integral path adds beta x e to a per-cycle phase ramp that starts one cycle later:
+
+y[k+1] = y[k] - alpha e[k] - s[k], s[k] = s[k-1] + beta e[k-1]
+
+L(z) = alpha / (z - 1) + beta / (z - 1)^2, H(z) = L / (1 + L)
+
+alpha = (prop step with UP + prop step with DN) / 2 / f_out
+
+beta = (ki / 256) x (DAC step / f_out) x T_ref / TDC step
+
+The prop steps and the DAC step are taken from the fitted law at the codes that the logic settled on, and the TDC step from the ring law at its range and trim. The bandwidth is the -3 dB frequency of H(e^(j 2 pi f T_ref)), and the peaking its maximum in dB. Inside one TDC step the decode passes the sign alone, weighted 1/8 step; the equations use the linear gain, which holds for the step response because a 100 ps step spans five TDC steps.
+
+The bench checks the equations against the time-domain model at N = 16. It settles the model in manual mode at the codes of the trim, delays the reference by 100 ps and prints equation_check_pct, the largest per-cycle gap over the 13 cycles after the step as a share of the step.
+
+## Figures
+
+| Figure | Bench | Meaning |
+|---|---|---|
+| bw_n8_mhz, bw_n12_mhz, bw_n16_mhz | model | closed-loop -3 dB bandwidth from the equations with kp and ki from the logic's trim |
+| peak_n8_db, peak_n12_db, peak_n16_db | model | peaking of the same transfer |
+| lock_n8_us, lock_n12_us, lock_n16_us | model | reset release to the lock flag in a cold start of the logic's own sequence |
+| kp_n8 ... ki_n16 | model | gain codes used for the rows above |
+| equation_check_pct | model | equations against the time-domain model on the step |
+| step_error_pct | step | model against transistors on the step (below) |
+| step_dac_move_model, step_dac_move_transistors | step | DAC code 13 cycles after the step, minus its value in the cycle before |
+| ico_fit_held_out_pct, ring_fit_held_out_pct | both | worst fit error at the held-out points |
+
+step_error_pct is the largest per-cycle difference between the model's and the transistors' phase-error trajectories over the 13 cycles that start with the step, as a percentage of 100 ps. Each trajectory is measured from its own mean over the three cycles before the step, so a static phase offset of either loop does not count. The transistor run starts in lock at the trim's codes for N = 16, and the model runs at the same band, irange, kp, ki and TDC trim with the DAC code that puts its own ICO in lock.
+
+When the logic raises no lock flag, kp and ki come from a stand-in for the logic's trim (kp for alpha = 0.10, ki for beta = 1.1e-3), the bench says so, and no lock time is printed. When the logic's KI register cannot be read (the bench reads it over APB at the address given by LANCLK_KI_ADDRESS), ki comes from the same stand-in.
