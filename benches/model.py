@@ -112,6 +112,12 @@ def equation_check(bench, report, alpha, beta, step_cycle, latency):
     gap, cycle = compare.step_error_pct((cycles[keep], errors[keep]),
                                         (np.arange(step_cycle - BEFORE, step_cycle + AFTER), predicted),
                                         STEP_PS, step_cycle, AFTER)
+    for trial in (1, 2, 3):
+        other = eq.step_response(alpha, beta, STEP_PS * 1e-12, AFTER, trial, before=BEFORE) * 1e12
+        trial_gap, _ = compare.step_error_pct((cycles[keep], errors[keep]),
+                                              (np.arange(step_cycle - BEFORE, step_cycle + AFTER), other),
+                                              STEP_PS, step_cycle, AFTER)
+        bench.log(f"  equations with {trial} cycle(s) of integral latency: {trial_gap:.2f} % of the step")
     for c, e in zip(cycles[keep], errors[keep]):
         index = c - (step_cycle - BEFORE)
         bench.log(f"  cycle {c - step_cycle:+3d}: model {e:8.2f} ps, equations {predicted[index]:8.2f} ps")

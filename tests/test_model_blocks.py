@@ -1,0 +1,61 @@
+"""Deck pieces and readers of the model's block measurements"""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import blocks  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def test_settling_of_a_known_exponential():
+    print("current rising as 1 - exp(-t / 10 ns) from 5 ns: 2 % is reached at 10 ns x ln 50")
+    t = np.linspace(0, 400e-9, 40001)
+    current = np.where(t > 5e-9, 1e-4 * (1 - np.exp(-(t - 5e-9) / 10e-9)), 0.0)
+    assert blocks.settling_time(t, current, 5e-9) == pytest.approx(10e-9 * math.log(50), rel=2e-3)
+    assert blocks.settling_time(t, -current, 5e-9) == pytest.approx(10e-9 * math.log(50), rel=2e-3)
+
+
+def test_settling_that_never_ends_fails():
+    print("a ramp to the end of the run, and a current that never rises")
+    t = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(blocks.MeasureError):
+        blocks.settling_time(t, t * 1e-3, 0.0)
+    with pytest.raises(blocks.MeasureError):
+        blocks.settling_time(t, np.zeros_like(t), 0.0)
+
+
+def test_instances_follow_the_port_list(tmp_path):
+    print("ports taken by name from the netlist, new ports on their own nets")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt divider clk sel0 sel1 fb count vdd vss\n.ends\n"
+                       ".subckt pfd ref fb en force_up up upb dn dnb both\n+ vdd vss\n.ends\n")
+    cells = blocks.Cells(str(netlist), folder=str(tmp_path))
+    assert cells.instance("xdivider", "divider") == "xdivider clk sel0 sel1 fb count vdd 0 divider"
+    assert cells.instance("xpfd", "pfd", {"en": "pfd_en"}).split()[3:5] == ["pfd_en", "force_up"]
+    assert cells.has("divider", "count") and not cells.has("divider", "range0")
+    with pytest.raises(blocks.MeasureError):
+        cells.instance("xring", "tdcring")
+
+
+def test_ring_steps_from_a_known_wave(tmp_path):
+    print("a 320 ps ring period reads 20 ps a step")
+    t = np.arange(0, 2.4e-9, 1e-12)
+    wave = np.sin(2 * np.pi * t / 320e-12 + 0.3)
+    with open(tmp_path / "ring.txt", "w") as handle:
+        for time_point, value in zip(t, wave):
+            handle.write(f"{time_point:.6e} {value:.6e}\n")
+    steps = blocks.ring_steps(str(tmp_path), [(0.0, 0, 0), (1.2e-9, 0, 31)])
+    assert steps[(0, 0)] == pytest.approx(20e-12, rel=1e-3)
+    assert steps[(0, 31)] == pytest.approx(20e-12, rel=1e-3)
+
+
+def test_garbled_oscillator_output_fails():
+    print("a wrdata file with a text field")
+    with pytest.raises(blocks.MeasureError):
+        blocks.oscillator_frequency(os.path.join(CASES, "model_osc_garbled"))
