@@ -150,10 +150,12 @@ def model_figures(bench, params, binary):
         bandwidth, peaking = eq.bandwidth_and_peaking(alpha, beta, LATENCY)
         bench.log(f"N = {n}: codes {codes}, TDC step {tdc_step * 1e12:.2f} ps, alpha {alpha:.4f}, "
                   f"beta {beta:.3e}, bandwidth {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB")
-        figures[f"bw_n{n}_mhz"] = bandwidth / 1e6
-        figures[f"peak_n{n}_db"] = peaking
-        figures[f"kp_n{n}"] = codes["kp"]
-        figures[f"ki_n{n}"] = codes["ki"]
+        # name the rows' figures only when the logic chose both gains
+        prefix = "" if codes["source"] == "logic" else "standin_"
+        figures[f"{prefix}bw_n{n}_mhz"] = bandwidth / 1e6
+        figures[f"{prefix}peak_n{n}_db"] = peaking
+        figures[f"{prefix}kp_n{n}"] = codes["kp"]
+        figures[f"{prefix}ki_n{n}"] = codes["ki"]
         checks[n] = (codes, alpha, beta)
 
     # check the equations against the time-domain model at N = 16
