@@ -84,7 +84,7 @@ module tdc_model #(
         logic [3:0] state;
         state = code[3:0];
         for (int k = 0; k < 8; k++)
-            phase[k] = state == 4'd0 ? 1'b0 : state <= 4'd8 ? (k < state) : (k >= 16 - state);
+            phase[k] = state == 4'd0 ? 1'b0 : state <= 4'd8 ? (k < state) : (k >= state - 8);
         return {code[7:4], code[7:4], code[7:4], phase};
     endfunction
 

@@ -13,3 +13,5 @@ The model bench (benches/model.py) measures the blocks at the corner in short sc
 **Feedback edges before the first reference edge.** With the PFD enabled from time zero, the first feedback edge raised DN until the first reference edge about 3 ns later, which slowed the ICO before the step run had begun. Settled runs now hold reset, and with it the PFD, until 300 ps before the first reference edge, and place that edge on a feedback edge taken from a probe run with the PFD held off.
 
 **Bias settling in settled runs.** The model's bias settling (1 - exp(-t/tau) after en) stretched the first fb periods of a run meant to start in lock to 3.3 ns. Runs that start in lock now pass +bias_settled.
+
+**Phase word of the late half cycle.** The first TDC model set phase bits k >= 16 - state in the late half of the ring cycle, where the decode counts the cleared bits from stage 0. A 100 ps interval at 20 ps a step then decoded as 1 step and 250 ps as 8. The late half now sets bits k >= state - 8, and tests/test_model_tdc.py runs the model through the real decode (100 ps reads 5 steps, one reference period in cal mode reads 162 raw steps).
