@@ -239,7 +239,8 @@ def main(argv):
     with open(os.path.join(bench.folder, "model_params.json"), "w") as handle:
         json.dump(params, handle, indent=1, default=str)
     ico = params["ico"]
-    bench.log(f"ICO fit: rms {ico['rms_error_pct']:.2f} %, held out {ico['held_out_pct']:+.2f} %; "
+    bench.log(f"ICO fit: rms {ico['first_rms_error_pct']:.2f} % on the training points, held out "
+              f"{ico['held_out_pct']:+.2f} %, rms {ico['rms_error_pct']:.2f} % on all points; "
               f"ring held out {params['ring']['held_out_pct']:+.2f} %")
     spice_cpu = bench.cpu
 
@@ -252,7 +253,8 @@ def main(argv):
     figures["ico_fit_held_out_pct"] = ico["held_out_pct"]
     figures["ring_fit_held_out_pct"] = params["ring"]["held_out_pct"]
     figures["bias_settle_ns"] = params["bias_settle_s"] * 1e9
-    figures["dac_step_mhz"] = ico["dac_step_n16_hz"] / 1e6
+    for n in (8, 12, 16):
+        figures[f"dac_step_n{n}_mhz"] = ico[f"dac_step_n{n}_hz"] / 1e6
     figures["prop_up_mhz_per_kp"] = ico["prop_up_hz"] / 1e6
     figures["prop_down_mhz_per_kp"] = ico["prop_down_hz"] / 1e6
     figures["spice_cpu_minutes"] = spice_cpu / 60

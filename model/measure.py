@@ -7,12 +7,12 @@ import fit
 from loop_equations import F_REF
 
 PROBE_KP = 16
+DAC_PROBE = 128
 TARGETS = {8: 8 * F_REF, 12: 12 * F_REF, 16: 16 * F_REF}
 DIV_SEL = {8: 0, 12: 1, 16: 2}
 TRAINING = [(4, 8, 512), (4, 8, 0), (4, 8, 1023), (4, 0, 512), (4, 4, 512), (4, 12, 512), (4, 15, 512),
             (1, 8, 512), (7, 8, 512), (2, 12, 512)]
-RING_SCHEDULE = [(0, 0), (0, 16), (0, 31), (1, 16), (2, 16), (3, 16), (2, 4)]
-RING_HELD_OUT = (2, 4)
+RING_SCHEDULE = [(0, 0), (0, 16), (0, 31), (0, 8), (1, 16), (2, 16), (3, 16), (2, 4)]
 BIAS = {}
 
 
@@ -24,43 +24,49 @@ def oscillator(bench, cells, name, irange, band, code, **extra):
 
 
 def measure_ico(bench, cells):
-    """Training points for the fit, then held-out points at the 5.0 and 2.5 GHz codes."""
+    """Training points, then the codes of each N and 128 codes above them, then the prop probe."""
     points = []
     for irange, band, code in TRAINING:
         f = oscillator(bench, cells, f"ico_r{irange}_b{band}_d{code}", irange, band, code)
         points.append({"irange": irange, "band": band, "code": code, "f": f})
-    params = fit.fit_ico(points)
+    first = fit.fit_ico(points)
+
+    # check the first fit at the codes of each N, then train on them too
+    held = []
+    operating = {}
+    for n, target in TARGETS.items():
+        irange, band, code = fit.codes_for(first, target)
+        operating[n] = (irange, band, code)
+        step_code = min(code + DAC_PROBE, 1023)
+        f_rest = oscillator(bench, cells, f"ico_n{n}", irange, band, code, div_sel=DIV_SEL[n])
+        f_step = oscillator(bench, cells, f"dac_n{n}", irange, band, step_code, div_sel=DIV_SEL[n])
+        held += [{"irange": irange, "band": band, "code": code, "f": f_rest},
+                 {"irange": irange, "band": band, "code": step_code, "f": f_step}]
+    params = fit.fit_ico(points + held)
+    params["held_out_pct"] = fit.held_out_error(first, held)
+    params["first_rms_error_pct"] = first["rms_error_pct"]
+    params["operating"] = {str(n): list(codes) for n, codes in operating.items()}
+    for n in TARGETS:
+        rest, step = held[2 * list(TARGETS).index(n):][:2]
+        params[f"dac_step_n{n}_hz"] = (step["f"] - rest["f"]) / (step["code"] - rest["code"])
+        params[f"f_n{n}_hz"] = rest["f"]
 
     # probe the proportional path at the 5.0 GHz codes
-    irange, band, code = fit.codes_for(params, TARGETS[16])
-    f_rest = oscillator(bench, cells, "ico_n16", irange, band, code)
+    irange, band, code = operating[16]
+    f_rest = held[-2]["f"]
     f_up = oscillator(bench, cells, "prop_up", irange, band, code, kp=PROBE_KP, up=1)
     f_down = oscillator(bench, cells, "prop_dn", irange, band, code, kp=PROBE_KP, dn=1)
     if not f_down < f_rest < f_up:
         raise fit.FitError("UP and DN do not move the ICO frequency in opposite directions")
+
+    # solve the prop units with the law matched at the probe point
     scale = f_rest / fit.ico_frequency(params, irange, band, code)
     local = dict(params, scale=params["scale"] * scale)
     shares = fit.fit_prop(local, irange, band, code, PROBE_KP, f_up, f_down)
     params["prop_up_share"] = shares["prop_up_share"]
     params["prop_down_share"] = shares["prop_down_share"]
-
-    # check the fit where it was not trained
-    # The prop shares were taken with the scale matched at the probe point, so the
-    # probe point itself is still held out for the main law.
-    held = [{"irange": irange, "band": band, "code": code, "f": f_rest}]
-    low = fit.codes_for(params, TARGETS[8])
-    held.append({"irange": low[0], "band": low[1], "code": low[2],
-                 "f": oscillator(bench, cells, "ico_n8", *low, div_sel=0)})
-    params["held_out_pct"] = fit.held_out_error(params, held)
     params["prop_up_hz"] = (f_up - f_rest) / PROBE_KP
     params["prop_down_hz"] = (f_rest - f_down) / PROBE_KP
-    params["n16_codes"] = [irange, band, code]
-    step_code = min(code + 128, 1023)
-    f_step = oscillator(bench, cells, "dac_step", irange, band, step_code)
-    params["dac_step_n16_hz"] = (f_step - f_rest) / (step_code - code)
-    params["held_out_pct"] = fit.held_out_error(params, held + [
-        {"irange": irange, "band": band, "code": step_code, "f": f_step}])
-    params["n16_hz"] = f_rest
     return params
 
 
@@ -73,12 +79,11 @@ def measure_ring(bench, cells):
     steps = blocks.ring_steps(path, schedule)
     for (range_code, trim), step in sorted(steps.items()):
         bench.log(f"tdc ring: range {range_code}, trim {trim}: {step * 1e12:.2f} ps")
-    held = {key: steps.pop(key) for key in [RING_HELD_OUT] if key in steps}
+    held = {key: steps.pop(key) for key in [(0, 8), (2, 4)] if key in steps}
     ring = fit.fit_ring(steps)
     ring["ranges"] = ranges
-    ring["held_out_pct"] = 0.0
-    for (range_code, trim), step in held.items():
-        ring["held_out_pct"] = 100 * (fit.ring_step(ring, range_code, trim) / step - 1)
+    errors = [100 * (fit.ring_step(ring, range_code, trim) / step - 1) for (range_code, trim), step in held.items()]
+    ring["held_out_pct"] = max(errors, key=abs)
     return ring
 
 
