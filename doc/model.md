@@ -23,9 +23,8 @@ Every deck runs the schematic blocks with uic from the bias operating point, bec
 | Bias settling | bias with vdd and en ramped together over 20 ns, ICO, DAC, TDC and prop mirrors as loads | time from en at half supply until pico and ptdc currents stay within 2 % |
 | TDC ring step | bias and tdcring with sampler loads, range and trim stepped in one run | step (half the ring period over 8) at each setting, one setting held out |
 | ICO law | bias, ICO, DAC, prop, restorer, divider and buffer, 3.8 ns each, frequency over the last 1.6 ns | ten training points over irange, band and DAC code |
+| Held-out points | same deck at the codes that the first fit gives for 2.5, 3.75 and 5.0 GHz, and 128 codes above each | fit error, DAC step at each N |
 | Proportional step | same deck with UP or DN held at kp 16, at the 5.0 GHz codes | source and sink unit currents |
-| DAC step | same deck at the 5.0 GHz codes and 128 codes above | local DAC step, held-out point |
-| Held-out points | 5.0 GHz codes, 2.5 GHz codes | fit error |
 
 The ICO law is
 
@@ -33,7 +32,7 @@ f = scale x I^power / (1 + band_share x (15 - band))^band_power
 
 I = (2 + irange)(1 + dac_share x code) + kp x prop_up_share (UP alone) or - kp x prop_down_share (DN alone)
 
-in base-current units, because the base current is two units of pico plus irange units, the DAC reference is a fixed share of the same units and the prop unit comes from the beta-multiplier core alone. The five law parameters are fitted by least squares on log frequency. The two prop shares are then solved at the probe point. The ring law is 1/step = rate(range) x (1 + trim_slope x trim). The divider needs no fit, because its ratios are exact and its count tap runs at f/2.
+in base-current units, because the base current is two units of pico plus irange units, the DAC reference is a fixed share of the same units and the prop unit comes from the beta-multiplier core alone. The five law parameters are first fitted by least squares on log frequency over the ten training points, and that fit's worst error at the six held-out points is printed as ico_fit_held_out_pct. The law is then fitted again over all sixteen points, so that the loop figures use the measured DAC step at each N, and the two prop shares are solved at the probe point. The ring law is 1/step = rate(range) x (1 + trim_slope x trim). The divider needs no fit, because its ratios are exact and its count tap runs at f/2.
 
 The TDC code distribution near zero is not measured in this release. The model uses the ideal quantiser: the ring phase is continuous, the three counter samples of each bank agree and the arbiter has no offset.
 
@@ -79,6 +78,10 @@ The bench checks the equations against the time-domain model at N = 16. It settl
 | step_error_pct | step | model against transistors on the step (below) |
 | step_dac_move_model, step_dac_move_transistors | step | DAC code 13 cycles after the step, minus its value in the cycle before |
 | ico_fit_held_out_pct, ring_fit_held_out_pct | both | worst fit error at the held-out points |
+| dac_step_n8_mhz, dac_step_n12_mhz, dac_step_n16_mhz | both | measured DAC step at the codes of each N |
+| prop_up_mhz_per_kp, prop_down_mhz_per_kp | both | measured proportional step per kp unit at the 5.0 GHz codes |
+| bias_settle_ns | both | measured bias settling, which the sequencer's bias wait must cover twice |
+| spice_cpu_minutes, cpu_minutes, wall_minutes | both | cost of the block runs and of the whole bench |
 
 step_error_pct is the largest per-cycle difference between the model's and the transistors' phase-error trajectories over the 13 cycles that start with the step, as a percentage of 100 ps. Each trajectory is measured from its own mean over the three cycles before the step, so a static phase offset of either loop does not count. The transistor run starts in lock at the trim's codes for N = 16, and the model runs at the same band, irange, kp, ki and TDC trim with the DAC code that puts its own ICO in lock.
 
