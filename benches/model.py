@@ -29,6 +29,7 @@ BEFORE = 3
 AFTER = 13
 ALPHA_TARGET = 0.10
 BETA_TARGET = 1.1e-3
+LATENCY = 1
 
 
 def stand_in_trim(params, codes, n, tdc_step):
@@ -222,8 +223,6 @@ def read_step_result(result):
         raise compare.CompareError(f"the transistor step run gave {errors.size} cycles, need {BEFORE + AFTER}")
     return {"cycle": np.arange(errors.size), "error_ps": errors, "dac": codes}
 
-
-LATENCY = 1
 
 
 def main(argv):
