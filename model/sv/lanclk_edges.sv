@@ -85,7 +85,7 @@ module ico_model (
         void'($value$plusargs("ico_prop_down_share=%f", prop_down_share));
         void'($value$plusargs("bias_tau=%f", settle_tau));
 
-        // start with the bias settled when asked
+        // Start with the bias settled when asked
         if ($test$plusargs("bias_settled"))
             t_enable = -1e9;
     end

@@ -41,12 +41,12 @@ module tdc_model #(
         void'($value$plusargs("tdc_trim_slope=%f", trim_slope));
         void'($value$plusargs("bias_tau=%f", settle_tau));
 
-        // start with the bias settled when asked
+        // Start with the bias settled when asked
         if ($test$plusargs("bias_settled"))
             t_enable = -1e9;
     end
 
-    // Ring steps per second
+    // Compute ring steps per second
     function automatic real ring_speed(input real now);
         real rate;
         if (!en)
@@ -69,13 +69,13 @@ module tdc_model #(
     always @(posedge en) if (!$test$plusargs("bias_settled")) t_enable = $realtime;
     always @(en or range_code or trim) advance();
 
-    // Ring code now, as 4-bit cycle count and 4-bit phase state
+    // Read the ring code as 4-bit cycle count and 4-bit phase state
     function automatic logic [7:0] ring_code();
         advance();
         return 8'($rtoi($floor(ring)) % 256);
     endfunction
 
-    // Bank bits of one code
+    // Form the bank bits of one code
     // The phase word is a thermometer whose first stage decides the half cycle,
     // and all three counter samples agree, so the decode's majority table passes
     // the count unchanged.
@@ -125,7 +125,7 @@ module tdc_model #(
         busy = 1'b0;
     endtask
 
-    // Calibration from two successive reference edges
+    // Calibrate from two successive reference edges
     always @(posedge ref_clk) begin
         if (cal && !busy) begin
             if (!waiting_stop) begin
