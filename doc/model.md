@@ -85,4 +85,14 @@ The bench checks the equations against the time-domain model at N = 16. It settl
 
 step_error_pct is the largest per-cycle difference between the model's and the transistors' phase-error trajectories over the 13 cycles that start with the step, as a percentage of 100 ps. Each trajectory is measured from its own mean over the three cycles before the step, so a static phase offset of either loop does not count. The transistor run starts in lock at the trim's codes for N = 16, and the model runs at the same band, irange, kp, ki and TDC trim with the DAC code that puts its own ICO in lock.
 
+The transistor run comes from `step_run(bench, preset, step_ps=100, cycles_before=3, cycles_after=13)` in scripts/loopdeck.py. The bench passes the preset (band, irange, dac, kp, ki, div_sel, tdc_range, tdc_trim) and reads back a mapping with these entries, one value a reference cycle:
+
+| Entry | Unit | Meaning |
+|---|---|---|
+| ref_edges | s | reference edge times |
+| phase_errors | s | feedback edge minus reference edge (positive when the feedback is late) |
+| dac_codes | code | DAC code at each reference edge |
+
+Index cycles_before is the first cycle whose reference edge carries the step. The bench writes step_cycles.csv with both trajectories, which model/plot_step.py turns into the comparison plot.
+
 When the logic raises no lock flag, kp and ki come from a stand-in for the logic's trim (kp for alpha = 0.10, ki for beta = 1.1e-3), no lock time is printed, and the bandwidth, peaking and gain figures are printed with the prefix standin_, so that they never stand for the rows. The same holds when the logic's KI register cannot be read (the bench reads it over APB at the address given by LANCLK_KI_ADDRESS).
