@@ -39,7 +39,7 @@ def stand_in_trim(params, codes, n, tdc_step):
     irange, band, code = codes
     unit = fit.ico_frequency(ico, irange, band, code, drive=1, kp=1) - fit.ico_frequency(ico, irange, band, code)
     kp = min(max(int(round(ALPHA_TARGET * f_out / unit)), 1), 31)
-    slope = dac_step(ico, irange, band, code)
+    slope = measured_dac_step(params, n, irange, band, code)
     ki = min(max(int(round(256 * BETA_TARGET * tdc_step / (slope / f_out * eq.T_REF))), 1), 255)
     return kp, ki
 
@@ -49,8 +49,23 @@ def dac_step(ico, irange, band, code):
     return (fit.ico_frequency(ico, irange, band, high) - fit.ico_frequency(ico, irange, band, low)) / (high - low)
 
 
-def loop_gains(params, n, irange, band, code, kp, ki, tdc_range, tdc_trim):
-    """alpha and beta of the loop at the codes that the logic settled on."""
+def measured_dac_step(params, n, irange, band, code):
+    """DAC step at these codes: the law's, scaled to the step measured at this N's own codes.
+
+    The law's DAC step misses the measured one by up to 15 % at some N, while the
+    ratio between nearby codes holds far better.
+    """
+    ico = params["ico"]
+    measured_codes = params["ico"]["operating"][str(n)]
+    ratio = ico[f"dac_step_n{n}_hz"] / dac_step(ico, *measured_codes)
+    return dac_step(ico, irange, band, code) * ratio
+
+
+def loop_gains(params, n, irange, band, code, kp, ki, tdc_range, tdc_trim, measured=True):
+    """alpha and beta of the loop at the codes that the logic settled on.
+
+    With measured False the DAC step is the law's own, as the time-domain model has it.
+    """
     ico = params["ico"]
     f_out = n * eq.F_REF
     up = fit.ico_frequency(ico, irange, band, code, drive=1, kp=kp) - fit.ico_frequency(ico, irange, band, code)
@@ -59,7 +74,8 @@ def loop_gains(params, n, irange, band, code, kp, ki, tdc_range, tdc_trim):
 
     # UP and DN steps differ, and a symmetric error spends equal time on each side
     alpha = eq.alpha_from((up + down) / 2, f_out)
-    beta = eq.beta_from(ki, dac_step(ico, irange, band, code), f_out, tdc_step)
+    slope = measured_dac_step(params, n, irange, band, code) if measured else dac_step(ico, irange, band, code)
+    beta = eq.beta_from(ki, slope, f_out, tdc_step)
     return alpha, beta, tdc_step
 
 
@@ -148,6 +164,10 @@ def model_figures(bench, params, binary):
                 codes["source"] = "logic, ki from the stand-in trim"
         alpha, beta, tdc_step = loop_gains(params, n, codes["irange"], codes["band"], codes["dac"], codes["kp"],
                                            codes["ki"], codes["tdc_range"], codes["tdc_trim"])
+        law = dac_step(params["ico"], codes["irange"], codes["band"], codes["dac"])
+        bench.log(f"N = {n}: DAC step {law / 1e6:.3f} MHz in the law, "
+                  f"{measured_dac_step(params, n, codes['irange'], codes['band'], codes['dac']) / 1e6:.3f} MHz "
+                  "scaled to the measured step")
         bandwidth, peaking = eq.bandwidth_and_peaking(alpha, beta, LATENCY)
         bench.log(f"N = {n}: codes {codes}, TDC step {tdc_step * 1e12:.2f} ps, alpha {alpha:.4f}, "
                   f"beta {beta:.3e}, bandwidth {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB")
@@ -157,7 +177,9 @@ def model_figures(bench, params, binary):
         figures[f"{prefix}peak_n{n}_db"] = peaking
         figures[f"{prefix}kp_n{n}"] = codes["kp"]
         figures[f"{prefix}ki_n{n}"] = codes["ki"]
-        checks[n] = (codes, alpha, beta)
+        model_gains = loop_gains(params, n, codes["irange"], codes["band"], codes["dac"], codes["kp"],
+                                 codes["ki"], codes["tdc_range"], codes["tdc_trim"], measured=False)
+        checks[n] = (codes, model_gains[0], model_gains[1])
 
     # check the equations against the time-domain model at N = 16
     codes, alpha, beta = checks[16]

@@ -54,13 +54,14 @@ def _residuals(vector, points):
     return np.array(out)
 
 
-def fit_ico(points, iterations=200):
+def fit_ico(points, iterations=200, start=None):
     """Least squares on log frequency (Levenberg-Marquardt, numeric Jacobian)."""
     _check_points(points)
     reference = points[0]
-    start = {"scale": 1.0, "power": 1.0, "dac_share": 5e-4, "band_share": 0.1, "band_power": 1.0}
-    start["scale"] = reference["f"] / ico_frequency(start, reference["irange"], reference["band"],
-                                                    reference["code"])
+    if start is None:
+        start = {"scale": 1.0, "power": 1.0, "dac_share": 5e-4, "band_share": 0.1, "band_power": 1.0}
+        start["scale"] = reference["f"] / ico_frequency(start, reference["irange"], reference["band"],
+                                                        reference["code"])
     vector = np.array([start[name] for name in ICO_NAMES])
     damping = 1e-3
     cost = float(np.sum(_residuals(vector, points) ** 2))

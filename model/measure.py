@@ -42,7 +42,7 @@ def measure_ico(bench, cells):
         f_step = oscillator(bench, cells, f"dac_n{n}", irange, band, step_code, div_sel=DIV_SEL[n])
         held += [{"irange": irange, "band": band, "code": code, "f": f_rest},
                  {"irange": irange, "band": band, "code": step_code, "f": f_step}]
-    params = fit.fit_ico(points + held)
+    params = fit.fit_ico(points + held, start=first)
     params["held_out_pct"] = fit.held_out_error(first, held)
     params["first_rms_error_pct"] = first["rms_error_pct"]
     params["operating"] = {str(n): list(codes) for n, codes in operating.items()}

@@ -62,7 +62,7 @@ alpha = (prop step with UP + prop step with DN) / 2 / f_out
 
 beta = (ki / 256) x (DAC step / f_out) x T_ref / TDC step
 
-The prop steps and the DAC step are taken from the fitted law at the codes that the logic settled on, and the TDC step from the ring law at its range and trim. The bandwidth is the -3 dB frequency of H(e^(j 2 pi f T_ref)), and the peaking its maximum in dB. Inside one TDC step the decode passes the sign alone, weighted 1/8 step; the equations use the linear gain, which holds for the step response because a 100 ps step spans five TDC steps.
+The prop steps are taken from the fitted law at the codes that the logic settled on, and the TDC step from the ring law at its range and trim. The DAC step is the law's at those codes, scaled by the ratio of the step measured at that N's own codes to the law's step there, because the law misses the measured DAC step by up to 15 % while its ratio between nearby codes holds. The SystemVerilog ICO keeps the law's own DAC step, so the equation check below runs the equations with that step. The bandwidth is the -3 dB frequency of H(e^(j 2 pi f T_ref)), and the peaking its maximum in dB. Inside one TDC step the decode passes the sign alone, weighted 1/8 step; the equations use the linear gain, which holds for the step response because a 100 ps step spans five TDC steps.
 
 The bench checks the equations against the time-domain model at N = 16. It settles the model in manual mode at the codes of the trim, delays the reference by 100 ps and prints equation_check_pct, the largest per-cycle gap over the 13 cycles after the step as a share of the step.
 
