@@ -15,3 +15,7 @@ The model bench (benches/model.py) measures the blocks at the corner in short sc
 **Bias settling in settled runs.** The model's bias settling (1 - exp(-t/tau) after en) stretched the first fb periods of a run meant to start in lock to 3.3 ns. Runs that start in lock now pass +bias_settled.
 
 **Phase word of the late half cycle.** The first TDC model set phase bits k >= 16 - state in the late half of the ring cycle, where the decode counts the cleared bits from stage 0. A 100 ps interval at 20 ps a step then decoded as 1 step and 250 ps as 8. The late half now sets bits k >= state - 8, and tests/test_model_tdc.py runs the model through the real decode (100 ps reads 5 steps, one reference period in cal mode reads 162 raw steps).
+
+**Refit from the default start.** The second ICO fit, over all sixteen points, started from the default guess and stopped in a poor minimum at tt (rms 9.7 % against 0.8 % for the first fit), which halved ki in the stand-in trim. It now starts from the first fit and reaches about 1 %.
+
+**DAC step of the law.** Over the corners the fitted law gives the DAC step at the codes of each N within about 15 % only, because the DAC's share of the ICO current does not scale with irange as cleanly as the base current. The rows therefore scale the law's DAC step to the step measured at that N's codes (128 codes apart), and the equation check uses the law's own step, as the SystemVerilog ICO does.
