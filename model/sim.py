@@ -20,7 +20,11 @@ class ModelError(RuntimeError):
 def logic_sources():
     """Every RTL file; a local folder named by LANCLK_LOGIC_DIR takes the place of rtl/."""
     folder = os.environ.get("LANCLK_LOGIC_DIR", os.path.join(ROOT, "rtl"))
-    return sorted(os.path.join(folder, name) for name in os.listdir(folder) if name.endswith(".sv"))
+    names = sorted(name for name in os.listdir(folder) if name.endswith(".sv"))
+
+    # compile packages ahead of the modules that import them
+    names.sort(key=lambda name: not name.endswith("_pkg.sv"))
+    return [os.path.join(folder, name) for name in names]
 
 
 def build(folder, log=print):
