@@ -23,3 +23,4 @@ plots:
 
 clean:
 	rm -rf build
+include model/model.mk
