@@ -22,26 +22,12 @@ import sim  # noqa: E402
 RESET_NS = 20
 LOCK_HOLD = 64
 COLD_CYCLES = 1500
-KI_ADDRESS = int(os.environ.get("LANCLK_KI_ADDRESS", "-1"))
+KI_ADDRESS = 0x18
 STEP_PS = 100.0
 SETTLE_CYCLES = 60
 BEFORE = 3
 AFTER = 13
-ALPHA_TARGET = 0.10
-BETA_TARGET = 1.1e-3
 LATENCY = 1
-
-
-def stand_in_trim(params, codes, n, tdc_step):
-    """kp and ki as prop_trim sets them, for logic that has no trim of its own yet."""
-    ico = params["ico"]
-    f_out = n * eq.F_REF
-    irange, band, code = codes
-    unit = fit.ico_frequency(ico, irange, band, code, drive=1, kp=1) - fit.ico_frequency(ico, irange, band, code)
-    kp = min(max(int(round(ALPHA_TARGET * f_out / unit)), 1), 31)
-    slope = measured_dac_step(params, n, irange, band, code)
-    ki = min(max(int(round(256 * BETA_TARGET * tdc_step / (slope / f_out * eq.T_REF))), 1), 255)
-    return kp, ki
 
 
 def dac_step(ico, irange, band, code):
@@ -93,7 +79,8 @@ def cold_start(bench, binary, params, n):
     last = -1
     codes = {name: int(fb[name][last]) for name in ("band", "irange", "dac", "kp", "tdc_trim", "tdc_range")}
     codes["lock_us"] = (report["locked_ps"] - RESET_NS * 1e3) * 1e-6
-    codes["ki"] = report["registers"].get(KI_ADDRESS, (None, 1))[0] if KI_ADDRESS >= 0 else None
+    ki, refused = report["registers"].get(KI_ADDRESS, (None, 1))
+    codes["ki"] = ki & 0xFF if ki is not None and not refused else None
     return codes, report
 
 
@@ -147,21 +134,12 @@ def model_figures(bench, params, binary):
     for n in (8, 12, 16):
         codes, report = cold_start(bench, binary, params, n)
         if codes is None:
-            bench.log(f"N = {n}: no lock flag from the logic in {COLD_CYCLES} cycles, so no lock time; "
-                      "kp and ki from the stand-in trim")
-            irange, band, code = fit.codes_for(params["ico"], n * eq.F_REF)
-            tdc_range, tdc_trim = 0, tdc_trim_for(params)
-            tdc_step = fit.ring_step(params["ring"], tdc_range, tdc_trim)
-            kp, ki = stand_in_trim(params, (irange, band, code), n, tdc_step)
-            codes = {"band": band, "irange": irange, "dac": code, "kp": kp, "ki": ki, "tdc_range": tdc_range,
-                     "tdc_trim": tdc_trim, "source": "stand-in trim"}
-        else:
+            bench.log(f"N = {n}: no lock flag from the logic in {COLD_CYCLES} cycles, so no figures at this N")
+            continue
+        if codes["ki"] is None:
+            bench.log(f"N = {n}: the KI register could not be read, so no loop figures at this N")
             figures[f"lock_n{n}_us"] = codes["lock_us"]
-            codes["source"] = "logic"
-            if codes["ki"] is None:
-                tdc_step = fit.ring_step(params["ring"], codes["tdc_range"], codes["tdc_trim"])
-                codes["ki"] = stand_in_trim(params, (codes["irange"], codes["band"], codes["dac"]), n, tdc_step)[1]
-                codes["source"] = "logic, ki from the stand-in trim"
+            continue
         alpha, beta, tdc_step = loop_gains(params, n, codes["irange"], codes["band"], codes["dac"], codes["kp"],
                                            codes["ki"], codes["tdc_range"], codes["tdc_trim"])
         law = dac_step(params["ico"], codes["irange"], codes["band"], codes["dac"])
@@ -171,17 +149,19 @@ def model_figures(bench, params, binary):
         bandwidth, peaking = eq.bandwidth_and_peaking(alpha, beta, LATENCY)
         bench.log(f"N = {n}: codes {codes}, TDC step {tdc_step * 1e12:.2f} ps, alpha {alpha:.4f}, "
                   f"beta {beta:.3e}, bandwidth {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB")
-        # name the rows' figures only when the logic chose both gains
-        prefix = "" if codes["source"] == "logic" else "standin_"
-        figures[f"{prefix}bw_n{n}_mhz"] = bandwidth / 1e6
-        figures[f"{prefix}peak_n{n}_db"] = peaking
-        figures[f"{prefix}kp_n{n}"] = codes["kp"]
-        figures[f"{prefix}ki_n{n}"] = codes["ki"]
+        figures[f"bw_n{n}_mhz"] = bandwidth / 1e6
+        figures[f"peak_n{n}_db"] = peaking
+        figures[f"lock_n{n}_us"] = codes["lock_us"]
+        for name in ("kp", "ki", "band", "irange", "dac", "tdc_range", "tdc_trim"):
+            figures[f"{name}_n{n}"] = codes[name]
         model_gains = loop_gains(params, n, codes["irange"], codes["band"], codes["dac"], codes["kp"],
                                  codes["ki"], codes["tdc_range"], codes["tdc_trim"], measured=False)
         checks[n] = (codes, model_gains[0], model_gains[1])
 
     # check the equations against the time-domain model at N = 16
+    if 16 not in checks:
+        bench.log("no lock at N = 16, so no equation check")
+        return figures, checks
     codes, alpha, beta = checks[16]
     step_cycle = SETTLE_CYCLES
     report = settled_run(bench, binary, params, 16, codes, "check_n16", STEP_PS, step_cycle)
@@ -191,14 +171,11 @@ def model_figures(bench, params, binary):
     return figures, checks
 
 
-def tdc_trim_for(params, target=20e-12):
-    ring = params["ring"]
-    return min(range(32), key=lambda trim: abs(fit.ring_step(ring, 0, trim) - target))
-
-
 def step_bench(bench, params, binary, checks):
     """Transistor loop from lock with a 100 ps reference step, against the model."""
     import loopdeck
+    if 16 not in checks:
+        raise compare.CompareError("the logic raised no lock flag at N = 16, so there are no codes to step from")
     codes, alpha, beta = checks[16]
     preset = {"band": codes["band"], "irange": codes["irange"], "dac": codes["dac"], "kp": codes["kp"],
               "ki": codes["ki"], "div_sel": measure.DIV_SEL[16], "tdc_range": codes["tdc_range"],
