@@ -73,6 +73,7 @@ def cold_start(bench, binary, params, n):
                       "reset_ps": RESET_NS * 1e3, "ki_addr": KI_ADDRESS}, log=bench.log)
     if report["errors"]:
         bench.log(f"N = {n}: logic error codes {report['errors']}")
+    bench.log(f"N = {n}: {report['check_failures']} assertion failures in the logic")
     if report["locked_ps"] is None:
         return None, report
     fb = report["fb"]
@@ -152,6 +153,7 @@ def model_figures(bench, params, binary):
         figures[f"bw_n{n}_mhz"] = bandwidth / 1e6
         figures[f"peak_n{n}_db"] = peaking
         figures[f"lock_n{n}_us"] = codes["lock_us"]
+        figures[f"check_failures_n{n}"] = report["check_failures"]
         for name in ("kp", "ki", "band", "irange", "dac", "tdc_range", "tdc_trim"):
             figures[f"{name}_n{n}"] = codes[name]
         model_gains = loop_gains(params, n, codes["irange"], codes["band"], codes["dac"], codes["kp"],

@@ -83,7 +83,7 @@ def run(binary, folder, name, params, settings, log=print):
 def parse(text):
     """Feedback edges, lock time, errors, register reads and the end of a model run."""
     edges = []
-    report = {"locked_ps": None, "errors": [], "registers": {}, "end_ps": None}
+    report = {"locked_ps": None, "errors": [], "registers": {}, "end_ps": None, "check_failures": None}
     for line in text.splitlines():
         fields = line.split()
         if not fields:
@@ -97,6 +97,8 @@ def parse(text):
                 report["errors"].append((int(fields[1]), float(fields[2])))
             elif fields[0] == "register":
                 report["registers"][int(fields[1])] = (int(fields[2]), int(fields[3]))
+            elif fields[0] == "checks":
+                report["check_failures"] = int(fields[1])
             elif fields[0] == "end":
                 report["end_ps"] = float(fields[2])
         except ValueError as error:

@@ -96,6 +96,7 @@ def test_model_output_is_parsed():
     assert report["locked_ps"] == pytest.approx(2100000.0)
     assert report["errors"] == [(2, 1500000.0)]
     assert report["registers"] == {24: (7, 0)}
+    assert report["check_failures"] == 3
     cycles, errors, codes = sim.per_cycle(report)
     assert list(cycles) == [0, 1, 2]
     assert list(errors) == pytest.approx([-3.5, 4.25, 1.0])

@@ -168,6 +168,10 @@ module tb_model;
         end
     end
 
+    // Report the logic's assertion count
+    final
+        $display("checks %0d", dut.logic_top.assertion_failures);
+
     // Read one register over APB
     task automatic read_register(input int address);
         if (address < 0)

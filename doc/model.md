@@ -73,7 +73,8 @@ The bench checks the equations against the time-domain model at N = 16. It settl
 | bw_n8_mhz, bw_n12_mhz, bw_n16_mhz | model | closed-loop -3 dB bandwidth from the equations with kp and ki from the logic's trim |
 | peak_n8_db, peak_n12_db, peak_n16_db | model | peaking of the same transfer |
 | lock_n8_us, lock_n12_us, lock_n16_us | model | reset release to the lock flag in a cold start of the logic's own sequence |
-| kp_n8 ... ki_n16 | model | gain codes used for the rows above |
+| kp_n8 ... ki_n16 | model | gain codes read from the logic in the cold start, used for the rows above |
+| band_nN, irange_nN, dac_nN, tdc_range_nN, tdc_trim_nN | model | codes the sequencer settled on at each N |
 | equation_check_pct | model | equations against the time-domain model on the step |
 | step_error_pct | step | model against transistors on the step (below) |
 | step_dac_move_model, step_dac_move_transistors | step | DAC code 13 cycles after the step, minus its value in the cycle before |
@@ -95,4 +96,4 @@ The transistor run comes from `step_run(bench, preset, step_ps=100, cycles_befor
 
 Index cycles_before is the first cycle whose reference edge carries the step. The bench writes step_cycles.csv with both trajectories, which model/plot_step.py turns into the comparison plot.
 
-When the logic raises no lock flag, kp and ki come from a stand-in for the logic's trim (kp for alpha = 0.10, ki for beta = 1.1e-3), no lock time is printed, and the bandwidth, peaking and gain figures are printed with the prefix standin_, so that they never stand for the rows. The same holds when the logic's KI register cannot be read (the bench reads it over APB at the address given by LANCLK_KI_ADDRESS).
+The gains behind the bandwidth and peaking rows are the logic's own. kp is read from the logic's kp output and ki from its KI register (offset 0x18) over APB, 64 cycles after the lock flag, together with the band, irange, DAC code and TDC range and trim on the last feedback edge. When the logic raises no lock flag within 1500 reference cycles at some N, or the KI read is refused, the bench prints no loop figures for that N and logs why, and the rows stay without a figure.
