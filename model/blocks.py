@@ -141,6 +141,75 @@ def ring_deck(bench, cells, bias, schedule):
     return "\n".join(lines) + "\n"
 
 
+def sign_deck(bench, cells, bias, range_code, trim, intervals, first=0.6e-9, slot=1.05e-9, reset=40e-12):
+    """Ring and sampler through a list of conversions; positive intervals have UP first.
+
+    The first conversion only settles the sampler after power-up. Returns the deck
+    and the stop edge of every conversion.
+    """
+    lines = [header(bench, "* lanclk model, TDC sign near zero", ["bias", "tdcring", "tdcsample", "saff", "tspc_dff"])]
+    lines.append(code_sources(dict(bits("range", range_code, 2), **bits("trim", trim, 5), en=1, ref=0, cal=0)))
+
+    # up, dn and both as the PFD gives them
+    waves = {"up": ["0 0"], "dn": ["0 0"], "both": ["0 0"]}
+    stops = []
+    start = first
+    for interval in [0.2e-9] + list(intervals):
+        up = start if interval >= 0 else start - interval
+        dn = start + interval if interval >= 0 else start
+        late = max(up, dn)
+        for name, rise in (("up", up), ("dn", dn), ("both", late)):
+            waves[name].append(f"{rise * 1e12:.2f}p 0 {(rise + EDGE) * 1e12:.2f}p {{vdd}} "
+                               f"{(late + reset) * 1e12:.2f}p {{vdd}} {(late + reset + EDGE) * 1e12:.2f}p 0")
+        stops.append(late)
+        start += abs(interval) + slot
+    for name, points in waves.items():
+        lines.append(f"v{name} {name}_src 0 pwl({' '.join(points)})")
+        lines.append(f"r{name} {name}_src {name} {{50*rscale}}")
+        lines.append(f"cw{name} {name} 0 {{1f*wire}}")
+
+    lines.append(cells.instance("xbias", "bias"))
+    lines.append(cells.instance("xring", "tdcring"))
+    lines.append(cells.instance("xsample", "tdcsample"))
+    for node in TDC_NODES + ["ptdc"] + [f"raw{i}" for i in range(42)]:
+        lines.append(f"cw{node} {node} 0 {{1f*wire}}")
+    lines += [initial(bias), ".ic v(vdd)={vdd} v(p0)={vdd} v(n0)=0",
+              f".tran 1p {start * 1e9:.3f}n 0 3p uic",
+              ".control", "set num_threads=1", "run", "wrdata sign.txt v(raw40) v(raw41)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", stops[1:]
+
+
+def sign_readings(path, stops, window=(0.2e-9, 1.0e-9)):
+    """raw[40] at the done edge that follows each stop edge."""
+    t, data = read_wrdata(os.path.join(path, "sign.txt"), ["sign", "done"])
+    level = 0.5 * float(np.max(data["done"]))
+    if level <= 0.0:
+        raise MeasureError(f"done never rose in {path}")
+    done = crossings(t, data["done"], level)
+    signs = []
+    for stop in stops:
+        found = done[(done > stop + window[0]) & (done < stop + window[1])]
+        if found.size != 1:
+            raise MeasureError(f"{found.size} done edges after the stop at {stop * 1e9:.3f} ns")
+        signs.append(int(np.interp(found[0] + 20e-12, t, data["sign"]) > level))
+    return signs
+
+
+def sign_offset(intervals, signs):
+    """Interval at which the sign turns from DN first (0) to UP first (1)."""
+    if len(intervals) != len(signs) or len(intervals) < 2:
+        raise MeasureError("need one sign for each of two or more intervals")
+    order = np.argsort(intervals)
+    ordered = [signs[index] for index in order]
+    values = [intervals[index] for index in order]
+    if any(value not in (0, 1) for value in ordered) or ordered != sorted(ordered):
+        raise MeasureError(f"the sign does not turn once over the intervals: {ordered}")
+    if ordered[0] == 1 or ordered[-1] == 0:
+        raise MeasureError(f"the sign does not turn inside the intervals: {ordered}")
+    turn = ordered.index(1)
+    return 0.5 * (values[turn - 1] + values[turn])
+
+
 def bias_deck(bench, cells, ramp=20e-9, stop=400e-9):
     """Bias from a cold supply, with vdd and en ramped together, loaded as in the loop."""
     lines = [header(bench, "* lanclk model, bias settling", ["bias"]).replace("vdd vdd 0 {vdd}",

@@ -13,6 +13,7 @@ DIV_SEL = {8: 0, 12: 1, 16: 2}
 TRAINING = [(4, 8, 512), (4, 8, 0), (4, 8, 1023), (4, 0, 512), (4, 4, 512), (4, 12, 512), (4, 15, 512),
             (1, 8, 512), (7, 8, 512), (2, 12, 512)]
 RING_SCHEDULE = [(0, 0), (0, 16), (0, 31), (0, 8), (1, 16), (2, 16), (3, 16), (2, 4)]
+SIGN_INTERVALS = [0.9, -0.9, 0.5, -0.5, 0.2, -0.2, 0.05, -0.05]
 BIAS = {}
 
 
@@ -87,6 +88,23 @@ def measure_ring(bench, cells):
     return ring
 
 
+def measure_sign(bench, cells, ring, target=20e-12):
+    """Sign of a handful of conversions inside one step of zero, at the ring code nearest the target step."""
+    codes = [(range_code, trim) for range_code in range(ring["ranges"]) for trim in range(32)]
+    range_code, trim = min(codes, key=lambda code: abs(fit.ring_step(ring, *code) - target))
+    step = fit.ring_step(ring, range_code, trim)
+    intervals = [fraction * step for fraction in SIGN_INTERVALS]
+    deck, stops = blocks.sign_deck(bench, cells, BIAS, range_code, trim, intervals)
+    path, _ = bench.run("tdc_sign", deck)
+    signs = blocks.sign_readings(path, stops)
+    for interval, sign in zip(intervals, signs):
+        bench.log(f"tdc sign: interval {interval * 1e12:+6.2f} ps reads {'UP' if sign else 'DN'} first")
+    offset = blocks.sign_offset(intervals, signs)
+    bench.log(f"tdc sign turns at {offset * 1e12:+.2f} ps (range {range_code}, trim {trim}, step {step * 1e12:.2f} ps)")
+    return {"offset_s": offset, "range": range_code, "trim": trim, "step_s": step,
+            "intervals_s": intervals, "signs": signs}
+
+
 def measure_bias(bench, cells):
     path, _ = bench.run("bias_settle", blocks.bias_deck(bench, cells))
     settle = blocks.bias_settling(path)
@@ -102,6 +120,7 @@ def measure_all(bench):
     result = {"corner": bench.corner, "vdd": bench.vdd}
     result["bias_settle_s"] = measure_bias(bench, cells)
     result["ring"] = measure_ring(bench, cells)
+    result["tdc_sign"] = measure_sign(bench, cells, result["ring"])
     result["ico"] = measure_ico(bench, cells)
     result["div"] = {"ratios": {"0": 8, "1": 12, "2": 16}, "count_divide": 2}
     for key, value in result["ico"].items():

@@ -56,6 +56,7 @@ def plusargs(params):
         "ico_prop_up_share": ico["prop_up_share"], "ico_prop_down_share": ico["prop_down_share"],
         "bias_tau": params["bias_settle_s"] / math.log(50),
         "tdc_trim_slope": ring["trim_slope"],
+        "tdc_sign_offset": params["tdc_sign"]["offset_s"] * 1e12,
     }
     rates = {int(key): value for key, value in rates.items()}
     for code in range(4):

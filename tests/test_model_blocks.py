@@ -59,3 +59,44 @@ def test_garbled_oscillator_output_fails():
     print("a wrdata file with a text field")
     with pytest.raises(blocks.MeasureError):
         blocks.oscillator_frequency(os.path.join(CASES, "model_osc_garbled"))
+
+
+def test_sign_turn_between_the_intervals_either_way_round():
+    print("sign turning between +2 and +5 ps reads +3.5 ps, in either order of the intervals")
+    intervals = [-9e-12, -5e-12, -2e-12, -0.5e-12, 0.5e-12, 2e-12, 5e-12, 9e-12]
+    signs = [0, 0, 0, 0, 0, 0, 1, 1]
+    assert blocks.sign_offset(intervals, signs) == pytest.approx(3.5e-12)
+    assert blocks.sign_offset(intervals[::-1], signs[::-1]) == pytest.approx(3.5e-12)
+    assert blocks.sign_offset(intervals, [0, 0, 0, 0, 1, 1, 1, 1]) == pytest.approx(0.0)
+
+
+def test_swapped_or_missing_signs_fail():
+    print("a swapped sign, a sign that never turns, a second turn, a missing reading")
+    intervals = [-5e-12, -1e-12, 1e-12, 5e-12]
+    for signs in ([1, 1, 0, 0], [1, 1, 1, 1], [0, 1, 0, 1], [0, 0, 1]):
+        with pytest.raises(blocks.MeasureError):
+            blocks.sign_offset(intervals, signs)
+
+
+def write_sign_wave(path, stops, signs, dropped=()):
+    t = np.arange(0, stops[-1] + 1.2e-9, 2e-12)
+    sign = np.zeros_like(t)
+    done = np.zeros_like(t)
+    for index, (stop, value) in enumerate(zip(stops, signs)):
+        held = (t >= stop + 0.1e-9) & (t < stop + 1.0e-9)
+        sign[held] = 0.7 * value
+        if index not in dropped:
+            done[(t >= stop + 0.35e-9) & (t < stop + 0.65e-9)] = 0.7
+    with open(os.path.join(path, "sign.txt"), "w") as handle:
+        for row in zip(t, sign, t, done):
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+
+
+def test_sign_read_at_each_done_edge(tmp_path):
+    print("three conversions read 1, 0, 1 at their done edges; a missing done fails")
+    stops = [1e-9, 2.2e-9, 3.4e-9]
+    write_sign_wave(str(tmp_path), stops, [1, 0, 1])
+    assert blocks.sign_readings(str(tmp_path), stops) == [1, 0, 1]
+    write_sign_wave(str(tmp_path), stops, [1, 0, 1], dropped=(1,))
+    with pytest.raises(blocks.MeasureError):
+        blocks.sign_readings(str(tmp_path), stops)

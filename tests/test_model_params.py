@@ -15,7 +15,8 @@ SCRIPT = os.path.join(HERE, "..", "model", "write_params.py")
 PARAMS = {"bias_settle_s": 20e-9,
           "ico": {"scale": 2.5e9, "power": 0.6, "dac_share": 5e-4, "band_share": 0.09, "band_power": 1.2,
                   "prop_up_share": 0.088, "prop_down_share": 0.084},
-          "ring": {"trim_slope": 0.03, "rate": {"0": 3.2e10, "2": 1.2e11}}}
+          "ring": {"trim_slope": 0.03, "rate": {"0": 3.2e10, "2": 1.2e11}},
+          "tdc_sign": {"offset_s": 1.5e-12}}
 
 
 def test_plusargs_carry_the_fit():
@@ -26,6 +27,7 @@ def test_plusargs_carry_the_fit():
     assert float(args["tdc_rate1"]) == pytest.approx(3.2e10)
     assert float(args["tdc_rate3"]) == pytest.approx(1.2e11)
     assert float(args["bias_tau"]) == pytest.approx(20e-9 / 3.912, rel=1e-3)
+    assert float(args["tdc_sign_offset"]) == pytest.approx(1.5)
 
 
 def test_parameter_file_has_its_header(tmp_path):

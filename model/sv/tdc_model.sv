@@ -19,7 +19,7 @@ module tdc_model #(
 );
 
     real rate0 = 1.0 / 30e-12, rate1 = 2.0 / 30e-12, rate2 = 4.0 / 30e-12, rate3 = 4.0 / 30e-12;
-    real trim_slope = 0.03, settle_tau = 5e-9;
+    real trim_slope = 0.03, settle_tau = 5e-9, sign_offset = 0.0;
 
     real  ring = 0.0;
     real  speed = 0.0;
@@ -31,6 +31,7 @@ module tdc_model #(
     logic busy = 1'b0;
     logic waiting_stop = 1'b0;
     logic first_up;
+    logic sign_pending = 1'b0;
 
     initial begin
         raw = '0;
@@ -40,6 +41,7 @@ module tdc_model #(
         void'($value$plusargs("tdc_rate3=%f", rate3));
         void'($value$plusargs("tdc_trim_slope=%f", trim_slope));
         void'($value$plusargs("bias_tau=%f", settle_tau));
+        void'($value$plusargs("tdc_sign_offset=%f", sign_offset));
 
         // Start with the bias settled when asked
         if ($test$plusargs("bias_settled"))
@@ -99,14 +101,12 @@ module tdc_model #(
     end
 
     always @(posedge up) t_up = $realtime;
-    always @(posedge dn) begin
-        t_dn = $realtime;
-        first_up = up;
-    end
+    always @(posedge dn) t_dn = $realtime;
 
     // Stop two steps after both, then raise done
     always @(posedge both) begin
         if (!cal && waiting_stop) begin
+            sign_pending = 1'b1;
             waiting_stop = 1'b0;
             convert();
         end
@@ -116,6 +116,12 @@ module tdc_model #(
         real delay;
         delay = speed > 0.0 ? StopSteps / speed * 1e12 : 0.0;
         #(delay);
+
+        // Take the sign after the stop delay, when both edge times are in.
+        // UP reads first only when it leads by more than the arbiter's offset.
+        if (sign_pending)
+            first_up = t_dn - t_up > sign_offset;
+        sign_pending = 1'b0;
         raw[39:20] = bank(ring_code());
         raw[40] = first_up;
         #(DoneDelay);
