@@ -252,6 +252,7 @@ def main(argv):
 
     figures["ico_fit_held_out_pct"] = ico["held_out_pct"]
     figures["ring_fit_held_out_pct"] = params["ring"]["held_out_pct"]
+    figures["tdc_sign_offset_ps"] = params["tdc_sign"]["offset_s"] * 1e12
     figures["bias_settle_ns"] = params["bias_settle_s"] * 1e9
     for n in (8, 12, 16):
         figures[f"dac_step_n{n}_mhz"] = ico[f"dac_step_n{n}_hz"] / 1e6

@@ -25,6 +25,7 @@ Every deck runs the schematic blocks with uic from the bias operating point, bec
 | ICO law | bias, ICO, DAC, prop, restorer, divider and buffer, 3.8 ns each, frequency over the last 1.6 ns | ten training points over irange, band and DAC code |
 | Held-out points | same deck at the codes that the first fit gives for 2.5, 3.75 and 5.0 GHz, and 128 codes above each | fit error, DAC step at each N |
 | Proportional step | same deck with UP or DN held at kp 16, at the 5.0 GHz codes | source and sink unit currents |
+| TDC sign near zero | bias, tdcring and tdcsample, nine conversions from -0.9 to +1.5 steps at the ring code nearest 20 ps | interval at which raw[40] turns from DN first to UP first |
 
 The ICO law is
 
@@ -34,7 +35,7 @@ I = (2 + irange)(1 + dac_share x code) + kp x prop_up_share (UP alone) or - kp x
 
 in base-current units, because the base current is two units of pico plus irange units, the DAC reference is a fixed share of the same units and the prop unit comes from the beta-multiplier core alone. The five law parameters are first fitted by least squares on log frequency over the ten training points, and that fit's worst error at the six held-out points is printed as ico_fit_held_out_pct. The law is then fitted again over all sixteen points, so that the loop figures use the measured DAC step at each N, and the two prop shares are solved at the probe point. The ring law is 1/step = rate(range) x (1 + trim_slope x trim). The divider needs no fit, because its ratios are exact and its count tap runs at f/2.
 
-The TDC code distribution near zero is not measured in this release. The model uses the ideal quantiser: the ring phase is continuous, the three counter samples of each bank agree and the arbiter has no offset.
+Near zero the ring itself is taken as ideal: its phase is continuous, the three counter samples of each bank agree and a result inside one step decodes to the sign alone. The sign is not ideal. The sampler's arbiter reads UP first only when UP leads DN by more than a measured offset, which at tt is about 14 ps (an UP lead of 10 ps still reads DN first), because the sign flip-flop needs its setup time. The bench measures the turn between two of the nine intervals, so the offset is known to within about 0.2 step, and the model applies it to every conversion. The in-step code (d of 0 to 2) is not measured, and the model keeps the ideal quantiser there.
 
 ## Models
 
@@ -44,11 +45,11 @@ The TDC code distribution near zero is not measured in this release. The model u
 | dac_model | model/sv/lanclk_edges.sv | code = 32 x thermometer count + binary |
 | ico_model | model/sv/lanclk_edges.sv | phase integrated exactly between control changes, frequency from the law, bias settling as 1 - exp(-t/tau) after en |
 | div_model | model/sv/lanclk_edges.sv | fb = f/N for div_sel 0, 1, 2 (N = 8, 12, 16), count = f/2 |
-| tdc_model | model/sv/tdc_model.sv | raw[41:0] in the sampler's bit layout, stop two steps after both, sign of UP at DN's rising edge, done 350 ps after stop, cal mode from two successive reference edges |
+| tdc_model | model/sv/tdc_model.sv | raw[41:0] in the sampler's bit layout, stop two steps after both, sign UP first when UP leads by more than the measured offset, done 350 ps after stop, cal mode from two successive reference edges |
 | lanclk_model | model/sv/lanclk_model.sv | the blocks around lanclk_logic, with the logic's own port list |
 | tb_model | model/sv/tb_model.sv | reference with an optional phase step, reset, pclk, straps and one report line a feedback edge |
 
-The ICO wakes at its next half-cycle or at any control change, whichever comes first, so an UP pulse acts for exactly its own width. Every parameter comes in as a plusarg (ico_*, tdc_rate0 to tdc_rate3, tdc_trim_slope, bias_tau). `+bias_settled` starts both rings at full bias for runs that begin in lock.
+The ICO wakes at its next half-cycle or at any control change, whichever comes first, so an UP pulse acts for exactly its own width. Every parameter comes in as a plusarg (ico_*, tdc_rate0 to tdc_rate3, tdc_trim_slope, tdc_sign_offset in ps, bias_tau). `+bias_settled` starts both rings at full bias for runs that begin in lock.
 
 ## Loop equations
 
@@ -79,6 +80,8 @@ The bench checks the equations against the time-domain model at N = 16. It settl
 | step_error_pct | step | model against transistors on the step (below) |
 | step_dac_move_model, step_dac_move_transistors | step | DAC code 13 cycles after the step, minus its value in the cycle before |
 | ico_fit_held_out_pct, ring_fit_held_out_pct | both | worst fit error at the held-out points |
+| tdc_sign_offset_ps | both | UP lead at which the TDC sign turns to UP first |
+| check_failures_n8, check_failures_n12, check_failures_n16 | model | assertion failures counted by the logic (assertion_failures) in each cold start |
 | dac_step_n8_mhz, dac_step_n12_mhz, dac_step_n16_mhz | both | measured DAC step at the codes of each N |
 | prop_up_mhz_per_kp, prop_down_mhz_per_kp | both | measured proportional step per kp unit at the 5.0 GHz codes |
 | bias_settle_ns | both | measured bias settling, which the sequencer's bias wait must cover twice |

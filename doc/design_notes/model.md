@@ -19,3 +19,5 @@ The model bench (benches/model.py) measures the blocks at the corner in short sc
 **Refit from the default start.** The second ICO fit, over all sixteen points, started from the default guess and stopped in a poor minimum at tt (rms 9.7 % against 0.8 % for the first fit), which halved ki in the stand-in trim. It now starts from the first fit and reaches about 1 %.
 
 **DAC step of the law.** Over the corners the fitted law gives the DAC step at the codes of each N within about 15 % only, because the DAC's share of the ICO current does not scale with irange as cleanly as the base current. The rows therefore scale the law's DAC step to the step measured at that N's codes (128 codes apart), and the equation check uses the law's own step, as the SystemVerilog ICO does.
+
+**Sign taken before the late edge was recorded.** The first version of the arbiter offset compared the UP and DN edge times on the rising edge of both, which comes at the same instant as the later of the two. The process that records that edge could run after the comparison, so a 100 ps DN lead read as UP first. The sign is now taken after the two-step stop delay, when both times are in. A flag marks the pending sign, because Verilator has no unknown value to mark it with.
