@@ -176,10 +176,17 @@ set names = ( $names vbin0 vbin1 vbin2 vbin3 vbin4 )
 * Vectors made after the first transient belong to its plot, so every shared one is made here.
 let frange = vector(8)*0
 let fband = vector(32)*0
-let fcode = vector(2)*0
-let idac = vector(2)*0
-let iico = vector(2)*0
-let vcode = vector(2)*0
+let fcode = vector(5)*0
+let idac = vector(5)*0
+let iico = vector(5)*0
+let vcode = vector(5)*0
+let fpush = vector(4)*0
+let fcold = vector(5)*0
+let fhot = vector(5)*0
+let sweep = vector(5)*256
+let sweep[4] = 1023
+let supply = vv
+let neighbour = 0
 let guess = 0
 let ta = 0
 let tb = 0
@@ -206,7 +213,7 @@ let k = 0
 let b = 0
 
 let phase = 1
-while phase le 3
+while phase le 7
 
 * set band, irange, code and length of each window
   if phase eq 1
@@ -241,6 +248,24 @@ while phase le 3
     let wper = vector(nwin)*0 + 1
   end
   if phase eq 3
+    let nwin = 5
+    let wband = vector(nwin)*0 + kband
+    let wband[3] = kband + (kband lt 15)
+    let wband[4] = kband - (kband gt 0)
+    let wrange = vector(nwin)*0 + krange
+    let wcode = vector(nwin)*0 + 512
+    let wcode[0] = 448
+    let wcode[1] = 576
+    let wlen = vector(nwin)*0 + 1.4e-9
+    let wper = vector(nwin)*0 + 4
+  end
+
+* step the supply by 10 mV both ways with codes held
+  if (phase eq 4) or (phase eq 5)
+    let supply = vv + 0.01*(9 - 2*phase)
+    alter vsup dc = $&supply
+    alter vsupico dc = $&supply
+    alter ven dc = $&supply
     let nwin = 2
     let wband = vector(nwin)*0 + kband
     let wrange = vector(nwin)*0 + krange
@@ -249,6 +274,26 @@ while phase le 3
     let wlen = vector(nwin)*0 + 1.4e-9
     let wper = vector(nwin)*0 + 4
   end
+
+* cool and heat at the corner's supply with irange and band held
+  if (phase eq 6) or (phase eq 7)
+    let supply = vv
+    alter vsup dc = $&supply
+    alter vsupico dc = $&supply
+    alter ven dc = $&supply
+    if phase eq 6
+      option temp=-40
+    else
+      option temp=125
+    end
+    let nwin = 5
+    let wband = vector(nwin)*0 + kband
+    let wrange = vector(nwin)*0 + krange
+    let wcode = sweep
+    let wlen = vector(nwin)*0 + 1.4e-9
+    let wper = vector(nwin)*0 + 3
+  end
+  let vh = supply/2
 
 * rewrite every code bit
   let bit = 0
@@ -270,7 +315,7 @@ while phase le 3
           end
         end
       end
-      let level = level*vv
+      let level = level*supply
       set pw = ( $pw $&t $&level )
       let t = t + wlen[w] - edge
       set pw = ( $pw $&t $&level )
@@ -317,6 +362,18 @@ while phase le 3
     if phase eq 2
       let fband[w] = freq
     end
+    if phase eq 4
+      let fpush[w] = freq
+    end
+    if phase eq 5
+      let fpush[w+2] = freq
+    end
+    if phase eq 6
+      let fcold[w] = freq
+    end
+    if phase eq 7
+      let fhot[w] = freq
+    end
     if phase eq 3
       let fcode[w] = freq
       meas tran ida avg i(vdacmeter) from=$&ta to=$&tb
@@ -359,7 +416,7 @@ while phase le 3
 end
 
 if fail eq 1
-  print frange fband fcode
+  print frange fband fcode fpush fcold fhot
   echo "osc: sweep incomplete, no figures"
   quit 1
 end
@@ -399,6 +456,65 @@ let ico5 = 1e6*(iico[0] + share5*(iico[1] - iico[0]))
 let vctl5 = vcode[0] + share5*(vcode[1] - vcode[0])
 let lsb = 1e6*(idac[1] - idac[0])/128
 
+* derive supply pushing at the 5 GHz code
+let fplus = fpush[0] + share5*(fpush[1] - fpush[0])
+let fminus = fpush[2] + share5*(fpush[3] - fpush[2])
+let pushing = 1000*(fplus - fminus)/20
+
+* convert the band step at code 512 into DAC codes, larger of the two neighbours
+let slope = (fcode[1] - fcode[0])/128
+let stepcodes = 0
+if kband lt 15
+  let stepcodes = (fcode[3] - fcode[2])/slope
+end
+if kband gt 0
+  let neighbour = (fcode[2] - fcode[4])/slope
+  if neighbour gt stepcodes
+    let stepcodes = neighbour
+  end
+end
+
+* find the 5 GHz code cold and hot, extrapolating past the DAC ends
+* A code outside 0 to 1023 means the DAC alone cannot hold 5 GHz there.
+let heat = 0
+while heat lt 2
+  if heat eq 0
+    let fcurve = fcold
+  else
+    let fcurve = fhot
+  end
+  let segment = 0
+  if fcurve[0] lt 5
+    let segment = 3
+    let k = 0
+    while k lt 4
+      if (fcurve[k] le 5) and (fcurve[k+1] ge 5)
+        let segment = k
+        let k = 4
+      end
+      let k = k + 1
+    end
+  end
+  let code = sweep[segment] + (5 - fcurve[segment])*(sweep[segment+1] - sweep[segment])/(fcurve[segment+1] - fcurve[segment])
+  let segment = floor(code5/256)
+  if segment gt 3
+    let segment = 3
+  end
+  if segment lt 0
+    let segment = 0
+  end
+  let fheld = fcurve[segment] + (code5 - sweep[segment])*(fcurve[segment+1] - fcurve[segment])/(sweep[segment+1] - sweep[segment])
+  let drift = 100*(fheld/5 - 1)
+  if heat eq 0
+    let codecold = code
+    let driftcold = drift
+  else
+    let codehot = code
+    let drifthot = drift
+  end
+  let heat = heat + 1
+end
+
 echo "fmin_ghz = $&fmin"
 echo "fmax_ghz = $&fmax"
 echo "overlap_min_pct = $&overlap"
@@ -412,5 +528,11 @@ echo "vctl_v = $&vctl5"
 echo "irange_5g = $&krange"
 echo "band_5g = $&kband"
 echo "dac_code_5g = $&code5"
+echo "dac_5g_cold_code = $&codecold"
+echo "dac_5g_hot_code = $&codehot"
+echo "drift_cold_pct = $&driftcold"
+echo "drift_hot_pct = $&drifthot"
+echo "band_step_codes = $&stepcodes"
+echo "pushing_mhz_per_mv = $&pushing"
 .endc
 .end
