@@ -10,8 +10,10 @@ ren en_s en 1k
 
 xbias en pbias nbias pico ptdc vdd 0 bias
 
-* load pico with the ICO base sources and DAC reference
-Npico vctl_load pico vdd vdd pmos_slvt nfin=55 delvtrand={mismatch*agauss(0,0.01/sqrt(55),1)}
+* load pico with the stacked ICO base sources and DAC reference
+Npico1 pico_st pico vdd vdd pmos_slvt nfin=110 delvtrand={mismatch*agauss(0,0.01/sqrt(110),1)}
+Npico2 vctl_load pico pico_st vdd pmos_slvt nfin=110 delvtrand={mismatch*agauss(0,0.01/sqrt(110),1)}
+Cw_pico_st pico_st 0 {0.15f*wire}
 vpico vctl_load 0 0.35
 
 * load ptdc with sixteen TDC unit stacks

@@ -25,8 +25,10 @@ Nkick_nb kick enb vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt
 Nkick pbias kick vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}             $ injects a few uA
 
 * mirror pico branch
-Nico_n picod nbias vss vss nmos_lvt nfin=25 delvtrand={mismatch*agauss(0,0.01/sqrt(25),1)}         $ 12.5 times the core, near the ICO current
-Nico_p picod picod vdd vdd pmos_slvt nfin=32 delvtrand={mismatch*agauss(0,0.01/sqrt(32),1)}        $ same density as the ICO base sources
+Nico_n1 picod_st nbias vss vss nmos_lvt nfin=50 delvtrand={mismatch*agauss(0,0.01/sqrt(50),1)}       $ near the ICO current, stacked like the ICO sources
+Nico_n2 picod nbias picod_st vss nmos_lvt nfin=50 delvtrand={mismatch*agauss(0,0.01/sqrt(50),1)}     $ lower half of the stack
+Nico_p1 picod_pst picod vdd vdd pmos_slvt nfin=64 delvtrand={mismatch*agauss(0,0.01/sqrt(64),1)}     $ same density as the stacked ICO base sources
+Nico_p2 picod picod picod_pst vdd pmos_slvt nfin=64 delvtrand={mismatch*agauss(0,0.01/sqrt(64),1)}   $ lower half of the stack
 
 * filter pico, bypassed at start-up
 Rico picod pico {500k*rscale}
@@ -52,5 +54,7 @@ Cw_picod picod vss {0.15f*wire}
 Cw_delay delay vss {0.15f*wire}
 Cw_fast fast vss {0.15f*wire}
 Cw_tdc_mid tdc_mid vss {0.15f*wire}
+Cw_picod_st picod_st vss {0.15f*wire}
+Cw_picod_pst picod_pst vss {0.15f*wire}
 
 .ends bias

@@ -13,12 +13,16 @@ Nrinv2_p rangeb2 irange2 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.
 Nrinv2_n rangeb2 irange2 vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}     $ minimum, static logic
 
 * copy a fifth of the base current
-Nref_s ndac pico vdd vdd pmos_slvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}            $ a fifth of the two base units
-Nref0_s ref0 pico vdd vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}           $ a fifth of irange0 weight
+Nref_s1 ref_st pico vdd vdd pmos_slvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)}           $ a fifth of the two base units, stacked
+Nref_s2 ndac pico ref_st vdd pmos_slvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)}          $ lower half of the stack
+Nref0_s1 ref0_st pico vdd vdd pmos_slvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}         $ a fifth of irange0 weight, stacked
+Nref0_s2 ref0 pico ref0_st vdd pmos_slvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}        $ lower half of the stack
 Nref0_w ndac rangeb0 ref0 vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}       $ switch sized with its source
-Nref1_s ref1 pico vdd vdd pmos_slvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}           $ a fifth of irange1 weight
+Nref1_s1 ref1_st pico vdd vdd pmos_slvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)}         $ a fifth of irange1 weight, stacked
+Nref1_s2 ref1 pico ref1_st vdd pmos_slvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)}        $ lower half of the stack
 Nref1_w ndac rangeb1 ref1 vdd pmos_slvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}       $ switch sized with its source
-Nref2_s ref2 pico vdd vdd pmos_slvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)}           $ a fifth of irange2 weight
+Nref2_s1 ref2_st pico vdd vdd pmos_slvt nfin=8 delvtrand={mismatch*agauss(0,0.01/sqrt(8),1)}         $ a fifth of irange2 weight, stacked
+Nref2_s2 ref2 pico ref2_st vdd pmos_slvt nfin=8 delvtrand={mismatch*agauss(0,0.01/sqrt(8),1)}        $ lower half of the stack
 Nref2_w ndac rangeb2 ref2 vdd pmos_slvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)}       $ switch sized with its source
 Ndac_d ndac ndac vss vss nmos_lvt nfin=6 delvtrand={mismatch*agauss(0,0.01/sqrt(6),1)}             $ diode near 9 uA a fin
 
@@ -274,5 +278,9 @@ Cw_bg1 bg1 vss {0.15f*wire}
 Cw_bg2 bg2 vss {0.15f*wire}
 Cw_bg3 bg3 vss {0.15f*wire}
 Cw_bg4 bg4 vss {0.15f*wire}
+Cw_ref_st ref_st vss {0.15f*wire}
+Cw_ref0_st ref0_st vss {0.15f*wire}
+Cw_ref1_st ref1_st vss {0.15f*wire}
+Cw_ref2_st ref2_st vss {0.15f*wire}
 
 .ends dac

@@ -8,13 +8,17 @@ Nen_p enb en vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1
 Nen_n enb en vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}               $ minimum, static logic
 
 * mirror base current from pico
-Nbase_s base_a pico vdd vdd pmos_slvt nfin=10 delvtrand={mismatch*agauss(0,0.01/sqrt(10),1)}     $ two units of 5 fins, same density as the pico diode
+Nbase_s1 base_st pico vdd vdd pmos_slvt nfin=20 delvtrand={mismatch*agauss(0,0.01/sqrt(20),1)}       $ two units, stacked like the pico diode
+Nbase_s2 base_a pico base_st vdd pmos_slvt nfin=20 delvtrand={mismatch*agauss(0,0.01/sqrt(20),1)}    $ lower half of the stack
 Nbase_w vctl enb base_a vdd pmos_slvt nfin=10 delvtrand={mismatch*agauss(0,0.01/sqrt(10),1)}     $ switch sized with its source
-Nrange0_s base0 pico vdd vdd pmos_slvt nfin=5 delvtrand={mismatch*agauss(0,0.01/sqrt(5),1)}      $ irange0 weight 1 unit
+Nrange0_s1 range0_st pico vdd vdd pmos_slvt nfin=10 delvtrand={mismatch*agauss(0,0.01/sqrt(10),1)}   $ irange0 weight 1 unit, stacked
+Nrange0_s2 base0 pico range0_st vdd pmos_slvt nfin=10 delvtrand={mismatch*agauss(0,0.01/sqrt(10),1)} $ lower half of the stack
 Nrange0_w vctl rsel0 base0 vdd pmos_slvt nfin=5 delvtrand={mismatch*agauss(0,0.01/sqrt(5),1)}    $ switch sized with its source
-Nrange1_s base1 pico vdd vdd pmos_slvt nfin=10 delvtrand={mismatch*agauss(0,0.01/sqrt(10),1)}    $ irange1 weight 2 units
+Nrange1_s1 range1_st pico vdd vdd pmos_slvt nfin=20 delvtrand={mismatch*agauss(0,0.01/sqrt(20),1)}   $ irange1 weight 2 units, stacked
+Nrange1_s2 base1 pico range1_st vdd pmos_slvt nfin=20 delvtrand={mismatch*agauss(0,0.01/sqrt(20),1)} $ lower half of the stack
 Nrange1_w vctl rsel1 base1 vdd pmos_slvt nfin=10 delvtrand={mismatch*agauss(0,0.01/sqrt(10),1)}  $ switch sized with its source
-Nrange2_s base2 pico vdd vdd pmos_slvt nfin=20 delvtrand={mismatch*agauss(0,0.01/sqrt(20),1)}    $ irange2 weight 4 units
+Nrange2_s1 range2_st pico vdd vdd pmos_slvt nfin=40 delvtrand={mismatch*agauss(0,0.01/sqrt(40),1)}   $ irange2 weight 4 units, stacked
+Nrange2_s2 base2 pico range2_st vdd pmos_slvt nfin=40 delvtrand={mismatch*agauss(0,0.01/sqrt(40),1)} $ lower half of the stack
 Nrange2_w vctl rsel2 base2 vdd pmos_slvt nfin=20 delvtrand={mismatch*agauss(0,0.01/sqrt(20),1)}  $ switch sized with its source
 
 * gate range units with en
@@ -208,5 +212,9 @@ Cw_bot_on3_0 bot_on3_0 vss {0.15f*wire}
 Cw_bot_on3_1 bot_on3_1 vss {0.15f*wire}
 Cw_bot_on3_2 bot_on3_2 vss {0.15f*wire}
 Cw_bot_on3_3 bot_on3_3 vss {0.15f*wire}
+Cw_base_st base_st vss {0.15f*wire}
+Cw_range0_st range0_st vss {0.15f*wire}
+Cw_range1_st range1_st vss {0.15f*wire}
+Cw_range2_st range2_st vss {0.15f*wire}
 
 .ends ico
