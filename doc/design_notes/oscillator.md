@@ -6,13 +6,13 @@ The oscillator is a four-stage pseudo-differential ring whose supply rail is the
 
 | Block | File | Devices | Content |
 |---|---|---|---|
-| bias | circuits/bias.sp | 21 | lvt beta-multiplier with start-up, pico branch with RC filter, ptdc unit stack |
-| ico | circuits/ico.sp | 95 | ring, cross-coupled pairs, band bank, irange sources |
-| dac | circuits/dac.sp | 167 | 31 thermometer cells, 5 binary cells, reference scaled by irange |
+| bias | circuits/bias.sp | 23 | lvt beta-multiplier with start-up, pico branch with RC filter, ptdc unit stack |
+| ico | circuits/ico.sp | 99 | ring, cross-coupled pairs, band bank, irange sources |
+| dac | circuits/dac.sp | 171 | 31 thermometer cells, 5 binary cells, reference scaled by irange |
 | prop | circuits/prop.sp | 35 | kp-weighted source and sink, steering switches, dump buffer |
 | restore | circuits/restore.sp | 8 | cross-coupled restorer and output inverter |
 
-The five blocks hold 326 devices.
+The five blocks hold 336 devices.
 
 ## Ports
 
@@ -28,7 +28,7 @@ The five blocks hold 326 devices.
 
 The ring stages are slvt inverters of 24 fins on vctl. Each pair op[k], on[k] is held in antiphase by a cross-coupled pair of 16 fins, and op[k] follows op[k-1] one stage later. The last stage crosses over (op0 from op3, on0 from on3), so the period is eight stage delays. Every ring node carries a fixed 2.2 fF and four binary capacitors of 1.3, 2.6, 5.2 and 10.4 fF (all times cscale), each switched at its bottom plate by an nmos_lvt switch. A capacitor is in while its band bit is low, so band 0 is the slowest band and band 15 the fastest.
 
-The base current is two units of pico plus irange units (1, 2 and 4), where one unit is 5 pmos_slvt fins at the density of the pico diode. The base current therefore spans 2 to 9 units, and irange 4 matches the 32-fin pico diode to within 6 %. The DAC takes a fifth-scale copy of the same weights, so its full scale stays near 0.58 of the base current at every irange. Its MSB cells are cascoded pmos_slvt cells whose cascode gate is switched between pcas and vdd, and its LSB cells run on a separate gate line where one fin carries one LSB.
+The base current is two units of pico plus irange units (1, 2 and 4). One unit is a stacked pair of pmos_slvt devices of 10 fins each, at the density of the pico diode, which is a stacked pair of 64 fins. Every current source on pico is a stacked pair of this kind, because at minimum length the output conductance of a source sets the supply pushing and its flicker noise sets the close-in phase noise. The base current therefore spans 2 to 9 units, and irange 4 matches the pico diode to within 6 %. The DAC takes a fifth-scale copy of the same weights from stacked pairs as well, so its full scale stays near 0.58 of the base current at every irange. Its MSB cells are cascoded pmos_slvt cells whose cascode gate is switched between pcas and vdd, and its LSB cells run on a separate gate line where one fin carries one LSB.
 
 The proportional path steers kp units of about 3.5 uA. While UP alone is high the source current flows into vctl, while DN alone is high the sink current flows out of vctl, and otherwise both flow into a dump node. A unity-gain buffer (pmos input, 40 uA tail from pbias) and 500 fF hold the dump node at vctl. The source side is mirrored from a copy of the sink bank, so source and sink match within 1 % at kp 16.
 
@@ -36,27 +36,60 @@ en low cuts the base current and pulls op0 low, which stops the ring. The DAC ha
 
 ## Measured figures
 
-Figures from the osc bench (bias, ico, dac, prop idle at kp 16, restore loaded by a divider input replica and 2 fF), schematic. The last two columns are the crossings: ss at 0.665 V and -40 C with passives +20 % (sc), and ff at 0.665 V and 125 C with passives -20 % (fh).
+Figures from the osc bench (bias, ico, dac, prop idle at kp 16, restore loaded by a divider input replica and 2 fF), schematic, one `signoff sim` run at each corner with the stacked current sources.
 
-| Figure | tt | ss | ff | sc | fh | Unit |
-|---|---|---|---|---|---|---|
-| fmin_ghz (irange 0, band 0, DAC 0) | 1.24 | 0.84 | 1.75 | 0.71 | 1.81 | GHz |
-| fmax_ghz (irange 7, band 15, DAC 1023) | 10.67 | 7.62 | 14.10 | 8.12 | 12.04 | GHz |
-| overlap_min_pct | 53.8 | 41.7 | 66.5 | 45.7 | 65.1 | % |
-| band_step_max_pct | 11.2 | 11.8 | 9.8 | 12.6 | 9.3 | % |
-| dac_span_min_pct | 21.3 | 16.5 | 27.7 | 21.1 | 24.2 | % |
-| kico_mhz_per_ua at 5 GHz | 9.19 | 9.26 | 12.87 | 10.54 | 12.29 | MHz/uA |
-| dac_step_mhz at 5 GHz | 1.22 | 1.05 | 1.33 | 1.15 | 1.26 | MHz |
-| dac_lsb_ua at 5 GHz | 0.132 | 0.114 | 0.103 | 0.109 | 0.103 | uA |
-| ico_current_ua at 5 GHz (base plus DAC) | 336 | 311 | 257 | 287 | 241 | uA |
-| vctl_v at 5 GHz | 0.367 | 0.364 | 0.332 | 0.385 | 0.280 | V |
-| irange, band, DAC code nearest 5.0 GHz | 5, 8, 387 | 7, 11, 456 | 2, 8, 383 | 7, 11, 354 | 2, 9, 381 | |
+| Figure | tt | ss | ff | Unit |
+|---|---|---|---|---|
+| fmin_ghz (irange 0, band 0, DAC 0) | 1.26 | 0.87 | 1.76 | GHz |
+| fmax_ghz (irange 7, band 15, DAC 1023) | 11.02 | 7.78 | 14.45 | GHz |
+| overlap_min_pct | 55.7 | 41.4 | 66.9 | % |
+| band_step_max_pct | 11.1 | 11.3 | 9.7 | % |
+| dac_span_min_pct | 22.1 | 16.0 | 27.9 | % |
+| kico_mhz_per_ua at 5 GHz | 10.68 | 9.10 | 13.09 | MHz/uA |
+| dac_step_mhz at 5 GHz | 1.30 | 1.07 | 1.36 | MHz |
+| dac_lsb_ua at 5 GHz | 0.122 | 0.117 | 0.104 | uA |
+| ico_current_ua at 5 GHz (base plus DAC) | 304 | 312 | 258 | uA |
+| vctl_v at 5 GHz | 0.356 | 0.364 | 0.332 | V |
+| irange, band, DAC code nearest 5.0 GHz | 4, 9, 365 | 7, 11, 309 | 2, 8, 344 | |
+| CPU time of the run | 4.9 | 5.2 | 5.5 | min |
 
-The limits of the specification (fmin_ghz at most 2.5, fmax_ghz at least 5.0, overlap_min_pct at least 15) hold at every corner and at both crossings. At ss and sc the 5 GHz point needs the top irange, so the slow corners keep band and DAC range but no irange step. One osc run takes about 2 min of CPU when it runs alone.
+The limits of the specification (fmin_ghz at most 2.5, fmax_ghz at least 5.0, overlap_min_pct at least 15) hold at every corner. At ss the 5 GHz point needs the top irange, so the slow corner keeps band and DAC range but no irange step. The wall time of a run was 5.5 to 6.7 min on a loaded machine.
+
+The crossings (ss at 0.665 V and -40 C with passives +20 %, ff at 0.665 V and 125 C with passives -20 %) and the tables below were measured before the current sources were stacked and have not been rerun. Before the stacking the crossings gave fmin_ghz 0.71 and 1.81, fmax_ghz 8.12 and 12.04, and overlap_min_pct 45.7 and 65.1.
+
+### Drift and supply pushing
+
+The osc bench holds irange and band from its own 5.0 GHz search and runs four more short transients with those codes. Two step every supply (vdd, the ICO supply and en) by +10 mV and -10 mV at the corner's temperature, and the frequency at the 5 GHz code gives pushing_mhz_per_mv. Two run at -40 C and 125 C at the corner's supply with DAC codes 0, 256, 512, 768 and 1023. The code at which the ICO reaches 5.0 GHz is interpolated between the two nearest codes (dac_5g_cold_code, dac_5g_hot_code), and the frequency at the held 5 GHz code gives drift_cold_pct and drift_hot_pct. A code below 0 or above 1023 is extrapolated from the end segment and means that the DAC alone cannot hold 5.0 GHz. band_step_codes is the frequency step to the next band up and down at code 512, divided by the DAC step at 5 GHz, whichever is larger. This is the code move a band hop must make.
+
+| Figure | tt before | tt | ss before | ss | ff before | ff | Unit |
+|---|---|---|---|---|---|---|---|
+| dac_code_5g (corner temperature) | 387 | 365 | 456 | 309 | 383 | 344 | |
+| dac_5g_cold_code (-40 C) | 501 | 534 | 373 | 227 | 391 | 353 | |
+| dac_5g_hot_code (125 C) | 392 | 339 | 459 | 306 | 93 | 1 | |
+| drift_cold_pct at the held code | -2.8 | -4.3 | +2.1 | +2.2 | -0.2 | -0.2 | % |
+| drift_hot_pct at the held code | -0.1 | +0.6 | -0.1 | +0.1 | +8.4 | +10.3 | % |
+| band_step_codes | 347 | 325 | 553 | 555 | 290 | 288 | codes |
+| pushing_mhz_per_mv | 10.5 | 11.6 | 10.4 | 10.5 | 10.0 | 10.4 | MHz/mV |
+
+"Before" is the same bench on the blocks with single current sources. Over -40 to 125 C the DAC holds 5.0 GHz without a band hop at tt and ss. At ff the hot code reaches the bottom of the DAC, so the sequencer must hop one band once the code comes within 5 % of the end (a band step is 288 codes there, well inside the DAC's 1023). The stacking raised the hot drift at ff from 8.4 to 10.3 %.
+
+The pushing is about 0.21 to 0.23 % per mV at every corner, and stacking the sources did not lower it. A DC check of bias, ICO, DAC and prop with vctl held at 0.367 V (tt, schematic, ring devices removed, codes of the tt 5 GHz point before the stacking) splits it. With pico held at a fixed Vsg, a 10 mV supply step moved the ICO and DAC source currents by 1.2 % with single sources and by 0.8 % with stacked pairs. With the bias in place the same step moved them by 3.5 %. The difference comes from the beta-multiplier core, whose current rises by 2.8 % per 10 mV (see the bias notes). In the transient the pushing divided by the gain fell by 4 % (1.14 to 1.09 uA/mV at tt), while the gain at the new 5 GHz point rose from 9.19 to 10.68 MHz/uA. The supply pushing can therefore only come down with a bias whose current does not follow vdd.
+
+### Whole-deck frequency offset
+
+The whole loop deck with the reference held low ran the ICO 0.61 % slower than the oscillator deck with DN held (4.464 against 4.491 GHz at irange 5, band 8, DAC 387, kp 16, tt, schematic, before the stacking). Both decks were rebuilt from the loop bench and compared node by node. Three effects add up to the offset.
+
+| Cause | Share of the offset |
+|---|---|
+| The two decks measure in different windows (1.2 to 3 ns against the first fb edge plus 0.5 ns to 4.5 ns) while vctl still settles with DN held. | -0.20 % |
+| pico keeps a +0.45 mV step from every uic start, because its filter has a 1 us time constant. The loop deck starts from the oscillator deck's state and so carries two steps (pico 0.33886 V against 0.33840 V). | -0.24 % |
+| The oscillator deck starts with DN held from the bias operating point, and the loop deck from the settled rest state, so the proportional path's dump and sink nodes settle differently. | -0.17 % |
+
+With pico set to the same initial value and the oscillator deck started from the same state as the loop deck, the two agree within 0.02 % over the same window. Holding the TDC ring's enable low changed the loop deck's frequency by less than 0.001 %, so the shared bias lines, the TDC ring and the sampler do not load the ICO. The offset is therefore a property of the testbench, not of the blocks. The loop bench can remove it by taking pico from the bias operating point in both decks and measuring both over the same settled window. The 1.7 % seen at N = 12 was not rerun.
 
 ### Doubled wire load
 
-The osc bench with wire = 2 (schematic) shows how the margins move.
+The osc bench with wire = 2 (schematic, before the stacking) shows how the margins move.
 
 | Figure | tt, wire 1 | tt, wire 2 | ss, wire 1 | ss, wire 2 |
 |---|---|---|---|---|
@@ -70,7 +103,7 @@ At ss the top frequency falls from 1.52 to 1.29 times 5 GHz. An extracted ring t
 
 ### Proportional path
 
-Proportional current at kp 16 with vctl held at 0.39 V, from a DC check of bias and prop (schematic). Source and sink agree within 4 % at every corner. The kp for Kico x Ip = 0.10 x 5 GHz follows from the kico_mhz_per_ua above.
+Proportional current at kp 16 with vctl held at 0.39 V, from a DC check of bias and prop (schematic). The bias core and prop have not changed since. Source and sink agree within 4 % at every corner. The kp for Kico x Ip = 0.10 x 5 GHz follows from the kico_mhz_per_ua above.
 
 | Corner | Sourced (uA) | Sunk (uA) | Unit (uA) | Unit / DAC LSB | kp for 500 MHz |
 |---|---|---|---|---|---|
@@ -82,7 +115,7 @@ Proportional current at kp 16 with vctl held at 0.39 V, from a DC check of bias 
 
 ### Clock and power at 5 GHz
 
-A short transient of the osc netlist with the codes nearest 5.0 GHz held constant gives the restorer duty cycle (schematic, no mismatch). With the mismatch term on, six seeds at tt gave 49.5 to 50.2 % and frequencies from 4.49 to 5.21 GHz at fixed codes.
+A short transient of the osc netlist with the codes nearest 5.0 GHz held constant gives the restorer duty cycle (schematic, no mismatch, before the stacking). With the mismatch term on, six seeds at tt gave 49.5 to 50.2 % and frequencies from 4.49 to 5.21 GHz at fixed codes.
 
 | Corner | Frequency (GHz) | clk duty (%) |
 |---|---|---|
@@ -100,6 +133,8 @@ The ring's incremental resistance at 5 GHz is about 300 ohm at tt (vctl moves 5 
 
 The operating point of the ring is its balanced state, so a transient that starts from it needs a small differential kick (the osc bench injects 50 uA for 20 ps into op0 and out of on0).
 
+pico keeps the charge it receives at a uic start for about 1 us. Start every deck that you compare from the same pico value, and measure over the same settled window.
+
 Nodes with fF loads and strong drivers make ngspice stop with "Timestep too small" at a 5 ps maximum step. Give every net of a testbench or top level its wire capacitor, and load dummy outputs.
 
 ## Design failures
@@ -111,3 +146,8 @@ Nodes with fF loads and strong drivers make ngspice stop with "Timestep too smal
 **Tuning range too low.** With 4.8 fF fixed on every node and the stronger cross-coupled pairs, 5 GHz needed the top irange at tt (irange 7, band 8, DAC 521 on the osc bench, tt, schematic), which leaves nothing for the slow corner. The fixed capacitor was cut to 2.2 fF, which moved 5 GHz to irange 5 and widened the band range from 2.8 to 3.4 in capacitance.
 
 **Unloaded fast nodes.** The first osc runs stopped with "Timestep too small" at a 5 ps maximum step whenever the restorer switched. The dummy output of the restorer and the divider replica in the testbench had only 0.15 fF and slewed in about 1 ps. The dummy output now carries 3 fF (the clk load it copies), and the replica nodes carry 0.5 fF of next-stage gate load, after which the osc runs complete at every corner.
+
+**Stacked bias core drifted with temperature.** To lower the supply pushing, the four beta-multiplier core devices were made stacked pairs of three times their fin count, together with the ICO-side stacks and matching prop devices. The pushing fell from 10.5 to 5.9 MHz/mV, but the core moved toward weak inversion and its current rose by 54 % from -40 to 125 C. At held codes the oscillator then ran 11.0 % slow at -40 C and 6.8 % fast at 125 C, where the DAC needed codes 883 and 143 (osc bench, tt, schematic). The core was returned to single devices and only the sources on pico were stacked.
+
+**Stacked sources left the pushing unchanged.** With the ICO, DAC reference and pico branch sources stacked, the supply pushing at tt stayed at 11.6 MHz/mV against 10.5 before (osc bench, schematic). The sources' own share fell from 1.2 to 0.8 % per 10 mV, but two thirds of the pushing come from the bias core, which the stacking does not reach. A bias whose current does not follow vdd is needed, and it is not built yet.
+
