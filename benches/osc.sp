@@ -256,7 +256,7 @@ while phase le 7
     let wcode = vector(nwin)*0 + 512
     let wcode[0] = 448
     let wcode[1] = 576
-    let wlen = vector(nwin)*0 + 1.4e-9
+    let wlen = vector(nwin)*0 + 1.7e-9
     let wper = vector(nwin)*0 + 4
   end
 
@@ -271,7 +271,7 @@ while phase le 7
     let wrange = vector(nwin)*0 + krange
     let wcode = vector(nwin)*0 + 448
     let wcode[1] = 576
-    let wlen = vector(nwin)*0 + 1.4e-9
+    let wlen = vector(nwin)*0 + 1.7e-9
     let wper = vector(nwin)*0 + 4
   end
 
@@ -290,7 +290,7 @@ while phase le 7
     let wband = vector(nwin)*0 + kband
     let wrange = vector(nwin)*0 + krange
     let wcode = sweep
-    let wlen = vector(nwin)*0 + 1.4e-9
+    let wlen = vector(nwin)*0 + 1.8e-9
     let wper = vector(nwin)*0 + 3
   end
   let vh = supply/2
