@@ -45,17 +45,32 @@ Figures from the osc bench (bias, ico, dac, prop idle at kp 16, restore loaded b
 | overlap_min_pct | 55.7 | 41.4 | 66.9 | % |
 | band_step_max_pct | 11.1 | 11.3 | 9.7 | % |
 | dac_span_min_pct | 22.1 | 16.0 | 27.9 | % |
-| kico_mhz_per_ua at 5 GHz | 10.68 | 9.10 | 13.09 | MHz/uA |
-| dac_step_mhz at 5 GHz | 1.30 | 1.07 | 1.36 | MHz |
+| kico_mhz_per_ua at 5 GHz | 10.59 | 9.05 | 13.06 | MHz/uA |
+| dac_step_mhz at 5 GHz | 1.29 | 1.06 | 1.36 | MHz |
 | dac_lsb_ua at 5 GHz | 0.122 | 0.117 | 0.104 | uA |
 | ico_current_ua at 5 GHz (base plus DAC) | 304 | 312 | 258 | uA |
 | vctl_v at 5 GHz | 0.356 | 0.364 | 0.332 | V |
-| irange, band, DAC code nearest 5.0 GHz | 4, 9, 365 | 7, 11, 309 | 2, 8, 344 | |
-| CPU time of the run | 4.9 | 5.2 | 5.5 | min |
+| irange, band, DAC code nearest 5.0 GHz | 4, 9, 365 | 7, 11, 308 | 2, 8, 344 | |
+| CPU time of the run | 5.9 | 5.9 | 6.0 | min |
 
-The limits of the specification (fmin_ghz at most 2.5, fmax_ghz at least 5.0, overlap_min_pct at least 15) hold at every corner. At ss the 5 GHz point needs the top irange, so the slow corner keeps band and DAC range but no irange step. The wall time of a run was 5.5 to 6.7 min on a loaded machine.
+The limits of the specification (fmin_ghz at most 2.5, fmax_ghz at least 5.0, overlap_min_pct at least 15) hold at every corner. At ss the 5 GHz point needs the top irange, so the slow corner keeps band and DAC range but no irange step. The wall time of a run was about 6.5 min on a loaded machine.
 
-The crossings (ss at 0.665 V and -40 C with passives +20 %, ff at 0.665 V and 125 C with passives -20 %) and the tables below were measured before the current sources were stacked and have not been rerun. Before the stacking the crossings gave fmin_ghz 0.71 and 1.81, fmax_ghz 8.12 and 12.04, and overlap_min_pct 45.7 and 65.1.
+The crossings were run the same way with signoff's `--at` key: ss with temp=-40 (sc) and ff with vdd=0.665 and temp=125 (fh). The doubled wire load, proportional path and clock tables below were measured before the current sources were stacked and have not been rerun.
+
+| Figure | sc | fh | sc before | fh before | Unit |
+|---|---|---|---|---|---|
+| fmin_ghz | 0.73 | 1.85 | 0.71 | 1.81 | GHz |
+| fmax_ghz | 8.33 | 12.24 | 8.12 | 12.04 | GHz |
+| overlap_min_pct | 45.8 | 64.8 | 45.7 | 65.1 | % |
+| band_step_max_pct | 13.2 | 9.4 | 12.6 | 9.3 | % |
+| dac_span_min_pct | 21.0 | 24.4 | 21.1 | 24.2 | % |
+| irange, band, DAC code nearest 5.0 GHz | 7, 10, 568 | 2, 8, 505 | 7, 11, 354 | 2, 9, 381 | |
+| dac_5g_cold_code (-40 C) | 570 | 956 | | | |
+| dac_5g_hot_code (125 C) | 725 | 510 | | | |
+| band_step_codes | 352 | 305 | | | codes |
+| pushing_mhz_per_mv | 11.8 | 10.9 | | | MHz/mV |
+
+At fh the ICO runs 10.6 % slow at -40 C with the codes held, and the code that reaches 5.0 GHz (956) lies just short of the top 5 % of the DAC.
 
 ### Drift and supply pushing
 
@@ -63,17 +78,17 @@ The osc bench holds irange and band from its own 5.0 GHz search and runs four mo
 
 | Figure | tt before | tt | ss before | ss | ff before | ff | Unit |
 |---|---|---|---|---|---|---|---|
-| dac_code_5g (corner temperature) | 387 | 365 | 456 | 309 | 383 | 344 | |
-| dac_5g_cold_code (-40 C) | 501 | 534 | 373 | 227 | 391 | 353 | |
-| dac_5g_hot_code (125 C) | 392 | 339 | 459 | 306 | 93 | 1 | |
-| drift_cold_pct at the held code | -2.8 | -4.3 | +2.1 | +2.2 | -0.2 | -0.2 | % |
-| drift_hot_pct at the held code | -0.1 | +0.6 | -0.1 | +0.1 | +8.4 | +10.3 | % |
-| band_step_codes | 347 | 325 | 553 | 555 | 290 | 288 | codes |
-| pushing_mhz_per_mv | 10.5 | 11.6 | 10.4 | 10.5 | 10.0 | 10.4 | MHz/mV |
+| dac_code_5g (corner temperature) | 387 | 365 | 456 | 308 | 383 | 344 | |
+| dac_5g_cold_code (-40 C) | 501 | 533 | 373 | 230 | 391 | 352 | |
+| dac_5g_hot_code (125 C) | 392 | 338 | 459 | 307 | 93 | 1 | |
+| drift_cold_pct at the held code | -2.8 | -4.3 | +2.1 | +2.1 | -0.2 | -0.2 | % |
+| drift_hot_pct at the held code | -0.1 | +0.6 | -0.1 | 0.0 | +8.4 | +10.3 | % |
+| band_step_codes | 347 | 328 | 553 | 561 | 290 | 287 | codes |
+| pushing_mhz_per_mv | 10.5 | 11.8 | 10.4 | 10.7 | 10.0 | 10.3 | MHz/mV |
 
-"Before" is the same bench on the blocks with single current sources. Over -40 to 125 C the DAC holds 5.0 GHz without a band hop at tt and ss. At ff the hot code reaches the bottom of the DAC, so the sequencer must hop one band once the code comes within 5 % of the end (a band step is 288 codes there, well inside the DAC's 1023). The stacking raised the hot drift at ff from 8.4 to 10.3 %.
+"Before" is the same bench on the blocks with single current sources, run before the drift windows were lengthened (see the design failures). The columns without it come from the runs of the table above. Over -40 to 125 C the DAC holds 5.0 GHz without a band hop at tt and ss. At ff the hot code reaches the bottom of the DAC, so the sequencer must hop one band once the code comes within 5 % of the end (a band step is 287 codes there, well inside the DAC's 1023). The stacking raised the hot drift at ff from 8.4 to 10.3 %.
 
-The pushing is about 0.21 to 0.23 % per mV at every corner, and stacking the sources did not lower it. A DC check of bias, ICO, DAC and prop with vctl held at 0.367 V (tt, schematic, ring devices removed, codes of the tt 5 GHz point before the stacking) splits it. With pico held at a fixed Vsg, a 10 mV supply step moved the ICO and DAC source currents by 1.2 % with single sources and by 0.8 % with stacked pairs. With the bias in place the same step moved them by 3.5 %. The difference comes from the beta-multiplier core, whose current rises by 2.8 % per 10 mV (see the bias notes). In the transient the pushing divided by the gain fell by 4 % (1.14 to 1.09 uA/mV at tt), while the gain at the new 5 GHz point rose from 9.19 to 10.68 MHz/uA. The supply pushing can therefore only come down with a bias whose current does not follow vdd.
+The pushing is about 0.21 to 0.24 % per mV at every corner, and stacking the sources did not lower it. A DC check of bias, ICO, DAC and prop with vctl held at 0.367 V (tt, schematic, ring devices removed, codes of the tt 5 GHz point before the stacking) splits it. With pico held at a fixed Vsg, a 10 mV supply step moved the ICO and DAC source currents by 1.2 % with single sources and by 0.8 % with stacked pairs. With the bias in place the same step moved them by 3.5 %. The difference comes from the beta-multiplier core, whose current rises by 2.8 % per 10 mV (see the bias notes). In the transient the pushing divided by the gain fell by 3 % (1.14 to 1.11 uA/mV at tt), while the gain at the new 5 GHz point rose from 9.19 to 10.59 MHz/uA. The supply pushing can therefore only come down with a bias whose current does not follow vdd.
 
 ### Whole-deck frequency offset
 
@@ -149,5 +164,6 @@ Nodes with fF loads and strong drivers make ngspice stop with "Timestep too smal
 
 **Stacked bias core drifted with temperature.** To lower the supply pushing, the four beta-multiplier core devices were made stacked pairs of three times their fin count, together with the ICO-side stacks and matching prop devices. The pushing fell from 10.5 to 5.9 MHz/mV, but the core moved toward weak inversion and its current rose by 54 % from -40 to 125 C. At held codes the oscillator then ran 11.0 % slow at -40 C and 6.8 % fast at 125 C, where the DAC needed codes 883 and 143 (osc bench, tt, schematic). The core was returned to single devices and only the sources on pico were stacked.
 
-**Stacked sources left the pushing unchanged.** With the ICO, DAC reference and pico branch sources stacked, the supply pushing at tt stayed at 11.6 MHz/mV against 10.5 before (osc bench, schematic). The sources' own share fell from 1.2 to 0.8 % per 10 mV, but two thirds of the pushing come from the bias core, which the stacking does not reach. A bias whose current does not follow vdd is needed, and it is not built yet.
+**Stacked sources left the pushing unchanged.** With the ICO, DAC reference and pico branch sources stacked, the supply pushing at tt stayed at 11.8 MHz/mV against 10.5 before (osc bench, schematic). The sources' own share fell from 1.2 to 0.8 % per 10 mV, but two thirds of the pushing come from the bias core, which the stacking does not reach. A bias whose current does not follow vdd is needed, and it is not built yet.
 
+**Short drift windows.** At the two crossings the osc bench first stopped with "window 0 of run 5 is too short" and "window 4 of run 3 is too short". In the next band down and at -10 mV the ICO ran near 4.7 GHz, and four periods after the 350 ps settling no longer fitted in 1.4 ns. The windows of the band step and pushing runs were lengthened to 1.7 ns and those of the cold and hot runs to 1.8 ns.
