@@ -141,7 +141,7 @@ def ring_deck(bench, cells, bias, schedule):
     return "\n".join(lines) + "\n"
 
 
-def sign_deck(bench, cells, bias, range_code, trim, intervals, first=0.6e-9, slot=1.05e-9, reset=40e-12):
+def sign_deck(bench, cells, bias, range_code, trim, intervals, first=0.6e-9, slot=1.6e-9, reset=40e-12):
     """Ring and sampler through a list of conversions; positive intervals have UP first.
 
     The first conversion only settles the sampler after power-up. Returns the deck

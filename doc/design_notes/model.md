@@ -21,3 +21,5 @@ The model bench (benches/model.py) measures the blocks at the corner in short sc
 **DAC step of the law.** Over the corners the fitted law gives the DAC step at the codes of each N within about 15 % only, because the DAC's share of the ICO current does not scale with irange as cleanly as the base current. The rows therefore scale the law's DAC step to the step measured at that N's codes (128 codes apart), and the equation check uses the law's own step, as the SystemVerilog ICO does.
 
 **Sign taken before the late edge was recorded.** The first version of the arbiter offset compared the UP and DN edge times on the rising edge of both, which comes at the same instant as the later of the two. The process that records that edge could run after the comparison, so a 100 ps DN lead read as UP first. The sign is now taken after the two-step stop delay, when both times are in. A flag marks the pending sign, because Verilator has no unknown value to mark it with.
+
+**Sign conversions too close together at ss.** With conversions 1.05 ns apart the sampler at ss gave no done for four of ten conversions, because it had not rearmed. The sign deck now spaces them 1.6 ns apart, and every conversion gave its done at tt, ss and ff.
