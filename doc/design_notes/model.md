@@ -22,4 +22,4 @@ The model bench (benches/model.py) measures the blocks at the corner in short sc
 
 **Sign taken before the late edge was recorded.** The first version of the arbiter offset compared the UP and DN edge times on the rising edge of both, which comes at the same instant as the later of the two. The process that records that edge could run after the comparison, so a 100 ps DN lead read as UP first. The sign is now taken after the two-step stop delay, when both times are in. A flag marks the pending sign, because Verilator has no unknown value to mark it with.
 
-**Sign conversions too close together at ss.** With conversions 1.05 ns apart the sampler at ss gave no done for four of ten conversions, because it had not rearmed. The sign deck now spaces them 1.6 ns apart, and every conversion gave its done at tt, ss and ff.
+**Sign conversions too close together at ss.** With conversions 1.05 ns apart the sampler at ss gave no done for four of ten conversions, because it had not rearmed. The sign deck now spaces them 1.6 ns apart, where every conversion at ss gave its done.
