@@ -1,12 +1,17 @@
 """Structure of the transistor loop deck"""
 
-import importlib.util
 import os
 import re
+import sys
 
 import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import loopdeck  # noqa: E402
+from benchlib import Bench  # noqa: E402
+
+PRESET = {"band": 5, "irange": 3, "dac": 500, "kp": 16, "ki": 8, "div_sel": 2, "tdc_range": 0, "tdc_trim": 16}
 BLOCKS = ["bias", "refbuf", "pfd", "prop", "tdcring", "tdcsample", "dac", "ico", "restore", "divider", "outbuf"]
 LEAVES = ["saff", "tspc_dff"]
 CONTROL_PORTS = ({"en", "sel0", "sel1"} | {f"band{i}" for i in range(4)} | {f"irange{i}" for i in range(3)}
@@ -15,16 +20,13 @@ CONTROL_PORTS = ({"en", "sel0", "sel1"} | {f"band{i}" for i in range(4)} | {f"ir
 LOGIC_INPUTS = {"ref", "rst_n"} | {f"raw{i}" for i in range(42)}
 
 
-def load_bench(folder):
-    spec = importlib.util.spec_from_file_location("loop_bench", os.path.join(ROOT, "benches", "loop.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+def load_deck(folder):
     netlist = folder / "cells.spice"
     netlist.write_text("".join(open(os.path.join(ROOT, "circuits", f"{cell}.sp")).read() for cell in BLOCKS + LEAVES
                                if cell != "tdcsample"))
-    module.env = {"SIGNOFF_HEADER": "/header.spice", "SIGNOFF_NETLIST": str(netlist),
-                  "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "0.7"}
-    return module
+    bench = Bench("loop", environ={"SIGNOFF_HEADER": "/header.spice", "SIGNOFF_NETLIST": str(netlist),
+                                   "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "0.7"})
+    return loopdeck.LoopDeck(bench)
 
 
 def element_lines(text):
@@ -103,12 +105,11 @@ def test_top_has_every_block_of_the_plan():
 
 
 def test_loop_deck_has_bridges_only_at_the_logic(tmp_path):
-    bench = load_bench(tmp_path)
-    preset = {"band": 5, "irange": 3, "dac": 500, "kp": 16, "ki": 8, "div_sel": 2, "tdc_trim": 16}
-    deck = bench.loop_deck(preset, 100e-9, 1e-9, {"xdut.vctl": 0.4})
+    print("building the loop deck from the circuits")
+    deck = load_deck(tmp_path).loop_deck(PRESET, 100e-9, loopdeck.reference_edges(1e-9, 30), {"xdut.vctl": 0.4})
     assert "behavioural" not in deck
     assert "circuits/tdcsample.sp" in deck and "circuits/lanclk.sp" in deck
-    allowed_sources = {"vdd", "vref", "vrst"}
+    allowed_sources = {"vavdd", "vref", "vrst"}
     for line in element_lines(deck):
         words = line.split()
         kind = words[0][0].lower()
@@ -127,6 +128,7 @@ def test_loop_deck_has_bridges_only_at_the_logic(tmp_path):
             model = words[-1]
             groups = bracket_nodes(line)
             if model == "adc_in":
+                assert len(groups[0]) == len(groups[1]), f"bridge widths differ: {line}"
                 assert set(groups[0]) <= LOGIC_INPUTS, f"bridge input not at the logic: {line}"
             elif model == "dac_out":
                 ports = {node[3:] for node in groups[1] if node.startswith("lo_")}
@@ -140,11 +142,28 @@ def test_loop_deck_has_bridges_only_at_the_logic(tmp_path):
 
 
 def test_loop_deck_covers_every_control_port(tmp_path):
-    bench = load_bench(tmp_path)
-    preset = {"band": 5, "irange": 3, "dac": 500, "kp": 16, "ki": 8, "div_sel": 2, "tdc_trim": 16}
-    deck = bench.loop_deck(preset, 100e-9, 1e-9, {"xdut.vctl": 0.4})
+    print("building the loop deck from the circuits")
+    deck = load_deck(tmp_path).loop_deck(PRESET, 100e-9, loopdeck.reference_edges(1e-9, 30), {"xdut.vctl": 0.4})
     driven = set()
     for line in element_lines(deck):
         if line.split()[-1] == "dac_out":
             driven |= {node[3:] for node in bracket_nodes(line)[1]}
     assert driven == CONTROL_PORTS
+
+
+def test_loop_deck_holds_no_wire_parameter(tmp_path):
+    deck = load_deck(tmp_path).loop_deck(PRESET, 100e-9, loopdeck.reference_edges(1e-9, 30), {"xdut.vctl": 0.4})
+    assert not re.search(r"^\s*\.param\s+[^\n]*\bwire\s*=", deck, re.MULTILINE | re.IGNORECASE)
+    assert ".param mismatch=0" in deck
+
+
+def test_oscillator_deck_drives_every_code_port(tmp_path):
+    print("every control port of the oscillator side has a source")
+    deck = load_deck(tmp_path).oscillator_deck(3, 5, 500)
+    sources = {line.split()[1][:-4] for line in element_lines(deck) if line[0] == "v" and line.split()[1].endswith("_src")}
+    instanced = set()
+    for line in element_lines(deck):
+        if line[0] == "x":
+            instanced |= set(line.split()[1:-1])
+    assert (instanced & CONTROL_PORTS) <= sources
+    assert {"en", "sel0", "sel1", "band0", "therm0", "bin4", "kp4"} <= sources

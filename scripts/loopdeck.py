@@ -1,0 +1,543 @@
+"""Transistor loop deck"""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loop_measure as lm  # noqa: E402
+import tdc_measure as tm  # noqa: E402
+from benchlib import ROOT, StallError  # noqa: E402,F401
+
+F_REF = 312.5e6
+T_REF = 1 / F_REF
+N_DIV = 16
+DIV_SEL = 2                       # sel1 sel0 = 10 for N = 16
+F_TARGET = F_REF * N_DIV
+ALPHA = 0.10                      # proportional correction per reference cycle
+BETA = 1.1e-3                     # integral gain per cycle squared
+TDC_TARGET = 20e-12
+TDC_TOLERANCE = 0.05              # one reference period reads 160 steps within 5 %
+REF_EDGE = 20e-12
+REFBUF_DELAY = 12e-12             # ref_in to ref at the PFD
+TMAX = "4p"
+LOGIC = os.path.join(ROOT, "build", "logic", "lanclk_logic.so")
+
+RING_WINDOW = 1.4e-9
+RING_SETTLE = 0.3e-9
+RING_FIRST = [0, 16, 31]
+
+LOOP_VECTORS = ["ref", "fb", "idd", "vctl", "code", "clk"]
+OSCILLATOR_BLOCKS = ("bias", "prop", "dac", "ico", "restore", "divider", "outbuf")
+
+# Logic boundary, LSB first. Inputs come through adc bridges, straps are tied, and
+# outputs drive the control ports through the logic's output resistance.
+LOGIC_INPUTS = [("ref", 1), ("rst_n", 1), ("raw", 42)]
+LOGIC_STRAPS = [("band", 4), ("irange", 3), ("dac", 10), ("kp", 5), ("ki", 8), ("div_sel", 2), ("tdc_trim", 5)]
+LOGIC_OUTPUTS = [("therm", 31), ("bin", 5), ("band", 4), ("irange", 3), ("kp", 5), ("sel", 2), ("trim", 5),
+                 ("en", 1)]
+
+
+def bits(name, value, width):
+    if width == 1:
+        return {name: value & 1}
+    return {f"{name}{index}": (value >> index) & 1 for index in range(width)}
+
+
+def nets(name, width):
+    return [name] if width == 1 else [f"{name}{index}" for index in range(width)]
+
+
+def subckt_ports(text, cell):
+    """Port names of one .subckt, continuation lines included."""
+    match = re.search(rf"^\s*\.subckt\s+{cell}\s+(.*?)$((?:\n\+.*$)*)", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise SystemExit(f"loop: no .subckt {cell}")
+    words = (match.group(1) + " " + match.group(2).replace("\n+", " ")).split()
+    return [word for word in words if "=" not in word]
+
+
+def control_levels(preset):
+    """Level of every static control port, as the logic drives it in manual mode."""
+    dac = preset["dac"]
+    levels = {"en": 1, "pfd_en": 1, "force_up": 0, "clk_en": 1, "cal": 0}
+    levels.update(bits("sel", preset["div_sel"], 2))
+    levels.update(bits("band", preset["band"], 4))
+    levels.update(bits("irange", preset["irange"], 3))
+    levels.update({f"therm{i}": int((dac >> 5) > i) for i in range(31)})
+    levels.update(bits("bin", dac & 31, 5))
+    levels.update(bits("kp", preset["kp"], 5))
+    levels.update(bits("trim", preset["tdc_trim"], 5))
+    levels.update(bits("range", preset.get("tdc_range", 0), 2))
+    return levels
+
+
+def reference_source(edges, vdd, name="vref", node="ref_src"):
+    """Reference clock with a rising edge at each listed time, half a period high."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        fall = edge + T_REF / 2
+        points += [(edge, 0.0), (edge + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
+    text = " ".join(f"{time * 1e12:.3f}p {value:.4g}" for time, value in points)
+    return f"{name} {node} 0 pwl({text})"
+
+
+def reference_edges(first, count, step=0.0, at=None):
+    """Rising reference edges one period apart; from edge `at` on, each is moved by step."""
+    edges = first + T_REF * np.arange(count)
+    if at is not None:
+        edges[at:] += step
+    return edges
+
+
+def last_point(path):
+    """Node voltages at the last point of an ngspice ASCII raw file."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + index].split()[1] for index in range(count)]
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as error:
+        raise SystemExit(f"loop: {path} is not an ASCII raw file: {error}")
+    tokens = " ".join(lines[values_at:]).split()
+    if len(tokens) < count + 1 or len(tokens) % (count + 1):
+        raise SystemExit(f"loop: {path} has no complete point")
+    return {name: float(value) for name, value in zip(names, tokens[-count:])}
+
+
+class LoopDeck:
+    def __init__(self, bench):
+        self.bench = bench
+        self.bias = {}
+        self.known = {}
+        with open(bench.netlist) as handle:
+            self.cells = handle.read()
+
+    def log(self, message):
+        self.bench.log(message)
+
+    def ports(self, cell):
+        if re.search(rf"^\s*\.subckt\s+{cell}\s", self.cells, re.MULTILINE | re.IGNORECASE):
+            return subckt_ports(self.cells, cell)
+        with open(os.path.join(ROOT, "circuits", f"{cell}.sp")) as handle:
+            return subckt_ports(handle.read(), cell)
+
+    def instance(self, cell, supply="vdd", ground="0"):
+        """Instance of a block with each port on the net of its own name."""
+        mapped = []
+        for port in self.ports(cell):
+            mapped.append({"vdd": supply, "avdd": supply, "vss": ground, "avss": ground}.get(port, port))
+        return f"x{cell} {' '.join(mapped)} {cell}", mapped
+
+    def header(self, cells=(), supply="vdd"):
+        return ("* lanclk loop bench\n" + self.bench.includes(cells)
+                + f"v{supply} {supply} 0 {{vdd}}\n.options method=trap rshunt=1e10\n")
+
+    # Oscillator side
+
+    def oscillator_deck(self, irange, band, dac, kp=16, up=0, dn=0, stop="3n", start="0", state=False):
+        """Bias, ICO, DAC, prop, restorer and divider alone, loaded by the output buffer."""
+        preset = {"band": band, "irange": irange, "dac": dac, "kp": kp, "div_sel": DIV_SEL, "tdc_trim": 0}
+        levels = control_levels(preset)
+        levels.update({"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn})
+        lines, used = [], []
+        for cell in OSCILLATOR_BLOCKS:
+            line, mapped = self.instance(cell)
+            lines.append(line)
+            used += mapped
+
+        # drive code bits through 1 kohm, like a logic output, with the top level's wire load
+        sources = []
+        for name in sorted(set(used) - {"vdd", "0", "clk_out"}):
+            if name in levels:
+                sources.append(f"v{name} {name}_src 0 {{{levels[name]}*vdd}}")
+                sources.append(f"r{name} {name}_src {name} 1k")
+            sources.append(f"cw{name} {name} 0 {{1f*wire}}")
+        return self.header() + "\n".join(sources + lines) + f"""
+cout clk_out 0 20f
+{self.initial_conditions()}
+.tran 1p {stop} {start} {TMAX} uic
+.control
+set num_threads=1
+run
+wrdata osc.txt v(clk) v(vctl)
+{"set filetype=ascii" + chr(10) + "write state.raw" if state else ""}
+.endc
+.end
+"""
+
+    def bias_point(self):
+        """Operating point of the bias alone, because the whole chain has no reliable DC solution."""
+        line, _ = self.instance("bias")
+        deck = self.header() + f"""
+ven en_src 0 {{vdd}}
+ren en_src en 1k
+{line}
+.control
+op
+print all
+.endc
+.end
+"""
+        _, text = self.bench.run("bias_point", deck)
+        values = {}
+        for row in text.splitlines():
+            name, equal, value = row.partition(" = ")
+            name = name.strip()
+            if equal and "#" not in name and (name in ("pbias", "nbias", "pico", "ptdc") or name.startswith("xbias.")):
+                values[name] = float(value)
+        if "pico" not in values:
+            raise SystemExit("loop: no bias operating point")
+        self.bias = values
+
+    def initial_conditions(self):
+        lines = [f".ic v({name})={value:.6g}" for name, value in sorted(self.bias.items())]
+        lines.append(".ic v(vdd)={vdd}")
+
+        # start the ring mid-wave with every pair apart, away from its latched state
+        lines.append(".ic v(vctl)=0.35 v(op0)=0 v(op1)=0 v(op2)=0.35 v(op3)=0.35 v(on0)=0.35 v(on1)=0.35 "
+                     "v(on2)=0 v(on3)=0")
+        return "\n".join(lines)
+
+    def frequency(self, name, **codes):
+        """Frequency at the restorer output; a code set already run is not run again."""
+        key = tuple(sorted(codes.items()))
+        if key in self.known:
+            return self.known[key]
+        path, _ = self.bench.run(name, self.oscillator_deck(**codes))
+        t, data = lm.read_wrdata(os.path.join(path, "osc.txt"), ["clk", "vctl"])
+        edges = lm.crossings(t, data["clk"], self.bench.vdd / 2)
+        edges = edges[edges > 1.2e-9]
+        if edges.size < 4:
+            raise SystemExit(f"loop: the ICO did not oscillate in {name}")
+        f = (edges.size - 1) / (edges[-1] - edges[0])
+        vctl = float(np.mean(data["vctl"][t > 1.2e-9]))
+        self.log(f"{name}: {f / 1e9:.4f} GHz, vctl {vctl:.3f} V")
+        self.known[key] = (f, vctl)
+        return f, vctl
+
+    def search_codes(self):
+        """Irange, band and DAC code nearest the target, from short ICO runs."""
+        low, high = 0, 7
+        while low < high:
+            irange = (low + high + 1) // 2
+            f, _ = self.frequency(f"search_r{irange}", irange=irange, band=8, dac=512)
+            if f <= F_TARGET:
+                low = irange
+            else:
+                high = irange - 1
+        best = None
+        for irange in [low, low + 1, low - 1]:
+            if not 0 <= irange <= 7:
+                continue
+            low, high = 0, 15
+            while low < high:
+                band = (low + high + 1) // 2
+                f, _ = self.frequency(f"search_r{irange}_b{band}", irange=irange, band=band, dac=512)
+                if f <= F_TARGET:
+                    low = band
+                else:
+                    high = band - 1
+
+            # take the DAC slope at the band just below the target and reuse it one band up
+            f_mid, _ = self.frequency(f"search_r{irange}_b{low}", irange=irange, band=low, dac=512)
+            f_top, _ = self.frequency(f"search_r{irange}_b{low}_d768", irange=irange, band=low, dac=768)
+            slope = (f_top - f_mid) / 256
+            if slope <= 0:
+                continue
+            candidates = []
+            for band in sorted({low, min(low + 1, 15)}):
+                f_band, _ = self.frequency(f"search_r{irange}_b{band}", irange=irange, band=band, dac=512)
+                dac = int(round(512 + (F_TARGET - f_band) / slope))
+                if 96 <= dac <= 928:
+                    candidates.append((abs(dac - 512), irange, band, dac))
+            if candidates:
+                best = min(candidates)[1:]
+                break
+        if not best:
+            raise SystemExit("loop: no irange and band reach the target with the DAC inside its range")
+        irange, band, dac = best
+        for attempt in range(2):
+            f, vctl = self.frequency(f"verify_{attempt}", irange=irange, band=band, dac=dac)
+            step = int(round((F_TARGET - f) / slope))
+            if step == 0:
+                break
+            dac = min(max(dac + step, 0), 1023)
+        return irange, band, dac, slope, f
+
+    def proportional_gain(self, irange, band, dac, f0):
+        """kp from the frequency step with UP held high at a probe kp."""
+        probe = 16
+        f_up, _ = self.frequency("prop_probe", irange=irange, band=band, dac=dac, kp=probe, up=1)
+        jump = f_up - f0
+        if jump <= 0:
+            raise SystemExit("loop: UP did not raise the frequency")
+        kp = int(round(probe * ALPHA * F_TARGET / jump))
+        return min(max(kp, 1), 31)
+
+    # TDC ring
+
+    def ring_deck(self, range_code, codes):
+        """Ring and bias alone with the sampler's input load, one trim code per window."""
+        vdd = self.bench.vdd
+        line, mapped = self.instance("tdcring", supply="vdd", ground="vss")
+        levels = bits("range", range_code, 2)
+        lines = [self.header(supply="vdd"), "vbias vdd_bias 0 {vdd}", "vss vss 0 0", "ven en 0 {vdd}"]
+        lines.append(self.instance("bias", supply="vdd_bias", ground="vss")[0])
+        lines += ["cw_ptdc ptdc vss {1f*wire}", "cw_en en vss {1f*wire}"]
+        for bit in range(5):
+            points = [f"0 {vdd * ((codes[0] >> bit) & 1)}"]
+            for index in range(1, len(codes)):
+                start = index * RING_WINDOW
+                before, after = (vdd * ((codes[index - 1] >> bit) & 1), vdd * ((codes[index] >> bit) & 1))
+                points.append(f"{start * 1e12:.1f}p {before} {(start + REF_EDGE) * 1e12:.1f}p {after}")
+            lines.append(f"vtrim{bit} trim{bit} 0 pwl({' '.join(points)})")
+            lines.append(f"cw_trim{bit} trim{bit} vss {{1f*wire}}")
+        for name, level in levels.items():
+            if name in mapped:
+                lines.append(f"v{name} {name} 0 {{{level}*vdd}}")
+                lines.append(f"cw_{name} {name} vss {{1f*wire}}")
+        lines.append(line)
+
+        # stand in for the sampler loads, as the tdc bench does
+        spread = "delvtrand={mismatch*agauss(0,0.01/sqrt(%d),1)}"
+        for k in range(8):
+            for node in (f"p{k}", f"n{k}"):
+                lines.append(f"Nload_{node}_a vss {node} vss vss nmos_rvt nfin=2 {spread % 2}")
+                lines.append(f"Nload_{node}_b vss {node} vss vss nmos_rvt nfin=2 {spread % 2}")
+                lines.append(f"cw_{node} {node} vss {{1f*wire}}")
+        lines.append(f"Nload_count_p count p7 vdd vdd pmos_rvt nfin=1 {spread % 1}")
+        lines.append(f"Nload_count_n count p7 vss vss nmos_rvt nfin=1 {spread % 1}")
+        lines.append(f"Nload_ref_a ref_mid ptdc vdd vdd pmos_rvt nfin=2 {spread % 2}")
+        lines.append(f"Nload_ref_b nref ptdc ref_mid vdd pmos_rvt nfin=2 {spread % 2}")
+        lines.append(f"Nload_ref_n nref nref vss vss nmos_rvt nfin=4 {spread % 4}")
+        lines += ["cw_count count vss {0.15f*wire}", "cw_ref_mid ref_mid vss {0.15f*wire}",
+                  "cw_nref nref vss {0.15f*wire}"]
+
+        # start the ring from an unequal state, because its operating point has p equal to n
+        lines += [".ic v(p0)={vdd} v(n0)=0", ".control", "set num_threads=1", "op",
+                  f"tran 1p {len(codes) * RING_WINDOW * 1e9:.3f}n 0 3p", "let ring = v(p0) - v(n0)",
+                  "wrdata ring.dat ring", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def ring_steps(self, range_code, codes):
+        name = f"ring_r{range_code}_" + "_".join(str(code) for code in codes)
+        path, _ = self.bench.run(name, self.ring_deck(range_code, codes))
+        t, waves = tm.read_wrdata(os.path.join(path, "ring.dat"), ["ring"])
+        steps = {}
+        for index, code in enumerate(codes):
+            start = index * RING_WINDOW
+            steps[code] = tm.ring_step(t, waves["ring"], start + RING_SETTLE, start + RING_WINDOW)
+        self.log(f"ring step at range {range_code}: "
+                 + ", ".join(f"trim {code} {step * 1e12:.2f} ps" for code, step in steps.items()))
+        return steps
+
+    def calibrate_tdc(self):
+        """Range from the slow end, then the trim whose step is nearest 20 ps."""
+        ranges = [0, 1, 2, 3] if "range0" in self.ports("tdcring") else [0]
+        for range_code in ranges:
+            steps = self.ring_steps(range_code, RING_FIRST)
+            if steps[31] > TDC_TARGET * (1 + TDC_TOLERANCE) and range_code != ranges[-1]:
+                continue
+            estimate = tm.interpolate_trim(steps, TDC_TARGET)
+            near = sorted({int(np.clip(round(estimate) + offset, 0, 31)) for offset in (-1, 0, 1)} - set(steps))
+            if near:
+                steps.update(self.ring_steps(range_code, near))
+            trim = tm.pick_trim(steps, TDC_TARGET)
+            reading = T_REF / steps[trim]
+            if abs(reading / (T_REF / TDC_TARGET) - 1) > TDC_TOLERANCE:
+                self.log(f"one reference period reads {reading:.1f} steps, outside 5 % of 160")
+            return range_code, trim, steps[trim]
+
+    # Whole deck
+
+    def logic_instance(self, preset):
+        """d_cosim of the RTL with its bridges; straps stand for register writes."""
+        din = [net for name, width in LOGIC_INPUTS for net in nets(f"d_{name}", width)]
+        analog_in = [net for name, width in LOGIC_INPUTS for net in nets(name, width)]
+        ties = []
+        for field, width in LOGIC_STRAPS:
+            for index, node in enumerate(nets(f"dp_{field}", width)):
+                din.append(node)
+                level = (preset.get(field, 0) >> index) & 1
+                ties.append(f"a_{node} {node} {'tie_high' if level else 'tie_low'}")
+        outputs = [net for name, width in LOGIC_OUTPUTS for net in nets(name, width)]
+        dout = [f"d_{name}" for name in outputs]
+
+        # logic output resistance, so that each control port keeps its preset level while
+        # the bridges post their first events after time zero
+        resistors = [f"rlo_{name} lo_{name} {name} 50k" for name in outputs]
+
+        # vlnggen lists a vector port from its MSB down
+        return "\n".join([
+            ".model adc_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)",
+            ".model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p)",
+            ".model tie_high d_pullup(load=1f)",
+            ".model tie_low d_pulldown(load=1f)",
+            f".model logic d_cosim(simulation=\"{LOGIC}\" delay=10p)",
+            f"a_in [{' '.join(analog_in)}] [{' '.join(din[:len(analog_in)])}] adc_in",
+            *ties,
+            f"a_logic [{' '.join(reversed(din))}] [{' '.join(reversed(dout))}] logic",
+            f"a_out [{' '.join(dout)}] [{' '.join('lo_' + name for name in outputs)}] dac_out",
+            *resistors,
+        ]) + "\n"
+
+    def top_instance(self):
+        line, _ = self.instance("lanclk", supply="avdd", ground="0")
+        return line.replace("xlanclk ", "xdut ", 1)
+
+    def preset_voltages(self, state):
+        """Initial conditions of the loop deck from the settled oscillator side."""
+        inner = {"pbias", "nbias", "pico", "ptdc", "vctl", "clk", "fb", "up", "upb", "dn", "dnb"} \
+            | {f"op{i}" for i in range(4)} | {f"on{i}" for i in range(4)}
+        values = {}
+        for name, value in state.items():
+            if name.startswith("v(") and name.endswith(")"):
+                name = name[2:-1]
+            if "#" in name or name.startswith("i(") or name == "time":
+                continue
+            if name in inner or name.split(".")[0] in tuple(f"x{cell}" for cell in OSCILLATOR_BLOCKS):
+                values[f"xdut.{name}"] = value
+            elif name == "clk_out":
+                values[name] = value
+        if "xdut.vctl" not in values:
+            raise SystemExit("loop: no settled state of the oscillator side")
+        return values
+
+    def loop_deck(self, preset, stop, ref_edges, voltages):
+        """Whole deck from the settled oscillator side, the control ports at their preset levels."""
+        voltages = dict(voltages)
+        ports = set(self.ports("lanclk"))
+        for name, level in control_levels(preset).items():
+            if name in ports:
+                voltages[name] = level * self.bench.vdd
+        initial = "\n".join([".ic v(avdd)={vdd}"]
+                            + [f".ic v({name})={value:.6g}" for name, value in sorted(voltages.items())])
+        supply = self.bench.vdd
+        code = ("(" + "+".join(f"v(therm{i})" for i in range(31)) + f")*32/{supply}+("
+                + "+".join(f"v(bin{i})*{1 << i}" for i in range(5)) + f")/{supply}")
+        source = reference_source(ref_edges, supply) if len(ref_edges) else "vref ref_src 0 0"
+        return self.header(["tdcsample", "lanclk"], supply="avdd") + f"""
+{source}
+rref ref_src ref_in 50
+cpad ref_in 0 20f
+vrst rst_src 0 pwl(0 0 0.2n 0 0.22n {{vdd}})
+rrst rst_src rst_n 50
+{self.top_instance()}
+cout clk_out 0 20f
+{self.logic_instance(preset)}
+{initial}
+.tran 1p {stop:.4e} 0 {TMAX} uic
+.control
+set num_threads=1
+run
+rusage all
+let code = {code}
+wrdata loop.txt v(ref) v(xdut.fb) i(vavdd) v(xdut.vctl) code v(xdut.clk)
+.endc
+.end
+"""
+
+    def prerun(self, preset, name, stop=4.5e-9):
+        """Whole deck with the reference held low: state, first feedback edge, frequency with DN held."""
+        path, _ = self.bench.run(f"{name}_state", self.oscillator_deck(
+            preset["irange"], preset["band"], preset["dac"], kp=preset["kp"], stop="6n", start="5.96n", state=True))
+        voltages = self.preset_voltages(last_point(os.path.join(path, "state.raw")))
+        path, _ = self.bench.run(name, self.loop_deck(preset, stop, [], voltages))
+        t, data = lm.read_wrdata(os.path.join(path, "loop.txt"), LOOP_VECTORS)
+        half = self.bench.vdd / 2
+        fb_edges = lm.crossings(t, data["fb"], half)
+        fb_edges = fb_edges[fb_edges > 0.3e-9]
+        if fb_edges.size == 0:
+            raise SystemExit("loop: no feedback edge in the pre-run")
+        clock = lm.crossings(t, data["clk"], half)
+        clock = clock[clock > fb_edges[0] + 0.5e-9]
+        if clock.size < 8:
+            raise SystemExit("loop: too few ICO edges in the pre-run")
+        f_down = (clock.size - 1) / (clock[-1] - clock[0])
+        return voltages, float(fb_edges[0]), f_down
+
+    def prepare(self):
+        """Codes, gains, TDC calibration and the settled start of the whole deck."""
+        if not os.path.exists(LOGIC):
+            raise SystemExit(f"loop: {LOGIC} is missing; run make first")
+        self.bias_point()
+        irange, band, dac, slope, f0 = self.search_codes()
+        kp = self.proportional_gain(irange, band, dac, f0)
+        tdc_range, trim, step = self.calibrate_tdc()
+        ki = int(round(256 * BETA * step / (slope / F_TARGET * T_REF)))
+        ki = min(max(ki, 1), 255)
+        preset = {"band": band, "irange": irange, "dac": dac, "kp": kp, "ki": ki, "div_sel": DIV_SEL,
+                  "tdc_range": tdc_range, "tdc_trim": trim}
+        self.log(f"preset {preset}, DAC step {slope / 1e6:.3f} MHz, {f0 / 1e9:.4f} GHz, "
+                 f"TDC step {step * 1e12:.2f} ps")
+
+        # correct the DAC code for what the whole deck adds to the oscillator side
+        f_rest, _ = self.frequency("rest_kp", irange=irange, band=band, dac=dac, kp=kp)
+        f_down, _ = self.frequency("down_kp", irange=irange, band=band, dac=dac, kp=kp, dn=1)
+        for attempt in range(2):
+            preset["dac"] = dac
+            voltages, first_fb, f_loop_down = self.prerun(preset, f"prerun_{attempt}")
+            f_loop = f_loop_down + (f_rest - f_down)
+            change = int(round((F_TARGET - f_loop) / slope))
+            self.log(f"whole deck at DAC {dac}: {f_loop / 1e9:.4f} GHz without DN, step {change}")
+            if change == 0:
+                break
+            dac = min(max(dac + change, 0), 1023)
+
+        # keep the last pre-run's state and edge: a last change of a few codes moves the
+        # first feedback edge by well under 1 ps
+        preset["dac"] = dac
+        return dict(preset=preset, voltages=voltages, first_fb=first_fb, slope=slope, tdc_step=step)
+
+    def closed_run(self, name, start, ref_edges, stop):
+        """Whole loop from the prepared start; per-cycle edges, errors and DAC codes."""
+        before = self.bench.cpu
+        path, text = self.bench.run(name, self.loop_deck(start["preset"], stop, ref_edges, start["voltages"]))
+        cpu = self.bench.cpu - before
+        t, data = lm.read_wrdata(os.path.join(path, "loop.txt"), LOOP_VECTORS)
+        half = self.bench.vdd / 2
+        ref = lm.crossings(t, data["ref"], half)
+        fb = lm.crossings(t, data["fb"], half)
+        return dict(path=path, text=text, cpu=cpu, time=t, data=data, ref_edges=ref, fb_edges=fb,
+                    errors=lm.phase_errors(ref, fb, T_REF), codes=np.interp(ref, t, data["code"]))
+
+
+def write_cycles(path, result):
+    with open(path, "w") as handle:
+        handle.write("cycle,time_ns,phase_error_ps,dac_code\n")
+        for index, (edge, error, value) in enumerate(zip(result["ref_edges"], result["errors"], result["codes"])):
+            handle.write(f"{index},{edge * 1e9:.4f},{error * 1e12:.3f},{value:.2f}\n")
+
+
+def lock_run(bench, cycles, initial_error=200e-12):
+    """Whole loop from a phase error: the reference leads the first feedback edge."""
+    deck = LoopDeck(bench)
+    start = deck.prepare()
+    edges = reference_edges(start["first_fb"] - initial_error - REFBUF_DELAY, cycles)
+    result = deck.closed_run("loop", start, edges, edges[-1] + 0.3e-9)
+    result.update(start)
+    return result
+
+
+def step_run(bench, step=100e-12, before=3, after=13):
+    """Whole loop started in lock, then a reference phase step.
+
+    A positive step delays every reference edge from cycle `before` on, so the
+    feedback is first early and the phase error (feedback minus reference)
+    jumps to about -step. Returns per-cycle reference-edge times, phase errors
+    and DAC codes, with the preset it ran at.
+    """
+    deck = LoopDeck(bench)
+    start = deck.prepare()
+    edges = reference_edges(start["first_fb"] - REFBUF_DELAY, before + after, step, before)
+    result = deck.closed_run("step", start, edges, edges[-1] + 0.3e-9)
+    write_cycles(os.path.join(bench.folder, "step_cycles.csv"), result)
+    bench.log("step run: " + ", ".join(f"{error * 1e12:.1f}" for error in result["errors"]) + " ps")
+    return dict(ref_edges=result["ref_edges"], errors=result["errors"], codes=result["codes"],
+                preset=start["preset"], tdc_step=start["tdc_step"], step=step, before=before,
+                steps=lm.timepoints(result["text"]), cpu=result["cpu"], bench_cpu=bench.cpu)
