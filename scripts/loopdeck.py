@@ -421,6 +421,10 @@ print all
         code = ("(" + "+".join(f"v(therm{i})" for i in range(31)) + f")*32/{supply}+("
                 + "+".join(f"v(bin{i})*{1 << i}" for i in range(5)) + f")/{supply}")
         source = reference_source(ref_edges, supply) if len(ref_edges) else "vref ref_src 0 0"
+
+        # keep only the vectors that are read back, because the whole deck holds thousands of nodes
+        saved = " ".join(["v(ref)", "v(xdut.fb)", "i(vavdd)", "v(xdut.vctl)", "v(xdut.clk)"]
+                         + [f"v(therm{i})" for i in range(31)] + [f"v(bin{i})" for i in range(5)])
         return self.header(["tdcsample", "lanclk"], supply="avdd") + f"""
 {source}
 rref ref_src ref_in 50
@@ -431,6 +435,7 @@ rrst rst_src rst_n 50
 cout clk_out 0 20f
 {self.logic_instance(preset)}
 {initial}
+.save {saved}
 .tran 1p {stop:.4e} 0 {TMAX} uic
 .control
 set num_threads=1
