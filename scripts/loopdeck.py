@@ -394,17 +394,20 @@ print all
         """Initial conditions of the loop deck from the settled oscillator side."""
         inner = {"pbias", "nbias", "pico", "ptdc", "vctl", "clk", "fb", "up", "upb", "dn", "dnb"} \
             | {f"op{i}" for i in range(4)} | {f"on{i}" for i in range(4)}
+        top = set(self.ports("lanclk")) & inner
         values = {}
         for name, value in state.items():
             if name.startswith("v(") and name.endswith(")"):
                 name = name[2:-1]
             if "#" in name or name.startswith("i(") or name == "time":
                 continue
-            if name in inner or name.split(".")[0] in tuple(f"x{cell}" for cell in OSCILLATOR_BLOCKS):
+            if name in top:
+                values[name] = value
+            elif name in inner or name.split(".")[0] in tuple(f"x{cell}" for cell in OSCILLATOR_BLOCKS):
                 values[f"xdut.{name}"] = value
             elif name == "clk_out":
                 values[name] = value
-        if "xdut.vctl" not in values:
+        if "xdut.vctl" not in values and "vctl" not in values:
             raise SystemExit("loop: no settled state of the oscillator side")
         return values
 
@@ -423,7 +426,8 @@ print all
         source = reference_source(ref_edges, supply) if len(ref_edges) else "vref ref_src 0 0"
 
         # keep only the vectors that are read back, because the whole deck holds thousands of nodes
-        saved = " ".join(["v(ref)", "v(xdut.fb)", "i(vavdd)", "v(xdut.vctl)", "v(xdut.clk)"]
+        probes = [f"v({name})" if name in ports else f"v(xdut.{name})" for name in ("fb", "vctl", "clk")]
+        saved = " ".join(["v(ref)", "i(vavdd)"] + probes
                          + [f"v(therm{i})" for i in range(31)] + [f"v(bin{i})" for i in range(5)])
         return self.header(["tdcsample", "lanclk"], supply="avdd") + f"""
 {source}
@@ -442,7 +446,7 @@ set num_threads=1
 run
 rusage all
 let code = {code}
-wrdata loop.txt v(ref) v(xdut.fb) i(vavdd) v(xdut.vctl) code v(xdut.clk)
+wrdata loop.txt v(ref) {probes[0]} i(vavdd) {probes[1]} code {probes[2]}
 .endc
 .end
 """

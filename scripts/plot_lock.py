@@ -24,6 +24,8 @@ def main():
     parser.add_argument("cycles", help="loop_cycles.csv written by the loop bench")
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--run", default="signoff run, loop bench at tt", help="run named in the title")
+    parser.add_argument("--event", default="Lock from a 200 ps phase error",
+                        help="what the run shows, for the title (a step run: 100 ps reference phase step)")
     args = parser.parse_args()
     rows = read_cycles(args.cycles)
     time = [float(row["time_ns"]) for row in rows]
@@ -41,7 +43,7 @@ def main():
     bottom.set_ylabel("DAC code")
     bottom.set_xlabel("time (ns)")
     bottom.grid(True, alpha=0.3)
-    top.set_title(f"Lock from a 200 ps phase error, schematic\n{args.run}", fontsize=9)
+    top.set_title(f"{args.event}, schematic\n{args.run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(args.output)
     print(f"plot_lock: wrote {args.output} from {len(rows)} cycles")
