@@ -1,21 +1,92 @@
 # Closed loop
 
-The loop bench (benches/loop.py) runs in three steps. Short runs of the oscillator side (bias, ICO, DAC, prop, restorer, divider and output buffer) find the irange, band and DAC code nearest 5.0 GHz and the frequency step of the proportional path, from which kp and ki are set. The oscillator side is then settled for 6 ns at those codes and its node voltages become the initial conditions of the whole deck. A pre-run with the reference held low gives the time of the first feedback edge, and the main run places the first reference edge 200 ps ahead of it.
+The loop bench (benches/loop.py) runs the whole loop on transistors, with the logic inside ngspice through d_cosim. The deck and every run it needs are in scripts/loopdeck.py, which the model's step bench uses as well. Both go through scripts/benchlib.py, so every deck includes signoff's header and netlist, sets `mismatch=0` and takes `wire` from the corner.
+
+## Setting up a run
+
+A run is prepared in four steps, at the corner it runs at.
+
+1. Short runs of the oscillator side (bias, ICO, DAC, prop, restorer, divider and output buffer, 3 ns each) find the irange, band and DAC code nearest 5.0 GHz. The DAC slope is taken at the band just below the target and reused one band up. A code set that has been run is never run again.
+2. A run with UP held high at kp 16 gives the frequency step of the proportional path, from which kp is set so that it corrects a tenth of the phase error each reference cycle.
+3. The TDC ring is calibrated as described below, and ki is set from the measured ring step and the measured DAC slope.
+4. The oscillator side is settled for 6 ns at the preset codes and its node voltages become the initial conditions of the whole deck. A pre-run of the whole deck with the reference held low gives the time of the first feedback edge and the frequency with DN held, from which the DAC code is corrected for what the whole deck adds. This is done twice. The second pre-run's state and edge are kept, and its last correction (a few codes) is applied to the preset.
+
+The lock run then places the first reference edge 200 ps ahead of the first feedback edge and runs 38 reference edges. The step run places it on the first feedback edge instead (see below).
+
+## TDC calibration
+
+The ring is run alone with the bias and the sampler's input load, as the tdc bench does, in windows of 1.4 ns per trim code. Trim 0, 16 and 31 are run first, the code where the step reaches 20 ps is interpolated from the ring rate, and the codes around it are run. The code whose step is nearest 20 ps is used, which is how the logic calibrates (one reference period reads 160 steps within 5 %). The bench logs a warning when the nearest code is outside that 5 %. Once tdcring has the range[1:0] port, the search runs through the ranges from the slow end and takes the first whose fastest trim reaches 20 ps within 5 %, then the trim inside it. ki is computed from the step that was measured, not from 20 ps.
+
+Note that the sampler's banks load the ring more during a conversion, so the step in the loop is a few percent longer than the ring-only step that the calibration measures (see the TDC design notes).
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| locked | 1 when, over the last 16 reference cycles, every reference edge at the PFD has a feedback edge within 40 ps, exactly one feedback edge falls in each reference period, and the feedback frequency over those cycles is within 0.1 % of the reference |
+| phase_error_ps | magnitude of the mean phase error over those 16 cycles (phase_error_signed_ps keeps the sign, positive when the feedback is late) |
+| tdc_range, tdc_trim, tdc_step_ps | TDC code chosen by the calibration and its ring-only step |
+| preset_kp, preset_ki, preset_dac | gains and DAC code the run started from |
+| cpu_minutes, steps_per_ns, sim_time_ns | CPU time, accepted time steps per ns and simulated time of the main run |
+| bench_cpu_minutes | CPU time of every ngspice run of the bench |
+
+## Run time
+
+Every run keeps trap integration and a maximum step of 4 ps, which is 50 steps per cycle at 5 GHz. The whole deck costs about 0.19 to 0.25 CPU minutes per simulated ns depending on the load of the machine, so the main run's length is what sets the bench's time. Settling from 200 ps into the 40 ps window takes about 18 reference cycles, and the lock verdict needs the 17 reference edges after that, so the run is 38 reference edges long (121 ns, against 141.6 ns for the earlier 44 cycles). The search and pre-runs cost about 5 CPU minutes.
+
+## Step run
+
+`loopdeck.step_run(bench)` starts the whole loop in lock: the codes come from the same preparation as the lock run, and the first reference edge is placed on the first feedback edge. After three reference cycles every later reference edge is delayed by 100 ps, so the feedback is first 100 ps early (the phase error reads about -100 ps) and the loop then slows the ICO. The run lasts 13 cycles after the step. It returns the reference-edge times, phase errors and DAC codes of every cycle and writes step_cycles.csv into the run folder.
+
+## Results
+
+Every figure below is from the schematic of every block, with the logic in d_cosim, run by `signoff sim signoff/lanclk.toml loop --corner C` on a machine that ran other benches at the same time. CPU minutes are ngspice's own.
+
+| Corner | tdc_trim (ring step) | kp, ki | Preset DAC, final | Initial error | Settled from cycle | locked | phase_error_ps | Main run | Bench |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 19 (19.98 ps) | 14, 8 | 495, 499 | 186.1 ps | 20 | 1 | 14.94 | 119.2 ns, 255.3 steps per ns, 31.0 CPU minutes (34.3 minutes wall) | 36.0 CPU minutes |
+SSROW
+FFROW
+
+At tt the worst error over the last 16 cycles was 33.5 ps and the feedback frequency was 662 ppm below the reference. The error was still falling by about 2 ps a cycle at the end of the run, so the mean phase error is mostly the tail of the settling, not a static offset. The preset DAC code was 4 codes below the one the loop settled at, because the second pre-run's correction (-6 codes) overshot, and the integral path took the difference up during the run. The main run took 31.0 CPU minutes, which is over the 30 minutes allowed for it. At that length it cannot be cut further without shortening the lock window, because the error settled only at cycle 20 and the window starts at cycle 21. Nearly all of its time (1824 of 2056 s) is spent evaluating the BSIM-CMG devices, at 4.0 Newton iterations per accepted step.
+
+The reference path is about 14 ps slower than the 12 ps the run assumes, so the error at the first edge was 186 ps rather than 200 ps, and the step run started at -13.9 ps rather than zero.
+
+### Step run at tt
+
+The step run was started once at tt by a short script outside the repository, with the same header and cell netlist as the loop bench (schematic, logic in d_cosim). It chose the same codes as the lock run (irange 4, band 9, DAC 495, kp 14, ki 8, trim 19). The reference was delayed by 100 ps from cycle 3 on.
+
+| Cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Phase error (ps) | -13.9 | -7.1 | -2.8 | -98.8 | -85.0 | -72.7 | -61.5 | -51.6 | -42.9 | -33.9 | -26.0 | -19.0 | -12.4 | -6.6 | -1.8 | 2.6 |
+| DAC code | 495 | 495 | 495 | 495 | 495 | 495 | 495 | 495 | 495 | 494 | 494 | 494 | 494 | 494 | 494 | 494 |
+
+The error falls by about 14 % of itself each cycle after the step, and the integral path lowered the DAC code by one at cycle 9, both in the right direction. Before the step the error drifts by about 5 ps a cycle, because the preset DAC code sits 4 codes below lock, so a model comparison should start from the same DAC code. The run simulated 49.1 ns in 12546 accepted steps and took 14.2 CPU minutes (16.8 minutes wall), and the whole step run with its search and pre-runs 21.1 CPU minutes, against the 11 minutes it was meant to cost.
 
 ## Design failures
 
 **Behavioural ICO on d_osc.** The first ICO stand-in used XSPICE's d_osc on the control voltage. It reads its control only at its own edges, so UP pulses of tens of ps were partly lost and the proportional path corrected the phase by a fixed amount per cycle instead of a fixed share. The stand-in now integrates the frequency deviation on a node of its own and makes the clock from time and that phase.
 
-**Two d_cosim libraries in one run.** A behavioural TDC in Verilog for Icarus, next to the Verilated logic, crashed ngspice with a segmentation fault at the first time step (both libraries in one deck; each alone ran). The behavioural loop therefore ran with a TDC stand-in that makes no conversion, which closes the proportional path alone, and the transistor TDC was the first block swapped in.
+**Two d_cosim libraries in one run.** A behavioural TDC in Verilog for Icarus, next to the Verilated logic, crashed ngspice with a segmentation fault at the first time step (both libraries in one deck, each alone ran). The behavioural loop therefore ran with a TDC stand-in that makes no conversion, which closes the proportional path alone, and the transistor TDC was the first block swapped in.
 
-**No operating point of the whole deck.** The DC operating point failed on the TSPC and latch nodes of tdcsample, on the PFD's reset loop and, now and then, on the beta-multiplier. Every deck of the bench now starts with `uic`. The bias comes from an operating point of the bias alone, and the whole deck starts from the node voltages of the oscillator side settled at the preset codes.
+**No operating point of the whole deck.** The DC operating point failed on the TSPC and latch nodes of tdcsample, on the PFD's reset loop and, now and then, on the beta-multiplier. Every deck of the loop starts with `uic`. The bias comes from an operating point of the bias alone, and the whole deck starts from the node voltages of the oscillator side settled at the preset codes.
 
-**Capacitors to vdd under uic.** With `uic` and no initial condition on the supply node, a capacitor from pico to vdd was charged as if vdd were 0, so pico started at 1.04 V and the ICO did not start. Every deck sets `.ic v(vdd)` (avdd in the loop deck).
+**Capacitors to vdd under uic.** With `uic` and no initial condition on the supply node, a capacitor from pico to vdd was charged as if vdd were 0, so pico started at 1.04 V and the ICO did not start. Every deck sets `.ic` on its supply node.
 
-**Ring latched at start.** An initial condition on op0, on0, op1 and on1 alone left the other pairs equal, which is the ring's latched state, and the ICO did not oscillate. The bench now starts the ring mid-wave with every pair apart.
+**Ring latched at start.** An initial condition on op0, on0, op1 and on1 alone left the other pairs equal, which is the ring's latched state, and the ICO did not oscillate. The ring is now started mid-wave with every pair apart.
 
 **Enable low at time zero.** The dac_bridge outputs start at 0 V and reach the logic's value about 50 ps later. The 50 ps of en low pulled pbias to the supply and the beta-multiplier fell to its zero-current state, so vctl decayed. Each control port is now fed through 50 kohm, standing for the logic's output resistance, and starts at its preset level.
 
-**Supply node replaced by a parameter.** In the first loop deck the supply node was called vdd, the name of the corner parameter. ngspice's expanded netlist showed `{vdd}` in place of that node on every device below the top level, so the blocks drew no current (i(vdd) read 70 pA, the shunt current). The deck's supply is now avdd, and so are the top level's supply ports.
+**Supply node replaced by a parameter.** In the first loop deck the supply node was called vdd, the name of the corner parameter. ngspice's expanded netlist showed `{vdd}` in place of that node on every device below the top level, so the blocks drew no current. The deck's supply is now avdd, and so are the top level's supply ports.
 
 **Time-step stalls on code bits.** Code bits driven straight from ideal sources stopped the oscillator runs with "Timestep too small" on the band and enable nets. They are now driven through 1 kohm with the top level's 1 fF of wire load.
+
+**Time-step stall at ff.** At ff the main run stops with "Timestep too small". With the TDC at trim 16 it stopped at 21.3 ns, and ngspice warned of a singular matrix at the internal node of a dummy gate-load device in tdcring whose drain, source and body all sit on vss. To test whether those devices are the whole cause, two local copies of the circuits were run at ff with the bench's TDC calibration (trim 7, 20.2 ps) and were not kept:
+
+| Change to the circuits | Main run at ff |
+|---|---|
+| none (trim 16) | stopped at 21.3 ns |
+| tdcring dummies and tdcsample's MOS-capacitor delay loads made into inverters with a real drain (half the fins each as NMOS and PMOS, 0.15 fF on the output) | stopped at 2.36 ns, 0.39 ns after the first reference edge |
+| tdcring dummies alone made into inverters (one fin each) | stopped at 5.51 ns, 0.33 ns after the second reference edge |
+
+Neither run printed a singular-matrix warning, so the floating device nodes are not the whole cause. In the second case the stop bank's clock (clk_stop_a) was rising while ring stage 5 (p5, n5) crossed, about 80 ps after the PFD's stop edge, and no logic input or output switched near that time. The same deck stopped at the same instant with `itl4=100`, so the solver fails at every step size and not for lack of iterations. The stall therefore points at the sampler resolving a ring node caught mid-transition at ff, which has to be fixed in the TDC blocks. A retry at a smaller step, as the tdc bench does after a time-step failure, would double the main run and is not an option within the loop's time limit.
