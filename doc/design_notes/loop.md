@@ -46,7 +46,7 @@ Every figure below is from the schematic of every block, with the logic in d_cos
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 19 (19.98 ps) | 14, 8 | 495, 499 | 186.1 ps | 20 | 1 | 14.94 | 119.2 ns, 255.3 steps per ns, 31.0 CPU minutes (34.3 minutes wall) | 36.0 CPU minutes |
 SSROW
-FFROW
+| ff | 7 (20.08 ps) | 6, 7 | 424, none | none | none | no figure | no figure | stopped at 8.69 ns (time step too small), after 222 s wall | about 11 CPU minutes until the stop |
 
 At tt the worst error over the last 16 cycles was 33.5 ps and the feedback frequency was 662 ppm below the reference. The error was still falling by about 2 ps a cycle at the end of the run, so the mean phase error is mostly the tail of the settling, not a static offset. The preset DAC code was 4 codes below the one the loop settled at, because the second pre-run's correction (-6 codes) overshot, and the integral path took the difference up during the run. The main run took 31.0 CPU minutes, which is over the 30 minutes allowed for it. At that length it cannot be cut further without shortening the lock window, because the error settled only at cycle 20 and the window starts at cycle 21. Nearly all of its time (1824 of 2056 s) is spent evaluating the BSIM-CMG devices, at 4.0 Newton iterations per accepted step.
 
@@ -85,7 +85,8 @@ The error falls by about 14 % of itself each cycle after the step, and the integ
 
 | Change to the circuits | Main run at ff |
 |---|---|
-| none (trim 16) | stopped at 21.3 ns |
+| none, trim 16 (earlier bench) | stopped at 21.3 ns |
+| none, trim 7 | stopped at 8.69 ns, 0.34 ns after the third reference edge |
 | tdcring dummies and tdcsample's MOS-capacitor delay loads made into inverters with a real drain (half the fins each as NMOS and PMOS, 0.15 fF on the output) | stopped at 2.36 ns, 0.39 ns after the first reference edge |
 | tdcring dummies alone made into inverters (one fin each) | stopped at 5.51 ns, 0.33 ns after the second reference edge |
 
