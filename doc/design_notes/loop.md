@@ -90,4 +90,4 @@ The error falls by about 14 % of itself each cycle after the step, and the integ
 | tdcring dummies and tdcsample's MOS-capacitor delay loads made into inverters with a real drain (half the fins each as NMOS and PMOS, 0.15 fF on the output) | stopped at 2.36 ns, 0.39 ns after the first reference edge |
 | tdcring dummies alone made into inverters (one fin each) | stopped at 5.51 ns, 0.33 ns after the second reference edge |
 
-Neither run printed a singular-matrix warning, so the floating device nodes are not the whole cause. In the second case the stop bank's clock (clk_stop_a) was rising while ring stage 5 (p5, n5) crossed, about 80 ps after the PFD's stop edge, and no logic input or output switched near that time. The same deck stopped at the same instant with `itl4=100`, so the solver fails at every step size and not for lack of iterations. The stall therefore points at the sampler resolving a ring node caught mid-transition at ff, which has to be fixed in the TDC blocks. A retry at a smaller step, as the tdc bench does after a time-step failure, would double the main run and is not an option within the loop's time limit.
+Neither run printed a singular-matrix warning, so the floating device nodes are not the whole cause. The last 0.3 ns before the stall were run again with every node saved. In the ring-dummy case and in the unchanged circuits at trim 7 the stop bank's clock (clk_stop_a) was rising at the stall, about 80 ps after the PFD's stop edge. In the first of them ring stage 5 (p5, n5) was crossing, and in the second the counter clock and the start bank's count samples were switching at the same instant. No logic input or output switched near either stall. The same deck stopped at the same instant with `itl4=100`, so the solver fails at every step size and not for lack of iterations. The stall therefore points at the sampler resolving a ring node caught mid-transition at ff, which has to be fixed in the TDC blocks. A retry at a smaller step, as the tdc bench does after a time-step failure, would double the main run and is not an option within the loop's time limit.
