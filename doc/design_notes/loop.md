@@ -32,7 +32,7 @@ Note that the sampler's banks load the ring more during a conversion, so the ste
 
 ## Run time
 
-Every run keeps trap integration and a maximum step of 4 ps, which is 50 steps per cycle at 5 GHz. The whole deck costs about 0.19 to 0.25 CPU minutes per simulated ns depending on the load of the machine, so the main run's length is what sets the bench's time. Settling from 200 ps into the 40 ps window takes about 18 reference cycles, and the lock verdict needs the 17 reference edges after that, so the run is 38 reference edges long (121 ns, against 141.6 ns for the earlier 44 cycles). The search and pre-runs cost about 5 CPU minutes.
+Every run keeps trap integration and a maximum step of 4 ps, which is 50 steps per cycle at 5 GHz. The whole deck costs about 0.19 to 0.26 CPU minutes per simulated ns depending on the load of the machine, so the main run's length is what sets the bench's time. Settling from 200 ps into the 40 ps window takes 18 to 20 reference cycles, and the lock verdict needs the 17 reference edges after that, so the run is 38 reference edges long (119 ns at tt, against 141.6 ns for the earlier 44 cycles). Only the vectors that are read back are saved. The search and pre-runs cost about 5 CPU minutes.
 
 ## Step run
 
