@@ -45,12 +45,14 @@ Every figure below is from the schematic of every block, with the logic in d_cos
 | Corner | tdc_trim (ring step) | kp, ki | Preset DAC, final | Initial error | Settled from cycle | locked | phase_error_ps | Main run | Bench |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 19 (19.98 ps) | 14, 8 | 495, 499 | 186.1 ps | 20 | 1 | 14.94 | 119.2 ns, 255.3 steps per ns, 31.0 CPU minutes (34.3 minutes wall) | 36.0 CPU minutes |
-SSROW
+| ss | 28 (19.97 ps) | 23, 9 | 447, 451 | 180.9 ps | 19 | 1 | 23.84 | 119.3 ns, 255.3 steps per ns, 30.1 CPU minutes (32.1 minutes wall) | 37.1 CPU minutes (40.9 minutes wall) |
 | ff | 7 (20.08 ps) | 6, 7 | 424, none | none | none | no figure | no figure | stopped at 8.69 ns (time step too small), after 222 s wall | about 11 CPU minutes until the stop |
 
 At tt the worst error over the last 16 cycles was 33.5 ps and the feedback frequency was 662 ppm below the reference. The error was still falling by about 2 ps a cycle at the end of the run, so the mean phase error is mostly the tail of the settling, not a static offset. The preset DAC code was 4 codes below the one the loop settled at, because the second pre-run's correction (-6 codes) overshot, and the integral path took the difference up during the run. The main run took 31.0 CPU minutes, which is over the 30 minutes allowed for it. At that length it cannot be cut further without shortening the lock window, because the error settled only at cycle 20 and the window starts at cycle 21. Nearly all of its time (1824 of 2056 s) is spent evaluating the BSIM-CMG devices, at 4.0 Newton iterations per accepted step.
 
-The reference path is about 14 ps slower than the 12 ps the run assumes, so the error at the first edge was 186 ps rather than 200 ps, and the step run started at -13.9 ps rather than zero.
+At ss the worst error over the last 16 cycles was 36.2 ps and the feedback frequency was 466 ppm below the reference. The error fell by about 10 % a cycle down to 69 ps at cycle 7 and by only 4 to 6 % a cycle after that, still falling at the end of the run, so the 23.8 ps mean is again the tail of the settling. The main run took 30.1 CPU minutes, just over the 30 allowed, and the error settled at cycle 19, two cycles before the lock window starts.
+
+The reference path is about 14 ps slower than the 12 ps the run assumes, so the error at the first edge was 181 to 186 ps rather than 200 ps, and the step run started at -13.9 ps rather than zero.
 
 ### Step run at tt
 
