@@ -34,10 +34,11 @@ OSCILLATOR_BLOCKS = ("bias", "prop", "dac", "ico", "restore", "divider", "outbuf
 
 # Logic boundary, LSB first. Inputs come through adc bridges, straps are tied, and
 # outputs drive the control ports through the logic's output resistance.
-LOGIC_INPUTS = [("ref", 1), ("rst_n", 1), ("raw", 42)]
-LOGIC_STRAPS = [("band", 4), ("irange", 3), ("dac", 10), ("kp", 5), ("ki", 8), ("div_sel", 2), ("tdc_trim", 5)]
-LOGIC_OUTPUTS = [("therm", 31), ("bin", 5), ("band", 4), ("irange", 3), ("kp", 5), ("sel", 2), ("trim", 5),
-                 ("en", 1)]
+LOGIC_INPUTS = [("ref", 1), ("rst_n", 1), ("raw", 42), ("fb", 1), ("count", 1)]
+LOGIC_STRAPS = [("manual", 1), ("div_sel", 2), ("band", 4), ("irange", 3), ("dac", 10), ("kp", 5), ("ki", 8),
+                ("tdc_range", 2), ("tdc_trim", 5)]
+LOGIC_OUTPUTS = [("therm", 31), ("bin", 5), ("band", 4), ("irange", 3), ("kp", 5), ("sel", 2), ("range", 2),
+                 ("trim", 5), ("en", 1), ("pfd_en", 1), ("force_up", 1), ("clk_en", 1), ("cal", 1), ("locked", 1)]
 
 
 def bits(name, value, width):
@@ -365,8 +366,10 @@ print all
                 din.append(node)
                 level = (preset.get(field, 0) >> index) & 1
                 ties.append(f"a_{node} {node} {'tie_high' if level else 'tie_low'}")
-        outputs = [net for name, width in LOGIC_OUTPUTS for net in nets(name, width)]
-        dout = [f"d_{name}" for name in outputs]
+        dout = [f"d_{net}" for name, width in LOGIC_OUTPUTS for net in nets(name, width)]
+
+        # locked is status for the register map, not a control port, so it stays digital
+        outputs = [net for name, width in LOGIC_OUTPUTS if name != "locked" for net in nets(name, width)]
 
         # logic output resistance, so that each control port keeps its preset level while
         # the bridges post their first events after time zero
@@ -382,7 +385,7 @@ print all
             f"a_in [{' '.join(analog_in)}] [{' '.join(din[:len(analog_in)])}] adc_in",
             *ties,
             f"a_logic [{' '.join(reversed(din))}] [{' '.join(reversed(dout))}] logic",
-            f"a_out [{' '.join(dout)}] [{' '.join('lo_' + name for name in outputs)}] dac_out",
+            f"a_out [{' '.join('d_' + name for name in outputs)}] [{' '.join('lo_' + name for name in outputs)}] dac_out",
             *resistors,
         ]) + "\n"
 
@@ -407,6 +410,12 @@ print all
                 values[f"xdut.{name}"] = value
             elif name == "clk_out":
                 values[name] = value
+
+        # restart pico's slow filter from the bias operating point, as the oscillator side
+        # started, so that the deck does not carry a second uic start-up step
+        for name in ("pico", "xbias.picod"):
+            if name in self.bias:
+                values[name if name in top else f"xdut.{name}"] = self.bias[name]
         if "xdut.vctl" not in values and "vctl" not in values:
             raise SystemExit("loop: no settled state of the oscillator side")
         return values
@@ -480,7 +489,7 @@ wrdata loop.txt v(ref) {probes[0]} i(vavdd) {probes[1]} code {probes[2]}
         tdc_range, trim, step = self.calibrate_tdc()
         ki = int(round(256 * BETA * step / (slope / F_TARGET * T_REF)))
         ki = min(max(ki, 1), 255)
-        preset = {"band": band, "irange": irange, "dac": dac, "kp": kp, "ki": ki, "div_sel": DIV_SEL,
+        preset = {"manual": 1, "band": band, "irange": irange, "dac": dac, "kp": kp, "ki": ki, "div_sel": DIV_SEL,
                   "tdc_range": tdc_range, "tdc_trim": trim}
         self.log(f"preset {preset}, DAC step {slope / 1e6:.3f} MHz, {f0 / 1e9:.4f} GHz, "
                  f"TDC step {step * 1e12:.2f} ps")

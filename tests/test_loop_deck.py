@@ -14,10 +14,10 @@ from benchlib import Bench  # noqa: E402
 PRESET = {"band": 5, "irange": 3, "dac": 500, "kp": 16, "ki": 8, "div_sel": 2, "tdc_range": 0, "tdc_trim": 16}
 BLOCKS = ["bias", "refbuf", "pfd", "prop", "tdcring", "tdcsample", "dac", "ico", "restore", "divider", "outbuf"]
 LEAVES = ["saff", "tspc_dff"]
-CONTROL_PORTS = ({"en", "sel0", "sel1"} | {f"band{i}" for i in range(4)} | {f"irange{i}" for i in range(3)}
+CONTROL_PORTS = ({"en", "pfd_en", "force_up", "clk_en", "cal", "sel0", "sel1", "range0", "range1"} | {f"band{i}" for i in range(4)} | {f"irange{i}" for i in range(3)}
                  | {f"therm{i}" for i in range(31)} | {f"bin{i}" for i in range(5)} | {f"kp{i}" for i in range(5)}
                  | {f"trim{i}" for i in range(5)})
-LOGIC_INPUTS = {"ref", "rst_n"} | {f"raw{i}" for i in range(42)}
+LOGIC_INPUTS = {"ref", "rst_n", "fb", "count"} | {f"raw{i}" for i in range(42)}
 
 
 def load_deck(folder):

@@ -73,7 +73,8 @@ def test_logic_instance_lists_vectors_msb_first(tmp_path):
     line = next(row for row in text.splitlines() if row.startswith("a_logic"))
     inputs, outputs = [group.split() for group in re.findall(r"\[([^\]]*)\]", line)]
     assert inputs[0] == "dp_tdc_trim4" and inputs[-1] == "d_ref"
-    assert outputs[0] == "d_en" and outputs[-1] == "d_therm0"
+    assert outputs[0] == "d_locked" and outputs[-1] == "d_therm0"
+    assert len(inputs) == 86 and len(outputs) == 63
     assert "a_dp_kp4 dp_kp4 tie_high" in text and "a_dp_kp3 dp_kp3 tie_low" in text
 
 
