@@ -1,6 +1,6 @@
 * TDC sampler and control
 
-.subckt tdcsample up dn both ref cal ptdc trim0 trim1 trim2 trim3 trim4
+.subckt tdcsample up dn both ref cal ptdc range0 range1 trim0 trim1 trim2 trim3 trim4
 + p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7
 + raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 raw8 raw9 raw10 raw11 raw12 raw13
 + raw14 raw15 raw16 raw17 raw18 raw19 raw20 raw21 raw22 raw23 raw24 raw25 raw26 raw27
@@ -8,9 +8,19 @@
 + vdd vss
 
 * Mirror the ring bias
-NP_ref_top ref_mid ptdc vdd vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ unit stack of the ptdc line
-NP_ref_bot nref ptdc ref_mid vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ unit stack of the ptdc line
-NN_ref_diode nref nref vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ as in the ring, one trim fin
+NP_range0_inv range0b range0 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ as in the ring
+NN_range0_inv range0b range0 vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ as in the ring
+NP_range1_inv range1b range1 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ as in the ring
+NN_range1_inv range1b range1 vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ as in the ring
+NP_ref_top ref_mid ptdc vdd vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ as in the ring
+NP_ref_bot nref ptdc ref_mid vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ as in the ring
+NP_range0_sw range0_top range0b vdd vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ as in the ring
+NP_range0_a range0_mid ptdc range0_top vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ as in the ring
+NP_range0_b nref ptdc range0_mid vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ as in the ring
+NP_range1_sw range1_top range1b vdd vdd pmos_rvt nfin=6 delvtrand={mismatch*agauss(0,0.01/sqrt(6),1)} $ as in the ring
+NP_range1_a range1_mid ptdc range1_top vdd pmos_rvt nfin=6 delvtrand={mismatch*agauss(0,0.01/sqrt(6),1)} $ as in the ring
+NP_range1_b nref ptdc range1_mid vdd pmos_rvt nfin=6 delvtrand={mismatch*agauss(0,0.01/sqrt(6),1)} $ as in the ring
+NN_ref_diode nref nref vss vss nmos_rvt nfin=16 delvtrand={mismatch*agauss(0,0.01/sqrt(16),1)} $ as in the ring
 NN_base psrc nref base_src vss nmos_rvt nfin=23 delvtrand={mismatch*agauss(0,0.01/sqrt(23),1)} $ as in the ring
 NN_base_sw base_src vdd vss vss nmos_rvt nfin=23 delvtrand={mismatch*agauss(0,0.01/sqrt(23),1)} $ as in the ring
 NN_trim0 psrc nref trim_src0 vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ as in the ring
@@ -23,13 +33,26 @@ NN_trim3 psrc nref trim_src3 vss nmos_rvt nfin=8 delvtrand={mismatch*agauss(0,0.
 NN_trim3_sw trim_src3 trim3 vss vss nmos_rvt nfin=8 delvtrand={mismatch*agauss(0,0.01/sqrt(8),1)} $ as in the ring
 NN_trim4 psrc nref trim_src4 vss nmos_rvt nfin=16 delvtrand={mismatch*agauss(0,0.01/sqrt(16),1)} $ as in the ring
 NN_trim4_sw trim_src4 trim4 vss vss nmos_rvt nfin=16 delvtrand={mismatch*agauss(0,0.01/sqrt(16),1)} $ as in the ring
-NP_diode psrc psrc vdd vdd pmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ as in the ring
+NP_diode psrc psrc vdd vdd pmos_rvt nfin=10 delvtrand={mismatch*agauss(0,0.01/sqrt(10),1)} $ as in the ring
 
 * Accept a start while armed
+NP_cal_inv calb cal vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NN_cal_inv calb cal vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_start_nor_0 start_nor_s0 up vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
-NP_start_nor_1 startb dn start_nor_s0 vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
-NN_start_nor_0 startb up vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
-NN_start_nor_1 startb dn vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NP_start_nor_1 upor_b dn start_nor_s0 vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NN_start_nor_0 upor_b up vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NN_start_nor_1 upor_b dn vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NP_upor_inv upor upor_b vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NN_upor_inv upor upor_b vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+* In calibration every rising edge of ref is a start candidate.
+NP_start_sel_0 start_sel_s0 calb vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NP_start_sel_1 start_sel_s0 upor vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NP_start_sel_2 startb cal start_sel_s0 vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NP_start_sel_3 startb ref start_sel_s0 vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NN_start_sel_0 startb calb start_sel_n0 vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NN_start_sel_1 start_sel_n0 upor vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NN_start_sel_2 startb cal start_sel_n1 vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NN_start_sel_3 start_sel_n1 ref vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_start_inv start startb vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_start_inv start startb vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_arm_set_0 arm_set_s0 start vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
@@ -65,8 +88,31 @@ NP_stop_gate_0 stop_gate_s0 started vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*
 NP_stop_gate_1 stop_blocked armed stop_gate_s0 vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_stop_gate_0 stop_blocked started vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_stop_gate_1 stop_blocked armed vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
-NP_both_inv bothb both vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
-NN_both_inv bothb both vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+* In calibration the stop is the next rising edge of ref, taken once ref has fallen after the start.
+NP_ref_inv refb ref vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NN_ref_inv refb ref vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NP_seen_set_0 seen_set_s0 calb vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NP_seen_set_1 seen_set_s1 startedb seen_set_s0 vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NP_seen_set_2 seen_s ref seen_set_s1 vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NN_seen_set_0 seen_s calb vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NN_seen_set_1 seen_s startedb vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NN_seen_set_2 seen_s ref vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NP_seen_q_0 seen_q_s0 clear vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NP_seen_q_1 seen seenb seen_q_s0 vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NN_seen_q_0 seen clear vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NN_seen_q_1 seen seenb vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NP_seen_qb_0 seen_qb_s0 seen_s vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NP_seen_qb_1 seenb seen seen_qb_s0 vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NN_seen_qb_0 seenb seen_s vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NN_seen_qb_1 seenb seen vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NP_stop_sel_0 stop_sel_s0 calb vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NP_stop_sel_1 stop_sel_s0 both vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NP_stop_sel_2 bothb ref stop_sel_s0 vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NP_stop_sel_3 bothb seen stop_sel_s0 vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NN_stop_sel_0 bothb calb stop_sel_n0 vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NN_stop_sel_1 stop_sel_n0 both vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NN_stop_sel_2 bothb ref stop_sel_n1 vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NN_stop_sel_3 stop_sel_n1 seen vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_stop_set_0 stop_set_s0 bothb vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_stop_set_1 stopped_s stop_blocked stop_set_s0 vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_stop_set_0 stopped_s bothb vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
@@ -81,43 +127,44 @@ NN_stopped_qb_0 stoppedb stopped_s vss vss nmos_rvt nfin=1 delvtrand={mismatch*a
 NN_stopped_qb_1 stoppedb stopped vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 
 * Delay rising edges
-* Each cell ramps its output with one fin of the replica current, which tracks the trimmed
-* step, and pulls it down fast, so the sampler clears quickly.
+* Each cell ramps a capacitor with one fin of the replica current, which tracks the trimmed
+* step, and pulls it down fast, so the sampler clears quickly. The loads are capacitors because
+* MOS gate loads with drain, source and body on vss left singular nodes in the transistor loop.
 NP_dly_stop_in dly_stop_x stopped vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_dly_stop_in dly_stop_x stopped vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_dly_stop_src stop_late psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ one replica fin of current
 NN_dly_stop_pd stop_late dly_stop_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the gate load fast
-NN_dly_stop_cap vss stop_late vss vss nmos_rvt nfin=46 delvtrand={mismatch*agauss(0,0.01/sqrt(46),1)} $ gate load for two steps
+C_dly_stop_late stop_late vss {0.7f*cscale}
 NP_dly_start_b_in dly_start_b_x started vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_dly_start_b_in dly_start_b_x started vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_dly_start_b_src start_b psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ one replica fin of current
 NN_dly_start_b_pd start_b dly_start_b_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the gate load fast
-NN_dly_start_b_cap vss start_b vss vss nmos_rvt nfin=108 delvtrand={mismatch*agauss(0,0.01/sqrt(108),1)} $ gate load for five steps
+C_dly_start_b start_b vss {1.6f*cscale}
 NP_dly_start_c_in dly_start_c_x start_b vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_dly_start_c_in dly_start_c_x start_b vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_dly_start_c_src start_c psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ one replica fin of current
 NN_dly_start_c_pd start_c dly_start_c_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the gate load fast
-NN_dly_start_c_cap vss start_c vss vss nmos_rvt nfin=120 delvtrand={mismatch*agauss(0,0.01/sqrt(120),1)} $ gate load for five more steps
+C_dly_start_c start_c vss {1.8f*cscale}
 NP_dly_stop_b_in dly_stop_b_x stop_late vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_dly_stop_b_in dly_stop_b_x stop_late vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_dly_stop_b_src stop_b psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ one replica fin of current
 NN_dly_stop_b_pd stop_b dly_stop_b_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the gate load fast
-NN_dly_stop_b_cap vss stop_b vss vss nmos_rvt nfin=108 delvtrand={mismatch*agauss(0,0.01/sqrt(108),1)} $ gate load for five steps
+C_dly_stop_b stop_b vss {1.6f*cscale}
 NP_dly_stop_c_in dly_stop_c_x stop_b vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_dly_stop_c_in dly_stop_c_x stop_b vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_dly_stop_c_src stop_c psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ one replica fin of current
 NN_dly_stop_c_pd stop_c dly_stop_c_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the gate load fast
-NN_dly_stop_c_cap vss stop_c vss vss nmos_rvt nfin=120 delvtrand={mismatch*agauss(0,0.01/sqrt(120),1)} $ gate load for five more steps
+C_dly_stop_c stop_c vss {1.8f*cscale}
 NP_dly_done_in dly_done_x stop_c vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_dly_done_in dly_done_x stop_c vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_dly_done_src done_on psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ one replica fin of current
 NN_dly_done_pd done_on dly_done_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the gate load fast
-NN_dly_done_cap vss done_on vss vss nmos_rvt nfin=190 delvtrand={mismatch*agauss(0,0.01/sqrt(190),1)} $ gate load, done about 350 ps after the stop sample
+C_dly_done_on done_on vss {2.8f*cscale}
 NP_dly_clear_in dly_clear_x done_on vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_dly_clear_in dly_clear_x done_on vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_dly_clear_src done_off psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ one replica fin of current
 NN_dly_clear_pd done_off dly_clear_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the gate load fast
-NN_dly_clear_cap vss done_off vss vss nmos_rvt nfin=160 delvtrand={mismatch*agauss(0,0.01/sqrt(160),1)} $ gate load, done about 120 ps wide
+C_dly_done_off done_off vss {2.4f*cscale}
 
 * Make done and clear
 NP_done_on_inv done_onb done_on vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
@@ -267,6 +314,29 @@ C_trim_src2 trim_src2 vss {0.15f*wire}
 C_trim_src3 trim_src3 vss {0.15f*wire}
 C_trim_src4 trim_src4 vss {0.15f*wire}
 C_start_nor_s0 start_nor_s0 vss {0.15f*wire}
+C_calb calb vss {0.15f*wire}
+C_upor_b upor_b vss {0.15f*wire}
+C_upor upor vss {0.15f*wire}
+C_start_sel_s0 start_sel_s0 vss {0.15f*wire}
+C_start_sel_n0 start_sel_n0 vss {0.15f*wire}
+C_start_sel_n1 start_sel_n1 vss {0.15f*wire}
+C_refb refb vss {0.15f*wire}
+C_seen_set_s0 seen_set_s0 vss {0.15f*wire}
+C_seen_set_s1 seen_set_s1 vss {0.15f*wire}
+C_seen_s seen_s vss {0.15f*wire}
+C_seen_q_s0 seen_q_s0 vss {0.15f*wire}
+C_seen seen vss {0.15f*wire}
+C_seen_qb_s0 seen_qb_s0 vss {0.15f*wire}
+C_seenb seenb vss {0.15f*wire}
+C_stop_sel_s0 stop_sel_s0 vss {0.15f*wire}
+C_stop_sel_n0 stop_sel_n0 vss {0.15f*wire}
+C_stop_sel_n1 stop_sel_n1 vss {0.15f*wire}
+C_range0b range0b vss {0.15f*wire}
+C_range1b range1b vss {0.15f*wire}
+C_range0_top range0_top vss {0.15f*wire}
+C_range0_mid range0_mid vss {0.15f*wire}
+C_range1_top range1_top vss {0.15f*wire}
+C_range1_mid range1_mid vss {0.15f*wire}
 C_arm_set_s0 arm_set_s0 vss {0.15f*wire}
 C_arm_set_s1 arm_set_s1 vss {0.15f*wire}
 C_arm_q_s0 arm_q_s0 vss {0.15f*wire}

@@ -159,3 +159,41 @@ def r11_errors(cases, lsb, offset, tolerance=2.0):
             if abs(follow[0]["mag"] - expected) > tolerance:
                 errors += 1
     return errors
+
+
+def slowest_reaching(steps, longest):
+    """First key, from the slow end, whose step is no longer than longest; steps maps a code
+    (a range or a trim code, higher is faster) to a step in seconds. None if none reaches."""
+    if not steps:
+        raise MeasureError("no code was measured")
+    for code in sorted(steps):
+        step = steps[code]
+        if not np.isfinite(step) or step <= 0:
+            raise MeasureError(f"bad step at code {code}: {step}")
+    for code in sorted(steps):
+        if steps[code] <= longest:
+            return code
+    return None
+
+
+def cal_reading(d):
+    """Raw difference the logic reads in calibration, (stop - start - 2) mod 256."""
+    if not 0 <= int(d) < 256:
+        raise MeasureError(f"difference {d} is outside 0 to 255")
+    return (int(d) - 2) % 256
+
+
+def ref_edges(words, first, period, earliest, latest):
+    """Cal conversions in order, each the decoded item whose done edge lies between earliest and
+    latest after an odd reference edge (first + (2k + 1) period). Missing ones are None."""
+    if period <= 0:
+        raise MeasureError("reference period must be positive")
+    found = []
+    last = max((item["time"] for item in words), default=first)
+    k = 0
+    while first + (2 * k + 1) * period + earliest <= last:
+        stop = first + (2 * k + 1) * period
+        inside = [item for item in words if stop + earliest <= item["time"] <= stop + latest]
+        found.append(inside[0] if len(inside) == 1 else None)
+        k += 1
+    return found

@@ -232,3 +232,70 @@ def test_assign_leaves_a_stray_done():
     owned, rest = tm.assign([1e-9], [dict(time=0.5e-9), dict(time=3e-9)], 0.2e-9, 0.9e-9)
     assert owned == [[]]
     assert len(rest) == 2
+
+
+# Calibration search from the slow end, unequal steps in both orders
+
+def test_slowest_reaching_takes_the_first_fast_enough_code():
+    steps = {0: 40e-12, 1: 26e-12, 2: 20.5e-12, 3: 14e-12}
+    assert tm.slowest_reaching(steps, 21.05e-12) == 2
+    assert tm.slowest_reaching(dict(reversed(list(steps.items()))), 21.05e-12) == 2
+
+
+def test_slowest_reaching_skips_a_code_just_too_slow():
+    steps = {20: 21.2e-12, 21: 20.9e-12, 22: 20.5e-12}
+    assert tm.slowest_reaching(steps, 21.05e-12) == 21
+    assert tm.slowest_reaching({22: 20.5e-12, 21: 20.9e-12, 20: 21.2e-12}, 21.05e-12) == 21
+
+
+def test_slowest_reaching_returns_none_when_nothing_reaches():
+    assert tm.slowest_reaching({0: 60e-12, 31: 30e-12}, 21.05e-12) is None
+
+
+def test_slowest_reaching_rejects_bad_steps():
+    with pytest.raises(tm.MeasureError):
+        tm.slowest_reaching({}, 21e-12)
+    with pytest.raises(tm.MeasureError):
+        tm.slowest_reaching({0: float("nan"), 1: 20e-12}, 21e-12)
+    with pytest.raises(tm.MeasureError):
+        tm.slowest_reaching({0: -20e-12}, 21e-12)
+
+
+# Calibration reading
+
+def test_cal_reading_removes_the_stop_delay():
+    assert tm.cal_reading(162) == 160
+    assert tm.cal_reading(82) == 80
+
+
+def test_cal_reading_wraps_without_a_clamp():
+    assert tm.cal_reading(1) == 255
+    assert tm.cal_reading(0) == 254
+    assert tm.cal_reading(255) == 253
+
+
+def test_cal_reading_rejects_out_of_range():
+    with pytest.raises(tm.MeasureError):
+        tm.cal_reading(256)
+    with pytest.raises(tm.MeasureError):
+        tm.cal_reading(-1)
+
+
+def test_ref_edges_finds_each_conversion_after_its_stop_edge():
+    first, period = 0.5e-9, 3.2e-9
+    words = [dict(time=first + period + 0.35e-9, d=150), dict(time=first + 3 * period + 0.36e-9, d=162)]
+    found = tm.ref_edges(words, first, period, 0.3e-9, 0.9e-9)
+    assert [item["d"] for item in found] == [150, 162]
+
+
+def test_ref_edges_ignores_a_done_after_a_start_edge():
+    first, period = 0.5e-9, 3.2e-9
+    words = [dict(time=first + 2 * period + 0.35e-9, d=10), dict(time=first + 3 * period + 0.4e-9, d=162)]
+    found = tm.ref_edges(words, first, period, 0.3e-9, 0.9e-9)
+    assert found[0] is None
+    assert found[1]["d"] == 162
+
+
+def test_ref_edges_rejects_a_bad_period():
+    with pytest.raises(tm.MeasureError):
+        tm.ref_edges([], 0.5e-9, 0.0, 0.3e-9, 0.9e-9)
