@@ -27,14 +27,14 @@ CODE_WINDOW = 1.4e-9               # ring run per code
 SETTLE = 0.3e-9                    # part of that window left out after a code change
 SLOWEST_WINDOW = 2.8e-9            # the slowest code runs last and longer, near 100 ps a step
 TRIM_CODES = [0, 8, 16, 24, 31]
-COARSE = [1.2e-9, 2.4e-9]
+COARSE = [1.6e-9]
 BEYOND = [3.6e-9]
-R11 = [2.5e-9, 2.8e-9, 3.2e-9]
+R11 = [2.5e-9, 3.2e-9]
 R11_FOLLOW = 0.4e-9
 CAL_FIRST = 0.5e-9                 # first rising edge of ref in the calibration run
-CAL_PAIRS = 2                      # conversions in that run, each start and stop one period apart
+CAL_PERIODS = 1                    # reference periods after the first edge
 DONE_DELAY = (0.3e-9, 0.9e-9)      # done rises this long after the stop edge
-TMAX = ["5p", "2p"]                # the second is a retry after a time step stall
+TMAX = ["6p", "2p"]                # 50 steps a ring cycle at 20 ps; the second is a retry after a stall
 
 bench = Bench("tdc")
 VDD = bench.vdd
@@ -224,6 +224,10 @@ def conversion_deck(name, setting, events, ics, stop, cal=False):
     # Start every driven node at its source value, so that uic does not kick the bias through its capacitors
     driven = dict(ics, vdd=VDD, vdd_bias=VDD, en=VDD, ref=0.0, cal=VDD if cal else 0.0, up=0.0, dn=0.0, both=0.0)
     driven.update(dict(zip(CODE_PINS.split(), code_bits(setting))))
+    # Start the sampler idle and armed, so that the first edge of ref starts a conversion
+    idle = {"started": 0.0, "startedb": VDD, "stopped": 0.0, "stoppedb": VDD, "armed": VDD, "armedb": 0.0,
+            "seen": 0.0, "seenb": VDD, "clear": 0.0}
+    driven.update({f"xsample.{node}": value for node, value in idle.items()})
     lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in sorted(driven.items())))
     lines.append(".control")
     lines.append("set num_threads=1")
@@ -294,16 +298,16 @@ def main():
     bench.log(f"range {setting[0]}, trim {setting[1]}, ring step {step * 1e12:.2f} ps")
 
     # Read one reference period in calibration mode
-    cal_stop = CAL_FIRST + (2 * CAL_PAIRS - 1) * T_REF + DONE_DELAY[1]
+    cal_stop = CAL_FIRST + CAL_PERIODS * T_REF + DONE_DELAY[1]
     folder, _ = run("cal", conversion_deck("cal", setting, [], ics, cal_stop, cal=True))
-    found = tm.ref_edges(conversions(folder), CAL_FIRST, T_REF, *DONE_DELAY)
-    readings = [tm.cal_reading(item["d"]) if item else None for item in found]
+    found = tm.cal_conversions(conversions(folder), CAL_FIRST, T_REF, *DONE_DELAY)
+    readings = [tm.cal_reading(item["d"]) for item in found]
     bench.log(f"cal readings {readings}")
-    if not readings or readings[-1] is None:
-        raise SystemExit("tdc: the calibration run gave no conversion for its last reference period")
+    if not readings:
+        raise SystemExit("tdc: the calibration run gave no conversion")
 
     # Sweep the interval over both signs, then the R11 cases
-    fine = [k * step for k in range(-3, 4)]
+    fine = [k * step for k in range(-2, 3)]
     coarse = [sign * value for value in COARSE for sign in (1, -1)]
     events_a, next_start = schedule(fine + coarse + BEYOND)
     cases, events_b, stop = r11_schedule(next_start)

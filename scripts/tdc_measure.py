@@ -183,17 +183,15 @@ def cal_reading(d):
     return (int(d) - 2) % 256
 
 
-def ref_edges(words, first, period, earliest, latest):
-    """Cal conversions in order, each the decoded item whose done edge lies between earliest and
-    latest after an odd reference edge (first + (2k + 1) period). Missing ones are None."""
-    if period <= 0:
-        raise MeasureError("reference period must be positive")
+def cal_conversions(words, first, period, earliest, latest):
+    """Cal conversions in time order: decoded items whose done edge lies between earliest and
+    latest after a rising edge of ref (first + k period, k of one or more). Which edges stop a
+    conversion depends on the sampler's state when cal rose, so every edge is a candidate."""
+    if period <= 0 or latest <= earliest or latest >= period:
+        raise MeasureError("bad reference period or done window")
     found = []
-    last = max((item["time"] for item in words), default=first)
-    k = 0
-    while first + (2 * k + 1) * period + earliest <= last:
-        stop = first + (2 * k + 1) * period
-        inside = [item for item in words if stop + earliest <= item["time"] <= stop + latest]
-        found.append(inside[0] if len(inside) == 1 else None)
-        k += 1
+    for item in sorted(words, key=lambda item: item["time"]):
+        k = np.floor((item["time"] - earliest - first) / period)
+        if k >= 1 and item["time"] <= first + k * period + latest:
+            found.append(item)
     return found

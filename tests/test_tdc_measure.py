@@ -281,21 +281,25 @@ def test_cal_reading_rejects_out_of_range():
         tm.cal_reading(-1)
 
 
-def test_ref_edges_finds_each_conversion_after_its_stop_edge():
+def test_cal_conversions_keep_dones_after_ref_edges():
     first, period = 0.5e-9, 3.2e-9
-    words = [dict(time=first + period + 0.35e-9, d=150), dict(time=first + 3 * period + 0.36e-9, d=162)]
-    found = tm.ref_edges(words, first, period, 0.3e-9, 0.9e-9)
+    words = [dict(time=first + 3 * period + 0.36e-9, d=162), dict(time=first + period + 0.35e-9, d=150)]
+    found = tm.cal_conversions(words, first, period, 0.3e-9, 0.9e-9)
     assert [item["d"] for item in found] == [150, 162]
 
 
-def test_ref_edges_ignores_a_done_after_a_start_edge():
+def test_cal_conversions_drop_dones_outside_the_window():
     first, period = 0.5e-9, 3.2e-9
-    words = [dict(time=first + 2 * period + 0.35e-9, d=10), dict(time=first + 3 * period + 0.4e-9, d=162)]
-    found = tm.ref_edges(words, first, period, 0.3e-9, 0.9e-9)
-    assert found[0] is None
-    assert found[1]["d"] == 162
+    words = [dict(time=first + 0.45e-9, d=3),                  # before the first stop candidate
+             dict(time=first + 2 * period + 1.5e-9, d=10),     # far from any edge
+             dict(time=first + 2 * period + 0.2e-9, d=11),     # too soon after its edge
+             dict(time=first + 2 * period + 0.5e-9, d=161)]
+    found = tm.cal_conversions(words, first, period, 0.3e-9, 0.9e-9)
+    assert [item["d"] for item in found] == [161]
 
 
-def test_ref_edges_rejects_a_bad_period():
+def test_cal_conversions_reject_a_bad_window():
     with pytest.raises(tm.MeasureError):
-        tm.ref_edges([], 0.5e-9, 0.0, 0.3e-9, 0.9e-9)
+        tm.cal_conversions([], 0.5e-9, 0.0, 0.3e-9, 0.9e-9)
+    with pytest.raises(tm.MeasureError):
+        tm.cal_conversions([], 0.5e-9, 3.2e-9, 0.9e-9, 0.3e-9)
