@@ -32,9 +32,9 @@ BEYOND = [3.6e-9]
 R11 = [2.5e-9, 3.2e-9]
 R11_FOLLOW = 0.4e-9
 CAL_FIRST = 0.5e-9                 # first rising edge of ref in the calibration run
-CAL_PERIODS = 1                    # reference periods after the first edge
+CAL_PERIODS = 2                    # reference periods after the first edge, one whole conversion in any phase
 DONE_DELAY = (0.3e-9, 0.9e-9)      # done rises this long after the stop edge
-TMAX = ["6p", "2p"]                # 50 steps a ring cycle at 20 ps; the second is a retry after a stall
+TMAX = ["5p", "2p"]                # 64 steps a ring cycle at 20 ps; the second is a retry after a stall
 
 bench = Bench("tdc")
 VDD = bench.vdd
@@ -225,8 +225,15 @@ def conversion_deck(name, setting, events, ics, stop, cal=False):
     driven = dict(ics, vdd=VDD, vdd_bias=VDD, en=VDD, ref=0.0, cal=VDD if cal else 0.0, up=0.0, dn=0.0, both=0.0)
     driven.update(dict(zip(CODE_PINS.split(), code_bits(setting))))
     # Start the sampler idle and armed, so that the first edge of ref starts a conversion
-    idle = {"started": 0.0, "startedb": VDD, "stopped": 0.0, "stoppedb": VDD, "armed": VDD, "armedb": 0.0,
-            "seen": 0.0, "seenb": VDD, "clear": 0.0}
+    idle = {"started": 0.0, "startedb": VDD, "started_s": 0.0, "stopped": 0.0, "stoppedb": VDD, "stopped_s": 0.0,
+            "armed": VDD, "armedb": 0.0, "arm_s": VDD, "stop_blocked": 0.0, "seen": 0.0, "seenb": VDD,
+            "seen_s": 0.0, "start": 0.0, "startb": VDD, "upor": 0.0, "upor_b": VDD, "bothb": VDD, "refb": VDD,
+            "calb": 0.0 if cal else VDD, "clear": 0.0, "clearb": VDD, "done_on": 0.0, "done_onb": VDD,
+            "done_off": 0.0}
+    for cell in ("stop", "start_b", "start_c", "stop_b", "stop_c", "done", "clear"):
+        idle[f"dly_{cell}_x"] = VDD
+    for node in ("stop_late", "start_b", "start_c", "stop_b", "stop_c"):
+        idle[node] = 0.0
     driven.update({f"xsample.{node}": value for node, value in idle.items()})
     lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in sorted(driven.items())))
     lines.append(".control")

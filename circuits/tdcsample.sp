@@ -105,14 +105,14 @@ NP_seen_qb_0 seen_qb_s0 seen_s vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agaus
 NP_seen_qb_1 seenb seen seen_qb_s0 vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_seen_qb_0 seenb seen_s vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_seen_qb_1 seenb seen vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
-NP_stop_sel_0 stop_sel_s0 calb vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
-NP_stop_sel_1 stop_sel_s0 both vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
-NP_stop_sel_2 bothb ref stop_sel_s0 vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
-NP_stop_sel_3 bothb seen stop_sel_s0 vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
-NN_stop_sel_0 bothb calb stop_sel_n0 vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
-NN_stop_sel_1 stop_sel_n0 both vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
-NN_stop_sel_2 bothb ref stop_sel_n1 vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
-NN_stop_sel_3 stop_sel_n1 seen vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
+NP_stop_sel_0 stop_sel_s0 calb vdd vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ passes a 40 ps both pulse at ss
+NP_stop_sel_1 stop_sel_s0 both vdd vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ passes a 40 ps both pulse at ss
+NP_stop_sel_2 bothb ref stop_sel_s0 vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ passes a 40 ps both pulse at ss
+NP_stop_sel_3 bothb seen stop_sel_s0 vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ passes a 40 ps both pulse at ss
+NN_stop_sel_0 bothb calb stop_sel_n0 vss nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ passes a 40 ps both pulse at ss
+NN_stop_sel_1 stop_sel_n0 both vss vss nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ passes a 40 ps both pulse at ss
+NN_stop_sel_2 bothb ref stop_sel_n1 vss nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ passes a 40 ps both pulse at ss
+NN_stop_sel_3 stop_sel_n1 seen vss vss nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)} $ passes a 40 ps both pulse at ss
 NP_stop_set_0 stop_set_s0 bothb vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_stop_set_1 stopped_s stop_blocked stop_set_s0 vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_stop_set_0 stopped_s bothb vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
@@ -133,37 +133,37 @@ NN_stopped_qb_1 stoppedb stopped vss vss nmos_rvt nfin=1 delvtrand={mismatch*aga
 NP_dly_stop_in dly_stop_x stopped vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_dly_stop_in dly_stop_x stopped vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_dly_stop_src stop_late psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ one replica fin of current
-NN_dly_stop_pd stop_late dly_stop_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the gate load fast
+NN_dly_stop_pd stop_late dly_stop_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the load fast
 C_dly_stop_late stop_late vss {0.12f*cscale}
 NP_dly_start_b_in dly_start_b_x started vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_dly_start_b_in dly_start_b_x started vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_dly_start_b_src start_b psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ one replica fin of current
-NN_dly_start_b_pd start_b dly_start_b_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the gate load fast
+NN_dly_start_b_pd start_b dly_start_b_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the load fast
 C_dly_start_b start_b vss {0.67f*cscale}
 NP_dly_start_c_in dly_start_c_x start_b vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_dly_start_c_in dly_start_c_x start_b vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_dly_start_c_src start_c psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ one replica fin of current
-NN_dly_start_c_pd start_c dly_start_c_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the gate load fast
+NN_dly_start_c_pd start_c dly_start_c_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the load fast
 C_dly_start_c start_c vss {0.77f*cscale}
 NP_dly_stop_b_in dly_stop_b_x stop_late vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_dly_stop_b_in dly_stop_b_x stop_late vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_dly_stop_b_src stop_b psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ one replica fin of current
-NN_dly_stop_b_pd stop_b dly_stop_b_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the gate load fast
+NN_dly_stop_b_pd stop_b dly_stop_b_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the load fast
 C_dly_stop_b stop_b vss {0.67f*cscale}
 NP_dly_stop_c_in dly_stop_c_x stop_b vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_dly_stop_c_in dly_stop_c_x stop_b vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_dly_stop_c_src stop_c psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ one replica fin of current
-NN_dly_stop_c_pd stop_c dly_stop_c_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the gate load fast
+NN_dly_stop_c_pd stop_c dly_stop_c_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the load fast
 C_dly_stop_c stop_c vss {0.77f*cscale}
 NP_dly_done_in dly_done_x stop_c vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_dly_done_in dly_done_x stop_c vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_dly_done_src done_on psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ one replica fin of current
-NN_dly_done_pd done_on dly_done_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the gate load fast
+NN_dly_done_pd done_on dly_done_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the load fast
 C_dly_done_on done_on vss {0.55f*cscale}
 NP_dly_clear_in dly_clear_x done_on vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NN_dly_clear_in dly_clear_x done_on vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ logic, minimum
 NP_dly_clear_src done_off psrc vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)} $ one replica fin of current
-NN_dly_clear_pd done_off dly_clear_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the gate load fast
+NN_dly_clear_pd done_off dly_clear_x vss vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)} $ discharges the load fast
 C_dly_done_off done_off vss {1.05f*cscale}
 
 * Make done and clear
