@@ -259,14 +259,15 @@ def schedule(intervals, start=0.5e-9):
 
 def r11_schedule(start):
     """Each case is a conversion near the capture window and a start one reference period
-    later. That start is expected to be ignored, so the next case follows its stop closely."""
+    later. That start is ignored when the sampler is still busy and converted when it has
+    re-armed, so the next case waits for the follow-up's own conversion."""
     cases, events, first = [], [], start
     for interval in R11:
         follow = max(first + T_REF, first + interval + PFD_RESET + 2 * EDGE + 0.05e-9)
         events += [(first, interval), (follow, R11_FOLLOW)]
         cases.append(dict(first_time=first, interval=interval, follow_time=follow,
                           follow_interval=R11_FOLLOW))
-        first = max(follow + R11_FOLLOW + PFD_RESET + 2 * EDGE + 0.15e-9, first + interval + SLOT)
+        first = follow + R11_FOLLOW + SLOT
     return cases, events, first + SLOT
 
 
