@@ -34,7 +34,7 @@ R11_FOLLOW = 0.4e-9
 CAL_FIRST = 0.5e-9                 # first rising edge of ref in the calibration run
 CAL_PERIODS = 2                    # reference periods after the first edge, one whole conversion in any phase
 DONE_DELAY = (0.3e-9, 0.9e-9)      # done rises this long after the stop edge
-TMAX = ["5p", "2p"]                # 64 steps a ring cycle at 20 ps; the second is a retry after a stall
+TMAX = ["5p", "3p", "2p"]          # 64 steps a ring cycle at 20 ps; the others are retries after a stall
 
 bench = Bench("tdc")
 VDD = bench.vdd
