@@ -225,17 +225,6 @@ def conversion_deck(name, setting, events, ics, stop, cal=False):
     # Start every driven node at its source value, so that uic does not kick the bias through its capacitors
     driven = dict(ics, vdd=VDD, vdd_bias=VDD, en=VDD, ref=0.0, cal=VDD if cal else 0.0, up=0.0, dn=0.0, both=0.0)
     driven.update(dict(zip(CODE_PINS.split(), code_bits(setting))))
-    # Start the sampler idle and armed, so that the first edge of ref starts a conversion
-    idle = {"started": 0.0, "startedb": VDD, "started_s": 0.0, "stopped": 0.0, "stoppedb": VDD, "stopped_s": 0.0,
-            "armed": VDD, "armedb": 0.0, "arm_s": VDD, "stop_blocked": 0.0, "seen": 0.0, "seenb": VDD,
-            "seen_s": 0.0, "start": 0.0, "startb": VDD, "upor": 0.0, "upor_b": VDD, "bothb": VDD, "refb": VDD,
-            "calb": 0.0 if cal else VDD, "clear": 0.0, "clearb": VDD, "done_on": 0.0, "done_onb": VDD,
-            "done_off": 0.0}
-    for cell in ("stop", "start_b", "start_c", "stop_b", "stop_c", "done", "clear"):
-        idle[f"dly_{cell}_x"] = VDD
-    for node in ("stop_late", "start_b", "start_c", "stop_b", "stop_c"):
-        idle[node] = 0.0
-    driven.update({f"xsample.{node}": value for node, value in idle.items()})
     lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in sorted(driven.items())))
     lines.append(".control")
     lines.append("set num_threads=1")
