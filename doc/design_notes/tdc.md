@@ -13,7 +13,7 @@ The source current is set in two parts, a coarse range and a fine trim.
 | range[1:0] | 0, 1, 2, 3 | 1, 2, 4 and 5 units of the ptdc reference |
 | trim[4:0] | 0 to 31 | 23 + trim DAC fins, 0.59 to 1.38 of mid-code |
 
-The range adds unit stacks of the ptdc contract in parallel into the NMOS diode nref (one stack for range0, three for range1). Each added stack has a PMOS switch at its top, driven by the inverted range bit, so no switch sits between a stack and nref. A binary NMOS DAC with a fixed part of 23 fins and switched branches of 1, 2, 4, 8 and 16 fins mirrors nref into the PMOS diode of pstarve (10 fins), and the stage sources (8 fins) run at 0.8 of the DAC current. One trim code moves the current by 1/(23 + trim) of its value, at most 4.3 %, so adjacent codes differ by less than 5 % at every range. The current spans 11.7 from range 0 and trim 0 to range 3 and trim 31 by design. At the top of range 3 the DAC leaves saturation, so range 3 gives only 5 to 14 % more than range 2 at trim 31.
+The range adds unit stacks of the ptdc contract in parallel into the NMOS diode nref (one stack for range0, three for range1). Each added stack has a PMOS switch at its top, driven by the inverted range bit, so no switch sits between a stack and nref. A binary NMOS DAC with a fixed part of 23 fins and switched branches of 1, 2, 4, 8 and 16 fins mirrors nref into the PMOS diode of pstarve (10 fins), and the stage sources (8 fins) run at 0.8 of the DAC current. One trim code moves the current by 1/(23 + trim) of its value, at most 4.3 %, so adjacent codes differ by less than 5 % at every range. The current spans 11.7 from range 0 and trim 0 to range 3 and trim 31 by design. At the top of range 3 the DAC leaves saturation, so at trim 31 range 3 gives a step only 11 to 15 % shorter than range 2, and the ring-only step spans 5.0 to 6.6 between the slowest and the fastest codes (tdc bench, ring runs, schematic).
 
 While en is low, an NMOS grounds nref, so the DAC and the sources turn off, and a PMOS holds p0 high so that the ring restarts from an unequal state. The node p7 also drives the counter clock inverter in tdcsample, and every other ring node carries a 0.11 fF capacitor that stands in for its gate (the input charge of a 1-fin inverter from 0 to 0.7 V at tt).
 
@@ -54,12 +54,12 @@ The ring runs faster while no bank is clocked and slower while both are, because
 
 ## Testbench
 
-The bench benches/tdc.py runs through `signoff sim` with the TDC cells and circuits/bias.sp, and it includes tdcsample from circuits/ when the cell list leaves it out. It uses scripts/benchlib.py and runs its decks one after another, each with a maximum step of 6 ps (50 steps of a 320 ps ring cycle) and once more at 2 ps after a time-step stall.
+The bench benches/tdc.py runs through `signoff sim` with the TDC cells and circuits/bias.sp, and it includes tdcsample from circuits/ when the cell list leaves it out. It uses scripts/benchlib.py and runs its decks one after another, each with a maximum step of 5 ps (64 steps of a 320 ps ring cycle), and it repeats a deck that stalls on a time step at 3 ps and then at 2 ps. The enable line en is driven through 1 kohm.
 
 1. Ring only, with loads that stand in for the sampler: trim 31 at each range, then range 0 at trim 0. The chosen range is the first from the slow end whose step is 3.2 ns / 152 or shorter.
 2. Ring only at that range: trim 0, 8, 16, 24 and 31, then the two codes around the interpolated crossing. The chosen trim is the first code from the slow end that reaches the same step.
-3. Calibration mode at the chosen codes, ref at 312.5 MHz. The sampler latches start idle and armed through `.ic`, so the first edge of ref starts the conversion and the second stops it.
-4. One conversion transient: a sweep (every step from -2 to +2, then ±1.6 ns and 3.6 ns) and the R11 cases (2.5 and 3.2 ns, each followed by a start one reference period later). UP, DN and both come from PWL sources through 50 ohm with 20 ps edges, and both is the AND of UP and DN with the PFD reset 40 ps later.
+3. Calibration mode at the chosen codes, ref at 312.5 MHz for two periods after its first edge. The sampler latches start in an arbitrary state, so the first edge of ref can start or stop a conversion. The run is long enough for one whole conversion in either phase, and the bench reports the last one.
+4. One conversion transient: a sweep (every step from -2 to +2, then ±1.6 ns and 3.6 ns) and the R11 cases (2.5 and 3.2 ns, each followed by a start one reference period later, and the next case only after that start's own conversion could have ended). UP, DN and both come from PWL sources through 50 ohm with 20 ps edges, and both is the AND of UP and DN with the PFD reset 40 ps later.
 
 Every net between blocks carries 1 fF. The raw word is read at each rising edge of done and decoded by build/logic/tdc_decode_cli. Each conversion belongs to the latest stop edge that lies between 0.3 and 0.9 ns before its done edge.
 
@@ -79,3 +79,40 @@ Every net between blocks carries 1 fF. The raw word is read at each rising edge 
 | power_uw | supply power of tdcring and tdcsample during the conversion transient |
 
 RESULTS_PLACEHOLDER
+
+## Device count
+
+| Subcircuit | Devices |
+|---|---|
+| tdcring | 78 |
+| tdcsample, own devices | 212 |
+| saff (17 in tdcsample) | 14 |
+| tspc_dff (28 in tdcsample) | 9 |
+| tdcsample with leaf cells | 702 |
+| tdcring and tdcsample | 780 |
+
+The total is above the budget of about 650 devices. The largest parts are the 28 TSPC flip-flops (252 devices: 24 counter samples and the counter) and the 17 SAFFs (238 devices), which the interface fixes. The range added 12 devices to the ring and 10 to the sampler's replica, and the calibration mode added 34 to the sampler. The MOS gate loads that were removed (15 in the ring, 7 in the sampler) are now capacitors.
+
+## Design failures
+
+The first ring starved each stage with a PMOS and an NMOS device on local rails, with standard inverters between them. At 20 ps the inverters limited the edges, so the step changed only from 26.8 to 18.7 ps over the trim range, and at a fixed bias current the step moved by 1.6 times between ss and ff (ring test, schematic). The pseudo-NMOS stage with a current-source pull-up fixed both.
+
+The first counter rippled through four TSPC stages, and its top bit settled 120 ps (six steps) after the wrap, beyond the five steps at which sample B is taken (first sampler test, tt, schematic). A synchronous counter with pass-gate XORs now settles about 50 ps after the wrap.
+
+The first delay cells were three times too short, so sample B fell before the counter had settled and a 300 ps interval decoded as 29 steps (first sampler test, tt, schematic). The cell loads were resized to give 5 and 10 steps.
+
+The first stop gate required the started latch, which sets about 55 ps after start. With equal UP and DN edges both was already falling by then, so the stop was lost, the next stop completed the conversion and a 20 ps interval decoded as 56 steps (tdc bench, tt, schematic). The stop is now accepted while started or armed is set.
+
+The sign SAFF first compared up with a mid-supply divider. The input pair at half supply resolved so slowly that an up edge 30 ps after dn still won, and a -20 ps interval read as positive (tdc bench, tt, schematic). Comparing up with its complement, both delayed by inverters, moved the decision to within 2 ps of equal edges (arbiter test, tt, schematic).
+
+The first ring could not be calibrated at ss, 0.665 V and -40 C: it gave 55 ps at trim 31 (ring test, schematic). With an ideal current source in place of the DAC, the same stages gave the same step at slow and cold as at fast and hot on low supply for the same current (29.0 and 28.6 ps at 25 uA, ring test, schematic), and the ptdc unit current is 6.8 uA and 7.2 uA at the two crossings. The spread came from the DAC, whose output devices left saturation when the 4-fin PMOS diode pulled pstarve down to about 0.19 V. The range now scales the reference into a 16-fin NMOS diode, and a 10-fin PMOS diode feeds 8-fin sources, which keeps pstarve at 0.30 V or more at range 0 and trim 0 at both crossings (ring test operating point, schematic).
+
+The first version of the range put the enable switch in series between the reference stacks and nref. With four or five stacks on, that NMOS switch ran out of gate drive (its drain rose to 0.6 V at tt), and range 2 gave hardly more current than range 1 (bias test, tt, schematic). Enable now grounds nref through its own NMOS instead.
+
+The MOS gate loads of the ring (one dummy NMOS per node) and of the sampler's delay cells had drain, source and body on vss. The whole transistor loop stalled at ff at 21.3 ns with a singular matrix at the internal node of one such dummy (loop bench, ff, schematic). Capacitors now stand in for them, and the delay capacitors were sized from the old loads and then halved after the first calibration run showed done 0.96 ns after the stop edge (tdc bench, tt, schematic).
+
+The calibration stop select first used minimum devices. At ss a 40 ps both pulse did not pull its output low, so no stop was accepted and the sweep gave no conversion at all (tdc bench, ss, schematic). The select devices are now 2 fins.
+
+The bench first ran its conversion deck with a maximum step of 6 ps, and at tt it stopped at 5.1 ns on a time step too small at the node xbias.enb (tdc bench, tt, schematic). At 5 ps the conversion decks then stalled at ff, 0.6 to 0.8 ns into the run, first at xbias.enb and, with en driven through 1 kohm, at en (tdc bench, ff, schematic). The retries at smaller steps overran the bench's time limit. The bench had set the sampler latches idle and armed through `.ic`, and without those initial values the same deck ran past the stall at 5 ps (1.5 ns test run, ff, schematic). The bench now leaves the latches to settle on their own.
+
+The R11 cases first let the next case start 0.2 ns after the stop of the follow-up start, on the assumption that the follow-up is always ignored. At fast and hot on low supply the sampler re-armed within 0.7 ns of the 2.5 ns stop, converted the follow-up correctly (20 steps) and was still busy when the next case started, so that case was lost (tdc bench, ff, 0.665 V, 125 C, schematic). The next case now waits for the follow-up's own conversion.
