@@ -78,7 +78,38 @@ Every net between blocks carries 1 fF. The raw word is read at each rising edge 
 | missing_conversions, extra_conversions | sweep intervals without exactly one conversion, and conversions that belong to no stop edge |
 | power_uw | supply power of tdcring and tdcsample during the conversion transient |
 
-RESULTS_PLACEHOLDER
+## Results
+
+All figures are schematic and come from benches/tdc.py with circuits/bias.sp through `signoff sim`. The ring steps come from the ring-only runs, cal_steps from the calibration run, and every other figure from the conversion run at the chosen codes. The runs differ in bench revision, as the column notes say.
+
+| Figure | tt | ss | ff | ss, -40 C | ff, 0.665 V, 125 C |
+|---|---|---|---|---|---|
+| tdc_range | 1 | 2 | 1 | 2 | 1 |
+| tdc_trim | 21 | 11 | 13 | 16 | 11 |
+| cal_steps | 157 | 156 | 158 | 158 | 158 |
+| ring_step_ps | 20.964 | 20.917 | 20.712 | 20.649 | 20.603 |
+| ring_step_slowest_ps | 59.335 | 72.800 | 48.013 | 92.106 | 44.524 |
+| ring_step_fastest_ps | 10.474 | 13.464 | 8.572 | 13.928 | 8.946 |
+| lsb_ps | 20.505 | 20.651 | 20.343 | 20.505 | 20.218 |
+| offset_steps | -0.011 | 0.008 | 1.127 | 0.989 | -0.050 |
+| range_ns | 3.600 | 3.600 | 3.600 | 3.600 | 3.600 |
+| sign_errors | 0 | 0 | 0 | 0 | 0 |
+| near_zero_max_steps | 1.045 | 1.026 | 0.964 | 1.014 | 0.894 |
+| r11_errors | 0 | 0 | 0 | 0 | 0 |
+| missing_conversions | 0 | 0 | 0 | 0 | 0 |
+| extra_conversions | 0 | 0 | 0 | 0 | 0 |
+| power_uw | 358.1 | 330.5 | 423.0 | 332.7 | 337.2 |
+| ngspice CPU (minutes) | 3.62 | 5.24 | 6.65 | 6.20 | 6.17 |
+| wall time (m:s) | 3:39 | 5:43 | 6:41 | 7:03 | 7:00 |
+
+The columns tt and ff come from the last bench revision (no initial latch state, en through 1 kohm, retries at 3 and 2 ps). At ff every deck but the first ring run stalled at 5 ps and finished at 3 ps. The column ss ran with the sampler latches set idle through `.ic` and en through 1 kohm. Both crossings ran with the latches set idle, en driven directly and a retry at 2 ps only. Those revisions differ only in the start of the conversion decks and in the retry steps. The wall times were taken on a machine shared with other simulations.
+
+Every corner calibrates to a step between 20.6 and 21.0 ps on the ring alone and reads 156 to 158 steps for one reference period in calibration mode, inside 152 to 168. Slow and cold needs range 2 and trim 16, with range 3 still 1.5 times faster than 20 ps. Fast and hot on low supply needs range 1 and trim 11, with range 0 at trim 0 still 2.2 times slower than 20 ps. At ff range 1 and trim 13 were chosen. The stop delay is between one and two steps, so offset_steps lies between -0.1 and 1.2 and equal edges read as d = 2.
+
+## Crossings
+
+The bench also ran at the crossings of the specification's ranges (ss at -40 C and ff at 0.665 V and 125 C, the last two columns above). Both pass the step and range limits of the specification. The slow and cold crossing failed with the first cut (55 ps at its top trim code).
+
 
 ## Device count
 
@@ -113,6 +144,6 @@ The MOS gate loads of the ring (one dummy NMOS per node) and of the sampler's de
 
 The calibration stop select first used minimum devices. At ss a 40 ps both pulse did not pull its output low, so no stop was accepted and the sweep gave no conversion at all (tdc bench, ss, schematic). The select devices are now 2 fins.
 
-The bench first ran its conversion deck with a maximum step of 6 ps, and at tt it stopped at 5.1 ns on a time step too small at the node xbias.enb (tdc bench, tt, schematic). At 5 ps the conversion decks then stalled at ff, 0.6 to 0.8 ns into the run, first at xbias.enb and, with en driven through 1 kohm, at en (tdc bench, ff, schematic). The retries at smaller steps overran the bench's time limit. The bench had set the sampler latches idle and armed through `.ic`, and without those initial values the same deck ran past the stall at 5 ps (1.5 ns test run, ff, schematic). The bench now leaves the latches to settle on their own.
+The bench first ran its conversion deck with a maximum step of 6 ps, and at tt it stopped at 5.1 ns on a time step too small at the node xbias.enb (tdc bench, tt, schematic). At 5 ps the conversion decks then stalled at ff, 0.6 to 0.8 ns into the run, first at xbias.enb and, with en driven through 1 kohm, at en (tdc bench, ff, schematic). With a retry at 2 ps only, one ff run overran the bench's limit of 10 minutes. Leaving the sampler latches without initial values only moved the stall to 1.8 ns, and the ring-only deck stalled at 5 ps as well (tdc bench, ff, schematic). The cause is not found. The bench now retries at 3 ps before 2 ps, and ff finished in 6.65 CPU minutes.
 
 The R11 cases first let the next case start 0.2 ns after the stop of the follow-up start, on the assumption that the follow-up is always ignored. At fast and hot on low supply the sampler re-armed within 0.7 ns of the 2.5 ns stop, converted the follow-up correctly (20 steps) and was still busy when the next case started, so that case was lost (tdc bench, ff, 0.665 V, 125 C, schematic). The next case now waits for the follow-up's own conversion.
