@@ -23,14 +23,14 @@ Start is OR(up, dn) and is accepted only on a rising edge while the sampler is a
 
 A replica delay cell is an inverter followed by a pseudo-NMOS stage whose PMOS source sits on a replica of the ring bias (same reference stacks, range switches, DAC and diode, driven by the same range and trim bits). Its rising edge is a constant-current ramp of one source fin into a capacitor, so it tracks the calibrated step at every range, and its falling edge is fast, so the sampler clears quickly. The cells set the timing below, where E is the sampling instant of a bank.
 
-| Event | Time at tt |
+| Event | Time |
 |---|---|
-| stop bank sample | 2 steps after the start bank would sample the same edge |
+| stop bank sample | one to two steps after the start bank would sample the same edge (nominally 2) |
 | sample B | E + 5 steps |
 | sample C | E + 10 steps |
-| done rises | about 0.5 ns after the stop edge |
+| done rises | 0.3 to 0.9 ns after the stop edge at every corner run |
 | done falls, clear starts | about 120 ps later |
-| armed again | about 0.85 ns after the stop edge, once start is low |
+| armed again | once the clear has ended and start is low |
 
 The end of done clears both latches. The sampler re-arms only once start is low and the clear has ended, so a start that rises while the sampler is busy is ignored together with its stop (design review R11).
 
