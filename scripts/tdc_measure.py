@@ -159,3 +159,39 @@ def r11_errors(cases, lsb, offset, tolerance=2.0):
             if abs(follow[0]["mag"] - expected) > tolerance:
                 errors += 1
     return errors
+
+
+def slowest_reaching(steps, longest):
+    """First key, from the slow end, whose step is no longer than longest; steps maps a code
+    (a range or a trim code, higher is faster) to a step in seconds. None if none reaches."""
+    if not steps:
+        raise MeasureError("no code was measured")
+    for code in sorted(steps):
+        step = steps[code]
+        if not np.isfinite(step) or step <= 0:
+            raise MeasureError(f"bad step at code {code}: {step}")
+    for code in sorted(steps):
+        if steps[code] <= longest:
+            return code
+    return None
+
+
+def cal_reading(d):
+    """Raw difference the logic reads in calibration, (stop - start - 2) mod 256."""
+    if not 0 <= int(d) < 256:
+        raise MeasureError(f"difference {d} is outside 0 to 255")
+    return (int(d) - 2) % 256
+
+
+def cal_conversions(words, first, period, earliest, latest):
+    """Cal conversions in time order: decoded items whose done edge lies between earliest and
+    latest after a rising edge of ref (first + k period, k of one or more). Which edges stop a
+    conversion depends on the sampler's state when cal rose, so every edge is a candidate."""
+    if period <= 0 or latest <= earliest or latest >= period:
+        raise MeasureError("bad reference period or done window")
+    found = []
+    for item in sorted(words, key=lambda item: item["time"]):
+        k = np.floor((item["time"] - earliest - first) / period)
+        if k >= 1 and item["time"] <= first + k * period + latest:
+            found.append(item)
+    return found
