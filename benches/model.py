@@ -173,21 +173,18 @@ def model_figures(bench, params, binary):
     return figures, checks
 
 
-def step_bench(bench, params, binary, checks):
-    """Transistor loop from lock with a 100 ps reference step, against the model."""
+def step_bench(bench, params, binary):
+    """Transistor loop from lock with a 100 ps reference step, against the model at the same codes."""
     import loopdeck
-    if 16 not in checks:
-        raise compare.CompareError("the logic raised no lock flag at N = 16, so there are no codes to step from")
-    codes, alpha, beta = checks[16]
-    preset = {"band": codes["band"], "irange": codes["irange"], "dac": codes["dac"], "kp": codes["kp"],
-              "ki": codes["ki"], "div_sel": measure.DIV_SEL[16], "tdc_range": codes["tdc_range"],
-              "tdc_trim": codes["tdc_trim"]}
+    result = loopdeck.step_run(bench, step=STEP_PS * 1e-12, before=BEFORE, after=AFTER)
+    transistor, preset = read_step_result(result)
+    n = {value: key for key, value in measure.DIV_SEL.items()}[preset["div_sel"]]
     bench.log(f"transistor step run from {preset}")
-    result = loopdeck.step_run(bench, preset, step_ps=STEP_PS, cycles_before=BEFORE, cycles_after=AFTER)
-    transistor = read_step_result(result)
 
-    # run the model with the same codes, except a DAC code that puts its own ICO in lock
-    report = settled_run(bench, binary, params, 16, codes, "step_n16", STEP_PS, SETTLE_CYCLES)
+    # run the model at the same codes, except a DAC code that puts its own ICO at the target
+    codes = dict(preset)
+    codes["dac"] = int(round(fit.solve_code(params["ico"], preset["irange"], preset["band"], n * eq.F_REF)))
+    report = settled_run(bench, binary, params, n, codes, f"step_n{n}", STEP_PS, SETTLE_CYCLES)
     cycles, errors, dacs = sim.per_cycle(report)
     model_cycles = cycles - SETTLE_CYCLES + BEFORE
     gap, cycle = compare.step_error_pct((model_cycles, errors), (transistor["cycle"], transistor["error_ps"]),
@@ -200,7 +197,9 @@ def step_bench(bench, params, binary, checks):
         transistor_error = transistor["error_ps"][transistor["cycle"] == c]
         bench.log(f"  cycle {index:+3d}: transistors {transistor_error[0]:8.2f} ps, DAC {transistor_dac[index]:+6.1f}; "
                   f"model {model_error[0]:8.2f} ps, DAC {model_dac[index]:+6.1f}")
-    with open(os.path.join(bench.folder, "step_cycles.csv"), "w") as handle:
+
+    # keep clear of the loop deck's own step_cycles.csv in the same folder
+    with open(os.path.join(bench.folder, "step_compare.csv"), "w") as handle:
         handle.write("cycle,model_error_ps,model_dac,transistor_error_ps,transistor_dac\n")
         for c in range(AFTER + BEFORE):
             m = errors[model_cycles == c]
@@ -214,16 +213,22 @@ def step_bench(bench, params, binary, checks):
 
 
 def read_step_result(result):
-    """Per-cycle arrays of the transistor step run, in ps and DAC codes."""
+    """Per-cycle arrays of the transistor step run in ps and DAC codes, and the codes it ran at."""
     try:
-        errors = np.asarray(result["phase_errors"], dtype=float) * 1e12
-        codes = np.asarray(result["dac_codes"], dtype=float)
+        errors = np.asarray(result["errors"], dtype=float) * 1e12
+        codes = np.asarray(result["codes"], dtype=float)
+        preset = {name: int(result["preset"][name])
+                  for name in ("band", "irange", "dac", "kp", "ki", "div_sel", "tdc_range", "tdc_trim")}
+        before = int(result.get("before", BEFORE))
     except (KeyError, TypeError, ValueError) as error:
         raise compare.CompareError(f"the transistor step run gave no usable result: {error}") from error
     if errors.shape != codes.shape or errors.size < BEFORE + AFTER:
         raise compare.CompareError(f"the transistor step run gave {errors.size} cycles, need {BEFORE + AFTER}")
-    return {"cycle": np.arange(errors.size), "error_ps": errors, "dac": codes}
-
+    if before != BEFORE:
+        raise compare.CompareError(f"the transistor step starts at cycle {before}, not {BEFORE}")
+    if preset["div_sel"] not in measure.DIV_SEL.values():
+        raise compare.CompareError(f"the transistor step run has div_sel {preset['div_sel']}")
+    return {"cycle": np.arange(errors.size), "error_ps": errors, "dac": codes}, preset
 
 
 def main(argv):
@@ -246,9 +251,9 @@ def main(argv):
 
     # run the models around the logic
     binary = sim.build(os.path.join(bench.folder, "vmodel"), log=bench.log)
-    figures, checks = model_figures(bench, params, binary)
+    figures, _ = model_figures(bench, params, binary)
     if mode == "step":
-        figures.update(step_bench(bench, params, binary, checks))
+        figures.update(step_bench(bench, params, binary))
 
     figures["ico_fit_held_out_pct"] = ico["held_out_pct"]
     figures["ring_fit_held_out_pct"] = params["ring"]["held_out_pct"]

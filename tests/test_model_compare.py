@@ -75,18 +75,38 @@ def test_dac_movement_from_the_cycle_before():
         compare.dac_movement(np.arange(3, 6), [501, 503, 506], 3)
 
 
+PRESET = {"manual": 1, "band": 9, "irange": 4, "dac": 470, "kp": 14, "ki": 7, "div_sel": 2, "tdc_range": 0,
+          "tdc_trim": 20}
+
+
 def test_transistor_step_result_is_read_in_ps():
-    print("synthetic step_run result in seconds, and a garbled one")
+    print("synthetic step_run result in seconds with its preset, then cut, garbled and misplaced ones")
     bench = bench_module()
     _, errors = trajectory()
-    result = {"ref_edges": np.arange(16) * 3.2e-9, "phase_errors": errors * 1e-12, "dac_codes": np.full(16, 480.0)}
-    read = bench.read_step_result(result)
+    result = {"ref_edges": np.arange(16) * 3.2e-9, "errors": errors * 1e-12, "codes": np.full(16, 480.0),
+              "preset": PRESET, "step": 100e-12, "before": 3}
+    read, preset = bench.read_step_result(result)
     assert read["error_ps"][3] == pytest.approx(-100.0)
+    assert read["error_ps"][2] == pytest.approx(0.0)
     assert list(read["cycle"][:3]) == [0, 1, 2]
-    with pytest.raises(compare.CompareError):
-        bench.read_step_result({"phase_errors": errors[:5] * 1e-12, "dac_codes": np.zeros(5)})
-    with pytest.raises(compare.CompareError):
-        bench.read_step_result({"dac_codes": np.zeros(16)})
+    assert preset["band"] == 9 and preset["ki"] == 7 and preset["div_sel"] == 2
+    for broken in (dict(result, errors=errors[:5] * 1e-12, codes=np.zeros(5)),
+                   {key: value for key, value in result.items() if key != "errors"},
+                   {key: value for key, value in result.items() if key != "preset"},
+                   dict(result, preset={key: value for key, value in PRESET.items() if key != "ki"}),
+                   dict(result, before=4),
+                   dict(result, preset=dict(PRESET, div_sel=3))):
+        with pytest.raises(compare.CompareError):
+            bench.read_step_result(broken)
+
+
+def test_step_run_takes_the_bench_arguments():
+    print("the loop deck's step_run accepts the step, the cycles before it and the cycles after it")
+    import inspect
+    import loopdeck
+    names = list(inspect.signature(loopdeck.step_run).parameters)
+    assert names[0] == "bench"
+    assert {"step", "before", "after"} <= set(names)
 
 
 def test_model_output_is_parsed():

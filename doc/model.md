@@ -11,7 +11,7 @@ signoff sim signoff/lanclk.toml model --corner tt
 signoff sim signoff/lanclk.toml step --corner tt
 ```
 
-and the parameter files that the logic bench reads (it runs without corners) with `make model-params`, which runs the model bench at tt, ss and ff, one corner after the other, and writes tests/cases/model_params_{tt,ss,ff}.args. Each file holds one plusarg a line after a generated-file header. `python3 model/plot_step.py STEP_CSV PNG` draws the step comparison from the step bench's step_cycles.csv.
+and the parameter files that the logic bench reads (it runs without corners) with `make model-params`, which runs the model bench at tt, ss and ff, one corner after the other, and writes tests/cases/model_params_{tt,ss,ff}.args. Each file holds one plusarg a line after a generated-file header. `python3 model/plot_step.py STEP_CSV PNG` draws the step comparison from the step bench's step_compare.csv.
 
 ## Block measurements
 
@@ -87,16 +87,17 @@ The bench checks the equations against the time-domain model at N = 16. It settl
 | bias_settle_ns | both | measured bias settling, which the sequencer's bias wait must cover twice |
 | spice_cpu_minutes, cpu_minutes, wall_minutes | both | cost of the block runs and of the whole bench |
 
-step_error_pct is the largest per-cycle difference between the model's and the transistors' phase-error trajectories over the 13 cycles that start with the step, as a percentage of 100 ps. Each trajectory is measured from its own mean over the three cycles before the step, so a static phase offset of either loop does not count. The transistor run starts in lock at the trim's codes for N = 16, and the model runs at the same band, irange, kp, ki and TDC trim with the DAC code that puts its own ICO in lock.
+step_error_pct is the largest per-cycle difference between the model's and the transistors' phase-error trajectories over the 13 cycles that start with the step, as a percentage of 100 ps. Each trajectory is measured from its own mean over the three cycles before the step, so a static phase offset of either loop does not count. The transistor run starts in lock at the codes that the loop deck chooses itself for N = 16, and the model runs at the same band, irange, kp, ki and TDC range and trim, with the DAC code that puts its own ICO at 5.0 GHz.
 
-The transistor run comes from `step_run(bench, preset, step_ps=100, cycles_before=3, cycles_after=13)` in scripts/loopdeck.py. The bench passes the preset (band, irange, dac, kp, ki, div_sel, tdc_range, tdc_trim) and reads back a mapping with these entries, one value a reference cycle:
+The transistor run comes from `step_run(bench, step=100e-12, before=3, after=13)` in scripts/loopdeck.py. The bench reads back these entries, one value a reference cycle where a unit is given:
 
 | Entry | Unit | Meaning |
 |---|---|---|
-| ref_edges | s | reference edge times |
-| phase_errors | s | feedback edge minus reference edge (positive when the feedback is late) |
-| dac_codes | code | DAC code at each reference edge |
+| errors | s | feedback edge minus reference edge (positive when the feedback is late, so the step reads about -100 ps) |
+| codes | code | DAC code at each reference edge |
+| preset | | band, irange, dac, kp, ki, div_sel, tdc_range and tdc_trim of the run |
+| before | cycle | index of the first reference edge that carries the step (3) |
 
-Index cycles_before is the first cycle whose reference edge carries the step. The bench writes step_cycles.csv with both trajectories, which model/plot_step.py turns into the comparison plot.
+The loop deck writes its own step_cycles.csv, so the bench writes both trajectories to step_compare.csv, which model/plot_step.py turns into the comparison plot.
 
 The gains behind the bandwidth and peaking rows are the logic's own. kp is read from the logic's kp output and ki from its KI register (offset 0x18) over APB, 64 cycles after the lock flag, together with the band, irange, DAC code and TDC range and trim on the last feedback edge. When the logic raises no lock flag within 1500 reference cycles at some N, or the KI read is refused, the bench prints no loop figures for that N and logs why, and the rows stay without a figure.
