@@ -14,7 +14,7 @@ RING_NODES = [f"op{k}" for k in range(4)] + [f"on{k}" for k in range(4)]
 TDC_NODES = [f"p{k}" for k in range(8)] + [f"n{k}" for k in range(8)]
 SETTLE = 2.2e-9
 OSC_STOP = 3.8e-9
-RING_WINDOW = 1.2e-9
+RING_WINDOW = 2.0e-9
 RING_SETTLE = 0.3e-9
 EDGE = 20e-12
 

@@ -23,3 +23,5 @@ The model bench (benches/model.py) measures the blocks at the corner in short sc
 **Sign taken before the late edge was recorded.** The first version of the arbiter offset compared the UP and DN edge times on the rising edge of both, which comes at the same instant as the later of the two. The process that records that edge could run after the comparison, so a 100 ps DN lead read as UP first. The sign is now taken after the two-step stop delay, when both times are in. A flag marks the pending sign, because Verilator has no unknown value to mark it with.
 
 **Sign conversions too close together at ss.** With conversions 1.05 ns apart the sampler at ss gave no done for four of ten conversions, because it had not rearmed. The sign deck now spaces them 1.6 ns apart, where every conversion at ss gave its done.
+
+**Ring window too short for range 0.** With the coarse range in the ring, range 0 at trim 0 runs at about 48 ps a step at ff (a half period near 0.39 ns), so the 0.9 ns left of a 1.2 ns window after settling held only two crossings and the ring read as stopped. Each ring setting now runs 2.0 ns.
