@@ -88,7 +88,7 @@ def unreachable_scale(params, ratio, fast):
 
 def ring_scale(params, fast):
     """Ring rate factor that no range and trim can calibrate."""
-    period = 1 / REFERENCE_HZ / 2
+    period = 1 / REFERENCE_HZ
     rates = [params[f"tdc_rate{code}"] for code in range(4)]
     if fast:
         return 200 / (period * min(rates))
@@ -141,6 +141,10 @@ def plan():
     for n_sel in range(3):
         runs.append((f"swing_tt_n{8 + 4 * n_sel}", "tt", {"case": "swing", "n_sel": n_sel}, {}))
     runs.append(("swing_ss_midway_n16", "ss", {"case": "swing", "n_sel": 2},
+                 {"ico_scale": midway_scale(corners["ss"], 16)}))
+
+    # Three times that drift, as supply and temperature together can move the ICO
+    runs.append(("swing_wide_ss_midway_n16", "ss", {"case": "swing", "n_sel": 2, "drift_gain": 3},
                  {"ico_scale": midway_scale(corners["ss"], 16)}))
 
     # Register accesses

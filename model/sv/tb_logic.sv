@@ -45,6 +45,7 @@ module tb_logic;
     int    stop_state = 4;
     int    sweep_points = 48;
     int    limit_us = 80;
+    real   drift_gain = 1.0;
 
     int    checks = 0;
     int    failures = 0;
@@ -206,6 +207,11 @@ module tb_logic;
         end
         return 1'b0;
     endfunction
+
+    // Trace the sequencer
+    always @(dut.logic_top.seq_state)
+        $display("state %0d at %.3f us: error %0d range %0d trim %0d irange %0d band %0d dac %0d", state(),
+                 $realtime * 1e-6, error, tdc_range, tdc_trim, irange, band, dac_code);
 
     // Track div_sel values for the mixed-bit check
     bit div_seen [4];
@@ -512,17 +518,21 @@ module tb_logic;
         // Restart with the ICO running again
         dut.ico.scale = base_scale;
         apb_write('h00, 1 | (n_sel << 1) | (1 << 4), refused);
+        for (count = 0; count < 200 && state() == StateHalted; count++)
+            @(posedge ref_clk);
+        check(state() != StateHalted, "restart write did not leave the halt");
         wait_lock(1560, lock_us);
         figure("restart_lock_us", lock_us);
         check(locked && lock_us <= 3.0, $sformatf("restart after fb stop: locked %0d after %.3f us", locked, lock_us));
     endtask
 
     // Oscillator drift with temperature, codes held
-    // -2.4 % at -40 C and +2.7 % at 125 C against 25 C, linear between.
+    // -2.4 % at -40 C and +2.7 % at 125 C against 25 C, linear between and
+    // multiplied by drift_gain.
     function automatic real drift_factor(input real celsius);
         if (celsius < 25.0)
-            return 1.0 - 0.024 * (25.0 - celsius) / 65.0;
-        return 1.0 + 0.027 * (celsius - 25.0) / 100.0;
+            return 1.0 - drift_gain * 0.024 * (25.0 - celsius) / 65.0;
+        return 1.0 + drift_gain * 0.027 * (celsius - 25.0) / 100.0;
     endfunction
 
     task automatic ramp(input real base_scale, input real from, input real to, input int cycles, inout int hops,
@@ -681,15 +691,18 @@ module tb_logic;
         // Move the band by register and watch the DAC take the written code
         apb_write('h10, 300, refused);
         wait_cycles(30);
-        check(dac_code >= 10'd280 && dac_code <= 10'd320, $sformatf("DAC %0d after writing 300", dac_code));
+        check(held_dac(300, 30 * Period), $sformatf("DAC never 300 after the write, now %0d", dac_code));
 
         // Leave manual mode, restart at N = 12 and relock
         div_seen = '{default: 1'b0};
         div_seen[dut.div_sel] = 1'b1;
         apb_write('h00, 1 | (1 << 1), refused);
         n_sel = 1;
-        wait_cycles(4);
-        check(!clk_en, "clk_en high after leaving manual mode");
+        for (int count = 0; count < 200 && state() == StateManual; count++)
+            @(posedge ref_clk);
+        #1;
+        check(state() < StateLocked && !clk_en, $sformatf("leaving manual mode: state %0d clk_en %0d", state(),
+                                                            clk_en));
         lock_seen = 1'b0;
         early_clk_en = 1'b0;
         wait_lock(1560, lock_us);
@@ -703,7 +716,9 @@ module tb_logic;
 
         // Restart
         apb_write('h00, 1 | (1 << 1) | (1 << 4), refused);
-        wait_cycles(4);
+        for (int count = 0; count < 200 && state() >= StateLocked; count++)
+            @(posedge ref_clk);
+        #1;
         check(!locked && !clk_en && state() < StateLocked, $sformatf("restart: locked %0d clk_en %0d state %0d",
                                                                       locked, clk_en, state()));
         apb_read('h00, data, refused);
@@ -735,6 +750,7 @@ module tb_logic;
         void'($value$plusargs("n_sel=%d", n_sel));
         void'($value$plusargs("stop_state=%d", stop_state));
         void'($value$plusargs("sweep_points=%d", sweep_points));
+        void'($value$plusargs("drift_gain=%f", drift_gain));
         $display("case %s n_sel %0d", test_case, n_sel);
         #1;
         case (test_case)
