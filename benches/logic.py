@@ -149,6 +149,7 @@ def plan():
 
     # Register accesses
     runs.append(("registers", "tt", {"case": "registers", "n_sel": 2}, {}))
+    runs.append(("restart_n16_to_n12", "tt", {"case": "restart", "n_sel": 2}, {}))
     return runs, corners
 
 

@@ -728,6 +728,35 @@ module tb_logic;
         check(locked && lock_us <= 3.0, $sformatf("restart: locked %0d after %.3f us", locked, lock_us));
     endtask
 
+    // Restart from lock at a new divide ratio
+    task automatic restart_from_lock();
+        real lock_us;
+        bit  refused;
+        cold_start("before restart");
+        if (!locked)
+            return;
+        div_seen = '{default: 1'b0};
+        div_seen[dut.div_sel] = 1'b1;
+        apb_write('h00, 1 | (1 << 1) | (1 << 4), refused);
+        n_sel = 1;
+        for (int count = 0; count < 200 && state() >= StateLocked; count++)
+            @(posedge ref_clk);
+        #1;
+        check(!locked && !clk_en && state() < StateLocked, $sformatf("restart: locked %0d clk_en %0d state %0d",
+                                                                      locked, clk_en, state()));
+        lock_seen = 1'b0;
+        early_clk_en = 1'b0;
+        wait_lock(1560, lock_us);
+        figure("restart_lock_us", lock_us);
+        check(locked && lock_us <= 3.0, $sformatf("restart to N = 12: locked %0d error %0d after %.3f us", locked,
+                                                 error, lock_us));
+        check(!div_seen[0] && !div_seen[3], $sformatf("div_sel showed 0 %0d or 3 %0d on a change from 2 to 1",
+                                                      div_seen[0], div_seen[3]));
+        check(!early_clk_en, "clk_en raised before the new lock");
+        wait_cycles(300);
+        check_lock("restart to N = 12");
+    endtask
+
     // Stop a run that overstays its budget
     initial begin
         void'($value$plusargs("limit_us=%d", limit_us));
@@ -763,6 +792,7 @@ module tb_logic;
             "fb_stop":    stop_feedback();
             "swing":      temperature_swing();
             "registers":  registers();
+            "restart":    restart_from_lock();
             default:      check(1'b0, $sformatf("unknown case %s", test_case));
         endcase
         summary();
