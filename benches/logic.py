@@ -101,53 +101,53 @@ def plan():
     corners = {corner: read_params(PARAMS.format(corner=corner)) for corner in ("tt", "ss", "ff")}
     tt = corners["tt"]
 
-    # Cold start at each corner and N
+    # Start cold at each corner and N
     for corner in ("tt", "ss", "ff"):
         for n_sel in range(3):
             runs.append((f"cold_{corner}_n{8 + 4 * n_sel}", corner, {"case": "cold", "n_sel": n_sel}, {}))
 
-    # Ring speed sweep through calibration
+    # Sweep the ring speed through calibration
     for corner in ("tt", "ss", "ff"):
         runs.append((f"sweep_{corner}", corner, {"case": "sweep", "sweep_points": 40}, {}))
 
-    # Target midway between two bands
+    # Place the target midway between two bands
     for corner in ("tt", "ss"):
         for n_sel in range(3):
             scale = midway_scale(corners[corner], 8 + 4 * n_sel)
             runs.append((f"midway_{corner}_n{8 + 4 * n_sel}", corner, {"case": "cold", "n_sel": n_sel},
                          {"ico_scale": scale}))
 
-    # Calibration that cannot succeed
+    # Make calibration fail
     for label, fast in (("slow", False), ("fast", True)):
         factor = ring_scale(tt, fast)
         runs.append((f"cal_fail_{label}", "tt", {"case": "cal_fail", "n_sel": 2},
                      {f"tdc_rate{code}": tt[f"tdc_rate{code}"] * factor for code in range(4)}))
 
-    # Unreachable target
+    # Put the target out of reach
     runs.append(("no_band_fast_n8", "tt", {"case": "no_band", "n_sel": 0},
                  {"ico_scale": unreachable_scale(tt, 8, fast=True)}))
     runs.append(("no_band_slow_n16", "tt", {"case": "no_band", "n_sel": 2},
                  {"ico_scale": unreachable_scale(tt, 16, fast=False)}))
 
-    # Reference lost in lock and missing at power-up
+    # Lose the reference in lock and at power-up
     runs.append(("ref_loss", "tt", {"case": "ref_loss", "n_sel": 2}, {}))
     runs.append(("no_ref", "tt", {"case": "no_ref", "n_sel": 2}, {}))
 
-    # Feedback stopped in the range search, band search and trim
+    # Stop the feedback in the range search, band search and trim
     for state in (3, 4, 5):
         runs.append((f"fb_stop_state{state}", "tt", {"case": "fb_stop", "n_sel": 2, "stop_state": state}, {}))
 
-    # Temperature swing in lock
+    # Swing the temperature in lock
     for n_sel in range(3):
         runs.append((f"swing_tt_n{8 + 4 * n_sel}", "tt", {"case": "swing", "n_sel": n_sel}, {}))
     runs.append(("swing_ss_midway_n16", "ss", {"case": "swing", "n_sel": 2},
                  {"ico_scale": midway_scale(corners["ss"], 16)}))
 
-    # Three times that drift, as supply and temperature together can move the ICO
+    # Triple that drift, as supply and temperature together can move the ICO
     runs.append(("swing_wide_ss_midway_n16", "ss", {"case": "swing", "n_sel": 2, "drift_gain": 3},
                  {"ico_scale": midway_scale(corners["ss"], 16)}))
 
-    # Register accesses
+    # Access the registers and restart
     runs.append(("registers", "tt", {"case": "registers", "n_sel": 2}, {}))
     runs.append(("restart_n16_to_n12", "tt", {"case": "restart", "n_sel": 2}, {}))
     return runs, corners
@@ -243,6 +243,7 @@ def main():
 
     # Run every case in turn
     total = 0
+    unreadable = []
     figures = {}
     for name, corner, settings, overrides in runs:
         clock = time.time()
@@ -250,6 +251,7 @@ def main():
             result = run_case(binary, folder, name, corners[corner], settings, overrides)
         except LogicBenchError as error:
             bench.log(f"{name}: MISS, log unreadable ({error})")
+            unreadable.append(name)
             total += 1
             continue
         count = failed(result)
@@ -272,6 +274,10 @@ def main():
             print(f"{key} = {figures[key]:.6g}")
     print(f"cpu_minutes = {used / 60:.3f}")
     print(f"failures = {total}")
+
+    # Fail the command itself when a simulation broke off
+    if unreadable:
+        raise SystemExit(f"logic: no readable log from {', '.join(unreadable)}")
 
 
 if __name__ == "__main__":

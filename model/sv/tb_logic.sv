@@ -87,7 +87,7 @@ module tb_logic;
         .dn              (dn)
     );
 
-    // Checks and figures
+    // Count checks and print figures
     task automatic check(input bit ok, input string what);
         checks++;
         if (!ok) begin
@@ -148,7 +148,7 @@ module tb_logic;
         end
     end
 
-    // Mean output frequency over the last cycles, relative to N x 312.5 MHz
+    // Measure the mean output frequency over the last cycles against N x 312.5 MHz
     function automatic real frequency_error(input int cycles);
         real span;
         if (fb_edges <= cycles)
@@ -187,7 +187,7 @@ module tb_logic;
         state_changes++;
     end
 
-    // Whether a value was held at some instant in the window before now
+    // Find whether a value was held at some instant in the window before now
     function automatic bit held_dac(input int value, input real window);
         for (int k = dac_changes - 1; k >= 0 && k > dac_changes - History; k--) begin
             if (dac_values[k % History] == value)
@@ -314,7 +314,7 @@ module tb_logic;
         figure("period_steps", steps);
     endtask
 
-    // Cold start to lock, then hold
+    // Start cold, lock and hold
     task automatic cold_start(input string tag);
         real lock_us;
         power_up();
@@ -419,7 +419,7 @@ module tb_logic;
               $sformatf("halt not held: error %0d state %0d", error, state()));
     endtask
 
-    // Reference lost for 1 us in lock, then back
+    // Lose the reference for 1 us in lock
     task automatic reference_loss();
         real stopped, detect_ns, lock_us;
         int  frozen, fb_count, data;
@@ -461,7 +461,7 @@ module tb_logic;
         check_lock("after return");
     endtask
 
-    // No reference at power-up, then one arrives
+    // Start with no reference, then supply one
     task automatic no_reference();
         real started, lock_us;
         int  count;
@@ -526,7 +526,7 @@ module tb_logic;
         check(locked && lock_us <= 3.0, $sformatf("restart after fb stop: locked %0d after %.3f us", locked, lock_us));
     endtask
 
-    // Oscillator drift with temperature, codes held
+    // Scale the ICO with temperature, codes held
     // -2.4 % at -40 C and +2.7 % at 125 C against 25 C, linear between and
     // multiplied by drift_gain.
     function automatic real drift_factor(input real celsius);
@@ -591,7 +591,7 @@ module tb_logic;
         check_lock("after swing");
     endtask
 
-    // Register accesses while the loop runs
+    // Access the registers while the loop runs
     task automatic registers();
         int  data, reads, mixed, auto_band, auto_irange, auto_dac, auto_kp, auto_ki, auto_trim, auto_range;
         bit  refused;
@@ -728,7 +728,7 @@ module tb_logic;
         check(locked && lock_us <= 3.0, $sformatf("restart: locked %0d after %.3f us", locked, lock_us));
     endtask
 
-    // Restart from lock at a new divide ratio
+    // Restart from lock at another divide ratio
     task automatic restart_from_lock();
         real lock_us;
         bit  refused;
