@@ -45,7 +45,7 @@ With the reference held low in lock, STATUS read 0xF7 after 200 ns: error 3 and 
 
 ### Restart halting with error 2
 
-A CTRL.restart written in lock at N = 16 took the sequence back through the bias wait to calibration, where no TDC result arrived, and the 16-cycle timeout halted it with error 2 54 ns later (restart_n16_to_n12). Leaving manual mode after a DAC write of 300 halted the same way, and so did a second restart from the halt (registers). On the clk_ref edge where the sequencer drops pfd_en, the PFD still takes that reference edge, because pfd_en falls a clock-to-output delay later. The short UP pulse starts a TDC conversion, and the PFD, now held reset, never raises both to stop it. The model's TDC then stays busy and ignores every calibration edge (its busy flag was seen set from the bias wait on). The same edge order exists in the circuit, so whether tdcsample also stays blocked when its stop never comes decides whether this is a model or a circuit fault. If it does, the sampler needs its start cleared on tdc_cal or while pfd_en is low, or the sequencer must not drop pfd_en on a reference edge.
+A CTRL.restart written in lock at N = 16 took the sequence back through the bias wait to calibration, where no TDC result arrived, and the 16-cycle timeout halted it with error 2 54 ns later (restart_n16_to_n12). Leaving manual mode after a DAC write of 300 halted the same way, and so did a second restart from the halt (registers). The trace shows the cause. The sequencer returns to idle on a clk_ref edge, and that reference edge still sets UP and starts a TDC conversion. en and pfd_en fall on the same edge, so the ICO stops, no fb edge follows and the PFD never raises both. The model's TDC then stays busy and ignores every calibration edge. Delaying pfd_en by 50 ps in a local copy of the model changed nothing, because en still stops the ICO. The same edge order exists in the circuit, so whether tdcsample also stays blocked when its stop never comes decides whether this is a model or a circuit fault. Either the sampler must drop a pending start when tdc_cal rises or en is low, or the sequencer must hold en and pfd_en until the conversion in flight has ended.
 
 ### Calibration range with equal ring rates
 
