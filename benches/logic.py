@@ -133,8 +133,8 @@ def plan():
     runs.append(("ref_loss", "tt", {"case": "ref_loss", "n_sel": 2}, {}))
     runs.append(("no_ref", "tt", {"case": "no_ref", "n_sel": 2}, {}))
 
-    # Stop the feedback in the range search, band search and trim
-    for state in (3, 4, 5):
+    # Stop the feedback in the range search, band search, trim and lock
+    for state in (3, 4, 5, 7):
         runs.append((f"fb_stop_state{state}", "tt", {"case": "fb_stop", "n_sel": 2, "stop_state": state}, {}))
 
     # Swing the temperature in lock

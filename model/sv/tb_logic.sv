@@ -104,8 +104,8 @@ module tb_logic;
         return int'(dut.logic_top.seq_state);
     endfunction
 
-    function automatic int n_ratio();
-        return 8 + 4 * n_sel;
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
     endfunction
 
     // Run pclk at 100 MHz
@@ -334,7 +334,7 @@ module tb_logic;
     // Sweep the TDC ring speed across the calibration range
     task automatic sweep();
         real base [4];
-        real slope, fastest, slowest, low, high, scale, actual, speed, previous, worst;
+        real slope, fastest, slowest, low, high, scale, actual, speed, previous, worst, worst_model;
         int  steps, passed;
         base[0] = dut.tdc.rate0;
         base[1] = dut.tdc.rate1;
@@ -358,6 +358,7 @@ module tb_logic;
         figure("sweep_scale_high", high);
         previous = 1e30;
         worst = 0.0;
+        worst_model = 0.0;
         passed = 0;
         for (int point = 0; point < sweep_points; point++) begin
             scale = low * $pow(high / low, real'(point) / real'(sweep_points - 1));
@@ -389,14 +390,15 @@ module tb_logic;
                             point, tdc_range, tdc_trim));
             if (error == 3'd0 && steps >= 152 && steps <= 168 && speed <= previous * (1.0 + 1e-9))
                 passed++;
-            if (error == 3'd0 && (actual - 160.0) / 160.0 > worst)
-                worst = (actual - 160.0) / 160.0;
-            if (error == 3'd0 && (160.0 - actual) / 160.0 > worst)
-                worst = (160.0 - actual) / 160.0;
+            if (error == 3'd0 && magnitude(steps - 160.0) / 160.0 > worst)
+                worst = magnitude(steps - 160.0) / 160.0;
+            if (error == 3'd0 && magnitude(actual - 160.0) / 160.0 > worst_model)
+                worst_model = magnitude(actual - 160.0) / 160.0;
             previous = speed;
         end
         figure("sweep_passed", passed);
         figure("sweep_worst_pct", worst * 100.0);
+        figure("sweep_model_worst_pct", worst_model * 100.0);
     endtask
 
     // Expect the sequence to halt with one error
