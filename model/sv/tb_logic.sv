@@ -512,7 +512,7 @@ module tb_logic;
             count++;
         end
         #1;
-        figure("fb_stop_detect_ns", ($realtime - stopped) * 1e-3);
+        figure("fb_stop_detect_ns", state() == StateHalted ? ($realtime - stopped) * 1e-3 : -1.0);
         check(state() == StateHalted && error == 3'd6,
               $sformatf("fb stopped in state %0d: error %0d state %0d", stop_state, error, state()));
         check(!clk_en && !locked, $sformatf("fb stopped: clk_en %0d locked %0d", clk_en, locked));
