@@ -1,6 +1,6 @@
 # Logic bench
 
-The logic bench closes the loop around the real RTL (every file in rtl/) and the real-number model (model/sv), compiled together with Verilator's timing support. The testbench, model/sv/tb_logic.sv, instantiates lanclk_model, drives the reference, pclk and the APB port, and checks each case itself. benches/logic.py builds it, runs every case as its own process with the fitted parameters of one corner, and prints the figures and `failures`, the number of failed checks plus the assertion failures that lanclk_checks and the register crossings count. The bench has no process corner; the model parameters at tt, ss and ff come from tests/cases/model_params_{tt,ss,ff}.args.
+The logic bench closes the loop around the real RTL (every file in rtl/) and the real-number model (model/sv), compiled together with Verilator's timing support. The testbench, model/sv/tb_logic.sv, instantiates lanclk_model, drives the reference, pclk and the APB port, and checks each case itself. benches/logic.py builds it, runs every case as its own process with the fitted parameters of one corner, and prints the figures and `failures`, the number of failed checks plus the assertion failures that lanclk_checks and the register crossings count. The bench has no process corner. The model parameters at tt, ss and ff come from tests/cases/model_params_{tt,ss,ff}.args.
 
 You run it with
 
@@ -8,7 +8,7 @@ You run it with
 signoff sim signoff/lanclk.toml logic
 ```
 
-Each run leaves its log in the bench folder as NAME.log, with the plusargs on the first line, a trace line at every sequencer state change, one `figure` line per figure and one `miss` line per failed check. A run that stops before its summary, or whose log is garbled, counts as one failure.
+Each run leaves its log in the bench folder as NAME.log, with the plusargs on the first line, a trace line at every sequencer state change, one `figure` line per figure and one `miss` line per failed check. A run that stops before its summary, or whose log is garbled, counts as one failure, and the bench then exits with an error after printing its figures.
 
 ## Cases
 
@@ -33,7 +33,7 @@ The temperature swing multiplies the ICO's scale by the oscillator side's measur
 
 ## Model hooks
 
-The testbench writes three groups of model variables by hierarchical reference: the ring rates dut.tdc.rate0 to rate3 (sweep), and the ICO's dut.ico.scale (swing and stopped feedback). It reads the sequencer state, ki, calibrated period and the assertion count inside lanclk_logic. A rename of any of these stops the build.
+The testbench writes two groups of model variables by hierarchical reference, the ring rates dut.tdc.rate0 to rate3 (sweep) and the ICO's dut.ico.scale (swing and stopped feedback), and reads dut.tdc.trim_slope. It reads the sequencer state, ki, calibrated period and the assertion count inside lanclk_logic. A rename of any of these stops the build.
 
 ## Findings
 
