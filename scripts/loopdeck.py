@@ -25,7 +25,7 @@ REFBUF_DELAY = 12e-12             # ref_in to ref at the PFD
 TMAX = "4p"
 LOGIC = os.path.join(ROOT, "build", "logic", "lanclk_logic.so")
 
-RING_WINDOW = 1.4e-9
+RING_WINDOW = 2.6e-9                 # two periods of the slowest code (59 ps a step at tt, 73 at ss)
 RING_SETTLE = 0.3e-9
 RING_FIRST = [0, 16, 31]
 
@@ -460,7 +460,7 @@ wrdata loop.txt v(ref) {probes[0]} i(vavdd) {probes[1]} code {probes[2]}
 .end
 """
 
-    def prerun(self, preset, name, stop=4.5e-9):
+    def prerun(self, preset, name, stop=6e-9):
         """Whole deck with the reference held low: state, first feedback edge, frequency with DN held."""
         path, _ = self.bench.run(f"{name}_state", self.oscillator_deck(
             preset["irange"], preset["band"], preset["dac"], kp=preset["kp"], stop="6n", start="5.96n", state=True))
