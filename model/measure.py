@@ -55,19 +55,28 @@ def measure_ico(bench, cells):
     # probe the proportional path at the 5.0 GHz codes
     irange, band, code = operating[16]
     f_rest = held[-2]["f"]
-    f_up = oscillator(bench, cells, "prop_up", irange, band, code, kp=PROBE_KP, up=1)
-    f_down = oscillator(bench, cells, "prop_dn", irange, band, code, kp=PROBE_KP, dn=1)
+    # halve kp when DN held at full strength stops the ICO at the lowest irange
+    for kp in (PROBE_KP, PROBE_KP // 2, PROBE_KP // 4):
+        f_up = oscillator(bench, cells, f"prop_up_kp{kp}", irange, band, code, kp=kp, up=1)
+        try:
+            f_down = oscillator(bench, cells, f"prop_dn_kp{kp}", irange, band, code, kp=kp, dn=1)
+            break
+        except blocks.MeasureError as error:
+            bench.log(f"prop probe at kp {kp}: {error}")
+    else:
+        raise fit.FitError("DN stops the ICO at every probe kp")
     if not f_down < f_rest < f_up:
         raise fit.FitError("UP and DN do not move the ICO frequency in opposite directions")
 
     # solve the prop units with the law matched at the probe point
     scale = f_rest / fit.ico_frequency(params, irange, band, code)
     local = dict(params, scale=params["scale"] * scale)
-    shares = fit.fit_prop(local, irange, band, code, PROBE_KP, f_up, f_down)
+    shares = fit.fit_prop(local, irange, band, code, kp, f_up, f_down)
     params["prop_up_share"] = shares["prop_up_share"]
     params["prop_down_share"] = shares["prop_down_share"]
-    params["prop_up_hz"] = (f_up - f_rest) / PROBE_KP
-    params["prop_down_hz"] = (f_rest - f_down) / PROBE_KP
+    params["prop_up_hz"] = (f_up - f_rest) / kp
+    params["prop_down_hz"] = (f_rest - f_down) / kp
+    params["prop_probe_kp"] = kp
     return params
 
 
