@@ -24,7 +24,7 @@ Every deck runs the schematic blocks with uic from the bias operating point, bec
 | TDC ring step | bias and tdcring with sampler loads, range and trim stepped in one run | step (half the ring period over 8) at each setting, one setting held out |
 | ICO law | bias, ICO, DAC, prop, restorer, divider and buffer, 3.8 ns each, frequency over the last 1.6 ns | ten training points over irange, band and DAC code |
 | Held-out points | same deck at the codes that the first fit gives for 2.5, 3.75 and 5.0 GHz, and 128 codes above each | fit error, DAC step at each N |
-| Proportional step | same deck with UP or DN held at kp 16, at the 5.0 GHz codes | source and sink unit currents |
+| Proportional step | same deck with UP or DN held at kp 16 (8 or 4 if DN at 16 stops the ICO), at the 5.0 GHz codes | source and sink unit currents |
 | TDC sign near zero | bias, tdcring and tdcsample, nine conversions from -0.9 to +1.5 steps at the ring code nearest 20 ps | interval at which raw[40] turns from DN first to UP first |
 
 The ICO law is

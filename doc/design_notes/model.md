@@ -25,3 +25,5 @@ The model bench (benches/model.py) measures the blocks at the corner in short sc
 **Sign conversions too close together at ss.** With conversions 1.05 ns apart the sampler at ss gave no done for four of ten conversions, because it had not rearmed. The sign deck now spaces them 1.6 ns apart, where every conversion at ss gave its done.
 
 **Ring window too short for range 0.** With the coarse range in the ring, range 0 at trim 0 runs at about 48 ps a step at ff (a half period near 0.39 ns), so the 0.9 ns left of a 1.2 ns window after settling held only two crossings and the ring read as stopped. Each ring setting now runs 2.0 ns.
+
+**DN probe at the lowest irange.** With the stacked ICO sources, the first fit at ff puts 5.0 GHz at irange 0 and band 14. There, DN held at kp 16 sinks most of the base current and the ICO stopped, so the bench had no proportional step. The probe now halves kp (16, 8, then 4) until DN leaves the ICO running, and takes both steps at that kp. tt and ss run at kp 16 as before.
