@@ -67,6 +67,30 @@ The prop steps are taken from the fitted law at the codes that the logic settled
 
 The bench checks the equations against the time-domain model at N = 16. It settles the model in manual mode at the codes of the trim, delays the reference by 100 ps and prints equation_check_pct, the largest per-cycle gap over the 13 cycles after the step as a share of the step.
 
+## Results
+
+The model bench was run with `make model-params` at tt, ss and ff on the merged blocks (TDC ring and sampler with the coarse range, stacked ICO, DAC and bias sources). The figures below are from the model (real-number blocks fitted to schematic runs) around the logic's RTL, in cold starts of the logic's own sequence. Every cold start ended with no assertion failure and no error code.
+
+| Corner | N | Bandwidth (MHz) | Peaking (dB) | Lock (us) | kp | ki | band, irange, DAC | TDC range, trim |
+|---|---|---|---|---|---|---|---|---|
+| tt | 8 | 5.80 | 0.67 | 2.21 | 5 | 7 | 8, 0, 602 | 3, 0 |
+| tt | 12 | 6.08 | 0.70 | 1.43 | 10 | 8 | 8, 2, 503 | 3, 0 |
+| tt | 16 | 5.33 | 0.72 | 2.30 | 14 | 7 | 8, 4, 652 | 3, 0 |
+| ss | 8 | 5.54 | 0.65 | 2.23 | 8 | 7 | 9, 1, 619 | 3, 8 |
+| ss | 12 | 6.02 | 0.71 | 2.28 | 18 | 7 | 9, 5, 387 | 3, 8 |
+| ss | 16 | 5.18 | 0.60 | 2.25 | 23 | 7 | 10, 7, 651 | 3, 8 |
+| ff | 8 | 6.06 | 0.78 | 1.86 | 4 | 7 | 4, 0, 451 | 2, 0 |
+| ff | 12 | 6.18 | 0.70 | 2.13 | 4 | 7 | 11, 0, 370 | 2, 0 |
+| ff | 16 | 6.13 | 0.76 | 1.95 | 6 | 7 | 11, 1, 415 | 2, 0 |
+
+| Corner | ICO held out (%) | Ring held out (%) | TDC sign offset (ps) | Equation check (%) | CPU (min) | Wall (min) |
+|---|---|---|---|---|---|---|
+| tt | -0.37 | 3.56 | 12.0 | 0.98 | 8.3 | 8.3 |
+| ss | -2.08 | 5.09 | 8.0 | 0.49 | 7.9 | 7.9 |
+| ff | 6.48 | 1.66 | 8.0 | 1.42 | 9.5 | 9.4 |
+
+At ff the 5.0 GHz point sits at irange 0 and 1, where one kp unit moves the ICO by about 125 MHz, so kp comes out at 4 to 6 and its step is coarse (up to 25 %). The loop stays inside the bandwidth and peaking limits because alpha lands at 0.103 to 0.106. The step bench (transistor loop against the model) was not run in this release.
+
 ## Figures
 
 | Figure | Bench | Meaning |
