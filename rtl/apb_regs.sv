@@ -189,13 +189,15 @@ module apb_regs
     assign ref_flag = ref_missing | lost_sync[1];
 
     // Read registers
+    // The read-back word goes stale once clk_ref stops, so the pclk-side
+    // reference flag masks the lock bit.
     always_comb begin
         prdata = '0;
         if (psel && !pwrite) begin
             case (index)
                 AddrCtrl:     prdata[3:0] = {manual, shadow.n_sel, shadow.enable};
                 AddrStatus:   prdata[8:0] = {ref_flag ? ErrorRefLost : readback.error, ref_flag,
-                                             readback.locked, readback.state};
+                                             readback.locked & ~ref_flag, readback.state};
                 AddrBand:     prdata[3:0] = readback.band;
                 AddrIrange:   prdata[2:0] = readback.irange;
                 AddrDac:      prdata[9:0] = readback.dac;

@@ -84,6 +84,9 @@ module startup_seq
 
     // Calibration
     logic             cal_fine;
+    logic             cal_retried;
+    logic [1:0]       cal_age;
+    logic             cal_fresh;
     logic             cal_stride_one;
     logic [7:0]       base_steps;
     logic [4:0]       base_trim;
@@ -135,6 +138,7 @@ module startup_seq
     assign dac_write_now = settings.dac_write != dac_write_seen;
     assign tracking      = state_q == StateAcquire || state_q == StateLocked;
     assign trimming      = state_q == StateTrim;
+    assign cal_fresh     = tdc_valid && tdc_cal && cal_age[1];
 
     // Target count of one search window
     always_comb begin
@@ -221,6 +225,8 @@ module startup_seq
             hop_apply       <= 1'b0;
             hop_band        <= settings.band;
             cal_fine        <= 1'b0;
+            cal_retried     <= 1'b0;
+            cal_age         <= '0;
             cal_stride_one  <= 1'b0;
             base_steps      <= '0;
             base_trim       <= '0;
@@ -325,6 +331,8 @@ module startup_seq
                             tdc_range      <= 2'd0;
                             tdc_trim       <= 5'd0;
                             cal_fine       <= 1'b0;
+                            cal_retried    <= 1'b0;
+                            cal_age        <= '0;
                             cal_stride_one <= 1'b0;
                             base_steps     <= '0;
                             base_trim      <= '0;
@@ -334,12 +342,33 @@ module startup_seq
                     end
 
                     StateCalibrate: begin
+                        // Age cal mode, and restart it once when no result comes
+                        // A conversion started before cal rose can end on any of
+                        // the first two reference edges with a meaningless
+                        // reading, so results are taken only after that.
                         timer <= timer + 8'd1;
-                        if (timer == 8'd16) begin
+                        if (tdc_cal && !cal_age[1])
+                            cal_age <= cal_age + 2'd1;
+                        if (!tdc_cal) begin
+                            tdc_cal <= 1'b1;
+                            cal_age <= '0;
+                            timer   <= '0;
+                        end else if (timer == 8'd16 && !cal_retried) begin
+                            tdc_cal        <= 1'b0;
+                            tdc_range      <= 2'd0;
+                            tdc_trim       <= 5'd0;
+                            cal_fine       <= 1'b0;
+                            cal_retried    <= 1'b1;
+                            cal_stride_one <= 1'b0;
+                            base_steps     <= '0;
+                            base_trim      <= '0;
+                            skip           <= 2'd2;
+                            timer          <= '0;
+                        end else if (timer == 8'd16) begin
                             error   <= ErrorTrim;
                             state_q <= StateHalted;
                         end
-                        if (tdc_valid) begin
+                        if (cal_fresh && timer != 8'd16) begin
                             timer <= '0;
                             if (skip != 2'd0) begin
                                 skip <= skip - 2'd1;
@@ -494,7 +523,17 @@ module startup_seq
                     end
 
                     StateAcquire, StateLocked: begin
-                        if (locked_now) begin
+                        // Keep counting fb, and halt when a count does not return
+                        // The TDC gives no result once fb stops, so lock_detect
+                        // alone would hold the lock flag.
+                        count_start <= 1'b1;
+                        if (count_timeout) begin
+                            error     <= ErrorNoCount;
+                            state_q   <= StateHalted;
+                            clk_en    <= 1'b0;
+                            pfd_en_q  <= 1'b0;
+                            integ_run <= 1'b0;
+                        end else if (locked_now) begin
                             state_q <= StateLocked;
                             clk_en  <= 1'b1;
                             if (error == ErrorRefLost)
@@ -511,7 +550,9 @@ module startup_seq
                             band      <= hop_band;
                             hop_apply <= 1'b0;
                         end
-                        if (hop_wait != '0) begin
+                        if (count_timeout) begin
+                            hop_wait <= '0;
+                        end else if (hop_wait != '0) begin
                             hop_wait <= hop_wait - 5'd1;
                         end else if (dac_now > HopHigh || dac_now < HopLow) begin
                             if ((dac_now > HopHigh && band == 4'd15) || (dac_now < HopLow && band == 4'd0)) begin
