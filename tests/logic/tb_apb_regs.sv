@@ -41,6 +41,7 @@ module tb_apb_regs;
     logic        ref_missing;
     bit          ref_on = 1;
     logic [9:0]  live_count = '0;
+    logic        live_locked = 1'b0;
 
     apb_regs dut (
         .pclk        (pclk),
@@ -93,6 +94,7 @@ module tb_apb_regs;
     always_comb begin
         live           = '0;
         live.state     = live_count[3:0];
+        live.locked    = live_locked;
         live.band      = live_count[3:0];
         live.irange    = live_count[2:0];
         live.dac       = live_count;
@@ -255,11 +257,19 @@ module tb_apb_regs;
         $display("reference missing, seen from pclk");
         read(8'h04, status, error);
         check(status[5] == 1'b0, "ref_lost with the reference running");
+
+        // Stop the reference with lock shown
+        live_locked = 1'b1;
+        repeat (20) @(posedge pclk);
+        read(8'h04, status, error);
+        check(status[4], $sformatf("STATUS %h does not show the lock", status));
         ref_on = 0;
         repeat (70) @(posedge pclk);
         read(8'h04, status, error);
         $display("  STATUS %h with the reference stopped", status);
         check(status[5] && status[8:6] == 3'd3, $sformatf("STATUS %h", status));
+        check(!status[4], $sformatf("STATUS %h shows lock with the reference lost", status));
+        live_locked = 1'b0;
         ref_on = 1;
         repeat (6) @(posedge pclk);
         read(8'h04, status, error);

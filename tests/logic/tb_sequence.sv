@@ -102,6 +102,7 @@ module tb_sequence;
     real drift = 1.0;
     real prop_unit = 0.10 * 5.0e9 / 14.0;
     real phase = 0.0;
+    bit  ico_stopped = 0;
     bit  ico = 0;
     int  ico_edges = 0;
     logic up = 0, dn = 0;
@@ -119,7 +120,7 @@ module tb_sequence;
 
     always begin
         #(TimeStep);
-        if (en) begin
+        if (en && !ico_stopped) begin
             phase = phase + frequency() * TimeStep * 1.0e-12;
             if (phase >= 0.5) begin
                 phase = phase - 0.5;
@@ -206,9 +207,13 @@ module tb_sequence;
             report(steps, up_first);
     endtask
 
+    // A silent TDC gives no calibration result until cal falls and rises again
+    bit cal_silent = 0;
+    always @(negedge tdc_cal) cal_silent = 0;
+
     always @(posedge clk_ref) begin
         real period_steps;
-        if (tdc_cal) begin
+        if (tdc_cal && !cal_silent) begin
             period_steps = $floor(RefPeriod / step_ps());
             @(posedge clk_ref);
             report(int'(period_steps) % 256, 1'b0);
@@ -385,7 +390,55 @@ module tb_sequence;
         scale = 1.0;
     endtask
 
+    // Feedback stops in lock
+    task automatic test_fb_stop;
+        int cycles;
+        $display("oscillator stopped in lock");
+        check(locked, "not locked before the oscillator stopped");
+        ico_stopped = 1;
+        cycles = 0;
+        while (error == ErrorNone && cycles < 1000) begin
+            @(posedge clk_ref);
+            cycles++;
+        end
+        #1.0;
+        $display("  error %0d, state %0d, locked %0d, clk_en %0d after %.3f us", error, dut.sequencer.state_q,
+                 locked, clk_en, cycles * RefPeriod * 1.0e-6);
+        check(error == ErrorNoCount && dut.sequencer.state_q == StateHalted,
+              $sformatf("stopped fb: error %0d state %0d", error, dut.sequencer.state_q));
+        check(!locked && !clk_en, $sformatf("stopped fb: locked %0d clk_en %0d", locked, clk_en));
+        check(cycles <= 40, $sformatf("stopped fb seen after %0d cycles", cycles));
+        ico_stopped = 0;
+    endtask
+
+    // Calibration result left over from before cal rose
+    // The reading is far outside the window, and it must not be counted
+    // among the results that the sequencer skips or judges.
+    task automatic test_stale_result;
+        $display("stale result in the first reference period of cal mode");
+        fork
+            test_cold_start(2'd2, 40.6, "stale calibration result");
+            begin
+                @(posedge tdc_cal);
+                #50.0;
+                report(230, 1'b0);
+                @(posedge clk_ref);
+                @(posedge clk_ref);
+                #1.0;
+                $display("  %0d results left to skip two cycles after cal rose", dut.sequencer.skip);
+                check(dut.sequencer.skip == 2'd2, "stale result counted");
+            end
+        join
+    endtask
+
     initial begin
+        test_cold_start(2'd2, 40.6, "typical");
+        test_fb_stop();
+        test_stale_result();
+        $display("TDC silent until cal mode restarts");
+        cal_silent = 1;
+        test_cold_start(2'd2, 40.6, "silent TDC");
+        check(!cal_silent, "cal mode was never restarted");
         test_cold_start(2'd2, 40.6, "typical");
         test_drift();
         test_reference_loss();
