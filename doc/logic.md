@@ -64,6 +64,8 @@ After reset, with CTRL.enable set and manual mode off, the sequencer steps throu
 
 Each reading in calibration is the third valid result after a change of range or trim, because the first two can span the change. A reading below the previous one means the count wrapped past 256, and it is treated as too fast. The ring must therefore read under 256 steps (a step above 12.5 ps) at range 0 and trim 0. A faster ring wraps there and can pass calibration at a wrong code.
 
+A conversion that started before tdc_cal rose (for example on the reference edge of a restart, where pfd_en and en fall) can end during the first reference cycles of cal mode with a meaningless reading. Results are therefore taken only once tdc_cal has been high for two full reference periods, and earlier ones count neither as readings nor as skipped results. If no result is taken for 16 cycles, the sequencer drops tdc_cal for one cycle and starts the calibration again from range 0 and trim 0. A second such time-out, or a ring that cannot read 152 to 168 steps, stops with error 2.
+
 Frequency counts use windows of 16 clk_ref cycles in the search, where one count of the f_ico/2 tap is 1.6% at N = 8 (64 counts), 1.0% at N = 12 and 0.8% at N = 16. The target count is N/2 x 16. A probe keeps its bit when its count does not exceed the target. The band search ends with the counts of two neighbouring bands, the lower one at or below the target. The band nearer the target is taken, and error 1 is set if it misses the target by more than 1/12 (8.3%, half the DAC span at ss) or if the upper band does not count higher.
 
 ### Gain trim
@@ -84,6 +86,8 @@ period_steps is the calibrated reading of one reference period. One restoring di
 
 lock_detect raises locked after 64 consecutive results within 2 steps (LOCK_CFG). A result between 2 and 4 steps restarts the count but keeps lock. A result above 4 steps clears locked on the same clk_ref edge that takes it into the accumulator, so locked is never high while such an error is in the loop.
 
+In Acquire and Locked, fb_count keeps counting the divider tap in back-to-back windows. The TDC gives no result once fb stops, so lock_detect alone would hold the lock flag. A count that does not return within two windows (32 clk_ref cycles, about 0.1 us) sets error 6 and halts, with locked, clk_en and pfd_en low.
+
 In Acquire and Locked, a DAC code above 972 or below 51 (within 5% of either end) steps the band by one toward the target and loads the accumulator with the code moved by hop_codes the other way. Hops are 16 cycles apart at least and repeat as often as the code reaches an end. Error 5 is set only when the code reaches an end with no band left in that direction. The loop keeps running then.
 
 ### Loss of reference
@@ -100,7 +104,7 @@ ref_watch counts fb cycles without a synchronised reference toggle. After 16 it 
 | 3 | Reference lost or missing | Waits, then reacquires |
 | 4 | N not supported (n_sel = 3) | Halted |
 | 5 | Drift beyond the last band in lock | Keeps tracking |
-| 6 | Feedback count missing for two windows | Halted |
+| 6 | Feedback count missing for two windows, in the search, the trim, Acquire or Locked | Halted |
 
 A restart (CTRL.restart) or a disable clears the error and clk_en and starts again from Idle.
 
@@ -128,7 +132,7 @@ The APB slave has no wait states (pready is always high). pslverr is raised for 
 | CTRL | 3 | manual (reads 1 while strap_manual is high) |
 | CTRL | 4 | restart, write 1, reads 0 |
 | STATUS | 3:0 | state |
-| STATUS | 4 | locked |
+| STATUS | 4 | locked (reads 0 while ref_lost is set) |
 | STATUS | 5 | ref_lost |
 | STATUS | 8:6 | error |
 | BAND | 3:0 | band |
@@ -142,7 +146,7 @@ The APB slave has no wait states (pready is always high). pslverr is raised for 
 | LOCK_CFG | 7:4 | unlock threshold in steps (4) |
 | LOCK_CFG | 15:8 | results to lock (64) |
 
-Every written field crosses to clk_ref as one word through a request and acknowledge handshake, and the live values come back the same way, so no field can show a mix of old and new bits. A DAC write in manual mode loads the accumulator once, and the integral path moves the code from there. In manual mode (strap_manual or CTRL.manual) the sequencer is bypassed: band, irange, kp, ki, tdc_range and tdc_trim follow the registers, en, pfd_en and clk_en are high, and locked still comes from lock_detect. Keep the LOCK_CFG unlock threshold at 4 steps or less, because the assertion on locked uses 4 steps.
+Every written field crosses to clk_ref as one word through a request and acknowledge handshake, and the live values come back the same way, so no field can show a mix of old and new bits. The read-back word is renewed only while clk_ref runs, so STATUS.locked is masked by the pclk-side reference flag, and STATUS never shows lock with ref_lost set. A DAC write in manual mode loads the accumulator once, and the integral path moves the code from there. In manual mode (strap_manual or CTRL.manual) the sequencer is bypassed: band, irange, kp, ki, tdc_range and tdc_trim follow the registers, en, pfd_en and clk_en are high, and locked still comes from lock_detect. Keep the LOCK_CFG unlock threshold at 4 steps or less, because the assertion on locked uses 4 steps.
 
 ## Decode
 
@@ -272,15 +276,17 @@ Run `make test-logic` for the RTL testbenches (Icarus) and the decoder check. It
 | tb_fb_count | counts within one of the ideal at N = 8, 12, 16 and a long window, 2% apart read apart in both orders, a stopped tap timing out after two windows, a clean count after that | 17 checks pass |
 | tb_lock_detect | lock on the 64th result, both signs, 2 1/8 steps never locking, locked falling on the edge that takes 4 1/8 steps and holding at 4, hysteresis, LOCK_CFG count | 18 checks pass |
 | tb_ref_watch | flag 17 to 20 fb cycles after the last reference edge at fb 12% slow, on target and 12% fast, release within 4 fb cycles | 10 checks pass |
-| tb_apb_regs | reset values, refused writes, back-to-back writes in manual mode with every clk_ref value checked against the written words, live read-back words checked whole on every pclk edge, restart, missing reference from pclk | 932 checks pass |
+| tb_apb_regs | reset values, refused writes, back-to-back writes in manual mode with every clk_ref value checked against the written words, live read-back words checked whole on every pclk edge, restart, missing reference from pclk with STATUS.locked low | 1,027 checks pass |
 | tb_startup_seq | manual mode entered and left by register writes during the bias wait, calibration against a behavioural ring at typical, slow and cold, and fast and hot, a ring too slow and one too fast (error 2), the search walking from the slow end, a stopped count tap (error 6), n_sel 3 (error 4) | 44 checks pass |
-| tb_sequence | cold start to lock against a behavioural ICO, divider, PFD and TDC at N = 16, 12 and 8, a drift of 13% over 28.8 us held in lock through a band hop, a faster drift back with two hops, 0.5 us without reference, drift past the top band (error 5, loop still tracking), a target no band reaches (error 1) | 32 checks pass |
+| tb_sequence | cold start to lock against a behavioural ICO, divider, PFD and TDC at N = 16, 12 and 8, a drift of 13% over 28.8 us held in lock through a band hop, a faster drift back with two hops, 0.5 us without reference, drift past the top band (error 5, loop still tracking), a target no band reaches (error 1), the ICO stopped in lock (error 6 within 40 cycles, locked and clk_en low), a stale calibration result in the first cycle of cal mode, a TDC that gives no calibration result until cal mode restarts | 50 checks pass |
 | tb_lanclk_logic | straps from time zero through the cosim wrapper, discard, code moving each way from the second edge after done, no unknown output on any cycle | 207 checks pass |
 | check_cli.sh | ten words with glitched samples, the wrap and the clamp, five garbled lines | pass |
 | test_logic_cosim.py | straps during reset through d_cosim, an error of 32 steps of each sign, and the latency | 2 pass |
 | reset bench | Icarus from unknown state, reset asserted from unknown with fb and the count tap still, in both modes | 0 unknown output bits |
 
 tb_sequence measured these times from the release of rst_n (logic with a behavioural loop, not the fitted model): lock flag after 1.89 us at N = 16, 1.74 us at N = 12 with a slow TDC ring, 2.06 us at N = 8 with a fast one, and 2.37 us at N = 16 in the top band, where the search needs one more count. After a loss of 0.5 us the loop locked again 0.74 us after the reference returned. At N = 16 the steps took 64 ns (bias), 0.15 us (calibration), 0.47 us (range and band search, seven counts), 0.50 us (trim) and 0.69 us (acquisition with the 0.2 us lock count). The search and the trim each run about 0.1 us over their shares of the lock-time budget, which the other steps absorb.
+
+The logic bench (`signoff sim signoff/lanclk.toml logic`) runs this RTL with the real-number model. With the changes for the STATUS lock bit, the fb watch in lock and the calibration retry it reported 10 failures at tt, all in the cases that restart from lock or from a stopped ICO (restart_n16_to_n12, registers and fb_stop_state7). In each the model's TDC still holds a conversion whose stop never came and ignores every calibration edge, so the sequencer halts with error 2 after its retry. These cases wait for the model's TDC to end such a conversion on a reference edge in cal mode, as the sampler does. The reference-loss case now passes with STATUS.locked low, and the ICO stopped in lock gave error 6 after 86.4 ns.
 
 `yosys -p "read_slang -DSYNTHESIS --top lanclk_logic rtl/*.sv; synth -top lanclk_logic"` maps the design to about 6,000 generic cells with no latch, and each module synthesises alone the same way (with `--top` and `-top` set to its name). Most of them are in startup_seq and prop_trim (the divider and its operands).
 

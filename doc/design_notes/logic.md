@@ -59,3 +59,19 @@ As first written, a band hop changed the band on the edge where the sequencer de
 ## DAC code on entering manual mode by register
 
 When CTRL.manual was set during the bias wait, the DAC code came up at 512 instead of the DAC register's 500 (tb_startup_seq, RTL). The sequencer raised the accumulator's run on the same edge that it loaded the register value into its preset, so the accumulator had already taken the old preset. Entering manual mode now always loads the accumulator with the DAC register, and the bench checks the code on entry.
+
+## STATUS showing lock with the reference gone
+
+With the reference held low in lock, the logic bench read STATUS as 0xF7, with ref_lost and error 3 but also locked and state 7 (logic with the model). The locked and state bits come from the read-back handshake, which is clocked by clk_ref and stops with it, so the last word stays on show. STATUS.locked is now cleared in the pclk domain while the pclk reference flag is set. The multi-bit fields still cross only through the handshake. tb_apb_regs now reads STATUS with the lock shown and the reference stopped and expects locked low. It failed on the earlier RTL (STATUS 0xF6) and passes now.
+
+## Stopped ICO kept the lock flag
+
+With the ICO stopped in lock, locked, clk_en and error stayed 1, 1 and 0 for the whole 3.2 us of the logic bench case. Nothing counted fb in Acquire or Locked, and lock_detect sees no result once the TDC gets no stop. The sequencer now starts fb_count back to back in Acquire and Locked and halts with error 6 on its time-out. tb_sequence stops its behavioural ICO in lock and saw error 6, locked and clk_en low after 0.058 us (RTL with a behavioural loop). The earlier RTL kept lock for the 1000 cycles that the bench waits. In the logic bench the case gave error 6 after 86.4 ns (logic with the model).
+
+## Calibration halting after a restart from lock
+
+A restart from lock, or leaving manual mode, halted in calibration with error 2 in the logic bench. The sequencer drops en and pfd_en on a clk_ref edge that also starts a TDC conversion, and no fb edge follows to stop it. The model's TDC then stays busy and ignores the calibration edges. The sampler on transistors ends such a conversion on the next reference edge once cal is high, so one stale result can arrive early in cal mode.
+
+Calibration now takes results only after tdc_cal has been high for two full reference periods, and when 16 cycles pass with no result it drops tdc_cal for a cycle and starts again from range 0 and trim 0, once. A second time-out still gives error 2, as does a ring that cannot read 152 to 168 steps. tb_sequence covers a TDC that returns no calibration result until cal mode restarts (error 2 on the earlier RTL, lock now) and a stale result in the first cycle of cal mode. The stale result passed on the earlier RTL as well, because the decoder's two-result discard and the sequencer's two skipped results already absorb it, so that case guards the new age rule rather than showing a fault.
+
+With the present model the three restart cases of the logic bench still halt with error 2 after the retry, because the model's TDC never ends the pending conversion. They should pass once the model's TDC takes its stop from a reference edge in cal mode.
