@@ -286,7 +286,7 @@ Run `make test-logic` for the RTL testbenches (Icarus) and the decoder check. It
 
 tb_sequence measured these times from the release of rst_n (logic with a behavioural loop, not the fitted model): lock flag after 1.89 us at N = 16, 1.74 us at N = 12 with a slow TDC ring, 2.06 us at N = 8 with a fast one, and 2.37 us at N = 16 in the top band, where the search needs one more count. After a loss of 0.5 us the loop locked again 0.74 us after the reference returned. At N = 16 the steps took 64 ns (bias), 0.15 us (calibration), 0.47 us (range and band search, seven counts), 0.50 us (trim) and 0.69 us (acquisition with the 0.2 us lock count). The search and the trim each run about 0.1 us over their shares of the lock-time budget, which the other steps absorb.
 
-The logic bench (`signoff sim signoff/lanclk.toml logic`) runs this RTL with the real-number model. With the changes for the STATUS lock bit, the fb watch in lock and the calibration retry it reported 10 failures at tt, all in the cases that restart from lock or from a stopped ICO (restart_n16_to_n12, registers and fb_stop_state7). In each the model's TDC still holds a conversion whose stop never came and ignores every calibration edge, so the sequencer halts with error 2 after its retry. These cases wait for the model's TDC to end such a conversion on a reference edge in cal mode, as the sampler does. The reference-loss case now passes with STATUS.locked low, and the ICO stopped in lock gave error 6 after 86.4 ns.
+The logic bench (`signoff sim signoff/lanclk.toml logic`) runs this RTL with the real-number model. With the changes for the STATUS lock bit, the fb watch in lock and the calibration retry it reported 10 failures at tt, all in the cases that restart from lock or from a stopped ICO (restart_n16_to_n12, registers and fb_stop_state7). In each the model's TDC still holds a conversion whose stop never came and ignores every calibration edge, so the sequencer halts with error 2 after its retry. These cases wait for the model's TDC to end such a conversion on a reference edge in cal mode, as the sampler does. With a scratch copy of the model changed that way, all three ran with no miss. The reference-loss case now passes with STATUS.locked low, and the ICO stopped in lock gave error 6 after 86.4 ns.
 
 `yosys -p "read_slang -DSYNTHESIS --top lanclk_logic rtl/*.sv; synth -top lanclk_logic"` maps the design to about 6,000 generic cells with no latch, and each module synthesises alone the same way (with `--top` and `-top` set to its name). Most of them are in startup_seq and prop_trim (the divider and its operands).
 

@@ -74,4 +74,4 @@ A restart from lock, or leaving manual mode, halted in calibration with error 2 
 
 Calibration now takes results only after tdc_cal has been high for two full reference periods, and when 16 cycles pass with no result it drops tdc_cal for a cycle and starts again from range 0 and trim 0, once. A second time-out still gives error 2, as does a ring that cannot read 152 to 168 steps. tb_sequence covers a TDC that returns no calibration result until cal mode restarts (error 2 on the earlier RTL, lock now) and a stale result in the first cycle of cal mode. The stale result passed on the earlier RTL as well, because the decoder's two-result discard and the sequencer's two skipped results already absorb it, so that case guards the new age rule rather than showing a fault.
 
-With the present model the three restart cases of the logic bench still halt with error 2 after the retry, because the model's TDC never ends the pending conversion. They should pass once the model's TDC takes its stop from a reference edge in cal mode.
+With the present model the three restart cases of the logic bench (restart_n16_to_n12, registers, fb_stop_state7) still halt with error 2 after the retry, because the model's TDC never ends the pending conversion. A local copy of the model whose TDC ends a pending conversion on the next reference edge in cal mode was built with this RTL in a scratch folder, outside the bench. The three cases, ref_loss, cold_tt_n16 and both cal_fail cases then ran with no miss (logic with the model, tt parameters). With that model the earlier RTL also passed the two restart cases, so the stale result alone did not halt it, and only its fb_stop_state7 missed (no error 6 in lock). The age rule and the retry are kept as margin for a sampler that ends the pending conversion later.
