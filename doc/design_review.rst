@@ -27,12 +27,12 @@ First review
      - Setting alpha from the crossover put the closed-loop bandwidth at 7.4 MHz, and past 8 MHz with a short TDC step.
      - serious
      - alpha = 0.10, zeta near 1.5, ki with eight fractional bits, trim from the calibrated step.
-     - *open*: model rows ``bandwidth_n8/12/16``. The ``loop`` bench sets kp for alpha = 0.10 from the measured frequency step of the proportional path.
+     - ``model`` rows ``bandwidth_n8/12/16`` at every corner, with kp and ki chosen by the logic's own trim around the fitted model.
    * - R3
      - An in-step sign weighted half a step raised the integral gain 2.6 times in lock (zeta 0.74, 2.4 dB of peaking).
      - serious
      - The in-step sign counts 1/8 step.
-     - ``tb_tdc_decode`` (in-step cases, both signs); *open*: model rows ``peaking_n8/12/16``.
+     - ``tb_tdc_decode`` (in-step cases, both signs); ``model`` rows ``peaking_n8/12/16`` (the loop equations carry the 1/8 rule and the TDC model the measured sign offset near zero).
    * - R4
      - A stop path a few ps faster than the start path decoded a small error as 255 steps and broke lock.
      - serious
@@ -47,7 +47,7 @@ First review
      - The beta-multiplier current follows T/R, not the stage loads, so the TDC step ran from 11 to 40 ps over the crossings.
      - serious
      - tdc_trim is calibrated against the reference; irange is searched with the band.
-     - ``tdc`` bench picks the trim per corner (``tdc_step``); *open*: the calibration in startup_seq.
+     - ``tdc`` bench picks the range and trim per corner (``tdc_step``, ``tdc_step_slow_cold``, ``tdc_step_fast_hot_low``); startup_seq calibrates in cal mode (``tb_startup_seq``, logic bench ring-speed sweep); the ``osc`` rows hold the range with irange at every corner.
    * - R7
      - A small unfiltered reference branch put 6.5 to 15 ps of jitter on the ICO.
      - serious
@@ -57,17 +57,17 @@ First review
      - With the reference stopped, DN held the ICO 12 % low and nothing reported it.
      - serious
      - ref_watch on fb, a pclk monitor, two results discarded after the reference returns.
-     - *open*: logic bench loss-of-reference cases. The discard of the first two results after reset is built and covered by ``tb_lanclk_logic``.
+     - ``logic`` bench cases ``ref_loss`` and ``no_reference``; ``tb_ref_watch``, ``tb_apb_regs`` (STATUS never shows locked with the reference lost).
    * - R9
      - Counting fb from clk_ref aliased near the target.
      - serious
      - fb_count in its own domain with synchronised strobes.
-     - *open*: logic bench band search.
+     - ``tb_fb_count``; ``logic`` bench cold starts at N = 8, 12, 16 and the midway-target cases.
    * - R10
      - A second whole transistor loop per corner ran past the CI budget.
      - serious
-     - One loop bench per corner runs lock, hold and the 100 ps step.
-     - ``loop`` bench, one run per corner. At tt the main run took 30.7 CPU minutes for 141.6 ns in the sign-off run of 2026-12-20 and 26.5 minutes in the clean-clone CI run; that CI run took about 37 minutes.
+     - One transistor acquisition per corner (``loop``); the 100 ps step moved to the ``step`` bench, which starts in lock (T5).
+     - CPU minutes of each long bench and the CI run's wall time in the README.
    * - R11
      - For errors between 2.85 and 3.16 ns the start bank resampled before the holding registers loaded.
      - minor
@@ -77,12 +77,12 @@ First review
      - locked fell one cycle after a large error was registered.
      - minor
      - Clear locked on the same edge.
-     - *open*: lock_detect and its logic bench assertions.
+     - ``tb_lock_detect``; the R12 assertion of lanclk_checks, counted in every ``logic`` bench run.
    * - R13
      - Per-bit synchronisers on multi-bit fields could show mixed values.
      - minor
      - Request and acknowledge for multi-bit fields.
-     - *open*: apb_regs and its register cases.
+     - ``tb_apb_regs``; the R13 assertion and the ``registers`` case of the ``logic`` bench.
 
 Second review
 -------------
@@ -102,30 +102,106 @@ was checked with the shortest run that shows it, where a part exists to run.
    * - S1
      - Band and irange are chosen once at start-up. If temperature or supply then moves the ICO by more than the DAC range left on one side, the DAC saturates and lock is lost with no error code.
      - serious
-     - *Open*. At tt with the codes held (irange 4, band 9, DAC 465), the oscillator side moved by -2.4 % at -40 C and +2.7 % at 125 C at 0.70 V, inside the DAC's range of about 11 % on either side of mid-scale. With the supply moved as well it moved by -9.8 % (125 C, 0.665 V) and +19.7 % (-40 C, 0.735 V). These come from single ngspice runs of the loop bench's oscillator deck outside CI (schematic). The ICO's supply sensitivity must come down, and a saturated DAC must raise an error once the sequencer exists.
-     - *open*: an osc row that holds the codes over temperature at every corner; the saturation error in startup_seq.
+     - Band hops in lock (T2). The ICO's current sources are stacked pairs. The supply pushing stayed near 11 MHz/mV, two thirds of it from the beta-multiplier core, so a supply-independent bias is still open.
+     - ``osc`` bench prints the 5.0 GHz DAC code at -40 and 125 C with irange and band held, the band step in codes (row ``band_hop_step``) and the pushing; ``logic`` bench temperature-swing cases; the pushing is on the pending list.
    * - S2
      - The ICO can outrun the divider during search and gain trim, and a stopped fb hangs the sequencer.
      - serious
-     - The divider divides correctly up to the top of the div sweep, 18.2 GHz, at tt, ss, ff and both crossings, above the ICO's highest frequency over all codes (14.1 GHz at ff from the osc bench, about 15.5 GHz with UP held on). The time-out of a missing count belongs to fb_count.
-     - ``div`` and ``osc`` benches at every corner; *open*: time-out in fb_count and startup_seq.
+     - The divider divides correctly up to the top of the div sweep, 18.2 GHz, above the ICO's highest frequency. A count that has not returned within two windows sets error 6, in the search and in lock.
+     - ``div`` and ``osc`` benches at every corner; ``tb_fb_count``, ``tb_sequence``; ``logic`` bench ``fb_stop`` cases.
    * - S3
      - tdcsample sees only UP, DN and both, so the reference period that calibration needs cannot be measured at an arbitrary ICO frequency.
      - serious
-     - *Open*. tdcsample has the ports ref and cal for a calibration mode that takes start and stop from two successive reference edges, independent of fb; the mode itself is not built and the top level ties cal low.
-     - *open*: calibration mode in tdcsample, exercised by the ``tdc`` bench on transistors.
+     - With cal high, tdcsample takes start and stop from two successive reference edges, independent of fb.
+     - ``tdc`` bench ``cal_steps`` on transistors at every corner; ``tb_startup_seq``.
    * - S4
      - A 3-bit TDC trim over +-40 % steps by about 11 %, so no code lands in the 5 % acceptance window on some good dies.
      - serious
-     - tdc_trim is five bits over the same range, 2.6 % of the mid-code current a step.
-     - ``tdc`` bench trim choice at every corner; *open*: a continuous ring-speed sweep in the logic bench with startup_seq.
+     - tdc_trim is five bits, behind a coarse range (T1).
+     - ``tdc`` bench trim choice at every corner; ``logic`` bench ring-speed sweep at the tt, ss and ff fits.
    * - S5
      - A stop delay of plain gates does not track the calibrated step, so the in-step weight and the integral gain grow at ss.
      - serious
-     - The two-step stop delay and the B and C sample delays are replica starved stages on ptdc and tdc_trim.
-     - ``tdc`` bench steps around zero at every corner; *open*: the measured code distribution in the model.
+     - The two-step stop delay and the B and C sample delays are replica starved stages on ptdc, range and trim.
+     - ``tdc`` bench steps around zero at every corner; the ``model`` bench measures the sign offset near zero on transistors and puts it in the TDC model.
    * - S6
      - No bench starts the beta-multiplier from a cold supply, so the lock-time budget rests on an assumed 0.1 us.
      - serious
-     - biasstart raises vdd and en from zero with no preset voltages. The bias started at tt, ss, ff, slow-and-cold and fast-and-hot-at-low-supply, settling in 14.7 to 30.6 ns (biasstart bench, schematic).
-     - Rows ``bias_start`` and ``bias_settle`` at every corner; *open*: the bias wait of startup_seq and the model's lock time.
+     - biasstart raises vdd and en from zero with no preset voltages. The sequencer waits 20 reference cycles (64 ns), twice the slowest settling measured (29.8 ns at ss).
+     - Rows ``bias_start`` and ``bias_settle`` at every corner; the ``model`` bench measures the settling again and the lock-time rows include the wait.
+
+Review after the first lock
+---------------------------
+
+The plan was read again once the loop had locked at tt, from the measured block
+figures and the built netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - T1
+     - At ss, 0.665 V and -40 C the TDC ring gave 55 ps at its top trim code, so calibration could never read a period as 160 steps.
+     - serious
+     - A coarse range (1, 2, 4 and 5 units of starve current) ahead of the 5-bit trim, calibrated coarse first from the slow end.
+     - Rows ``tdc_step_slow_cold`` (ss at -40 C) and ``tdc_step_fast_hot_low`` (ff at 0.665 V and 125 C) on the ``tdc`` bench.
+   * - T2
+     - With 2.35 % of DAC range left at ss, an ordinary cool-down forced a re-search, error 5 and a clock running up to 12 % fast.
+     - serious
+     - Band hops in lock by the band step measured in codes; clk_out gated by clk_en until the first lock.
+     - Row ``band_hop_step``; ``logic`` bench temperature swings of 165 C both ways (hop count, excursion); outbuf clk_en run in the edge notes.
+   * - T3
+     - Inferring the proportional gain from the DAC step put alpha at 0.17 and the bandwidth at 9.5 MHz at ff.
+     - serious
+     - prop_trim holds force_up through the PFD and counts the step itself.
+     - ``model`` rows ``bandwidth_n8/12/16`` with kp from the logic's trim at every corner and N.
+   * - T4
+     - fb alone resolved 7.7 % in the search's windows, so a die whose target lay between bands railed the DAC.
+     - serious
+     - fb_count counts the divider's first /2 output.
+     - ``logic`` bench midway-target cases at N = 8, 12, 16; ``div`` bench checks the count tap.
+   * - T5
+     - A step bench that repeated the acquisition doubled the transistor CPU time.
+     - serious
+     - The ``step`` bench starts in lock: three cycles, the step, thirteen cycles after it, and prints the DAC code's movement beside the error.
+     - ``step`` bench at every corner (row ``model_agreement``); its CPU minutes in the README.
+   * - T6
+     - The decode's clamp and the fast trim codes wrapped a 3.2 ns period.
+     - minor
+     - Calibration reads the unclamped raw difference and searches from the slow end.
+     - ``tdc`` bench ``cal_steps``; ``tb_startup_seq``.
+   * - D1
+     - At ff the transistor loop stopped at 21.3 ns on a time-step stall, with a singular thermal node of a dummy gate-load device.
+     - serious
+     - The dummy devices and the sampler's MOS-capacitor loads are capacitors times cscale. The stall remained (5.7 ns) at the sampler's stop-bank clock edge, and a 0.05 fF shunt on every node of the loop deck removed it, with trap and 4 ps kept.
+     - Row ``lock_corners`` at ff.
+   * - D2
+     - Command benches set wire themselves, so ``--at wire=2`` left their loads unchanged.
+     - serious
+     - wire is a parameter of the locked corners and no bench defines it.
+     - ``test_loop_deck`` checks the loop deck holds no wire parameter.
+   * - D3
+     - The loop ran the TDC at trim 16 while ki assumed 20 ps.
+     - serious
+     - The loop bench calibrates range and trim at its corner and sets ki from the measured step.
+     - ``loop`` bench prints ``tdc_range``, ``tdc_trim`` and ``tdc_step_ps``.
+   * - D4
+     - The tdc bench's conversions land at arbitrary ring phases, so a compensator that fails at one counter transition can pass.
+     - serious
+     - *Open*: a start sweep across one ring cycle with a spread row.
+     - On the pending list.
+   * - D5
+     - pfd.sp is a bench that no configuration runs, and the whole deck ran the ICO 0.8 % slower than the oscillator side.
+     - minor
+     - The offset came from the bench: the pico filter's start-up step carried twice, different start states and different windows. The loop deck now restarts pico from the bias point. The PFD rows are open.
+     - Oscillator design notes (D5 runs); the PFD rows are on the pending list.
+   * - D6
+     - The tdc bench overran its limit on a loaded machine and ran several ngspice processes at once.
+     - serious
+     - Its decks run one after another, its cost is 3.6 to 6.7 CPU minutes, and every bench's limit is at least twice its wall time on a loaded machine.
+     - ``tdc`` bench limit in signoff/lanclk.toml; CI run time in the README.
