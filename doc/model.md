@@ -89,7 +89,7 @@ The model bench was run with `make model-params` at tt, ss and ff on the merged 
 | ss | -2.08 | 5.09 | 8.0 | 0.49 | 7.9 | 7.9 |
 | ff | 6.48 | 1.66 | 8.0 | 1.42 | 9.5 | 9.4 |
 
-At ff the 5.0 GHz point sits at irange 0 and 1, where one kp unit moves the ICO by about 125 MHz, so kp comes out at 4 to 6 and its step is coarse (up to 25 %). The loop stays inside the bandwidth and peaking limits because alpha lands at 0.103 to 0.106. The step bench (transistor loop against the model) was not run in this release.
+At ff the 5.0 GHz point sits at irange 0 and 1, where one kp unit moves the ICO by about 125 MHz, so kp comes out at 4 to 6 and its step is coarse (up to 25 %). The loop stays inside the bandwidth and peaking limits because alpha lands at 0.103 to 0.106. The cold starts were repeated from the same block parameters with the later logic (restart cases and the fb watch in lock), outside signoff, and gave the same figures. The step bench (transistor loop against the model) was not run in this release.
 
 ## Figures
 
