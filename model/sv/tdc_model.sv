@@ -133,7 +133,14 @@ module tdc_model #(
 
     // Calibrate from two successive reference edges
     always @(posedge ref_clk) begin
-        if (cal && !busy) begin
+        if (cal && busy && waiting_stop) begin
+            // End a conversion left without its stop, as the sampler does once cal
+            // selects the reference as its stop source.
+            waiting_stop = 1'b0;
+            fork
+                convert();
+            join_none
+        end else if (cal && !busy) begin
             if (!waiting_stop) begin
                 waiting_stop = 1'b1;
                 raw[19:0] = bank(ring_code());
