@@ -10,7 +10,9 @@ import time
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
 from benchlib import Bench  # noqa: E402
+from sim import logic_sources  # noqa: E402
 
 MODEL_SOURCES = [os.path.join(ROOT, "model", "sv", name)
                  for name in ("lanclk_edges.sv", "tdc_model.sv", "lanclk_model.sv", "tb_logic.sv")]
@@ -21,14 +23,6 @@ NUMBER = r"[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?|[-+]?inf|nan"
 
 class LogicBenchError(RuntimeError):
     pass
-
-
-def logic_sources():
-    """Every RTL file, packages first."""
-    folder = os.path.join(ROOT, "rtl")
-    names = sorted(name for name in os.listdir(folder) if name.endswith(".sv"))
-    names.sort(key=lambda name: not name.endswith("_pkg.sv"))
-    return [os.path.join(folder, name) for name in names]
 
 
 def read_params(path):

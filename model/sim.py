@@ -18,8 +18,8 @@ class ModelError(RuntimeError):
 
 
 def logic_sources():
-    """Every RTL file; a local folder named by LANCLK_LOGIC_DIR takes the place of rtl/."""
-    folder = os.environ.get("LANCLK_LOGIC_DIR", os.path.join(ROOT, "rtl"))
+    """Every RTL file, packages first."""
+    folder = os.path.join(ROOT, "rtl")
     names = sorted(name for name in os.listdir(folder) if name.endswith(".sv"))
 
     # compile packages ahead of the modules that import them
