@@ -9,6 +9,7 @@ all: logic
 
 include mk/logic.mk
 include mk/crossings.mk
+include model/model.mk
 
 test: all test-own signoff
 
@@ -20,7 +21,7 @@ signoff: all
 
 plots:
 	$(PYTHON) scripts/plot_lock.py build/signoff/lanclk/spec/loop/tt/loop_cycles.csv doc/lock_transient.png
+	$(PYTHON) model/plot_step.py build/signoff/lanclk/spec/step/tt/step_compare.csv doc/step_response.png
 
 clean:
 	rm -rf build
-include model/model.mk
