@@ -169,10 +169,6 @@ With the sample timing of tdcsample (B and C at 5 and 10 steps after E), the cou
 
 ## Accumulator
 
-The accumulator has 10 integer and 11 fractional bits. ki (eight fractional bits) times e (in eighths of a step) is exact at that width, so a result of +e and one of -e cancel exactly. With ki = 8, an error of 32 steps moves the code by one LSB, and an in-step result moves it by 1/256 LSB. During reset the accumulator loads the preset code plus one half LSB, and it saturates at 0.5 and 1023.5 LSB. The code is the integer part, so it never wraps and it leaves either rail after about half an LSB of error. The thermometer outputs (therm[i] = code[9:5] > i) and the binary outputs (code[4:0]) are registered together with the accumulator.
-
-## Accumulator
-
 The accumulator has 10 integer and 11 fractional bits. ki (eight fractional bits) times e (in eighths of a step) is exact at that width, so a result of +e and one of -e cancel exactly. With ki = 8, an error of 32 steps moves the code by one LSB, and an in-step result moves it by 1/256 LSB. While run is low the accumulator loads the preset code plus one half LSB, and it saturates at 0.5 and 1023.5 LSB. A load (band hop or DAC write) sets the code plus one half LSB and wins over a result in the same cycle. While frozen it ignores results. The thermometer outputs (therm[i] = code[9:5] > i) and the binary outputs (code[4:0]) are registered together with the accumulator.
 
 The TDC loads raw[40:0] into the holding registers on the rising edge of done and flips a toggle bit. The toggle passes one synchronising flip-flop on clk_ref, so the DAC code changes on the second clk_ref rising edge after done. The d_cosim smoke test measured 5.93 ns (1.85 cycles) from done to the DAC update.
