@@ -550,15 +550,27 @@ def step_run(bench, step=100e-12, before=3, after=13):
 
     A positive step delays every reference edge from cycle `before` on, so the
     feedback is first early and the phase error (feedback minus reference)
-    jumps to about -step. Returns per-cycle reference-edge times, phase errors
-    and DAC codes, with the preset it ran at.
+    jumps to about -step. The same start also runs without the step, and the
+    returned errors and DAC codes are the stepped run's less that run's, so the
+    start's residual frequency offset, a few DAC codes at most, cancels. The
+    DAC codes are given from the stepped run's first code.
     """
     deck = LoopDeck(bench)
     start = deck.prepare()
     edges = reference_edges(start["first_fb"] - REFBUF_DELAY, before + after, step, before)
-    result = deck.closed_run("step", start, edges, edges[-1] + 0.3e-9)
-    write_cycles(os.path.join(bench.folder, "step_cycles.csv"), result)
-    bench.log("step run: " + ", ".join(f"{error * 1e12:.1f}" for error in result["errors"]) + " ps")
-    return dict(ref_edges=result["ref_edges"], errors=result["errors"], codes=result["codes"],
+    stepped = deck.closed_run("step", start, edges, edges[-1] + 0.3e-9)
+    held_edges = reference_edges(start["first_fb"] - REFBUF_DELAY, before + after)
+    held = deck.closed_run("step_held", start, held_edges, held_edges[-1] + 0.3e-9)
+    write_cycles(os.path.join(bench.folder, "step_cycles.csv"), stepped)
+    write_cycles(os.path.join(bench.folder, "step_held_cycles.csv"), held)
+    count = min(len(stepped["errors"]), len(held["errors"]))
+    if count < before + after:
+        raise SystemExit(f"loop: the step runs gave {count} reference cycles, not {before + after}")
+    errors = stepped["errors"][:count] - held["errors"][:count]
+    codes = stepped["codes"][:count] - held["codes"][:count] + stepped["codes"][0]
+    bench.log("step run: " + ", ".join(f"{error * 1e12:.1f}" for error in stepped["errors"]) + " ps")
+    bench.log("held run: " + ", ".join(f"{error * 1e12:.1f}" for error in held["errors"]) + " ps")
+    return dict(ref_edges=stepped["ref_edges"][:count], errors=errors, codes=codes,
                 preset=start["preset"], tdc_step=start["tdc_step"], step=step, before=before,
-                steps=lm.timepoints(result["text"]), cpu=result["cpu"], bench_cpu=bench.cpu)
+                steps=lm.timepoints(stepped["text"]) + lm.timepoints(held["text"]),
+                cpu=stepped["cpu"] + held["cpu"], bench_cpu=bench.cpu)
