@@ -11,9 +11,9 @@ import loop_measure as lm  # noqa: E402
 import loopdeck  # noqa: E402
 from benchlib import Bench, StallError  # noqa: E402
 
-# Settling from 200 ps into the 40 ps window took 20 cycles at tt, and the lock
-# verdict needs the 17 reference edges after that, so 38 edges leave one spare.
-CYCLES = 38
+# Settling from 200 ps into the 40 ps window took 25 cycles at tt with the coarse-range
+# TDC and the stacked ICO, and the lock verdict needs the 17 reference edges after that.
+CYCLES = 44
 LOCK_CYCLES = 16
 LOCK_LIMIT = 40e-12               # two TDC steps, as lock_detect will use
 
