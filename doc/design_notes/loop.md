@@ -11,11 +11,11 @@ A run is prepared in four steps, at the corner it runs at.
 3. The TDC ring is calibrated as described below, and ki is set from the measured ring step and the measured DAC slope.
 4. The oscillator side is settled for 6 ns at the preset codes and its node voltages become the initial conditions of the whole deck. A pre-run of the whole deck with the reference held low gives the time of the first feedback edge and the frequency with DN held, from which the DAC code is corrected for what the whole deck adds. This is done twice. The second pre-run's state and edge are kept, and its last correction (a few codes) is applied to the preset.
 
-The lock run then places the first reference edge 200 ps ahead of the first feedback edge and runs 38 reference edges. The step run places it on the first feedback edge instead (see below).
+The lock run then places the first reference edge 200 ps ahead of the first feedback edge and runs 44 reference edges. The step run places it on the first feedback edge instead (see below).
 
 ## TDC calibration
 
-The ring is run alone with the bias and the sampler's input load, as the tdc bench does, in windows of 1.4 ns per trim code. Trim 0, 16 and 31 are run first, the code where the step reaches 20 ps is interpolated from the ring rate, and the codes around it are run. The code whose step is nearest 20 ps is used, which is how the logic calibrates (one reference period reads 160 steps within 5 %). The bench logs a warning when the nearest code is outside that 5 %. Once tdcring has the range[1:0] port, the search runs through the ranges from the slow end and takes the first whose fastest trim reaches 20 ps within 5 %, then the trim inside it. ki is computed from the step that was measured, not from 20 ps.
+The ring is run alone with the bias and the sampler's input load, as the tdc bench does, in windows of 2.6 ns per trim code. Trim 0, 16 and 31 are run first, the code where the step reaches 20 ps is interpolated from the ring rate, and the codes around it are run. The code whose step is nearest 20 ps is used, which is how the logic calibrates (one reference period reads 160 steps within 5 %). The bench logs a warning when the nearest code is outside that 5 %. Once tdcring has the range[1:0] port, the search runs through the ranges from the slow end and takes the first whose fastest trim reaches 20 ps within 5 %, then the trim inside it. ki is computed from the step that was measured, not from 20 ps.
 
 Note that the sampler's banks load the ring more during a conversion, so the step in the loop is a few percent longer than the ring-only step that the calibration measures (see the TDC design notes).
 
@@ -93,3 +93,23 @@ The error falls by about 14 % of itself each cycle after the step, and the integ
 | tdcring dummies alone made into inverters (one fin each) | stopped at 5.51 ns, 0.33 ns after the second reference edge |
 
 Neither run printed a singular-matrix warning, so the floating device nodes are not the whole cause. The last 0.3 ns before the stall were run again with every node saved. In the ring-dummy case and in the unchanged circuits at trim 7 the stop bank's clock (clk_stop_a) was rising at the stall, about 80 ps after the PFD's stop edge. In the first of them ring stage 5 (p5, n5) was crossing, and in the second the counter clock and the start bank's count samples were switching at the same instant. No logic input or output switched near either stall. The same deck stopped at the same instant with `itl4=100`, so the solver fails at every step size and not for lack of iterations. The stall therefore points at the sampler resolving a ring node caught mid-transition at ff, which has to be fixed in the TDC blocks. A retry at a smaller step, as the tdc bench does after a time-step failure, would double the main run and is not an option within the loop's time limit.
+
+**Time-step stall at ff after the capacitor loads.** With the TDC's dummy and delay loads made into capacitors (coarse-range TDC), the ff main run still stopped with "Timestep too small", at 8.69 ns with the previous deck and at 5.70 ns with the merged blocks. The same main deck was run alone outside the bench with four settings, and none was kept but the last:
+
+| Setting of the whole deck at ff | Main run |
+|---|---|
+| none | stopped at 5.70 ns |
+| `gmin=1e-11` | stopped at 5.70 ns |
+| `cshunt=1e-18` | stopped at 5.94 ns |
+| `cshunt=1e-17` | stopped at 5.70 ns |
+| `method=gear` | stopped at 2.75 ns |
+| `cshunt=5e-17` (0.05 fF on every node) | passed 8 ns; the whole bench then stopped at 50.6 ns |
+| `cshunt=5e-17` with `xmu=0.4` | stopped at 21.7 ns |
+| `cshunt=1e-16` (0.1 fF) | ran the whole 121 ns |
+| `cshunt=2e-16` | ran the whole 121 ns |
+
+ngspice adds the shunt to each of the deck's 815 circuit nodes, not to the device models' internal nodes, and it stands for wire that the block netlists do not carry on their internal stack nodes. The loop deck now sets `cshunt=1e-16` at every corner, with trap and the 4 ps maximum step kept. Note that the stall moved with every setting that changed the circuit slightly, so a change of the blocks can bring it back. The root cause in the sampler's stop-bank clocking at ff is not found yet.
+
+**Slower settling with the merged blocks.** With the coarse-range TDC, the stacked ICO sources, the PFD's force_up gating and the sequencer's logic in manual mode, the lock run of 38 edges (signoff sim at tt and ss, 2026-12-20, 0.05 fF shunt) no longer locked: at tt the error came within 40 ps at cycle 25 (locked 0, 30.7 ps mean, DAC 675 to 678) and at ss it fell only 3.6 % a cycle and was still 45 ps after 37 cycles (DAC 761 to 766). kp was set for alpha = 0.10 from the DC step with UP held (16 at tt, 23 at ss), but the error fell about 7 % a cycle at tt. The earlier runs in this note show the same shape at ss (10 % a cycle down to 69 ps, then 4 to 6 %), so the proportional path corrects less for short UP pulses than its DC step predicts. The lock run is now 44 edges long, and the cause is on the pending list.
+
+**Step run not in lock before the step.** The first step runs drifted about 7 ps a cycle before the step (the DAC started a few codes from its lock code), and the comparison with the model, which removed only the pre-step mean, read 49.2 % at tt and 60.0 % at ss. The step run now runs the same start twice, with and without the step, and returns the difference, so that the drift cancels.
