@@ -177,7 +177,7 @@ The TDC loads raw[40:0] into the holding registers on the rising edge of done an
 
 Run `make logic` to build build/logic/lanclk_logic.so from rtl/cosim/lanclk_cosim.sv and build/logic/tdc_decode_cli. The stock vlnggen shim cannot address ports wider than 32 bits, so the build places its own shim (rtl/cosim/verilator_shim.cpp) first on ngspice's source path and then runs vlnggen unchanged.
 
-The wrapper has one input vector din[85:0] and one output vector dout[62:0] and ties the APB port idle, with pclk on clk_ref and presetn on rst_n. Note that the input fields add up to 86 bits.
+The wrapper has one input vector din[85:0] and one output vector dout[62:0] and ties the APB port idle, with pclk on clk_ref and presetn on rst_n. In the loop deck locked stays a digital node, because it is status and drives no analog port.
 
 | din bits | Signal |
 |---|---|
