@@ -28,7 +28,7 @@ LOGIC = os.path.join(ROOT, "build", "logic", "lanclk_logic.so")
 RING_WINDOW = 2.6e-9                 # two periods of the slowest code (59 ps a step at tt, 73 at ss)
 RING_SETTLE = 0.3e-9
 RING_FIRST = [0, 16, 31]
-NODE_SHUNT = "1e-16"
+NODE_SHUNT = "5e-17"
 
 LOOP_VECTORS = ["ref", "fb", "idd", "vctl", "code", "clk"]
 OSCILLATOR_BLOCKS = ("bias", "prop", "dac", "ico", "restore", "divider", "outbuf")
@@ -439,8 +439,9 @@ print all
         probes = [f"v({name})" if name in ports else f"v(xdut.{name})" for name in ("fb", "vctl", "clk")]
         saved = " ".join(["v(ref)", "i(vavdd)"] + probes
                          + [f"v(therm{i})" for i in range(31)] + [f"v(bin{i})" for i in range(5)])
-        # shunt every node with 0.1 fF: without it the ff deck stalled on "Timestep too small"
-        # at the sampler's stop-bank clock edge at trap, and with 0.05 fF it stalled at 50.6 ns
+        # shunt every node with 0.05 fF: without it the ff deck stalled on "Timestep too small"
+        # at the sampler's stop-bank clock edge at trap; 0.1 fF ran ff through but slowed the
+        # proportional path so much that tt no longer settled in 44 edges
         return self.header(["tdcsample", "lanclk"], supply="avdd") + f""".options cshunt={NODE_SHUNT}
 {source}
 rref ref_src ref_in 50
