@@ -108,8 +108,8 @@ Neither run printed a singular-matrix warning, so the floating device nodes are 
 | `cshunt=1e-16` (0.1 fF) | ran the whole 121 ns |
 | `cshunt=2e-16` | ran the whole 121 ns |
 
-ngspice adds the shunt to each of the deck's 815 circuit nodes, not to the device models' internal nodes, and it stands for wire that the block netlists do not carry on their internal stack nodes. The loop deck now sets `cshunt=1e-16` at every corner, with trap and the 4 ps maximum step kept. Note that the stall moved with every setting that changed the circuit slightly, so a change of the blocks can bring it back. The root cause in the sampler's stop-bank clocking at ff is not found yet.
+ngspice adds the shunt to each of the deck's 815 circuit nodes, not to the device models' internal nodes. The 0.1 fF shunt was run once at every corner in a clean-clone CI run (commit 49369e5, 2026-12-21), and at tt the loop then settled far more slowly: the error fell about 4 % a cycle and was still 40.8 ps after 43 cycles (locked 0, 55.8 ps mean, DAC 689 to 694). The shunt loads the PFD and proportional-path nodes, and the proportional correction of short UP pulses is sensitive to them. The loop deck therefore keeps `cshunt=5e-17` at every corner, with trap and the 4 ps maximum step, and the ff main run still stops at 50.6 ns. Note that the stall moved with every setting that changed the circuit slightly. Its root cause in the sampler's stop-bank clocking at ff is not found yet.
 
 **Slower settling with the merged blocks.** With the coarse-range TDC, the stacked ICO sources, the PFD's force_up gating and the sequencer's logic in manual mode, the lock run of 38 edges (signoff sim at tt and ss, 2026-12-20, 0.05 fF shunt) no longer locked: at tt the error came within 40 ps at cycle 25 (locked 0, 30.7 ps mean, DAC 675 to 678) and at ss it fell only 3.6 % a cycle and was still 45 ps after 37 cycles (DAC 761 to 766). kp was set for alpha = 0.10 from the DC step with UP held (16 at tt, 23 at ss), but the error fell about 7 % a cycle at tt. The earlier runs in this note show the same shape at ss (10 % a cycle down to 69 ps, then 4 to 6 %), so the proportional path corrects less for short UP pulses than its DC step predicts. The lock run is now 44 edges long, and the cause is on the pending list.
 
-**Step run not in lock before the step.** The first step runs drifted about 7 ps a cycle before the step (the DAC started a few codes from its lock code), and the comparison with the model, which removed only the pre-step mean, read 49.2 % at tt and 60.0 % at ss. The step run now runs the same start twice, with and without the step, and returns the difference, so that the drift cancels.
+**Step run not in lock before the step.** The first step runs drifted about 7 ps a cycle before the step (the DAC started a few codes from its lock code), and the comparison with the model, which removed only the pre-step mean, read 49.2 % at tt and 60.0 % at ss. The step run now runs the same start twice, with and without the step, and returns the difference, so that the drift cancels. In the clean-clone CI run of commit 49369e5 (0.1 fF shunt) the comparison then read 3.75 % at tt and 11.15 % at ss, and the DAC moved by one code in both the model and the transistors.
