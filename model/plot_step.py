@@ -25,8 +25,8 @@ def read(path):
 
 
 def main(argv):
-    if len(argv) != 3:
-        raise SystemExit(f"usage: {argv[0]} STEP_CYCLES_CSV PNG")
+    if len(argv) not in (3, 4):
+        raise SystemExit(f"usage: {argv[0]} STEP_CYCLES_CSV PNG [RUN]")
     table = read(argv[1])
     print(f"[plot_step] {len(table['cycle'])} cycles from {argv[1]}")
 
@@ -45,6 +45,8 @@ def main(argv):
     dac.set_xlabel("reference cycle after the 100 ps step")
     dac.set_ylabel("DAC code change")
     dac.grid(True, alpha=0.3)
+    run = argv[3] if len(argv) == 4 else "step bench at tt"
+    phase.set_title(f"100 ps reference phase step at N = 16, {run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(argv[2], dpi=120)
     print(f"[plot_step] wrote {argv[2]}")
