@@ -78,6 +78,8 @@ step_error_pct is the largest per-cycle difference between the model's and the t
 
 These come from the CI run above, with the 0.1 fF node shunt (model and schematic).
 
+![Step response at tt](doc/step_response.png)
+
 ## Getting started
 
 The project needs the tools of this machine's image: ngspice 45 with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT/asap7`, Verilator, Icarus Verilog, Yosys, Python 3 with NumPy, pytest and Matplotlib, and `signoff`. `signoff` is the project's sign-off tool: it runs the benches at every corner and holds each figure to the specification's limits. Only a last line that reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
