@@ -64,11 +64,11 @@ Every figure below comes from the clean-clone CI run of commit 49369e5 on 2026-1
 
 One thing differs between that run and the committed design. That run's loop deck put a 0.1 fF shunt on every node, which slowed the proportional path so much that the tt loop did not lock in 44 edges (locked 0, lock_typical missed). The loop deck now uses 0.05 fF, as in the earlier runs in which tt settled. With 0.05 fF the ff main run stops at 50.6 ns on a time-step stall, and so does the ff step run at 31.6 ns, so lock_corners, static_phase_error and model_agreement have no figure at ff (signoff sim runs of 2026-12-20, doc/design_notes/loop.md). @@VERIFY@@ model_agreement therefore stays on the pending list, although that run met it at every corner.
 
-Every other row was met at every corner in that run. The stretch rows (jitter_stretch, power_stretch) gate nothing. The whole CI run took 60.4 minutes wall on 8 cores (339.6 CPU minutes), of which `signoff run` took 57 minutes.
+Every other row whose bench is built was met at every corner in that run, and the SIGNOFF FAIL came from lock_typical and from model_agreement's pending row, under which nothing failed. The stretch rows (jitter_stretch, power_stretch) gate nothing. The whole CI run took 60.4 minutes wall on 8 cores (339.6 CPU minutes), of which `signoff run` took 57 minutes.
 
 ## The step bench and model agreement
 
-step_error_pct is the largest per-cycle difference between the model's and the transistors' phase-error trajectories over the 13 reference cycles that start with a 100 ps reference phase step, as a percentage of 100 ps. Each trajectory is measured from its own mean over the three cycles before the step, so a static phase offset of either loop does not count. The step bench (`python3 benches/model.py step`) fits the model at its corner, starts the whole transistor loop near lock at N = 16, runs three cycles, delays every later reference edge by 100 ps and runs 13 cycles more. It runs the same start a second time without the step, and the transistors' step response is the first run less the second, so that the few DAC codes by which the start misses lock do not count as response. It prints the DAC code's movement beside the phase error (dac_move_transistor and dac_move_model), because the 100 ps step mostly tests the proportional path. `make plots` draws doc/step_response.png from the tt run.
+step_error_pct is the largest per-cycle difference between the model's and the transistors' phase-error trajectories over the 13 reference cycles that start with a 100 ps reference phase step, as a percentage of 100 ps. Each trajectory is measured from its own mean over the three cycles before the step, so a static phase offset of either loop does not count. The step bench (`python3 benches/model.py step`) fits the model at its corner, starts the whole transistor loop near lock at N = 16, runs three cycles, delays every later reference edge by 100 ps and runs 13 cycles more. It runs the same start a second time without the step, and the transistors' step response is the first run less the second, so that the few DAC codes by which the start misses lock do not count as response. It prints the DAC code's movement beside the phase error (step_dac_move_transistors and step_dac_move_model), because the 100 ps step mostly tests the proportional path. `make plots` draws doc/step_response.png from the tt run.
 
 | Corner | step_error_pct | DAC move, model | DAC move, transistors | Worst cycle after the step |
 |---|---|---|---|---|
