@@ -62,7 +62,7 @@ Every figure below comes from the clean-clone CI run of commit 49369e5 on 2026-1
 | bias_start | at least 1 | 1.0 | 1.0 | 1.0 | biasstart | schematic |
 | bias_settle | at most 100 ns | 20.5297 | 29.8857 | 15.3223 | biasstart | schematic |
 
-One thing differs between that run and the committed design. That run's loop deck put a 0.1 fF shunt on every node, which slowed the proportional path so much that the tt loop did not lock in 44 edges (locked 0, lock_typical missed). The loop deck now uses 0.05 fF, as in the earlier runs in which tt settled. With 0.05 fF the ff main run stops at 50.6 ns on a time-step stall, and so does the ff step run at 31.6 ns, so lock_corners, static_phase_error and model_agreement have no figure at ff (signoff sim runs of 2026-12-20, doc/design_notes/loop.md). @@VERIFY@@ model_agreement therefore stays on the pending list, although that run met it at every corner.
+One thing differs between that run and the committed design. That run's loop deck put a 0.1 fF shunt on every node, which slowed the proportional path so much that the tt loop did not lock in 44 edges (locked 0, lock_typical missed). The loop deck now uses 0.05 fF, as in the earlier runs in which tt settled. With 0.05 fF the ff main run stops at 50.6 ns on a time-step stall, and so does the ff step run at 31.6 ns, so lock_corners, static_phase_error and model_agreement have no figure at ff (signoff sim runs of 2026-12-20, doc/design_notes/loop.md). On the committed design the loop bench alone was run at tt (`signoff sim signoff/lanclk.toml loop --corner tt`, commit a14dab2, schematic): locked 1, mean phase error 18.56 ps, within 40 ps from cycle 25, worst 33.2 ps over the last 16 cycles, DAC 675 to 679, 34.3 CPU minutes for the main run and 42.0 for the bench, so lock_typical and static_phase_error are met at tt. model_agreement therefore stays on the pending list, although that run met it at every corner.
 
 Every other row whose bench is built was met at every corner in that run, and the SIGNOFF FAIL came from lock_typical and from model_agreement's pending row, under which nothing failed. The stretch rows (jitter_stretch, power_stretch) gate nothing. The whole CI run took 60.4 minutes wall on 8 cores (339.6 CPU minutes), of which `signoff run` took 57 minutes.
 
@@ -145,7 +145,7 @@ The loop bench (`benches/loop.py` on `scripts/loopdeck.py`, bench `loop`) runs t
 
 `power_mw` is not printed yet, because the logic's OpenSTA power is not part of it, so the power row stays pending.
 
-In the CI run above (0.1 fF shunt) the bench chose irange and band near 5.0 GHz, kp 16, 23 and 6 and TDC range 1, 2 and 1 at tt, ss and ff. No corner locked within 44 edges, and the mean errors over the last 16 cycles were 55.8, 104.6 and 39.5 ps, still falling. @@LOOPVERIFY@@
+In the CI run above (0.1 fF shunt) the bench chose irange and band near 5.0 GHz, kp 16, 23 and 6 and TDC range 1, 2 and 1 at tt, ss and ff. No corner locked within 44 edges, and the mean errors over the last 16 cycles were 55.8, 104.6 and 39.5 ps, still falling. On the committed deck (0.05 fF) the tt run of commit a14dab2 locked with an 18.56 ps mean error (figures under Results), and the plot below is that run.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
