@@ -176,10 +176,10 @@ set names = ( $names vbin0 vbin1 vbin2 vbin3 vbin4 )
 * Vectors made after the first transient belong to its plot, so every shared one is made here.
 let frange = vector(8)*0
 let fband = vector(32)*0
-let fcode = vector(5)*0
-let idac = vector(5)*0
-let iico = vector(5)*0
-let vcode = vector(5)*0
+let fcode = vector(9)*0
+let idac = vector(9)*0
+let iico = vector(9)*0
+let vcode = vector(9)*0
 let fpush = vector(4)*0
 let fcold = vector(5)*0
 let fhot = vector(5)*0
@@ -248,7 +248,7 @@ while phase le 7
     let wper = vector(nwin)*0 + 1
   end
   if phase eq 3
-    let nwin = 5
+    let nwin = 9
     let wband = vector(nwin)*0 + kband
     let wband[3] = kband + (kband lt 15)
     let wband[4] = kband - (kband gt 0)
@@ -256,6 +256,8 @@ while phase le 7
     let wcode = vector(nwin)*0 + 512
     let wcode[0] = 448
     let wcode[1] = 576
+    let wcode[5] = 511
+    let wcode[6] = 511
     let wlen = vector(nwin)*0 + 1.7e-9
     let wper = vector(nwin)*0 + 4
   end
@@ -456,6 +458,11 @@ let ico5 = 1e6*(iico[0] + share5*(iico[1] - iico[0]))
 let vctl5 = vcode[0] + share5*(vcode[1] - vcode[0])
 let lsb = 1e6*(idac[1] - idac[0])/128
 
+* step of the DAC current from code 511 to 512, where all five binary cells hand over to
+* one thermometer cell, in LSB of the 448 to 576 slope; 1 is ideal, below 0 is not monotonic
+* Each code is held for two windows and read in the second, a window after its switching.
+let carry = 1e6*(idac[8] - idac[6])/lsb
+
 * derive supply pushing at the 5 GHz code
 let fplus = fpush[0] + share5*(fpush[1] - fpush[0])
 let fminus = fpush[2] + share5*(fpush[3] - fpush[2])
@@ -523,6 +530,7 @@ echo "dac_span_min_pct = $&spanmin"
 echo "kico_mhz_per_ua = $&kico"
 echo "dac_step_mhz = $&dacstep"
 echo "dac_lsb_ua = $&lsb"
+echo "dac_carry_step_lsb = $&carry"
 echo "ico_current_ua = $&ico5"
 echo "vctl_v = $&vctl5"
 echo "irange_5g = $&krange"

@@ -36,13 +36,22 @@ Npcas_n pcas ndac vss vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt
 Npcas_d pcas pcas vdd vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}           $ high density puts pcas near 0.23 V
 Cpcas pcas vdd {100f*cscale}
 
-* make LSB gate line
+* make LSB gate lines
+* The binary sources must run at the drain voltage of the 32-fin reference, which is one
+* subthreshold gate voltage below vdd: with their drains near vctl they gave each LSB 1.3 to
+* 1.4 times a 32nd of an MSB step, and the carry into each thermometer cell lowered the
+* frequency. A second diode under the first sets the binary cascodes' gate (pfc) one more
+* gate voltage down, so each binary source sits at the reference's own drain voltage.
 Nfine_s fine_a pdac vdd vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}         $ replica of one MSB cell
-Nfine_c fine_b pcas fine_a vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}      $ replica of one MSB cascode
-Nfine_d fine_b fine_b vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}        $ diode
-Nfine_m pfine fine_b vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}         $ 1:1 copy
+Nfine_c fine_b pcas fine_a vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}      $ replica of one MSB cascode, drain near vctl's level
+Nfine_d fine_b fine_b fine_x vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}     $ diode, upper half of a stacked pair
+Nfine_d2 fine_x fine_b vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}       $ diode, lower half, matched to the copy's
+Nfine_m pfc fine_b fine_y vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}        $ 1:1 copy, upper half shields the lower from pfc
+Nfine_m2 fine_y fine_b vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}       $ 1:1 copy, lower half
 Nfine_p pfine pfine vdd vdd pmos_slvt nfin=32 delvtrand={mismatch*agauss(0,0.01/sqrt(32),1)}       $ one MSB step over 32 fins
+Nfine_pc pfc pfc pfine vdd pmos_rvt nfin=32 delvtrand={mismatch*agauss(0,0.01/sqrt(32),1)}        $ second diode at the same density sets the cascode gate
 Cpfine pfine vdd {100f*cscale}
+Cpfc pfc vdd {100f*cscale}
 
 * switch thermometer cells
 * The cascode gate swings between pcas and vdd, so the cascode is also the switch.
@@ -172,26 +181,38 @@ Ncell30_p cg30 therm30 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01
 Ncell30_n cg30 therm30 pcas vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}      $ minimum, low rail is pcas
 
 * switch binary cells
-Nbin0_s bs0 pfine vdd vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}           $ one LSB
-Nbin0_w vctl bg0 bs0 vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}            $ minimum switch
-Nbin0_p bg0 bin0 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}             $ minimum, static logic
-Nbin0_n bg0 bin0 vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}             $ minimum, static logic
+* Each switch is a cascode whose gate is pfc when on and vdd when off; a PMOS pass device
+* brings pfc, which sits too high for an NMOS pull-down.
+Nbin0_s bs0 pfine vdd vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}           $ 1 LSB
+Nbin0_w vctl bg0 bs0 vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}            $ cascode and switch, fins as its source
+Nbin0_ip binb0 bin0 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}          $ minimum, static logic
+Nbin0_in binb0 bin0 vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}          $ minimum, static logic
+Nbin0_p bg0 bin0 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}             $ pulls the cascode gate to vdd, off
+Nbin0_t bg0 binb0 pfc vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}            $ passes pfc to the cascode gate, on
 Nbin1_s bs1 pfine vdd vdd pmos_slvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}           $ 2 LSB
-Nbin1_w vctl bg1 bs1 vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}            $ minimum switch
-Nbin1_p bg1 bin1 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}             $ minimum, static logic
-Nbin1_n bg1 bin1 vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}             $ minimum, static logic
+Nbin1_w vctl bg1 bs1 vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}            $ cascode and switch, fins as its source
+Nbin1_ip binb1 bin1 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}          $ minimum, static logic
+Nbin1_in binb1 bin1 vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}          $ minimum, static logic
+Nbin1_p bg1 bin1 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}             $ pulls the cascode gate to vdd, off
+Nbin1_t bg1 binb1 pfc vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}            $ passes pfc to the cascode gate, on
 Nbin2_s bs2 pfine vdd vdd pmos_slvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)}           $ 4 LSB
-Nbin2_w vctl bg2 bs2 vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}            $ minimum switch
-Nbin2_p bg2 bin2 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}             $ minimum, static logic
-Nbin2_n bg2 bin2 vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}             $ minimum, static logic
+Nbin2_w vctl bg2 bs2 vdd pmos_rvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)}            $ cascode and switch, fins as its source
+Nbin2_ip binb2 bin2 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}          $ minimum, static logic
+Nbin2_in binb2 bin2 vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}          $ minimum, static logic
+Nbin2_p bg2 bin2 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}             $ pulls the cascode gate to vdd, off
+Nbin2_t bg2 binb2 pfc vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}            $ passes pfc to the cascode gate, on
 Nbin3_s bs3 pfine vdd vdd pmos_slvt nfin=8 delvtrand={mismatch*agauss(0,0.01/sqrt(8),1)}           $ 8 LSB
-Nbin3_w vctl bg3 bs3 vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}            $ minimum switch
-Nbin3_p bg3 bin3 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}             $ minimum, static logic
-Nbin3_n bg3 bin3 vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}             $ minimum, static logic
+Nbin3_w vctl bg3 bs3 vdd pmos_rvt nfin=8 delvtrand={mismatch*agauss(0,0.01/sqrt(8),1)}            $ cascode and switch, fins as its source
+Nbin3_ip binb3 bin3 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}          $ minimum, static logic
+Nbin3_in binb3 bin3 vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}          $ minimum, static logic
+Nbin3_p bg3 bin3 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}             $ pulls the cascode gate to vdd, off
+Nbin3_t bg3 binb3 pfc vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}            $ passes pfc to the cascode gate, on
 Nbin4_s bs4 pfine vdd vdd pmos_slvt nfin=16 delvtrand={mismatch*agauss(0,0.01/sqrt(16),1)}         $ 16 LSB
-Nbin4_w vctl bg4 bs4 vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}            $ minimum switch
-Nbin4_p bg4 bin4 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}             $ minimum, static logic
-Nbin4_n bg4 bin4 vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}             $ minimum, static logic
+Nbin4_w vctl bg4 bs4 vdd pmos_rvt nfin=16 delvtrand={mismatch*agauss(0,0.01/sqrt(16),1)}          $ cascode and switch, fins as its source
+Nbin4_ip binb4 bin4 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}          $ minimum, static logic
+Nbin4_in binb4 bin4 vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}          $ minimum, static logic
+Nbin4_p bg4 bin4 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}             $ pulls the cascode gate to vdd, off
+Nbin4_t bg4 binb4 pfc vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}            $ passes pfc to the cascode gate, on
 
 * add wire load
 Cw_rangeb0 rangeb0 vss {0.15f*wire}
@@ -273,6 +294,14 @@ Cw_bs1 bs1 vss {0.15f*wire}
 Cw_bs2 bs2 vss {0.15f*wire}
 Cw_bs3 bs3 vss {0.15f*wire}
 Cw_bs4 bs4 vss {0.15f*wire}
+Cw_pfc pfc vss {0.15f*wire}
+Cw_fine_x fine_x vss {0.15f*wire}
+Cw_fine_y fine_y vss {0.15f*wire}
+Cw_binb0 binb0 vss {0.15f*wire}
+Cw_binb1 binb1 vss {0.15f*wire}
+Cw_binb2 binb2 vss {0.15f*wire}
+Cw_binb3 binb3 vss {0.15f*wire}
+Cw_binb4 binb4 vss {0.15f*wire}
 Cw_bg0 bg0 vss {0.15f*wire}
 Cw_bg1 bg1 vss {0.15f*wire}
 Cw_bg2 bg2 vss {0.15f*wire}

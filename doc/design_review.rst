@@ -178,7 +178,7 @@ figures and the built netlists.
    * - D1
      - At ff the transistor loop stopped at 21.3 ns on a time-step stall, with a singular thermal node of a dummy gate-load device.
      - serious
-     - The dummy devices and the sampler's MOS-capacitor loads are capacitors times cscale. The stall remained (5.7 ns) at the sampler's stop-bank clock edge, and a 0.05 fF shunt on every node of the loop deck removed it, with trap and 4 ps kept.
+     - The dummy devices and the sampler's MOS-capacitor loads are capacitors times cscale. The stall remained (5.7 ns) at the sampler's clock edges; with 0.05 fF on every node of the loop deck it moved to 28.06 ns, and with 0.1 fF the ff loop and step runs ran through, with trap and 4 ps kept. Its root cause in the sampler is not found.
      - Row ``lock_corners`` at ff.
    * - D2
      - Command benches set wire themselves, so ``--at wire=2`` left their loads unchanged.
@@ -198,7 +198,7 @@ figures and the built netlists.
    * - D5
      - pfd.sp is a bench that no configuration runs, and the whole deck ran the ICO 0.8 % slower than the oscillator side.
      - minor
-     - The offset came from the bench: the pico filter's start-up step carried twice, different start states and different windows. The loop deck now restarts pico from the bias point. The PFD rows are open.
+     - The offset came from the bench: the pico filter's start-up step carried twice, different start states and different windows, and since then the node shunt (0.55 % for each 0.05 fF). The loop deck restarts pico from the bias point, corrects it for the start's kick, and measures the whole deck's own free-running frequency in its pre-runs. The PFD rows are open.
      - Oscillator design notes (D5 runs); the PFD rows are on the pending list.
    * - D6
      - The tdc bench overran its limit on a loaded machine and ran several ngspice processes at once.

@@ -28,9 +28,11 @@ LOGIC = os.path.join(ROOT, "build", "logic", "lanclk_logic.so")
 RING_WINDOW = 2.6e-9                 # two periods of the slowest code (59 ps a step at tt, 73 at ss)
 RING_SETTLE = 0.3e-9
 RING_FIRST = [0, 16, 31]
-NODE_SHUNT = "5e-17"
+NODE_SHUNT = "1e-16"
+PICO_LANDED = 0.5e-9              # pico has taken the start's kick by then; its filter has 1 us
+PRERUNS = 3                       # free-running pre-runs of the whole deck that correct the DAC code
 
-LOOP_VECTORS = ["ref", "fb", "idd", "vctl", "code", "clk"]
+LOOP_VECTORS = ["ref", "fb", "idd", "vctl", "code", "clk", "pico"]
 OSCILLATOR_BLOCKS = ("bias", "prop", "dac", "ico", "restore", "divider", "outbuf")
 
 # Logic boundary, LSB first. Inputs come through adc bridges, straps are tied, and
@@ -116,6 +118,7 @@ class LoopDeck:
         self.bench = bench
         self.bias = {}
         self.known = {}
+        self.pico_kick = 0.0
         with open(bench.netlist) as handle:
             self.cells = handle.read()
 
@@ -357,7 +360,7 @@ print all
 
     # Whole deck
 
-    def logic_instance(self, preset):
+    def logic_instance(self, preset, pfd_off=False):
         """d_cosim of the RTL with its bridges; straps stand for register writes."""
         din = [net for name, width in LOGIC_INPUTS for net in nets(f"d_{name}", width)]
         analog_in = [net for name, width in LOGIC_INPUTS for net in nets(name, width)]
@@ -375,6 +378,9 @@ print all
         # logic output resistance, so that each control port keeps its preset level while
         # the bridges post their first events after time zero
         resistors = [f"rlo_{name} lo_{name} {name} 50k" for name in outputs]
+        if pfd_off:
+            resistors = [line if not line.startswith("rlo_pfd_en ") else "vpfd_off pfd_en 0 0"
+                         for line in resistors]
 
         # vlnggen lists a vector port from its MSB down
         return "\n".join([
@@ -417,15 +423,29 @@ print all
         for name in ("pico", "xbias.picod"):
             if name in self.bias:
                 values[name if name in top else f"xdut.{name}"] = self.bias[name]
+
+        # The uic start kicks pico within the first picoseconds, and its 1 us filter would
+        # carry the kick through the whole run as a frequency drift; pico starts below its
+        # operating point by the kick that the last pre-run measured, so it lands on it.
+        key = "pico" if "pico" in top else "xdut.pico"
+        if key in values:
+            values[key] -= self.pico_kick
         if "xdut.vctl" not in values and "vctl" not in values:
             raise SystemExit("loop: no settled state of the oscillator side")
         return values
 
-    def loop_deck(self, preset, stop, ref_edges, voltages):
-        """Whole deck from the settled oscillator side, the control ports at their preset levels."""
+    def loop_deck(self, preset, stop, ref_edges, voltages, pfd_off=False):
+        """Whole deck from the settled oscillator side, the control ports at their preset levels.
+
+        With pfd_off the PFD's enable is held low in place of the logic's output, so UP and
+        DN stay low and the deck runs free, as the sequencer's search runs it.
+        """
         voltages = dict(voltages)
         ports = set(self.ports("lanclk"))
-        for name, level in control_levels(preset).items():
+        levels = control_levels(preset)
+        if pfd_off:
+            levels["pfd_en"] = 0
+        for name, level in levels.items():
             if name in ports:
                 voltages[name] = level * self.bench.vdd
         initial = "\n".join([".ic v(avdd)={vdd}"]
@@ -436,7 +456,7 @@ print all
         source = reference_source(ref_edges, supply) if len(ref_edges) else "vref ref_src 0 0"
 
         # keep only the vectors that are read back, because the whole deck holds thousands of nodes
-        probes = [f"v({name})" if name in ports else f"v(xdut.{name})" for name in ("fb", "vctl", "clk")]
+        probes = [f"v({name})" if name in ports else f"v(xdut.{name})" for name in ("fb", "vctl", "clk", "pico")]
         saved = " ".join(["v(ref)", "i(vavdd)"] + probes
                          + [f"v(therm{i})" for i in range(31)] + [f"v(bin{i})" for i in range(5)])
         # shunt every node with 0.05 fF: without it the ff deck stalled on "Timestep too small"
@@ -450,7 +470,7 @@ vrst rst_src 0 pwl(0 0 0.2n 0 0.22n {{vdd}})
 rrst rst_src rst_n 50
 {self.top_instance()}
 cout clk_out 0 20f
-{self.logic_instance(preset)}
+{self.logic_instance(preset, pfd_off)}
 {initial}
 .save {saved}
 .tran 1p {stop:.4e} 0 {TMAX} uic
@@ -459,17 +479,17 @@ set num_threads=1
 run
 rusage all
 let code = {code}
-wrdata loop.txt v(ref) {probes[0]} i(vavdd) {probes[1]} code {probes[2]}
+wrdata loop.txt v(ref) {probes[0]} i(vavdd) {probes[1]} code {probes[2]} {probes[3]}
 .endc
 .end
 """
 
     def prerun(self, preset, name, stop=6e-9):
-        """Whole deck with the reference held low: state, first feedback edge, frequency with DN held."""
+        """Whole deck with the PFD disabled: state, first feedback edge, free-running frequency."""
         path, _ = self.bench.run(f"{name}_state", self.oscillator_deck(
             preset["irange"], preset["band"], preset["dac"], kp=preset["kp"], stop="6n", start="5.96n", state=True))
         voltages = self.preset_voltages(last_point(os.path.join(path, "state.raw")))
-        path, _ = self.bench.run(name, self.loop_deck(preset, stop, [], voltages))
+        path, _ = self.bench.run(name, self.loop_deck(preset, stop, [], voltages, pfd_off=True))
         t, data = lm.read_wrdata(os.path.join(path, "loop.txt"), LOOP_VECTORS)
         half = self.bench.vdd / 2
         fb_edges = lm.crossings(t, data["fb"], half)
@@ -480,8 +500,13 @@ wrdata loop.txt v(ref) {probes[0]} i(vavdd) {probes[1]} code {probes[2]}
         clock = clock[clock > fb_edges[0] + 0.5e-9]
         if clock.size < 8:
             raise SystemExit("loop: too few ICO edges in the pre-run")
-        f_down = (clock.size - 1) / (clock[-1] - clock[0])
-        return voltages, float(fb_edges[0]), f_down
+        f_free = (clock.size - 1) / (clock[-1] - clock[0])
+
+        # pico once the start's kick has passed, against its operating point
+        landed = float(np.interp(PICO_LANDED, t, data["pico"]))
+        self.pico_kick += landed - self.bias["pico"]
+        self.log(f"{name}: pico {landed:.6f} V against {self.bias['pico']:.6f} V at the operating point")
+        return voltages, float(fb_edges[0]), f_free
 
     def prepare(self):
         """Codes, gains, TDC calibration and the settled start of the whole deck."""
@@ -498,22 +523,21 @@ wrdata loop.txt v(ref) {probes[0]} i(vavdd) {probes[1]} code {probes[2]}
         self.log(f"preset {preset}, DAC step {slope / 1e6:.3f} MHz, {f0 / 1e9:.4f} GHz, "
                  f"TDC step {step * 1e12:.2f} ps")
 
-        # correct the DAC code for what the whole deck adds to the oscillator side
-        f_rest, _ = self.frequency("rest_kp", irange=irange, band=band, dac=dac, kp=kp)
-        f_down, _ = self.frequency("down_kp", irange=irange, band=band, dac=dac, kp=kp, dn=1)
-        for attempt in range(2):
+        # correct the DAC code for what the whole deck adds to the oscillator side, from the
+        # whole deck's own free-running frequency
+        for attempt in range(PRERUNS):
             preset["dac"] = dac
-            voltages, first_fb, f_loop_down = self.prerun(preset, f"prerun_{attempt}")
-            f_loop = f_loop_down + (f_rest - f_down)
+            voltages, first_fb, f_loop = self.prerun(preset, f"prerun_{attempt}")
             change = int(round((F_TARGET - f_loop) / slope))
-            self.log(f"whole deck at DAC {dac}: {f_loop / 1e9:.4f} GHz without DN, step {change}")
+            self.log(f"whole deck at DAC {dac}: {f_loop / 1e9:.4f} GHz free running, step {change}")
             if change == 0:
                 break
             dac = min(max(dac + change, 0), 1023)
 
         # keep the last pre-run's state and edge: a last change of a few codes moves the
-        # first feedback edge by well under 1 ps
+        # first feedback edge by well under 1 ps; pico takes the last kick estimate
         preset["dac"] = dac
+        voltages["xdut.pico"] = self.bias["pico"] - self.pico_kick
         return dict(preset=preset, voltages=voltages, first_fb=first_fb, slope=slope, tdc_step=step)
 
     def closed_run(self, name, start, ref_edges, stop):

@@ -132,7 +132,7 @@ The CPU minutes are from the CI run above, on a machine running every bench at o
 
 ## The loop bench
 
-The loop bench (`benches/loop.py` on `scripts/loopdeck.py`, bench `loop`) runs the whole loop as transistors: every analog block of circuits/ under the top level circuits/lanclk.sp, with the RTL of rtl/ inside ngspice through d_cosim and Verilator in manual mode (the straps give the register values). The only XSPICE elements are the bridges at the logic's boundary and the logic itself. The bench finds the irange, band and DAC code nearest 5.0 GHz with short runs of the oscillator side, sets kp from the measured step of the proportional path (a tenth of the phase error corrected each reference cycle), calibrates the TDC's range and trim at its corner with ring-only runs (the code nearest 20 ps) and sets ki from the measured DAC and TDC steps. It corrects the DAC code for the whole deck with two pre-runs, starts the whole deck from the settled oscillator side and places the first reference edge about 200 ps ahead of the first feedback edge. The run lasts 44 reference edges. The loop deck puts a 0.1 fF shunt capacitor on every circuit node (ngspice's cshunt option), because without it the ff deck stopped on "Timestep too small" at the sampler's stop-bank clock edge, and with 0.05 fF it stopped at 50.6 ns.
+The loop bench (`benches/loop.py` on `scripts/loopdeck.py`, bench `loop`) runs the whole loop as transistors: every analog block of circuits/ under the top level circuits/lanclk.sp, with the RTL of rtl/ inside ngspice through d_cosim and Verilator in manual mode (the straps give the register values). The only XSPICE elements are the bridges at the logic's boundary and the logic itself. The bench finds the irange, band and DAC code nearest 5.0 GHz with short runs of the oscillator side, sets kp from the measured step of the proportional path (a tenth of the phase error corrected each reference cycle), calibrates the TDC's range and trim at its corner with ring-only runs (the code nearest 20 ps) and sets ki from the measured DAC and TDC steps. It corrects the DAC code for the whole deck with up to three pre-runs in which the PFD's enable is held low, so that each measures the whole deck's own free-running frequency, starts the whole deck from the settled oscillator side with pico corrected for the kick of the uic start, and places the first reference edge about 200 ps ahead of the first feedback edge. The run lasts 44 reference edges. The loop deck puts a 0.1 fF shunt capacitor on every circuit node (ngspice's cshunt option), because without it the ff deck stopped on "Timestep too small" at the sampler's clock edges, and with 0.05 fF it stopped at 28.06 ns (loop design notes).
 
 | Figure | Meaning |
 |---|---|

@@ -9,7 +9,7 @@ A run is prepared in four steps, at the corner it runs at.
 1. Short runs of the oscillator side (bias, ICO, DAC, prop, restorer, divider and output buffer, 3 ns each) find the irange, band and DAC code nearest 5.0 GHz. The DAC slope is taken at the band just below the target and reused one band up. A code set that has been run is never run again.
 2. A run with UP held high at kp 16 gives the frequency step of the proportional path, from which kp is set so that it corrects a tenth of the phase error each reference cycle.
 3. The TDC ring is calibrated as described below, and ki is set from the measured ring step and the measured DAC slope.
-4. The oscillator side is settled for 6 ns at the preset codes and its node voltages become the initial conditions of the whole deck. A pre-run of the whole deck with the reference held low gives the time of the first feedback edge and the frequency with DN held, from which the DAC code is corrected for what the whole deck adds. This is done twice. The second pre-run's state and edge are kept, and its last correction (a few codes) is applied to the preset.
+4. The oscillator side is settled for 6 ns at the preset codes and its node voltages become the initial conditions of the whole deck. A pre-run of the whole deck with the PFD's enable held low, as the sequencer's search runs it, gives the time of the first feedback edge and the whole deck's free-running frequency, from which the DAC code is corrected for what the whole deck adds (mostly the node shunt, see below). This is done up to three times, until the correction is zero. The last pre-run's state and edge are kept, and a last correction, if any, is applied to the preset.
 
 The lock run then places the first reference edge 200 ps ahead of the first feedback edge and runs 44 reference edges. The step run places it on the first feedback edge instead (see below).
 
@@ -32,13 +32,25 @@ Note that the sampler's banks load the ring more during a conversion, so the ste
 
 ## Run time
 
-Every run keeps trap integration and a maximum step of 4 ps, which is 50 steps per cycle at 5 GHz. The whole deck costs about 0.19 to 0.26 CPU minutes per simulated ns depending on the load of the machine, so the main run's length is what sets the bench's time. Settling from 200 ps into the 40 ps window takes 18 to 20 reference cycles, and the lock verdict needs the 17 reference edges after that, so the run is 38 reference edges long (119 ns at tt, against 141.6 ns for the earlier 44 cycles). Only the vectors that are read back are saved. The search and pre-runs cost about 5 CPU minutes.
+Every run keeps trap integration and a maximum step of 4 ps, which is 50 steps per cycle at 5 GHz. The whole deck costs about 0.19 to 0.26 CPU minutes per simulated ns depending on the load of the machine, so the main run's length is what sets the bench's time. Settling from 200 ps into the 40 ps window takes 13 to 22 reference cycles, and the lock verdict needs the 17 reference edges after that, so the run is 44 reference edges long (about 140 ns). Only the vectors that are read back are saved. The search, the TDC calibration and the three pre-runs cost about 10 CPU minutes.
 
 ## Step run
 
 `loopdeck.step_run(bench)` starts the whole loop in lock: the codes come from the same preparation as the lock run, and the first reference edge is placed on the first feedback edge. After three reference cycles every later reference edge is delayed by 100 ps, so the feedback is first 100 ps early (the phase error reads about -100 ps) and the loop then slows the ICO. The run lasts 13 cycles after the step. It returns the reference-edge times, phase errors and DAC codes of every cycle and writes step_cycles.csv into the run folder.
 
 ## Results
+
+With the monotonic DAC, the free-running pre-runs, pico corrected for the start's kick and the 0.1 fF node shunt, the loop and step benches were run once at each corner with `signoff sim signoff/lanclk.toml loop --corner C` and `... step --corner C` (2026-12-21, schematic with the logic in d_cosim, six runs at once on 8 cores with up to two other jobs). CPU minutes are ngspice's own for the main run and the whole bench's for the bench.
+
+| Corner | tdc range, trim (ring step) | kp, ki | Preset DAC, final | Initial error | Settled from cycle | locked | phase_error_ps | Worst in window | Main run | Loop bench | step_error_pct | Step bench |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1, 24 (19.89 ps) | 14, 7 | 669, 670 | 183.3 ps | 16 | 1 | 5.60 | 8.95 ps | 39.4 CPU minutes | 49.3 | 2.52 % | 50.3 |
+| ss | 2, 13 (20.02 ps) | 20, 9 | 816, 819 | 177.4 ps | 22 | 1 | 12.46 | 25.21 ps | 36.0 | 45.5 | 3.56 % | 46.6 |
+| ff | 1, 15 (20.01 ps) | 6, 6 | 464, 465 | 184.7 ps | 13 | 1 | 9.80 | 12.01 ps | 43.2 | 53.6 | 2.05 % | 55.1 |
+
+The error falls by about 9 % a cycle at tt and ss and 10 to 12 % at ff, crosses zero near cycle 28 (tt, ff) and stays within 12 ps of it; the integral path moved the DAC by one to three codes. The main runs and both benches are over their budgets (30 and 40 CPU minutes) on a loaded machine, which stays on the pending list.
+
+### Earlier runs
 
 Every figure below is from the schematic of every block, with the logic in d_cosim, run by `signoff sim signoff/lanclk.toml loop --corner C` on a machine that ran other benches at the same time. CPU minutes are ngspice's own.
 
@@ -108,8 +120,19 @@ Neither run printed a singular-matrix warning, so the floating device nodes are 
 | `cshunt=1e-16` (0.1 fF) | ran the whole 121 ns |
 | `cshunt=2e-16` | ran the whole 121 ns |
 
-ngspice adds the shunt to each of the deck's 815 circuit nodes, not to the device models' internal nodes. The 0.1 fF shunt was run once at every corner in a clean-clone CI run (commit 49369e5, 2026-12-21), and at tt the loop then settled far more slowly: the error fell about 4 % a cycle and was still 40.8 ps after 43 cycles (locked 0, 55.8 ps mean, DAC 689 to 694). The shunt loads the PFD and proportional-path nodes, and the proportional correction of short UP pulses is sensitive to them. The loop deck therefore keeps `cshunt=5e-17` at every corner, with trap and the 4 ps maximum step, and the ff main run still stops at 50.6 ns. Note that the stall moved with every setting that changed the circuit slightly. Its root cause in the sampler's stop-bank clocking at ff is not found yet.
+ngspice adds the shunt to each of the deck's 815 circuit nodes, not to the device models' internal nodes. The 0.1 fF shunt was run once at every corner in a clean-clone CI run (commit 49369e5, 2026-12-21), and at tt the loop then settled far more slowly: the error fell about 4 % a cycle and was still 40.8 ps after 43 cycles (locked 0, 55.8 ps mean, DAC 689 to 694). That was first put down to the shunt's load on the PFD and proportional-path nodes, and the deck went back to 0.05 fF. The slow settling came from the start instead (see the start frequency and pico entries below). With the monotonic DAC and the free-running pre-runs, the loop bench was run again at tt, ss and ff with both shunts (`signoff sim signoff/lanclk.toml loop`, 2026-12-21, schematic, 44 edges):
 
-**Slower settling with the merged blocks.** With the coarse-range TDC, the stacked ICO sources, the PFD's force_up gating and the sequencer's logic in manual mode, the lock run of 38 edges (signoff sim at tt and ss, 2026-12-20, 0.05 fF shunt) no longer locked: at tt the error came within 40 ps at cycle 25 (locked 0, 30.7 ps mean, DAC 675 to 678) and at ss it fell only 3.6 % a cycle and was still 45 ps after 37 cycles (DAC 761 to 766). kp was set for alpha = 0.10 from the DC step with UP held (16 at tt, 23 at ss), but the error fell about 7 % a cycle at tt. The earlier runs in this note show the same shape at ss (10 % a cycle down to 69 ps, then 4 to 6 %), so the proportional path corrects less for short UP pulses than its DC step predicts. The lock run is now 44 edges long, and the cause is on the pending list.
+| Shunt | tt | ss | ff |
+|---|---|---|---|
+| 0.05 fF | locked 1, 22.31 ps, settled from cycle 15 | locked 1, 1.18 ps, settled from cycle 20 | stopped at 28.06 ns (time step too small) |
+| 0.1 fF | locked 1, 24.48 ps, settled from cycle 15 | locked 1, 4.80 ps, settled from cycle 21 | ran through; locked 0, -86.1 ps (the pico drift below) |
+
+The 0.1 fF shunt does not slow the proportional path: tt and ss settled from the same cycle with either shunt. The ff step run with 0.1 fF ran through as well (model_agreement 2.0 %). The loop deck therefore uses `cshunt=1e-16` at every corner, with trap and the 4 ps maximum step. The 0.05 fF stall at 28.06 ns was run again alone with every node saved over its last 0.3 ns: the start bank's sense amplifiers were evaluating (their tail nodes falling), the PFD's bothn was rising and ring stage 7 was crossing, and ngspice gave no cause ("cause unrecorded"). The stall moved with every setting that changed the circuit slightly, and its root cause is not found.
+
+**Slower settling with the merged blocks.** With the coarse-range TDC, the stacked ICO sources, the PFD's force_up gating and the sequencer's logic in manual mode, the lock run of 38 edges (signoff sim at tt and ss, 2026-12-20, 0.05 fF shunt) no longer locked: at tt the error came within 40 ps at cycle 25 (locked 0, 30.7 ps mean, DAC 675 to 678) and at ss it fell only 3.6 % a cycle and was still 45 ps after 37 cycles (DAC 761 to 766). kp was set for alpha = 0.10 from the DC step with UP held (16 at tt, 23 at ss), but the error fell about 7 % a cycle at tt. The earlier runs in this note show the same shape at ss (10 % a cycle down to 69 ps, then 4 to 6 %), so the proportional path seemed to correct less for short UP pulses than its DC step predicts. The lock run is now 44 edges long. The cause was not the proportional path but the start: a DAC code several codes off lock (the pre-runs' estimate with DN held), a DAC that was not monotonic at its carries, and pico's start-up kick relaxing through the run (entries below). With those fixed the error falls about 9 to 12 % a cycle (Results).
 
 **Step run not in lock before the step.** The first step runs drifted about 7 ps a cycle before the step (the DAC started a few codes from its lock code), and the comparison with the model, which removed only the pre-step mean, read 49.2 % at tt and 60.0 % at ss. The step run now runs the same start twice, with and without the step, and returns the difference, so that the drift cancels. In the clean-clone CI run of commit 49369e5 (0.1 fF shunt) the comparison then read 3.75 % at tt and 11.15 % at ss, and the DAC moved by one code in both the model and the transistors.
+
+**Start frequency estimated with DN held.** The pre-runs held the reference low, so the first feedback edge set DN and it stayed high, and the free-running frequency was estimated from that run plus the proportional step with DN held on the oscillator side alone. Both steps are large (about 670 MHz at kp 23 at ss), so a small error in either moved the estimate by several DAC codes. In the clean-clone CI run of commit 49369e5 the ss run started at DAC 811 and the integral path was still raising it at the end (820, 764 ppm slow), and in the first cycles the proportional path only held the phase error near 170 ps against a frequency error of about 2500 ppm. The pre-runs now hold the PFD's enable low in place of the logic's output, measure the whole deck free-running and repeat until the correction is zero. With that change the three pre-runs converged to within one or two codes at every corner (loop bench, 2026-12-21, schematic), and the same pre-runs showed the DAC fault described in the oscillator notes (three codes up across a carry lowered the frequency by 8 MHz at ss).
+
+**pico kicked at the start.** With 0.1 fF the ff lock run fell from 186 ps to 23 ps by cycle 12 and then ran on to -99 ps by cycle 40 while the DAC code hardly moved (538 to 537). Two runs of the same deck at ff with the first reference edge on the first feedback edge and ki = 0, one with the TDC sampler's inputs grounded, drifted alike, from -13 to -22 ps in ten cycles with a growing step, so the TDC was not the cause. pico drifted in both at -4 uV/ns: the uic start kicks it from its operating point (0.358974 V) to 0.36198 V within 10 ps, and its 500 kohm and 2 pF filter (1 us) lets it relax only slowly, so the ICO sped up through the whole run. With the start-up bypass held on, pico landed on 0.3590 V within 1 ns, which confirms the kick, but the bypass's release then steps pico by -0.1 mV in the run. The pre-runs now measure pico 0.5 ns into the run and start it lower by the kick, so it lands on its operating point. The kicks were 2.0, 1.5 and 3.0 mV at tt, ss and ff, and after the first correction pico landed within 22 uV of its operating point (loop bench pre-runs, 2026-12-21, schematic). The ICO is steep in pico: at ff, DAC 540 ran the whole deck at 5.0030 GHz with the kick and at 5.1052 GHz without it, 2 % for 3 mV, which the noise budget will have to carry for pico's own noise.

@@ -102,6 +102,8 @@ The whole loop deck with the reference held low ran the ICO 0.61 % slower than t
 
 With pico set to the same initial value and the oscillator deck started from the same state as the loop deck, the two agree within 0.02 % over the same window. Holding the TDC ring's enable low changed the loop deck's frequency by less than 0.001 %, so the shared bias lines, the TDC ring and the sampler do not load the ICO. The offset is therefore a property of the testbench, not of the blocks. The loop bench can remove it by taking pico from the bias operating point in both decks and measuring both over the same settled window. The 1.7 % seen at N = 12 was not rerun.
 
+The loop bench now measures the whole deck free-running, with the PFD's enable held low, over 6 ns from the settled oscillator side. At tt, irange 4, band 8, DAC 632, the whole deck ran at 4.9393 GHz with the loop deck's 0.05 fF node shunt and at 4.9120 GHz with a 0.1 fF shunt (loop bench pre-runs, `signoff sim ... loop --corner tt`, 2026-12-21, schematic), and a 3 ns run of the oscillator side at the same codes at 5.0236 GHz (a copy of the bench's own deck, run outside the repository). The shunt accounts for 0.55 % of the offset for each 0.05 fF; the rest, about 1.1 %, is not explained. The oscillator side's 3 ns runs are themselves uncertain by about that much: the bench's two verify runs moved 62.6 MHz for 28 codes, against 48.1 MHz for 52 codes in one later sweep. The loop bench no longer depends on the offset, because its pre-runs measure the whole deck itself and correct the DAC code until the correction is zero.
+
 ### Doubled wire load
 
 The osc bench with wire = 2 (schematic, before the stacking) shows how the margins move.
@@ -167,3 +169,14 @@ Nodes with fF loads and strong drivers make ngspice stop with "Timestep too smal
 **Stacked sources left the pushing unchanged.** With the ICO, DAC reference and pico branch sources stacked, the supply pushing at tt stayed at 11.8 MHz/mV against 10.5 before (osc bench, schematic). The sources' own share fell from 1.2 to 0.8 % per 10 mV, but two thirds of the pushing come from the bias core, which the stacking does not reach. A bias whose current does not follow vdd is needed, and it is not built yet.
 
 **Short drift windows.** At the two crossings the osc bench first stopped with "window 0 of run 5 is too short" and "window 4 of run 3 is too short". In the next band down and at -10 mV the ICO ran near 4.7 GHz, and four periods after the 350 ps settling no longer fitted in 1.4 ns. The windows of the band step and pushing runs were lengthened to 1.7 ns and those of the cold and hot runs to 1.8 ns.
+
+**DAC not monotonic at its carries.** The loop bench's free-running pre-runs of the whole deck at ss ran slower at DAC 769 than at 766 (4.9885 against 4.9966 GHz). A sweep of the oscillator side at ss across code 768 showed the frequency fall by 22 MHz from 767 to 768, where the five binary cells hand over to one thermometer cell, against about 1 MHz a code elsewhere. DC operating points of bias and DAC with vctl held at 0.383 V (ss, schematic, run outside the repository) gave the cause: one LSB was 0.163 uA against a 32nd of an MSB cell's 3.84 uA (0.120 uA), so the five binary cells together gave 1.36 MSB. The LSB gate line came from a 32-fin diode whose source ran at its own gate voltage, 0.07 V below vdd, while the binary sources ran with their drains near vctl, 0.28 V below vdd, and in weak inversion that difference in drain voltage is worth a third of the current. The NMOS copy that feeds the diode also ran at a 0.3 V higher drain than its own diode. Three changes were tried in turn, each with the same DC points:
+
+| Change | One LSB | 31 LSB against 31/32 MSB | Step at the carry |
+|---|---|---|---|
+| none | 0.163 uA | 1.40 | -11 LSB |
+| LSB diode cascoded at pcas, binary switches made cascodes at pcas | 0.155 uA | 1.29 | -9 LSB |
+| and the NMOS diode and copy made stacked pairs | 0.142 uA | 1.18 | -5 LSB |
+| a second 32-fin diode under the first sets the binary cascodes' gate (pfc), rvt cascodes | 0.1195 uA | 1.00 | +1.05 LSB |
+
+With the binary cascodes' gate at pcas their sources sat near vctl, far below the reference diode's drain, and slvt cascodes at zero gate voltage leaked about a fifth of an LSB cell's current when off. The kept circuit puts every binary source at the reference's own drain voltage (0.591 against 0.592 V at ss) and uses rvt cascodes, whose off current is small against an LSB. A PMOS pass device brings pfc to the cascode gate, because pfc (0.40 V at ss) is too high for an NMOS pull-down from a 0.665 V gate. The same DC points gave a carry step of 1.53 LSB at tt and 1.46 LSB at ff. The osc bench now prints the current step from code 511 to 512 at the 5.0 GHz band in LSB of the 448 to 576 slope (dac_carry_step_lsb), read with the ring running and each code held for two windows, and the project row dac_carry_monotonic holds it at 0 or more. It read 2.13 LSB at tt (`signoff sim signoff/lanclk.toml osc --corner tt`, 2026-12-21, schematic), against 1.53 from the DC points at the same irange, so the carry still adds about one LSB too much with the ring running; the integral path needs only that the step is positive.
