@@ -16,13 +16,13 @@ The proportional path is analog. The PFD's UP and DN pulses steer a trimmed curr
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 49369e5 on 2026-12-21 (`bash .ci/run` with an empty HOME, `signoff run signoff/lanclk.toml` whole, 8 cores), which ended SIGNOFF FAIL. The Kind column says whether a row is judged on the schematic (hand-written SPICE on the ASAP7 models, estimated wire loads, no layout), on the model (real-number blocks fitted at that corner around the RTL) or on the RTL alone. The limits are the specification's. Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints. "no figure" means the bench is not built or printed nothing at that corner.
+Every figure below comes from the clean-clone CI run of commit f306c49 on 2026-12-21 (`bash .ci/run` with an empty HOME, `signoff run signoff/lanclk.toml` whole, 8 cores), which ended SIGNOFF OPEN with every failing item on the pending list. The Kind column says whether a row is judged on the schematic (hand-written SPICE on the ASAP7 models, estimated wire loads, no layout), on the model (real-number blocks fitted at that corner around the RTL) or on the RTL alone. The limits are the specification's; tdc_step_slow_cold and the rows below it are the project's own. Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints. "no figure" means the bench is not built or printed nothing at that corner.
 
 | Row | Limit | tt | ss | ff | Bench | Kind |
 |---|---|---|---|---|---|---|
-| range_low | at most 2.5 GHz | 1.25929 | 0.868131 | 1.76156 | osc | schematic |
-| range_high | at least 5.0 GHz | 11.0217 | 7.78059 | 14.4467 | osc | schematic |
-| band_overlap | at least 15 % | 55.7255 | 41.3513 | 66.9116 | osc | schematic |
+| range_low | at most 2.5 GHz | 1.25922 | 0.867024 | 1.76156 | osc | schematic |
+| range_high | at least 5.0 GHz | 11.0023 | 7.76548 | 14.4051 | osc | schematic |
+| band_overlap | at least 15 % | 54.8385 | 39.1012 | 64.6431 | osc | schematic |
 | duty_low | at least 45 % | no figure | no figure | no figure | duty | schematic |
 | duty_high | at most 55 % | no figure | no figure | no figure | duty | schematic |
 | tdc_step | at least 16 and at most 24 ps | 20.569 | 20.218 | 20.505 | tdc | schematic |
@@ -31,20 +31,20 @@ Every figure below comes from the clean-clone CI run of commit 49369e5 on 2026-1
 | jitter | at most 5 ps |  | no figure |  | noise | model |
 | jitter_stretch | at most 4 ps (stretch) |  | no figure |  | noise | model |
 | ref_spur | at most -32 dBc | no figure | no figure | no figure | spur | schematic |
-| bandwidth_n8 | at least 4 and at most 8 MHz | 5.798 | 5.538 | 6.06 | model | model |
-| bandwidth_n12 | at least 4 and at most 8 MHz | 6.08 | 6.021 | 6.182 | model | model |
-| bandwidth_n16 | at least 4 and at most 8 MHz | 5.332 | 5.178 | 6.13 | model | model |
-| peaking_n8 | at most 1.5 dB | 0.6656 | 0.6492 | 0.7769 | model | model |
-| peaking_n12 | at most 1.5 dB | 0.7043 | 0.7097 | 0.6976 | model | model |
-| peaking_n16 | at most 1.5 dB | 0.7185 | 0.6014 | 0.7587 | model | model |
-| lock_time_n8 | at most 3 us | 2.211 | 2.231 | 1.859 | model | model |
-| lock_time_n12 | at most 3 us | 1.434 | 2.275 | 2.135 | model | model |
-| lock_time_n16 | at most 3 us | 2.301 | 2.253 | 1.952 | model | model |
+| bandwidth_n8 | at least 4 and at most 8 MHz | 5.817 | 6.416 | 6.062 | model | model |
+| bandwidth_n12 | at least 4 and at most 8 MHz | 5.985 | 6.031 | 5.524 | model | model |
+| bandwidth_n16 | at least 4 and at most 8 MHz | 5.731 | 5.561 | 6.132 | model | model |
+| peaking_n8 | at most 1.5 dB | 0.669 | 0.7143 | 0.7796 | model | model |
+| peaking_n12 | at most 1.5 dB | 0.6012 | 0.7104 | 0.6697 | model | model |
+| peaking_n16 | at most 1.5 dB | 0.7191 | 0.5225 | 0.7577 | model | model |
+| lock_time_n8 | at most 3 us | 2.24 | 2.221 | 1.923 | model | model |
+| lock_time_n12 | at most 3 us | 1.459 | 2.243 | 2.435 | model | model |
+| lock_time_n16 | at most 3 us | 2.167 | 2.339 | 1.994 | model | model |
 | bringup | at most 0 | no figure | no figure | no figure | model | model |
-| model_agreement | at most 20 % | 3.754 | 11.15 | 5.964 | step | model and schematic |
-| lock_typical | at least 1 | 0.0 |  |  | loop | schematic |
-| lock_corners | at least 1 | 0.0 | 0.0 | 0.0 | loop | schematic |
-| static_phase_error | at most 30 ps | 55.83 | 104.59 | 39.5 | loop | schematic |
+| model_agreement | at most 20 % | 2.517 | 3.559 | 2.05 | step | model and schematic |
+| lock_typical | at least 1 | 1.0 |  |  | loop | schematic |
+| lock_corners | at least 1 | 1.0 | 1.0 | 1.0 | loop | schematic |
+| static_phase_error | at most 30 ps | 5.6 | 12.46 | 9.8 | loop | schematic |
 | static_phase_error_mismatch | at most 30 ps | no figure | no figure | no figure | offset | schematic |
 | power | at most 30 mW | no figure |  |  | loop | schematic and synthesised logic |
 | power_stretch | at most 20 mW (stretch) | no figure |  |  | loop | schematic and synthesised logic |
@@ -56,15 +56,14 @@ Every figure below comes from the clean-clone CI run of commit 49369e5 on 2026-1
 | logic_hold_fast | at least 0 ns | no figure |  |  | flow | layout |
 | logic_unconstrained | at most 0 | no figure |  |  | flow | layout |
 | logic_route | at most 0 | no figure |  |  | flow | layout |
-| tdc_step_slow_cold | at least 16 and at most 24 ps |  | 20.441 |  | tdc | schematic |
-| tdc_step_fast_hot_low | at least 16 and at most 24 ps |  |  | 20.218 | tdc | schematic |
-| band_hop_step | at most 920 codes | 328.191 | 560.795 | 286.627 | osc | schematic |
+| tdc_step_slow_cold | at least 16 and at most 24 ps |  | 20.441 (at -40 C) |  | tdc | schematic |
+| tdc_step_fast_hot_low | at least 16 and at most 24 ps |  |  | 20.218 (at 0.665 V, 125 C) | tdc | schematic |
+| band_hop_step | at most 920 codes | 328.137 | 561.236 | 286.57 | osc | schematic |
+| dac_carry_monotonic | at least 0 LSB | 2.12937 | 1.68679 | 2.46042 | osc | schematic |
 | bias_start | at least 1 | 1.0 | 1.0 | 1.0 | biasstart | schematic |
 | bias_settle | at most 100 ns | 20.5297 | 29.8857 | 15.3223 | biasstart | schematic |
 
-One thing differs between that run and the committed design. That run's loop deck put a 0.1 fF shunt on every node, which slowed the proportional path so much that the tt loop did not lock in 44 edges (locked 0, lock_typical missed). The loop deck now uses 0.05 fF, as in the earlier runs in which tt settled. With 0.05 fF the ff main run stops at 50.6 ns on a time-step stall, and so does the ff step run at 31.6 ns, so lock_corners, static_phase_error and model_agreement have no figure at ff (signoff sim runs of 2026-12-20, doc/design_notes/loop.md). On the committed design the loop bench alone was run at tt (`signoff sim signoff/lanclk.toml loop --corner tt`, commit a14dab2, schematic): locked 1, mean phase error 18.56 ps, within 40 ps from cycle 25, worst 33.2 ps over the last 16 cycles, DAC 675 to 679, 34.3 CPU minutes for the main run and 42.0 for the bench, so lock_typical and static_phase_error are met at tt. model_agreement therefore stays on the pending list, although that run met it at every corner.
-
-Every other row whose bench is built was met at every corner in that run, and the SIGNOFF FAIL came from lock_typical and from model_agreement's pending row, under which nothing failed. The stretch rows (jitter_stretch, power_stretch) gate nothing. The whole CI run took 60.4 minutes wall on 8 cores (339.6 CPU minutes), of which `signoff run` took 57 minutes.
+Every row whose bench is built was met at every corner in that run, and the transistor loop reached and held lock from a 200 ps phase error at tt, ss and ff. The stretch rows (jitter_stretch, power_stretch) gate nothing. The whole CI run took 75 minutes wall on 8 cores (05:46 to 07:01), of which `signoff run` took 68.3 minutes; the loop and step benches, about 49 to 56 minutes wall each, set that time.
 
 ## The step bench and model agreement
 
@@ -72,11 +71,11 @@ step_error_pct is the largest per-cycle difference between the model's and the t
 
 | Corner | step_error_pct | DAC move, model | DAC move, transistors | Worst cycle after the step |
 |---|---|---|---|---|
-| tt | 3.75 % | -1 | -1.00 | 9 |
-| ss | 11.15 % | -1 | -1.00 | 12 |
-| ff | 5.96 % | -1 | -1.00 | 12 |
+| tt | 2.52 % | -2 | -1.00 | 0 |
+| ss | 3.56 % | -2 | -1.00 | 12 |
+| ff | 2.05 % | -1 | -1.00 | 0 |
 
-These come from the CI run above, with the 0.1 fF node shunt (model and schematic).
+These come from the CI run above (model and schematic).
 
 ![Step response at tt](doc/step_response.png)
 
@@ -104,14 +103,14 @@ Three make targets run outside CI and record their results: `make crossings` run
 
 | Bench | Kind | Blocks | Prints | CPU minutes a corner |
 |---|---|---|---|---|
-| osc | deck | bias, ico, dac, prop, restore, divider, outbuf | range, overlap, DAC span, 5 GHz code cold and hot with codes held, band step in codes, pushing | 5.4 to 6.0 (oscillator notes) |
-| tdc | command | bias, tdcring, tdcsample | step, range, calibrated range and trim, cal_steps, steps around zero, 2.5 to 3.2 ns | 4.9, 5.2, 8.8 (ss, tt, ff) |
+| osc | deck | bias, ico, dac, prop, restore, divider, outbuf | range, overlap, DAC span, DAC carry step, 5 GHz code cold and hot with codes held, band step in codes, pushing | 5.4 to 6.0 (oscillator notes) |
+| tdc | command | bias, tdcring, tdcsample | step, range, calibrated range and trim, cal_steps, steps around zero, 2.5 to 3.2 ns | 5.8, 5.3, 10.2 (tt, ss, ff; ngspice only) |
 | div | deck | divider | highest frequency at N = 8, 12, 16, count tap | 1.2 to 1.9 (crossings) |
 | biasstart | deck | bias | start from a cold supply, settling | 0.2 |
-| model | command | every block | bandwidth, peaking, lock time, codes per N, fit errors, equation check | 8.7, 8.0, 10.4 (tt, ss, ff) |
-| step | command | every block | step_error_pct, DAC movement | 41.8, 40.5, 45.8 (tt, ss, ff) |
-| loop | command | every block | locked, phase error, power, TDC code | 41.9, 40.4, 45.8 (tt, ss, ff); main run 35.2, 33.4, 37.5 |
-| logic | command, no corners | RTL around the model | failures, lock times, detection times | 2.1 |
+| model | command | every block | bandwidth, peaking, lock time, codes per N, fit errors, equation check | 11.1, 10.6, 12.9 (tt, ss, ff) |
+| step | command | every block | step_error_pct, DAC movement | 51.7, 48.7, 55.1 (tt, ss, ff) |
+| loop | command | every block | locked, phase error, power, TDC code | 50.8, 48.6, 54.1 (tt, ss, ff); main run 40.0, 38.2, 42.8 |
+| logic | command, no corners | RTL around the model | failures, lock times, detection times | 2.5 |
 | reset | command, no corners | RTL in Icarus | unknown outputs after reset | under 0.1 |
 
 The CPU minutes are from the CI run above, on a machine running every bench at once, except where a design note is named. The loop and step benches are over their budgets (40 CPU minutes a bench, 30 for the main run), which is on the pending list.
@@ -145,7 +144,7 @@ The loop bench (`benches/loop.py` on `scripts/loopdeck.py`, bench `loop`) runs t
 
 `power_mw` is not printed yet, because the logic's OpenSTA power is not part of it, so the power row stays pending.
 
-In the CI run above (0.1 fF shunt) the bench chose irange and band near 5.0 GHz, kp 16, 23 and 6 and TDC range 1, 2 and 1 at tt, ss and ff. No corner locked within 44 edges, and the mean errors over the last 16 cycles were 55.8, 104.6 and 39.5 ps, still falling. On the committed deck (0.05 fF) the tt run of commit a14dab2 locked with an 18.56 ps mean error (figures under Results), and the plot below is that run.
+In the CI run above the bench chose kp 14, 20 and 6, ki 7, 9 and 6 and TDC range 1, 2 and 1 at tt, ss and ff; every corner locked, with mean errors of 5.60, 12.46 and 9.80 ps over the last 16 cycles (worst 8.95, 25.21 and 12.01 ps), settled within 40 ps from cycles 16, 22 and 13, and the integral path moved the DAC by one to three codes. The plot below is the tt run.
 
 ![Lock transient at tt](doc/lock_transient.png)
 

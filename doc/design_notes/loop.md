@@ -48,7 +48,7 @@ With the monotonic DAC, the free-running pre-runs, pico corrected for the start'
 | ss | 2, 13 (20.02 ps) | 20, 9 | 816, 819 | 177.4 ps | 22 | 1 | 12.46 | 25.21 ps | 36.0 | 45.5 | 3.56 % | 46.6 |
 | ff | 1, 15 (20.01 ps) | 6, 6 | 464, 465 | 184.7 ps | 13 | 1 | 9.80 | 12.01 ps | 43.2 | 53.6 | 2.05 % | 55.1 |
 
-The error falls by about 9 % a cycle at tt and ss and 10 to 12 % at ff, crosses zero near cycle 28 (tt, ff) and stays within 12 ps of it; the integral path moved the DAC by one to three codes. The main runs and both benches are over their budgets (30 and 40 CPU minutes) on a loaded machine, which stays on the pending list.
+The clean-clone CI run of commit f306c49 (2026-12-21) gave the same codes, errors and step figures at every corner, with main runs of 40.0, 38.2 and 42.8 CPU minutes and loop benches of 50.8, 48.6 and 54.1. The error falls by about 9 % a cycle at tt and ss and 10 to 12 % at ff, crosses zero near cycle 28 (tt, ff) and stays within 12 ps of it; the integral path moved the DAC by one to three codes. The main runs and both benches are over their budgets (30 and 40 CPU minutes) on a loaded machine, which stays on the pending list.
 
 ### Earlier runs
 
