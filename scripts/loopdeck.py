@@ -377,10 +377,9 @@ print all
 
         # logic output resistance, so that each control port keeps its preset level while
         # the bridges post their first events after time zero
-        resistors = [f"rlo_{name} lo_{name} {name} 50k" for name in outputs]
-        if pfd_off:
-            resistors = [line if not line.startswith("rlo_pfd_en ") else "vpfd_off pfd_en 0 0"
-                         for line in resistors]
+        # with pfd_off a source holds the PFD's enable low in place of the logic's output
+        resistors = ["vpfd_off pfd_en 0 0" if pfd_off and name == "pfd_en" else f"rlo_{name} lo_{name} {name} 50k"
+                     for name in outputs]
 
         # vlnggen lists a vector port from its MSB down
         return "\n".join([
@@ -423,16 +422,21 @@ print all
         for name in ("pico", "xbias.picod"):
             if name in self.bias:
                 values[name if name in top else f"xdut.{name}"] = self.bias[name]
-
-        # The uic start kicks pico within the first picoseconds, and its 1 us filter would
-        # carry the kick through the whole run as a frequency drift; pico starts below its
-        # operating point by the kick that the last pre-run measured, so it lands on it.
-        key = "pico" if "pico" in top else "xdut.pico"
-        if key in values:
-            values[key] -= self.pico_kick
+        self.land_pico(values)
         if "xdut.vctl" not in values and "vctl" not in values:
             raise SystemExit("loop: no settled state of the oscillator side")
         return values
+
+    def land_pico(self, values):
+        """Start pico below its operating point by the kick that the pre-runs measured.
+
+        The uic start kicks pico within the first picoseconds, and its 1 us filter would
+        carry the kick through the whole run as a frequency drift; started this much lower,
+        it lands on its operating point.
+        """
+        key = "pico" if "pico" in self.ports("lanclk") else "xdut.pico"
+        if key in values:
+            values[key] = self.bias["pico"] - self.pico_kick
 
     def loop_deck(self, preset, stop, ref_edges, voltages, pfd_off=False):
         """Whole deck from the settled oscillator side, the control ports at their preset levels.
@@ -459,9 +463,9 @@ print all
         probes = [f"v({name})" if name in ports else f"v(xdut.{name})" for name in ("fb", "vctl", "clk", "pico")]
         saved = " ".join(["v(ref)", "i(vavdd)"] + probes
                          + [f"v(therm{i})" for i in range(31)] + [f"v(bin{i})" for i in range(5)])
-        # shunt every node with 0.05 fF: without it the ff deck stalled on "Timestep too small"
-        # at the sampler's stop-bank clock edge at trap; 0.1 fF ran ff through but slowed the
-        # proportional path so much that tt no longer settled in 44 edges
+        # shunt every node with 0.1 fF: without it the ff deck stalled on "Timestep too small"
+        # at the sampler's clock edges at trap, and with 0.05 fF at 28.06 ns; tt and ss settle
+        # alike with either (loop design notes)
         return self.header(["tdcsample", "lanclk"], supply="avdd") + f""".options cshunt={NODE_SHUNT}
 {source}
 rref ref_src ref_in 50
@@ -537,7 +541,7 @@ wrdata loop.txt v(ref) {probes[0]} i(vavdd) {probes[1]} code {probes[2]} {probes
         # keep the last pre-run's state and edge: a last change of a few codes moves the
         # first feedback edge by well under 1 ps; pico takes the last kick estimate
         preset["dac"] = dac
-        voltages["xdut.pico"] = self.bias["pico"] - self.pico_kick
+        self.land_pico(voltages)
         return dict(preset=preset, voltages=voltages, first_fb=first_fb, slope=slope, tdc_step=step)
 
     def closed_run(self, name, start, ref_edges, stop):
