@@ -103,7 +103,7 @@ Three make targets run outside CI and record their results: `make crossings` run
 
 | Bench | Kind | Blocks | Prints | CPU minutes a corner |
 |---|---|---|---|---|
-| osc | deck | bias, ico, dac, prop, restore, divider, outbuf | range, overlap, DAC span, DAC carry step, 5 GHz code cold and hot with codes held, band step in codes, pushing | 5.4 to 6.0 (oscillator notes) |
+| osc | deck | bias, ico, dac, prop, restore, divider, outbuf | range, overlap, DAC span, DAC carry step, 5 GHz code cold and hot with codes held, band step in codes, pushing | 6.5 to 6.9 minutes wall (CI run above; the deck prints no CPU time) |
 | tdc | command | bias, tdcring, tdcsample | step, range, calibrated range and trim, cal_steps, steps around zero, 2.5 to 3.2 ns | 5.8, 5.3, 10.2 (tt, ss, ff; ngspice only) |
 | div | deck | divider | highest frequency at N = 8, 12, 16, count tap | 1.2 to 1.9 (crossings) |
 | biasstart | deck | bias | start from a cold supply, settling | 0.2 |

@@ -127,7 +127,7 @@ ngspice adds the shunt to each of the deck's 815 circuit nodes, not to the devic
 | 0.05 fF | locked 1, 22.31 ps, settled from cycle 15 | locked 1, 1.18 ps, settled from cycle 20 | stopped at 28.06 ns (time step too small) |
 | 0.1 fF | locked 1, 24.48 ps, settled from cycle 15 | locked 1, 4.80 ps, settled from cycle 21 | ran through; locked 0, -86.1 ps (the pico drift below) |
 
-The 0.1 fF shunt does not slow the proportional path: tt and ss settled from the same cycle with either shunt. The ff step run with 0.1 fF ran through as well (model_agreement 2.0 %). The loop deck therefore uses `cshunt=1e-16` at every corner, with trap and the 4 ps maximum step. The 0.05 fF stall at 28.06 ns was run again alone with every node saved over its last 0.3 ns: the start bank's sense amplifiers were evaluating (their tail nodes falling), the PFD's bothn was rising and ring stage 7 was crossing, and ngspice gave no cause ("cause unrecorded"). The stall moved with every setting that changed the circuit slightly, and its root cause is not found.
+The 0.1 fF shunt does not slow the proportional path: tt and ss settled from the same cycle with either shunt. The ff step run with 0.1 fF ran through as well (model_agreement 2.0 %). The loop deck therefore uses `cshunt=1e-16` at every corner, with trap and the 4 ps maximum step. The 0.05 fF stall at 28.06 ns was run again alone with every node saved over its last 0.3 ns (a copy of the bench's ff deck run outside the repository, schematic): the start bank's sense amplifiers were evaluating (their tail nodes falling), the PFD's bothn was rising and ring stage 7 was crossing, and ngspice gave no cause ("cause unrecorded"). The stall moved with every setting that changed the circuit slightly, and its root cause is not found.
 
 **Slower settling with the merged blocks.** With the coarse-range TDC, the stacked ICO sources, the PFD's force_up gating and the sequencer's logic in manual mode, the lock run of 38 edges (signoff sim at tt and ss, 2026-12-20, 0.05 fF shunt) no longer locked: at tt the error came within 40 ps at cycle 25 (locked 0, 30.7 ps mean, DAC 675 to 678) and at ss it fell only 3.6 % a cycle and was still 45 ps after 37 cycles (DAC 761 to 766). kp was set for alpha = 0.10 from the DC step with UP held (16 at tt, 23 at ss), but the error fell about 7 % a cycle at tt. The earlier runs in this note show the same shape at ss (10 % a cycle down to 69 ps, then 4 to 6 %), so the proportional path seemed to correct less for short UP pulses than its DC step predicts. The lock run is now 44 edges long. The cause was not the proportional path but the start: a DAC code several codes off lock (the pre-runs' estimate with DN held), a DAC that was not monotonic at its carries, and pico's start-up kick relaxing through the run (entries below). With those fixed the error falls about 9 to 12 % a cycle (Results).
 
@@ -135,4 +135,4 @@ The 0.1 fF shunt does not slow the proportional path: tt and ss settled from the
 
 **Start frequency estimated with DN held.** The pre-runs held the reference low, so the first feedback edge set DN and it stayed high, and the free-running frequency was estimated from that run plus the proportional step with DN held on the oscillator side alone. Both steps are large (about 670 MHz at kp 23 at ss), so a small error in either moved the estimate by several DAC codes. In the clean-clone CI run of commit 49369e5 the ss run started at DAC 811 and the integral path was still raising it at the end (820, 764 ppm slow), and in the first cycles the proportional path only held the phase error near 170 ps against a frequency error of about 2500 ppm. The pre-runs now hold the PFD's enable low in place of the logic's output, measure the whole deck free-running and repeat until the correction is zero. With that change the three pre-runs converged to within one or two codes at every corner (loop bench, 2026-12-21, schematic), and the same pre-runs showed the DAC fault described in the oscillator notes (three codes up across a carry lowered the frequency by 8 MHz at ss).
 
-**pico kicked at the start.** With 0.1 fF the ff lock run fell from 186 ps to 23 ps by cycle 12 and then ran on to -99 ps by cycle 40 while the DAC code hardly moved (538 to 537). Two runs of the same deck at ff with the first reference edge on the first feedback edge and ki = 0, one with the TDC sampler's inputs grounded, drifted alike, from -13 to -22 ps in ten cycles with a growing step, so the TDC was not the cause. pico drifted in both at -4 uV/ns: the uic start kicks it from its operating point (0.358974 V) to 0.36198 V within 10 ps, and its 500 kohm and 2 pF filter (1 us) lets it relax only slowly, so the ICO sped up through the whole run. With the start-up bypass held on, pico landed on 0.3590 V within 1 ns, which confirms the kick, but the bypass's release then steps pico by -0.1 mV in the run. The pre-runs now measure pico 0.5 ns into the run and start it lower by the kick, so it lands on its operating point. The kicks were 2.0, 1.5 and 3.0 mV at tt, ss and ff, and after the first correction pico landed within 22 uV of its operating point (loop bench pre-runs, 2026-12-21, schematic). The ICO is steep in pico: at ff, DAC 540 ran the whole deck at 5.0030 GHz with the kick and at 5.1052 GHz without it, 2 % for 3 mV, which the noise budget will have to carry for pico's own noise.
+**pico kicked at the start.** With 0.1 fF the ff lock run fell from 186 ps to 23 ps by cycle 12 and then ran on to -99 ps by cycle 40 while the DAC code hardly moved (538 to 537). Two runs of the same deck at ff with the first reference edge on the first feedback edge and ki = 0, one with the TDC sampler's inputs grounded (copies of the loop bench's ff deck run outside the repository, 2026-12-21, schematic), drifted alike, from -13 to -22 ps in ten cycles with a growing step, so the TDC was not the cause. pico drifted in both at -4 uV/ns: the uic start kicks it from its operating point (0.358974 V) to 0.36198 V within 10 ps, and its 500 kohm and 2 pF filter (1 us) lets it relax only slowly, so the ICO sped up through the whole run. With the start-up bypass held on (a third copy of that deck, schematic), pico landed on 0.3590 V within 1 ns, which confirms the kick, but the bypass's release then steps pico by -0.1 mV in the run. The pre-runs now measure pico 0.5 ns into the run and start it lower by the kick, so it lands on its operating point. The kicks were 2.0, 1.5 and 3.0 mV at tt, ss and ff, and after the first correction pico landed within 22 uV of its operating point (loop bench pre-runs, 2026-12-21, schematic). The ICO is steep in pico: at ff, DAC 540 ran the whole deck at 5.0030 GHz with the kick and at 5.1052 GHz without it, 2 % for 3 mV, which the noise budget will have to carry for pico's own noise.

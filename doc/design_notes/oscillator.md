@@ -102,7 +102,7 @@ The whole loop deck with the reference held low ran the ICO 0.61 % slower than t
 
 With pico set to the same initial value and the oscillator deck started from the same state as the loop deck, the two agree within 0.02 % over the same window. Holding the TDC ring's enable low changed the loop deck's frequency by less than 0.001 %, so the shared bias lines, the TDC ring and the sampler do not load the ICO. The offset is therefore a property of the testbench, not of the blocks. The loop bench can remove it by taking pico from the bias operating point in both decks and measuring both over the same settled window. The 1.7 % seen at N = 12 was not rerun.
 
-The loop bench now measures the whole deck free-running, with the PFD's enable held low, over 6 ns from the settled oscillator side. At tt, irange 4, band 8, DAC 632, the whole deck ran at 4.9393 GHz with the loop deck's 0.05 fF node shunt and at 4.9120 GHz with a 0.1 fF shunt (loop bench pre-runs, `signoff sim ... loop --corner tt`, 2026-12-21, schematic), and a 3 ns run of the oscillator side at the same codes at 5.0236 GHz (a copy of the bench's own deck, run outside the repository). The shunt accounts for 0.55 % of the offset for each 0.05 fF; the rest, about 1.1 %, is not explained. The oscillator side's 3 ns runs are themselves uncertain by about that much: the bench's two verify runs moved 62.6 MHz for 28 codes, against 48.1 MHz for 52 codes in one later sweep. The loop bench no longer depends on the offset, because its pre-runs measure the whole deck itself and correct the DAC code until the correction is zero.
+The loop bench now measures the whole deck free-running, with the PFD's enable held low, over 6 ns from the settled oscillator side. At tt, irange 4, band 8, DAC 632, the whole deck ran at 4.9393 GHz with the loop deck's 0.05 fF node shunt and at 4.9120 GHz with a 0.1 fF shunt (loop bench pre-runs, `signoff sim ... loop --corner tt`, 2026-12-21, schematic), and a 3 ns run of the oscillator side at the same codes at 5.0236 GHz (a copy of the bench's own deck, run outside the repository, schematic). The shunt accounts for 0.55 % of the offset for each 0.05 fF; the rest, about 1.1 %, is not explained. The oscillator side's 3 ns runs are themselves uncertain by about that much: the bench's two verify runs moved 62.6 MHz for 28 codes, against 48.1 MHz for 52 codes in one later sweep. The loop bench no longer depends on the offset, because its pre-runs measure the whole deck itself and correct the DAC code until the correction is zero.
 
 ### Doubled wire load
 
