@@ -15,6 +15,7 @@ TDC_NODES = [f"p{k}" for k in range(8)] + [f"n{k}" for k in range(8)]
 SETTLE = 2.2e-9
 OSC_STOP = 3.8e-9
 RING_WINDOW = 2.0e-9
+RING_SLOW_WINDOW = 4.0e-9            # three half periods at 110 ps a step, range 0 with doubled wire loads
 RING_SETTLE = 0.3e-9
 EDGE = 20e-12
 
@@ -277,9 +278,10 @@ def ring_steps(path, schedule):
     """Step (half period / 8) of each scheduled range and trim."""
     t, data = read_wrdata(os.path.join(path, "ring.txt"), ["ring"])
     steps = {}
-    for entry in schedule:
+    ends = [entry[0] for entry in schedule[1:]] + [schedule[-1][0] + RING_WINDOW]
+    for entry, end in zip(schedule, ends):
         start = entry[0] + RING_SETTLE
-        stop = entry[0] + RING_WINDOW
+        stop = end
         edges = np.sort(np.concatenate([crossings(t, data["ring"], 0.0, rising) for rising in (True, False)]))
         edges = edges[(edges >= start) & (edges <= stop)]
         if edges.size < 3:

@@ -84,7 +84,10 @@ def measure_ring(bench, cells):
     """Step against trim at the lowest range, one trim at the others, and one held-out point."""
     ranges = 4 if cells.has("tdcring", "range0") else 1
     settings = [entry for entry in RING_SCHEDULE if entry[0] < ranges]
-    schedule = [(index * blocks.RING_WINDOW, range_code, trim) for index, (range_code, trim) in enumerate(settings)]
+    schedule, start = [], 0.0
+    for range_code, trim in settings:
+        schedule.append((start, range_code, trim))
+        start += blocks.RING_SLOW_WINDOW if range_code == 0 and trim < 16 else blocks.RING_WINDOW
     path, _ = bench.run("tdc_ring", blocks.ring_deck(bench, cells, BIAS, schedule))
     steps = blocks.ring_steps(path, schedule)
     for (range_code, trim), step in sorted(steps.items()):

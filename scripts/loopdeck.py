@@ -26,6 +26,7 @@ TMAX = "4p"
 LOGIC = os.path.join(ROOT, "build", "logic", "lanclk_logic.so")
 
 RING_WINDOW = 2.6e-9                 # two periods of the slowest code (59 ps a step at tt, 73 at ss)
+RING_SLOW_WINDOW = 4.0e-9            # range 0 below mid trim, near 100 ps a step with doubled wire loads
 RING_SETTLE = 0.3e-9
 RING_FIRST = [0, 16, 31]
 NODE_SHUNT = "1e-16"
@@ -52,6 +53,14 @@ def bits(name, value, width):
 
 def nets(name, width):
     return [name] if width == 1 else [f"{name}{index}" for index in range(width)]
+
+
+def ring_starts(range_code, codes):
+    """Start of each trim code's window in a ring deck, and the end of the last."""
+    starts = [0.0]
+    for code in codes:
+        starts.append(starts[-1] + (RING_SLOW_WINDOW if range_code == 0 and code < 16 else RING_WINDOW))
+    return starts
 
 
 def subckt_ports(text, cell):
@@ -294,10 +303,11 @@ print all
         lines = [self.header(supply="vdd"), "vbias vdd_bias 0 {vdd}", "vss vss 0 0", "ven en 0 {vdd}"]
         lines.append(self.instance("bias", supply="vdd_bias", ground="vss")[0])
         lines += ["cw_ptdc ptdc vss {1f*wire}", "cw_en en vss {1f*wire}"]
+        starts = ring_starts(range_code, codes)
         for bit in range(5):
             points = [f"0 {vdd * ((codes[0] >> bit) & 1)}"]
             for index in range(1, len(codes)):
-                start = index * RING_WINDOW
+                start = starts[index]
                 before, after = (vdd * ((codes[index - 1] >> bit) & 1), vdd * ((codes[index] >> bit) & 1))
                 points.append(f"{start * 1e12:.1f}p {before} {(start + REF_EDGE) * 1e12:.1f}p {after}")
             lines.append(f"vtrim{bit} trim{bit} 0 pwl({' '.join(points)})")
@@ -325,7 +335,7 @@ print all
 
         # start the ring from an unequal state, because its operating point has p equal to n
         lines += [".ic v(p0)={vdd} v(n0)=0", ".control", "set num_threads=1", "op",
-                  f"tran 1p {len(codes) * RING_WINDOW * 1e9:.3f}n 0 3p", "let ring = v(p0) - v(n0)",
+                  f"tran 1p {starts[-1] * 1e9:.3f}n 0 3p", "let ring = v(p0) - v(n0)",
                   "wrdata ring.dat ring", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
@@ -333,10 +343,10 @@ print all
         name = f"ring_r{range_code}_" + "_".join(str(code) for code in codes)
         path, _ = self.bench.run(name, self.ring_deck(range_code, codes))
         t, waves = tm.read_wrdata(os.path.join(path, "ring.dat"), ["ring"])
+        starts = ring_starts(range_code, codes)
         steps = {}
         for index, code in enumerate(codes):
-            start = index * RING_WINDOW
-            steps[code] = tm.ring_step(t, waves["ring"], start + RING_SETTLE, start + RING_WINDOW)
+            steps[code] = tm.ring_step(t, waves["ring"], starts[index] + RING_SETTLE, starts[index + 1])
         self.log(f"ring step at range {range_code}: "
                  + ", ".join(f"trim {code} {step * 1e12:.2f} ps" for code, step in steps.items()))
         return steps

@@ -31,6 +31,13 @@ def test_subckt_ports_with_continuation():
         loopdeck.subckt_ports(text, "other")
 
 
+def test_ring_windows_give_range_zero_low_codes_the_longer_window():
+    print("range 0, codes 0 16 31 and range 1, codes 0 16 31")
+    assert loopdeck.ring_starts(0, [0, 16, 31]) == pytest.approx([0, 4.0e-9, 6.6e-9, 9.2e-9])
+    assert loopdeck.ring_starts(1, [0, 16, 31]) == pytest.approx([0, 2.6e-9, 5.2e-9, 7.8e-9])
+    assert loopdeck.ring_starts(0, [23, 8]) == pytest.approx([0, 2.6e-9, 6.6e-9])
+
+
 def test_control_levels_of_a_known_preset():
     print("DAC 500 is 15 thermometer units and binary 20, N = 16 is sel1 high")
     levels = loopdeck.control_levels(PRESET)

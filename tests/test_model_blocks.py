@@ -100,3 +100,16 @@ def test_sign_read_at_each_done_edge(tmp_path):
     write_sign_wave(str(tmp_path), stops, [1, 0, 1], dropped=(1,))
     with pytest.raises(blocks.MeasureError):
         blocks.sign_readings(str(tmp_path), stops)
+
+
+def test_slow_ring_reads_in_its_longer_window(tmp_path):
+    print("110 ps a step at range 0, trim 0 fits its 4 ns window; the next code starts after it")
+    slow, fast = 2 * 8 * 110e-12, 2 * 8 * 20e-12
+    t = np.arange(0, 6.0e-9, 1e-12)
+    wave = np.where(t < 4.0e-9, np.sin(2 * np.pi * t / slow + 0.3), np.sin(2 * np.pi * (t - 4.0e-9) / fast + 0.3))
+    with open(tmp_path / "ring.txt", "w") as handle:
+        for time_point, value in zip(t, wave):
+            handle.write(f"{time_point:.6e} {value:.6e}\n")
+    steps = blocks.ring_steps(str(tmp_path), [(0.0, 0, 0), (4.0e-9, 0, 31)])
+    assert steps[(0, 0)] == pytest.approx(110e-12, rel=2e-3)
+    assert steps[(0, 31)] == pytest.approx(20e-12, rel=2e-3)

@@ -136,3 +136,5 @@ The 0.1 fF shunt does not slow the proportional path: tt and ss settled from the
 **Start frequency estimated with DN held.** The pre-runs held the reference low, so the first feedback edge set DN and it stayed high, and the free-running frequency was estimated from that run plus the proportional step with DN held on the oscillator side alone. Both steps are large (about 670 MHz at kp 23 at ss), so a small error in either moved the estimate by several DAC codes. In the clean-clone CI run of commit 49369e5 the ss run started at DAC 811 and the integral path was still raising it at the end (820, 764 ppm slow), and in the first cycles the proportional path only held the phase error near 170 ps against a frequency error of about 2500 ppm. The pre-runs now hold the PFD's enable low in place of the logic's output, measure the whole deck free-running and repeat until the correction is zero. With that change the three pre-runs converged to within one or two codes at every corner (loop bench, 2026-12-21, schematic), and the same pre-runs showed the DAC fault described in the oscillator notes (three codes up across a carry lowered the frequency by 8 MHz at ss).
 
 **pico kicked at the start.** With 0.1 fF the ff lock run fell from 186 ps to 23 ps by cycle 12 and then ran on to -99 ps by cycle 40 while the DAC code hardly moved (538 to 537). Two runs of the same deck at ff with the first reference edge on the first feedback edge and ki = 0, one with the TDC sampler's inputs grounded (copies of the loop bench's ff deck run outside the repository, 2026-12-21, schematic), drifted alike, from -13 to -22 ps in ten cycles with a growing step, so the TDC was not the cause. pico drifted in both at -4 uV/ns: the uic start kicks it from its operating point (0.358974 V) to 0.36198 V within 10 ps, and its 500 kohm and 2 pF filter (1 us) lets it relax only slowly, so the ICO sped up through the whole run. With the start-up bypass held on (a third copy of that deck, schematic), pico landed on 0.3590 V within 1 ns, which confirms the kick, but the bypass's release then steps pico by -0.1 mV in the run. The pre-runs now measure pico 0.5 ns into the run and start it lower by the kick, so it lands on its operating point. The kicks were 2.0, 1.5 and 3.0 mV at tt, ss and ff, and after the first correction pico landed within 22 uV of its operating point (loop bench pre-runs, 2026-12-21, schematic). The ICO is steep in pico: at ff, DAC 540 ran the whole deck at 5.0030 GHz with the kick and at 5.1052 GHz without it, 2 % for 3 mV, which the noise budget will have to carry for pico's own noise.
+
+**TDC ring windows too short with doubled wire loads.** The first runs of `make wire-loads` (commit 14c606a, `signoff sim ... --at wire=2`, schematic) stopped the step bench at tt, ss and ff and the loop bench at ss before any loop run: the ring at range 0, trim 0 runs at about 97 ps a step at tt with doubled wires (59 ps with wire 1), so the model's 2.0 ns ring window and the loop bench's 2.6 ns window saw only two zero crossings. The ring decks of both benches now give range 0 below mid trim a 4 ns window, which holds three half periods up to about 110 ps a step. The other windows are unchanged.
