@@ -1,0 +1,349 @@
+#!/usr/bin/env python3
+"""Reference spur bench"""
+
+import math
+import os
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import loopdeck  # noqa: E402
+import spur_measure as sm  # noqa: E402
+from benchlib import Bench, StallError  # noqa: E402
+
+F_REF = loopdeck.F_REF
+T_REF = loopdeck.T_REF
+F_TARGET = loopdeck.F_TARGET
+DIV_SEL = loopdeck.DIV_SEL
+
+# prop_trim's counts: DAC at 256 and 768, then UP forced at 512 with kp 16
+ALPHA = 0.10
+KP_PROBE = 16
+DAC_LOW, DAC_MID, DAC_HIGH = 256, 512, 768
+KICO_STEP = 64
+
+# fb minus ref at the PFD inputs; the static phase error row bounds the lock offset at 30 ps
+SKEWS = {"0": 0.0, "p30": 30e-12, "m30": -30e-12}
+
+SEARCH_STOP = 2.0e-9
+SEARCH_SETTLE = 0.5e-9
+FIRST_EDGE = 0.5e-9
+SETTLE_CYCLES = 1
+MEASURE_CYCLES = 3
+SEARCH_TMAX = "4p"
+VCTL_START = 0.36
+PICO_LANDED = 0.5e-9
+SPUR_TMAX = "2p"
+
+CELLS = ("bias", "refbuf", "pfd", "prop", "dac", "ico", "restore", "divider", "outbuf")
+PROBES = ["clk", "vctl", "ref", "fb", "up", "dn", "pico"]
+
+
+class SpurDeck:
+    def __init__(self, bench):
+        self.bench = bench
+        self.loop = loopdeck.LoopDeck(bench)
+        self.known = {}
+        self.pico_kick = 0.0
+        self.vctl = VCTL_START
+
+    def log(self, message):
+        self.bench.log(message)
+
+    def instance(self, cell, name=None, **nets):
+        ports = self.loop.ports(cell)
+        mapped = [{"vdd": "vdd", "vss": "0"}.get(port, nets.get(port, port)) for port in ports]
+        return f"{name or 'x' + cell} {' '.join(mapped)} {cell}", mapped
+
+    def control_levels(self, codes, pfd_en, force_up):
+        """Code and control sources through 1 kohm, like logic outputs, with the wire between blocks."""
+        preset = dict(codes, div_sel=DIV_SEL, tdc_trim=0)
+        levels = loopdeck.control_levels(preset)
+        levels.update({"pfd_en": pfd_en, "force_up": force_up, "clk_en": 1})
+        return levels
+
+    def operating_point(self, codes):
+        """Bias, DAC and idle prop with vctl held, for the initial conditions of a run.
+
+        The DAC's cascode gate lines start from zero under uic and took over 5 ns to settle,
+        which moved the ICO by 1 %, so each run starts them from this operating point.
+        """
+        levels = self.control_levels(codes, 0, 0)
+        levels.update({"up": 0, "upb": 1, "dn": 0, "dnb": 1, "en": 1})
+        lines, used = [], []
+        for cell in ("bias", "dac", "prop"):
+            line, mapped = self.instance(cell)
+            lines.append(line)
+            used += mapped
+        for name in sorted(set(used) - {"vdd", "0", "vctl"}):
+            if name in levels:
+                lines += [f"v{name} {name}_src 0 {{{levels[name]}*vdd}}", f"r{name} {name}_src {name} 1k"]
+        deck = ("* lanclk reference spur bench operating point\n" + self.bench.includes(CELLS)
+                + "vvdd vdd 0 {vdd}\n" + f"vvctl vctl 0 {self.vctl:.5f}\n" + "\n".join(lines)
+                + "\n.options rshunt=1e10\n.control\nop\nprint all\n.endc\n.end\n")
+        _, text = self.bench.run("operating_point", deck)
+        values = {}
+        for row in text.splitlines():
+            name, equal, value = row.partition(" = ")
+            name = name.strip()
+            if not equal or " " in name or "#" in name or "(" in name or name.endswith("_src") \
+                    or name in ("vctl", "vdd"):
+                continue
+            try:
+                values[name] = float(value)
+            except ValueError:
+                continue
+        if "pico" not in values:
+            raise SystemExit("spur: no operating point of the bias and DAC")
+        return values
+
+    def initial_conditions(self, codes):
+        values = self.operating_point(codes)
+        values["pico"] -= self.pico_kick
+        self.pico_start = values["pico"] + self.pico_kick
+        lines = [f".ic v({name})={value:.6g}" for name, value in sorted(values.items())]
+        lines.append(".ic v(vdd)={vdd}")
+
+        # start the ring mid-wave with every pair apart, away from its latched state
+        lines.append(f".ic v(vctl)={self.vctl:.4f} v(op0)=0 v(op1)=0 v(op2)={self.vctl:.4f} "
+                     f"v(op3)={self.vctl:.4f} v(on0)={self.vctl:.4f} v(on1)={self.vctl:.4f} v(on2)=0 v(on3)=0")
+        return "\n".join(lines)
+
+    def deck(self, codes, pfd_en=0, force_up=0, skew=None, stop=SEARCH_STOP, tmax=SEARCH_TMAX):
+        """Bias, ICO, DAC, prop, PFD and buffers, with the codes on their ports through 1 kohm."""
+        vdd = self.bench.vdd
+        levels = self.control_levels(codes, pfd_en, force_up)
+
+        # place the blocks; fb has a buffer of its own so that both PFD inputs see alike edges
+        lines, used = [], []
+        for cell in CELLS:
+            line, mapped = self.instance(cell, en="pfd_en") if cell == "pfd" else self.instance(cell)
+            lines.append(line)
+            used += mapped
+        line, mapped = self.instance("refbuf", "xfbbuf", ref_in="fb_in", ref="fb")
+        lines.append(line)
+        used += mapped
+        lines = [line.replace(" fb count ", " fb_div count ") if line.startswith("xdivider") else line
+                 for line in lines]
+        used.append("fb_div")
+
+        # drive ref and fb through 50 ohm with 20 ps edges
+        if skew is None:
+            lines += ["vref ref_src 0 0", "vfb fb_src 0 0"]
+        else:
+            edges = FIRST_EDGE + T_REF * np.arange(int(stop / T_REF) + 1)
+            lines.append(loopdeck.reference_source(edges, vdd, "vref", "ref_src"))
+            lines.append(loopdeck.reference_source(edges + skew, vdd, "vfb", "fb_src"))
+        lines += ["rref ref_src ref_in {50*rscale}", "rfb fb_src fb_in {50*rscale}",
+                  "cpadref ref_in 0 {20f*cscale}", "cpadfb fb_in 0 {20f*cscale}"]
+
+        # drive code bits like logic outputs, with the wire between blocks
+        for name in sorted(set(used) - {"vdd", "0", "ref_in", "fb_in", "clk_out"}):
+            if name in levels:
+                lines += [f"v{name} {name}_src 0 {{{levels[name]}*vdd}}", f"r{name} {name}_src {name} 1k"]
+            lines.append(f"cw_{name} {name} 0 {{1f*wire}}")
+
+        # stand in for the TDC sampler and logic inputs, as the PFD bench does
+        lines += [".subckt gateload in vdd vss",
+                  "Np out in vdd vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}",
+                  "Nn out in vss vss nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}",
+                  "Cw_out out vss {0.15f*wire}",
+                  ".ends gateload"]
+        for node in ("up", "dn", "both", "ref", "fb", "fb_div", "count"):
+            lines.append(f"xload_{node} {node} vdd 0 gateload")
+
+        # load ptdc with a TDC unit stack
+        lines += ["Ntdc_a tdc_mid ptdc vdd vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}",
+                  "Ntdc_b tdc_out ptdc tdc_mid vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}",
+                  "cw_tdc_mid tdc_mid 0 {0.15f*wire}", "vtdc tdc_out 0 {vdd/2}", "cout clk_out 0 {20f*cscale}"]
+
+        saved = " ".join(f"v({name})" for name in PROBES)
+        return ("* lanclk reference spur bench\n" + self.bench.includes(CELLS)
+                + "vvdd vdd 0 {vdd}\n.options method=trap rshunt=1e10\n" + "\n".join(lines) + f"""
+{self.initial_conditions(codes)}
+.save {saved}
+.tran 1p {stop:.4e} 0 {tmax} uic
+.control
+set num_threads=1
+run
+wrdata spur.txt {saved}
+.endc
+.end
+""")
+
+    def run(self, name, codes, **options):
+        path, _ = self.bench.run(name, self.deck(codes, **options))
+        t, data = sm.read_wrdata(os.path.join(path, "spur.txt"), PROBES)
+
+        # start pico lower by the kick that uic gives it, so that it lands on its operating point
+        landed = float(np.interp(PICO_LANDED, t, data["pico"]))
+        self.pico_kick += landed - self.pico_start
+        return t, data
+
+    def frequency(self, name, irange, band, dac, kp=KP_PROBE, force_up=0):
+        """Free-running frequency and mean vctl; a code set already run is not run again."""
+        key = (irange, band, dac, kp, force_up)
+        if key in self.known:
+            return self.known[key]
+        codes = {"irange": irange, "band": band, "dac": dac, "kp": kp}
+
+        # run the first code set twice, because the first run measures pico's start kick
+        if not self.known:
+            self.run(f"{name}_kick", codes)
+        t, data = self.run(name, codes, pfd_en=force_up, force_up=force_up)
+        edges = sm.rising_edges(t, data["clk"], self.bench.vdd / 2, SEARCH_SETTLE, t[-1])
+        if edges.size < 4:
+            raise SystemExit(f"spur: the ICO did not oscillate in {name}")
+        f = (edges.size - 1) / (edges[-1] - edges[0])
+        vctl = float(np.mean(data["vctl"][t > SEARCH_SETTLE]))
+        self.log(f"{name}: {f / 1e9:.4f} GHz, vctl {vctl * 1e3:.2f} mV")
+        self.known[key] = (f, vctl)
+        self.vctl = vctl
+        return f, vctl
+
+    def search(self):
+        """irange at band 8, then band, both at DAC 512; the band whose centre is nearest the target."""
+        low, high = 0, 7
+        while low < high:
+            irange = (low + high + 1) // 2
+            f, _ = self.frequency(f"search_r{irange}", irange, 8, DAC_MID)
+            low, high = (irange, high) if f <= F_TARGET else (low, irange - 1)
+        irange = low
+        low, high = 0, 15
+        while low < high:
+            band = (low + high + 1) // 2
+            f, _ = self.frequency(f"search_r{irange}_b{band}", irange, band, DAC_MID)
+            low, high = (band, high) if f <= F_TARGET else (low, band - 1)
+        candidates = [low] + ([low + 1] if low < 15 else [])
+        distance = {band: abs(self.frequency(f"search_r{irange}_b{band}", irange, band, DAC_MID)[0] - F_TARGET)
+                    for band in candidates}
+        return irange, min(distance, key=distance.get)
+
+    def trim(self, irange, band):
+        """DAC slope and kp as prop_trim counts them, then the code that reaches the target."""
+        f_low, _ = self.frequency("trim_dac_low", irange, band, DAC_LOW)
+        f_high, _ = self.frequency("trim_dac_high", irange, band, DAC_HIGH)
+        f_mid, _ = self.frequency(f"search_r{irange}_b{band}", irange, band, DAC_MID)
+        f_forced, _ = self.frequency("trim_forced", irange, band, DAC_MID, force_up=1)
+        slope = (f_high - f_low) / (DAC_HIGH - DAC_LOW)
+        centre = (f_low + f_high) / 2
+        jump = f_forced - centre
+        if slope <= 0 or jump <= 0:
+            raise SystemExit("spur: the DAC or forced UP does not raise the frequency")
+        kp = min(max(int(round(KP_PROBE * ALPHA * centre / jump)), 1), 31)
+
+        # reach the target, then correct once from the run itself
+        dac = int(round(DAC_MID + (F_TARGET - f_mid) / slope))
+        for attempt in range(2):
+            dac = min(max(dac, 0), 1023)
+            f, _ = self.frequency(f"verify_{attempt}", irange, band, dac, kp=kp)
+            change = int(round((F_TARGET - f) / slope))
+            if change == 0:
+                break
+            dac += change
+        return dict(slope=slope, jump=jump, kp=kp, dac=dac, centre=centre, f_mid=f_mid, f_dac=f)
+
+    def kico(self, irange, band, dac, kp):
+        """ICO gain at vctl from the locked code and a code KICO_STEP above it."""
+        f0, v0 = self.frequency("kico_base", irange, band, dac, kp=kp)
+        f1, v1 = self.frequency("kico_step", irange, band, min(dac + KICO_STEP, 1023), kp=kp)
+        if v1 <= v0 or f1 <= f0:
+            raise SystemExit("spur: the DAC step did not raise vctl and the frequency")
+        return (f1 - f0) / (v1 - v0)
+
+    def spur_run(self, label, skew, codes, kico):
+        """PFD pulses at one skew into vctl; spurs from the ripple and from the clock edges."""
+        start = FIRST_EDGE + (SETTLE_CYCLES - 0.5) * T_REF
+        end = start + MEASURE_CYCLES * T_REF
+        t, data = self.run(f"spur_{label}", codes, pfd_en=1, skew=skew, stop=end + 0.1e-9, tmax=SPUR_TMAX)
+        half = self.bench.vdd / 2
+        spurs, ripple = sm.vctl_spurs(t, data["vctl"], kico, F_REF, start, MEASURE_CYCLES)
+        edges = sm.rising_edges(t, data["clk"], half, start, end)
+        edge_spurs, period = sm.edge_spurs(edges, F_REF)
+
+        # skew and pulse widths as the PFD saw them
+        ref = sm.rising_edges(t, data["ref"], half, start, end)
+        fb = sm.rising_edges(t, data["fb"], half, start, end)
+        if ref.size != MEASURE_CYCLES or fb.size != MEASURE_CYCLES:
+            raise SystemExit(f"spur: {ref.size} ref and {fb.size} fb edges in the window of spur_{label}")
+        widths = {}
+        for name in ("up", "dn"):
+            rise = sm.rising_edges(t, data[name], half, start, end)
+            fall = sm.crossings(t, data[name], half, rising=False)
+            widths[name] = float(np.mean([fall[fall > edge][0] - edge for edge in rise if np.any(fall > edge)]))
+        result = dict(spurs=spurs, ripple=ripple, edge_spurs=edge_spurs, frequency=1 / period,
+                      skew=float(np.mean(fb - ref)), widths=widths, vctl=float(np.mean(data["vctl"][t > start])))
+        self.log(f"spur_{label}: skew {result['skew'] * 1e12:.1f} ps, UP {widths['up'] * 1e12:.1f} ps, "
+                 f"DN {widths['dn'] * 1e12:.1f} ps, ripple {ripple[1] * 1e3:.3f} mV, "
+                 f"spur {spurs[1]:.2f} dBc (edges {edge_spurs[1]:.2f}), {1 / period / 1e9:.5f} GHz")
+        return result
+
+
+def main():
+    bench = Bench("spur")
+    started = time.time()
+    bench.log(f"corner {bench.corner}, {bench.vdd} V")
+    deck = SpurDeck(bench)
+
+    # find codes and gains as the sequencer and prop_trim would
+    irange, band = deck.search()
+    trim = deck.trim(irange, band)
+    kp, dac, slope = trim["kp"], trim["dac"], trim["slope"]
+    kico = deck.kico(irange, band, dac, kp)
+    alpha = kp / KP_PROBE * trim["jump"] / F_TARGET
+    bench.log(f"irange {irange}, band {band}, DAC {dac}, kp {kp}, DAC step {slope / 1e6:.3f} MHz, "
+              f"Kico {kico / 1e9:.2f} GHz/V, alpha {alpha:.3f}")
+
+    # hold the DAC where the integral path would settle: the zero-skew run at the idle code
+    # measures the PFD's own net charge in codes, and each skew adds its own share
+    results = {}
+    shift_rate = kp / KP_PROBE * trim["jump"] / T_REF
+    offset = 0.0
+    for label in ("0", "p30", "m30"):
+        skew = SKEWS[label]
+        shift = int(round(offset + shift_rate * skew / slope))
+        codes = {"irange": irange, "band": band, "dac": min(max(dac - shift, 0), 1023), "kp": kp}
+        results[label] = deck.spur_run(label, skew, codes, kico)
+        results[label]["dac"] = codes["dac"]
+        if label == "0":
+            offset = (results[label]["frequency"] - F_TARGET) / slope
+
+    # report
+    name, spur = sm.worst({label: result["spurs"][1] for label, result in results.items()})
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"spur_worst_skew_ps = {SKEWS[name] * 1e12:.0f}")
+    for order in (2, 3):
+        print(f"spur_k{order}_dbc = {sm.worst({k: r['spurs'][order] for k, r in results.items()})[1]:.2f}")
+    print(f"spur_edge_dbc = {sm.worst({k: r['edge_spurs'][1] for k, r in results.items()})[1]:.2f}")
+    for label, result in results.items():
+        print(f"spur_dbc_skew_{label} = {result['spurs'][1]:.2f}")
+        print(f"spur_k2_dbc_skew_{label} = {result['spurs'][2]:.2f}")
+        print(f"spur_k3_dbc_skew_{label} = {result['spurs'][3]:.2f}")
+        print(f"spur_edge_dbc_skew_{label} = {result['edge_spurs'][1]:.2f}")
+        print(f"ripple_k1_mv_skew_{label} = {result['ripple'][1] * 1e3:.4f}")
+        print(f"skew_ps_skew_{label} = {result['skew'] * 1e12:.2f}")
+        print(f"up_width_ps_skew_{label} = {result['widths']['up'] * 1e12:.2f}")
+        print(f"dn_width_ps_skew_{label} = {result['widths']['dn'] * 1e12:.2f}")
+        print(f"dac_skew_{label} = {result['dac']}")
+        print(f"frequency_error_ppm_skew_{label} = {(result['frequency'] / F_TARGET - 1) * 1e6:.1f}")
+    print(f"kico_ghz_per_v = {kico / 1e9:.3f}")
+    print(f"irange = {irange}")
+    print(f"band = {band}")
+    print(f"dac = {dac}")
+    print(f"kp = {kp}")
+    print(f"alpha = {alpha:.4f}")
+    print(f"dac_step_mhz = {slope / 1e6:.4f}")
+    print(f"bench_cpu_minutes = {bench.cpu / 60:.2f}")
+    bench.log(f"done in {(time.time() - started) / 60:.1f} minutes")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except sm.MeasureError as error:
+        raise SystemExit(f"spur: {error}")
+    except StallError as error:
+        raise SystemExit(f"spur: ngspice time step too small in {error}")
