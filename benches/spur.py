@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Reference spur bench"""
 
-import math
 import os
 import sys
 import time
@@ -49,6 +48,7 @@ class SpurDeck:
         self.known = {}
         self.pico_kick = 0.0
         self.vctl = VCTL_START
+        self.pico_start = 0.0
 
     def log(self, message):
         self.bench.log(message)
@@ -59,7 +59,7 @@ class SpurDeck:
         return f"{name or 'x' + cell} {' '.join(mapped)} {cell}", mapped
 
     def control_levels(self, codes, pfd_en, force_up):
-        """Code and control sources through 1 kohm, like logic outputs, with the wire between blocks."""
+        """Level of every code and control port, as the logic drives them in manual mode."""
         preset = dict(codes, div_sel=DIV_SEL, tdc_trim=0)
         levels = loopdeck.control_levels(preset)
         levels.update({"pfd_en": pfd_en, "force_up": force_up, "clk_en": 1})
@@ -80,7 +80,7 @@ class SpurDeck:
             used += mapped
         for name in sorted(set(used) - {"vdd", "0", "vctl"}):
             if name in levels:
-                lines += [f"v{name} {name}_src 0 {{{levels[name]}*vdd}}", f"r{name} {name}_src {name} 1k"]
+                lines += [f"v{name} {name}_src 0 {{{levels[name]}*vdd}}", f"r{name} {name}_src {name} {{1k*rscale}}"]
         deck = ("* lanclk reference spur bench operating point\n" + self.bench.includes(CELLS)
                 + "vvdd vdd 0 {vdd}\n" + f"vvctl vctl 0 {self.vctl:.5f}\n" + "\n".join(lines)
                 + "\n.options rshunt=1e10\n.control\nop\nprint all\n.endc\n.end\n")
@@ -102,8 +102,8 @@ class SpurDeck:
 
     def initial_conditions(self, codes):
         values = self.operating_point(codes)
+        self.pico_start = values["pico"]
         values["pico"] -= self.pico_kick
-        self.pico_start = values["pico"] + self.pico_kick
         lines = [f".ic v({name})={value:.6g}" for name, value in sorted(values.items())]
         lines.append(".ic v(vdd)={vdd}")
 
@@ -117,18 +117,17 @@ class SpurDeck:
         vdd = self.bench.vdd
         levels = self.control_levels(codes, pfd_en, force_up)
 
-        # place the blocks; fb has a buffer of its own so that both PFD inputs see alike edges
+        # place the blocks; fb has a buffer of its own so that both PFD inputs see alike edges,
+        # and the divider only loads the clock
+        nets = {"pfd": {"en": "pfd_en"}, "divider": {"fb": "fb_div"}}
         lines, used = [], []
         for cell in CELLS:
-            line, mapped = self.instance(cell, en="pfd_en") if cell == "pfd" else self.instance(cell)
+            line, mapped = self.instance(cell, **nets.get(cell, {}))
             lines.append(line)
             used += mapped
         line, mapped = self.instance("refbuf", "xfbbuf", ref_in="fb_in", ref="fb")
         lines.append(line)
         used += mapped
-        lines = [line.replace(" fb count ", " fb_div count ") if line.startswith("xdivider") else line
-                 for line in lines]
-        used.append("fb_div")
 
         # drive ref and fb through 50 ohm with 20 ps edges
         if skew is None:
@@ -143,7 +142,7 @@ class SpurDeck:
         # drive code bits like logic outputs, with the wire between blocks
         for name in sorted(set(used) - {"vdd", "0", "ref_in", "fb_in", "clk_out"}):
             if name in levels:
-                lines += [f"v{name} {name}_src 0 {{{levels[name]}*vdd}}", f"r{name} {name}_src {name} 1k"]
+                lines += [f"v{name} {name}_src 0 {{{levels[name]}*vdd}}", f"r{name} {name}_src {name} {{1k*rscale}}"]
             lines.append(f"cw_{name} {name} 0 {{1f*wire}}")
 
         # stand in for the TDC sampler and logic inputs, as the PFD bench does
