@@ -37,6 +37,10 @@ VCTL_START = 0.36
 PICO_LANDED = 0.5e-9
 SPUR_TMAX = "2p"
 
+# Damp trap slightly (xmu): at ff the first search run stopped on "Timestep too small" at
+# the bias enable inverter, and with xmu = 0.45 it ran at the same maximum step.
+OPTIONS = ".options method=trap rshunt=1e10 xmu=0.45\n"
+
 CELLS = ("bias", "refbuf", "pfd", "prop", "dac", "ico", "restore", "divider", "outbuf")
 PROBES = ["clk", "vctl", "ref", "fb", "up", "dn", "pico"]
 
@@ -161,7 +165,7 @@ class SpurDeck:
 
         saved = " ".join(f"v({name})" for name in PROBES)
         return ("* lanclk reference spur bench\n" + self.bench.includes(CELLS)
-                + "vvdd vdd 0 {vdd}\n.options method=trap rshunt=1e10\n" + "\n".join(lines) + f"""
+                + "vvdd vdd 0 {vdd}\n" + OPTIONS + "\n".join(lines) + f"""
 {self.initial_conditions(codes)}
 .save {saved}
 .tran 1p {stop:.4e} 0 {tmax} uic
@@ -174,7 +178,13 @@ wrdata spur.txt {saved}
 """)
 
     def run(self, name, codes, **options):
-        path, _ = self.bench.run(name, self.deck(codes, **options))
+        try:
+            path, _ = self.bench.run(name, self.deck(codes, **options))
+        except StallError:
+            tmax = options.get("tmax", SEARCH_TMAX)
+            options["tmax"] = f"{float(tmax[:-1]) / 2:g}p"
+            self.log(f"{name}: run again at a {options['tmax']} maximum step")
+            path, _ = self.bench.run(name, self.deck(codes, **options))
         t, data = sm.read_wrdata(os.path.join(path, "spur.txt"), PROBES)
 
         # start pico lower by the kick that uic gives it, so that it lands on its operating point

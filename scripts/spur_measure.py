@@ -138,6 +138,18 @@ def loop_edges(path, vdd, cycles, f_ref=312.5e6):
     return rising_edges(time, data["clk"], vdd / 2, start, stop), start, stop
 
 
+def loop_skew(path, vdd, cycles):
+    """Mean of fb minus ref at the PFD over the last whole reference cycles of a loop waveform."""
+    time, data = read_wrdata(path, ["ref", "fb", "idd", "vctl", "code", "clk", "pico"])
+    ref = crossings(time, data["ref"], vdd / 2)
+    fb = crossings(time, data["fb"], vdd / 2)
+    if ref.size < cycles + 1 or fb.size == 0:
+        raise MeasureError(f"{path}: too few reference or feedback edges")
+    window = ref[-cycles:]
+    nearest = np.array([fb[np.argmin(np.abs(fb - edge))] for edge in window])
+    return float(np.mean(nearest - window))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="reference spur of the clock edges in a loop waveform")
     parser.add_argument("waveform")
@@ -154,6 +166,7 @@ def main(argv=None):
     period, amplitudes = edge_modulation(edges, 312.5e6)
     spurs = {order: spur_dbc(2 * math.pi * amplitude / period) for order, amplitude in amplitudes.items()}
     print(f"grid_frequency_ghz = {1e-9 / period:.6f}")
+    print(f"skew_ps = {loop_skew(arguments.waveform, arguments.vdd, arguments.cycles) * 1e12:.2f}")
     for order in ORDERS:
         print(f"edge_modulation_k{order}_ps = {amplitudes[order] * 1e12:.4f}")
         print(f"spur_k{order}_dbc = {spurs[order]:.2f}")
