@@ -1,0 +1,86 @@
+# Reference spur
+
+The reference spur comes from the proportional path. Each reference cycle the PFD's UP and DN pulses steer the trimmed current Ip into and out of vctl, so vctl carries a ripple at the reference rate whose size follows the difference of the two pulses. The integral path does not add to it in lock, because the DAC holds its code between the rare steps of the accumulator.
+
+The spur bench (benches/spur.py) runs the PFD, the proportional path, the DAC and the ICO on transistors, with the bias, the reference buffer, the restorer, the divider and the output buffer around them. ref and fb come from sources at a fixed skew, so the loop is not closed and the integral path is not simulated. Instead the DAC holds the code that the integral path would settle to, where the mean DAC current cancels the proportional path's net charge.
+
+## Setting up the codes
+
+The bench finds its own codes at the corner, in short free-running runs (2 ns, frequency from the clock edges after 0.5 ns) with the PFD held by its enable:
+
+1. irange is searched at band 8 and DAC code 512, then the band at that irange. Of the highest band below 5.0 GHz and the band above it, the one whose code-512 frequency is nearer 5.0 GHz is taken.
+2. kp is set as prop_trim sets it. The DAC is run at 256 and 768, and UP is forced through the PFD's force_up at code 512 with kp 16. Then kp = 16 x 0.10 x f_centre / (f_forced - f_centre), where f_centre is the mean of the two DAC runs. The DAC slope comes from the same two runs.
+3. The DAC code for 5.0 GHz is interpolated from code 512 and corrected up to twice from runs at the code.
+4. The ICO gain at vctl (Kico, Hz/V) is taken from that code and 64 codes above it, from the change of frequency over the change of the mean vctl.
+
+Every run starts from the operating point of the bias, the DAC and the idle proportional path with vctl held at the last measured level. Started from zero under uic, the DAC's cascode gate lines took more than 5 ns to settle and moved the ICO by 1 %. pico is started lower by the kick that the uic start gives it (2 mV at tt, measured on a first run), as the loop deck does, so that it lands on its operating point.
+
+## Spur runs
+
+ref_in and fb_in are driven from 20 ps edges through 50 ohm (times rscale) with a 20 fF pad (times cscale), each through its own reference buffer. The fb buffer stands for the divider's output stage, so that both PFD inputs see alike edges and loads. The TDC sampler and the logic are replaced by a 2-fin inverter on each of up, dn, both, ref and fb, as in the PFD bench. Every net between blocks carries 1 fF of wire and every code bit is driven through 1 kohm.
+
+The skew is fb minus ref at the PFD inputs, positive when the feedback is late and UP is the wider pulse. Three skews are run: 0, +30 ps and -30 ps. The lock offset is where the TDC input averages zero, which this bench does not find. The static phase error row bounds it at 30 ps, so the worst of the three is the figure. The zero-skew run comes first, at the code found above. Its frequency error, in DAC codes, is the PFD's own net charge, and each skewed run then holds the code less that offset and less Kico x Ip x skew / T_ref in codes (Kico x Ip is the forced step scaled to the trimmed kp). Each run has one settling reference cycle and three measured cycles, at a 2 ps maximum step.
+
+The spur is computed two ways from the same run:
+
+- From vctl: the amplitude V_k of the ripple at k x 312.5 MHz is fitted over the three whole cycles together with the mean and a linear drift. The frequency deviation is Kico x V_k, the modulation index is beta_k = Kico x V_k / (k x 312.5 MHz), and the spur is 20 log10(beta_k / 2). spur_dbc is the worst k = 1 figure of the three skews.
+- From the clock edges: the rising edges of the restorer output over the same three cycles are fitted to a uniform grid plus sinusoids at k x 312.5 MHz. The timing amplitude dt_k gives beta_k = 2 pi dt_k / T_grid, and the spur follows as above.
+
+The two agree within 0.8 dB at every skew and corner (within 0.15 dB at the skews that set spur_dbc), which supports the quasi-static Kico of the vctl figure.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| spur_dbc | worst spur at 312.5 MHz over the three skews, from the vctl ripple (the specification's row) |
+| spur_worst_skew_ps | skew at which it occurs |
+| spur_k2_dbc, spur_k3_dbc | worst spurs at 625 and 937.5 MHz |
+| spur_edge_dbc | worst spur at 312.5 MHz from the clock edges |
+| spur_dbc_skew_0, spur_dbc_skew_p30, spur_dbc_skew_m30 | spur at 312.5 MHz at each skew (k2, k3 and edge figures carry the same suffix) |
+| ripple_k1_mv_skew_* | amplitude of the vctl ripple at 312.5 MHz |
+| skew_ps_skew_*, up_width_ps_skew_*, dn_width_ps_skew_* | skew and pulse widths measured at the PFD |
+| dac_skew_*, frequency_error_ppm_skew_* | DAC code held and the remaining frequency error of each run |
+| kico_ghz_per_v, kp, alpha, dac_step_mhz | ICO gain at vctl, trimmed kp, the correction per cycle it gives, DAC slope |
+| irange, band, dac | codes that reach 5.0 GHz |
+| bench_cpu_minutes | CPU time of every ngspice run of the bench |
+
+## Results
+
+Figures are from `signoff sim signoff/lanclk.toml spur --corner CORNER`, schematic, one corner at a time.
+
+| Corner | irange, band, DAC | kp, alpha | Kico (GHz/V) | Skew 0 | +30 ps | -30 ps | spur_dbc | Edges | k = 2, 3 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4, 8, 615 | 15, 0.098 | 31.4 | -61.8 | -36.8 | -36.0 | -36.0 | -36.0 | -42.7, -46.8 |
+| ss | 7, 10, 708 | 24, 0.097 | 23.4 | -47.9 | -40.8 | -34.7 | -34.7 | -34.7 | see below |
+| ff | 1, 10, 608 | 7, 0.104 | 52.6 | -57.3 | -34.2 | -36.8 | -34.2 | -34.3 | -40.6, -44.7 |
+
+Every corner meets the specification's -32 dBc, with 2.0 dB of margin at ff (+30 ps) as the least. The ripple grows with the net width of the pulses (30 ps of skew gives 0.23 to 0.49 mV at 312.5 MHz), so the margin depends on the lock offset staying within the static phase error row's 30 ps. The loop bench measured 5.6, 12.5 and 9.8 ps of offset at tt, ss and ff.
+
+The zero-skew ripple is largest at ss (0.107 mV, -47.9 dBc), where the DN pulse sinks more charge than the UP pulse sources for equal widths. The same imbalance makes -30 ps the worse skew at ss (0.489 mV against 0.244 mV at +30 ps). At ff the UP side is the stronger one.
+
+## Cross-check against the transistor loop
+
+The loop bench's tt run of the clean-clone CI of commit f306c49 was read once, outside CI, with `python3 scripts/spur_measure.py LOOP_WAVEFORM --cycles 16` (the loop bench's waveform file, 0.70 V). The clock edges are fitted to a uniform grid near 5.0 GHz and their modulation at 312.5 MHz is taken over the lock-held cycles at the end of the run.
+
+| Window | Mean skew at the PFD | Loop, clock edges | Loop, vctl ripple x 31.4 GHz/V | Spur bench at that skew (vctl, edges) |
+|---|---|---|---|---|
+| last 16 cycles (88.9 to 140.1 ns) | -6.1 ps | -52.8 dBc (0.145 ps) | -52.8 dBc | -48.3, -48.4 dBc |
+| last 8 cycles (114.5 to 140.1 ns) | -8.2 ps | -49.9 dBc (0.204 ps) | -49.0 dBc | -46.1, -46.3 dBc |
+
+The two loop figures agree with each other, so the loop's spur is set by its vctl ripple as the bench assumes. The bench reads 3.8 to 4.5 dB above the loop at the loop's own skew, because its ripple is 1.4 times the loop's (0.098 mV against 0.071 mV at -8.2 ps). About 0.6 dB of that is kp (15 from the bench's trim, 14 in the loop deck, which sets kp from the frequency at the locked code). The rest is not resolved. The loop has the real TDC sampler on UP, DN and both, fb from the divider, and a 0.1 fF shunt on every node, none of which the bench has. The bench is the pessimistic side of the two. The bench runs at the two skews were made with its own deck and the tt codes (irange 4, band 8, DAC 614, kp 15), outside CI, 4.4 CPU minutes.
+
+## Notes
+
+- With the PFD running at zero skew the ICO runs 4 to 5 DAC codes (5 MHz, about 1000 ppm) above its idle frequency at tt and ss, and 2000 ppm above at ff. The proportional path delivers a net positive charge even where DN is the wider pulse. It does not show in the ripple at 312.5 MHz, and the integral path absorbs it in lock, which is why the bench holds the DAC at the corrected code.
+- At ff the first search run stopped on "Timestep too small" at the bias enable inverter (xbias.enb). Trap with xmu = 0.45, as in the PFD bench, runs at the same maximum step. A run that still stalls is repeated once at half the step.
+- At ff the verified code crossed a carry from the binary cells into a thermometer cell, where two codes moved the ICO by 8 MHz against 2.7 MHz expected. The bench keeps the corrected code and prints the remaining frequency error of each run.
+
+## Run time
+
+| Corner | CPU minutes | Wall minutes |
+|---|---|---|
+| tt | 8.0 | 8.0 |
+| ss | 8.0 | 8.2 |
+| ff | 9.9 | 9.9 |
+
+The three spur runs take about 1.7 to 2.3 CPU minutes each (11.6 ns at a 2 ps maximum step), and the fourteen short runs about 3 CPU minutes together.
