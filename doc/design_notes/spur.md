@@ -51,12 +51,12 @@ Figures are from `signoff sim signoff/lanclk.toml spur --corner CORNER`, schemat
 | Corner | irange, band, DAC | kp, alpha | Kico (GHz/V) | Skew 0 | +30 ps | -30 ps | spur_dbc | Edges | k = 2, 3 |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 4, 8, 615 | 15, 0.098 | 31.4 | -61.8 | -36.8 | -36.0 | -36.0 | -36.0 | -42.7, -46.8 |
-| ss | 7, 10, 708 | 24, 0.097 | 23.4 | -47.9 | -40.8 | -34.7 | -34.7 | -34.7 | see below |
+| ss | 7, 10, 699 | 24, 0.097 | 23.7 | -47.9 | -40.7 | -34.7 | -34.7 | -34.7 | -41.5, -46.0 |
 | ff | 1, 10, 608 | 7, 0.104 | 52.6 | -57.3 | -34.2 | -36.8 | -34.2 | -34.3 | -40.6, -44.7 |
 
-Every corner meets the specification's -32 dBc, with 2.0 dB of margin at ff (+30 ps) as the least. The ripple grows with the net width of the pulses (30 ps of skew gives 0.23 to 0.49 mV at 312.5 MHz), so the margin depends on the lock offset staying within the static phase error row's 30 ps. The loop bench measured 5.6, 12.5 and 9.8 ps of offset at tt, ss and ff.
+Every corner meets the specification's -32 dBc. The least margin is 2.2 dB, at ff and +30 ps. The ripple grows with the net width of the pulses (30 ps of skew gives 0.23 to 0.49 mV at 312.5 MHz), so the margin depends on the lock offset staying within the static phase error row's 30 ps. The loop bench measured 5.6, 12.5 and 9.8 ps of offset at tt, ss and ff.
 
-The zero-skew ripple is largest at ss (0.107 mV, -47.9 dBc), where the DN pulse sinks more charge than the UP pulse sources for equal widths. The same imbalance makes -30 ps the worse skew at ss (0.489 mV against 0.244 mV at +30 ps). At ff the UP side is the stronger one.
+The zero-skew ripple is largest at ss (0.107 mV, -47.9 dBc), where the DN pulse sinks more charge than the UP pulse sources for equal widths. The same imbalance makes -30 ps the worse skew at ss (0.489 mV against 0.245 mV at +30 ps). At ff the UP side is the stronger one (0.232 mV at +30 ps against 0.172 mV at -30 ps).
 
 ## Cross-check against the transistor loop
 
@@ -71,7 +71,7 @@ The two loop figures agree with each other, so the loop's spur is set by its vct
 
 ## Notes
 
-- With the PFD running at zero skew the ICO runs 4 to 5 DAC codes (5 MHz, about 1000 ppm) above its idle frequency at tt and ss, and 2000 ppm above at ff. The proportional path delivers a net positive charge even where DN is the wider pulse. It does not show in the ripple at 312.5 MHz, and the integral path absorbs it in lock, which is why the bench holds the DAC at the corrected code.
+- With the PFD running at zero skew the ICO ran 500, 10 and 2000 ppm above its idle frequency at tt, ss and ff. The integral path absorbs such a net charge in lock, which is why the bench holds each skewed run at the corrected code. Part of it is numerical: before the change to xmu = 0.45 below, the same runs gave 1000 ppm at tt and 850 ppm at ss, and the idle codes moved by 5 to 9 codes. spur_dbc moved by less than 0.15 dB (tt -36.14 to -36.02 dBc, ss -34.74 to -34.65 dBc).
 - At ff the first search run stopped on "Timestep too small" at the bias enable inverter (xbias.enb). Trap with xmu = 0.45, as in the PFD bench, runs at the same maximum step. A run that still stalls is repeated once at half the step.
 - At ff the verified code crossed a carry from the binary cells into a thermometer cell, where two codes moved the ICO by 8 MHz against 2.7 MHz expected. The bench keeps the corrected code and prints the remaining frequency error of each run.
 
@@ -79,8 +79,8 @@ The two loop figures agree with each other, so the loop's spur is set by its vct
 
 | Corner | CPU minutes | Wall minutes |
 |---|---|---|
-| tt | 8.0 | 8.0 |
-| ss | 8.0 | 8.2 |
-| ff | 9.9 | 9.9 |
+| tt | 7.8 | 7.9 |
+| ss | 8.5 | 9.0 |
+| ff | 9.8 | 9.9 |
 
-The three spur runs take about 1.7 to 2.3 CPU minutes each (11.6 ns at a 2 ps maximum step), and the fourteen short runs about 3 CPU minutes together.
+Each corner was run alone on a machine shared with other simulations. The three spur runs take 1.9 to 2.3 CPU minutes each (11.6 ns at a 2 ps maximum step), and the fourteen or so short runs 2.0 to 3.4 CPU minutes together. The bench's time limit of 30 minutes is three times the longest wall time.
