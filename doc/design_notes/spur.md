@@ -4,6 +4,10 @@ The reference spur comes from the proportional path. Each reference cycle the PF
 
 The spur bench (benches/spur.py) runs the PFD, the proportional path, the DAC and the ICO on transistors, with the bias, the reference buffer, the restorer, the divider and the output buffer around them. ref and fb come from sources at a fixed skew, so the loop is not closed and the integral path is not simulated. Instead the DAC holds the code that the integral path would settle to, where the mean DAC current cancels the proportional path's net charge.
 
+## Running the bench
+
+You run the bench at one corner with `signoff sim signoff/lanclk.toml spur --corner tt` from the project's root. Every ngspice run keeps its deck and log in a folder of its own under the bench folder that signoff names, and the run names (search_r4_b8, trim_forced, spur_m30 and so on) appear in the bench's progress lines. The measurements are in scripts/spur_measure.py, and `python3 -m pytest tests/test_spur_measure.py` runs their tests.
+
 ## Setting up the codes
 
 The bench finds its own codes at the corner, in short free-running runs (2 ns, frequency from the clock edges after 0.5 ns) with the PFD held by its enable:
@@ -17,7 +21,7 @@ Every run starts from the operating point of the bias, the DAC and the idle prop
 
 ## Spur runs
 
-ref_in and fb_in are driven from 20 ps edges through 50 ohm (times rscale) with a 20 fF pad (times cscale), each through its own reference buffer. The fb buffer stands for the divider's output stage, so that both PFD inputs see alike edges and loads. The TDC sampler and the logic are replaced by a 2-fin inverter on each of up, dn, both, ref and fb, as in the PFD bench. Every net between blocks carries 1 fF of wire and every code bit is driven through 1 kohm.
+ref_in and fb_in are driven from 20 ps edges through 50 ohm (times rscale) with a 20 fF pad (times cscale), each through its own reference buffer. The fb buffer stands for the divider's output stage, so that both PFD inputs see alike edges and loads. The TDC sampler and the logic are replaced by a 2-fin inverter on each of up, dn, both, ref and fb, as in the PFD bench. Every net between blocks carries 1 fF of wire and every code bit is driven through 1 kohm (times rscale).
 
 The skew is fb minus ref at the PFD inputs, positive when the feedback is late and UP is the wider pulse. Three skews are run: 0, +30 ps and -30 ps. The lock offset is where the TDC input averages zero, which this bench does not find. The static phase error row bounds it at 30 ps, so the worst of the three is the figure. The zero-skew run comes first, at the code found above. Its frequency error, in DAC codes, is the PFD's own net charge, and each skewed run then holds the code less that offset and less Kico x Ip x skew / T_ref in codes (Kico x Ip is the forced step scaled to the trimmed kp). Each run has one settling reference cycle and three measured cycles, at a 2 ps maximum step.
 
@@ -54,13 +58,13 @@ Figures are from `signoff sim signoff/lanclk.toml spur --corner CORNER`, schemat
 | ss | 7, 10, 699 | 24, 0.097 | 23.7 | -47.9 | -40.7 | -34.7 | -34.7 | -34.7 | -41.5, -46.0 |
 | ff | 1, 10, 608 | 7, 0.104 | 52.6 | -57.3 | -34.2 | -36.8 | -34.2 | -34.3 | -40.6, -44.7 |
 
-Every corner meets the specification's -32 dBc. The least margin is 2.2 dB, at ff and +30 ps. The ripple grows with the net width of the pulses (30 ps of skew gives 0.23 to 0.49 mV at 312.5 MHz), so the margin depends on the lock offset staying within the static phase error row's 30 ps. The loop bench measured 5.6, 12.5 and 9.8 ps of offset at tt, ss and ff.
+Every corner meets the specification's -32 dBc. The least margin is 2.2 dB, at ff and +30 ps. The ripple grows with the net width of the pulses (30 ps of skew gives 0.23 to 0.49 mV at 312.5 MHz), so the margin depends on the lock offset staying within the static phase error row's 30 ps. The loop bench measured 5.6, 12.5 and 9.8 ps of offset at tt, ss and ff in the clean-clone CI run of commit f306c49.
 
 The zero-skew ripple is largest at ss (0.107 mV, -47.9 dBc), where the DN pulse sinks more charge than the UP pulse sources for equal widths. The same imbalance makes -30 ps the worse skew at ss (0.489 mV against 0.245 mV at +30 ps). At ff the UP side is the stronger one (0.232 mV at +30 ps against 0.172 mV at -30 ps).
 
 ## Cross-check against the transistor loop
 
-The loop bench's tt run of the clean-clone CI of commit f306c49 was read once, outside CI, with `python3 scripts/spur_measure.py LOOP_WAVEFORM --cycles 16` (the loop bench's waveform file, 0.70 V). The clock edges are fitted to a uniform grid near 5.0 GHz and their modulation at 312.5 MHz is taken over the lock-held cycles at the end of the run.
+The loop bench's tt run of the clean-clone CI of commit f306c49 was read once, outside CI. You can repeat it on any loop run with `python3 scripts/spur_measure.py build/signoff/lanclk/spec/loop/tt/loop/loop.txt --cycles 16` (add `--vdd` at another corner). The clock edges are fitted to a uniform grid near 5.0 GHz and their modulation at 312.5 MHz is taken over the lock-held cycles at the end of the run.
 
 | Window | Mean skew at the PFD | Loop, clock edges | Loop, vctl ripple x 31.4 GHz/V | Spur bench at that skew (vctl, edges) |
 |---|---|---|---|---|
@@ -71,7 +75,7 @@ The two loop figures agree with each other, so the loop's spur is set by its vct
 
 ## Notes
 
-- With the PFD running at zero skew the ICO ran 500, 10 and 2000 ppm above its idle frequency at tt, ss and ff. The integral path absorbs such a net charge in lock, which is why the bench holds each skewed run at the corrected code. Part of it is numerical: before the change to xmu = 0.45 below, the same runs gave 1000 ppm at tt and 850 ppm at ss, and the idle codes moved by 5 to 9 codes. spur_dbc moved by less than 0.15 dB (tt -36.14 to -36.02 dBc, ss -34.74 to -34.65 dBc).
+- With the PFD running at zero skew the ICO ran 500, 10 and 2000 ppm above its idle frequency at tt, ss and ff. The integral path absorbs such a net charge in lock, which is why the bench holds each skewed run at the corrected code. Part of it appears to be numerical: before the change to xmu = 0.45 below, the same runs gave 1000 ppm at tt and 850 ppm at ss, and the idle codes moved by 5 to 9 codes. spur_dbc moved by less than 0.15 dB (tt -36.14 to -36.02 dBc, ss -34.74 to -34.65 dBc).
 - At ff the first search run stopped on "Timestep too small" at the bias enable inverter (xbias.enb). Trap with xmu = 0.45, as in the PFD bench, runs at the same maximum step. A run that still stalls is repeated once at half the step.
 - At ff the verified code crossed a carry from the binary cells into a thermometer cell, where two codes moved the ICO by 8 MHz against 2.7 MHz expected. The bench keeps the corrected code and prints the remaining frequency error of each run.
 
