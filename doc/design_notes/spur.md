@@ -30,7 +30,7 @@ The spur is computed two ways from the same run:
 - From vctl: the amplitude V_k of the ripple at k x 312.5 MHz is fitted over the three whole cycles together with the mean and a linear drift. The frequency deviation is Kico x V_k, the modulation index is beta_k = Kico x V_k / (k x 312.5 MHz), and the spur is 20 log10(beta_k / 2). spur_dbc is the worst k = 1 figure of the three skews.
 - From the clock edges: the rising edges of the restorer output over the same three cycles are fitted to a uniform grid plus sinusoids at k x 312.5 MHz. The timing amplitude dt_k gives beta_k = 2 pi dt_k / T_grid, and the spur follows as above.
 
-The two agree within 0.8 dB at every skew and corner (within 0.15 dB at the skews that set spur_dbc), which supports the quasi-static Kico of the vctl figure.
+The two agree within 0.8 dB at every skew and corner, and within 0.15 dB at the skews that set spur_dbc, which supports the quasi-static Kico of the vctl figure.
 
 ## Figures
 
@@ -59,6 +59,8 @@ Figures are from `signoff sim signoff/lanclk.toml spur --corner CORNER`, schemat
 | ff | 1, 10, 608 | 7, 0.104 | 52.6 | -57.3 | -34.2 | -36.8 | -34.2 | -34.3 | -40.6, -44.7 |
 
 Every corner meets the specification's -32 dBc. The least margin is 2.2 dB, at ff and +30 ps. The ripple grows with the net width of the pulses (30 ps of skew gives 0.23 to 0.49 mV at 312.5 MHz), so the margin depends on the lock offset staying within the static phase error row's 30 ps. The loop bench measured 5.6, 12.5 and 9.8 ps of offset at tt, ss and ff in the clean-clone CI run of commit f306c49.
+
+With doubled wire loads (`--at wire=2`) at tt the bench picks band 9 and DAC 666, the pulses widen by about 10 ps, and spur_dbc is -35.7 dBc at -30 ps (edges -36.0 dBc), 0.3 dB above the figure at wire 1. The zero-skew figure is -59.4 dBc from vctl and -58.1 dBc from the edges. That run took 8.9 CPU minutes.
 
 The zero-skew ripple is largest at ss (0.107 mV, -47.9 dBc), where the DN pulse sinks more charge than the UP pulse sources for equal widths. The same imbalance makes -30 ps the worse skew at ss (0.489 mV against 0.245 mV at +30 ps). At ff the UP side is the stronger one (0.232 mV at +30 ps against 0.172 mV at -30 ps).
 
