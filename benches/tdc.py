@@ -35,6 +35,11 @@ CAL_FIRST = 0.5e-9                 # first rising edge of ref in the calibration
 CAL_PERIODS = 2                    # reference periods after the first edge, one whole conversion in any phase
 DONE_DELAY = (0.3e-9, 0.9e-9)      # done rises this long after the stop edge
 TMAX = ["5p", "3p", "2p"]          # 64 steps a ring cycle at 20 ps; the others are retries after a stall
+GLITCH_INTERVAL = 0.5e-9           # about 1.5 ring cycles, so the counter advances at every start phase
+GLITCH_COUNT = 68
+GLITCH_ADVANCE = 1 / 66            # ring cycles from one start to the next, modulo whole cycles
+GLITCH_STRETCH = 0.1e-9            # extra idle time of the probe's second period
+GLITCH_REARM = 0.15e-9             # from the end of done to the next start, for the clear and re-arm
 
 bench = Bench("tdc")
 VDD = bench.vdd
@@ -194,7 +199,7 @@ def pfd_waves(events):
     return waves
 
 
-def conversion_deck(name, setting, events, ics, stop, cal=False):
+def conversion_deck(name, setting, events, ics, stop, cal=False, ring=False):
     lines = [header(f"* TDC bench, conversions {name}"), code_sources([(0.0, setting)])]
     raw = " ".join(f"raw{i}" for i in range(tm.RAW_BITS))
     lines.append(f"xring ptdc {CODE_PINS} en {RING_PORTS} vdd vss tdcring")
@@ -230,6 +235,9 @@ def conversion_deck(name, setting, events, ics, stop, cal=False):
     lines.append("set num_threads=1")
     lines.append(f"tran 1p {stop * 1e9:.3f}n 0 TMAX uic")
     lines.append(f"wrdata conv.dat {raw}")
+    if ring:
+        lines.append("let ring = v(p0) - v(n0)")
+        lines.append("wrdata ring.dat ring")
     lines.append(f"meas tran tdc_current avg i(vdd) from=0.5n to={stop * 1e9:.3f}n")
     lines.append(".endc")
     lines.append(".end")
@@ -261,6 +269,31 @@ def r11_schedule(start):
     return cases, events, first + SLOT
 
 
+def probe_schedule(start=0.5e-9):
+    """A settling conversion, then three starts of the glitch sweep's kind, the second period
+    longer by GLITCH_STRETCH, which give the ring phase's move per period and per idle second."""
+    period = GLITCH_INTERVAL + SLOT
+    first = start + 0.2e-9 + SLOT
+    firsts = [first, first + period, first + 2 * period + GLITCH_STRETCH]
+    events = [(start, 0.2e-9)] + [(moment, GLITCH_INTERVAL) for moment in firsts]
+    return events, firsts[-1] + GLITCH_INTERVAL + SLOT
+
+
+def glitch_schedule(period, start=0.5e-9):
+    """A settling conversion, then GLITCH_COUNT starts one period apart at GLITCH_INTERVAL."""
+    events = [(start, 0.2e-9)]
+    first = start + 0.2e-9 + SLOT
+    for _ in range(GLITCH_COUNT):
+        events.append((first, GLITCH_INTERVAL))
+        first += period
+    return events, first + SLOT
+
+
+def start_instant(first):
+    """Mid-swing of the first PFD edge."""
+    return first + EDGE / 2
+
+
 def decode(words):
     if not os.access(DECODER, os.X_OK):
         raise SystemExit(f"tdc: decoder {DECODER} is missing; run make logic")
@@ -275,11 +308,17 @@ def decode(words):
     return decoded
 
 
-def conversions(folder):
+def conversions(folder, done_ends=False):
     names = [f"raw{i}" for i in range(tm.RAW_BITS)]
     t, waves = tm.read_wrdata(os.path.join(folder, "conv.dat"), names)
     words = tm.raw_words(t, [waves[name] for name in names], VDD / 2)
-    return decode(words) if words else []
+    results = decode(words) if words else []
+    if done_ends:
+        ends = tm.crossings(t, waves[f"raw{tm.DONE_BIT}"], VDD / 2, rising=False)
+        for item in results:
+            later = ends[ends > item["time"]]
+            item["end"] = float(later[0]) if later.size else None
+    return results
 
 
 def stop_edge(first, interval):
@@ -367,8 +406,70 @@ def main():
     bench.log(f"done in {time.time() - started:.0f} s, ngspice CPU {bench.cpu / 60:.2f} minutes")
 
 
+def glitch():
+    """Sweep the start across one ring cycle at a fixed interval and report the code spread."""
+    started = time.time()
+    bench.log(f"corner {bench.corner}, vdd {VDD}, glitch sweep")
+    setting, steps, ics = calibrate()
+    bench.log(f"range {setting[0]}, trim {setting[1]}, ring step {steps[setting] * 1e12:.2f} ps")
+
+    # Probe the ring phase's move over one period and over a longer one
+    probe, stop = probe_schedule()
+    folder, _ = run("probe", conversion_deck("probe", setting, probe, ics, stop, ring=True))
+    results = conversions(folder, done_ends=True)
+    stops = [stop_edge(first_edge, interval) for first_edge, interval in probe]
+    owned, _ = tm.assign(stops, results, *DONE_DELAY)
+    if any(len(found) != 1 for found in owned) or any(found[0]["end"] is None for found in owned):
+        raise SystemExit(f"tdc: the phase probe gave {[len(found) for found in owned]} conversions")
+    busy = max(found[0]["end"] - edge for edge, found in zip(stops, owned))
+    t, waves = tm.read_wrdata(os.path.join(folder, "ring.dat"), ["ring"])
+    marks = tm.ring_phases(t, waves["ring"], [start_instant(first_edge) for first_edge, _ in probe[1:]])
+    advance = (marks[1] - marks[0]) % 1.0
+    stretched = (marks[2] - marks[1]) % 1.0
+    period = tm.sweep_period(GLITCH_INTERVAL + SLOT, advance, stretched, GLITCH_STRETCH, GLITCH_ADVANCE,
+                             GLITCH_INTERVAL + busy + GLITCH_REARM)
+    bench.log(f"probe: done ends {busy * 1e9:.3f} ns after stop, phase moves {advance:.4f} and "
+              f"{stretched:.4f} cycles, sweep period {period * 1e9:.4f} ns")
+
+    # Sweep the start
+    events, stop = glitch_schedule(period)
+    folder, _ = run("glitch", conversion_deck("glitch", setting, events, ics, stop, ring=True))
+    results = conversions(folder)
+    stops = [stop_edge(first_edge, interval) for first_edge, interval in events]
+    owned, rest = tm.assign(stops, results, *DONE_DELAY)
+    taken = [(first_edge, found[0]) for (first_edge, _), found in zip(events[1:], owned[1:]) if len(found) == 1]
+    bench.log(f"glitch: {len(taken)} of {GLITCH_COUNT} starts converted once, {len(rest)} stray conversions")
+    if len(taken) < 2:
+        raise SystemExit("tdc: the glitch sweep gave fewer than two conversions")
+    t, waves = tm.read_wrdata(os.path.join(folder, "ring.dat"), ["ring"])
+    phases = tm.ring_phases(t, waves["ring"], [start_instant(first_edge) for first_edge, _ in taken])
+    for phase, (first_edge, item) in sorted(zip(phases, taken), key=lambda pair: pair[0]):
+        bench.log(f"phase {phase * 16:6.3f} steps, start at {first_edge * 1e9:8.3f} ns: "
+                  f"start code {item['start']:3d}, stop code {item['stop']:3d}, d {item['d']:3d}")
+    codes = [item["d"] for _, item in taken]
+    spread = tm.code_spread(codes)
+    gap = tm.phase_gap(phases) * 16
+    moves = np.diff(phases) % 1.0
+    bench.log(f"glitch: d from {min(codes)} to {max(codes)}, phase moves {moves.min() * 16:.3f} to "
+              f"{moves.max() * 16:.3f} steps a start")
+
+    print(f"glitch_tdc_range = {setting[0]}")
+    print(f"glitch_tdc_trim = {setting[1]}")
+    print(f"glitch_interval_ns = {GLITCH_INTERVAL * 1e9:.3f}")
+    print(f"glitch_spread_codes = {spread}")
+    print(f"glitch_conversions = {len(taken)}")
+    print(f"glitch_phase_gap_steps = {gap:.3f}")
+    print(f"glitch_stray_conversions = {len(rest)}")
+    bench.log(f"done in {time.time() - started:.0f} s, ngspice CPU {bench.cpu / 60:.2f} minutes")
+
+
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["glitch"]:
+            glitch()
+        elif sys.argv[1:]:
+            raise SystemExit(f"tdc: unknown mode {' '.join(sys.argv[1:])}")
+        else:
+            main()
     except tm.MeasureError as error:
         raise SystemExit(f"tdc: {error}")

@@ -195,3 +195,55 @@ def cal_conversions(words, first, period, earliest, latest):
         if k >= 1 and item["time"] <= first + k * period + latest:
             found.append(item)
     return found
+
+
+def ring_phases(time, ring, instants):
+    """Phase of each instant in the ring cycle, from 0 to 1: time since the last rising zero
+    crossing of p0 - n0, over the cycle before it, which the sampler has not yet disturbed."""
+    rises = crossings(time, ring, 0.0, True)
+    phases = []
+    for instant in instants:
+        index = np.searchsorted(rises, instant, side="right") - 1
+        if index < 1:
+            raise MeasureError(f"no whole ring cycle before {instant:.4e} s")
+        if index + 1 >= rises.size:
+            raise MeasureError(f"the ring stopped before {instant:.4e} s")
+        period = rises[index] - rises[index - 1]
+        phases.append(float((instant - rises[index]) / period) % 1.0)
+    return phases
+
+
+def phase_gap(phases):
+    """Largest gap between neighbouring phases around the cycle, as a fraction of the cycle."""
+    values = np.sort(np.asarray(phases, dtype=float))
+    if values.size < 2:
+        raise MeasureError("a phase gap needs two or more phases")
+    if np.any((values < 0) | (values >= 1)) or not np.all(np.isfinite(values)):
+        raise MeasureError("phases must lie in [0, 1)")
+    gaps = np.diff(np.concatenate([values, [values[0] + 1.0]]))
+    return float(gaps.max())
+
+
+def code_spread(codes):
+    """Largest minus smallest decoded code."""
+    if len(codes) == 0:
+        raise MeasureError("no code to spread")
+    for code in codes:
+        if not 0 <= int(code) < 256:
+            raise MeasureError(f"code {code} is outside 0 to 255")
+    return int(max(codes)) - int(min(codes))
+
+
+def sweep_period(base, advance, stretched, extra, target, shortest):
+    """Shortest period, no shorter than shortest, that moves the ring phase by target cycles
+    (modulo whole cycles) from one start to the next. advance is the measured move at the base
+    period and stretched the move at base + extra, both in cycles modulo one; the time added to
+    or taken from base is idle time, when the ring runs at its unloaded rate."""
+    if extra <= 0:
+        raise MeasureError("the stretch must be positive")
+    gain = (stretched - advance) % 1.0
+    if not 0.02 < gain < 0.98:
+        raise MeasureError(f"the stretch moved the phase by {gain:.3f} cycles, too little to scale")
+    cycle = extra / gain
+    period = base + ((target - advance) % 1.0) * cycle
+    return period - np.floor((period - shortest) / cycle) * cycle

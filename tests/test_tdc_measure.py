@@ -303,3 +303,104 @@ def test_cal_conversions_reject_a_bad_window():
         tm.cal_conversions([], 0.5e-9, 0.0, 0.3e-9, 0.9e-9)
     with pytest.raises(tm.MeasureError):
         tm.cal_conversions([], 0.5e-9, 3.2e-9, 0.9e-9, 0.3e-9)
+
+
+# Glitch sweep
+
+def ring_wave(period=320e-12, phase=0.0, stop=3e-9):
+    t = np.arange(0, stop, 0.25e-12)
+    return t, 0.6 * np.sin(2 * np.pi * (t / period - phase))
+
+
+def test_ring_phases_of_known_instants():
+    t, wave = ring_wave()
+    instants = [960e-12 + 80e-12, 960e-12 + 240e-12, 1920e-12 + 85e-12]
+    phases = tm.ring_phases(t, wave, instants)
+    print(f"phases {phases}")
+    assert phases[0] == pytest.approx(0.25, abs=1e-3)
+    assert phases[1] == pytest.approx(0.75, abs=1e-3)
+    assert phases[2] == pytest.approx(0.265625, abs=1e-3)
+
+
+def test_ring_phases_follow_the_rising_crossing():
+    t, wave = ring_wave(phase=0.5)
+    assert tm.ring_phases(t, wave, [1040e-12])[0] == pytest.approx(0.75, abs=1e-3)
+
+
+def test_ring_phases_need_a_cycle_before_and_a_running_ring():
+    t, wave = ring_wave()
+    with pytest.raises(tm.MeasureError):
+        tm.ring_phases(t, wave, [0.1e-9])
+    with pytest.raises(tm.MeasureError):
+        tm.ring_phases(t, wave, [2.99e-9])
+
+
+def test_phase_gap_of_an_even_sweep():
+    phases = [(k / 64 + 0.3) % 1.0 for k in range(64)]
+    assert tm.phase_gap(phases) == pytest.approx(1 / 64)
+
+
+def test_phase_gap_finds_a_hole_in_either_order():
+    phases = [k / 64 for k in range(64) if k not in (10, 11)]
+    assert tm.phase_gap(phases) == pytest.approx(3 / 64)
+    assert tm.phase_gap(phases[::-1]) == pytest.approx(3 / 64)
+
+
+def test_phase_gap_counts_the_wrap():
+    assert tm.phase_gap([0.2, 0.4, 0.5]) == pytest.approx(0.7)
+    assert tm.phase_gap([0.5, 0.4, 0.2]) == pytest.approx(0.7)
+
+
+def test_phase_gap_rejects_bad_input():
+    with pytest.raises(tm.MeasureError):
+        tm.phase_gap([0.5])
+    with pytest.raises(tm.MeasureError):
+        tm.phase_gap([0.2, 1.2])
+    with pytest.raises(tm.MeasureError):
+        tm.phase_gap([0.2, float("nan")])
+
+
+def test_code_spread_in_both_orders():
+    assert tm.code_spread([26, 27, 26, 43]) == 17
+    assert tm.code_spread([43, 26, 27, 26]) == 17
+    assert tm.code_spread([27, 26]) == 1
+
+
+def test_code_spread_rejects_bad_input():
+    with pytest.raises(tm.MeasureError):
+        tm.code_spread([])
+    with pytest.raises(tm.MeasureError):
+        tm.code_spread([26, 300])
+
+
+def test_sweep_period_reaches_the_target():
+    cycle, base, extra = 330e-12, 1.55e-9, 100e-12
+    advance = 0.40
+    stretched = advance + extra / cycle
+    period = tm.sweep_period(base, advance, stretched, extra, 1 / 66, 1.2e-9)
+    print(f"period {period * 1e12:.2f} ps")
+    assert (advance + (period - base) / cycle) % 1.0 == pytest.approx(1 / 66, abs=1e-9)
+    assert 1.2e-9 <= period < 1.2e-9 + cycle
+
+
+def test_sweep_period_across_the_wrap():
+    cycle, base, extra = 330e-12, 1.55e-9, 100e-12
+    advance = 0.95
+    stretched = (advance + extra / cycle) % 1.0
+    period = tm.sweep_period(base, advance, stretched, extra, 1 / 66, 1.0e-9)
+    assert (advance + (period - base) / cycle) % 1.0 == pytest.approx(1 / 66, abs=1e-9)
+    assert period == pytest.approx(base + (0.05 + 1 / 66) * cycle - cycle)
+
+
+def test_sweep_period_never_falls_below_the_shortest():
+    cycle, base, extra = 330e-12, 1.0e-9, 100e-12
+    stretched = 0.2 + extra / cycle
+    period = tm.sweep_period(base, 0.2, stretched, extra, 1 / 66, 1.5e-9)
+    assert 1.5e-9 <= period < 1.5e-9 + cycle
+
+
+def test_sweep_period_rejects_a_stretch_that_did_not_move():
+    with pytest.raises(tm.MeasureError):
+        tm.sweep_period(1.5e-9, 0.4, 0.405, 100e-12, 1 / 66, 1.2e-9)
+    with pytest.raises(tm.MeasureError):
+        tm.sweep_period(1.5e-9, 0.4, 0.7, 0.0, 1 / 66, 1.2e-9)
