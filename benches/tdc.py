@@ -236,8 +236,9 @@ def conversion_deck(name, setting, events, ics, stop, cal=False, ring=False):
     lines.append(f"tran 1p {stop * 1e9:.3f}n 0 TMAX uic")
     lines.append(f"wrdata conv.dat {raw}")
     if ring:
-        lines.append("let ring = v(p0) - v(n0)")
-        lines.append("wrdata ring.dat ring")
+        for k in range(8):
+            lines.append(f"let stage{k} = v(p{k}) - v(n{k})")
+        lines.append("wrdata ring.dat " + " ".join(f"stage{k}" for k in range(8)))
     lines.append(f"meas tran tdc_current avg i(vdd) from=0.5n to={stop * 1e9:.3f}n")
     lines.append(".endc")
     lines.append(".end")
@@ -406,6 +407,12 @@ def main():
     bench.log(f"done in {time.time() - started:.0f} s, ngspice CPU {bench.cpu / 60:.2f} minutes")
 
 
+def ring_stages(folder):
+    names = [f"stage{k}" for k in range(8)]
+    t, waves = tm.read_wrdata(os.path.join(folder, "ring.dat"), names)
+    return t, [waves[name] for name in names]
+
+
 def glitch():
     """Sweep the start across one ring cycle at a fixed interval and report the code spread."""
     started = time.time()
@@ -422,8 +429,8 @@ def glitch():
     if any(len(found) != 1 for found in owned) or any(found[0]["end"] is None for found in owned):
         raise SystemExit(f"tdc: the phase probe gave {[len(found) for found in owned]} conversions")
     busy = max(found[0]["end"] - edge for edge, found in zip(stops, owned))
-    t, waves = tm.read_wrdata(os.path.join(folder, "ring.dat"), ["ring"])
-    marks = tm.ring_phases(t, waves["ring"], [start_instant(first_edge) for first_edge, _ in probe[1:]])
+    t, stages = ring_stages(folder)
+    marks = tm.ring_phases(t, stages, [start_instant(first_edge) for first_edge, _ in probe[1:]])
     advance = (marks[1] - marks[0]) % 1.0
     stretched = (marks[2] - marks[1]) % 1.0
     period = tm.sweep_period(GLITCH_INTERVAL + SLOT, advance, stretched, GLITCH_STRETCH, GLITCH_ADVANCE,
@@ -441,8 +448,8 @@ def glitch():
     bench.log(f"glitch: {len(taken)} of {GLITCH_COUNT} starts converted once, {len(rest)} stray conversions")
     if len(taken) < 2:
         raise SystemExit("tdc: the glitch sweep gave fewer than two conversions")
-    t, waves = tm.read_wrdata(os.path.join(folder, "ring.dat"), ["ring"])
-    phases = tm.ring_phases(t, waves["ring"], [start_instant(first_edge) for first_edge, _ in taken])
+    t, stages = ring_stages(folder)
+    phases = tm.ring_phases(t, stages, [start_instant(first_edge) for first_edge, _ in taken])
     for phase, (first_edge, item) in sorted(zip(phases, taken), key=lambda pair: pair[0]):
         bench.log(f"phase {phase * 16:6.3f} steps, start at {first_edge * 1e9:8.3f} ns: "
                   f"start code {item['start']:3d}, stop code {item['stop']:3d}, d {item['d']:3d}")

@@ -197,19 +197,30 @@ def cal_conversions(words, first, period, earliest, latest):
     return found
 
 
-def ring_phases(time, ring, instants):
-    """Phase of each instant in the ring cycle, from 0 to 1: time since the last rising zero
-    crossing of p0 - n0, over the cycle before it, which the sampler has not yet disturbed."""
-    rises = crossings(time, ring, 0.0, True)
+def ring_phases(time, stages, instants):
+    """Phase of each instant in the ring cycle, from 0 to 1. stages are the eight differences
+    p_k - n_k; a rising zero crossing of stage k starts step k + 1 and a falling one step
+    k + 9 (modulo 16), and the phase is interpolated between the two crossings around the
+    instant, so that cycle-to-cycle changes of the ring's speed do not enter."""
+    if len(stages) != 8:
+        raise MeasureError(f"{len(stages)} ring stages, expected 8")
+    marks = []
+    for stage, wave in enumerate(stages):
+        marks += [(moment, stage + 1) for moment in crossings(time, wave, 0.0, True)]
+        marks += [(moment, (stage + 9) % 16) for moment in crossings(time, wave, 0.0, False)]
+    marks.sort()
+    moments = np.array([moment for moment, _ in marks])
+    steps = [step for _, step in marks]
     phases = []
     for instant in instants:
-        index = np.searchsorted(rises, instant, side="right") - 1
-        if index < 1:
-            raise MeasureError(f"no whole ring cycle before {instant:.4e} s")
-        if index + 1 >= rises.size:
-            raise MeasureError(f"the ring stopped before {instant:.4e} s")
-        period = rises[index] - rises[index - 1]
-        phases.append(float((instant - rises[index]) / period) % 1.0)
+        index = int(np.searchsorted(moments, instant, side="right")) - 1
+        if index < 0 or index + 1 >= moments.size:
+            raise MeasureError(f"no ring step around {instant:.4e} s")
+        if (steps[index + 1] - steps[index]) % 16 != 1:
+            raise MeasureError(f"ring steps {steps[index]} and {steps[index + 1]} out of order "
+                               f"around {instant:.4e} s")
+        fraction = (instant - moments[index]) / (moments[index + 1] - moments[index])
+        phases.append(float((steps[index] + fraction) / 16) % 1.0)
     return phases
 
 

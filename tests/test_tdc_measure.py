@@ -307,32 +307,41 @@ def test_cal_conversions_reject_a_bad_window():
 
 # Glitch sweep
 
-def ring_wave(period=320e-12, phase=0.0, stop=3e-9):
+def ring_stages(period=320e-12, shift=0.0, stop=3e-9):
+    """Eight stage differences of an ideal ring, stage k one step behind stage k - 1."""
     t = np.arange(0, stop, 0.25e-12)
-    return t, 0.6 * np.sin(2 * np.pi * (t / period - phase))
+    return t, [0.6 * np.sin(2 * np.pi * ((t - shift) / period - k / 16)) for k in range(8)]
 
 
 def test_ring_phases_of_known_instants():
-    t, wave = ring_wave()
-    instants = [960e-12 + 80e-12, 960e-12 + 240e-12, 1920e-12 + 85e-12]
-    phases = tm.ring_phases(t, wave, instants)
+    t, stages = ring_stages()
+    instants = [960e-12 + 80e-12, 960e-12 + 250e-12, 1920e-12 + 5e-12]
+    phases = tm.ring_phases(t, stages, instants)
     print(f"phases {phases}")
-    assert phases[0] == pytest.approx(0.25, abs=1e-3)
-    assert phases[1] == pytest.approx(0.75, abs=1e-3)
-    assert phases[2] == pytest.approx(0.265625, abs=1e-3)
+    # the rising crossing of stage 0 starts step 1
+    assert phases[0] == pytest.approx(0.25 + 1 / 16, abs=1e-3)
+    assert phases[1] == pytest.approx(250 / 320 + 1 / 16, abs=1e-3)
+    assert phases[2] == pytest.approx(5 / 320 + 1 / 16, abs=1e-3)
 
 
-def test_ring_phases_follow_the_rising_crossing():
-    t, wave = ring_wave(phase=0.5)
-    assert tm.ring_phases(t, wave, [1040e-12])[0] == pytest.approx(0.75, abs=1e-3)
+def test_ring_phases_follow_the_ring():
+    t, stages = ring_stages(shift=160e-12)
+    assert tm.ring_phases(t, stages, [1040e-12])[0] == pytest.approx(0.75 + 1 / 16, abs=1e-3)
 
 
-def test_ring_phases_need_a_cycle_before_and_a_running_ring():
-    t, wave = ring_wave()
+def test_ring_phases_catch_swapped_stages():
+    t, stages = ring_stages()
+    stages[2], stages[3] = stages[3], stages[2]
     with pytest.raises(tm.MeasureError):
-        tm.ring_phases(t, wave, [0.1e-9])
+        tm.ring_phases(t, stages, [960e-12 + 45e-12])
+
+
+def test_ring_phases_need_steps_around_and_every_stage():
+    t, stages = ring_stages()
     with pytest.raises(tm.MeasureError):
-        tm.ring_phases(t, wave, [2.99e-9])
+        tm.ring_phases(t, stages, [2.999e-9])
+    with pytest.raises(tm.MeasureError):
+        tm.ring_phases(t, stages[:7], [1e-9])
 
 
 def test_phase_gap_of_an_even_sweep():
