@@ -36,10 +36,13 @@ CAL_PERIODS = 2                    # reference periods after the first edge, one
 DONE_DELAY = (0.3e-9, 0.9e-9)      # done rises this long after the stop edge
 TMAX = ["5p", "3p", "2p"]          # 64 steps a ring cycle at 20 ps; the others are retries after a stall
 GLITCH_INTERVAL = 0.5e-9           # about 1.5 ring cycles, so the counter advances at every start phase
-GLITCH_COUNT = 68
-GLITCH_ADVANCE = 1 / 66            # ring cycles from one start to the next, modulo whole cycles
-GLITCH_STRETCH = 0.1e-9            # extra idle time of the probe's second period
+GLITCH_COUNT = 74
+GLITCH_MOVE = 1 / 70               # of a ring cycle from one start to the next, 0.23 steps
 GLITCH_REARM = 0.15e-9             # from the end of done to the next start, for the clear and re-arm
+GLITCH_SETTLE = 12e-9              # the probe's first start; ptdc settles from its ring-only value before
+GLITCH_IDLE = 3e-9                 # idle ring time before that start, for the idle ring cycle
+BIAS_NODES = ("ptdc", "pbias", "nbias", "xbias.tdc_mid")
+GLITCH_TMAX = ["5p", "4p", "3p", "2p"]
 
 bench = Bench("tdc")
 VDD = bench.vdd
@@ -47,9 +50,9 @@ RING_PORTS = " ".join(f"p{k}" for k in range(8)) + " " + " ".join(f"n{k}" for k 
 CODE_PINS = "range0 range1 trim0 trim1 trim2 trim3 trim4"
 
 
-def run(name, deck):
+def run(name, deck, steps=TMAX):
     """Run one deck, again with the smaller step after a stall."""
-    for tmax in TMAX:
+    for tmax in steps:
         try:
             return bench.run(name, deck.replace("TMAX", tmax))
         except StallError:
@@ -240,6 +243,9 @@ def conversion_deck(name, setting, events, ics, stop, cal=False, ring=False):
             lines.append(f"let stage{k} = v(p{k}) - v(n{k})")
         lines.append("wrdata ring.dat " + " ".join(f"stage{k}" for k in range(8)))
     lines.append(f"meas tran tdc_current avg i(vdd) from=0.5n to={stop * 1e9:.3f}n")
+    if ring:
+        for node in BIAS_NODES:
+            lines.append(f"meas tran end_{node.split('.')[-1]} find v({node}) at={stop * 1e9 - 0.01:.3f}n")
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -270,13 +276,12 @@ def r11_schedule(start):
     return cases, events, first + SLOT
 
 
-def probe_schedule(start=0.5e-9):
-    """A settling conversion, then three starts of the glitch sweep's kind, the second period
-    longer by GLITCH_STRETCH, which give the ring phase's move per period and per idle second."""
+def probe_schedule():
+    """A settling conversion, a long idle run while ptdc settles, then three starts of the glitch
+    sweep's kind one base period apart."""
     period = GLITCH_INTERVAL + SLOT
-    first = start + 0.2e-9 + SLOT
-    firsts = [first, first + period, first + 2 * period + GLITCH_STRETCH]
-    events = [(start, 0.2e-9)] + [(moment, GLITCH_INTERVAL) for moment in firsts]
+    firsts = [GLITCH_SETTLE + k * period for k in range(3)]
+    events = [(0.5e-9, 0.2e-9)] + [(moment, GLITCH_INTERVAL) for moment in firsts]
     return events, firsts[-1] + GLITCH_INTERVAL + SLOT
 
 
@@ -420,9 +425,9 @@ def glitch():
     setting, steps, ics = calibrate()
     bench.log(f"range {setting[0]}, trim {setting[1]}, ring step {steps[setting] * 1e12:.2f} ps")
 
-    # Probe the ring phase's move over one period and over a longer one
+    # Probe the ring's idle cycle and the start's move per base period
     probe, stop = probe_schedule()
-    folder, _ = run("probe", conversion_deck("probe", setting, probe, ics, stop, ring=True))
+    folder, text = run("probe", conversion_deck("probe", setting, probe, ics, stop, ring=True), GLITCH_TMAX)
     results = conversions(folder, done_ends=True)
     stops = [stop_edge(first_edge, interval) for first_edge, interval in probe]
     owned, _ = tm.assign(stops, results, *DONE_DELAY)
@@ -430,17 +435,26 @@ def glitch():
         raise SystemExit(f"tdc: the phase probe gave {[len(found) for found in owned]} conversions")
     busy = max(found[0]["end"] - edge for edge, found in zip(stops, owned))
     t, stages = ring_stages(folder)
-    marks = tm.ring_phases(t, stages, [start_instant(first_edge) for first_edge, _ in probe[1:]])
-    advance = (marks[1] - marks[0]) % 1.0
-    stretched = (marks[2] - marks[1]) % 1.0
-    period = tm.sweep_period(GLITCH_INTERVAL + SLOT, advance, stretched, GLITCH_STRETCH, GLITCH_ADVANCE,
+    cycle = 16 * tm.ring_step(t, stages[0], GLITCH_SETTLE - GLITCH_IDLE, GLITCH_SETTLE)
+    marks = tm.since_rise(t, stages[0], [start_instant(first_edge) for first_edge, _ in probe[1:]])
+    moves = [(later - earlier) % cycle for earlier, later in zip(marks, marks[1:])]
+    period = tm.sweep_period(GLITCH_INTERVAL + SLOT, moves, cycle, GLITCH_MOVE,
                              GLITCH_INTERVAL + busy + GLITCH_REARM)
-    bench.log(f"probe: done ends {busy * 1e9:.3f} ns after stop, phase moves {advance:.4f} and "
-              f"{stretched:.4f} cycles, sweep period {period * 1e9:.4f} ns")
+    bench.log(f"probe: idle ring cycle {cycle * 1e12:.2f} ps, done ends {busy * 1e9:.3f} ns after stop, "
+              f"start moves {', '.join(f'{move * 1e12:.2f}' for move in moves)} ps a base period, "
+              f"sweep period {period * 1e9:.4f} ns")
+
+    # Start the sweep from the settled bias of the probe
+    for node in BIAS_NODES:
+        found = re.search(rf"^end_{node.split('.')[-1]}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+        if found is None:
+            raise SystemExit(f"tdc: the probe did not report {node} at its end")
+        bench.log(f"{node}: {ics[node]:.6f} V from the ring run, {float(found.group(1)):.6f} V settled")
+        ics[node] = float(found.group(1))
 
     # Sweep the start
     events, stop = glitch_schedule(period)
-    folder, _ = run("glitch", conversion_deck("glitch", setting, events, ics, stop, ring=True))
+    folder, _ = run("glitch", conversion_deck("glitch", setting, events, ics, stop, ring=True), GLITCH_TMAX)
     results = conversions(folder)
     stops = [stop_edge(first_edge, interval) for first_edge, interval in events]
     owned, rest = tm.assign(stops, results, *DONE_DELAY)

@@ -194,12 +194,12 @@ figures and the built netlists.
      - The tdc bench's conversions land at arbitrary ring phases, so a compensator that fails at one counter transition can pass.
      - serious
      - *Open*: a start sweep across one ring cycle with a spread row.
-     - On the pending list.
+     - ``tdcglitch`` bench (``benches/tdc.py glitch``) at every corner: rows ``tdc_glitch_spread``, ``tdc_glitch_count`` and ``tdc_glitch_coverage``.
    * - D5
      - pfd.sp is a bench that no configuration runs, and the whole deck ran the ICO 0.8 % slower than the oscillator side.
      - minor
      - The offset came from the bench: the pico filter's start-up step carried twice, different start states and different windows, and since then the node shunt (0.55 % for each 0.05 fF). The loop deck restarts pico from the bias point, corrects it for the start's kick, and measures the whole deck's own free-running frequency in its pre-runs. The PFD rows are open.
-     - Oscillator design notes (D5 runs); the PFD rows are on the pending list.
+     - Oscillator design notes (D5 runs); ``pfd`` bench at every corner: rows ``pfd_dead_zone``, ``pfd_pulse_level`` and ``pfd_reset_width``.
    * - D6
      - The tdc bench overran its limit on a loaded machine and ran several ngspice processes at once.
      - serious

@@ -245,16 +245,31 @@ def code_spread(codes):
     return int(max(codes)) - int(min(codes))
 
 
-def sweep_period(base, advance, stretched, extra, target, shortest):
-    """Shortest period, no shorter than shortest, that moves the ring phase by target cycles
-    (modulo whole cycles) from one start to the next. advance is the measured move at the base
-    period and stretched the move at base + extra, both in cycles modulo one; the time added to
-    or taken from base is idle time, when the ring runs at its unloaded rate."""
-    if extra <= 0:
-        raise MeasureError("the stretch must be positive")
-    gain = (stretched - advance) % 1.0
-    if not 0.02 < gain < 0.98:
-        raise MeasureError(f"the stretch moved the phase by {gain:.3f} cycles, too little to scale")
-    cycle = extra / gain
-    period = base + ((target - advance) % 1.0) * cycle
+def since_rise(time, wave, instants):
+    """Time from the last rising zero crossing of wave before each instant."""
+    rises = crossings(time, wave, 0.0, True)
+    result = []
+    for instant in instants:
+        index = int(np.searchsorted(rises, instant, side="right")) - 1
+        if index < 0 or index + 1 >= rises.size:
+            raise MeasureError(f"no rising crossing on both sides of {instant:.4e} s")
+        result.append(float(instant - rises[index]))
+    return result
+
+
+def sweep_period(base, moves, cycle, target, shortest):
+    """Shortest period, no shorter than shortest, that moves each start later in the ring cycle
+    by target (a fraction of the cycle) than the one before. moves are the measured moves, in
+    seconds modulo cycle, at the base period; the time added to or taken from base is idle time,
+    in which one ring cycle lasts cycle seconds."""
+    if cycle <= 0 or not 0 < target < 1:
+        raise MeasureError("bad ring cycle or target move")
+    if len(moves) == 0:
+        raise MeasureError("no measured move")
+    first = moves[0] % cycle
+    unwrapped = [first + ((move - first + cycle / 2) % cycle) - cycle / 2 for move in moves]
+    if max(unwrapped) - min(unwrapped) > 0.05 * cycle:
+        raise MeasureError(f"the measured moves {[round(move * 1e12, 2) for move in moves]} ps disagree")
+    move = float(np.mean(unwrapped))
+    period = base + (target * cycle - move) % cycle
     return period - np.floor((period - shortest) / cycle) * cycle

@@ -382,34 +382,46 @@ def test_code_spread_rejects_bad_input():
         tm.code_spread([26, 300])
 
 
+def test_since_rise_of_known_instants():
+    t, stages = ring_stages()
+    result = tm.since_rise(t, stages[0], [1000e-12, 1290e-12, 2000e-12])
+    assert result == pytest.approx([40e-12, 10e-12, 80e-12], abs=0.1e-12)
+
+
+def test_since_rise_needs_crossings_on_both_sides():
+    t, stages = ring_stages()
+    with pytest.raises(tm.MeasureError):
+        tm.since_rise(t, stages[0], [2.999e-9])
+    with pytest.raises(tm.MeasureError):
+        tm.since_rise(t, 0.3 + 0 * t, [1e-9])
+
+
 def test_sweep_period_reaches_the_target():
-    cycle, base, extra = 330e-12, 1.55e-9, 100e-12
-    advance = 0.40
-    stretched = advance + extra / cycle
-    period = tm.sweep_period(base, advance, stretched, extra, 1 / 66, 1.2e-9)
+    cycle, base = 320e-12, 1.55e-9
+    move = 100e-12
+    period = tm.sweep_period(base, [move, move + 0.4e-12], cycle, 1 / 70, 1.3e-9)
     print(f"period {period * 1e12:.2f} ps")
-    assert (advance + (period - base) / cycle) % 1.0 == pytest.approx(1 / 66, abs=1e-9)
-    assert 1.2e-9 <= period < 1.2e-9 + cycle
+    landed = (move + 0.2e-12 + (period - base)) % cycle
+    assert landed == pytest.approx(cycle / 70, abs=1e-15)
+    assert 1.3e-9 <= period < 1.3e-9 + cycle
 
 
 def test_sweep_period_across_the_wrap():
-    cycle, base, extra = 330e-12, 1.55e-9, 100e-12
-    advance = 0.95
-    stretched = (advance + extra / cycle) % 1.0
-    period = tm.sweep_period(base, advance, stretched, extra, 1 / 66, 1.0e-9)
-    assert (advance + (period - base) / cycle) % 1.0 == pytest.approx(1 / 66, abs=1e-9)
-    assert period == pytest.approx(base + (0.05 + 1 / 66) * cycle - cycle)
+    cycle, base = 320e-12, 1.55e-9
+    moves = [319e-12, 1e-12]
+    period = tm.sweep_period(base, moves, cycle, 1 / 64, 1.0e-9)
+    assert period == pytest.approx(base + 5e-12 - cycle)
 
 
 def test_sweep_period_never_falls_below_the_shortest():
-    cycle, base, extra = 330e-12, 1.0e-9, 100e-12
-    stretched = 0.2 + extra / cycle
-    period = tm.sweep_period(base, 0.2, stretched, extra, 1 / 66, 1.5e-9)
-    assert 1.5e-9 <= period < 1.5e-9 + cycle
+    period = tm.sweep_period(1.0e-9, [50e-12], 320e-12, 1 / 70, 1.5e-9)
+    assert 1.5e-9 <= period < 1.5e-9 + 320e-12
 
 
-def test_sweep_period_rejects_a_stretch_that_did_not_move():
+def test_sweep_period_rejects_bad_input():
     with pytest.raises(tm.MeasureError):
-        tm.sweep_period(1.5e-9, 0.4, 0.405, 100e-12, 1 / 66, 1.2e-9)
+        tm.sweep_period(1.55e-9, [100e-12, 160e-12], 320e-12, 1 / 70, 1.3e-9)
     with pytest.raises(tm.MeasureError):
-        tm.sweep_period(1.5e-9, 0.4, 0.7, 0.0, 1 / 66, 1.2e-9)
+        tm.sweep_period(1.55e-9, [], 320e-12, 1 / 70, 1.3e-9)
+    with pytest.raises(tm.MeasureError):
+        tm.sweep_period(1.55e-9, [100e-12], 0.0, 1 / 70, 1.3e-9)

@@ -61,6 +61,23 @@ The bench benches/tdc.py runs through `signoff sim` with the TDC cells and circu
 3. Calibration mode at the chosen codes, ref at 312.5 MHz for two periods after its first edge. The sampler latches start in an arbitrary state, so the first edge of ref can start or stop a conversion. The run is long enough for one whole conversion in either phase, and the bench reports the last one.
 4. One conversion transient: a sweep (every step from -2 to +2, then ±1.6 ns and 3.6 ns) and the R11 cases (2.5 and 3.2 ns, each followed by a start one reference period later, and the next case only after that start's own conversion could have ended). UP, DN and both come from PWL sources through 50 ohm with 20 ps edges, and both is the AND of UP and DN with the PFD reset 40 ps later.
 
+The same script run as `python3 benches/tdc.py glitch` is a second bench (tdcglitch) that sweeps the start instant across one whole ring cycle, so that every counter transition falls on every sample instant of both banks somewhere in the sweep. It repeats the range and trim search of steps 1 and 2 and then runs two conversion decks, with the start always led by UP and the interval fixed at 0.5 ns (about 1.5 ring cycles, so the counter advances between start and stop at every start phase).
+
+1. Probe: one settling conversion, the ring idle until 12 ns while ptdc settles from the value of the ring-only operating point (its 200 fF and the diode give about 2 ns), then three starts one base period apart (the interval plus 1.05 ns). The idle ring cycle is taken from the last 3 ns before the first start. The time from the last rising crossing of p0 - n0 to each start gives the start's move in the ring cycle per base period. The probe also gives the time from the stop edge to the end of done, and the bias node voltages at its end.
+2. Sweep: a settling conversion and 74 starts one period apart, started from the probe's settled bias. The period is the shortest that leaves 0.15 ns between the end of done and the next start and moves each start 1/70 of a ring cycle (0.23 steps) later in the cycle than the one before, so that the 74 starts cover the cycle 1.06 times.
+
+The ring phase at a start is read from the zero crossings of all eight stage differences p_k - n_k, interpolated between the two crossings around the start's mid-swing, so that the ring's speed changes from one cycle to the next (the banks load it while clocked) do not enter. The sweep's conversions are decoded and matched with their stop edges as above. The glitch sweep is a bench of its own, because with 74 conversions of 1.3 to 1.6 ns each the tdc bench would come near its 30-minute budget of CPU time at ss and ff.
+
+| Figure | Meaning |
+|---|---|
+| glitch_spread_codes | largest minus smallest decoded d over the sweep |
+| glitch_conversions | starts of the sweep that gave exactly one conversion |
+| glitch_phase_gap_steps | largest gap between the start phases around the ring cycle, in steps |
+| glitch_stray_conversions | conversions that belong to no stop edge of the sweep |
+| glitch_tdc_range, glitch_tdc_trim, glitch_interval_ns | codes and interval of the sweep |
+
+An ideal converter gives d of 26 or 27 over the sweep at 20.6 ps, a spread of one code. A counter sample that the compensation reads in the wrong ring cycle moves d by 16.
+
 Every net between blocks carries 1 fF. The raw word is read at each rising edge of done and decoded by build/logic/tdc_decode_cli. Each conversion belongs to the latest stop edge that lies between 0.3 and 0.9 ns before its done edge.
 
 | Figure | Meaning |
