@@ -105,26 +105,31 @@ fmax_n8_ghz, fmax_n12_ghz and fmax_n16_ghz are each 18.2 in every column, and th
 
 A finer sweep at ss was run in a scratch deck (the div testbench with 22.2, 20 and 18.2 GHz at N = 8, run by ngspice outside signoff, with the output buffer before its clk_en latch on clk). The divider before the count tap passed 20 GHz and failed 22.2 GHz. The final divider does the same.
 
-The PFD figures below come from the pfd testbench. The ss cold, ff hot and wire = 2 columns were run before the fifth detector (en held low) was added, which does not load the other four, so disabled_level_pct is given at tt, ss and ff only.
+The PFD figures below come from the pfd testbench through `signoff sim signoff/lanclk.toml pfd --corner C`, one corner at a time. The tt, ss and ff columns are from the configured bench with the small-skew sweep. The ss cold, ff hot and wire = 2 columns come from its earlier revision with five detectors, which ran with a 5 ps maximum step and printed the both pulse as both_width_ps and the internal reset as reset_width_ps. At tt, ss and ff that revision gave the same widths as the current one to within 0.1 ps. The en-held detector was added after those three columns were run, so they have no disabled_level_pct, and the small-skew figures were not run there.
 
 | Figure | Bench | tt | ss | ff | ss cold | ff hot | tt, wire = 2 |
 |---|---|---|---|---|---|---|---|
-| up_width_late_ps | pfd | 135.7 | 149.9 | 126.1 | 143.2 | 134.9 | 146.2 |
+| dead_zone_ps | pfd | 0 | 0 | 0 | | | |
+| small_skew_gain_min | pfd | 1.076 | 1.083 | 1.073 | | | |
+| pulse_level_min_pct | pfd | 99.9 | 98.9 | 100.8 | | | |
+| up_width_late_ps | pfd | 135.7 | 149.8 | 126.1 | 143.2 | 134.9 | 146.2 |
 | dn_width_late_ps | pfd | 37.5 | 52.0 | 27.9 | 45.4 | 36.8 | 47.2 |
 | up_width_early_ps | pfd | 38.4 | 53.3 | 28.4 | 46.3 | 37.9 | 47.8 |
-| dn_width_early_ps | pfd | 142.5 | 159.0 | 131.8 | 150.5 | 142.5 | 153.0 |
+| dn_width_early_ps | pfd | 142.5 | 159.0 | 131.9 | 150.5 | 142.5 | 153.0 |
 | up_width_zero_ps | pfd | 38.6 | 53.8 | 28.5 | 46.4 | 38.3 | 48.1 |
-| dn_width_zero_ps | pfd | 42.0 | 58.3 | 31.4 | 50.0 | 42.0 | 51.8 |
-| both_width_ps | pfd | 31.9 | 43.7 | 23.9 | 38.1 | 31.4 | 38.3 |
-| reset_width_ps | pfd | 36.4 | 50.3 | 27.2 | 43.3 | 36.0 | 46.0 |
+| dn_width_zero_ps | pfd | 42.0 | 58.3 | 31.3 | 50.0 | 42.0 | 51.8 |
+| reset_width_ps | pfd | 31.9 | 43.7 | 23.9 | 38.1 | 31.4 | 38.3 |
+| reset_node_width_ps | pfd | 36.4 | 50.3 | 27.2 | 43.3 | 36.0 | 46.0 |
 | path_offset_ps | pfd | -2.9 | -3.7 | -2.4 | -3.1 | -3.1 | -3.0 |
 | complement_skew_ps | pfd | 2.3 | 3.4 | 1.7 | 2.1 | 2.3 | 3.9 |
 | up_leads | pfd | 1 | 1 | 1 | 1 | 1 | 1 |
 | force_ok | pfd | 1 | 1 | 1 | 1 | 1 | 1 |
 | force_up_level_pct | pfd | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | force_dn_level_pct | pfd | 0.003 | 0.004 | 0.004 | 0.002 | 0.005 | 0.001 |
-| released_up_width_ps | pfd | 38.6 | 53.7 | 28.5 | 46.4 | 38.2 | 48.1 |
+| released_up_width_ps | pfd | 38.6 | 53.8 | 28.5 | 46.4 | 38.2 | 48.1 |
 | disabled_level_pct | pfd | 0.014 | 0.014 | 0.017 | | | |
+
+Over the small-skew sweep the UP minus DN width moves by 1.07 to 1.08 ps for each picosecond of skew at every corner, and it crosses zero between +2 and +4 ps of fb delay, where the path offset puts the balance point. UP, DN and their complements reach full swing at every skew (levels above 100 % are overshoot of the output edge). The bench takes 172 s at tt, 162 s at ss and 212 s at ff (wall time of one ngspice process on a shared machine).
 
 The negative path offset comes from the TDC input load on ref, which the fb net does not carry. It grew by about 1 ps with the force gating (-1.8 ps at tt before), because the NAND and the NOR load upn and dnn slightly differently. Over ten mismatch seeds at tt the offset of the previous PFD ranged from -3.3 ps to +0.1 ps. The seeds were not run again.
 
