@@ -123,6 +123,27 @@ The columns tt and ff come from the last bench revision (no initial latch state,
 
 Every corner calibrates to a step between 20.6 and 21.0 ps on the ring alone and reads 156 to 158 steps for one reference period in calibration mode, inside 152 to 168. Slow and cold needs range 2 and trim 16, with range 3 still 1.5 times faster than 20 ps. Fast and hot on low supply needs range 1 and trim 11, with range 0 at trim 0 still 2.2 times slower than 20 ps. At ff range 1 and trim 13 were chosen. The stop delay is between one and two steps, so offset_steps lies between -0.1 and 1.2 and equal edges read as d = 2.
 
+### Glitch sweep
+
+The glitch sweep figures are schematic and come from the tdcglitch mode of benches/tdc.py with circuits/bias.sp. The ff column ran through `signoff sim signoff/lanclk.toml tdcglitch --corner ff`. The tt column ran the same script outside `signoff sim`, with the header and cell netlist that signoff writes for tt. The ss corner was not run.
+
+| Figure | tt | ff |
+|---|---|---|
+| tdc range and trim | 1 and 21 | 1 and 13 |
+| idle ring cycle (ps) | 318.6 | 312.6 |
+| end of done after the stop edge (ns) | 0.675 | 0.581 |
+| start move per base period (ps) | 229.9 | 248.5 |
+| sweep period (ns) | 1.6432 | 1.3060 |
+| d over the sweep | 26 to 27 | FF_D |
+| glitch_spread_codes | 1 | FF_SPREAD |
+| glitch_conversions | 74 | FF_COUNT |
+| glitch_phase_gap_steps | 0.266 | FF_GAP |
+| glitch_stray_conversions | 0 | FF_STRAY |
+| ngspice CPU (minutes) | 19.82 | FF_CPU |
+| wall time (m:s) | 20:23 | FF_WALL |
+
+At tt every start converted once and d stayed at 26 or 27 at every start phase, so the three-sample compensation held at every counter transition that the sweep reached, in both banks. The sweep did not keep to its planned move. For the first 12 ns of the sweep deck the starts moved by 0.13 to 0.23 steps while the ring settled after the uic start, and after that by 0.24 to 0.27 steps (mean 0.25) instead of the planned 0.23, so the largest gap is 0.266 steps against the quarter step of the coverage row. The probe measures the move after a long idle run, and the sweep's continuous conversions move each start about 0.44 ps further per period. At ff the 5 ps step stalled in both conversion decks, and both finished at 4 ps.
+
 ## Crossings
 
 The bench also ran at the crossings of the specification's ranges (ss at -40 C and ff at 0.665 V and 125 C, the last two columns above). Both pass the step and range limits of the specification. The slow and cold crossing failed with the first cut (55 ps at its top trim code).
@@ -164,3 +185,5 @@ The calibration stop select first used minimum devices. At ss a 40 ps both pulse
 The bench first ran its conversion deck with a maximum step of 6 ps, and at tt it stopped at 5.1 ns on a time step too small at the node xbias.enb (tdc bench, tt, schematic). At 5 ps the conversion decks then stalled at ff, 0.6 to 0.8 ns into the run, first at xbias.enb and, with en driven through 1 kohm, at en (tdc bench, ff, schematic). With a retry at 2 ps only, one ff run overran the bench's limit of 10 minutes. Leaving the sampler latches without initial values only moved the stall to 1.8 ns, and the ring-only deck stalled at 5 ps as well (tdc bench, ff, schematic). The cause is not found. The bench now retries at 3 ps before 2 ps, and ff finished in 6.65 CPU minutes.
 
 The R11 cases first let the next case start 0.2 ns after the stop of the follow-up start, on the assumption that the follow-up is always ignored. At fast and hot on low supply the sampler re-armed within 0.7 ns of the 2.5 ns stop, converted the follow-up correctly (20 steps) and was still busy when the next case started, so that case was lost (tdc bench, ff, 0.665 V, 125 C, schematic). The next case now waits for the follow-up's own conversion.
+
+The first glitch sweep read the start phase from p0 - n0 alone, divided by the ring cycle before the start. Those cycles lasted 318 to 338 ps, because the banks load the ring while they are clocked, and the probe then put the idle ring cycle at 281 ps, against 318 to 327 ps between conversions, so the planned period would have moved the starts by about 1.7 steps instead of a quarter step (tdcglitch probe, tt, schematic). That sweep was stopped. The phase is now interpolated between the crossings of all eight stages. The second sweep probed 2 to 5 ns into its deck, where the ring still sped up after the uic start, and the starts then moved 0.35 steps instead of the planned 0.24, with gaps of up to 0.385 steps (tdcglitch, tt, schematic). The probe now starts after 12 ns of idle ring and measures the start's move in seconds against the last rising crossing of stage 0. ptdc is not the node that settles, since its value moved by only 4 uV over those 12 ns, and the cause is not found.
