@@ -84,9 +84,9 @@ The small-skew detectors give the dead zone. For each skew the testbench takes t
 
 | Row | Limit | Reason |
 |---|---|---|
-| pfd_dead_zone | at most 1 ps | a twentieth of the TDC step and a fifth of the 5 ps budget of the PFD input paths in the static phase error |
-| pfd_pulse_level | at least 90 % | the prop switches steer fully even at zero skew |
-| pfd_reset_width | 15 to 80 ps | at least 15 ps so that UP and DN reach full swing and both sets the TDC's stop latch; at most twice the 40 ps design value, because the overlap sets the reference spur (-46 dBc expected at 40 ps against the -32 dBc limit) and UP and DN must be low again long before done, at least 0.3 ns after the stop |
+| pfd_dead_zone | at most 1 ps | A twentieth of the TDC step and a fifth of the 5 ps that the static phase error budget gives the PFD input paths. |
+| pfd_pulse_level | at least 90 % | The prop switches steer fully even at zero skew. |
+| pfd_reset_width | 15 to 80 ps | The lower limit lets UP and DN reach full swing and lets both set the TDC's stop latch. The upper limit is twice the 40 ps design value, because the overlap sets the reference spur (-46 dBc expected at 40 ps against the -32 dBc limit) and UP and DN must be low again long before done, which comes at least 0.3 ns after the stop. |
 
 ## Results
 
