@@ -134,15 +134,17 @@ The glitch sweep figures are schematic and come from the tdcglitch mode of bench
 | end of done after the stop edge (ns) | 0.675 | 0.581 |
 | start move per base period (ps) | 229.9 | 248.5 |
 | sweep period (ns) | 1.6432 | 1.3060 |
-| d over the sweep | 26 to 27 | FF_D |
-| glitch_spread_codes | 1 | FF_SPREAD |
-| glitch_conversions | 74 | FF_COUNT |
-| glitch_phase_gap_steps | 0.266 | FF_GAP |
-| glitch_stray_conversions | 0 | FF_STRAY |
-| ngspice CPU (minutes) | 19.82 | FF_CPU |
-| wall time (m:s) | 20:23 | FF_WALL |
+| d over the sweep | 26 to 27 | 27 to 27 |
+| glitch_spread_codes | 1 | 0 |
+| glitch_conversions | 74 | 74 |
+| glitch_phase_gap_steps | 0.266 | 0.280 |
+| glitch_stray_conversions | 0 | 0 |
+| ngspice CPU (minutes) | 19.82 | 23.28 |
+| wall time (m:s) | 20:23 | 24:07 |
 
-At tt every start converted once and d stayed at 26 or 27 at every start phase, so the three-sample compensation held at every counter transition that the sweep reached, in both banks. The sweep did not keep to its planned move. For the first 12 ns of the sweep deck the starts moved by 0.13 to 0.23 steps while the ring settled after the uic start, and after that by 0.24 to 0.27 steps (mean 0.25) instead of the planned 0.23, so the largest gap is 0.266 steps against the quarter step of the coverage row. The probe measures the move after a long idle run, and the sweep's continuous conversions move each start about 0.44 ps further per period. At ff the 5 ps step stalled in both conversion decks, and both finished at 4 ps.
+At both corners every start converted once, and d stayed at 26 or 27 (tt) and at 27 (ff) at every start phase, so the three-sample compensation held at every counter transition that the sweep reached, in both banks. The sweep did not keep to its planned move of 0.229 steps a start. For the first 12 ns of the sweep deck the starts moved by 0.13 to 0.23 steps at tt while the ring settled after the uic start. After that they moved by 0.24 to 0.27 steps at tt (mean 0.250) and by 0.22 to 0.28 steps at ff (mean 0.242). The probe measures the move after a long idle run, and the sweep's continuous conversions move each start about 0.44 ps further per period at tt. The steps of the ring are also unequal, so an even move in time gives moves in steps that differ by up to 15 % at ff. The largest gaps are therefore 0.266 steps at tt and 0.280 steps at ff, against the quarter step of the coverage row. A smaller planned move (1/80 of a cycle) with about 84 starts would meet the row, at about 15 % more CPU time. At ff the 5 ps step stalled in both conversion decks, and both finished at 4 ps.
+
+The bench took 19.8 CPU minutes at tt and 23.3 at ff. The tdc bench takes 1.45 times as long at ss as at tt, so the glitch sweep is expected near 29 CPU minutes at ss, close to the 30-minute budget of a block bench.
 
 ## Crossings
 
