@@ -105,13 +105,13 @@ fmax_n8_ghz, fmax_n12_ghz and fmax_n16_ghz are each 18.2 in every column, and th
 
 A finer sweep at ss was run in a scratch deck (the div testbench with 22.2, 20 and 18.2 GHz at N = 8, run by ngspice outside signoff, with the output buffer before its clk_en latch on clk). The divider before the count tap passed 20 GHz and failed 22.2 GHz. The final divider does the same.
 
-The PFD figures below come from the pfd testbench through `signoff sim signoff/lanclk.toml pfd --corner C`, one corner at a time. The tt, ss and ff columns are from the configured bench with the small-skew sweep. The ss cold, ff hot and wire = 2 columns come from its earlier revision with five detectors, which ran with a 5 ps maximum step and printed the both pulse as both_width_ps and the internal reset as reset_width_ps. At tt, ss and ff that revision gave the same widths as the current one to within 0.1 ps. The en-held detector was added after those three columns were run, so they have no disabled_level_pct, and the small-skew figures were not run there.
+The PFD figures below come from the pfd testbench through `signoff sim signoff/lanclk.toml pfd --corner C`, one corner at a time. The tt, ss and ff columns are from the configured bench with the small-skew sweep. The ss cold, ff hot and wire = 2 columns come from its earlier revision with five detectors, which ran with a 5 ps maximum step and printed the both pulse as both_width_ps and the internal reset as reset_width_ps. At tt, ss and ff that revision gave the same widths as the current one to within 0.1 ps. The en-held detector was added after those three columns were run, so they have no disabled_level_pct. The current bench was also run at tt with `--at wire=2` for the small-skew figures of that column, and it gave the same reset_width_ps (38.3 ps) as the earlier revision. The small-skew figures were not run at the crossings.
 
 | Figure | Bench | tt | ss | ff | ss cold | ff hot | tt, wire = 2 |
 |---|---|---|---|---|---|---|---|
-| dead_zone_ps | pfd | 0 | 0 | 0 | | | |
-| small_skew_gain_min | pfd | 1.076 | 1.083 | 1.073 | | | |
-| pulse_level_min_pct | pfd | 99.9 | 98.9 | 100.8 | | | |
+| dead_zone_ps | pfd | 0 | 0 | 0 | | | 0 |
+| small_skew_gain_min | pfd | 1.076 | 1.083 | 1.073 | | | 1.125 |
+| pulse_level_min_pct | pfd | 99.9 | 98.9 | 100.8 | | | 94.9 |
 | up_width_late_ps | pfd | 135.7 | 149.8 | 126.1 | 143.2 | 134.9 | 146.2 |
 | dn_width_late_ps | pfd | 37.5 | 52.0 | 27.9 | 45.4 | 36.8 | 47.2 |
 | up_width_early_ps | pfd | 38.4 | 53.3 | 28.4 | 46.3 | 37.9 | 47.8 |
