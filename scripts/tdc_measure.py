@@ -195,3 +195,81 @@ def cal_conversions(words, first, period, earliest, latest):
         if k >= 1 and item["time"] <= first + k * period + latest:
             found.append(item)
     return found
+
+
+def ring_phases(time, stages, instants):
+    """Phase of each instant in the ring cycle, from 0 to 1. stages are the eight differences
+    p_k - n_k; a rising zero crossing of stage k starts step k + 1 and a falling one step
+    k + 9 (modulo 16), and the phase is interpolated between the two crossings around the
+    instant, so that cycle-to-cycle changes of the ring's speed do not enter."""
+    if len(stages) != 8:
+        raise MeasureError(f"{len(stages)} ring stages, expected 8")
+    marks = []
+    for stage, wave in enumerate(stages):
+        marks += [(moment, stage + 1) for moment in crossings(time, wave, 0.0, True)]
+        marks += [(moment, (stage + 9) % 16) for moment in crossings(time, wave, 0.0, False)]
+    marks.sort()
+    moments = np.array([moment for moment, _ in marks])
+    steps = [step for _, step in marks]
+    phases = []
+    for instant in instants:
+        index = int(np.searchsorted(moments, instant, side="right")) - 1
+        if index < 0 or index + 1 >= moments.size:
+            raise MeasureError(f"no ring step around {instant:.4e} s")
+        if (steps[index + 1] - steps[index]) % 16 != 1:
+            raise MeasureError(f"ring steps {steps[index]} and {steps[index + 1]} out of order "
+                               f"around {instant:.4e} s")
+        fraction = (instant - moments[index]) / (moments[index + 1] - moments[index])
+        phases.append(float((steps[index] + fraction) / 16) % 1.0)
+    return phases
+
+
+def phase_gap(phases):
+    """Largest gap between neighbouring phases around the cycle, as a fraction of the cycle."""
+    values = np.sort(np.asarray(phases, dtype=float))
+    if values.size < 2:
+        raise MeasureError("a phase gap needs two or more phases")
+    if np.any((values < 0) | (values >= 1)) or not np.all(np.isfinite(values)):
+        raise MeasureError("phases must lie in [0, 1)")
+    gaps = np.diff(np.concatenate([values, [values[0] + 1.0]]))
+    return float(gaps.max())
+
+
+def code_spread(codes):
+    """Largest minus smallest decoded code."""
+    if len(codes) == 0:
+        raise MeasureError("no code to spread")
+    for code in codes:
+        if not 0 <= int(code) < 256:
+            raise MeasureError(f"code {code} is outside 0 to 255")
+    return int(max(codes)) - int(min(codes))
+
+
+def since_rise(time, wave, instants):
+    """Time from the last rising zero crossing of wave before each instant."""
+    rises = crossings(time, wave, 0.0, True)
+    result = []
+    for instant in instants:
+        index = int(np.searchsorted(rises, instant, side="right")) - 1
+        if index < 0 or index + 1 >= rises.size:
+            raise MeasureError(f"no rising crossing on both sides of {instant:.4e} s")
+        result.append(float(instant - rises[index]))
+    return result
+
+
+def sweep_period(base, moves, cycle, target, shortest):
+    """Shortest period, no shorter than shortest, that moves each start later in the ring cycle
+    by target (a fraction of the cycle) than the one before. moves are the measured moves, in
+    seconds modulo cycle, at the base period; the time added to or taken from base is idle time,
+    in which one ring cycle lasts cycle seconds."""
+    if cycle <= 0 or not 0 < target < 1:
+        raise MeasureError("bad ring cycle or target move")
+    if len(moves) == 0:
+        raise MeasureError("no measured move")
+    first = moves[0] % cycle
+    unwrapped = [first + ((move - first + cycle / 2) % cycle) - cycle / 2 for move in moves]
+    if max(unwrapped) - min(unwrapped) > 0.05 * cycle:
+        raise MeasureError(f"the measured moves {[round(move * 1e12, 2) for move in moves]} ps disagree")
+    move = float(np.mean(unwrapped))
+    period = base + (target * cycle - move) % cycle
+    return period - np.floor((period - shortest) / cycle) * cycle

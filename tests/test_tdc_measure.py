@@ -303,3 +303,125 @@ def test_cal_conversions_reject_a_bad_window():
         tm.cal_conversions([], 0.5e-9, 0.0, 0.3e-9, 0.9e-9)
     with pytest.raises(tm.MeasureError):
         tm.cal_conversions([], 0.5e-9, 3.2e-9, 0.9e-9, 0.3e-9)
+
+
+# Glitch sweep
+
+def ring_stages(period=320e-12, shift=0.0, stop=3e-9):
+    """Eight stage differences of an ideal ring, stage k one step behind stage k - 1."""
+    t = np.arange(0, stop, 0.25e-12)
+    return t, [0.6 * np.sin(2 * np.pi * ((t - shift) / period - k / 16)) for k in range(8)]
+
+
+def test_ring_phases_of_known_instants():
+    t, stages = ring_stages()
+    instants = [960e-12 + 80e-12, 960e-12 + 250e-12, 1920e-12 + 5e-12]
+    phases = tm.ring_phases(t, stages, instants)
+    print(f"phases {phases}")
+    # the rising crossing of stage 0 starts step 1
+    assert phases[0] == pytest.approx(0.25 + 1 / 16, abs=1e-3)
+    assert phases[1] == pytest.approx(250 / 320 + 1 / 16, abs=1e-3)
+    assert phases[2] == pytest.approx(5 / 320 + 1 / 16, abs=1e-3)
+
+
+def test_ring_phases_follow_the_ring():
+    t, stages = ring_stages(shift=160e-12)
+    assert tm.ring_phases(t, stages, [1040e-12])[0] == pytest.approx(0.75 + 1 / 16, abs=1e-3)
+
+
+def test_ring_phases_catch_swapped_stages():
+    t, stages = ring_stages()
+    stages[2], stages[3] = stages[3], stages[2]
+    with pytest.raises(tm.MeasureError):
+        tm.ring_phases(t, stages, [960e-12 + 45e-12])
+
+
+def test_ring_phases_need_steps_around_and_every_stage():
+    t, stages = ring_stages()
+    with pytest.raises(tm.MeasureError):
+        tm.ring_phases(t, stages, [2.999e-9])
+    with pytest.raises(tm.MeasureError):
+        tm.ring_phases(t, stages[:7], [1e-9])
+
+
+def test_phase_gap_of_an_even_sweep():
+    phases = [(k / 64 + 0.3) % 1.0 for k in range(64)]
+    assert tm.phase_gap(phases) == pytest.approx(1 / 64)
+
+
+def test_phase_gap_finds_a_hole_in_either_order():
+    phases = [k / 64 for k in range(64) if k not in (10, 11)]
+    assert tm.phase_gap(phases) == pytest.approx(3 / 64)
+    assert tm.phase_gap(phases[::-1]) == pytest.approx(3 / 64)
+
+
+def test_phase_gap_counts_the_wrap():
+    assert tm.phase_gap([0.2, 0.4, 0.5]) == pytest.approx(0.7)
+    assert tm.phase_gap([0.5, 0.4, 0.2]) == pytest.approx(0.7)
+
+
+def test_phase_gap_rejects_bad_input():
+    with pytest.raises(tm.MeasureError):
+        tm.phase_gap([0.5])
+    with pytest.raises(tm.MeasureError):
+        tm.phase_gap([0.2, 1.2])
+    with pytest.raises(tm.MeasureError):
+        tm.phase_gap([0.2, float("nan")])
+
+
+def test_code_spread_in_both_orders():
+    assert tm.code_spread([26, 27, 26, 43]) == 17
+    assert tm.code_spread([43, 26, 27, 26]) == 17
+    assert tm.code_spread([27, 26]) == 1
+
+
+def test_code_spread_rejects_bad_input():
+    with pytest.raises(tm.MeasureError):
+        tm.code_spread([])
+    with pytest.raises(tm.MeasureError):
+        tm.code_spread([26, 300])
+
+
+def test_since_rise_of_known_instants():
+    t, stages = ring_stages()
+    result = tm.since_rise(t, stages[0], [1000e-12, 1290e-12, 2000e-12])
+    assert result == pytest.approx([40e-12, 10e-12, 80e-12], abs=0.1e-12)
+
+
+def test_since_rise_needs_crossings_on_both_sides():
+    t, stages = ring_stages()
+    with pytest.raises(tm.MeasureError):
+        tm.since_rise(t, stages[0], [2.999e-9])
+    with pytest.raises(tm.MeasureError):
+        tm.since_rise(t, 0.3 + 0 * t, [1e-9])
+
+
+def test_sweep_period_reaches_the_target():
+    cycle, base = 320e-12, 1.55e-9
+    move = 100e-12
+    period = tm.sweep_period(base, [move, move + 0.4e-12], cycle, 1 / 70, 1.3e-9)
+    print(f"period {period * 1e12:.2f} ps")
+    landed = (move + 0.2e-12 + (period - base)) % cycle
+    assert landed == pytest.approx(cycle / 70, abs=1e-15)
+    assert 1.3e-9 <= period < 1.3e-9 + cycle
+
+
+def test_sweep_period_across_the_wrap():
+    cycle, base = 320e-12, 1.55e-9
+    moves = [319e-12, 1e-12]
+    period = tm.sweep_period(base, moves, cycle, 1 / 64, 1.0e-9)
+    assert period == pytest.approx(base + 5e-12 - cycle)
+
+
+def test_sweep_period_never_falls_below_the_shortest():
+    period = tm.sweep_period(1.0e-9, [50e-12], 320e-12, 1 / 70, 1.5e-9)
+    assert 1.5e-9 <= period < 1.5e-9 + 320e-12
+
+
+def test_sweep_period_rejects_bad_input():
+    with pytest.raises(tm.MeasureError):
+        tm.sweep_period(1.55e-9, [100e-12, 160e-12], 320e-12, 1 / 70, 1.3e-9)
+    with pytest.raises(tm.MeasureError):
+        tm.sweep_period(1.55e-9, [], 320e-12, 1 / 70, 1.3e-9)
+    with pytest.raises(tm.MeasureError):
+        tm.sweep_period(1.55e-9, [100e-12], 0.0, 1 / 70, 1.3e-9)

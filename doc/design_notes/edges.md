@@ -78,9 +78,15 @@ On the stiff nodes next to an ideal source, ngspice with the ASAP7 models and tr
 
 The div testbench drives clk from a sine source through a shaping inverter and a 3-fin restorer-like inverter, with the output buffer and 20 fF on the same clk. The shaping node carries 0.15 fF of wire like every local net. It starts every run from the state (a, b) = (1, 0) and checks the last two fb periods against N input periods, so a start-up glitch does not count. In the same runs it checks the last two count periods against two input periods, and a point passes only when both hold. count is loaded with 1 fF of wire and a 1-fin inverter. For each N it steps down through 18.2, 12.5, 8 and 5.6 GHz until one passes, then confirms 5 GHz, where it also measures the divider supply power at N = 16. fmax_ghz is therefore the highest passing point of that list, not a true maximum. The divider power includes the count driver.
 
-In the pfd testbench fb is 100 ps late, 100 ps early or aligned with ref, and every input has its own 50 ohm source and reference buffer. A fourth detector with aligned inputs has force_up high from 1.0 ns to 4.5 ns. Its outputs are taken over 2.0 to 4.4 ns, which holds a reference and an fb edge, and force_ok is 1 when up and dnb stay above 90 % of the supply and upb, dn and both stay below 10 %. released_up_width_ps is the width of its first UP pulse after release, at the same edge as up_width_zero_ps. A fifth detector has en held low while ref and fb toggle 100 ps apart, and disabled_level_pct is the larger of its up and dn peaks as a share of the supply. Widths are taken at mid-swing. path_offset_ps is the fb-to-DN delay minus the ref-to-UP delay in the aligned case, and complement_skew_ps is the largest gap between up and upb (or dn and dnb) crossings.
+In the pfd testbench every detector has its own 50 ohm inputs, pads and reference buffers, and its outputs carry the gate loads of prop and the TDC and 1 fF of wire each. One detector sees fb 100 ps late and one 100 ps early. Ten more see fb at small skews of -2 to +6 ps in 1 ps steps and at +8 ps, where a positive skew makes fb late. The aligned one of them gives up_width_zero_ps, dn_width_zero_ps, reset_width_ps (the both pulse, which is the UP and DN overlap), reset_node_width_ps (the internal reset node), path_offset_ps (the fb-to-DN delay minus the ref-to-UP delay) and complement_skew_ps (the largest gap between the crossings of up and upb, or dn and dnb). Another aligned detector has force_up high from 1.0 ns to 4.5 ns. Its outputs are taken over 2.0 to 4.4 ns, which holds a reference and an fb edge, and force_ok is 1 when up and dnb stay above 90 % of the supply and upb, dn and both stay below 10 %. released_up_width_ps is the width of its first UP pulse after release. A last detector has en held low while ref and fb toggle 100 ps apart, and disabled_level_pct is the larger of its up and dn peaks as a share of the supply. Widths are taken at mid-swing on the pulses of the reference edge at 6.6 ns, and the run uses a maximum step of 2 ps so that a 1 ps skew is resolved.
 
-The pfd testbench is not in the sign-off configuration yet. It was run through a configuration in the build folder that includes signoff/lanclk.toml and adds it as a deck bench.
+The small-skew detectors give the dead zone. For each skew the testbench takes the UP width minus the DN width and the least level that up, dn, upb and dnb reach (upb and dnb as the supply minus their lowest level), which is what the prop switches see. Between neighbouring skews the gain is the change of that width difference over the change of skew, ideally 1. dead_zone_ps adds up the skew intervals where the gain is below 0.5 or a pulse at either end stays below 90 % of the supply. small_skew_gain_min and pulse_level_min_pct are the least gain and the least level over the sweep. The sweep spans the detector's balance point at every corner, because the path offset is about -3 ps.
+
+| Row | Limit | Reason |
+|---|---|---|
+| pfd_dead_zone | at most 1 ps | A twentieth of the TDC step and a fifth of the 5 ps that the static phase error budget gives the PFD input paths. |
+| pfd_pulse_level | at least 90 % | The prop switches steer fully even at zero skew. |
+| pfd_reset_width | 15 to 80 ps | The lower limit lets UP and DN reach full swing and lets both set the TDC's stop latch. The upper limit is twice the 40 ps design value, because the overlap sets the reference spur (-46 dBc expected at 40 ps against the -32 dBc limit) and UP and DN must be low again long before done, which comes at least 0.3 ns after the stop. |
 
 ## Results
 
@@ -99,26 +105,31 @@ fmax_n8_ghz, fmax_n12_ghz and fmax_n16_ghz are each 18.2 in every column, and th
 
 A finer sweep at ss was run in a scratch deck (the div testbench with 22.2, 20 and 18.2 GHz at N = 8, run by ngspice outside signoff, with the output buffer before its clk_en latch on clk). The divider before the count tap passed 20 GHz and failed 22.2 GHz. The final divider does the same.
 
-The PFD figures below come from the pfd testbench. The ss cold, ff hot and wire = 2 columns were run before the fifth detector (en held low) was added, which does not load the other four, so disabled_level_pct is given at tt, ss and ff only.
+The PFD figures below come from the pfd testbench through `signoff sim signoff/lanclk.toml pfd --corner C`, one corner at a time. The tt, ss and ff columns are from the configured bench with the small-skew sweep. The ss cold, ff hot and wire = 2 columns come from its earlier revision with five detectors, which ran with a 5 ps maximum step and printed the both pulse as both_width_ps and the internal reset as reset_width_ps. At tt, ss and ff that revision gave the same widths as the current one to within 0.1 ps. The en-held detector was added after those three columns were run, so they have no disabled_level_pct. The current bench was also run at tt with `--at wire=2` for the small-skew figures of that column, and it gave the same reset_width_ps (38.3 ps) as the earlier revision. The small-skew figures were not run at the crossings.
 
 | Figure | Bench | tt | ss | ff | ss cold | ff hot | tt, wire = 2 |
 |---|---|---|---|---|---|---|---|
-| up_width_late_ps | pfd | 135.7 | 149.9 | 126.1 | 143.2 | 134.9 | 146.2 |
+| dead_zone_ps | pfd | 0 | 0 | 0 | | | 0 |
+| small_skew_gain_min | pfd | 1.076 | 1.083 | 1.073 | | | 1.125 |
+| pulse_level_min_pct | pfd | 99.9 | 98.9 | 100.8 | | | 94.9 |
+| up_width_late_ps | pfd | 135.7 | 149.8 | 126.1 | 143.2 | 134.9 | 146.2 |
 | dn_width_late_ps | pfd | 37.5 | 52.0 | 27.9 | 45.4 | 36.8 | 47.2 |
 | up_width_early_ps | pfd | 38.4 | 53.3 | 28.4 | 46.3 | 37.9 | 47.8 |
-| dn_width_early_ps | pfd | 142.5 | 159.0 | 131.8 | 150.5 | 142.5 | 153.0 |
+| dn_width_early_ps | pfd | 142.5 | 159.0 | 131.9 | 150.5 | 142.5 | 153.0 |
 | up_width_zero_ps | pfd | 38.6 | 53.8 | 28.5 | 46.4 | 38.3 | 48.1 |
-| dn_width_zero_ps | pfd | 42.0 | 58.3 | 31.4 | 50.0 | 42.0 | 51.8 |
-| both_width_ps | pfd | 31.9 | 43.7 | 23.9 | 38.1 | 31.4 | 38.3 |
-| reset_width_ps | pfd | 36.4 | 50.3 | 27.2 | 43.3 | 36.0 | 46.0 |
+| dn_width_zero_ps | pfd | 42.0 | 58.3 | 31.3 | 50.0 | 42.0 | 51.8 |
+| reset_width_ps | pfd | 31.9 | 43.7 | 23.9 | 38.1 | 31.4 | 38.3 |
+| reset_node_width_ps | pfd | 36.4 | 50.3 | 27.2 | 43.3 | 36.0 | 46.0 |
 | path_offset_ps | pfd | -2.9 | -3.7 | -2.4 | -3.1 | -3.1 | -3.0 |
 | complement_skew_ps | pfd | 2.3 | 3.4 | 1.7 | 2.1 | 2.3 | 3.9 |
 | up_leads | pfd | 1 | 1 | 1 | 1 | 1 | 1 |
 | force_ok | pfd | 1 | 1 | 1 | 1 | 1 | 1 |
 | force_up_level_pct | pfd | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
 | force_dn_level_pct | pfd | 0.003 | 0.004 | 0.004 | 0.002 | 0.005 | 0.001 |
-| released_up_width_ps | pfd | 38.6 | 53.7 | 28.5 | 46.4 | 38.2 | 48.1 |
+| released_up_width_ps | pfd | 38.6 | 53.8 | 28.5 | 46.4 | 38.2 | 48.1 |
 | disabled_level_pct | pfd | 0.014 | 0.014 | 0.017 | | | |
+
+Over the small-skew sweep the UP minus DN width moves by 1.07 to 1.08 ps for each picosecond of skew at every corner, and it crosses zero between +2 and +4 ps of fb delay, where the path offset puts the balance point. UP, DN and their complements reach full swing at every skew (levels above 100 % are overshoot of the output edge). The bench takes 172 s at tt, 162 s at ss and 212 s at ff (wall time of one ngspice process on a shared machine).
 
 The negative path offset comes from the TDC input load on ref, which the fb net does not carry. It grew by about 1 ps with the force gating (-1.8 ps at tt before), because the NAND and the NOR load upn and dnn slightly differently. Over ten mismatch seeds at tt the offset of the previous PFD ranged from -3.3 ps to +0.1 ps. The seeds were not run again.
 

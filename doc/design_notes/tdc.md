@@ -61,6 +61,23 @@ The bench benches/tdc.py runs through `signoff sim` with the TDC cells and circu
 3. Calibration mode at the chosen codes, ref at 312.5 MHz for two periods after its first edge. The sampler latches start in an arbitrary state, so the first edge of ref can start or stop a conversion. The run is long enough for one whole conversion in either phase, and the bench reports the last one.
 4. One conversion transient: a sweep (every step from -2 to +2, then ±1.6 ns and 3.6 ns) and the R11 cases (2.5 and 3.2 ns, each followed by a start one reference period later, and the next case only after that start's own conversion could have ended). UP, DN and both come from PWL sources through 50 ohm with 20 ps edges, and both is the AND of UP and DN with the PFD reset 40 ps later.
 
+The same script run as `python3 benches/tdc.py glitch` is a second bench (tdcglitch) that sweeps the start instant across one whole ring cycle, so that every counter transition falls on every sample instant of both banks somewhere in the sweep. It repeats the range and trim search of steps 1 and 2 and then runs two conversion decks, with the start always led by UP and the interval fixed at 0.5 ns (about 1.5 ring cycles, so the counter advances between start and stop at every start phase).
+
+1. Probe: one settling conversion, the ring idle until 12 ns while ptdc settles from the value of the ring-only operating point (its 200 fF and the diode give about 2 ns), then three starts one base period apart (the interval plus 1.05 ns). The idle ring cycle is taken from the last 3 ns before the first start. The time from the last rising crossing of p0 - n0 to each start gives the start's move in the ring cycle per base period. The probe also gives the time from the stop edge to the end of done, and the bias node voltages at its end.
+2. Sweep: a settling conversion and 74 starts one period apart, started from the probe's settled bias. The period is the shortest that leaves 0.15 ns between the end of done and the next start and moves each start 1/70 of a ring cycle (0.23 steps) later in the cycle than the one before, so that the 74 starts cover the cycle 1.06 times.
+
+The ring phase at a start is read from the zero crossings of all eight stage differences p_k - n_k, interpolated between the two crossings around the start's mid-swing, so that the ring's speed changes from one cycle to the next (the banks load it while clocked) do not enter. The sweep's conversions are decoded and matched with their stop edges as above. The glitch sweep is a bench of its own, because with 74 conversions of 1.3 to 1.6 ns each the tdc bench would come near its 30-minute budget of CPU time at ss and ff.
+
+| Figure | Meaning |
+|---|---|
+| glitch_spread_codes | largest minus smallest decoded d over the sweep |
+| glitch_conversions | starts of the sweep that gave exactly one conversion |
+| glitch_phase_gap_steps | largest gap between the start phases around the ring cycle, in steps |
+| glitch_stray_conversions | conversions that belong to no stop edge of the sweep |
+| glitch_tdc_range, glitch_tdc_trim, glitch_interval_ns | codes and interval of the sweep |
+
+An ideal converter gives d of 26 or 27 over the sweep at 20.6 ps, a spread of one code. A counter sample that the compensation reads in the wrong ring cycle moves d by 16.
+
 Every net between blocks carries 1 fF. The raw word is read at each rising edge of done and decoded by build/logic/tdc_decode_cli. Each conversion belongs to the latest stop edge that lies between 0.3 and 0.9 ns before its done edge.
 
 | Figure | Meaning |
@@ -106,6 +123,29 @@ The columns tt and ff come from the last bench revision (no initial latch state,
 
 Every corner calibrates to a step between 20.6 and 21.0 ps on the ring alone and reads 156 to 158 steps for one reference period in calibration mode, inside 152 to 168. Slow and cold needs range 2 and trim 16, with range 3 still 1.5 times faster than 20 ps. Fast and hot on low supply needs range 1 and trim 11, with range 0 at trim 0 still 2.2 times slower than 20 ps. At ff range 1 and trim 13 were chosen. The stop delay is between one and two steps, so offset_steps lies between -0.1 and 1.2 and equal edges read as d = 2.
 
+### Glitch sweep
+
+The glitch sweep figures are schematic and come from the tdcglitch mode of benches/tdc.py with circuits/bias.sp. The ff column ran through `signoff sim signoff/lanclk.toml tdcglitch --corner ff`. The tt column ran the same script outside `signoff sim`, with the header and cell netlist that signoff writes for tt. The ss corner was not run.
+
+| Figure | tt | ff |
+|---|---|---|
+| tdc range and trim | 1 and 21 | 1 and 13 |
+| idle ring cycle (ps) | 318.6 | 312.6 |
+| end of done after the stop edge (ns) | 0.675 | 0.581 |
+| start move per base period (ps) | 229.9 | 248.5 |
+| sweep period (ns) | 1.6432 | 1.3060 |
+| d over the sweep | 26 to 27 | 27 to 27 |
+| glitch_spread_codes | 1 | 0 |
+| glitch_conversions | 74 | 74 |
+| glitch_phase_gap_steps | 0.266 | 0.280 |
+| glitch_stray_conversions | 0 | 0 |
+| ngspice CPU (minutes) | 19.82 | 23.28 |
+| wall time (m:s) | 20:23 | 24:07 |
+
+At both corners every start converted once, and d stayed at 26 or 27 (tt) and at 27 (ff) at every start phase, so the three-sample compensation held at every counter transition that the sweep reached, in both banks. The sweep did not keep to its planned move of 0.229 steps a start. For the first 12 ns of the sweep deck the starts moved by 0.13 to 0.23 steps at tt while the ring settled after the uic start. After that they moved by 0.24 to 0.27 steps at tt (mean 0.250) and by 0.22 to 0.28 steps at ff (mean 0.242). The probe measures the move after a long idle run, and the sweep's continuous conversions move each start about 0.44 ps further per period at tt. The steps of the ring are also unequal, so an even move in time gives moves in steps that differ by up to 15 % at ff. The largest gaps are therefore 0.266 steps at tt and 0.280 steps at ff, against the quarter step of the coverage row. A smaller planned move (1/80 of a cycle) with about 84 starts would meet the row, at about 15 % more CPU time. At ff the 5 ps step stalled in both conversion decks, and both finished at 4 ps.
+
+The bench took 19.8 CPU minutes at tt and 23.3 at ff. The tdc bench takes 1.45 times as long at ss as at tt, so the glitch sweep is expected near 29 CPU minutes at ss, close to the 30-minute budget of a block bench.
+
 ## Crossings
 
 The bench also ran at the crossings of the specification's ranges (ss at -40 C and ff at 0.665 V and 125 C, the last two columns above). Both pass the step and range limits of the specification. The slow and cold crossing failed with the first cut (55 ps at its top trim code).
@@ -147,3 +187,5 @@ The calibration stop select first used minimum devices. At ss a 40 ps both pulse
 The bench first ran its conversion deck with a maximum step of 6 ps, and at tt it stopped at 5.1 ns on a time step too small at the node xbias.enb (tdc bench, tt, schematic). At 5 ps the conversion decks then stalled at ff, 0.6 to 0.8 ns into the run, first at xbias.enb and, with en driven through 1 kohm, at en (tdc bench, ff, schematic). With a retry at 2 ps only, one ff run overran the bench's limit of 10 minutes. Leaving the sampler latches without initial values only moved the stall to 1.8 ns, and the ring-only deck stalled at 5 ps as well (tdc bench, ff, schematic). The cause is not found. The bench now retries at 3 ps before 2 ps, and ff finished in 6.65 CPU minutes.
 
 The R11 cases first let the next case start 0.2 ns after the stop of the follow-up start, on the assumption that the follow-up is always ignored. At fast and hot on low supply the sampler re-armed within 0.7 ns of the 2.5 ns stop, converted the follow-up correctly (20 steps) and was still busy when the next case started, so that case was lost (tdc bench, ff, 0.665 V, 125 C, schematic). The next case now waits for the follow-up's own conversion.
+
+The first glitch sweep read the start phase from p0 - n0 alone, divided by the ring cycle before the start. Those cycles lasted 318 to 338 ps, because the banks load the ring while they are clocked, and the probe then put the idle ring cycle at 281 ps, against 318 to 327 ps between conversions, so the planned period would have moved the starts by about 1.7 steps instead of a quarter step (tdcglitch probe, tt, schematic). That sweep was stopped. The phase is now interpolated between the crossings of all eight stages. The second sweep probed 2 to 5 ns into its deck, where the ring still sped up after the uic start, and the starts then moved 0.35 steps instead of the planned 0.24, with gaps of up to 0.385 steps (tdcglitch, tt, schematic). The probe now starts after 12 ns of idle ring and measures the start's move in seconds against the last rising crossing of stage 0. ptdc is not the node that settles, since its value moved by only 4 uV over those 12 ns, and the cause is not found.
