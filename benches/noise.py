@@ -29,12 +29,13 @@ RING = ["op0", "op1", "op2", "op3", "on0", "on1", "on2", "on3"]
 PROBE_STEP = 128
 
 # ISF transient
-KICKS = 24
+KICKS = 20
+GOLDEN = (math.sqrt(5) - 1) / 2
 KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 2e-12
 VCTL_CHARGE = 2e-15
-WINDOW_CYCLES = 7
-PREAMBLE = 2e-9
+WINDOW_CYCLES = 6
+PREAMBLE = 3e-9
 TMAX = "1p"
 
 # .noise sweep
@@ -159,10 +160,11 @@ def frequency(deck, known, irange, band, code, long=False):
     key = (irange, band, code, long)
     if key in known:
         return known[key]
-    stop, step, settle = (4.0, "1p", 2.4e-9) if long else (2.4, "2p", 1.2e-9)
+    stop, step, settle = (4.5, "1p", 3.0e-9) if long else (2.4, "2p", 1.2e-9)
     name = f"f_r{irange}_b{band}_d{code}" + ("_long" if long else "")
     body = deck.oscillator(irange, band, code)
     text = deck.header("ICO frequency") + "\n".join(body + deck.initial_conditions()) + f"""
+.save v(op0) v(on0) v(vctl) vdacmeter#branch
 .options method=trap
 .tran 1p {stop}n 0 {step} uic
 .control
@@ -229,6 +231,13 @@ def search(deck):
         if step == 0:
             break
         code = min(max(code + step, 0), 1023 - PROBE_STEP)
+    # settle longer for the final code, because the short runs read up to 1 % fast
+    for _ in range(2):
+        f0 = frequency(deck, known, irange, band, code, long=True)[0]
+        step = int(round((F_TARGET - f0) / slope))
+        if abs(F_TARGET - f0) < 0.5 * slope or step == 0:
+            break
+        code = min(max(code + step, 0), 1023 - PROBE_STEP)
     f0, vctl, idac0 = frequency(deck, known, irange, band, code, long=True)
     f1, _, idac1 = frequency(deck, known, irange, band, code + PROBE_STEP, long=True)
     kico = (f1 - f0) / (idac1 - idac0)
@@ -276,8 +285,8 @@ vhold vctl 0 {vctl:.6g}
             values[name.strip()[:-8]] = float(value)
     try:
         idle = values["idle"]
-        up = [idle - values[f"up{kp}"] for kp in range(32)]
-        down = [values[f"dn{kp}"] - idle for kp in range(32)]
+        up = [values[f"up{kp}"] - idle for kp in range(32)]
+        down = [idle - values[f"dn{kp}"] for kp in range(32)]
     except KeyError as error:
         raise SystemExit(f"noise: prop operating point missing {error}")
     return np.array(up), np.array(down)
@@ -294,7 +303,7 @@ def pfd_pulse(deck, vctl):
     levels.update({"en": 1, "force_up": 0})
     period = 1 / F_REF
     points = ["0 0"]
-    for cycle in range(4):
+    for cycle in range(3):
         edge = 0.5e-9 + cycle * period
         points += [f"{edge * 1e12:.1f}p 0", f"{(edge + 20e-12) * 1e12:.1f}p {{vdd}}",
                    f"{(edge + period / 2) * 1e12:.1f}p {{vdd}}", f"{(edge + period / 2 + 20e-12) * 1e12:.1f}p 0"]
@@ -318,7 +327,7 @@ cw_nbias nbias 0 {{1f*wire}}
 vhold vctl 0 {vctl:.6g}
 .nodeset {nodesets}
 .options method=trap
-.tran 1p {(0.5e-9 + 3.6 * period) * 1e9:.3f}n 0 1p
+.tran 1p {(0.5e-9 + 2.6 * period) * 1e9:.3f}n 0 1p
 .control
 run
 wrdata pfd.txt v(up) v(dn)
@@ -344,14 +353,15 @@ wrdata pfd.txt v(up) v(dn)
 # ISF from charge kicks
 
 def kick_schedule(period):
-    """Kick times, charges and nodes: a phase sweep on op0, two sizes at one phase, two on vctl."""
+    """Kick times, charges and nodes: a phase sweep on op0, two double kicks, one kick on vctl.
+
+    Sweep phases follow the golden ratio, so they still spread over the cycle when the ring
+    runs slightly off the searched frequency and the windows slip against its edges.
+    """
     window = WINDOW_CYCLES * period
-    plan = []
-    for index in range(KICKS):
-        plan.append(("op0", KICK_CHARGE, index / KICKS))
-    plan += [("op0", KICK_CHARGE, 0.25), ("op0", 2 * KICK_CHARGE, 0.25),
-             ("vctl", VCTL_CHARGE, 0.0), ("vctl", VCTL_CHARGE, 0.5)]
-    return [(node, charge, PREAMBLE + index * window + (2 + phase) * period - KICK_WIDTH / 2)
+    plan = [("op0", KICK_CHARGE, (index * GOLDEN) % 1.0) for index in range(KICKS)]
+    plan += [("op0", 2 * KICK_CHARGE, 0.0), ("op0", 2 * KICK_CHARGE, 0.25), ("vctl", VCTL_CHARGE, 0.0)]
+    return [(node, charge, PREAMBLE + index * window + (1 + phase) * period - KICK_WIDTH / 2)
             for index, (node, charge, phase) in enumerate(plan)]
 
 
@@ -394,6 +404,7 @@ def isf_run(deck, point):
              for node in ("op0", "vctl") if f"ikick_{node} " in line]
     saved = " ".join(f"v({node}_a)" for node in RING + ["vctl"]) + " v(op0_b) v(on0_b)"
     text = deck.header("ISF from charge kicks", supply="avdd") + "\n".join(lines + conditions + kicks) + f"""
+.save {saved}
 .options method=trap
 .tran 0.5p {stop * 1e9:.4f}n 0 {TMAX} uic
 .control
@@ -496,11 +507,11 @@ def main():
     edges = crossings(t, data["op0"] - data["on0"], 0.0)
     period = 1 / point["f"]
     isf = budget.isf_table(schedule, shifts, edges, KICKS)
-    linear = budget.linearity(schedule, shifts, KICKS)
+    linear = budget.linearity(schedule, shifts, edges, isf, KICKS)
     gamma_vctl = float(np.mean([shift / charge for (node, charge, _), shift in zip(schedule, shifts) if node == "vctl"]))
     bench.log(f"isf: rms {isf['rms']:.4g} rad/fC, mean {isf['mean']:.4g} rad/fC over {KICKS} kicks; "
               f"vctl {gamma_vctl * 1e-15:.4g} rad/fC (2 pi Kico gives {2 * math.pi * point['kico'] * 1e-15:.4g})")
-    bench.log(f"isf linearity: the shift per charge of a double kick is {linear:.3f} of a single one")
+    bench.log(f"isf linearity: a double kick gives {linear:.3f} of the swept Gamma at its phase")
 
     # measure the current noise at held bias points
     instants = ring_instants(t, data, edges, INSTANTS, schedule[KICKS][2])

@@ -71,7 +71,7 @@ def kick_shifts(edges, quiet, kick_times, window, start, period):
     for index, kick in enumerate(kick_times):
         window_start = start + index * window
         before = edges[(edges >= window_start) & (edges < kick)]
-        after = edges[(edges >= window_start + window - 1.5 * period) & (edges < window_start + window + 1.9 * period)]
+        after = edges[(edges >= window_start + window - 1.5 * period) & (edges < window_start + window + 0.9 * period)]
         if before.size < 1 or after.size < 1:
             raise BudgetError(f"kick {index} has too few crossings around it")
         delay = float(np.mean(lag(after)) - np.mean(lag(before)))
@@ -104,19 +104,21 @@ def gamma_at(isf, phases):
     return np.interp(np.asarray(phases, dtype=float) % 1.0, phase, gamma)
 
 
-def linearity(schedule, shifts, count):
-    """Shift of the double kick over the single one at the same phase."""
-    single = double = None
-    for (node, charge, _), shift in list(zip(schedule, shifts))[count:]:
-        if node != "op0":
+def linearity(schedule, shifts, edges, isf, count):
+    """Gamma of a double kick over the swept Gamma at the same phase, where the sweep is largest."""
+    edges = np.asarray(edges, dtype=float)
+    period = float(np.median(np.diff(edges)))
+    best = None
+    for (node, charge, start), shift in list(zip(schedule, shifts))[count:]:
+        before = edges[edges <= start]
+        if node != "op0" or before.size == 0:
             continue
-        if single is None:
-            single = (charge, shift)
-        elif double is None and charge > single[0]:
-            double = (charge, shift)
-    if single is None or double is None or single[1] == 0:
-        raise BudgetError("no pair of kicks for the linearity check")
-    return (double[1] / single[1]) / (double[0] / single[0])
+        swept = float(gamma_at(isf, ((start - before[-1]) / period) % 1.0))
+        if swept != 0 and (best is None or abs(swept) > abs(best[0])):
+            best = (swept, shift / charge)
+    if best is None:
+        raise BudgetError("no double kick for the linearity check")
+    return best[1] / best[0]
 
 
 # Noise of held bias points

@@ -92,7 +92,7 @@ def test_kick_shift_has_the_right_sign_and_size():
     quiet = np.arange(200) * period + 7e-12
     edges = quiet.copy()
     window, start = 7 * period, 10 * period
-    kicks = [start + 2.3 * period, start + window + 2.6 * period]
+    kicks = [start + 1.3 * period, start + window + 1.6 * period]
     edges[edges > kicks[0]] += 2e-12
     edges[edges > kicks[1]] -= 1e-12
     shifts = nb.kick_shifts(edges, quiet, kicks, window, start, period)
@@ -109,12 +109,17 @@ def test_isf_table_orders_phase_and_normalises_charge():
     assert nb.gamma_at(table, [0.5, 1.25])[1] == pytest.approx(2e14)
 
 
-def test_linearity_in_both_orders():
-    print("double kick over single kick, listed either way round")
-    schedule = [("op0", 1e-15, 0)] * 2 + [("op0", 1e-15, 1), ("op0", 2e-15, 2)]
-    assert nb.linearity(schedule, [0, 0, 0.10, 0.18], 2) == pytest.approx(0.9)
+def test_linearity_uses_the_larger_swept_gamma_in_both_orders():
+    print("double kicks against the sweep, the one where Gamma is larger listed first or last")
+    edges = np.arange(20) * 100e-12
+    isf = {"phase": np.array([0.0, 0.25, 0.5, 0.75]), "gamma": np.array([1e14, 4e14, 1e14, -1e14])}
+    small = ("op0", 2e-15, 1.0e-10)          # phase 0, Gamma 1e14
+    large = ("op0", 2e-15, 2.25e-10)         # phase 0.25, Gamma 4e14
+    shifts = [0.9 * 2e-15 * 4e14, 0.5 * 2e-15 * 1e14]
+    assert nb.linearity([large, small], shifts, edges, isf, 0) == pytest.approx(0.9)
+    assert nb.linearity([small, large], shifts[::-1], edges, isf, 0) == pytest.approx(0.9)
     with pytest.raises(nb.BudgetError):
-        nb.linearity(schedule[:3], [0, 0, 0.1], 2)
+        nb.linearity([("vctl", 2e-15, 1e-10)], [0.1], edges, isf, 0)
 
 
 # Loop shaping

@@ -1,0 +1,51 @@
+# Phase noise
+
+The noise bench (benches/noise.py) estimates the integrated jitter of the locked loop at 5.0 GHz from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in a transient, so the figure is a model estimate built from three kinds of simulation: short transients of the oscillator side, one transient of charge kicks for the impulse sensitivity function (ISF), and .noise at held bias points. scripts/noise_budget.py then shapes each source with the per-cycle loop transfer of the model and integrates it.
+
+## Method
+
+You run the bench with `signoff sim signoff/lanclk.toml noise --corner ss`. It takes the following steps, one ngspice run at a time.
+
+1. The bias operating point is solved alone, and its node voltages start every later run.
+2. Short transients of bias, ICO, DAC, proportional path and restorer search irange, band and DAC code for 5.0 GHz, the way the loop bench does. Two longer runs at the final code and 128 codes above it give the DAC step and Kico (frequency over DAC current, read through a 0 V meter).
+3. Operating points of prop alone, with vctl held at its 5.0 GHz level, give the UP and DN currents at every kp. The trimmed kp is the one whose UP step Kico x Ip lies nearest 0.10 f_out, as prop_trim sets it.
+4. A PFD transient with ref and fb rising together through 50 ohm gives the width of the UP and DN reset pulses, which sets how long the proportional path's source and sink are connected to vctl in lock.
+5. The ISF transient holds two identical copies of the oscillator side in one deck. Copy A takes 24 kicks of 0.5 fC (2 ps current pulses from an independent source into op0), spread over one cycle, each in a window of seven cycles, then 0.5 fC and 1.0 fC at one phase for linearity and two 2 fC kicks into vctl. Copy B is never kicked. The phase shift of each kick is the change of the A-B edge difference across the kick, so the slow settling of vctl after the start cancels.
+6. .noise runs with the ring nodes and vctl held by voltage sources at 16 instants of one settled cycle. At each instant the current noise into op0 is split by device. The ring and latch pmos of op0 return through vctl and take Gamma(x) minus the vctl sensitivity. Every other device at op0 returns through vss and takes Gamma(x). The same deck then gives the current noise into vctl with prop idle and with UP and DN both on, split into the ICO's pico-controlled sources, the bias, the DAC and prop.
+7. The budget converts each source to free-running phase noise and shapes it in the loop.
+
+The noise deck uses the default sparse solver, because KLU breaks .noise.
+
+## Conversion to phase noise
+
+Noise into vctl modulates the frequency through Kico, so its one-sided phase PSD is S_phi(f) = Kico^2 S_i(f) / f^2. The vctl pole (above 100 MHz by design) is left out. The proportional path's noise is weighted by its duty in lock, the mean pulse width over the reference period.
+
+Noise of the ring devices is converted through the ISF (Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators"), with the cyclostationary noise of each device group taken at the held instants. Noise near baseband, flicker included, converts through the cycle mean of Gamma(x) sqrt(S_i(x, f)). White noise near the harmonics adds the rest of the cycle mean of Gamma(x)^2 S_i(x), where the white level is the PSD at the top of the sweep (10 GHz). The eight ring nodes are taken as equal and independent, so the sum over nodes is eight times op0. The restorer loads op0 and on0 only, which this assumption ignores.
+
+The budget uses S_phi as the one-sided phase PSD and L(f) = S_phi / 2 as the single-sideband phase noise, so the rms jitter is sqrt(2 x integral of L(f) df) / (2 pi f_out), integrated from 10 kHz to 100 MHz. The tests check the convention against a 1/f^2 and a flat spectrum of known jitter.
+
+## Loop shaping
+
+| Source | Enters | Transfer to the output |
+|---|---|---|
+| Ring devices, ICO current sources, bias, DAC, prop current | vctl or a ring node | 1 - H |
+| TDC quantisation (20 ps, uniform, variance step^2 / 12 per cycle) | integral path only | integral branch over 1 + L |
+| Reference | none | taken as ideal |
+
+H is closed_loop of the per-cycle loop equations, with alpha from the trimmed kp's mean UP and DN step and beta from ki, the DAC step and a 20 ps TDC step, as the model's loop_gains computes them. ki is the code the logic would set for beta = 1.1e-3 from the same DAC step and TDC step. The TDC step is taken at its calibrated 20 ps, not measured in this bench.
+
+## Noise parameters of the PDK
+
+The ASAP7 cards leave their noise section empty. Every BSIM-CMG noise parameter is therefore at its default: FNOIMOD 0 and TNOIMOD 0, NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, EF 1.0, EM 4.1e7, NTNOI 1.0, LINTNOI 0. With these defaults a 24-fin slvt device near the ring's bias shows a flicker corner of a few MHz in a single-device .noise run at tt. The flicker share of the estimate rests on these defaults, not on measured silicon.
+
+## Not included
+
+- Edge noise of the PFD flip-flops and the restorer is not estimated. The PFD enters only through the width of its reset pulse.
+- Noise of the reference and its buffer is not included (ideal reference).
+- The TDC's in-step sign weighting is not modelled; quantisation is a uniform 20 ps step.
+- The proportional path is converted with the small-signal Kico, although its step is 10% of f_out.
+
+## Failures met while building
+
+- Frequency runs of 2.4 ns read up to 1.2% fast, because vctl is still settling from the start-up conditions. The final code is now corrected with two 4 ns runs at a 1 ps step before Kico is taken.
+- The proportional operating points first read with the wrong sign, which picked kp 0. The UP current is the current into the held vctl source, above the idle current.
