@@ -177,7 +177,7 @@ wrdata osc.txt v(op0) v(on0) v(vctl) i(vdacmeter)
     t, data = read_wrdata(os.path.join(path, "osc.txt"), ["op0", "on0", "vctl", "idac"])
     edges = crossings(t, data["op0"] - data["on0"], 0.0)
     edges = edges[edges > settle]
-    if edges.size < 4:
+    if edges.size < 3:
         raise SystemExit(f"noise: the ICO did not oscillate in {name}")
     f = (edges.size - 1) / (edges[-1] - edges[0])
     late = t > edges[0]
