@@ -10,7 +10,7 @@ You run the bench with `signoff sim signoff/lanclk.toml noise --corner ss`. It t
 2. Short transients of bias, ICO, DAC, proportional path and restorer search irange, band and DAC code for 5.0 GHz, the way the loop bench does. Two longer runs at the final code and 128 codes above it give the DAC step and Kico (frequency over DAC current, read through a 0 V meter).
 3. Operating points of prop alone, with vctl held at its 5.0 GHz level, give the UP and DN currents at every kp. The trimmed kp is the one whose UP step Kico x Ip lies nearest 0.10 f_out, as prop_trim sets it.
 4. A PFD transient with ref and fb rising together through 50 ohm gives the width of the UP and DN reset pulses, which sets how long the proportional path's source and sink are connected to vctl in lock.
-5. The ISF transient holds two identical copies of the oscillator side in one deck. Copy A takes 24 kicks of 0.5 fC (2 ps current pulses from an independent source into op0), spread over one cycle, each in a window of seven cycles, then 0.5 fC and 1.0 fC at one phase for linearity and two 2 fC kicks into vctl. Copy B is never kicked. The phase shift of each kick is the change of the A-B edge difference across the kick, so the slow settling of vctl after the start cancels.
+5. The ISF transient holds two identical copies of the oscillator side in one deck. Copy A takes 20 kicks of 0.5 fC (2 ps current pulses from an independent source into op0), each in a window of six cycles, then two kicks of 1.0 fC for linearity and one of 2 fC into vctl. Copy B is never kicked. The phase shift of each kick is the change of the A-B edge difference across the kick, read one and a half to three cycles after it, so the slow settling of vctl after the start cancels. Kick phases step by the golden ratio of a cycle, so they still spread over the cycle when the ring runs slightly off the searched frequency. The linearity figure is the double kick's Gamma over the swept Gamma at the same phase, taken where the sweep is larger.
 6. .noise runs with the ring nodes and vctl held by voltage sources at 16 instants of one settled cycle. At each instant the current noise into op0 is split by device. The ring and latch pmos of op0 return through vctl and take Gamma(x) minus the vctl sensitivity. Every other device at op0 returns through vss and takes Gamma(x). The same deck then gives the current noise into vctl with prop idle and with UP and DN both on, split into the ICO's pico-controlled sources, the bias, the DAC and prop.
 7. The budget converts each source to free-running phase noise and shapes it in the loop.
 
@@ -45,7 +45,29 @@ The ASAP7 cards leave their noise section empty. Every BSIM-CMG noise parameter 
 - The TDC's in-step sign weighting is not modelled; quantisation is a uniform 20 ps step.
 - The proportional path is converted with the small-signal Kico, although its step is 10% of f_out.
 
+## Results
+
+| Figure | ss | tt | ff |
+|---|---|---|---|
+| jitter_ps (10 kHz to 100 MHz) | 3.12 | TT_J | FF_J |
+| ring devices, ps | 2.26 | TT_RING | FF_RING |
+| ICO current sources, ps | 0.75 | TT_ICO | FF_ICO |
+| bias, ps | 1.62 | TT_BIAS | FF_BIAS |
+| DAC, ps | 1.10 | TT_DAC | FF_DAC |
+| proportional path, ps | 0.19 | TT_PROP | FF_PROP |
+| TDC quantisation, ps | 0.42 | TT_TDC | FF_TDC |
+| Kico, MHz/uA | 7.82 | TT_KICO | FF_KICO |
+| ISF rms, rad/fC | 0.0553 | TT_ISF | FF_ISF |
+| ISF linearity (double over single) | 0.988 | TT_LIN | FF_LIN |
+| trimmed kp, alpha | 30, 0.109 | TT_KP | FF_KP |
+| closed-loop -3 dB, MHz | 6.27 | TT_BW | FF_BW |
+| CPU minutes (ngspice) | 19.2 | TT_CPU | FF_CPU |
+
+All figures are model estimates from schematic simulations (the noise bench, one run a corner). The specification's limit of 5 ps at ss is met, and so is the 4 ps stretch. The ring devices hold the largest share, most of it through the ring pmos, whose noise current leaves vctl and so takes the vctl sensitivity as well as the ring node's. The bias comes next. Its noise is mostly the thermal noise of the 500 kohm pico filter resistor and the core devices, which the 2 pF filter passes below about 160 kHz, where the loop suppresses it strongly but not fully. A larger filter capacitor lowers that share as kT/C.
+
 ## Failures met while building
 
 - Frequency runs of 2.4 ns read up to 1.2% fast, because vctl is still settling from the start-up conditions. The final code is now corrected with two 4 ns runs at a 1 ps step before Kico is taken.
 - The proportional operating points first read with the wrong sign, which picked kp 0. The UP current is the current into the held vctl source, above the idle current.
+- The first ISF run stepped the kick phase by 1/24 of the searched period while the ring ran 0.3% slower. The windows slipped by 0.02 cycles each and the sweep covered only half the cycle. Its linearity pair also landed near a zero of Gamma, where the ratio (0.68) meant nothing. Golden-ratio phases and the comparison against the sweep replaced both.
+- At ss the first search point (irange 4, band 8) runs near 3.3 GHz and left only three crossings in the short run, which the bench first took for a stopped ring. Two periods now suffice.
