@@ -49,21 +49,21 @@ The ASAP7 cards leave their noise section empty. Every BSIM-CMG noise parameter 
 
 | Figure | ss | tt | ff |
 |---|---|---|---|
-| jitter_ps (10 kHz to 100 MHz) | 3.12 | TT_J | FF_J |
-| ring devices, ps | 2.26 | TT_RING | FF_RING |
-| ICO current sources, ps | 0.75 | TT_ICO | FF_ICO |
-| bias, ps | 1.62 | TT_BIAS | FF_BIAS |
-| DAC, ps | 1.10 | TT_DAC | FF_DAC |
-| proportional path, ps | 0.19 | TT_PROP | FF_PROP |
-| TDC quantisation, ps | 0.42 | TT_TDC | FF_TDC |
-| Kico, MHz/uA | 7.82 | TT_KICO | FF_KICO |
-| ISF rms, rad/fC | 0.0553 | TT_ISF | FF_ISF |
-| ISF linearity (double over single) | 0.988 | TT_LIN | FF_LIN |
-| trimmed kp, alpha | 30, 0.109 | TT_KP | FF_KP |
-| closed-loop -3 dB, MHz | 6.27 | TT_BW | FF_BW |
-| CPU minutes (ngspice) | 19.2 | TT_CPU | FF_CPU |
+| jitter_ps (10 kHz to 100 MHz) | 3.12 | 4.60 | FF_J |
+| ring devices, ps | 2.26 | 1.86 | FF_RING |
+| ICO current sources, ps | 0.75 | 0.90 | FF_ICO |
+| bias, ps | 1.62 | 3.76 | FF_BIAS |
+| DAC, ps | 1.10 | 1.57 | FF_DAC |
+| proportional path, ps | 0.19 | 0.10 | FF_PROP |
+| TDC quantisation, ps | 0.42 | 0.44 | FF_TDC |
+| Kico, MHz/uA | 7.82 | 9.37 | FF_KICO |
+| ISF rms, rad/fC | 0.0553 | 0.0494 | FF_ISF |
+| ISF linearity (double over single) | 0.988 | 0.956 | FF_LIN |
+| trimmed kp, alpha | 30, 0.109 | 15, 0.099 | FF_KP |
+| closed-loop -3 dB, MHz | 6.27 | 5.76 | FF_BW |
+| CPU minutes (ngspice) | 19.2 | 21.4 | FF_CPU |
 
-All figures are model estimates from schematic simulations (the noise bench, one run a corner). The specification's limit of 5 ps at ss is met, and so is the 4 ps stretch. The ring devices hold the largest share, most of it through the ring pmos, whose noise current leaves vctl and so takes the vctl sensitivity as well as the ring node's. The bias comes next. Its noise is mostly the thermal noise of the 500 kohm pico filter resistor and the core devices, which the 2 pF filter passes below about 160 kHz, where the loop suppresses it strongly but not fully. A larger filter capacitor lowers that share as kT/C.
+All figures are model estimates from schematic simulations (the noise bench, one run a corner). The specification's limit of 5 ps at ss is met, and so is the 4 ps stretch. At tt the estimate is higher (4.60 ps) and misses the stretch, because the bias share grows with the smaller filter resistor and capacitor and the higher Kico. At ss the ring devices hold the largest share, most of it through the ring pmos, whose noise current leaves vctl and so takes the vctl sensitivity as well as the ring node's. The bias comes next. Its noise is mostly the thermal noise of the 500 kohm pico filter resistor and the core devices, which the 2 pF filter passes below about 160 kHz, where the loop suppresses it strongly but not fully. A larger filter capacitor lowers that share as kT/C.
 
 ## Failures met while building
 
