@@ -124,12 +124,11 @@ def test_linearity_uses_the_larger_swept_gamma_in_both_orders():
 
 # Loop shaping
 
-def test_oscillator_noise_is_high_passed():
+def test_oscillator_noise_is_high_passed(tmp_path):
     print("free-running 1/f^2 oscillator noise: held down in band, unchanged far out")
     f = np.geomspace(1e3, 1e10, 141)
     ring = 2e-12 * (1e6 / f) ** 2
-    result_path = os.path.join(CASES, "..", "..", "build", "test_noise_budget.csv")
-    os.makedirs(os.path.dirname(result_path), exist_ok=True)
+    result_path = tmp_path / "phase_noise.csv"
     result = nb.run_budget(quiet_spectra(f, ring=ring), LOOP, result_path)
     rows = np.genfromtxt(result_path, delimiter=",", names=True)
     first, last = rows[0], rows[-1]
@@ -145,11 +144,11 @@ def test_oscillator_noise_is_high_passed():
     assert math.sqrt(result["jitter_ps"] ** 2 - tdc ** 2) == pytest.approx(expected, rel=0.02)
 
 
-def test_tdc_quantisation_in_band():
+def test_tdc_quantisation_in_band(tmp_path):
     print("20 ps uniform steps through the integral path: flat at 2 (pi f)^2 T d^2 / 12 in band")
     f = np.geomspace(1e3, 1e10, 71)
-    nb.run_budget(quiet_spectra(f), LOOP, os.path.join(CASES, "..", "..", "build", "test_noise_tdc.csv"))
-    rows = np.genfromtxt(os.path.join(CASES, "..", "..", "build", "test_noise_tdc.csv"), delimiter=",", names=True)
+    nb.run_budget(quiet_spectra(f), LOOP, tmp_path / "phase_noise.csv")
+    rows = np.genfromtxt(tmp_path / "phase_noise.csv", delimiter=",", names=True)
     expected = 10 * math.log10((2 * math.pi * F_OUT) ** 2 * 2 * (20e-12 ** 2 / 12) * eq.T_REF / 2)
     print(f"{rows[0]['tdc_dbc_hz']:.2f} dBc/Hz at 10 kHz against {expected:.2f}")
     assert rows[0]["tdc_dbc_hz"] == pytest.approx(expected, abs=0.1)
