@@ -277,19 +277,28 @@ vhold vctl 0 {vctl:.6g}
 .endc
 .end
 """
-    _, log = deck.run("prop_op", text)
+    # keep the codes whose operating point converged, because one code in 64 failed at ff
+    try:
+        _, log = deck.bench.run("prop_op", text)
+    except StallError as error:
+        with open(os.path.join(str(error), "run.log")) as handle:
+            log = handle.read()
     values = {}
     for row in log.splitlines():
         name, equal, value = row.partition(" = ")
-        if equal and name.strip().endswith("_current"):
+        if equal and name.strip().endswith("_current") and value.strip():
             values[name.strip()[:-8]] = float(value)
-    try:
-        idle = values["idle"]
-        up = [values[f"up{kp}"] - idle for kp in range(32)]
-        down = [idle - values[f"dn{kp}"] for kp in range(32)]
-    except KeyError as error:
-        raise SystemExit(f"noise: prop operating point missing {error}")
-    return np.array(up), np.array(down)
+    if "idle" not in values:
+        raise SystemExit("noise: no idle operating point of prop")
+    idle = values["idle"]
+    up = np.array([values.get(f"up{kp}", math.nan) - idle for kp in range(32)])
+    down = np.array([idle - values.get(f"dn{kp}", math.nan) for kp in range(32)])
+    failed = [kp for kp in range(32) if math.isnan(up[kp]) or math.isnan(down[kp])]
+    if failed:
+        deck.bench.log(f"prop operating point failed at kp {failed}; those codes are left out of the trim")
+    if len(failed) > 4:
+        raise SystemExit("noise: prop operating points failed at more than four codes")
+    return up, down
 
 
 # PFD reset pulse
@@ -494,7 +503,7 @@ def main():
     bias_point(deck)
     point = search(deck)
     up, down = prop_currents(deck, point["vctl"])
-    kp = int(np.argmin(np.abs(point["kico"] * up - 0.10 * F_TARGET)))
+    kp = int(np.nanargmin(np.abs(point["kico"] * up - 0.10 * F_TARGET) + np.where(np.isnan(down), np.inf, 0)))
     point["kp"] = kp
     prop_step = point["kico"] * (up[kp] + down[kp]) / 2
     bench.log(f"kp {kp}: UP {up[kp] * 1e6:.2f} uA, DN {down[kp] * 1e6:.2f} uA, "
