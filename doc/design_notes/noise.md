@@ -10,7 +10,7 @@ You run the bench with `signoff sim signoff/lanclk.toml noise --corner ss`. It t
 2. Short transients of bias, ICO, DAC, proportional path and restorer search irange, band and DAC code for 5.0 GHz, the way the loop bench does. Two longer runs at the final code and 128 codes above it give the DAC step and Kico (frequency over DAC current, read through a 0 V meter).
 3. Operating points of prop alone, with vctl held at its 5.0 GHz level, give the UP and DN currents at every kp. The trimmed kp is the one whose UP step Kico x Ip lies nearest 0.10 f_out, as prop_trim sets it.
 4. A PFD transient with ref and fb rising together through 50 ohm gives the width of the UP and DN reset pulses, which sets how long the proportional path's source and sink are connected to vctl in lock.
-5. The ISF transient holds two identical copies of the oscillator side in one deck. Copy A takes 20 kicks of 0.5 fC (2 ps current pulses from an independent source into op0), each in a window of six cycles, then two kicks of 1.0 fC for linearity and one of 2 fC into vctl. Copy B is never kicked. The phase shift of each kick is the change of the A-B edge difference across the kick, read one and a half to three cycles after it, so the slow settling of vctl after the start cancels. Kick phases step by the golden ratio of a cycle, so they still spread over the cycle when the ring runs slightly off the searched frequency. The linearity figure is the double kick's Gamma over the swept Gamma at the same phase, taken where the sweep is larger.
+5. The ISF transient holds two identical copies of the oscillator side in one deck. Copy A takes 20 kicks of 0.5 fC (2 ps current pulses from an independent source into op0), each in a window of six cycles, then two kicks of 1.0 fC for linearity and one of 2 fC into vctl. Copy B is never kicked. The phase shift of each kick is the change of the A-B edge difference across the kick, read two and a half to five cycles after it, so the slow settling of vctl after the start cancels. Kick phases step by the golden ratio of a cycle, so they still spread over the cycle when the ring runs slightly off the searched frequency. The linearity figure is the double kick's Gamma over the swept Gamma at the same phase, taken where the sweep is larger.
 6. .noise runs with the ring nodes and vctl held by voltage sources at 16 instants of one settled cycle. At each instant the current noise into op0 is split by device. The ring and latch pmos of op0 return through vctl and take Gamma(x) minus the vctl sensitivity. Every other device at op0 returns through vss and takes Gamma(x). The same deck then gives the current noise into vctl with prop idle and with UP and DN both on, split into the ICO's pico-controlled sources, the bias, the DAC and prop.
 7. The budget converts each source to free-running phase noise and shapes it in the loop.
 
