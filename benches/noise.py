@@ -334,16 +334,22 @@ cw_both both 0 {{1f*wire}}
 cw_pbias pbias 0 {{1f*wire}}
 cw_nbias nbias 0 {{1f*wire}}
 vhold vctl 0 {vctl:.6g}
-.nodeset {nodesets}
+START
 .options method=trap
-.tran 1p {(0.5e-9 + 2.6 * period) * 1e9:.3f}n 0 1p
+.tran 1p {(0.5e-9 + 2.6 * period) * 1e9:.3f}n 0 1p MODE
 .control
 run
 wrdata pfd.txt v(up) v(dn)
 .endc
 .end
 """
-    path, _ = deck.run("pfd_pulse", text)
+
+    # start from the bias point with uic where the flip-flops leave no DC solution (ff, -40 C)
+    try:
+        path, _ = deck.bench.run("pfd_pulse", text.replace("START", f".nodeset {nodesets}").replace(" MODE", ""))
+    except StallError:
+        conditions = "\n".join(deck.initial_conditions()[:-1])
+        path, _ = deck.run("pfd_pulse_uic", text.replace("START", conditions).replace(" MODE", " uic"))
     t, data = read_wrdata(os.path.join(path, "pfd.txt"), ["up", "dn"])
     half = deck.bench.vdd / 2
     widths = []
@@ -447,7 +453,7 @@ def ring_instants(t, data, edges, count, kick):
     return instants
 
 
-def noise_run(deck, point, instants, t_on):
+def noise_run(deck, point, instants):
     """Current noise into op0 at each instant and into vctl, prop idle and with UP and DN both on."""
     levels = control_levels({"band": point["band"], "irange": point["irange"], "dac": point["code"], "kp": point["kp"],
                              "div_sel": 2, "tdc_trim": 0})
@@ -524,7 +530,7 @@ def main():
 
     # measure the current noise at held bias points
     instants = ring_instants(t, data, edges, INSTANTS, schedule[KICKS][2])
-    nodes, idle, on = noise_run(deck, point, instants, t_on)
+    nodes, idle, on = noise_run(deck, point, instants)
 
     # combine into free-running phase noise by source
     f_out = point["f"]
