@@ -1,0 +1,279 @@
+#!/usr/bin/env python3
+"""Duty cycle bench"""
+
+import os
+import sys
+import time
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import duty_measure as dm  # noqa: E402
+from benchlib import Bench, StallError  # noqa: E402
+
+CELLS = ("bias", "prop", "dac", "ico", "restore", "outbuf")
+SEEDS = (101, 102, 103, 104, 105, 106, 107, 108, 109, 110,
+         111, 112, 113, 114, 115, 116, 117, 118, 119, 120)
+TARGET = 5.0e9
+TOLERANCE = 0.002                  # retuned within 10 MHz, about eight DAC steps
+MOST_RUNS = 6                      # retune runs a seed may take
+TMAX = ["4p", "2p"]                # 50 steps a 5 GHz cycle; the second is a retry after a stall
+EDGE = 20e-12
+RUN_STOP = 1.6e-9                  # one retune run from the operating point
+SEARCH_STOP = 2.0e-9               # a search run, down to 2.5 GHz
+SETTLE = 0.8e-9                    # left out before the duty and frequency; the period is within 0.1 % by then
+CYCLES = 3
+SEARCH_BAND = 8
+MIDDLE = 512
+DAC_SLOPE = 0.22 * TARGET / 1023   # first guess of the DAC step, from the plan's 22 % span
+PROBES = ("n.xbias.ncore_p1", "n.xico.nring_op0_p", "n.xdac.nrinv0_p", "n.xrestore.nin_a",
+          "n.xrestore.nx_b", "n.xoutbuf.nn2", "nload_n2")
+
+bench = Bench("duty")
+VDD = bench.vdd
+LEVEL = VDD / 2
+
+
+# Deck pieces
+
+def code_bits(irange, band, code):
+    bits = {f"band{k}": (band >> k) & 1 for k in range(4)}
+    bits.update({f"irange{k}": (irange >> k) & 1 for k in range(3)})
+    bits.update({f"therm{k}": int((code >> 5) > k) for k in range(31)})
+    bits.update({f"bin{k}": (code >> k) & 1 for k in range(5)})
+    return bits
+
+
+def code_sources(schedule):
+    """Band, irange and DAC bits through 1 kohm; schedule is a list of (start, irange, band, code)."""
+    levels = [code_bits(*entry[1:]) for entry in schedule]
+    lines = []
+    for name in levels[0]:
+        if len(schedule) == 1:
+            lines.append(f"v{name} {name}_s 0 {levels[0][name] * VDD:g}")
+        else:
+            points = [f"0 {levels[0][name] * VDD:g}"]
+            for entry, before, after in zip(schedule[1:], levels, levels[1:]):
+                start = entry[0] - EDGE
+                points.append(f"{start * 1e12:.1f}p {before[name] * VDD:g} "
+                              f"{entry[0] * 1e12:.1f}p {after[name] * VDD:g}")
+            lines.append(f"v{name} {name}_s 0 pwl({' '.join(points)})")
+        lines.append(f"R{name} {name}_s {name} {{1k*rscale}}")
+        lines.append(f"Cw_{name} {name} 0 {{1f*wire}}")
+    return "\n".join(lines)
+
+
+def deck(title, schedule, stop, seed=None):
+    therm = " ".join(f"therm{k}" for k in range(31))
+    lines = [f"* {title}"]
+
+    # seed ahead of the header
+    # ngspice 45 keeps the first .option seed of a deck, so the seed must come before the header's own.
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines.append(bench.includes(CELLS).rstrip())
+    if seed is not None:
+        lines.append(".param mismatch=1")
+    lines += [
+        ".options method=trap",
+
+        "* supply and enables",
+        "vsup avdd 0 {vdd}",
+        "ven en_s 0 {vdd}",
+        "Ren en_s en {1k*rscale}",
+        "vclk_en clk_en_s 0 {vdd}",
+        "Rclk_en clk_en_s clk_en {1k*rscale}",
+
+        "* place the blocks",
+        "xbias en pbias nbias pico ptdc avdd 0 bias",
+        "xico vctl band0 band1 band2 band3 irange0 irange1 irange2 pico en",
+        "+ op0 op1 op2 op3 on0 on1 on2 on3 avdd 0 ico",
+        f"xdac {therm}",
+        "+ bin0 bin1 bin2 bin3 bin4 irange0 irange1 irange2 pico vctl avdd 0 dac",
+        "xprop up upb dn dnb kp0 kp1 kp2 kp3 kp4 pbias nbias vctl avdd 0 prop",
+        "xrestore op0 on0 clk avdd 0 restore",
+        "xoutbuf clk clk_en clk_out avdd 0 outbuf",
+
+        "* idle the proportional path at kp 16",
+        "vup up 0 0",
+        "vupb upb 0 {vdd}",
+        "vdn dn 0 0",
+        "vdnb dnb 0 {vdd}",
+        "vkp0 kp0 0 0",
+        "vkp1 kp1 0 0",
+        "vkp2 kp2 0 0",
+        "vkp3 kp3 0 0",
+        "vkp4 kp4 0 {vdd}",
+
+        "* load clk with the divider input replica",
+        "Nload_p1 div1 clk avdd avdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}",
+        "Nload_n1 div1 clk 0 0 nmos_lvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}",
+        "Nload_p2 div2 div1 avdd avdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}",
+        "Nload_n2 div2 div1 0 0 nmos_lvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}",
+        "Cw_div1 div1 0 {0.5f*wire}",
+        "Cw_div2 div2 0 {0.5f*wire}",
+
+        "* load clk_out with the fabric",
+        "Cload clk_out 0 20f",
+
+        "* load ptdc with a TDC unit stack",
+        "Ntdc_a tdc_mid ptdc avdd avdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}",
+        "Ntdc_b tdc_out ptdc tdc_mid avdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}",
+        "Cw_tdc_mid tdc_mid 0 {0.15f*wire}",
+        "vtdc tdc_out 0 {vdd/2}",
+
+        "* add wire between blocks"]
+    for net in ("pico", "pbias", "nbias", "ptdc", "vctl", "op0", "op1", "op2", "op3", "on0", "on1", "on2", "on3",
+                "clk", "clk_out", "en", "clk_en", "up", "upb", "dn", "dnb", "kp0", "kp1", "kp2", "kp3", "kp4"):
+        lines.append(f"Cw_{net} {net} 0 {{1f*wire}}")
+
+    lines.append("* drive code bits")
+    lines.append(code_sources(schedule))
+
+    # kick the ring differentially
+    # The operating point is the balanced state of the ring, which needs a push to start.
+    lines += ["ikickp 0 op0 pwl(0 0 10p 50u 30p 50u 40p 0)",
+              "ikickn on0 0 pwl(0 0 10p 50u 30p 50u 40p 0)",
+              ".control",
+              "set num_threads=1",
+              f"tran 1p {stop * 1e12:.0f}p 0 TMAX",
+              "wrdata duty.txt v(clk) v(clk_out)", "rusage time"]
+    lines += [f"print @{probe}[delvtrand]" for probe in PROBES]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(name, text):
+    """Run one deck, again with the smaller step after a stall."""
+    for tmax in TMAX:
+        try:
+            return bench.run(name, text.replace("TMAX", tmax))
+        except StallError:
+            continue
+    raise SystemExit(f"duty: time step stall in {name} at every step size")
+
+
+def measure(name, irange, band, code, seed=None, stop=RUN_STOP):
+    """One run at fixed codes: frequency and duty of clk and clk_out, and the drawn offsets."""
+    title = f"Duty bench, irange {irange}, band {band}, DAC {code}, " + (f"seed {seed}" if seed else "no mismatch")
+    folder, text = run(name, deck(title, [(0.0, irange, band, code)], stop, seed))
+    t, data = dm.read_wrdata(os.path.join(folder, "duty.txt"), ["clk", "clk_out"])
+    result = {"draws": dm.read_draws(text, PROBES), "code": code, "band": band}
+    for node in ("clk", "clk_out"):
+        result[f"{node}_f"] = dm.frequency(t, data[node], LEVEL, SETTLE, CYCLES - 1)
+        result[f"{node}_duty"] = dm.duty(t, data[node], LEVEL, SETTLE, CYCLES - 1)
+    bench.log(f"{name}: irange {irange}, band {band}, DAC {code}: {result['clk_out_f'] / 1e9:.4f} GHz, "
+              f"clk_out {result['clk_out_duty']:.2f} %, clk {result['clk_duty']:.2f} %")
+    return result
+
+
+def tune(tag, irange, band, code, slope, step_codes, seed=None, points=()):
+    """DAC code by secant on the measured frequency, hopping the band as the logic does near an end."""
+    points = list(points)
+    runs = []
+    hops = 0
+    for index in range(MOST_RUNS):
+        result = measure(f"{tag}_{index}", irange, band, code, seed)
+        runs.append(result)
+        points.append((code, result["clk_out_f"]))
+        if abs(result["clk_out_f"] / TARGET - 1) <= TOLERANCE:
+            return result, runs, points, hops
+        wanted = dm.next_code(points, TARGET, slope)
+        hop = dm.band_hop(wanted, band, step_codes)
+        if hop is None:
+            raise SystemExit(f"duty: {tag} needs DAC {wanted:.0f} in band {band}, and no band is left")
+        if hop[0] != band:
+            bench.log(f"{tag}: DAC {wanted:.0f} is near an end, band {band} hops to {hop[0]}")
+            band, wanted = hop
+            points = []
+            hops += 1
+        code = int(round(min(max(wanted, 0), 1023)))
+    raise SystemExit(f"duty: {tag} is not within {100 * TOLERANCE:.1f} % of 5.0 GHz after {MOST_RUNS} runs")
+
+
+def nominal():
+    """irange, then band, then DAC code at 5.0 GHz without mismatch, as the start-up search finds them."""
+    def at_irange(k):
+        return measure(f"search_irange{k}", k, SEARCH_BAND, MIDDLE, stop=SEARCH_STOP)["clk_out_f"]
+
+    irange, _ = dm.nearest(at_irange, 8, TARGET)
+
+    def at_band(k):
+        return measure(f"search_band{k}", irange, k, MIDDLE, stop=SEARCH_STOP)["clk_out_f"]
+
+    band, bands = dm.nearest(at_band, 16, TARGET)
+    bench.log(f"nominal: irange {irange}, band {band}")
+
+    # tune the code from the band search's own point, then take the slope of the widest pair
+    points = [(MIDDLE, bands[band])]
+    first = int(round(min(max(dm.next_code(points, TARGET, DAC_SLOPE), 0), 1023)))
+    result, runs, points, hops = tune("nominal", irange, band, first, DAC_SLOPE, 1023, points=points)
+    if hops:
+        raise SystemExit("duty: the nominal point needed a band hop, so the band search is wrong")
+    (code_a, f_a), (code_b, f_b) = min(points), max(points)
+    if code_b - code_a < 64:
+        extra = measure("nominal_slope", irange, band, result["code"] + 128)
+        code_b, f_b = extra["code"], extra["clk_out_f"]
+        code_a, f_a = result["code"], result["clk_out_f"]
+    slope = (f_b - f_a) / (code_b - code_a)
+    if slope <= 0:
+        raise SystemExit("duty: the nominal DAC slope does not rise")
+
+    # size a band hop in codes from the neighbouring band
+    neighbour = band + 1 if band + 1 in bands else band - 1
+    if neighbour not in bands:
+        bands[neighbour] = at_band(neighbour)
+    step_codes = abs(bands[neighbour] - bands[band]) / slope
+    if any(result["draws"]):
+        raise SystemExit("duty: the nominal run drew threshold offsets, so mismatch is not off")
+    bench.log(f"nominal: DAC {result['code']}, {slope / 1e6:.3f} MHz a code, band step {step_codes:.0f} codes")
+    return irange, band, result, slope, step_codes
+
+
+def main():
+    started = time.time()
+    irange, band, base, slope, step_codes = nominal()
+    print(f"duty_nominal_pct = {base['clk_out_duty']:.3f}")
+    print(f"clk_duty_nominal_pct = {base['clk_duty']:.3f}")
+    print(f"irange_5g = {irange}")
+    print(f"band_5g = {band}")
+    print(f"dac_code_5g = {base['code']}")
+
+    # retune every seed from the nominal point
+    duties = {}
+    restored = {}
+    draws = {}
+    counts = []
+    hops = 0
+    for seed in SEEDS:
+        result, runs, _, hopped = tune(f"seed{seed}", irange, band, base["code"], slope, step_codes, seed=seed)
+        duties[seed] = result["clk_out_duty"]
+        restored[seed] = result["clk_duty"]
+        draws[seed] = [entry["draws"] for entry in runs]
+        counts.append(len(runs))
+        hops += hopped
+        bench.log(f"seed {seed}: band {result['band']}, DAC {result['code']}, {result['clk_out_f'] / 1e9:.4f} GHz, "
+                  f"clk_out duty {result['clk_out_duty']:.2f} %, clk duty {result['clk_duty']:.2f} %, "
+                  f"{len(runs)} runs")
+        print(f"duty_seed{seed}_pct = {result['clk_out_duty']:.3f}")
+
+    # check the draws: equal within a seed, different between seeds
+    dm.check_draws(draws)
+    bench.log(f"draws: every run of a seed drew the same offsets on {len(PROBES)} probe devices, "
+              f"and the {len(SEEDS)} seeds all differ")
+
+    (low_seed, low), (high_seed, high) = dm.extremes(duties)
+    (_, clk_low), (_, clk_high) = dm.extremes(restored)
+    print(f"duty_min_pct = {low:.3f}")
+    print(f"duty_max_pct = {high:.3f}")
+    print(f"duty_min_seed = {low_seed}")
+    print(f"duty_max_seed = {high_seed}")
+    print(f"clk_duty_min_pct = {clk_low:.3f}")
+    print(f"clk_duty_max_pct = {clk_high:.3f}")
+    print(f"retune_runs_max = {max(counts)}")
+    print(f"band_hops = {hops}")
+    print(f"cpu_minutes = {bench.cpu / 60:.2f}")
+    bench.log(f"{len(SEEDS)} seeds in {(time.time() - started) / 60:.1f} minutes, {bench.cpu / 60:.2f} CPU minutes")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,141 @@
+"""Duty cycle and frequency of a clock"""
+
+import re
+
+import numpy as np
+
+from waveform import MeasureError, crossings, read_wrdata
+
+__all__ = ["MeasureError", "read_wrdata", "edges", "frequency", "duty", "extremes", "nearest", "next_code",
+           "band_hop", "read_draws", "check_draws"]
+
+
+def edges(time, value, level, start=0.0):
+    """Rising and falling crossings of level after start."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.shape != value.shape:
+        raise MeasureError("waveform needs equal time and value arrays of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds values that are not finite")
+    rising = crossings(time, value, level, rising=True)
+    falling = crossings(time, value, level, rising=False)
+    return rising[rising >= start], falling[falling >= start]
+
+
+def frequency(time, value, level, start=0.0, cycles=3):
+    """Mean frequency over the whole rising-edge periods after start."""
+    rising, _ = edges(time, value, level, start)
+    if rising.size < cycles + 1:
+        raise MeasureError(f"{rising.size} rising edges after {start * 1e9:.3f} ns, {cycles + 1} needed")
+    return float((rising.size - 1) / (rising[-1] - rising[0]))
+
+
+def duty(time, value, level, start=0.0, cycles=3):
+    """High time over period, in percent, averaged over whole cycles from a rising edge after start."""
+    rising, falling = edges(time, value, level, start)
+    shares = []
+    for first, second in zip(rising, rising[1:]):
+        inside = falling[(falling > first) & (falling < second)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} falling edges in the cycle from {first * 1e9:.4f} ns")
+        shares.append((inside[0] - first) / (second - first))
+    if len(shares) < cycles:
+        raise MeasureError(f"{len(shares)} whole cycles after {start * 1e9:.3f} ns, {cycles} needed")
+    return 100.0 * float(np.mean(shares))
+
+
+def extremes(figures):
+    """Least and greatest of a mapping of seed to figure, with their seeds."""
+    if not figures:
+        raise MeasureError("no figures to pick from")
+    values = {seed: float(value) for seed, value in figures.items()}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise MeasureError("a figure is not finite")
+    low = min(values, key=values.get)
+    high = max(values, key=values.get)
+    return (low, values[low]), (high, values[high])
+
+
+def nearest(measure, count, target):
+    """Setting of 0 to count - 1 whose rising frequency lies nearest target, by successive approximation.
+
+    measure(k) returns the frequency of setting k; every frequency measured is returned too.
+    """
+    measured = {}
+    below, above = -1, count
+    while above - below > 1:
+        middle = (below + above) // 2
+        measured[middle] = measure(middle)
+        if measured[middle] <= target:
+            below = middle
+        else:
+            above = middle
+    candidates = [k for k in (below, above) if 0 <= k < count]
+    for k in candidates:
+        if k not in measured:
+            measured[k] = measure(k)
+    return min(candidates, key=lambda k: abs(measured[k] - target)), measured
+
+
+def next_code(points, target, slope):
+    """Next DAC code toward target from the (code, frequency) points measured so far.
+
+    The secant of the last two points is used while it rises; otherwise the
+    slope measured at the nominal point stands in.
+    """
+    if not points or slope <= 0:
+        raise MeasureError("no point or no rising slope to step from")
+    code, f = points[-1]
+    if len(points) > 1:
+        before_code, before_f = points[-2]
+        if code != before_code and (f - before_f) / (code - before_code) > 0:
+            slope = (f - before_f) / (code - before_code)
+    return code + (target - f) / slope
+
+
+def band_hop(code, band, step_codes, low=51, high=972, bands=16):
+    """Band and code after a hop, as the logic hops when the code comes within 5 % of an end.
+
+    Returns None when no band is left in that direction.
+    """
+    if low <= code <= high:
+        return band, code
+    if code > high:
+        return (band + 1, code - step_codes) if band + 1 < bands else None
+    return (band - 1, code + step_codes) if band > 0 else None
+
+
+DRAW = re.compile(r"^\s*@([\w.]+)\[delvtrand\]\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def read_draws(text, devices):
+    """Threshold offsets that a run printed for the probe devices."""
+    found = {name.lower(): float(value) for name, value in DRAW.findall(text)}
+    missing = [name for name in devices if name.lower() not in found]
+    if missing:
+        raise MeasureError(f"no delvtrand printed for {', '.join(missing)}")
+    return tuple(found[name.lower()] for name in devices)
+
+
+def check_draws(runs):
+    """Every run of a seed drew the same offsets, and no two seeds drew the same.
+
+    runs maps each seed to the list of draws of its runs.
+    """
+    first = {}
+    for seed, draws in runs.items():
+        if not draws:
+            raise MeasureError(f"seed {seed} has no runs")
+        for index, drawn in enumerate(draws[1:], start=1):
+            if drawn != draws[0]:
+                raise MeasureError(f"seed {seed} drew other offsets in run {index}: {drawn} against {draws[0]}")
+        if not any(draws[0]):
+            raise MeasureError(f"seed {seed} drew no offsets, so mismatch is off")
+        first[seed] = draws[0]
+    seen = {}
+    for seed, drawn in first.items():
+        if drawn in seen:
+            raise MeasureError(f"seeds {seen[drawn]} and {seed} drew the same offsets")
+        seen[drawn] = seed
+    return True
