@@ -74,7 +74,9 @@ def deck(title, schedule, stop, seed=None):
     if seed is not None:
         lines.append(".param mismatch=1")
     lines += [
-        ".options method=trap",
+        # shunt every node to ground
+        # Some seeds leave the operating point with no solution; 10 Gohm lets it converge at no visible load.
+        ".options method=trap rshunt=1e10",
 
         "* supply and enables",
         "vsup avdd 0 {vdd}",
@@ -178,14 +180,20 @@ def tune(tag, irange, band, code, slope, step_codes, seed=None, points=()):
         if abs(result["clk_out_f"] / TARGET - 1) <= TOLERANCE:
             return result, runs, points, hops
         wanted = dm.next_code(points, TARGET, slope)
-        hop = dm.band_hop(wanted, band, step_codes)
-        if hop is None:
-            raise SystemExit(f"duty: {tag} needs DAC {wanted:.0f} in band {band}, and no band is left")
-        if hop[0] != band:
-            bench.log(f"{tag}: DAC {wanted:.0f} is near an end, band {band} hops to {hop[0]}")
+
+        # hop as often as the predicted code needs, before the next run
+        before = band
+        while True:
+            hop = dm.band_hop(wanted, band, step_codes)
+            if hop is None:
+                raise SystemExit(f"duty: {tag} needs DAC {wanted:.0f} in band {band}, and no band is left")
+            if hop[0] == band:
+                break
             band, wanted = hop
-            points = []
             hops += 1
+        if band != before:
+            bench.log(f"{tag}: the code left the DAC's inner 90 %, band {before} hops to {band}")
+            points = []
         code = int(round(min(max(wanted, 0), 1023)))
     raise SystemExit(f"duty: {tag} is not within {100 * TOLERANCE:.1f} % of 5.0 GHz after {MOST_RUNS} runs")
 
@@ -241,11 +249,13 @@ def main():
     # retune every seed from the nominal point
     duties = {}
     restored = {}
+    untuned = {}
     draws = {}
     counts = []
     hops = 0
     for seed in SEEDS:
         result, runs, _, hopped = tune(f"seed{seed}", irange, band, base["code"], slope, step_codes, seed=seed)
+        untuned[seed] = runs[0]["clk_out_f"] / 1e9
         duties[seed] = result["clk_out_duty"]
         restored[seed] = result["clk_duty"]
         draws[seed] = [entry["draws"] for entry in runs]
@@ -269,6 +279,9 @@ def main():
     print(f"duty_max_seed = {high_seed}")
     print(f"clk_duty_min_pct = {clk_low:.3f}")
     print(f"clk_duty_max_pct = {clk_high:.3f}")
+    (_, f_low), (_, f_high) = dm.extremes(untuned)
+    print(f"untuned_f_min_ghz = {f_low:.4f}")
+    print(f"untuned_f_max_ghz = {f_high:.4f}")
     print(f"retune_runs_max = {max(counts)}")
     print(f"band_hops = {hops}")
     print(f"cpu_minutes = {bench.cpu / 60:.2f}")
