@@ -146,6 +146,29 @@ At tt the ICO supply pin draws 0.28 mA and the other four blocks with their load
 
 The ring's incremental resistance at 5 GHz is about 300 ohm at tt (vctl moves 5 mV for 16.9 uA of DAC current). With the 300 fF decoupling capacitor and an estimated 50 fF of device load on vctl, the control node pole lies near 1.5 GHz, well above 100 MHz.
 
+### Duty cycle over mismatch
+
+The duty bench (`signoff sim signoff/lanclk.toml duty --corner CORNER`) measures the duty cycle of clk_out at 5.0 GHz into 20 fF over 20 mismatch seeds. Its deck holds bias, ICO, DAC, the proportional path idle at kp 16, the restorer with the divider input replica on clk, and the output buffer with clk_en high. Every device carries its threshold offset, and the seeded decks set mismatch to 1.
+
+The bench first finds the 5.0 GHz point without mismatch, as the start-up search would. irange is chosen at band 8 and DAC 512, then the band at DAC 512, each by successive approximation to the setting nearest 5.0 GHz, and then the DAC code by secant on the measured frequency. Each seed starts from those codes and is retuned by secant until clk_out lies within 0.2 % of 5.0 GHz, in at most six runs. When the predicted code leaves the inner 90 % of the DAC (51 to 972), the band hops by one and the code moves by the band step in codes, measured at the nominal point, as the logic hops in lock. A run starts from the operating point with a differential kick, lasts 1.6 ns at a 4 ps maximum step (50 steps a cycle), and is measured from 0.8 ns on. Duty is the high time over the period at half the supply, averaged over the whole cycles in that window.
+
+The seeds are 101 to 120.
+
+| Figure | tt | ss | ff | Unit |
+|---|---|---|---|---|
+| duty_nominal_pct (no mismatch) | 50.91 | 50.39 | FF_NOM | % |
+| clk_duty_nominal_pct (restorer output, no mismatch) | 52.06 | 52.60 | FF_CLKNOM | % |
+| duty_min_pct | 50.16 | 49.47 | FF_MIN | % |
+| duty_max_pct | 52.48 | 52.10 | FF_MAX | % |
+| clk_duty_min_pct, clk_duty_max_pct | 51.24, 53.49 | 51.78, 53.83 | FF_CLK | % |
+| irange, band, DAC code at 5.0 GHz | 4, 8, 622 | 7, 10, 708 | FF_CODES | |
+| untuned_f_min_ghz, untuned_f_max_ghz (nominal codes) | 3.78, 5.59 | 4.65, 5.24 | FF_F | GHz |
+| band_hops over the 20 seeds | 9 | 2 | FF_HOPS | |
+| retune_runs_max | 3 | 3 | FF_RUNS | |
+| CPU time, wall time | 10.2, 10.4 | 9.0, 9.2 | FF_TIME | min |
+
+The figures are schematic, from one `signoff sim` run at each corner on a machine shared with other runs. The output buffer takes about one point off the restorer's duty at every seed, so clk_out stays nearer 50 % than clk. Mismatch moves the ICO far more than it moves the duty. At the nominal codes the seeds ran from 3.78 to 5.59 GHz at tt, and six seeds needed one to three band hops before they reached 5.0 GHz.
+
 ## Simulation notes
 
 The operating point of the ring is its balanced state, so a transient that starts from it needs a small differential kick (the osc bench injects 50 uA for 20 ps into op0 and out of on0).
@@ -153,6 +176,10 @@ The operating point of the ring is its balanced state, so a transient that start
 pico keeps the charge it receives at a uic start for about 1 us. Start every deck that you compare from the same pico value, and measure over the same settled window.
 
 Nodes with fF loads and strong drivers make ngspice stop with "Timestep too small" at a 5 ps maximum step. Give every net of a testbench or top level its wire capacitor, and load dummy outputs.
+
+The duty bench seeds its mismatch draws with `.option seed=N` on the line after the title, ahead of the included header. ngspice 45 keeps the first `.option seed` of a deck and only warns about the others ("Multiple 'option seed=val|random' found!"), and the signoff header carries its own `.option seed=1`, so a seed placed after the header is ignored without error. `set rndseed` in .spiceinit is overridden by the header's seed as well. Every run of the duty bench prints the drawn delvtrand of seven devices spread over the blocks, and the bench stops unless the runs of one seed agree exactly and no two seeds agree.
+
+With the mismatch term on, the operating point of the oscillator side failed at one seed (tt, seed 109, band 9, DAC 810) after gmin and source stepping. `.options rshunt=1e10` lets it converge, as in the model's oscillator decks.
 
 ## Design failures
 
