@@ -15,16 +15,16 @@ SEEDS = (101, 102, 103, 104, 105, 106, 107, 108, 109, 110,
          111, 112, 113, 114, 115, 116, 117, 118, 119, 120)
 TARGET = 5.0e9
 TOLERANCE = 0.002                  # retuned within 10 MHz, about eight DAC steps
-MOST_RUNS = 6                      # retune runs a seed may take
+MOST_RUNS = 8                      # retune runs a seed may take
 TMAX = ["4p", "2p"]                # 50 steps a 5 GHz cycle; the second is a retry after a stall
-EDGE = 20e-12
 RUN_STOP = 1.6e-9                  # one retune run from the operating point
 SEARCH_STOP = 2.0e-9               # a search run, down to 2.5 GHz
 SETTLE = 0.8e-9                    # left out before the duty and frequency; the period is within 0.1 % by then
-CYCLES = 3
+CYCLES = 2                         # whole cycles a duty needs at least
+NEAR = 0.1                         # frequency error below which a run's duty is taken
 SEARCH_BAND = 8
 MIDDLE = 512
-DAC_SLOPE = 0.22 * TARGET / 1023   # first guess of the DAC step, from the plan's 22 % span
+DAC_SLOPE = 0.22 * TARGET / 1023   # first guess of the DAC step, a 22 % span
 PROBES = ("n.xbias.ncore_p1", "n.xico.nring_op0_p", "n.xdac.nrinv0_p", "n.xrestore.nin_a",
           "n.xrestore.nx_b", "n.xoutbuf.nn2", "nload_n2")
 
@@ -43,26 +43,17 @@ def code_bits(irange, band, code):
     return bits
 
 
-def code_sources(schedule):
-    """Band, irange and DAC bits through 1 kohm; schedule is a list of (start, irange, band, code)."""
-    levels = [code_bits(*entry[1:]) for entry in schedule]
+def code_sources(irange, band, code):
+    """Static band, irange and DAC bits through 1 kohm, as the logic drives them."""
     lines = []
-    for name in levels[0]:
-        if len(schedule) == 1:
-            lines.append(f"v{name} {name}_s 0 {levels[0][name] * VDD:g}")
-        else:
-            points = [f"0 {levels[0][name] * VDD:g}"]
-            for entry, before, after in zip(schedule[1:], levels, levels[1:]):
-                start = entry[0] - EDGE
-                points.append(f"{start * 1e12:.1f}p {before[name] * VDD:g} "
-                              f"{entry[0] * 1e12:.1f}p {after[name] * VDD:g}")
-            lines.append(f"v{name} {name}_s 0 pwl({' '.join(points)})")
+    for name, level in code_bits(irange, band, code).items():
+        lines.append(f"v{name} {name}_s 0 {level * VDD:g}")
         lines.append(f"R{name} {name}_s {name} {{1k*rscale}}")
         lines.append(f"Cw_{name} {name} 0 {{1f*wire}}")
     return "\n".join(lines)
 
 
-def deck(title, schedule, stop, seed=None):
+def deck(title, codes, stop, seed=None):
     therm = " ".join(f"therm{k}" for k in range(31))
     lines = [f"* {title}"]
 
@@ -129,7 +120,7 @@ def deck(title, schedule, stop, seed=None):
         lines.append(f"Cw_{net} {net} 0 {{1f*wire}}")
 
     lines.append("* drive code bits")
-    lines.append(code_sources(schedule))
+    lines.append(code_sources(*codes))
 
     # kick the ring differentially
     # The operating point is the balanced state of the ring, which needs a push to start.
@@ -157,14 +148,20 @@ def run(name, text):
 def measure(name, irange, band, code, seed=None, stop=RUN_STOP):
     """One run at fixed codes: frequency and duty of clk and clk_out, and the drawn offsets."""
     title = f"Duty bench, irange {irange}, band {band}, DAC {code}, " + (f"seed {seed}" if seed else "no mismatch")
-    folder, text = run(name, deck(title, [(0.0, irange, band, code)], stop, seed))
+    folder, text = run(name, deck(title, (irange, band, code), stop, seed))
     t, data = dm.read_wrdata(os.path.join(folder, "duty.txt"), ["clk", "clk_out"])
     result = {"draws": dm.read_draws(text, PROBES), "code": code, "band": band}
-    for node in ("clk", "clk_out"):
-        result[f"{node}_f"] = dm.frequency(t, data[node], LEVEL, SETTLE, CYCLES - 1)
-        result[f"{node}_duty"] = dm.duty(t, data[node], LEVEL, SETTLE, CYCLES - 1)
-    bench.log(f"{name}: irange {irange}, band {band}, DAC {code}: {result['clk_out_f'] / 1e9:.4f} GHz, "
-              f"clk_out {result['clk_out_duty']:.2f} %, clk {result['clk_duty']:.2f} %")
+
+    # take the frequency from one whole period at least, the duty only near the target
+    # A seed far below 5.0 GHz fits too few cycles into a retune run for the duty, but its frequency still steers the retune.
+    for node in ("clk_out", "clk"):
+        result[f"{node}_f"] = dm.frequency(t, data[node], LEVEL, SETTLE, 1)
+        result[f"{node}_duty"] = None
+        if abs(result["clk_out_f"] / TARGET - 1) < NEAR:
+            result[f"{node}_duty"] = dm.duty(t, data[node], LEVEL, SETTLE, CYCLES)
+    duty = "" if result["clk_out_duty"] is None else \
+        f", clk_out {result['clk_out_duty']:.2f} %, clk {result['clk_duty']:.2f} %"
+    bench.log(f"{name}: irange {irange}, band {band}, DAC {code}: {result['clk_out_f'] / 1e9:.4f} GHz{duty}")
     return result
 
 
