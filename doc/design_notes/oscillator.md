@@ -156,18 +156,22 @@ The seeds are 101 to 120.
 
 | Figure | tt | ss | ff | Unit |
 |---|---|---|---|---|
-| duty_nominal_pct (no mismatch) | 50.91 | 50.39 | FF_NOM | % |
-| clk_duty_nominal_pct (restorer output, no mismatch) | 52.06 | 52.60 | FF_CLKNOM | % |
-| duty_min_pct | 50.16 | 49.47 | FF_MIN | % |
-| duty_max_pct | 52.48 | 52.10 | FF_MAX | % |
-| clk_duty_min_pct, clk_duty_max_pct | 51.24, 53.49 | 51.78, 53.83 | FF_CLK | % |
-| irange, band, DAC code at 5.0 GHz | 4, 8, 622 | 7, 10, 708 | FF_CODES | |
-| untuned_f_min_ghz, untuned_f_max_ghz (nominal codes) | 3.78, 5.59 | 4.65, 5.24 | FF_F | GHz |
-| band_hops over the 20 seeds | 9 | 2 | FF_HOPS | |
-| retune_runs_max | 3 | 3 | FF_RUNS | |
-| CPU time, wall time | 10.2, 10.4 | 9.0, 9.2 | FF_TIME | min |
+| duty_nominal_pct (no mismatch) | 50.91 | 50.39 | 51.05 | % |
+| clk_duty_nominal_pct (restorer output, no mismatch) | 52.06 | 52.60 | 51.67 | % |
+| duty_min_pct | 50.16 | 49.47 | 49.22 | % |
+| duty_max_pct | 52.48 | 52.10 | 54.41 | % |
+| clk_duty_min_pct, clk_duty_max_pct | 51.24, 53.49 | 51.78, 53.83 | 49.94, 54.87 | % |
+| irange, band, DAC code at 5.0 GHz | 4, 8, 622 | 7, 10, 708 | 2, 7, 633 | |
+| untuned_f_min_ghz, untuned_f_max_ghz (nominal codes) | 3.78, 5.59 | 4.65, 5.24 | 2.85, 6.27 | GHz |
+| band_hops over the 20 seeds | 9 | 2 | 27 | |
+| retune_runs_max | 3 | 3 | 4 | |
+| CPU time, wall time | 10.2, 10.4 | 9.0, 9.2 | 12.4, 13.1 | min |
 
-The figures are schematic, from one `signoff sim` run at each corner on a machine shared with other runs. The output buffer takes about one point off the restorer's duty at every seed, so clk_out stays nearer 50 % than clk. Mismatch moves the ICO far more than it moves the duty. At the nominal codes the seeds ran from 3.78 to 5.59 GHz at tt, and six seeds needed one to three band hops before they reached 5.0 GHz.
+The figures are schematic, from one `signoff sim` run at each corner on a machine shared with other runs. The limits of the specification (45 to 55 %) hold at every corner. The output buffer takes 0.5 to 2.7 points off the restorer's duty, so clk_out stays nearer 50 % than clk.
+
+The margin is smallest at the high end at ff, where seed 115 gives 54.41 % (clk 54.87 %). That seed runs slow at the nominal codes and reaches 5.0 GHz only in band 12, where the ring nodes carry less capacitance and vctl sits lower, so the restorer sees a smaller input swing against its own offsets. Without mismatch the restorer output already sits 1.7 to 2.6 points above 50 %, because the output buffer on clk is a heavier load than the 2 fF that stood in for it when the restorer's output stage was skewed. Re-centring that skew would add about two points of margin at the high end. It was not done, because the row holds and the change would need the osc and duty benches again at every corner.
+
+Mismatch moves the ICO far more than it moves the duty. At the nominal codes the seeds ran from 3.78 to 5.59 GHz at tt, 4.65 to 5.24 GHz at ss and 2.85 to 6.27 GHz at ff, At ff seed 113 reached 5.0 GHz only in band 14, seven bands above the nominal band 7 and one short of the top band. The start-up search absorbs such a spread, but little band margin is left for it at ff. Which devices cause the spread was not investigated.
 
 ## Simulation notes
 
