@@ -150,7 +150,7 @@ The ring's incremental resistance at 5 GHz is about 300 ohm at tt (vctl moves 5 
 
 The duty bench (`signoff sim signoff/lanclk.toml duty --corner CORNER`) measures the duty cycle of clk_out at 5.0 GHz into 20 fF over 20 mismatch seeds. Its deck holds bias, ICO, DAC, the proportional path idle at kp 16, the restorer with the divider input replica on clk, and the output buffer with clk_en high. Every device carries its threshold offset, and the seeded decks set mismatch to 1.
 
-The bench first finds the 5.0 GHz point without mismatch, as the start-up search would. irange is chosen at band 8 and DAC 512, then the band at DAC 512, each by successive approximation to the setting nearest 5.0 GHz, and then the DAC code by secant on the measured frequency. Each seed starts from those codes and is retuned by secant until clk_out lies within 0.2 % of 5.0 GHz, in at most six runs. When the predicted code leaves the inner 90 % of the DAC (51 to 972), the band hops by one and the code moves by the band step in codes, measured at the nominal point, as the logic hops in lock. A run starts from the operating point with a differential kick, lasts 1.6 ns at a 4 ps maximum step (50 steps a cycle), and is measured from 0.8 ns on. Duty is the high time over the period at half the supply, averaged over the whole cycles in that window.
+The bench first finds the 5.0 GHz point without mismatch, as the start-up search would. irange is chosen at band 8 and DAC 512, then the band at DAC 512, each by successive approximation to the setting nearest 5.0 GHz, and then the DAC code by secant on the measured frequency. Each seed starts from those codes and is retuned by secant until clk_out lies within 0.2 % of 5.0 GHz, in at most eight runs. When the predicted code leaves the inner 90 % of the DAC (51 to 972), the band hops by one and the code moves by the band step in codes, measured at the nominal point, as the logic hops in lock. The hops repeat before the next run until the predicted code lies inside. A run starts from the operating point with a differential kick, lasts 1.6 ns at a 4 ps maximum step (50 steps a cycle), and is measured from 0.8 ns on. Duty is the high time over the period at half the supply, averaged over the whole cycles in that window.
 
 The seeds are 101 to 120.
 
@@ -169,9 +169,9 @@ The seeds are 101 to 120.
 
 The figures are schematic, from one `signoff sim` run at each corner on a machine shared with other runs. The limits of the specification (45 to 55 %) hold at every corner. The output buffer takes 0.5 to 2.7 points off the restorer's duty, so clk_out stays nearer 50 % than clk.
 
-The margin is smallest at the high end at ff, where seed 115 gives 54.41 % (clk 54.87 %). That seed runs slow at the nominal codes and reaches 5.0 GHz only in band 12, where the ring nodes carry less capacitance and vctl sits lower, so the restorer sees a smaller input swing against its own offsets. Without mismatch the restorer output already sits 1.7 to 2.6 points above 50 %, because the output buffer on clk is a heavier load than the 2 fF that stood in for it when the restorer's output stage was skewed. Re-centring that skew would add about two points of margin at the high end. It was not done, because the row holds and the change would need the osc and duty benches again at every corner.
+The margin is smallest at the high end at ff, where seed 115 gives 54.41 % (clk 54.87 %). That seed runs slow at the nominal codes and reaches 5.0 GHz only in band 12, five bands above the nominal band. Without mismatch the restorer output already sits 1.7 to 2.6 points above 50 %, against 49.8 % at tt in the osc netlist, where 2 fF stands in for the output buffer on clk. Re-centring the restorer's output stage for the real buffer load would probably add about two points of margin at the high end. It was not done, because the row holds and the change would need the osc and duty benches again at every corner.
 
-Mismatch moves the ICO far more than it moves the duty. At the nominal codes the seeds ran from 3.78 to 5.59 GHz at tt, 4.65 to 5.24 GHz at ss and 2.85 to 6.27 GHz at ff, At ff seed 113 reached 5.0 GHz only in band 14, seven bands above the nominal band 7 and one short of the top band. The start-up search absorbs such a spread, but little band margin is left for it at ff. Which devices cause the spread was not investigated.
+Mismatch moves the ICO far more than it moves the duty. At the nominal codes the seeds ran from 3.78 to 5.59 GHz at tt, 4.65 to 5.24 GHz at ss and 2.85 to 6.27 GHz at ff. At ff seed 113 reached 5.0 GHz only in band 14, seven bands above the nominal band 7 and one short of the top band. The start-up search absorbs such a spread, but little band margin is left for it at ff. Which devices cause the spread was not investigated.
 
 ## Simulation notes
 
