@@ -165,7 +165,7 @@ The seeds are 101 to 120.
 | untuned_f_min_ghz, untuned_f_max_ghz (nominal codes) | 3.78, 5.59 | 4.65, 5.24 | 2.85, 6.27 | GHz |
 | band_hops over the 20 seeds | 9 | 2 | 27 | |
 | retune_runs_max | 3 | 3 | 4 | |
-| CPU time, wall time | 10.5, 10.8 | 9.0, 9.2 | 12.4, 13.1 | min |
+| CPU time, wall time | 10.5, 10.8 | 9.4, 9.5 | 12.4, 13.1 | min |
 
 The figures are schematic, from one `signoff sim` run at each corner on a machine shared with other runs. The limits of the specification (45 to 55 %) hold at every corner. The output buffer takes 0.5 to 2.7 points off the restorer's duty, so clk_out stays nearer 50 % than clk.
 
