@@ -23,6 +23,8 @@ signoff: all
 plots:
 	$(PYTHON) scripts/plot_lock.py build/signoff/lanclk/spec/loop/tt/loop_cycles.csv doc/lock_transient.png
 	$(PYTHON) model/plot_step.py build/signoff/lanclk/spec/step/tt/step_compare.csv doc/step_response.png
+	$(PYTHON) scripts/plot_noise.py build/signoff/lanclk/spec/noise/ss/phase_noise.csv doc/phase_noise.png \
+	    "Phase noise by source at ss, 5.0 GHz (noise bench, model estimate)"
 
 clean:
 	rm -rf build

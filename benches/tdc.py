@@ -25,7 +25,8 @@ PFD_RESET = 40e-12                 # up, dn and both fall this long after both r
 SLOT = 1.05e-9                     # from one stop edge to the next start edge
 CODE_WINDOW = 1.4e-9               # ring run per code
 SETTLE = 0.3e-9                    # part of that window left out after a code change
-SLOWEST_WINDOW = 2.8e-9            # the slowest code runs last and longer, near 100 ps a step
+SLOW_WINDOW = 2.8e-9               # range 0, near 60 to 90 ps a step
+SLOWEST_WINDOW = 4.0e-9            # range 0 below mid trim, up to 150 ps a step with doubled wire loads
 TRIM_CODES = [0, 8, 16, 24, 31]
 COARSE = [1.6e-9]
 BEYOND = [3.6e-9]
@@ -95,16 +96,15 @@ def code_sources(schedule):
 
 # Ring-only decks
 
-def windows(count, slowest_last):
-    spans = [CODE_WINDOW] * count
-    if slowest_last:
-        spans[-1] = SLOWEST_WINDOW
+def windows(settings):
+    spans = [(SLOWEST_WINDOW if trim < 16 else SLOW_WINDOW) if selected == 0 else CODE_WINDOW
+             for selected, trim in settings]
     starts = np.concatenate([[0.0], np.cumsum(spans)[:-1]])
     return [(float(start), float(start + span)) for start, span in zip(starts, spans)]
 
 
-def ring_deck(settings, slowest_last=False):
-    spans = windows(len(settings), slowest_last)
+def ring_deck(settings):
+    spans = windows(settings)
     stop = spans[-1][1]
     lines = [header("* TDC bench, ring step against range and trim"),
              code_sources([(start, setting) for (start, _), setting in zip(spans, settings)])]
@@ -141,11 +141,11 @@ def ring_deck(settings, slowest_last=False):
     return "\n".join(lines) + "\n"
 
 
-def ring_run(name, settings, slowest_last=False):
-    folder, text = run(name, ring_deck(settings, slowest_last))
+def ring_run(name, settings):
+    folder, text = run(name, ring_deck(settings))
     t, waves = tm.read_wrdata(os.path.join(folder, "ring.dat"), ["ring"])
     steps = {}
-    for setting, (start, stop) in zip(settings, windows(len(settings), slowest_last)):
+    for setting, (start, stop) in zip(settings, windows(settings)):
         steps[setting] = tm.ring_step(t, waves["ring"], start + SETTLE, stop)
     bench.log(f"{name}: " + ", ".join(f"range {r} trim {c}: {s * 1e12:.2f} ps" for (r, c), s in steps.items()))
     return steps, text
@@ -166,7 +166,7 @@ def bias_point(text):
 def calibrate():
     """Range from the slow end, then trim from the slow end, as the start-up calibration runs."""
     tops = [(selected, 31) for selected in range(4)] + [(0, 0)]
-    steps, text = ring_run("ring_range", tops, slowest_last=True)
+    steps, text = ring_run("ring_range", tops)
     selected = tm.slowest_reaching({r: steps[(r, 31)] for r in range(4)}, LONGEST_STEP)
     if selected is None:
         raise SystemExit(f"tdc: no range reaches {LONGEST_STEP * 1e12:.2f} ps at its top trim code")

@@ -189,3 +189,7 @@ The bench first ran its conversion deck with a maximum step of 6 ps, and at tt i
 The R11 cases first let the next case start 0.2 ns after the stop of the follow-up start, on the assumption that the follow-up is always ignored. At fast and hot on low supply the sampler re-armed within 0.7 ns of the 2.5 ns stop, converted the follow-up correctly (20 steps) and was still busy when the next case started, so that case was lost (tdc bench, ff, 0.665 V, 125 C, schematic). The next case now waits for the follow-up's own conversion.
 
 The first glitch sweep read the start phase from p0 - n0 alone, divided by the ring cycle before the start. Those cycles lasted 318 to 338 ps, because the banks load the ring while they are clocked, and the probe then put the idle ring cycle at 281 ps, against 318 to 327 ps between conversions, so the planned period would have moved the starts by about 1.7 steps instead of a quarter step (tdcglitch probe, tt, schematic). That sweep was stopped. The phase is now interpolated between the crossings of all eight stages. The second sweep probed 2 to 5 ns into its deck, where the ring still sped up after the uic start, and the starts then moved 0.35 steps instead of the planned 0.24, with gaps of up to 0.385 steps (tdcglitch, tt, schematic). The probe now starts after 12 ns of idle ring and measures the start's move in seconds against the last rising crossing of stage 0. ptdc is not the node that settles, since its value moved by only 4 uV over those 12 ns, and the cause is not found.
+
+**Ring windows too short with doubled wire loads.** In the first `make wire-loads` run of the tdc bench (commit ee7e3c2, `--at wire=2`, schematic) the ss ring-range deck saw only two zero crossings of the slowest code (range 0, trim 0) in its 2.8 ns window, and the slow-cold deck only two of range 0, trim 31 in 1.4 ns, so the bench stopped. With doubled wires range 0 runs near 120 ps a step at trim 0 (ss). Range 0 now gets 2.8 ns a code and 4 ns below mid trim, which holds three half periods up to about 150 ps a step; the other ranges keep 1.4 ns.
+
+**Sampler with doubled wire loads.** With wire 2 the model bench's sign deck stopped at ss ("0 done edges after the stop", `make wire-loads`, commit 51b63c0, schematic) and read the sign out of order at tt (DN, UP, DN at +24, +18 and +14 ps, and the turn near +25 ps against 8 to 12 ps with wire 1). A copy of the ss sign deck run outside the repository with the sampler's control nodes saved showed the cause at ss: the deck's 40 ps both pulse leaves stopped_s, the output of the minimum stop-set NOR, at 0.36 V for about 10 ps, so the stopped latch never sets, done never fires and started is never cleared. With the two stop-set PMOS at 3 fins the same deck fired done on every conversion, but from 8 ns on the start latch stayed set and the signs read DN first for every interval, so that change alone does not mend the sampler and was not kept. The sign deck drives both with a fixed 40 ps pulse, while the PFD's own reset pulse widens with the wire load, so the loop bench is the better judge of the sampler in place. The sampler's control logic is not yet robust to doubled wire loads at ss, and the doubled-load table records it.
