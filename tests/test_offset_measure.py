@@ -1,0 +1,168 @@
+"""Static phase error measurement tests"""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import offset_measure as om  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+PS = 1e-12
+
+
+def decoded_line(skews, zero, slope=0.4 / PS):
+    """Mean decoded value on a straight line through a known zero."""
+    return slope * (np.asarray(skews) - zero)
+
+
+# Zero of the mean decoded value
+
+def test_zero_is_exact_on_a_line():
+    skews = np.arange(-40, 41, 10) * PS
+    zero = om.zero_skew(skews, decoded_line(skews, 7.3 * PS))
+    print(f"zero {zero / PS:.4f} ps")
+    assert zero == pytest.approx(7.3 * PS, abs=1e-6 * PS)
+
+
+def test_zero_keeps_its_sign():
+    skews = np.arange(-40, 41, 10) * PS
+    zero = om.zero_skew(skews, decoded_line(skews, -12.5 * PS))
+    assert zero == pytest.approx(-12.5 * PS, abs=1e-6 * PS)
+    assert zero < 0
+
+
+def test_zero_does_not_depend_on_the_order():
+    skews = np.array([30, -20, 5, -5, 12, -40]) * PS
+    zero = om.zero_skew(skews, decoded_line(skews, 2.0 * PS))
+    assert zero == pytest.approx(2.0 * PS, abs=1e-6 * PS)
+
+
+def test_zero_of_sign_only_codes_lies_inside_the_bracket():
+    skews = np.array([-8, -4, -2, -1, 1, 2, 4, 8]) * PS
+    values = np.array([-1, -1, -1, -1, 1, 1, 1, 8])
+    zero = om.zero_skew(skews, values)
+    assert zero == pytest.approx(0.0, abs=1e-6 * PS)
+    assert om.bracket(skews, values, zero) == pytest.approx(2 * PS)
+
+
+def test_zero_refuses_a_swapped_sign():
+    skews = np.arange(-40, 41, 10) * PS
+    with pytest.raises(om.MeasureError):
+        om.zero_skew(skews, -decoded_line(skews, 7.3 * PS))
+
+
+def test_zero_refuses_a_range_without_a_crossing():
+    skews = np.arange(10, 41, 10) * PS
+    with pytest.raises(om.MeasureError):
+        om.zero_skew(skews, decoded_line(skews, 0.0))
+
+
+def test_zero_refuses_two_crossings():
+    skews = np.array([-10, -5, 0, 5, 10, 15]) * PS
+    with pytest.raises(om.MeasureError):
+        om.zero_skew(skews, [-8, 1, -1, 1, 8, 16])
+
+
+@pytest.mark.parametrize("skews, values", [
+    ([], []),
+    ([1 * PS, 2 * PS], [1.0]),
+    ([1 * PS, float("nan")], [-1.0, 1.0]),
+    (["a", "b"], [-1.0, 1.0]),
+    ([1 * PS], [0.0]),
+    ([1 * PS, 1 * PS], [-1.0, 1.0]),
+])
+def test_zero_refuses_missing_or_garbled_input(skews, values):
+    with pytest.raises(om.MeasureError):
+        om.zero_skew(skews, values)
+
+
+# Means by point
+
+def test_mean_by_point_groups_repeats():
+    keys, means = om.mean_by_point([2, 1, 2, 1], [8, -1, 0, -3])
+    assert list(keys) == [1, 2]
+    assert list(means) == [-2, 4]
+
+
+def test_mean_by_point_refuses_a_short_list():
+    with pytest.raises(om.MeasureError):
+        om.mean_by_point([1, 2, 3], [1, 2])
+
+
+# Skews at the PFD
+
+def test_skews_take_feedback_minus_reference():
+    ref = np.array([1.0, 2.6, 4.2]) * 1e-9
+    fb = ref + np.array([5, -7, 0]) * PS
+    skews = om.edge_skews(ref, fb, ref + 3 * PS, 0.3e-9)
+    print(f"skews {skews / PS} ps")
+    assert skews / PS == pytest.approx([5, -7, 0], abs=1e-6)
+
+
+def test_skews_refuse_a_missing_edge():
+    ref = np.array([1.0, 2.6, 4.2]) * 1e-9
+    fb = np.array([1.0, 4.2]) * 1e-9
+    with pytest.raises(om.MeasureError):
+        om.edge_skews(ref, fb, ref, 0.3e-9)
+
+
+def test_skews_read_a_written_case():
+    path = os.path.join(CASES, "offset_edges.dat")
+    t, waves = om.read_wrdata(path, ["ref", "fb"])
+    ref = om.crossings(t, waves["ref"], 0.35)
+    fb = om.crossings(t, waves["fb"], 0.35)
+    skews = om.edge_skews(ref, fb, [1.0e-9, 2.6e-9], 0.3e-9)
+    assert skews / PS == pytest.approx([10, -20], abs=0.01)
+
+
+def test_skews_refuse_a_garbled_case():
+    with pytest.raises(om.MeasureError):
+        om.read_wrdata(os.path.join(CASES, "offset_edges_garbled.dat"), ["ref", "fb"])
+
+
+# Worst and spread over seeds
+
+def test_worst_takes_the_largest_magnitude_in_both_orders():
+    values = [3.0, -9.5, 7.0]
+    assert om.worst(values) == (9.5, 1)
+    assert om.worst(values[::-1]) == (9.5, 1)
+
+
+def test_worst_takes_a_positive_largest_in_both_orders():
+    values = [-4.0, 11.0, 6.0]
+    assert om.worst(values)[0] == 11.0
+    assert om.worst(values[::-1])[0] == 11.0
+
+
+def test_spread_of_known_values():
+    mean, sigma = om.spread([1.0, 3.0, 5.0, 7.0])
+    assert mean == pytest.approx(4.0)
+    assert sigma == pytest.approx(np.sqrt(20 / 3))
+
+
+@pytest.mark.parametrize("values", [[], [1.0], [1.0, float("inf")], None])
+def test_worst_and_spread_refuse_bad_input(values):
+    with pytest.raises(om.MeasureError):
+        om.spread(values)
+    if values is not None and len(values) != 1:
+        with pytest.raises(om.MeasureError):
+            om.worst(values)
+
+
+# Seed draws
+
+def test_same_draws_compare_every_device():
+    first = {"n.x.a": 1e-3, "n.x.b": -2e-3}
+    assert om.same_draws(first, dict(first))
+    assert not om.same_draws(first, {"n.x.a": 1e-3, "n.x.b": -2.1e-3})
+
+
+def test_same_draws_refuse_missing_devices():
+    with pytest.raises(om.MeasureError):
+        om.same_draws({"n.x.a": 1e-3}, {"n.x.b": 1e-3})
+    with pytest.raises(om.MeasureError):
+        om.same_draws({}, {})
