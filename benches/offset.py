@@ -22,16 +22,15 @@ SPREAD = "delvtrand={mismatch*agauss(0,0.01/sqrt(%d),1)}"
 
 # Reference and feedback
 T_REF = 3.2e-9
-PERIOD = 1.4e-9                    # one conversion each period, see the TDC design notes
+PERIOD = 1.3e-9                    # one conversion each period, see the TDC design notes
 EDGE = 20e-12
-FIRST = 0.5e-9                     # first reference edge at ref_in
-PFD_ENABLE = 0.15e-9
+FIRST = 0.3e-9                     # first reference edge at ref_in
+PFD_ENABLE = 0.1e-9
 FB_LEAD = 0.0                      # fb source ahead of ref_in for equal edges at the PFD, first guess
 REF_DELAY = 30e-12                 # ref_in source to ref at the PFD, near enough to find the edges
 EDGE_WINDOW = 0.3e-9
 DONE_DELAY = (0.25e-9, 1.0e-9)     # done rises this long after the later input edge
-TAIL = 1.05e-9
-NODE_SHUNT = "1e-16"
+TAIL = 1.0e-9
 
 # Skew state of the feedback source
 RAMP_SLOPE = 1e10                  # 10 mV a picosecond
@@ -46,8 +45,9 @@ VCTL = {"tt": 0.356, "ss": 0.364, "ff": 0.332}
 KP = {"tt": 14, "ss": 20, "ff": 6}
 
 # Successive-approximation steps after each conversion
-WIDE = [16e-12, 8e-12, 4e-12, 2e-12, 1e-12, 0.5e-12]
-SEEDED = [8e-12, 4e-12, 2e-12, 1e-12]
+WIDE = [16e-12, 8e-12, 4e-12, 2e-12, 1e-12]
+SEEDED = [3e-12, 1.5e-12]
+WIDER = [6e-12, 3e-12, 1.5e-12]
 
 # TDC calibration as the start-up sequence runs it
 CAL_TARGET = 160
@@ -56,7 +56,8 @@ LONGEST_STEP = T_REF / (CAL_TARGET * (1 - CAL_TOLERANCE))
 CODE_WINDOW = 1.4e-9
 SETTLE = 0.3e-9
 TRIM_CODES = [0, 8, 16, 24, 31]
-TMAX = ["5p", "3p", "2p"]
+TMAX = ["3p", "2p"]                # conversions; 5 ps moved the zero by 0.5 ps at tt
+RING_TMAX = ["5p", "3p", "2p"]     # ring-only decks, as the tdc bench runs them
 
 # Devices whose draws each seeded run prints
 PROBES = ["n.xpfd.nuf2", "n.xpfd.ndf2", "n.xrefbuf.nn1", "n.xtdcsample.x_sign.nn_in_p",
@@ -70,9 +71,9 @@ KP_PINS = [f"kp{k}" for k in range(5)]
 RAW = [f"raw{k}" for k in range(tm.RAW_BITS)]
 
 
-def run(name, deck):
+def run(name, deck, steps=TMAX):
     """Run one deck, again with a smaller step after a stall."""
-    for tmax in TMAX:
+    for tmax in steps:
         try:
             return bench.run(name, deck.replace("TMAX", tmax))
         except StallError:
@@ -106,9 +107,6 @@ def header(title, seed=None):
         lines.append(".param mismatch=1")
     lines += ["vavdd avdd 0 {vdd}", "vavss avss 0 0", ".options method=trap"]
 
-    # Shunt every node with 0.1 fF, as the loop deck does, because the conversion deck stalled
-    # on a 1e-23 s step at the enable line at 5 ps and the retry at 3 ps doubles its cost
-    lines.append(f".options cshunt={NODE_SHUNT}")
     lines += static_source("en", VDD)
     lines.append("xbias en pbias nbias pico ptdc avdd avss bias")
     lines += ["Cw_pbias pbias avss {1f*wire}", "Cw_nbias nbias avss {1f*wire}",
@@ -199,7 +197,7 @@ def ring_deck(settings):
 
 
 def ring_run(name, settings):
-    folder, text = run(name, ring_deck(settings))
+    folder, text = run(name, ring_deck(settings), RING_TMAX)
     t, waves = tm.read_wrdata(os.path.join(folder, "ring.dat"), ["ring"])
     steps = {}
     for index, setting in enumerate(settings):
@@ -340,9 +338,14 @@ def draws(text):
     return found
 
 
-def convert(name, setting, count, lead, centre, steps, ics, seed=None):
-    """Skews at the PFD inputs and decoded values of one successive-approximation run."""
-    deck, edges = conversion_deck(f"* Offset bench, {name}", setting, count, lead, centre, steps, ics, seed)
+def convert(name, setting, lead, centre, steps, ics, seed=None):
+    """Skews at the PFD inputs and decoded values of one successive-approximation run.
+
+    The first conversion only settles the sampler after the uic start. It sits at the
+    centre, does not move the skew, and is left out of the zero.
+    """
+    deck, edges = conversion_deck(f"* Offset bench, {name}", setting, len(steps) + 2, lead, centre,
+                                  [0.0] + list(steps), ics, seed)
     folder, text = run(name, deck)
     t, waves = tm.read_wrdata(os.path.join(folder, "conv.dat"), ["ref", "fb", "state"] + RAW)
     half = VDD / 2
@@ -359,6 +362,8 @@ def convert(name, setting, count, lead, centre, steps, ics, seed=None):
     owned, rest = tm.assign(stops, decode(words) if words else [], *DONE_DELAY)
     kept, values, missing = [], [], 0
     for index, found in enumerate(owned):
+        if index == 0:
+            continue
         if len(found) != 1:
             missing += 1
             bench.log(f"{name}: skew {skews[index] * 1e12:.2f} ps gave {len(found)} conversions")
@@ -369,7 +374,11 @@ def convert(name, setting, count, lead, centre, steps, ics, seed=None):
                   f"d {found[0]['d']:3d}, sign {found[0]['sign']}, decoded {found[0]['e8']:4d} eighths")
     result = dict(skews=skews[kept], values=np.array(values, dtype=float), missing=missing, extra=len(rest),
                   draws=draws(text) if seed is not None else {}, shift=float(np.mean(skews - placed)))
-    result["zero"] = om.zero_skew(result["skews"], result["values"])
+    try:
+        result["zero"] = om.zero_skew(result["skews"], result["values"])
+    except om.UnbracketedError as error:
+        error.last = placed[-1]
+        raise
     result["width"] = om.bracket(result["skews"], result["values"], result["zero"])
     return result
 
@@ -401,7 +410,11 @@ def main():
     bench.log(f"range {setting[0]}, trim {setting[1]}, ring step {step * 1e12:.2f} ps")
 
     # Find the nominal zero over a wide span
-    nominal = convert("nominal", setting, len(WIDE) + 1, FB_LEAD, 0.0, WIDE, ics)
+    try:
+        nominal = convert("nominal", setting, FB_LEAD, 0.0, WIDE, ics)
+    except om.UnbracketedError as error:
+        bench.log(f"nominal: {error}; again from {error.last * 1e12:.2f} ps")
+        nominal = convert("nominal_wide", setting, FB_LEAD, error.last, WIDE, ics)
     lead = FB_LEAD + nominal["shift"]
     bench.log(f"nominal zero {nominal['zero'] * 1e12:.3f} ps within {nominal['width'] * 1e12:.3f} ps, "
               f"fb path {nominal['shift'] * 1e12:.2f} ps off its first guess")
@@ -409,7 +422,11 @@ def main():
     # Close in on each seed's zero from the nominal one
     results = []
     for seed in SEEDS:
-        result = convert(f"seed_{seed}", setting, len(SEEDED) + 1, lead, nominal["zero"], SEEDED, ics, seed)
+        try:
+            result = convert(f"seed_{seed}", setting, lead, nominal["zero"], SEEDED, ics, seed)
+        except om.UnbracketedError as error:
+            bench.log(f"seed {seed}: {error}; again over a wider span from {error.last * 1e12:.2f} ps")
+            result = convert(f"seed_{seed}_wide", setting, lead, error.last, WIDER, ics, seed)
         result["seed"] = seed
         results.append(result)
         bench.log(f"seed {seed}: zero {result['zero'] * 1e12:.3f} ps within {result['width'] * 1e12:.3f} ps")

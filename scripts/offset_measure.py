@@ -5,6 +5,10 @@ import numpy as np
 from waveform import MeasureError, crossings, read_wrdata  # noqa: F401
 
 
+class UnbracketedError(MeasureError):
+    """The skews lie on one side of the zero."""
+
+
 def _finite(values, name):
     try:
         array = np.asarray(values, dtype=float)
@@ -73,7 +77,7 @@ def zero_skew(skews, means):
     if falling:
         raise MeasureError(f"the mean decoded value falls through zero near {falling[0]:.4e} s")
     if not rising:
-        raise MeasureError("the mean decoded value does not cross zero inside the skews")
+        raise UnbracketedError("the mean decoded value does not cross zero inside the skews")
     if len(rising) > 1 and np.ptp(rising) > 0:
         raise MeasureError(f"the mean decoded value crosses zero {len(rising)} times")
     return float(rising[0])

@@ -57,7 +57,7 @@ def test_zero_refuses_a_swapped_sign():
 
 def test_zero_refuses_a_range_without_a_crossing():
     skews = np.arange(10, 41, 10) * PS
-    with pytest.raises(om.MeasureError):
+    with pytest.raises(om.UnbracketedError):
         om.zero_skew(skews, decoded_line(skews, 0.0))
 
 
