@@ -46,8 +46,8 @@ KP = {"tt": 14, "ss": 20, "ff": 6}
 
 # Successive-approximation steps after each conversion
 WIDE = [16e-12, 8e-12, 4e-12, 2e-12, 1e-12]
-SEEDED = [3e-12, 1.5e-12]
-WIDER = [6e-12, 3e-12, 1.5e-12]
+SEEDED = [4e-12, 2e-12, 1e-12]
+WIDER = [8e-12, 4e-12, 2e-12, 1e-12]
 
 # TDC calibration as the start-up sequence runs it
 CAL_TARGET = 160
@@ -339,13 +339,9 @@ def draws(text):
 
 
 def convert(name, setting, lead, centre, steps, ics, seed=None):
-    """Skews at the PFD inputs and decoded values of one successive-approximation run.
-
-    The first conversion only settles the sampler after the uic start. It sits at the
-    centre, does not move the skew, and is left out of the zero.
-    """
-    deck, edges = conversion_deck(f"* Offset bench, {name}", setting, len(steps) + 2, lead, centre,
-                                  [0.0] + list(steps), ics, seed)
+    """Skews at the PFD inputs and decoded values of one successive-approximation run."""
+    deck, edges = conversion_deck(f"* Offset bench, {name}", setting, len(steps) + 1, lead, centre, steps,
+                                  ics, seed)
     folder, text = run(name, deck)
     t, waves = tm.read_wrdata(os.path.join(folder, "conv.dat"), ["ref", "fb", "state"] + RAW)
     half = VDD / 2
@@ -362,8 +358,6 @@ def convert(name, setting, lead, centre, steps, ics, seed=None):
     owned, rest = tm.assign(stops, decode(words) if words else [], *DONE_DELAY)
     kept, values, missing = [], [], 0
     for index, found in enumerate(owned):
-        if index == 0:
-            continue
         if len(found) != 1:
             missing += 1
             bench.log(f"{name}: skew {skews[index] * 1e12:.2f} ps gave {len(found)} conversions")
