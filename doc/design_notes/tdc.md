@@ -111,6 +111,55 @@ Every corner calibrates to a step between 20.6 and 21.0 ps on the ring alone and
 The bench also ran at the crossings of the specification's ranges (ss at -40 C and ff at 0.665 V and 125 C, the last two columns above). Both pass the step and range limits of the specification. The slow and cold crossing failed with the first cut (55 ps at its top trim code).
 
 
+## Static phase error testbench
+
+The integral path settles where the mean of its decoded input is zero, so the reference-to-feedback skew at which that happens is the loop's static phase error. The offset bench (benches/offset.py) finds that skew for the PFD, the proportional path, the TDC ring and the sampler together, at mismatch 0 and over 20 fixed mismatch seeds. Measurement code is in scripts/offset_measure.py, with tests in tests/test_offset_measure.py.
+
+### Setup
+
+| Part | How it is driven or loaded |
+|---|---|
+| ref | ref_in from a PWL source with 20 ps edges through 50 ohm (times rscale) and 20 fF of pad (times cscale), then refbuf, as in the top level |
+| fb | a source through 50 ohm into a 1-fin inverter and a copy of the divider's output NAND (2 fins, one input held high), so fb has the divider's own source impedance and edge |
+| PFD | en raised at 0.1 ns, force_up low, every output loaded by prop, the TDC and 1 fF of wire |
+| prop | kp as the loop bench set it (14, 20 and 6 at tt, ss and ff), current into vctl held at the ICO's 5.0 GHz operating voltage from the osc bench (0.356, 0.364 and 0.332 V) |
+| TDC | tdcring and tdcsample at the range and trim that the ring-only calibration of the tdc bench picks at mismatch 0, with cal low |
+| bias | bias block with en through 1 kohm, every block but the TDC started from the operating point of the first ring run |
+
+The calibration is done once per corner at mismatch 0, because a calibration for each seed would cost about as much as the seed's own run. The step moves by a few percent with mismatch, which changes the magnitudes of the codes but not the skew at which their sign changes.
+
+### Measurement
+
+Inside one step the decode keeps only the sign, and outside it the magnitude carries the sign of the arbiter as well. The mean decoded value is therefore negative on one side of the arbiter's flip and positive on the other, whatever the magnitudes, so its zero is the skew at which the arbiter flips. The magnitudes only set where the straight line between the two neighbouring skews crosses zero, which is why the skews must close in on the flip.
+
+Each run therefore places its skews by successive approximation on the live sign bit (raw40). The fb source is a tanh step that fires when a ramp (10 mV/ps) crosses a state voltage, so the state sets the programmed skew. After each conversion a gate pulse moves the state by the next step, down when the sign says UP came first and up otherwise. These sources only position the stimulus edge and sit outside the blocks. Every skew is then measured at the PFD pins (fb minus ref at half supply, positive when fb is late, as in the loop bench), every raw word is decoded by build/logic/tdc_decode_cli, and the zero is interpolated between the two neighbouring skews whose mean decoded values have opposite signs. A mean that falls through zero, or more than one crossing, stops the bench.
+
+| Run | First skew | Steps after each conversion | Conversions |
+|---|---|---|---|
+| nominal, mismatch 0 | 0 | 16, 8, 4, 2, 1 ps | 6 |
+| each seed | nominal zero | 4, 2, 1 ps | 4 |
+| a seed whose skews do not bracket the zero | its last skew | 8, 4, 2, 1 ps | 5 |
+
+A conversion is taken every 1.3 ns rather than every 3.2 ns to keep the bench inside its time budget. The sampler needs at most about 1.1 ns from the stop edge until it has re-armed (done 0.3 to 0.9 ns after stop and the clear after it), and the PFD's arm nodes recharge well within the 0.65 ns low half of ref. The first conversion starts 0.3 ns into the run. Its counter samples can be arbitrary, so its magnitude can be large, but its sign comes from the arbiter like every other sign.
+
+The seeds are 11, 23, 37, 41, 59, 67, 73, 89, 97, 103, 127, 131, 149, 157, 163, 179, 191, 199, 211 and 227. A seeded deck puts `.options seed=N` before the includes, because ngspice keeps the first seed option it reads and signoff's header already sets one, and sets `.param mismatch=1` after them. Every seeded run prints the draws (delvtrand) of six devices. After the seed loop the first seed is run again as a 10 ps deck, and so is the second. The bench prints seed_check = 1 only when the rerun gives the same draws as the full run and the other seed gives other draws.
+
+| Figure | Meaning |
+|---|---|
+| offset_max_ps | largest magnitude of the zero skew over the 20 seeds |
+| offset_max_seed | seed that gave it |
+| offset_mean_ps, offset_sigma_ps | mean and sample standard deviation of the 20 zero skews |
+| offset_nominal_ps | zero skew at mismatch 0 |
+| offset_bracket_max_ps | widest pair of neighbouring skews that held a zero, the resolution of the figures |
+| seed_check | 1 when the draws repeat for a seed and differ between seeds |
+| missing_conversions, extra_conversions | reference periods without exactly one conversion, and conversions that belong to none |
+| tdc_range, tdc_trim, ring_step_ps | calibration used |
+| cpu_minutes | ngspice CPU time of the whole bench |
+
+### Numerical settings
+
+The conversion decks run at a maximum step of 3 ps, with 2 ps as the retry after a stall. At tt the nominal zero came out 0.5 ps later at 5 ps (11.44 against 10.95 ps, same deck and schedule, schematic). A 0.1 fF shunt on every node, as the loop deck uses, moved it by 2.2 ps (13.66 ps at 5 ps), because it loads the PFD's and arbiter's internal nodes, so the bench does not use one. Figures are therefore good to about 1 ps, the bracket width.
+
 ## Device count
 
 | Subcircuit | Devices |
