@@ -186,10 +186,6 @@ def ring_deck(settings):
               f"Nload_ref_n nref nref avss avss nmos_rvt nfin=16 {SPREAD % 16}",
               "Cw_ref_mid ref_mid avss {0.15f*wire}", "Cw_nref nref avss {0.15f*wire}"]
 
-    # Hold the PFD in reset and ref low for the operating point of the other blocks
-    lines += detector("0")
-    lines += ["vref ref_src 0 0", "vfb fb_src 0 0"]
-    lines += proportional_path()
     lines += [f".ic v(p0)={VDD} v(n0)=0", ".control", "set num_threads=1", "op", "print all",
               f"tran 1p {stop * 1e9:.3f}n 0 TMAX", "let ring = v(p0) - v(n0)", "wrdata ring.dat ring",
               ".endc", ".end"]
@@ -207,6 +203,16 @@ def ring_run(name, settings):
     return steps, text
 
 
+def edge_deck():
+    """Bias, reference buffer, PFD held in reset and prop, for their operating point."""
+    lines = header("* Offset bench, operating point of the edge blocks")
+    lines += detector("0")
+    lines += ["vref ref_src 0 0", "vfb fb_src 0 0"]
+    lines += proportional_path()
+    lines += [".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def operating_point(text):
     """Node voltages of every block but the TDC from the printed operating point."""
     values = {}
@@ -217,8 +223,24 @@ def operating_point(text):
         match = re.match(r"\s*([\w.#]+)\s+=\s*([-+0-9.eE]+)\s*$", line)
         if match and "#" not in match.group(1) and (match.group(1).startswith(keep) or match.group(1) in ports):
             values[match.group(1)] = float(match.group(2))
-    if any(node not in values for node in ("pbias", "nbias", "ptdc", "xprop.dump")):
-        raise SystemExit("offset: no operating point of bias and prop in the ring log")
+    if any(node not in values for node in ("pbias", "nbias", "ptdc")):
+        raise SystemExit("offset: no operating point of the bias in the log")
+    return values
+
+
+def edge_point(bias):
+    """Operating point of the edge blocks; without one they start from zero under uic.
+
+    At ff the operating point of a deck that held the ring and these blocks together
+    failed on a time step too small, so they are solved apart from the ring.
+    """
+    try:
+        _, text = bench.run("edge_op", edge_deck())
+        values = operating_point(text)
+    except (StallError, SystemExit) as error:
+        bench.log(f"edge_op: no operating point ({error}), prop, PFD and refbuf start from zero")
+        return dict(bias)
+    values.update(bias)
     return values
 
 
@@ -239,7 +261,7 @@ def calibrate():
         steps.update(fine)
     trims = {code: step for (r, code), step in steps.items() if r == selected}
     trim = tm.slowest_reaching(trims, LONGEST_STEP)
-    return (selected, trim), steps[(selected, trim)], operating_point(text)
+    return (selected, trim), steps[(selected, trim)], edge_point(operating_point(text))
 
 
 # Conversion decks
