@@ -22,7 +22,7 @@ SPREAD = "delvtrand={mismatch*agauss(0,0.01/sqrt(%d),1)}"
 
 # Reference and feedback
 T_REF = 3.2e-9
-PERIOD = 1.3e-9                    # one conversion each period, see the TDC design notes
+PERIOD = 1.3e-9                    # one conversion each period; the sampler re-arms within about 1.1 ns
 EDGE = 20e-12
 FIRST = 0.3e-9                     # first reference edge at ref_in
 PFD_ENABLE = 0.1e-9
