@@ -166,28 +166,29 @@ All figures are schematic, from `signoff sim signoff/lanclk.toml offset --corner
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| offset_max_ps | 13.345 (seed 227) | 17.770 (seed 191) | see below |
-| offset_mean_ps | 11.726 | 15.023 | see below |
-| offset_sigma_ps | 0.994 | 2.808 | see below |
+| offset_max_ps | 13.345 (seed 227) | 17.770 (seed 191) | 9.066 (seed 131), 17 seeds |
+| offset_mean_ps | 11.726 | 15.023 | 8.236, 17 seeds |
+| offset_sigma_ps | 0.994 | 2.808 | 0.900, 17 seeds |
 | offset_nominal_ps | 10.664 | 16.429 | 7.479 |
-| offset_bracket_max_ps | 1.300 | 1.059 | 1.059 (nominal) |
+| offset_bracket_max_ps | 1.300 | 1.059 | 1.097 |
 | seed_check | 1 | 1 | not reached |
-| missing_conversions, extra_conversions | 0, 0 | 0, 0 | 0, 0 (nominal) |
+| missing_conversions, extra_conversions | 0, 0 | 0, 0 | 0, 0 (logged) |
 | tdc_range, tdc_trim, ring_step_ps | 1, 21, 20.964 | 2, 11, 20.917 | 1, 13, 20.71 |
-| ngspice CPU (minutes) | 27.66 | 27.35 | see below |
-| wall time (minutes) | 28.0 | 28.4 | see below |
+| ngspice CPU (minutes) | 27.66 | 27.35 | 27.0 for 17 seeds |
+| wall time (minutes) | 28.0 | 28.4 | 28 for 17 seeds |
 
 The ss column comes from the bench as committed, except that its prop, PFD and refbuf still took their operating point from the first ring deck. The tt column comes from an earlier revision of the bench: a 1.4 ns period, a maximum step of 5 ps (the nominal run stalled there and finished at 3 ps), and five conversions per seed with steps of 8, 4, 2 and 1 ps from the nominal zero. At tt the nominal zero at 5 ps lies 0.5 ps later than at 3 ps (see Numerical settings), which accounts for part of the 1.1 ps by which the seeds' mean exceeds the nominal zero there.
 
-At ff the operating point of the deck that held the ring together with prop, PFD and refbuf failed ("Transient op failed, timestep too small" at node en), and so did an operating point of prop, PFD and refbuf with the bias alone. The bench now starts those three blocks from zero under uic when their operating point fails. With that, ff calibrated to range 1 and trim 13 and gave a nominal zero of 7.479 ps. Its seed loop was started but stopped unfinished for lack of time. The seeds that finished are listed in the table below.
+At ff the operating point of the deck that held the ring together with prop, PFD and refbuf failed ("Transient op failed, timestep too small" at node en), and so did an operating point of prop, PFD and refbuf with the bias alone. The bench now starts those three blocks from zero under uic when their operating point fails. With that, ff calibrated to range 1 and trim 13 and gave a nominal zero of 7.479 ps. Its run was stopped after 17 of the 20 seeds (seeds 199, 211 and 227 and the seed check were not run), so the ff figures above are over those 17 seeds and were computed from the bench log, not printed by the bench.
 
-The zero at ss is spread more widely than at tt, and most of it is systematic. The nominal zero at ss (16.4 ps) alone is above the 15 ps that the plan budgets for the arbiter, the start and stop skew and the PFD input paths together. Every figure is inside the specification's 30 ps. Seed 11 gives the lowest zero at both tt and ss, and its largest draw is -12.7 mV on the DN flip-flop's firing device (n.xpfd.ndf2), which makes DN fire early. The seeds repeat their draws at every corner.
+The zero at ss is spread more widely than at tt, and most of it is systematic. The nominal zero at ss (16.4 ps) alone is above the 15 ps that the plan budgets for the arbiter, the start and stop skew and the PFD input paths together. Every figure is inside the specification's 30 ps. Seed 11 gives the lowest zero at tt, ss and ff, and its largest draw is -12.7 mV on the DN flip-flop's firing device (n.xpfd.ndf2), which makes DN fire early. The seeds repeat their draws at every corner.
 
 | Seed | 11 | 23 | 37 | 41 | 59 | 67 | 73 | 89 | 97 | 103 | 127 | 131 | 149 | 157 | 163 | 179 | 191 | 199 | 211 | 227 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | ss zero (ps) | 8.96 | 17.55 | 12.24 | 16.99 | 17.12 | 15.10 | 15.31 | 16.92 | 17.31 | 15.57 | 13.06 | 17.35 | 12.89 | 12.56 | 9.59 | 12.18 | 17.77 | 17.31 | 16.94 | 17.76 |
+| ff zero (ps) | 6.10 | 8.61 | 8.66 | 8.74 | 8.80 | 8.12 | 8.25 | 8.22 | 8.41 | 8.55 | 7.20 | 9.07 | 8.98 | 8.81 | 6.16 | 8.57 | 8.77 | not run | not run | not run |
 
-Each seed costs about 1.25 CPU minutes at tt and ss and about 1.5 at ff, so the bench takes 27 to 28 CPU minutes at tt and ss. That is inside the 30-minute limit of a block bench but well above its 10-minute aim, and ff will be near or above 30. The cost is the sampler's 700 devices at about 0.25 CPU minutes per simulated ns. Fewer conversions per seed would widen the bracket beyond 1 ps.
+Each seed costs about 1.25 CPU minutes at tt and ss and about 1.5 at ff, so the bench takes 27 to 28 CPU minutes at tt and ss. That is inside the 30-minute limit of a block bench but well above its 10-minute aim, and the whole ff run would take about 31, above that limit. The cost is the sampler's 700 devices at about 0.25 CPU minutes per simulated ns. Fewer conversions per seed would widen the bracket beyond 1 ps.
 
 ## Device count
 
