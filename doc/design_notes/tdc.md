@@ -151,6 +151,85 @@ The bench took 19.8 CPU minutes at tt and 23.3 at ff. The tdc bench takes 1.45 t
 The bench also ran at the crossings of the specification's ranges (ss at -40 C and ff at 0.665 V and 125 C, the last two columns above). Both pass the step and range limits of the specification. The slow and cold crossing failed with the first cut (55 ps at its top trim code).
 
 
+## Static phase error testbench
+
+The integral path settles where the mean of its decoded input is zero, so the reference-to-feedback skew at which that happens is the loop's static phase error. The offset bench (benches/offset.py) finds that skew for the PFD, the proportional path, the TDC ring and the sampler together, at mismatch 0 and over 20 fixed mismatch seeds. Measurement code is in scripts/offset_measure.py, with tests in tests/test_offset_measure.py.
+
+### Setup
+
+| Part | How it is driven or loaded |
+|---|---|
+| ref | ref_in from a PWL source with 20 ps edges through 50 ohm (times rscale) and 20 fF of pad (times cscale), then refbuf, as in the top level |
+| fb | a source through 50 ohm into a 1-fin inverter and a copy of the divider's output NAND (2 fins, one input held high), so fb has the divider's own source impedance and edge |
+| PFD | en raised at 0.1 ns, force_up low, every output loaded by prop, the TDC and 1 fF of wire |
+| prop | kp as the loop bench set it (14, 20 and 6 at tt, ss and ff), current into vctl held at the ICO's 5.0 GHz operating voltage from the osc bench (0.356, 0.364 and 0.332 V) |
+| TDC | tdcring and tdcsample at the range and trim that the ring-only calibration of the tdc bench picks at mismatch 0, with cal low |
+| bias | bias block with en through 1 kohm, every block but the TDC started from the operating point of the first ring run |
+
+The calibration is done once per corner at mismatch 0, because a calibration for each seed would cost about as much as the seed's own run. The step moves by a few percent with mismatch, which changes the magnitudes of the codes but not the skew at which their sign changes.
+
+### Measurement
+
+Inside one step the decode keeps only the sign, and outside it the magnitude carries the sign of the arbiter as well. The mean decoded value is therefore negative on one side of the arbiter's flip and positive on the other, whatever the magnitudes, so its zero is the skew at which the arbiter flips. The magnitudes only set where the straight line between the two neighbouring skews crosses zero, which is why the skews must close in on the flip.
+
+Each run therefore places its skews by successive approximation on the live sign bit (raw40). The fb source is a tanh step that fires when a ramp (10 mV/ps) crosses a state voltage, so the state sets the programmed skew. After each conversion a gate pulse moves the state by the next step, down when the sign says UP came first and up otherwise. These sources only position the stimulus edge and sit outside the blocks. Every skew is then measured at the PFD pins (fb minus ref at half supply, positive when fb is late, as in the loop bench), every raw word is decoded by build/logic/tdc_decode_cli, and the zero is interpolated between the two neighbouring skews whose mean decoded values have opposite signs. A mean that falls through zero, or more than one crossing, stops the bench.
+
+| Run | First skew | Steps after each conversion | Conversions |
+|---|---|---|---|
+| nominal, mismatch 0 | 0 | 16, 8, 4, 2, 1 ps | 6 |
+| each seed | nominal zero | 4, 2, 1 ps | 4 |
+| a seed whose skews do not bracket the zero | its last skew | 8, 4, 2, 1 ps | 5 |
+
+A conversion is taken every 1.3 ns rather than every 3.2 ns to keep the bench inside its time budget. The sampler needs at most about 1.1 ns from the stop edge until it has re-armed (done 0.3 to 0.9 ns after stop and the clear after it), and the PFD's arm nodes recharge well within the 0.65 ns low half of ref. The first conversion starts 0.3 ns into the run. Its counter samples can be arbitrary, so its magnitude can be large, but its sign comes from the arbiter like every other sign.
+
+The seeds are 11, 23, 37, 41, 59, 67, 73, 89, 97, 103, 127, 131, 149, 157, 163, 179, 191, 199, 211 and 227. A seeded deck puts `.options seed=N` before the includes, because ngspice keeps the first seed option it reads and signoff's header already sets one, and sets `.param mismatch=1` after them. Every seeded run prints the draws (delvtrand) of six devices. After the seed loop the first seed is run again as a 10 ps deck, and so is the second. The bench prints seed_check = 1 only when the rerun gives the same draws as the full run and the other seed gives other draws.
+
+| Figure | Meaning |
+|---|---|
+| offset_max_ps | largest magnitude of the zero skew over the 20 seeds |
+| offset_max_seed | seed that gave it |
+| offset_mean_ps, offset_sigma_ps | mean and sample standard deviation of the 20 zero skews |
+| offset_nominal_ps | zero skew at mismatch 0 |
+| offset_bracket_max_ps | widest pair of neighbouring skews that held a zero, the resolution of the figures |
+| seed_check | 1 when the draws repeat for a seed and differ between seeds |
+| missing_conversions, extra_conversions | reference periods without exactly one conversion, and conversions that belong to none |
+| tdc_range, tdc_trim, ring_step_ps | calibration used |
+| cpu_minutes | ngspice CPU time of the whole bench |
+
+### Numerical settings
+
+The conversion decks run at a maximum step of 3 ps, with 2 ps as the retry after a stall. At tt the nominal zero came out 0.5 ps later at 5 ps (11.44 against 10.95 ps, same deck and schedule, schematic). A 0.1 fF shunt on every node, as the loop deck uses, moved it by 2.2 ps (13.66 ps at 5 ps), because it loads the PFD's and arbiter's internal nodes, so the bench does not use one. Figures are therefore good to about 1 ps, the bracket width.
+
+### Results
+
+All figures are schematic, from `signoff sim signoff/lanclk.toml offset --corner C` with the blocks of circuits/ on a machine shared with other simulations.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| offset_max_ps | 13.345 (seed 227) | 17.770 (seed 191) | 9.066 (seed 131), 17 seeds |
+| offset_mean_ps | 11.726 | 15.023 | 8.236, 17 seeds |
+| offset_sigma_ps | 0.994 | 2.808 | 0.900, 17 seeds |
+| offset_nominal_ps | 10.664 | 16.429 | 7.479 |
+| offset_bracket_max_ps | 1.300 | 1.059 | 1.097 |
+| seed_check | 1 | 1 | not reached |
+| missing_conversions, extra_conversions | 0, 0 | 0, 0 | 0, 0 (logged) |
+| tdc_range, tdc_trim, ring_step_ps | 1, 21, 20.964 | 2, 11, 20.917 | 1, 13, 20.71 |
+| ngspice CPU (minutes) | 27.66 | 27.35 | 27.0 for 17 seeds |
+| wall time (minutes) | 28.0 | 28.4 | 28 for 17 seeds |
+
+The ss column comes from the bench as committed, except that its prop, PFD and refbuf still took their operating point from the first ring deck. The tt column comes from an earlier revision of the bench: a 1.4 ns period, a maximum step of 5 ps (the nominal run stalled there and finished at 3 ps), and five conversions per seed with steps of 8, 4, 2 and 1 ps from the nominal zero. At tt the nominal zero at 5 ps lies 0.5 ps later than at 3 ps (see Numerical settings), which accounts for part of the 1.1 ps by which the seeds' mean exceeds the nominal zero there.
+
+At ff the operating point of the deck that held the ring together with prop, PFD and refbuf failed ("Transient op failed, timestep too small" at node en), and so did an operating point of prop, PFD and refbuf with the bias alone. The bench now starts those three blocks from zero under uic when their operating point fails. With that, ff calibrated to range 1 and trim 13 and gave a nominal zero of 7.479 ps. Its run was stopped after 17 of the 20 seeds (seeds 199, 211 and 227 and the seed check were not run), so the ff figures above are over those 17 seeds and were computed from the bench log, not printed by the bench.
+
+The zero at ss is spread more widely than at tt, and most of it is systematic. The nominal zero at ss (16.4 ps) alone is above the 15 ps that the plan budgets for the arbiter, the start and stop skew and the PFD input paths together. Every figure is inside the specification's 30 ps. Seed 11 gives the lowest zero at tt, ss and ff, and its largest draw is -12.7 mV on the DN flip-flop's firing device (n.xpfd.ndf2), which makes DN fire early. The seeds repeat their draws at every corner.
+
+| Seed | 11 | 23 | 37 | 41 | 59 | 67 | 73 | 89 | 97 | 103 | 127 | 131 | 149 | 157 | 163 | 179 | 191 | 199 | 211 | 227 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss zero (ps) | 8.96 | 17.55 | 12.24 | 16.99 | 17.12 | 15.10 | 15.31 | 16.92 | 17.31 | 15.57 | 13.06 | 17.35 | 12.89 | 12.56 | 9.59 | 12.18 | 17.77 | 17.31 | 16.94 | 17.76 |
+| ff zero (ps) | 6.10 | 8.61 | 8.66 | 8.74 | 8.80 | 8.12 | 8.25 | 8.22 | 8.41 | 8.55 | 7.20 | 9.07 | 8.98 | 8.81 | 6.16 | 8.57 | 8.77 | not run | not run | not run |
+
+Each seed costs about 1.25 CPU minutes at tt and ss and about 1.5 at ff, so the bench takes 27 to 28 CPU minutes at tt and ss. That is inside the 30-minute limit of a block bench but well above its 10-minute aim, and the whole ff run would take about 31, above that limit. The cost is the sampler's 700 devices at about 0.25 CPU minutes per simulated ns. Fewer conversions per seed would widen the bracket beyond 1 ps.
+
 ## Device count
 
 | Subcircuit | Devices |
