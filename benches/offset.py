@@ -53,7 +53,6 @@ WIDER = [8e-12, 4e-12, 2e-12, 1e-12]
 CAL_TARGET = 160
 CAL_TOLERANCE = 0.05
 LONGEST_STEP = T_REF / (CAL_TARGET * (1 - CAL_TOLERANCE))
-CODE_WINDOW = 1.4e-9
 SETTLE = 0.3e-9
 TRIM_CODES = [0, 8, 16, 24, 31]
 TMAX = ["3p", "2p"]                # conversions; 5 ps moved the zero by 0.5 ps at tt
@@ -159,13 +158,14 @@ def detector(enable):
 # Ring calibration at mismatch 0
 
 def ring_deck(settings):
-    stop = CODE_WINDOW * len(settings)
+    windows = tm.ring_windows(settings)
+    stop = windows[-1][1]
     lines = header("* Offset bench, ring step against range and trim")
     for index, pin in enumerate(CODE_PINS):
         levels = [(bits(r, 2) + bits(c, 5))[index] for r, c in settings]
         points = [f"0 {levels[0]}"]
         for k in range(1, len(settings)):
-            start = k * CODE_WINDOW
+            start = windows[k][0]
             points.append(f"{start * 1e12:.1f}p {levels[k - 1]} {(start + EDGE) * 1e12:.1f}p {levels[k]}")
         lines += [f"v{pin} {pin}_src 0 pwl({' '.join(points)})", f"R{pin} {pin}_src {pin} {{1k*rscale}}",
                   f"Cw_{pin} {pin} avss {{1f*wire}}"]
@@ -196,9 +196,8 @@ def ring_run(name, settings):
     folder, text = run(name, ring_deck(settings), RING_TMAX)
     t, waves = tm.read_wrdata(os.path.join(folder, "ring.dat"), ["ring"])
     steps = {}
-    for index, setting in enumerate(settings):
-        start = index * CODE_WINDOW
-        steps[setting] = tm.ring_step(t, waves["ring"], start + SETTLE, start + CODE_WINDOW)
+    for setting, (start, stop) in zip(settings, tm.ring_windows(settings)):
+        steps[setting] = tm.ring_step(t, waves["ring"], start + SETTLE, stop)
     bench.log(f"{name}: " + ", ".join(f"range {r} trim {c}: {s * 1e12:.2f} ps" for (r, c), s in steps.items()))
     return steps, text
 

@@ -23,10 +23,7 @@ LONGEST_STEP = T_REF / (CAL_TARGET * (1 - CAL_TOLERANCE))
 EDGE = 20e-12                      # source edges, as a PFD output
 PFD_RESET = 40e-12                 # up, dn and both fall this long after both rises
 SLOT = 1.05e-9                     # from one stop edge to the next start edge
-CODE_WINDOW = 1.4e-9               # ring run per code
 SETTLE = 0.3e-9                    # part of that window left out after a code change
-SLOW_WINDOW = 2.8e-9               # range 0, near 60 to 90 ps a step
-SLOWEST_WINDOW = 4.0e-9            # range 0 below mid trim, up to 150 ps a step with doubled wire loads
 TRIM_CODES = [0, 8, 16, 24, 31]
 COARSE = [1.6e-9]
 BEYOND = [3.6e-9]
@@ -96,15 +93,8 @@ def code_sources(schedule):
 
 # Ring-only decks
 
-def windows(settings):
-    spans = [(SLOWEST_WINDOW if trim < 16 else SLOW_WINDOW) if selected == 0 else CODE_WINDOW
-             for selected, trim in settings]
-    starts = np.concatenate([[0.0], np.cumsum(spans)[:-1]])
-    return [(float(start), float(start + span)) for start, span in zip(starts, spans)]
-
-
 def ring_deck(settings):
-    spans = windows(settings)
+    spans = tm.ring_windows(settings)
     stop = spans[-1][1]
     lines = [header("* TDC bench, ring step against range and trim"),
              code_sources([(start, setting) for (start, _), setting in zip(spans, settings)])]
@@ -145,7 +135,7 @@ def ring_run(name, settings):
     folder, text = run(name, ring_deck(settings))
     t, waves = tm.read_wrdata(os.path.join(folder, "ring.dat"), ["ring"])
     steps = {}
-    for setting, (start, stop) in zip(settings, windows(settings)):
+    for setting, (start, stop) in zip(settings, tm.ring_windows(settings)):
         steps[setting] = tm.ring_step(t, waves["ring"], start + SETTLE, stop)
     bench.log(f"{name}: " + ", ".join(f"range {r} trim {c}: {s * 1e12:.2f} ps" for (r, c), s in steps.items()))
     return steps, text

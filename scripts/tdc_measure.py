@@ -9,6 +9,19 @@ DONE_BIT = 41
 CLAMP_STEPS = 140
 
 
+RING_WINDOW = 1.4e-9               # ring run per code
+RANGE0_WINDOW = 2.8e-9             # range 0, near 60 to 90 ps a step
+SLOWEST_WINDOW = 4.0e-9            # range 0 below mid trim, up to 150 ps a step with doubled wire loads
+
+
+def ring_windows(settings):
+    """(start, stop) of each (range, trim) in a ring deck that steps through them in order."""
+    spans = [(SLOWEST_WINDOW if trim < 16 else RANGE0_WINDOW) if selected == 0 else RING_WINDOW
+             for selected, trim in settings]
+    starts = np.concatenate([[0.0], np.cumsum(spans)[:-1]])
+    return [(float(start), float(start + span)) for start, span in zip(starts, spans)]
+
+
 def ring_step(time, difference, start, stop):
     """Mean step (half period / 8) from the zero crossings of p0 - n0 inside a window."""
     edges = np.sort(np.concatenate([crossings(time, difference, 0.0, rising)

@@ -425,3 +425,11 @@ def test_sweep_period_rejects_bad_input():
         tm.sweep_period(1.55e-9, [], 320e-12, 1 / 70, 1.3e-9)
     with pytest.raises(tm.MeasureError):
         tm.sweep_period(1.55e-9, [100e-12], 0.0, 1 / 70, 1.3e-9)
+
+
+def test_ring_windows_give_range_zero_the_longer_spans():
+    print("range 0 below and above mid trim, then range 2")
+    windows = tm.ring_windows([(0, 0), (0, 31), (2, 0), (2, 31)])
+    assert [round(start * 1e9, 3) for start, _ in windows] == [0.0, 4.0, 6.8, 8.2]
+    assert [round((stop - start) * 1e9, 3) for start, stop in windows] == [4.0, 2.8, 1.4, 1.4]
+    assert [round(start * 1e9, 3) for start, _ in tm.ring_windows([(2, 31), (0, 0)])] == [0.0, 1.4]
