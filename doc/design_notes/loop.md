@@ -138,3 +138,5 @@ The 0.1 fF shunt does not slow the proportional path: tt and ss settled from the
 **pico kicked at the start.** With 0.1 fF the ff lock run fell from 186 ps to 23 ps by cycle 12 and then ran on to -99 ps by cycle 40 while the DAC code hardly moved (538 to 537). Two runs of the same deck at ff with the first reference edge on the first feedback edge and ki = 0, one with the TDC sampler's inputs grounded (copies of the loop bench's ff deck run outside the repository, 2026-12-21, schematic), drifted alike, from -13 to -22 ps in ten cycles with a growing step, so the TDC was not the cause. pico drifted in both at -4 uV/ns: the uic start kicks it from its operating point (0.358974 V) to 0.36198 V within 10 ps, and its 500 kohm and 2 pF filter (1 us) lets it relax only slowly, so the ICO sped up through the whole run. With the start-up bypass held on (a third copy of that deck, schematic), pico landed on 0.3590 V within 1 ns, which confirms the kick, but the bypass's release then steps pico by -0.1 mV in the run. The pre-runs now measure pico 0.5 ns into the run and start it lower by the kick, so it lands on its operating point. The kicks were 2.0, 1.5 and 3.0 mV at tt, ss and ff, and after the first correction pico landed within 22 uV of its operating point (loop bench pre-runs, 2026-12-21, schematic). The ICO is steep in pico: at ff, DAC 540 ran the whole deck at 5.0030 GHz with the kick and at 5.1052 GHz without it, 2 % for 3 mV, which the noise budget will have to carry for pico's own noise.
 
 **TDC ring windows too short with doubled wire loads.** The first runs of `make wire-loads` (commit 14c606a, `signoff sim ... --at wire=2`, schematic) stopped the step bench at tt, ss and ff and the loop bench at ss before any loop run: the ring at range 0, trim 0 runs at about 97 ps a step at tt with doubled wires (59 ps with wire 1), so the model's 2.0 ns ring window and the loop bench's 2.6 ns window saw only two zero crossings. The ring decks of both benches now give range 0 below mid trim a 4 ns window, which holds three half periods up to about 110 ps a step. The other windows are unchanged.
+
+**Doubled wire loads.** The loop bench was run with `--at wire=2` by `make wire-loads` (tt and ff on commit 14c606a, ss on 51b63c0, schematic, 44 edges). At tt it locked with 1.58 ps. At ss it locked with 31.69 ps, over the 30 ps of the static phase error row: the TDC's sign turns later with the heavier wires (the model's sign deck at tt read the turn near +25 ps against 8 to 12 ps with wire 1), and at ss the TDC ran at its top code, range 3 and trim 31, at 21.2 ps. At ff it did not lock: the first feedback edge came 496 ps late, the error grew by 250 to 300 ps a cycle over the first five cycles as if the ICO ran about 8 % slow, one cycle slipped, and the DAC fell by 21 codes during the recovery, after which the error rose again to 127 ps with the DAC 20 codes below the code at which the pre-runs measured 5.0 GHz free running. The step bench at ff shows the same start. The cause of the slow first cycles is not found.
