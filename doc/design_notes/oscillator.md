@@ -211,3 +211,5 @@ With the mismatch term on, the operating point of the oscillator side failed at 
 | a second 32-fin diode under the first sets the binary cascodes' gate (pfc), rvt cascodes | 0.1195 uA | 1.00 | +1.05 LSB |
 
 With the binary cascodes' gate at pcas their sources sat near vctl, far below the reference diode's drain, and slvt cascodes at zero gate voltage leaked about a fifth of an LSB cell's current when off. The kept circuit puts every binary source at the reference's own drain voltage (0.591 against 0.592 V at ss) and uses rvt cascodes, whose off current is small against an LSB. A PMOS pass device brings pfc to the cascode gate, because pfc (0.40 V at ss) is too high for an NMOS pull-down from a 0.665 V gate. The same DC points gave a carry step of 1.53 LSB at tt and 1.46 LSB at ff. The osc bench now prints the current step from code 511 to 512 at the 5.0 GHz band in LSB of the 448 to 576 slope (dac_carry_step_lsb), read with the ring running and each code held for two windows, and the project row dac_carry_monotonic holds it at 0 or more. It read 2.13 LSB at tt (`signoff sim signoff/lanclk.toml osc --corner tt`, 2026-12-21, schematic), against 1.53 from the DC points at the same irange, so the carry still adds about one LSB too much with the ring running; the integral path needs only that the step is positive.
+
+**Duty bench with doubled wire loads.** `make wire-loads` ran the duty bench with `--at wire=2` (commit 29693f2, schematic). At ss every seed held (duty 47.02 to 50.17 %, 48.23 % without mismatch). At tt the irange search run at irange 5 stopped on "Timestep too small" at every step size, so tt gave no figure. At ff seed 113 needed DAC 977 in band 15, the top band, so the bench stopped with no band left; with wire 1 the same seed already needed band 14. The mismatch spread of the ICO at fixed codes (2.85 to 6.27 GHz at ff, wire 1) leaves no band margin at ff once the wires are doubled, and its cause is not investigated yet.
