@@ -273,4 +273,4 @@ The first glitch sweep read the start phase from p0 - n0 alone, divided by the r
 
 **Sampler with doubled wire loads.** With wire 2 the model bench's sign deck stopped at ss ("0 done edges after the stop", `make wire-loads`, commit 51b63c0, schematic) and read the sign out of order at tt (DN, UP, DN at +24, +18 and +14 ps, and the turn near +25 ps against 8 to 12 ps with wire 1). A copy of the ss sign deck run outside the repository with the sampler's control nodes saved showed the cause at ss: the deck's 40 ps both pulse leaves stopped_s, the output of the minimum stop-set NOR, at 0.36 V for about 10 ps, so the stopped latch never sets, done never fires and started is never cleared. With the two stop-set PMOS at 3 fins the same deck fired done on every conversion, but from 8 ns on the start latch stayed set and the signs read DN first for every interval, so that change alone does not mend the sampler and was not kept. The sign deck drives both with a fixed 40 ps pulse, while the PFD's own reset pulse widens with the wire load, so the loop bench is the better judge of the sampler in place. The sampler's control logic is not yet robust to doubled wire loads at ss, and the doubled-load table records it.
 
-**TDC with doubled wire loads.** `make wire-loads` (commits 331cdfe and 467a0f6, `--at wire=2`, schematic) showed two faults that the wire 1 corners do not. At ss no range reaches 21.05 ps at its top code: range 3, trim 31 gives 21.27 ps, so the calibration of the tdc and offset benches stops, and the loop bench ran at 21.2 ps at that code. A larger current in range 3 would restore the margin, but it changes the calibrated codes at every corner and needs the tdc, loop and step benches again, so it is not made yet. At tt the glitch sweep read a spread of 32 codes (d of 9 and 41 against 25 at all other starts): at two start phases the counter samples were off by one ring cycle and the three-sample majority did not catch it, because the heavier wire on the counter's clock moves its transition against the sampling instants that the majority table assumes. Wire 1 gives 0 to 1 code at every corner. The compensation's timing margin against wire load is not yet designed in.
+**TDC with doubled wire loads.** `make wire-loads` (commits 331cdfe and 467a0f6, `--at wire=2`, schematic) showed two faults that the wire 1 corners do not. At ss no range reaches 21.05 ps at its top code: range 3, trim 31 gives 21.27 ps, so the calibration of the tdc and offset benches stops, and the loop bench ran at 21.2 ps at that code. A larger current in range 3 would restore the margin, but it changes the calibrated codes at every corner and needs the tdc, loop and step benches again, so it is not made yet. At tt the glitch sweep read a spread of 32 codes (d of 9 and 41 against 25 at all other starts): at two start phases the decoded difference was off by one counter cycle, which the three-sample majority is there to prevent. Wire 1 gives 0 to 1 code at every corner. The counter samples of those two conversions were not traced, so the cause is not found; the likely one is the heavier wire on the counter's clock moving its transition against the sampling instants that the majority table assumes.
