@@ -2,7 +2,7 @@
 
 WIRE_BUILD    := build/wireloads
 WIRE_DOC      := doc/wire_loads.md
-WIRE_BENCHES  ?= osc tdc div biasstart model loop step
+WIRE_BENCHES  ?= osc tdc tdcglitch div biasstart pfd spur noise duty offset model loop step
 WIRE_CORNERS  ?= tt ss ff
 WIRE_BASE     ?= --base build/signoff/lanclk/spec/values.csv --base-run "the sign-off run in build/signoff/lanclk"
 WIRE_TIME     ?= /usr/bin/time

@@ -16,36 +16,36 @@ The proportional path is analog. The PFD's UP and DN pulses steer a trimmed curr
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit f306c49 on 2026-12-21 (`bash .ci/run` with an empty HOME, `signoff run signoff/lanclk.toml` whole, 8 cores), which ended SIGNOFF OPEN with every failing item on the pending list. The Kind column says whether a row is judged on the schematic (hand-written SPICE on the ASAP7 models, estimated wire loads, no layout), on the model (real-number blocks fitted at that corner around the RTL) or on the RTL alone. The limits are the specification's; tdc_step_slow_cold and the rows below it are the project's own. Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints. "no figure" means the bench is not built or printed nothing at that corner.
+Every figure below comes from the clean-clone CI run of commit 04f1a48 on 2026-12-21 (`bash .ci/run` with an empty HOME, `signoff run signoff/lanclk.toml` whole, 8 cores), which ended SIGNOFF OPEN (40 of 49 spec items passed) with every failing item on the pending list. The Kind column says whether a row is judged on the schematic (hand-written SPICE on the ASAP7 models, estimated wire loads, no layout), on the model (real-number blocks fitted at that corner around the RTL, or the noise budget built from simulated sensitivities) or on the RTL alone. The limits are the specification's; tdc_step_slow_cold and the rows below it are the project's own. Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints. "no figure" means the bench is not built or printed nothing at that corner, and an empty cell means that the row does not bind there. How each row's margin moves with doubled wire loads is tabled in [doc/wire_loads.md](doc/wire_loads.md) and summarised under Doubled wire loads below.
 
 | Row | Limit | tt | ss | ff | Bench | Kind |
 |---|---|---|---|---|---|---|
 | range_low | at most 2.5 GHz | 1.25922 | 0.867024 | 1.76156 | osc | schematic |
-| range_high | at least 5.0 GHz | 11.0023 | 7.76548 | 14.4051 | osc | schematic |
+| range_high | at least 5 GHz | 11.0023 | 7.76548 | 14.4051 | osc | schematic |
 | band_overlap | at least 15 % | 54.8385 | 39.1012 | 64.6431 | osc | schematic |
-| duty_low | at least 45 % | no figure | no figure | no figure | duty | schematic |
-| duty_high | at most 55 % | no figure | no figure | no figure | duty | schematic |
+| duty_low | at least 45 % | 50.16 | 49.472 | 49.221 | duty | schematic |
+| duty_high | at most 55 % | 52.483 | 52.104 | 54.405 | duty | schematic |
 | tdc_step | at least 16 and at most 24 ps | 20.569 | 20.218 | 20.505 | tdc | schematic |
 | tdc_range | at least 3.2 ns | 3.6 | 3.6 | 3.6 | tdc | schematic |
 | divider_speed | at least 5.5 GHz | 18.1818 | 18.1818 | 18.1818 | div | schematic |
-| jitter | at most 5 ps |  | no figure |  | noise | model |
-| jitter_stretch | at most 4 ps (stretch) |  | no figure |  | noise | model |
-| ref_spur | at most -32 dBc | no figure | no figure | no figure | spur | schematic |
-| bandwidth_n8 | at least 4 and at most 8 MHz | 5.817 | 6.416 | 6.062 | model | model |
-| bandwidth_n12 | at least 4 and at most 8 MHz | 5.985 | 6.031 | 5.524 | model | model |
-| bandwidth_n16 | at least 4 and at most 8 MHz | 5.731 | 5.561 | 6.132 | model | model |
-| peaking_n8 | at most 1.5 dB | 0.669 | 0.7143 | 0.7796 | model | model |
-| peaking_n12 | at most 1.5 dB | 0.6012 | 0.7104 | 0.6697 | model | model |
-| peaking_n16 | at most 1.5 dB | 0.7191 | 0.5225 | 0.7577 | model | model |
-| lock_time_n8 | at most 3 us | 2.24 | 2.221 | 1.923 | model | model |
-| lock_time_n12 | at most 3 us | 1.459 | 2.243 | 2.435 | model | model |
-| lock_time_n16 | at most 3 us | 2.167 | 2.339 | 1.994 | model | model |
+| jitter | at most 5 ps |  | 3.1161 |  | noise | model |
+| jitter_stretch | at most 4 ps (stretch) |  | 3.1161 |  | noise | model |
+| ref_spur | at most -32 dBc | -36.02 | -34.65 | -34.2 | spur | schematic |
+| bandwidth_n8 | at least 4 and at most 8 MHz | 5.817 | 6.416 | 6.061 | model | model |
+| bandwidth_n12 | at least 4 and at most 8 MHz | 5.985 | 6.031 | 5.522 | model | model |
+| bandwidth_n16 | at least 4 and at most 8 MHz | 5.73 | 5.561 | 6.13 | model | model |
+| peaking_n8 | at most 1.5 dB | 0.6684 | 0.7142 | 0.7777 | model | model |
+| peaking_n12 | at most 1.5 dB | 0.6007 | 0.7103 | 0.6681 | model | model |
+| peaking_n16 | at most 1.5 dB | 0.7185 | 0.5224 | 0.7559 | model | model |
+| lock_time_n8 | at most 3 us | 2.211 | 2.202 | 1.936 | model | model |
+| lock_time_n12 | at most 3 us | 1.456 | 2.266 | 2.451 | model | model |
+| lock_time_n16 | at most 3 us | 2.151 | 2.349 | 1.981 | model | model |
 | bringup | at most 0 | no figure | no figure | no figure | model | model |
-| model_agreement | at most 20 % | 2.517 | 3.559 | 2.05 | step | model and schematic |
+| model_agreement | at most 20 % | 4.407 | 2.27 | 2.05 | step | model and schematic |
 | lock_typical | at least 1 | 1.0 |  |  | loop | schematic |
 | lock_corners | at least 1 | 1.0 | 1.0 | 1.0 | loop | schematic |
 | static_phase_error | at most 30 ps | 5.6 | 12.46 | 9.8 | loop | schematic |
-| static_phase_error_mismatch | at most 30 ps | no figure | no figure | no figure | offset | schematic |
+| static_phase_error_mismatch | at most 30 ps | 13.835 | 17.77 | 10.351 | offset | schematic |
 | power | at most 30 mW | no figure |  |  | loop | schematic and synthesised logic |
 | power_stretch | at most 20 mW (stretch) | no figure |  |  | loop | schematic and synthesised logic |
 | logic_bench | at most 0 | 0.0 |  |  | logic | RTL |
@@ -62,8 +62,17 @@ Every figure below comes from the clean-clone CI run of commit f306c49 on 2026-1
 | dac_carry_monotonic | at least 0 LSB | 2.12937 | 1.68679 | 2.46042 | osc | schematic |
 | bias_start | at least 1 | 1.0 | 1.0 | 1.0 | biasstart | schematic |
 | bias_settle | at most 100 ns | 20.5297 | 29.8857 | 15.3223 | biasstart | schematic |
+| ref_spur_edges | at most -32 dBc | -36.0 | -34.72 | -34.32 | spur | schematic |
+| pfd_dead_zone | at most 1 ps | 0.0 | 0.0 | 0.0 | pfd | schematic |
+| pfd_pulse_level | at least 90 % | 99.9256 | 98.8944 | 100.793 | pfd | schematic |
+| pfd_reset_width | at least 15 and at most 80 ps | 31.8925 | 43.689 | 23.9396 | pfd | schematic |
+| tdc_glitch_spread | at most 2 codes | 1.0 | 1.0 | 0.0 | tdcglitch | schematic |
+| tdc_glitch_count | at least 64 conversions | 74.0 | 74.0 | 74.0 | tdcglitch | schematic |
+| tdc_glitch_coverage | at most 0.25 steps | 0.266 | 0.257 | 0.28 | tdcglitch | schematic |
+| offset_seed_check | at least 1 | 1.0 | 1.0 | 1.0 | offset | schematic |
+| offset_missing_conversions | at most 0 | 0.0 | 0.0 | 0.0 | offset | schematic |
 
-Every row whose bench is built was met at every corner in that run, and the transistor loop reached and held lock from a 200 ps phase error at tt, ss and ff. The stretch rows (jitter_stretch, power_stretch) gate nothing. The whole CI run took 75 minutes wall on 8 cores (05:46 to 07:01), of which `signoff run` took 68.3 minutes; the loop and step benches, about 49 to 56 minutes wall each, set that time.
+Every row whose bench is built was met at every corner in that run except tdc_glitch_coverage, the project's check that the glitch sweep's starts lie within a quarter step of each other around the ring cycle (0.257 to 0.280 steps), which is on the pending list. The transistor loop reached and held lock from a 200 ps phase error at tt, ss and ff. The stretch rows (jitter_stretch, power_stretch) gate nothing, and jitter_stretch is met at ss. The whole CI run took 86.6 minutes wall on 8 cores (10:40 to 12:07), of which `signoff run` took 83.1 minutes; the loop and step benches, which signoff started about 20 minutes in, set that time.
 
 ## The step bench and model agreement
 
@@ -71,13 +80,41 @@ step_error_pct is the largest per-cycle difference between the model's and the t
 
 | Corner | step_error_pct | DAC move, model | DAC move, transistors | Worst cycle after the step |
 |---|---|---|---|---|
-| tt | 2.52 % | -2 | -1.00 | 0 |
-| ss | 3.56 % | -2 | -1.00 | 12 |
+| tt | 4.41 % | -1 | -1.00 | 5 |
+| ss | 2.27 % | -2 | -1.00 | 0 |
 | ff | 2.05 % | -1 | -1.00 | 0 |
 
 These come from the CI run above (model and schematic).
 
 ![Step response at tt](doc/step_response.png)
+
+## Noise, spur, duty cycle and static phase error
+
+These four benches run at every corner in CI. Their figures in this section come from the CI run above.
+
+**Jitter (noise bench, model estimate).** ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter is estimated, never measured. The bench finds the 5.0 GHz codes, measures Kico, the DAC step and the trimmed proportional step, and takes the impulse sensitivity function from 20 charge kicks of 0.5 fC spread over one cycle in one transient (with a second copy of the oscillator side that is never kicked, so the start-up drift cancels). .noise at 16 held instants of the cycle gives the ring devices' noise, and .noise into vctl gives the ICO's current sources, the bias, the DAC and the proportional path. scripts/noise_budget.py shapes each source with the per-cycle loop transfer of the model at that corner (oscillator-side sources through 1 - H, TDC quantisation of a 20 ps step through the integral path) and integrates 10 kHz to 100 MHz. The reference is taken as ideal, and the edge noise of the PFD and restorer is not included. The ASAP7 cards leave their noise section empty, so every BSIM-CMG noise parameter is at its default (FNOIMOD 0, TNOIMOD 0, NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, EF 1.0, EM 4.1e7, NTNOI 1.0), which puts the flicker corner of a ring-sized device near a few MHz at tt. The estimate rests on those defaults. The jitter row binds at ss.
+
+| Figure (ss, CI run above) | Value |
+|---|---|
+| jitter_ps, 10 kHz to 100 MHz | 3.12 ps |
+| ring devices (ISF), ICO current sources | 2.26 ps, 0.75 ps |
+| bias, DAC | 1.62 ps, 1.10 ps |
+| proportional path, TDC quantisation | 0.19 ps, 0.42 ps |
+| shares: ICO, bias and DAC, TDC, proportional path | 58.4 %, 39.4 %, 1.8 %, 0.4 % |
+| Kico, trimmed kp and alpha, closed-loop bandwidth | 7.82 MHz/uA, 30 and 0.109, 6.27 MHz |
+| ISF rms, linearity (double kick over single) | 0.0553 rad/fC, 0.988 |
+
+![Phase noise by source at ss](doc/phase_noise.png)
+
+The plot is drawn by `make plots` (scripts/plot_noise.py) from the ss run's phase_noise.csv of the CI run above. At ff most of the jitter comes from the thermal noise of the pico filter resistor, which the ICO's steep pico gain carries to the output; a larger filter capacitor is the fix, and it is on the pending list.
+
+**Reference spur (spur bench, schematic).** The PFD and proportional path drive vctl with ref and fb at fixed skews of 0 and +-30 ps through 50 ohm, the DAC at the code that the integral path would hold, kp from the same force_up trim as the logic's, and Kico measured in the bench. The spur is taken from the vctl ripple at 312.5 MHz through Kico (spur_dbc) and, as a check, from the phase modulation of the clock edges in the same runs (spur_edge_dbc). The static phase error row bounds the lock offset at 30 ps, so the worst of the three skews is the figure: -36.02, -34.65 and -34.20 dBc at tt, ss and ff, each at a 30 ps skew, against -61.8, -47.9 and -57.3 dBc at zero skew. Once, outside CI, the tt transistor loop of the clean-clone CI run of commit f306c49 was read over its 16 lock-held cycles: its clock edges show -52.8 dBc at a mean skew of -6.1 ps, where the spur bench gives -48.3 dBc, so the bench reads about 4 dB pessimistic (spur design notes).
+
+**Duty cycle (duty bench, schematic).** ICO, restorer and output buffer into 20 fF run at 5.0 GHz over 20 fixed mismatch seeds (101 to 120), each device with its threshold offset of 10 mV over the square root of its fins. Each seed is retuned to within 0.2 % of 5.0 GHz by secant on the DAC code, with band hops as the logic makes them, and the duty of clk_out is read at half supply. Without mismatch the duty is 50.91, 50.39 and 51.05 % at tt, ss and ff; the thinnest margin is seed 115 at ff (54.41 %).
+
+**Static phase error over mismatch (offset bench, schematic).** PFD, proportional path, TDC ring and sampler run over 20 fixed seeds (11 to 227, listed in the bench). For each seed the bench closes in on the skew at which the integral path's decoded input changes sign, by successive approximation within one transient, and decodes every conversion with the RTL's decoder. That zero is the static phase error the loop settles to. The TDC runs at the range and trim that a ring-only calibration at mismatch 0 picks, and the proportional path carries the kp that the loop bench set at that corner, pushing into vctl held at the oscillator's 5.0 GHz level; both are typed into the bench from the osc and loop benches of the clean-clone CI run of commit f306c49 rather than measured in it. The zero without mismatch is 10.39, 16.43 and 7.48 ps at tt, ss and ff, with a mean over the seeds of 11.47, 15.02 and 8.40 ps and a sigma of 1.06, 2.81 and 0.96 ps. Most of the offset is therefore systematic, and at ss it is above the 15 ps that the plan budgeted for it, though inside the 30 ps row.
+
+Note that ngspice 45 keeps the first `.option seed` of a deck, and the signoff header sets one, so the seeded benches put their own seed ahead of the header.
 
 ## Getting started
 
@@ -97,23 +134,29 @@ make test
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. While you work, `signoff sim signoff/lanclk.toml BENCH --corner tt --out build/NAME` runs one bench at one corner in a folder of its own.
 
-Three make targets run outside CI and record their results: `make crossings` runs the block benches at slow and cold, at fast and hot on low supply and with the passives against the transistors, and writes doc/crossings.md. `make model-params` fits the model at tt, ss and ff and writes the parameter files that the logic bench reads (tests/cases/model_params_*.args, generated). `make plots` draws the lock transient and the step response from a sign-off run.
+Three make targets run outside CI and record their results: `make crossings` runs the block benches at slow and cold, at fast and hot on low supply and with the passives against the transistors, and writes doc/crossings.md. `make model-params` fits the model at tt, ss and ff and writes the parameter files that the logic bench reads (tests/cases/model_params_*.args, generated). `make plots` draws the lock transient, the step response and the phase noise by source from a sign-off run. `make wire-loads` runs every bench at every corner with doubled wire loads and writes doc/wire_loads.md (Doubled wire loads below); `make -j N wire-loads` runs N benches at once.
 
 ## Benches
 
 | Bench | Kind | Blocks | Prints | CPU minutes a corner |
 |---|---|---|---|---|
-| osc | deck | bias, ico, dac, prop, restore, divider, outbuf | range, overlap, DAC span, DAC carry step, 5 GHz code cold and hot with codes held, band step in codes, pushing | 6.5 to 6.9 minutes wall (CI run above; the deck prints no CPU time) |
-| tdc | command | bias, tdcring, tdcsample | step, range, calibrated range and trim, cal_steps, steps around zero, 2.5 to 3.2 ns | 5.8, 5.3, 10.2 (tt, ss, ff; ngspice only) |
+| osc | deck | bias, ico, dac, prop, restore, divider, outbuf | range, overlap, DAC span, DAC carry step, 5 GHz code cold and hot with codes held, band step in codes, pushing | 6.5 to 6.9 minutes wall (CI run of commit f306c49; the deck prints no CPU time) |
+| tdc | command | bias, tdcring, tdcsample | step, range, calibrated range and trim, cal_steps, steps around zero, 2.5 to 3.2 ns | 5.2, 4.9, 9.1 (tt, ss, ff; ngspice only) |
 | div | deck | divider | highest frequency at N = 8, 12, 16, count tap | 1.2 to 1.9 (crossings) |
 | biasstart | deck | bias | start from a cold supply, settling | 0.2 |
-| model | command | every block | bandwidth, peaking, lock time, codes per N, fit errors, equation check | 11.1, 10.6, 12.9 (tt, ss, ff) |
-| step | command | every block | step_error_pct, DAC movement | 51.7, 48.7, 55.1 (tt, ss, ff) |
-| loop | command | every block | locked, phase error, power, TDC code | 50.8, 48.6, 54.1 (tt, ss, ff); main run 40.0, 38.2, 42.8 |
+| model | command | every block | bandwidth, peaking, lock time, codes per N, fit errors, equation check | 8.9, 8.4, 10.5 (tt, ss, ff) |
+| step | command | every block | step_error_pct, DAC movement | 40.9, 38.4, 45.1 (tt, ss, ff) |
+| loop | command | every block | locked, phase error, power, TDC code | 39.3, 37.9, 42.8 (tt, ss, ff); main run 30.4, 29.3, 33.5 |
+| pfd | deck | pfd, refbuf | dead zone over skews of -2 to +8 ps, pulse level, reset (both) width, path offset, force_up, disabled outputs | 2.9 at tt (deck, a signoff sim run outside CI; the deck prints no CPU time) |
+| tdcglitch | command (`benches/tdc.py glitch`) | bias, tdcring, tdcsample | code spread over 74 starts swept across one ring cycle at a 0.5 ns interval, conversions, largest phase gap | 17.3, 15.9, 18.0 (ngspice only) |
+| spur | command | bias, refbuf, pfd, prop, dac, ico, restore, divider, outbuf | spur at skews of 0 and +-30 ps from vctl and from the clock edges, Kico, trimmed kp | 8.2, 8.0, 8.8 |
+| noise | command, ss only | bias, ico, dac, prop, restore, pfd | jitter, each source's share and jitter, Kico, ISF rms and linearity, bandwidth | 19.5 (ss) |
+| duty | command | bias, prop, dac, ico, restore, outbuf | duty over 20 seeds, duty without mismatch, codes, band hops | 10.4, 9.4, 12.2 |
+| offset | command | bias, refbuf, pfd, prop, tdcring, tdcsample | zero over 20 seeds, mean, sigma, zero without mismatch, seed check | 26.2, 24.0, 25.0 (ngspice only) |
 | logic | command, no corners | RTL around the model | failures, lock times, detection times | 2.5 |
 | reset | command, no corners | RTL in Icarus | unknown outputs after reset | under 0.1 |
 
-The CPU minutes are from the CI run above, on a machine running every bench at once, except where a design note is named. The loop and step benches are over their budgets (40 CPU minutes a bench, 30 for the main run), which is on the pending list.
+The CPU minutes are from the CI run above, on a machine running every bench at once, except where another run is named. The loop and step benches are over their budgets (40 CPU minutes a bench, 30 for the main run), which is on the pending list. The noise bench runs at ss only, because its rows bind there; `signoff sim signoff/lanclk.toml noise --corner tt` runs it elsewhere (4.60 ps at tt from a run of commit 6150ec9 and 8.54 ps at ff from a run of commit ee7e3c2, both outside CI, model).
 
 ## Layout of the repository
 
@@ -148,6 +191,26 @@ In the CI run above the bench chose kp 14, 20 and 6, ki 7, 9 and 6 and TDC range
 
 ![Lock transient at tt](doc/lock_transient.png)
 
+## Doubled wire loads
+
+Nothing analog is drawn in this project, so the estimated wire capacitors (0.15 fF on each local net and 1 fF on each net between blocks, times the corner parameter wire) stand in for the layout. `make wire-loads` runs every bench at every corner once more with `signoff sim signoff/lanclk.toml BENCH --corner C --at wire=2`, each run in its own folder under build/wireloads, and `make wire-loads-doc` writes doc/wire_loads.md from those runs and a sign-off run at wire 1: for each row and corner the limit, both figures, both margins and the margin's move, with the commit each run was made on. CI does not run it. Its last results are in doc/wire_loads.md, failures included, and they are summarised here.
+
+Most rows keep their limits with doubled wires. The oscillator still spans 2.5 to 5.0 GHz (range_high falls by 1.2 to 2.0 GHz of margin), the divider still divides at 12.5 GHz at ss, the spur moves by less than 2 dB and the jitter at ss stays at 2.97 ps. The rows below miss, or their bench gives no figure, with wire 2.
+
+| Row | Corner | Wire 2 | Cause |
+|---|---|---|---|
+| static_phase_error | ss | 31.69 ps, locked | not traced; with heavier wires the TDC's sign turned near +25 ps in the model's sign deck at tt (8 to 12 ps with wire 1), and at ss the TDC ran at its top code |
+| lock_corners, static_phase_error | ff | not locked, 75.27 ps | the ICO ran about 8 % slow over the first cycles, one cycle slipped and the DAC settled 20 codes low; the cause of the slow first cycles is not found |
+| model rows, model_agreement | tt, ss (model); every corner (agreement) | no figure | the model's TDC sign deck reads signs out of order at tt and stalls the sampler at ss under its fixed 40 ps both pulse; at ff the transistor step run slips a cycle as the loop does |
+| tdc rows, tdc_glitch rows, offset rows | ss | no figure | no TDC range reaches 21.05 ps at its top code (21.27 ps) |
+| tdc_glitch_spread | tt | 32 codes | two starts decoded one counter cycle off, which the three-sample majority should prevent; not traced |
+| duty_low, duty_high | tt, ff | no figure | a time-step stall in the irange search at tt; at ff one seed needs a sixteenth band |
+| static_phase_error_mismatch | tt | no figure | the bench's 1.3 ns conversion period is shorter than the sampler's re-arm with doubled wires |
+
+No design change has been made for these yet. The cheapest is a larger range-3 current in the TDC ring and its replica, which restores the 20 ps step at ss; it changes the calibrated codes at every corner, so it waits for a full run of the tdc, loop and step benches.
+
+These rows are listed on the pending list under wire_loads. The first runs at wire 2 also showed that several ring windows were sized for wire 1 (the slowest TDC ring code ran near 100 to 120 ps a step), and the model, loop, tdc and offset benches now give range 0 longer windows (loop and TDC design notes).
+
 ## Design notes
 
-Each block's design, figures and design failures are in doc/design_notes/. The plan reviews, with the test or run that covers each finding, are in doc/design_review.rst. The logic, its register map and its d_cosim interface are described in doc/logic.md, and the model, its fits and its equations in doc/model.md.
+Each block's design, figures and design failures are in doc/design_notes/, with the noise budget's method and assumptions in noise.md, the spur bench and its cross-check against the transistor loop in spur.md, the duty bench in oscillator.md, and the offset and glitch benches in tdc.md. The plan reviews, with the test or run that covers each finding, are in doc/design_review.rst. The logic, its register map and its d_cosim interface are described in doc/logic.md, and the model, its fits and its equations in doc/model.md.
