@@ -105,7 +105,7 @@ fmax_n8_ghz, fmax_n12_ghz and fmax_n16_ghz are each 18.2 in every column, and th
 
 A finer sweep at ss was run in a scratch deck (the div testbench with 22.2, 20 and 18.2 GHz at N = 8, run by ngspice outside signoff, with the output buffer before its clk_en latch on clk). The divider before the count tap passed 20 GHz and failed 22.2 GHz. The final divider does the same.
 
-The PFD figures below come from the pfd testbench through `signoff sim signoff/lanclk.toml pfd --corner C`, one corner at a time. The tt, ss and ff columns are from the configured bench with the small-skew sweep. The ss cold, ff hot and wire = 2 columns come from its earlier revision with five detectors, which ran with a 5 ps maximum step and printed the both pulse as both_width_ps and the internal reset as reset_width_ps. At tt, ss and ff that revision gave the same widths as the current one to within 0.1 ps. The en-held detector was added after those three columns were run, so they have no disabled_level_pct. The current bench was also run at tt with `--at wire=2` for the small-skew figures of that column, and it gave the same reset_width_ps (38.3 ps) as the earlier revision. The small-skew figures were not run at the crossings.
+The PFD figures below come from the pfd testbench through `signoff sim signoff/lanclk.toml pfd --corner C`, one corner at a time. The clean-clone CI run of commit 04f1a48 gave the same dead zone, pulse level and reset width at tt, ss and ff. The tt, ss and ff columns are from the configured bench with the small-skew sweep. The ss cold, ff hot and wire = 2 columns come from its earlier revision with five detectors, which ran with a 5 ps maximum step and printed the both pulse as both_width_ps and the internal reset as reset_width_ps. At tt, ss and ff that revision gave the same widths as the current one to within 0.1 ps. The en-held detector was added after those three columns were run, so they have no disabled_level_pct. The current bench was also run at tt with `--at wire=2` for the small-skew figures of that column, and it gave the same reset_width_ps (38.3 ps) as the earlier revision. The small-skew figures were not run at the crossings.
 
 | Figure | Bench | tt | ss | ff | ss cold | ff hot | tt, wire = 2 |
 |---|---|---|---|---|---|---|---|

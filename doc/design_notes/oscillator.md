@@ -167,7 +167,7 @@ The seeds are 101 to 120.
 | retune_runs_max | 3 | 3 | 4 | |
 | CPU time, wall time | 10.5, 10.8 | 9.4, 9.5 | 12.4, 13.1 | min |
 
-The figures are schematic, from one `signoff sim` run at each corner on a machine shared with other runs. The limits of the specification (45 to 55 %) hold at every corner. The output buffer takes 0.5 to 2.7 points off the restorer's duty, so clk_out stays nearer 50 % than clk.
+The figures are schematic, from one `signoff sim` run at each corner on a machine shared with other runs. The clean-clone CI run of commit 04f1a48 gave the same duty_min_pct, duty_max_pct and duty_nominal_pct at every corner. The limits of the specification (45 to 55 %) hold at every corner. The output buffer takes 0.5 to 2.7 points off the restorer's duty, so clk_out stays nearer 50 % than clk.
 
 The margin is smallest at the high end at ff, where seed 115 gives 54.41 % (clk 54.87 %). That seed runs slow at the nominal codes and reaches 5.0 GHz only in band 12, five bands above the nominal band. Without mismatch the restorer output already sits 1.7 to 2.6 points above 50 %, against 49.8 % at tt in the osc netlist, where 2 fF stands in for the output buffer on clk. Re-centring the restorer's output stage for the real buffer load would probably add about two points of margin at the high end. It was not done, because the row holds and the change would need the osc and duty benches again at every corner.
 

@@ -50,7 +50,7 @@ The two agree within 0.8 dB at every skew and corner, and within 0.15 dB at the 
 
 ## Results
 
-Figures are from `signoff sim signoff/lanclk.toml spur --corner CORNER`, schematic, one corner at a time.
+Figures are from `signoff sim signoff/lanclk.toml spur --corner CORNER`, schematic, one corner at a time. The clean-clone CI run of commit 04f1a48 gave the same spur_dbc and spur_edge_dbc at every corner.
 
 | Corner | irange, band, DAC | kp, alpha | Kico (GHz/V) | Skew 0 | +30 ps | -30 ps | spur_dbc | Edges | k = 2, 3 |
 |---|---|---|---|---|---|---|---|---|---|

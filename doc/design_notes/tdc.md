@@ -125,7 +125,7 @@ Every corner calibrates to a step between 20.6 and 21.0 ps on the ring alone and
 
 ### Glitch sweep
 
-The glitch sweep figures are schematic and come from the tdcglitch mode of benches/tdc.py with circuits/bias.sp. The ff column ran through `signoff sim signoff/lanclk.toml tdcglitch --corner ff`. The tt column ran the same script outside `signoff sim`, with the header and cell netlist that signoff writes for tt. The ss corner was not run.
+The glitch sweep figures are schematic and come from the tdcglitch mode of benches/tdc.py with circuits/bias.sp. The ff column ran through `signoff sim signoff/lanclk.toml tdcglitch --corner ff`. The tt column ran the same script outside `signoff sim`, with the header and cell netlist that signoff writes for tt. Both are runs of the tdcpfd work before it was merged; the CI run below gave the same spread and gap.
 
 | Figure | tt | ff |
 |---|---|---|
@@ -144,7 +144,7 @@ The glitch sweep figures are schematic and come from the tdcglitch mode of bench
 
 At both corners every start converted once, and d stayed at 26 or 27 (tt) and at 27 (ff) at every start phase, so the three-sample compensation held at every counter transition that the sweep reached, in both banks. The sweep did not keep to its planned move of 0.229 steps a start. For the first 12 ns of the sweep deck the starts moved by 0.13 to 0.23 steps at tt while the ring settled after the uic start. After that they moved by 0.24 to 0.27 steps at tt (mean 0.250) and by 0.22 to 0.28 steps at ff (mean 0.242). The probe measures the move after a long idle run, and the sweep's continuous conversions move each start about 0.44 ps further per period at tt. The steps of the ring are also unequal, so an even move in time gives moves in steps that differ by up to 15 % at ff. The largest gaps are therefore 0.266 steps at tt and 0.280 steps at ff, against the quarter step of the coverage row. A smaller planned move (1/80 of a cycle) with about 84 starts would meet the row, at about 15 % more CPU time. At ff the 5 ps step stalled in both conversion decks, and both finished at 4 ps.
 
-The bench took 19.8 CPU minutes at tt and 23.3 at ff. The tdc bench takes 1.45 times as long at ss as at tt, so the glitch sweep is expected near 29 CPU minutes at ss, close to the 30-minute budget of a block bench.
+The clean-clone CI run of commit 04f1a48 ran the sweep at every corner: spread 1, 1 and 0 codes, 74 conversions each, phase gaps 0.266, 0.257 and 0.280 steps, and 17.3, 15.9 and 18.0 CPU minutes (16 to 18 minutes wall) at tt, ss and ff. The ss figures first came from a `signoff sim` run of commit ee7e3c2 (spread 1, gap 0.257, 19.6 CPU minutes).
 
 ## Crossings
 
@@ -202,33 +202,33 @@ The conversion decks run at a maximum step of 3 ps, with 2 ps as the retry after
 
 ### Results
 
-All figures are schematic, from `signoff sim signoff/lanclk.toml offset --corner C` with the blocks of circuits/ on a machine shared with other simulations.
+All figures are schematic, from the offset bench in the clean-clone CI run of commit 04f1a48 (`signoff run`, every bench at once on 8 cores).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| offset_max_ps | 13.345 (seed 227) | 17.770 (seed 191) | 9.066 (seed 131), 17 seeds |
-| offset_mean_ps | 11.726 | 15.023 | 8.236, 17 seeds |
-| offset_sigma_ps | 0.994 | 2.808 | 0.900, 17 seeds |
-| offset_nominal_ps | 10.664 | 16.429 | 7.479 |
-| offset_bracket_max_ps | 1.300 | 1.059 | 1.097 |
-| seed_check | 1 | 1 | not reached |
-| missing_conversions, extra_conversions | 0, 0 | 0, 0 | 0, 0 (logged) |
-| tdc_range, tdc_trim, ring_step_ps | 1, 21, 20.964 | 2, 11, 20.917 | 1, 13, 20.71 |
-| ngspice CPU (minutes) | 27.66 | 27.35 | 27.0 for 17 seeds |
-| wall time (minutes) | 28.0 | 28.4 | 28 for 17 seeds |
+| offset_max_ps | 13.835 (seed 227) | 17.770 (seed 191) | 10.351 (seed 227) |
+| offset_mean_ps | 11.469 | 15.023 | 8.403 |
+| offset_sigma_ps | 1.062 | 2.808 | 0.964 |
+| offset_nominal_ps | 10.389 | 16.429 | 7.479 |
+| offset_bracket_max_ps | 1.154 | 1.059 | 1.097 |
+| seed_check | 1 | 1 | 1 |
+| missing_conversions, extra_conversions | 0, 0 | 0, 0 | 0, 0 |
+| tdc_range, tdc_trim, ring_step_ps | 1, 21, 20.964 | 2, 11, 20.917 | 1, 13, 20.712 |
+| ngspice CPU (minutes) | 26.18 | 23.97 | 24.97 |
+| wall time (minutes) | 29.4 | 26.3 | 25.4 |
 
-The ss column comes from the bench as committed, except that its prop, PFD and refbuf still took their operating point from the first ring deck. The tt column comes from an earlier revision of the bench: a 1.4 ns period, a maximum step of 5 ps (the nominal run stalled there and finished at 3 ps), and five conversions per seed with steps of 8, 4, 2 and 1 ps from the nominal zero. At tt the nominal zero at 5 ps lies 0.5 ps later than at 3 ps (see Numerical settings), which accounts for part of the 1.1 ps by which the seeds' mean exceeds the nominal zero there.
+While the bench was built, an earlier revision (a 1.4 ns period, a 5 ps maximum step and steps of 8, 4, 2 and 1 ps from the nominal zero) gave 13.345 ps at tt with a nominal zero of 10.664 ps; at 5 ps the nominal zero lies 0.5 ps later than at 3 ps (see Numerical settings).
 
-At ff the operating point of the deck that held the ring together with prop, PFD and refbuf failed ("Transient op failed, timestep too small" at node en), and so did an operating point of prop, PFD and refbuf with the bias alone. The bench now starts those three blocks from zero under uic when their operating point fails. With that, ff calibrated to range 1 and trim 13 and gave a nominal zero of 7.479 ps. Its run was stopped after 17 of the 20 seeds (seeds 199, 211 and 227 and the seed check were not run), so the ff figures above are over those 17 seeds and were computed from the bench log, not printed by the bench.
+At ff the operating point of the deck that held the ring together with prop, PFD and refbuf failed ("Transient op failed, timestep too small" at node en), and so did an operating point of prop, PFD and refbuf with the bias alone. The bench now starts those three blocks from zero under uic when their operating point fails. With that, ff calibrated to range 1 and trim 13 and gave a nominal zero of 7.479 ps. The CI run above used that fallback at ff.
 
-The zero at ss is spread more widely than at tt, and most of it is systematic. The nominal zero at ss (16.4 ps) alone is above the 15 ps that the plan budgets for the arbiter, the start and stop skew and the PFD input paths together. Every figure is inside the specification's 30 ps. Seed 11 gives the lowest zero at tt, ss and ff, and its largest draw is -12.7 mV on the DN flip-flop's firing device (n.xpfd.ndf2), which makes DN fire early. The seeds repeat their draws at every corner.
+The zero at ss is spread more widely than at tt, and most of it is systematic. The nominal zero at ss (16.4 ps) alone is above the 15 ps that the plan budgets for the arbiter, the start and stop skew and the PFD input paths together. Every figure is inside the specification's 30 ps. Seed 11 gives the lowest zero at tt, ss and ff, and its largest draw is -12.7 mV on the DN flip-flop's firing device (n.xpfd.ndf2), which makes DN fire early. The seeds repeat their draws at every corner. The seed table is from the same CI run.
 
 | Seed | 11 | 23 | 37 | 41 | 59 | 67 | 73 | 89 | 97 | 103 | 127 | 131 | 149 | 157 | 163 | 179 | 191 | 199 | 211 | 227 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | ss zero (ps) | 8.96 | 17.55 | 12.24 | 16.99 | 17.12 | 15.10 | 15.31 | 16.92 | 17.31 | 15.57 | 13.06 | 17.35 | 12.89 | 12.56 | 9.59 | 12.18 | 17.77 | 17.31 | 16.94 | 17.76 |
-| ff zero (ps) | 6.10 | 8.61 | 8.66 | 8.74 | 8.80 | 8.12 | 8.25 | 8.22 | 8.41 | 8.55 | 7.20 | 9.07 | 8.98 | 8.81 | 6.16 | 8.57 | 8.77 | not run | not run | not run |
+| ff zero (ps) | 6.10 | 8.61 | 8.66 | 8.74 | 8.80 | 8.12 | 8.25 | 8.22 | 8.41 | 8.55 | 7.20 | 9.07 | 8.98 | 8.81 | 6.16 | 8.57 | 8.77 | 8.98 | 8.71 | 10.35 |
 
-Each seed costs about 1.25 CPU minutes at tt and ss and about 1.5 at ff, so the bench takes 27 to 28 CPU minutes at tt and ss. That is inside the 30-minute limit of a block bench but well above its 10-minute aim, and the whole ff run would take about 31, above that limit. The cost is the sampler's 700 devices at about 0.25 CPU minutes per simulated ns. Fewer conversions per seed would widen the bracket beyond 1 ps.
+Each seed costs about 1.2 CPU minutes, so the bench took 24 to 26 CPU minutes a corner in the CI run above (31.2 at ff in a `signoff sim` run of commit bf4b9c4, beside other runs). That is inside the 30-minute budget of a bench but well above the 10-minute aim. The cost is the sampler's 700 devices at about 0.25 CPU minutes per simulated ns. Fewer conversions per seed would widen the bracket beyond 1 ps.
 
 ## Device count
 
