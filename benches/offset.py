@@ -54,7 +54,6 @@ CAL_TARGET = 160
 CAL_TOLERANCE = 0.05
 LONGEST_STEP = T_REF / (CAL_TARGET * (1 - CAL_TOLERANCE))
 SETTLE = 0.3e-9
-TRIM_CODES = [0, 8, 16, 24, 31]
 TMAX = ["3p", "2p"]                # conversions; 5 ps moved the zero by 0.5 ps at tt
 RING_TMAX = ["5p", "3p", "2p"]     # ring-only decks, as the tdc bench runs them
 
@@ -244,23 +243,9 @@ def edge_point(bias):
 
 
 def calibrate():
-    """Range from the slow end at trim 31, then trim from the slow end, as the start-up does."""
-    steps, text = ring_run("ring_range", [(r, 31) for r in range(4)])
-    selected = tm.slowest_reaching({r: steps[(r, 31)] for r in range(4)}, LONGEST_STEP)
-    if selected is None:
-        raise SystemExit(f"offset: no range reaches {LONGEST_STEP * 1e12:.2f} ps at its top trim code")
-
-    # Narrow the trim from a coarse pass
-    coarse, _ = ring_run("ring_trim", [(selected, code) for code in TRIM_CODES])
-    steps.update(coarse)
-    estimate = tm.interpolate_trim({code: coarse[(selected, code)] for code in TRIM_CODES}, LONGEST_STEP)
-    near = sorted({int(np.clip(np.floor(estimate) + offset, 0, 31)) for offset in (0, 1)} - set(TRIM_CODES))
-    if near:
-        fine, _ = ring_run("ring_fine", [(selected, code) for code in near])
-        steps.update(fine)
-    trims = {code: step for (r, code), step in steps.items() if r == selected}
-    trim = tm.slowest_reaching(trims, LONGEST_STEP)
-    return (selected, trim), steps[(selected, trim)], edge_point(operating_point(text))
+    """Range and trim as the start-up calibration finds them, the step there and the edge blocks' point."""
+    setting, steps, text = tm.calibrate_ring(ring_run, LONGEST_STEP)
+    return setting, steps[setting], edge_point(operating_point(text))
 
 
 # Conversion decks

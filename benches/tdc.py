@@ -24,7 +24,6 @@ EDGE = 20e-12                      # source edges, as a PFD output
 PFD_RESET = 40e-12                 # up, dn and both fall this long after both rises
 SLOT = 1.05e-9                     # from one stop edge to the next start edge
 SETTLE = 0.3e-9                    # part of that window left out after a code change
-TRIM_CODES = [0, 8, 16, 24, 31]
 COARSE = [1.6e-9]
 BEYOND = [3.6e-9]
 R11 = [2.5e-9, 3.2e-9]
@@ -154,24 +153,9 @@ def bias_point(text):
 
 
 def calibrate():
-    """Range from the slow end, then trim from the slow end, as the start-up calibration runs."""
-    tops = [(selected, 31) for selected in range(4)] + [(0, 0)]
-    steps, text = ring_run("ring_range", tops)
-    selected = tm.slowest_reaching({r: steps[(r, 31)] for r in range(4)}, LONGEST_STEP)
-    if selected is None:
-        raise SystemExit(f"tdc: no range reaches {LONGEST_STEP * 1e12:.2f} ps at its top trim code")
-
-    # Narrow the trim from a coarse pass
-    coarse, _ = ring_run("ring_trim", [(selected, code) for code in TRIM_CODES])
-    steps.update(coarse)
-    estimate = tm.interpolate_trim({code: coarse[(selected, code)] for code in TRIM_CODES}, LONGEST_STEP)
-    near = sorted({int(np.clip(np.floor(estimate) + offset, 0, 31)) for offset in (0, 1)} - set(TRIM_CODES))
-    if near:
-        fine, _ = ring_run("ring_fine", [(selected, code) for code in near])
-        steps.update(fine)
-    trims = {code: step for (r, code), step in steps.items() if r == selected}
-    trim = tm.slowest_reaching(trims, LONGEST_STEP)
-    return (selected, trim), steps, bias_point(text)
+    """Range and trim as the start-up calibration finds them, and the bias point of the range deck."""
+    setting, steps, text = tm.calibrate_ring(ring_run, LONGEST_STEP, extra=[(0, 0)])
+    return setting, steps, bias_point(text)
 
 
 # Conversion decks

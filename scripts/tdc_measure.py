@@ -189,6 +189,33 @@ def slowest_reaching(steps, longest):
     return None
 
 
+TRIM_CODES = [0, 8, 16, 24, 31]
+
+
+def calibrate_ring(ring_run, longest, extra=()):
+    """Range from the slow end at trim 31, then trim from the slow end, as the start-up calibration runs.
+
+    ring_run(name, settings) runs one ring deck over (range, trim) settings and returns
+    ({setting: step}, log). Returns the (range, trim) taken, every step measured and the
+    log of the range deck.
+    """
+    steps, text = ring_run("ring_range", [(selected, 31) for selected in range(4)] + list(extra))
+    selected = slowest_reaching({r: steps[(r, 31)] for r in range(4)}, longest)
+    if selected is None:
+        raise MeasureError(f"no range reaches {longest * 1e12:.2f} ps at its top trim code")
+
+    # Narrow the trim from a coarse pass
+    coarse, _ = ring_run("ring_trim", [(selected, code) for code in TRIM_CODES])
+    steps.update(coarse)
+    estimate = interpolate_trim({code: coarse[(selected, code)] for code in TRIM_CODES}, longest)
+    near = sorted({int(np.clip(np.floor(estimate) + offset, 0, 31)) for offset in (0, 1)} - set(TRIM_CODES))
+    if near:
+        fine, _ = ring_run("ring_fine", [(selected, code) for code in near])
+        steps.update(fine)
+    trims = {code: step for (r, code), step in steps.items() if r == selected}
+    return (selected, slowest_reaching(trims, longest)), steps, text
+
+
 def cal_reading(d):
     """Raw difference the logic reads in calibration, (stop - start - 2) mod 256."""
     if not 0 <= int(d) < 256:

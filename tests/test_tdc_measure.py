@@ -433,3 +433,38 @@ def test_ring_windows_give_range_zero_the_longer_spans():
     assert [round(start * 1e9, 3) for start, _ in windows] == [0.0, 4.0, 6.8, 8.2]
     assert [round((stop - start) * 1e9, 3) for start, stop in windows] == [4.0, 2.8, 1.4, 1.4]
     assert [round(start * 1e9, 3) for start, _ in tm.ring_windows([(2, 31), (0, 0)])] == [0.0, 1.4]
+
+
+def fake_ring(base):
+    """A ring deck stand-in whose step is base[range] / (1 + 0.05 trim), current rising with trim."""
+    runs = []
+
+    def ring_run(name, settings):
+        runs.append((name, list(settings)))
+        return {(r, c): base[r] / (1 + 0.05 * c) for r, c in settings}, f"log of {name}"
+    return ring_run, runs
+
+
+def test_calibration_takes_the_slowest_range_and_trim_that_reach():
+    print("ranges 60, 40, 30, 25 ps at trim 0: range 1, trim 19 is the slowest to reach 21.05 ps")
+    ring_run, runs = fake_ring({0: 60e-12, 1: 40e-12, 2: 30e-12, 3: 25e-12})
+    setting, steps, text = tm.calibrate_ring(ring_run, 21.05e-12, extra=[(0, 0)])
+    assert setting == (1, 19)
+    assert steps[setting] == pytest.approx(40e-12 / 1.95)
+    assert steps[(1, 18)] > 21.05e-12
+    assert text == "log of ring_range"
+    assert runs[0] == ("ring_range", [(0, 31), (1, 31), (2, 31), (3, 31), (0, 0)])
+    assert [name for name, _ in runs] == ["ring_range", "ring_trim", "ring_fine"]
+
+
+def test_calibration_with_the_ranges_in_the_other_order_of_speed():
+    print("range 0 fast enough at its top code: range 0 is taken, not a faster one")
+    ring_run, _ = fake_ring({0: 30e-12, 1: 40e-12, 2: 50e-12, 3: 60e-12})
+    setting, _, _ = tm.calibrate_ring(ring_run, 21.05e-12)
+    assert setting == (0, 9)
+
+
+def test_calibration_fails_when_no_range_reaches():
+    ring_run, _ = fake_ring({0: 90e-12, 1: 80e-12, 2: 70e-12, 3: 60e-12})
+    with pytest.raises(tm.MeasureError):
+        tm.calibrate_ring(ring_run, 21.05e-12)
