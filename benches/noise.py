@@ -18,7 +18,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import noise_budget as budget  # noqa: E402
 from benchlib import Bench, StallError  # noqa: E402
-from loopdeck import control_levels, subckt_ports  # noqa: E402
+from loopdeck import bias_values, control_levels, subckt_ports  # noqa: E402
 from waveform import MeasureError, crossings, read_wrdata  # noqa: E402
 
 F_REF = 312.5e6
@@ -142,15 +142,9 @@ print all
 .end
 """
     _, log = deck.run("bias_op", text)
-    values = {}
-    for row in log.splitlines():
-        name, equal, value = row.partition(" = ")
-        name = name.strip()
-        if equal and "#" not in name and (name in ("pbias", "nbias", "pico", "ptdc") or name.startswith("xbias.")):
-            values[name] = float(value)
-    if "pico" not in values:
+    deck.bias = bias_values(log)
+    if "pico" not in deck.bias:
         raise SystemExit("noise: no bias operating point")
-    deck.bias = values
 
 
 # Frequency search

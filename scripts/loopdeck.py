@@ -63,6 +63,17 @@ def ring_starts(range_code, codes):
     return starts
 
 
+def bias_values(text):
+    """Node voltages of the bias lines and the bias block from an ngspice `print all` log."""
+    values = {}
+    for row in text.splitlines():
+        name, equal, value = row.partition(" = ")
+        name = name.strip()
+        if equal and "#" not in name and (name in ("pbias", "nbias", "pico", "ptdc") or name.startswith("xbias.")):
+            values[name] = float(value)
+    return values
+
+
 def subckt_ports(text, cell):
     """Port names of one .subckt, continuation lines included."""
     match = re.search(rf"^\s*\.subckt\s+{cell}\s+(.*?)$((?:\n\+.*$)*)", text, re.MULTILINE | re.IGNORECASE)
@@ -198,15 +209,9 @@ print all
 .end
 """
         _, text = self.bench.run("bias_point", deck)
-        values = {}
-        for row in text.splitlines():
-            name, equal, value = row.partition(" = ")
-            name = name.strip()
-            if equal and "#" not in name and (name in ("pbias", "nbias", "pico", "ptdc") or name.startswith("xbias.")):
-                values[name] = float(value)
-        if "pico" not in values:
+        self.bias = bias_values(text)
+        if "pico" not in self.bias:
             raise SystemExit("loop: no bias operating point")
-        self.bias = values
 
     def initial_conditions(self):
         lines = [f".ic v({name})={value:.6g}" for name, value in sorted(self.bias.items())]

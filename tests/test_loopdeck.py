@@ -38,6 +38,15 @@ def test_ring_windows_give_range_zero_low_codes_the_longer_window():
     assert loopdeck.ring_starts(0, [23, 8]) == pytest.approx([0, 2.6e-9, 6.6e-9])
 
 
+def test_bias_values_from_a_print_all_log():
+    print("four bias lines and one internal node, other nodes and text left out")
+    log = "pbias = 4.500000e-01\nnbias = 2.5e-01\npico = 3.589740e-01\nptdc = 0.41\nxbias.enb = 0.7\nvctl = 0.35\nNo. of Data Rows : 1\n"
+    values = loopdeck.bias_values(log)
+    assert values == {"pbias": 0.45, "nbias": 0.25, "pico": pytest.approx(0.358974), "ptdc": 0.41, "xbias.enb": 0.7}
+    with pytest.raises(ValueError):
+        loopdeck.bias_values("pico = not-a-number")
+
+
 def test_control_levels_of_a_known_preset():
     print("DAC 500 is 15 thermometer units and binary 20, N = 16 is sel1 high")
     levels = loopdeck.control_levels(PRESET)
