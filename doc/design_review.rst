@@ -205,3 +205,92 @@ figures and the built netlists.
      - serious
      - Its decks run one after another, its cost is 3.6 to 6.7 CPU minutes, and every bench's limit is at least twice its wall time on a loaded machine.
      - ``tdc`` bench limit in signoff/lanclk.toml; CI run time in the README.
+
+Review after the noise, spur and doubled-wire landing
+-----------------------------------------------------
+
+The built design was read again once the noise, spur, duty and offset benches and
+the doubled-wire table had landed, and the fixes were then worked through a
+per-cycle loop model. Every row below is *open*: the design does not carry its
+fix yet. Each names the bench, case or row that will cover it, and each stands
+on the pending list (``signoff/pending``) under the key given in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - V1
+     - The beta-multiplier core's 2-fin devices spread the pico and ptdc currents with a sigma of 16 % at tt, 6 % at ss and 34 % at ff over 30 seeds, so the duty bench's seeds run the ICO from 2.85 to 6.27 GHz at fixed codes at ff.
+     - serious
+     - *Open*: core and mirrors sized against mismatch (many fins, stacked length, more voltage across the resistor, cascodes).
+     - A seeded bias bench (20 seeds, every corner) with the pico and ptdc sigma as project rows; the duty bench's ICO spread at fixed codes as a row. Pending: ``ico_mismatch_spread``.
+   * - V2
+     - Supply pushing is 10.3 to 11.8 MHz/mV, two thirds of it from the core current.
+     - serious
+     - *Open*: a core whose current does not follow the supply.
+     - The osc bench's pushing figure as a project row at every corner. Pending: ``osc_pushing``.
+   * - V3
+     - A band hop moves the DAC by a step in codes measured at the DAC's centre, so each hop leaves a frequency jump of 0.7 to 3.4 % and drops lock for 100 to 230 cycles. The logic bench's wide swing at ss drops lock for 8047 cycles and still passes, because the swing cases judge only the end.
+     - serious
+     - *Open*: the hop worked out from measurements made at start-up (see W2).
+     - Logic bench drift cases at every corner's model and N = 8, 12, 16, printing the largest phase error and the cycles out of lock as rows. Pending: ``review_v3_band_hop``.
+   * - V4
+     - A target 7 to 9.4 % beyond the last band acquires with the DAC railed and error 5, and never halts.
+     - minor
+     - *Open*: reachability judged before the first lock (see W5).
+     - Logic bench cases 5 % and 8 % beyond either end of the bank. Pending: ``review_v4_w5_reach``.
+   * - V5
+     - One lost reference pulse in lock moves the feedback period by 9.1 % (model at tt, N = 16).
+     - serious
+     - *Open*: a bound on the proportional steering with a PFD time-out (see W1 and W3).
+     - Logic bench cases with a lost and an extra pulse and phase jumps; the largest output-period excursion in lock as a row of at most 2 %; the pfd bench on transistors. Pending: ``review_v5_w1_w3_disturbance``.
+   * - V6
+     - With doubled wire loads the ff loop slips a cycle, no TDC range reaches the calibration target at ss, the glitch sweep spreads 32 codes at tt and the model's TDC sign deck stalls.
+     - serious
+     - *Open*: a larger top range in the TDC and the causes of the other misses traced.
+     - doc/wire_loads.md with every row met at wire 2; tdc_step at ss with wire 2 as a project row. Pending: ``wire_loads``.
+   * - V7
+     - The jitter estimate is 3.1 ps at ss, 4.6 ps at tt and 8.5 ps at ff, mostly from the pico filter resistor at ff.
+     - serious
+     - *Open*: a quieter pico filter and a smaller pico gain.
+     - The noise bench at every corner with a project row of at most 5 ps at tt and ff. Pending: ``noise_ff_bias``, ``noise_pfd_edge``.
+   * - V8
+     - The CI run takes 64 to 87 minutes wall and its benches sum to about 400 CPU-minutes, against the 30-minute aim.
+     - serious
+     - *Open*: fewer transistor-loop runs, cheaper seed and sweep benches, a leaner sampler.
+     - CI run time and each bench's CPU minutes in the README. Pending: ``loop_run_time``, ``tdc_device_budget``.
+   * - V9
+     - The loop bench at N = 8 at ss (commit 8300899) did not lock within 44 edges, and the whole deck runs 1.2 to 6.4 % slower than the oscillator side's estimate.
+     - serious
+     - *Open*: the deck's offset at low ICO current and the drift after the start traced and mended.
+     - ``make lock-all``: the loop bench at N = 8, 12 and 16 at every corner, recorded. Pending: ``review_v9_lock_every_n``.
+   * - W1
+     - A fixed proportional width alone either slips a cycle after a lost pulse (640 ps) or slows cold acquisition past 3 us (100 ps).
+     - serious
+     - *Open*: a bound of about 250 ps on the proportional steering and a PFD time-out at the end of the TDC window.
+     - Logic bench disturbance cases; pfd bench on transistors. Pending: ``review_v5_w1_w3_disturbance``.
+   * - W2
+     - A hop that keeps lock must land within 0.25 % of f, which fb counts cannot resolve within the lock-time budget at N = 8.
+     - serious
+     - *Open*: the neighbouring bands' offsets and the DAC gain measured at start-up as TDC phase ramps with the loop open.
+     - Logic bench drift cases at N = 8, 12, 16; lock-time rows. Pending: ``review_v3_band_hop``.
+   * - W3
+     - A one-shot bound inside the PFD's flip-flops breaks the gain trim (force_up) and the TDC's stop and sign.
+     - serious
+     - *Open*: the bound acts after the TDC's taps, and force_up bypasses it.
+     - Logic bench trim case; pfd bench force_up rows. Pending: ``review_v5_w1_w3_disturbance``.
+   * - W4
+     - 3 MHz/mV of pushing is out of reach by the core alone, because the stacked ICO sources still move 0.8 % per 10 mV with pico held.
+     - serious
+     - *Open*: at most 5 MHz/mV in all, the core at most 0.5 % per 10 mV, equalised by an amplifier on its mirror.
+     - The osc bench's pushing row, with the core's and the sources' parts printed. Pending: ``osc_pushing``.
+   * - W5
+     - At N = 8 a target just beyond the end band's reach can rail the DAC and never lock, and error 3 stays set when the loop does not relock.
+     - minor
+     - *Open*: reachability judged against the span less both hop zones and one count, an acquisition time-out, and error 3 cleared when the reference returns.
+     - Logic bench cases 1 %, 5 % and 8 % beyond each end and in a hop zone, and a loss with the target moved. Pending: ``review_v4_w5_reach``.
