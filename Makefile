@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 
-.PHONY: all test test-own signoff clean plots
+.PHONY: all test test-own signoff clean plots datasheet datasheet-ci
 
 all: logic
 
@@ -25,6 +25,26 @@ plots:
 	$(PYTHON) model/plot_step.py build/signoff/lanclk/spec/step/tt/step_compare.csv doc/step_response.png
 	$(PYTHON) scripts/plot_noise.py build/signoff/lanclk/spec/noise/ss/phase_noise.csv doc/phase_noise.png \
 	    "Phase noise by source at ss, 5.0 GHz (noise bench, model estimate)"
+	$(PYTHON) scripts/plot_tuning.py build/signoff/lanclk/spec/model/tt doc/tuning_curves.png \
+	    "the sign-off run in build/signoff/lanclk"
+
+# Results tables of the datasheet from a sign-off run
+# The run's commit and date must be given, for example
+# make datasheet DATASHEET_COMMIT=04f1a48 DATASHEET_DATE=2026-12-21
+# The committed tables come from the clean-clone CI run of 04f1a48, typed into a case folder:
+# make datasheet-ci
+DATASHEET_SPEC   ?= build/signoff/lanclk/spec
+DATASHEET_REPORT ?= build/signoff/lanclk/report.json
+DATASHEET_RUN    ?= the sign-off run (signoff run signoff/lanclk.toml)
+
+datasheet:
+	$(PYTHON) scripts/datasheet_tables.py --spec $(DATASHEET_SPEC) --report $(DATASHEET_REPORT) \
+	    --run "$(DATASHEET_RUN)" --commit "$(DATASHEET_COMMIT)" --date "$(DATASHEET_DATE)" --out doc/datasheet_results.md
+
+datasheet-ci:
+	$(MAKE) --no-print-directory datasheet DATASHEET_SPEC=tests/cases/datasheet/ci_04f1a48 \
+	    DATASHEET_REPORT=tests/cases/datasheet/ci_04f1a48/report.json DATASHEET_COMMIT=04f1a48 DATASHEET_DATE=2026-12-21 \
+	    DATASHEET_RUN="the clean-clone CI run (bash .ci/run, figures typed from the README into tests/cases/datasheet/ci_04f1a48)"
 
 clean:
 	rm -rf build
