@@ -93,10 +93,9 @@ def plot(folder, out, source):
     for irange in range(8):
         right.plot(CODES, curve(law, irange, main_band) / 1e9, color=colours(irange / 7), linewidth=0.9,
                    label=f"irange {irange}" if irange in (0, 7) else None)
-    for irange, band in others:
-        right.plot(CODES, curve(law, irange, band) / 1e9, color="grey", linestyle="--", linewidth=0.9)
-        right.annotate(f"irange {irange}, band {band}", (CODES[-1], curve(law, irange, band)[-1] / 1e9),
-                       fontsize=7, ha="right", va="bottom")
+    for index, (irange, band) in enumerate(others):
+        right.plot(CODES, curve(law, irange, band) / 1e9, color=plt.get_cmap("tab10")(index % 10),
+                   linestyle="--", linewidth=0.9, label=f"irange {irange}, band {band}")
     chosen = [point for point in points if point[0] != main_irange or point[1] == main_band]
     right.scatter([p[2] for p in chosen], [p[3] / 1e9 for p in chosen], color="white", edgecolors="black",
                   zorder=3, s=22, label="schematic point")

@@ -143,11 +143,11 @@ Hold rst_n low while the supply comes up, with the straps at the values you want
 
 ### Lock
 
-locked rises after 64 consecutive TDC results within 2 steps (LOCK_CFG). A result between 2 and 4 steps restarts the count and keeps lock. A result above 4 steps clears locked on the clk_ref edge that takes it into the accumulator. clk_en is raised at the first lock and kept, so the fabric never sees the frequencies of the search. To change N, write CTRL.n_sel and then CTRL.restart.
+locked rises after 64 consecutive TDC results within 2 steps (LOCK_CFG). A result between 2 and 4 steps restarts the count and keeps lock. A result above 4 steps clears locked on the clk_ref edge that takes it into the accumulator. clk_en is raised at the first lock and kept, so the fabric never sees the frequencies of the search. To change N, write CTRL with the new n_sel and restart set, because the ratio is taken in Idle.
 
 ### Band hops
 
-In Acquire and Locked the logic keeps the DAC code inside its middle 90 %. A code above 972 or below 51 steps the band by one toward the target and moves the code by the measured band step the other way, at most once every 16 reference cycles. The loop stays locked through a hop.
+In Acquire and Locked the logic keeps the DAC code inside its middle 90 %. A code above 972 or below 51 steps the band by one toward the target and moves the code by the measured band step the other way, at most once every 16 reference cycles. In the RTL testbench tb_sequence the loop held lock through such hops.
 
 ### Error codes
 
