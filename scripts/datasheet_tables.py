@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import fnmatch
 import glob
 import json
 import os
@@ -200,7 +201,9 @@ def unmet_table(judged, pending, items):
         if row.get("stretch"):
             reason = "stretch row, which gates nothing"
         else:
-            reason = pending.get(f"lanclk:spec:{row['name']}") or items.get(row["name"]) or "not on the pending list"
+            keys = sorted((key for key in pending if fnmatch.fnmatchcase(f"lanclk:spec:{row['name']}", key)),
+                          key=lambda key: "*" in key)
+            reason = pending[keys[0]] if keys else items.get(row["name"]) or "not on the pending list"
         lines.append(f"| {row['name']} | {figure} | {status} | {reason.replace('|', '/')} |")
     return lines if len(lines) > 2 else ["Every row is met."]
 

@@ -85,6 +85,34 @@ def test_unmet_rows_give_best_figure_and_reason():
     assert "jitter" not in rows and "step" not in rows
 
 
+def test_best_figure_is_found_in_either_order():
+    print("speed best at tt (first), ripple 3, 2, 0.5 mV against at most 1, best at ff (last)")
+    unmet = rows_of(generate().split("## Rows not met")[1].split("## Power")[0])
+    assert unmet["speed"][1] == "11 GHz"
+    assert unmet["ripple"][1:3] == ["0.5 mV", "missed"]
+    assert unmet["ripple"][3] == "not on the pending list"
+
+
+def test_pending_row_with_a_wildcard_gives_the_reason(tmp_path):
+    print("a pending row lanclk:spec:rip* covers ripple")
+    pending = tmp_path / "pending"
+    pending.write_text("lanclk:spec:rip*  ripple from the dump node\n")
+    unmet = rows_of(generate(pending=str(pending)).split("## Rows not met")[1].split("## Power")[0])
+    assert unmet["ripple"][3] == "ripple from the dump node"
+
+
+def test_committed_figures_of_the_ci_run_are_read():
+    print("the typed figures of the CI run of 04f1a48")
+    folder = os.path.join(CASES, "ci_04f1a48")
+    text = dt.build(os.path.join(ROOT, "signoff", "lanclk.toml"), folder, os.path.join(folder, "report.json"),
+                    os.path.join(ROOT, "signoff", "pending"), NETLISTS, "the CI run", "04f1a48", "2026-12-21")
+    rows = rows_of(text)
+    assert rows["range_low"][2:5] == ["1.2592", "0.86702", "1.7616"]
+    assert rows["tdc_step_fast_hot_low"][4] == "20.218 (at vdd=0.665 temp=125)"
+    assert rows["power"][2] == "no figure" and rows["bringup"][2:5] == ["no figure"] * 3
+    assert rows["tdc_glitch_coverage"][7] == "missed"
+
+
 def test_power_by_block_and_area():
     print("bias 0.412, ico 3.5, divider 1.25, logic 0.75 mW; logic 812.5 um2 in 2431 cells")
     rows = rows_of(generate())

@@ -18,3 +18,10 @@ corners = ["ss"]
 at = {temp = -40}
 reason = "the slow and cold crossing"
 about = "TDC step cold"
+
+[[spec]]
+name = "ripple"
+figure = "spur.ripple_mv"
+max = 1
+unit = "mV"
+about = "control ripple (schematic)"
