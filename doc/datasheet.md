@@ -126,7 +126,7 @@ The TDC step is also held at ss and −40 °C and at ff, 0.665 V and 125 °C.
 
 ### Start-up
 
-Hold rst_n low while the supply comes up, with the straps at the values you want after reset. In automatic mode (strap_manual low) en, pfd_en and clk_en are low during reset, so clk_out stays low. The internal reset is released on the second clk_ref edge after rst_n rises, and with CTRL.enable set the sequencer steps through the states below. You can follow it in STATUS.state. The typical times are those of the RTL testbench tb_sequence (`make test-logic`) with a behavioural loop at N = 16, as the logic guide reports them.
+Hold rst_n low while the supply comes up, with the straps at the values you want after reset. In automatic mode (strap_manual low) en, pfd_en and clk_en are low during reset, so clk_out stays low. The internal reset is released on the second clk_ref edge after rst_n rises, and with CTRL.enable set the sequencer steps through the states below. You can follow it in STATUS.state. The typical times are those of the RTL testbench tb_sequence (`make test-logic`) with a behavioural loop at N = 16, as the Verification section of the logic guide, Loop logic, reports them.
 
 | State | Name | What happens | Typical time |
 |---|---|---|---|
@@ -169,17 +169,17 @@ A restart (CTRL.restart) or a disable clears the error and clk_en and starts aga
 
 **Manual mode.** With strap_manual or CTRL.manual set, the sequencer is bypassed. band, irange, kp, ki, tdc_range and tdc_trim follow the registers, en, pfd_en and clk_en are high, and locked still comes from the lock detector. A DAC write loads the accumulator once, and the integral path moves the code from there.
 
-**Bring-up firmware.** The C bring-up in firmware/ (doc/firmware.md) runs power-up, band search, trim, lock poll and recovery from loss of reference against the model. Its failures are the model bench's bringup_failures figure.
+**Bring-up firmware.** The C bring-up in firmware/, described in the firmware guide, runs power-up, band search, trim, lock poll and recovery from loss of reference against the model. Its failures are the model bench's bringup_failures figure.
 
 ## Results
 
-Every figure is in [the generated results tables](datasheet_results.md), which `make datasheet` writes from a sign-off run's spec/values.csv and report.json, the limits and circuits/*.sp, with the run's commit and date given on the command line. The tables hold every row of the specification and the project's own rows, each with its limit and its worst figure at tt, ss and ff. Kind says whether a row is judged on the model (real-number blocks fitted at that corner around the RTL, or the noise budget), on the schematic (the kit's models and estimated wire loads) or on the logic's layout (the OpenROAD flow). The limits are the specification's.
+Every figure is in the generated tables, [lanclk results](datasheet_results.md), which `make datasheet` writes from a sign-off run's spec/values.csv and report.json, the limits and circuits/*.sp, with the run's commit and date given on the command line. The tables hold every row of the specification and the project's own rows, each with its limit and its worst figure at tt, ss and ff. Kind says whether a row is judged on the model (real-number blocks fitted at that corner around the RTL, or the noise budget), on the schematic (the kit's models and estimated wire loads) or on the logic's layout (the OpenROAD flow). The limits are the specification's.
 
-The tables committed now are generated from the clean-clone CI run of commit 04f1a48 on 2026-12-21, whose figures the README states. That run had no flow, bring-up or power bench, so the logic's slack, routing and area, bringup_failures, power and power by block show "no figure" until a sign-off run that includes them is generated. In that run every row whose bench was built was met at every corner except tdc_glitch_coverage (0.257 to 0.280 steps against a quarter step). The rows that are missed or have no figure are listed in the generated tables with their best figure and the reason that the pending list gives.
+The tables committed now are generated from the clean-clone CI run of commit 04f1a48 on 2026-12-21, whose figures the Results section of the project's read-me gives. That run had no flow, bring-up or power bench, so the logic's slack, routing and area, bringup_failures, power and power by block show "no figure" until a sign-off run that includes them is generated. In that run every row whose bench was built was met at every corner except tdc_glitch_coverage (0.257 to 0.280 steps against a quarter step). The rows that are missed or have no figure are listed in the generated tables with their best figure and the reason that the pending list gives.
 
 ### Doubled wire loads
 
-Nothing analog is drawn, so every bench was also run at every corner with each wire load doubled (`signoff sim signoff/lanclk.toml BENCH --corner C --at wire=2`, schematic). The table in doc/wire_loads.md compares those runs with the clean-clone CI run of 04f1a48 and names the commit of each run at doubled wires. Most rows keep their limits. The oscillator still spans 2.5 to 5.0 GHz, the divider still runs at 12.5 GHz at ss, the spur moves by less than 2 dB and the jitter at ss stays at 2.97 ps. These rows miss or give no figure with doubled wires.
+Nothing analog is drawn, so every bench was also run at every corner with each wire load doubled (`signoff sim signoff/lanclk.toml BENCH --corner C --at wire=2`, schematic). `make wire-loads` made those runs on commits 14c606a, 29693f2, 331cdfe, 467a0f6, 51b63c0, 57b63ca and ee7e3c2, and its generated table, Doubled wire loads, compares each with the clean-clone CI run of 04f1a48 and names the commit of every run. Most rows keep their limits. The oscillator still spans 2.5 to 5.0 GHz, the divider still runs at 12.5 GHz at ss, the spur moves by less than 2 dB and the jitter at ss stays at 2.97 ps. These rows miss or give no figure with doubled wires.
 
 | Row | Corner | With doubled wires |
 |---|---|---|
