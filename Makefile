@@ -11,10 +11,11 @@ include mk/logic.mk
 include mk/crossings.mk
 include mk/wireloads.mk
 include model/model.mk
+include mk/firmware.mk
 
 test: all test-own signoff
 
-test-own: test-logic
+test-own: test-logic test-firmware
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

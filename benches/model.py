@@ -16,6 +16,7 @@ from benchlib import Bench  # noqa: E402
 import compare  # noqa: E402
 import fit  # noqa: E402
 import loop_equations as eq  # noqa: E402
+import bringup  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
 
@@ -231,6 +232,23 @@ def read_step_result(result):
     return {"cycle": np.arange(errors.size), "error_ps": errors, "dac": codes}, preset
 
 
+def bringup_run(bench, params):
+    """Firmware bring-up at this corner's fit; returns the failure count and CPU minutes, or None if it broke off."""
+    arguments = {}
+    for argument in sim.plusargs(params):
+        name, value = argument[1:].split("=", 1)
+        arguments[name] = float(value)
+    before = os.times().children_user + os.times().children_system
+    try:
+        binary = bringup.build(os.path.join(bench.folder, "bringup"), log=bench.log)
+        failures, _ = bringup.run_all(binary, os.path.join(bench.folder, "bringup"), arguments, log=bench.log)
+    except bringup.BringupError as error:
+        bench.log(f"bring-up broke off: {error}")
+        return None, None
+    used = os.times().children_user + os.times().children_system - before
+    return failures, used / 60
+
+
 def main(argv):
     mode = argv[1] if len(argv) > 1 else "model"
     if mode not in ("model", "step"):
@@ -252,8 +270,16 @@ def main(argv):
     # run the models around the logic
     binary = sim.build(os.path.join(bench.folder, "vmodel"), log=bench.log)
     figures, _ = model_figures(bench, params, binary)
+    broken = False
     if mode == "step":
         figures.update(step_bench(bench, params, binary))
+    else:
+        failures, minutes = bringup_run(bench, params)
+        if failures is None:
+            broken = True
+        else:
+            figures["bringup_failures"] = failures
+            figures["bringup_cpu_minutes"] = minutes
 
     figures["ico_fit_held_out_pct"] = ico["held_out_pct"]
     figures["ring_fit_held_out_pct"] = params["ring"]["held_out_pct"]
@@ -271,6 +297,10 @@ def main(argv):
         if isinstance(value, float) and not math.isfinite(value):
             raise SystemExit(f"{mode}: {name} is not a number")
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+    # Fail the command when the bring-up could not build or did not finish
+    if broken:
+        raise SystemExit(f"{mode}: the firmware bring-up did not finish, so no bringup_failures")
 
 
 if __name__ == "__main__":

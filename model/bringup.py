@@ -168,6 +168,10 @@ def run_all(binary, folder, params, log=print):
     return total, figures
 
 
+def progress(message):
+    print(message, flush=True)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("params", help="plusargs file of one fitted corner (tests/cases/model_params_*.args)")
@@ -176,8 +180,8 @@ def main(argv):
     import logic
     try:
         params = logic.read_params(options.params)
-        binary = build(options.out)
-        total, _ = run_all(binary, options.out, params)
+        binary = build(options.out, log=progress)
+        total, _ = run_all(binary, options.out, params, log=progress)
     except (BringupError, logic.LogicBenchError) as error:
         print(f"bring-up: {error}", flush=True)
         return 1
