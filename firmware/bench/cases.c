@@ -12,6 +12,7 @@
 #define FB_TOLERANCE_PPM 1000
 #define LOSS_POLLS       20u
 #define HOLD_NS          1000u
+#define LOSS_NS          400u
 
 static int checks;
 static int failures;
@@ -130,6 +131,10 @@ static void ref_loss_case(void)
     check(LANCLK_STATUS_ERROR(status) == LANCLK_IP_ERROR_REF_LOST && !(status & LANCLK_STATUS_LOCKED),
           "STATUS reads 0x%x while the reference is lost", status);
     check(!(env_pins() & ENV_PIN_PFD_EN), "pfd_en low while the reference is lost");
+    env_wait_ns(LOSS_NS);
+    result = lanclk_check();
+    check(result == LANCLK_ERR_REF_LOST, "lanclk_check still returns %s after %u ns more", lanclk_result_name(result),
+          LOSS_NS);
 
     /* Return the reference and lock again */
     env_start_reference();

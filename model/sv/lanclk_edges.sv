@@ -146,6 +146,11 @@ module ico_model (
                 #(wait_ps);
                 @(changed);
             join_any
+
+            // Release the event wait before disabling it. Verilator leaves a
+            // disabled wait queued on the event, and while no control changes
+            // (the reference stopped) thousands pile up and slow every step.
+            ->changed;
             disable fork;
             advance();
             if (phase * 2.0 >= target - 1e-6) begin
