@@ -28,5 +28,5 @@ The model bench (benches/model.py) measures the blocks at the corner in short sc
 
 **DN probe at the lowest irange.** With the stacked ICO sources, the first fit at ff puts 5.0 GHz at irange 0 and band 14. There, DN held at kp 16 sinks most of the base current and the ICO stopped, so the bench had no proportional step. The probe now halves kp (16, 8, then 4) until DN leaves the ICO running, and takes both steps at that kp. tt and ss run at kp 16 as before.
 
-**Model slowed down while the reference was stopped.** With the reference stopped in lock the model ran about 250 times slower than in a cold start (0.03 simulated us a second at tt), slower the longer the loss lasted, and its memory grew. In the bring-up testbench each further 100 ns of loss took longer than the one before (0.07 s for the first, 1.4 s for the tenth). The ICO model waits for each half cycle with a fork of a delay and an event wait on its control changes, ended with disable fork. In Verilator 5.046 the disabled event wait evidently stays queued on the event until the event next fires, since triggering the event ends both the slowdown and the growth. In lock every reference cycle changes UP, DN or the DAC code and empties the queue, but with the reference stopped no control changes, so about ten waits a nanosecond pile up. The ICO now triggers its own event before disable fork, which ends the wait normally. Ten 100 ns steps of loss then took 5 to 8 ms each. A cold start of tb_model at N = 16 with the tt parameters of tests/cases/ ran at 23 instead of 5 simulated us a second, and its feedback edges, like those of a settled run with a 100 ps step, were identical to the old model's. A first attempt that replaced the fork by timers of numbered generations, each ending by itself, put the first ICO edge 145 ps after enable instead of 690 ps, because the timer process read the frequency before the bias start time of the same instant was set, and it was dropped.
+**Model slowed down while the reference was stopped.** With the reference stopped in lock the model ran about 250 times slower than in a cold start (0.03 simulated us a second at tt), slower the longer the loss lasted, and its memory grew. In the bring-up testbench each further 100 ns of loss took longer than the one before (0.07 s for the first, 1.4 s for the tenth). The ICO model waits for each half cycle with a fork of a delay and an event wait on its control changes, ended with disable fork. In Verilator 5.046 the disabled event wait evidently stays queued on the event until the event next fires, since triggering the event ends both the slowdown and the growth. In lock every reference cycle changes UP, DN or the DAC code and empties the queue, but with the reference stopped no control changes, so about ten waits a nanosecond pile up. The ICO now triggers its own event before disable fork, which ends the wait normally. Ten 100 ns steps of loss then took 5 to 8 ms each. A cold start of tb_model at N = 16 with the tt parameters of tests/cases/ ran at 23 instead of 5 simulated us a second, and its feedback edges, like those of a settled run with a 100 ps step, were identical to the old model's. The logic bench (signoff sim, tt, on this change and on the commit before it) printed the same figures in every case, while its reference-loss case fell from 5.8 to 0.2 s and the whole bench from 1.45 to 0.71 CPU minutes. A first attempt that replaced the fork by timers of numbered generations, each ending by itself, put the first ICO edge 145 ps after enable instead of 690 ps, because the timer process read the frequency before the bias start time of the same instant was set, and it was dropped.
 
