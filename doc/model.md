@@ -109,6 +109,8 @@ At ff the 5.0 GHz point sits at irange 0 and 1, where one kp unit moves the ICO 
 | dac_step_n8_mhz, dac_step_n12_mhz, dac_step_n16_mhz | both | measured DAC step at the codes of each N |
 | prop_up_mhz_per_kp, prop_down_mhz_per_kp | both | measured proportional step per kp unit at the 5.0 GHz codes |
 | bias_settle_ns | both | measured bias settling, which the sequencer's bias wait must cover twice |
+| bringup_failures | model | failed checks of the firmware bring-up cases at this corner's fit, with the logic's assertion failures and refused APB accesses in them (firmware guide) |
+| bringup_cpu_minutes | model | cost of building and running the bring-up |
 | spice_cpu_minutes, cpu_minutes, wall_minutes | both | cost of the block runs and of the whole bench |
 
 step_error_pct is the largest per-cycle difference between the model's and the transistors' phase-error trajectories over the 13 cycles that start with the step, as a percentage of 100 ps. Each trajectory is measured from its own mean over the three cycles before the step, so a static phase offset of either loop does not count. The transistor run starts in lock at the codes that the loop deck chooses itself for N = 16, and the model runs at the same band, irange, kp, ki and TDC range and trim, with the DAC code that puts its own ICO at 5.0 GHz.
@@ -125,3 +127,6 @@ The transistor run comes from `step_run(bench, step=100e-12, before=3, after=13)
 The loop deck writes its own step_cycles.csv, so the bench writes both trajectories to step_compare.csv, which model/plot_step.py turns into the comparison plot.
 
 The gains behind the bandwidth and peaking rows are the logic's own. kp is read from the logic's kp output and ki from its KI register (offset 0x18) over APB, 64 cycles after the lock flag, together with the band, irange, DAC code and TDC range and trim on the last feedback edge. When the logic raises no lock flag within 1500 reference cycles at some N, or the KI read is refused, the bench prints no loop figures for that N and logs why, and the rows stay without a figure.
+
+After the cold starts the model bench builds the firmware bring-up (doc/firmware.md) and runs its six cases with the parameters it has just fitted. A bring-up that cannot be built or a case that does not reach its end makes the bench exit with an error after its other figures, and bringup_failures is not printed.
+
