@@ -71,3 +71,52 @@ def test_unreachable_cases_move_the_scale_both_ways():
     assert plan["no_band_fast_n8"]["ico_scale"] > params["ico_scale"]
     assert plan["no_band_slow_n16"]["ico_scale"] < params["ico_scale"]
     assert plan["lock_n16"] == {}
+
+
+def model_bench():
+    import importlib.util
+    path = os.path.join(os.path.dirname(__file__), "..", "benches", "model.py")
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class FakeBench:
+    def __init__(self, folder):
+        self.folder = str(folder)
+        self.lines = []
+
+    def log(self, message):
+        self.lines.append(message)
+
+
+PARAMS = {"ico": {"scale": 2.5e9, "power": 0.62, "dac_share": 5.1e-4, "band_share": 0.085, "band_power": 1.3,
+                  "prop_up_share": 0.086, "prop_down_share": 0.083},
+          "ring": {"rate": {"0": 1.7e10, "1": 2.7e10, "2": 4.2e10, "3": 4.8e10}, "trim_slope": 0.038},
+          "bias_settle_s": 2e-8, "tdc_sign": {"offset_s": 1.2e-11}}
+
+
+def test_broken_build_gives_no_count(tmp_path, monkeypatch):
+    module = model_bench()
+
+    def broken(folder, log):
+        raise bringup.BringupError("Verilator failed")
+    monkeypatch.setattr(module.bringup, "build", broken)
+    bench = FakeBench(tmp_path)
+    assert module.bringup_run(bench, PARAMS) == (None, None)
+    assert any("broke off" in line for line in bench.lines)
+
+
+def test_fitted_parameters_reach_the_cases(tmp_path, monkeypatch):
+    module = model_bench()
+    seen = {}
+
+    def run_all(binary, folder, params, log):
+        seen.update(params)
+        return 3, {}
+    monkeypatch.setattr(module.bringup, "build", lambda folder, log: "binary")
+    monkeypatch.setattr(module.bringup, "run_all", run_all)
+    failures, minutes = module.bringup_run(FakeBench(tmp_path), PARAMS)
+    assert failures == 3 and minutes >= 0
+    assert seen["ico_scale"] == 2.5e9 and seen["tdc_rate3"] == 4.8e10
