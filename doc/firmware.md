@@ -80,3 +80,17 @@ The testbench carries out the firmware's requests (APB read, APB write) on pclk 
 | no_band_fast_n8, no_band_slow_n16 | lowest band 25 % above the target at N = 8, highest 25 % below it at N = 16 | power-up OK, bring-up returns LANCLK_ERR_NO_BAND, STATUS Halted with locked low, clk_en low |
 
 `make test-firmware` runs the driver tests (`make test-driver`, 9 tests of the return codes, the restart write, the stale state after a restart, the time-outs in polls, halts with each error, lock, drift and recovery against scripted STATUS words) and the tt bring-up (`make test-bringup`). tests/test_bringup_bug.py applies a deliberate driver bug from tests/cases/ to a copy of the tree and checks that the two unreachable-target cases count it.
+
+## Results
+
+The model bench (`signoff sim signoff/lanclk.toml model --corner C -j 1`, model figures around the RTL) gave bringup_failures 0 at tt (commit 98d29d4), ss and ff (commit 54fdd4f, the same bench and firmware code). Every case passed every check. The times are from the release of reset, and each poll is one APB read of 30 ns.
+
+| Case | tt | ss | ff |
+|---|---|---|---|
+| lock_n8, lock time and polls | 2.425 us, 77 | 2.395 us, 76 | 1.945 us, 61 |
+| lock_n12 | 1.945 us, 61 | 2.425 us, 77 | 2.335 us, 74 |
+| lock_n16 | 2.485 us, 79 | 2.545 us, 81 | 2.185 us, 69 |
+| ref_loss, loss seen after / relock after | 88 ns / 0.87 us | 87 ns / 0.93 us | 89 ns / 0.84 us |
+| no_band_fast_n8, no_band_slow_n16 | NO_BAND after 26 polls, states 1 2 3 4 9 | same | same |
+
+The bring-up added 0.29, 0.31 and 0.34 CPU minutes to the bench at tt, ss and ff, nearly all of it in compiling the testbench. The six simulations take under a second together.
