@@ -7,6 +7,7 @@ import time
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import logic_power  # noqa: E402
 import loop_measure as lm  # noqa: E402
 import loopdeck  # noqa: E402
 from benchlib import Bench, StallError  # noqa: E402
@@ -23,6 +24,16 @@ def main():
     started = time.time()
     bench.log(f"corner {bench.corner}, {bench.vdd} V")
 
+    # synthesise the logic and read its power first, so that a tool failure ends the bench early
+    logic = None
+    if bench.corner == "tt":
+        try:
+            logic = logic_power.logic_power(os.path.join(bench.folder, "logic_power"), "tt", log=bench.log)
+        except logic_power.PowerError as error:
+            raise SystemExit(f"loop: {error}")
+    else:
+        bench.log(f"no logic power at {bench.corner}: only the typical Liberty is read, and the power row binds at tt")
+
     # run the loop from a 200 ps phase error
     try:
         result = loopdeck.lock_run(bench, CYCLES)
@@ -33,6 +44,7 @@ def main():
     verdict = lm.lock_verdict(ref_edges, fb_edges, loopdeck.T_REF, cycles=LOCK_CYCLES, limit=LOCK_LIMIT)
     window = ref_edges[-(LOCK_CYCLES + 1):]
     power = lm.average_power(t, data["idd"], bench.vdd, window[0], window[-1])
+    blocks = lm.block_powers(t, result["supplies"], bench.vdd, window[0], window[-1], power)
     settle = lm.settle_cycle(errors, LOCK_LIMIT)
     loopdeck.write_cycles(os.path.join(bench.folder, "loop_cycles.csv"), result)
 
@@ -56,6 +68,16 @@ def main():
     print(f"phase_error_signed_ps = {verdict['mean_error'] * 1e12:.2f}")
     print(f"phase_error_ps = {abs(verdict['mean_error']) * 1e12:.2f}")
     print(f"analog_power_mw = {power * 1e3:.3f}")
+    for name, value in blocks.items():
+        print(f"power_{name}_mw = {value * 1e3:.4f}")
+    if logic is not None:
+        print(f"logic_power_mw = {logic['total_mw']:.3f}")
+        print(f"logic_internal_mw = {logic['internal_mw']:.4f}")
+        print(f"logic_switching_mw = {logic['switching_mw']:.4f}")
+        print(f"logic_leakage_mw = {logic['leakage_mw']:.6f}")
+        print(f"logic_cells = {logic['cells']}")
+        print(f"logic_area_um2 = {logic['area_um2']:.1f}")
+        print(f"power_mw = {power * 1e3 + logic['total_mw']:.3f}")
     print(f"sim_time_ns = {simulated * 1e9:.2f}")
     print(f"steps_per_ns = {steps / (simulated * 1e9):.1f}")
     print(f"cpu_minutes = {result['cpu'] / 60:.2f}")

@@ -88,6 +88,23 @@ def average_power(time, current, voltage, start, stop):
     return float(energy / (time[mask][-1] - time[mask][0]))
 
 
+def block_powers(time, currents, voltage, start, stop, total, tolerance=1e-3):
+    """Mean power of each block from the current through its 0 V sense source.
+
+    A sense source's current flows from the shared supply into the block, so a block
+    that draws power shows a positive current. The blocks must add up to the supply's
+    own power, total, within the relative tolerance.
+    """
+    if not currents:
+        raise MeasureError("no block currents")
+    powers = {name: average_power(time, -np.asarray(current, dtype=float), voltage, start, stop)
+              for name, current in currents.items()}
+    summed = sum(powers.values())
+    if not abs(summed - total) <= tolerance * abs(total):
+        raise MeasureError(f"blocks add up to {summed * 1e3:.4f} mW against {total * 1e3:.4f} mW at the supply")
+    return powers
+
+
 def timepoints(log_text):
     """Accepted transient timepoints from ngspice's `rusage all` output."""
     match = re.search(r"Accepted timepoints\s*=\s*(\d+)", log_text)

@@ -34,6 +34,12 @@ PICO_LANDED = 0.5e-9              # pico has taken the start's kick by then; its
 PRERUNS = 3                       # free-running pre-runs of the whole deck that correct the DAC code
 
 LOOP_VECTORS = ["ref", "fb", "idd", "vctl", "code", "clk", "pico"]
+
+# supply groups of the top level's blocks, each read through its own 0 V source
+SUPPLY_GROUPS = {"bias": ["bias"], "refbuf": ["refbuf"], "pfd": ["pfd"], "prop": ["prop"],
+                 "tdc": ["tdcring", "tdcsample"], "dac": ["dac"], "ico": ["ico"], "restore": ["restore"],
+                 "divider": ["divider"], "outbuf": ["outbuf"]}
+SENSED_TOP = "lanclk_sensed"
 OSCILLATOR_BLOCKS = ("bias", "prop", "dac", "ico", "restore", "divider", "outbuf")
 
 # Logic boundary, LSB first. Inputs come through adc bridges, straps are tied, and
@@ -81,6 +87,58 @@ def subckt_ports(text, cell):
         raise SystemExit(f"loop: no .subckt {cell}")
     words = (match.group(1) + " " + match.group(2).replace("\n+", " ")).split()
     return [word for word in words if "=" not in word]
+
+
+def sensed_top(text, supply="avdd"):
+    """The top level with each supply group's avdd pin on a port of its own.
+
+    The blocks, their nets and their order are the top level's own; only the supply
+    pin of each block instance moves to avdd_GROUP, which the bench ties back to
+    avdd through a 0 V source, so that each group's supply current can be read.
+    """
+    lines, inside, found = [], False, False
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    group_of = {cell: group for group, cells in SUPPLY_GROUPS.items() for cell in cells}
+    seen = set()
+    for line in joined:
+        words = line.split()
+        lowered = [word.lower() for word in words]
+        if lowered[:2] == [".subckt", "lanclk"]:
+            inside, found = True, True
+            ports = [word for word in words[2:] if "=" not in word]
+            if supply not in ports:
+                raise SystemExit(f"loop: the top level has no {supply} port")
+            extra = [f"{supply}_{group}" for group in SUPPLY_GROUPS]
+            lines.append(" ".join([".subckt", SENSED_TOP] + words[2:] + extra))
+            continue
+        if inside and lowered and lowered[0].startswith(".ends"):
+            inside = False
+            lines.append(".ends " + SENSED_TOP)
+            continue
+        if inside and lowered and lowered[0].startswith("x"):
+            cell = lowered[-1]
+            if cell not in group_of:
+                raise SystemExit(f"loop: block {cell} of the top level is in no supply group")
+            if words.count(supply) != 1:
+                raise SystemExit(f"loop: {words[0]} does not have exactly one {supply} pin")
+            words[words.index(supply)] = f"{supply}_{group_of[cell]}"
+            seen.add(cell)
+            lines.append(" ".join(words))
+            continue
+        if inside:
+            lines.append(line)
+    if not found:
+        raise SystemExit("loop: no .subckt lanclk")
+    missing = sorted(set(group_of) - seen)
+    if missing:
+        raise SystemExit(f"loop: the top level has no instance of {', '.join(missing)}")
+    return "* lanclk top level with a supply port for each block group, written by scripts/loopdeck.py\n" \
+        + "\n".join(lines) + "\n"
 
 
 def control_levels(preset):
@@ -410,9 +468,26 @@ print all
             *resistors,
         ]) + "\n"
 
-    def top_instance(self):
+    def top_instance(self, sensed=False):
         line, _ = self.instance("lanclk", supply="avdd", ground="0")
-        return line.replace("xlanclk ", "xdut ", 1)
+        line = line.replace("xlanclk ", "xdut ", 1)
+        if not sensed:
+            return line
+        words = line.split()[:-1] + [f"avdd_{group}" for group in SUPPLY_GROUPS] + [SENSED_TOP]
+        sources = [f"vsense_{group} avdd avdd_{group} 0" for group in SUPPLY_GROUPS]
+        return "\n".join([" ".join(words)] + sources)
+
+    def sensed_include(self):
+        """Write the top level with a supply port per block group into the bench's folder."""
+        if re.search(r"^\s*\.subckt\s+lanclk\s", self.cells, re.MULTILINE | re.IGNORECASE):
+            text = self.cells
+        else:
+            with open(os.path.join(ROOT, "circuits", "lanclk.sp")) as handle:
+                text = handle.read()
+        path = os.path.join(self.bench.folder, f"{SENSED_TOP}.sp")
+        with open(path, "w") as handle:
+            handle.write(sensed_top(text))
+        return f".include {path}\n"
 
     def preset_voltages(self, state):
         """Initial conditions of the loop deck from the settled oscillator side."""
@@ -453,7 +528,7 @@ print all
         if key in values:
             values[key] = self.bias["pico"] - self.pico_kick
 
-    def loop_deck(self, preset, stop, ref_edges, voltages, pfd_off=False):
+    def loop_deck(self, preset, stop, ref_edges, voltages, pfd_off=False, sensed=False):
         """Whole deck from the settled oscillator side, the control ports at their preset levels.
 
         With pfd_off the PFD's enable is held low in place of the logic's output, so UP and
@@ -467,7 +542,8 @@ print all
         for name, level in levels.items():
             if name in ports:
                 voltages[name] = level * self.bench.vdd
-        initial = "\n".join([".ic v(avdd)={vdd}"]
+        supply_nodes = ["avdd"] + ([f"avdd_{group}" for group in SUPPLY_GROUPS] if sensed else [])
+        initial = "\n".join([f".ic v({node})={{vdd}}" for node in supply_nodes]
                             + [f".ic v({name})={value:.6g}" for name, value in sorted(voltages.items())])
         supply = self.bench.vdd
         code = ("(" + "+".join(f"v(therm{i})" for i in range(31)) + f")*32/{supply}+("
@@ -476,18 +552,20 @@ print all
 
         # keep only the vectors that are read back, because the whole deck holds thousands of nodes
         probes = [f"v({name})" if name in ports else f"v(xdut.{name})" for name in ("fb", "vctl", "clk", "pico")]
-        saved = " ".join(["v(ref)", "i(vavdd)"] + probes
+        supplies = [f"i(vsense_{group})" for group in SUPPLY_GROUPS] if sensed else []
+        saved = " ".join(["v(ref)", "i(vavdd)"] + probes + supplies
                          + [f"v(therm{i})" for i in range(31)] + [f"v(bin{i})" for i in range(5)])
         # shunt every node with 0.1 fF: without it the ff deck stalled on "Timestep too small"
         # at the sampler's clock edges at trap, and with 0.05 fF at 28.06 ns; tt and ss settle
         # alike with either (loop design notes)
-        return self.header(["tdcsample", "lanclk"], supply="avdd") + f""".options cshunt={NODE_SHUNT}
+        header = self.header(["tdcsample", "lanclk"], supply="avdd") + (self.sensed_include() if sensed else "")
+        return header + f""".options cshunt={NODE_SHUNT}
 {source}
 rref ref_src ref_in 50
 cpad ref_in 0 20f
 vrst rst_src 0 pwl(0 0 0.2n 0 0.22n {{vdd}})
 rrst rst_src rst_n 50
-{self.top_instance()}
+{self.top_instance(sensed)}
 cout clk_out 0 20f
 {self.logic_instance(preset, pfd_off)}
 {initial}
@@ -499,6 +577,7 @@ run
 rusage all
 let code = {code}
 wrdata loop.txt v(ref) {probes[0]} i(vavdd) {probes[1]} code {probes[2]} {probes[3]}
+{"wrdata supply.txt " + " ".join(supplies) if sensed else ""}
 .endc
 .end
 """
@@ -559,17 +638,24 @@ wrdata loop.txt v(ref) {probes[0]} i(vavdd) {probes[1]} code {probes[2]} {probes
         self.land_pico(voltages)
         return dict(preset=preset, voltages=voltages, first_fb=first_fb, slope=slope, tdc_step=step)
 
-    def closed_run(self, name, start, ref_edges, stop):
+    def closed_run(self, name, start, ref_edges, stop, sensed=False):
         """Whole loop from the prepared start; per-cycle edges, errors and DAC codes."""
         before = self.bench.cpu
-        path, text = self.bench.run(name, self.loop_deck(start["preset"], stop, ref_edges, start["voltages"]))
+        path, text = self.bench.run(name, self.loop_deck(start["preset"], stop, ref_edges, start["voltages"],
+                                                         sensed=sensed))
         cpu = self.bench.cpu - before
         t, data = lm.read_wrdata(os.path.join(path, "loop.txt"), LOOP_VECTORS)
+        supplies = None
+        if sensed:
+            supply_time, supplies = lm.read_wrdata(os.path.join(path, "supply.txt"), list(SUPPLY_GROUPS))
+            if len(supply_time) != len(t) or not np.allclose(supply_time, t, rtol=0, atol=1e-15):
+                raise SystemExit("loop: supply.txt and loop.txt hold different time points")
         half = self.bench.vdd / 2
         ref = lm.crossings(t, data["ref"], half)
         fb = lm.crossings(t, data["fb"], half)
         return dict(path=path, text=text, cpu=cpu, time=t, data=data, ref_edges=ref, fb_edges=fb,
-                    errors=lm.phase_errors(ref, fb, T_REF), codes=np.interp(ref, t, data["code"]))
+                    errors=lm.phase_errors(ref, fb, T_REF), codes=np.interp(ref, t, data["code"]),
+                    supplies=supplies)
 
 
 def write_cycles(path, result):
@@ -584,7 +670,7 @@ def lock_run(bench, cycles, initial_error=200e-12):
     deck = LoopDeck(bench)
     start = deck.prepare()
     edges = reference_edges(start["first_fb"] - initial_error - REFBUF_DELAY, cycles)
-    result = deck.closed_run("loop", start, edges, edges[-1] + 0.3e-9)
+    result = deck.closed_run("loop", start, edges, edges[-1] + 0.3e-9, sensed=True)
     result.update(start)
     return result
 
