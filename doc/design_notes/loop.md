@@ -29,6 +29,11 @@ Note that the sampler's banks load the ring more during a conversion, so the ste
 | preset_kp, preset_ki, preset_dac | gains and DAC code the run started from |
 | cpu_minutes, steps_per_ns, sim_time_ns | CPU time, accepted time steps per ns and simulated time of the main run |
 | bench_cpu_minutes | CPU time of every ngspice run of the bench |
+| analog_power_mw | mean power delivered by the analog supply over the same 16 cycles |
+| power_GROUP_mw | share of analog_power_mw drawn by one block group (bias, refbuf, pfd, prop, tdc, dac, ico, restore, divider, outbuf) |
+| logic_power_mw | the logic's total power from OpenSTA, with logic_internal_mw, logic_switching_mw and logic_leakage_mw (tt only) |
+| logic_cells, logic_area_um2 | cell count and cell area of the synthesised logic (tt only) |
+| power_mw | analog_power_mw plus logic_power_mw, the figure of the power row (tt only) |
 
 ## Run time
 
@@ -76,6 +81,62 @@ The step run was started once at tt by a short script outside the repository, wi
 | DAC code | 495 | 495 | 495 | 495 | 495 | 495 | 495 | 495 | 495 | 494 | 494 | 494 | 494 | 494 | 494 | 494 |
 
 The error falls by about 14 % of itself each cycle after the step, and the integral path lowered the DAC code by one at cycle 9, both in the right direction. Before the step the error drifts by about 5 ps a cycle, because the preset DAC code sits 4 codes below lock, so a model comparison should start from the same DAC code. The run simulated 49.1 ns in 12546 accepted steps and took 14.2 CPU minutes (16.8 minutes wall), and the whole step run with its search and pre-runs 21.1 CPU minutes, against the 11 minutes it was meant to cost.
+
+## Power
+
+The power row is read at tt, as the sum of two parts: the supply power of the analog blocks in the transistor loop, and the power of the synthesised logic from OpenSTA. The loop bench prints both and their sum (power_mw).
+
+### Analog blocks
+
+analog_power_mw is the mean power that the avdd source delivers over the 16 reference cycles that decide lock. To split it by block, the lock run instances the top level through a copy that scripts/loopdeck.py writes into the bench's own folder (lanclk_sensed.sp). In it each block instance's avdd pin is moved to a port of its own, and the deck ties each port back to avdd through a 0 V source whose current is saved. The blocks, their nets and the wire loads are those of circuits/lanclk.sp, which is not changed. The TDC ring and its sampler form one group (tdc). The bench stops with an error when the groups do not add up to analog_power_mw within 0.1 %. The pre-runs and the step bench keep the plain top level. In a 0.15 ns run of both decks by a short script outside the repository (tt, arbitrary start) the sensed deck took the same 67 time points as the plain one, and vctl differed by at most 5 uV.
+
+Each group is read at its avdd pin, so its figure includes the power it spends charging the wires that it drives.
+
+### Logic
+
+scripts/logic_power.py synthesises rtl/ with Yosys (read_slang, top lanclk_logic, without the simulation-only lanclk_checks.sv) onto the ASAP7 RVT cells of the flow's platform, with the typical NLDM libraries that its config.mk lists as TC_NLDM_LIB_FILES. It then runs OpenSTA on the netlist with the same five Liberty files and reads report_power. Every file it writes goes into logic_power/ in the bench's folder. The loop bench runs it before the transistor runs, so a failure of Yosys or OpenSTA, or a report section that is missing or cannot be read, ends the bench within a minute. You can also run it alone with `python3 scripts/logic_power.py FOLDER`.
+
+The clocks are set to their rates in lock at 5.0 GHz:
+
+| Clock | Port | Period | Rate |
+|---|---|---|---|
+| clk_ref | clk_ref | 3.2 ns | reference, 312.5 MHz |
+| pclk | pclk | 3.2 ns | taken at the reference rate, as in the loop deck, where the logic's wrapper ties pclk to clk_ref |
+| fb | fb | 3.2 ns | f/16, 312.5 MHz |
+| count | count | 0.4 ns | f/2, 2.5 GHz |
+| done | raw[41] | 3.2 ns | the TDC's done strobe, one conversion per reference cycle |
+
+Every other net is given 0.5 transitions per reference period (1.5625e8 per second), with a duty of 0.5. That is the rate of random data at 312.5 MHz. In lock the sequencer and the gain trim wait, the registers hold their values, and the TDC code and the accumulator change in a few low bits, so the figure bounds the logic in lock from above. The 26 registers of the count domain get the same data rate, although the counter's low bits toggle at up to 2.5 GHz while it counts. Their clock pins run at 2.5 GHz. The netlist is not placed, so the figure holds no wire load, no clock tree and no fan-out buffering.
+
+Note that the activity is set as a density in transitions per ps. With `set_power_activity -global -activity 0.5 -clock clk_ref`, OpenSTA 3.1.0 gave 8.54 mW, and 1.30 mW once the count clock was set to 3.2 ns, so the activity followed the fastest clock and not the clock that was named.
+
+At ss and ff the bench prints no logic power and no power_mw, because only the typical Liberty is read and the row binds at tt. It logs this.
+
+### Figures
+
+The figures below come from `signoff sim signoff/lanclk.toml loop --corner tt -j 1 --out build/sim_loop` on commit 5519717 (the commit after it adds only tests), schematic of every block with the logic in d_cosim for the analog part, and the synthesised logic before placement for the logic part. The run locked with a phase error of 5.61 ps (worst 8.98 ps in the window), against 5.60 and 8.95 ps with the plain top level in the clean-clone CI run of commit 04f1a48, with the same codes. Its main run took 29.5 CPU minutes and the bench 37.0.
+
+| Figure | tt |
+|---|---|
+| analog_power_mw | 1.150 mW |
+| logic_power_mw | 1.352 mW (internal 0.972, switching 0.379, leakage 0.0007) |
+| power_mw | 2.502 mW, against 30 mW (row power) and 20 mW (stretch) |
+| logic_cells, logic_area_um2 | 6094 cells, 848.4 um2, of which 296.4 um2 in 808 flip-flops |
+
+| Block group | Power (mW) | Share of analog |
+|---|---|---|
+| tdc (tdcring, tdcsample) | 0.3832 | 33.3 % |
+| bias | 0.2484 | 21.6 % |
+| ico | 0.1800 | 15.7 % |
+| dac | 0.1483 | 12.9 % |
+| prop | 0.1002 | 8.7 % |
+| outbuf | 0.0570 | 5.0 % |
+| restore | 0.0213 | 1.9 % |
+| divider | 0.0087 | 0.8 % |
+| pfd | 0.0025 | 0.2 % |
+| refbuf | 0.0004 | 0.03 % |
+
+The groups add up to 1.150 mW. The logic takes just over half of the total at the stated activity, and 0.66 mW of it is in the flip-flops (OpenSTA's Sequential group). Yosys maps every flip-flop without an asynchronous reset to DFFHQx4, the only rising-edge flip-flop of the library with a Q output.
 
 ## Design failures
 
