@@ -8,11 +8,11 @@ The faults check of `signoff run` plants each patch in tests/faults/ in a copy o
 | tdc_bias_cap | ptdc filter capacitor in the bias block entered as 2p instead of 200f | bias_settle | 20.5 ns | 159.4 ns |
 | therm_off_by_one | DAC thermometer decode in integ_acc compares msb >= i instead of msb > i | logic_bench | 0 | 82112 |
 
-The clean and faulted figures in the table are from tt. The clean runs used the tree of commit 8300899. The faulted runs used a copy of the same tree with the patch of commit b77637d applied.
+The clean and faulted figures in the table are from tt. The clean runs used the tree of commit 8300899 or a later commit of this branch, which changes no product file. The faulted runs used a copy of the same tree with the patch of commit b77637d applied.
 
 ## Proportional source at half size
 
-The gain trim sets kp from a count with force_up held, so it measures the UP (source) side of the proportional path alone. A slip that scales the source and the sink together is trimmed out, and so is a DAC step error, because ki is set from the measured DAC gain. A source mirror drawn at half its diode's size is not. The trim sees half the UP step, sets about twice the kp, and the DN side, which was right, then steps twice as far as planned. The loop's alpha is the mean of the UP and DN steps, so it rises by about half and the bandwidth rises with it.
+The gain trim sets kp from a count with force_up held, so it measures the UP (source) side of the proportional path alone. By the trim equations (the Gain trim section of the loop logic document), a slip that scales the source and the sink together is trimmed out, and so is a DAC step error, because ki is set from the measured DAC gain. A source mirror drawn at half its diode's size is not. The trim sees half the UP step, sets about twice the kp, and the DN side, which was right, then steps twice as far as planned. The loop's alpha is the mean of the UP and DN steps, so it rises by about half and the bandwidth rises with it.
 
 The per-cycle equations in the model bench (the Loop equations section of the loop model document) give the size of the move before any simulation. With beta near 1.1e-3, alpha 0.10 gives 5.8 MHz and alpha 0.15 gives 8.5 MHz against the 8 MHz limit. At N = 8 kp stays below its limit of 31 at every corner, so the row takes the whole move there. At N = 12 and 16 at ss the doubled kp would pass 31 and is clipped, which hides part of the fault.
 
