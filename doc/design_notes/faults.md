@@ -14,7 +14,7 @@ The clean and faulted figures in the table are from tt. The clean runs used the 
 
 The gain trim sets kp from a count with force_up held, so it measures the UP (source) side of the proportional path alone. By the trim equations (the Gain trim section of the loop logic document), a slip that scales the source and the sink together is trimmed out, and so is a DAC step error, because ki is set from the measured DAC gain. A source mirror drawn at half its diode's size is not. The trim sees half the UP step, sets about twice the kp, and the DN side, which was right, then steps twice as far as planned. The loop's alpha is the mean of the UP and DN steps, so it rises by about half and the bandwidth rises with it.
 
-The per-cycle equations in the model bench (the Loop equations section of the loop model document) give the size of the move before any simulation. With beta near 1.1e-3, alpha 0.10 gives 5.8 MHz and alpha 0.15 gives 8.5 MHz against the 8 MHz limit. At N = 8 kp stays below its limit of 31 at every corner, so the row takes the whole move there. At N = 12 and 16 at ss the doubled kp would pass 31 and is clipped, which hides part of the fault.
+The per-cycle equations in the model bench (the Loop equations section of the loop model document) give the size of the move before any simulation. With beta near 1.1e-3, alpha 0.10 gives 5.8 MHz and alpha 0.15 gives 8.5 MHz against the 8 MHz limit. At N = 8 kp stays below its limit of 31 at every corner, so the row takes the whole move there. At ss the kp for N = 12 and 16 reaches 31 and is clipped, which hides part of the fault.
 
 The model bench at tt showed it:
 
@@ -29,6 +29,16 @@ The model bench at tt showed it:
 | bw_n16_mhz | 5.73 | 7.514 |
 
 `signoff sim signoff/lanclk.toml model --corner tt -j 1 --out build/sim_model_fault` (model around the logic's RTL, fitted to schematic block runs, 7.0 CPU minutes).
+
+The row fails at tt and ss. At ff the trim's rounding gives kp 7 rather than 8 and the bandwidth stays just inside the limit.
+
+| Corner | kp_n8 clean | kp_n8 with the fault | bw_n8_mhz clean | bw_n8_mhz with the fault |
+|---|---|---|---|---|
+| tt | 5 | 10 | 5.817 | 8.885 |
+| ss | 9 | 15 | 6.416 | 8.284 |
+| ff | 4 | 7 | 6.061 | 7.792 |
+
+The clean figures are from `signoff sim signoff/lanclk.toml model --corner CORNER -j 1` at each corner. The figures with the fault at ss and ff are from the faults check (below), whose tt figures equal those of the run above.
 
 ## TDC bias filter capacitor
 
@@ -47,3 +57,16 @@ Ctdc holds the ptdc gate line, a diode-connected stack. Entered with the value o
 With msb >= i one more thermometer cell is on than the five code MSBs ask for, so below code 992 the DAC output runs 32 codes above the accumulator's code. The loop still locks, because the integral path takes up the offset. The logic's own assertion that therm and bin add up to the DAC code fails on every clk_ref edge with run high (for example "therm and bin give 544, code is 512"), and the logic bench counts 82112 failures over its cases.
 
 `signoff sim signoff/lanclk.toml logic -j 1 --out build/sim_logic_fault` (logic with the model, RTL, 35 runs, 1.45 CPU minutes).
+
+## Faults check
+
+`signoff run signoff/lanclk.toml --only faults -j 3` at commit b77637d took 23.3 minutes of wall time (25.4 CPU minutes). It ran each fault's row in its own copy (model at tt, ss and ff one after the other, biasstart at the three corners, the logic bench once) and found each row out of its limit:
+
+| Fault | Result | Time |
+|---|---|---|
+| prop_source_half | bandwidth_n8 8.885 MHz at tt, 2 of 3 corners outside | 1395 s |
+| tdc_bias_cap | bias_settle 256.036 ns at ss, 3 of 3 corners outside | 28 s |
+| therm_off_by_one | logic_bench 82112 at tt | 81 s |
+
+The same check also starts a clean run of the spec with no item filter at one core, which began with the osc bench. That run was stopped after about a minute, because it covers every bench rather than the three rows, so the check ended with an error for every fault (exit status 143 of the clean run) and no verdict on the clean side.
+
