@@ -12,7 +12,7 @@ The clean and faulted figures in the table are from tt. The clean runs used the 
 
 ## Proportional source at half size
 
-The gain trim sets kp from a count with force_up held, so it measures the UP (source) side of the proportional path alone. By the trim equations (the Gain trim section of the loop logic document), a slip that scales the source and the sink together is trimmed out, and so is a DAC step error, because ki is set from the measured DAC gain. A source mirror drawn at half its diode's size is not. The trim sees half the UP step, sets about twice the kp, and the DN side, which was right, then steps twice as far as planned. The loop's alpha is the mean of the UP and DN steps, so it rises by about half and the bandwidth rises with it.
+The gain trim sets kp from a count with force_up held, so it measures the UP (source) side of the proportional path alone. By the trim equations (the Gain trim section of the loop logic document), a slip that scales the source and the sink together is trimmed out, and so is a DAC step error, because ki is set from the measured DAC gain. A source mirror drawn at half its diode's size is not. The trim sees half the UP step and raises kp by up to twice (5 to 10 at tt, 4 to 7 at ff, for N = 8), and the DN side, which was right, then steps that much further than planned. The loop's alpha is the mean of the UP and DN steps, so it rises (0.1005 to 0.1574 at tt) and the bandwidth rises with it.
 
 The per-cycle equations in the model bench (the Loop equations section of the loop model document) give the size of the move before any simulation. With beta near 1.1e-3, alpha 0.10 gives 5.8 MHz and alpha 0.15 gives 8.5 MHz against the 8 MHz limit. At N = 8 kp stays below its limit of 31 at every corner, so the row takes the whole move there. At ss the kp for N = 12 and 16 reaches 31 and is clipped, which hides part of the fault.
 
