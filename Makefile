@@ -10,6 +10,7 @@ all: logic
 include mk/logic.mk
 include mk/crossings.mk
 include mk/wireloads.mk
+include mk/flow.mk
 include model/model.mk
 
 test: all test-own signoff

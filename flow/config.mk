@@ -1,0 +1,39 @@
+# Loop logic on ASAP7
+
+export PLATFORM    = asap7
+export DESIGN_NAME = lanclk_logic
+export DESIGN_NICKNAME = lanclk_logic
+
+LANCLK_FLOW := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+LANCLK_RTL  := $(abspath $(LANCLK_FLOW)/../rtl)
+
+# Read the synthesisable sources with slang
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(addprefix $(LANCLK_RTL)/,lanclk_pkg.sv reset_sync.sv cdc_handshake.sv \
+    tdc_bank.sv tdc_decode.sv integ_acc.sv fb_count.sv ref_watch.sv lock_detect.sv \
+    prop_trim.sv startup_seq.sv apb_regs.sv lanclk_logic.sv)
+export SDC_FILE    = $(LANCLK_FLOW)constraint.sdc
+export LANCLK_SDC  = $(SDC_FILE)
+
+# Map at the slow corner, repair at both
+export CORNER         = WC
+
+# Leave the adders to ABC
+# Full and half adder cells chain into ripple carries, which miss the
+# 400 ps count tap period and the reference period at the slow corner.
+export ADDER_MAP_FILE =
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# Floorplan
+export CORE_UTILIZATION  ?= 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     ?= 0.60
+
+# Repair setup and hold after the tree
+export SETUP_SLACK_MARGIN = 0
+export HOLD_SLACK_MARGIN  = 20
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(LANCLK_FLOW)post_cts.tcl

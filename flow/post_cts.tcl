@@ -1,0 +1,6 @@
+# Repair timing after the clock tree
+
+set ::clock_tree_built 1
+source $::env(LANCLK_SDC)
+repair_timing_helper
+detailed_placement
