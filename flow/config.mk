@@ -1,6 +1,10 @@
 # Loop logic on ASAP7
 
 export PLATFORM    = asap7
+
+# Map to LVT and let repair swap critical cells to SLVT
+# The 11-bit count tap counter at 400 ps misses at the slow corner with RVT.
+export ASAP7_USE_VT = LVT SLVT
 export DESIGN_NAME = lanclk_logic
 export DESIGN_NICKNAME = lanclk_logic
 
