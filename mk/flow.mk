@@ -1,7 +1,7 @@
 # Stock flow on the loop logic and the layout picture
 
 PYTHON_EXE ?= python3
-FLOW_WORK  := build/flow
+FLOW_WORK  ?= build/flow
 FLOW_GDS   := $(FLOW_WORK)/results/asap7/lanclk_logic/base/6_final.gds
 
 .PHONY: flow layout-plot

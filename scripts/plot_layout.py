@@ -5,6 +5,8 @@ import sys
 
 import klayout.lay as lay
 
+ROUTING = ("M2", "M3", "M4", "M5", "M6", "M7")
+
 
 def main():
     if len(sys.argv) not in (3, 4):
@@ -23,9 +25,20 @@ def main():
     view.max_hier()
     view.zoom_fit()
 
+    # Show the routing metals only, solid
+    # The kit's layer table hatches every front-end layer, which hides the
+    # routes at this size.
+    layers = view.begin_layers()
+    while not layers.at_end():
+        node = layers.current()
+        words = node.name.split()
+        node.visible = len(words) >= 2 and words[-1] == "drawing" and words[-2] in ROUTING
+        node.dither_pattern = 0
+        layers.next()
+
     # Draw a small image
     print(f"plot_layout: drawing {gds} into {png}", flush=True)
-    view.save_image_with_options(png, 900, 900, 0, 0, 0, None, False)
+    view.save_image_with_options(png, 900, 900, 0, 0, 0, view.box(), False)
     print(f"plot_layout: {os.path.getsize(png)} bytes", flush=True)
 
 
