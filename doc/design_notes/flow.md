@@ -76,6 +76,8 @@ The picture is drawn by `make layout-plot FLOW_WORK=build/sim_flow/spec/flow/tt/
 
 The fault tests/faults/route_iterations.patch sets DETAILED_ROUTE_END_ITERATION to 1 in flow/config.mk, as a trial set-up left in place. The router then stops after its second iteration with violations left, and logic_route must fail.
 
+`signoff run signoff/lanclk.toml --only faults` ran the flow bench on a patched copy of the project (the work tree at commit 13f95e5 plus the patch), where the router stopped at 215 violations and logic_route failed (215 against at most 0). The clean figure, 0 violations, comes from the run under Results, which ran in the work tree and not in a copy. signoff then started the whole spec on a clean copy with 8 jobs, which ended with status 143 after about five minutes, so the fault check itself reported an error.
+
 ## Failures met
 
 **Clock period for ABC.** The first synthesis ran ABC without a delay target, because the flow reads the period from the first `-period` of the constraints, and that was a Tcl variable. The reference clock's period is now written as a number.
