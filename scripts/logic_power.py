@@ -11,14 +11,14 @@ import sys
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 TOP = "lanclk_logic"
 
-# typical RVT NLDM set, as the flow's config.mk lists it under TC_NLDM_LIB_FILES
+# typical LVT NLDM set, the threshold the flow maps the logic to (flow/config.mk)
 LIBERTY = {
-    "tt": ["asap7sc7p5t_AO_RVT_TT_nldm_211120.lib.gz", "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz",
-           "asap7sc7p5t_OA_RVT_TT_nldm_211120.lib.gz", "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib",
-           "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz"],
+    "tt": ["asap7sc7p5t_AO_LVT_TT_nldm_211120.lib.gz", "asap7sc7p5t_INVBUF_LVT_TT_nldm_220122.lib.gz",
+           "asap7sc7p5t_OA_LVT_TT_nldm_211120.lib.gz", "asap7sc7p5t_SEQ_LVT_TT_nldm_220123.lib",
+           "asap7sc7p5t_SIMPLE_LVT_TT_nldm_211120.lib.gz"],
 }
-TIE_HIGH = ("TIEHIx1_ASAP7_75t_R", "H")
-TIE_LOW = ("TIELOx1_ASAP7_75t_R", "L")
+TIE_HIGH = ("TIEHIx1_ASAP7_75t_L", "H")
+TIE_LOW = ("TIELOx1_ASAP7_75t_L", "L")
 DONT_USE = ["*x1p*_ASAP7*", "*xp*_ASAP7*", "SDF*", "ICG*"]
 
 # clocks in lock at 5.0 GHz, periods in ps (the Liberty time unit); raw[41] is the TDC's

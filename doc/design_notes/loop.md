@@ -94,7 +94,7 @@ Each group is read at its avdd pin, so its figure includes the power it spends c
 
 ### Logic
 
-scripts/logic_power.py synthesises rtl/ with Yosys (read_slang, top lanclk_logic, without the simulation-only lanclk_checks.sv) onto the ASAP7 RVT cells of the flow's platform, with the typical NLDM libraries that its config.mk lists as TC_NLDM_LIB_FILES. It then runs OpenSTA on the netlist with the same five Liberty files and reads report_power. Every file it writes goes into logic_power/ in the bench's folder. The loop bench runs it before the transistor runs, so a failure of Yosys or OpenSTA, or a report section that is missing or cannot be read, ends the bench within a minute. You can also run it alone with `python3 scripts/logic_power.py FOLDER`.
+scripts/logic_power.py synthesises rtl/ with Yosys (read_slang, top lanclk_logic, without the simulation-only lanclk_checks.sv) onto the ASAP7 LVT cells of the flow's platform, with their typical NLDM libraries, because the flow maps the logic to LVT (flow/config.mk). The flow's repair later swaps some cells to SLVT, which this netlist does not have, so its leakage reads somewhat low. It then runs OpenSTA on the netlist with the same five Liberty files and reads report_power. Every file it writes goes into logic_power/ in the bench's folder. The loop bench runs it before the transistor runs, so a failure of Yosys or OpenSTA, or a report section that is missing or cannot be read, ends the bench within a minute. You can also run it alone with `python3 scripts/logic_power.py FOLDER`.
 
 The clocks are set to their rates in lock at 5.0 GHz:
 
@@ -119,7 +119,7 @@ The figures below come from `signoff sim signoff/lanclk.toml loop --corner tt -j
 | Figure | tt |
 |---|---|
 | analog_power_mw | 1.150 mW |
-| logic_power_mw | 1.352 mW (internal 0.972, switching 0.379, leakage 0.0007) |
+| logic_power_mw | 1.352 mW (internal 0.972, switching 0.379, leakage 0.0007), on the RVT cells that the script used at that commit |
 | power_mw | 2.502 mW, against 30 mW (row power) and 20 mW (stretch) |
 | logic_cells, logic_area_um2 | 6094 cells, 848.4 um2, of which 296.4 um2 in 808 flip-flops |
 
@@ -136,7 +136,7 @@ The figures below come from `signoff sim signoff/lanclk.toml loop --corner tt -j
 | pfd | 0.0025 | 0.2 % |
 | refbuf | 0.0004 | 0.03 % |
 
-The groups add up to 1.150 mW. The logic takes just over half of the total at the stated activity, and 0.66 mW of it is in the flip-flops (OpenSTA's Sequential group). Yosys maps every flip-flop without an asynchronous reset to DFFHQx4, the only rising-edge flip-flop of the library with a Q output.
+The groups add up to 1.150 mW. Once the script moved to the LVT cells, `python3 scripts/logic_power.py FOLDER` run alone on the commit that made the move gave 1.526 mW (internal 1.124, switching 0.395, leakage 0.0070) for the same 6094 cells, so the total at tt comes to about 2.68 mW. The Results of the README give the figure of the clean-clone CI run. The logic takes just over half of the total at the stated activity, and 0.66 mW of it is in the flip-flops (OpenSTA's Sequential group). Yosys maps every flip-flop without an asynchronous reset to DFFHQx4, the only rising-edge flip-flop of the library with a Q output.
 
 ## Design failures
 
