@@ -118,7 +118,7 @@ Note that ngspice 45 keeps the first `.option seed` of a deck, and the signoff h
 
 ## Getting started
 
-The project needs the tools of this machine's image: ngspice 45 with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT/asap7`, Verilator, Icarus Verilog, Yosys, Python 3 with NumPy, pytest and Matplotlib, and `signoff`. `signoff` is the project's sign-off tool: it runs the benches at every corner and holds each figure to the specification's limits. Only a last line that reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
+The project needs the tools of this machine's image: ngspice 45 with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT/asap7`, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenSTA (`sta`) and the stock OpenROAD flow with its asap7 platform under `$FLOW_HOME`, gcc, Python 3 with NumPy, pytest and Matplotlib, and `signoff`. The layout picture needs the klayout module of `$PYTHON_EXE`. `signoff` is the project's sign-off tool: it runs the benches at every corner and holds each figure to the specification's limits. Only a last line that reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
 Set up and build everything (the Verilated logic for ngspice's d_cosim and the decoder's command line):
 
@@ -132,9 +132,9 @@ Run the project's own tests and then the whole sign-off:
 make test
 ```
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`. While you work, `signoff sim signoff/lanclk.toml BENCH --corner tt --out build/NAME` runs one bench at one corner in a folder of its own.
+`make test-own` runs only the project's own tests: the RTL benches, the firmware's driver tests and its bring-up against the tt fit of the model (`make test-firmware`, doc/firmware.md), and pytest. CI runs `.ci/run`, which installs what it uses and calls `make test`. While you work, `signoff sim signoff/lanclk.toml BENCH --corner tt --out build/NAME` runs one bench at one corner in a folder of its own.
 
-Three make targets run outside CI and record their results: `make crossings` runs the block benches at slow and cold, at fast and hot on low supply and with the passives against the transistors, and writes doc/crossings.md. `make model-params` fits the model at tt, ss and ff and writes the parameter files that the logic bench reads (tests/cases/model_params_*.args, generated). `make plots` draws the lock transient, the step response and the phase noise by source from a sign-off run. `make wire-loads` runs every bench at every corner with doubled wire loads and writes doc/wire_loads.md (Doubled wire loads below); `make -j N wire-loads` runs N benches at once.
+Several make targets run outside CI and record their results: `make crossings` runs the block benches at slow and cold, at fast and hot on low supply and with the passives against the transistors, and writes doc/crossings.md. `make model-params` fits the model at tt, ss and ff and writes the parameter files that the logic bench reads (tests/cases/model_params_*.args, generated). `make plots` draws the lock transient, the step response, the phase noise by source and the tuning curves from a sign-off run. `make flow` runs the stock OpenROAD flow on the logic into build/flow, and `make layout-plot` draws doc/logic_layout.png from it. `make datasheet DATASHEET_COMMIT=C DATASHEET_DATE=D` writes doc/datasheet_results.md, the datasheet's results tables, from the sign-off run in build/signoff/lanclk. `make wire-loads` runs every bench at every corner with doubled wire loads and writes doc/wire_loads.md (Doubled wire loads below); `make -j N wire-loads` runs N benches at once.
 
 ## Benches
 
@@ -164,13 +164,15 @@ The CPU minutes are from the CI run above, on a machine running every bench at o
 |---|---|
 | circuits/ | One hand-written SPICE subcircuit a block, and the top level lanclk.sp |
 | rtl/ | Synthesisable SystemVerilog of the logic, with the d_cosim wrapper and shim and the decoder's command line |
+| flow/ | The stock OpenROAD flow's set-up for the logic: configuration, constraints, repair after the clock tree, the per-corner timing report |
+| firmware/ | Bring-up driver in C, its bring-up cases against the model and its tests |
 | model/ | Real-number SystemVerilog models of the blocks, their fits and the loop equations |
 | benches/ | ngspice decks and command benches run by `signoff` |
 | scripts/ | The bench library, the transistor loop deck and the measurement scripts |
 | sim/ | Behavioural stand-ins and their runner, used while the loop was being closed; never in a signed-off deck |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests, RTL benches, test inputs in tests/cases/ |
-| doc/ | Logic and model guides, plan review, crossings, design notes of each block |
+| tests/ | pytest tests, RTL benches, test inputs in tests/cases/, the patches of the planted faults in tests/faults/ |
+| doc/ | Datasheet, logic, model and firmware guides, plan review, crossings, design notes of each block |
 
 ## The loop bench
 
@@ -184,8 +186,9 @@ The loop bench (`benches/loop.py` on `scripts/loopdeck.py`, bench `loop`) runs t
 | tdc_range, tdc_trim, tdc_step_ps | TDC code the bench calibrated and the ring step it measured there |
 | initial_error_ps, settle_cycles, worst_error_ps | error at the first edge, first cycle from which every error stays within 40 ps, largest error in the window |
 | sim_time_ns, steps_per_ns, cpu_minutes, bench_cpu_minutes | simulated time, accepted time steps per ns, CPU time of the main run and of the whole bench |
-
-`power_mw` is not printed yet, because the logic's OpenSTA power is not part of it, so the power row stays pending.
+| power_GROUP_mw | share of analog_power_mw drawn by each block group (bias, refbuf, pfd, prop, tdc, dac, ico, restore, divider, outbuf), through a 0 V source at its supply pin in a copy of the top level |
+| logic_power_mw, logic_cells, logic_area_um2 | OpenSTA power of the logic synthesised onto the typical LVT cells at 0.5 transitions per reference period, its cell count and area (tt only) |
+| power_mw | analog_power_mw plus logic_power_mw (tt only) |
 
 In the CI run above the bench chose kp 14, 20 and 6, ki 7, 9 and 6 and TDC range 1, 2 and 1 at tt, ss and ff; every corner locked, with mean errors of 5.60, 12.46 and 9.80 ps over the last 16 cycles (worst 8.95, 25.21 and 12.01 ps), settled within 40 ps from cycles 16, 22 and 13, and the integral path moved the DAC by one to three codes. The plot below is the tt run.
 
