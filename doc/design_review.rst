@@ -52,12 +52,12 @@ First review
      - A small unfiltered reference branch put 6.5 to 15 ps of jitter on the ICO.
      - serious
      - The ICO and DAC reference branch runs near the ICO current and its gate line is low-passed.
-     - Built in ``bias``; *open*: ``noise`` bench, ``jitter`` row at ss.
+     - Built in ``bias``; ``noise`` bench, ``jitter`` row at ss (met in the clean-clone CI run of commit 04f1a48, 3.12 ps, model). The fast corner's estimate is the open case V7.
    * - R8
      - With the reference stopped, DN held the ICO 12 % low and nothing reported it.
      - serious
      - ref_watch on fb, a pclk monitor, two results discarded after the reference returns.
-     - ``logic`` bench cases ``ref_loss`` and ``no_reference``; ``tb_ref_watch``, ``tb_apb_regs`` (STATUS never shows locked with the reference lost).
+     - ``logic`` bench cases ``ref_loss`` and ``no_reference``; ``tb_ref_watch``, ``tb_apb_regs`` (STATUS never shows locked with the reference lost); the C bring-up's ``ref_loss`` case in the ``model`` bench (row ``bringup``).
    * - R9
      - Counting fb from clk_ref aliased near the target.
      - serious
@@ -193,12 +193,12 @@ figures and the built netlists.
    * - D4
      - The tdc bench's conversions land at arbitrary ring phases, so a compensator that fails at one counter transition can pass.
      - serious
-     - *Open*: a start sweep across one ring cycle with a spread row.
+     - The ``tdcglitch`` bench sweeps 74 starts across one ring cycle. The spread and count rows are met; the coverage row (the largest phase gap between starts, 0.257 to 0.280 steps against a quarter step) is *open* (``lanclk:spec:tdc_glitch_coverage``).
      - ``tdcglitch`` bench (``benches/tdc.py glitch``) at every corner: rows ``tdc_glitch_spread``, ``tdc_glitch_count`` and ``tdc_glitch_coverage``.
    * - D5
      - pfd.sp is a bench that no configuration runs, and the whole deck ran the ICO 0.8 % slower than the oscillator side.
      - minor
-     - The offset came from the bench: the pico filter's start-up step carried twice, different start states and different windows, and since then the node shunt (0.55 % for each 0.05 fF). The loop deck restarts pico from the bias point, corrects it for the start's kick, and measures the whole deck's own free-running frequency in its pre-runs. The PFD rows are open.
+     - The offset came from the bench: the pico filter's start-up step carried twice, different start states and different windows, and since then the node shunt (0.55 % for each 0.05 fF). The loop deck restarts pico from the bias point, corrects it for the start's kick, and measures the whole deck's own free-running frequency in its pre-runs. The ``pfd`` bench is configured, and its rows are met at every corner.
      - Oscillator design notes (D5 runs); ``pfd`` bench at every corner: rows ``pfd_dead_zone``, ``pfd_pulse_level`` and ``pfd_reset_width``.
    * - D6
      - The tdc bench overran its limit on a loaded machine and ran several ngspice processes at once.
