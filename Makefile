@@ -33,8 +33,8 @@ plots:
 # Results tables of the datasheet from a sign-off run
 # The run's commit and date must be given, for example
 # make datasheet DATASHEET_COMMIT=04f1a48 DATASHEET_DATE=2026-12-21
-# The committed tables come from the clean-clone CI run of 04f1a48, typed into a case folder:
-# make datasheet-ci
+# The committed tables come from the clean-clone CI run of bd178e7. The figures of the CI run of
+# 04f1a48, typed into a case folder, serve the generator's test: make datasheet-ci
 DATASHEET_SPEC   ?= build/signoff/lanclk/spec
 DATASHEET_REPORT ?= build/signoff/lanclk/report.json
 DATASHEET_RUN    ?= the sign-off run (signoff run signoff/lanclk.toml)

@@ -263,7 +263,7 @@ on the pending list (``signoff/pending``) under the key given in the last column
      - The CI run takes 64 to 87 minutes wall and its benches sum to about 400 CPU-minutes, against the 30-minute aim.
      - serious
      - *Open*: fewer transistor-loop runs, cheaper seed and sweep benches, a leaner sampler.
-     - CI run time and each bench's CPU minutes in the README. Pending: ``loop_run_time``, ``tdc_device_budget``.
+     - CI run time and each bench's CPU minutes in the README. Pending: ``ci_run_time``, ``tdc_device_budget``.
    * - V9
      - The loop bench at N = 8 at ss (commit 8300899) did not lock within 44 edges, and the whole deck runs 1.2 to 6.4 % slower than the oscillator side's estimate.
      - serious

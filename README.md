@@ -16,7 +16,7 @@ The proportional path is analog. The PFD's UP and DN pulses steer a trimmed curr
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 04f1a48 on 2026-12-21 (`bash .ci/run` with an empty HOME, `signoff run signoff/lanclk.toml` whole, 8 cores), which ended SIGNOFF OPEN (40 of 49 spec items passed) with every failing item on the pending list. The Kind column says whether a row is judged on the schematic (hand-written SPICE on the ASAP7 models, estimated wire loads, no layout), on the model (real-number blocks fitted at that corner around the RTL, or the noise budget built from simulated sensitivities) or on the RTL alone. The limits are the specification's; tdc_step_slow_cold and the rows below it are the project's own. Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints. "no figure" means the bench is not built or printed nothing at that corner, and an empty cell means that the row does not bind there. How each row's margin moves with doubled wire loads is tabled in [doc/wire_loads.md](doc/wire_loads.md) and summarised under Doubled wire loads below.
+Every figure below comes from the clean-clone CI run of commit bd178e7 on 2026-12-21 (`bash .ci/run` with an empty HOME and CI=true, `signoff run signoff/lanclk.toml` whole, 8 cores), which ended SIGNOFF OPEN: 48 of 49 spec items passed, the four planted faults were each caught (faults 4 of 4), and the one failing item is on the pending list. The Kind column says whether a row is judged on the schematic (hand-written SPICE on the ASAP7 models, estimated wire loads, no layout), on the model (real-number blocks fitted at that corner around the RTL, or the noise budget built from simulated sensitivities) or on the RTL alone. The limits are the specification's; tdc_step_slow_cold and the rows below it are the project's own. Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints. "no figure" means the bench is not built or printed nothing at that corner, and an empty cell means that the row does not bind there. How each row's margin moves with doubled wire loads is tabled in [doc/wire_loads.md](doc/wire_loads.md) and summarised under Doubled wire loads below.
 
 | Row | Limit | tt | ss | ff | Bench | Kind |
 |---|---|---|---|---|---|---|
@@ -40,22 +40,22 @@ Every figure below comes from the clean-clone CI run of commit 04f1a48 on 2026-1
 | lock_time_n8 | at most 3 us | 2.211 | 2.202 | 1.936 | model | model |
 | lock_time_n12 | at most 3 us | 1.456 | 2.266 | 2.451 | model | model |
 | lock_time_n16 | at most 3 us | 2.151 | 2.349 | 1.981 | model | model |
-| bringup | at most 0 | no figure | no figure | no figure | model | model |
+| bringup | at most 0 | 0 | 0 | 0 | model | model |
 | model_agreement | at most 20 % | 4.407 | 2.27 | 2.05 | step | model and schematic |
 | lock_typical | at least 1 | 1.0 |  |  | loop | schematic |
 | lock_corners | at least 1 | 1.0 | 1.0 | 1.0 | loop | schematic |
-| static_phase_error | at most 30 ps | 5.6 | 12.46 | 9.8 | loop | schematic |
+| static_phase_error | at most 30 ps | 5.61 | 12.48 | 10.16 | loop | schematic |
 | static_phase_error_mismatch | at most 30 ps | 13.835 | 17.77 | 10.351 | offset | schematic |
-| power | at most 30 mW | no figure |  |  | loop | schematic and synthesised logic |
-| power_stretch | at most 20 mW (stretch) | no figure |  |  | loop | schematic and synthesised logic |
+| power | at most 30 mW | 2.676 |  |  | loop | schematic and synthesised logic |
+| power_stretch | at most 20 mW (stretch) | 2.676 |  |  | loop | schematic and synthesised logic |
 | logic_bench | at most 0 | 0.0 |  |  | logic | RTL |
 | logic_reset | at most 0 | 0.0 |  |  | reset | RTL |
-| logic_setup_slow | at least 0 ns | no figure |  |  | flow | layout |
-| logic_hold_slow | at least 0 ns | no figure |  |  | flow | layout |
-| logic_setup_fast | at least 0 ns | no figure |  |  | flow | layout |
-| logic_hold_fast | at least 0 ns | no figure |  |  | flow | layout |
-| logic_unconstrained | at most 0 | no figure |  |  | flow | layout |
-| logic_route | at most 0 | no figure |  |  | flow | layout |
+| logic_setup_slow | at least 0 ns | 0.0319 |  |  | flow | layout |
+| logic_hold_slow | at least 0 ns | 0.0444 |  |  | flow | layout |
+| logic_setup_fast | at least 0 ns | 0.1981 |  |  | flow | layout |
+| logic_hold_fast | at least 0 ns | 0.0227 |  |  | flow | layout |
+| logic_unconstrained | at most 0 | 0 |  |  | flow | layout |
+| logic_route | at most 0 | 0 |  |  | flow | layout |
 | tdc_step_slow_cold | at least 16 and at most 24 ps |  | 20.441 (at -40 C) |  | tdc | schematic |
 | tdc_step_fast_hot_low | at least 16 and at most 24 ps |  |  | 20.218 (at 0.665 V, 125 C) | tdc | schematic |
 | band_hop_step | at most 920 codes | 328.137 | 561.236 | 286.57 | osc | schematic |
@@ -72,7 +72,7 @@ Every figure below comes from the clean-clone CI run of commit 04f1a48 on 2026-1
 | offset_seed_check | at least 1 | 1.0 | 1.0 | 1.0 | offset | schematic |
 | offset_missing_conversions | at most 0 | 0.0 | 0.0 | 0.0 | offset | schematic |
 
-Every row whose bench is built was met at every corner in that run except tdc_glitch_coverage, the project's check that the glitch sweep's starts lie within a quarter step of each other around the ring cycle (0.257 to 0.280 steps), which is on the pending list. The transistor loop reached and held lock from a 200 ps phase error at tt, ss and ff. The stretch rows (jitter_stretch, power_stretch) gate nothing, and jitter_stretch is met at ss. The whole CI run took 86.6 minutes wall on 8 cores (10:40 to 12:07), of which `signoff run` took 83.1 minutes; the loop and step benches, which signoff started about 20 minutes in, set that time.
+Every row was met at every corner in that run except tdc_glitch_coverage, the project's check that the glitch sweep's starts lie within a quarter step of each other around the ring cycle (0.257 to 0.280 steps), which is on the pending list. The transistor loop reached and held lock from a 200 ps phase error at tt, ss and ff. The stretch rows (jitter_stretch, power_stretch) gate nothing, and both are met. The whole CI run took 82.9 minutes wall on 8 cores (18:21 to 19:44) and 482 CPU minutes. The spec check took 60 minutes: the step and loop benches, started 9 to 13 minutes in, ran for about 47 minutes each, and the flow bench, started 37 minutes in, ran for 24 minutes. The faults check then took 20.6 minutes, set by the layout fault, which runs the whole flow again. That is far above the 30-minute aim, and it is on the pending list (ci_run_time).
 
 ## The step bench and model agreement
 
@@ -140,23 +140,24 @@ Several make targets run outside CI and record their results: `make crossings` r
 
 | Bench | Kind | Blocks | Prints | CPU minutes a corner |
 |---|---|---|---|---|
-| osc | deck | bias, ico, dac, prop, restore, divider, outbuf | range, overlap, DAC span, DAC carry step, 5 GHz code cold and hot with codes held, band step in codes, pushing | 6.5 to 6.9 minutes wall (CI run of commit f306c49; the deck prints no CPU time) |
-| tdc | command | bias, tdcring, tdcsample | step, range, calibrated range and trim, cal_steps, steps around zero, 2.5 to 3.2 ns | 5.2, 4.9, 9.1 (tt, ss, ff; ngspice only) |
-| div | deck | divider | highest frequency at N = 8, 12, 16, count tap | 1.2 to 1.9 (crossings) |
-| biasstart | deck | bias | start from a cold supply, settling | 0.2 |
-| model | command | every block | bandwidth, peaking, lock time, codes per N, fit errors, equation check | 8.9, 8.4, 10.5 (tt, ss, ff) |
-| step | command | every block | step_error_pct, DAC movement | 40.9, 38.4, 45.1 (tt, ss, ff) |
-| loop | command | every block | locked, phase error, power, TDC code | 39.3, 37.9, 42.8 (tt, ss, ff); main run 30.4, 29.3, 33.5 |
-| pfd | deck | pfd, refbuf | dead zone over skews of -2 to +8 ps, pulse level, reset (both) width, path offset, force_up, disabled outputs | 2.9 at tt (deck, a signoff sim run outside CI; the deck prints no CPU time) |
-| tdcglitch | command (`benches/tdc.py glitch`) | bias, tdcring, tdcsample | code spread over 74 starts swept across one ring cycle at a 0.5 ns interval, conversions, largest phase gap | 17.3, 15.9, 18.0 (ngspice only) |
-| spur | command | bias, refbuf, pfd, prop, dac, ico, restore, divider, outbuf | spur at skews of 0 and +-30 ps from vctl and from the clock edges, Kico, trimmed kp | 8.2, 8.0, 8.8 |
-| noise | command, ss only | bias, ico, dac, prop, restore, pfd | jitter, each source's share and jitter, Kico, ISF rms and linearity, bandwidth | 19.5 (ss) |
-| duty | command | bias, prop, dac, ico, restore, outbuf | duty over 20 seeds, duty without mismatch, codes, band hops | 10.4, 9.4, 12.2 |
-| offset | command | bias, refbuf, pfd, prop, tdcring, tdcsample | zero over 20 seeds, mean, sigma, zero without mismatch, seed check | 26.2, 24.0, 25.0 (ngspice only) |
-| logic | command, no corners | RTL around the model | failures, lock times, detection times | 2.5 |
+| osc | deck | bias, ico, dac, prop, restore, divider, outbuf | range, overlap, DAC span, DAC carry step, 5 GHz code cold and hot with codes held, band step in codes, pushing | 2.6 to 3.0 minutes wall (the deck prints no CPU time) |
+| tdc | command | bias, tdcring, tdcsample | step, range, calibrated range and trim, cal_steps, steps around zero, 2.5 to 3.2 ns | 2.8, 2.8, 6.1 (tt, ss, ff; ngspice only) |
+| div | deck | divider | highest frequency at N = 8, 12, 16, count tap | 0.9 to 1.4 minutes wall |
+| biasstart | deck | bias | start from a cold supply, settling | under 0.2 minutes wall |
+| model | command | every block | bandwidth, peaking, lock time, codes per N, fit errors, equation check, failures of the C bring-up (doc/firmware.md) | 7.3, 7.1, 8.4 (tt, ss, ff), of which the bring-up 0.29 to 0.34 |
+| step | command | every block | step_error_pct, DAC movement | 32.0, 29.8, 33.8 (tt, ss, ff) |
+| loop | command | every block | locked, phase error, analog power by block, the logic's OpenSTA power and power_mw (tt), TDC code | 32.2, 29.5, 32.9 (tt, ss, ff); main run 24.8, 22.5, 25.4 |
+| pfd | deck | pfd, refbuf | dead zone over skews of -2 to +8 ps, pulse level, reset (both) width, path offset, force_up, disabled outputs | 1.8 to 2.1 minutes wall (the deck prints no CPU time) |
+| tdcglitch | command (`benches/tdc.py glitch`) | bias, tdcring, tdcsample | code spread over 74 starts swept across one ring cycle at a 0.5 ns interval, conversions, largest phase gap | 11.3, 10.8, 12.5 (ngspice only) |
+| spur | command | bias, refbuf, pfd, prop, dac, ico, restore, divider, outbuf | spur at skews of 0 and +-30 ps from vctl and from the clock edges, Kico, trimmed kp | 5.7, 5.5, 6.4 |
+| noise | command, ss only | bias, ico, dac, prop, restore, pfd | jitter, each source's share and jitter, Kico, ISF rms and linearity, bandwidth | 15.2 (ss, ngspice only) |
+| duty | command | bias, prop, dac, ico, restore, outbuf | duty over 20 seeds, duty without mismatch, codes, band hops | 5.6, 5.1, 6.8 |
+| offset | command | bias, refbuf, pfd, prop, tdcring, tdcsample | zero over 20 seeds, mean, sigma, zero without mismatch, seed check | 18.9, 16.5, 18.2 |
+| logic | command, no corners | RTL around the model | failures, lock times, detection times | 0.8 |
 | reset | command, no corners | RTL in Icarus | unknown outputs after reset | under 0.1 |
+| flow | command, no corners | the logic (rtl/) | the stock OpenROAD flow on ASAP7 (flow/): setup and hold slack at the slow and the fast library, unconstrained endpoints, routing violations, cell area and count (doc/design_notes/flow.md) | 40.3 (23.7 minutes wall on 2 threads) |
 
-The CPU minutes are from the CI run above, on a machine running every bench at once, except where another run is named. The loop and step benches are over their budgets (40 CPU minutes a bench, 30 for the main run), which is on the pending list. The noise bench runs at ss only, because its rows bind there; `signoff sim signoff/lanclk.toml noise --corner tt` runs it elsewhere (4.60 ps at tt from a run of commit 6150ec9 and 8.54 ps at ff from a run of commit ee7e3c2, both outside CI, model).
+The CPU minutes are from the CI run above, on a machine running every bench at once. The benches sum to about 430 CPU minutes, and the faults check adds about 50 (the model bench at three corners, the flow once more, biasstart and the logic bench). The step, loop and flow benches are above the 30 CPU minutes that a bench should take at any corner, and the sum is above the 300 that the 30-minute aim needs, which is on the pending list (ci_run_time). The loop benches' main runs (22.5 to 25.4) are within their budget of 30. The noise bench runs at ss only, because its rows bind there; `signoff sim signoff/lanclk.toml noise --corner tt` runs it elsewhere (4.60 ps at tt from a run of commit 6150ec9 and 8.54 ps at ff from a run of commit ee7e3c2, both outside CI, model).
 
 ## Layout of the repository
 
@@ -190,7 +191,7 @@ The loop bench (`benches/loop.py` on `scripts/loopdeck.py`, bench `loop`) runs t
 | logic_power_mw, logic_cells, logic_area_um2 | OpenSTA power of the logic synthesised onto the typical LVT cells at 0.5 transitions per reference period, its cell count and area (tt only) |
 | power_mw | analog_power_mw plus logic_power_mw (tt only) |
 
-In the CI run above the bench chose kp 14, 20 and 6, ki 7, 9 and 6 and TDC range 1, 2 and 1 at tt, ss and ff; every corner locked, with mean errors of 5.60, 12.46 and 9.80 ps over the last 16 cycles (worst 8.95, 25.21 and 12.01 ps), settled within 40 ps from cycles 16, 22 and 13, and the integral path moved the DAC by one to three codes. The plot below is the tt run.
+In the CI run above the bench chose kp 14, 20 and 6, ki 7, 9 and 6 and TDC range 1, 2 and 1 at tt, ss and ff. Every corner locked, with mean errors of 5.61, 12.48 and 10.16 ps over the last 16 cycles (worst 8.98, 25.22 and 12.12 ps), settled within 40 ps from cycles 16, 22 and 13, and the integral path moved the DAC by one to three codes. At tt the analog blocks drew 1.150 mW and the logic 1.526 mW (OpenSTA), so power_mw is 2.676 mW against 30 mW. The plot below is the tt run.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -213,6 +214,19 @@ Most rows keep their limits with doubled wires. The oscillator still spans 2.5 t
 No design change has been made for these yet. The cheapest is a larger range-3 current in the TDC ring and its replica, which restores the 20 ps step at ss; it changes the calibrated codes at every corner, so it waits for a full run of the tdc, loop and step benches.
 
 These rows are listed on the pending list under wire_loads. The first runs at wire 2 also showed that several ring windows were sized for wire 1 (the slowest TDC ring code ran near 100 to 120 ps a step), and the model, loop, tdc and offset benches now give range 0 longer windows (loop and TDC design notes).
+
+## Planted faults
+
+Four faults show that the sign-off catches a designer's slips. Each is a patch in tests/faults/ that the faults check of `signoff run` applies to a copy of the project, and each must turn a passing row into a failing one. In the CI run above all four were caught.
+
+| Patch | Slip | Row that catches it |
+|---|---|---|
+| prop_source_half | the proportional path's source mirror drawn at half its diode's fins, which the UP-only gain trim cannot see | bandwidth_n8 (model), 8.885 MHz at tt |
+| tdc_bias_cap | the ptdc filter capacitor entered as 2p instead of 200f | bias_settle (biasstart bench), 159 to 256 ns |
+| therm_off_by_one | the DAC's thermometer decode in integ_acc off by one | logic_bench (assertions), 82112 failures |
+| route_iterations | the detailed router left cut to one iteration in the flow's set-up | logic_route (flow bench), 215 violations |
+
+The figures with each fault are from the runs in doc/design_notes/faults.md and doc/design_notes/flow.md.
 
 ## Design notes
 

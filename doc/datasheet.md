@@ -175,7 +175,7 @@ A restart (CTRL.restart) or a disable clears the error and clk_en and starts aga
 
 Every figure is in the generated tables, [lanclk results](datasheet_results.md), which `make datasheet` writes from a sign-off run's spec/values.csv and report.json, the limits and circuits/*.sp, with the run's commit and date given on the command line. The tables hold every row of the specification and the project's own rows, each with its limit and its worst figure at tt, ss and ff. Kind says whether a row is judged on the model (real-number blocks fitted at that corner around the RTL, or the noise budget), on the schematic (the kit's models and estimated wire loads) or on the logic's layout (the OpenROAD flow). The limits are the specification's.
 
-The tables committed now are generated from the clean-clone CI run of commit 04f1a48 on 2026-12-21, whose figures the Results section of the project's read-me gives. That run had no flow, bring-up or power bench, so the logic's slack, routing and area, bringup_failures, power and power by block show "no figure" until a sign-off run that includes them is generated. In that run every row whose bench was built was met at every corner except tdc_glitch_coverage (0.257 to 0.280 steps against a quarter step). The rows that are missed or have no figure are listed in the generated tables with their best figure and the reason that the pending list gives.
+The tables committed now are generated from the clean-clone CI run of commit bd178e7 on 2026-12-21, which ended SIGNOFF OPEN with 48 of 49 spec items passed and each of the four planted faults caught. Every row of the specification was met at every corner. The one row missed is the project's tdc_glitch_coverage (0.257 to 0.280 steps against a quarter step). The rows that are missed or have no figure are listed in the generated tables with their best figure and the reason that the pending list gives.
 
 ### Doubled wire loads
 
@@ -199,11 +199,11 @@ Power is given by block at tt and 5.0 GHz, from the transistor loop (schematic) 
 
 ![ICO tuning curves at tt](tuning_curves.png)
 
-The tuning curves show the ICO frequency against DAC code for every band at the training irange, and for every irange at the training band. The points are the oscillator runs that the model bench made on the schematic at tt, and the lines are the model's fitted law from the same run. They are drawn by scripts/plot_tuning.py from `signoff sim signoff/lanclk.toml model --corner tt -j 1` on commit 8300899, whose model_params.json and log are in build/sim_model/spec/model/tt/.
+The tuning curves show the ICO frequency against DAC code for every band at the training irange, and for every irange at the training band. The points are the oscillator runs that the model bench made on the schematic at tt, and the lines are the model's fitted law from the same run. They are drawn by scripts/plot_tuning.py from the model bench at tt of the clean-clone CI run of commit bd178e7.
 
 ![Lock transient at tt](lock_transient.png)
 
-The lock transient is the transistor loop at tt (loop bench, schematic) of the clean-clone CI run of commit 04f1a48. The loop starts from preset codes with a 200 ps phase error and holds lock at 5.0 GHz.
+The lock transient is the transistor loop at tt (loop bench, schematic) of the clean-clone CI run of commit bd178e7. The loop starts from preset codes with a 200 ps phase error and holds lock at 5.0 GHz.
 
 ![Phase noise by source at ss](phase_noise.png)
 
@@ -211,4 +211,4 @@ The phase noise by source is the noise bench's estimate at ss and 5.0 GHz (model
 
 ![Logic layout](logic_layout.png)
 
-The logic's layout is drawn by the flow bench (benches/flow.py) after routing.
+The logic's layout is drawn by scripts/plot_layout.py (`make layout-plot`) from the routed GDS of `signoff sim signoff/lanclk.toml flow` on commit d133e6e, whose flow files the CI run of bd178e7 used unchanged and whose figures it repeated.

@@ -3,7 +3,7 @@
 
 # lanclk results
 
-These tables hold the figures of the clean-clone CI run (bash .ci/run, figures typed from the README into tests/cases/datasheet/ci_04f1a48) on commit 04f1a48 (2026-12-21), whose verdict was SIGNOFF OPEN. Each cell is the worst figure at that corner, with its conditions where they differ from the corner's. "no figure" means that the run gave no figure for a row that binds there, and an empty cell means that the row does not bind at that corner. Kind says whether the row is judged on the model, the schematic or the logic's layout.
+These tables hold the figures of the clean-clone CI run (HOME empty, CI=true bash .ci/run, 8 cores) on commit bd178e7 (2026-12-21), whose verdict was SIGNOFF OPEN. Each cell is the worst figure at that corner, with its conditions where they differ from the corner's. "no figure" means that the run gave no figure for a row that binds there, and an empty cell means that the row does not bind at that corner. Kind says whether the row is judged on the model, the schematic or the logic's layout.
 
 ## Specification rows
 
@@ -29,29 +29,29 @@ These tables hold the figures of the clean-clone CI run (bash .ci/run, figures t
 | lock_time_n8 | at most 3 us | 2.211 | 2.202 | 1.936 | model | model | met |
 | lock_time_n12 | at most 3 us | 1.456 | 2.266 | 2.451 | model | model | met |
 | lock_time_n16 | at most 3 us | 2.151 | 2.349 | 1.981 | model | model | met |
-| bringup | at most 0 | no figure | no figure | no figure | model | model | no figure |
+| bringup | at most 0 | 0 | 0 | 0 | model | model | met |
 | model_agreement | at most 20 % | 4.407 | 2.27 | 2.05 | step | model and schematic | met |
 | lock_typical | at least 1 | 1 |  |  | loop | schematic | met |
 | lock_corners | at least 1 | 1 | 1 | 1 | loop | schematic | met |
-| static_phase_error | at most 30 ps | 5.6 | 12.46 | 9.8 | loop | schematic | met |
+| static_phase_error | at most 30 ps | 5.61 | 12.48 | 10.16 | loop | schematic | met |
 | static_phase_error_mismatch | at most 30 ps | 13.835 | 17.77 | 10.351 | offset | schematic | met |
-| power | at most 30 mW | no figure |  |  | loop | schematic and synthesised logic | no figure |
-| power_stretch | at most 20 mW (stretch) | no figure |  |  | loop | schematic and synthesised logic | no figure |
+| power | at most 30 mW | 2.676 |  |  | loop | schematic and synthesised logic | met |
+| power_stretch | at most 20 mW (stretch) | 2.676 |  |  | loop | schematic and synthesised logic | met |
 | logic_bench | at most 0 | 0 |  |  | logic | RTL | met |
 | logic_reset | at most 0 | 0 |  |  | reset | RTL | met |
-| logic_setup_slow | at least 0 ns | no figure |  |  | flow | layout | no figure |
-| logic_hold_slow | at least 0 ns | no figure |  |  | flow | layout | no figure |
-| logic_setup_fast | at least 0 ns | no figure |  |  | flow | layout | no figure |
-| logic_hold_fast | at least 0 ns | no figure |  |  | flow | layout | no figure |
-| logic_unconstrained | at most 0 | no figure |  |  | flow | layout | no figure |
-| logic_route | at most 0 | no figure |  |  | flow | layout | no figure |
+| logic_setup_slow | at least 0 ns | 0.0319 |  |  | flow | layout | met |
+| logic_hold_slow | at least 0 ns | 0.0444 |  |  | flow | layout | met |
+| logic_setup_fast | at least 0 ns | 0.1981 |  |  | flow | layout | met |
+| logic_hold_fast | at least 0 ns | 0.0227 |  |  | flow | layout | met |
+| logic_unconstrained | at most 0 | 0 |  |  | flow | layout | met |
+| logic_route | at most 0 | 0 |  |  | flow | layout | met |
 
 ## Project rows
 
 | Row | Limit | tt | ss | ff | Bench | Kind | Status |
 |---|---|---|---|---|---|---|---|
 | tdc_step_slow_cold | at least 16 and at most 24 ps |  | 20.441 (at temp=-40) |  | tdc | schematic | met |
-| tdc_step_fast_hot_low | at least 16 and at most 24 ps |  |  | 20.218 (at vdd=0.665 temp=125) | tdc | schematic | met |
+| tdc_step_fast_hot_low | at least 16 and at most 24 ps |  |  | 20.218 (at temp=125 vdd=0.665) | tdc | schematic | met |
 | band_hop_step | at most 920 codes | 328.14 | 561.24 | 286.57 | osc | schematic | met |
 | dac_carry_monotonic | at least 0 LSB | 2.1294 | 1.6868 | 2.4604 | osc | schematic | met |
 | bias_start | at least 1 | 1 | 1 | 1 | biasstart | schematic | met |
@@ -72,15 +72,6 @@ Each row that was missed or gave no figure is listed with its best figure over t
 
 | Row | Best figure | Status | Reason |
 |---|---|---|---|
-| bringup | no figure | no figure | C bring-up against the model not built yet; the model bench prints no bringup_failures |
-| power | no figure | no figure | the loop bench prints analog_power_mw only; power_mw waits for the logic's OpenSTA power |
-| power_stretch | no figure | no figure | stretch row, which gates nothing |
-| logic_setup_slow | no figure | no figure | OpenROAD flow of the logic not built yet |
-| logic_hold_slow | no figure | no figure | OpenROAD flow of the logic not built yet |
-| logic_setup_fast | no figure | no figure | OpenROAD flow of the logic not built yet |
-| logic_hold_fast | no figure | no figure | OpenROAD flow of the logic not built yet |
-| logic_unconstrained | no figure | no figure | OpenROAD flow of the logic not built yet |
-| logic_route | no figure | no figure | OpenROAD flow of the logic not built yet |
 | tdc_glitch_coverage | 0.257 steps | missed | the glitch sweep's starts move 0.250 steps a start at tt and 0.242 at ff once the deck has settled, not the planned 0.229 (1/70 cycle), and the ring's unequal steps spread the moves by up to 15 %, so the largest phase gap is 0.266, 0.257 and 0.280 steps at tt, ss and ff against a quarter step (tdcglitch, schematic); a planned move of 1/80 cycle with about 84 starts is not tried yet |
 
 ## Power by block
@@ -89,18 +80,18 @@ Supply power of each block in the transistor loop at tt and 5.0 GHz (loop bench,
 
 | Block | Power at tt (mW) |
 |---|---|
-| bias | no figure |
-| refbuf | no figure |
-| pfd | no figure |
-| prop | no figure |
-| tdc | no figure |
-| dac | no figure |
-| ico | no figure |
-| restore | no figure |
-| divider | no figure |
-| outbuf | no figure |
-| logic (OpenSTA) | no figure |
-| total | no figure |
+| bias | 0.2484 |
+| refbuf | 0.0004 |
+| pfd | 0.0025 |
+| prop | 0.1002 |
+| tdc | 0.3832 |
+| dac | 0.1483 |
+| ico | 0.18 |
+| restore | 0.0213 |
+| divider | 0.0087 |
+| outbuf | 0.057 |
+| logic (OpenSTA) | 1.526 |
+| total | 2.676 |
 
 ## Area
 
@@ -120,4 +111,4 @@ The analog blocks are estimated from their devices in circuits/*.sp at 0.002916 
 | divider | 71 | 86 | 0.7 | estimate |
 | outbuf | 12 | 59 | 0.2 | estimate |
 | analog total | | | 1937.2 | estimate |
-| logic | no figure | | no figure | flow, layout |
+| logic | 8261 | | 1071.1 | flow, layout |

@@ -70,3 +70,16 @@ With msb >= i one more thermometer cell is on than the five code MSBs ask for, s
 
 The same check also starts a clean run of the spec with no item filter at one core, which began with the osc bench. That run was stopped after about a minute, because it covers every bench rather than the three rows, so the check ended with an error for every fault (exit status 143 of the clean run) and no verdict on the clean side.
 
+## In the CI run
+
+The clean-clone CI run of commit bd178e7 (`bash .ci/run`, `signoff run signoff/lanclk.toml` whole, 8 cores) caught all four faults (faults 4 of 4, 1237 s). The clean side of each came from that run's own spec check.
+
+| Fault | Caught by | Figure with the fault | Run time of the faulted row |
+|---|---|---|---|
+| prop_source_half | bandwidth_n8 | 8.885 MHz at tt, 7.792 to 8.885 over the corners, two outside | 735 s |
+| tdc_bias_cap | bias_settle | 103.9 to 256.0 ns, all three corners outside | 12 s |
+| therm_off_by_one | logic_bench | 82112 | 26 s |
+| route_iterations | logic_route | 215 violations | 1235 s |
+
+The layout fault sets the faults check's time, because it runs the whole flow again.
+

@@ -76,7 +76,7 @@ The picture is drawn by `make layout-plot FLOW_WORK=build/sim_flow/spec/flow/tt/
 
 The fault tests/faults/route_iterations.patch sets DETAILED_ROUTE_END_ITERATION to 1 in flow/config.mk, as a trial set-up left in place. The router then stops after its second iteration with violations left, and logic_route must fail.
 
-`signoff run signoff/lanclk.toml --only faults` ran the flow bench on a patched copy of the project (the work tree at commit 13f95e5 plus the patch), where the router stopped at 215 violations and logic_route failed (215 against at most 0). The clean figure, 0 violations, comes from the run under Results, which ran in the work tree and not in a copy. signoff then started the whole spec on a clean copy with 8 jobs, which ended with status 143 after about five minutes, so the fault check itself reported an error.
+`signoff run signoff/lanclk.toml --only faults` ran the flow bench on a patched copy of the project (the work tree at commit 13f95e5 plus the patch), where the router stopped at 215 violations and logic_route failed (215 against at most 0). The clean figure, 0 violations, comes from the run under Results, which ran in the work tree and not in a copy. signoff then started the whole spec on a clean copy with 8 jobs, which ended with status 143 after about five minutes, so the fault check itself reported an error. In a whole `signoff run` the clean side comes from the run's own spec check instead: the clean-clone CI run of commit bd178e7 caught the fault with 215 violations (1235 s for the faulted flow), and its own flow bench gave the figures under Results again to the last digit (23.7 minutes wall, 40.3 CPU minutes).
 
 ## Failures met
 
