@@ -193,7 +193,7 @@ figures and the built netlists.
    * - D4
      - The tdc bench's conversions land at arbitrary ring phases, so a compensator that fails at one counter transition can pass.
      - serious
-     - The ``tdcglitch`` bench sweeps 74 starts across one ring cycle. The spread and count rows are met; the coverage row (the largest phase gap between starts, 0.257 to 0.280 steps against a quarter step) is *open* (``lanclk:spec:tdc_glitch_coverage``).
+     - The ``tdcglitch`` bench sweeps 95 starts across one ring cycle at 1/90 of a cycle. With 74 starts at 1/70 the largest phase gap was 0.257 to 0.280 steps against a quarter step, and with 84 at 1/80 it was 0.264 at tt. With 95 at 1/90 it is 0.243, 0.205 and 0.228 steps at tt, ss and ff (``signoff sim`` runs of commit f1e0bd2, TDC notes).
      - ``tdcglitch`` bench (``benches/tdc.py glitch``) at every corner: rows ``tdc_glitch_spread``, ``tdc_glitch_count`` and ``tdc_glitch_coverage``.
    * - D5
      - pfd.sp is a bench that no configuration runs, and the whole deck ran the ICO 0.8 % slower than the oscillator side.

@@ -72,7 +72,7 @@ Every figure below comes from the clean-clone CI run of commit bd178e7 on 2026-1
 | offset_seed_check | at least 1 | 1.0 | 1.0 | 1.0 | offset | schematic |
 | offset_missing_conversions | at most 0 | 0.0 | 0.0 | 0.0 | offset | schematic |
 
-Every row was met at every corner in that run except tdc_glitch_coverage, the project's check that the glitch sweep's starts lie within a quarter step of each other around the ring cycle (0.257 to 0.280 steps), which is on the pending list. The transistor loop reached and held lock from a 200 ps phase error at tt, ss and ff. The stretch rows (jitter_stretch, power_stretch) gate nothing, and both are met. The whole CI run took 82.9 minutes wall on 8 cores (18:21 to 19:44) and 482 CPU minutes. The spec check took 60 minutes: the step and loop benches, started 9 to 13 minutes in, ran for about 47 minutes each, and the flow bench, started 37 minutes in, ran for 24 minutes. The faults check then took 20.6 minutes, set by the layout fault, which runs the whole flow again. That is far above the 30-minute aim, and it is on the pending list (ci_run_time).
+Every row was met at every corner in that run except tdc_glitch_coverage, the project's check that the glitch sweep's starts lie within a quarter step of each other around the ring cycle (0.257 to 0.280 steps). The sweep was then made finer (95 starts at 1/90 of a ring cycle, commit f1e0bd2), and `signoff sim` runs of the tdcglitch bench on that commit met the row at every corner (0.243, 0.205 and 0.228 steps, schematic, TDC notes). The whole CI was not run again after that change. The transistor loop reached and held lock from a 200 ps phase error at tt, ss and ff. The stretch rows (jitter_stretch, power_stretch) gate nothing, and both are met. The whole CI run took 82.9 minutes wall on 8 cores (18:21 to 19:44) and 482 CPU minutes. The spec check took 60 minutes: the step and loop benches, started 9 to 13 minutes in, ran for about 47 minutes each, and the flow bench, started 37 minutes in, ran for 24 minutes. The faults check then took 20.6 minutes, set by the layout fault, which runs the whole flow again. That is far above the 30-minute aim, and it is on the pending list (ci_run_time).
 
 ## The step bench and model agreement
 
@@ -148,7 +148,7 @@ Several make targets run outside CI and record their results: `make crossings` r
 | step | command | every block | step_error_pct, DAC movement | 32.0, 29.8, 33.8 (tt, ss, ff) |
 | loop | command | every block | locked, phase error, analog power by block, the logic's OpenSTA power and power_mw (tt), TDC code | 32.2, 29.5, 32.9 (tt, ss, ff); main run 24.8, 22.5, 25.4 |
 | pfd | deck | pfd, refbuf | dead zone over skews of -2 to +8 ps, pulse level, reset (both) width, path offset, force_up, disabled outputs | 1.8 to 2.1 minutes wall (the deck prints no CPU time) |
-| tdcglitch | command (`benches/tdc.py glitch`) | bias, tdcring, tdcsample | code spread over 74 starts swept across one ring cycle at a 0.5 ns interval, conversions, largest phase gap | 11.3, 10.8, 12.5 (ngspice only) |
+| tdcglitch | command (`benches/tdc.py glitch`) | bias, tdcring, tdcsample | code spread over 95 starts swept across one ring cycle at a 0.5 ns interval, conversions, largest phase gap | 14.9, 14.0, 15.8 (ngspice only; signoff sim runs of commit f1e0bd2 outside CI, TDC notes) |
 | spur | command | bias, refbuf, pfd, prop, dac, ico, restore, divider, outbuf | spur at skews of 0 and +-30 ps from vctl and from the clock edges, Kico, trimmed kp | 5.7, 5.5, 6.4 |
 | noise | command, ss only | bias, ico, dac, prop, restore, pfd | jitter, each source's share and jitter, Kico, ISF rms and linearity, bandwidth | 15.2 (ss, ngspice only) |
 | duty | command | bias, prop, dac, ico, restore, outbuf | duty over 20 seeds, duty without mismatch, codes, band hops | 5.6, 5.1, 6.8 |

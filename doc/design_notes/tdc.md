@@ -64,9 +64,9 @@ The bench benches/tdc.py runs through `signoff sim` with the TDC cells and circu
 The same script run as `python3 benches/tdc.py glitch` is a second bench (tdcglitch) that sweeps the start instant across one whole ring cycle, so that every counter transition falls on every sample instant of both banks somewhere in the sweep. It repeats the range and trim search of steps 1 and 2 and then runs two conversion decks, with the start always led by UP and the interval fixed at 0.5 ns (about 1.5 ring cycles, so the counter advances between start and stop at every start phase).
 
 1. Probe: one settling conversion, the ring idle until 12 ns while ptdc settles from the value of the ring-only operating point (its 200 fF and the diode give about 2 ns), then three starts one base period apart (the interval plus 1.05 ns). The idle ring cycle is taken from the last 3 ns before the first start. The time from the last rising crossing of p0 - n0 to each start gives the start's move in the ring cycle per base period. The probe also gives the time from the stop edge to the end of done, and the bias node voltages at its end.
-2. Sweep: a settling conversion and 74 starts one period apart, started from the probe's settled bias. The period is the shortest that leaves 0.15 ns between the end of done and the next start and moves each start 1/70 of a ring cycle (0.23 steps) later in the cycle than the one before, so that the 74 starts cover the cycle 1.06 times.
+2. Sweep: a settling conversion and 95 starts one period apart, started from the probe's settled bias. The period is the shortest that leaves 0.15 ns between the end of done and the next start and moves each start 1/90 of a ring cycle (0.18 steps) later in the cycle than the one before, so that the 95 starts cover the cycle 1.06 times.
 
-The ring phase at a start is read from the zero crossings of all eight stage differences p_k - n_k, interpolated between the two crossings around the start's mid-swing, so that the ring's speed changes from one cycle to the next (the banks load it while clocked) do not enter. The sweep's conversions are decoded and matched with their stop edges as above. The glitch sweep is a bench of its own, because with 74 conversions of 1.3 to 1.6 ns each the tdc bench would come near its 30-minute budget of CPU time at ss and ff.
+The ring phase at a start is read from the zero crossings of all eight stage differences p_k - n_k, interpolated between the two crossings around the start's mid-swing, so that the ring's speed changes from one cycle to the next (the banks load it while clocked) do not enter. The sweep's conversions are decoded and matched with their stop edges as above. The glitch sweep is a bench of its own, because with 95 conversions of 1.3 to 1.6 ns each the tdc bench would come near its 30-minute budget of CPU time at ss and ff.
 
 | Figure | Meaning |
 |---|---|
@@ -144,7 +144,19 @@ The glitch sweep figures are schematic and come from the tdcglitch mode of bench
 
 At both corners every start converted once, and d stayed at 26 or 27 (tt) and at 27 (ff) at every start phase, so the three-sample compensation held at every counter transition that the sweep reached, in both banks. The sweep did not keep to its planned move of 0.229 steps a start. For the first 12 ns of the sweep deck the starts moved by 0.13 to 0.23 steps at tt while the ring settled after the uic start. After that they moved by 0.24 to 0.27 steps at tt (mean 0.250) and by 0.22 to 0.28 steps at ff (mean 0.242). The probe measures the move after a long idle run, and the sweep's continuous conversions move each start about 0.44 ps further per period at tt. The steps of the ring are also unequal, so an even move in time gives moves in steps that differ by up to 15 % at ff. The largest gaps are therefore 0.266 steps at tt and 0.280 steps at ff, against the quarter step of the coverage row. A smaller planned move (1/80 of a cycle) with about 84 starts would meet the row, at about 15 % more CPU time. At ff the 5 ps step stalled in both conversion decks, and both finished at 4 ps.
 
-The clean-clone CI run of commit 04f1a48 ran the sweep at every corner: spread 1, 1 and 0 codes, 74 conversions each, phase gaps 0.266, 0.257 and 0.280 steps, and 17.3, 15.9 and 18.0 CPU minutes (16 to 18 minutes wall) at tt, ss and ff. The ss figures first came from a `signoff sim` run of commit ee7e3c2 (spread 1, gap 0.257, 19.6 CPU minutes).
+The clean-clone CI run of commit 04f1a48 ran the sweep at every corner: spread 1, 1 and 0 codes, 74 conversions each, phase gaps 0.266, 0.257 and 0.280 steps, and 17.3, 15.9 and 18.0 CPU minutes (16 to 18 minutes wall) at tt, ss and ff. The ss figures first came from a `signoff sim` run of commit ee7e3c2 (spread 1, gap 0.257, 19.6 CPU minutes). The clean-clone CI run of commit bd178e7 gave the same gaps.
+
+### Coverage of the sweep
+
+The moves between starts are not even. They are shorter while the ring settles after the start of the deck and longer where the ring's steps are longer, so the largest gap sits well above the planned move. Three sweeps were run at tt, ss and ff (schematic, `signoff sim signoff/lanclk.toml tdcglitch --corner C -j 1`).
+
+| Sweep | Run | Gap tt (steps) | Gap ss | Gap ff | Moves a start at tt | ngspice CPU tt, ss, ff (minutes) |
+|---|---|---|---|---|---|---|
+| 74 starts at 1/70 cycle | clean-clone CI run of bd178e7 | 0.266 | 0.257 | 0.280 | 0.13 to 0.27 | 11.3, 10.8, 12.5 |
+| 84 starts at 1/80 cycle | commit f1e0bd2 with those two constants, outside CI | 0.264 | 0.228 | 0.250 | 0.094 to 0.264 | not recorded |
+| 95 starts at 1/90 cycle | commit f1e0bd2, outside CI | 0.243 | 0.205 | 0.228 | 0.079 to 0.243 | 14.9, 14.0, 15.8 |
+
+The sweep of 1/80 still missed at tt, because one move of 0.264 steps was left where the ring runs slow. The sweep of 1/90 meets the quarter step at every corner, with 0.007 steps of margin at tt, at about a quarter more CPU time. Every start converted once in all nine runs, and the spread stayed at one code.
 
 ## Crossings
 
