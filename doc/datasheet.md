@@ -175,7 +175,7 @@ A restart (CTRL.restart) or a disable clears the error and clk_en and starts aga
 
 Every figure is in the generated tables, [lanclk results](datasheet_results.md), which `make datasheet` writes from a sign-off run's spec/values.csv and report.json, the limits and circuits/*.sp, with the run's commit and date given on the command line. The tables hold every row of the specification and the project's own rows, each with its limit and its worst figure at tt, ss and ff. Kind says whether a row is judged on the model (real-number blocks fitted at that corner around the RTL, or the noise budget), on the schematic (the kit's models and estimated wire loads) or on the logic's layout (the OpenROAD flow). The limits are the specification's.
 
-The tables committed now are generated from the clean-clone CI run of commit bd178e7 on 2026-12-21, which ended SIGNOFF OPEN with 48 of 49 spec items passed and each of the four planted faults caught. Every row of the specification was met at every corner. The one row missed is the project's tdc_glitch_coverage (0.257 to 0.280 steps against a quarter step). The glitch sweep was then made finer (95 starts at 1/90 of a ring cycle, commit f1e0bd2), and the tdcglitch bench met that row at every corner in `signoff sim` runs on that commit (0.243, 0.205 and 0.228 steps at tt, ss and ff, schematic), outside CI. The rows that are missed or have no figure are listed in the generated tables with their best figure and the reason that the pending list gives.
+The tables committed now are generated from the clean-clone CI run of commit bd178e7 on 2026-12-21, which ended SIGNOFF OPEN with 48 of 49 spec items passed and each of the four planted faults caught. Every row of the specification was met at every corner. The one row missed is the project's tdc_glitch_coverage (0.257 to 0.280 steps against a quarter step). The glitch sweep was then made finer (95 starts at 1/90 of a ring cycle, commit f1e0bd2), and the tdcglitch bench met that row at every corner in `signoff sim` runs on that commit (0.243, 0.205 and 0.228 steps at tt, ss and ff, schematic). The clean-clone CI run of commit 1ebe3ed gave the same figures and ended SIGNOFF PASS. The rows that are missed or have no figure are listed in the generated tables with their best figure and the reason that the pending list gives.
 
 ### Doubled wire loads
 
