@@ -36,7 +36,10 @@ Cw_en en 0 {1f*wire}
 
 .control
 set num_threads=1
-tran 50p 1u 0 50p
+
+* start from the all-zero state
+* Every source is zero at t = 0, so uic skips an operating point of all-off devices, which failed to converge at ss and -40 C.
+tran 50p 1u 0 50p uic
 
 * take end values and the enable crossing
 let npts = length(time)
