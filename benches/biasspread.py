@@ -22,13 +22,14 @@ STEP = 0.01
 TEMPERATURES = (-40, 25, 125)
 PROBES = ("n.xbias.ncore_p1", "n.xbias.ncore_n1", "n.xbias.nico_n", "n.xbias.ntdc_p", "nbase_1")
 SOURCES = ["i(vbase)", "i(vrest)"] + [f"i(vtdc{k})" for k in range(TDC_UNITS)] + ["i(vtail)", "i(vunit)"]
+FILTER = ["v(pico)", "v(xbias.picod)"]
 SPREAD = "delvtrand={mismatch*agauss(0,0.01/sqrt(%d),1)}"
 
 bench = Bench("biasspread")
 VDD = bench.vdd
 
 
-def deck(title, seed=None, step=0.0, follow=True, temp=None):
+def deck(title, seed=None, step=0.0, follow=True, temp=None, shunt=False):
     """DC operating point of the bias with its loads.
 
     step raises every supply; with follow the drains of the ICO, DAC and TDC loads
@@ -47,11 +48,13 @@ def deck(title, seed=None, step=0.0, follow=True, temp=None):
         lines.append(".param mismatch=1")
     if temp is not None:
         lines.append(f".temp {temp}")
-    lines += [
+    if shunt:
         # shunt every node to ground
-        # Some seeds leave the operating point with no solution; 10 Gohm lets it converge at no visible load.
-        ".options rshunt=1e10",
-
+        # Some seeds leave the operating point with no solution, and 10 Gohm lets them converge. The
+        # supply and temperature runs go without it, because its 33 pA at pico moves the 8 Mohm filter
+        # by 0.3 mV; the seeds are compared with a mismatch-free run that carries it as well.
+        lines.append(".options rshunt=1e10")
+    lines += [
         "* supply and enable",
         f"vsup avdd 0 {supply:.6f}",
         f"ven en 0 {supply:.6f}",
@@ -83,7 +86,7 @@ def deck(title, seed=None, step=0.0, follow=True, temp=None):
         "* add wire between blocks"]
     for net in ("pico", "ptdc", "pbias", "nbias", "en"):
         lines.append(f"Cw_{net} {net} 0 {{1f*wire}}")
-    lines += [".control", "set num_threads=1", "op", "print " + " ".join(SOURCES)]
+    lines += [".control", "set num_threads=1", "op", "print " + " ".join(SOURCES + FILTER)]
     lines += [f"print @{probe}[delvtrand]" for probe in PROBES]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -97,6 +100,7 @@ def measure(name, **options):
         raise SystemExit(f"biasspread: {name}: the operating point did not converge")
     try:
         values = bm.read_values(text, SOURCES)
+        pico, picod = bm.read_values(text, FILTER)
         draws = dm.read_draws(text, PROBES)
     except bm.MeasureError as error:
         raise SystemExit(f"biasspread: {name}: {error}")
@@ -112,6 +116,7 @@ def measure(name, **options):
         "tail": 1e6 * currents["i(vtail)"],
         "unit": -1e6 * currents["i(vunit)"],
         "draws": draws,
+        "filter_mv": 1e3 * (pico - picod),
     }
     for key in ("pico", "base", "ptdc", "tail", "unit"):
         if result[key] <= 0:
@@ -135,20 +140,21 @@ def main():
     hot_cold = {temp: measure(f"temp_{temp}", temp=temp) for temp in TEMPERATURES}
 
     # draw every seed, then repeat the first
+    shunted = measure("nominal_shunted", shunt=True)
     seeded = {}
     for seed in SEEDS:
-        seeded[seed] = measure(f"seed{seed}", seed=seed)
+        seeded[seed] = measure(f"seed{seed}", seed=seed, shunt=True)
         bench.log(f"seed {seed}: pico {seeded[seed]['pico']:.2f} uA, ptdc unit {seeded[seed]['ptdc']:.3f} uA")
-    repeat = measure(f"seed{SEEDS[0]}_again", seed=SEEDS[0])
+    repeat = measure(f"seed{SEEDS[0]}_again", seed=SEEDS[0], shunt=True)
     try:
         runs = {seed: [result["draws"]] for seed, result in seeded.items()}
         runs[SEEDS[0]].append(repeat["draws"])
         checked = dm.check_draws(runs)
         if repeat["pico"] != seeded[SEEDS[0]]["pico"] or repeat["ptdc"] != seeded[SEEDS[0]]["ptdc"]:
             raise bm.MeasureError(f"seed {SEEDS[0]} gave other currents when run again")
-        pico = bm.spread({seed: result["pico"] for seed, result in seeded.items()}, nominal["pico"])
-        ptdc = bm.spread({seed: result["ptdc"] for seed, result in seeded.items()}, nominal["ptdc"])
-        base = bm.spread({seed: result["base"] for seed, result in seeded.items()}, nominal["base"])
+        pico = bm.spread({seed: result["pico"] for seed, result in seeded.items()}, shunted["pico"])
+        ptdc = bm.spread({seed: result["ptdc"] for seed, result in seeded.items()}, shunted["ptdc"])
+        base = bm.spread({seed: result["base"] for seed, result in seeded.items()}, shunted["base"])
         figures = {
             "pico_supply_pct_per_10mv": bm.supply_pct(nominal["pico"], follow["pico"], STEP),
             "ptdc_supply_pct_per_10mv": bm.supply_pct(nominal["ptdc"], follow["ptdc"], STEP),
@@ -168,6 +174,7 @@ def main():
         print(f"bias_{name}_min_seed = {found['min_seed']}")
         print(f"bias_{name}_max_seed = {found['max_seed']}")
         print(f"bias_{name}_nominal_ua = {nominal[name]:.3f}")
+        print(f"bias_{name}_shunted_ua = {shunted[name]:.3f}")
     print(f"bias_base_sigma_pct = {base['sigma_pct']:.3f}")
     print(f"bias_seed_check = {1 if checked else 0}")
     print(f"seeds = {len(seeded)}")
@@ -180,6 +187,8 @@ def main():
         print(f"pico_ua_{label}c = {result['pico']:.3f}")
         print(f"ptdc_ua_{label}c = {result['ptdc']:.3f}")
     print(f"pico_temp_ratio = {hot_cold[125]['pico'] / hot_cold[-40]['pico']:.4f}")
+    print(f"pico_filter_offset_mv = {nominal['filter_mv']:.3f}")
+    print(f"pico_filter_offset_max_mv = {max(abs(result['filter_mv']) for result in hot_cold.values()):.3f}")
     print(f"ptdc_temp_ratio = {hot_cold[125]['ptdc'] / hot_cold[-40]['ptdc']:.4f}")
     print(f"cpu_minutes = {bench.cpu / 60:.2f}")
     bench.log(f"done in {time.time() - started:.0f} s")
