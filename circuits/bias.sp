@@ -7,7 +7,7 @@ Nen_p enb en vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1
 Nen_n enb en vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}                               $ minimum, static logic
 
 * mirror core branches
-Ncore_p1 core_p1_1 pgate vdd vdd pmos_slvt nfin=512 delvtrand={mismatch*agauss(0,0.01/sqrt(512),1)}              $ 8 x 512 fins, 0.16 mV offset; slvt keeps pgate above the amplifier tail
+Ncore_p1 core_p1_1 pgate vdd vdd pmos_slvt nfin=512 delvtrand={mismatch*agauss(0,0.01/sqrt(512),1)}              $ 8 x 512 fins for 0.16 mV of offset, slvt keeps pgate above the amplifier tail
 Ncore_p1_2 core_p1_2 pgate core_p1_1 vdd pmos_slvt nfin=512 delvtrand={mismatch*agauss(0,0.01/sqrt(512),1)}      $ rest of the eight-device stack
 Ncore_p1_3 core_p1_3 pgate core_p1_2 vdd pmos_slvt nfin=512 delvtrand={mismatch*agauss(0,0.01/sqrt(512),1)}      $ rest of the eight-device stack
 Ncore_p1_4 core_p1_4 pgate core_p1_3 vdd pmos_slvt nfin=512 delvtrand={mismatch*agauss(0,0.01/sqrt(512),1)}      $ rest of the eight-device stack
@@ -25,7 +25,7 @@ Ncore_p2_7 core_p2_7 pgate core_p2_6 vdd pmos_slvt nfin=512 delvtrand={mismatch*
 Ncore_p2_8 sense pgate core_p2_7 vdd pmos_slvt nfin=512 delvtrand={mismatch*agauss(0,0.01/sqrt(512),1)}          $ rest of the eight-device stack
 
 * set core current from the threshold step and the fin ratio
-Ncore_n1 core_n1_1 ngate vss vss nmos_rvt nfin=512 delvtrand={mismatch*agauss(0,0.01/sqrt(512),1)}               $ 8 x 512 fins at 0.1 uA a fin; rvt sits 130 mV above Ncore_n2
+Ncore_n1 core_n1_1 ngate vss vss nmos_rvt nfin=512 delvtrand={mismatch*agauss(0,0.01/sqrt(512),1)}               $ 8 x 512 fins at 0.1 uA a fin, rvt sits 130 mV above Ncore_n2
 Ncore_n1_2 core_n1_2 ngate core_n1_1 vss nmos_rvt nfin=512 delvtrand={mismatch*agauss(0,0.01/sqrt(512),1)}       $ rest of the eight-device stack
 Ncore_n1_3 core_n1_3 ngate core_n1_2 vss nmos_rvt nfin=512 delvtrand={mismatch*agauss(0,0.01/sqrt(512),1)}       $ rest of the eight-device stack
 Ncore_n1_4 core_n1_4 ngate core_n1_3 vss nmos_rvt nfin=512 delvtrand={mismatch*agauss(0,0.01/sqrt(512),1)}       $ rest of the eight-device stack
@@ -43,8 +43,8 @@ Namp_p amp_mirror sense amp_tail vss nmos_lvt nfin=16 delvtrand={mismatch*agauss
 Namp_n pgate ngate amp_tail vss nmos_lvt nfin=16 delvtrand={mismatch*agauss(0,0.01/sqrt(16),1)}                  $ matched input
 Namp_ld amp_mirror amp_mirror vdd vdd pmos_slvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)}             $ load mirror
 Namp_lo pgate amp_mirror vdd vdd pmos_slvt nfin=4 delvtrand={mismatch*agauss(0,0.01/sqrt(4),1)}                  $ load mirror
-Cmiller pgate sense {500f*cscale}
-Cpgate pgate vdd {200f*cscale}
+Cmiller pgate sense {500f*cscale}                                                                                $ damps the loop through pgate and sense
+Cpgate pgate vdd {200f*cscale}                                                                                   $ holds pgate to the supply at high frequency
 
 * power down while en is low
 Noff_p pgate en vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}                            $ only holds the gate line
@@ -89,7 +89,7 @@ Nico_p1 picod_pst picod vdd vdd pmos_slvt nfin=64 delvtrand={mismatch*agauss(0,0
 Nico_p2 picod picod picod_pst vdd pmos_slvt nfin=64 delvtrand={mismatch*agauss(0,0.01/sqrt(64),1)}               $ lower half of the stack
 
 * filter pico, bypassed at start-up
-Rico picod pico {8Meg*rscale}
+Rico picod pico {8Meg*rscale}                                                                                    $ large resistor for low filter noise at little area
 Cico pico vdd {2p*cscale}
 Nbypass_n pico fast picod vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0,0.01/sqrt(16),1)}                   $ shorts the filter resistor during start-up
 Nbypass_p pico slow picod vdd pmos_slvt nfin=16 delvtrand={mismatch*agauss(0,0.01/sqrt(16),1)}                   $ passes the high pico levels of the start
@@ -113,7 +113,7 @@ Ntdc_p tdc_mid tdc_diode vdd vdd pmos_rvt nfin=32 delvtrand={mismatch*agauss(0,0
 Ntdc_p_2 tdc_mid_2 tdc_diode tdc_mid vdd pmos_rvt nfin=32 delvtrand={mismatch*agauss(0,0.01/sqrt(32),1)}         $ rest of the stack
 Ntdc_p_3 tdc_mid_3 tdc_diode tdc_mid_2 vdd pmos_rvt nfin=32 delvtrand={mismatch*agauss(0,0.01/sqrt(32),1)}       $ rest of the stack
 Ntdc_p_4 tdc_diode tdc_diode tdc_mid_3 vdd pmos_rvt nfin=32 delvtrand={mismatch*agauss(0,0.01/sqrt(32),1)}       $ rest of the stack
-Rtdc tdc_diode ptdc {30k*rscale}
+Rtdc tdc_diode ptdc {30k*rscale}                                                                                 $ separates the eight-unit diode from Ctdc
 Ctdc ptdc vdd {200f*cscale}
 
 * add wire load
