@@ -41,7 +41,7 @@ The ptdc diode reaches ptdc through 30 kohm, with 200 fF on ptdc. The resistor s
 
 ## Measured figures
 
-Every figure below comes from circuits/bias.sp of commit e9292b5, which the later commits up to 2d468a0 leave unchanged. The spread, supply and temperature figures come from the biasspread bench (`signoff sim signoff/lanclk.toml biasspread --corner CORNER -j 1`, commit 2d468a0, schematic). It solves DC operating points of the bias with its real loads: the ICO base mirror (a 20-fin stacked pmos_slvt pair) and the other ICO and DAC sources (a 90-fin stacked pair) into 0.37 V, sixteen TDC unit stacks into vdd/2, and the proportional path's 4-fin pmos_lvt tail on pbias and 1-fin nmos_lvt unit on nbias. Every device carries its threshold offset, and the seeds are 301 to 320. The sigma is the sample standard deviation over the seeds in percent of the mismatch-free current, and the ptdc current is the mean over the sixteen unit stacks.
+Every figure below comes from circuits/bias.sp of commit e9292b5, whose circuit the later commits leave unchanged (commit c84d303 adds comments only). The spread, supply and temperature figures come from the biasspread bench (`signoff sim signoff/lanclk.toml biasspread --corner CORNER -j 1`, commit 2d468a0, schematic). It solves DC operating points of the bias with its real loads: the ICO base mirror (a 20-fin stacked pmos_slvt pair) and the other ICO and DAC sources (a 90-fin stacked pair) into 0.37 V, sixteen TDC unit stacks into vdd/2, and the proportional path's 4-fin pmos_lvt tail on pbias and 1-fin nmos_lvt unit on nbias. Every device carries its threshold offset, and the seeds are 301 to 320. The sigma is the sample standard deviation over the seeds in percent of the mismatch-free current, and the ptdc current is the mean over the sixteen unit stacks.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
