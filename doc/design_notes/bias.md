@@ -137,4 +137,4 @@ The noise bench at ff (`signoff sim signoff/lanclk.toml noise --corner ff -j 1`,
 
 **Seeds without an operating point.** Over DC runs of 60 seeds at each corner with the biasspread loads, about one run in a hundred failed to converge with a node shunt of 1 Tohm, and the first cut failed one of 180 without a shunt. The bench shunts every node with 10 Gohm for the seeded runs, as the duty bench does, and no seed has failed with it. The supply and temperature runs go without the shunt, because its 33 pA at pico moves the 8 Mohm filter by 0.3 mV.
 
-**Pushing at ss.** The osc bench gave 5.49 MHz/mV at ss on this bias. Two more attempts were made and not kept. Holding the drain of a replica of the pico diode at a fixed 0.38 to 0.50 V with an ideal amplifier lowered the sources' term at ss from 2.39 to between 2.09 and 0.76 % per 10 mV, but it raised the ICO current at ss by 9 to 26 % against 0 to 9 % at tt, because a replica without the ICO's switch and at another drain level does not match the sources (DC study, schematic with an ideal amplifier). A pmos of two 8-fin lvt devices from vdd into picod with its gate on ngate, whose current rises with the supply, brought the osc bench at ss to 4.37 MHz/mV, but the bench's operating point then failed at ff, it turned the sources' term at ff to -0.58 % per 10 mV, and it lowered the ICO current by 4 to 8 %. The drain term belongs to the ICO and DAC sources, which need more headroom than 0.285 V at ss.
+**Pushing at ss.** The osc bench gave 5.49 MHz/mV at ss on this bias. Two more attempts were made and not kept. Holding the drain of a replica of the pico diode at a fixed 0.38 to 0.50 V with an ideal amplifier lowered the sources' term at ss from 2.39 to between 2.09 and 0.76 % per 10 mV, but it raised the ICO current at ss by 9 to 26 % against 0 to 9 % at tt, because a replica without the ICO's switch and at another drain level does not match the sources (DC study, schematic with an ideal amplifier). A pmos of two 8-fin lvt devices from vdd into picod with its gate on ngate, whose current rises with the supply, brought the osc bench at ss to 4.37 MHz/mV, but the bench's operating point then failed at ff, it turned the sources' term at ff to -0.58 % per 10 mV, and it lowered the ICO current by 4 to 8 %. The drain term belongs to the ICO and DAC sources, which need more headroom than 0.285 V at ss. Two more attempts then widened the ICO's source switches (Nbase_w and Nrange0_w to Nrange2_w), which take part of that headroom, with bias and DAC unchanged (osc bench, schematic, on commit 8f1be5f with ico.sp edited). At twice their fins the osc bench gave 5.25 MHz/mV at ss and 1.66 at ff, still over the budget at ss. At three times their fins it gave 4.31 MHz/mV at ss and 1.80 at tt, but at ff the deck found no operating point (every bias node NaN at -40 C in its third transient), and with larger DC iteration, gmin and source step counts it failed already at the first. Neither was kept, so pushing at ss stays at 5.49 MHz/mV, over the 5 MHz/mV budget. A source stack with more headroom at ss, together with an operating point that the ff deck finds reliably, is the open fix.
