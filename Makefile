@@ -25,8 +25,11 @@ signoff: all
 plots:
 	$(PYTHON) scripts/plot_lock.py build/signoff/lanclk/spec/loop/tt/loop_cycles.csv doc/lock_transient.png
 	$(PYTHON) model/plot_step.py build/signoff/lanclk/spec/step/tt/step_compare.csv doc/step_response.png
-	$(PYTHON) scripts/plot_noise.py build/signoff/lanclk/spec/noise/ss/phase_noise.csv doc/phase_noise.png \
-	    "Phase noise by source at ss, 5.0 GHz (noise bench, model estimate)"
+	$(PYTHON) scripts/plot_noise.py doc/phase_noise.png --sources ss \
+	    --corner tt build/signoff/lanclk/spec/noise/tt/phase_noise.csv \
+	    --corner ss build/signoff/lanclk/spec/noise/ss/phase_noise.csv \
+	    --corner ff build/signoff/lanclk/spec/noise/ff/phase_noise.csv \
+	    --title "Closed-loop phase noise at 5.0 GHz, totals by corner and sources at ss (noise bench, model estimate)"
 	$(PYTHON) scripts/plot_tuning.py build/signoff/lanclk/spec/model/tt doc/tuning_curves.png \
 	    "the sign-off run in build/signoff/lanclk"
 

@@ -16,6 +16,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
+import edge_noise as edge  # noqa: E402
 import noise_budget as budget  # noqa: E402
 from benchlib import Bench, StallError  # noqa: E402
 from loopdeck import bias_values, control_levels, subckt_ports  # noqa: E402
@@ -24,9 +25,14 @@ from waveform import MeasureError, crossings, read_wrdata  # noqa: E402
 F_REF = 312.5e6
 N_DIV = 16
 F_TARGET = N_DIV * F_REF
-CELLS = ("bias", "ico", "dac", "prop", "restore", "pfd")
+CELLS = ("bias", "ico", "dac", "prop", "restore", "pfd", "outbuf")
 RING = ["op0", "op1", "op2", "op3", "on0", "on1", "on2", "on3"]
 PROBE_STEP = 128
+
+# frequency runs, started from an operating point with the ring held apart
+RUN_STOP = 2.0e-9
+RUN_SETTLE = 0.8e-9
+RUN_STEP = "2p"
 
 # ISF transient
 KICKS = 20
@@ -34,13 +40,23 @@ GOLDEN = (math.sqrt(5) - 1) / 2
 KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 2e-12
 VCTL_CHARGE = 2e-15
-WINDOW_CYCLES = 6
-PREAMBLE = 3e-9
-TMAX = "1p"
+WINDOW_CYCLES = 5
+VCTL_WINDOW_CYCLES = 8
+PREAMBLE = 1e-9
+TMAX = "1.5p"
 
-# .noise sweep
+# .noise sweeps
 INSTANTS = 16
-NOISE_SWEEP = "dec 8 1e4 1e10"
+NOISE_SWEEP = "dec 5 1e4 1e10"
+EDGE_SWEEP = "dec 5 1e4 1e12"
+HOLD_INDUCTOR = "1e6"
+
+# switching stages of each edge, in the order the edge passes them: (node, rising)
+PFD_CHAINS = {"up": [("upn", False), ("up", True)], "dn": [("dnn", False), ("dn", True)]}
+CLOCK_CHAINS = {"restore": [("xa", False), ("clk", True)], "outbuf": [("mid", False), ("clk_out", True)]}
+CHAIN_BLOCK = {"up": "pfd", "dn": "pfd", "restore": "restore", "outbuf": "outbuf"}
+EDGE_WITHIN = 150e-12
+CLOCK_LOAD = "20f"
 
 
 class Deck:
@@ -112,12 +128,14 @@ class Deck:
         lines += self.controls(used, levels)
         return lines + self.loads()
 
-    def initial_conditions(self):
-        lines = [f".ic v({name})={value:.6g}" for name, value in sorted(self.bias.items())]
-        lines.append(".ic v(vdd)={vdd}")
+    def initial_conditions(self, vctl=0.35):
+        """Bias nodes at their operating point and the ring held mid-wave, every pair apart.
 
-        # start the ring mid-wave with every pair apart, away from its latched state
-        lines.append(".ic v(vctl)=0.35 v(op0)=0 v(op1)=0 v(op2)=0.35 v(op3)=0.35 v(on0)=0.35 v(on1)=0.35 "
+        The transient starts from the operating point with these nodes held, so that the
+        DAC, ICO and prop nodes start settled; a start with uic took over 4 ns to settle.
+        """
+        lines = [f".ic v({name})={value:.6g}" for name, value in sorted(self.bias.items())]
+        lines.append(f".ic v(vctl)={vctl:.4g} v(op0)=0 v(op1)=0 v(op2)=0.35 v(op3)=0.35 v(on0)=0.35 v(on1)=0.35 "
                      "v(on2)=0 v(on3)=0")
         return lines
 
@@ -149,18 +167,17 @@ print all
 
 # Frequency search
 
-def frequency(deck, known, irange, band, code, long=False):
-    """Frequency and mean vctl and DAC current; a long run settles further for the gain."""
-    key = (irange, band, code, long)
+def frequency(deck, known, irange, band, code):
+    """Frequency and mean vctl and DAC current at one code."""
+    key = (irange, band, code)
     if key in known:
         return known[key]
-    stop, step, settle = (4.5, "1p", 3.0e-9) if long else (2.4, "2p", 1.2e-9)
-    name = f"f_r{irange}_b{band}_d{code}" + ("_long" if long else "")
+    name = f"f_r{irange}_b{band}_d{code}"
     body = deck.oscillator(irange, band, code)
     text = deck.header("ICO frequency") + "\n".join(body + deck.initial_conditions()) + f"""
 .save v(op0) v(on0) v(vctl) vdacmeter#branch
 .options method=trap
-.tran 1p {stop}n 0 {step} uic
+.tran 1p {RUN_STOP * 1e9:.3f}n 0 {RUN_STEP}
 .control
 run
 wrdata osc.txt v(op0) v(on0) v(vctl) i(vdacmeter)
@@ -170,7 +187,7 @@ wrdata osc.txt v(op0) v(on0) v(vctl) i(vdacmeter)
     path, _ = deck.run(name, text)
     t, data = read_wrdata(os.path.join(path, "osc.txt"), ["op0", "on0", "vctl", "idac"])
     edges = crossings(t, data["op0"] - data["on0"], 0.0)
-    edges = edges[edges > settle]
+    edges = edges[edges > RUN_SETTLE]
     if edges.size < 3:
         raise SystemExit(f"noise: the ICO did not oscillate in {name}")
     f = (edges.size - 1) / (edges[-1] - edges[0])
@@ -218,22 +235,15 @@ def search(deck):
     else:
         raise SystemExit("noise: no irange and band reach 5.0 GHz with the DAC inside its range")
 
-    # correct the code twice with the local slope
-    for _ in range(2):
+    # correct the code with the local slope until it lies within half a step
+    for _ in range(3):
         f = frequency(deck, known, irange, band, code)[0]
         step = int(round((F_TARGET - f) / slope))
-        if step == 0:
+        if abs(F_TARGET - f) < 0.5 * slope or step == 0:
             break
         code = min(max(code + step, 0), 1023 - PROBE_STEP)
-    # settle longer for the final code, because the short runs read up to 1 % fast
-    for _ in range(2):
-        f0 = frequency(deck, known, irange, band, code, long=True)[0]
-        step = int(round((F_TARGET - f0) / slope))
-        if abs(F_TARGET - f0) < 0.5 * slope or step == 0:
-            break
-        code = min(max(code + step, 0), 1023 - PROBE_STEP)
-    f0, vctl, idac0 = frequency(deck, known, irange, band, code, long=True)
-    f1, _, idac1 = frequency(deck, known, irange, band, code + PROBE_STEP, long=True)
+    f0, vctl, idac0 = frequency(deck, known, irange, band, code)
+    f1, _, idac1 = frequency(deck, known, irange, band, code + PROBE_STEP)
     kico = (f1 - f0) / (idac1 - idac0)
     dac_step = (f1 - f0) / PROBE_STEP
     deck.bench.log(f"5.0 GHz point: irange {irange}, band {band}, DAC {code}, {f0 / 1e9:.4f} GHz, "
@@ -295,11 +305,24 @@ vhold vctl 0 {vctl:.6g}
     return up, down
 
 
-# PFD reset pulse
+# Opened blocks
+
+def opened(deck, cell):
+    """Instance line of `cell` with every internal node brought out as BLOCK_NODE, and its node map."""
+    ports, body = edge.subckt(deck.cells, cell)
+    names, text = edge.open_subckt(deck.cells, cell, f"{cell}_open")
+    inner = {node: f"{cell}_{node}" for node in names[len(ports):]}
+    mapping = {port: {"vss": "0", "avss": "0", "avdd": "vdd"}.get(port, port) for port in ports}
+    mapping.update(inner)
+    line = f"x{cell} {' '.join(mapping[node] for node in names)} {cell}_open"
+    return text, line, mapping, body
+
+
+# PFD reset pulse and switching instants
 
 def pfd_pulse(deck, vctl):
-    """UP and DN pulse widths with ref and fb rising together, loaded by prop."""
-    pfd_line, used = deck.instance("pfd")
+    """UP and DN pulse widths with ref and fb rising together, loaded by prop, and every PFD node."""
+    pfd_text, pfd_line, pfd_map, _ = opened(deck, "pfd")
     bias_line, _ = deck.instance("bias")
     prop_line, prop_used = deck.instance("prop")
     levels = control_levels({"band": 0, "irange": 0, "dac": 0, "kp": 16, "div_sel": 0, "tdc_trim": 0})
@@ -307,13 +330,14 @@ def pfd_pulse(deck, vctl):
     period = 1 / F_REF
     points = ["0 0"]
     for cycle in range(3):
-        edge = 0.5e-9 + cycle * period
-        points += [f"{edge * 1e12:.1f}p 0", f"{(edge + 20e-12) * 1e12:.1f}p {{vdd}}",
-                   f"{(edge + period / 2) * 1e12:.1f}p {{vdd}}", f"{(edge + period / 2 + 20e-12) * 1e12:.1f}p 0"]
+        at = 0.5e-9 + cycle * period
+        points += [f"{at * 1e12:.1f}p 0", f"{(at + 20e-12) * 1e12:.1f}p {{vdd}}",
+                   f"{(at + period / 2) * 1e12:.1f}p {{vdd}}", f"{(at + period / 2 + 20e-12) * 1e12:.1f}p 0"]
     wave = " ".join(points)
+    nodes = [net for net in pfd_map.values() if net not in ("vdd", "0")]
     nodesets = " ".join(f"v({name})={value:.6g}" for name, value in sorted(deck.bias.items()))
     text = deck.header("PFD reset pulse") + "\n".join(
-        [pfd_line, bias_line, prop_line] + deck.controls(used + prop_used, levels)) + f"""
+        [pfd_text, pfd_line, bias_line, prop_line] + deck.controls(["en", "force_up"] + prop_used, levels)) + f"""
 vref ref_src 0 pwl({wave})
 rref ref_src ref 50
 vfb fb_src 0 pwl({wave})
@@ -333,7 +357,7 @@ START
 .tran 1p {(0.5e-9 + 2.6 * period) * 1e9:.3f}n 0 1p MODE
 .control
 run
-wrdata pfd.txt v(up) v(dn)
+wrdata pfd.txt {' '.join(f'v({node})' for node in nodes)}
 .endc
 .end
 """
@@ -342,9 +366,9 @@ wrdata pfd.txt v(up) v(dn)
     try:
         path, _ = deck.bench.run("pfd_pulse", text.replace("START", f".nodeset {nodesets}").replace(" MODE", ""))
     except StallError:
-        conditions = "\n".join(deck.initial_conditions()[:-1])
+        conditions = "\n".join(deck.initial_conditions()[:-1] + [".ic v(vdd)={vdd}"])
         path, _ = deck.run("pfd_pulse_uic", text.replace("START", conditions).replace(" MODE", " uic"))
-    t, data = read_wrdata(os.path.join(path, "pfd.txt"), ["up", "dn"])
+    t, data = read_wrdata(os.path.join(path, "pfd.txt"), nodes)
     half = deck.bench.vdd / 2
     widths = []
     for name in ("up", "dn"):
@@ -356,22 +380,53 @@ wrdata pfd.txt v(up) v(dn)
             raise SystemExit(f"noise: no {name.upper()} pulse from the PFD")
         widths.append(float(np.mean([b - a for a, b in pairs])))
     deck.bench.log(f"PFD pulses with coincident edges: UP {widths[0] * 1e12:.1f} ps, DN {widths[1] * 1e12:.1f} ps")
-    return widths
+    instants = switching_instants(deck, t, data, pfd_map, PFD_CHAINS, 0.5e-9 + period)
+    return widths, instants
+
+
+def switching_instants(deck, t, data, mapping, chains, after):
+    """For each stage of each chain: node voltages and slew where its node crosses half supply.
+
+    The chain's last node gives the edge, its first crossing after `after`; every earlier stage
+    takes its own crossing just before that.
+    """
+    half = deck.bench.vdd / 2
+    result = {}
+    for chain, stages in chains.items():
+        last, rising = stages[-1]
+        output = crossings(t, data[mapping[last]], half, rising=rising)
+        output = output[output > after]
+        if output.size == 0:
+            raise SystemExit(f"noise: no {'rising' if rising else 'falling'} edge at {last} for the {chain} chain")
+        result[chain] = []
+        for node, rising in stages:
+            when, slew = edge.crossing_slew(t, data[mapping[node]], half, rising, output[0] + 1e-15, EDGE_WITHIN)
+            values = {net: float(np.interp(when, t, data[net])) for net in data}
+            result[chain].append({"node": node, "time": when, "slew": slew, "values": values})
+            deck.bench.log(f"{chain} edge, {node}: {'rises' if rising else 'falls'} at {when * 1e9:.4f} ns, "
+                           f"slew {slew * 1e-9:.2f} V/ns")
+    return result
 
 
 # ISF from charge kicks
 
 def kick_schedule(period):
-    """Kick times, charges and nodes: a phase sweep on op0, two double kicks, one kick on vctl.
+    """Kick times, charges and nodes, and the end of each kick's window.
 
-    Sweep phases follow the golden ratio, so they still spread over the cycle when the ring
-    runs slightly off the searched frequency and the windows slip against its edges.
+    A phase sweep on op0, two double kicks and one kick on vctl, each early in its own window;
+    the vctl kick relaxes through the vctl pole and takes a longer window. Sweep phases follow
+    the golden ratio, so they still spread over the cycle when the ring runs slightly off the
+    searched frequency and the windows slip against its edges.
     """
-    window = WINDOW_CYCLES * period
-    plan = [("op0", KICK_CHARGE, (index * GOLDEN) % 1.0) for index in range(KICKS)]
-    plan += [("op0", 2 * KICK_CHARGE, 0.0), ("op0", 2 * KICK_CHARGE, 0.25), ("vctl", VCTL_CHARGE, 0.0)]
-    return [(node, charge, PREAMBLE + index * window + (1 + phase) * period - KICK_WIDTH / 2)
-            for index, (node, charge, phase) in enumerate(plan)]
+    plan = [("op0", KICK_CHARGE, (index * GOLDEN) % 1.0, WINDOW_CYCLES) for index in range(KICKS)]
+    plan += [("op0", 2 * KICK_CHARGE, 0.0, WINDOW_CYCLES), ("op0", 2 * KICK_CHARGE, 0.25, WINDOW_CYCLES),
+             ("vctl", VCTL_CHARGE, 0.0, VCTL_WINDOW_CYCLES)]
+    schedule, ends, start = [], [], PREAMBLE
+    for node, charge, phase, cycles in plan:
+        schedule.append((node, charge, start + phase * period - KICK_WIDTH / 2))
+        start += cycles * period
+        ends.append(start)
+    return schedule, ends
 
 
 def kick_sources(schedule):
@@ -399,23 +454,23 @@ def copy_lines(deck, point):
 def isf_run(deck, point):
     """Kicked copy A against quiet copy B; the edge-time difference carries only the kicks."""
     period = 1 / point["f"]
-    schedule = kick_schedule(period)
-    stop = PREAMBLE + len(schedule) * WINDOW_CYCLES * period
+    schedule, ends = kick_schedule(period)
+    stop = ends[-1]
     lines = copy_lines(deck, point)
     conditions = []
     for copy in ("a", "b"):
         lines.append(f"x{copy} {' '.join(f'{node}_{copy}' for node in RING)} vctl_{copy} avdd osccopy")
         conditions += [f".ic v(x{copy}.{name})={value:.6g}" for name, value in sorted(deck.bias.items())]
-        conditions.append(f".ic v(vctl_{copy})=0.35 v(op0_{copy})=0 v(op1_{copy})=0 v(op2_{copy})=0.35 "
-                          f"v(op3_{copy})=0.35 v(on0_{copy})=0.35 v(on1_{copy})=0.35 v(on2_{copy})=0 v(on3_{copy})=0")
-    conditions.append(".ic v(avdd)={vdd}")
+        conditions.append(f".ic v(vctl_{copy})={point['vctl']:.4g} v(op0_{copy})=0 v(op1_{copy})=0 "
+                          f"v(op2_{copy})=0.35 v(op3_{copy})=0.35 v(on0_{copy})=0.35 v(on1_{copy})=0.35 "
+                          f"v(on2_{copy})=0 v(on3_{copy})=0")
     kicks = [line.replace(f" {node} pwl", f" {node}_a pwl") for line in kick_sources(schedule)
              for node in ("op0", "vctl") if f"ikick_{node} " in line]
     saved = " ".join(f"v({node}_a)" for node in RING + ["vctl"]) + " v(op0_b) v(on0_b)"
     text = deck.header("ISF from charge kicks", supply="avdd") + "\n".join(lines + conditions + kicks) + f"""
 .save {saved}
 .options method=trap
-.tran 0.5p {stop * 1e9:.4f}n 0 {TMAX} uic
+.tran 0.5p {stop * 1e9:.4f}n 0 {TMAX}
 .control
 run
 wrdata ring.txt {saved}
@@ -429,8 +484,7 @@ wrdata ring.txt {saved}
                    f"{period / np.median(steps):.0f} steps a cycle (median)")
     edges = crossings(t, columns["op0"] - columns["on0"], 0.0)
     quiet = crossings(t, columns["op0_b"] - columns["on0_b"], 0.0)
-    shifts = budget.kick_shifts(edges, quiet, [start for _, _, start in schedule], period * WINDOW_CYCLES,
-                                PREAMBLE, period)
+    shifts = budget.kick_shifts(edges, quiet, [start for _, _, start in schedule], ends, PREAMBLE, period)
     return t, columns, schedule, shifts
 
 
@@ -494,6 +548,147 @@ set filetype=ascii
     return nodes, idle, on
 
 
+# Clock edges after the ring
+
+def clock_edges(deck, t, data, edges, kick):
+    """Restorer and output buffer driven by the quiet copy's op0 and on0 over three settled cycles.
+
+    The ring's waveforms are replayed from the ISF run, so the restorer sees the ring's own
+    swing and edge rate without a third oscillator copy.
+    """
+    restore_text, restore_line, restore_map, _ = opened(deck, "restore")
+    outbuf_text, outbuf_line, outbuf_map, _ = opened(deck, "outbuf")
+    before = edges[edges < kick]
+    start, end = (before[-4] + before[-3]) / 2, before[-1]
+    keep = (t >= start) & (t <= end)
+    waves = []
+    for node in ("op0", "on0"):
+        values = data[f"{node}_b"][keep]
+        points = " ".join(f"{(when - start) * 1e12:.3f}p {value:.6g}" for when, value in zip(t[keep], values))
+        waves.append(f"v{node} {node} 0 pwl({points})")
+    nodes = sorted({net for net in list(restore_map.values()) + list(outbuf_map.values()) if net not in ("vdd", "0")})
+    text = deck.header("clock edges") + "\n".join(
+        [restore_text, outbuf_text, restore_line, outbuf_line] + waves + clock_loads(deck)) + f"""
+.options method=trap
+.tran 0.5p {(end - start) * 1e9:.4f}n 0 0.5p
+.control
+run
+wrdata clock.txt {' '.join(f'v({node})' for node in nodes)}
+.endc
+.end
+"""
+    path, _ = deck.run("clock_edges", text)
+    wave_t, wave = read_wrdata(os.path.join(path, "clock.txt"), nodes)
+    mapping = dict(restore_map)
+    mapping.update(outbuf_map)
+    return switching_instants(deck, wave_t, wave, mapping, CLOCK_CHAINS, before[-2] - start - 0.1 * (end - before[-2]))
+
+
+def clock_loads(deck):
+    """clk_en held on through 1 kohm, the divider input replica on clk and the fabric on clk_out."""
+    return deck.controls(["clk_en"], {"clk_en": 1}) + [
+        "Nload_p1 div1 clk vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}",
+        "Nload_n1 div1 clk 0 0 nmos_lvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}",
+        "Nload_p2 div2 div1 vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}",
+        "Nload_n2 div2 div1 0 0 nmos_lvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}",
+        "cw_div1 div1 0 {0.5f*wire}",
+        "cw_div2 div2 0 {0.5f*wire}",
+        "cw_clk clk 0 {1f*wire}",
+        "cw_clk_out clk_out 0 {1f*wire}",
+        f"cload clk_out 0 {CLOCK_LOAD}",
+    ]
+
+
+# Noise of switching stages
+
+def edge_noise_run(deck, name, blocks, extra, chains):
+    """.noise at the switching node of every stage, with the block's nodes held at that stage's instant.
+
+    Nodes outside the stage are held by a source through 1 mohm; nodes channel-connected to
+    the switching node are held through an inductor alone, which holds their operating point
+    and leaves them free above a few Hz.
+    """
+    lines, held = [], {}
+    for cell in blocks:
+        text, line, mapping, body = opened(deck, cell)
+        lines += [text, line]
+        for node, net in mapping.items():
+            if net not in ("vdd", "0"):
+                held.setdefault(net, (cell, node, body))
+    first = next(iter(chains.values()))[0]["values"]
+    for net in sorted(held):
+        safe = edge.node_name(net)
+        lines += [f"vh_{safe} h_{safe} 0 {first[net]:.6g}", f"lh_{safe} h_{safe} {net} {HOLD_INDUCTOR}",
+                  f"rh_{safe} h_{safe} {net} 1m"]
+    lines += extra + ["vin in 0 dc 0 ac 1"]
+
+    control, plot, runs = [], 0, []
+    for chain, stages in chains.items():
+        mapping = {}
+        for stage in stages:
+            cell = CHAIN_BLOCK[chain]
+            free = {net for net, (owner, node, body) in held.items()
+                    if owner == cell and node in edge.channel_nodes(body, stage["node"])}
+            switching = f"{cell}_{stage['node']}" if f"{cell}_{stage['node']}" in held else stage["node"]
+            if switching not in free:
+                raise SystemExit(f"noise: {stage['node']} is not a node of {cell}")
+            for net in sorted(held):
+                safe = edge.node_name(net)
+                control += [f"alter vh_{safe} dc = {stage['values'][net]:.6g}",
+                            f"alter rh_{safe} = {'1e15' if net in free else '1m'}"]
+            plot += 2
+            raw = f"{chain}_{stage['node']}.raw"
+            control += [f"noise v({switching}) vin {EDGE_SWEEP} 1", f"setplot noise{plot - 1}", f"write {raw}"]
+            runs.append((chain, stage, raw, f"x{cell}"))
+            mapping[stage["node"]] = sorted(free)
+        deck.bench.log(f"{chain} edge: free nodes "
+                       + "; ".join(f"{node}: {' '.join(nets)}" for node, nets in mapping.items()))
+    text = deck.header(f"{name} switching noise") + "\n".join(lines) + f"""
+.options sparse
+.control
+set filetype=ascii
+{chr(10).join(control)}
+.endc
+.end
+"""
+    path, _ = deck.run(name, text)
+    result = {}
+    for chain, stage, raw, owner in runs:
+        vectors = budget.read_noise_raw(os.path.join(path, raw))
+        psd = edge.stage_noise(budget.device_noise(vectors), owner)
+        result.setdefault(chain, []).append({"node": stage["node"], "slew": stage["slew"],
+                                             "frequency": vectors["frequency"], "psd": psd})
+    return result
+
+
+def pfd_noise_extra(deck, vctl):
+    """prop on the PFD outputs as their load, with its bias lines, kp and vctl held."""
+    prop_line, used = deck.instance("prop")
+    levels = control_levels({"band": 0, "irange": 0, "dac": 0, "kp": 16, "div_sel": 0, "tdc_trim": 0})
+    sources = [line for line in deck.controls([net for net in used if net.startswith("kp")], levels,
+                                              resistive=False) if line.startswith("v")]
+    held = [f"vpbias pbias 0 {deck.bias['pbias']:.6g}", f"vnbias nbias 0 {deck.bias['nbias']:.6g}",
+            f"vhold vctl 0 {vctl:.6g}"]
+    wires = [f"cw_{net} {net} 0 {{1f*wire}}" for net in ("ref", "fb", "up", "upb", "dn", "dnb", "both")]
+    return [prop_line] + sources + held + wires
+
+
+def edge_budget(deck, stages, f_sample, frequencies, f_out):
+    """Output S_phi of one group of chains and the rms timing of each chain's edge."""
+    total = np.zeros_like(frequencies)
+    rms = {}
+    for chain, items in stages.items():
+        variance = 0.0
+        for item in items:
+            timing, sigma = edge.edge_timing(item["frequency"], item["psd"], item["slew"], f_sample, frequencies)
+            total += timing
+            variance += sigma ** 2
+            volts = edge.voltage_rms(item["frequency"], item["psd"])
+            deck.bench.log(f"{chain} edge, {item['node']}: {volts * 1e3:.3f} mV rms, {sigma * 1e15:.1f} fs")
+        rms[chain] = math.sqrt(variance)
+    return (2 * math.pi * f_out) ** 2 * total, rms
+
+
 def main():
     bench = Bench("noise")
     deck = Deck(bench)
@@ -508,13 +703,12 @@ def main():
     prop_step = point["kico"] * (up[kp] + down[kp]) / 2
     bench.log(f"kp {kp}: UP {up[kp] * 1e6:.2f} uA, DN {down[kp] * 1e6:.2f} uA, "
               f"proportional step {prop_step / 1e6:.1f} MHz ({100 * prop_step / point['f']:.2f} % of f)")
-    widths = pfd_pulse(deck, point["vctl"])
+    widths, pfd_instants = pfd_pulse(deck, point["vctl"])
     t_on = float(np.mean(widths))
 
     # measure the ISF
     t, data, schedule, shifts = isf_run(deck, point)
     edges = crossings(t, data["op0"] - data["on0"], 0.0)
-    period = 1 / point["f"]
     isf = budget.isf_table(schedule, shifts, edges, KICKS)
     linear = budget.linearity(schedule, shifts, edges, isf, KICKS)
     gamma_vctl = float(np.mean([shift / charge for (node, charge, _), shift in zip(schedule, shifts) if node == "vctl"]))
@@ -526,9 +720,23 @@ def main():
     instants = ring_instants(t, data, edges, INSTANTS, schedule[KICKS][2])
     nodes, idle, on = noise_run(deck, point, instants)
 
-    # combine into free-running phase noise by source
-    f_out = point["f"]
-    spectra = budget.source_spectra(isf, gamma_vctl, nodes, idle, on, point["kico"], t_on / (1 / F_REF), RING)
+    # measure the edge noise of the PFD, the restorer and the output buffer
+    quiet = crossings(t, data["op0_b"] - data["on0_b"], 0.0)
+    clock_instants = clock_edges(deck, t, data, quiet, schedule[KICKS][2])
+    pfd_stages = edge_noise_run(deck, "pfd_noise", ["pfd"], pfd_noise_extra(deck, point["vctl"]), pfd_instants)
+    clock_stages = edge_noise_run(deck, "clock_noise", ["restore", "outbuf"], clock_loads(deck), clock_instants)
+
+    # combine into phase noise by source
+    filters = ["r.xbias." + name for name in edge.filter_resistors(deck.cells)]
+    bench.log(f"pico filter: {', '.join(filters)}")
+    spectra = budget.source_spectra(isf, gamma_vctl, nodes, idle, on, point["kico"], t_on / (1 / F_REF), RING, filters)
+    grid = spectra["frequency"]
+    edge_rms = {}
+    for source, stages, f_sample in (("pfd_edge", pfd_stages, F_REF),
+                                     ("restore_edge", {"restore": clock_stages["restore"]}, F_TARGET),
+                                     ("outbuf_edge", {"outbuf": clock_stages["outbuf"]}, F_TARGET)):
+        spectra[source], rms = edge_budget(deck, stages, f_sample, grid, F_TARGET)
+        edge_rms.update(rms)
     slope_code = point["dac_step"]
     tdc_step = budget.TDC_STEP
     ki = min(max(int(round(256 * budget.BETA_TARGET * tdc_step * F_TARGET / (slope_code / F_REF))), 1), 255)
@@ -537,13 +745,19 @@ def main():
     budget.write_sources(spectra, loop, os.path.join(bench.folder, "noise_sources.csv"))
 
     bench.log(f"loop: alpha {result['alpha']:.4f}, beta {result['beta']:.4g}, ki {ki}, -3 dB "
-              f"{result['bandwidth_hz'] / 1e6:.2f} MHz; reference ideal, PFD edge noise not included")
+              f"{result['bandwidth_hz'] / 1e6:.2f} MHz; reference, its buffer and the divider ideal")
     bench.log(f"{bench.cpu / 60:.2f} CPU minutes in ngspice")
     print(f"jitter_ps = {result['jitter_ps']:.4f}")
     for name, share in result["shares"].items():
         print(f"noise_share_{name}_pct = {share:.3f}")
+    for name in ("bias_filter", "bias_core"):
+        print(f"noise_share_{name}_pct = {result['source_shares'][name]:.3f}")
     for name, value in result["jitter_by_source_ps"].items():
         print(f"jitter_{name}_ps = {value:.4f}")
+    bias = math.hypot(result["jitter_by_source_ps"]["bias_filter"], result["jitter_by_source_ps"]["bias_core"])
+    print(f"jitter_bias_ps = {bias:.4f}")
+    for name, value in edge_rms.items():
+        print(f"edge_rms_{name}_fs = {value * 1e15:.2f}")
     print(f"kico_mhz_per_ua = {point['kico'] * 1e-12:.5f}")
     print(f"isf_rms_rad_per_fc = {isf['rms']:.5f}")
     print(f"isf_linearity = {linear:.4f}")
@@ -557,5 +771,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except MeasureError as error:
+    except (MeasureError, budget.BudgetError, edge.EdgeError) as error:
         raise SystemExit(f"noise: {error}")

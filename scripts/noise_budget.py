@@ -20,8 +20,16 @@ F_HIGH = 1e8
 TDC_STEP = 20e-12
 BETA_TARGET = 1.1e-3
 GRID_POINTS = 400
-SHARE_GROUPS = {"ico": ("ring", "ico_sources"), "prop": ("prop",), "bias_dac": ("bias", "dac"), "tdc": ("tdc",)}
-OSCILLATOR_SIDE = ("ring", "ico_sources", "bias", "dac", "prop")
+SHARE_GROUPS = {"ico": ("ring", "ico_sources"), "prop": ("prop",), "bias_dac": ("bias_core", "bias_filter", "dac"),
+                "tdc": ("tdc",), "pfd_edge": ("pfd_edge",), "clock_edge": ("restore_edge", "outbuf_edge")}
+
+# transfer of each source to the output: oscillator-side sources and the restorer, which
+# clocks the divider, through 1 - H; PFD edges like reference jitter through H; the output
+# buffer after the loop, directly
+TRANSFERS = {"ring": "rejection", "ico_sources": "rejection", "bias_core": "rejection", "bias_filter": "rejection",
+             "dac": "rejection", "prop": "rejection", "restore_edge": "rejection", "pfd_edge": "tracking",
+             "outbuf_edge": "direct"}
+SOURCES = tuple(TRANSFERS)
 LOOP_KEYS = ("f_out", "alpha", "ki", "dac_step", "tdc_step")
 
 
@@ -49,17 +57,26 @@ def integrated_jitter(frequencies, ssb, f_low=F_LOW, f_high=F_HIGH, f_out=5e9):
 
 # ISF from kicks
 
-def kick_shifts(edges, quiet, kick_times, window, start, period):
+def kick_shifts(edges, quiet, kick_times, window_ends, start, period):
     """Phase advance (rad) that each kick leaves, from the kicked copy's edges against the quiet copy's.
 
-    The difference before a kick is the reference; the difference over the last cycle and a half
-    of its window, after the ring and vctl have settled, is the shifted one.
+    A kick's window runs from the end of the one before (or `start`) to its own end. The
+    difference over the last cycle and a half before the kick is the reference, and the
+    difference from a cycle and a half before the window's end up to the next kick, once the
+    ring and vctl have settled, is the shifted one.
     """
     edges = np.asarray(edges, dtype=float)
     quiet = np.asarray(quiet, dtype=float)
     kick_times = np.asarray(kick_times, dtype=float)
+    window_ends = np.asarray(window_ends, dtype=float)
     if edges.size < 8 or quiet.size < 8 or kick_times.size == 0 or period <= 0:
         raise BudgetError("too few crossings, no kicks or no period")
+    if window_ends.shape != kick_times.shape:
+        raise BudgetError("every kick needs the end of its window")
+    window_starts = np.concatenate(([start], window_ends[:-1]))
+    if np.any(window_ends <= window_starts) or np.any(kick_times < window_starts - 0.5 * period) or \
+            np.any(kick_times >= window_ends - 1.5 * period):
+        raise BudgetError("kicks and windows out of order")
 
     def lag(times):
         nearest = quiet[np.clip(np.searchsorted(quiet, times), 1, quiet.size - 1)]
@@ -69,9 +86,10 @@ def kick_shifts(edges, quiet, kick_times, window, start, period):
 
     shifts = []
     for index, kick in enumerate(kick_times):
-        window_start = start + index * window
-        before = edges[(edges >= window_start) & (edges < kick)]
-        after = edges[(edges >= window_start + window - 1.5 * period) & (edges < window_start + window + 0.9 * period)]
+        window_start, window_end = window_starts[index], window_ends[index]
+        following = kick_times[index + 1] if index + 1 < kick_times.size else window_end + 0.9 * period
+        before = edges[(edges >= window_start - 1.5 * period) & (edges < kick)]
+        after = edges[(edges >= window_end - 1.5 * period) & (edges < min(following, window_end + 0.9 * period))]
         if before.size < 1 or after.size < 1:
             raise BudgetError(f"kick {index} has too few crossings around it")
         delay = float(np.mean(lag(after)) - np.mean(lag(before)))
@@ -180,10 +198,13 @@ def ring_group(device, node="op0"):
     return "nmos"
 
 
-def control_group(device):
+def control_group(device, filters=()):
+    """Source group of a device at vctl; `filters` names the pico filter's resistors."""
     parts = device.split(".")
+    if device in filters:
+        return "bias_filter"
     if any(part == "xbias" for part in parts):
-        return "bias"
+        return "bias_core"
     if any(part == "xdac" for part in parts):
         return "dac"
     if any(part == "xprop" for part in parts):
@@ -211,8 +232,8 @@ def cyclostationary(frequencies, gamma, spectra):
     return baseband + max(float(harmonics), 0.0)
 
 
-def source_spectra(isf, gamma_vctl, nodes, idle, on, kico, duty, ring_nodes):
-    """Free-running one-sided S_phi (rad^2/Hz) of each source against frequency."""
+def source_spectra(isf, gamma_vctl, nodes, idle, on, kico, duty, ring_nodes, filters=()):
+    """Free-running one-sided S_phi (rad^2/Hz) of each oscillator-side source against frequency."""
     frequencies = nodes[0]["frequency"]
     count = len(nodes)
     gamma = gamma_at(isf, np.arange(count) / count)
@@ -229,10 +250,12 @@ def source_spectra(isf, gamma_vctl, nodes, idle, on, kico, duty, ring_nodes):
     for state, vectors in (("idle", idle), ("on", on)):
         sums = {}
         for device, psd in device_noise(vectors).items():
-            group = control_group(device)
+            group = control_group(device, filters)
             sums[group] = sums.get(group, 0) + psd
         control[state] = sums
-    for group in ("ico_sources", "bias", "dac", "prop"):
+    if filters and "bias_filter" not in control["idle"]:
+        raise BudgetError(f"no noise from the pico filter ({', '.join(filters)}) in the vctl spectrum")
+    for group in ("ico_sources", "bias_core", "bias_filter", "dac", "prop"):
         psd = control["idle"].get(group, np.zeros_like(frequencies))
         if group == "prop":
             psd = duty * control["on"].get(group, psd) + (1 - duty) * psd
@@ -267,14 +290,17 @@ def run_budget(spectra, loop, path=None):
     grid = np.geomspace(F_LOW, F_HIGH, GRID_POINTS)
     frequencies = np.asarray(spectra["frequency"], dtype=float)
     alpha, beta, closed, integral = loop_transfer(grid, loop)
-    rejection = np.abs(1 - closed) ** 2
+    shaping = {"rejection": np.abs(1 - closed) ** 2, "tracking": np.abs(closed) ** 2, "direct": np.ones(grid.size)}
     closed_ssb, free_ssb = {}, {}
-    for name in OSCILLATOR_SIDE:
+    for name, transfer in TRANSFERS.items():
         if name not in spectra:
             raise BudgetError(f"source {name} missing")
-        level = np.exp(np.interp(np.log(grid), np.log(frequencies), np.log(np.maximum(spectra[name], 1e-300))))
+        values = np.asarray(spectra[name], dtype=float)
+        if values.shape != frequencies.shape or not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise BudgetError(f"source {name} is not a finite, non-negative spectrum on the frequency grid")
+        level = np.exp(np.interp(np.log(grid), np.log(frequencies), np.log(np.maximum(values, 1e-300))))
         free_ssb[name] = level / 2
-        closed_ssb[name] = level * rejection / 2
+        closed_ssb[name] = level * shaping[transfer] / 2
     closed_ssb["tdc"] = tdc_spectrum(grid, loop, integral) / 2
     total = sum(closed_ssb.values())
     jitter = integrated_jitter(grid, total, f_out=loop["f_out"])
@@ -286,14 +312,15 @@ def run_budget(spectra, loop, path=None):
             writer = csv.writer(handle)
             names = list(closed_ssb)
             writer.writerow(["frequency_hz"] + [f"{name}_dbc_hz" for name in names] + ["total_dbc_hz"]
-                            + [f"{name}_free_dbc_hz" for name in OSCILLATOR_SIDE])
+                            + [f"{name}_free_dbc_hz" for name in SOURCES])
             for index, f in enumerate(grid):
                 row = [f"{f:.6g}"] + [f"{10 * math.log10(closed_ssb[name][index] + 1e-300):.3f}" for name in names]
                 row.append(f"{10 * math.log10(total[index]):.3f}")
-                row += [f"{10 * math.log10(free_ssb[name][index] + 1e-300):.3f}" for name in OSCILLATOR_SIDE]
+                row += [f"{10 * math.log10(free_ssb[name][index] + 1e-300):.3f}" for name in SOURCES]
                 writer.writerow(row)
     return {"jitter_ps": jitter * 1e12, "shares": shares, "alpha": alpha, "beta": beta,
             "bandwidth_hz": bandwidth, "peaking_db": peaking,
+            "source_shares": {name: 100 * value / jitter ** 2 for name, value in variances.items()},
             "jitter_by_source_ps": {name: math.sqrt(value) * 1e12 for name, value in variances.items()}}
 
 
@@ -304,9 +331,9 @@ def write_sources(spectra, loop, path):
         for key in LOOP_KEYS:
             handle.write(f"# {key} = {loop[key]!r}\n")
         writer = csv.writer(handle)
-        writer.writerow(["frequency_hz"] + list(OSCILLATOR_SIDE))
+        writer.writerow(["frequency_hz"] + list(SOURCES))
         for index, f in enumerate(spectra["frequency"]):
-            writer.writerow([f"{f:.8g}"] + [f"{spectra[name][index]:.8g}" for name in OSCILLATOR_SIDE])
+            writer.writerow([f"{f:.8g}"] + [f"{spectra[name][index]:.8g}" for name in SOURCES])
 
 
 def read_sources(path):
@@ -327,7 +354,7 @@ def read_sources(path):
     if not rows:
         raise BudgetError(f"{path} holds no spectrum")
     header = rows[0].split(",")
-    if header[0] != "frequency_hz" or any(name not in header for name in OSCILLATOR_SIDE):
+    if header[0] != "frequency_hz" or any(name not in header for name in SOURCES):
         raise BudgetError(f"{path}: header {rows[0]!r} lacks a source")
     try:
         table = np.array([[float(value) for value in row.split(",")] for row in rows[1:]])

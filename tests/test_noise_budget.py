@@ -19,7 +19,7 @@ LOOP = {"f_out": F_OUT, "alpha": 0.10, "ki": 8, "dac_step": 1.1e6, "tdc_step": 2
 
 def quiet_spectra(frequencies, **levels):
     spectra = {"frequency": frequencies}
-    for name in nb.OSCILLATOR_SIDE:
+    for name in nb.SOURCES:
         spectra[name] = levels.get(name, np.full(frequencies.size, 1e-40))
     return spectra
 
@@ -95,8 +95,26 @@ def test_kick_shift_has_the_right_sign_and_size():
     kicks = [start + 1.3 * period, start + window + 1.6 * period]
     edges[edges > kicks[0]] += 2e-12
     edges[edges > kicks[1]] -= 1e-12
-    shifts = nb.kick_shifts(edges, quiet, kicks, window, start, period)
+    shifts = nb.kick_shifts(edges, quiet, kicks, [start + window, start + 2 * window], start, period)
     assert shifts == pytest.approx([-2 * math.pi * 0.01, 2 * math.pi * 0.005], rel=1e-6)
+
+
+def test_early_kicks_read_up_to_the_next_kick():
+    print("kicks early in five-cycle windows: each reads its shift before the next kick lands")
+    period = 200e-12
+    quiet = np.arange(100) * period + 7e-12
+    edges = quiet.copy()
+    start, window = 4 * period, 5 * period
+    kicks = [start + 0.02 * period, start + window + 0.1 * period, start + 2 * window + 0.9 * period]
+    for kick, shift in zip(kicks, (1e-12, -3e-12, 2e-12)):
+        edges[edges > kick] += shift
+    ends = [start + window, start + 2 * window, start + 3 * window + 3 * period]
+    shifts = nb.kick_shifts(edges, quiet, kicks, ends, start, period)
+    assert shifts == pytest.approx([-2 * math.pi * 0.005, 2 * math.pi * 0.015, -2 * math.pi * 0.01], rel=1e-6)
+    with pytest.raises(nb.BudgetError):
+        nb.kick_shifts(edges, quiet, kicks, ends[:2], start, period)
+    with pytest.raises(nb.BudgetError):
+        nb.kick_shifts(edges, quiet, kicks[::-1], ends, start, period)
 
 
 def test_isf_table_orders_phase_and_normalises_charge():
@@ -167,6 +185,83 @@ def test_shares_follow_the_larger_source_in_both_orders():
     assert sum(first["shares"].values()) == pytest.approx(100, rel=1e-4)
 
 
+def test_pfd_edges_are_low_passed_like_reference_jitter():
+    print("flat PFD edge noise: passed in band, held down far out, integrated through |H|^2")
+    f = np.geomspace(1e3, 1e10, 141)
+    flat = np.full(f.size, 1e-14)
+    result = nb.run_budget(quiet_spectra(f, pfd_edge=flat), LOOP)
+    grid = np.geomspace(1e4, 1e8, 20001)
+    beta = eq.beta_from(LOOP["ki"], LOOP["dac_step"], F_OUT, LOOP["tdc_step"])
+    shaped = 1e-14 / 2 * np.abs(eq.closed_loop(grid, 0.10, beta)) ** 2
+    expected = math.sqrt(2 * np.trapezoid(shaped, grid)) / (2 * math.pi * F_OUT) * 1e12
+    print(f"{result['jitter_by_source_ps']['pfd_edge']:.4f} ps against {expected:.4f} ps")
+    assert result["jitter_by_source_ps"]["pfd_edge"] == pytest.approx(expected, rel=0.02)
+    direct = math.sqrt(2 * 1e-14 / 2 * (1e8 - 1e4)) / (2 * math.pi * F_OUT) * 1e12
+    assert result["jitter_by_source_ps"]["pfd_edge"] < 0.5 * direct
+
+
+def test_output_buffer_edges_add_directly(tmp_path):
+    print("flat output buffer noise at -140 dBc/Hz: sqrt(2 L B) / (2 pi f), unshaped")
+    f = np.geomspace(1e3, 1e10, 71)
+    result = nb.run_budget(quiet_spectra(f, outbuf_edge=np.full(f.size, 2e-14)), LOOP, tmp_path / "phase_noise.csv")
+    expected = math.sqrt(2 * 1e-14 * (1e8 - 1e4)) / (2 * math.pi * F_OUT) * 1e12
+    assert result["jitter_by_source_ps"]["outbuf_edge"] == pytest.approx(expected, rel=1e-3)
+    rows = np.genfromtxt(tmp_path / "phase_noise.csv", delimiter=",", names=True)
+    assert rows[0]["outbuf_edge_dbc_hz"] == pytest.approx(-140, abs=0.01)
+    assert rows[0]["outbuf_edge_free_dbc_hz"] == pytest.approx(-140, abs=0.01)
+
+
+def test_restorer_edges_are_high_passed_like_the_ring():
+    print("the restorer clocks the divider, so its noise takes 1 - H as the ring's does")
+    f = np.geomspace(1e3, 1e10, 141)
+    ring = 2e-12 * (1e6 / f) ** 2
+    first = nb.run_budget(quiet_spectra(f, ring=ring), LOOP)
+    second = nb.run_budget(quiet_spectra(f, restore_edge=ring), LOOP)
+    assert second["jitter_by_source_ps"]["restore_edge"] == pytest.approx(first["jitter_by_source_ps"]["ring"], rel=1e-9)
+    assert second["shares"]["clock_edge"] == pytest.approx(first["shares"]["ico"], rel=1e-6)
+
+
+def test_edge_shares_follow_the_larger_source_in_both_orders():
+    print("PFD and clock edges a hundredfold apart: the larger takes the larger share, whichever it is")
+    f = np.geomspace(1e3, 1e10, 71)
+    big, small = np.full(f.size, 1e-12), np.full(f.size, 1e-14)
+    first = nb.run_budget(quiet_spectra(f, pfd_edge=big, outbuf_edge=small), LOOP)
+    second = nb.run_budget(quiet_spectra(f, pfd_edge=small, outbuf_edge=big), LOOP)
+    assert first["shares"]["pfd_edge"] > first["shares"]["clock_edge"]
+    assert second["shares"]["clock_edge"] > second["shares"]["pfd_edge"]
+    for result in (first, second):
+        assert sum(result["shares"].values()) == pytest.approx(100, rel=1e-4)
+        assert sum(result["source_shares"].values()) == pytest.approx(100, rel=1e-4)
+
+
+def test_bias_splits_into_filter_and_core():
+    print("filter resistor and core devices at vctl: each through Kico^2 / f^2, the filter's own share")
+    f = np.array([1e4, 1e6, 1e10])
+    ring_node = {"frequency": f, "onoise_n.xico.nring_op0_n": np.full(3, 1e-12)}
+    idle = {"frequency": f, "onoise_r.xbias.rico": np.sqrt([4e-24, 4e-24, 4e-24]),
+            "onoise_n.xbias.ncore_n1": np.sqrt([1e-24, 1e-24, 1e-24]),
+            "onoise_n.xdac.ncell": np.sqrt([2e-24, 2e-24, 2e-24])}
+    isf = {"phase": np.array([0.0, 0.5]), "gamma": np.array([1e14, -1e14])}
+    kico = 10e12
+    spectra = nb.source_spectra(isf, 0.0, [ring_node] * 4, idle, idle, kico, 0.1, ["op0"], ["r.xbias.rico"])
+    assert spectra["bias_filter"] == pytest.approx(kico ** 2 * 4e-24 / f ** 2, rel=1e-9)
+    assert spectra["bias_core"] == pytest.approx(kico ** 2 * 1e-24 / f ** 2, rel=1e-9)
+    assert spectra["dac"] == pytest.approx(kico ** 2 * 2e-24 / f ** 2, rel=1e-9)
+    with pytest.raises(nb.BudgetError):
+        nb.source_spectra(isf, 0.0, [ring_node] * 4, idle, idle, kico, 0.1, ["op0"], ["r.xbias.rfilter"])
+
+
+def test_garbled_source_spectrum_fails():
+    print("a NaN or a short source spectrum is refused")
+    f = np.geomspace(1e3, 1e10, 71)
+    bad = np.full(f.size, 1e-14)
+    bad[3] = np.nan
+    with pytest.raises(nb.BudgetError):
+        nb.run_budget(quiet_spectra(f, pfd_edge=bad), LOOP)
+    with pytest.raises(nb.BudgetError):
+        nb.run_budget(quiet_spectra(f, outbuf_edge=np.full(5, 1e-14)), LOOP)
+
+
 def test_missing_loop_parameter_fails():
     f = np.geomspace(1e3, 1e10, 71)
     loop = dict(LOOP)
@@ -203,7 +298,10 @@ def test_noise_raw_gives_device_totals():
     assert nb.ring_group("n.xico.nring_op0_p") == "pmos"
     assert nb.ring_group("n.xico.nring_op0_n") == "nmos"
     assert nb.control_group("n.xico.nbase_s1") == "ico_sources"
-    assert nb.control_group("n.xbias.nico_p1") == "bias"
+    assert nb.control_group("n.xbias.nico_p1") == "bias_core"
+    assert nb.control_group("r.xbias.rico", ["r.xbias.rico"]) == "bias_filter"
+    assert nb.control_group("r.xbias.rico") == "bias_core"
+    assert nb.control_group("r.xbias.rcore", ["r.xbias.rico"]) == "bias_core"
 
 
 @pytest.mark.parametrize("name", ["noise_spectrum_garbled.txt", "absent.txt"])
