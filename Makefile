@@ -29,7 +29,7 @@ plots:
 	    --corner tt build/signoff/lanclk/spec/noise/tt/phase_noise.csv \
 	    --corner ss build/signoff/lanclk/spec/noise/ss/phase_noise.csv \
 	    --corner ff build/signoff/lanclk/spec/noise/ff/phase_noise.csv \
-	    --title "Closed-loop phase noise at 5.0 GHz, totals by corner and sources at ss (noise bench, model estimate)"
+	    --title "Closed-loop phase noise at 5.0 GHz: totals by corner, sources at ss (noise bench, model)"
 	$(PYTHON) scripts/plot_tuning.py build/signoff/lanclk/spec/model/tt doc/tuning_curves.png \
 	    "the sign-off run in build/signoff/lanclk"
 

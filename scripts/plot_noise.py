@@ -46,7 +46,7 @@ def draw(tables, sources, title=None):
     """Every corner's closed-loop total, and the closed-loop sources of one corner."""
     if sources not in tables:
         raise PlotError(f"no table for the sources' corner {sources}")
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, axes = plt.subplots(figsize=(8.0, 4.0), dpi=100)
 
     # draw the sources of one corner
     table = tables[sources]
@@ -67,7 +67,7 @@ def draw(tables, sources, title=None):
     top = max(max(table["total_dbc_hz"]) for table in tables.values())
     axes.set_ylim(top - 70, top + 5)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=6, loc="lower left", ncol=2)
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     figure.tight_layout()
     return figure
 
