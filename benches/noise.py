@@ -255,13 +255,16 @@ def search(deck):
 # Proportional current against kp
 
 def prop_currents(deck, vctl):
-    """UP and DN currents into vctl held at its 5.0 GHz level, for every kp code."""
-    bias_line, _ = deck.instance("bias")
+    """UP and DN currents into vctl held at its 5.0 GHz level, for every kp code.
+
+    pbias and nbias carry only gates, so they are held at the bias block's operating point;
+    with the bias block in the deck, two codes in 64 failed to converge at ff.
+    """
     prop_line, used = deck.instance("prop")
     levels = control_levels({"band": 0, "irange": 0, "dac": 0, "kp": 0, "div_sel": 0, "tdc_trim": 0})
-    levels.update({"up": 0, "upb": 1, "dn": 0, "dnb": 1, "en": 1})
-    sources = [line for line in deck.controls(used + ["en"], levels, resistive=False) if line.startswith("v")]
-    nodesets = " ".join(f"v({name})={value:.6g}" for name, value in sorted(deck.bias.items()))
+    levels.update({"up": 0, "upb": 1, "dn": 0, "dnb": 1})
+    sources = [line for line in deck.controls(used, levels, resistive=False) if line.startswith("v")]
+    sources += [f"v{name} {name} 0 {deck.bias[name]:.6g}" for name in ("pbias", "nbias")]
     control = []
     for direction in ("up", "dn"):
         other = {"up": "dn", "dn": "up"}[direction]
@@ -273,9 +276,8 @@ def prop_currents(deck, vctl):
             control += ["op", "let current = i(vhold)", f'echo "{direction}{kp}_current = $&current"']
     control += ["alter vup dc = 0", "alter vupb dc = {0}".format(deck.bench.vdd), "alter vdn dc = 0",
                 f"alter vdnb dc = {deck.bench.vdd}", "op", "let current = i(vhold)", 'echo "idle_current = $&current"']
-    text = deck.header("proportional current") + "\n".join([bias_line, prop_line] + sources) + f"""
+    text = deck.header("proportional current") + "\n".join([prop_line] + sources) + f"""
 vhold vctl 0 {vctl:.6g}
-.nodeset {nodesets}
 .control
 {chr(10).join(control)}
 .endc
