@@ -30,8 +30,8 @@ RING = ["op0", "op1", "op2", "op3", "on0", "on1", "on2", "on3"]
 PROBE_STEP = 128
 
 # frequency runs, started from an operating point with the ring held apart
-RUN_STOP = 2.0e-9
-RUN_SETTLE = 0.8e-9
+RUN_STOP = 1.6e-9
+RUN_SETTLE = 0.5e-9
 RUN_STEP = "2p"
 
 # ISF transient
