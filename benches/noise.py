@@ -27,6 +27,7 @@ N_DIV = 16
 F_TARGET = N_DIV * F_REF
 CELLS = ("bias", "ico", "dac", "prop", "restore", "pfd", "outbuf")
 RING = ["op0", "op1", "op2", "op3", "on0", "on1", "on2", "on3"]
+SHARED_NETS = ("en", "en_src", "pico", "pbias", "nbias", "ptdc", "tdc_mid", "tdc_out")
 PROBE_STEP = 128
 
 # frequency runs, started from an operating point with the ring held apart
@@ -444,13 +445,21 @@ def kick_sources(schedule):
 
 
 def copy_lines(deck, point):
-    """The oscillator side as one subcircuit, so that a kicked and a quiet copy share every time step."""
-    body = deck.oscillator(point["irange"], point["band"], point["code"])
-    lines = []
-    for line in body:
+    """The oscillator side as one subcircuit, so that a kicked and a quiet copy share every time step.
+
+    The bias block, its enable and its ptdc load stay outside the copies and feed both, so
+    that the deck evaluates them once; pico, pbias and nbias carry only gates.
+    """
+    bias_line, _ = deck.instance("bias")
+    shared, inside = [], []
+    for line in deck.oscillator(point["irange"], point["band"], point["code"]):
         words = line.split()
-        lines.append(" ".join("sup" if word == "vdd" else word for word in words))
-    return [f".subckt osccopy {' '.join(RING)} vctl sup"] + lines + [".ends osccopy"]
+        if line == bias_line or (not words[0].lower().startswith("x") and set(words[1:]) & set(SHARED_NETS)):
+            shared.append(" ".join("avdd" if word == "vdd" else word for word in words))
+        else:
+            inside.append(" ".join("sup" if word == "vdd" else word for word in words))
+    ports = RING + ["vctl", "sup", "en", "pico", "pbias", "nbias"]
+    return [f".subckt osccopy {' '.join(ports)}"] + inside + [".ends osccopy"] + shared
 
 
 def isf_run(deck, point):
@@ -459,10 +468,10 @@ def isf_run(deck, point):
     schedule, ends = kick_schedule(period)
     stop = ends[-1]
     lines = copy_lines(deck, point)
-    conditions = []
+    conditions = [f".ic v({name})={value:.6g}" for name, value in sorted(deck.bias.items())]
     for copy in ("a", "b"):
-        lines.append(f"x{copy} {' '.join(f'{node}_{copy}' for node in RING)} vctl_{copy} avdd osccopy")
-        conditions += [f".ic v(x{copy}.{name})={value:.6g}" for name, value in sorted(deck.bias.items())]
+        lines.append(f"x{copy} {' '.join(f'{node}_{copy}' for node in RING)} vctl_{copy} avdd en pico pbias nbias "
+                     "osccopy")
         conditions.append(f".ic v(vctl_{copy})={point['vctl']:.4g} v(op0_{copy})=0 v(op1_{copy})=0 "
                           f"v(op2_{copy})=0.35 v(op3_{copy})=0.35 v(on0_{copy})=0.35 v(on1_{copy})=0.35 "
                           f"v(on2_{copy})=0 v(on3_{copy})=0")
