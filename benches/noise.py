@@ -569,8 +569,10 @@ def clock_edges(deck, t, data, edges, kick):
     """
     restore_text, restore_line, restore_map, _ = opened(deck, "restore")
     outbuf_text, outbuf_line, outbuf_map, _ = opened(deck, "outbuf")
+    # start three quarters into a cycle, where op0 is low and every latch of the path is driven;
+    # started near a crossing, the restorer's operating point failed at ff
     before = edges[edges < kick]
-    start, end = (before[-4] + before[-3]) / 2, before[-1]
+    start, end = before[-4] + 0.75 * (before[-3] - before[-4]), before[-1]
     keep = (t >= start) & (t <= end)
     waves = []
     for node in ("op0", "on0"):
