@@ -7,16 +7,30 @@ The noise bench (benches/noise.py) estimates the integrated jitter of the locked
 You run the bench with `signoff sim signoff/lanclk.toml noise --corner ss`. It takes the following steps, one single-threaded ngspice run at a time.
 
 1. The bias operating point is solved alone, and its node voltages start every later run.
-2. Runs of 2 ns of bias, ICO, DAC, proportional path and restorer search irange, band and DAC code for 5.0 GHz, the way the loop bench does. The frequency is read from the op0 crossings after 0.8 ns, at a 2 ps maximum step. Each run starts from the operating point with the bias nodes, vctl and the ring nodes held (the ring mid-wave, every pair apart), so the DAC, ICO and prop nodes start settled. The code is corrected with the local slope until it lies within half a DAC step. The runs at the final code and 128 codes above it give the DAC step and Kico (frequency over DAC current, read through a 0 V meter).
-3. Operating points of prop alone, with vctl held at its 5.0 GHz level, give the UP and DN currents at every kp (64 points, under 0.1 CPU minutes). The trimmed kp is the one whose UP step Kico x Ip lies nearest 0.10 f_out, as prop_trim sets it.
+2. Runs of 1.6 ns of bias, ICO, DAC, proportional path and restorer search irange, band and DAC code for 5.0 GHz, the way the loop bench does. The frequency is read from the op0 crossings after 0.5 ns, at a 2 ps maximum step. Each run starts from the operating point with the bias nodes, vctl and the ring nodes held (the ring mid-wave, every pair apart), so the DAC, ICO and prop nodes start settled. The code is corrected with the local slope until it lies within half a DAC step. The runs at the final code and 128 codes above it give the DAC step and Kico (frequency over DAC current, read through a 0 V meter).
+3. Operating points of prop alone, with vctl held at its 5.0 GHz level and pbias and nbias held at the bias point, give the UP and DN currents at every kp (64 points, under 0.1 CPU minutes). The trimmed kp is the one whose UP step Kico x Ip lies nearest 0.10 f_out, as prop_trim sets it.
 4. A PFD transient with ref and fb rising together through 50 ohm gives the width of the UP and DN reset pulses, which sets how long the proportional path's source and sink are connected to vctl in lock. The same run records every PFD node for the edge noise.
-5. The ISF transient holds two identical copies of the oscillator side in one deck, started from the operating point as in step 2. After 1 ns, copy A takes 20 kicks of 0.5 fC (2 ps current pulses from an independent source into op0), each early in a window of five cycles, then two kicks of 1.0 fC for linearity and one of 2 fC into vctl in a window of eight cycles. Copy B is never kicked. The phase shift of each kick is the change of the A-B edge difference from the last cycle and a half before the kick to the last cycle and a half of its window, at least 2.5 cycles after the kick, so that the ring and vctl have settled and the slow drift of both copies cancels. Kick phases step by the golden ratio of a cycle. The linearity figure is the double kick's Gamma over the swept Gamma at the same phase, taken where the sweep is larger. The maximum step is 1.5 ps (133 steps a cycle).
+5. The ISF transient holds two identical copies of the oscillator side in one deck, started from the operating point as in step 2. One bias block feeds both copies, because pico, pbias and nbias carry only gates. After 1 ns, copy A takes 20 kicks of 0.5 fC (2 ps current pulses from an independent source into op0), each early in a window of five cycles, then two kicks of 1.0 fC for linearity and one of 2 fC into vctl in a window of eight cycles. Copy B is never kicked. The phase shift of each kick is the change of the A-B edge difference from the last cycle and a half before the kick to the last cycle and a half of its window, at least 2.5 cycles after the kick, so that the ring and vctl have settled and the slow drift of both copies cancels. Kick phases step by the golden ratio of a cycle. The linearity figure is the double kick's Gamma over the swept Gamma at the same phase, taken where the sweep is larger. The maximum step is 1.5 ps (133 steps a cycle).
 6. .noise runs with the ring nodes and vctl held by voltage sources at 16 instants of one settled cycle, five points a decade from 10 kHz to 10 GHz. At each instant the current noise into op0 is split by device. The ring and latch pmos of op0 return through vctl and take Gamma(x) minus the vctl sensitivity. Every other device at op0 returns through vss and takes Gamma(x). The same deck then gives the current noise into vctl with prop idle and with UP and DN both on, split into the ICO's pico-controlled sources, the pico filter resistor, the rest of the bias, the DAC and prop.
-7. The restorer and the output buffer run for two and a half cycles, driven by copy B's op0 and on0 from the ISF run. clk carries the output buffer, an inverter replica of the divider input and 1 fF of wire, and clk_out carries 20 fF.
+7. The restorer and the output buffer run for two and a quarter cycles, driven by copy B's op0 and on0 from the ISF run, starting where op0 is low. clk carries the output buffer, an inverter replica of the divider input and 1 fF of wire, and clk_out carries 20 fF.
 8. .noise at the switching node of every stage of the UP, DN, restorer and output-buffer edges, with the block held at the instant that node crosses half supply (Edge noise below).
 9. The budget converts each source to phase noise at the output and shapes it in the loop.
 
 The pico filter's resistors are found in the bias netlist as the chain of resistors from the pico port up to the first device node, so the split follows the bias block as drawn. The bench stops when it finds none. The noise decks use the default sparse solver, because KLU breaks .noise.
+
+The bench prints the following figures.
+
+| Figure | Meaning |
+|---|---|
+| jitter_ps | integrated jitter, 10 kHz to 100 MHz, every source included |
+| jitter_SOURCE_ps | each source's own integrated jitter after the loop: ring, ico_sources, bias_core, bias_filter, dac, prop, restore_edge, pfd_edge, outbuf_edge, tdc |
+| jitter_bias_ps | the filter resistor and the rest of the bias together |
+| noise_share_GROUP_pct | share of the jitter variance: ico (ring and ICO sources), bias_dac, prop, tdc, pfd_edge, clock_edge (restorer and output buffer) |
+| noise_share_bias_filter_pct, noise_share_bias_core_pct | share of the pico filter resistor and of the rest of the bias |
+| edge_rms_up_fs, edge_rms_dn_fs, edge_rms_restore_fs, edge_rms_outbuf_fs | rms timing error of one edge over every frequency, its stages added |
+| kico_mhz_per_ua, kp_trimmed, alpha, bandwidth_mhz, pfd_pulse_ps | oscillator gain, trimmed proportional code and gain, closed-loop -3 dB frequency, mean UP and DN pulse width |
+| isf_rms_rad_per_fc, isf_linearity | rms of the swept Gamma, double kick over single |
+| noise_cpu_minutes | CPU time of the bench's ngspice runs |
 
 ## Conversion to phase noise
 
@@ -69,57 +83,73 @@ The ASAP7 cards leave their noise section empty. Every BSIM-CMG noise parameter 
 
 ## Results
 
+The bias block carries an 8 Mohm, 2 pF pico filter and a threshold-step core with a mirror amplifier (bias design notes).
+
 | Figure | ss | tt | ff |
 |---|---|---|---|
-| jitter_ps (10 kHz to 100 MHz) | 3.10 | 4.51 | 7.82 |
-| ring devices, ps | 2.23 | 1.81 | 2.35 |
-| ICO current sources, ps | 0.75 | 0.90 | 1.30 |
-| bias, ps (filter resistor, core and mirrors) | 1.62 (1.45, 0.72) | 3.71 (3.05, 2.11) | 7.00 (5.39, 4.48) |
-| DAC, ps | 1.10 | 1.50 | 2.17 |
-| proportional path, ps | 0.19 | 0.10 | 0.12 |
-| TDC quantisation, ps | 0.42 | 0.44 | 0.45 |
-| PFD edges, ps | 0.135 | 0.082 | 0.053 |
-| restorer edges, ps | 0.053 | 0.043 | 0.059 |
+| jitter_ps (10 kHz to 100 MHz) | 2.52 | 2.69 | 3.83 |
+| ring devices, ps | 2.25 | 1.81 | 2.39 |
+| ICO current sources, ps | 0.75 | 0.90 | 1.38 |
+| bias, ps (filter resistor, core and mirrors) | 0.33 (0.32, 0.04) | 0.86 (0.86, 0.03) | 1.72 (1.72, 0.05) |
+| DAC, ps | 0.63 | 1.48 | 1.97 |
+| proportional path, ps | 0.18 | 0.10 | 0.13 |
+| TDC quantisation, ps | 0.40 | 0.44 | 0.42 |
+| PFD edges, ps | 0.136 | 0.082 | 0.054 |
+| restorer edges, ps | 0.053 | 0.043 | 0.067 |
 | output buffer edges, ps | 0.044 | 0.025 | 0.015 |
-| shares: ICO, bias and DAC, TDC, prop, PFD edges, clock edges | 57.7, 39.9, 1.8, 0.4, 0.19, 0.05 % | 20.2, 78.7, 1.0, 0.05, 0.03, 0.01 % | 11.8, 87.8, 0.3, 0.03, 0.005, 0.006 % |
-| shares of the filter resistor and the bias core | 21.9, 5.4 % | 45.8, 21.8 % | 47.4, 32.8 % |
-| rms timing of each edge: UP, DN, restorer, output buffer, fs | 383, 379, 258, 200 | 235, 245, 210, 115 | 159, 156, 288, 67 |
-| 5.0 GHz point: irange, band, DAC | 7, 10, 700 | 4, 8, 615 | 1, 10, 602 |
-| Kico, MHz/uA | 7.83 | 9.34 | 16.39 |
-| ISF rms, rad/fC; linearity (double over single) | 0.0520; 1.063 | 0.0480; 0.989 | 0.0800; 0.965 |
-| trimmed kp, alpha | 30, 0.109 | 15, 0.099 | 6, 0.095 |
-| closed-loop -3 dB, MHz | 6.28 | 5.74 | 5.57 |
-| CPU minutes, ngspice (whole bench) | 4.23 (4.70) | 4.25 (4.69) | 4.26 (4.68) |
+| shares: ICO, bias and DAC, TDC, prop, PFD edges, clock edges | 88.7, 7.9, 2.5, 0.5, 0.29, 0.08 % | 56.5, 40.5, 2.7, 0.15, 0.09, 0.03 % | 51.9, 46.8, 1.2, 0.12, 0.02, 0.03 % |
+| shares of the filter resistor and the bias core | 1.66, 0.02 % | 10.1, 0.01 % | 20.2, 0.02 % |
+| rms timing of each edge: UP, DN, restorer, output buffer, fs | 383, 380, 259, 200 | 235, 245, 210, 115 | 160, 156, 330, 67 |
+| 5.0 GHz point: irange, band, DAC | 7, 10, 396 | 4, 8, 609 | 1, 11, 521 |
+| Kico, MHz/uA | 7.52 | 9.34 | 18.06 |
+| ISF rms, rad/fC; linearity (double over single) | 0.0519; 1.062 | 0.0480; 0.997 | 0.0867; 0.965 |
+| trimmed kp, alpha | 29, 0.111 | 15, 0.098 | 6, 0.099 |
+| closed-loop -3 dB, MHz | 6.35 | 5.73 | 5.71 |
+| CPU minutes, ngspice (whole bench) | 4.63 (5.28) | 4.76 (5.35) | 5.91 (6.49) |
 
-All figures are model estimates from schematic simulations, one `signoff sim signoff/lanclk.toml noise --corner C -j 1` run a corner on commit e3a9e89 of the bench (runs new_ss, new_tt and new_ff), on a quiet machine running at most two benches at once. The specification's limit of 5 ps at ss is met, and so is the 4 ps stretch. At tt the estimate meets the project's 5 ps row and misses the stretch. At ff it is 7.8 ps, over 5 ps, and the pending list carries it.
+All figures are model estimates from schematic simulations, one `signoff sim signoff/lanclk.toml noise --corner C -j 1` run a corner on commit 1168f49 (runs final_ss, final_tt and final_ff), on a machine with a load of four to six of its eight cores. The specification's limit of 5 ps at ss is met, and so is the 4 ps stretch. The project's rows of 5 ps and of the 4 ps stretch at tt and ff are met too.
 
-At ss the ring devices hold the largest share, most of it through the ring pmos, whose noise current leaves vctl and so takes the vctl sensitivity as well as the ring node's. The bias comes next. Its noise passes the 500 kohm, 2 pF pico filter, whose pole sits near 160 kHz, so the loop suppresses it strongly but not fully. The filter resistor's own thermal noise is the larger part at every corner, but the core and its mirrors give 2.1 ps at tt and 4.5 ps at ff, because their noise reaches pico through the same filter. A filter with a larger R C^2 lowers both, the resistor's share as 1 / (R C^2) and the core's as 1 / (R C)^2 above the pole. The edges add little. The PFD's rms timing of 160 to 380 fs an edge gives an in-band floor near -120 dBc/Hz at ss, but the loop passes it only up to its bandwidth, and the clock edges sit far below the oscillator's noise.
+The ring devices now hold the largest share at every corner, most of it through the ring pmos, whose noise current leaves vctl and so takes the vctl sensitivity as well as the ring node's. The DAC comes next at tt and ff. The bias gives 0.3 to 1.7 ps, nearly all of it the thermal noise of the filter resistor, whose pole now sits near 10 kHz at tt. The edges add little. The PFD's rms timing of 160 to 380 fs an edge gives an in-band floor near -120 dBc/Hz at ss, but the loop passes it only up to its bandwidth, and the clock edges sit far below the oscillator's noise.
 
 The picture below is generated by scripts/plot_noise.py (`make plots`) from the phase_noise.csv of the three runs above. It shows each corner's closed-loop total and the sources at ss. The bench writes the same table, and noise_sources.csv with every source's spectrum before the loop and the loop parameters, into its run folder at every corner.
 
 ![Closed-loop phase noise by corner, with the sources at ss](../phase_noise.png)
 
+### What the pico filter buys
+
+The first cut of the bias had a 500 kohm, 2 pF filter. With it the bias was the largest source at tt and ff, and the core and its mirrors gave nearly as much as the resistor, because their noise reaches pico through the same filter. A filter with 16 times R C^2 lowers the resistor's noise above the pole as 1 / (R C^2) and the core's as 1 / (R C)^2, which is what the two tables show.
+
+| Corner | jitter_ps, 500 kohm | bias, ps (filter, core) | jitter_ps, 8 Mohm | bias, ps (filter, core) |
+|---|---|---|---|---|
+| ss | 3.11 | 1.61 (1.45, 0.72) | 2.52 | 0.33 (0.32, 0.04) |
+| tt | 4.51 | 3.71 (3.05, 2.11) | 2.69 | 0.86 (0.86, 0.03) |
+| ff | 7.82 | 7.00 (5.39, 4.48) | 3.83 | 1.72 (1.72, 0.05) |
+
+The 500 kohm column comes from the bias of commit fd8e8b3: at ss from the bench of commit 1168f49 (run old_ss, in a copy of the project with that bias), at tt and ff from the bench of commit e3a9e89 (runs new_tt and new_ff), whose later changes moved the ss figure by 0.4 %.
+
 ## Run time
 
-The bench took 15 to 21 CPU minutes a corner in CI with every bench running at once. The profile below is from runs on commit fd8e8b3 (before) and e3a9e89 (after) on the same circuits, on a quiet machine running at most two benches at once.
+The bench took 15 to 21 CPU minutes a corner in CI with every bench running at once, and 7.5 to 7.8 CPU minutes of ngspice a corner on commit fd8e8b3 on a quiet machine. The profile below compares the two at ss on the same bias (commit fd8e8b3's), the new bench in a copy of the project with that bias.
 
 | Step (ss, ngspice CPU minutes) | Before | After |
 |---|---|---|
-| frequency search (short runs) | 0.80 | 1.00 |
+| frequency search (short runs) | 0.80 | 1.08 |
 | runs of 4.5 ns at 1 ps for the final code and Kico | 1.38 | none |
-| prop operating points, PFD transient | 0.28 | 0.23 |
-| ISF transient | 4.87 | 2.67 |
-| .noise at 16 instants and at vctl | 0.32 | 0.32 |
-| clock transient and edge .noise | none | 0.02 |
-| whole bench, ngspice | 7.64 | 4.23 |
+| prop operating points, PFD transient | 0.28 | 0.22 |
+| ISF transient | 4.87 | 3.08 |
+| .noise at 16 instants and at vctl | 0.32 | 0.50 |
+| clock transient and edge .noise | none | 0.04 |
+| whole bench, ngspice (whole bench) | 7.64 (8.07) | 4.91 (5.45) |
 
-| Corner | jitter_ps before | jitter_ps after | Change | CPU minutes before | CPU minutes after |
-|---|---|---|---|---|---|
-| ss | 3.116 | 3.099 | -0.6 % | 7.64 | 4.23 |
-| tt | 4.597 | 4.506 | -2.0 % | 7.54 | 4.25 |
-| ff | 8.541 | 7.825 | -8.4 % | 7.84 | 4.26 |
+The run after was made on a machine with four to six cores busy, where the same steps take 15 to 30 % longer than on a quiet one (the ISF transient took 2.67 CPU minutes in a quieter run of commit e3a9e89). The redesigned bias adds about a quarter to every transient of the oscillator side, so the ISF copies share one bias block.
 
-At ss the estimate moved by 0.6 %. At tt the new search lands 33 codes lower (615 against 648) and at ff in band 10 rather than band 11, because the old runs, started with uic, had not settled. Band 10 at ff has a Kico of 16.4 MHz/uA against 18.1, and the vctl sources scale with Kico squared. The step changes were checked one at a time at ss on the same search point: a 1.5 ps step against 1 ps moved the jitter by +0.08 % and the ISF rms by +0.4 %, and windows of four cycles against five moved it by +0.2 %. Five cycles keep the read at least 2.5 cycles after the kick, as the old windows did, because the ring takes two to three cycles to settle after a kick.
+| Corner | jitter_ps before | jitter_ps after | Change |
+|---|---|---|---|
+| ss | 3.116 | 3.112 | -0.1 % |
+| tt | 4.597 | 4.506 | -2.0 % |
+| ff | 8.541 | 7.825 | -8.4 % |
+
+Before is the bench of commit fd8e8b3, after the bench of commit 1168f49 at ss (run old_ss) and of commit e3a9e89 at tt and ff (runs new_tt and new_ff), all on the bias of commit fd8e8b3. At ss the estimate moved by 0.1 %. At tt the new search lands 33 codes lower (615 against 648) and at ff in band 10 rather than band 11, because the old runs, started with uic, had not settled. Band 10 at ff has a Kico of 16.4 MHz/uA against 18.1, and the vctl sources scale with Kico squared. The step changes were checked one at a time at ss on the same search point: a 1.5 ps step against 1 ps moved the jitter by +0.08 % and the ISF rms by +0.4 %, windows of four cycles against five moved it by +0.2 %, and one bias block for both ISF copies against one each moved it by +0.02 % and cut the ISF transient by a quarter. Five cycles keep the read at least 2.5 cycles after the kick, as the old windows did, because the ring takes two to three cycles to settle after a kick.
 
 ## Failures met while building
 
@@ -130,4 +160,6 @@ At ss the estimate moved by 0.6 %. At tt the new search lands 33 codes lower (61
 - At ff one of the 64 prop operating points (UP at kp 17) did not converge, with the bias core's nodes going to NaN, and ngspice reported it as a time step too small. The bench now leaves such codes out of the trim and stops only if more than four fail.
 - At ff the PFD transient finds no operating point (every node NaN at -40 C), because the flip-flops and the reset loop leave no unique DC solution. The bench retries that run with uic from the bias point, and the edge instants come from its second cycle.
 - At ss the first search point (irange 4, band 8) runs near 3.3 GHz, which leaves few crossings in a short run. Two periods suffice.
+- With the redesigned bias in the prop operating-point deck, two of the 64 points (kp 2 and 6) did not converge at ff, and the trim fell to kp 5 (alpha 0.083). pbias and nbias carry only gates, so they are now held at the bias point, which gives the same currents (31.06 and 26.91 uA at kp 6 at ff on the first bias) and converges at every code.
+- The clock transient first started halfway between two rising ring crossings, which is where op0 and on0 cross. The restorer's latch then sat at its balance point and the operating point failed at ff on the redesigned bias. The replay now starts three quarters into a cycle, where op0 is low and every latch of the path is driven.
 - In the first deck of the restorer's latch node, the noise of the node held only through its inductor had not fallen far enough by 1 THz to integrate within the sweep (1.5 % of the noise lay above it). The 1/f^2 tail above the sweep is now added, and the bench stops if the spectrum falls slower than 1/f^1.5 over its top decade or if the tail exceeds a tenth of the total.
