@@ -562,7 +562,7 @@ set filetype=ascii
 # Clock edges after the ring
 
 def clock_edges(deck, t, data, edges, kick):
-    """Restorer and output buffer driven by the quiet copy's op0 and on0 over three settled cycles.
+    """Restorer and output buffer driven by the quiet copy's op0 and on0 over settled cycles of the ISF run.
 
     The ring's waveforms are replayed from the ISF run, so the restorer sees the ring's own
     swing and edge rate without a third oscillator copy.

@@ -1,12 +1,5 @@
 """Edge noise of switching stages"""
 
-# An edge's timing jitter is the noise voltage at its switching node over the slew there. The
-# operating point is held at the instant the node crosses half supply: every node of the block
-# is held at its value at that instant, and the nodes channel-connected to the switching node
-# are held through an inductor only, so that their noise voltage develops on the node's own
-# impedance. The edge samples that noise once a cycle, so the timing error of each edge is a
-# sampled sequence whose spectrum folds into the first Nyquist band.
-
 import math
 import re
 
