@@ -279,6 +279,16 @@ def main():
     (_, f_low), (_, f_high) = dm.extremes(untuned)
     print(f"untuned_f_min_ghz = {f_low:.4f}")
     print(f"untuned_f_max_ghz = {f_high:.4f}")
+
+    # compare each seed's first run with the run without mismatch at the same codes
+    (spread_low_seed, spread_low), (spread_high_seed, spread_high) = dm.spread(untuned, base["clk_out_f"] / 1e9)
+    bench.log(f"ICO at irange {irange}, band {band}, DAC {base['code']}: {base['clk_out_f'] / 1e9:.4f} GHz without "
+              f"mismatch, {spread_low:+.2f} % (seed {spread_low_seed}) to {spread_high:+.2f} % (seed {spread_high_seed})")
+    print(f"ico_nominal_ghz = {base['clk_out_f'] / 1e9:.4f}")
+    print(f"ico_spread_low_pct = {spread_low:.3f}")
+    print(f"ico_spread_high_pct = {spread_high:.3f}")
+    print(f"ico_spread_low_seed = {spread_low_seed}")
+    print(f"ico_spread_high_seed = {spread_high_seed}")
     print(f"retune_runs_max = {max(counts)}")
     print(f"band_hops = {hops}")
     print(f"cpu_minutes = {bench.cpu / 60:.2f}")

@@ -6,8 +6,8 @@ import numpy as np
 
 from waveform import MeasureError, crossings, read_wrdata
 
-__all__ = ["MeasureError", "read_wrdata", "edges", "frequency", "duty", "extremes", "nearest", "next_code",
-           "band_hop", "read_draws", "check_draws"]
+__all__ = ["MeasureError", "read_wrdata", "edges", "frequency", "duty", "extremes", "spread", "nearest",
+           "next_code", "band_hop", "read_draws", "check_draws"]
 
 
 def edges(time, value, level, start=0.0):
@@ -55,6 +55,20 @@ def extremes(figures):
     low = min(values, key=values.get)
     high = max(values, key=values.get)
     return (low, values[low]), (high, values[high])
+
+
+def spread(frequencies, nominal):
+    """Least and greatest frequency of a mapping of seed to frequency, in percent from nominal, with their seeds."""
+    try:
+        nominal = float(nominal)
+        shifts = {seed: 100.0 * (float(value) / nominal - 1.0) for seed, value in frequencies.items()}
+    except (TypeError, ValueError, ZeroDivisionError) as error:
+        raise MeasureError(f"frequency that is not a number: {error}") from None
+    if not (np.isfinite(nominal) and nominal > 0):
+        raise MeasureError(f"nominal frequency {nominal} is not a positive number")
+    if any(not float(value) > 0 for value in frequencies.values()):
+        raise MeasureError("a seed's frequency is not a positive number")
+    return extremes(shifts)
 
 
 def nearest(measure, count, target):

@@ -89,6 +89,52 @@ def test_extremes_in_both_orders():
     assert dm.extremes({7: 50.1, 3: 49.9, 5: 50.0}) == ((3, 49.9), (7, 50.1))
 
 
+# ICO spread at fixed codes
+
+def test_spread_of_known_frequencies():
+    untuned = {101: 4.5e9, 102: 5.5e9, 103: 5.0e9}
+    (low_seed, low), (high_seed, high) = dm.spread(untuned, 5.0e9)
+    print(f"spread {low:.2f} % (seed {low_seed}) to {high:.2f} % (seed {high_seed})")
+    assert (low_seed, high_seed) == (101, 102)
+    assert low == pytest.approx(-10.0, abs=1e-9)
+    assert high == pytest.approx(10.0, abs=1e-9)
+
+
+def test_spread_is_taken_against_the_nominal_frequency():
+    # against 2.5 GHz the same seeds read twice as fast, which a swapped ratio would not show
+    (_, low), (_, high) = dm.spread({1: 4.0e9, 2: 6.0e9}, 2.5e9)
+    assert low == pytest.approx(60.0)
+    assert high == pytest.approx(140.0)
+    (_, low), (_, high) = dm.spread({1: 4.0e9, 2: 6.0e9}, 5.0e9)
+    assert (low, high) == (pytest.approx(-20.0), pytest.approx(20.0))
+
+
+def test_spread_in_both_orders():
+    assert dm.spread({1: 4.6e9, 2: 5.3e9}, 5.0e9) == ((1, pytest.approx(-8.0)), (2, pytest.approx(6.0)))
+    assert dm.spread({1: 5.3e9, 2: 4.6e9}, 5.0e9) == ((2, pytest.approx(-8.0)), (1, pytest.approx(6.0)))
+
+
+def test_spread_of_seeds_all_on_one_side():
+    (low_seed, low), (high_seed, high) = dm.spread({7: 5.2e9, 8: 5.1e9}, 5.0e9)
+    assert (low_seed, high_seed) == (8, 7)
+    assert low == pytest.approx(2.0) and high == pytest.approx(4.0)
+
+
+def test_spread_fails_on_missing_or_garbled_frequencies():
+    for untuned, nominal in (({}, 5.0e9),
+                             ({1: 5.0e9}, None),
+                             ({1: 5.0e9}, 0.0),
+                             ({1: 5.0e9}, -5.0e9),
+                             ({1: 5.0e9}, float("nan")),
+                             ({1: 5.0e9, 2: None}, 5.0e9),
+                             ({1: 5.0e9, 2: "5.1e9x"}, 5.0e9),
+                             ({1: 5.0e9, 2: float("nan")}, 5.0e9),
+                             ({1: 5.0e9, 2: float("inf")}, 5.0e9),
+                             ({1: 5.0e9, 2: 0.0}, 5.0e9)):
+        with pytest.raises(dm.MeasureError):
+            dm.spread(untuned, nominal)
+
+
 # Retuning
 
 def linear_ico(code):
