@@ -7,7 +7,7 @@ Oscillator tuning range over irange, band and DAC code
 vsup vdd 0 {vdd}
 vsupico vdd_ico 0 {vdd}
 ven en_s 0 {vdd}
-ren en_s en 1k
+ren en_s en {1k*rscale}
 
 * place the blocks
 xbias en pbias nbias pico ptdc vdd 0 bias
@@ -47,6 +47,18 @@ Ntdc_b tdc_out ptdc tdc_mid vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.0
 Cw_tdc_mid tdc_mid 0 {0.15f*wire}
 vtdc tdc_out 0 {vdd/2}
 
+* copy one ICO base unit off pico into a drain held at vctl's level
+* The pushing runs move vrep with the supply, so the copy's current follows only the bias.
+Nrep_s1 rep_st pico vdd vdd pmos_slvt nfin=10 delvtrand={mismatch*agauss(0,0.01/sqrt(10),1)}
+Nrep_s2 rep_d pico rep_st vdd pmos_slvt nfin=10 delvtrand={mismatch*agauss(0,0.01/sqrt(10),1)}
+Cw_rep_st rep_st 0 {0.15f*wire}
+vrep rep_d 0 {vdd/2}
+
+* hold pico at a fixed gate-to-supply voltage
+* rhold is open except in the held runs, where 1 ohm against the bias's filter overrides pico.
+vhold pico_hold 0 {vdd/2}
+rhold pico_hold pico 1e12
+
 * add wire between blocks
 Cw_pico pico 0 {1f*wire}
 Cw_pbias pbias 0 {1f*wire}
@@ -67,91 +79,91 @@ Cw_en en 0 {1f*wire}
 * drive code bits through 1 kohm
 * The sweep rewrites every source as a piecewise-linear schedule.
 vband0 band0_s 0 pwl(0 0)
-rband0 band0_s band0 1k
+rband0 band0_s band0 {1k*rscale}
 vband1 band1_s 0 pwl(0 0)
-rband1 band1_s band1 1k
+rband1 band1_s band1 {1k*rscale}
 vband2 band2_s 0 pwl(0 0)
-rband2 band2_s band2 1k
+rband2 band2_s band2 {1k*rscale}
 vband3 band3_s 0 pwl(0 0)
-rband3 band3_s band3 1k
+rband3 band3_s band3 {1k*rscale}
 virange0 irange0_s 0 pwl(0 0)
-rirange0 irange0_s irange0 1k
+rirange0 irange0_s irange0 {1k*rscale}
 virange1 irange1_s 0 pwl(0 0)
-rirange1 irange1_s irange1 1k
+rirange1 irange1_s irange1 {1k*rscale}
 virange2 irange2_s 0 pwl(0 0)
-rirange2 irange2_s irange2 1k
+rirange2 irange2_s irange2 {1k*rscale}
 vtherm0 therm0_s 0 pwl(0 0)
-rtherm0 therm0_s therm0 1k
+rtherm0 therm0_s therm0 {1k*rscale}
 vtherm1 therm1_s 0 pwl(0 0)
-rtherm1 therm1_s therm1 1k
+rtherm1 therm1_s therm1 {1k*rscale}
 vtherm2 therm2_s 0 pwl(0 0)
-rtherm2 therm2_s therm2 1k
+rtherm2 therm2_s therm2 {1k*rscale}
 vtherm3 therm3_s 0 pwl(0 0)
-rtherm3 therm3_s therm3 1k
+rtherm3 therm3_s therm3 {1k*rscale}
 vtherm4 therm4_s 0 pwl(0 0)
-rtherm4 therm4_s therm4 1k
+rtherm4 therm4_s therm4 {1k*rscale}
 vtherm5 therm5_s 0 pwl(0 0)
-rtherm5 therm5_s therm5 1k
+rtherm5 therm5_s therm5 {1k*rscale}
 vtherm6 therm6_s 0 pwl(0 0)
-rtherm6 therm6_s therm6 1k
+rtherm6 therm6_s therm6 {1k*rscale}
 vtherm7 therm7_s 0 pwl(0 0)
-rtherm7 therm7_s therm7 1k
+rtherm7 therm7_s therm7 {1k*rscale}
 vtherm8 therm8_s 0 pwl(0 0)
-rtherm8 therm8_s therm8 1k
+rtherm8 therm8_s therm8 {1k*rscale}
 vtherm9 therm9_s 0 pwl(0 0)
-rtherm9 therm9_s therm9 1k
+rtherm9 therm9_s therm9 {1k*rscale}
 vtherm10 therm10_s 0 pwl(0 0)
-rtherm10 therm10_s therm10 1k
+rtherm10 therm10_s therm10 {1k*rscale}
 vtherm11 therm11_s 0 pwl(0 0)
-rtherm11 therm11_s therm11 1k
+rtherm11 therm11_s therm11 {1k*rscale}
 vtherm12 therm12_s 0 pwl(0 0)
-rtherm12 therm12_s therm12 1k
+rtherm12 therm12_s therm12 {1k*rscale}
 vtherm13 therm13_s 0 pwl(0 0)
-rtherm13 therm13_s therm13 1k
+rtherm13 therm13_s therm13 {1k*rscale}
 vtherm14 therm14_s 0 pwl(0 0)
-rtherm14 therm14_s therm14 1k
+rtherm14 therm14_s therm14 {1k*rscale}
 vtherm15 therm15_s 0 pwl(0 0)
-rtherm15 therm15_s therm15 1k
+rtherm15 therm15_s therm15 {1k*rscale}
 vtherm16 therm16_s 0 pwl(0 0)
-rtherm16 therm16_s therm16 1k
+rtherm16 therm16_s therm16 {1k*rscale}
 vtherm17 therm17_s 0 pwl(0 0)
-rtherm17 therm17_s therm17 1k
+rtherm17 therm17_s therm17 {1k*rscale}
 vtherm18 therm18_s 0 pwl(0 0)
-rtherm18 therm18_s therm18 1k
+rtherm18 therm18_s therm18 {1k*rscale}
 vtherm19 therm19_s 0 pwl(0 0)
-rtherm19 therm19_s therm19 1k
+rtherm19 therm19_s therm19 {1k*rscale}
 vtherm20 therm20_s 0 pwl(0 0)
-rtherm20 therm20_s therm20 1k
+rtherm20 therm20_s therm20 {1k*rscale}
 vtherm21 therm21_s 0 pwl(0 0)
-rtherm21 therm21_s therm21 1k
+rtherm21 therm21_s therm21 {1k*rscale}
 vtherm22 therm22_s 0 pwl(0 0)
-rtherm22 therm22_s therm22 1k
+rtherm22 therm22_s therm22 {1k*rscale}
 vtherm23 therm23_s 0 pwl(0 0)
-rtherm23 therm23_s therm23 1k
+rtherm23 therm23_s therm23 {1k*rscale}
 vtherm24 therm24_s 0 pwl(0 0)
-rtherm24 therm24_s therm24 1k
+rtherm24 therm24_s therm24 {1k*rscale}
 vtherm25 therm25_s 0 pwl(0 0)
-rtherm25 therm25_s therm25 1k
+rtherm25 therm25_s therm25 {1k*rscale}
 vtherm26 therm26_s 0 pwl(0 0)
-rtherm26 therm26_s therm26 1k
+rtherm26 therm26_s therm26 {1k*rscale}
 vtherm27 therm27_s 0 pwl(0 0)
-rtherm27 therm27_s therm27 1k
+rtherm27 therm27_s therm27 {1k*rscale}
 vtherm28 therm28_s 0 pwl(0 0)
-rtherm28 therm28_s therm28 1k
+rtherm28 therm28_s therm28 {1k*rscale}
 vtherm29 therm29_s 0 pwl(0 0)
-rtherm29 therm29_s therm29 1k
+rtherm29 therm29_s therm29 {1k*rscale}
 vtherm30 therm30_s 0 pwl(0 0)
-rtherm30 therm30_s therm30 1k
+rtherm30 therm30_s therm30 {1k*rscale}
 vbin0 bin0_s 0 pwl(0 0)
-rbin0 bin0_s bin0 1k
+rbin0 bin0_s bin0 {1k*rscale}
 vbin1 bin1_s 0 pwl(0 0)
-rbin1 bin1_s bin1 1k
+rbin1 bin1_s bin1 {1k*rscale}
 vbin2 bin2_s 0 pwl(0 0)
-rbin2 bin2_s bin2 1k
+rbin2 bin2_s bin2 {1k*rscale}
 vbin3 bin3_s 0 pwl(0 0)
-rbin3 bin3_s bin3 1k
+rbin3 bin3_s bin3 {1k*rscale}
 vbin4 bin4_s 0 pwl(0 0)
-rbin4 bin4_s bin4 1k
+rbin4 bin4_s bin4 {1k*rscale}
 
 * kick the ring differentially
 * The operating point is the balanced state of the ring, which needs a push to start.
@@ -172,7 +184,7 @@ set names = ( $names vtherm16 vtherm17 vtherm18 vtherm19 vtherm20 vtherm21 vther
 set names = ( $names vtherm24 vtherm25 vtherm26 vtherm27 vtherm28 vtherm29 vtherm30 )
 set names = ( $names vbin0 vbin1 vbin2 vbin3 vbin4 )
 
-* keep results across the three runs
+* keep results across the runs
 * Vectors made after the first transient belong to its plot, so every shared one is made here.
 let frange = vector(8)*0
 let fband = vector(32)*0
@@ -181,11 +193,18 @@ let idac = vector(9)*0
 let iico = vector(9)*0
 let vcode = vector(9)*0
 let fpush = vector(4)*0
+let fheld = vector(4)*0
+let icore = vector(2)*0
 let fcold = vector(5)*0
 let fhot = vector(5)*0
 let sweep = vector(5)*256
 let sweep[4] = 1023
 let supply = vv
+let vsg = 0
+let headroom = 0
+let drain = 0
+let held = 0
+let probe = 0
 let neighbour = 0
 let guess = 0
 let ta = 0
@@ -213,7 +232,7 @@ let k = 0
 let b = 0
 
 let phase = 1
-while phase le 7
+while phase le 9
 
 * set band, irange, code and length of each window
   if phase eq 1
@@ -268,6 +287,26 @@ while phase le 7
     alter vsup dc = $&supply
     alter vsupico dc = $&supply
     alter ven dc = $&supply
+    let drain = supply - headroom
+    alter vrep dc = $&drain
+    let nwin = 2
+    let wband = vector(nwin)*0 + kband
+    let wrange = vector(nwin)*0 + krange
+    let wcode = vector(nwin)*0 + 448
+    let wcode[1] = 576
+    let wlen = vector(nwin)*0 + 1.7e-9
+    let wper = vector(nwin)*0 + 4
+  end
+
+* step the supply again with pico's gate-to-supply voltage held
+  if (phase eq 6) or (phase eq 7)
+    let supply = vv + 0.01*(13 - 2*phase)
+    alter vsup dc = $&supply
+    alter vsupico dc = $&supply
+    alter ven dc = $&supply
+    let held = supply - vsg
+    alter vhold dc = $&held
+    alter rhold = 1
     let nwin = 2
     let wband = vector(nwin)*0 + kband
     let wrange = vector(nwin)*0 + krange
@@ -278,12 +317,13 @@ while phase le 7
   end
 
 * cool and heat at the corner's supply with irange and band held
-  if (phase eq 6) or (phase eq 7)
+  if (phase eq 8) or (phase eq 9)
     let supply = vv
     alter vsup dc = $&supply
     alter vsupico dc = $&supply
     alter ven dc = $&supply
-    if phase eq 6
+    alter rhold = 1e12
+    if phase eq 8
       option temp=-40
     else
       option temp=125
@@ -333,6 +373,16 @@ while phase le 7
   let tstop = t
   tran 5p $&tstop 0 5p
 
+* read pico and the replica current at the operating point, the first time point
+  if phase eq 3
+    let probe = v(pico)
+    let vsg = vv - probe[0]
+  end
+  if (phase eq 4) or (phase eq 5)
+    let probe = i(vrep)
+    let icore[phase - 4] = abs(probe[0])
+  end
+
 * measure each window after settling
 * A measure that fails keeps its old value, so both are reset and checked against the window.
   let w = 0
@@ -370,10 +420,13 @@ while phase le 7
     if phase eq 5
       let fpush[w+2] = freq
     end
-    if phase eq 6
+    if (phase eq 6) or (phase eq 7)
+      let fheld[2*(phase - 6) + w] = freq
+    end
+    if phase eq 8
       let fcold[w] = freq
     end
-    if phase eq 7
+    if phase eq 9
       let fhot[w] = freq
     end
     if phase eq 3
@@ -414,11 +467,17 @@ while phase le 7
     end
   end
 
+* keep the ICO's drain headroom at 5 GHz for the replica
+  if phase eq 3
+    let share5 = (5 - fcode[0])/(fcode[1] - fcode[0])
+    let headroom = vv - (vcode[0] + share5*(vcode[1] - vcode[0]))
+  end
+
   let phase = phase + 1
 end
 
 if fail eq 1
-  print frange fband fcode fpush fcold fhot
+  print frange fband fcode fpush fheld icore fcold fhot
   echo "osc: sweep incomplete, no figures"
   quit 1
 end
@@ -467,6 +526,12 @@ let carry = 1e6*(idac[8] - idac[6])/lsb
 let fplus = fpush[0] + share5*(fpush[1] - fpush[0])
 let fminus = fpush[2] + share5*(fpush[3] - fpush[2])
 let pushing = 1000*(fplus - fminus)/20
+
+* split the pushing into the bias's current and the sources' own term
+let pushcore = 100*(icore[0] - icore[1])/(icore[0] + icore[1])
+let fplus = fheld[0] + share5*(fheld[1] - fheld[0])
+let fminus = fheld[2] + share5*(fheld[3] - fheld[2])
+let pushsources = 1000*(fplus - fminus)/20
 
 * convert the band step at code 512 into DAC codes, larger of the two neighbours
 let slope = (fcode[1] - fcode[0])/128
@@ -542,5 +607,7 @@ echo "drift_cold_pct = $&driftcold"
 echo "drift_hot_pct = $&drifthot"
 echo "band_step_codes = $&stepcodes"
 echo "pushing_mhz_per_mv = $&pushing"
+echo "pushing_core_pct_per_10mv = $&pushcore"
+echo "pushing_sources_mhz_per_mv = $&pushsources"
 .endc
 .end
