@@ -90,6 +90,27 @@ The osc bench holds irange and band from its own 5.0 GHz search and runs four mo
 
 The pushing is about 0.21 to 0.24 % per mV at every corner, and stacking the sources did not lower it. A DC check of bias, ICO, DAC and prop with vctl held at 0.367 V (tt, schematic, ring devices removed, codes of the tt 5 GHz point before the stacking) splits it. With pico held at a fixed Vsg, a 10 mV supply step moved the ICO and DAC source currents by 1.2 % with single sources and by 0.8 % with stacked pairs. With the bias in place the same step moved them by 3.5 %. The difference comes from the beta-multiplier core, whose current rises by 2.8 % per 10 mV (see the bias notes). In the transient the pushing divided by the gain fell by 3 % (1.14 to 1.11 uA/mV at tt), while the gain at the new 5 GHz point rose from 9.19 to 10.59 MHz/uA. The supply pushing can therefore only come down with a bias whose current does not follow vdd.
 
+### Supply pushing split
+
+The osc bench splits pushing_mhz_per_mv into the part that the bias's current brings and the part that the oscillator's own supply dependence brings. pushing_mhz_per_mv itself is the whole circuit on one supply, and it is the figure that the supply pushing budget judges (at most 5 MHz/mV at every corner, Loop budget in the architecture). The two parts are printed beside it.
+
+| Figure | How it is measured |
+|---|---|
+| pushing_core_pct_per_10mv | A copy of one ICO base unit (a stacked pair of 10-fin pmos_slvt devices) hangs on pico with its drain held at the ICO's headroom below the supply (vdd less vctl at the 5 GHz code, from the code runs). The two pushing runs move that drain with the supply, so the copy's current follows only pico's gate-to-supply voltage, the bias's current as the ICO and DAC sources see it. The figure is its change from -10 to +10 mV, at the operating point of each run, over the mean of the two, per 10 mV. The budget is at most 0.5 %. |
+| pushing_sources_mhz_per_mv | Two more runs step every supply by +10 and -10 mV with pico forced through 1 ohm to the supply less its gate-to-supply voltage at the corner's supply, so the bias's output does not follow the supply. What remains is the drain-voltage term of the ICO and DAC sources, with the restorer, band switches and code drivers on the stepped supply. Codes 448 and 576 are interpolated to the 5 GHz code, as for pushing_mhz_per_mv. |
+
+Forcing pico is a measurement device for the split only. The 1 ohm source resistance stays open (1 Tohm) in every other run, and it overrides the 500 kohm of the pico filter in the held runs.
+
+| Figure (tt) | Value | Unit |
+|---|---|---|
+| pushing_mhz_per_mv | 10.74 | MHz/mV |
+| pushing_core_pct_per_10mv | 3.00 | % |
+| pushing_sources_mhz_per_mv | 2.23 | MHz/mV |
+| kico_mhz_per_ua, ico_current_ua at 5 GHz | 10.59, 304 | MHz/uA, uA |
+| CPU time of the run | 2.2 | min |
+
+These come from `signoff sim signoff/lanclk.toml osc --corner tt -j 1 --out build/osc_tt` on commit 5412847 (schematic, today's beta-multiplier bias). The same run without the split (commit fd8e8b3) gave 10.75 MHz/mV in 2.2 CPU minutes. The replica and the two held runs add about 2 % to the run time and move no other figure by more than 1 % (dac_span_min_pct 22.36 against 22.13 %). The core's 3.0 % per 10 mV agrees with the 2.8 % of the DC check above, and the sources' 2.23 MHz/mV with its 0.8 % per 10 mV for the stacked sources, which is 2.6 MHz/mV of 304 uA through Kico. The core is six times its budget, and the whole pushing twice. Through Kico and the ICO current the core's part alone is worth 9.7 MHz/mV, so the two parts add to 11.9 MHz/mV against the 10.74 measured together. The 10 % between them is not traced.
+
 ### Whole-deck frequency offset
 
 The whole loop deck with the reference held low ran the ICO 0.61 % slower than the oscillator deck with DN held (4.464 against 4.491 GHz at irange 5, band 8, DAC 387, kp 16, tt, schematic, before the stacking). Both decks were rebuilt from the loop bench and compared node by node. Three effects add up to the offset.
@@ -173,6 +194,18 @@ The margin is smallest at the high end at ff, where seed 115 gives 54.41 % (clk 
 
 Mismatch moves the ICO far more than it moves the duty. At the nominal codes the seeds ran from 3.78 to 5.59 GHz at tt, 4.65 to 5.24 GHz at ss and 2.85 to 6.27 GHz at ff. At ff seed 113 reached 5.0 GHz only in band 14, seven bands above the nominal band 7 and one short of the top band. The start-up search absorbs such a spread, but little band margin is left for it at ff. Which devices cause the spread was not investigated.
 
+The bench prints that spread as ico_spread_low_pct and ico_spread_high_pct: the lowest and highest frequency of the seeds' first runs, which all use the nominal irange, band and DAC code, relative to the run without mismatch at the same codes (ico_nominal_ghz), with the seeds that set them (ico_spread_low_seed, ico_spread_high_seed). The project holds the spread within -10 to +10 %, so that the band plan is not spent on mismatch.
+
+| Figure | tt | Unit |
+|---|---|---|
+| ico_nominal_ghz (irange 4, band 8, DAC 622) | 5.0006 | GHz |
+| ico_spread_low_pct, seed | -24.38, 113 | % |
+| ico_spread_high_pct, seed | +11.81, 110 | % |
+| duty_min_pct, duty_max_pct | 50.16, 52.48 | % |
+| CPU time of the bench | 3.67 | min |
+
+These come from `signoff sim signoff/lanclk.toml duty --corner tt -j 1 --out build/duty_tt` on commit 400f867 (schematic, today's beta-multiplier bias). The duty figures are those of the CI run. The spread misses its limits at both ends. The plan review (case V1) traces it to the 2-fin devices of the bias core, which spread the pico current by a sigma of 16 % at tt.
+
 ## Simulation notes
 
 The operating point of the ring is its balanced state, so a transient that starts from it needs a small differential kick (the osc bench injects 50 uA for 20 ps into op0 and out of on0).
@@ -182,6 +215,8 @@ pico keeps the charge it receives at a uic start for about 1 us. Start every dec
 Nodes with fF loads and strong drivers make ngspice stop with "Timestep too small" at a 5 ps maximum step. Give every net of a testbench or top level its wire capacitor, and load dummy outputs.
 
 The duty bench seeds its mismatch draws with `.option seed=N` on the line after the title, ahead of the included header. ngspice 45 keeps the first `.option seed` of a deck and only warns about the others ("Multiple 'option seed=val|random' found!"), and the signoff header carries its own `.option seed=1`, so a seed placed after the header is ignored without error. `set rndseed` in .spiceinit is overridden by the header's seed as well. Every run of the duty bench prints the drawn delvtrand of seven devices spread over the blocks, and the bench stops unless the runs of one seed agree exactly and no two seeds agree.
+
+ngspice cannot index a vector of length one ("Error: indexing a scalar"), so every run of the osc bench's sweep has at least two windows. A first version of the held pushing runs with one window each stopped there and printed 0 for the sources' part.
 
 With the mismatch term on, the operating point of the oscillator side failed at one seed (tt, seed 109, band 9, DAC 810) after gmin and source stepping. `.options rshunt=1e10` lets it converge, as in the model's oscillator decks.
 
