@@ -47,13 +47,6 @@ Ntdc_b tdc_out ptdc tdc_mid vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.0
 Cw_tdc_mid tdc_mid 0 {0.15f*wire}
 vtdc tdc_out 0 {vdd/2}
 
-* copy one ICO base unit off pico into a drain held at vctl's level
-* The pushing runs move vrep with the supply, so the copy's current follows only the bias.
-Nrep_s1 rep_st pico vdd vdd pmos_slvt nfin=10 delvtrand={mismatch*agauss(0,0.01/sqrt(10),1)}
-Nrep_s2 rep_d pico rep_st vdd pmos_slvt nfin=10 delvtrand={mismatch*agauss(0,0.01/sqrt(10),1)}
-Cw_rep_st rep_st 0 {0.15f*wire}
-vrep rep_d 0 {vdd/2}
-
 * hold pico at a fixed gate-to-supply voltage
 * rhold is open except in the held runs, where 1 ohm against the bias's filter overrides pico.
 vhold pico_hold 0 {vdd/2}
@@ -194,15 +187,13 @@ let iico = vector(9)*0
 let vcode = vector(9)*0
 let fpush = vector(4)*0
 let fheld = vector(4)*0
-let icore = vector(2)*0
+let iload = vector(4)*0
 let fcold = vector(5)*0
 let fhot = vector(5)*0
 let sweep = vector(5)*256
 let sweep[4] = 1023
 let supply = vv
 let vsg = 0
-let headroom = 0
-let drain = 0
 let held = 0
 let probe = 0
 let neighbour = 0
@@ -287,8 +278,6 @@ while phase le 9
     alter vsup dc = $&supply
     alter vsupico dc = $&supply
     alter ven dc = $&supply
-    let drain = supply - headroom
-    alter vrep dc = $&drain
     let nwin = 2
     let wband = vector(nwin)*0 + kband
     let wrange = vector(nwin)*0 + krange
@@ -373,14 +362,16 @@ while phase le 9
   let tstop = t
   tran 5p $&tstop 0 5p
 
-* read pico and the replica current at the operating point, the first time point
+* read pico and the ICO and DAC source current at the operating point, the first time point
   if phase eq 3
     let probe = v(pico)
     let vsg = vv - probe[0]
   end
-  if (phase eq 4) or (phase eq 5)
-    let probe = i(vrep)
-    let icore[phase - 4] = abs(probe[0])
+  if (phase ge 4) and (phase le 7)
+    let probe = i(vdacmeter)
+    let iload[phase - 4] = probe[0]
+    let probe = i(vsupico)
+    let iload[phase - 4] = iload[phase - 4] - probe[0]
   end
 
 * measure each window after settling
@@ -467,17 +458,11 @@ while phase le 9
     end
   end
 
-* keep the ICO's drain headroom at 5 GHz for the replica
-  if phase eq 3
-    let share5 = (5 - fcode[0])/(fcode[1] - fcode[0])
-    let headroom = vv - (vcode[0] + share5*(vcode[1] - vcode[0]))
-  end
-
   let phase = phase + 1
 end
 
 if fail eq 1
-  print frange fband fcode fpush fheld icore fcold fhot
+  print frange fband fcode fpush fheld iload fcold fhot
   echo "osc: sweep incomplete, no figures"
   quit 1
 end
@@ -528,7 +513,9 @@ let fminus = fpush[2] + share5*(fpush[3] - fpush[2])
 let pushing = 1000*(fplus - fminus)/20
 
 * split the pushing into the bias's current and the sources' own term
-let pushcore = 100*(icore[0] - icore[1])/(icore[0] + icore[1])
+* With pico held only the sources' drain voltage moves their current, so the rest of the step is the bias's.
+let pushcore = 100*((iload[0] - iload[1]) - (iload[2] - iload[3]))/(iload[0] + iload[1])
+let pushdrain = 100*(iload[2] - iload[3])/(iload[2] + iload[3])
 let fplus = fheld[0] + share5*(fheld[1] - fheld[0])
 let fminus = fheld[2] + share5*(fheld[3] - fheld[2])
 let pushsources = 1000*(fplus - fminus)/20
@@ -609,5 +596,6 @@ echo "band_step_codes = $&stepcodes"
 echo "pushing_mhz_per_mv = $&pushing"
 echo "pushing_core_pct_per_10mv = $&pushcore"
 echo "pushing_sources_mhz_per_mv = $&pushsources"
+echo "pushing_sources_pct_per_10mv = $&pushdrain"
 .endc
 .end
