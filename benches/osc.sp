@@ -187,7 +187,7 @@ let iico = vector(9)*0
 let vcode = vector(9)*0
 let fpush = vector(4)*0
 let fheld = vector(4)*0
-let iload = vector(4)*0
+let iload = vector(8)*0
 let fcold = vector(5)*0
 let fhot = vector(5)*0
 let sweep = vector(5)*256
@@ -273,16 +273,17 @@ while phase le 9
   end
 
 * step the supply by 10 mV both ways with codes held
+* The first window only settles vctl from the operating point, which can start 50 mV off.
   if (phase eq 4) or (phase eq 5)
     let supply = vv + 0.01*(9 - 2*phase)
     alter vsup dc = $&supply
     alter vsupico dc = $&supply
     alter ven dc = $&supply
-    let nwin = 2
+    let nwin = 3
     let wband = vector(nwin)*0 + kband
     let wrange = vector(nwin)*0 + krange
     let wcode = vector(nwin)*0 + 448
-    let wcode[1] = 576
+    let wcode[2] = 576
     let wlen = vector(nwin)*0 + 1.7e-9
     let wper = vector(nwin)*0 + 4
   end
@@ -296,11 +297,11 @@ while phase le 9
     let held = supply - vsg
     alter vhold dc = $&held
     alter rhold = 1
-    let nwin = 2
+    let nwin = 3
     let wband = vector(nwin)*0 + kband
     let wrange = vector(nwin)*0 + krange
     let wcode = vector(nwin)*0 + 448
-    let wcode[1] = 576
+    let wcode[2] = 576
     let wlen = vector(nwin)*0 + 1.7e-9
     let wper = vector(nwin)*0 + 4
   end
@@ -362,16 +363,10 @@ while phase le 9
   let tstop = t
   tran 5p $&tstop 0 5p
 
-* read pico and the ICO and DAC source current at the operating point, the first time point
+* read pico at the operating point, the first time point
   if phase eq 3
     let probe = v(pico)
     let vsg = vv - probe[0]
-  end
-  if (phase ge 4) and (phase le 7)
-    let probe = i(vdacmeter)
-    let iload[phase - 4] = probe[0]
-    let probe = i(vsupico)
-    let iload[phase - 4] = iload[phase - 4] - probe[0]
   end
 
 * measure each window after settling
@@ -405,14 +400,16 @@ while phase le 9
     if phase eq 2
       let fband[w] = freq
     end
-    if phase eq 4
-      let fpush[w] = freq
+    if ((phase eq 4) or (phase eq 5)) and (w gt 0)
+      let fpush[2*(phase - 4) + w - 1] = freq
     end
-    if phase eq 5
-      let fpush[w+2] = freq
+    if ((phase eq 6) or (phase eq 7)) and (w gt 0)
+      let fheld[2*(phase - 6) + w - 1] = freq
     end
-    if (phase eq 6) or (phase eq 7)
-      let fheld[2*(phase - 6) + w] = freq
+    if (phase ge 4) and (phase le 7) and (w gt 0)
+      meas tran ida avg i(vdacmeter) from=$&ta to=$&tb
+      meas tran iba avg i(vsupico) from=$&ta to=$&tb
+      let iload[2*(phase - 4) + w - 1] = ida - iba
     end
     if phase eq 8
       let fcold[w] = freq
@@ -514,8 +511,12 @@ let pushing = 1000*(fplus - fminus)/20
 
 * split the pushing into the bias's current and the sources' own term
 * With pico held only the sources' drain voltage moves their current, so the rest of the step is the bias's.
-let pushcore = 100*((iload[0] - iload[1]) - (iload[2] - iload[3]))/(iload[0] + iload[1])
-let pushdrain = 100*(iload[2] - iload[3])/(iload[2] + iload[3])
+let iplus = iload[0] + share5*(iload[1] - iload[0])
+let iminus = iload[2] + share5*(iload[3] - iload[2])
+let iheldplus = iload[4] + share5*(iload[5] - iload[4])
+let iheldminus = iload[6] + share5*(iload[7] - iload[6])
+let pushcore = 100*((iplus - iminus) - (iheldplus - iheldminus))/(iplus + iminus)
+let pushdrain = 100*(iheldplus - iheldminus)/(iheldplus + iheldminus)
 let fplus = fheld[0] + share5*(fheld[1] - fheld[0])
 let fminus = fheld[2] + share5*(fheld[3] - fheld[2])
 let pushsources = 1000*(fplus - fminus)/20
