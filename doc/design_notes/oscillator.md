@@ -96,20 +96,27 @@ The osc bench splits pushing_mhz_per_mv into the part that the bias's current br
 
 | Figure | How it is measured |
 |---|---|
-| pushing_core_pct_per_10mv | A copy of one ICO base unit (a stacked pair of 10-fin pmos_slvt devices) hangs on pico with its drain held at the ICO's headroom below the supply (vdd less vctl at the 5 GHz code, from the code runs). The two pushing runs move that drain with the supply, so the copy's current follows only pico's gate-to-supply voltage, the bias's current as the ICO and DAC sources see it. The figure is its change from -10 to +10 mV, at the operating point of each run, over the mean of the two, per 10 mV. The budget is at most 0.5 %. |
-| pushing_sources_mhz_per_mv | Two more runs step every supply by +10 and -10 mV with pico forced through 1 ohm to the supply less its gate-to-supply voltage at the corner's supply, so the bias's output does not follow the supply. What remains is the drain-voltage term of the ICO and DAC sources, with the restorer, band switches and code drivers on the stepped supply. Codes 448 and 576 are interpolated to the 5 GHz code, as for pushing_mhz_per_mv. |
+| pushing_mhz_per_mv | Two runs step every supply (vdd, the ICO supply and en) by +10 and -10 mV with irange and band held. Each run holds code 448 for one window that is not measured, then codes 448 and 576, and the frequencies are interpolated to the 5 GHz code. |
+| pushing_sources_mhz_per_mv | Two more runs of the same kind with pico forced through 1 ohm to the supply less its gate-to-supply voltage at the corner's supply (from the operating point of the code runs). The bias's output then does not follow the supply, and what remains is the drain-voltage term of the ICO and DAC sources, with the restorer, band switches and code drivers on the stepped supply. |
+| pushing_sources_pct_per_10mv | Change of the ICO and DAC source current in the held runs, per 10 mV, in % of the current. The current is the ICO supply current plus the DAC output current, averaged over the measured cycles and interpolated to the 5 GHz code. |
+| pushing_core_pct_per_10mv | Change of the same current in the pushing runs less its change in the held runs, per 10 mV, in % of the current. This is the bias core's share, and its budget is at most 0.5 %. |
 
-Forcing pico is a measurement device for the split only. The 1 ohm source resistance stays open (1 Tohm) in every other run, and it overrides the 500 kohm of the pico filter in the held runs.
+Forcing pico is a measurement device for the split only. The 1 ohm source resistance stays open (1 Tohm) in every other run, and in the held runs it overrides the pico filter's resistor.
 
-| Figure (tt) | Value | Unit |
-|---|---|---|
-| pushing_mhz_per_mv | 10.74 | MHz/mV |
-| pushing_core_pct_per_10mv | 3.00 | % |
-| pushing_sources_mhz_per_mv | 2.23 | MHz/mV |
-| kico_mhz_per_ua, ico_current_ua at 5 GHz | 10.59, 304 | MHz/uA, uA |
-| CPU time of the run | 2.2 | min |
+| Figure | tt | ss | ff | tt, first-cut bias | Unit |
+|---|---|---|---|---|---|
+| pushing_mhz_per_mv | 2.53 | 5.57 | 1.74 | 10.69 | MHz/mV |
+| pushing_core_pct_per_10mv | 0.066 | 0.041 | 0.074 | 2.53 | % |
+| pushing_sources_mhz_per_mv | 2.24 | 5.47 | 1.46 | 2.40 | MHz/mV |
+| pushing_sources_pct_per_10mv | 0.77 | 1.93 | 0.43 | 0.78 | % |
+| kico_mhz_per_ua, ico_current_ua at 5 GHz | 9.95, 303 | 7.74, 354 | 13.63, 258 | 10.59, 304 | MHz/uA, uA |
+| CPU time of the run | 3.4 | 2.8 | 3.3 | 3.2 | min |
 
-These come from `signoff sim signoff/lanclk.toml osc --corner tt -j 1 --out build/osc_tt` on commit 5412847 (schematic, today's beta-multiplier bias). The same run without the split (commit fd8e8b3) gave 10.75 MHz/mV in 2.2 CPU minutes. The replica and the two held runs add about 2 % to the run time and move no other figure by more than 1 % (dac_span_min_pct 22.36 against 22.13 %). The core's 3.0 % per 10 mV agrees with the 2.8 % of the DC check above, and the sources' 2.23 MHz/mV with its 0.8 % per 10 mV for the stacked sources, which is 2.6 MHz/mV of 304 uA through Kico. The core is six times its budget, and the whole pushing twice. Through Kico and the ICO current the core's part alone is worth 9.7 MHz/mV, so the two parts add to 11.9 MHz/mV against the 10.74 measured together. The 10 % between them is not traced.
+The three corners come from `signoff sim signoff/lanclk.toml osc --corner CORNER -j 1` on commit 29ed0f6 (schematic, the threshold-step bias with its mirror amplifier). The first-cut column is the same deck on circuits/bias.sp of commit fd8e8b3, run at tt from a copy of the project outside the repository. The CPU times were taken on a machine running other benches beside them. Run beside the deck without the split on the same design (commit 8f1be5f), the deck took 200 against 173 CPU seconds at tt, 16 % more, which the four held windows and the two settling windows account for. Every other figure stayed within 0.3 % (band_step_max_pct 11.07 against 11.10 %, dac_code_5g 368 in both). pushing_mhz_per_mv read 2.53 against 2.59 MHz/mV, because the deck without the split measures its first window straight from the operating point (see the design failures).
+
+The core's share meets its budget at every corner, and the first-cut bias misses it five times over. The project row pushing_core holds it there at every corner, and a rerun at tt on commit cbe204d, which adds the row, met it with the same figures. Through Kico and the ICO current the core's share is worth 0.20, 0.11 and 0.26 MHz/mV at tt, ss and ff, so the two parts add to 2.44, 5.59 and 1.72 MHz/mV against 2.53, 5.57 and 1.74 measured together. With the first-cut bias they add to 10.55 against 10.69.
+
+The pushing misses its budget at ss by 0.57 MHz/mV, and almost all of it is the sources' own term. At ss the 5 GHz point needs irange 7 with vctl at 0.38 V, so the stacked sources and their switches keep only 0.285 V between vdd and vctl, and their current moves by 1.93 % per 10 mV against 0.77 % at tt. More headroom for the ICO and DAC sources (a lower vctl at 5 GHz at ss, or sources that need less voltage) is the remedy, and it is not made yet.
 
 ### Whole-deck frequency offset
 
@@ -192,19 +199,22 @@ The figures are schematic, from one `signoff sim` run at each corner on a machin
 
 The margin is smallest at the high end at ff, where seed 115 gives 54.41 % (clk 54.87 %). That seed runs slow at the nominal codes and reaches 5.0 GHz only in band 12, five bands above the nominal band. Without mismatch the restorer output already sits 1.7 to 2.6 points above 50 %, against 49.8 % at tt in the osc netlist, where 2 fF stands in for the output buffer on clk. Re-centring the restorer's output stage for the real buffer load would probably add about two points of margin at the high end. It was not done, because the row holds and the change would need the osc and duty benches again at every corner.
 
-Mismatch moves the ICO far more than it moves the duty. At the nominal codes the seeds ran from 3.78 to 5.59 GHz at tt, 4.65 to 5.24 GHz at ss and 2.85 to 6.27 GHz at ff. At ff seed 113 reached 5.0 GHz only in band 14, seven bands above the nominal band 7 and one short of the top band. The start-up search absorbs such a spread, but little band margin is left for it at ff. Which devices cause the spread was not investigated.
+With the first-cut bias, mismatch moved the ICO far more than it moved the duty. At the nominal codes the seeds ran from 3.78 to 5.59 GHz at tt, 4.65 to 5.24 GHz at ss and 2.85 to 6.27 GHz at ff. At ff seed 113 reached 5.0 GHz only in band 14, seven bands above the nominal band 7 and one short of the top band.
 
-The bench prints that spread as ico_spread_low_pct and ico_spread_high_pct: the lowest and highest frequency of the seeds' first runs, which all use the nominal irange, band and DAC code, relative to the run without mismatch at the same codes (ico_nominal_ghz), with the seeds that set them (ico_spread_low_seed, ico_spread_high_seed). The project holds the spread within -10 to +10 %, so that the band plan is not spent on mismatch.
+The bench prints that spread as ico_spread_low_pct and ico_spread_high_pct: the lowest and highest frequency of the seeds' first runs, which all use the nominal irange, band and DAC code, relative to the run without mismatch at the same codes (ico_nominal_ghz), with the seeds that set them (ico_spread_low_seed, ico_spread_high_seed). The project rows ico_mismatch_spread_low and ico_mismatch_spread_high hold the spread within -10 to +10 % at every corner, so that the band plan is not spent on mismatch.
 
-| Figure | tt | Unit |
-|---|---|---|
-| ico_nominal_ghz (irange 4, band 8, DAC 622) | 5.0006 | GHz |
-| ico_spread_low_pct, seed | -24.38, 113 | % |
-| ico_spread_high_pct, seed | +11.81, 110 | % |
-| duty_min_pct, duty_max_pct | 50.16, 52.48 | % |
-| CPU time of the bench | 3.67 | min |
+| Figure | tt | ss | ff | tt, first-cut bias | Unit |
+|---|---|---|---|---|---|
+| irange, band, DAC code at 5.0 GHz | 4, 8, 625 | 7, 10, 434 | 2, 8, 491 | 4, 8, 622 | |
+| ico_nominal_ghz | 5.0009 | 5.0096 | 4.9939 | 5.0006 | GHz |
+| ico_spread_low_pct, seed | -1.99, 112 | -1.22, 113 | -3.63, 106 | -24.38, 113 | % |
+| ico_spread_high_pct, seed | +1.83, 104 | +0.60, 116 | +2.97, 104 | +11.81, 110 | % |
+| band_hops over the 20 seeds | 0 | 0 | 0 | 9 | |
+| duty_min_pct, duty_max_pct | 49.81, 51.76 | 49.09, 51.43 | 49.70, 52.41 | 50.16, 52.48 | % |
+| duty_nominal_pct | 50.90 | 50.41 | 51.10 | 50.91 | % |
+| CPU time of the bench | 6.2 | 4.6 | 6.4 | 3.7 | min |
 
-These come from `signoff sim signoff/lanclk.toml duty --corner tt -j 1 --out build/duty_tt` on commit 400f867 (schematic, today's beta-multiplier bias). The duty figures are those of the CI run. The spread misses its limits at both ends. The plan review (case V1) traces it to the 2-fin devices of the bias core, which spread the pico current by a sigma of 16 % at tt.
+The three corners come from `signoff sim signoff/lanclk.toml duty --corner CORNER -j 1` on commit 8692c78 (schematic, the threshold-step bias), and a rerun at tt on commit 5c4a499, which adds the rows, gave the same figures and met both rows (4.5 CPU minutes that time). The first-cut column is the same bench on commit 400f867, where the spread missed both limits. The new bias removes the spread and every band hop, and the duty rows hold at every corner. The CPU times were taken on a machine running other benches beside them.
 
 ## Simulation notes
 
@@ -247,4 +257,10 @@ With the mismatch term on, the operating point of the oscillator side failed at 
 
 With the binary cascodes' gate at pcas their sources sat near vctl, far below the reference diode's drain, and slvt cascodes at zero gate voltage leaked about a fifth of an LSB cell's current when off. The kept circuit puts every binary source at the reference's own drain voltage (0.591 against 0.592 V at ss) and uses rvt cascodes, whose off current is small against an LSB. A PMOS pass device brings pfc to the cascode gate, because pfc (0.40 V at ss) is too high for an NMOS pull-down from a 0.665 V gate. The same DC points gave a carry step of 1.53 LSB at tt and 1.46 LSB at ff. The osc bench now prints the current step from code 511 to 512 at the 5.0 GHz band in LSB of the 448 to 576 slope (dac_carry_step_lsb), read with the ring running and each code held for two windows, and the project row dac_carry_monotonic holds it at 0 or more. It read 2.13 LSB at tt (`signoff sim signoff/lanclk.toml osc --corner tt`, 2026-12-21, schematic), against 1.53 from the DC points at the same irange, so the carry still adds about one LSB too much with the ring running; the integral path needs only that the step is positive.
 
-**Duty bench with doubled wire loads.** `make wire-loads` ran the duty bench with `--at wire=2` (commit 29693f2, schematic). At ss every seed held (duty 47.02 to 50.17 %, 48.23 % without mismatch). At tt the irange search run at irange 5 stopped on "Timestep too small" at every step size, so tt gave no figure. At ff seed 113 needed DAC 977 in band 15, the top band, so the bench stopped with no band left; with wire 1 the same seed already needed band 14. The mismatch spread of the ICO at fixed codes (2.85 to 6.27 GHz at ff, wire 1) leaves no band margin at ff once the wires are doubled, and its cause is not investigated yet.
+**Duty bench with doubled wire loads.** `make wire-loads` ran the duty bench with `--at wire=2` (commit 29693f2, schematic). At ss every seed held (duty 47.02 to 50.17 %, 48.23 % without mismatch). At tt the irange search run at irange 5 stopped on "Timestep too small" at every step size, so tt gave no figure. At ff seed 113 needed DAC 977 in band 15, the top band, so the bench stopped with no band left; with wire 1 the same seed already needed band 14. The mismatch spread of the ICO at fixed codes (2.85 to 6.27 GHz at ff, wire 1) leaves no band margin at ff once the wires are doubled, and its cause is not investigated yet. It has not been rerun on the threshold-step bias.
+
+**Replica on pico stopped the ff operating point.** The first split hung a copy of one ICO base unit on pico with its drain held at the ICO's headroom below the supply, and read the core's share from the copy's current. On the first-cut bias it gave 3.00 % per 10 mV at tt (commit 5412847). On the threshold-step bias the osc deck at ff then found no operating point in its first run (gmin stepping, source stepping and the transient operating point all failed), where the deck without the copy converged. Operating points of the same deck with all codes low showed the reverse, the deck without the copy failing and the deck with it converging, so the ff operating point of this bias is marginal against small changes anywhere in the deck (op-only copies of the ff run deck, schematic). The copy was removed, and the core's share is now read from the ICO and DAC sources' own current with and without pico held. The copy also overstated the share, because it holds its drain while the real sources see vctl rise with their current: on the first-cut bias it gave 3.00 % against 2.53 % from the sources, and its parts added to 11.9 against 10.74 MHz/mV measured together.
+
+**Operating-point currents.** Reading the source current at each run's operating point gave -1.98 % per 10 mV for the core at tt. The operating point of the ring is not unique. DC operating points of a copy of the tt run deck at the same codes put vctl at 0.403 V at +10 mV and at 0.306 V at -10 mV, and at 0.403 and 0.307 V at the corner's supply with pico free and held, so the currents at t = 0 belong to different states. The current is now averaged over the measured cycles with the ring running.
+
+**Pushing read from the operating point.** The first window of a pushing run began 350 ps after the start, while vctl still settled from the operating point. A copy of the pushing runs that measured four windows at one code (tt, threshold-step bias, run outside the repository, schematic) read the first window 0.14 % slow at -10 mV, and the windows from 1.05 ns on agreed within 0.03 %. That moves pushing_mhz_per_mv by about 0.4 MHz/mV, and small changes to the deck moved it between 2.59 and 3.39 MHz/mV at tt. Each pushing and held run now holds its first code for one window that is not measured, after which the deck reads 2.53 MHz/mV. The code, cold and hot runs still measure their first window from the operating point.
