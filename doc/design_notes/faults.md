@@ -5,10 +5,10 @@ The faults check of `signoff run` plants each patch in tests/faults/ in a copy o
 | Patch | Slip | Row | Clean | With the fault |
 |---|---|---|---|---|
 | prop_source_half | source mirror output of the proportional path drawn with 8 fins against its 16-fin diode | bandwidth_n8 | 5.817 MHz | 8.885 MHz |
-| tdc_bias_cap | ptdc filter capacitor in the bias block entered as 2p instead of 200f | bias_settle | 42.3 ns | 340.8 ns |
+| tdc_bias_cap | ptdc filter capacitor in the bias block entered as 2p instead of 200f | bias_settle | 20.5 ns | 159.4 ns |
 | therm_off_by_one | DAC thermometer decode in integ_acc compares msb >= i instead of msb > i | logic_bench | 0 | 82112 |
 
-The clean and faulted figures in the table are from tt. The clean runs used the tree of commit 8300899 or a later commit of this branch, which changes no product file. The faulted runs used a copy of the same tree with the patch of commit b77637d applied. The tdc_bias_cap row was run again after the bias redesign, on commit be44160 and a copy of it with that commit's patch (biasstart bench, schematic), where it gave 340.8, 455.5 and 230.0 ns at tt, ss and ff.
+The clean and faulted figures in the table are from tt. The clean runs used the tree of commit 8300899 or a later commit of this branch, which changes no product file. The faulted runs used a copy of the same tree with the patch of commit b77637d applied.
 
 ## Proportional source at half size
 

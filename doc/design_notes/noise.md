@@ -83,7 +83,7 @@ The ASAP7 cards leave their noise section empty. Every BSIM-CMG noise parameter 
 
 ## Results
 
-The bias block carries an 8 Mohm, 2 pF pico filter and a threshold-step core with a mirror amplifier (bias design notes).
+The figures in the first table come from the redesigned bias of commit 1adae45 (an 8 Mohm, 2 pF pico filter and a threshold-step core with a mirror amplifier), which is not in this tree (bias design notes, Redesign not kept). The bias in this tree is the first cut with its 500 kohm filter, whose figures are the 500 kohm column of the filter table below.
 
 | Figure | ss | tt | ff |
 |---|---|---|---|

@@ -112,7 +112,7 @@ Forcing pico is a measurement device for the split only. The 1 ohm source resist
 | kico_mhz_per_ua, ico_current_ua at 5 GHz | 9.95, 303 | 7.74, 354 | 13.63, 258 | 10.59, 304 | MHz/uA, uA |
 | CPU time of the run | 3.4 | 2.8 | 3.3 | 3.2 | min |
 
-The three corners come from `signoff sim signoff/lanclk.toml osc --corner CORNER -j 1` on commit 29ed0f6 (schematic, the threshold-step bias with its mirror amplifier). The first-cut column is the same deck on circuits/bias.sp of commit fd8e8b3, run at tt from a copy of the project outside the repository. The CPU times were taken on a machine running other benches beside them. Run beside the deck without the split on the same design (commit 8f1be5f), the deck took 200 against 173 CPU seconds at tt, 16 % more, which the four held windows and the two settling windows account for. Every other figure stayed within 0.3 % (band_step_max_pct 11.07 against 11.10 %, dac_code_5g 368 in both). pushing_mhz_per_mv read 2.53 against 2.59 MHz/mV, because the deck without the split measures its first window straight from the operating point (see the design failures).
+The three corners come from `signoff sim signoff/lanclk.toml osc --corner CORNER -j 1` on commit 29ed0f6 (schematic, the threshold-step bias with its mirror amplifier of commit 1adae45, which is not in this tree; bias design notes, Redesign not kept). The first-cut column is the same deck on circuits/bias.sp of commit fd8e8b3, run at tt from a copy of the project outside the repository. The CPU times were taken on a machine running other benches beside them. Run beside the deck without the split on the same design (commit 8f1be5f), the deck took 200 against 173 CPU seconds at tt, 16 % more, which the four held windows and the two settling windows account for. Every other figure stayed within 0.3 % (band_step_max_pct 11.07 against 11.10 %, dac_code_5g 368 in both). pushing_mhz_per_mv read 2.53 against 2.59 MHz/mV, because the deck without the split measures its first window straight from the operating point (see the design failures).
 
 The core's share meets its budget at every corner, and the first-cut bias misses it five times over. The project row pushing_core holds it there at every corner, and a rerun at tt on commit cbe204d, which adds the row, met it with the same figures. Through Kico and the ICO current the core's share is worth 0.20, 0.11 and 0.26 MHz/mV at tt, ss and ff, so the two parts add to 2.44, 5.59 and 1.72 MHz/mV against 2.53, 5.57 and 1.74 measured together. With the first-cut bias they add to 10.55 against 10.69.
 
@@ -214,7 +214,7 @@ The bench prints that spread as ico_spread_low_pct and ico_spread_high_pct: the 
 | duty_nominal_pct | 50.90 | 50.41 | 51.10 | 50.91 | % |
 | CPU time of the bench | 6.2 | 4.6 | 6.4 | 3.7 | min |
 
-The three corners come from `signoff sim signoff/lanclk.toml duty --corner CORNER -j 1` on commit 8692c78 (schematic, the threshold-step bias), and a rerun at tt on commit 5c4a499, which adds the rows, gave the same figures and met both rows (4.5 CPU minutes that time). The first-cut column is the same bench on commit 400f867, where the spread missed both limits. The new bias removes the spread and every band hop, and the duty rows hold at every corner. The CPU times were taken on a machine running other benches beside them.
+The three corners come from `signoff sim signoff/lanclk.toml duty --corner CORNER -j 1` on commit 8692c78 (schematic, the threshold-step bias of commit 1adae45, not in this tree), and a rerun at tt on commit 5c4a499, which adds the rows, gave the same figures and met both rows (4.5 CPU minutes that time). The first-cut column is the same bench on commit 400f867, where the spread missed both limits. The new bias removes the spread and every band hop, and the duty rows hold at every corner. The CPU times were taken on a machine running other benches beside them.
 
 ## Simulation notes
 
