@@ -227,13 +227,13 @@ on the pending list (``signoff/pending``) under the key given in the last column
    * - V1
      - The beta-multiplier core's 2-fin devices spread the pico and ptdc currents with a sigma of 16 % at tt, 6 % at ss and 34 % at ff over 30 seeds, so the duty bench's seeds run the ICO from 2.85 to 6.27 GHz at fixed codes at ff.
      - serious
-     - *Open*: core and mirrors sized against mismatch (many fins, stacked length, more voltage across the resistor, cascodes).
-     - A seeded bias bench (20 seeds, every corner) with the pico and ptdc sigma as project rows; the duty bench's ICO spread at fixed codes as a row. Pending: ``ico_mismatch_spread``.
+     - *Open*: a core of long stacked devices on a threshold step with a mirror amplifier met 1.2 to 1.9 % (commit 1adae45) but was not kept, because it broke the reference spur (bias design notes, Redesign not kept).
+     - ``biasspread`` bench (20 seeds, every corner) with rows ``bias_spread_pico`` and ``bias_spread_ptdc``; the duty bench's rows ``ico_mismatch_spread_low`` and ``ico_mismatch_spread_high``. All four are built and unmet with the first-cut bias. Pending: ``lanclk:spec:bias_spread_pico``, ``lanclk:spec:bias_spread_ptdc``, ``lanclk:spec:ico_mismatch_spread_low``, ``lanclk:spec:ico_mismatch_spread_high``.
    * - V2
      - Supply pushing is 10.3 to 11.8 MHz/mV, two thirds of it from the core current.
      - serious
-     - *Open*: a core whose current does not follow the supply.
-     - The osc bench's pushing figure as a project row at every corner. Pending: ``osc_pushing``.
+     - *Open*: the redesigned core moved by 0.04 to 0.07 % per 10 mV but was not kept (see V1).
+     - The osc bench prints the pushing and its core and sources' parts; row ``pushing_core``, built and unmet with the first-cut bias. Pending: ``lanclk:spec:pushing_core``, ``osc_pushing``.
    * - V3
      - A band hop moves the DAC by a step in codes measured at the DAC's centre, so each hop leaves a frequency jump of 0.7 to 3.4 % and drops lock for 100 to 230 cycles. The logic bench's wide swing at ss drops lock for 8047 cycles and still passes, because the swing cases judge only the end.
      - serious
@@ -257,8 +257,8 @@ on the pending list (``signoff/pending``) under the key given in the last column
    * - V7
      - The jitter estimate is 3.1 ps at ss, 4.6 ps at tt and 8.5 ps at ff, mostly from the pico filter resistor at ff.
      - serious
-     - *Open*: a quieter pico filter and a smaller pico gain.
-     - The noise bench at every corner with a project row of at most 5 ps at tt and ff. Pending: ``noise_ff_bias``, ``noise_pfd_edge``.
+     - *Open*: an 8 Mohm pico filter with the same 2 pF gave 3.83 ps at ff with the redesigned bias, which was not kept (see V1).
+     - The noise bench runs at tt, ss and ff with the PFD, restorer and output-buffer edge noise in its budget; row ``jitter_tt_ff`` (at most 5 ps at tt and ff), built and unmet at ff with the first-cut filter. Pending: ``lanclk:spec:jitter_tt_ff``.
    * - V8
      - The CI run takes 64 to 87 minutes wall and its benches sum to about 400 CPU-minutes, against the 30-minute aim.
      - serious
@@ -287,8 +287,8 @@ on the pending list (``signoff/pending``) under the key given in the last column
    * - W4
      - 3 MHz/mV of pushing is out of reach by the core alone, because the stacked ICO sources still move 0.8 % per 10 mV with pico held.
      - serious
-     - *Open*: at most 5 MHz/mV in all, the core at most 0.5 % per 10 mV, equalised by an amplifier on its mirror.
-     - The osc bench's pushing row, with the core's and the sources' parts printed. Pending: ``osc_pushing``.
+     - *Open*: the redesigned core with its mirror amplifier met the core's 0.5 % per 10 mV, but the sources' drain term alone reached 5.47 MHz/mV at ss, and the redesign was not kept (see V1).
+     - The osc bench prints ``pushing_core_pct_per_10mv`` and ``pushing_sources_mhz_per_mv`` beside the whole; row ``pushing_core``. Pending: ``lanclk:spec:pushing_core``, ``osc_pushing``.
    * - W5
      - At N = 8 a target just beyond the end band's reach can rail the DAC and never lock, and error 3 stays set when the loop does not relock.
      - minor

@@ -16,63 +16,72 @@ The proportional path is analog. The PFD's UP and DN pulses steer a trimmed curr
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit bd178e7 on 2026-12-21 (`bash .ci/run` with an empty HOME and CI=true, `signoff run signoff/lanclk.toml` whole, 8 cores), which ended SIGNOFF OPEN: 48 of 49 spec items passed, the four planted faults were each caught (faults 4 of 4), and the one failing item is on the pending list. The Kind column says whether a row is judged on the schematic (hand-written SPICE on the ASAP7 models, estimated wire loads, no layout), on the model (real-number blocks fitted at that corner around the RTL, or the noise budget built from simulated sensitivities) or on the RTL alone. The limits are the specification's; tdc_step_slow_cold and the rows below it are the project's own. Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints. "no figure" means the bench is not built or printed nothing at that corner, and an empty cell means that the row does not bind there. How each row's margin moves with doubled wire loads is tabled in [doc/wire_loads.md](doc/wire_loads.md) and summarised under Doubled wire loads below.
+Every figure below comes from the clean-clone CI run of commit 7d3fcb8 on 2026-12-22 (`bash .ci/run` with an empty HOME and CI=true, `signoff run signoff/lanclk.toml` whole, 8 cores), which ended SIGNOFF OPEN: 51 of 57 spec items passed, the four planted faults were each caught (faults 4 of 4), and the six failing items are on the pending list. The table is the generated one of doc/datasheet_results.md (`make datasheet`). The Kind column says whether a row is judged on the schematic (hand-written SPICE on the ASAP7 models, estimated wire loads, no layout), on the model (real-number blocks fitted at that corner around the RTL, or the noise budget built from simulated sensitivities) or on the RTL alone. The limits are the specification's; tdc_step_slow_cold and the rows below it are the project's own. Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints. "no figure" means the bench printed nothing at that corner, and an empty cell means that the row does not bind there. How each row's margin moves with doubled wire loads is tabled in [doc/wire_loads.md](doc/wire_loads.md) and summarised under Doubled wire loads below.
 
-| Row | Limit | tt | ss | ff | Bench | Kind |
-|---|---|---|---|---|---|---|
-| range_low | at most 2.5 GHz | 1.25922 | 0.867024 | 1.76156 | osc | schematic |
-| range_high | at least 5 GHz | 11.0023 | 7.76548 | 14.4051 | osc | schematic |
-| band_overlap | at least 15 % | 54.8385 | 39.1012 | 64.6431 | osc | schematic |
-| duty_low | at least 45 % | 50.16 | 49.472 | 49.221 | duty | schematic |
-| duty_high | at most 55 % | 52.483 | 52.104 | 54.405 | duty | schematic |
-| tdc_step | at least 16 and at most 24 ps | 20.569 | 20.218 | 20.505 | tdc | schematic |
-| tdc_range | at least 3.2 ns | 3.6 | 3.6 | 3.6 | tdc | schematic |
-| divider_speed | at least 5.5 GHz | 18.1818 | 18.1818 | 18.1818 | div | schematic |
-| jitter | at most 5 ps |  | 3.1161 |  | noise | model |
-| jitter_stretch | at most 4 ps (stretch) |  | 3.1161 |  | noise | model |
-| ref_spur | at most -32 dBc | -36.02 | -34.65 | -34.2 | spur | schematic |
-| bandwidth_n8 | at least 4 and at most 8 MHz | 5.817 | 6.416 | 6.061 | model | model |
-| bandwidth_n12 | at least 4 and at most 8 MHz | 5.985 | 6.031 | 5.522 | model | model |
-| bandwidth_n16 | at least 4 and at most 8 MHz | 5.73 | 5.561 | 6.13 | model | model |
-| peaking_n8 | at most 1.5 dB | 0.6684 | 0.7142 | 0.7777 | model | model |
-| peaking_n12 | at most 1.5 dB | 0.6007 | 0.7103 | 0.6681 | model | model |
-| peaking_n16 | at most 1.5 dB | 0.7185 | 0.5224 | 0.7559 | model | model |
-| lock_time_n8 | at most 3 us | 2.211 | 2.202 | 1.936 | model | model |
-| lock_time_n12 | at most 3 us | 1.456 | 2.266 | 2.451 | model | model |
-| lock_time_n16 | at most 3 us | 2.151 | 2.349 | 1.981 | model | model |
-| bringup | at most 0 | 0 | 0 | 0 | model | model |
-| model_agreement | at most 20 % | 4.407 | 2.27 | 2.05 | step | model and schematic |
-| lock_typical | at least 1 | 1.0 |  |  | loop | schematic |
-| lock_corners | at least 1 | 1.0 | 1.0 | 1.0 | loop | schematic |
-| static_phase_error | at most 30 ps | 5.61 | 12.48 | 10.16 | loop | schematic |
-| static_phase_error_mismatch | at most 30 ps | 13.835 | 17.77 | 10.351 | offset | schematic |
-| power | at most 30 mW | 2.676 |  |  | loop | schematic and synthesised logic |
-| power_stretch | at most 20 mW (stretch) | 2.676 |  |  | loop | schematic and synthesised logic |
-| logic_bench | at most 0 | 0.0 |  |  | logic | RTL |
-| logic_reset | at most 0 | 0.0 |  |  | reset | RTL |
-| logic_setup_slow | at least 0 ns | 0.0319 |  |  | flow | layout |
-| logic_hold_slow | at least 0 ns | 0.0444 |  |  | flow | layout |
-| logic_setup_fast | at least 0 ns | 0.1981 |  |  | flow | layout |
-| logic_hold_fast | at least 0 ns | 0.0227 |  |  | flow | layout |
-| logic_unconstrained | at most 0 | 0 |  |  | flow | layout |
-| logic_route | at most 0 | 0 |  |  | flow | layout |
-| tdc_step_slow_cold | at least 16 and at most 24 ps |  | 20.441 (at -40 C) |  | tdc | schematic |
-| tdc_step_fast_hot_low | at least 16 and at most 24 ps |  |  | 20.218 (at 0.665 V, 125 C) | tdc | schematic |
-| band_hop_step | at most 920 codes | 328.137 | 561.236 | 286.57 | osc | schematic |
-| dac_carry_monotonic | at least 0 LSB | 2.12937 | 1.68679 | 2.46042 | osc | schematic |
-| bias_start | at least 1 | 1.0 | 1.0 | 1.0 | biasstart | schematic |
-| bias_settle | at most 100 ns | 20.5297 | 29.8857 | 15.3223 | biasstart | schematic |
-| ref_spur_edges | at most -32 dBc | -36.0 | -34.72 | -34.32 | spur | schematic |
-| pfd_dead_zone | at most 1 ps | 0.0 | 0.0 | 0.0 | pfd | schematic |
-| pfd_pulse_level | at least 90 % | 99.9256 | 98.8944 | 100.793 | pfd | schematic |
-| pfd_reset_width | at least 15 and at most 80 ps | 31.8925 | 43.689 | 23.9396 | pfd | schematic |
-| tdc_glitch_spread | at most 2 codes | 1.0 | 1.0 | 0.0 | tdcglitch | schematic |
-| tdc_glitch_count | at least 64 conversions | 74.0 | 74.0 | 74.0 | tdcglitch | schematic |
-| tdc_glitch_coverage | at most 0.25 steps | 0.266 | 0.257 | 0.28 | tdcglitch | schematic |
-| offset_seed_check | at least 1 | 1.0 | 1.0 | 1.0 | offset | schematic |
-| offset_missing_conversions | at most 0 | 0.0 | 0.0 | 0.0 | offset | schematic |
+| Row | Limit | tt | ss | ff | Bench | Kind | Status |
+|---|---|---|---|---|---|---|---|
+| range_low | at most 2.5 GHz | 1.2592 | 0.86703 | 1.7616 | osc | schematic | met |
+| range_high | at least 5 GHz | 11.002 | 7.7655 | 14.406 | osc | schematic | met |
+| band_overlap | at least 15 % | 54.871 | 39.063 | 64.586 | osc | schematic | met |
+| duty_low | at least 45 % | 50.16 | 49.472 | 49.221 | duty | schematic | met |
+| duty_high | at most 55 % | 52.483 | 52.104 | 54.405 | duty | schematic | met |
+| tdc_step | at least 16 and at most 24 ps | 20.569 | 20.218 | 20.505 | tdc | schematic | met |
+| tdc_range | at least 3.2 ns | 3.6 | 3.6 | 3.6 | tdc | schematic | met |
+| divider_speed | at least 5.5 GHz | 18.182 | 18.182 | 18.182 | div | schematic | met |
+| jitter | at most 5 ps |  | 3.1124 |  | noise | model | met |
+| jitter_stretch | at most 4 ps (stretch) |  | 3.1124 |  | noise | model | met |
+| ref_spur | at most -32 dBc | -36.02 | -34.65 | -34.2 | spur | schematic | met |
+| bandwidth_n8 | at least 4 and at most 8 MHz | 5.817 | 6.416 | 6.061 | model | model | met |
+| bandwidth_n12 | at least 4 and at most 8 MHz | 5.985 | 6.031 | 5.522 | model | model | met |
+| bandwidth_n16 | at least 4 and at most 8 MHz | 5.73 | 5.561 | 6.13 | model | model | met |
+| peaking_n8 | at most 1.5 dB | 0.6684 | 0.7142 | 0.7777 | model | model | met |
+| peaking_n12 | at most 1.5 dB | 0.6007 | 0.7103 | 0.6681 | model | model | met |
+| peaking_n16 | at most 1.5 dB | 0.7185 | 0.5224 | 0.7559 | model | model | met |
+| lock_time_n8 | at most 3 us | 2.211 | 2.202 | 1.936 | model | model | met |
+| lock_time_n12 | at most 3 us | 1.456 | 2.266 | 2.451 | model | model | met |
+| lock_time_n16 | at most 3 us | 2.151 | 2.349 | 1.981 | model | model | met |
+| bringup | at most 0 | 0 | 0 | 0 | model | model | met |
+| model_agreement | at most 20 % | 4.407 | 2.27 | 2.05 | step | model and schematic | met |
+| lock_typical | at least 1 | 1 |  |  | loop | schematic | met |
+| lock_corners | at least 1 | 1 | 1 | 1 | loop | schematic | met |
+| static_phase_error | at most 30 ps | 5.61 | 12.48 | 10.16 | loop | schematic | met |
+| static_phase_error_mismatch | at most 30 ps | 13.835 | 17.77 | 10.351 | offset | schematic | met |
+| power | at most 30 mW | 2.676 |  |  | loop | schematic and synthesised logic | met |
+| power_stretch | at most 20 mW (stretch) | 2.676 |  |  | loop | schematic and synthesised logic | met |
+| logic_bench | at most 0 | 0 |  |  | logic | RTL | met |
+| logic_reset | at most 0 | 0 |  |  | reset | RTL | met |
+| logic_setup_slow | at least 0 ns | 0.0319 |  |  | flow | layout | met |
+| logic_hold_slow | at least 0 ns | 0.0444 |  |  | flow | layout | met |
+| logic_setup_fast | at least 0 ns | 0.1981 |  |  | flow | layout | met |
+| logic_hold_fast | at least 0 ns | 0.0227 |  |  | flow | layout | met |
+| logic_unconstrained | at most 0 | 0 |  |  | flow | layout | met |
+| logic_route | at most 0 | 0 |  |  | flow | layout | met |
+| tdc_step_slow_cold | at least 16 and at most 24 ps |  | 20.441 (at temp=-40) |  | tdc | schematic | met |
+| tdc_step_fast_hot_low | at least 16 and at most 24 ps |  |  | 20.218 (at temp=125 vdd=0.665) | tdc | schematic | met |
+| band_hop_step | at most 920 codes | 328.13 | 561.21 | 286.58 | osc | schematic | met |
+| pushing_core | at most 0.5 % | 2.5293 | 2.0505 | 2.4115 | osc | schematic | missed |
+| dac_carry_monotonic | at least 0 LSB | 2.1293 | 1.6869 | 2.4602 | osc | schematic | met |
+| bias_start | at least 1 | 1 | 1 | 1 | biasstart | schematic | met |
+| bias_settle | at most 100 ns | 20.63 | 29.936 | 15.122 | biasstart | schematic | met |
+| bias_start_slow_cold | at least 1 |  | 1 (at temp=-40) |  | biasstart | schematic | met |
+| bias_settle_slow_cold | at most 100 ns |  | 32.069 (at temp=-40) |  | biasstart | schematic | met |
+| bias_spread_pico | at most 3 % | 11.36 | 5.598 | 19.688 | biasspread | not stated | missed |
+| bias_spread_ptdc | at most 3 % | 10.763 | 6.647 | 18.223 | biasspread | not stated | missed |
+| ref_spur_edges | at most -32 dBc | -36 | -34.72 | -34.32 | spur | schematic | met |
+| pfd_dead_zone | at most 1 ps | 0 | 0 | 0 | pfd | schematic | met |
+| pfd_pulse_level | at least 90 % | 99.926 | 98.894 | 100.79 | pfd | schematic | met |
+| pfd_reset_width | at least 15 and at most 80 ps | 31.892 | 43.689 | 23.94 | pfd | schematic | met |
+| tdc_glitch_spread | at most 2 codes | 1 | 1 | 1 | tdcglitch | schematic | met |
+| tdc_glitch_count | at least 64 conversions | 95 | 95 | 95 | tdcglitch | schematic | met |
+| tdc_glitch_coverage | at most 0.25 steps | 0.243 | 0.205 | 0.228 | tdcglitch | schematic | met |
+| jitter_tt_ff | at most 5 ps | no figure |  | no figure | noise | model | no figure |
+| jitter_stretch_tt_ff | at most 4 ps (stretch) | no figure |  | no figure | noise | model | no figure |
+| ico_mismatch_spread_low | at least -10 % | -24.375 | -6.902 | -42.961 | duty | schematic | missed |
+| ico_mismatch_spread_high | at most 10 % | 11.813 | 4.749 | 25.433 | duty | schematic | missed |
+| offset_seed_check | at least 1 | 1 | 1 | 1 | offset | schematic | met |
+| offset_missing_conversions | at most 0 | 0 | 0 | 0 | offset | schematic | met |
 
-Every row was met at every corner in that run except tdc_glitch_coverage, the project's check that the glitch sweep's starts lie within a quarter step of each other around the ring cycle (0.257 to 0.280 steps). The sweep was then made finer (95 starts at 1/90 of a ring cycle, commit f1e0bd2), and `signoff sim` runs of the tdcglitch bench on that commit met the row at every corner (0.243, 0.205 and 0.228 steps, schematic, TDC notes). A clean-clone CI run of commit 1ebe3ed, which carries that change, then ended **SIGNOFF PASS** (spec 49 of 49 in 2749 s, faults 4 of 4 in 905 s) in 63.5 minutes wall and 364 CPU minutes, with every other figure as in the table. The transistor loop reached and held lock from a 200 ps phase error at tt, ss and ff. The stretch rows (jitter_stretch, power_stretch) gate nothing, and both are met. The whole CI run took 82.9 minutes wall on 8 cores (18:21 to 19:44) and 482 CPU minutes. The spec check took 60 minutes: the step and loop benches, started 9 to 13 minutes in, ran for about 47 minutes each, and the flow bench, started 37 minutes in, ran for 24 minutes. The faults check then took 20.6 minutes, set by the layout fault, which runs the whole flow again. That is far above the 30-minute aim, and it is on the pending list (ci_run_time).
+Every row of the specification was met at every corner in that run, and so was every project row that an earlier run had met. The six items that fail are the rows that measure the bias against mismatch and supply, the ICO's spread at fixed codes and the jitter at tt and ff, which the first-cut bias in this tree does not meet: bias_spread_pico and bias_spread_ptdc (sigma 11.36, 5.60 and 19.69 % and 10.76, 6.65 and 18.22 % at tt, ss and ff against 3 %), pushing_core (2.53, 2.05 and 2.41 % per 10 mV against 0.5 %), ico_mismatch_spread_low and _high (-43.0 to +25.4 % at ff against +-10 %) and jitter_tt_ff (4.50 ps at tt, which signoff did not record because the ff run stopped in the noise bench's clock-edge transient). A redesigned bias met the first four at every corner and the jitter at 3.83 ps at ff, but it moved the reference spur to -29.26 dBc at tt, and it is not in this tree (bias design notes, Redesign not kept). The new rows bias_start_slow_cold and bias_settle_slow_cold hold the bias start at ss and -40 C (32.1 ns), where the first start-up deck found no operating point. The transistor loop reached and held lock from a 200 ps phase error at tt, ss and ff. The stretch rows power_stretch and jitter_stretch are met; jitter_stretch_tt_ff has no ff figure. The whole CI run took 65.3 minutes wall on 8 cores (01:39 to 02:44). The spec check took 46.3 minutes (2779 s) and the faults check 17.1 minutes (1024 s), the latter set by the layout fault, which runs the whole flow again. The benches sum to about 330 CPU minutes. That is above the 30-minute aim, and it is on the pending list (ci_run_time).
 
 ## The step bench and model agreement
 
@@ -92,25 +101,27 @@ These come from the CI run above (model and schematic).
 
 These four benches run at every corner in CI. Their figures in this section come from the CI run above.
 
-**Jitter (noise bench, model estimate).** ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter is estimated, never measured. The bench finds the 5.0 GHz codes, measures Kico, the DAC step and the trimmed proportional step, and takes the impulse sensitivity function from 20 charge kicks of 0.5 fC spread over one cycle in one transient (with a second copy of the oscillator side that is never kicked, so the start-up drift cancels). .noise at 16 held instants of the cycle gives the ring devices' noise, and .noise into vctl gives the ICO's current sources, the bias, the DAC and the proportional path. scripts/noise_budget.py shapes each source with the per-cycle loop transfer of the model at that corner (oscillator-side sources through 1 - H, TDC quantisation of a 20 ps step through the integral path) and integrates 10 kHz to 100 MHz. The reference is taken as ideal, and the edge noise of the PFD and restorer is not included. The ASAP7 cards leave their noise section empty, so every BSIM-CMG noise parameter is at its default (FNOIMOD 0, TNOIMOD 0, NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, EF 1.0, EM 4.1e7, NTNOI 1.0), which puts the flicker corner of a ring-sized device near a few MHz at tt. The estimate rests on those defaults. The jitter row binds at ss.
+**Jitter (noise bench, model estimate).** ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter is estimated, never measured. The bench finds the 5.0 GHz codes with settled runs from a held operating point, measures Kico, the DAC step and the trimmed proportional step, and takes the impulse sensitivity function from 20 charge kicks of 0.5 fC spread over one cycle in one transient (with a second copy of the oscillator side that is never kicked, so the start-up drift cancels). .noise at 16 held instants of the cycle gives the ring devices' noise, and .noise into vctl gives the ICO's current sources, the bias (split into the pico filter resistor and the rest), the DAC and the proportional path. .noise at the switching instants of the PFD flip-flops, the restorer and the output buffer gives each edge's timing jitter as the node's noise voltage over its slew. scripts/noise_budget.py shapes each source with the per-cycle loop transfer of the model at that corner (oscillator-side sources and the restorer's edges through 1 - H, the PFD's edges through H, TDC quantisation of a 20 ps step through the integral path, the output buffer's edges unshaped) and integrates 10 kHz to 100 MHz. The reference and its buffer are taken as ideal. The ASAP7 cards leave their noise section empty, so every BSIM-CMG noise parameter is at its default (FNOIMOD 0, TNOIMOD 0, NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, EF 1.0, EM 4.1e7, NTNOI 1.0), which puts the flicker corner of a ring-sized device near a few MHz at tt. The estimate rests on those defaults. The specification's row binds at ss, and the project's row jitter_tt_ff holds tt and ff at 5 ps.
 
-| Figure (ss, CI run above) | Value |
-|---|---|
-| jitter_ps, 10 kHz to 100 MHz | 3.12 ps |
-| ring devices (ISF), ICO current sources | 2.26 ps, 0.75 ps |
-| bias, DAC | 1.62 ps, 1.10 ps |
-| proportional path, TDC quantisation | 0.19 ps, 0.42 ps |
-| shares: ICO, bias and DAC, TDC, proportional path | 58.4 %, 39.4 %, 1.8 %, 0.4 % |
-| Kico, trimmed kp and alpha, closed-loop bandwidth | 7.82 MHz/uA, 30 and 0.109, 6.27 MHz |
-| ISF rms, linearity (double kick over single) | 0.0553 rad/fC, 0.988 |
+| Figure (CI run above) | tt | ss |
+|---|---|---|
+| jitter_ps, 10 kHz to 100 MHz | 4.50 ps | 3.11 ps |
+| ring devices (ISF), ICO current sources | 1.80, 0.90 ps | 2.25, 0.75 ps |
+| bias: pico filter resistor, core and mirrors | 3.05, 2.10 ps | 1.45, 0.72 ps |
+| DAC, proportional path, TDC quantisation | 1.50, 0.10, 0.44 ps | 1.10, 0.19, 0.42 ps |
+| PFD, restorer and output buffer edges | 0.082, 0.043, 0.025 ps | 0.135, 0.054, 0.044 ps |
+| Kico, alpha, closed-loop bandwidth | 9.34 MHz/uA, 0.099, 5.74 MHz | 7.82 MHz/uA, 0.109, 6.27 MHz |
+| ISF rms, linearity (double kick over single) | 0.0480 rad/fC, 0.998 | 0.0521 rad/fC, 1.065 |
 
-![Phase noise by source at ss](doc/phase_noise.png)
+At ff the bench stopped in its clock-edge transient with a time step too small, so jitter_tt_ff has no ff figure in this run; a run of commit e3a9e89 gave 7.83 ps there, most of it from the pico filter resistor through the ICO's steep pico gain. The row is on the pending list. A redesigned bias with an 8 Mohm filter gave 3.83 ps at ff (noise and bias design notes), but it is not in this tree.
 
-The plot is drawn by `make plots` (scripts/plot_noise.py) from the ss run's phase_noise.csv of the CI run above. At ff most of the jitter comes from the thermal noise of the pico filter resistor, which the ICO's steep pico gain carries to the output; a larger filter capacitor is the fix, and it is on the pending list.
+![Phase noise by corner, with the sources at ss](doc/phase_noise.png)
+
+The plot is drawn by scripts/plot_noise.py from the tt and ss runs' phase_noise.csv of the CI run above; `make plots` draws all three corners when the ff run has one.
 
 **Reference spur (spur bench, schematic).** The PFD and proportional path drive vctl with ref and fb at fixed skews of 0 and +-30 ps through 50 ohm, the DAC at the code that the integral path would hold, kp from the same force_up trim as the logic's, and Kico measured in the bench. The spur is taken from the vctl ripple at 312.5 MHz through Kico (spur_dbc) and, as a check, from the phase modulation of the clock edges in the same runs (spur_edge_dbc). The static phase error row bounds the lock offset at 30 ps, so the worst of the three skews is the figure: -36.02, -34.65 and -34.20 dBc at tt, ss and ff, each at a 30 ps skew, against -61.8, -47.9 and -57.3 dBc at zero skew. Once, outside CI, the tt transistor loop of the clean-clone CI run of commit f306c49 was read over its 16 lock-held cycles: its clock edges show -52.8 dBc at a mean skew of -6.1 ps, where the spur bench gives -48.3 dBc, so the bench reads about 4 dB pessimistic (spur design notes).
 
-**Duty cycle (duty bench, schematic).** ICO, restorer and output buffer into 20 fF run at 5.0 GHz over 20 fixed mismatch seeds (101 to 120), each device with its threshold offset of 10 mV over the square root of its fins. Each seed is retuned to within 0.2 % of 5.0 GHz by secant on the DAC code, with band hops as the logic makes them, and the duty of clk_out is read at half supply. Without mismatch the duty is 50.91, 50.39 and 51.05 % at tt, ss and ff; the thinnest margin is seed 115 at ff (54.41 %).
+**Duty cycle (duty bench, schematic).** ICO, restorer and output buffer into 20 fF run at 5.0 GHz over 20 fixed mismatch seeds (101 to 120), each device with its threshold offset of 10 mV over the square root of its fins. Each seed is retuned to within 0.2 % of 5.0 GHz by secant on the DAC code, with band hops as the logic makes them, and the duty of clk_out is read at half supply. Without mismatch the duty is 50.91, 50.39 and 51.05 % at tt, ss and ff; the thinnest margin is seed 115 at ff (54.41 %). Before each seed is retuned, its frequency at the mismatch-free seed's codes gives the ICO's spread at fixed codes, which the first-cut bias sets: -24.4 to +11.8 %, -6.9 to +4.7 % and -43.0 to +25.4 % at tt, ss and ff against the rows' +-10 % (ico_mismatch_spread_low and _high, on the pending list).
 
 **Static phase error over mismatch (offset bench, schematic).** PFD, proportional path, TDC ring and sampler run over 20 fixed seeds (11 to 227, listed in the bench). For each seed the bench closes in on the skew at which the integral path's decoded input changes sign, by successive approximation within one transient, and decodes every conversion with the RTL's decoder. That zero is the static phase error the loop settles to. The TDC runs at the range and trim that a ring-only calibration at mismatch 0 picks, and the proportional path carries the kp that the loop bench set at that corner, pushing into vctl held at the oscillator's 5.0 GHz level; both are typed into the bench from the osc and loop benches of the clean-clone CI run of commit f306c49 rather than measured in it. The zero without mismatch is 10.39, 16.43 and 7.48 ps at tt, ss and ff, with a mean over the seeds of 11.47, 15.02 and 8.40 ps and a sigma of 1.06, 2.81 and 0.96 ps. Most of the offset is therefore systematic, and at ss it is above the 15 ps that the plan budgeted for it, though inside the 30 ps row.
 
@@ -140,22 +151,23 @@ Several make targets run outside CI and record their results: `make crossings` r
 
 | Bench | Kind | Blocks | Prints | CPU minutes a corner |
 |---|---|---|---|---|
-| osc | deck | bias, ico, dac, prop, restore, divider, outbuf | range, overlap, DAC span, DAC carry step, 5 GHz code cold and hot with codes held, band step in codes, pushing | 2.6 to 3.0 minutes wall (the deck prints no CPU time) |
-| tdc | command | bias, tdcring, tdcsample | step, range, calibrated range and trim, cal_steps, steps around zero, 2.5 to 3.2 ns | 2.8, 2.8, 6.1 (tt, ss, ff; ngspice only) |
+| osc | deck | bias, ico, dac, prop, restore, divider, outbuf | range, overlap, DAC span, DAC carry step, 5 GHz code cold and hot with codes held, band step in codes, pushing with its core part (pushing_core_pct_per_10mv) and sources' part (pushing_sources_mhz_per_mv) | about 3 minutes wall (the deck prints no CPU time) |
+| tdc | command | bias, tdcring, tdcsample | step, range, calibrated range and trim, cal_steps, steps around zero, 2.5 to 3.2 ns | 2.35, 2.39, 3.96 (tt, ss, ff; ngspice only) |
 | div | deck | divider | highest frequency at N = 8, 12, 16, count tap | 0.9 to 1.4 minutes wall |
-| biasstart | deck | bias | start from a cold supply, settling | under 0.2 minutes wall |
-| model | command | every block | bandwidth, peaking, lock time, codes per N, fit errors, equation check, failures of the C bring-up (doc/firmware.md) | 7.3, 7.1, 8.4 (tt, ss, ff), of which the bring-up 0.29 to 0.34 |
-| step | command | every block | step_error_pct, DAC movement | 32.0, 29.8, 33.8 (tt, ss, ff) |
-| loop | command | every block | locked, phase error, analog power by block, the logic's OpenSTA power and power_mw (tt), TDC code | 32.2, 29.5, 32.9 (tt, ss, ff); main run 24.8, 22.5, 25.4 |
+| biasstart | deck | bias | start from a cold supply, settling; also at ss and -40 C (rows bias_start_slow_cold, bias_settle_slow_cold) | under 0.3 minutes wall |
+| biasspread | command | bias | sigma and extremes of the pico and ptdc currents over 20 fixed seeds (DC operating points with the real loads), supply and temperature figures | 0.06, 0.04, 0.05 |
+| model | command | every block | bandwidth, peaking, lock time, codes per N, fit errors, equation check, failures of the C bring-up (doc/firmware.md) | 4.62, 4.27, 5.31 (tt, ss, ff), of which the bring-up 0.22 to 0.23 |
+| step | command | every block | step_error_pct, DAC movement | 21.97, 20.69, 24.11 (tt, ss, ff) |
+| loop | command | every block | locked, phase error, analog power by block, the logic's OpenSTA power and power_mw (tt), TDC code | 24.36, 21.58, 24.39 (tt, ss, ff); main run 19.51, 17.39, 19.75 |
 | pfd | deck | pfd, refbuf | dead zone over skews of -2 to +8 ps, pulse level, reset (both) width, path offset, force_up, disabled outputs | 1.8 to 2.1 minutes wall (the deck prints no CPU time) |
-| tdcglitch | command (`benches/tdc.py glitch`) | bias, tdcring, tdcsample | code spread over 95 starts swept across one ring cycle at a 0.5 ns interval, conversions, largest phase gap | 14.9, 14.0, 15.8 (ngspice only; signoff sim runs of commit f1e0bd2 outside CI, TDC notes) |
-| spur | command | bias, refbuf, pfd, prop, dac, ico, restore, divider, outbuf | spur at skews of 0 and +-30 ps from vctl and from the clock edges, Kico, trimmed kp | 5.7, 5.5, 6.4 |
-| noise | command, ss only | bias, ico, dac, prop, restore, pfd | jitter, each source's share and jitter, Kico, ISF rms and linearity, bandwidth | 15.2 (ss, ngspice only) |
-| duty | command | bias, prop, dac, ico, restore, outbuf | duty over 20 seeds, duty without mismatch, codes, band hops | 5.6, 5.1, 6.8 |
-| offset | command | bias, refbuf, pfd, prop, tdcring, tdcsample | zero over 20 seeds, mean, sigma, zero without mismatch, seed check | 18.9, 16.5, 18.2 |
+| tdcglitch | command (`benches/tdc.py glitch`) | bias, tdcring, tdcsample | code spread over 95 starts swept across one ring cycle at a 0.5 ns interval, conversions, largest phase gap | 11.77, 11.16, 13.39 (tt, ss, ff; ngspice only) |
+| spur | command | bias, refbuf, pfd, prop, dac, ico, restore, divider, outbuf | spur at skews of 0 and +-30 ps from vctl and from the clock edges, Kico, trimmed kp | 3.49, 3.46, 3.79 |
+| noise | command | bias, ico, dac, prop, restore, pfd, outbuf | jitter, each source's share and jitter (pico filter and bias core apart, PFD, restorer and output-buffer edges), Kico, ISF rms and linearity, bandwidth | 4.82, 4.20 (tt, ss); ff stopped after 4.0 |
+| duty | command | bias, prop, dac, ico, restore, outbuf | duty over 20 seeds, duty without mismatch, codes, band hops, the ICO's spread at fixed codes over the seeds | 4.12, 3.55, 4.86 |
+| offset | command | bias, refbuf, pfd, prop, tdcring, tdcsample | zero over 20 seeds, mean, sigma, zero without mismatch, seed check | 13.20, 11.70, 15.61 |
 | logic | command, no corners | RTL around the model | failures, lock times, detection times | 0.8 |
 | reset | command, no corners | RTL in Icarus | unknown outputs after reset | under 0.1 |
-| flow | command, no corners | the logic (rtl/) | the stock OpenROAD flow on ASAP7 (flow/): setup and hold slack at the slow and the fast library, unconstrained endpoints, routing violations, cell area and count (doc/design_notes/flow.md) | 40.3 (23.7 minutes wall on 2 threads) |
+| flow | command, no corners | the logic (rtl/) | the stock OpenROAD flow on ASAP7 (flow/): setup and hold slack at the slow and the fast library, unconstrained endpoints, routing violations, cell area and count (doc/design_notes/flow.md) | 36.4 (21.8 minutes wall on 2 threads) |
 
 The CPU minutes are from the CI run above, on a machine running every bench at once. The benches sum to about 430 CPU minutes, and the faults check adds about 50 (the model bench at three corners, the flow once more, biasstart and the logic bench). The step, loop and flow benches are above the 30 CPU minutes that a bench should take at any corner, and the sum is above the 300 that the 30-minute aim needs, which is on the pending list (ci_run_time). The loop benches' main runs (22.5 to 25.4) are within their budget of 30. The noise bench runs at ss only, because its rows bind there; `signoff sim signoff/lanclk.toml noise --corner tt` runs it elsewhere (4.60 ps at tt from a run of commit 6150ec9 and 8.54 ps at ff from a run of commit ee7e3c2, both outside CI, model).
 

@@ -175,7 +175,7 @@ A restart (CTRL.restart) or a disable clears the error and clk_en and starts aga
 
 Every figure is in the generated tables, [lanclk results](datasheet_results.md), which `make datasheet` writes from a sign-off run's spec/values.csv and report.json, the limits and circuits/*.sp, with the run's commit and date given on the command line. The tables hold every row of the specification and the project's own rows, each with its limit and its worst figure at tt, ss and ff. Kind says whether a row is judged on the model (real-number blocks fitted at that corner around the RTL, or the noise budget), on the schematic (the kit's models and estimated wire loads) or on the logic's layout (the OpenROAD flow). The limits are the specification's.
 
-The tables committed now are generated from the clean-clone CI run of commit bd178e7 on 2026-12-21, which ended SIGNOFF OPEN with 48 of 49 spec items passed and each of the four planted faults caught. Every row of the specification was met at every corner. The one row missed is the project's tdc_glitch_coverage (0.257 to 0.280 steps against a quarter step). The glitch sweep was then made finer (95 starts at 1/90 of a ring cycle, commit f1e0bd2), and the tdcglitch bench met that row at every corner in `signoff sim` runs on that commit (0.243, 0.205 and 0.228 steps at tt, ss and ff, schematic). The clean-clone CI run of commit 1ebe3ed gave the same figures and ended SIGNOFF PASS. The rows that are missed or have no figure are listed in the generated tables with their best figure and the reason that the pending list gives.
+The tables committed now are generated from the clean-clone CI run of commit 7d3fcb8 on 2026-12-22, which ended SIGNOFF OPEN with 51 of 57 spec items passed and each of the four planted faults caught. Every row of the specification was met at every corner. The six items missed are the project's rows on the bias spread over mismatch (bias_spread_pico, bias_spread_ptdc), the bias core's supply sensitivity (pushing_core), the ICO's spread at fixed codes (ico_mismatch_spread_low and _high) and the jitter at tt and ff (jitter_tt_ff, 4.50 ps at tt in the noise bench's log and no figure at ff, where the bench stopped), which the first-cut bias does not meet. They are listed in the generated tables with their best figure and the reason that the pending list gives. A redesigned bias that met them is described in the bias design notes and is not in this design.
 
 ### Doubled wire loads
 
@@ -199,16 +199,16 @@ Power is given by block at tt and 5.0 GHz, from the transistor loop (schematic) 
 
 ![ICO tuning curves at tt](tuning_curves.png)
 
-The tuning curves show the ICO frequency against DAC code for every band at the training irange, and for every irange at the training band. The points are the oscillator runs that the model bench made on the schematic at tt, and the lines are the model's fitted law from the same run. They are drawn by scripts/plot_tuning.py from the model bench at tt of the clean-clone CI run of commit bd178e7.
+The tuning curves show the ICO frequency against DAC code for every band at the training irange, and for every irange at the training band. The points are the oscillator runs that the model bench made on the schematic at tt, and the lines are the model's fitted law from the same run. They are drawn by scripts/plot_tuning.py from the model bench at tt of the clean-clone CI run of commit 7d3fcb8.
 
 ![Lock transient at tt](lock_transient.png)
 
-The lock transient is the transistor loop at tt (loop bench, schematic) of the clean-clone CI run of commit bd178e7. The loop starts from preset codes with a 200 ps phase error and holds lock at 5.0 GHz.
+The lock transient is the transistor loop at tt (loop bench, schematic) of the clean-clone CI run of commit 7d3fcb8. The loop starts from preset codes with a 200 ps phase error and holds lock at 5.0 GHz.
 
-![Phase noise by source at ss](phase_noise.png)
+![Phase noise by corner, with the sources at ss](phase_noise.png)
 
-The phase noise by source is the noise bench's estimate at ss and 5.0 GHz (model) from the same CI run. The reference is taken as ideal, and the PFD's and restorer's edge noise is not included.
+The phase noise is the noise bench's estimate at 5.0 GHz (model) from the same CI run: the closed-loop totals at tt and ss and every source at ss, the edge noise of the PFD, restorer and output buffer included. The reference and its buffer are taken as ideal. At ff the bench stopped in its clock-edge transient in that run, so ff has no curve.
 
 ![Logic layout](logic_layout.png)
 
-The logic's layout is drawn by scripts/plot_layout.py (`make layout-plot`) from the routed GDS of `signoff sim signoff/lanclk.toml flow` on commit d133e6e, whose flow files the CI run of bd178e7 used unchanged and whose figures it repeated.
+The logic's layout is drawn by scripts/plot_layout.py (`make layout-plot`) from the routed GDS of `signoff sim signoff/lanclk.toml flow` on commit d133e6e, whose flow files the CI run of 7d3fcb8 used unchanged.

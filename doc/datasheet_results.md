@@ -3,22 +3,22 @@
 
 # lanclk results
 
-These tables hold the figures of the clean-clone CI run (HOME empty, CI=true bash .ci/run, 8 cores) on commit bd178e7 (2026-12-21), whose verdict was SIGNOFF OPEN. Each cell is the worst figure at that corner, with its conditions where they differ from the corner's. "no figure" means that the run gave no figure for a row that binds there, and an empty cell means that the row does not bind at that corner. Kind says whether the row is judged on the model, the schematic or the logic's layout.
+These tables hold the figures of the clean-clone CI run (HOME empty, CI=true bash .ci/run, 8 cores) on commit 7d3fcb8 (2026-12-22), whose verdict was SIGNOFF OPEN. Each cell is the worst figure at that corner, with its conditions where they differ from the corner's. "no figure" means that the run gave no figure for a row that binds there, and an empty cell means that the row does not bind at that corner. Kind says whether the row is judged on the model, the schematic or the logic's layout.
 
 ## Specification rows
 
 | Row | Limit | tt | ss | ff | Bench | Kind | Status |
 |---|---|---|---|---|---|---|---|
-| range_low | at most 2.5 GHz | 1.2592 | 0.86702 | 1.7616 | osc | schematic | met |
-| range_high | at least 5 GHz | 11.002 | 7.7655 | 14.405 | osc | schematic | met |
-| band_overlap | at least 15 % | 54.839 | 39.101 | 64.643 | osc | schematic | met |
+| range_low | at most 2.5 GHz | 1.2592 | 0.86703 | 1.7616 | osc | schematic | met |
+| range_high | at least 5 GHz | 11.002 | 7.7655 | 14.406 | osc | schematic | met |
+| band_overlap | at least 15 % | 54.871 | 39.063 | 64.586 | osc | schematic | met |
 | duty_low | at least 45 % | 50.16 | 49.472 | 49.221 | duty | schematic | met |
 | duty_high | at most 55 % | 52.483 | 52.104 | 54.405 | duty | schematic | met |
 | tdc_step | at least 16 and at most 24 ps | 20.569 | 20.218 | 20.505 | tdc | schematic | met |
 | tdc_range | at least 3.2 ns | 3.6 | 3.6 | 3.6 | tdc | schematic | met |
 | divider_speed | at least 5.5 GHz | 18.182 | 18.182 | 18.182 | div | schematic | met |
-| jitter | at most 5 ps |  | 3.1161 |  | noise | model | met |
-| jitter_stretch | at most 4 ps (stretch) |  | 3.1161 |  | noise | model | met |
+| jitter | at most 5 ps |  | 3.1124 |  | noise | model | met |
+| jitter_stretch | at most 4 ps (stretch) |  | 3.1124 |  | noise | model | met |
 | ref_spur | at most -32 dBc | -36.02 | -34.65 | -34.2 | spur | schematic | met |
 | bandwidth_n8 | at least 4 and at most 8 MHz | 5.817 | 6.416 | 6.061 | model | model | met |
 | bandwidth_n12 | at least 4 and at most 8 MHz | 5.985 | 6.031 | 5.522 | model | model | met |
@@ -52,17 +52,26 @@ These tables hold the figures of the clean-clone CI run (HOME empty, CI=true bas
 |---|---|---|---|---|---|---|---|
 | tdc_step_slow_cold | at least 16 and at most 24 ps |  | 20.441 (at temp=-40) |  | tdc | schematic | met |
 | tdc_step_fast_hot_low | at least 16 and at most 24 ps |  |  | 20.218 (at temp=125 vdd=0.665) | tdc | schematic | met |
-| band_hop_step | at most 920 codes | 328.14 | 561.24 | 286.57 | osc | schematic | met |
-| dac_carry_monotonic | at least 0 LSB | 2.1294 | 1.6868 | 2.4604 | osc | schematic | met |
+| band_hop_step | at most 920 codes | 328.13 | 561.21 | 286.58 | osc | schematic | met |
+| pushing_core | at most 0.5 % | 2.5293 | 2.0505 | 2.4115 | osc | schematic | missed |
+| dac_carry_monotonic | at least 0 LSB | 2.1293 | 1.6869 | 2.4602 | osc | schematic | met |
 | bias_start | at least 1 | 1 | 1 | 1 | biasstart | schematic | met |
-| bias_settle | at most 100 ns | 20.53 | 29.886 | 15.322 | biasstart | schematic | met |
+| bias_settle | at most 100 ns | 20.63 | 29.936 | 15.122 | biasstart | schematic | met |
+| bias_start_slow_cold | at least 1 |  | 1 (at temp=-40) |  | biasstart | schematic | met |
+| bias_settle_slow_cold | at most 100 ns |  | 32.069 (at temp=-40) |  | biasstart | schematic | met |
+| bias_spread_pico | at most 3 % | 11.36 | 5.598 | 19.688 | biasspread | not stated | missed |
+| bias_spread_ptdc | at most 3 % | 10.763 | 6.647 | 18.223 | biasspread | not stated | missed |
 | ref_spur_edges | at most -32 dBc | -36 | -34.72 | -34.32 | spur | schematic | met |
 | pfd_dead_zone | at most 1 ps | 0 | 0 | 0 | pfd | schematic | met |
 | pfd_pulse_level | at least 90 % | 99.926 | 98.894 | 100.79 | pfd | schematic | met |
 | pfd_reset_width | at least 15 and at most 80 ps | 31.892 | 43.689 | 23.94 | pfd | schematic | met |
-| tdc_glitch_spread | at most 2 codes | 1 | 1 | 0 | tdcglitch | schematic | met |
-| tdc_glitch_count | at least 64 conversions | 74 | 74 | 74 | tdcglitch | schematic | met |
-| tdc_glitch_coverage | at most 0.25 steps | 0.266 | 0.257 | 0.28 | tdcglitch | schematic | missed |
+| tdc_glitch_spread | at most 2 codes | 1 | 1 | 1 | tdcglitch | schematic | met |
+| tdc_glitch_count | at least 64 conversions | 95 | 95 | 95 | tdcglitch | schematic | met |
+| tdc_glitch_coverage | at most 0.25 steps | 0.243 | 0.205 | 0.228 | tdcglitch | schematic | met |
+| jitter_tt_ff | at most 5 ps | no figure |  | no figure | noise | model | no figure |
+| jitter_stretch_tt_ff | at most 4 ps (stretch) | no figure |  | no figure | noise | model | no figure |
+| ico_mismatch_spread_low | at least -10 % | -24.375 | -6.902 | -42.961 | duty | schematic | missed |
+| ico_mismatch_spread_high | at most 10 % | 11.813 | 4.749 | 25.433 | duty | schematic | missed |
 | offset_seed_check | at least 1 | 1 | 1 | 1 | offset | schematic | met |
 | offset_missing_conversions | at most 0 | 0 | 0 | 0 | offset | schematic | met |
 
@@ -72,7 +81,13 @@ Each row that was missed or gave no figure is listed with its best figure over t
 
 | Row | Best figure | Status | Reason |
 |---|---|---|---|
-| tdc_glitch_coverage | 0.257 steps | missed | the glitch sweep's starts move 0.250 steps a start at tt and 0.242 at ff once the deck has settled, not the planned 0.229 (1/70 cycle), and the ring's unequal steps spread the moves by up to 15 %, so the largest phase gap is 0.266, 0.257 and 0.280 steps at tt, ss and ff against a quarter step (tdcglitch, schematic); a planned move of 1/80 cycle with about 84 starts is not tried yet |
+| pushing_core | 2.0505 % | missed | the first-cut core moves the ICO and DAC source current by 2.53 % per 10 mV at tt (osc bench, schematic); the redesign met 0.04 to 0.07 % and is not in this tree |
+| bias_spread_pico | 5.598 % | missed | the first-cut core spreads the pico current by a sigma of 11.4, 5.6 and 19.7 % over 20 seeds at tt, ss and ff (biasspread bench, schematic); a redesigned core met 1.15 to 1.41 % (commit 1adae45) but broke the reference spur (-29.26 dBc at tt) because nbias is not held through the benches' uic starts, so it is not in this tree |
+| bias_spread_ptdc | 6.647 % | missed | the first-cut ptdc current spreads by a sigma of 10.8, 6.6 and 18.2 % (biasspread bench, schematic); the redesign met 1.49 to 1.86 % and is not in this tree for the reason above |
+| jitter_tt_ff | no figure | no figure | 7.83 ps at ff and 4.51 ps at tt with the first-cut 500 kohm pico filter (noise bench, model estimate), the filter resistor's thermal noise through the ICO's pico gain setting most of it at ff; the redesign's 8 Mohm filter gave 3.83 ps at ff and is not in this tree |
+| jitter_stretch_tt_ff | no figure | no figure | stretch row, which gates nothing |
+| ico_mismatch_spread_low | -6.902 % | missed | at fixed codes the duty bench's 20 seeds run the ICO down to -24.4 % of the mismatch-free frequency at tt (2.85 to 6.27 GHz at ff), set by the first-cut bias; the redesign gave -3.6 to +3.0 % and is not in this tree |
+| ico_mismatch_spread_high | 4.749 % | missed | up to +11.8 % at tt with the first-cut bias (duty bench, schematic); see ico_mismatch_spread_low |
 
 ## Power by block
 

@@ -83,3 +83,4 @@ The clean-clone CI run of commit bd178e7 (`bash .ci/run`, `signoff run signoff/l
 
 The layout fault sets the faults check's time, because it runs the whole flow again.
 
+The clean-clone CI run of commit 7d3fcb8 caught all four faults again (faults 4 of 4, 1024 s).
