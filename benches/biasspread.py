@@ -37,22 +37,14 @@ def deck(title, seed=None, step=0.0, follow=True, temp=None, shunt=False):
     """
     supply = VDD + step
     drains = step if follow else 0.0
-    lines = [f"* {title}"]
-
-    # seed ahead of the header
-    # ngspice 45 keeps the first .option seed of a deck, so the seed must come before the header's own.
-    if seed is not None:
-        lines.append(f".option seed={seed}")
-    lines.append(bench.includes(CELLS).rstrip())
-    if seed is not None:
-        lines.append(".param mismatch=1")
+    lines = [f"* {title}", bench.seeded_includes(CELLS, seed)]
     if temp is not None:
         lines.append(f".temp {temp}")
     if shunt:
         # shunt every node to ground
         # Some seeds leave the operating point with no solution, and 10 Gohm lets them converge. The
-        # supply and temperature runs go without it, because its 33 pA at pico moves the 8 Mohm filter
-        # by 0.3 mV; the seeds are compared with a mismatch-free run that carries it as well.
+        # supply and temperature runs go without it, because its current at pico flows through the pico
+        # filter resistor; the seeds are compared with a mismatch-free run that carries it as well.
         lines.append(".options rshunt=1e10")
     lines += [
         "* supply and enable",

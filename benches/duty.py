@@ -55,15 +55,7 @@ def code_sources(irange, band, code):
 
 def deck(title, codes, stop, seed=None):
     therm = " ".join(f"therm{k}" for k in range(31))
-    lines = [f"* {title}"]
-
-    # seed ahead of the header
-    # ngspice 45 keeps the first .option seed of a deck, so the seed must come before the header's own.
-    if seed is not None:
-        lines.append(f".option seed={seed}")
-    lines.append(bench.includes(CELLS).rstrip())
-    if seed is not None:
-        lines.append(".param mismatch=1")
+    lines = [f"* {title}", bench.seeded_includes(CELLS, seed)]
     lines += [
         # shunt every node to ground
         # Some seeds leave the operating point with no solution; 10 Gohm lets it converge at no visible load.

@@ -82,6 +82,17 @@ class Deck:
     def header(self, title, supply="vdd"):
         return f"* {title}\n" + self.bench.includes(CELLS) + f"vsup {supply} 0 {{vdd}}\n"
 
+    def noise_deck(self, title, lines, control, extra=""):
+        """A .noise deck on the default sparse solver, which KLU would break, writing ascii raw files."""
+        return self.header(title) + "\n".join(lines) + f"""
+{extra}.options sparse
+.control
+set filetype=ascii
+{chr(10).join(control)}
+.endc
+.end
+"""
+
     def controls(self, nets, levels, resistive=True):
         """Static control levels, through 1 kohm like a logic output."""
         lines = []
@@ -543,15 +554,7 @@ def noise_run(deck, point, instants):
                     f"alter vdn dc = {up * deck.bench.vdd}", f"alter vdnb dc = {(1 - up) * deck.bench.vdd}"]
         plot += 2
         control += [f"noise v(sense_vctl) vin {NOISE_SWEEP} 1", f"setplot noise{plot - 1}", f"write vctl_{name}.raw"]
-    text = deck.header("current noise at held bias points") + "\n".join(lines) + f"""
-.nodeset {nodesets}
-.options sparse
-.control
-set filetype=ascii
-{chr(10).join(control)}
-.endc
-.end
-"""
+    text = deck.noise_deck("current noise at held bias points", lines, control, extra=f".nodeset {nodesets}\n")
     path, _ = deck.run("noise", text)
     nodes = [budget.read_noise_raw(os.path.join(path, f"node{index}.raw")) for index in range(len(instants))]
     idle = budget.read_noise_raw(os.path.join(path, "vctl_idle.raw"))
@@ -656,14 +659,7 @@ def edge_noise_run(deck, name, blocks, extra, chains):
             mapping[stage["node"]] = sorted(free)
         deck.bench.log(f"{chain} edge: free nodes "
                        + "; ".join(f"{node}: {' '.join(nets)}" for node, nets in mapping.items()))
-    text = deck.header(f"{name} switching noise") + "\n".join(lines) + f"""
-.options sparse
-.control
-set filetype=ascii
-{chr(10).join(control)}
-.endc
-.end
-"""
+    text = deck.noise_deck(f"{name} switching noise", lines, control)
     path, _ = deck.run(name, text)
     result = {}
     for chain, stage, raw, owner in runs:

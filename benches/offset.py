@@ -95,14 +95,7 @@ def static_source(pin, level):
 
 def header(title, seed=None):
     """Title, seed, includes, supplies, bias and the reference path up to the PFD."""
-    lines = [title]
-
-    # Seed before the includes, because ngspice keeps the first seed option it reads
-    if seed is not None:
-        lines.append(f".options seed={seed}")
-    lines.append(bench.includes(CELLS).rstrip())
-    if seed is not None:
-        lines.append(".param mismatch=1")
+    lines = [title, bench.seeded_includes(CELLS, seed)]
     lines += ["vavdd avdd 0 {vdd}", "vavss avss 0 0", ".options method=trap"]
 
     lines += static_source("en", VDD)

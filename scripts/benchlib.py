@@ -40,6 +40,13 @@ class Bench:
                 lines.append(f".include {os.path.join(ROOT, 'circuits', cell + '.sp')}")
         return "\n".join(lines) + "\n.param mismatch=0\n"
 
+    def seeded_includes(self, cells=(), seed=None):
+        """The includes, with mismatch on and its seed ahead of them when a seed is given."""
+        # ngspice 45 keeps the first .option seed of a deck, so the seed must come before the header's own
+        if seed is None:
+            return self.includes(cells).rstrip()
+        return f".option seed={seed}\n" + self.includes(cells) + ".param mismatch=1"
+
     def spiceinit(self, path):
         source = os.path.join(os.path.dirname(self.header_file), ".spiceinit")
         if os.path.exists(source):
