@@ -20,7 +20,7 @@ PROP_UNIT = 0.35                   # drain of the proportional unit fin
 TDC_UNITS = 16
 STEP = 0.01
 TEMPERATURES = (-40, 25, 125)
-PROBES = ("n.xbias.ncore_p1", "n.xbias.ncore_n1", "n.xbias.nico_n1", "n.xbias.ntdc_pa", "nbase_1")
+PROBES = ("n.xbias.ncore_p1", "n.xbias.ncore_n1", "n.xbias.nico_n", "n.xbias.ntdc_p", "nbase_1")
 SOURCES = ["i(vbase)", "i(vrest)"] + [f"i(vtdc{k})" for k in range(TDC_UNITS)] + ["i(vtail)", "i(vunit)"]
 FILTER = ["v(pico)", "v(xbias.picod)"]
 SPREAD = "delvtrand={mismatch*agauss(0,0.01/sqrt(%d),1)}"

@@ -8,7 +8,7 @@ import time
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import duty_measure as dm  # noqa: E402
-from benchlib import Bench, StallError  # noqa: E402
+from benchlib import Bench, StallError, nodeset_lines  # noqa: E402
 
 CELLS = ("bias", "prop", "dac", "ico", "restore", "outbuf")
 SEEDS = (101, 102, 103, 104, 105, 106, 107, 108, 109, 110,
@@ -128,12 +128,22 @@ def deck(title, codes, stop, seed=None):
 
 
 def run(name, text):
-    """Run one deck, again with the smaller step after a stall."""
-    for tmax in TMAX:
-        try:
-            return bench.run(name, text.replace("TMAX", tmax))
-        except StallError:
-            continue
+    """Run one deck, again with the smaller step after a stall.
+
+    At ff the operating point of a search deck, and later of two seeded decks, failed at every
+    step size (every node NaN after gmin and source stepping), so a deck that stalls throughout
+    runs once more with the bias block's own operating point as the solver's first guess.
+    """
+    for hinted in (False, True):
+        if hinted:
+            bench.log(f"{name}: again with the bias point as the solver's first guess")
+            text = text.replace(".control\n", "\n".join(nodeset_lines(bench.bias_point())) + "\n.control\n", 1)
+            name = f"{name}_hinted"
+        for tmax in TMAX:
+            try:
+                return bench.run(name, text.replace("TMAX", tmax))
+            except StallError:
+                continue
     raise SystemExit(f"duty: time step stall in {name} at every step size")
 
 

@@ -13,7 +13,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import offset_measure as om  # noqa: E402
 import tdc_measure as tm  # noqa: E402
-from benchlib import Bench, StallError  # noqa: E402
+from benchlib import Bench, StallError, start_hold  # noqa: E402
 
 DECODER = os.path.join(ROOT, "build", "logic", "tdc_decode_cli")
 CELLS = ("bias", "refbuf", "pfd", "prop", "tdcring", "saff", "tspc_dff", "tdcsample")
@@ -31,6 +31,7 @@ REF_DELAY = 30e-12                 # ref_in source to ref at the PFD, near enoug
 EDGE_WINDOW = 0.3e-9
 DONE_DELAY = (0.25e-9, 1.0e-9)     # done rises this long after the later input edge
 TAIL = 1.0e-9
+WARMUP = 1                         # conversions that settle the sampler after the uic start, not read
 
 # Skew state of the feedback source
 RAMP_SLOPE = 1e10                  # 10 mV a picosecond
@@ -41,8 +42,8 @@ GATE_WIDTH = 0.1e-9
 GATE_EDGE = 10e-12
 
 # Operating point of the ICO at 5.0 GHz and the gain the loop bench set (oscillator and loop notes)
-VCTL = {"tt": 0.356, "ss": 0.364, "ff": 0.332}
-KP = {"tt": 14, "ss": 20, "ff": 6}
+VCTL = {"tt": 0.367, "ss": 0.380, "ff": 0.341}
+KP = {"tt": 17, "ss": 31, "ff": 6}
 
 # Successive-approximation steps after each conversion
 WIDE = [16e-12, 8e-12, 4e-12, 2e-12, 1e-12]
@@ -307,6 +308,8 @@ def conversion_deck(title, setting, count, lead, centre, steps, ics, seed=None, 
     driven.update(zip(CODE_PINS, bits(setting[0], 2) + bits(setting[1], 5)))
     driven.update(zip(KP_PINS, bits(corner_value(KP, "kp"), 5)))
     lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in sorted(driven.items())))
+    # hold the blocks at their point while the devices' internal nodes charge (benchlib.start_hold)
+    lines += start_hold(ics)
     lines += [".control", "set num_threads=1", f"tran 1p {stop * 1e9:.4f}n 0 TMAX uic", "rusage all",
               f"wrdata conv.dat ref fb state {' '.join(RAW)}"]
     lines += [f"print @{probe}[delvtrand]" for probe in PROBES]
@@ -338,9 +341,14 @@ def draws(text):
 
 
 def convert(name, setting, lead, centre, steps, ics, seed=None):
-    """Skews at the PFD inputs and decoded values of one successive-approximation run."""
-    deck, edges = conversion_deck(f"* Offset bench, {name}", setting, len(steps) + 1, lead, centre, steps,
-                                  ics, seed)
+    """Skews at the PFD inputs and decoded values of one successive-approximation run.
+
+    The sampler's nodes start from zero under uic, and at ss one seed's first conversion
+    gave a done pulse 0.24 ns after its stop edge, too early to be its own; so each run
+    begins with WARMUP conversions at the centre skew whose words are not read.
+    """
+    deck, edges = conversion_deck(f"* Offset bench, {name}", setting, len(steps) + 1 + WARMUP, lead, centre,
+                                  [0.0] * WARMUP + list(steps), ics, seed)
     folder, text = run(name, deck)
     t, waves = tm.read_wrdata(os.path.join(folder, "conv.dat"), ["ref", "fb", "state"] + RAW)
     half = VDD / 2
@@ -352,9 +360,11 @@ def convert(name, setting, lead, centre, steps, ics, seed=None):
     placed = np.interp(refs, t, waves["state"]) / RAMP_SLOPE
     stops = list(refs + np.maximum(skews, 0.0))
 
-    # Decode every conversion and give it to its reference period
+    # Decode every conversion and give it to its reference period, the warm-up's left out
     words = tm.raw_words(t, [waves[bit] for bit in RAW], half)
     owned, rest = tm.assign(stops, decode(words) if words else [], *DONE_DELAY)
+    rest = [item for item in rest if item["time"] > stops[WARMUP]]
+    owned, skews, placed = owned[WARMUP:], skews[WARMUP:], placed[WARMUP:]
     kept, values, missing = [], [], 0
     for index, found in enumerate(owned):
         if len(found) != 1:

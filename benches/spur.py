@@ -11,7 +11,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import loopdeck  # noqa: E402
 import spur_measure as sm  # noqa: E402
-from benchlib import Bench, StallError  # noqa: E402
+from benchlib import Bench, StallError, printed_values, start_hold  # noqa: E402
 
 F_REF = loopdeck.F_REF
 T_REF = loopdeck.T_REF
@@ -34,7 +34,6 @@ SETTLE_CYCLES = 1
 MEASURE_CYCLES = 3
 SEARCH_TMAX = "4p"
 VCTL_START = 0.36
-PICO_LANDED = 0.5e-9
 SPUR_TMAX = "2p"
 
 # Damp trap slightly (xmu): at ff the first search run stopped on "Timestep too small" at
@@ -50,9 +49,7 @@ class SpurDeck:
         self.bench = bench
         self.loop = loopdeck.LoopDeck(bench)
         self.known = {}
-        self.pico_kick = 0.0
         self.vctl = VCTL_START
-        self.pico_start = 0.0
 
     def log(self, message):
         self.bench.log(message)
@@ -72,8 +69,10 @@ class SpurDeck:
     def operating_point(self, codes):
         """Bias, DAC and idle prop with vctl held, for the initial conditions of a run.
 
-        The DAC's cascode gate lines start from zero under uic and took over 5 ns to settle,
-        which moved the ICO by 1 %, so each run starts them from this operating point.
+        Each run starts these nodes here under uic and holds them for its first picoseconds
+        (benchlib.start_hold). Started from zero, the DAC's cascode gate lines took over 5 ns
+        to settle; started here without the hold, nbias fell from 0.42 to 0.15 V at the
+        first time point, because the devices' internal nodes began at zero.
         """
         levels = self.control_levels(codes, 0, 0)
         levels.update({"up": 0, "upb": 1, "dn": 0, "dnb": 1, "en": 1})
@@ -89,27 +88,16 @@ class SpurDeck:
                 + "vvdd vdd 0 {vdd}\n" + f"vvctl vctl 0 {self.vctl:.5f}\n" + "\n".join(lines)
                 + "\n.options rshunt=1e10\n.control\nop\nprint all\n.endc\n.end\n")
         _, text = self.bench.run("operating_point", deck)
-        values = {}
-        for row in text.splitlines():
-            name, equal, value = row.partition(" = ")
-            name = name.strip()
-            if not equal or " " in name or "#" in name or "(" in name or name.endswith("_src") \
-                    or name in ("vctl", "vdd"):
-                continue
-            try:
-                values[name] = float(value)
-            except ValueError:
-                continue
+        values = printed_values(text, lambda name: not name.endswith("_src") and name not in ("vctl", "vdd"))
         if "pico" not in values:
             raise SystemExit("spur: no operating point of the bias and DAC")
         return values
 
     def initial_conditions(self, codes):
         values = self.operating_point(codes)
-        self.pico_start = values["pico"]
-        values["pico"] -= self.pico_kick
         lines = [f".ic v({name})={value:.6g}" for name, value in sorted(values.items())]
         lines.append(".ic v(vdd)={vdd}")
+        lines += start_hold(values)
 
         # start the ring mid-wave with every pair apart, away from its latched state
         lines.append(f".ic v(vctl)={self.vctl:.4f} v(op0)=0 v(op1)=0 v(op2)={self.vctl:.4f} "
@@ -185,12 +173,7 @@ wrdata spur.txt {saved}
             options["tmax"] = f"{float(tmax[:-1]) / 2:g}p"
             self.log(f"{name}: run again at a {options['tmax']} maximum step")
             path, _ = self.bench.run(name, self.deck(codes, **options))
-        t, data = sm.read_wrdata(os.path.join(path, "spur.txt"), PROBES)
-
-        # start pico lower by the kick that uic gives it, so that it lands on its operating point
-        landed = float(np.interp(PICO_LANDED, t, data["pico"]))
-        self.pico_kick += landed - self.pico_start
-        return t, data
+        return sm.read_wrdata(os.path.join(path, "spur.txt"), PROBES)
 
     def frequency(self, name, irange, band, dac, kp=KP_PROBE, force_up=0):
         """Free-running frequency and mean vctl; a code set already run is not run again."""
@@ -199,9 +182,6 @@ wrdata spur.txt {saved}
             return self.known[key]
         codes = {"irange": irange, "band": band, "dac": dac, "kp": kp}
 
-        # run the first code set twice, because the first run measures pico's start kick
-        if not self.known:
-            self.run(f"{name}_kick", codes)
         t, data = self.run(name, codes, pfd_en=force_up, force_up=force_up)
         edges = sm.rising_edges(t, data["clk"], self.bench.vdd / 2, SEARCH_SETTLE, t[-1])
         if edges.size < 4:

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import tdc_measure as tm  # noqa: E402
-from benchlib import Bench, StallError  # noqa: E402
+from benchlib import Bench, StallError, start_hold  # noqa: E402
 
 DECODER = os.path.join(ROOT, "build", "logic", "tdc_decode_cli")
 CELLS = ("saff", "tspc_dff", "tdcring", "tdcsample", "bias")
@@ -92,7 +92,8 @@ def code_sources(schedule):
 
 # Ring-only decks
 
-def ring_deck(settings):
+def ring_deck(settings, hint=False):
+    """Ring on the bias with range and trim stepped; hint gives the solver the latched state that the start holds."""
     spans = tm.ring_windows(settings)
     stop = spans[-1][1]
     lines = [header("* TDC bench, ring step against range and trim"),
@@ -118,6 +119,8 @@ def ring_deck(settings):
 
     # Start the ring from an unequal state, because its operating point has p equal to n
     lines.append(f".ic v(p0)={VDD} v(n0)=0")
+    if hint:
+        lines.append(".nodeset " + " ".join(f"v(p{k})={VDD} v(n{k})=0" for k in range(1, 8)))
     lines.append(".control")
     lines.append("set num_threads=1")
     lines.append("op")
@@ -131,7 +134,13 @@ def ring_deck(settings):
 
 
 def ring_run(name, settings):
-    folder, text = run(name, ring_deck(settings))
+    # At ff the operating point under the start's .ic failed at every step size in one ring deck
+    # (every node NaN after gmin and source stepping); the solver then starts from the latched state
+    try:
+        folder, text = run(name, ring_deck(settings))
+    except SystemExit as error:
+        bench.log(f"{error}; again with the latched state as the solver's first guess")
+        folder, text = run(f"{name}_hinted", ring_deck(settings, hint=True))
     t, waves = tm.read_wrdata(os.path.join(folder, "ring.dat"), ["ring"])
     steps = {}
     for setting, (start, stop) in zip(settings, tm.ring_windows(settings)):
@@ -204,10 +213,12 @@ def conversion_deck(name, setting, events, ics, stop, cal=False, ring=False):
     # Load the nets between blocks
     for node in RING_PORTS.split() + raw.split():
         lines.append(f"Cw_{node} {node} vss {{1f*wire}}")
-    # Start every driven node at its source value, so that uic does not kick the bias through its capacitors
+    # Start every driven node at its source value, so that uic does not kick the bias through its capacitors,
+    # and hold the bias at its point while the devices' internal nodes charge
     driven = dict(ics, vdd=VDD, vdd_bias=VDD, en=VDD, ref=0.0, cal=VDD if cal else 0.0, up=0.0, dn=0.0, both=0.0)
     driven.update(dict(zip(CODE_PINS.split(), code_bits(setting))))
     lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in sorted(driven.items())))
+    lines += start_hold(ics)
     lines.append(".control")
     lines.append("set num_threads=1")
     lines.append(f"tran 1p {stop * 1e9:.3f}n 0 TMAX uic")

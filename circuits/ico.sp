@@ -10,16 +10,16 @@ Nen_n enb en vss vss nmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1
 * mirror base current from pico
 Nbase_s1 base_st pico vdd vdd pmos_slvt nfin=20 delvtrand={mismatch*agauss(0,0.01/sqrt(20),1)}       $ two units, stacked like the pico diode
 Nbase_s2 base_a pico base_st vdd pmos_slvt nfin=20 delvtrand={mismatch*agauss(0,0.01/sqrt(20),1)}    $ lower half of the stack
-Nbase_w vctl enb base_a vdd pmos_slvt nfin=10 delvtrand={mismatch*agauss(0,0.01/sqrt(10),1)}     $ switch sized with its source
+Nbase_w vctl enb base_a vdd pmos_slvt nfin=20 delvtrand={mismatch*agauss(0,0.01/sqrt(20),1)}     $ as wide as its source, leaves the stack headroom for 3.7 MHz/mV of pushing at ss
 Nrange0_s1 range0_st pico vdd vdd pmos_slvt nfin=10 delvtrand={mismatch*agauss(0,0.01/sqrt(10),1)}   $ irange0 weight 1 unit, stacked
 Nrange0_s2 base0 pico range0_st vdd pmos_slvt nfin=10 delvtrand={mismatch*agauss(0,0.01/sqrt(10),1)} $ lower half of the stack
-Nrange0_w vctl rsel0 base0 vdd pmos_slvt nfin=5 delvtrand={mismatch*agauss(0,0.01/sqrt(5),1)}    $ switch sized with its source
+Nrange0_w vctl rsel0 base0 vdd pmos_slvt nfin=10 delvtrand={mismatch*agauss(0,0.01/sqrt(10),1)}    $ as wide as its source, leaves the stack headroom for 3.7 MHz/mV of pushing at ss
 Nrange1_s1 range1_st pico vdd vdd pmos_slvt nfin=20 delvtrand={mismatch*agauss(0,0.01/sqrt(20),1)}   $ irange1 weight 2 units, stacked
 Nrange1_s2 base1 pico range1_st vdd pmos_slvt nfin=20 delvtrand={mismatch*agauss(0,0.01/sqrt(20),1)} $ lower half of the stack
-Nrange1_w vctl rsel1 base1 vdd pmos_slvt nfin=10 delvtrand={mismatch*agauss(0,0.01/sqrt(10),1)}  $ switch sized with its source
+Nrange1_w vctl rsel1 base1 vdd pmos_slvt nfin=20 delvtrand={mismatch*agauss(0,0.01/sqrt(20),1)}  $ as wide as its source, leaves the stack headroom for 3.7 MHz/mV of pushing at ss
 Nrange2_s1 range2_st pico vdd vdd pmos_slvt nfin=40 delvtrand={mismatch*agauss(0,0.01/sqrt(40),1)}   $ irange2 weight 4 units, stacked
 Nrange2_s2 base2 pico range2_st vdd pmos_slvt nfin=40 delvtrand={mismatch*agauss(0,0.01/sqrt(40),1)} $ lower half of the stack
-Nrange2_w vctl rsel2 base2 vdd pmos_slvt nfin=20 delvtrand={mismatch*agauss(0,0.01/sqrt(20),1)}  $ switch sized with its source
+Nrange2_w vctl rsel2 base2 vdd pmos_slvt nfin=40 delvtrand={mismatch*agauss(0,0.01/sqrt(40),1)}  $ as wide as its source, leaves the stack headroom for 3.7 MHz/mV of pushing at ss
 
 * gate range units with en
 Nsel0_pa rsel0 irange0 vdd vdd pmos_rvt nfin=1 delvtrand={mismatch*agauss(0,0.01/sqrt(1),1)}     $ minimum, static logic

@@ -8,6 +8,7 @@ import numpy as np
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+from benchlib import start_hold  # noqa: E402
 from waveform import MeasureError, crossings, read_wrdata  # noqa: E402
 
 RING_NODES = [f"op{k}" for k in range(4)] + [f"on{k}" for k in range(4)]
@@ -258,8 +259,12 @@ def bias_point(text):
 
 
 def initial(bias):
-    """Start the bias at its operating point; the ring decks run with uic."""
-    return "\n".join(f".ic v({name})={value:.6g}" for name, value in sorted(bias.items())) + "\n"
+    """Start the bias at its operating point and hold it there while the devices' internal nodes charge.
+
+    The decks run with uic, under which those internal nodes start at zero (benchlib.start_hold).
+    """
+    lines = [f".ic v({name})={value:.6g}" for name, value in sorted(bias.items())] + start_hold(bias)
+    return "\n".join(lines) + "\n"
 
 
 # Readers

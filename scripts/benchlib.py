@@ -7,6 +7,50 @@ import time
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 NAMES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+PORTS = ("pbias", "nbias", "pico", "ptdc")
+
+
+HOLD_TIME = 20e-12          # the devices' internal nodes settle within a few ps behind their series resistance
+HOLD_RELEASE = 5e-12
+
+
+def start_hold(values, until=HOLD_TIME):
+    """Deck lines that hold each node at its operating-point value for the first picoseconds.
+
+    Under uic the devices' internal drain and source nodes, which .ic cannot name, start
+    at zero, and a line with little capacitance of its own gives up its charge to them at
+    the first time point (nbias fell from 0.42 to 0.15 V and took 2 ns to recover). A
+    1 ohm switch to a source at the node's value holds every listed node until the
+    internal nodes have charged, then opens to 1 Tohm.
+    """
+    if not values:
+        return []
+    lines = [".model hold_sw sw vt=0.5 vh=0.1 ron=1 roff=1e12",
+             f"vhold_ctl hold_ctl 0 pwl(0 1 {until * 1e12:g}p 1 {(until + HOLD_RELEASE) * 1e12:g}p 0)"]
+    for index, (node, value) in enumerate(sorted(values.items())):
+        lines.append(f"vhold{index} hold{index} 0 {value:.6g}")
+        lines.append(f"shold{index} {node} hold{index} hold_ctl 0 hold_sw")
+    return lines
+
+
+def printed_values(text, keep=lambda name: True):
+    """Node voltages of an ngspice 'print all', devices' internal nodes and sources left out."""
+    values = {}
+    for row in text.splitlines():
+        name, equal, value = row.partition(" = ")
+        name = name.strip()
+        if not equal or not name or " " in name or "#" in name or "(" in name or not keep(name):
+            continue
+        try:
+            values[name] = float(value)
+        except ValueError:
+            continue
+    return values
+
+
+def nodeset_lines(values):
+    """.nodeset lines that give the solver a first guess; unlike .ic they hold nothing."""
+    return [f".nodeset v({node})={value:.6g}" for node, value in sorted(values.items())]
 
 
 class StallError(RuntimeError):
@@ -46,6 +90,19 @@ class Bench:
         if seed is None:
             return self.includes(cells).rstrip()
         return f".option seed={seed}\n" + self.includes(cells) + ".param mismatch=1"
+
+    def bias_point(self, instance="xbias"):
+        """Operating point of the bias block alone, enabled, with its nodes named as in a deck's instance.
+
+        Its loads take only gate current, so a deck that holds it has nearly the same point there.
+        """
+        deck = (f"* bias operating point\n{self.includes(('bias',))}vsup avdd 0 {{vdd}}\nven en 0 {{vdd}}\n"
+                "xbias en pbias nbias pico ptdc avdd 0 bias\n.control\nop\nprint all\n.endc\n.end\n")
+        _, text = self.run("bias_point", deck)
+        values = printed_values(text, lambda name: name.startswith("xbias.") or name in PORTS)
+        if any(port not in values for port in PORTS):
+            raise SystemExit(f"{self.tag}: no operating point of the bias alone")
+        return {(instance + name[5:] if name.startswith("xbias.") else name): value for name, value in values.items()}
 
     def spiceinit(self, path):
         source = os.path.join(os.path.dirname(self.header_file), ".spiceinit")
