@@ -130,9 +130,10 @@ def deck(title, codes, stop, seed=None):
 def run(name, text):
     """Run one deck, again with the smaller step after a stall.
 
-    At ff the operating point of a search deck, and later of two seeded decks, failed at every
-    step size (every node NaN after gmin and source stepping), so a deck that stalls throughout
-    runs once more with the bias block's own operating point as the solver's first guess.
+    At ff, with the ICO's narrower switches of an earlier tree, the operating point of a search
+    deck failed at every step size (every node NaN after gmin and source stepping), so a deck that
+    stalls throughout runs once more with the bias block's own operating point as the solver's
+    first guess.
     """
     for hinted in (False, True):
         if hinted:

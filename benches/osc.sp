@@ -163,6 +163,13 @@ rbin4 bin4_s bin4 {1k*rscale}
 ikickp 0 op0 pwl(0 0 10p 50u 30p 50u 40p 0)
 ikickn on0 0 pwl(0 0 10p 50u 30p 50u 40p 0)
 
+* give the DC solver the bias core's tt operating point at 25 C as its first guess
+* Without it the cold run's operating point at tt failed (every node NaN after gmin and source
+* stepping), although the bias alone converges; no run here starts under uic, where ngspice
+* would take these values as the start.
+.nodeset v(xbias.ngate)=0.325 v(xbias.sense)=0.325 v(xbias.pgate)=0.498 v(xbias.amp_tail)=0.173
+.nodeset v(xbias.amp_mirror)=0.570 v(nbias)=0.417 v(pbias)=0.228
+
 .control
 set num_threads=1
 let vv = @vsup[dc]

@@ -115,12 +115,6 @@ Ntdc_p_3 tdc_mid_3 ptdc tdc_mid_2 vdd pmos_rvt nfin=32 delvtrand={mismatch*agaus
 Ntdc_p_4 ptdc ptdc tdc_mid_3 vdd pmos_rvt nfin=32 delvtrand={mismatch*agauss(0,0.01/sqrt(32),1)}       $ rest of the stack
 Ctdc ptdc vdd {200f*cscale}
 
-* first guess for the DC solver, the tt operating point at 25 C; it holds nothing in a transient
-* Without it the operating point of decks that hold this block with the ICO or the TDC ring
-* failed at -40 C (every node NaN after gmin and source stepping), although the block alone converged.
-.nodeset v(ngate)=0.325 v(sense)=0.325 v(pgate)=0.498 v(amp_tail)=0.173 v(amp_mirror)=0.570
-.nodeset v(nbias)=0.417 v(pbias)=0.228
-
 * add wire load
 Cw_enb enb vss {0.15f*wire}
 Cw_pgate pgate vss {0.15f*wire}

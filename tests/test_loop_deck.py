@@ -79,8 +79,7 @@ def test_block_is_transistors_and_passives(cell):
         for line in lines:
             kind = line[0].lower()
             if kind == ".":
-                # .nodeset is the DC solver's first guess and adds no element
-                assert line.lower().startswith((".param", ".nodeset")), f"{name}: {line}"
+                assert line.lower().startswith(".param"), f"{name}: {line}"
                 continue
             assert kind in "ncrx", f"{name}: element not allowed in an IP block: {line}"
             if kind == "n":
