@@ -182,8 +182,12 @@ def main():
     print(f"pico_filter_offset_mv = {nominal['filter_mv']:.3f}")
     print(f"pico_filter_offset_max_mv = {max(abs(result['filter_mv']) for result in hot_cold.values()):.3f}")
     print(f"ptdc_temp_ratio = {hot_cold[125]['ptdc'] / hot_cold[-40]['ptdc']:.4f}")
-    print(f"cpu_minutes = {bench.cpu / 60:.2f}")
-    bench.log(f"done in {time.time() - started:.0f} s")
+
+    # count the script's own CPU beside ngspice's
+    times = os.times()
+    cpu = (times.user + times.system + times.children_user + times.children_system) / 60
+    print(f"bench_cpu_minutes = {cpu:.3f}")
+    bench.log(f"done in {time.time() - started:.0f} s, {cpu:.3f} CPU minutes, {bench.cpu / 60:.3f} of them in ngspice")
 
 
 if __name__ == "__main__":

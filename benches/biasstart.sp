@@ -71,5 +71,8 @@ let ipico_ua = ipico_end*1e6
 let itdc_ua = itdc_end*1e6
 echo "pico_current_ua = $&ipico_ua"
 echo "ptdc_current_ua = $&itdc_ua"
+
+* print the CPU time of this run
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 .end

@@ -149,6 +149,9 @@ echo fmax_n8_ghz = $fmax_8
 echo fmax_n12_ghz = $fmax_12
 echo fmax_n16_ghz = $fmax_16
 echo fmax_ghz = $&fmin
+
+* print the CPU time of this run
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end

@@ -14,12 +14,18 @@ CELLS = ("bias", "prop", "dac", "ico", "restore", "outbuf")
 SEEDS = (101, 102, 103, 104, 105, 106, 107, 108, 109, 110,
          111, 112, 113, 114, 115, 116, 117, 118, 119, 120)
 TARGET = 5.0e9
-TOLERANCE = 0.002                  # retuned within 10 MHz, about eight DAC steps
+# Within 1 % of 5.0 GHz the duty moves by about 0.03 points, less than the 0.05 to 0.07 points
+# that one seed's runs scatter by, so a seed whose first run lands there is not retuned.
+TOLERANCE = 0.01
 MOST_RUNS = 8                      # retune runs a seed may take
 TMAX = ["4p", "2p"]                # 50 steps a 5 GHz cycle; the second is a retry after a stall
-RUN_STOP = 1.6e-9                  # one retune run from the operating point
-SEARCH_STOP = 2.0e-9               # a search run, down to 2.5 GHz
-SETTLE = 0.8e-9                    # left out before the duty and frequency; the period is within 0.1 % by then
+SETTLE = 0.6e-9                    # the third cycle's period is within 0.15 % and its duty within 0.02 points
+RUN_STOP = 1.35e-9                 # three rising clk_out edges after SETTLE down to 4.5 GHz
+SEARCH_STOP = 1.5e-9               # two rising clk_out edges after SETTLE down to 2.5 GHz
+NOMINAL_TOLERANCE = 0.002          # the point without mismatch, within about eight DAC steps
+STEER_SETTLE = 0.35e-9             # vctl after a DAC step, as in the osc bench's windows
+STEER_STOP = RUN_STOP + STEER_SETTLE + 0.7e-9
+LOW, HIGH = 51, 972                # the DAC's inner 90 %, beyond which the logic hops the band
 CYCLES = 2                         # whole cycles a duty needs at least
 NEAR = 0.1                         # frequency error below which a run's duty is taken
 SEARCH_BAND = 8
@@ -53,7 +59,30 @@ def code_sources(irange, band, code):
     return "\n".join(lines)
 
 
-def deck(title, codes, stop, seed=None):
+def steer_lines(code, slope):
+    """Control lines that pause after the first window and, when the clock misses the target there,
+    move the DAC by the nominal slope and run a second window in the same transient.
+
+    The second window saves a seed's retune run its own operating point and its start-up.
+    A code beyond the DAC's inner 90 % is left to a run of its own after a band hop.
+    """
+    lines = [f"stop when time > {RUN_STOP:.6g}",
+             f"tran 1p {STEER_STOP * 1e12:.0f}p 0 TMAX",
+             f"meas tran steer_a when v(clk_out)={LEVEL:.6g} rise=1 td={SETTLE:.6g}",
+             f"meas tran steer_b when v(clk_out)={LEVEL:.6g} rise=2 td={SETTLE:.6g}",
+             "let steer_f = 1/(steer_b - steer_a)",
+             f"let steer_code = floor({code} + ({TARGET:.6g} - steer_f)/{slope:.6g} + 0.5)",
+             f"if (abs(steer_f/{TARGET:.6g} - 1) gt {TOLERANCE}) and (steer_code ge {LOW}) and (steer_code le {HIGH})",
+             "echo retune_code = $&steer_code"]
+    for k in range(31):
+        lines += [f"let level = (floor(steer_code/32) gt {k})*{VDD:.6g}", f"alter vtherm{k} dc = $&level"]
+    for k in range(5):
+        lines += [f"let level = (floor(steer_code/{2 ** k}) - 2*floor(steer_code/{2 ** (k + 1)}))*{VDD:.6g}",
+                  f"alter vbin{k} dc = $&level"]
+    return lines + ["delete all", "resume", "end"]
+
+
+def deck(title, codes, stop, seed=None, guess=None, slope=None):
     therm = " ".join(f"therm{k}" for k in range(31))
     lines = [f"* {title}", bench.seeded_includes(CELLS, seed)]
     lines += [
@@ -117,11 +146,16 @@ def deck(title, codes, stop, seed=None):
     # kick the ring differentially
     # The operating point is the balanced state of the ring, which needs a push to start.
     lines += ["ikickp 0 op0 pwl(0 0 10p 50u 30p 50u 40p 0)",
-              "ikickn on0 0 pwl(0 0 10p 50u 30p 50u 40p 0)",
-              ".control",
-              "set num_threads=1",
-              f"tran 1p {stop * 1e12:.0f}p 0 TMAX",
-              "wrdata duty.txt v(clk) v(clk_out)", "rusage time"]
+              "ikickn on0 0 pwl(0 0 10p 50u 30p 50u 40p 0)"]
+
+    # start the DC solver from an earlier seed's point at the same codes
+    # Without a guess the operating point takes about 670 Newton iterations of gmin stepping, a third
+    # of a run; from the previous seed's point it takes about six and lands in the same state.
+    if guess:
+        lines += nodeset_lines(guess)
+    lines += [".control", "set num_threads=1", "save v(clk) v(clk_out)"]
+    lines += steer_lines(codes[2], slope) if slope else [f"tran 1p {stop * 1e12:.0f}p 0 TMAX"]
+    lines += ["wrdata duty.txt v(clk) v(clk_out)", "rusage time"]
     lines += [f"print @{probe}[delvtrand]" for probe in PROBES]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -148,37 +182,71 @@ def run(name, text):
     raise SystemExit(f"duty: time step stall in {name} at every step size")
 
 
-def measure(name, irange, band, code, seed=None, stop=RUN_STOP):
-    """One run at fixed codes: frequency and duty of clk and clk_out, and the drawn offsets."""
-    title = f"Duty bench, irange {irange}, band {band}, DAC {code}, " + (f"seed {seed}" if seed else "no mismatch")
-    folder, text = run(name, deck(title, (irange, band, code), stop, seed))
-    t, data = dm.read_wrdata(os.path.join(folder, "duty.txt"), ["clk", "clk_out"])
-    result = {"draws": dm.read_draws(text, PROBES), "code": code, "band": band}
+measured = {}
+guesses = {}
+
+
+def window(name, t, data, irange, band, code, draws, start, stop):
+    """Frequency and duty of clk and clk_out between start and stop of one run."""
+    inside = t <= stop
+    result = {"draws": draws, "code": code, "band": band}
 
     # take the frequency from one whole period at least, the duty only near the target
     # A seed far below 5.0 GHz fits too few cycles into a retune run for the duty, but its frequency still steers the retune.
     for node in ("clk_out", "clk"):
-        result[f"{node}_f"] = dm.frequency(t, data[node], LEVEL, SETTLE, 1)
+        result[f"{node}_f"] = dm.frequency(t[inside], data[node][inside], LEVEL, start, 1)
         result[f"{node}_duty"] = None
         if abs(result["clk_out_f"] / TARGET - 1) < NEAR:
-            result[f"{node}_duty"] = dm.duty(t, data[node], LEVEL, SETTLE, CYCLES)
+            result[f"{node}_duty"] = dm.duty(t[inside], data[node][inside], LEVEL, start, CYCLES)
     duty = "" if result["clk_out_duty"] is None else \
         f", clk_out {result['clk_out_duty']:.2f} %, clk {result['clk_duty']:.2f} %"
     bench.log(f"{name}: irange {irange}, band {band}, DAC {code}: {result['clk_out_f'] / 1e9:.4f} GHz{duty}")
     return result
 
 
-def tune(tag, irange, band, code, slope, step_codes, seed=None, points=()):
+def measure(name, irange, band, code, seed=None, stop=RUN_STOP, slope=None):
+    """One run at fixed codes: frequency and duty of clk and clk_out, and the drawn offsets.
+
+    With a slope the run may go on at a steered code (steer_lines); that window's result is
+    kept under "steered". A setting already run is not run again.
+    """
+    key = (irange, band, code, seed)
+    if key in measured:
+        return measured[key]
+    title = f"Duty bench, irange {irange}, band {band}, DAC {code}, " + (f"seed {seed}" if seed else "no mismatch")
+    guess = guesses.get((irange, band, code)) if seed else None
+    folder, text = run(name, deck(title, (irange, band, code), stop, seed, guess, slope))
+    if seed:
+        guesses[(irange, band, code)] = dm.initial_solution(text)
+    t, data = dm.read_wrdata(os.path.join(folder, "duty.txt"), ["clk", "clk_out"])
+    draws = dm.read_draws(text, PROBES)
+    result = window(name, t, data, irange, band, code, draws, SETTLE, stop)
+    measured[key] = result
+
+    # read the steered window
+    steered = dm.steered_code(text) if slope else None
+    if steered is not None:
+        result["steered"] = window(f"{name}_steered", t, data, irange, band, steered, draws,
+                                   stop + STEER_SETTLE, STEER_STOP)
+        measured.setdefault((irange, band, steered, seed), result["steered"])
+    return result
+
+
+def tune(tag, irange, band, code, slope, step_codes, seed=None, points=(), tolerance=TOLERANCE):
     """DAC code by secant on the measured frequency, hopping the band as the logic does near an end."""
     points = list(points)
     runs = []
     hops = 0
     for index in range(MOST_RUNS):
-        result = measure(f"{tag}_{index}", irange, band, code, seed)
-        runs.append(result)
-        points.append((code, result["clk_out_f"]))
-        if abs(result["clk_out_f"] / TARGET - 1) <= TOLERANCE:
-            return result, runs, points, hops
+        result = measure(f"{tag}_{index}", irange, band, code, seed, slope=slope if seed and not index else None)
+        for found in (result, result.get("steered")):
+            if found is None:
+                continue
+            code = found["code"]
+            runs.append(found)
+            points.append((code, found["clk_out_f"]))
+            if abs(found["clk_out_f"] / TARGET - 1) <= tolerance:
+                return found, runs, points, hops
         wanted = dm.next_code(points, TARGET, slope)
 
         # hop as often as the predicted code needs, before the next run
@@ -195,7 +263,7 @@ def tune(tag, irange, band, code, slope, step_codes, seed=None, points=()):
             bench.log(f"{tag}: the code left the DAC's inner 90 %, band {before} hops to {band}")
             points = []
         code = int(round(min(max(wanted, 0), 1023)))
-    raise SystemExit(f"duty: {tag} is not within {100 * TOLERANCE:.1f} % of 5.0 GHz after {MOST_RUNS} runs")
+    raise SystemExit(f"duty: {tag} is not within {100 * tolerance:.1f} % of 5.0 GHz after {MOST_RUNS} runs")
 
 
 def nominal():
@@ -214,11 +282,12 @@ def nominal():
     # tune the code from the band search's own point, then take the slope of the widest pair
     points = [(MIDDLE, bands[band])]
     first = int(round(min(max(dm.next_code(points, TARGET, DAC_SLOPE), 0), 1023)))
-    result, runs, points, hops = tune("nominal", irange, band, first, DAC_SLOPE, 1023, points=points)
+    result, runs, points, hops = tune("nominal", irange, band, first, DAC_SLOPE, 1023, points=points,
+                                      tolerance=NOMINAL_TOLERANCE)
     if hops:
         raise SystemExit("duty: the nominal point needed a band hop, so the band search is wrong")
     (code_a, f_a), (code_b, f_b) = min(points), max(points)
-    if code_b - code_a < 64:
+    if code_b - code_a < 32:
         extra = measure("nominal_slope", irange, band, result["code"] + 128)
         code_b, f_b = extra["code"], extra["clk_out_f"]
         code_a, f_a = result["code"], result["clk_out_f"]
@@ -294,8 +363,13 @@ def main():
     print(f"ico_spread_high_seed = {spread_high_seed}")
     print(f"retune_runs_max = {max(counts)}")
     print(f"band_hops = {hops}")
-    print(f"cpu_minutes = {bench.cpu / 60:.2f}")
-    bench.log(f"{len(SEEDS)} seeds in {(time.time() - started) / 60:.1f} minutes, {bench.cpu / 60:.2f} CPU minutes")
+
+    # count the script's own CPU beside ngspice's
+    times = os.times()
+    cpu = (times.user + times.system + times.children_user + times.children_system) / 60
+    print(f"bench_cpu_minutes = {cpu:.2f}")
+    bench.log(f"{len(SEEDS)} seeds in {(time.time() - started) / 60:.1f} minutes, {cpu:.2f} CPU minutes, "
+              f"{bench.cpu / 60:.2f} of them in ngspice")
 
 
 if __name__ == "__main__":

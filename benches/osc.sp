@@ -605,5 +605,8 @@ echo "pushing_mhz_per_mv = $&pushing"
 echo "pushing_core_pct_per_10mv = $&pushcore"
 echo "pushing_sources_mhz_per_mv = $&pushsources"
 echo "pushing_sources_pct_per_10mv = $&pushdrain"
+
+* print the CPU time of this run
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 .end

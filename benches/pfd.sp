@@ -8,8 +8,9 @@ vdd avdd 0 {vdd}
 ven en 0 pulse(0 {vdd} 50p 20p 20p 1 2)
 vfu0 fu0 0 0
 
-* force UP from 1.0 ns to 4.5 ns on one detector, and hold en low on another
-vfu fu 0 pulse(0 {vdd} 1n 20p 20p 3.48n 20n)
+* force UP over the first reference edge on one detector, and hold en low on another
+* The force rises just after en, so the operating point sees it low like every other input.
+vfu fu 0 pulse(0 {vdd} 80p 20p 20p 1.4n 20n)
 ven0 en0 0 0
 
 * drive the reference
@@ -81,7 +82,16 @@ xpp8 ref_src fbp8_src en fu0 upp8 upbp8 dnp8 dnbp8 bothp8 avdd 0 pfdcase
 * Tighten the charge tolerance and damp trap slightly (xmu), or trap stalls on a 1e-23 s step at the pulse corners.
 .options method=trap chgtol=1e-18 xmu=0.45 rshunt=1e10
 
-.tran 1p 7.4n 0 2p
+* keep only the vectors that the measures read
+.save v(avdd) v(xpz.ref_in) v(xpz.fb_in) v(xpz.xpfd.rst) v(bothz) v(bothf)
+.save v(upl) v(dnl) v(upe) v(dne) v(upf) v(upbf) v(dnf) v(dnbf) v(uph) v(dnh)
+.save v(upm2) v(dnm2) v(upbm2) v(dnbm2) v(upm1) v(dnm1) v(upbm1) v(dnbm1)
+.save v(upz) v(dnz) v(upbz) v(dnbz) v(upp1) v(dnp1) v(upbp1) v(dnbp1)
+.save v(upp2) v(dnp2) v(upbp2) v(dnbp2) v(upp3) v(dnp3) v(upbp3) v(dnbp3)
+.save v(upp4) v(dnp4) v(upbp4) v(dnbp4) v(upp5) v(dnp5) v(upbp5) v(dnbp5)
+.save v(upp6) v(dnp6) v(upbp6) v(dnbp6) v(upp8) v(dnp8) v(upbp8) v(dnbp8)
+
+.tran 1p 4.2n 0 2p
 
 .control
 set num_threads=1
@@ -89,37 +99,37 @@ run
 let vsup = v(avdd)[0]
 let vhalf = vsup/2
 
-* measure the pulses after the third reference edge at 6.6 ns
-meas tran t_up_late trig v(upl) val=$&vhalf td=6.4n rise=1 targ v(upl) val=$&vhalf td=6.4n fall=1
-meas tran t_dn_late trig v(dnl) val=$&vhalf td=6.4n rise=1 targ v(dnl) val=$&vhalf td=6.4n fall=1
-meas tran t_up_early trig v(upe) val=$&vhalf td=6.4n rise=1 targ v(upe) val=$&vhalf td=6.4n fall=1
-meas tran t_dn_early trig v(dne) val=$&vhalf td=6.4n rise=1 targ v(dne) val=$&vhalf td=6.4n fall=1
-meas tran t_up_zero trig v(upz) val=$&vhalf td=6.4n rise=1 targ v(upz) val=$&vhalf td=6.4n fall=1
-meas tran t_dn_zero trig v(dnz) val=$&vhalf td=6.4n rise=1 targ v(dnz) val=$&vhalf td=6.4n fall=1
-meas tran t_both trig v(bothz) val=$&vhalf td=6.4n rise=1 targ v(bothz) val=$&vhalf td=6.4n fall=1
-meas tran t_reset trig v(xpz.xpfd.rst) val=$&vhalf td=6.4n rise=1 targ v(xpz.xpfd.rst) val=$&vhalf td=6.4n fall=1
+* measure the pulses after the second reference edge at 3.4 ns
+meas tran t_up_late trig v(upl) val=$&vhalf td=3.2n rise=1 targ v(upl) val=$&vhalf td=3.2n fall=1
+meas tran t_dn_late trig v(dnl) val=$&vhalf td=3.2n rise=1 targ v(dnl) val=$&vhalf td=3.2n fall=1
+meas tran t_up_early trig v(upe) val=$&vhalf td=3.2n rise=1 targ v(upe) val=$&vhalf td=3.2n fall=1
+meas tran t_dn_early trig v(dne) val=$&vhalf td=3.2n rise=1 targ v(dne) val=$&vhalf td=3.2n fall=1
+meas tran t_up_zero trig v(upz) val=$&vhalf td=3.2n rise=1 targ v(upz) val=$&vhalf td=3.2n fall=1
+meas tran t_dn_zero trig v(dnz) val=$&vhalf td=3.2n rise=1 targ v(dnz) val=$&vhalf td=3.2n fall=1
+meas tran t_both trig v(bothz) val=$&vhalf td=3.2n rise=1 targ v(bothz) val=$&vhalf td=3.2n fall=1
+meas tran t_reset trig v(xpz.xpfd.rst) val=$&vhalf td=3.2n rise=1 targ v(xpz.xpfd.rst) val=$&vhalf td=3.2n fall=1
 
 * measure the complement skew, aligned case
-meas tran t_up_skew_rise trig v(upz) val=$&vhalf td=6.4n rise=1 targ v(upbz) val=$&vhalf td=6.4n fall=1
-meas tran t_up_skew_fall trig v(upz) val=$&vhalf td=6.4n fall=1 targ v(upbz) val=$&vhalf td=6.4n rise=1
-meas tran t_dn_skew_rise trig v(dnz) val=$&vhalf td=6.4n rise=1 targ v(dnbz) val=$&vhalf td=6.4n fall=1
-meas tran t_dn_skew_fall trig v(dnz) val=$&vhalf td=6.4n fall=1 targ v(dnbz) val=$&vhalf td=6.4n rise=1
+meas tran t_up_skew_rise trig v(upz) val=$&vhalf td=3.2n rise=1 targ v(upbz) val=$&vhalf td=3.2n fall=1
+meas tran t_up_skew_fall trig v(upz) val=$&vhalf td=3.2n fall=1 targ v(upbz) val=$&vhalf td=3.2n rise=1
+meas tran t_dn_skew_rise trig v(dnz) val=$&vhalf td=3.2n rise=1 targ v(dnbz) val=$&vhalf td=3.2n fall=1
+meas tran t_dn_skew_fall trig v(dnz) val=$&vhalf td=3.2n fall=1 targ v(dnbz) val=$&vhalf td=3.2n rise=1
 
 * measure the delay of each path, aligned case
-meas tran t_ref_to_up trig v(xpz.ref_in) val=$&vhalf td=6.4n rise=1 targ v(upz) val=$&vhalf td=6.4n rise=1
-meas tran t_fb_to_dn trig v(xpz.fb_in) val=$&vhalf td=6.4n rise=1 targ v(dnz) val=$&vhalf td=6.4n rise=1
+meas tran t_ref_to_up trig v(xpz.ref_in) val=$&vhalf td=3.2n rise=1 targ v(upz) val=$&vhalf td=3.2n rise=1
+meas tran t_fb_to_dn trig v(xpz.fb_in) val=$&vhalf td=3.2n rise=1 targ v(dnz) val=$&vhalf td=3.2n rise=1
 
-* check the forced detector over the reference edge at 3.4 ns, then its first pulse after release
-meas tran up_forced min v(upf) from=2n to=4.4n
-meas tran upb_forced max v(upbf) from=2n to=4.4n
-meas tran dn_forced max v(dnf) from=2n to=4.4n
-meas tran dnb_forced min v(dnbf) from=2n to=4.4n
-meas tran both_forced max v(bothf) from=2n to=4.4n
-meas tran t_up_released trig v(upf) val=$&vhalf td=6.4n rise=1 targ v(upf) val=$&vhalf td=6.4n fall=1
+* check the forced detector over the reference edge at 0.2 ns, then its first pulse after release
+meas tran up_forced min v(upf) from=0.18n to=1.4n
+meas tran upb_forced max v(upbf) from=0.18n to=1.4n
+meas tran dn_forced max v(dnf) from=0.18n to=1.4n
+meas tran dnb_forced min v(dnbf) from=0.18n to=1.4n
+meas tran both_forced max v(bothf) from=0.18n to=1.4n
+meas tran t_up_released trig v(upf) val=$&vhalf td=3.2n rise=1 targ v(upf) val=$&vhalf td=3.2n fall=1
 
 * check the detector held by en
-meas tran up_held max v(uph) from=0.5n to=7.4n
-meas tran dn_held max v(dnh) from=0.5n to=7.4n
+meas tran up_held max v(uph) from=0.5n to=4.2n
+meas tran dn_held max v(dnh) from=0.5n to=4.2n
 
 * Sweep the small skews
 * Each detector gives its UP and DN widths and the levels that UP, DN and their complements reach.
@@ -128,12 +138,12 @@ let width_difference = vector(10)
 let level_min = vector(10)
 let index = 0
 foreach case m2 m1 z p1 p2 p3 p4 p5 p6 p8
-  meas tran w_up trig v(up$case) val=$&vhalf td=6.4n rise=1 targ v(up$case) val=$&vhalf td=6.4n fall=1
-  meas tran w_dn trig v(dn$case) val=$&vhalf td=6.4n rise=1 targ v(dn$case) val=$&vhalf td=6.4n fall=1
-  meas tran peak_up max v(up$case) from=6.5n to=7.2n
-  meas tran peak_dn max v(dn$case) from=6.5n to=7.2n
-  meas tran floor_upb min v(upb$case) from=6.5n to=7.2n
-  meas tran floor_dnb min v(dnb$case) from=6.5n to=7.2n
+  meas tran w_up trig v(up$case) val=$&vhalf td=3.2n rise=1 targ v(up$case) val=$&vhalf td=3.2n fall=1
+  meas tran w_dn trig v(dn$case) val=$&vhalf td=3.2n rise=1 targ v(dn$case) val=$&vhalf td=3.2n fall=1
+  meas tran peak_up max v(up$case) from=3.3n to=4.0n
+  meas tran peak_dn max v(dn$case) from=3.3n to=4.0n
+  meas tran floor_upb min v(upb$case) from=3.3n to=4.0n
+  meas tran floor_dnb min v(dnb$case) from=3.3n to=4.0n
   let width_difference[index] = (w_up - w_dn)*1e12
   let level = peak_up
   if peak_dn < level
@@ -251,6 +261,9 @@ echo force_dn_level_pct = $&dn_forced_pct
 echo force_ok = $&force_ok
 echo released_up_width_ps = $&released_width
 echo disabled_level_pct = $&held_pct
+
+* print the CPU time of this run
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end

@@ -27,21 +27,27 @@ KICO_STEP = 64
 # fb minus ref at the PFD inputs; the static phase error row bounds the lock offset at 30 ps
 SKEWS = {"0": 0.0, "p30": 30e-12, "m30": -30e-12}
 
-SEARCH_STOP = 2.0e-9
+SEARCH_STOP = 1.6e-9               # the runs that Kico and the 5.0 GHz code are read from
+STEER_STOP = 1.4e-9                # search and trim runs, three periods after the settling down to 3.5 GHz
 SEARCH_SETTLE = 0.5e-9
+OP_REUSE = 2e-3                    # vctl within which a run starts from an earlier run's operating point
 FIRST_EDGE = 0.5e-9
 SETTLE_CYCLES = 1
-MEASURE_CYCLES = 3
 SEARCH_TMAX = "4p"
 VCTL_START = 0.36
-SPUR_TMAX = "2p"
+
+# Two measured cycles at a 4 ps step read within 0.07 dB of three at 2 ps (tt, -30 ps skew),
+# and two windows of two cycles agree within 0.04 dB, so the third cycle and the finer step buy nothing.
+MEASURE_CYCLES = 2
+SPUR_TMAX = "4p"
 
 # Damp trap slightly (xmu): at ff the first search run stopped on "Timestep too small" at
 # the bias enable inverter, and with xmu = 0.45 it ran at the same maximum step.
 OPTIONS = ".options method=trap rshunt=1e10 xmu=0.45\n"
 
 CELLS = ("bias", "refbuf", "pfd", "prop", "dac", "ico", "restore", "divider", "outbuf")
-PROBES = ["clk", "vctl", "ref", "fb", "up", "dn", "pico"]
+SEARCH_PROBES = ["clk", "vctl"]
+SPUR_PROBES = ["clk", "vctl", "ref", "fb", "up", "dn"]
 
 
 class SpurDeck:
@@ -49,6 +55,7 @@ class SpurDeck:
         self.bench = bench
         self.loop = loopdeck.LoopDeck(bench)
         self.known = {}
+        self.points = {}
         self.vctl = VCTL_START
 
     def log(self, message):
@@ -72,8 +79,12 @@ class SpurDeck:
         Each run starts these nodes here under uic and holds them for its first picoseconds
         (benchlib.start_hold). Started from zero, the DAC's cascode gate lines took over 5 ns
         to settle; started here without the hold, nbias fell from 0.42 to 0.15 V at the
-        first time point, because the devices' internal nodes began at zero.
+        first time point, because the devices' internal nodes began at zero. A point found
+        for the same codes with vctl held within OP_REUSE is used again.
         """
+        key = (codes["irange"], codes["dac"], codes["kp"])
+        if key in self.points and abs(self.points[key][0] - self.vctl) <= OP_REUSE:
+            return self.points[key][1]
         levels = self.control_levels(codes, 0, 0)
         levels.update({"up": 0, "upb": 1, "dn": 0, "dnb": 1, "en": 1})
         lines, used = [], []
@@ -91,6 +102,7 @@ class SpurDeck:
         values = printed_values(text, lambda name: not name.endswith("_src") and name not in ("vctl", "vdd"))
         if "pico" not in values:
             raise SystemExit("spur: no operating point of the bias and DAC")
+        self.points[key] = (self.vctl, values)
         return values
 
     def initial_conditions(self, codes):
@@ -151,7 +163,7 @@ class SpurDeck:
                   "Ntdc_b tdc_out ptdc tdc_mid vdd pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}",
                   "cw_tdc_mid tdc_mid 0 {0.15f*wire}", "vtdc tdc_out 0 {vdd/2}", "cout clk_out 0 {20f*cscale}"]
 
-        saved = " ".join(f"v({name})" for name in PROBES)
+        saved = " ".join(f"v({name})" for name in (SEARCH_PROBES if skew is None else SPUR_PROBES))
         return ("* lanclk reference spur bench\n" + self.bench.includes(CELLS)
                 + "vvdd vdd 0 {vdd}\n" + OPTIONS + "\n".join(lines) + f"""
 {self.initial_conditions(codes)}
@@ -173,17 +185,24 @@ wrdata spur.txt {saved}
             options["tmax"] = f"{float(tmax[:-1]) / 2:g}p"
             self.log(f"{name}: run again at a {options['tmax']} maximum step")
             path, _ = self.bench.run(name, self.deck(codes, **options))
-        return sm.read_wrdata(os.path.join(path, "spur.txt"), PROBES)
+        probes = SEARCH_PROBES if options.get("skew") is None else SPUR_PROBES
+        return sm.read_wrdata(os.path.join(path, "spur.txt"), probes)
 
-    def frequency(self, name, irange, band, dac, kp=KP_PROBE, force_up=0):
+    def frequency(self, name, irange, band, dac, kp=KP_PROBE, force_up=0, stop=STEER_STOP):
         """Free-running frequency and mean vctl; a code set already run is not run again."""
         key = (irange, band, dac, kp, force_up)
         if key in self.known:
             return self.known[key]
         codes = {"irange": irange, "band": band, "dac": dac, "kp": kp}
 
-        t, data = self.run(name, codes, pfd_en=force_up, force_up=force_up)
+        t, data = self.run(name, codes, pfd_en=force_up, force_up=force_up, stop=stop)
         edges = sm.rising_edges(t, data["clk"], self.bench.vdd / 2, SEARCH_SETTLE, t[-1])
+
+        # run a slow code again for longer
+        if edges.size < 4 and stop < SEARCH_STOP:
+            self.log(f"{name}: {edges.size} rising edges, run again until {SEARCH_STOP * 1e9:.1f} ns")
+            t, data = self.run(name, codes, pfd_en=force_up, force_up=force_up, stop=SEARCH_STOP)
+            edges = sm.rising_edges(t, data["clk"], self.bench.vdd / 2, SEARCH_SETTLE, t[-1])
         if edges.size < 4:
             raise SystemExit(f"spur: the ICO did not oscillate in {name}")
         f = (edges.size - 1) / (edges[-1] - edges[0])
@@ -225,20 +244,21 @@ wrdata spur.txt {saved}
         kp = min(max(int(round(KP_PROBE * ALPHA * centre / jump)), 1), 31)
 
         # reach the target, then correct once from the run itself
+        # A code within one step is kept, because the spur runs correct the code by the PFD's own charge anyway.
         dac = int(round(DAC_MID + (F_TARGET - f_mid) / slope))
         for attempt in range(2):
             dac = min(max(dac, 0), 1023)
-            f, _ = self.frequency(f"verify_{attempt}", irange, band, dac, kp=kp)
+            f, _ = self.frequency(f"verify_{attempt}", irange, band, dac, kp=kp, stop=SEARCH_STOP)
             change = int(round((F_TARGET - f) / slope))
-            if change == 0:
+            if abs(change) <= 1:
                 break
             dac += change
         return dict(slope=slope, jump=jump, kp=kp, dac=dac, centre=centre, f_mid=f_mid, f_dac=f)
 
     def kico(self, irange, band, dac, kp):
         """ICO gain at vctl from the locked code and a code KICO_STEP above it."""
-        f0, v0 = self.frequency("kico_base", irange, band, dac, kp=kp)
-        f1, v1 = self.frequency("kico_step", irange, band, min(dac + KICO_STEP, 1023), kp=kp)
+        f0, v0 = self.frequency("kico_base", irange, band, dac, kp=kp, stop=SEARCH_STOP)
+        f1, v1 = self.frequency("kico_step", irange, band, min(dac + KICO_STEP, 1023), kp=kp, stop=SEARCH_STOP)
         if v1 <= v0 or f1 <= f0:
             raise SystemExit("spur: the DAC step did not raise vctl and the frequency")
         return (f1 - f0) / (v1 - v0)
@@ -325,8 +345,13 @@ def main():
     print(f"kp = {kp}")
     print(f"alpha = {alpha:.4f}")
     print(f"dac_step_mhz = {slope / 1e6:.4f}")
-    print(f"bench_cpu_minutes = {bench.cpu / 60:.2f}")
-    bench.log(f"done in {(time.time() - started) / 60:.1f} minutes")
+
+    # count the script's own CPU beside ngspice's
+    times = os.times()
+    cpu = (times.user + times.system + times.children_user + times.children_system) / 60
+    print(f"bench_cpu_minutes = {cpu:.2f}")
+    bench.log(f"done in {(time.time() - started) / 60:.1f} minutes, {cpu:.2f} CPU minutes, "
+              f"{bench.cpu / 60:.2f} of them in ngspice")
 
 
 if __name__ == "__main__":

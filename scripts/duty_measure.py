@@ -7,7 +7,8 @@ import numpy as np
 from waveform import MeasureError, crossings, read_wrdata
 
 __all__ = ["MeasureError", "read_wrdata", "edges", "frequency", "duty", "extremes", "spread", "nearest",
-           "next_code", "band_hop", "read_draws", "check_draws"]
+           "next_code", "band_hop", "read_draws", "check_draws", "initial_solution",
+           "steered_code"]
 
 
 def edges(time, value, level, start=0.0):
@@ -153,3 +154,49 @@ def check_draws(runs):
             raise MeasureError(f"seeds {seen[drawn]} and {seed} drew the same offsets")
         seen[drawn] = seed
     return True
+
+
+def initial_solution(text):
+    """Node voltages of the table that ngspice prints ahead of a transient, branch currents left out."""
+    lines = text.splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
+        ruled = next(index for index in range(start + 1, len(lines)) if lines[index].split() == ["----", "-------"])
+    except StopIteration:
+        raise MeasureError("no initial transient solution in the log") from None
+    values = {}
+    for line in lines[ruled + 1:]:
+        words = line.split()
+        if len(words) != 2:
+            break
+        name, value = words
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasureError(f"initial solution: {name} reads {value}") from None
+        if not np.isfinite(number):
+            raise MeasureError(f"initial solution: {name} is {value}")
+        if "#" not in name:
+            values[name] = number
+    if not values:
+        raise MeasureError("the initial transient solution lists no node")
+    return values
+
+
+STEERED = re.compile(r"^\s*retune_code\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+def steered_code(text):
+    """DAC code that a run moved to for its second window, or None when it ran one window."""
+    found = STEERED.findall(text)
+    if not found:
+        return None
+    if len(found) > 1:
+        raise MeasureError(f"{len(found)} steered codes in one run")
+    try:
+        code = float(found[0])
+    except ValueError:
+        raise MeasureError(f"steered code reads {found[0]}") from None
+    if code != int(code) or not 0 <= code <= 1023:
+        raise MeasureError(f"steered code {found[0]} is not a DAC code")
+    return int(code)

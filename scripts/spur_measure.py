@@ -82,7 +82,7 @@ def edge_modulation(edges, f_ref, orders=ORDERS):
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or not np.all(np.isfinite(edges)):
         raise MeasureError("edge times must be a list of finite numbers")
-    if edges.size < 4 * (2 * len(orders) + 2):
+    if edges.size < 3 * (2 * len(orders) + 2):
         raise MeasureError(f"{edges.size} edges are too few for {len(orders)} harmonics")
     if np.any(np.diff(edges) <= 0):
         raise MeasureError("edge times are not increasing")

@@ -245,3 +245,38 @@ def test_not_finite_values_fail():
         dm.extremes({1: 50.0, 2: float("nan")})
     with pytest.raises(dm.MeasureError):
         dm.extremes({})
+
+
+def test_initial_solution_reads_node_voltages():
+    print("node voltages of the table ahead of a transient, branch currents left out")
+    with open(os.path.join(CASES, "duty_initial_solution.log")) as handle:
+        values = dm.initial_solution(handle.read())
+    assert values == {"avdd": 0.7, "xbias.pgate": 0.497939, "pico": 0.342573, "vctl": 0.312613,
+                      "op0": 0.0546314, "on0": 0.0540054}
+
+
+def test_initial_solution_fails_on_a_missing_or_garbled_table():
+    print("a log without the table, or with a value that is not a number, fails")
+    with open(os.path.join(CASES, "duty_initial_solution.log")) as handle:
+        text = handle.read()
+    with pytest.raises(dm.MeasureError):
+        dm.initial_solution(text.replace("Initial Transient Solution", "Initial Solution"))
+    with pytest.raises(dm.MeasureError):
+        dm.initial_solution(text.replace("0.342573", "0.34x2573"))
+    with pytest.raises(dm.MeasureError):
+        dm.initial_solution(text.replace("0.312613", "nan"))
+
+
+def test_steered_code():
+    print("the code of a run's second window, none for a run of one window")
+    assert dm.steered_code("Doing analysis\nretune_code = 478\nNo. of Data Rows : 600\n") == 478
+    assert dm.steered_code("retune_code = 1.023000e+03\n") == 1023
+    assert dm.steered_code("No. of Data Rows : 350\n") is None
+
+
+def test_steered_code_fails_when_garbled():
+    print("two codes, a fraction, a code beyond the DAC or text fail")
+    for text in ("retune_code = 478\nretune_code = 479\n", "retune_code = 478.5\n",
+                 "retune_code = 1024\n", "retune_code = -1\n", "retune_code = x\n"):
+        with pytest.raises(dm.MeasureError):
+            dm.steered_code(text)

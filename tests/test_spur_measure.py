@@ -76,6 +76,18 @@ def test_edge_train_of_known_index():
     assert spurs[2] < -90
 
 
+def test_two_reference_cycles_of_a_slow_carrier():
+    print("31 edges over two reference cycles, carrier 0.1 % low, phase-modulated by 0.02")
+    edges = modulated_edges(0.02, 2, f_out=F_OUT * 0.999)
+    edges = edges[edges < edges[0] + 2 / F_REF]
+    assert edges.size == 31
+    spurs, period = sm.edge_spurs(edges, F_REF)
+    assert 1 / period == pytest.approx(F_OUT * 0.999, rel=1e-6)
+    assert spurs[1] == pytest.approx(-40.0, abs=0.1)
+    with pytest.raises(sm.MeasureError):
+        sm.edge_spurs(edges[:23], F_REF)
+
+
 def test_ripple_and_edges_agree_on_frequency_modulation():
     print("a 10 MHz frequency deviation at f_ref reads alike from vctl and from edges")
     deviation = 10e6
