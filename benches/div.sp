@@ -42,6 +42,7 @@ Cw_countl countl 0 {0.15f*wire}
 
 .control
 set num_threads=1
+save v(fb) v(count) vdddiv#branch
 let vtemp = @vdd[dc]
 set vsupply = "$&vtemp"
 let vtemp = @vdd[dc]/2

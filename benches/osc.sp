@@ -172,6 +172,7 @@ ikickn on0 0 pwl(0 0 10p 50u 30p 50u 40p 0)
 
 .control
 set num_threads=1
+save v(clk) v(vctl) v(pico) vdacmeter#branch vsupico#branch
 let vv = @vsup[dc]
 let vh = vv/2
 let edge = 20e-12
@@ -188,10 +189,10 @@ set names = ( $names vbin0 vbin1 vbin2 vbin3 vbin4 )
 * Vectors made after the first transient belong to its plot, so every shared one is made here.
 let frange = vector(8)*0
 let fband = vector(32)*0
-let fcode = vector(9)*0
-let idac = vector(9)*0
-let iico = vector(9)*0
-let vcode = vector(9)*0
+let fcode = vector(8)*0
+let idac = vector(8)*0
+let iico = vector(8)*0
+let vcode = vector(8)*0
 let fpush = vector(4)*0
 let fheld = vector(4)*0
 let iload = vector(8)*0
@@ -264,19 +265,24 @@ while phase le 9
     let wlen = settle + 2.2/guess + 2*edge
     let wper = vector(nwin)*0 + 1
   end
+* hold 511 and 512 for two windows each and read the second, then read the neighbouring bands
   if phase eq 3
-    let nwin = 9
+    let nwin = 8
     let wband = vector(nwin)*0 + kband
-    let wband[3] = kband + (kband lt 15)
-    let wband[4] = kband - (kband gt 0)
+    let wband[6] = kband + (kband lt 15)
+    let wband[7] = kband - (kband gt 0)
     let wrange = vector(nwin)*0 + krange
     let wcode = vector(nwin)*0 + 512
     let wcode[0] = 448
     let wcode[1] = 576
-    let wcode[5] = 511
-    let wcode[6] = 511
+    let wcode[2] = 511
+    let wcode[3] = 511
     let wlen = vector(nwin)*0 + 1.7e-9
     let wper = vector(nwin)*0 + 4
+    let wlen[6] = 1.2e-9
+    let wlen[7] = 1.2e-9
+    let wper[6] = 2
+    let wper[7] = 2
   end
 
 * step the supply by 10 mV both ways with codes held
@@ -329,8 +335,8 @@ while phase le 9
     let wband = vector(nwin)*0 + kband
     let wrange = vector(nwin)*0 + krange
     let wcode = sweep
-    let wlen = vector(nwin)*0 + 1.8e-9
-    let wper = vector(nwin)*0 + 3
+    let wlen = vector(nwin)*0 + 1.3e-9
+    let wper = vector(nwin)*0 + 2
   end
   let vh = supply/2
 
@@ -509,7 +515,7 @@ let lsb = 1e6*(idac[1] - idac[0])/128
 * step of the DAC current from code 511 to 512, where all five binary cells hand over to
 * one thermometer cell, in LSB of the 448 to 576 slope; 1 is ideal, below 0 is not monotonic
 * Each code is held for two windows and read in the second, a window after its switching.
-let carry = 1e6*(idac[8] - idac[6])/lsb
+let carry = 1e6*(idac[5] - idac[3])/lsb
 
 * derive supply pushing at the 5 GHz code
 let fplus = fpush[0] + share5*(fpush[1] - fpush[0])
@@ -532,10 +538,10 @@ let pushsources = 1000*(fplus - fminus)/20
 let slope = (fcode[1] - fcode[0])/128
 let stepcodes = 0
 if kband lt 15
-  let stepcodes = (fcode[3] - fcode[2])/slope
+  let stepcodes = (fcode[6] - fcode[5])/slope
 end
 if kband gt 0
-  let neighbour = (fcode[2] - fcode[4])/slope
+  let neighbour = (fcode[5] - fcode[7])/slope
   if neighbour gt stepcodes
     let stepcodes = neighbour
   end
