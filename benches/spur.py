@@ -27,8 +27,8 @@ KICO_STEP = 64
 # fb minus ref at the PFD inputs; the static phase error row bounds the lock offset at 30 ps
 SKEWS = {"0": 0.0, "p30": 30e-12, "m30": -30e-12}
 
-SEARCH_STOP = 1.6e-9               # the runs that Kico and the 5.0 GHz code are read from
-STEER_STOP = 1.4e-9                # search and trim runs, three periods after the settling down to 3.5 GHz
+SEARCH_STOP = 1.6e-9               # the runs that kp, Kico and the 5.0 GHz code are read from
+STEER_STOP = 1.4e-9                # search runs, three periods after the settling down to 3.5 GHz
 SEARCH_SETTLE = 0.5e-9
 OP_REUSE = 2e-3                    # vctl within which a run starts from an earlier run's operating point
 FIRST_EDGE = 0.5e-9
@@ -232,10 +232,11 @@ wrdata spur.txt {saved}
 
     def trim(self, irange, band):
         """DAC slope and kp as prop_trim counts them, then the code that reaches the target."""
-        f_low, _ = self.frequency("trim_dac_low", irange, band, DAC_LOW)
-        f_high, _ = self.frequency("trim_dac_high", irange, band, DAC_HIGH)
+        # read the trim runs as finely as Kico, because kp is rounded from a 10 % step
+        f_low, _ = self.frequency("trim_dac_low", irange, band, DAC_LOW, stop=SEARCH_STOP)
+        f_high, _ = self.frequency("trim_dac_high", irange, band, DAC_HIGH, stop=SEARCH_STOP)
         f_mid, _ = self.frequency(f"search_r{irange}_b{band}", irange, band, DAC_MID)
-        f_forced, _ = self.frequency("trim_forced", irange, band, DAC_MID, force_up=1)
+        f_forced, _ = self.frequency("trim_forced", irange, band, DAC_MID, force_up=1, stop=SEARCH_STOP)
         slope = (f_high - f_low) / (DAC_HIGH - DAC_LOW)
         centre = (f_low + f_high) / 2
         jump = f_forced - centre
