@@ -78,7 +78,7 @@ On the stiff nodes next to an ideal source, ngspice with the ASAP7 models and tr
 
 The div testbench drives clk from a sine source through a shaping inverter and a 3-fin restorer-like inverter, with the output buffer and 20 fF on the same clk. The shaping node carries 0.15 fF of wire like every local net. It starts every run from the state (a, b) = (1, 0) and checks the last two fb periods against N input periods, so a start-up glitch does not count. In the same runs it checks the last two count periods against two input periods, and a point passes only when both hold. count is loaded with 1 fF of wire and a 1-fin inverter. For each N it steps down through 18.2, 12.5, 8 and 5.6 GHz until one passes, then confirms 5 GHz, where it also measures the divider supply power at N = 16. fmax_ghz is therefore the highest passing point of that list, not a true maximum. The divider power includes the count driver.
 
-In the pfd testbench every detector has its own 50 ohm inputs, pads and reference buffers, and its outputs carry the gate loads of prop and the TDC and 1 fF of wire each. One detector sees fb 100 ps late and one 100 ps early. Ten more see fb at small skews of -2 to +6 ps in 1 ps steps and at +8 ps, where a positive skew makes fb late. The aligned one of them gives up_width_zero_ps, dn_width_zero_ps, reset_width_ps (the both pulse, which is the UP and DN overlap), reset_node_width_ps (the internal reset node), path_offset_ps (the fb-to-DN delay minus the ref-to-UP delay) and complement_skew_ps (the largest gap between the crossings of up and upb, or dn and dnb). Another aligned detector has force_up high from 1.0 ns to 4.5 ns. Its outputs are taken over 2.0 to 4.4 ns, which holds a reference and an fb edge, and force_ok is 1 when up and dnb stay above 90 % of the supply and upb, dn and both stay below 10 %. released_up_width_ps is the width of its first UP pulse after release. A last detector has en held low while ref and fb toggle 100 ps apart, and disabled_level_pct is the larger of its up and dn peaks as a share of the supply. Widths are taken at mid-swing on the pulses of the reference edge at 6.6 ns, and the run uses a maximum step of 2 ps so that a 1 ps skew is resolved.
+In the pfd testbench every detector has its own 50 ohm inputs, pads and reference buffers, and its outputs carry the gate loads of prop and the TDC and 1 fF of wire each. One detector sees fb 100 ps late and one 100 ps early. Ten more see fb at small skews of -2 to +6 ps in 1 ps steps and at +8 ps, where a positive skew makes fb late. The aligned one of them gives up_width_zero_ps, dn_width_zero_ps, reset_width_ps (the both pulse, which is the UP and DN overlap), reset_node_width_ps (the internal reset node), path_offset_ps (the fb-to-DN delay minus the ref-to-UP delay) and complement_skew_ps (the largest gap between the crossings of up and upb, or dn and dnb). Another aligned detector has force_up high from 0.1 ns to 1.5 ns, raised just after en so that the operating point sees it low. Its outputs are taken over 0.18 to 1.4 ns, which holds the first reference and fb edges, and force_ok is 1 when up and dnb stay above 90 % of the supply and upb, dn and both stay below 10 %. released_up_width_ps is the width of its first UP pulse after release. A last detector has en held low while ref and fb toggle 100 ps apart, and disabled_level_pct is the larger of its up and dn peaks as a share of the supply. Widths are taken at mid-swing on the pulses of the second reference edge, at 3.4 ns, and the run ends at 4.2 ns. It uses a maximum step of 2 ps so that a 1 ps skew is resolved, and it saves only the nodes that its measures read.
 
 The small-skew detectors give the dead zone. For each skew the testbench takes the UP width minus the DN width and the least level that up, dn, upb and dnb reach (upb and dnb as the supply minus their lowest level), which is what the prop switches see. Between neighbouring skews the gain is the change of that width difference over the change of skew, ideally 1. dead_zone_ps adds up the skew intervals where the gain is below 0.5 or a pulse at either end stays below 90 % of the supply. small_skew_gain_min and pulse_level_min_pct are the least gain and the least level over the sweep. The sweep spans the detector's balance point at every corner, because the path offset is about -3 ps.
 

@@ -178,7 +178,15 @@ The ring's incremental resistance at 5 GHz is about 300 ohm at tt (vctl moves 5 
 
 The duty bench (`signoff sim signoff/lanclk.toml duty --corner CORNER`) measures the duty cycle of clk_out at 5.0 GHz into 20 fF over 20 mismatch seeds. Its deck holds bias, ICO, DAC, the proportional path idle at kp 16, the restorer with the divider input replica on clk, and the output buffer with clk_en high. Every device carries its threshold offset, and the seeded decks set mismatch to 1.
 
-The bench first finds the 5.0 GHz point without mismatch, as the start-up search would. irange is chosen at band 8 and DAC 512, then the band at DAC 512, each by successive approximation to the setting nearest 5.0 GHz, and then the DAC code by secant on the measured frequency. Each seed starts from those codes and is retuned by secant until clk_out lies within 0.2 % of 5.0 GHz, in at most eight runs. When the predicted code leaves the inner 90 % of the DAC (51 to 972), the band hops by one and the code moves by the band step in codes, measured at the nominal point, as the logic hops in lock. The hops repeat before the next run until the predicted code lies inside. A run starts from the operating point with a differential kick, lasts 1.6 ns at a 4 ps maximum step (50 steps a cycle), and is measured from 0.8 ns on. Duty is the high time over the period at half the supply, averaged over the whole cycles in that window.
+The bench first finds the 5.0 GHz point without mismatch, as the start-up search would. irange is chosen at band 8 and DAC 512, then the band at DAC 512, each by successive approximation to the setting nearest 5.0 GHz, and then the DAC code by secant on the measured frequency. The nominal point is tuned to within 0.2 % of 5.0 GHz. Each seed then starts from those codes, and a seed whose clk_out lies within 1 % of 5.0 GHz is kept as it is. Otherwise the seed is retuned by secant until it lies within 1 %, in at most eight runs. When the predicted code leaves the inner 90 % of the DAC (51 to 972), the band hops by one and the code moves by the band step in codes, measured at the nominal point, as the logic hops in lock. The hops repeat before the next run until the predicted code lies inside. A run starts from the operating point with a differential kick, lasts 1.35 ns at a 4 ps maximum step (50 steps a cycle, 1.5 ns for the search runs), and is measured from 0.6 ns on. Duty is the high time over the period at half the supply, averaged over the whole cycles in that window.
+
+Three things keep the bench short:
+
+- The first run of a seed carries its own first retune. ngspice pauses the transient at 1.35 ns, and when the clock misses the 1 % there, the deck moves the DAC by the nominal slope (within the inner 90 % only) and runs on for 1.05 ns. That window is read from 0.35 ns after the step, as the osc bench reads its windows, so the retune needs neither an operating point nor a start-up of its own.
+- The operating point of a seed's first run starts from the previous seed's point at the same codes (.nodeset). It then converges in about six Newton iterations instead of about 670 iterations of gmin stepping, which took a third of a run. A guess from a run at other codes does not help, because the ring has two DC states (vctl near 0.31 V with every ring node low, and near 0.41 V balanced) and the codes decide which one gmin stepping finds.
+- No setting is run twice, and only clk and clk_out are saved.
+
+The 1 % is set by the measured spread of the figure itself. Between a seed's run at the nominal code and its retuned run, 1.1 to 2.0 % apart in frequency, the duty moved by -0.01 to +0.07 points, while two runs of one seed 0.2 % apart differ by up to 0.07 points (tt, commit 587ca42). The third cycle after the kick has its period within 0.15 % and its duty within 0.02 points of the settled values, so the window starts at 0.6 ns.
 
 The seeds are 101 to 120.
 

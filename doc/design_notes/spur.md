@@ -10,25 +10,25 @@ You run the bench at one corner with `signoff sim signoff/lanclk.toml spur --cor
 
 ## Setting up the codes
 
-The bench finds its own codes at the corner, in short free-running runs (2 ns, frequency from the clock edges after 0.5 ns) with the PFD held by its enable:
+The bench finds its own codes at the corner, in short free-running runs with the PFD held by its enable. The frequency comes from the clock edges after 0.5 ns. The search runs last 1.4 ns, and the runs that kp, the 5.0 GHz code and Kico are read from last 1.6 ns. A setting is never run twice.
 
 1. irange is searched at band 8 and DAC code 512, then the band at that irange. Of the highest band below 5.0 GHz and the band above it, the one whose code-512 frequency is nearer 5.0 GHz is taken.
 2. kp is set as prop_trim sets it. The DAC is run at 256 and 768, and UP is forced through the PFD's force_up at code 512 with kp 16. Then kp = 16 x 0.10 x f_centre / (f_forced - f_centre), where f_centre is the mean of the two DAC runs. The DAC slope comes from the same two runs.
-3. The DAC code for 5.0 GHz is interpolated from code 512 and corrected up to twice from runs at the code.
+3. The DAC code for 5.0 GHz is interpolated from code 512 and corrected up to twice from runs at the code. A correction of one code is not run, because the zero-skew spur run measures the remaining error and the skewed runs correct it.
 4. The ICO gain at vctl (Kico, Hz/V) is taken from that code and 64 codes above it, from the change of frequency over the change of the mean vctl.
 
-Every run starts from the operating point of the bias, the DAC and the idle proportional path with vctl held at the last measured level. Started from zero under uic, the DAC's cascode gate lines took more than 5 ns to settle and moved the ICO by 1 %. pico is started lower by the kick that the uic start gives it (2 mV at tt, measured on a first run), as the loop deck does, so that it lands on its operating point.
+Every run starts from the operating point of the bias, the DAC and the idle proportional path with vctl held at the last measured level. Started from zero under uic, the DAC's cascode gate lines took more than 5 ns to settle and moved the ICO by 1 %. pico is started lower by the kick that the uic start gives it (2 mV at tt, measured on a first run), as the loop deck does, so that it lands on its operating point. A run at the same irange, DAC code and kp as an earlier one, with vctl held within 2 mV of it, reuses that run's operating point.
 
 ## Spur runs
 
 ref_in and fb_in are driven from 20 ps edges through 50 ohm (times rscale) with a 20 fF pad (times cscale), each through its own reference buffer. The fb buffer stands for the divider's output stage, so that both PFD inputs see alike edges and loads. The TDC sampler and the logic are replaced by a 2-fin inverter on each of up, dn, both, ref and fb, as in the PFD bench. Every net between blocks carries 1 fF of wire and every code bit is driven through 1 kohm (times rscale).
 
-The skew is fb minus ref at the PFD inputs, positive when the feedback is late and UP is the wider pulse. Three skews are run: 0, +30 ps and -30 ps. The lock offset is where the TDC input averages zero, which this bench does not find. The static phase error row bounds it at 30 ps, so the worst of the three is the figure. The zero-skew run comes first, at the code found above. Its frequency error, in DAC codes, is the PFD's own net charge, and each skewed run then holds the code less that offset and less Kico x Ip x skew / T_ref in codes (Kico x Ip is the forced step scaled to the trimmed kp). Each run has one settling reference cycle and three measured cycles, at a 2 ps maximum step.
+The skew is fb minus ref at the PFD inputs, positive when the feedback is late and UP is the wider pulse. Three skews are run: 0, +30 ps and -30 ps. The lock offset is where the TDC input averages zero, which this bench does not find. The static phase error row bounds it at 30 ps, so the worst of the three is the figure. The zero-skew run comes first, at the code found above. Its frequency error, in DAC codes, is the PFD's own net charge, and each skewed run then holds the code less that offset and less Kico x Ip x skew / T_ref in codes (Kico x Ip is the forced step scaled to the trimmed kp). Each run has one settling reference cycle and two measured cycles, at a 4 ps maximum step (50 steps a cycle of the ICO), and saves only the nodes that are read.
 
 The spur is computed two ways from the same run:
 
-- From vctl: the amplitude V_k of the ripple at k x 312.5 MHz is fitted over the three whole cycles together with the mean and a linear drift. The frequency deviation is Kico x V_k, the modulation index is beta_k = Kico x V_k / (k x 312.5 MHz), and the spur is 20 log10(beta_k / 2). spur_dbc is the worst k = 1 figure of the three skews.
-- From the clock edges: the rising edges of the restorer output over the same three cycles are fitted to a uniform grid plus sinusoids at k x 312.5 MHz. The timing amplitude dt_k gives beta_k = 2 pi dt_k / T_grid, and the spur follows as above.
+- From vctl: the amplitude V_k of the ripple at k x 312.5 MHz is fitted over the two whole cycles together with the mean and a linear drift. The frequency deviation is Kico x V_k, the modulation index is beta_k = Kico x V_k / (k x 312.5 MHz), and the spur is 20 log10(beta_k / 2). spur_dbc is the worst k = 1 figure of the three skews.
+- From the clock edges: the rising edges of the restorer output over the same two cycles are fitted to a uniform grid plus sinusoids at k x 312.5 MHz. The timing amplitude dt_k gives beta_k = 2 pi dt_k / T_grid, and the spur follows as above.
 
 The two agree within 0.8 dB at every skew and corner, and within 0.15 dB at the skews that set spur_dbc, which supports the quasi-static Kico of the vctl figure.
 
