@@ -118,6 +118,26 @@ The core's share meets its budget at every corner, and the first-cut bias misses
 
 The pushing misses its budget at ss by 0.57 MHz/mV, and almost all of it is the sources' own term. At ss the 5 GHz point needs irange 7 with vctl at 0.38 V, so the stacked sources and their switches keep only 0.285 V between vdd and vctl, and their current moves by 1.93 % per 10 mV against 0.77 % at tt. More headroom for the ICO and DAC sources (a lower vctl at 5 GHz at ss, or sources that need less voltage) is the remedy, and it is not made yet.
 
+### Run time of the osc bench
+
+The deck prints its own CPU time as bench_cpu_minutes. ngspice cannot hand its CPU time to a vector, and its rusage command prints it only as text, so the last line of .control runs `shell python3 $ROOT/scripts/ngspice_cpu.py`. The script walks up from the shell that ngspice started to the ngspice process and prints that process's user plus system time from /proc. The pfd, div and biasstart decks end the same way.
+
+Three trims shortened the deck. The DAC codes 511 and 512 are held before 448 and 576 are left, and the second window at 512 gives the band step's own point, so one window of 1.7 ns goes. The neighbouring bands are read over two periods in 1.2 ns windows instead of four in 1.7 ns, and the cold and hot sweeps over two periods in 1.3 ns windows instead of three in 1.8 ns. Only the five vectors that the measures read are saved.
+
+| Figure | tt | ss | ff | Unit |
+|---|---|---|---|---|
+| fmin_ghz, fmax_ghz | 1.161, 10.39 | 0.976, 8.08 | 1.534, 13.27 | GHz |
+| overlap_min_pct | 54.11 | 35.58 | 65.30 | % |
+| band_step_codes | 335.8 | 440.0 | 322.6 | codes |
+| pushing_mhz_per_mv | 1.84 | 3.71 | 1.65 | MHz/mV |
+| pushing_core_pct_per_10mv | 0.068 | 0.059 | 0.076 | % |
+| dac_carry_step_lsb | 2.14 | 1.59 | 2.38 | LSB |
+| irange, band, DAC code at 5.0 GHz | 5, 8, 488 | 7, 10, 472 | 3, 7, 521 | |
+| dac_5g_cold_code, dac_5g_hot_code | 639, 405 | 527, 479 | 522, 182 | |
+| bench_cpu_minutes | 4.46 | 4.87 | 4.82 | min |
+
+Each column is one `signoff sim signoff/lanclk.toml osc --corner CORNER -j 1` run on commit 1a51f73 (tt) and c9fb7ab (ss and ff, the same deck), schematic, on a machine shared with other simulations. Every row of the bench (range_low, range_high, band_overlap, band_hop_step, osc_pushing, pushing_core, dac_carry_monotonic) holds at every corner. The deck was not run unchanged on this tree, so the trims' effect on the figures is not measured. The bench still takes about 4.5 to 4.9 CPU minutes: about 90 ns of transient at a 5 ps step in nine runs, each with its own operating point. The irange sweep, the band sweep, the code windows, the pushing runs and the cold and hot sweeps each take a fifth to a third of that, and each feeds a row except the cold and hot sweeps, which feed the drift figures.
+
 ### Whole-deck frequency offset
 
 The whole loop deck with the reference held low ran the ICO 0.61 % slower than the oscillator deck with DN held (4.464 against 4.491 GHz at irange 5, band 8, DAC 387, kp 16, tt, schematic, before the stacking). Both decks were rebuilt from the loop bench and compared node by node. Three effects add up to the offset.
@@ -187,6 +207,21 @@ Three things keep the bench short:
 - No setting is run twice, and only clk and clk_out are saved.
 
 The 1 % is set by the measured spread of the figure itself. Between a seed's run at the nominal code and its retuned run, 1.1 to 2.0 % apart in frequency, the duty moved by -0.01 to +0.07 points, while two runs of one seed 0.2 % apart differ by up to 0.07 points (tt, commit 587ca42). The third cycle after the kick has its period within 0.15 % and its duty within 0.02 points of the settled values, so the window starts at 0.6 ns.
+
+The table gives the bench on the threshold-step bias of this tree. The first column is the bench before these changes, run once at tt for reference. Each column is one `signoff sim signoff/lanclk.toml duty --corner CORNER -j 1` run (schematic), before on commit 587ca42, after on commit 4a0a631 at tt and c9fb7ab at ss and ff (the duty bench is the same in both), on a machine shared with other simulations.
+
+| Figure | tt before | tt | ss | ff | Unit |
+|---|---|---|---|---|---|
+| duty_min_pct (seed) | 49.807 (108) | 49.749 (108) | 49.075 (108) | 49.576 (108) | % |
+| duty_max_pct (seed) | 51.744 (106) | 51.732 (106) | 51.434 (118) | 52.496 (106) | % |
+| duty_nominal_pct | 50.876 | 50.891 | 50.395 | 50.891 | % |
+| ico_spread_low_pct | -1.851 | -1.827 | -1.744 | -3.992 | % |
+| ico_spread_high_pct | +1.352 | +1.332 | +0.768 | +3.591 | % |
+| irange, band, DAC code at 5.0 GHz | 5, 8, 455 | 5, 8, 456 | 7, 10, 456 | 2, 9, 565 | |
+| band_hops | 0 | 0 | 0 | 0 | |
+| bench_cpu_minutes | 9.93 | 3.25 | 3.46 | 3.74 | min |
+
+At tt every figure moved by less than the 0.07 points that one seed's runs scatter by, and the rows duty_low, duty_high, ico_mismatch_spread_low and ico_mismatch_spread_high hold at every corner. The bench still takes 3.3 to 3.7 CPU minutes on the loaded machine. About a minute of it is the search for the point without mismatch (seven runs, each with an operating point of about 650 gmin iterations), and the rest is one run of each seed, about 0.08 CPU minutes, or 0.13 with the steered window.
 
 The seeds are 101 to 120.
 

@@ -83,10 +83,21 @@ The two loop figures agree with each other, so the loop's spur is set by its vct
 
 ## Run time
 
-| Corner | CPU minutes | Wall minutes |
-|---|---|---|
-| tt | 7.8 | 7.9 |
-| ss | 8.5 | 9.0 |
-| ff | 9.8 | 9.9 |
+Each column is one `signoff sim signoff/lanclk.toml spur --corner CORNER -j 1` run on this tree's threshold-step bias (schematic), on a machine shared with other simulations. The first column is the bench before the changes below, run once at tt for reference on commit 587ca42. The others are commit c9fb7ab.
 
-Each corner was run alone on a machine shared with other simulations. The three spur runs take 1.9 to 2.3 CPU minutes each (11.6 ns at a 2 ps maximum step), and the fourteen or so short runs 2.0 to 3.4 CPU minutes together. The bench's time limit of 30 minutes is three times the longest wall time.
+| Figure | tt before | tt | ss | ff | Unit |
+|---|---|---|---|---|---|
+| spur_dbc (skew) | -36.46 (-30) | -36.39 (-30) | -33.16 (-30) | -34.70 (+30) | dBc |
+| spur_edge_dbc | -36.50 | -36.41 | -33.12 | -34.73 | dBc |
+| kico_ghz_per_v | 33.09 | 33.20 | 23.67 | 49.42 | GHz/V |
+| irange, band, DAC, kp | 4, 9, 561, 13 | 4, 9, 561, 13 | 7, 10, 404, 24 | 2, 9, 548, 8 | |
+| bench_cpu_minutes | 8.07 | 3.47 | 4.31 | 5.94 | min |
+
+Both rows hold at every corner, with the least margin at ss (1.2 dB). At tt the figures moved by 0.07 and 0.09 dB. The cost was cut in four ways:
+
+- The spur runs measure two reference cycles at a 4 ps maximum step instead of three at 2 ps. On the reference run's waveforms at tt, two cycles read within 0.04 dB of three, and two windows of two cycles agree within 0.04 dB (vctl) and 0.1 dB (edges). The -30 ps deck rerun at 4 ps gave -36.49 dBc from vctl and -36.43 dBc from the edges, against -36.46 and -36.50 dBc. Two cycles hold 31 or 32 rising clock edges, so the edge fit needs 24 edges (three for each of its eight unknowns) rather than 32.
+- The search runs last 1.4 ns and the trim, code and Kico runs 1.6 ns instead of 2 ns. Cut to 1.4 ns, the trim runs moved kp from 13 to 14 at tt (the trim computes 13.45 to 13.54, next to the rounding point), which raised spur_dbc by 0.8 dB. At 1.6 ns they compute 13.44, as the 2 ns runs did.
+- A verified code within one step is kept, and a run whose codes repeat an earlier operating point's reuses it.
+- Only the nodes that are read are saved.
+
+The spur runs take 0.6 to 0.9 CPU minutes each. At ff the +30 ps run stopped on "Timestep too small" at 4 ps after 26 s and ran again at 2 ps (1.41 CPU minutes), so the ff bench took 5.9 CPU minutes, and at ss one search run was too slow for 1.4 ns and ran again for 1.6 ns. The bench's time limit of 30 minutes stays.
