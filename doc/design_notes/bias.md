@@ -32,6 +32,8 @@ Figures from the biasstart bench, schematic. vdd and en ramp together from zero 
 
 Each run is one `signoff sim` of the biasstart bench at one corner, about 20 s of wall time. The two crossings were last run before the pico branch was stacked: bias_settle_ns was then 30.6 at ss, 0.665 V, -40 C and 15.0 at ff, 0.665 V, 125 C, and 25.6 and 11.0 with en raised after the supply. They have not been rerun.
 
+On this tree's threshold-step bias the deck prints its own CPU time as bench_cpu_minutes (oscillator notes, Run time of the osc bench). One `signoff sim signoff/lanclk.toml biasstart --corner CORNER -j 1` run on commit c9fb7ab (schematic, on a loaded machine), which runs the corner and the corner at -40 C, gave bias_ok 1 and bias_settle_ns 17.6 and 21.6 at tt, 16.6 and 28.6 at ss, and 15.9 and 15.9 at ff, in 0.34 to 0.56 CPU minutes a run. The biasspread bench now prints bench_cpu_minutes as well, ngspice's and its own script's CPU time together: 0.26, 0.18 and 0.25 minutes at tt, ss and ff on the same commit, with pico sigmas of 1.21, 1.28 and 1.48 % and ptdc sigmas of 1.51, 1.49 and 1.86 %.
+
 The ptdc unit current moves from 7.2 to 13 uA over the three corners, which the TDC trim must cover. The bias draws about 0.35 mA at tt including the pico branch (0.25 mW).
 
 ## Supply sensitivity

@@ -168,6 +168,16 @@ The following checks were run once in scratch decks on the previous revision, be
 
 Wall times were up to 56 s above the CPU times on a machine shared with other runs.
 
+The decks now print their own CPU time as bench_cpu_minutes (oscillator notes, Run time of the osc bench). The pfd deck reads every figure at the second reference edge (3.4 ns) and ends at 4.2 ns instead of 7.4 ns, with force_up over the first edge. The div deck saves only fb, count and its supply current. One `signoff sim ... -j 1` run at each corner on commit c9fb7ab (schematic, on a machine shared with seven other sets of simulations) gave:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| pfd, bench_cpu_minutes | 1.17 | 1.16 | 1.46 |
+| div, bench_cpu_minutes | 1.00 | 1.10 | 1.92 |
+| biasstart, bench_cpu_minutes (corner, -40 C) | 0.34, 0.34 | 0.56, 0.50 | 0.44, 0.51 |
+
+The pfd figures at the second edge equal those of the table above to the last digit shown (dead zone 0 ps, pulse level 99.9, 98.9 and 100.8 %, reset width 31.9, 43.7 and 23.9 ps, released UP 38.6, 53.8 and 28.5 ps, force_ok 1), and the divider divides at 18.2 GHz at every ratio and corner. The machine was loaded: the pfd deck's 4.2 ns took more CPU time there than its 7.4 ns in the earlier table, so these figures are not a measure of the trim alone, and pfd and div stay above one minute on it.
+
 ## Design failures
 
 **PFD reset overlap too long.** The first PFD had three inverters in the reset path, which gave 70 ps of UP and DN overlap (both_width_ps) at tt (pfd testbench, tt, schematic). One inverter brought it to 54 ps, but with doubled wire load it grew to 76 ps, because the reset was taken after the both buffer and its TDC load. The reset now comes from bothn ahead of that buffer, with no delay inverter. The overlap is 31 ps at tt and 37 ps with doubled wire load.
