@@ -144,7 +144,7 @@ def deck(title, codes, stop, seed=None, guess=None, slope=None):
     lines.append(code_sources(*codes))
 
     # kick the ring differentially
-    # The operating point is the balanced state of the ring, which needs a push to start.
+    # The operating point is a static state of the ring, which needs a push to start.
     lines += ["ikickp 0 op0 pwl(0 0 10p 50u 30p 50u 40p 0)",
               "ikickn on0 0 pwl(0 0 10p 50u 30p 50u 40p 0)"]
 

@@ -46,7 +46,7 @@ The two agree within 0.8 dB at every skew and corner, and within 0.15 dB at the 
 | dac_skew_*, frequency_error_ppm_skew_* | DAC code held and the remaining frequency error of each run |
 | kico_ghz_per_v, kp, alpha, dac_step_mhz | ICO gain at vctl, trimmed kp, the correction per cycle it gives, DAC slope |
 | irange, band, dac | codes that reach 5.0 GHz |
-| bench_cpu_minutes | CPU time of every ngspice run of the bench |
+| bench_cpu_minutes | CPU time of every ngspice run of the bench and of the bench script itself |
 
 ## Results
 
