@@ -168,7 +168,7 @@ The following checks were run once in scratch decks on the previous revision, be
 
 Wall times were up to 56 s above the CPU times on a machine shared with other runs.
 
-The decks now print their own CPU time as bench_cpu_minutes (oscillator notes, Run time of the osc bench). The pfd deck reads every figure at the second reference edge (3.4 ns) and ends at 4.2 ns instead of 7.4 ns, with force_up over the first edge. The div deck saves only fb, count and its supply current. One `signoff sim ... -j 1` run at each corner on commit c9fb7ab (schematic, on a machine shared with seven other sets of simulations) gave:
+The decks now print their own CPU time as bench_cpu_minutes (oscillator notes, Run time of the osc bench). The pfd deck reads every figure at the second reference edge (3.4 ns) and ends at 4.2 ns instead of 7.4 ns, with force_up over the first edge. The div deck saves only fb, count and its supply current. One `signoff sim ... -j 1` run at each corner on commit c9fb7ab (schematic, on a machine shared with other simulations) gave:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
