@@ -42,6 +42,7 @@ Cw_countl countl 0 {0.15f*wire}
 
 .control
 set num_threads=1
+save v(fb) v(count) vdddiv#branch
 let vtemp = @vdd[dc]
 set vsupply = "$&vtemp"
 let vtemp = @vdd[dc]/2
@@ -149,6 +150,9 @@ echo fmax_n8_ghz = $fmax_8
 echo fmax_n12_ghz = $fmax_12
 echo fmax_n16_ghz = $fmax_16
 echo fmax_ghz = $&fmin
+
+* print the CPU time of this run
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end

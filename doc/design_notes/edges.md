@@ -78,7 +78,7 @@ On the stiff nodes next to an ideal source, ngspice with the ASAP7 models and tr
 
 The div testbench drives clk from a sine source through a shaping inverter and a 3-fin restorer-like inverter, with the output buffer and 20 fF on the same clk. The shaping node carries 0.15 fF of wire like every local net. It starts every run from the state (a, b) = (1, 0) and checks the last two fb periods against N input periods, so a start-up glitch does not count. In the same runs it checks the last two count periods against two input periods, and a point passes only when both hold. count is loaded with 1 fF of wire and a 1-fin inverter. For each N it steps down through 18.2, 12.5, 8 and 5.6 GHz until one passes, then confirms 5 GHz, where it also measures the divider supply power at N = 16. fmax_ghz is therefore the highest passing point of that list, not a true maximum. The divider power includes the count driver.
 
-In the pfd testbench every detector has its own 50 ohm inputs, pads and reference buffers, and its outputs carry the gate loads of prop and the TDC and 1 fF of wire each. One detector sees fb 100 ps late and one 100 ps early. Ten more see fb at small skews of -2 to +6 ps in 1 ps steps and at +8 ps, where a positive skew makes fb late. The aligned one of them gives up_width_zero_ps, dn_width_zero_ps, reset_width_ps (the both pulse, which is the UP and DN overlap), reset_node_width_ps (the internal reset node), path_offset_ps (the fb-to-DN delay minus the ref-to-UP delay) and complement_skew_ps (the largest gap between the crossings of up and upb, or dn and dnb). Another aligned detector has force_up high from 1.0 ns to 4.5 ns. Its outputs are taken over 2.0 to 4.4 ns, which holds a reference and an fb edge, and force_ok is 1 when up and dnb stay above 90 % of the supply and upb, dn and both stay below 10 %. released_up_width_ps is the width of its first UP pulse after release. A last detector has en held low while ref and fb toggle 100 ps apart, and disabled_level_pct is the larger of its up and dn peaks as a share of the supply. Widths are taken at mid-swing on the pulses of the reference edge at 6.6 ns, and the run uses a maximum step of 2 ps so that a 1 ps skew is resolved.
+In the pfd testbench every detector has its own 50 ohm inputs, pads and reference buffers, and its outputs carry the gate loads of prop and the TDC and 1 fF of wire each. One detector sees fb 100 ps late and one 100 ps early. Ten more see fb at small skews of -2 to +6 ps in 1 ps steps and at +8 ps, where a positive skew makes fb late. The aligned one of them gives up_width_zero_ps, dn_width_zero_ps, reset_width_ps (the both pulse, which is the UP and DN overlap), reset_node_width_ps (the internal reset node), path_offset_ps (the fb-to-DN delay minus the ref-to-UP delay) and complement_skew_ps (the largest gap between the crossings of up and upb, or dn and dnb). Another aligned detector has force_up high from 0.1 ns to 1.5 ns, raised just after en so that the operating point sees it low. Its outputs are taken over 0.18 to 1.4 ns, which holds the first reference and fb edges, and force_ok is 1 when up and dnb stay above 90 % of the supply and upb, dn and both stay below 10 %. released_up_width_ps is the width of its first UP pulse after release. A last detector has en held low while ref and fb toggle 100 ps apart, and disabled_level_pct is the larger of its up and dn peaks as a share of the supply. Widths are taken at mid-swing on the pulses of the second reference edge, at 3.4 ns, and the run ends at 4.2 ns. It uses a maximum step of 2 ps so that a 1 ps skew is resolved, and it saves only the nodes that its measures read.
 
 The small-skew detectors give the dead zone. For each skew the testbench takes the UP width minus the DN width and the least level that up, dn, upb and dnb reach (upb and dnb as the supply minus their lowest level), which is what the prop switches see. Between neighbouring skews the gain is the change of that width difference over the change of skew, ideally 1. dead_zone_ps adds up the skew intervals where the gain is below 0.5 or a pulse at either end stays below 90 % of the supply. small_skew_gain_min and pulse_level_min_pct are the least gain and the least level over the sweep. The sweep spans the detector's balance point at every corner, because the path offset is about -3 ps.
 
@@ -167,6 +167,16 @@ The following checks were run once in scratch decks on the previous revision, be
 | pfd, CPU s | 35 | 37 | 54 | not run by make crossings |
 
 Wall times were up to 56 s above the CPU times on a machine shared with other runs.
+
+The decks now print their own CPU time as bench_cpu_minutes (oscillator notes, Run time of the osc bench). The pfd deck reads every figure at the second reference edge (3.4 ns) and ends at 4.2 ns instead of 7.4 ns, with force_up over the first edge. The div deck saves only fb, count and its supply current. One `signoff sim ... -j 1` run at each corner on commit c9fb7ab (schematic, on a machine shared with other simulations) gave:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| pfd, bench_cpu_minutes | 1.17 | 1.16 | 1.46 |
+| div, bench_cpu_minutes | 1.00 | 1.10 | 1.92 |
+| biasstart, bench_cpu_minutes (corner, -40 C) | 0.34, 0.34 | 0.56, 0.50 | 0.44, 0.51 |
+
+The pfd figures at the second edge equal those of the table above to the last digit shown (dead zone 0 ps, pulse level 99.9, 98.9 and 100.8 %, reset width 31.9, 43.7 and 23.9 ps, released UP 38.6, 53.8 and 28.5 ps, force_ok 1), and the divider divides at 18.2 GHz at every ratio and corner. The machine was loaded: the pfd deck's 4.2 ns took more CPU time there than its 7.4 ns in the earlier table, so these figures are not a measure of the trim alone, and pfd and div stay above one minute on it.
 
 ## Design failures
 

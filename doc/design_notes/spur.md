@@ -10,25 +10,25 @@ You run the bench at one corner with `signoff sim signoff/lanclk.toml spur --cor
 
 ## Setting up the codes
 
-The bench finds its own codes at the corner, in short free-running runs (2 ns, frequency from the clock edges after 0.5 ns) with the PFD held by its enable:
+The bench finds its own codes at the corner, in short free-running runs with the PFD held by its enable. The frequency comes from the clock edges after 0.5 ns. The search runs last 1.4 ns, and the runs that kp, the 5.0 GHz code and Kico are read from last 1.6 ns. A setting is never run twice.
 
 1. irange is searched at band 8 and DAC code 512, then the band at that irange. Of the highest band below 5.0 GHz and the band above it, the one whose code-512 frequency is nearer 5.0 GHz is taken.
 2. kp is set as prop_trim sets it. The DAC is run at 256 and 768, and UP is forced through the PFD's force_up at code 512 with kp 16. Then kp = 16 x 0.10 x f_centre / (f_forced - f_centre), where f_centre is the mean of the two DAC runs. The DAC slope comes from the same two runs.
-3. The DAC code for 5.0 GHz is interpolated from code 512 and corrected up to twice from runs at the code.
+3. The DAC code for 5.0 GHz is interpolated from code 512 and corrected up to twice from runs at the code. A correction of one code is not run, because the zero-skew spur run measures the remaining error and the skewed runs correct it.
 4. The ICO gain at vctl (Kico, Hz/V) is taken from that code and 64 codes above it, from the change of frequency over the change of the mean vctl.
 
-Every run starts from the operating point of the bias, the DAC and the idle proportional path with vctl held at the last measured level. Started from zero under uic, the DAC's cascode gate lines took more than 5 ns to settle and moved the ICO by 1 %. pico is started lower by the kick that the uic start gives it (2 mV at tt, measured on a first run), as the loop deck does, so that it lands on its operating point.
+Every run starts from the operating point of the bias, the DAC and the idle proportional path with vctl held at the last measured level. Started from zero under uic, the DAC's cascode gate lines took more than 5 ns to settle and moved the ICO by 1 %. pico is started lower by the kick that the uic start gives it (2 mV at tt, measured on a first run), as the loop deck does, so that it lands on its operating point. A run at the same irange, DAC code and kp as an earlier one, with vctl held within 2 mV of it, reuses that run's operating point.
 
 ## Spur runs
 
 ref_in and fb_in are driven from 20 ps edges through 50 ohm (times rscale) with a 20 fF pad (times cscale), each through its own reference buffer. The fb buffer stands for the divider's output stage, so that both PFD inputs see alike edges and loads. The TDC sampler and the logic are replaced by a 2-fin inverter on each of up, dn, both, ref and fb, as in the PFD bench. Every net between blocks carries 1 fF of wire and every code bit is driven through 1 kohm (times rscale).
 
-The skew is fb minus ref at the PFD inputs, positive when the feedback is late and UP is the wider pulse. Three skews are run: 0, +30 ps and -30 ps. The lock offset is where the TDC input averages zero, which this bench does not find. The static phase error row bounds it at 30 ps, so the worst of the three is the figure. The zero-skew run comes first, at the code found above. Its frequency error, in DAC codes, is the PFD's own net charge, and each skewed run then holds the code less that offset and less Kico x Ip x skew / T_ref in codes (Kico x Ip is the forced step scaled to the trimmed kp). Each run has one settling reference cycle and three measured cycles, at a 2 ps maximum step.
+The skew is fb minus ref at the PFD inputs, positive when the feedback is late and UP is the wider pulse. Three skews are run: 0, +30 ps and -30 ps. The lock offset is where the TDC input averages zero, which this bench does not find. The static phase error row bounds it at 30 ps, so the worst of the three is the figure. The zero-skew run comes first, at the code found above. Its frequency error, in DAC codes, is the PFD's own net charge, and each skewed run then holds the code less that offset and less Kico x Ip x skew / T_ref in codes (Kico x Ip is the forced step scaled to the trimmed kp). Each run has one settling reference cycle and two measured cycles, at a 4 ps maximum step (50 steps a cycle of the ICO), and saves only the nodes that are read.
 
 The spur is computed two ways from the same run:
 
-- From vctl: the amplitude V_k of the ripple at k x 312.5 MHz is fitted over the three whole cycles together with the mean and a linear drift. The frequency deviation is Kico x V_k, the modulation index is beta_k = Kico x V_k / (k x 312.5 MHz), and the spur is 20 log10(beta_k / 2). spur_dbc is the worst k = 1 figure of the three skews.
-- From the clock edges: the rising edges of the restorer output over the same three cycles are fitted to a uniform grid plus sinusoids at k x 312.5 MHz. The timing amplitude dt_k gives beta_k = 2 pi dt_k / T_grid, and the spur follows as above.
+- From vctl: the amplitude V_k of the ripple at k x 312.5 MHz is fitted over the two whole cycles together with the mean and a linear drift. The frequency deviation is Kico x V_k, the modulation index is beta_k = Kico x V_k / (k x 312.5 MHz), and the spur is 20 log10(beta_k / 2). spur_dbc is the worst k = 1 figure of the three skews.
+- From the clock edges: the rising edges of the restorer output over the same two cycles are fitted to a uniform grid plus sinusoids at k x 312.5 MHz. The timing amplitude dt_k gives beta_k = 2 pi dt_k / T_grid, and the spur follows as above.
 
 The two agree within 0.8 dB at every skew and corner, and within 0.15 dB at the skews that set spur_dbc, which supports the quasi-static Kico of the vctl figure.
 
@@ -46,7 +46,7 @@ The two agree within 0.8 dB at every skew and corner, and within 0.15 dB at the 
 | dac_skew_*, frequency_error_ppm_skew_* | DAC code held and the remaining frequency error of each run |
 | kico_ghz_per_v, kp, alpha, dac_step_mhz | ICO gain at vctl, trimmed kp, the correction per cycle it gives, DAC slope |
 | irange, band, dac | codes that reach 5.0 GHz |
-| bench_cpu_minutes | CPU time of every ngspice run of the bench |
+| bench_cpu_minutes | CPU time of every ngspice run of the bench and of the bench script itself |
 
 ## Results
 
@@ -83,10 +83,21 @@ The two loop figures agree with each other, so the loop's spur is set by its vct
 
 ## Run time
 
-| Corner | CPU minutes | Wall minutes |
-|---|---|---|
-| tt | 7.8 | 7.9 |
-| ss | 8.5 | 9.0 |
-| ff | 9.8 | 9.9 |
+Each column is one `signoff sim signoff/lanclk.toml spur --corner CORNER -j 1` run on this tree's threshold-step bias (schematic), on a machine shared with other simulations. The first column is the bench before the changes below, run once at tt for reference on commit 587ca42. The others are commit c9fb7ab.
 
-Each corner was run alone on a machine shared with other simulations. The three spur runs take 1.9 to 2.3 CPU minutes each (11.6 ns at a 2 ps maximum step), and the fourteen or so short runs 2.0 to 3.4 CPU minutes together. The bench's time limit of 30 minutes is three times the longest wall time.
+| Figure | tt before | tt | ss | ff | Unit |
+|---|---|---|---|---|---|
+| spur_dbc (skew) | -36.46 (-30) | -36.39 (-30) | -33.16 (-30) | -34.70 (+30) | dBc |
+| spur_edge_dbc | -36.50 | -36.41 | -33.12 | -34.73 | dBc |
+| kico_ghz_per_v | 33.09 | 33.20 | 23.67 | 49.42 | GHz/V |
+| irange, band, DAC, kp | 4, 9, 561, 13 | 4, 9, 561, 13 | 7, 10, 404, 24 | 2, 9, 548, 8 | |
+| bench_cpu_minutes | 8.07 | 3.47 | 4.31 | 5.94 | min |
+
+Both rows hold at every corner, with the least margin at ss (1.2 dB). At tt the figures moved by 0.07 and 0.09 dB. The cost was cut in four ways:
+
+- The spur runs measure two reference cycles at a 4 ps maximum step instead of three at 2 ps. On the reference run's waveforms at tt, two cycles read within 0.04 dB of three, and two windows of two cycles agree within 0.04 dB (vctl) and 0.1 dB (edges). The -30 ps deck rerun at 4 ps gave -36.49 dBc from vctl and -36.43 dBc from the edges, against -36.46 and -36.50 dBc. Two cycles hold 31 or 32 rising clock edges, so the edge fit needs 24 edges (three for each of its eight unknowns) rather than 32.
+- The search runs last 1.4 ns and the trim, code and Kico runs 1.6 ns instead of 2 ns. Cut to 1.4 ns, the trim runs moved kp from 13 to 14 at tt (the trim computes 13.45 to 13.54, next to the rounding point), which raised spur_dbc by 0.8 dB. At 1.6 ns they compute 13.44, as the 2 ns runs did.
+- A verified code within one step is kept, and a run whose codes repeat an earlier operating point's reuses it.
+- Only the nodes that are read are saved.
+
+The spur runs take 0.6 to 0.9 CPU minutes each. At ff the +30 ps run stopped on "Timestep too small" at 4 ps after 26 s and ran again at 2 ps (1.41 CPU minutes), so the ff bench took 5.9 CPU minutes, and at ss one search run was too slow for 1.4 ns and ran again for 1.6 ns. The bench's time limit of 30 minutes stays.
