@@ -291,6 +291,7 @@ def main(argv):
     figures["prop_down_mhz_per_kp"] = ico["prop_down_hz"] / 1e6
     figures["spice_cpu_minutes"] = spice_cpu / 60
     times = os.times()
+    figures["bench_cpu_minutes"] = (times.children_user + times.children_system) / 60
     figures["cpu_minutes"] = (times.children_user + times.children_system + times.user + times.system) / 60
     figures["wall_minutes"] = (time.time() - started) / 60
     for name, value in figures.items():

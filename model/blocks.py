@@ -13,11 +13,12 @@ from waveform import MeasureError, crossings, read_wrdata  # noqa: E402
 
 RING_NODES = [f"op{k}" for k in range(4)] + [f"on{k}" for k in range(4)]
 TDC_NODES = [f"p{k}" for k in range(8)] + [f"n{k}" for k in range(8)]
-SETTLE = 2.2e-9
-OSC_STOP = 3.8e-9
+OSC_SETTLE = 0.35e-9
 RING_WINDOW = 2.0e-9
 RING_SLOW_WINDOW = 4.0e-9            # three half periods at 110 ps a step, range 0 with doubled wire loads
+RING_FAST_WINDOW = 1.4e-9             # ranges 1 to 3, three half periods at 42 ps a step
 RING_SETTLE = 0.3e-9
+SIGN_TAIL = 1.0e-9                    # the last done comes within 1 ns of its stop edge
 EDGE = 20e-12
 
 
@@ -81,18 +82,52 @@ def code_sources(levels, wired=()):
     return "\n".join(lines) + "\n"
 
 
-def oscillator_deck(bench, cells, bias, irange, band, code, kp=16, up=0, dn=0, div_sel=2):
-    """Bias, ICO, DAC, prop and restorer, loaded by the divider and the output buffer."""
+def oscillator_levels(irange, band, code, kp=16, up=0, dn=0, div_sel=2):
     levels = {"en": 1, "clk_en": 1, "force_up": 0, "pfd_en": 0}
     levels.update(bits("band", band, 4))
     levels.update(bits("irange", irange, 3))
     levels.update(dac_levels(code))
     levels.update(bits("kp", kp, 5))
     levels.update({"sel0": div_sel & 1, "sel1": div_sel >> 1, "up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn})
+    return levels
+
+
+def stepped_sources(schedule, wired=()):
+    """Code bits through 1 kohm with their wire load; a bit that changes steps at its segment's start.
+
+    schedule is a list of (start time, levels).
+    """
+    lines = []
+    for name in sorted(schedule[0][1]):
+        values = [levels[name] for _, levels in schedule]
+        if all(value == values[0] for value in values):
+            lines.append(f"v{name} {name}_src 0 {{{values[0]}*vdd}}")
+        else:
+            points = [f"0 {{{values[0]}*vdd}}"]
+            for (start, _), before, after in zip(schedule[1:], values, values[1:]):
+                if before != after:
+                    points.append(f"{start * 1e12:.1f}p {{{before}*vdd}} {(start + EDGE) * 1e12:.1f}p {{{after}*vdd}}")
+            lines.append(f"v{name} {name}_src 0 pwl({' '.join(points)})")
+        lines.append(f"r{name} {name}_src {name} {{1k*rscale}}")
+        lines.append(f"cw{name} {name} 0 {{1f*wire}}")
+    for name in wired:
+        lines.append(f"cw{name} {name} 0 {{1f*wire}}")
+    return "\n".join(lines) + "\n"
+
+
+def oscillator_deck(bench, cells, bias, segments, lengths, vctl=0.35, div_sel=2):
+    """Bias, ICO, DAC, prop and restorer, loaded by the divider and the output buffer.
+
+    segments is a list of code sets (irange, band, code and optionally kp, up, dn and
+    div_sel), each held for its length. Returns the deck and the start of every segment.
+    """
+    starts = [float(sum(lengths[:index])) for index in range(len(segments))]
+    schedule = [(start, oscillator_levels(**dict({"div_sel": div_sel}, **codes))) for start, codes in zip(starts, segments)]
     wired = ["pbias", "nbias", "pico", "ptdc", "vctl", "clk", "fb", "count"] + RING_NODES
+    stop = float(sum(lengths))
     lines = [header(bench, "* lanclk model, oscillator side", ["bias", "prop", "dac", "ico", "restore", "divider",
                                                                 "outbuf"]),
-             code_sources(levels, wired),
+             stepped_sources(schedule, wired),
              cells.instance("xbias", "bias"),
              cells.instance("xprop", "prop"),
              cells.instance("xdac", "dac"),
@@ -103,12 +138,21 @@ def oscillator_deck(bench, cells, bias, irange, band, code, kp=16, up=0, dn=0, d
              initial(bias),
              "cout clk_out 0 {20f*cscale}",
 
-             # start the ring mid-wave, away from its latched state
-             ".ic v(vdd)={vdd} v(vctl)=0.35 v(op0)=0 v(op1)=0 v(op2)=0.35 v(op3)=0.35"
-             " v(on0)=0.35 v(on1)=0.35 v(on2)=0 v(on3)=0",
-             f".tran 1p {OSC_STOP * 1e9:.3f}n 0 4p uic",
+             # Start from the DC solution with the ring held mid-wave and vctl near its level. Every
+             # node inside the current sources then starts settled, where a start under uic left
+             # them at zero and the frequency took over 4 ns to come within 0.1 %.
+             f".ic v(vdd)={{vdd}} v(vctl)={vctl:.4f} v(op0)=0 v(op1)=0 v(op2)={vctl:.4f} v(op3)={vctl:.4f}"
+             f" v(on0)={vctl:.4f} v(on1)={vctl:.4f} v(on2)=0 v(on3)=0",
+             f".tran 1p {stop * 1e9:.3f}n 0 4p",
              ".control", "set num_threads=1", "run", "wrdata osc.txt v(clk) v(vctl)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", starts
+
+
+def ring_window(range_code, trim):
+    """Time held at one ring setting; range 0 runs slowest."""
+    if range_code > 0:
+        return RING_FAST_WINDOW
+    return RING_SLOW_WINDOW if trim < 16 else RING_WINDOW
 
 
 def ring_deck(bench, cells, bias, schedule):
@@ -135,7 +179,7 @@ def ring_deck(bench, cells, bias, schedule):
                          "delvtrand={mismatch*agauss(0,0.01/sqrt(2),1)}")
         lines.append(f"cw{node} {node} 0 {{1f*wire}}")
     lines.append("cwptdc ptdc 0 {1f*wire}")
-    stop = schedule[-1][0] + RING_WINDOW
+    stop = schedule[-1][0] + ring_window(*schedule[-1][1:])
     lines += [initial(bias), ".ic v(vdd)={vdd} v(p0)={vdd} v(n0)=0",
               f".tran 1p {stop * 1e9:.3f}n 0 3p uic",
               ".control", "set num_threads=1", "run", "let ring = v(p0) - v(n0)", "wrdata ring.txt ring",
@@ -151,6 +195,11 @@ def sign_deck(bench, cells, bias, range_code, trim, intervals, first=0.6e-9, slo
     """
     lines = [header(bench, "* lanclk model, TDC sign near zero", ["bias", "tdcring", "tdcsample", "saff", "tspc_dff"])]
     lines.append(code_sources(dict(bits("range", range_code, 2), **bits("trim", trim, 5), en=1, ref=0, cal=0)))
+
+    # Hold the ring stopped. The sign comes from up and dn alone, and a running ring
+    # forces a step of a few ps through the whole run.
+    lines.append("vring_en ring_en 0 0")
+    lines.append("cwring_en ring_en 0 {1f*wire}")
 
     # up, dn and both as the PFD gives them
     waves = {"up": ["0 0"], "dn": ["0 0"], "both": ["0 0"]}
@@ -171,12 +220,13 @@ def sign_deck(bench, cells, bias, range_code, trim, intervals, first=0.6e-9, slo
         lines.append(f"cw{name} {name} 0 {{1f*wire}}")
 
     lines.append(cells.instance("xbias", "bias"))
-    lines.append(cells.instance("xring", "tdcring"))
+    lines.append(cells.instance("xring", "tdcring", {"en": "ring_en"}))
     lines.append(cells.instance("xsample", "tdcsample"))
     for node in TDC_NODES + ["ptdc"] + [f"raw{i}" for i in range(42)]:
         lines.append(f"cw{node} {node} 0 {{1f*wire}}")
+    stop = stops[-1] + SIGN_TAIL
     lines += [initial(bias), ".ic v(vdd)={vdd} v(p0)={vdd} v(n0)=0",
-              f".tran 1p {start * 1e9:.3f}n 0 3p uic",
+              f".tran 1p {stop * 1e9:.3f}n 0 3p uic",
               ".control", "set num_threads=1", "run", "wrdata sign.txt v(raw40) v(raw41)", ".endc", ".end"]
     return "\n".join(lines) + "\n", stops[1:]
 
@@ -212,7 +262,7 @@ def sign_offset(intervals, signs):
     return 0.5 * (values[turn - 1] + values[turn])
 
 
-def bias_deck(bench, cells, ramp=20e-9, stop=400e-9):
+def bias_deck(bench, cells, ramp=20e-9, stop=200e-9):
     """Bias from a cold supply, with vdd and en ramped together, loaded as in the loop."""
     lines = [header(bench, "* lanclk model, bias settling", ["bias"]).replace("vdd vdd 0 {vdd}",
                                                                             f"vdd vdd 0 pwl(0 0 {ramp * 1e9:.1f}n {{vdd}})"),
@@ -269,21 +319,43 @@ def initial(bias):
 
 # Readers
 
-def oscillator_frequency(path):
+def pair_frequency(edges):
+    """Frequency over the largest even number of periods between the edges, or None below two."""
+    if edges.size < 3:
+        return None
+    if edges.size % 2 == 0:
+        edges = edges[1:]
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+def oscillator_frequencies(path, starts, settle=None):
+    """Frequency and mean vctl of every segment after its settling; None for a segment that stopped.
+
+    Successive periods at the restorer output alternate by about 0.4 % (the divider
+    loads every other edge), so each count spans whole pairs of periods, from the rising
+    and from the falling edges, and the two are averaged.
+    """
+    settle = OSC_SETTLE if settle is None else settle
     t, data = read_wrdata(os.path.join(path, "osc.txt"), ["clk", "vctl"])
     level = 0.5 * float(np.max(data["clk"]))
-    edges = crossings(t, data["clk"], level)
-    edges = edges[edges > SETTLE]
-    if edges.size < 3:
-        raise MeasureError(f"the ICO did not oscillate in {path}")
-    return float((edges.size - 1) / (edges[-1] - edges[0])), float(np.mean(data["vctl"][t > SETTLE]))
+    rising = crossings(t, data["clk"], level)
+    falling = crossings(t, data["clk"], level, rising=False)
+    ends = list(starts[1:]) + [float(t[-1])]
+    results = []
+    for start, end in zip(starts, ends):
+        found = [pair_frequency(edges[(edges > start + settle) & (edges <= end)]) for edges in (rising, falling)]
+        found = [value for value in found if value is not None]
+        window = (t > start + settle) & (t <= end)
+        level = float(np.mean(data["vctl"][window])) if np.any(window) else float("nan")
+        results.append((float(np.mean(found)) if found else None, level))
+    return results
 
 
 def ring_steps(path, schedule):
     """Step (half period / 8) of each scheduled range and trim."""
     t, data = read_wrdata(os.path.join(path, "ring.txt"), ["ring"])
     steps = {}
-    ends = [entry[0] for entry in schedule[1:]] + [schedule[-1][0] + RING_WINDOW]
+    ends = [entry[0] for entry in schedule[1:]] + [schedule[-1][0] + ring_window(*schedule[-1][1:])]
     for entry, end in zip(schedule, ends):
         start = entry[0] + RING_SETTLE
         stop = end

@@ -10,63 +10,110 @@ PROBE_KP = 16
 DAC_PROBE = 128
 TARGETS = {8: 8 * F_REF, 12: 12 * F_REF, 16: 16 * F_REF}
 DIV_SEL = {8: 0, 12: 1, 16: 2}
-TRAINING = [(4, 8, 512), (4, 8, 0), (4, 8, 1023), (4, 0, 512), (4, 4, 512), (4, 12, 512), (4, 15, 512),
-            (1, 8, 512), (7, 8, 512), (2, 12, 512)]
-RING_SCHEDULE = [(0, 0), (0, 16), (0, 31), (0, 8), (1, 16), (2, 16), (3, 16), (2, 4)]
-SIGN_INTERVALS = [1.5, -0.9, 1.2, 0.9, 0.7, 0.5, 0.3, 0.1, -0.3]
+TRAINING_RUNS = [("ico_r4_bands", [(4, 8, 512), (4, 0, 512), (4, 12, 512), (4, 15, 512)]),
+                 ("ico_r4_b8_d1023", [(4, 8, 1023)]),
+                 ("ico_r1_b8_d512", [(1, 8, 512)]),
+                 ("ico_r7_b8_d512", [(7, 8, 512)]),
+                 ("ico_r2_b12_d512", [(2, 12, 512)])]
+
+# Size the oscillator segments
+ROUGH_LAW = {"scale": 2.38e9, "power": 0.633, "dac_share": 5e-4, "band_share": 0.088, "band_power": 1.27}
+SPREAD = 0.7                        # lowest training frequency against the rough law, over the corners
+NEAR = 0.85                         # lowest frequency against the first fit's own
+DN_DROP = 0.75                      # DN held at the probe kp against the rest frequency
+WINDOW_PERIODS = 2.6
+MIN_WINDOW = 0.4e-9
+RING_SCHEDULE = [(0, 0), (0, 16), (0, 31), (1, 16), (2, 16), (3, 16), (2, 4)]
+SIGN_INTERVALS = [1.2, -0.6, 0.8, 0.4, 0.0]
 BIAS = {}
 
 
-def oscillator(bench, cells, name, irange, band, code, **extra):
-    path, _ = bench.run(name, blocks.oscillator_deck(bench, cells, BIAS, irange, band, code, **extra))
-    f, vctl = blocks.oscillator_frequency(path)
-    bench.log(f"{name}: irange {irange}, band {band}, DAC {code}: {f / 1e9:.4f} GHz, vctl {vctl:.3f} V")
-    return f
+def window(frequency):
+    """Segment length that holds WINDOW_PERIODS periods after the settling, at the lowest likely frequency."""
+    return blocks.OSC_SETTLE + max(MIN_WINDOW, WINDOW_PERIODS / frequency)
+
+
+def run_segments(bench, cells, name, segments, lengths, vctl=0.35, div_sel=2):
+    """One oscillator run through a list of code sets; returns (frequency, vctl) of each."""
+    deck, starts = blocks.oscillator_deck(bench, cells, BIAS, segments, lengths, vctl=vctl, div_sel=div_sel)
+    path, _ = bench.run(name, deck)
+    found = blocks.oscillator_frequencies(path, starts)
+    for codes, (f, level) in zip(segments, found):
+        extra = "".join(f", {key} {codes[key]}" for key in ("kp", "up", "dn", "div_sel") if key in codes)
+        bench.log(f"{name}: irange {codes['irange']}, band {codes['band']}, DAC {codes['code']}{extra}: "
+                  + (f"{f / 1e9:.4f} GHz, vctl {level:.3f} V" if f else "no oscillation"))
+    return found
+
+
+def nearest_vctl(points, irange):
+    """vctl of the measured point at the nearest irange, as the start of the next run."""
+    return min(points, key=lambda point: abs(point["irange"] - irange))["vctl"]
 
 
 def measure_ico(bench, cells):
-    """Training points, then the codes of each N and 128 codes above them, then the prop probe."""
+    """Training points, then the codes of each N and 128 codes above them, then the prop probe.
+
+    Code sets that differ in band alone share one run. A change of the DAC code or of
+    irange leaves the ICO 0.4 % off 0.5 ns later and still moving, while a fresh run
+    from its DC solution is within 0.1 % by then, so those get runs of their own.
+    """
     points = []
-    for irange, band, code in TRAINING:
-        f = oscillator(bench, cells, f"ico_r{irange}_b{band}_d{code}", irange, band, code)
-        points.append({"irange": irange, "band": band, "code": code, "f": f})
+    for name, group in TRAINING_RUNS:
+        segments = [{"irange": irange, "band": band, "code": code} for irange, band, code in group]
+        lengths = [window(SPREAD * fit.ico_frequency(ROUGH_LAW, irange, band, code)) for irange, band, code in group]
+        found = run_segments(bench, cells, name, segments, lengths,
+                             vctl=nearest_vctl(points, group[0][0]) if points else 0.35)
+        for codes, (f, level) in zip(segments, found):
+            if f is None:
+                raise blocks.MeasureError(f"the ICO did not oscillate at {codes}")
+            points.append(dict(codes, f=f, vctl=level))
     first = fit.fit_ico(points)
 
-    # check the first fit at the codes of each N, then train on them too
+    # check the first fit at the codes of each N and 128 codes above, then train on them too
+    operating = {n: fit.codes_for(first, target) for n, target in TARGETS.items()}
     held = []
-    operating = {}
-    for n, target in TARGETS.items():
-        irange, band, code = fit.codes_for(first, target)
-        operating[n] = (irange, band, code)
-        step_code = min(code + DAC_PROBE, 1023)
-        f_rest = oscillator(bench, cells, f"ico_n{n}", irange, band, code, div_sel=DIV_SEL[n])
-        f_step = oscillator(bench, cells, f"dac_n{n}", irange, band, step_code, div_sel=DIV_SEL[n])
-        held += [{"irange": irange, "band": band, "code": code, "f": f_rest},
-                 {"irange": irange, "band": band, "code": step_code, "f": f_step}]
-    params = fit.fit_ico(points + held, start=first)
-    params["held_out_pct"] = fit.held_out_error(first, held)
-    params["first_rms_error_pct"] = first["rms_error_pct"]
-    params["operating"] = {str(n): list(codes) for n, codes in operating.items()}
-    for n in TARGETS:
-        rest, step = held[2 * list(TARGETS).index(n):][:2]
-        params[f"dac_step_n{n}_hz"] = (step["f"] - rest["f"]) / (step["code"] - rest["code"])
-        params[f"f_n{n}_hz"] = rest["f"]
+    for n, (irange, band, code) in operating.items():
+        for value in (code, min(code + DAC_PROBE, 1023)):
+            if n == 16 and value == code:
+                continue
+            codes = {"irange": irange, "band": band, "code": value}
+            (f, _), = run_segments(bench, cells, f"ico_n{n}_d{value}", [codes],
+                                   [window(NEAR * fit.ico_frequency(first, irange, band, value))],
+                                   vctl=nearest_vctl(points, irange), div_sel=DIV_SEL[n])
+            if f is None:
+                raise blocks.MeasureError(f"the ICO did not oscillate at the codes of N = {n}")
+            held.append(dict(codes, f=f))
 
-    # probe the proportional path at the 5.0 GHz codes
+    # probe the proportional path at the 5.0 GHz codes, after their rest point in the same run
     irange, band, code = operating[16]
-    f_rest = held[-2]["f"]
-    # halve kp when DN held at full strength stops the ICO at the lowest irange
+    rest = {"irange": irange, "band": band, "code": code}
+    guess = fit.ico_frequency(first, irange, band, code)
     for kp in (PROBE_KP, PROBE_KP // 2, PROBE_KP // 4):
-        f_up = oscillator(bench, cells, f"prop_up_kp{kp}", irange, band, code, kp=kp, up=1)
-        try:
-            f_down = oscillator(bench, cells, f"prop_dn_kp{kp}", irange, band, code, kp=kp, dn=1)
+        segments = [rest, dict(rest, kp=kp, up=1), dict(rest, kp=kp, dn=1)]
+        lengths = [window(NEAR * guess), window(NEAR * guess), window(NEAR * DN_DROP * guess)]
+        (f_rest, _), (f_up, _), (f_down, _) = run_segments(bench, cells, f"ico_n16_prop_kp{kp}", segments, lengths,
+                                                           vctl=nearest_vctl(points, irange))
+        if f_rest is None or f_up is None:
+            raise blocks.MeasureError("the ICO stopped at the 5.0 GHz codes or with UP held")
+
+        # halve kp when DN held at full strength stops the ICO at the lowest irange
+        if f_down is not None:
             break
-        except blocks.MeasureError as error:
-            bench.log(f"prop probe at kp {kp}: {error}")
+        bench.log(f"prop probe at kp {kp}: DN stopped the ICO")
     else:
         raise fit.FitError("DN stops the ICO at every probe kp")
     if not f_down < f_rest < f_up:
         raise fit.FitError("UP and DN do not move the ICO frequency in opposite directions")
+    held.insert(4, dict(rest, f=f_rest))
+
+    params = fit.fit_ico(points + held, start=first)
+    params["held_out_pct"] = fit.held_out_error(first, held)
+    params["first_rms_error_pct"] = first["rms_error_pct"]
+    params["operating"] = {str(n): list(codes) for n, codes in operating.items()}
+    for index, n in enumerate(TARGETS):
+        low, high = held[2 * index:2 * index + 2]
+        params[f"dac_step_n{n}_hz"] = (high["f"] - low["f"]) / (high["code"] - low["code"])
+        params[f"f_n{n}_hz"] = low["f"]
 
     # solve the prop units with the law matched at the probe point
     scale = f_rest / fit.ico_frequency(params, irange, band, code)
@@ -87,12 +134,12 @@ def measure_ring(bench, cells):
     schedule, start = [], 0.0
     for range_code, trim in settings:
         schedule.append((start, range_code, trim))
-        start += blocks.RING_SLOW_WINDOW if range_code == 0 and trim < 16 else blocks.RING_WINDOW
+        start += blocks.ring_window(range_code, trim)
     path, _ = bench.run("tdc_ring", blocks.ring_deck(bench, cells, BIAS, schedule))
     steps = blocks.ring_steps(path, schedule)
     for (range_code, trim), step in sorted(steps.items()):
         bench.log(f"tdc ring: range {range_code}, trim {trim}: {step * 1e12:.2f} ps")
-    held = {key: steps.pop(key) for key in [(0, 8), (2, 4)] if key in steps}
+    held = {key: steps.pop(key) for key in [(2, 4)] if key in steps}
     ring = fit.fit_ring(steps)
     ring["ranges"] = ranges
     errors = [100 * (fit.ring_step(ring, range_code, trim) / step - 1) for (range_code, trim), step in held.items()]
