@@ -24,7 +24,12 @@ DN_DROP = 0.75                      # DN held at the probe kp against the rest f
 WINDOW_PERIODS = 2.6
 MIN_WINDOW = 0.4e-9
 RING_SCHEDULE = [(0, 0), (0, 16), (0, 31), (1, 16), (2, 16), (3, 16), (2, 4)]
-SIGN_INTERVALS = [1.2, -0.6, 0.8, 0.4, 0.0]
+SIGN_INTERVALS = [1.2, -0.6, 0.8, 0.4]
+
+# The sampler rearms 0.72 ns after a start at tt. At ss conversions 1.05 ns apart lost
+# their done, so ss and every other crossing keep the slow slot.
+SIGN_SLOT = {"tt": 1.1e-9, "ff": 1.1e-9}
+SIGN_SLOW_SLOT = 1.6e-9
 BIAS = {}
 
 
@@ -53,9 +58,9 @@ def nearest_vctl(points, irange):
 def measure_ico(bench, cells):
     """Training points, then the codes of each N and 128 codes above them, then the prop probe.
 
-    Code sets that differ in band alone share one run. A change of the DAC code or of
-    irange leaves the ICO 0.4 % off 0.5 ns later and still moving, while a fresh run
-    from its DC solution is within 0.1 % by then, so those get runs of their own.
+    Code sets that differ in band alone share one run. A change of irange or of the DAC
+    code leaves the ICO 0.05 to 1.5 % off 0.5 ns later and still moving, while a fresh
+    run from its DC solution is within 0.1 % by then, so those get runs of their own.
     """
     points = []
     for name, group in TRAINING_RUNS:
@@ -153,7 +158,8 @@ def measure_sign(bench, cells, ring, target=20e-12):
     range_code, trim = min(codes, key=lambda code: abs(fit.ring_step(ring, *code) - target))
     step = fit.ring_step(ring, range_code, trim)
     intervals = [fraction * step for fraction in SIGN_INTERVALS]
-    deck, stops = blocks.sign_deck(bench, cells, BIAS, range_code, trim, intervals)
+    deck, stops = blocks.sign_deck(bench, cells, BIAS, range_code, trim, intervals,
+                                   slot=SIGN_SLOT.get(bench.corner, SIGN_SLOW_SLOT))
     path, _ = bench.run("tdc_sign", deck)
     signs = blocks.sign_readings(path, stops)
     for interval, sign in zip(intervals, signs):
