@@ -115,11 +115,12 @@ def stepped_sources(schedule, wired=()):
     return "\n".join(lines) + "\n"
 
 
-def oscillator_deck(bench, cells, bias, segments, lengths, vctl=0.35, div_sel=2):
+def oscillator_deck(bench, cells, bias, segments, lengths, vctl=0.35, div_sel=2, source_stepping=False):
     """Bias, ICO, DAC, prop and restorer, loaded by the divider and the output buffer.
 
     segments is a list of code sets (irange, band, code and optionally kp, up, dn and
-    div_sel), each held for its length. Returns the deck and the start of every segment.
+    div_sel), each held for its length. With source_stepping the DC solution skips gmin
+    stepping. Returns the deck and the start of every segment.
     """
     starts = [float(sum(lengths[:index])) for index in range(len(segments))]
     schedule = [(start, oscillator_levels(**dict({"div_sel": div_sel}, **codes))) for start, codes in zip(starts, segments)]
@@ -143,6 +144,7 @@ def oscillator_deck(bench, cells, bias, segments, lengths, vctl=0.35, div_sel=2)
              # them at zero and the frequency took over 4 ns to come within 0.1 %.
              f".ic v(vdd)={{vdd}} v(vctl)={vctl:.4f} v(op0)=0 v(op1)=0 v(op2)={vctl:.4f} v(op3)={vctl:.4f}"
              f" v(on0)={vctl:.4f} v(on1)={vctl:.4f} v(on2)=0 v(on3)=0",
+             ".options gminsteps=0" if source_stepping else "",
              f".tran 1p {stop * 1e9:.3f}n 0 4p",
              ".control", "set num_threads=1", "run", "wrdata osc.txt v(clk) v(vctl)", ".endc", ".end"]
     return "\n".join(lines) + "\n", starts

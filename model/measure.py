@@ -4,6 +4,7 @@ import math
 
 import blocks
 import fit
+from benchlib import StallError
 from loop_equations import F_REF
 
 PROBE_KP = 16
@@ -31,6 +32,7 @@ SIGN_INTERVALS = [1.2, -0.6, 0.8, 0.4]
 SIGN_SLOT = {"tt": 1.1e-9, "ff": 1.1e-9}
 SIGN_SLOW_SLOT = 1.6e-9
 BIAS = {}
+DC_START = {"source_stepping": False}
 
 
 def window(frequency):
@@ -39,9 +41,27 @@ def window(frequency):
 
 
 def run_segments(bench, cells, name, segments, lengths, vctl=0.35, div_sel=2):
-    """One oscillator run through a list of code sets; returns (frequency, vctl) of each."""
-    deck, starts = blocks.oscillator_deck(bench, cells, BIAS, segments, lengths, vctl=vctl, div_sel=div_sel)
-    path, _ = bench.run(name, deck)
+    """One oscillator run through a list of code sets; returns (frequency, vctl) of each.
+
+    Where gmin stepping fails on the DC solution (every run at ss), ngspice goes on to
+    source stepping after 40 to 50 s, while source stepping alone takes about 6 s. Once a
+    run has needed it, later runs start with it, and return to gmin stepping where source
+    stepping alone fails (as it does at tt and ff).
+    """
+    while True:
+        deck, starts = blocks.oscillator_deck(bench, cells, BIAS, segments, lengths, vctl=vctl, div_sel=div_sel,
+                                              source_stepping=DC_START["source_stepping"])
+        try:
+            path, text = bench.run(name, deck)
+        except (SystemExit, StallError) as error:
+            if not DC_START["source_stepping"]:
+                raise
+            bench.log(f"{name}: source stepping alone found no DC solution ({error}), so gmin stepping again")
+            DC_START["source_stepping"] = False
+            continue
+        if "source stepping completed" in text.lower():
+            DC_START["source_stepping"] = True
+        break
     found = blocks.oscillator_frequencies(path, starts)
     for codes, (f, level) in zip(segments, found):
         extra = "".join(f", {key} {codes[key]}" for key in ("kp", "up", "dn", "div_sel") if key in codes)
@@ -179,6 +199,7 @@ def measure_bias(bench, cells):
 
 def measure_all(bench):
     cells = blocks.Cells(bench.netlist)
+    DC_START["source_stepping"] = False
     _, text = bench.run("bias_op", blocks.bias_op_deck(bench, cells))
     BIAS.clear()
     BIAS.update(blocks.bias_point(text))
