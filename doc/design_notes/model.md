@@ -27,7 +27,14 @@ Every run below is `signoff sim signoff/lanclk.toml model --corner C -j 1`, sche
 |---|---|---|---|---|---|
 | tt, 587ca42 (earlier bench, quiet machine) | 6.25, 6.09, 5.55 | 0.59, 0.73, 0.68 | 2.13, 1.99, 1.94 | 0 | 9.12, 9.85 |
 | tt, 631b60f | 6.26, 5.95, 5.89 | 0.55, 0.58, 0.58 | 2.15, 2.08, 2.06 | 0 | 3.68, 4.39 |
-TABLE_MORE
+| ss, 631b60f | 6.67, 5.82, 5.83 | 0.49, 0.62, 0.63 | 2.24, 1.74, 2.20 | 0 | 7.47, 8.02 |
+| ss, 6a61d69 | 6.67, 5.82, 5.83 | 0.49, 0.62, 0.63 | 2.24, 1.74, 2.20 | 0 | 4.40, 5.10 |
+| ff, 631b60f | 6.09, 5.92, 5.84 | 0.70, 0.66, 0.66 | 1.84, 2.05, 2.06 | 0 | 3.39, 4.11 |
+
+At ss seven of the eleven oscillator runs spent 40 to 50 s in failed gmin stepping before source stepping found its DC solution. Since 6a61d69 a run goes straight to source stepping once an earlier one has needed it, and returns to gmin stepping where source stepping alone fails, as it does at tt and ff. The ss figures did not change. The first oscillator run at ss still pays the failed gmin stepping (1.0 of the 4.4 ngspice minutes), and the sign run at ss keeps its 1.6 ns slot (1.2 minutes). The model's own runs take under 2 s, and building tb_model and the bring-up testbench with Verilator takes most of the rest (0.3 to 0.5 CPU minutes each).
+
+With the planted fault of the proportional path (the UP source mirror at 8 of its diode's 16 fins) the bench at tt on 631b60f measured 18.5 MHz per kp with UP held against 35.5 without the fault, the trim raised kp to 9, 16 and 27, and bandwidth_n8, bandwidth_n12 and bandwidth_n16 were missed at 8.70, 8.12 and 8.75 MHz (bench CPU 4.36 minutes, loaded). N = 16 moves furthest past the limit, N = 8 nearly as far.
+
 The tt figures moved by less than the fits' own error except where the logic's trim picked the next kp (13 to 14 at N = 16, a 6 % step of bandwidth). The earlier bench read every frequency 0.25 to 0.85 % high on the tail of its start (see below), unequally from point to point, which put up to 5 % into a DAC step. Its ICO fit had an rms error of 0.65 % and a held-out error of 1.18 %; the new one has 0.71 % and 1.26 %.
 
 ## Design failures
