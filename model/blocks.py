@@ -123,7 +123,8 @@ def oscillator_deck(bench, cells, bias, segments, lengths, vctl=0.35, div_sel=2,
     stepping. Returns the deck and the start of every segment.
     """
     starts = [float(sum(lengths[:index])) for index in range(len(segments))]
-    schedule = [(start, oscillator_levels(**dict({"div_sel": div_sel}, **codes))) for start, codes in zip(starts, segments)]
+    schedule = [(start, oscillator_levels(**dict({"div_sel": div_sel}, **codes)))
+                for start, codes in zip(starts, segments)]
     wired = ["pbias", "nbias", "pico", "ptdc", "vctl", "clk", "fb", "count"] + RING_NODES
     stop = float(sum(lengths))
     lines = [header(bench, "* lanclk model, oscillator side", ["bias", "prop", "dac", "ico", "restore", "divider",

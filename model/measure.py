@@ -43,10 +43,10 @@ def window(frequency):
 def run_segments(bench, cells, name, segments, lengths, vctl=0.35, div_sel=2):
     """One oscillator run through a list of code sets; returns (frequency, vctl) of each.
 
-    Where gmin stepping fails on the DC solution (every run at ss), ngspice goes on to
-    source stepping after 40 to 50 s, while source stepping alone takes about 6 s. Once a
-    run has needed it, later runs start with it, and return to gmin stepping where source
-    stepping alone fails (as it does at tt and ff).
+    Where gmin stepping fails on the DC solution (seven of eleven runs at ss), ngspice
+    goes on to source stepping after 40 to 50 s, while source stepping alone takes about
+    6 s. Once a run has needed it, later runs start with it, and return to gmin stepping
+    where source stepping alone fails (as it does at tt and ff).
     """
     while True:
         deck, starts = blocks.oscillator_deck(bench, cells, BIAS, segments, lengths, vctl=vctl, div_sel=div_sel,
