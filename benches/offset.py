@@ -13,7 +13,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import offset_measure as om  # noqa: E402
 import tdc_measure as tm  # noqa: E402
-from benchlib import Bench, StallError, start_hold  # noqa: E402
+from benchlib import Bench, StallError, printed_values, start_hold  # noqa: E402
 
 DECODER = os.path.join(ROOT, "build", "logic", "tdc_decode_cli")
 CELLS = ("bias", "refbuf", "pfd", "prop", "tdcring", "saff", "tspc_dff", "tdcsample")
@@ -30,8 +30,7 @@ FB_LEAD = 0.0                      # fb source ahead of ref_in for equal edges a
 REF_DELAY = 30e-12                 # ref_in source to ref at the PFD, near enough to find the edges
 EDGE_WINDOW = 0.3e-9
 DONE_DELAY = (0.25e-9, 1.0e-9)     # done rises this long after the later input edge
-TAIL = 1.0e-9
-WARMUP = 1                         # conversions that settle the sampler after the uic start, not read
+TAIL = 1.0e-9                      # longest run past the last edge when its done never rises
 
 # Skew state of the feedback source
 RAMP_SLOPE = 1e10                  # 10 mV a picosecond
@@ -46,9 +45,9 @@ VCTL = {"tt": 0.367, "ss": 0.380, "ff": 0.341}
 KP = {"tt": 17, "ss": 31, "ff": 6}
 
 # Successive-approximation steps after each conversion
-WIDE = [16e-12, 8e-12, 4e-12, 2e-12, 1e-12]
-SEEDED = [4e-12, 2e-12, 1e-12]
-WIDER = [8e-12, 4e-12, 2e-12, 1e-12]
+WIDE = [16e-12, 8e-12, 4e-12, 2e-12]
+SEEDED = [2e-12]                   # the sign's dependence on the decision before it makes a finer bracket pointless
+MOVES = 6                          # runs that move on by one more step when the zero lies beyond
 
 # TDC calibration as the start-up sequence runs it
 CAL_TARGET = 160
@@ -68,6 +67,7 @@ RING = [f"p{k}" for k in range(8)] + [f"n{k}" for k in range(8)]
 CODE_PINS = ["range0", "range1", "trim0", "trim1", "trim2", "trim3", "trim4"]
 KP_PINS = [f"kp{k}" for k in range(5)]
 RAW = [f"raw{k}" for k in range(tm.RAW_BITS)]
+periods = {"missing": 0, "extra": 0}
 
 
 def run(name, deck, steps=TMAX):
@@ -179,7 +179,8 @@ def ring_deck(settings):
               f"Nload_ref_n nref nref avss avss nmos_rvt nfin=16 {SPREAD % 16}",
               "Cw_ref_mid ref_mid avss {0.15f*wire}", "Cw_nref nref avss {0.15f*wire}"]
 
-    lines += [f".ic v(p0)={VDD} v(n0)=0", ".control", "set num_threads=1", "op", "print all",
+    # The bias point comes from the transient's own initial solution, so the deck runs no op of its own
+    lines += [f".ic v(p0)={VDD} v(n0)=0", ".control", "set num_threads=1", "save p0 n0",
               f"tran 1p {stop * 1e9:.3f}n 0 TMAX", "let ring = v(p0) - v(n0)", "wrdata ring.dat ring",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -205,16 +206,12 @@ def edge_deck():
     return "\n".join(lines) + "\n"
 
 
-def operating_point(text):
-    """Node voltages of every block but the TDC from the printed operating point."""
-    values = {}
+def operating_point(values):
+    """Node voltages of every block but the TDC."""
     keep = ("xbias.", "xprop.", "xpfd.", "xrefbuf.")
     ports = {"pbias", "nbias", "pico", "ptdc", "up", "upb", "dn", "dnb", "both", "ref", "ref_in", "fb", "fb_in",
              "fb_mid", "fb_stack"}
-    for line in text.splitlines():
-        match = re.match(r"\s*([\w.#]+)\s+=\s*([-+0-9.eE]+)\s*$", line)
-        if match and "#" not in match.group(1) and (match.group(1).startswith(keep) or match.group(1) in ports):
-            values[match.group(1)] = float(match.group(2))
+    values = {node: value for node, value in values.items() if node.startswith(keep) or node in ports}
     if any(node not in values for node in ("pbias", "nbias", "ptdc")):
         raise SystemExit("offset: no operating point of the bias in the log")
     return values
@@ -228,7 +225,7 @@ def edge_point(bias):
     """
     try:
         _, text = bench.run("edge_op", edge_deck())
-        values = operating_point(text)
+        values = operating_point(printed_values(text))
     except (StallError, SystemExit) as error:
         bench.log(f"edge_op: no operating point ({error}), prop, PFD and refbuf start from zero")
         return dict(bias)
@@ -239,7 +236,7 @@ def edge_point(bias):
 def calibrate():
     """Range and trim as the start-up calibration finds them, the step there and the edge blocks' point."""
     setting, steps, text = tm.calibrate_ring(ring_run, LONGEST_STEP)
-    return setting, steps[setting], edge_point(operating_point(text))
+    return setting, steps[setting], edge_point(operating_point(om.initial_solution(text)))
 
 
 # Conversion decks
@@ -286,7 +283,11 @@ def feedback_source(edges, lead, centre, steps):
 
 
 def conversion_deck(title, setting, count, lead, centre, steps, ics, seed=None, stop=None):
-    """count conversions one period apart, the skew of each set by the one before."""
+    """count conversions one period apart, the skew of each set by the one before.
+
+    The run ends at the last conversion's done edge, or TAIL after its reference edge
+    when done never rises, which then shows as a missing conversion.
+    """
     edges = FIRST + PERIOD * np.arange(count)
     stop = edges[-1] + TAIL if stop is None else stop
     lines = header(title, seed)
@@ -310,8 +311,13 @@ def conversion_deck(title, setting, count, lead, centre, steps, ics, seed=None, 
     lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in sorted(driven.items())))
     # hold the blocks at their point while the devices' internal nodes charge (benchlib.start_hold)
     lines += start_hold(ics)
-    lines += [".control", "set num_threads=1", f"tran 1p {stop * 1e9:.4f}n 0 TMAX uic", "rusage all",
-              f"wrdata conv.dat ref fb state {' '.join(RAW)}"]
+
+    # Keep only the vectors that are read, and stop once the last word is out
+    saved = ["ref", "fb", "state"] + RAW
+    lines += [".control", "set num_threads=1", f"save {' '.join(saved)}"]
+    if stop > edges[-1] + DONE_DELAY[0]:
+        lines.append(f"stop when time > {(edges[-1] + DONE_DELAY[0]) * 1e9:.4f}n when v(raw41) > {VDD / 2:.4f}")
+    lines += [f"tran 1p {stop * 1e9:.4f}n 0 TMAX uic", "rusage all", f"wrdata conv.dat {' '.join(saved)}"]
     lines += [f"print @{probe}[delvtrand]" for probe in PROBES]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", edges
@@ -341,14 +347,8 @@ def draws(text):
 
 
 def convert(name, setting, lead, centre, steps, ics, seed=None):
-    """Skews at the PFD inputs and decoded values of one successive-approximation run.
-
-    The sampler's nodes start from zero under uic, and at ss one seed's first conversion
-    gave a done pulse 0.24 ns after its stop edge, too early to be its own; so each run
-    begins with WARMUP conversions at the centre skew whose words are not read.
-    """
-    deck, edges = conversion_deck(f"* Offset bench, {name}", setting, len(steps) + 1 + WARMUP, lead, centre,
-                                  [0.0] * WARMUP + list(steps), ics, seed)
+    """Skews at the PFD inputs and decoded values of one successive-approximation run."""
+    deck, edges = conversion_deck(f"* Offset bench, {name}", setting, len(steps) + 1, lead, centre, steps, ics, seed)
     folder, text = run(name, deck)
     t, waves = tm.read_wrdata(os.path.join(folder, "conv.dat"), ["ref", "fb", "state"] + RAW)
     half = VDD / 2
@@ -360,12 +360,10 @@ def convert(name, setting, lead, centre, steps, ics, seed=None):
     placed = np.interp(refs, t, waves["state"]) / RAMP_SLOPE
     stops = list(refs + np.maximum(skews, 0.0))
 
-    # Decode every conversion and give it to its reference period, the warm-up's left out
+    # Decode every conversion and give it to its reference period
     words = tm.raw_words(t, [waves[bit] for bit in RAW], half)
     owned, rest = tm.assign(stops, decode(words) if words else [], *DONE_DELAY)
-    rest = [item for item in rest if item["time"] > stops[WARMUP]]
-    owned, skews, placed = owned[WARMUP:], skews[WARMUP:], placed[WARMUP:]
-    kept, values, missing = [], [], 0
+    kept, values, signs, missing = [], [], [], 0
     for index, found in enumerate(owned):
         if len(found) != 1:
             missing += 1
@@ -373,16 +371,23 @@ def convert(name, setting, lead, centre, steps, ics, seed=None):
             continue
         kept.append(index)
         values.append(found[0]["e8"])
+        signs.append(1.0 if found[0]["sign"] else -1.0)
         bench.log(f"{name}: placed {placed[index] * 1e12:7.2f} ps, skew {skews[index] * 1e12:7.2f} ps, "
                   f"d {found[0]['d']:3d}, sign {found[0]['sign']}, decoded {found[0]['e8']:4d} eighths")
-    result = dict(skews=skews[kept], values=np.array(values, dtype=float), missing=missing, extra=len(rest),
-                  draws=draws(text) if seed is not None else {}, shift=float(np.mean(skews - placed)))
+    result = dict(skews=skews[kept], values=np.array(values, dtype=float), signs=np.array(signs), missing=missing,
+                  extra=len(rest), draws=draws(text) if seed is not None else {}, shift=float(np.mean(skews - placed)))
+
+    periods["missing"] += missing
+    periods["extra"] += len(rest)
+
+    # Take the zero from the signs alone, because inside the bracket the magnitudes follow the ring's phase
     try:
-        result["zero"] = om.zero_skew(result["skews"], result["values"])
+        result["zero"] = om.zero_skew(result["skews"], result["signs"])
     except om.UnbracketedError as error:
         error.last = placed[-1]
+        error.direction = -1.0 if signs and signs[-1] > 0 else 1.0
         raise
-    result["width"] = om.bracket(result["skews"], result["values"], result["zero"])
+    result["width"] = om.bracket(result["skews"], result["signs"], result["zero"])
     return result
 
 
@@ -406,6 +411,7 @@ def seed_check(setting, lead, centre, ics, first, second):
 
 def main():
     started = time.time()
+    cpu_before = os.times().children_user + os.times().children_system
     bench.log(f"corner {bench.corner}, vdd {VDD}, kp {corner_value(KP, 'kp')}, vctl {corner_value(VCTL, 'vctl')} V")
 
     # Calibrate the TDC at mismatch 0
@@ -422,14 +428,20 @@ def main():
     bench.log(f"nominal zero {nominal['zero'] * 1e12:.3f} ps within {nominal['width'] * 1e12:.3f} ps, "
               f"fb path {nominal['shift'] * 1e12:.2f} ps off its first guess")
 
-    # Close in on each seed's zero from the nominal one
+    # Bracket each seed's zero from the nominal one, moving on while it lies beyond
     results = []
     for seed in SEEDS:
-        try:
-            result = convert(f"seed_{seed}", setting, lead, nominal["zero"], SEEDED, ics, seed)
-        except om.UnbracketedError as error:
-            bench.log(f"seed {seed}: {error}; again over a wider span from {error.last * 1e12:.2f} ps")
-            result = convert(f"seed_{seed}_wide", setting, lead, error.last, WIDER, ics, seed)
+        centre, name = nominal["zero"], f"seed_{seed}"
+        for move in range(MOVES + 1):
+            try:
+                result = convert(name, setting, lead, centre, SEEDED, ics, seed)
+                break
+            except om.UnbracketedError as error:
+                centre = error.last + error.direction * SEEDED[0]
+                name = f"seed_{seed}_move{move + 1}"
+                bench.log(f"seed {seed}: {error}; again from {centre * 1e12:.2f} ps")
+        else:
+            raise SystemExit(f"offset: seed {seed} gave no zero within {MOVES} moves")
         result["seed"] = seed
         results.append(result)
         bench.log(f"seed {seed}: zero {result['zero'] * 1e12:.3f} ps within {result['width'] * 1e12:.3f} ps")
@@ -448,13 +460,16 @@ def main():
     print(f"offset_bracket_max_ps = {max(r['width'] for r in results + [nominal]) * 1e12:.3f}")
     print(f"seeds = {len(results)}")
     print(f"seed_check = {1 if checked else 0}")
-    print(f"missing_conversions = {sum(r['missing'] for r in results + [nominal])}")
-    print(f"extra_conversions = {sum(r['extra'] for r in results + [nominal])}")
+    print(f"missing_conversions = {periods['missing']}")
+    print(f"extra_conversions = {periods['extra']}")
     print(f"tdc_range = {setting[0]}")
     print(f"tdc_trim = {setting[1]}")
     print(f"ring_step_ps = {step * 1e12:.3f}")
-    print(f"cpu_minutes = {bench.cpu / 60:.2f}")
-    bench.log(f"done in {time.time() - started:.0f} s, ngspice CPU {bench.cpu / 60:.2f} minutes")
+    # Count every child's CPU, ngspice's and the decoder's
+    children = os.times().children_user + os.times().children_system - cpu_before
+    print(f"bench_cpu_minutes = {children / 60:.2f}")
+    bench.log(f"done in {time.time() - started:.0f} s, ngspice CPU {bench.cpu / 60:.2f} minutes, "
+              f"all CPU {children / 60:.2f} minutes")
 
 
 if __name__ == "__main__":

@@ -114,3 +114,34 @@ def same_draws(first, second):
     if set(first) != set(second):
         raise MeasureError("the runs printed different devices")
     return all(first[name] == second[name] for name in first)
+
+
+def initial_solution(text):
+    """Node voltages from the table that ngspice prints as a transient's initial solution.
+
+    Device-internal nodes and branch currents (names with #) are left out. A log without
+    the table, or a table with a line that is not a name and a number, is refused.
+    """
+    lines = text.splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
+        header = next(index for index in range(start + 1, len(lines))
+                      if lines[index].split()[:2] == ["Node", "Voltage"])
+    except StopIteration:
+        raise MeasureError("the log holds no initial transient solution") from None
+    values = {}
+    for line in lines[header + 2:]:
+        fields = line.split()
+        if not fields:
+            break
+        if len(fields) != 2:
+            raise MeasureError(f"initial solution line is garbled: {line.strip()!r}")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise MeasureError(f"initial solution line is garbled: {line.strip()!r}") from None
+        if "#" not in fields[0]:
+            values[fields[0]] = value
+    if not values:
+        raise MeasureError("the initial transient solution is empty")
+    return values

@@ -166,3 +166,65 @@ def test_same_draws_refuse_missing_devices():
         om.same_draws({"n.x.a": 1e-3}, {"n.x.b": 1e-3})
     with pytest.raises(om.MeasureError):
         om.same_draws({}, {})
+
+
+# Initial transient solution
+
+def test_initial_solution_reads_the_table():
+    with open(os.path.join(CASES, "offset_initial_solution.log")) as handle:
+        values = om.initial_solution(handle.read())
+    print(f"{len(values)} nodes, ptdc {values['ptdc']} V")
+    assert values["ptdc"] == pytest.approx(0.188389)
+    assert values["nbias"] == pytest.approx(0.416723)
+    assert values["pbias"] == pytest.approx(0.227888)
+    assert values["xbias.pgate"] == pytest.approx(0.49794)
+    assert values["avss"] == 0.0
+    assert not any("#" in name for name in values)
+    assert len(values) == 10
+
+
+def test_initial_solution_stops_at_the_blank_line():
+    text = ("Initial Transient Solution\n--------------------------\n\nNode  Voltage\n----  -------\n"
+            "a  0.5\n\nb  0.25\n")
+    assert om.initial_solution(text) == {"a": 0.5}
+
+
+def test_initial_solution_refuses_a_garbled_line():
+    with open(os.path.join(CASES, "offset_initial_solution_garbled.log")) as handle:
+        text = handle.read()
+    with pytest.raises(om.MeasureError):
+        om.initial_solution(text)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "Node  Voltage\n----  -------\na  0.5\n",
+    "Initial Transient Solution\n--------------------------\n\nNode  Voltage\n----  -------\n\n",
+    "Initial Transient Solution\n--------------------------\n\nNode  Voltage\n----  -------\na 0.5 0.6\n",
+])
+def test_initial_solution_refuses_a_missing_table(text):
+    with pytest.raises(om.MeasureError):
+        om.initial_solution(text)
+
+
+# Zero of a two-conversion run from signs
+
+@pytest.mark.parametrize("skews, signs", [
+    ([10.4, 12.4], [-1, 1]),
+    ([12.4, 10.4], [1, -1]),
+])
+def test_two_signs_give_the_middle_of_their_bracket(skews, signs):
+    skews = np.array(skews) * PS
+    zero = om.zero_skew(skews, signs)
+    assert zero == pytest.approx(11.4 * PS, abs=1e-6 * PS)
+    assert om.bracket(skews, signs, zero) == pytest.approx(2 * PS)
+
+
+def test_two_signs_refuse_a_swapped_sign():
+    with pytest.raises(om.MeasureError):
+        om.zero_skew(np.array([10.4, 12.4]) * PS, [1, -1])
+
+
+def test_two_equal_signs_are_unbracketed():
+    with pytest.raises(om.UnbracketedError):
+        om.zero_skew(np.array([10.4, 12.4]) * PS, [1, 1])
