@@ -48,6 +48,7 @@ KP = {"tt": 17, "ss": 31, "ff": 6}
 WIDE = [16e-12, 8e-12, 4e-12, 2e-12]
 SEEDED = [2e-12]                   # the sign's dependence on the decision before it makes a finer bracket pointless
 MOVES = 6                          # runs that move on by one more step when the zero lies beyond
+ARBITER_BAND = 5e-12               # widest overlap of the two signs taken as the arbiter's own band
 
 # TDC calibration as the start-up sequence runs it
 CAL_TARGET = 160
@@ -285,8 +286,8 @@ def feedback_source(edges, lead, centre, steps):
 def conversion_deck(title, setting, count, lead, centre, steps, ics, seed=None, stop=None):
     """count conversions one period apart, the skew of each set by the one before.
 
-    The run ends at the last conversion's done edge, or TAIL after its reference edge
-    when done never rises, which then shows as a missing conversion.
+    The run ends at the last conversion's done edge once its sign has been read, or TAIL
+    after its reference edge when done never rises, which then shows as a missing conversion.
     """
     edges = FIRST + PERIOD * np.arange(count)
     stop = edges[-1] + TAIL if stop is None else stop
@@ -315,8 +316,9 @@ def conversion_deck(title, setting, count, lead, centre, steps, ics, seed=None, 
     # Keep only the vectors that are read, and stop once the last word is out
     saved = ["ref", "fb", "state"] + RAW
     lines += [".control", "set num_threads=1", f"save {' '.join(saved)}"]
-    if stop > edges[-1] + DONE_DELAY[0]:
-        lines.append(f"stop when time > {(edges[-1] + DONE_DELAY[0]) * 1e9:.4f}n when v(raw41) > {VDD / 2:.4f}")
+    armed = edges[-1] + max(DONE_DELAY[0], GATE_DELAY + GATE_WIDTH)
+    if stop > armed:
+        lines.append(f"stop when time > {armed * 1e9:.4f}n when v(raw41) > {VDD / 2:.4f}")
     lines += [f"tran 1p {stop * 1e9:.4f}n 0 TMAX uic", "rusage all", f"wrdata conv.dat {' '.join(saved)}"]
     lines += [f"print @{probe}[delvtrand]" for probe in PROBES]
     lines += [".endc", ".end"]
@@ -347,7 +349,13 @@ def draws(text):
 
 
 def convert(name, setting, lead, centre, steps, ics, seed=None):
-    """Skews at the PFD inputs and decoded values of one successive-approximation run."""
+    """Skews at the PFD inputs, signs and decoded conversions of one successive-approximation run.
+
+    The sign of each conversion is raw40 when the gate pulse acts on it, as the source
+    reads it. The sampler's latches start from an arbitrary state under uic, and the first
+    done of a run can come too early to be its own (0.19 ns after the stop edge for seed
+    179 at tt), so the first period's sign is used but its word is not counted.
+    """
     deck, edges = conversion_deck(f"* Offset bench, {name}", setting, len(steps) + 1, lead, centre, steps, ics, seed)
     folder, text = run(name, deck)
     t, waves = tm.read_wrdata(os.path.join(folder, "conv.dat"), ["ref", "fb", "state"] + RAW)
@@ -358,37 +366,47 @@ def convert(name, setting, lead, centre, steps, ics, seed=None):
     skews = om.edge_skews(ref_edges, fb_edges, expected, EDGE_WINDOW)
     refs = np.array([ref_edges[np.argmin(np.abs(ref_edges - moment))] for moment in expected])
     placed = np.interp(refs, t, waves["state"]) / RAMP_SLOPE
+    reading = edges + GATE_DELAY + GATE_WIDTH / 2
+    if reading[-1] > t[-1]:
+        raise SystemExit(f"offset: {name} ended before its last sign was read")
+    signs = np.where(np.interp(reading, t, waves["raw40"]) > half, 1.0, -1.0)
     stops = list(refs + np.maximum(skews, 0.0))
 
-    # Decode every conversion and give it to its reference period
+    # Decode every conversion and give it to its reference period, the first period's left out
     words = tm.raw_words(t, [waves[bit] for bit in RAW], half)
     owned, rest = tm.assign(stops, decode(words) if words else [], *DONE_DELAY)
-    kept, values, signs, missing = [], [], [], 0
+    rest = [item for item in rest if len(stops) > 1 and item["time"] > stops[1]]
+    missing = 0
     for index, found in enumerate(owned):
         if len(found) != 1:
-            missing += 1
-            bench.log(f"{name}: skew {skews[index] * 1e12:.2f} ps gave {len(found)} conversions")
+            missing += index > 0
+            bench.log(f"{name}: skew {skews[index] * 1e12:.2f} ps, sign {signs[index]:+.0f}, "
+                      f"{len(found)} conversions")
             continue
-        kept.append(index)
-        values.append(found[0]["e8"])
-        signs.append(1.0 if found[0]["sign"] else -1.0)
         bench.log(f"{name}: placed {placed[index] * 1e12:7.2f} ps, skew {skews[index] * 1e12:7.2f} ps, "
-                  f"d {found[0]['d']:3d}, sign {found[0]['sign']}, decoded {found[0]['e8']:4d} eighths")
-    result = dict(skews=skews[kept], values=np.array(values, dtype=float), signs=np.array(signs), missing=missing,
-                  extra=len(rest), draws=draws(text) if seed is not None else {}, shift=float(np.mean(skews - placed)))
-
+                  f"sign {signs[index]:+.0f}, d {found[0]['d']:3d}, decoded {found[0]['e8']:4d} eighths")
+        if index > 0 and (found[0]["sign"] == 1) != (signs[index] > 0):
+            raise SystemExit(f"offset: {name} decoded a sign other than raw40's at skew {skews[index] * 1e12:.2f} ps")
     periods["missing"] += missing
     periods["extra"] += len(rest)
+    return dict(skews=skews, signs=signs, placed=placed, shift=float(np.mean(skews - placed)),
+                draws=draws(text) if seed is not None else {})
 
-    # Take the zero from the signs alone, because inside the bracket the magnitudes follow the ring's phase
-    try:
-        result["zero"] = om.zero_skew(result["skews"], result["signs"])
-    except om.UnbracketedError as error:
-        error.last = placed[-1]
-        error.direction = -1.0 if signs and signs[-1] > 0 else 1.0
-        raise
-    result["width"] = om.bracket(result["skews"], result["signs"], result["zero"])
-    return result
+
+def locate(name, setting, lead, centre, steps, ics, seed=None):
+    """Zero from the signs of one run, or of several that move on by steps[0] while every sign agrees."""
+    found = []
+    for move in range(MOVES + 1):
+        found.append(convert(name if move == 0 else f"{name}_move{move}", setting, lead, centre, steps, ics, seed))
+        skews, signs, placed = (np.concatenate([run[key] for run in found]) for key in ("skews", "signs", "placed"))
+        try:
+            zero, width = om.sign_zero(skews, signs, ARBITER_BAND)
+        except om.UnbracketedError as error:
+            centre = placed.max() + steps[0] if signs[0] < 0 else placed.min() - steps[0]
+            bench.log(f"{name}: {error}; again from {centre * 1e12:.2f} ps")
+            continue
+        return dict(found[0], zero=zero, width=width, runs=len(found))
+    raise SystemExit(f"offset: {name} gave no zero within {MOVES} moves")
 
 
 def seed_check(setting, lead, centre, ics, first, second):
@@ -419,32 +437,19 @@ def main():
     bench.log(f"range {setting[0]}, trim {setting[1]}, ring step {step * 1e12:.2f} ps")
 
     # Find the nominal zero over a wide span
-    try:
-        nominal = convert("nominal", setting, FB_LEAD, 0.0, WIDE, ics)
-    except om.UnbracketedError as error:
-        bench.log(f"nominal: {error}; again from {error.last * 1e12:.2f} ps")
-        nominal = convert("nominal_wide", setting, FB_LEAD, error.last, WIDE, ics)
+    nominal = locate("nominal", setting, FB_LEAD, 0.0, WIDE, ics)
     lead = FB_LEAD + nominal["shift"]
     bench.log(f"nominal zero {nominal['zero'] * 1e12:.3f} ps within {nominal['width'] * 1e12:.3f} ps, "
               f"fb path {nominal['shift'] * 1e12:.2f} ps off its first guess")
 
-    # Bracket each seed's zero from the nominal one, moving on while it lies beyond
+    # Bracket each seed's zero from the nominal one
     results = []
     for seed in SEEDS:
-        centre, name = nominal["zero"], f"seed_{seed}"
-        for move in range(MOVES + 1):
-            try:
-                result = convert(name, setting, lead, centre, SEEDED, ics, seed)
-                break
-            except om.UnbracketedError as error:
-                centre = error.last + error.direction * SEEDED[0]
-                name = f"seed_{seed}_move{move + 1}"
-                bench.log(f"seed {seed}: {error}; again from {centre * 1e12:.2f} ps")
-        else:
-            raise SystemExit(f"offset: seed {seed} gave no zero within {MOVES} moves")
+        result = locate(f"seed_{seed}", setting, lead, nominal["zero"], SEEDED, ics, seed)
         result["seed"] = seed
         results.append(result)
-        bench.log(f"seed {seed}: zero {result['zero'] * 1e12:.3f} ps within {result['width'] * 1e12:.3f} ps")
+        bench.log(f"seed {seed}: zero {result['zero'] * 1e12:.3f} ps within {result['width'] * 1e12:.3f} ps, "
+                  f"{result['runs']} run(s)")
     checked = seed_check(setting, lead, nominal["zero"], ics, results[0], SEEDS[1])
     if not checked:
         raise SystemExit("offset: the seed check failed, so the seeds are not reproducible draws")

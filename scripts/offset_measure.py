@@ -39,59 +39,6 @@ def edge_skews(ref_edges, fb_edges, expected, window):
     return np.array(skews)
 
 
-def mean_by_point(points, values):
-    """Mean decoded value for each point index; returns sorted indices and means."""
-    points = np.asarray(points)
-    values = _finite(values, "decoded values")
-    if points.shape != values.shape:
-        raise MeasureError(f"{points.size} point indices for {values.size} decoded values")
-    keys = np.unique(points)
-    return keys, np.array([values[points == key].mean() for key in keys])
-
-
-def zero_skew(skews, means):
-    """Skew at which the mean decoded value crosses zero, linear between neighbours.
-
-    The mean must rise through zero exactly once. A mean that falls through zero
-    means a swapped sign, and a range that does not bracket zero gives no answer.
-    """
-    skews = _finite(skews, "skews")
-    means = _finite(means, "mean decoded values")
-    if skews.size != means.size:
-        raise MeasureError(f"{skews.size} skews for {means.size} mean values")
-    if skews.size < 2:
-        raise MeasureError("a zero needs two or more skews")
-    order = np.argsort(skews, kind="stable")
-    x, y = skews[order], means[order]
-    if np.any(np.diff(x) <= 0):
-        raise MeasureError("two points share one skew")
-
-    # Collect the crossings in each direction
-    rising, falling = [], []
-    for index in range(x.size - 1):
-        a, b = y[index], y[index + 1]
-        if a < 0 <= b or a <= 0 < b:
-            rising.append(x[index] - a * (x[index + 1] - x[index]) / (b - a))
-        elif a > 0 >= b or a >= 0 > b:
-            falling.append(x[index] - a * (x[index + 1] - x[index]) / (b - a))
-    if falling:
-        raise MeasureError(f"the mean decoded value falls through zero near {falling[0]:.4e} s")
-    if not rising:
-        raise UnbracketedError("the mean decoded value does not cross zero inside the skews")
-    if len(rising) > 1 and np.ptp(rising) > 0:
-        raise MeasureError(f"the mean decoded value crosses zero {len(rising)} times")
-    return float(rising[0])
-
-
-def bracket(skews, means, zero):
-    """Width of the pair of neighbouring skews that holds the zero."""
-    skews = np.sort(_finite(skews, "skews"))
-    below, above = skews[skews <= zero], skews[skews >= zero]
-    if below.size == 0 or above.size == 0:
-        raise MeasureError("the zero lies outside the skews")
-    return float(above[0] - below[-1])
-
-
 def worst(values):
     """Largest magnitude and its index."""
     values = _finite(values, "offsets")
@@ -145,3 +92,27 @@ def initial_solution(text):
     if not values:
         raise MeasureError("the initial transient solution is empty")
     return values
+
+
+def sign_zero(skews, signs, overlap_limit):
+    """Zero and width from the decided signs alone: the middle between the latest skew read DN
+    first (-1) and the earliest read UP first (+1).
+
+    The arbiter's decision leans towards the one before it, so the two sides can overlap by
+    the width of that band, and the middle of the overlap is then the zero. An overlap wider
+    than overlap_limit is taken as a swapped sign. Returns (zero, width).
+    """
+    skews = _finite(skews, "skews")
+    signs = _finite(signs, "signs")
+    if skews.size != signs.size:
+        raise MeasureError(f"{skews.size} skews for {signs.size} signs")
+    if not np.all(np.abs(signs) == 1):
+        raise MeasureError("a sign is neither +1 nor -1")
+    if np.all(signs > 0) or np.all(signs < 0):
+        raise UnbracketedError("every skew gave the same sign")
+    latest_dn = skews[signs < 0].max()
+    earliest_up = skews[signs > 0].min()
+    if latest_dn - earliest_up > overlap_limit:
+        raise MeasureError(f"skews read DN first up to {(latest_dn - earliest_up):.3e} s after UP first, "
+                           "more than the arbiter's band allows")
+    return float((latest_dn + earliest_up) / 2), float(abs(earliest_up - latest_dn))

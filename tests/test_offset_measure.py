@@ -14,85 +14,6 @@ CASES = os.path.join(ROOT, "tests", "cases")
 PS = 1e-12
 
 
-def decoded_line(skews, zero, slope=0.4 / PS):
-    """Mean decoded value on a straight line through a known zero."""
-    return slope * (np.asarray(skews) - zero)
-
-
-# Zero of the mean decoded value
-
-def test_zero_is_exact_on_a_line():
-    skews = np.arange(-40, 41, 10) * PS
-    zero = om.zero_skew(skews, decoded_line(skews, 7.3 * PS))
-    print(f"zero {zero / PS:.4f} ps")
-    assert zero == pytest.approx(7.3 * PS, abs=1e-6 * PS)
-
-
-def test_zero_keeps_its_sign():
-    skews = np.arange(-40, 41, 10) * PS
-    zero = om.zero_skew(skews, decoded_line(skews, -12.5 * PS))
-    assert zero == pytest.approx(-12.5 * PS, abs=1e-6 * PS)
-    assert zero < 0
-
-
-def test_zero_does_not_depend_on_the_order():
-    skews = np.array([30, -20, 5, -5, 12, -40]) * PS
-    zero = om.zero_skew(skews, decoded_line(skews, 2.0 * PS))
-    assert zero == pytest.approx(2.0 * PS, abs=1e-6 * PS)
-
-
-def test_zero_of_sign_only_codes_lies_inside_the_bracket():
-    skews = np.array([-8, -4, -2, -1, 1, 2, 4, 8]) * PS
-    values = np.array([-1, -1, -1, -1, 1, 1, 1, 8])
-    zero = om.zero_skew(skews, values)
-    assert zero == pytest.approx(0.0, abs=1e-6 * PS)
-    assert om.bracket(skews, values, zero) == pytest.approx(2 * PS)
-
-
-def test_zero_refuses_a_swapped_sign():
-    skews = np.arange(-40, 41, 10) * PS
-    with pytest.raises(om.MeasureError):
-        om.zero_skew(skews, -decoded_line(skews, 7.3 * PS))
-
-
-def test_zero_refuses_a_range_without_a_crossing():
-    skews = np.arange(10, 41, 10) * PS
-    with pytest.raises(om.UnbracketedError):
-        om.zero_skew(skews, decoded_line(skews, 0.0))
-
-
-def test_zero_refuses_two_crossings():
-    skews = np.array([-10, -5, 0, 5, 10, 15]) * PS
-    with pytest.raises(om.MeasureError):
-        om.zero_skew(skews, [-8, 1, -1, 1, 8, 16])
-
-
-@pytest.mark.parametrize("skews, values", [
-    ([], []),
-    ([1 * PS, 2 * PS], [1.0]),
-    ([1 * PS, float("nan")], [-1.0, 1.0]),
-    (["a", "b"], [-1.0, 1.0]),
-    ([1 * PS], [0.0]),
-    ([1 * PS, 1 * PS], [-1.0, 1.0]),
-])
-def test_zero_refuses_missing_or_garbled_input(skews, values):
-    with pytest.raises(om.MeasureError):
-        om.zero_skew(skews, values)
-
-
-# Means by point
-
-def test_mean_by_point_groups_repeats():
-    keys, means = om.mean_by_point([2, 1, 2, 1], [8, -1, 0, -3])
-    assert list(keys) == [1, 2]
-    assert list(means) == [-2, 4]
-
-
-def test_mean_by_point_refuses_a_short_list():
-    with pytest.raises(om.MeasureError):
-        om.mean_by_point([1, 2, 3], [1, 2])
-
-
 # Skews at the PFD
 
 def test_skews_take_feedback_minus_reference():
@@ -207,24 +128,44 @@ def test_initial_solution_refuses_a_missing_table(text):
         om.initial_solution(text)
 
 
-# Zero of a two-conversion run from signs
+# Zero from the signs of several runs
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sign_zero_is_the_middle_of_the_bracket(order):
+    skews = (np.array([8.0, 10.0, 12.0, 14.0]) * PS)[::order]
+    signs = np.array([-1, -1, 1, 1])[::order]
+    zero, width = om.sign_zero(skews, signs, 5 * PS)
+    assert zero == pytest.approx(11.0 * PS, abs=1e-6 * PS)
+    assert width == pytest.approx(2.0 * PS)
+
+
+def test_sign_zero_takes_the_middle_of_an_overlap():
+    skews = np.array([9.9, 11.9, 13.6, 11.6]) * PS
+    zero, width = om.sign_zero(skews, [-1, -1, 1, 1], 5 * PS)
+    assert zero == pytest.approx(11.75 * PS, abs=1e-6 * PS)
+    assert width == pytest.approx(0.3 * PS)
+
+
+def test_sign_zero_refuses_a_swapped_sign():
+    with pytest.raises(om.MeasureError):
+        om.sign_zero(np.array([-20.0, 20.0]) * PS, [1, -1], 5 * PS)
+
+
+def test_sign_zero_needs_both_signs():
+    with pytest.raises(om.UnbracketedError):
+        om.sign_zero(np.array([10.0, 12.0]) * PS, [-1, -1], 5 * PS)
+    with pytest.raises(om.UnbracketedError):
+        om.sign_zero(np.array([10.0, 12.0]) * PS, [1, 1], 5 * PS)
+
 
 @pytest.mark.parametrize("skews, signs", [
-    ([10.4, 12.4], [-1, 1]),
-    ([12.4, 10.4], [1, -1]),
+    ([], []),
+    ([1 * PS, 2 * PS], [1]),
+    ([1 * PS, float("nan")], [-1, 1]),
+    ([1 * PS, 2 * PS], [-1, 0]),
+    ([1 * PS, 2 * PS], [-1, 8]),
+    (["a", "b"], [-1, 1]),
 ])
-def test_two_signs_give_the_middle_of_their_bracket(skews, signs):
-    skews = np.array(skews) * PS
-    zero = om.zero_skew(skews, signs)
-    assert zero == pytest.approx(11.4 * PS, abs=1e-6 * PS)
-    assert om.bracket(skews, signs, zero) == pytest.approx(2 * PS)
-
-
-def test_two_signs_refuse_a_swapped_sign():
+def test_sign_zero_refuses_missing_or_garbled_input(skews, signs):
     with pytest.raises(om.MeasureError):
-        om.zero_skew(np.array([10.4, 12.4]) * PS, [1, -1])
-
-
-def test_two_equal_signs_are_unbracketed():
-    with pytest.raises(om.UnbracketedError):
-        om.zero_skew(np.array([10.4, 12.4]) * PS, [1, 1])
+        om.sign_zero(skews, signs, 5 * PS)
