@@ -45,7 +45,7 @@ VCTL = {"tt": 0.367, "ss": 0.380, "ff": 0.341}
 KP = {"tt": 17, "ss": 31, "ff": 6}
 
 # Successive-approximation steps after each conversion
-WIDE = [16e-12, 8e-12, 4e-12, 2e-12]
+WIDE = [16e-12, 8e-12, 4e-12, 2e-12, 1e-12]    # to 1 ps, so that the seeds start near their own zeros
 SEEDED = [2e-12]                   # the sign's dependence on the decision before it makes a finer bracket pointless
 MOVES = 6                          # runs that move on by one more step when the zero lies beyond
 ARBITER_BAND = 5e-12               # widest overlap of the two signs taken as the arbiter's own band

@@ -174,25 +174,31 @@ The integral path settles where the mean of its decoded input is zero, so the re
 | ref | ref_in from a PWL source with 20 ps edges through 50 ohm (times rscale) and 20 fF of pad (times cscale), then refbuf, as in the top level |
 | fb | a source through 50 ohm into a 1-fin inverter and a copy of the divider's output NAND (2 fins, one input held high), so fb has the divider's own source impedance and edge |
 | PFD | en raised at 0.1 ns, force_up low, every output loaded by prop, the TDC and 1 fF of wire |
-| prop | kp as the loop bench set it (14, 20 and 6 at tt, ss and ff), current into vctl held at the ICO's 5.0 GHz operating voltage from the osc bench (0.356, 0.364 and 0.332 V) |
+| prop | kp as the loop bench set it (17, 31 and 6 at tt, ss and ff), current into vctl held at the ICO's 5.0 GHz operating voltage from the osc bench (0.367, 0.380 and 0.341 V) |
 | TDC | tdcring and tdcsample at the range and trim that the ring-only calibration of the tdc bench picks at mismatch 0, with cal low |
-| bias | bias block with en through 1 kohm, every block but the TDC started from the operating point of the first ring run |
+| bias | bias block with en through 1 kohm, every block but the TDC started from the operating point, and held there for the first 20 ps of the run. The bias comes from the initial solution of the first ring deck's transient, the other blocks from one operating point of bias, refbuf, PFD and prop |
 
 The calibration is done once per corner at mismatch 0, because a calibration for each seed would cost about as much as the seed's own run. The step moves by a few percent with mismatch, which changes the magnitudes of the codes but not the skew at which their sign changes.
 
 ### Measurement
 
-Inside one step the decode keeps only the sign, and outside it the magnitude carries the sign of the arbiter as well. The mean decoded value is therefore negative on one side of the arbiter's flip and positive on the other, whatever the magnitudes, so its zero is the skew at which the arbiter flips. The magnitudes only set where the straight line between the two neighbouring skews crosses zero, which is why the skews must close in on the flip.
+Inside one step the decode keeps only the sign, and outside it the magnitude carries the sign of the arbiter as well. The mean decoded value is therefore negative on one side of the arbiter's flip and positive on the other, so its zero is the skew at which the arbiter flips. The bench takes that skew from the signs alone. Near the flip the magnitudes follow the ring's phase at the start edge (d of 2, 3 and 4 within 1 ps of skew), so they only move an interpolated zero about inside its bracket, by 0.10 ps rms over the 21 zeros of the earlier bisection at tt.
 
-Each run therefore places its skews by successive approximation on the live sign bit (raw40). The fb source is a tanh step that fires when a ramp (10 mV/ps) crosses a state voltage, so the state sets the programmed skew. After each conversion a gate pulse moves the state by the next step, down when the sign says UP came first and up otherwise. These sources only position the stimulus edge and sit outside the blocks. Every skew is then measured at the PFD pins (fb minus ref at half supply, positive when fb is late, as in the loop bench), every raw word is decoded by build/logic/tdc_decode_cli, and the zero is interpolated between the two neighbouring skews whose mean decoded values have opposite signs. A mean that falls through zero, or more than one crossing, stops the bench.
+Each run places its skews by successive approximation on the live sign bit (raw40). The fb source is a tanh step that fires when a ramp (10 mV/ps) crosses a state voltage, so the state sets the programmed skew. After each conversion a gate pulse moves the state by the next step, down when the sign says UP came first and up otherwise. These sources only position the stimulus edge and sit outside the blocks. Every skew is then measured at the PFD pins (fb minus ref at half supply, positive when fb is late, as in the loop bench), and its sign is raw40 at the middle of the gate pulse, which is what the source acts on. Every raw word is decoded by build/logic/tdc_decode_cli, and a decoded sign that differs from raw40 stops the bench.
+
+The zero of a seed is the middle between the latest skew read DN first and the earliest skew read UP first, over every run of that seed. When all the signs of a run agree, the next run starts one step beyond its outermost skew, and its signs are pooled with the earlier ones. The two sides may overlap (see the arbiter's memory below), and the middle of the overlap is then the zero. An overlap wider than 5 ps is taken as a swapped sign and stops the bench.
 
 | Run | First skew | Steps after each conversion | Conversions |
 |---|---|---|---|
 | nominal, mismatch 0 | 0 | 16, 8, 4, 2, 1 ps | 6 |
-| each seed | nominal zero | 4, 2, 1 ps | 4 |
-| a seed whose skews do not bracket the zero | its last skew | 8, 4, 2, 1 ps | 5 |
+| each seed | nominal zero | 2 ps | 2 |
+| a further run, while every sign agrees (at most 6) | 2 ps beyond the outermost skew | 2 ps | 2 |
 
-A conversion is taken every 1.3 ns rather than every 3.2 ns to keep the bench inside its time budget. The sampler needs at most about 1.1 ns from the stop edge until it has re-armed (done 0.3 to 0.9 ns after stop and the clear after it), and the PFD's arm nodes recharge well within the 0.65 ns low half of ref. The first conversion starts 0.3 ns into the run. Its counter samples can be arbitrary, so its magnitude can be large, but its sign comes from the arbiter like every other sign.
+A conversion is taken every 1.3 ns rather than every 3.2 ns. The sampler needs at most about 1.1 ns from the stop edge until it has re-armed (done 0.3 to 0.9 ns after stop and the clear after it), and the PFD's arm nodes recharge well within the 0.65 ns low half of ref. The first conversion starts 0.3 ns into the run, and the run ends at the first done edge after the last sign has been read (`stop when` on raw41), or 1 ns after the last reference edge when no done comes. Only ref, fb, the state and the raw bits are saved.
+
+The sampler's latches start from an arbitrary state under uic. Its first conversion can have arbitrary counter samples, and for seed 179 at tt its done came 0.19 ns after the stop edge, too early to be its own. The first period of a run therefore gives its sign but is not counted in missing_conversions and extra_conversions. Every later period must give exactly one decoded conversion.
+
+**Memory of the arbiter.** The sign depends on the decision before it. Seed 11 at tt read a skew of 12.07 ps as DN first when the conversion before it had read DN first (at 9.96 ps), and as UP first when the one before had read UP first (at 14.09 ps), both 1.6 ns into the run. Seed 41 read 7.94 ps both ways in two runs of the bench, where the bisection of the same seed had read 9.42 ps as DN first. The band is therefore at least 1.5 ps wide at tt (conversion decks of the offset bench at commit 46f734b, run outside signoff with the bench's tt header, and the bench itself, schematic). A search that closes in from one side finds the edge of the band on that side, so a single estimate is uncertain by about the band's width however fine its last step. That is why each seed gets one 2 ps step instead of a bisection to 1 ps. The cause is not traced. The likely one is the sign SAFF's output latch, which holds the last decision and loads the sense nodes unequally. In the loop such a band makes the integral path dither across it, so the static phase error is its middle.
 
 The seeds are 11, 23, 37, 41, 59, 67, 73, 89, 97, 103, 127, 131, 149, 157, 163, 179, 191, 199, 211 and 227. A seeded deck puts `.options seed=N` before the includes, because ngspice keeps the first seed option it reads and signoff's header already sets one, and sets `.param mismatch=1` after them. Every seeded run prints the draws (delvtrand) of six devices. After the seed loop the first seed is run again as a 10 ps deck, and so is the second. The bench prints seed_check = 1 only when the rerun gives the same draws as the full run and the other seed gives other draws.
 
@@ -202,15 +208,15 @@ The seeds are 11, 23, 37, 41, 59, 67, 73, 89, 97, 103, 127, 131, 149, 157, 163, 
 | offset_max_seed | seed that gave it |
 | offset_mean_ps, offset_sigma_ps | mean and sample standard deviation of the 20 zero skews |
 | offset_nominal_ps | zero skew at mismatch 0 |
-| offset_bracket_max_ps | widest pair of neighbouring skews that held a zero, the resolution of the figures |
+| offset_bracket_max_ps | widest gap between the latest DN-first and the earliest UP-first skew of a zero (0 where the two sides overlap) |
 | seed_check | 1 when the draws repeat for a seed and differ between seeds |
-| missing_conversions, extra_conversions | reference periods without exactly one conversion, and conversions that belong to none |
+| missing_conversions, extra_conversions | reference periods after the first of each run without exactly one conversion, and conversions after the first period that belong to none |
 | tdc_range, tdc_trim, ring_step_ps | calibration used |
-| cpu_minutes | ngspice CPU time of the whole bench |
+| bench_cpu_minutes | CPU time of every process the bench starts, each ngspice run and the decoder |
 
 ### Numerical settings
 
-The conversion decks run at a maximum step of 3 ps, with 2 ps as the retry after a stall. At tt the nominal zero came out 0.5 ps later at 5 ps (11.44 against 10.95 ps, same deck and schedule, schematic). A 0.1 fF shunt on every node, as the loop deck uses, moved it by 2.2 ps (13.66 ps at 5 ps), because it loads the PFD's and arbiter's internal nodes, so the bench does not use one. Figures are therefore good to about 1 ps, the bracket width.
+The conversion decks run at a maximum step of 3 ps, with 2 ps as the retry after a stall. At tt the nominal zero came out 0.5 ps later at 5 ps (11.44 against 10.95 ps, same deck and schedule, schematic). A 0.1 fF shunt on every node, as the loop deck uses, moved it by 2.2 ps (13.66 ps at 5 ps), because it loads the PFD's and arbiter's internal nodes, so the bench does not use one. A larger step is no way to save time either: at 6 ps the deck of seed 157 stopped on a time step too small at node en, 1.79 ns into the run (tt, schematic). Figures are therefore good to about 1 ps, the half-width of the arbiter's band and of the 2 ps step.
 
 ### Results
 
