@@ -178,7 +178,7 @@ The integral path settles where the mean of its decoded input is zero, so the re
 | TDC | tdcring and tdcsample at the range and trim that the ring-only calibration of the tdc bench picks at mismatch 0, with cal low |
 | bias | bias block with en through 1 kohm, every block but the TDC started from the operating point, and held there for the first 20 ps of the run. The bias comes from the initial solution of the first ring deck's transient, the other blocks from one operating point of bias, refbuf, PFD and prop |
 
-Where the operating point of refbuf, PFD and prop fails (it did at ff before the bias redesign, with "timestep too small" at node en), those blocks start from zero under uic.
+Where the operating point of refbuf, PFD and prop fails (it does at ff, with "timestep too small" at node en, in the ff run below too), those blocks start from zero under uic.
 
 The calibration is done once per corner at mismatch 0, because a calibration for each seed would cost about as much as the seed's own run. The step moves by a few percent with mismatch, which changes the magnitudes of the codes but not the skew at which their sign changes.
 
@@ -226,20 +226,24 @@ All figures are schematic. Each column is one `signoff sim signoff/lanclk.toml o
 
 | Figure | tt, before | tt | ss | ff |
 |---|---|---|---|---|
-| offset_max_ps | 11.947 (seed 191) | 12.570 (seed 67) | 18.643 (seed 211) | @FF_MAX@ |
-| offset_mean_ps | 10.525 | 10.891 | 14.958 | @FF_MEAN@ |
-| offset_sigma_ps | 1.015 | 1.252 | 1.755 | @FF_SIGMA@ |
-| offset_nominal_ps | 10.389 | 10.389 | 16.429 | @FF_NOM@ |
-| offset_bracket_max_ps | 1.127 | 2.153 | 2.030 | @FF_BR@ |
-| seed_check | 1 | 1 | 1 | @FF_SC@ |
-| missing_conversions, extra_conversions | 0, 0 | 0, 0 | 0, 0 | @FF_ME@ |
-| tdc_range, tdc_trim, ring_step_ps | 1, 21, 20.968 | 1, 21, 20.968 | 1, 27, 20.969 | @FF_CAL@ |
-| seed runs | 20 | 28 | 35 | @FF_RUNS@ |
-| ngspice CPU (minutes) | 28.29 | 14.70 | 17.58 | @FF_CPU@ |
+| offset_max_ps | 11.947 (seed 191) | 12.570 (seed 67) | 18.643 (seed 211) | 9.395 (seed 211) |
+| offset_mean_ps | 10.525 | 10.891 | 14.958 | 7.667 |
+| offset_sigma_ps | 1.015 | 1.252 | 1.755 | 1.034 |
+| offset_nominal_ps | 10.389 | 10.389 | 16.429 | 7.656 |
+| offset_bracket_max_ps | 1.127 | 2.153 | 2.030 | 2.138 |
+| seed_check | 1 | 1 | 1 | 1 |
+| missing_conversions, extra_conversions | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| tdc_range, tdc_trim, ring_step_ps | 1, 21, 20.968 | 1, 21, 20.968 | 1, 27, 20.969 | 1, 16, 20.812 |
+| seed runs | 20 | 28 | 35 | 21 |
+| ngspice CPU (minutes) | 28.29 | 14.70 | 17.58 | 10.22 |
 
 Every row is met at every corner. At tt the zeros of the seeds moved by 0.79 ps rms against the bench before, by 1.55 ps at most (seed 11, 10.52 against 12.07 ps), and by +0.37 ps on average. That is about the width of the arbiter's band, within which either bench may land, plus the 1 ps half-width of the 2 ps step.
 
-@SEEDS@
+| Seed | 11 | 23 | 37 | 41 | 59 | 67 | 73 | 89 | 97 | 103 | 127 | 131 | 149 | 157 | 163 | 179 | 191 | 199 | 211 | 227 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt zero (ps) | 12.07 | 10.99 | 10.05 | 8.46 | 9.56 | 12.57 | 9.78 | 10.84 | 10.03 | 11.54 | 12.00 | 11.45 | 10.53 | 8.11 | 11.32 | 10.96 | 12.44 | 11.64 | 12.35 | 11.15 |
+| ss zero (ps) | 16.88 | 13.88 | 14.38 | 13.60 | 15.13 | 17.57 | 14.07 | 13.72 | 14.47 | 16.25 | 16.79 | 14.58 | 13.24 | 11.48 | 14.39 | 13.90 | 17.41 | 14.73 | 18.64 | 14.05 |
+| ff zero (ps) | 8.34 | 8.34 | 7.11 | 6.67 | 7.62 | 8.80 | 6.96 | 8.22 | 7.11 | 7.86 | 8.29 | 8.73 | 8.00 | 5.16 | 6.47 | 8.28 | 8.63 | 6.88 | 9.39 | 6.49 |
 
 The cut halved the cost but did not bring it under 10 CPU minutes a corner. A run of a seed is 2.2 ns long (0.3 ns before the first edge, one 1.3 ns period and the last done edge 0.55 ns after its reference edge) and costs 0.4 to 0.55 CPU minutes at tt, which is 13 to 15 CPU seconds a simulated ns for the deck's 958 devices, nearly all of it in device evaluation. Twenty runs of two conversions therefore cost about 9 CPU minutes before any seed needs a further run, and the nominal bisection (1.4 minutes) and the calibration (0.4 minutes) come on top. The runs that move on add the rest, because the arbiter's band often puts both signs of the first run on one side, and at ss because the seeds' zeros lie mostly 1.5 to 3 ps below the nominal one (mean 14.96 against 16.43 ps), so that 15 of the 20 seeds needed a second run there. Starting each seed from the mean of the seeds before it would save most of those runs. The remaining levers are the period, which the sampler sets (done falls about 0.8 ns after the edge at tt, later at ss), and a sampler that starts cleanly under uic, so that the first period would not have to be left out of the count.
 
