@@ -13,7 +13,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import offset_measure as om  # noqa: E402
 import tdc_measure as tm  # noqa: E402
-from benchlib import Bench, StallError, start_hold  # noqa: E402
+from benchlib import Bench, StallError, printed_values, start_hold  # noqa: E402
 
 DECODER = os.path.join(ROOT, "build", "logic", "tdc_decode_cli")
 CELLS = ("bias", "refbuf", "pfd", "prop", "tdcring", "saff", "tspc_dff", "tdcsample")
@@ -30,8 +30,7 @@ FB_LEAD = 0.0                      # fb source ahead of ref_in for equal edges a
 REF_DELAY = 30e-12                 # ref_in source to ref at the PFD, near enough to find the edges
 EDGE_WINDOW = 0.3e-9
 DONE_DELAY = (0.25e-9, 1.0e-9)     # done rises this long after the later input edge
-TAIL = 1.0e-9
-WARMUP = 1                         # conversions that settle the sampler after the uic start, not read
+TAIL = 1.0e-9                      # longest run past the last edge when its done never rises
 
 # Skew state of the feedback source
 RAMP_SLOPE = 1e10                  # 10 mV a picosecond
@@ -46,9 +45,10 @@ VCTL = {"tt": 0.367, "ss": 0.380, "ff": 0.341}
 KP = {"tt": 17, "ss": 31, "ff": 6}
 
 # Successive-approximation steps after each conversion
-WIDE = [16e-12, 8e-12, 4e-12, 2e-12, 1e-12]
-SEEDED = [4e-12, 2e-12, 1e-12]
-WIDER = [8e-12, 4e-12, 2e-12, 1e-12]
+WIDE = [16e-12, 8e-12, 4e-12, 2e-12, 1e-12]    # to 1 ps, so that the seeds start near their own zeros
+SEEDED = [2e-12]                   # the sign's dependence on the decision before it makes a finer bracket pointless
+MOVES = 6                          # runs that move on by one more step when the zero lies beyond
+ARBITER_BAND = 5e-12               # widest overlap of the two signs taken as the arbiter's own band
 
 # TDC calibration as the start-up sequence runs it
 CAL_TARGET = 160
@@ -68,6 +68,7 @@ RING = [f"p{k}" for k in range(8)] + [f"n{k}" for k in range(8)]
 CODE_PINS = ["range0", "range1", "trim0", "trim1", "trim2", "trim3", "trim4"]
 KP_PINS = [f"kp{k}" for k in range(5)]
 RAW = [f"raw{k}" for k in range(tm.RAW_BITS)]
+periods = {"missing": 0, "extra": 0}
 
 
 def run(name, deck, steps=TMAX):
@@ -179,7 +180,8 @@ def ring_deck(settings):
               f"Nload_ref_n nref nref avss avss nmos_rvt nfin=16 {SPREAD % 16}",
               "Cw_ref_mid ref_mid avss {0.15f*wire}", "Cw_nref nref avss {0.15f*wire}"]
 
-    lines += [f".ic v(p0)={VDD} v(n0)=0", ".control", "set num_threads=1", "op", "print all",
+    # The bias point comes from the transient's own initial solution, so the deck runs no op of its own
+    lines += [f".ic v(p0)={VDD} v(n0)=0", ".control", "set num_threads=1", "save p0 n0",
               f"tran 1p {stop * 1e9:.3f}n 0 TMAX", "let ring = v(p0) - v(n0)", "wrdata ring.dat ring",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -205,16 +207,12 @@ def edge_deck():
     return "\n".join(lines) + "\n"
 
 
-def operating_point(text):
-    """Node voltages of every block but the TDC from the printed operating point."""
-    values = {}
+def operating_point(values):
+    """Node voltages of every block but the TDC."""
     keep = ("xbias.", "xprop.", "xpfd.", "xrefbuf.")
     ports = {"pbias", "nbias", "pico", "ptdc", "up", "upb", "dn", "dnb", "both", "ref", "ref_in", "fb", "fb_in",
              "fb_mid", "fb_stack"}
-    for line in text.splitlines():
-        match = re.match(r"\s*([\w.#]+)\s+=\s*([-+0-9.eE]+)\s*$", line)
-        if match and "#" not in match.group(1) and (match.group(1).startswith(keep) or match.group(1) in ports):
-            values[match.group(1)] = float(match.group(2))
+    values = {node: value for node, value in values.items() if node.startswith(keep) or node in ports}
     if any(node not in values for node in ("pbias", "nbias", "ptdc")):
         raise SystemExit("offset: no operating point of the bias in the log")
     return values
@@ -228,7 +226,7 @@ def edge_point(bias):
     """
     try:
         _, text = bench.run("edge_op", edge_deck())
-        values = operating_point(text)
+        values = operating_point(printed_values(text))
     except (StallError, SystemExit) as error:
         bench.log(f"edge_op: no operating point ({error}), prop, PFD and refbuf start from zero")
         return dict(bias)
@@ -239,7 +237,7 @@ def edge_point(bias):
 def calibrate():
     """Range and trim as the start-up calibration finds them, the step there and the edge blocks' point."""
     setting, steps, text = tm.calibrate_ring(ring_run, LONGEST_STEP)
-    return setting, steps[setting], edge_point(operating_point(text))
+    return setting, steps[setting], edge_point(operating_point(om.initial_solution(text)))
 
 
 # Conversion decks
@@ -286,7 +284,11 @@ def feedback_source(edges, lead, centre, steps):
 
 
 def conversion_deck(title, setting, count, lead, centre, steps, ics, seed=None, stop=None):
-    """count conversions one period apart, the skew of each set by the one before."""
+    """count conversions one period apart, the skew of each set by the one before.
+
+    The run ends at the last conversion's done edge once its sign has been read, or TAIL
+    after its reference edge when done never rises, which then shows as a missing conversion.
+    """
     edges = FIRST + PERIOD * np.arange(count)
     stop = edges[-1] + TAIL if stop is None else stop
     lines = header(title, seed)
@@ -310,8 +312,14 @@ def conversion_deck(title, setting, count, lead, centre, steps, ics, seed=None, 
     lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in sorted(driven.items())))
     # hold the blocks at their point while the devices' internal nodes charge (benchlib.start_hold)
     lines += start_hold(ics)
-    lines += [".control", "set num_threads=1", f"tran 1p {stop * 1e9:.4f}n 0 TMAX uic", "rusage all",
-              f"wrdata conv.dat ref fb state {' '.join(RAW)}"]
+
+    # Keep only the vectors that are read, and stop once the last word is out
+    saved = ["ref", "fb", "state"] + RAW
+    lines += [".control", "set num_threads=1", f"save {' '.join(saved)}"]
+    armed = edges[-1] + max(DONE_DELAY[0], GATE_DELAY + GATE_WIDTH)
+    if stop > armed:
+        lines.append(f"stop when time > {armed * 1e9:.4f}n when v(raw41) > {VDD / 2:.4f}")
+    lines += [f"tran 1p {stop * 1e9:.4f}n 0 TMAX uic", "rusage all", f"wrdata conv.dat {' '.join(saved)}"]
     lines += [f"print @{probe}[delvtrand]" for probe in PROBES]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", edges
@@ -341,14 +349,14 @@ def draws(text):
 
 
 def convert(name, setting, lead, centre, steps, ics, seed=None):
-    """Skews at the PFD inputs and decoded values of one successive-approximation run.
+    """Skews at the PFD inputs, signs and decoded conversions of one successive-approximation run.
 
-    The sampler's nodes start from zero under uic, and at ss one seed's first conversion
-    gave a done pulse 0.24 ns after its stop edge, too early to be its own; so each run
-    begins with WARMUP conversions at the centre skew whose words are not read.
+    The sign of each conversion is raw40 when the gate pulse acts on it, as the source
+    reads it. The sampler's latches start from an arbitrary state under uic, and the first
+    done of a run can come too early to be its own (0.19 ns after the stop edge for seed
+    179 at tt), so the first period's sign is used but its word is not counted.
     """
-    deck, edges = conversion_deck(f"* Offset bench, {name}", setting, len(steps) + 1 + WARMUP, lead, centre,
-                                  [0.0] * WARMUP + list(steps), ics, seed)
+    deck, edges = conversion_deck(f"* Offset bench, {name}", setting, len(steps) + 1, lead, centre, steps, ics, seed)
     folder, text = run(name, deck)
     t, waves = tm.read_wrdata(os.path.join(folder, "conv.dat"), ["ref", "fb", "state"] + RAW)
     half = VDD / 2
@@ -358,32 +366,47 @@ def convert(name, setting, lead, centre, steps, ics, seed=None):
     skews = om.edge_skews(ref_edges, fb_edges, expected, EDGE_WINDOW)
     refs = np.array([ref_edges[np.argmin(np.abs(ref_edges - moment))] for moment in expected])
     placed = np.interp(refs, t, waves["state"]) / RAMP_SLOPE
+    reading = edges + GATE_DELAY + GATE_WIDTH / 2
+    if reading[-1] > t[-1]:
+        raise SystemExit(f"offset: {name} ended before its last sign was read")
+    signs = np.where(np.interp(reading, t, waves["raw40"]) > half, 1.0, -1.0)
     stops = list(refs + np.maximum(skews, 0.0))
 
-    # Decode every conversion and give it to its reference period, the warm-up's left out
+    # Decode every conversion and give it to its reference period, the first period's left out
     words = tm.raw_words(t, [waves[bit] for bit in RAW], half)
     owned, rest = tm.assign(stops, decode(words) if words else [], *DONE_DELAY)
-    rest = [item for item in rest if item["time"] > stops[WARMUP]]
-    owned, skews, placed = owned[WARMUP:], skews[WARMUP:], placed[WARMUP:]
-    kept, values, missing = [], [], 0
+    rest = [item for item in rest if len(stops) > 1 and item["time"] > stops[1]]
+    missing = 0
     for index, found in enumerate(owned):
         if len(found) != 1:
-            missing += 1
-            bench.log(f"{name}: skew {skews[index] * 1e12:.2f} ps gave {len(found)} conversions")
+            missing += index > 0
+            bench.log(f"{name}: skew {skews[index] * 1e12:.2f} ps, sign {signs[index]:+.0f}, "
+                      f"{len(found)} conversions")
             continue
-        kept.append(index)
-        values.append(found[0]["e8"])
         bench.log(f"{name}: placed {placed[index] * 1e12:7.2f} ps, skew {skews[index] * 1e12:7.2f} ps, "
-                  f"d {found[0]['d']:3d}, sign {found[0]['sign']}, decoded {found[0]['e8']:4d} eighths")
-    result = dict(skews=skews[kept], values=np.array(values, dtype=float), missing=missing, extra=len(rest),
-                  draws=draws(text) if seed is not None else {}, shift=float(np.mean(skews - placed)))
-    try:
-        result["zero"] = om.zero_skew(result["skews"], result["values"])
-    except om.UnbracketedError as error:
-        error.last = placed[-1]
-        raise
-    result["width"] = om.bracket(result["skews"], result["values"], result["zero"])
-    return result
+                  f"sign {signs[index]:+.0f}, d {found[0]['d']:3d}, decoded {found[0]['e8']:4d} eighths")
+        if index > 0 and (found[0]["sign"] == 1) != (signs[index] > 0):
+            raise SystemExit(f"offset: {name} decoded a sign other than raw40's at skew {skews[index] * 1e12:.2f} ps")
+    periods["missing"] += missing
+    periods["extra"] += len(rest)
+    return dict(skews=skews, signs=signs, placed=placed, shift=float(np.mean(skews - placed)),
+                draws=draws(text) if seed is not None else {})
+
+
+def locate(name, setting, lead, centre, steps, ics, seed=None):
+    """Zero from the signs of one run, or of several that move on by steps[0] while every sign agrees."""
+    found = []
+    for move in range(MOVES + 1):
+        found.append(convert(name if move == 0 else f"{name}_move{move}", setting, lead, centre, steps, ics, seed))
+        skews, signs, placed = (np.concatenate([run[key] for run in found]) for key in ("skews", "signs", "placed"))
+        try:
+            zero, width = om.sign_zero(skews, signs, ARBITER_BAND)
+        except om.UnbracketedError as error:
+            centre = placed.max() + steps[0] if signs[0] < 0 else placed.min() - steps[0]
+            bench.log(f"{name}: {error}; again from {centre * 1e12:.2f} ps")
+            continue
+        return dict(found[0], zero=zero, width=width, runs=len(found))
+    raise SystemExit(f"offset: {name} gave no zero within {MOVES} moves")
 
 
 def seed_check(setting, lead, centre, ics, first, second):
@@ -406,6 +429,7 @@ def seed_check(setting, lead, centre, ics, first, second):
 
 def main():
     started = time.time()
+    cpu_before = os.times().children_user + os.times().children_system
     bench.log(f"corner {bench.corner}, vdd {VDD}, kp {corner_value(KP, 'kp')}, vctl {corner_value(VCTL, 'vctl')} V")
 
     # Calibrate the TDC at mismatch 0
@@ -413,26 +437,19 @@ def main():
     bench.log(f"range {setting[0]}, trim {setting[1]}, ring step {step * 1e12:.2f} ps")
 
     # Find the nominal zero over a wide span
-    try:
-        nominal = convert("nominal", setting, FB_LEAD, 0.0, WIDE, ics)
-    except om.UnbracketedError as error:
-        bench.log(f"nominal: {error}; again from {error.last * 1e12:.2f} ps")
-        nominal = convert("nominal_wide", setting, FB_LEAD, error.last, WIDE, ics)
+    nominal = locate("nominal", setting, FB_LEAD, 0.0, WIDE, ics)
     lead = FB_LEAD + nominal["shift"]
     bench.log(f"nominal zero {nominal['zero'] * 1e12:.3f} ps within {nominal['width'] * 1e12:.3f} ps, "
               f"fb path {nominal['shift'] * 1e12:.2f} ps off its first guess")
 
-    # Close in on each seed's zero from the nominal one
+    # Bracket each seed's zero from the nominal one
     results = []
     for seed in SEEDS:
-        try:
-            result = convert(f"seed_{seed}", setting, lead, nominal["zero"], SEEDED, ics, seed)
-        except om.UnbracketedError as error:
-            bench.log(f"seed {seed}: {error}; again over a wider span from {error.last * 1e12:.2f} ps")
-            result = convert(f"seed_{seed}_wide", setting, lead, error.last, WIDER, ics, seed)
+        result = locate(f"seed_{seed}", setting, lead, nominal["zero"], SEEDED, ics, seed)
         result["seed"] = seed
         results.append(result)
-        bench.log(f"seed {seed}: zero {result['zero'] * 1e12:.3f} ps within {result['width'] * 1e12:.3f} ps")
+        bench.log(f"seed {seed}: zero {result['zero'] * 1e12:.3f} ps within {result['width'] * 1e12:.3f} ps, "
+                  f"{result['runs']} run(s)")
     checked = seed_check(setting, lead, nominal["zero"], ics, results[0], SEEDS[1])
     if not checked:
         raise SystemExit("offset: the seed check failed, so the seeds are not reproducible draws")
@@ -448,13 +465,16 @@ def main():
     print(f"offset_bracket_max_ps = {max(r['width'] for r in results + [nominal]) * 1e12:.3f}")
     print(f"seeds = {len(results)}")
     print(f"seed_check = {1 if checked else 0}")
-    print(f"missing_conversions = {sum(r['missing'] for r in results + [nominal])}")
-    print(f"extra_conversions = {sum(r['extra'] for r in results + [nominal])}")
+    print(f"missing_conversions = {periods['missing']}")
+    print(f"extra_conversions = {periods['extra']}")
     print(f"tdc_range = {setting[0]}")
     print(f"tdc_trim = {setting[1]}")
     print(f"ring_step_ps = {step * 1e12:.3f}")
-    print(f"cpu_minutes = {bench.cpu / 60:.2f}")
-    bench.log(f"done in {time.time() - started:.0f} s, ngspice CPU {bench.cpu / 60:.2f} minutes")
+    # Count every child's CPU, ngspice's and the decoder's
+    children = os.times().children_user + os.times().children_system - cpu_before
+    print(f"bench_cpu_minutes = {children / 60:.2f}")
+    bench.log(f"done in {time.time() - started:.0f} s, ngspice CPU {bench.cpu / 60:.2f} minutes, "
+              f"all CPU {children / 60:.2f} minutes")
 
 
 if __name__ == "__main__":

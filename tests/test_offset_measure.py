@@ -14,85 +14,6 @@ CASES = os.path.join(ROOT, "tests", "cases")
 PS = 1e-12
 
 
-def decoded_line(skews, zero, slope=0.4 / PS):
-    """Mean decoded value on a straight line through a known zero."""
-    return slope * (np.asarray(skews) - zero)
-
-
-# Zero of the mean decoded value
-
-def test_zero_is_exact_on_a_line():
-    skews = np.arange(-40, 41, 10) * PS
-    zero = om.zero_skew(skews, decoded_line(skews, 7.3 * PS))
-    print(f"zero {zero / PS:.4f} ps")
-    assert zero == pytest.approx(7.3 * PS, abs=1e-6 * PS)
-
-
-def test_zero_keeps_its_sign():
-    skews = np.arange(-40, 41, 10) * PS
-    zero = om.zero_skew(skews, decoded_line(skews, -12.5 * PS))
-    assert zero == pytest.approx(-12.5 * PS, abs=1e-6 * PS)
-    assert zero < 0
-
-
-def test_zero_does_not_depend_on_the_order():
-    skews = np.array([30, -20, 5, -5, 12, -40]) * PS
-    zero = om.zero_skew(skews, decoded_line(skews, 2.0 * PS))
-    assert zero == pytest.approx(2.0 * PS, abs=1e-6 * PS)
-
-
-def test_zero_of_sign_only_codes_lies_inside_the_bracket():
-    skews = np.array([-8, -4, -2, -1, 1, 2, 4, 8]) * PS
-    values = np.array([-1, -1, -1, -1, 1, 1, 1, 8])
-    zero = om.zero_skew(skews, values)
-    assert zero == pytest.approx(0.0, abs=1e-6 * PS)
-    assert om.bracket(skews, values, zero) == pytest.approx(2 * PS)
-
-
-def test_zero_refuses_a_swapped_sign():
-    skews = np.arange(-40, 41, 10) * PS
-    with pytest.raises(om.MeasureError):
-        om.zero_skew(skews, -decoded_line(skews, 7.3 * PS))
-
-
-def test_zero_refuses_a_range_without_a_crossing():
-    skews = np.arange(10, 41, 10) * PS
-    with pytest.raises(om.UnbracketedError):
-        om.zero_skew(skews, decoded_line(skews, 0.0))
-
-
-def test_zero_refuses_two_crossings():
-    skews = np.array([-10, -5, 0, 5, 10, 15]) * PS
-    with pytest.raises(om.MeasureError):
-        om.zero_skew(skews, [-8, 1, -1, 1, 8, 16])
-
-
-@pytest.mark.parametrize("skews, values", [
-    ([], []),
-    ([1 * PS, 2 * PS], [1.0]),
-    ([1 * PS, float("nan")], [-1.0, 1.0]),
-    (["a", "b"], [-1.0, 1.0]),
-    ([1 * PS], [0.0]),
-    ([1 * PS, 1 * PS], [-1.0, 1.0]),
-])
-def test_zero_refuses_missing_or_garbled_input(skews, values):
-    with pytest.raises(om.MeasureError):
-        om.zero_skew(skews, values)
-
-
-# Means by point
-
-def test_mean_by_point_groups_repeats():
-    keys, means = om.mean_by_point([2, 1, 2, 1], [8, -1, 0, -3])
-    assert list(keys) == [1, 2]
-    assert list(means) == [-2, 4]
-
-
-def test_mean_by_point_refuses_a_short_list():
-    with pytest.raises(om.MeasureError):
-        om.mean_by_point([1, 2, 3], [1, 2])
-
-
 # Skews at the PFD
 
 def test_skews_take_feedback_minus_reference():
@@ -166,3 +87,85 @@ def test_same_draws_refuse_missing_devices():
         om.same_draws({"n.x.a": 1e-3}, {"n.x.b": 1e-3})
     with pytest.raises(om.MeasureError):
         om.same_draws({}, {})
+
+
+# Initial transient solution
+
+def test_initial_solution_reads_the_table():
+    with open(os.path.join(CASES, "offset_initial_solution.log")) as handle:
+        values = om.initial_solution(handle.read())
+    print(f"{len(values)} nodes, ptdc {values['ptdc']} V")
+    assert values["ptdc"] == pytest.approx(0.188389)
+    assert values["nbias"] == pytest.approx(0.416723)
+    assert values["pbias"] == pytest.approx(0.227888)
+    assert values["xbias.pgate"] == pytest.approx(0.49794)
+    assert values["avss"] == 0.0
+    assert not any("#" in name for name in values)
+    assert len(values) == 10
+
+
+def test_initial_solution_stops_at_the_blank_line():
+    text = ("Initial Transient Solution\n--------------------------\n\nNode  Voltage\n----  -------\n"
+            "a  0.5\n\nb  0.25\n")
+    assert om.initial_solution(text) == {"a": 0.5}
+
+
+def test_initial_solution_refuses_a_garbled_line():
+    with open(os.path.join(CASES, "offset_initial_solution_garbled.log")) as handle:
+        text = handle.read()
+    with pytest.raises(om.MeasureError):
+        om.initial_solution(text)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "Node  Voltage\n----  -------\na  0.5\n",
+    "Initial Transient Solution\n--------------------------\n\nNode  Voltage\n----  -------\n\n",
+    "Initial Transient Solution\n--------------------------\n\nNode  Voltage\n----  -------\na 0.5 0.6\n",
+])
+def test_initial_solution_refuses_a_missing_table(text):
+    with pytest.raises(om.MeasureError):
+        om.initial_solution(text)
+
+
+# Zero from the signs of several runs
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sign_zero_is_the_middle_of_the_bracket(order):
+    skews = (np.array([8.0, 10.0, 12.0, 14.0]) * PS)[::order]
+    signs = np.array([-1, -1, 1, 1])[::order]
+    zero, width = om.sign_zero(skews, signs, 5 * PS)
+    assert zero == pytest.approx(11.0 * PS, abs=1e-6 * PS)
+    assert width == pytest.approx(2.0 * PS)
+
+
+def test_sign_zero_takes_the_middle_of_an_overlap():
+    skews = np.array([9.9, 11.9, 13.6, 11.6]) * PS
+    zero, width = om.sign_zero(skews, [-1, -1, 1, 1], 5 * PS)
+    assert zero == pytest.approx(11.75 * PS, abs=1e-6 * PS)
+    assert width == pytest.approx(0.3 * PS)
+
+
+def test_sign_zero_refuses_a_swapped_sign():
+    with pytest.raises(om.MeasureError):
+        om.sign_zero(np.array([-20.0, 20.0]) * PS, [1, -1], 5 * PS)
+
+
+def test_sign_zero_needs_both_signs():
+    with pytest.raises(om.UnbracketedError):
+        om.sign_zero(np.array([10.0, 12.0]) * PS, [-1, -1], 5 * PS)
+    with pytest.raises(om.UnbracketedError):
+        om.sign_zero(np.array([10.0, 12.0]) * PS, [1, 1], 5 * PS)
+
+
+@pytest.mark.parametrize("skews, signs", [
+    ([], []),
+    ([1 * PS, 2 * PS], [1]),
+    ([1 * PS, float("nan")], [-1, 1]),
+    ([1 * PS, 2 * PS], [-1, 0]),
+    ([1 * PS, 2 * PS], [-1, 8]),
+    (["a", "b"], [-1, 1]),
+])
+def test_sign_zero_refuses_missing_or_garbled_input(skews, signs):
+    with pytest.raises(om.MeasureError):
+        om.sign_zero(skews, signs, 5 * PS)
