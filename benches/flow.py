@@ -9,7 +9,7 @@ import time
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 from benchlib import Bench  # noqa: E402
-from flow_report import ReportError, read_timing, read_violations  # noqa: E402
+from flow_report import ReportError, read_floorplan, read_timing, read_violations  # noqa: E402
 
 RESULTS = os.path.join("results", "asap7", "lanclk_logic", "base")
 ROUTE_LOG = os.path.join("logs", "asap7", "lanclk_logic", "base", "5_2_route.log")
@@ -22,18 +22,41 @@ def read(path):
         return handle.read()
 
 
+def run_flow(bench, work, stage):
+    with open(os.path.join(bench.folder, "flow.log"), "a") as log:
+        result = subprocess.run([os.path.join(ROOT, "flow", "run.sh"), work, stage], stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise SystemExit(f"flow: run.sh {stage} failed with status {result.returncode}, see {bench.folder}/flow.log")
+
+
 def main():
     bench = Bench("flow")
     work = os.path.relpath(os.path.join(bench.folder, "orfs"))
     started = time.time()
     before = os.times().children_user + os.times().children_system
 
-    # Run the flow and the per-corner timing
+    def used():
+        return os.times().children_user + os.times().children_system - before
+
+    # Check the constraints on the floorplan
+    # Endpoints without a constraint would go unrepaired through the layout,
+    # so the bench stops here with that count and leaves the routed rows unprinted.
+    bench.log(f"floorplan into {work}")
+    run_flow(bench, work, "floorplan")
+    try:
+        floorplan = read_floorplan(read(os.path.join(work, "report_floorplan.txt")))
+    except ReportError as error:
+        raise SystemExit(f"flow: {error}")
+    bench.log(f"floorplan: {floorplan['unconstrained']} unconstrained endpoints")
+    if floorplan["unconstrained"] > 0:
+        bench.log(f"stopped after the floorplan, {(time.time() - started) / 60:.1f} minutes wall, {used() / 60:.2f} CPU minutes")
+        print(f"unconstrained_endpoints = {floorplan['unconstrained']}")
+        print(f"bench_cpu_minutes = {used() / 60:.2f}")
+        return
+
+    # Run the flow on to the routed layout and time it
     bench.log(f"stock flow into {work}")
-    with open(os.path.join(bench.folder, "flow.log"), "w") as log:
-        result = subprocess.run([os.path.join(ROOT, "flow", "run.sh"), work], stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise SystemExit(f"flow: run.sh failed with status {result.returncode}, see {bench.folder}/flow.log")
+    run_flow(bench, work, "finish")
 
     # Read the routed design's reports
     try:
@@ -49,8 +72,7 @@ def main():
     bench.log(f"slow: setup {slow['setup_ns']:.3f} ns, hold {slow['hold_ns']:.3f} ns")
     bench.log(f"fast: setup {fast['setup_ns']:.3f} ns, hold {fast['hold_ns']:.3f} ns")
 
-    used = os.times().children_user + os.times().children_system - before
-    bench.log(f"{(time.time() - started) / 60:.1f} minutes wall, {used / 60:.2f} CPU minutes")
+    bench.log(f"{(time.time() - started) / 60:.1f} minutes wall, {used() / 60:.2f} CPU minutes")
     print(f"setup_slack_slow_ns = {slow['setup_ns']:.4f}")
     print(f"hold_slack_slow_ns = {slow['hold_ns']:.4f}")
     print(f"setup_slack_fast_ns = {fast['setup_ns']:.4f}")
@@ -59,7 +81,7 @@ def main():
     print(f"route_violations = {violations}")
     print(f"logic_area_um2 = {slow['area_um2']:.3f}")
     print(f"logic_cells = {slow['cells']}")
-    print(f"cpu_minutes = {used / 60:.2f}")
+    print(f"bench_cpu_minutes = {used() / 60:.2f}")
 
 
 if __name__ == "__main__":

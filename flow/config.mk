@@ -19,6 +19,14 @@ export VERILOG_FILES = $(addprefix $(LANCLK_RTL)/,lanclk_pkg.sv reset_sync.sv cd
 export SDC_FILE    = $(LANCLK_FLOW)constraint.sdc
 export LANCLK_SDC  = $(SDC_FILE)
 
+# Keep the worst cells for pin access out of the netlist
+# The router's first pass left 2.5 violations on every AO221x1 and 1.2 on
+# every AO32x1, most of them M2 end-of-line keepouts between the access
+# vias of neighbouring pins inside the cell. The platform assigns its own
+# list after this file is read, hence override.
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* \
+    AO221x* AO222x* AO32x* OA211x* OA22x* OR4x*
+
 # Map at the slow corner, repair at both
 export CORNER         = WC
 
@@ -41,3 +49,8 @@ export SETUP_SLACK_MARGIN = 0
 export HOLD_SLACK_MARGIN  = 20
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(LANCLK_FLOW)post_cts.tcl
+
+# Route with the access points of global routing
+# Global routing already runs pin access and keeps its points in the
+# database, so the detailed router need not repeat it.
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1

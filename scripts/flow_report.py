@@ -3,6 +3,7 @@
 import re
 
 SECTIONS = ("corner", "setup", "hold", "unconstrained", "cells", "paths", "end")
+FLOORPLAN_SECTIONS = ("corner", "unconstrained", "end")
 NUMBER = r"(-?\d+(?:\.\d+)?)"
 GROUP_ROW = re.compile(rf"^(\S+)(?: \([^)]*\))?\s+{NUMBER}\s+{NUMBER}\s+{NUMBER} \((MET|VIOLATED)\)$")
 HEADERS = (
@@ -19,14 +20,14 @@ class ReportError(ValueError):
     """A report section is missing or a line in it cannot be read."""
 
 
-def split_sections(text):
+def split_sections(text, names=SECTIONS):
     """Lines of each '== name' section of one timing report."""
     sections = {}
     current = None
     for line in text.splitlines():
         if line.startswith("== "):
             words = line[3:].split()
-            if not words or words[0] not in SECTIONS:
+            if not words or words[0] not in names:
                 raise ReportError(f"unknown section line: {line!r}")
             current = words[0]
             if current in sections:
@@ -34,7 +35,7 @@ def split_sections(text):
             sections[current] = [" ".join(words[1:])] if current == "corner" else []
         elif current is not None and line.strip():
             sections[current].append(line.strip())
-    for name in SECTIONS:
+    for name in names:
         if name not in sections:
             raise ReportError(f"section {name} missing")
     return sections
@@ -58,17 +59,27 @@ def worst_slack(lines, name):
     return min(slacks)
 
 
-def read_timing(text):
-    """Slacks in ns, unconstrained endpoints, cells and area of one corner's report."""
-    sections = split_sections(text)
-
-    # Count the unconstrained endpoints
-    unconstrained = 0
-    for line in sections["unconstrained"]:
+def count_unconstrained(lines):
+    """Endpoints without a constraint from the check_setup warnings."""
+    count = 0
+    for line in lines:
         match = UNCONSTRAINED.match(line)
         if not match:
             raise ReportError(f"unconstrained: garbled line {line!r}")
-        unconstrained += int(match.group(1))
+        count += int(match.group(1))
+    return count
+
+
+def read_floorplan(text):
+    """Corner and unconstrained endpoints of the floorplan's constraint check."""
+    sections = split_sections(text, FLOORPLAN_SECTIONS)
+    return {"corner": sections["corner"][0], "unconstrained": count_unconstrained(sections["unconstrained"])}
+
+
+def read_timing(text):
+    """Slacks in ns, unconstrained endpoints, cells and area of one corner's report."""
+    sections = split_sections(text)
+    unconstrained = count_unconstrained(sections["unconstrained"])
 
     # Read the cell count and area
     cells = area = None

@@ -7,7 +7,7 @@ import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
-from flow_report import ReportError, read_timing, read_violations  # noqa: E402
+from flow_report import ReportError, read_floorplan, read_timing, read_violations  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "flow")
 
@@ -53,3 +53,24 @@ def test_route_violations_last_iteration():
 def test_route_log_without_count_fails():
     with pytest.raises(ReportError):
         read_violations(case("route_no_count.log"))
+
+
+def test_floorplan_without_unconstrained_endpoints():
+    figures = read_floorplan(case("floorplan_clean.txt"))
+    assert figures == {"corner": "slow", "unconstrained": 0}
+
+
+@pytest.mark.parametrize("name, count", [("floorplan_unconstrained.txt", 83), ("floorplan_one.txt", 1)])
+def test_floorplan_unconstrained_count(name, count):
+    assert read_floorplan(case(name))["unconstrained"] == count
+
+
+@pytest.mark.parametrize("name", ["floorplan_garbled.txt", "floorplan_no_end.txt", "floorplan_routed_section.txt"])
+def test_bad_floorplan_report_fails(name):
+    with pytest.raises(ReportError):
+        read_floorplan(case(name))
+
+
+def test_routed_report_is_no_floorplan_report():
+    with pytest.raises(ReportError):
+        read_floorplan(case("report_known.txt"))
