@@ -35,14 +35,25 @@ export CORNER         = WC
 # 400 ps count tap period and the reference period at the slow corner.
 export ADDER_MAP_FILE =
 export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
-export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# Load run-time copies of the libraries without the cells kept out
+# Every step reads both corners' libraries, and the cells kept out are more
+# than half of the AO and OA libraries' text. flow/run.sh writes the copies.
+LANCLK_LIBRARY        = $(WORK_HOME)/library
+export SLOW_LIB_FILES = $(addprefix $(LANCLK_LIBRARY)/,$(patsubst %.gz,%,$(notdir $(WC_NLDM_LIB_FILES))))
+export FAST_LIB_FILES = $(addprefix $(LANCLK_LIBRARY)/,$(patsubst %.gz,%,$(notdir $(BC_NLDM_LIB_FILES))))
 
 # Floorplan
-export CORE_UTILIZATION  ?= 40
+export CORE_UTILIZATION  ?= 50
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     ?= 0.60
+
+# Route on M2 to M5
+# M6 and M7 carried under 0.5 % of the wire, and each routing layer adds its
+# tracks to every detailed routing worker's grid.
+export MAX_ROUTING_LAYER = M5
+export FASTROUTE_TCL     = $(LANCLK_FLOW)fastroute.tcl
 
 # Repair setup and hold after the tree
 export SETUP_SLACK_MARGIN = 0

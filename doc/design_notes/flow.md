@@ -1,6 +1,8 @@
 # Loop logic layout notes
 
-The loop logic (rtl/, top lanclk_logic, without lanclk_checks) is placed and routed by the stock OpenROAD flow of the PDK's asap7 platform. `flow/run.sh FOLDER` runs the flow into FOLDER and then times the routed design twice, once with the slow library alone and once with the fast library alone (flow/report.tcl), because sign-off judges one corner at a time. `make flow` runs it into build/flow, and the flow bench (`signoff sim signoff/lanclk.toml flow`) runs it into its own folder and prints the figures. `make layout-plot` draws doc/logic_layout.png from build/flow.
+The loop logic (rtl/, top lanclk_logic, without lanclk_checks) is placed and routed by the stock OpenROAD flow of the PDK's asap7 platform. `flow/run.sh FOLDER` runs the flow into FOLDER and then times the routed design twice, once with the slow library alone and once with the fast library alone (flow/report.tcl), because sign-off judges one corner at a time. `make flow` runs it into build/flow. `make layout-plot` draws doc/logic_layout.png from build/flow.
+
+The flow bench (`signoff sim signoff/lanclk.toml flow`) runs the flow in two parts into its own folder. `flow/run.sh FOLDER floorplan` synthesises the logic, makes the first floorplan and counts the endpoints without a constraint on it (flow/floorplan.tcl, slow library). If any are found, the bench stops there and prints only unconstrained_endpoints and bench_cpu_minutes, because the repairs and the routed timing would leave those endpoints out. Otherwise `flow/run.sh FOLDER` carries the same folder on to the routed layout, and the bench prints every figure from the routed design. The layout adds buffers but no endpoints, so the floorplan's count stands for the routed design's own.
 
 ## Set-up
 
@@ -11,8 +13,12 @@ The loop logic (rtl/, top lanclk_logic, without lanclk_checks) is placed and rou
 | Synthesis corner | WC (slow) | |
 | Repair corners | slow (WC NLDM) and fast (BC NLDM) | |
 | Adders | mapped by ABC, no full-adder cells | ripple chains of FAx1 and HAxp5 missed both the count and the reference paths |
-| Core utilisation, aspect, margin | 40 %, 1, 2 um | |
+| Cells kept out (DONT_USE_CELLS) | the platform's list and AO221x, AO222x, AO32x, OA211x, OA22x, OR4x | pin access, see Router run time below |
+| Core utilisation, aspect, margin | 50 %, 1, 2 um | a smaller routing grid |
 | Placement density | 0.60 | |
+| Routing layers | M2 to M5 (clocks M4 to M5) | M6 and M7 carried under 0.5 % of the wire |
+| Global routing capacity | M2 cut by 50 %, M3 to M5 by 25 % (flow/fastroute.tcl) | leaves M2 to the pin-access vias |
+| Detailed routing | `-no_pin_access`, up to 64 iterations | global routing's pin access is kept in the database |
 | Hold margin | 20 ps | |
 | Repair after the tree | SKIP_CTS_REPAIR_TIMING with flow/post_cts.tcl | sources the constraints with the tree built, repairs, legalises |
 | Pins | placed by the flow's place_pins for wire length | |
@@ -74,9 +80,9 @@ The picture is drawn by `make layout-plot FLOW_WORK=build/sim_flow/spec/flow/tt/
 
 ## Layout fault
 
-The fault tests/faults/route_iterations.patch sets DETAILED_ROUTE_END_ITERATION to 1 in flow/config.mk, as a trial set-up left in place. The router then stops after its second iteration with violations left, and logic_route must fail.
+The fault tests/faults/done_clock_bit.patch puts the done clock of flow/constraint.sdc on raw[40] instead of raw[41], an off-by-one in a bus index. The registers that raw[41] clocks (the TDC holding banks and their toggle) then have no clock, so their endpoints carry no constraint. The flow bench counts them on the floorplan, stops there, and logic_unconstrained must fail. The routed rows print nothing in that run, so they fail as unmeasured too.
 
-`signoff run signoff/lanclk.toml --only faults` ran the flow bench on a patched copy of the project (the work tree at commit 13f95e5 plus the patch), where the router stopped at 215 violations and logic_route failed (215 against at most 0). The clean figure, 0 violations, comes from the run under Results, which ran in the work tree and not in a copy. signoff then started the whole spec on a clean copy with 8 jobs, which ended with status 143 after about five minutes, so the fault check itself reported an error. In a whole `signoff run` the clean side comes from the run's own spec check instead: the clean-clone CI run of commit bd178e7 caught the fault with 215 violations (1235 s for the faulted flow), and its own flow bench gave the figures under Results again to the last digit (23.7 minutes wall, 40.3 CPU minutes).
+`signoff sim signoff/lanclk.toml flow -j 1` on a patched copy (a detached work tree of commit 64ac0dc under /tmp, `patch -p1` with the fault) stopped after the floorplan with 84 unconstrained endpoints, and logic_unconstrained missed (84 against at most 0). That run took 1.9 minutes wall and 1.68 CPU minutes. The clean figure, 0, comes from the run under Results.
 
 ## Failures met
 
@@ -87,3 +93,6 @@ The fault tests/faults/route_iterations.patch sets DETAILED_ROUTE_END_ITERATION 
 **Count tap counter.** Once the reference path was met, the 11-bit counter of fb_count missed its 400 ps period, by 251 ps with RVT and 74 ps with LVT, through a carry chain of half adders and then a chain of OR gates from ABC. An ABC target of 400 ps gave the same netlist. SLVT throughout met it with 13 ps before placement, and LVT with SLVT swaps in repair met it with 1.5 ps, which was kept because fewer cells are SLVT. It was met with 31.9 ps after routing.
 
 **Driving cell.** The constraints named BUFx2_ASAP7_75t_R as the inputs' driving cell, which an LVT library does not hold (STA-0453). The inputs now get a 20 ps transition instead.
+
+**Router run time.** The flow bench took 36 to 68 CPU minutes, most of it in detailed routing: 8261 cells left about 1900 violations after the router's first iteration, and each later iteration took about 10 CPU minutes. Lower utilisation did not change the count. The markers of that first iteration (commit 587ca42, read against the placed cells) were M2 end-of-line keepouts (840), rechecks (330), end-of-line spacings (132) and shorts (101), nearly all inside the cells rather than at their edges, so they came from the M2 landings of neighbouring pins' access vias and from M2 routes through the cells. They clustered on a few multi-input cells: 2.5 markers on every AO221x1, 1.2 on every AO32x1, 0.85 on OA22x2, about 0.5 on OA211x2, OR4x1 and AO222x2, against 0.26 on AO21x1 and 0.2 on a flip-flop. Pin access itself took about 5.5 CPU minutes, and ran twice, once in global routing and once more in detailed routing. Those cells are now kept out, the detailed router takes global routing's access points (`-no_pin_access`, which gave the same 1901 markers on the same database), M2's global routing capacity is halved, and the routing stops at M5 on a core at 50 % utilisation.
+
