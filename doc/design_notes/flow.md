@@ -12,6 +12,7 @@ The flow bench (`signoff sim signoff/lanclk.toml flow`) runs the flow in two par
 | Cells | LVT, with SLVT allowed to repair | the count tap counter misses 400 ps at the slow corner with RVT |
 | Synthesis corner | WC (slow) | |
 | Repair corners | slow (WC NLDM) and fast (BC NLDM) | |
+| Libraries of the steps | run-time copies without the cells kept out, written by flow/run.sh with flow/trim_liberty.py | halves the loading of every step; the corner reports and the floorplan check read the kit's own files |
 | Adders | mapped by ABC, no full-adder cells | ripple chains of FAx1 and HAxp5 missed both the count and the reference paths |
 | Cells kept out (DONT_USE_CELLS) | the platform's list and AO221x, AO222x, AO32x, OA211x, OA22x, OR4x | pin access, see Router run time below |
 | Core utilisation, aspect, margin | 50 %, 1, 2 um | a smaller routing grid |
@@ -23,7 +24,7 @@ The flow bench (`signoff sim signoff/lanclk.toml flow`) runs the flow in two par
 | Repair after the tree | SKIP_CTS_REPAIR_TIMING with flow/post_cts.tcl | sources the constraints with the tree built, repairs, legalises |
 | Pins | placed by the flow's place_pins for wire length | |
 
-The die is 55.0 um square with a core of 2585 um². The flow grows the 40 % placement utilisation to 42 % with its repairs.
+The die is 50.2 um square with a core of 2117 um². The flow grows the 51 % placement utilisation to 52 % with its repairs.
 
 ## Clocks
 
@@ -58,25 +59,25 @@ The holding registers are timed to one reference period of setup. Their hold che
 
 ## Results
 
-These figures come from the logic's layout, from `signoff sim signoff/lanclk.toml flow -j 2 --out build/sim_flow` (corner tt, at which the rows bind) with the flow files of commit d133e6e. The whole run took 31 minutes wall on two cores and 49.7 CPU minutes. Detailed routing took most of it (1901, 215, 117 and then 0 violations over four iterations).
+These figures come from the logic's layout, from `signoff sim signoff/lanclk.toml flow -j 2 --out build/sim_flow` (corner tt, at which the rows bind) with the flow files of commit e17d2fa, run in a detached work tree under /tmp on a machine shared with other jobs. The whole run took 38.2 minutes wall and 47.64 CPU minutes (bench_cpu_minutes, the flow's processes summed over both threads). Detailed routing took most of it: 1424, 114, 55, 4 and 4 violations over its first five iterations and 0 at the end.
 
 | Figure | Value | Limit |
 |---|---|---|
-| setup_slack_slow_ns | 0.0319 | at least 0 |
-| hold_slack_slow_ns | 0.0444 | at least 0 |
-| setup_slack_fast_ns | 0.1981 | at least 0 |
+| setup_slack_slow_ns | 0.0264 | at least 0 |
+| hold_slack_slow_ns | 0.0445 | at least 0 |
+| setup_slack_fast_ns | 0.1975 | at least 0 |
 | hold_slack_fast_ns | 0.0227 | at least 0 |
 | unconstrained_endpoints | 0 | at most 0 |
 | route_violations | 0 | at most 0 |
-| logic_area_um2 | 1071.1 | |
-| logic_cells | 8261 | |
-| cpu_minutes | 49.67 | |
+| logic_area_um2 | 1094.2 | |
+| logic_cells | 8465 | |
+| bench_cpu_minutes | 47.64 | |
 
-The worst setup path at both corners is the count tap counter (feedback_counter.counter[9], 31.9 ps at slow). The reference domain has 1.28 ns of setup slack at slow, and the holding registers 2.51 ns. 1127 of the 8261 cells were swapped to SLVT by the repairs. Routed wire length is 26.7 mm.
+The worst setup path at the slow corner is still the count tap counter (feedback_counter.counter[9], 26.4 ps). Keeping the six cell families out raised the cell count from 8261 to 8465. Routed wire length is 26.9 mm on a die 50.2 um square.
 
-![Routed loop logic, metals M2 to M7](../logic_layout.png)
+![Routed loop logic, metals M2 to M6](../logic_layout.png)
 
-The picture is drawn by `make layout-plot FLOW_WORK=build/sim_flow/spec/flow/tt/orfs` (scripts/plot_layout.py) from the GDS of that run.
+The picture is drawn by `make layout-plot FLOW_WORK=build/sim_flow/spec/flow/tt/orfs` (scripts/plot_layout.py) from the GDS of that run. M6 carries only the power grid.
 
 ## Layout fault
 
@@ -94,5 +95,4 @@ The fault tests/faults/done_clock_bit.patch puts the done clock of flow/constrai
 
 **Driving cell.** The constraints named BUFx2_ASAP7_75t_R as the inputs' driving cell, which an LVT library does not hold (STA-0453). The inputs now get a 20 ps transition instead.
 
-**Router run time.** The flow bench took 36 to 68 CPU minutes, most of it in detailed routing: 8261 cells left about 1900 violations after the router's first iteration, and each later iteration took about 10 CPU minutes. Lower utilisation did not change the count. The markers of that first iteration (commit 587ca42, read against the placed cells) were M2 end-of-line keepouts (840), rechecks (330), end-of-line spacings (132) and shorts (101), nearly all inside the cells rather than at their edges, so they came from the M2 landings of neighbouring pins' access vias and from M2 routes through the cells. They clustered on a few multi-input cells: 2.5 markers on every AO221x1, 1.2 on every AO32x1, 0.85 on OA22x2, about 0.5 on OA211x2, OR4x1 and AO222x2, against 0.26 on AO21x1 and 0.2 on a flip-flop. Pin access itself took about 5.5 CPU minutes, and ran twice, once in global routing and once more in detailed routing. Those cells are now kept out, the detailed router takes global routing's access points (`-no_pin_access`, which gave the same 1901 markers on the same database), M2's global routing capacity is halved, and the routing stops at M5 on a core at 50 % utilisation.
-
+**Router run time.** The flow bench took 36 to 68 CPU minutes, most of it in detailed routing: 8261 cells left about 1900 violations after the router's first iteration, and each later iteration took about 10 CPU minutes. Lower utilisation did not change the count. The markers of that first iteration (commit 587ca42, read against the placed cells) were M2 end-of-line keepouts (840), rechecks (330), end-of-line spacings (132) and shorts (101), nearly all inside the cells rather than at their edges, so they came from the M2 landings of neighbouring pins' access vias and from M2 routes through the cells. They clustered on a few multi-input cells: 2.5 markers on every AO221x1, 1.2 on every AO32x1, 0.85 on OA22x2, about 0.5 on OA211x2, OR4x1 and AO222x2, against 0.26 on AO21x1 and 0.2 on a flip-flop. Pin access itself took about 5.5 CPU minutes, and ran twice, once in global routing and once more in detailed routing. Those cells are now kept out, the detailed router takes global routing's access points (`-no_pin_access`, which gave the same 1901 markers on the same database), M2's global routing capacity is halved, and the routing stops at M5 on a core at 50 % utilisation. In trial runs of the flow the first iteration then left 1687 markers with the cells kept out, 1440 with M2's capacity halved as well, and 1424 with M5 and 50 % added, but it still took about 12 CPU minutes, and the second iteration about 15. The run-time library copies halve the time that every step spends reading the libraries (16 to 8 s for a step that only loads the design). The flow still takes about 50 CPU minutes, over three quarters of it in pin access and detailed routing, which scale with the number of cells and the markers that remain.
