@@ -50,8 +50,7 @@ export CORE_MARGIN       = 2
 export PLACE_DENSITY     ?= 0.60
 
 # Route on M2 to M5
-# M6 and M7 carried under 0.5 % of the wire, and each routing layer adds its
-# tracks to every detailed routing worker's grid.
+# M6 and M7 carried under 0.5 % of the wire.
 export MAX_ROUTING_LAYER = M5
 export FASTROUTE_TCL     = $(LANCLK_FLOW)fastroute.tcl
 
