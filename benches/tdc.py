@@ -36,8 +36,8 @@ GLITCH_INTERVAL = 0.5e-9           # about 1.5 ring cycles, so the counter advan
 GLITCH_COUNT = 95
 GLITCH_MOVE = 1 / 90               # of a ring cycle from one start to the next, 0.18 steps
 GLITCH_REARM = 0.15e-9             # from the end of done to the next start, for the clear and re-arm
-GLITCH_SETTLE = 12e-9              # the probe's first start; ptdc settles from its ring-only value before
-GLITCH_IDLE = 3e-9                 # idle ring time before that start, for the idle ring cycle
+GLITCH_SETTLE = 4e-9               # the probe's first start; the idle ring cycle is steady from about 2.4 ns
+GLITCH_IDLE = 1.5e-9               # idle ring time before that start, for the idle ring cycle
 BIAS_NODES = ("ptdc", "pbias", "nbias", "xbias.tdc_mid")
 GLITCH_TMAX = ["5p", "4p", "3p", "2p"]
 
@@ -92,8 +92,9 @@ def code_sources(schedule):
 
 # Ring-only decks
 
-def ring_deck(settings, hint=False):
-    """Ring on the bias with range and trim stepped; hint gives the solver the latched state that the start holds."""
+def ring_deck(settings, hint=False, operating_point=False):
+    """Ring on the bias with range and trim stepped; hint gives the solver the latched state that the start holds,
+    and operating_point prints the bias point for the conversion decks."""
     spans = tm.ring_windows(settings)
     stop = spans[-1][1]
     lines = [header("* TDC bench, ring step against range and trim"),
@@ -123,8 +124,10 @@ def ring_deck(settings, hint=False):
         lines.append(".nodeset " + " ".join(f"v(p{k})={VDD} v(n{k})=0" for k in range(1, 8)))
     lines.append(".control")
     lines.append("set num_threads=1")
-    lines.append("op")
-    lines.append("print all")
+    if operating_point:
+        lines.append("op")
+        lines.append("print all")
+    lines.append("save p0 n0")
     lines.append(f"tran 1p {stop * 1e9:.3f}n 0 TMAX")
     lines.append("let ring = v(p0) - v(n0)")
     lines.append("wrdata ring.dat ring")
@@ -136,11 +139,12 @@ def ring_deck(settings, hint=False):
 def ring_run(name, settings):
     # At ff the operating point under the start's .ic failed at every step size in one ring deck
     # (every node NaN after gmin and source stepping); the solver then starts from the latched state
+    operating_point = name == "ring_range"
     try:
-        folder, text = run(name, ring_deck(settings))
+        folder, text = run(name, ring_deck(settings, operating_point=operating_point))
     except SystemExit as error:
         bench.log(f"{error}; again with the latched state as the solver's first guess")
-        folder, text = run(f"{name}_hinted", ring_deck(settings, hint=True))
+        folder, text = run(f"{name}_hinted", ring_deck(settings, hint=True, operating_point=operating_point))
     t, waves = tm.read_wrdata(os.path.join(folder, "ring.dat"), ["ring"])
     steps = {}
     for setting, (start, stop) in zip(settings, tm.ring_windows(settings)):
@@ -161,9 +165,9 @@ def bias_point(text):
     return values
 
 
-def calibrate():
+def calibrate(extra=((0, 0),)):
     """Range and trim as the start-up calibration finds them, and the bias point of the range deck."""
-    setting, steps, text = tm.calibrate_ring(ring_run, LONGEST_STEP, extra=[(0, 0)])
+    setting, steps, text = tm.calibrate_ring(ring_run, LONGEST_STEP, extra=list(extra))
     return setting, steps, bias_point(text)
 
 
@@ -185,7 +189,9 @@ def pfd_waves(events):
     return waves
 
 
-def conversion_deck(name, setting, events, ics, stop, cal=False, ring=False):
+def conversion_deck(name, setting, events, ics, stop, cal=False, ring=False, ends=False, current=False):
+    """Ring and sampler on the bias; ring saves the stage differences, ends reports the bias nodes at the
+    end and current the supply current."""
     lines = [header(f"* TDC bench, conversions {name}"), code_sources([(0.0, setting)])]
     raw = " ".join(f"raw{i}" for i in range(tm.RAW_BITS))
     lines.append(f"xring ptdc {CODE_PINS} en {RING_PORTS} vdd vss tdcring")
@@ -219,16 +225,21 @@ def conversion_deck(name, setting, events, ics, stop, cal=False, ring=False):
     driven.update(dict(zip(CODE_PINS.split(), code_bits(setting))))
     lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in sorted(driven.items())))
     lines += start_hold(ics)
+    # Keep only the vectors that are read
+    kept = raw.split() + (RING_PORTS.split() if ring else []) + (list(BIAS_NODES) if ends else [])
+    kept += ["vdd#branch"] if current else []
     lines.append(".control")
     lines.append("set num_threads=1")
+    lines.append("save " + " ".join(kept))
     lines.append(f"tran 1p {stop * 1e9:.3f}n 0 TMAX uic")
     lines.append(f"wrdata conv.dat {raw}")
     if ring:
         for k in range(8):
             lines.append(f"let stage{k} = v(p{k}) - v(n{k})")
         lines.append("wrdata ring.dat " + " ".join(f"stage{k}" for k in range(8)))
-    lines.append(f"meas tran tdc_current avg i(vdd) from=0.5n to={stop * 1e9:.3f}n")
-    if ring:
+    if current:
+        lines.append(f"meas tran tdc_current avg i(vdd) from=0.5n to={stop * 1e9:.3f}n")
+    if ends:
         for node in BIAS_NODES:
             lines.append(f"meas tran end_{node.split('.')[-1]} find v({node}) at={stop * 1e9 - 0.01:.3f}n")
     lines.append(".endc")
@@ -258,7 +269,7 @@ def r11_schedule(start):
         cases.append(dict(first_time=first, interval=interval, follow_time=follow,
                           follow_interval=R11_FOLLOW))
         first = follow + R11_FOLLOW + SLOT
-    return cases, events, first + SLOT
+    return cases, events, follow + R11_FOLLOW + DONE_DELAY[1] + 0.1e-9
 
 
 def probe_schedule():
@@ -271,13 +282,14 @@ def probe_schedule():
 
 
 def glitch_schedule(period, start=0.5e-9):
-    """A settling conversion, then GLITCH_COUNT starts one period apart at GLITCH_INTERVAL."""
+    """A settling conversion, then GLITCH_COUNT starts one period apart at GLITCH_INTERVAL.
+    The run ends once the last conversion's done can have risen."""
     events = [(start, 0.2e-9)]
     first = start + 0.2e-9 + SLOT
     for _ in range(GLITCH_COUNT):
         events.append((first, GLITCH_INTERVAL))
         first += period
-    return events, first + SLOT
+    return events, events[-1][0] + GLITCH_INTERVAL + DONE_DELAY[1] + 0.05e-9
 
 
 def start_instant(first):
@@ -316,8 +328,19 @@ def stop_edge(first, interval):
     return first + abs(interval)
 
 
+def children_cpu():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def cpu_minutes(before):
+    """CPU of every ngspice run and decoder call since before, in minutes."""
+    return (children_cpu() - before) / 60
+
+
 def main():
     started = time.time()
+    used = children_cpu()
     bench.log(f"corner {bench.corner}, vdd {VDD}")
 
     # Calibrate range and trim as the start-up sequence would
@@ -340,7 +363,7 @@ def main():
     events_a, next_start = schedule(fine + coarse + BEYOND)
     cases, events_b, stop = r11_schedule(next_start)
     events = events_a + events_b
-    folder, text = run("sweep", conversion_deck("sweep", setting, events, ics, stop))
+    folder, text = run("sweep", conversion_deck("sweep", setting, events, ics, stop, current=True))
     results = conversions(folder)
 
     # Match conversions with their intervals
@@ -394,6 +417,7 @@ def main():
     print(f"missing_conversions = {missing}")
     print(f"extra_conversions = {extra}")
     print(f"power_uw = {power * 1e6:.1f}")
+    print(f"bench_cpu_minutes = {cpu_minutes(used):.2f}")
     bench.log(f"done in {time.time() - started:.0f} s, ngspice CPU {bench.cpu / 60:.2f} minutes")
 
 
@@ -406,13 +430,14 @@ def ring_stages(folder):
 def glitch():
     """Sweep the start across one ring cycle at a fixed interval and report the code spread."""
     started = time.time()
+    used = children_cpu()
     bench.log(f"corner {bench.corner}, vdd {VDD}, glitch sweep")
-    setting, steps, ics = calibrate()
+    setting, steps, ics = calibrate(extra=())
     bench.log(f"range {setting[0]}, trim {setting[1]}, ring step {steps[setting] * 1e12:.2f} ps")
 
     # Probe the ring's idle cycle and the start's move per base period
     probe, stop = probe_schedule()
-    folder, text = run("probe", conversion_deck("probe", setting, probe, ics, stop, ring=True), GLITCH_TMAX)
+    folder, text = run("probe", conversion_deck("probe", setting, probe, ics, stop, ring=True, ends=True), GLITCH_TMAX)
     results = conversions(folder, done_ends=True)
     stops = [stop_edge(first_edge, interval) for first_edge, interval in probe]
     owned, _ = tm.assign(stops, results, *DONE_DELAY)
@@ -440,7 +465,7 @@ def glitch():
     # Sweep the start
     events, stop = glitch_schedule(period)
     folder, _ = run("glitch", conversion_deck("glitch", setting, events, ics, stop, ring=True), GLITCH_TMAX)
-    results = conversions(folder)
+    results = conversions(folder, done_ends=True)
     stops = [stop_edge(first_edge, interval) for first_edge, interval in events]
     owned, rest = tm.assign(stops, results, *DONE_DELAY)
     taken = [(first_edge, found[0]) for (first_edge, _), found in zip(events[1:], owned[1:]) if len(found) == 1]
@@ -452,12 +477,15 @@ def glitch():
     for phase, (first_edge, item) in sorted(zip(phases, taken), key=lambda pair: pair[0]):
         bench.log(f"phase {phase * 16:6.3f} steps, start at {first_edge * 1e9:8.3f} ns: "
                   f"start code {item['start']:3d}, stop code {item['stop']:3d}, d {item['d']:3d}")
+    # Show that each start found the sampler cleared from the conversion before
+    margins = tm.rearm_margins([start_instant(first_edge) for first_edge, _ in taken], [item["end"] for _, item in taken])
     codes = [item["d"] for _, item in taken]
     spread = tm.code_spread(codes)
     gap = tm.phase_gap(phases) * 16
     moves = np.diff(phases) % 1.0
     bench.log(f"glitch: d from {min(codes)} to {max(codes)}, phase moves {moves.min() * 16:.3f} to "
-              f"{moves.max() * 16:.3f} steps a start")
+              f"{moves.max() * 16:.3f} steps a start, done ended {min(margins) * 1e9:.3f} to "
+              f"{max(margins) * 1e9:.3f} ns before the next start")
 
     print(f"glitch_tdc_range = {setting[0]}")
     print(f"glitch_tdc_trim = {setting[1]}")
@@ -466,6 +494,8 @@ def glitch():
     print(f"glitch_conversions = {len(taken)}")
     print(f"glitch_phase_gap_steps = {gap:.3f}")
     print(f"glitch_stray_conversions = {len(rest)}")
+    print(f"glitch_rearm_min_ns = {min(margins) * 1e9:.3f}")
+    print(f"bench_cpu_minutes = {cpu_minutes(used):.2f}")
     bench.log(f"done in {time.time() - started:.0f} s, ngspice CPU {bench.cpu / 60:.2f} minutes")
 
 

@@ -313,3 +313,15 @@ def sweep_period(base, moves, cycle, target, shortest):
     move = float(np.mean(unwrapped))
     period = base + (target * cycle - move) % cycle
     return period - np.floor((period - shortest) / cycle) * cycle
+
+
+def rearm_margins(starts, ends):
+    """Time from the end of done of each conversion to the start of the next; starts and ends
+    are those of the same conversions, in time order."""
+    if len(starts) != len(ends) or len(starts) < 2:
+        raise MeasureError("rearm margins need two or more conversions with one end each")
+    if any(end is None or not np.isfinite(end) for end in ends[:-1]):
+        raise MeasureError("a conversion before the last has no end of done")
+    if any(later <= earlier for earlier, later in zip(starts, starts[1:])):
+        raise MeasureError("the starts are not in time order")
+    return [float(start - end) for end, start in zip(ends[:-1], starts[1:])]

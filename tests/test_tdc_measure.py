@@ -427,6 +427,34 @@ def test_sweep_period_rejects_bad_input():
         tm.sweep_period(1.55e-9, [100e-12], 0.0, 1 / 70, 1.3e-9)
 
 
+# Re-arm margin
+
+def test_rearm_margins_of_known_conversions():
+    starts = [1.75e-9, 3.39e-9, 5.03e-9]
+    ends = [2.93e-9, 4.60e-9, None]
+    margins = tm.rearm_margins(starts, ends)
+    print(f"margins {[round(m * 1e12, 1) for m in margins]} ps")
+    assert margins == pytest.approx([460e-12, 430e-12], abs=0.01e-12)
+
+
+def test_rearm_margins_show_an_overlap_as_negative():
+    margins = tm.rearm_margins([1.0e-9, 2.0e-9, 3.0e-9], [2.1e-9, 2.9e-9, 4.0e-9])
+    assert margins[0] == pytest.approx(-0.1e-9)
+    assert margins[1] == pytest.approx(0.1e-9)
+    assert min(margins) < 0
+
+
+def test_rearm_margins_reject_missing_or_unordered_input():
+    with pytest.raises(tm.MeasureError):
+        tm.rearm_margins([1.0e-9, 2.0e-9, 3.0e-9], [1.5e-9, None, 3.5e-9])
+    with pytest.raises(tm.MeasureError):
+        tm.rearm_margins([1.0e-9], [1.5e-9])
+    with pytest.raises(tm.MeasureError):
+        tm.rearm_margins([1.0e-9, 2.0e-9], [1.5e-9])
+    with pytest.raises(tm.MeasureError):
+        tm.rearm_margins([2.0e-9, 1.0e-9], [2.5e-9, 1.5e-9])
+
+
 def test_ring_windows_give_range_zero_the_longer_spans():
     print("range 0 below and above mid trim, then range 2")
     windows = tm.ring_windows([(0, 0), (0, 31), (2, 0), (2, 31)])
