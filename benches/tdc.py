@@ -35,7 +35,7 @@ TMAX = ["5p", "3p", "2p"]          # 64 steps a ring cycle at 20 ps; the others 
 GLITCH_INTERVAL = 0.5e-9           # about 1.5 ring cycles, so the counter advances at every start phase
 GLITCH_COUNT = 95
 GLITCH_MOVE = 1 / 90               # of a ring cycle from one start to the next, 0.18 steps
-GLITCH_REARM = 0.15e-9             # from the end of done to the next start, for the clear and re-arm
+GLITCH_REARM = 0.14e-9             # least time from the end of done to the next start; armed rises 0.12 ns after it at tt
 GLITCH_SETTLE = 4e-9               # the probe's first start; the idle ring cycle is steady from about 2.4 ns
 GLITCH_IDLE = 1.5e-9               # idle ring time before that start, for the idle ring cycle
 BIAS_NODES = ("ptdc", "pbias", "nbias", "xbias.tdc_mid")
@@ -189,9 +189,10 @@ def pfd_waves(events):
     return waves
 
 
-def conversion_deck(name, setting, events, ics, stop, cal=False, ring=False, ends=False, current=False):
-    """Ring and sampler on the bias; ring saves the stage differences, ends reports the bias nodes at the
-    end and current the supply current."""
+def conversion_deck(name, setting, events, ics, stop, cal=False, ring=False, armed=False, ends=False,
+                    current=False):
+    """Ring and sampler on the bias; ring saves the stage differences, armed the sampler's armed latch,
+    ends reports the bias nodes at the end and current the supply current."""
     lines = [header(f"* TDC bench, conversions {name}"), code_sources([(0.0, setting)])]
     raw = " ".join(f"raw{i}" for i in range(tm.RAW_BITS))
     lines.append(f"xring ptdc {CODE_PINS} en {RING_PORTS} vdd vss tdcring")
@@ -226,7 +227,8 @@ def conversion_deck(name, setting, events, ics, stop, cal=False, ring=False, end
     lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in sorted(driven.items())))
     lines += start_hold(ics)
     # Keep only the vectors that are read
-    kept = raw.split() + (RING_PORTS.split() if ring else []) + (list(BIAS_NODES) if ends else [])
+    kept = raw.split() + (RING_PORTS.split() if ring else []) + (["xsample.armed"] if armed else [])
+    kept += list(BIAS_NODES) if ends else []
     kept += ["vdd#branch"] if current else []
     lines.append(".control")
     lines.append("set num_threads=1")
@@ -237,6 +239,8 @@ def conversion_deck(name, setting, events, ics, stop, cal=False, ring=False, end
         for k in range(8):
             lines.append(f"let stage{k} = v(p{k}) - v(n{k})")
         lines.append("wrdata ring.dat " + " ".join(f"stage{k}" for k in range(8)))
+    if armed:
+        lines.append("wrdata armed.dat v(xsample.armed)")
     if current:
         lines.append(f"meas tran tdc_current avg i(vdd) from=0.5n to={stop * 1e9:.3f}n")
     if ends:
@@ -464,7 +468,7 @@ def glitch():
 
     # Sweep the start
     events, stop = glitch_schedule(period)
-    folder, _ = run("glitch", conversion_deck("glitch", setting, events, ics, stop, ring=True), GLITCH_TMAX)
+    folder, _ = run("glitch", conversion_deck("glitch", setting, events, ics, stop, ring=True, armed=True), GLITCH_TMAX)
     results = conversions(folder, done_ends=True)
     stops = [stop_edge(first_edge, interval) for first_edge, interval in events]
     owned, rest = tm.assign(stops, results, *DONE_DELAY)
@@ -477,15 +481,20 @@ def glitch():
     for phase, (first_edge, item) in sorted(zip(phases, taken), key=lambda pair: pair[0]):
         bench.log(f"phase {phase * 16:6.3f} steps, start at {first_edge * 1e9:8.3f} ns: "
                   f"start code {item['start']:3d}, stop code {item['stop']:3d}, d {item['d']:3d}")
-    # Show that each start found the sampler cleared from the conversion before
-    margins = tm.rearm_margins([start_instant(first_edge) for first_edge, _ in taken], [item["end"] for _, item in taken])
+    # Show that each start found the sampler cleared and armed again after the conversion before
+    instants = [start_instant(first_edge) for first_edge, _ in taken]
+    ends = [item["end"] for _, item in taken]
+    margins = tm.rearm_margins(instants, ends)
+    t, waves = tm.read_wrdata(os.path.join(folder, "armed.dat"), ["armed"])
+    armed = tm.armed_margins(instants, ends, tm.crossings(t, waves["armed"], VDD / 2, rising=True))
     codes = [item["d"] for _, item in taken]
     spread = tm.code_spread(codes)
     gap = tm.phase_gap(phases) * 16
     moves = np.diff(phases) % 1.0
     bench.log(f"glitch: d from {min(codes)} to {max(codes)}, phase moves {moves.min() * 16:.3f} to "
               f"{moves.max() * 16:.3f} steps a start, done ended {min(margins) * 1e9:.3f} to "
-              f"{max(margins) * 1e9:.3f} ns before the next start")
+              f"{max(margins) * 1e9:.3f} ns and armed rose {min(armed) * 1e9:.3f} to {max(armed) * 1e9:.3f} ns "
+              f"before the next start")
 
     print(f"glitch_tdc_range = {setting[0]}")
     print(f"glitch_tdc_trim = {setting[1]}")
@@ -495,6 +504,7 @@ def glitch():
     print(f"glitch_phase_gap_steps = {gap:.3f}")
     print(f"glitch_stray_conversions = {len(rest)}")
     print(f"glitch_rearm_min_ns = {min(margins) * 1e9:.3f}")
+    print(f"glitch_armed_margin_min_ns = {min(armed) * 1e9:.3f}")
     print(f"bench_cpu_minutes = {cpu_minutes(used):.2f}")
     bench.log(f"done in {time.time() - started:.0f} s, ngspice CPU {bench.cpu / 60:.2f} minutes")
 

@@ -325,3 +325,20 @@ def rearm_margins(starts, ends):
     if any(later <= earlier for earlier, later in zip(starts, starts[1:])):
         raise MeasureError("the starts are not in time order")
     return [float(start - end) for end, start in zip(ends[:-1], starts[1:])]
+
+
+def armed_margins(starts, ends, rises):
+    """Time from the first rise of armed after the end of done of each conversion to the start of
+    the next; starts and ends are those of the same conversions, in time order."""
+    if len(starts) != len(ends) or len(starts) < 2:
+        raise MeasureError("armed margins need two or more conversions with one end each")
+    if any(end is None or not np.isfinite(end) for end in ends[:-1]):
+        raise MeasureError("a conversion before the last has no end of done")
+    rises = np.sort(np.asarray(rises, dtype=float))
+    margins = []
+    for end, start in zip(ends[:-1], starts[1:]):
+        later = rises[rises >= end]
+        if later.size == 0:
+            raise MeasureError(f"armed never rose after the end of done at {end:.4e} s")
+        margins.append(float(start - later[0]))
+    return margins

@@ -455,6 +455,36 @@ def test_rearm_margins_reject_missing_or_unordered_input():
         tm.rearm_margins([2.0e-9, 1.0e-9], [2.5e-9, 1.5e-9])
 
 
+def test_armed_margins_of_known_conversions():
+    starts = [1.75e-9, 3.39e-9, 5.03e-9]
+    ends = [2.93e-9, 4.60e-9, None]
+    rises = [0.2e-9, 3.01e-9, 4.70e-9]
+    margins = tm.armed_margins(starts, ends, rises)
+    assert margins == pytest.approx([380e-12, 330e-12], abs=0.01e-12)
+
+
+def test_armed_margins_take_the_first_rise_after_each_end_in_either_order():
+    ends = [2.0e-9, 4.0e-9, 6.0e-9]
+    starts = [1.0e-9, 3.0e-9, 5.0e-9]
+    early = tm.armed_margins(starts, ends, [2.1e-9, 2.9e-9, 4.05e-9, 4.5e-9])
+    late = tm.armed_margins(starts, ends, [4.5e-9, 4.05e-9, 2.9e-9, 2.1e-9])
+    assert early == late == pytest.approx([0.9e-9, 0.95e-9])
+
+
+def test_armed_margins_show_a_late_arm_as_negative():
+    margins = tm.armed_margins([1.0e-9, 2.0e-9], [1.8e-9, None], [2.05e-9])
+    assert margins[0] == pytest.approx(-0.05e-9)
+
+
+def test_armed_margins_reject_missing_input():
+    with pytest.raises(tm.MeasureError):
+        tm.armed_margins([1.0e-9, 2.0e-9], [1.5e-9, None], [])
+    with pytest.raises(tm.MeasureError):
+        tm.armed_margins([1.0e-9, 2.0e-9], [1.5e-9, None], [1.2e-9])
+    with pytest.raises(tm.MeasureError):
+        tm.armed_margins([1.0e-9, 2.0e-9, 3.0e-9], [1.5e-9, None, 3.5e-9], [1.6e-9, 2.6e-9])
+
+
 def test_ring_windows_give_range_zero_the_longer_spans():
     print("range 0 below and above mid trim, then range 2")
     windows = tm.ring_windows([(0, 0), (0, 31), (2, 0), (2, 31)])

@@ -54,19 +54,23 @@ The ring runs faster while no bank is clocked and slower while both are, because
 
 ## Testbench
 
-The bench benches/tdc.py runs through `signoff sim` with the TDC cells and circuits/bias.sp, and it includes tdcsample from circuits/ when the cell list leaves it out. It uses scripts/benchlib.py and runs its decks one after another, each with a maximum step of 5 ps (64 steps of a 320 ps ring cycle), and it repeats a deck that stalls on a time step at 3 ps and then at 2 ps. The enable line en is driven through 1 kohm.
+The bench benches/tdc.py runs through `signoff sim` with the TDC cells and circuits/bias.sp, and it includes tdcsample from circuits/ when the cell list leaves it out. It uses scripts/benchlib.py and runs its decks one after another, each with a maximum step of 5 ps (64 steps of a 320 ps ring cycle), and it repeats a deck that stalls on a time step at 3 ps and then at 2 ps. The enable line en is driven through 1 kohm. Only the first ring deck runs an operating point of its own, because its bias point is the one the conversion decks start from, and every deck saves only the vectors that the bench reads (ngspice otherwise keeps every node and device current of the 860 devices at every time point).
 
 1. Ring only, with loads that stand in for the sampler: trim 31 at each range, then range 0 at trim 0. The chosen range is the first from the slow end whose step is 3.2 ns / 152 or shorter.
 2. Ring only at that range: trim 0, 8, 16, 24 and 31, then the two codes around the interpolated crossing. The chosen trim is the first code from the slow end that reaches the same step.
 3. Calibration mode at the chosen codes, ref at 312.5 MHz for two periods after its first edge. The sampler latches start in an arbitrary state, so the first edge of ref can start or stop a conversion. The run is long enough for one whole conversion in either phase, and the bench reports the last one.
 4. One conversion transient: a sweep (every step from -2 to +2, then ±1.6 ns and 3.6 ns) and the R11 cases (2.5 and 3.2 ns, each followed by a start one reference period later, and the next case only after that start's own conversion could have ended). UP, DN and both come from PWL sources through 50 ohm with 20 ps edges, and both is the AND of UP and DN with the PFD reset 40 ps later.
 
-The same script run as `python3 benches/tdc.py glitch` is a second bench (tdcglitch) that sweeps the start instant across one whole ring cycle, so that every counter transition falls on every sample instant of both banks somewhere in the sweep. It repeats the range and trim search of steps 1 and 2 and then runs two conversion decks, with the start always led by UP and the interval fixed at 0.5 ns (about 1.5 ring cycles, so the counter advances between start and stop at every start phase).
+The same script run as `python3 benches/tdc.py glitch` is a second bench (tdcglitch) that sweeps the start instant across one whole ring cycle, so that every counter transition falls on every sample instant of both banks somewhere in the sweep. It repeats the range and trim search of steps 1 and 2, without range 0 at trim 0, and then runs two conversion decks, with the start always led by UP and the interval fixed at 0.5 ns (about 1.5 ring cycles, so the counter advances between start and stop at every start phase).
 
-1. Probe: one settling conversion, the ring idle until 12 ns while ptdc settles from the value of the ring-only operating point (its 200 fF and the diode give about 2 ns), then three starts one base period apart (the interval plus 1.05 ns). The idle ring cycle is taken from the last 3 ns before the first start. The time from the last rising crossing of p0 - n0 to each start gives the start's move in the ring cycle per base period. The probe also gives the time from the stop edge to the end of done, and the bias node voltages at its end.
-2. Sweep: a settling conversion and 95 starts one period apart, started from the probe's settled bias. The period is the shortest that leaves 0.15 ns between the end of done and the next start and moves each start 1/90 of a ring cycle (0.18 steps) later in the cycle than the one before, so that the 95 starts cover the cycle 1.06 times.
+1. Probe: one settling conversion, the ring idle until 4 ns, then three starts one base period apart (the interval plus 1.05 ns). The idle ring cycle is taken from the last 1.5 ns before the first start. After the uic start it is steady within 0.5 ps from about 2.4 ns on (318.2 to 319.1 ps at tt up to 12 ns), and ptdc moves by less than 5 uV. The time from the last rising crossing of p0 - n0 to each start gives the start's move in the ring cycle per base period. The probe also gives the time from the stop edge to the end of done, and the bias node voltages at its end.
+2. Sweep: a settling conversion and 95 starts one period apart, started from the probe's settled bias. The period is the shortest that leaves at least 0.14 ns between the end of done and the next start edge and moves each start 1/90 of a ring cycle (0.18 steps) later in the cycle than the one before, so that the 95 starts cover the cycle 1.06 times. The run ends 0.95 ns after the last stop edge, once its done has risen.
 
-The ring phase at a start is read from the zero crossings of all eight stage differences p_k - n_k, interpolated between the two crossings around the start's mid-swing, so that the ring's speed changes from one cycle to the next (the banks load it while clocked) do not enter. The sweep's conversions are decoded and matched with their stop edges as above. The glitch sweep is a bench of its own, because with 95 conversions of 1.3 to 1.6 ns each the tdc bench would come near its 30-minute budget of CPU time at ss and ff.
+The ring phase at a start is read from the zero crossings of all eight stage differences p_k - n_k, interpolated between the two crossings around the start's mid-swing, so that the ring's speed changes from one cycle to the next (the banks load it while clocked) do not enter. The sweep's conversions are decoded and matched with their stop edges as above.
+
+The conversions of the sweep share one transient, so each start must find the sampler idle. The sweep deck therefore saves the sampler's armed latch, and the bench reports, for every pair of neighbouring conversions, the time from the end of done and from the rise of armed to the next start. Both are positive at every start when no conversion reaches into the next one.
+
+The sweep costs one conversion period of 1.3 to 1.7 ns of the whole TDC and bias (about 860 devices) per start, and the period cannot be shorter than the interval, the sampler's own time to done (0.58 to 0.68 ns after the stop) and its re-arm. Where the period lands within one ring cycle above that floor depends on the corner, so the sweep lasts 125 to 160 ns.
 
 | Figure | Meaning |
 |---|---|
@@ -75,6 +79,9 @@ The ring phase at a start is read from the zero crossings of all eight stage dif
 | glitch_phase_gap_steps | largest gap between the start phases around the ring cycle, in steps |
 | glitch_stray_conversions | conversions that belong to no stop edge of the sweep |
 | glitch_tdc_range, glitch_tdc_trim, glitch_interval_ns | codes and interval of the sweep |
+| glitch_rearm_min_ns | least time from the end of done of one conversion to the next start |
+| glitch_armed_margin_min_ns | least time from the rise of armed after one conversion to the next start |
+| bench_cpu_minutes | CPU time of every ngspice run and decoder call of the bench |
 
 An ideal converter gives d of 26 or 27 over the sweep at 20.6 ps, a spread of one code. A counter sample that the compensation reads in the wrong ring cycle moves d by 16.
 
@@ -94,6 +101,7 @@ Every net between blocks carries 1 fF. The raw word is read at each rising edge 
 | r11_errors | R11 cases whose first conversion is lost or off by more than 2 steps of its clamped value, or whose late start gives a wrong conversion |
 | missing_conversions, extra_conversions | sweep intervals without exactly one conversion, and conversions that belong to no stop edge |
 | power_uw | supply power of tdcring and tdcsample during the conversion transient |
+| bench_cpu_minutes | CPU time of every ngspice run and decoder call of the bench |
 
 ## Results
 
