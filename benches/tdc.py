@@ -35,7 +35,7 @@ TMAX = ["5p", "3p", "2p"]          # 64 steps a ring cycle at 20 ps; the others 
 GLITCH_INTERVAL = 0.5e-9           # about 1.5 ring cycles, so the counter advances at every start phase
 GLITCH_COUNT = 95
 GLITCH_MOVE = 1 / 90               # of a ring cycle from one start to the next, 0.18 steps
-GLITCH_REARM = 0.14e-9             # least time from the end of done to the next start; armed rises 0.12 ns after it at tt
+GLITCH_REARM = 10e-12              # least time from the rise of armed to the next start edge
 GLITCH_SETTLE = 4e-9               # the probe's first start; the idle ring cycle is steady from about 2.4 ns
 GLITCH_IDLE = 1.5e-9               # idle ring time before that start, for the idle ring cycle
 BIAS_NODES = ("ptdc", "pbias", "nbias", "xbias.tdc_mid")
@@ -282,7 +282,7 @@ def probe_schedule():
     period = GLITCH_INTERVAL + SLOT
     firsts = [GLITCH_SETTLE + k * period for k in range(3)]
     events = [(0.5e-9, 0.2e-9)] + [(moment, GLITCH_INTERVAL) for moment in firsts]
-    return events, firsts[-1] + GLITCH_INTERVAL + SLOT
+    return events, firsts[-1] + GLITCH_INTERVAL + 1.25e-9
 
 
 def glitch_schedule(period, start=0.5e-9):
@@ -441,20 +441,28 @@ def glitch():
 
     # Probe the ring's idle cycle and the start's move per base period
     probe, stop = probe_schedule()
-    folder, text = run("probe", conversion_deck("probe", setting, probe, ics, stop, ring=True, ends=True), GLITCH_TMAX)
+    folder, text = run("probe", conversion_deck("probe", setting, probe, ics, stop, ring=True, armed=True, ends=True),
+                       GLITCH_TMAX)
     results = conversions(folder, done_ends=True)
     stops = [stop_edge(first_edge, interval) for first_edge, interval in probe]
     owned, _ = tm.assign(stops, results, *DONE_DELAY)
     if any(len(found) != 1 for found in owned) or any(found[0]["end"] is None for found in owned):
         raise SystemExit(f"tdc: the phase probe gave {[len(found) for found in owned]} conversions")
     busy = max(found[0]["end"] - edge for edge, found in zip(stops, owned))
+
+    # Take the sampler as busy until armed rises again, which comes 0.12 to 0.18 ns after done ends
+    t, waves = tm.read_wrdata(os.path.join(folder, "armed.dat"), ["armed"])
+    rises = tm.rises_after(tm.crossings(t, waves["armed"], VDD / 2, rising=True),
+                           [found[0]["end"] for found in owned])
+    rearmed = max(rise - edge for edge, rise in zip(stops, rises))
     t, stages = ring_stages(folder)
     cycle = 16 * tm.ring_step(t, stages[0], GLITCH_SETTLE - GLITCH_IDLE, GLITCH_SETTLE)
     marks = tm.since_rise(t, stages[0], [start_instant(first_edge) for first_edge, _ in probe[1:]])
     moves = [(later - earlier) % cycle for earlier, later in zip(marks, marks[1:])]
     period = tm.sweep_period(GLITCH_INTERVAL + SLOT, moves, cycle, GLITCH_MOVE,
-                             GLITCH_INTERVAL + busy + GLITCH_REARM)
-    bench.log(f"probe: idle ring cycle {cycle * 1e12:.2f} ps, done ends {busy * 1e9:.3f} ns after stop, "
+                             GLITCH_INTERVAL + rearmed + GLITCH_REARM)
+    bench.log(f"probe: idle ring cycle {cycle * 1e12:.2f} ps, done ends {busy * 1e9:.3f} ns and armed rises "
+              f"{rearmed * 1e9:.3f} ns after stop, "
               f"start moves {', '.join(f'{move * 1e12:.2f}' for move in moves)} ps a base period, "
               f"sweep period {period * 1e9:.4f} ns")
 

@@ -342,3 +342,17 @@ def armed_margins(starts, ends, rises):
             raise MeasureError(f"armed never rose after the end of done at {end:.4e} s")
         margins.append(float(start - later[0]))
     return margins
+
+
+def rises_after(rises, instants):
+    """First rise at or after each instant."""
+    rises = np.sort(np.asarray(rises, dtype=float))
+    found = []
+    for instant in instants:
+        if instant is None or not np.isfinite(instant):
+            raise MeasureError("an instant is missing")
+        later = rises[rises >= instant]
+        if later.size == 0:
+            raise MeasureError(f"no rise after {instant:.4e} s")
+        found.append(float(later[0]))
+    return found

@@ -485,6 +485,21 @@ def test_armed_margins_reject_missing_input():
         tm.armed_margins([1.0e-9, 2.0e-9, 3.0e-9], [1.5e-9, None, 3.5e-9], [1.6e-9, 2.6e-9])
 
 
+def test_rises_after_known_instants_in_either_order():
+    rises = [0.2e-9, 3.01e-9, 4.70e-9]
+    assert tm.rises_after(rises, [2.93e-9, 4.60e-9]) == pytest.approx([3.01e-9, 4.70e-9])
+    assert tm.rises_after(rises[::-1], [4.60e-9, 2.93e-9]) == pytest.approx([4.70e-9, 3.01e-9])
+
+
+def test_rises_after_reject_missing_input():
+    with pytest.raises(tm.MeasureError):
+        tm.rises_after([1.0e-9], [1.5e-9])
+    with pytest.raises(tm.MeasureError):
+        tm.rises_after([], [1.5e-9])
+    with pytest.raises(tm.MeasureError):
+        tm.rises_after([2.0e-9], [None])
+
+
 def test_ring_windows_give_range_zero_the_longer_spans():
     print("range 0 below and above mid trim, then range 2")
     windows = tm.ring_windows([(0, 0), (0, 31), (2, 0), (2, 31)])

@@ -63,8 +63,8 @@ The bench benches/tdc.py runs through `signoff sim` with the TDC cells and circu
 
 The same script run as `python3 benches/tdc.py glitch` is a second bench (tdcglitch) that sweeps the start instant across one whole ring cycle, so that every counter transition falls on every sample instant of both banks somewhere in the sweep. It repeats the range and trim search of steps 1 and 2, without range 0 at trim 0, and then runs two conversion decks, with the start always led by UP and the interval fixed at 0.5 ns (about 1.5 ring cycles, so the counter advances between start and stop at every start phase).
 
-1. Probe: one settling conversion, the ring idle until 4 ns, then three starts one base period apart (the interval plus 1.05 ns). The idle ring cycle is taken from the last 1.5 ns before the first start. After the uic start it is steady within 0.5 ps from about 2.4 ns on (318.2 to 319.1 ps at tt up to 12 ns), and ptdc moves by less than 5 uV. The time from the last rising crossing of p0 - n0 to each start gives the start's move in the ring cycle per base period. The probe also gives the time from the stop edge to the end of done, and the bias node voltages at its end.
-2. Sweep: a settling conversion and 95 starts one period apart, started from the probe's settled bias. The period is the shortest that leaves at least 0.14 ns between the end of done and the next start edge and moves each start 1/90 of a ring cycle (0.18 steps) later in the cycle than the one before, so that the 95 starts cover the cycle 1.06 times. The run ends 0.95 ns after the last stop edge, once its done has risen.
+1. Probe: one settling conversion, the ring idle until 4 ns, then three starts one base period apart (the interval plus 1.05 ns). The idle ring cycle is taken from the last 1.5 ns before the first start. After the uic start it is steady within 0.5 ps from about 2.4 ns on (318.2 to 319.1 ps at tt up to 12 ns), and ptdc moves by less than 5 uV. The time from the last rising crossing of p0 - n0 to each start gives the start's move in the ring cycle per base period. The probe also gives the time from the stop edge to the end of done and to the rise of the sampler's armed latch after it, and the bias node voltages at its end.
+2. Sweep: a settling conversion and 95 starts one period apart, started from the probe's settled bias. The period is the shortest that puts each start edge at least 10 ps after armed has risen again (as the probe measured it) and moves each start 1/90 of a ring cycle (0.18 steps) later in the cycle than the one before, so that the 95 starts cover the cycle 1.06 times. The run ends 0.95 ns after the last stop edge, once its done has risen.
 
 The ring phase at a start is read from the zero crossings of all eight stage differences p_k - n_k, interpolated between the two crossings around the start's mid-swing, so that the ring's speed changes from one cycle to the next (the banks load it while clocked) do not enter. The sweep's conversions are decoded and matched with their stop edges as above.
 
@@ -133,26 +133,30 @@ Every corner calibrates to a step between 20.6 and 21.0 ps on the ring alone and
 
 ### Glitch sweep
 
-The glitch sweep figures are schematic and come from the tdcglitch mode of benches/tdc.py with circuits/bias.sp. The ff column ran through `signoff sim signoff/lanclk.toml tdcglitch --corner ff`. The tt column ran the same script outside `signoff sim`, with the header and cell netlist that signoff writes for tt. Both are runs of the tdcpfd work before it was merged; the CI run below gave the same spread and gap.
+The glitch sweep figures are schematic and come from `signoff sim signoff/lanclk.toml tdcglitch --corner C --out build/sim_tdcglitch_C -j 1`, one corner at a time on a machine shared with other simulations. ss and ff ran on commit 4a546be. tt ran on commit 933ebf7, whose shortest period was 0.1 ns after the end of done instead of 0.14 ns. Both rules pick the same period at tt, so its figures stand for 4a546be as well.
 
-| Figure | tt | ff |
-|---|---|---|
-| tdc range and trim | 1 and 21 | 1 and 13 |
-| idle ring cycle (ps) | 318.6 | 312.6 |
-| end of done after the stop edge (ns) | 0.675 | 0.581 |
-| start move per base period (ps) | 229.9 | 248.5 |
-| sweep period (ns) | 1.6432 | 1.3060 |
-| d over the sweep | 26 to 27 | 27 to 27 |
-| glitch_spread_codes | 1 | 0 |
-| glitch_conversions | 74 | 74 |
-| glitch_phase_gap_steps | 0.266 | 0.280 |
-| glitch_stray_conversions | 0 | 0 |
-| ngspice CPU (minutes) | 19.82 | 23.28 |
-| wall time (m:s) | 20:23 | 24:07 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| tdc range and trim | 1 and 21 | 1 and 27 | FF_CODES |
+| idle ring cycle (ps) | 318.83 | 319.80 | FF_CYCLE |
+| end of done after the stop edge (ns) | 0.675 | 0.767 | FF_DONE |
+| sweep period (ns) | 1.3240 | 1.6455 | FF_PERIOD |
+| d over the sweep | 26 to 27 | SS_D | FF_D |
+| glitch_spread_codes | 1 | SS_SPREAD | FF_SPREAD |
+| glitch_conversions | 95 | SS_COUNT | FF_COUNT |
+| glitch_phase_gap_steps | 0.239 | SS_GAP | FF_GAP |
+| moves a start (steps) | 0.170 to 0.239 | SS_MOVES | FF_MOVES |
+| glitch_rearm_min_ns | 0.159 | SS_REARM | FF_REARM |
+| glitch_armed_margin_min_ns | 0.038 | SS_ARMED | FF_ARMED |
+| glitch_stray_conversions | 0 | SS_STRAY | FF_STRAY |
+| ngspice CPU of ring decks, probe and sweep (minutes) | 0.35, 0.84, 12.98 | SS_PARTS | FF_PARTS |
+| bench_cpu_minutes | 14.16 | SS_CPU | FF_CPU |
 
-At both corners every start converted once, and d stayed at 26 or 27 (tt) and at 27 (ff) at every start phase, so the three-sample compensation held at every counter transition that the sweep reached, in both banks. The sweep did not keep to its planned move of 0.229 steps a start. For the first 12 ns of the sweep deck the starts moved by 0.13 to 0.23 steps at tt while the ring settled after the uic start. After that they moved by 0.24 to 0.27 steps at tt (mean 0.250) and by 0.22 to 0.28 steps at ff (mean 0.242). The probe measures the move after a long idle run, and the sweep's continuous conversions move each start about 0.44 ps further per period at tt. The steps of the ring are also unequal, so an even move in time gives moves in steps that differ by up to 15 % at ff. The largest gaps are therefore 0.266 steps at tt and 0.280 steps at ff, against the quarter step of the coverage row. A smaller planned move (1/80 of a cycle) with about 84 starts would meet the row, at about 15 % more CPU time. At ff the 5 ps step stalled in both conversion decks, and both finished at 4 ps.
+Every start converted once at every corner and d stayed within one code, so the three-sample compensation held at every counter transition that the sweep reached, in both banks. Armed rose 0.12 ns after the end of done at tt, and every start of the sweep came after it, so no conversion reached into the next one.
 
-The clean-clone CI run of commit 04f1a48 ran the sweep at every corner: spread 1, 1 and 0 codes, 74 conversions each, phase gaps 0.266, 0.257 and 0.280 steps, and 17.3, 15.9 and 18.0 CPU minutes (16 to 18 minutes wall) at tt, ss and ff. The ss figures first came from a `signoff sim` run of commit ee7e3c2 (spread 1, gap 0.257, 19.6 CPU minutes). The clean-clone CI run of commit bd178e7 gave the same gaps.
+The clean-clone CI run of the tree before these changes took about 22 CPU minutes a corner for the sweep, and runs outside CI with the first bias block 14.9 to 15.8 (commit f1e0bd2). Four changes took the cost down. The probe idles 4 ns instead of 12 (8.65 ns in all, 0.84 instead of 1.93 CPU minutes at tt). The shortest period leaves 0.14 ns after the end of done instead of 0.15 ns. At tt the period with the 1/90 move had landed 1 ps below the old floor and so one whole ring cycle above it (1.6428 ns), and it is now 1.3240 ns, 20 % shorter. The ring decks run one operating point instead of three and leave out range 0 at trim 0, which only the tdc bench reports. Every deck saves only what the bench reads.
+
+The sweep still costs about 0.1 CPU minutes per simulated ns at a maximum step of 5 ps, so 95 conversions of at least 1.3 ns each cannot come under about 12 CPU minutes a corner. Larger steps stall. In copies of the tt probe deck run outside the repository, the transient stopped on a time step too small at 7, 8 and 10 ps with trap, at 7 ps with gear, with a 0.1 fF shunt on every node at 8 and 10 ps, and with bypass off, a smaller gmin, a larger iteration limit, a node shunt of 1e10 ohm or en driven without its resistor. Most stalls came 55 to 200 ps after a start or stop edge, trap and gear at 7 ps stalled at the same instant, and ngspice named en every time, whatever drove it. The cause is not found, and the sweep stays at 5 ps.
 
 ### Coverage of the sweep
 
