@@ -131,30 +131,46 @@ The columns tt and ff come from the last bench revision (no initial latch state,
 
 Every corner calibrates to a step between 20.6 and 21.0 ps on the ring alone and reads 156 to 158 steps for one reference period in calibration mode, inside 152 to 168. Slow and cold needs range 2 and trim 16, with range 3 still 1.5 times faster than 20 ps. Fast and hot on low supply needs range 1 and trim 11, with range 0 at trim 0 still 2.2 times slower than 20 ps. At ff range 1 and trim 13 were chosen. The stop delay is between one and two steps, so offset_steps lies between -0.1 and 1.2 and equal edges read as d = 2.
 
-### Glitch sweep
+### Run time
 
-The glitch sweep figures are schematic and come from `signoff sim signoff/lanclk.toml tdcglitch --corner C --out build/sim_tdcglitch_C -j 1`, one corner at a time on a machine shared with other simulations. ss and ff ran on commit 4a546be. tt ran on commit 933ebf7, whose shortest period was 0.1 ns after the end of done instead of 0.14 ns. Both rules pick the same period at tt, so its figures stand for 4a546be as well.
+The bench saves only the vectors it reads, runs one operating point instead of three and ends its sweep 0.95 ns after the last stop edge instead of 2.1 ns. At tt it then gave the same figures as the revision in the table above (lsb_ps 20.505, offset_steps -0.011, near_zero_max_steps 1.045, range_ns 3.600), so the cuts move no figure. The runs below are `signoff sim signoff/lanclk.toml tdc --corner C --out build/sim_tdc_C -j 1` on commit 653d3a2, schematic, on a machine shared with other simulations.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| tdc range and trim | 1 and 21 | 1 and 27 | FF_CODES |
-| idle ring cycle (ps) | 318.83 | 319.80 | FF_CYCLE |
-| end of done after the stop edge (ns) | 0.675 | 0.767 | FF_DONE |
-| sweep period (ns) | 1.3240 | 1.6455 | FF_PERIOD |
-| d over the sweep | 26 to 27 | SS_D | FF_D |
-| glitch_spread_codes | 1 | SS_SPREAD | FF_SPREAD |
-| glitch_conversions | 95 | SS_COUNT | FF_COUNT |
-| glitch_phase_gap_steps | 0.239 | SS_GAP | FF_GAP |
-| moves a start (steps) | 0.170 to 0.239 | SS_MOVES | FF_MOVES |
-| glitch_rearm_min_ns | 0.159 | SS_REARM | FF_REARM |
-| glitch_armed_margin_min_ns | 0.038 | SS_ARMED | FF_ARMED |
-| glitch_stray_conversions | 0 | SS_STRAY | FF_STRAY |
-| ngspice CPU of ring decks, probe and sweep (minutes) | 0.35, 0.84, 12.98 | SS_PARTS | FF_PARTS |
-| bench_cpu_minutes | 14.16 | SS_CPU | FF_CPU |
+| tdc_range, tdc_trim | 1, 21 | SS_TDC_CODES | FF_TDC_CODES |
+| lsb_ps | 20.505 | SS_TDC_LSB | FF_TDC_LSB |
+| range_ns | 3.600 | SS_TDC_RANGE | FF_TDC_RANGE |
+| cal_steps | 157 | SS_TDC_CAL | FF_TDC_CAL |
+| sign_errors, r11_errors, missing and extra conversions | 0, 0, 0, 0 | SS_TDC_ERR | FF_TDC_ERR |
+| ngspice CPU of ring decks, cal and sweep (minutes) | 0.49, 0.71, 2.34 | SS_TDC_PARTS | FF_TDC_PARTS |
+| bench_cpu_minutes | 3.54 | SS_TDC_CPU | FF_TDC_CPU |
 
-Every start converted once at every corner and d stayed within one code, so the three-sample compensation held at every counter transition that the sweep reached, in both banks. Armed rose 0.12 ns after the end of done at tt, and every start of the sweep came after it, so no conversion reached into the next one.
+The conversion decks hold the 860 devices of the TDC and bias and cost about 0.1 CPU minutes per simulated ns at 5 ps. The sweep (26.5 ns) and the calibration run (7.8 ns) are set by the intervals that the rows need (up to 3.6 ns for the range, 3.2 ns for R11) and by the calibration mode's two reference periods, so the bench stays near 3.5 CPU minutes a corner. Larger steps stall (see the glitch sweep below). The crossings were not run again with this revision.
 
-The clean-clone CI run of the tree before these changes took about 22 CPU minutes a corner for the sweep, and runs outside CI with the first bias block 14.9 to 15.8 (commit f1e0bd2). Four changes took the cost down. The probe idles 4 ns instead of 12 (8.65 ns in all, 0.84 instead of 1.93 CPU minutes at tt). The shortest period leaves 0.14 ns after the end of done instead of 0.15 ns. At tt the period with the 1/90 move had landed 1 ps below the old floor and so one whole ring cycle above it (1.6428 ns), and it is now 1.3240 ns, 20 % shorter. The ring decks run one operating point instead of three and leave out range 0 at trim 0, which only the tdc bench reports. Every deck saves only what the bench reads.
+### Glitch sweep
+
+The glitch sweep figures are schematic and come from `signoff sim signoff/lanclk.toml tdcglitch --corner C --out build/sim_tdcglitch_C -j 1`, one corner at a time on a machine shared with other simulations. The runs are of three bench revisions that differ only in the floor of the sweep period: tt ran on commit 933ebf7 (0.1 ns after the end of done), ss and ff on commit 4a546be (0.14 ns after it), and commit 653d3a2 takes the floor from the rise of armed. With the armed times that the sweeps measured, every rule picks the same period at tt and ss. At ff armed rose 0.085 ns after the end of done, and the rule of 653d3a2 picks the same period there too.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| tdc range and trim | 1 and 21 | 1 and 27 | 1 and 16 |
+| idle ring cycle (ps) | 318.83 | 319.80 | 314.57 |
+| end of done after the stop edge (ns) | 0.675 | 0.767 | 0.584 |
+| sweep period (ns) | 1.3240 | 1.6455 | 1.3125 |
+| d over the sweep | 26 to 27 | 25 to 26 | 26 to 27 |
+| glitch_spread_codes | 1 | 1 | 1 |
+| glitch_conversions | 95 | 95 | 95 |
+| glitch_phase_gap_steps | 0.239 | 0.182 | 0.197 |
+| moves a start (steps) | 0.170 to 0.239 | 0.166 to 0.182 | 0.141 to 0.197 |
+| glitch_rearm_min_ns | 0.159 | 0.389 | 0.239 |
+| glitch_armed_margin_min_ns | 0.038 | 0.214 | 0.154 |
+| glitch_stray_conversions | 0 | 0 | 0 |
+| ngspice CPU of ring decks, probe and sweep (minutes) | 0.35, 0.84, 12.98 | 0.36, 0.91, 16.60 | 0.44, 1.49, 17.84 |
+| bench_cpu_minutes | 14.16 | 17.86 | 22.06 |
+
+At ff the probe and the sweep stalled at 5 ps and finished at 4 ps, and the two stalled attempts and the ring deck retries cost 2.3 of its 22.06 CPU minutes. Every start converted once at every corner and d stayed within one code, so the three-sample compensation held at every counter transition that the sweep reached, in both banks. Armed rose 0.12 ns after the end of done at tt, and every start of the sweep came after it, so no conversion reached into the next one.
+
+The clean-clone CI run of the tree before these changes took about 22 CPU minutes a corner for the sweep, and runs outside CI with the first bias block 14.9 to 15.8 (commit f1e0bd2). Four changes took the cost down. The probe idles 4 ns instead of 12 (8.65 ns in all, 0.84 instead of 1.93 CPU minutes at tt). The shortest period is taken from the rise of armed instead of 0.15 ns after the end of done. At tt the period with the 1/90 move had landed 1 ps below the old floor and so one whole ring cycle above it (1.6428 ns), and it is now 1.3240 ns, 20 % shorter. Armed rises 0.12 ns after the end of done at tt and 0.175 ns at ss, so the old floor left about 30 ps at tt and would have let a start come before armed at ss had the period landed near it. The ring decks run one operating point instead of three and leave out range 0 at trim 0, which only the tdc bench reports. Every deck saves only what the bench reads.
 
 The sweep still costs about 0.1 CPU minutes per simulated ns at a maximum step of 5 ps, so 95 conversions of at least 1.3 ns each cannot come under about 12 CPU minutes a corner. Larger steps stall. In copies of the tt probe deck run outside the repository, the transient stopped on a time step too small at 7, 8 and 10 ps with trap, at 7 ps with gear, with a 0.1 fF shunt on every node at 8 and 10 ps, and with bypass off, a smaller gmin, a larger iteration limit, a node shunt of 1e10 ohm or en driven without its resistor. Most stalls came 55 to 200 ps after a start or stop edge, trap and gear at 7 ps stalled at the same instant, and ngspice named en every time, whatever drove it. The cause is not found, and the sweep stays at 5 ps.
 
