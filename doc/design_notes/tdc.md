@@ -137,15 +137,15 @@ The bench saves only the vectors it reads, runs one operating point instead of t
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| tdc_range, tdc_trim | 1, 21 | 1, 27 | FF_TDC_CODES |
-| lsb_ps | 20.505 | 20.505 | FF_TDC_LSB |
-| range_ns | 3.600 | 3.600 | FF_TDC_RANGE |
-| cal_steps | 157 | 156 | FF_TDC_CAL |
-| sign_errors, r11_errors, missing and extra conversions | 0, 0, 0, 0 | 0, 0, 0, 0 | FF_TDC_ERR |
-| ngspice CPU of ring decks, cal and sweep (minutes) | 0.49, 0.71, 2.34 | 0.32, 0.64, 2.16 | FF_TDC_PARTS |
-| bench_cpu_minutes | 3.54 | 3.12 | FF_TDC_CPU |
+| tdc_range, tdc_trim | 1, 21 | 1, 27 | 1, 16 |
+| lsb_ps | 20.505 | 20.505 | 20.505 |
+| range_ns | 3.600 | 3.600 | 3.600 |
+| cal_steps | 157 | 156 | 158 |
+| sign_errors, r11_errors, missing and extra conversions | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 |
+| ngspice CPU of ring decks, cal and sweep (minutes) | 0.49, 0.71, 2.34 | 0.32, 0.64, 2.16 | 0.40, 0.98, 3.47 |
+| bench_cpu_minutes | 3.54 | 3.12 | 5.56 |
 
-The conversion decks hold the 860 devices of the TDC and bias and cost about 0.1 CPU minutes per simulated ns at 5 ps. The sweep (26.5 ns) and the calibration run (7.8 ns) are set by the intervals that the rows need (up to 3.6 ns for the range, 3.2 ns for R11) and by the calibration mode's two reference periods, so the bench stays near 3.5 CPU minutes a corner. Larger steps stall (see the glitch sweep below). The crossings were not run again with this revision.
+The conversion decks hold the 860 devices of the TDC and bias and cost about 0.1 CPU minutes per simulated ns at 5 ps. The sweep (26.5 ns) and the calibration run (7.8 ns) are set by the intervals that the rows need (up to 3.6 ns for the range, 3.2 ns for R11) and by the calibration mode's two reference periods, so the bench stays near 3.5 CPU minutes a corner. At ff a ring deck, the calibration run and the sweep stalled at 5 ps and finished at 3 ps, which cost about 1.5 of its 5.56 CPU minutes. The three corners decode the same codes, so lsb_ps comes out the same at each. Larger steps stall (see the glitch sweep below). The crossings were not run again with this revision.
 
 ### Glitch sweep
 
