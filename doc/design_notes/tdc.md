@@ -54,19 +54,23 @@ The ring runs faster while no bank is clocked and slower while both are, because
 
 ## Testbench
 
-The bench benches/tdc.py runs through `signoff sim` with the TDC cells and circuits/bias.sp, and it includes tdcsample from circuits/ when the cell list leaves it out. It uses scripts/benchlib.py and runs its decks one after another, each with a maximum step of 5 ps (64 steps of a 320 ps ring cycle), and it repeats a deck that stalls on a time step at 3 ps and then at 2 ps. The enable line en is driven through 1 kohm.
+The bench benches/tdc.py runs through `signoff sim` with the TDC cells and circuits/bias.sp, and it includes tdcsample from circuits/ when the cell list leaves it out. It uses scripts/benchlib.py and runs its decks one after another, each with a maximum step of 5 ps (64 steps of a 320 ps ring cycle), and it repeats a deck that stalls on a time step at 3 ps and then at 2 ps. The enable line en is driven through 1 kohm. Only the first ring deck runs an operating point of its own, because its bias point is the one the conversion decks start from, and every deck saves only the vectors that the bench reads (ngspice otherwise keeps every node and device current of the 860 devices at every time point).
 
 1. Ring only, with loads that stand in for the sampler: trim 31 at each range, then range 0 at trim 0. The chosen range is the first from the slow end whose step is 3.2 ns / 152 or shorter.
 2. Ring only at that range: trim 0, 8, 16, 24 and 31, then the two codes around the interpolated crossing. The chosen trim is the first code from the slow end that reaches the same step.
 3. Calibration mode at the chosen codes, ref at 312.5 MHz for two periods after its first edge. The sampler latches start in an arbitrary state, so the first edge of ref can start or stop a conversion. The run is long enough for one whole conversion in either phase, and the bench reports the last one.
 4. One conversion transient: a sweep (every step from -2 to +2, then ±1.6 ns and 3.6 ns) and the R11 cases (2.5 and 3.2 ns, each followed by a start one reference period later, and the next case only after that start's own conversion could have ended). UP, DN and both come from PWL sources through 50 ohm with 20 ps edges, and both is the AND of UP and DN with the PFD reset 40 ps later.
 
-The same script run as `python3 benches/tdc.py glitch` is a second bench (tdcglitch) that sweeps the start instant across one whole ring cycle, so that every counter transition falls on every sample instant of both banks somewhere in the sweep. It repeats the range and trim search of steps 1 and 2 and then runs two conversion decks, with the start always led by UP and the interval fixed at 0.5 ns (about 1.5 ring cycles, so the counter advances between start and stop at every start phase).
+The same script run as `python3 benches/tdc.py glitch` is a second bench (tdcglitch) that sweeps the start instant across one whole ring cycle, so that every counter transition falls on every sample instant of both banks somewhere in the sweep. It repeats the range and trim search of steps 1 and 2, without range 0 at trim 0, and then runs two conversion decks, with the start always led by UP and the interval fixed at 0.5 ns (about 1.5 ring cycles, so the counter advances between start and stop at every start phase).
 
-1. Probe: one settling conversion, the ring idle until 12 ns while ptdc settles from the value of the ring-only operating point (its 200 fF and the diode give about 2 ns), then three starts one base period apart (the interval plus 1.05 ns). The idle ring cycle is taken from the last 3 ns before the first start. The time from the last rising crossing of p0 - n0 to each start gives the start's move in the ring cycle per base period. The probe also gives the time from the stop edge to the end of done, and the bias node voltages at its end.
-2. Sweep: a settling conversion and 95 starts one period apart, started from the probe's settled bias. The period is the shortest that leaves 0.15 ns between the end of done and the next start and moves each start 1/90 of a ring cycle (0.18 steps) later in the cycle than the one before, so that the 95 starts cover the cycle 1.06 times.
+1. Probe: one settling conversion, the ring idle until 4 ns, then three starts one base period apart (the interval plus 1.05 ns). The idle ring cycle is taken from the last 1.5 ns before the first start. After the uic start it is steady within 0.5 ps from about 2.4 ns on (318.2 to 319.1 ps at tt up to 12 ns), and ptdc moves by less than 5 uV. The time from the last rising crossing of p0 - n0 to each start gives the start's move in the ring cycle per base period. The probe also gives the time from the stop edge to the end of done and to the rise of the sampler's armed latch after it, and the bias node voltages at its end.
+2. Sweep: a settling conversion and 95 starts one period apart, started from the probe's settled bias. The period is the shortest that puts each start edge at least 10 ps after armed has risen again (as the probe measured it) and moves each start 1/90 of a ring cycle (0.18 steps) later in the cycle than the one before, so that the 95 starts cover the cycle 1.06 times. The run ends 0.95 ns after the last stop edge, once its done has risen.
 
-The ring phase at a start is read from the zero crossings of all eight stage differences p_k - n_k, interpolated between the two crossings around the start's mid-swing, so that the ring's speed changes from one cycle to the next (the banks load it while clocked) do not enter. The sweep's conversions are decoded and matched with their stop edges as above. The glitch sweep is a bench of its own, because with 95 conversions of 1.3 to 1.6 ns each the tdc bench would come near its 30-minute budget of CPU time at ss and ff.
+The ring phase at a start is read from the zero crossings of all eight stage differences p_k - n_k, interpolated between the two crossings around the start's mid-swing, so that the ring's speed changes from one cycle to the next (the banks load it while clocked) do not enter. The sweep's conversions are decoded and matched with their stop edges as above.
+
+The conversions of the sweep share one transient, so each start must find the sampler idle. The sweep deck therefore saves the sampler's armed latch, and the bench reports, for every pair of neighbouring conversions, the time from the end of done and from the rise of armed to the next start. Both are positive at every start when no conversion reaches into the next one.
+
+The sweep costs one conversion period of 1.3 to 1.7 ns of the whole TDC and bias (about 860 devices) per start, and the period cannot be shorter than the interval, the sampler's own time to done (0.58 to 0.68 ns after the stop) and its re-arm. Where the period lands within one ring cycle above that floor depends on the corner, so the sweep lasts 125 to 160 ns.
 
 | Figure | Meaning |
 |---|---|
@@ -75,6 +79,9 @@ The ring phase at a start is read from the zero crossings of all eight stage dif
 | glitch_phase_gap_steps | largest gap between the start phases around the ring cycle, in steps |
 | glitch_stray_conversions | conversions that belong to no stop edge of the sweep |
 | glitch_tdc_range, glitch_tdc_trim, glitch_interval_ns | codes and interval of the sweep |
+| glitch_rearm_min_ns | least time from the end of done of one conversion to the next start |
+| glitch_armed_margin_min_ns | least time from the rise of armed after one conversion to the next start |
+| bench_cpu_minutes | CPU time of every ngspice run and decoder call of the bench |
 
 An ideal converter gives d of 26 or 27 over the sweep at 20.6 ps, a spread of one code. A counter sample that the compensation reads in the wrong ring cycle moves d by 16.
 
@@ -94,6 +101,7 @@ Every net between blocks carries 1 fF. The raw word is read at each rising edge 
 | r11_errors | R11 cases whose first conversion is lost or off by more than 2 steps of its clamped value, or whose late start gives a wrong conversion |
 | missing_conversions, extra_conversions | sweep intervals without exactly one conversion, and conversions that belong to no stop edge |
 | power_uw | supply power of tdcring and tdcsample during the conversion transient |
+| bench_cpu_minutes | CPU time of every ngspice run and decoder call of the bench |
 
 ## Results
 
@@ -123,28 +131,48 @@ The columns tt and ff come from the last bench revision (no initial latch state,
 
 Every corner calibrates to a step between 20.6 and 21.0 ps on the ring alone and reads 156 to 158 steps for one reference period in calibration mode, inside 152 to 168. Slow and cold needs range 2 and trim 16, with range 3 still 1.5 times faster than 20 ps. Fast and hot on low supply needs range 1 and trim 11, with range 0 at trim 0 still 2.2 times slower than 20 ps. At ff range 1 and trim 13 were chosen. The stop delay is between one and two steps, so offset_steps lies between -0.1 and 1.2 and equal edges read as d = 2.
 
+### Run time
+
+The bench saves only the vectors it reads, runs one operating point instead of three and ends its sweep 0.95 ns after the last stop edge instead of 2.1 ns. At tt it then gave the same figures as the revision in the table above (lsb_ps 20.505, offset_steps -0.011, near_zero_max_steps 1.045, range_ns 3.600), so the cuts move no figure. The runs below are `signoff sim signoff/lanclk.toml tdc --corner C --out build/sim_tdc_C -j 1` on commit 653d3a2, schematic, on a machine shared with other simulations.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| tdc_range, tdc_trim | 1, 21 | 1, 27 | 1, 16 |
+| lsb_ps | 20.505 | 20.505 | 20.505 |
+| range_ns | 3.600 | 3.600 | 3.600 |
+| cal_steps | 157 | 156 | 158 |
+| sign_errors, r11_errors, missing and extra conversions | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 |
+| ngspice CPU of ring decks, cal and sweep (minutes) | 0.49, 0.71, 2.34 | 0.32, 0.64, 2.16 | 0.40, 0.98, 3.47 |
+| bench_cpu_minutes | 3.54 | 3.12 | 5.56 |
+
+The conversion decks hold the 860 devices of the TDC and bias and cost about 0.1 CPU minutes per simulated ns at 5 ps. The sweep (26.5 ns) and the calibration run (7.8 ns) are set by the intervals that the rows need (up to 3.6 ns for the range, 3.2 ns for R11) and by the calibration mode's two reference periods, so the bench stays near 3.5 CPU minutes a corner. At ff a ring deck, the calibration run and the sweep stalled at 5 ps and finished at 3 ps, which cost about 1.5 of its 5.56 CPU minutes. The three corners decode the same codes, so lsb_ps comes out the same at each. Larger steps stall (see the glitch sweep below). The crossings were not run again with this revision.
+
 ### Glitch sweep
 
-The glitch sweep figures are schematic and come from the tdcglitch mode of benches/tdc.py with circuits/bias.sp. The ff column ran through `signoff sim signoff/lanclk.toml tdcglitch --corner ff`. The tt column ran the same script outside `signoff sim`, with the header and cell netlist that signoff writes for tt. Both are runs of the tdcpfd work before it was merged; the CI run below gave the same spread and gap.
+The glitch sweep figures are schematic and come from `signoff sim signoff/lanclk.toml tdcglitch --corner C --out build/sim_tdcglitch_C -j 1`, one corner at a time on a machine shared with other simulations. The runs are of three bench revisions that differ only in the floor of the sweep period: tt ran on commit 933ebf7 (0.1 ns after the end of done), ss and ff on commit 4a546be (0.14 ns after it), and commit 653d3a2 takes the floor from the rise of armed. With the armed times that the sweeps measured, every rule picks the same period at tt and ss. At ff armed rose 0.085 ns after the end of done, and the rule of 653d3a2 picks the same period there too.
 
-| Figure | tt | ff |
-|---|---|---|
-| tdc range and trim | 1 and 21 | 1 and 13 |
-| idle ring cycle (ps) | 318.6 | 312.6 |
-| end of done after the stop edge (ns) | 0.675 | 0.581 |
-| start move per base period (ps) | 229.9 | 248.5 |
-| sweep period (ns) | 1.6432 | 1.3060 |
-| d over the sweep | 26 to 27 | 27 to 27 |
-| glitch_spread_codes | 1 | 0 |
-| glitch_conversions | 74 | 74 |
-| glitch_phase_gap_steps | 0.266 | 0.280 |
-| glitch_stray_conversions | 0 | 0 |
-| ngspice CPU (minutes) | 19.82 | 23.28 |
-| wall time (m:s) | 20:23 | 24:07 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| tdc range and trim | 1 and 21 | 1 and 27 | 1 and 16 |
+| idle ring cycle (ps) | 318.83 | 319.80 | 314.57 |
+| end of done after the stop edge (ns) | 0.675 | 0.767 | 0.584 |
+| sweep period (ns) | 1.3240 | 1.6455 | 1.3125 |
+| d over the sweep | 26 to 27 | 25 to 26 | 26 to 27 |
+| glitch_spread_codes | 1 | 1 | 1 |
+| glitch_conversions | 95 | 95 | 95 |
+| glitch_phase_gap_steps | 0.239 | 0.182 | 0.197 |
+| moves a start (steps) | 0.170 to 0.239 | 0.166 to 0.182 | 0.141 to 0.197 |
+| glitch_rearm_min_ns | 0.159 | 0.389 | 0.239 |
+| glitch_armed_margin_min_ns | 0.038 | 0.214 | 0.154 |
+| glitch_stray_conversions | 0 | 0 | 0 |
+| ngspice CPU of ring decks, probe and sweep (minutes) | 0.35, 0.84, 12.98 | 0.36, 0.91, 16.60 | 0.44, 1.49, 17.84 |
+| bench_cpu_minutes | 14.16 | 17.86 | 22.06 |
 
-At both corners every start converted once, and d stayed at 26 or 27 (tt) and at 27 (ff) at every start phase, so the three-sample compensation held at every counter transition that the sweep reached, in both banks. The sweep did not keep to its planned move of 0.229 steps a start. For the first 12 ns of the sweep deck the starts moved by 0.13 to 0.23 steps at tt while the ring settled after the uic start. After that they moved by 0.24 to 0.27 steps at tt (mean 0.250) and by 0.22 to 0.28 steps at ff (mean 0.242). The probe measures the move after a long idle run, and the sweep's continuous conversions move each start about 0.44 ps further per period at tt. The steps of the ring are also unequal, so an even move in time gives moves in steps that differ by up to 15 % at ff. The largest gaps are therefore 0.266 steps at tt and 0.280 steps at ff, against the quarter step of the coverage row. A smaller planned move (1/80 of a cycle) with about 84 starts would meet the row, at about 15 % more CPU time. At ff the 5 ps step stalled in both conversion decks, and both finished at 4 ps.
+At ff the probe and the sweep stalled at 5 ps and finished at 4 ps, and the two stalled attempts and the ring deck retries cost 2.3 of its 22.06 CPU minutes. Every start converted once at every corner and d stayed within one code, so the three-sample compensation held at every counter transition that the sweep reached, in both banks. Armed rose 0.12 ns after the end of done at tt, and every start of the sweep came after it, so no conversion reached into the next one.
 
-The clean-clone CI run of commit 04f1a48 ran the sweep at every corner: spread 1, 1 and 0 codes, 74 conversions each, phase gaps 0.266, 0.257 and 0.280 steps, and 17.3, 15.9 and 18.0 CPU minutes (16 to 18 minutes wall) at tt, ss and ff. The ss figures first came from a `signoff sim` run of commit ee7e3c2 (spread 1, gap 0.257, 19.6 CPU minutes). The clean-clone CI run of commit bd178e7 gave the same gaps.
+The clean-clone CI run of the tree before these changes took about 22 CPU minutes a corner for the sweep, and runs outside CI with the first bias block 14.9 to 15.8 (commit f1e0bd2). Four changes took the cost down. The probe idles 4 ns instead of 12 (8.65 ns in all, 0.84 instead of 1.93 CPU minutes at tt). The shortest period is taken from the rise of armed instead of 0.15 ns after the end of done. At tt the period with the 1/90 move had landed 1 ps below the old floor and so one whole ring cycle above it (1.6428 ns), and it is now 1.3240 ns, 20 % shorter. Armed rises 0.12 ns after the end of done at tt and 0.175 ns at ss, so the old floor left about 30 ps at tt and would have let a start come before armed at ss had the period landed near it. The ring decks run one operating point instead of three and leave out range 0 at trim 0, which only the tdc bench reports. Every deck saves only what the bench reads.
+
+The sweep still costs about 0.1 CPU minutes per simulated ns at a maximum step of 5 ps, so 95 conversions of at least 1.3 ns each cannot come under about 12 CPU minutes a corner. Larger steps stall. In copies of the tt probe deck run outside the repository, the transient stopped on a time step too small at 7, 8 and 10 ps with trap, at 7 ps with gear, with a 0.1 fF shunt on every node at 8 and 10 ps, and with bypass off, a smaller gmin, a larger iteration limit, a node shunt of 1e10 ohm or en driven without its resistor. Most stalls came 55 to 200 ps after a start or stop edge, trap and gear at 7 ps stalled at the same instant, and ngspice named en every time, whatever drove it. The cause is not found, and the sweep stays at 5 ps.
 
 ### Coverage of the sweep
 
