@@ -31,9 +31,11 @@ SHARED_NETS = ("en", "en_src", "pico", "pbias", "nbias", "ptdc", "tdc_mid", "tdc
 PROBE_STEP = 128
 
 # frequency runs, started from an operating point with the ring held apart
-RUN_STOP = 1.6e-9
-RUN_SETTLE = 0.5e-9
+RUN_STOP = 1.0e-9
+RUN_SLOW_STOP = 2.0e-9
+RUN_SETTLE = 0.35e-9
 RUN_STEP = "2p"
+DAC_SPAN = 0.22
 
 # ISF transient
 KICKS = 20
@@ -41,15 +43,20 @@ GOLDEN = (math.sqrt(5) - 1) / 2
 KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 2e-12
 VCTL_CHARGE = 2e-15
-WINDOW_CYCLES = 5
+WINDOW_CYCLES = 4
 VCTL_WINDOW_CYCLES = 8
-PREAMBLE = 1e-9
+KICKED_COPIES = 5
+PREAMBLE_CYCLES = 3
 TMAX = "1.5p"
 
 # .noise sweeps
 INSTANTS = 16
 NOISE_SWEEP = "dec 5 1e4 1e10"
 EDGE_SWEEP = "dec 5 1e4 1e12"
+
+# PFD transient
+PFD_FIRST = 0.1e-9
+PFD_AFTER = 0.3e-9
 HOLD_INDUCTOR = "1e6"
 
 # switching stages of each edge, in the order the edge passes them: (node, rising)
@@ -80,7 +87,9 @@ class Deck:
         return f"x{cell} {' '.join(mapped)} {cell}", mapped
 
     def header(self, title, supply="vdd"):
-        return f"* {title}\n" + self.bench.includes(CELLS) + f"vsup {supply} 0 {{vdd}}\n"
+        """Title, includes and supply. Every operating point starts at gmin stepping, because the
+        plain Newton start fails on these decks and costs up to 40 % of an operating point."""
+        return f"* {title}\n" + self.bench.includes(CELLS) + f"vsup {supply} 0 {{vdd}}\n.options noopiter\n"
 
     def noise_deck(self, title, lines, control, extra=""):
         """A .noise deck on the default sparse solver, which KLU would break, writing ascii raw files."""
@@ -185,11 +194,23 @@ def frequency(deck, known, irange, band, code):
     if key in known:
         return known[key]
     name = f"f_r{irange}_b{band}_d{code}"
+    result = frequency_run(deck, name, irange, band, code, RUN_STOP)
+    if result is None:
+        result = frequency_run(deck, name + "_slow", irange, band, code, RUN_SLOW_STOP)
+    if result is None:
+        raise SystemExit(f"noise: the ICO did not oscillate in {name}")
+    deck.bench.log(f"{name}: {result[0] / 1e9:.4f} GHz, vctl {result[1]:.3f} V, DAC {result[2] * 1e6:.2f} uA")
+    known[key] = result
+    return result
+
+
+def frequency_run(deck, name, irange, band, code, stop):
+    """One run; None when it holds fewer than two periods after the settling time."""
     body = deck.oscillator(irange, band, code)
     text = deck.header("ICO frequency") + "\n".join(body + deck.initial_conditions()) + f"""
 .save v(op0) v(on0) v(vctl) vdacmeter#branch
 .options method=trap
-.tran 1p {RUN_STOP * 1e9:.3f}n 0 {RUN_STEP}
+.tran 1p {stop * 1e9:.3f}n 0 {RUN_STEP}
 .control
 run
 wrdata osc.txt v(op0) v(on0) v(vctl) i(vdacmeter)
@@ -201,13 +222,10 @@ wrdata osc.txt v(op0) v(on0) v(vctl) i(vdacmeter)
     edges = crossings(t, data["op0"] - data["on0"], 0.0)
     edges = edges[edges > RUN_SETTLE]
     if edges.size < 3:
-        raise SystemExit(f"noise: the ICO did not oscillate in {name}")
+        return None
     f = (edges.size - 1) / (edges[-1] - edges[0])
     late = t > edges[0]
-    result = (f, float(np.mean(data["vctl"][late])), float(np.mean(data["idac"][late])))
-    deck.bench.log(f"{name}: {f / 1e9:.4f} GHz, vctl {result[1]:.3f} V, DAC {result[2] * 1e6:.2f} uA")
-    known[key] = result
-    return result
+    return f, float(np.mean(data["vctl"][late])), float(np.mean(data["idac"][late]))
 
 
 def search(deck):
@@ -220,6 +238,9 @@ def search(deck):
             low = irange
         else:
             high = irange - 1
+
+    # pick the band from the planned DAC slope; the code search measures its own
+    guess = DAC_SPAN * F_TARGET / 1024
     for irange in [low, low + 1, low - 1]:
         if not 0 <= irange <= 7:
             continue
@@ -230,15 +251,10 @@ def search(deck):
                 low = band
             else:
                 high = band - 1
-        f_mid = frequency(deck, known, irange, low, 512)[0]
-        f_top = frequency(deck, known, irange, low, 768)[0]
-        slope = (f_top - f_mid) / 256
-        if slope <= 0:
-            continue
         candidates = []
         for band in sorted({low, min(low + 1, 15)}):
             f_band = frequency(deck, known, irange, band, 512)[0]
-            code = int(round(512 + (F_TARGET - f_band) / slope))
+            code = int(round(512 + (F_TARGET - f_band) / guess))
             if 96 <= code <= 928:
                 candidates.append((abs(code - 512), irange, band, code))
         if candidates:
@@ -247,12 +263,19 @@ def search(deck):
     else:
         raise SystemExit("noise: no irange and band reach 5.0 GHz with the DAC inside its range")
 
-    # correct the code with the local slope until it lies within half a step
-    for _ in range(3):
+    # step the code by secants from code 512 until it lies within half a step
+    previous = (512, frequency(deck, known, irange, band, 512)[0])
+    slope = guess
+    for _ in range(4):
         f = frequency(deck, known, irange, band, code)[0]
+        if code != previous[0]:
+            slope = (f - previous[1]) / (code - previous[0])
+        if slope <= 0:
+            raise SystemExit(f"noise: the frequency does not rise with the DAC code in band {band}")
         step = int(round((F_TARGET - f) / slope))
         if abs(F_TARGET - f) < 0.5 * slope or step == 0:
             break
+        previous = (code, f)
         code = min(max(code + step, 0), 1023 - PROBE_STEP)
     f0, vctl, idac0 = frequency(deck, known, irange, band, code)
     f1, _, idac1 = frequency(deck, known, irange, band, code + PROBE_STEP)
@@ -342,16 +365,20 @@ def pfd_pulse(deck, vctl):
     levels = control_levels({"band": 0, "irange": 0, "dac": 0, "kp": 16, "div_sel": 0, "tdc_trim": 0})
     levels.update({"en": 1, "force_up": 0})
     period = 1 / F_REF
-    points = ["0 0"]
-    for cycle in range(3):
-        at = 0.5e-9 + cycle * period
-        points += [f"{at * 1e12:.1f}p 0", f"{(at + 20e-12) * 1e12:.1f}p {{vdd}}",
-                   f"{(at + period / 2) * 1e12:.1f}p {{vdd}}", f"{(at + period / 2 + 20e-12) * 1e12:.1f}p 0"]
-    wave = " ".join(points)
     nodes = [net for net in pfd_map.values() if net not in ("vdd", "0")]
     nodesets = " ".join(f"v({name})={value:.6g}" for name, value in sorted(deck.bias.items()))
-    text = deck.header("PFD reset pulse") + "\n".join(
-        [pfd_text, pfd_line, bias_line, prop_line] + deck.controls(["en", "force_up"] + prop_used, levels)) + f"""
+    body = "\n".join([pfd_text, pfd_line, bias_line, prop_line]
+                     + deck.controls(["en", "force_up"] + prop_used, levels))
+
+    def text(first, count, start, mode):
+        points = ["0 0"]
+        for cycle in range(count):
+            at = first + cycle * period
+            points += [f"{at * 1e12:.1f}p 0", f"{(at + 20e-12) * 1e12:.1f}p {{vdd}}",
+                       f"{(at + period / 2) * 1e12:.1f}p {{vdd}}", f"{(at + period / 2 + 20e-12) * 1e12:.1f}p 0"]
+        wave = " ".join(points)
+        stop = first + (count - 1) * period + PFD_AFTER
+        return deck.header("PFD reset pulse") + body + f"""
 vref ref_src 0 pwl({wave})
 rref ref_src ref 50
 vfb fb_src 0 pwl({wave})
@@ -366,9 +393,9 @@ cw_both both 0 {{1f*wire}}
 cw_pbias pbias 0 {{1f*wire}}
 cw_nbias nbias 0 {{1f*wire}}
 vhold vctl 0 {vctl:.6g}
-START
+{start}
 .options method=trap
-.tran 1p {(0.5e-9 + 2.6 * period) * 1e9:.3f}n 0 1p MODE
+.tran 1p {stop * 1e9:.3f}n 0 1p{mode}
 .control
 run
 wrdata pfd.txt {' '.join(f'v({node})' for node in nodes)}
@@ -376,25 +403,29 @@ wrdata pfd.txt {' '.join(f'v({node})' for node in nodes)}
 .end
 """
 
-    # start from the bias point with uic where the flip-flops leave no DC solution (ff, -40 C)
+    # measure the first edge from the armed operating point, with ref and fb low since t = 0
     try:
-        path, _ = deck.bench.run("pfd_pulse", text.replace("START", f".nodeset {nodesets}").replace(" MODE", ""))
+        path, _ = deck.bench.run("pfd_pulse", text(PFD_FIRST, 1, f".nodeset {nodesets}", ""))
+        after = 0.0
     except StallError:
+        # start from the bias point with uic where the flip-flops leave no DC solution (ff, -40 C),
+        # and measure the second edge, after one cycle has armed the flip-flops
         conditions = "\n".join(deck.initial_conditions()[:-1] + [".ic v(vdd)={vdd}"])
-        path, _ = deck.run("pfd_pulse_uic", text.replace("START", conditions).replace(" MODE", " uic"))
+        path, _ = deck.run("pfd_pulse_uic", text(0.5e-9, 2, conditions, " uic"))
+        after = 0.5e-9 + period / 2
     t, data = read_wrdata(os.path.join(path, "pfd.txt"), nodes)
     half = deck.bench.vdd / 2
     widths = []
     for name in ("up", "dn"):
         rise = crossings(t, data[name], half)
         fall = crossings(t, data[name], half, rising=False)
-        rise = rise[rise > 0.5e-9 + period]
+        rise = rise[rise > after]
         pairs = [(r, fall[fall > r][0]) for r in rise if np.any(fall > r)]
         if not pairs:
             raise SystemExit(f"noise: no {name.upper()} pulse from the PFD")
         widths.append(float(np.mean([b - a for a, b in pairs])))
     deck.bench.log(f"PFD pulses with coincident edges: UP {widths[0] * 1e12:.1f} ps, DN {widths[1] * 1e12:.1f} ps")
-    instants = switching_instants(deck, t, data, pfd_map, PFD_CHAINS, 0.5e-9 + period)
+    instants = switching_instants(deck, t, data, pfd_map, PFD_CHAINS, after)
     return widths, instants
 
 
@@ -424,23 +455,49 @@ def switching_instants(deck, t, data, mapping, chains, after):
 
 # ISF from charge kicks
 
-def kick_schedule(period):
-    """Kick times, charges and nodes, and the end of each kick's window.
+def kick_plan():
+    """Node, charge, phase and window cycles of every kick: the phase sweep, two double kicks, one on vctl.
 
-    A phase sweep on op0, two double kicks and one kick on vctl, each early in its own window;
-    the vctl kick relaxes through the vctl pole and takes a longer window. Sweep phases follow
-    the golden ratio, so they still spread over the cycle when the ring runs slightly off the
-    searched frequency and the windows slip against its edges.
+    Sweep phases follow the golden ratio, so they still spread over the cycle when the ring
+    runs slightly off the searched frequency and the kicks slip against its edges.
     """
     plan = [("op0", KICK_CHARGE, (index * GOLDEN) % 1.0, WINDOW_CYCLES) for index in range(KICKS)]
     plan += [("op0", 2 * KICK_CHARGE, 0.0, WINDOW_CYCLES), ("op0", 2 * KICK_CHARGE, 0.25, WINDOW_CYCLES),
              ("vctl", VCTL_CHARGE, 0.0, VCTL_WINDOW_CYCLES)]
-    schedule, ends, start = [], [], PREAMBLE
-    for node, charge, phase, cycles in plan:
-        schedule.append((node, charge, start + phase * period - KICK_WIDTH / 2))
-        start += cycles * period
-        ends.append(start)
-    return schedule, ends
+    return plan
+
+
+def kick_schedule(period, copies=KICKED_COPIES):
+    """Kicks of each kicked copy as (plan index, node, charge, pulse start), and the end of each kick's window.
+
+    A kick lands at its phase of the searched period within half a cycle of the end of its
+    copy's last window, and its own window ends its window cycles after it. The shift is read
+    from 1.5 cycles before that end, so at least 2.5 cycles after an op0 kick and 6.5 after the
+    vctl kick, once the ring and vctl have settled. The long vctl window goes first; after it
+    the copy that comes free first takes the waiting kick that lands soonest.
+    """
+    preamble = PREAMBLE_CYCLES * period
+    plan = kick_plan()
+    free = [preamble] * copies
+    schedule = [[] for _ in range(copies)]
+    ends = [[] for _ in range(copies)]
+
+    def landing(copy, index):
+        cycle = math.ceil((free[copy] - preamble) / period - 0.45 - plan[index][2])
+        return preamble + (cycle + plan[index][2]) * period
+
+    waiting = sorted(range(len(plan)), key=lambda index: (-plan[index][3], index))
+    while waiting:
+        copy = min(range(copies), key=lambda number: (free[number], number))
+        index = waiting[0] if plan[waiting[0]][3] > WINDOW_CYCLES else \
+            min(waiting, key=lambda item: (landing(copy, item), item))
+        waiting.remove(index)
+        node, charge, _, cycles = plan[index]
+        at = landing(copy, index)
+        schedule[copy].append((index, node, charge, at - KICK_WIDTH / 2))
+        free[copy] = at + cycles * period
+        ends[copy].append(free[copy])
+    return schedule, ends, preamble
 
 
 def kick_sources(schedule):
@@ -474,22 +531,29 @@ def copy_lines(deck, point):
 
 
 def isf_run(deck, point):
-    """Kicked copy A against quiet copy B; the edge-time difference carries only the kicks."""
+    """Kicked copies against one quiet copy; each copy's edge-time difference carries only its own kicks.
+
+    Returns the quiet copy's waveforms and, in plan order, each kick as (node, charge, phase) with its shift.
+    """
     period = 1 / point["f"]
-    schedule, ends = kick_schedule(period)
-    stop = ends[-1]
+    schedule, ends, preamble = kick_schedule(period)
+    stop = max(copy_ends[-1] for copy_ends in ends if copy_ends)
+    names = [f"k{number}" for number in range(len(schedule))] + ["q"]
     lines = copy_lines(deck, point)
     conditions = [f".ic v({name})={value:.6g}" for name, value in sorted(deck.bias.items())]
-    for copy in ("a", "b"):
+    for copy in names:
         lines.append(f"x{copy} {' '.join(f'{node}_{copy}' for node in RING)} vctl_{copy} avdd en pico pbias nbias "
                      "osccopy")
         conditions.append(f".ic v(vctl_{copy})={point['vctl']:.4g} v(op0_{copy})=0 v(op1_{copy})=0 "
                           f"v(op2_{copy})=0.35 v(op3_{copy})=0.35 v(on0_{copy})=0.35 v(on1_{copy})=0.35 "
                           f"v(on2_{copy})=0 v(on3_{copy})=0")
-    kicks = [line.replace(f" {node} pwl", f" {node}_a pwl") for line in kick_sources(schedule)
-             for node in ("op0", "vctl") if f"ikick_{node} " in line]
-    saved = " ".join(f"v({node}_a)" for node in RING + ["vctl"]) + " v(op0_b) v(on0_b)"
-    text = deck.header("ISF from charge kicks", supply="avdd") + "\n".join(lines + conditions + kicks) + f"""
+    pulses = [(f"{node}_{names[number]}", charge, start) for number, kicks in enumerate(schedule)
+              for _, node, charge, start in kicks]
+    quiet = [f"{node}_q" for node in RING + ["vctl"]]
+    kicked = [f"{node}_{copy}" for copy in names[:-1] for node in ("op0", "on0")]
+    saved = " ".join(f"v({node})" for node in quiet + kicked)
+    text = deck.header("ISF from charge kicks", supply="avdd") + "\n".join(lines + conditions + kick_sources(pulses)) \
+        + f"""
 .save {saved}
 .options method=trap
 .tran 0.5p {stop * 1e9:.4f}n 0 {TMAX}
@@ -500,14 +564,24 @@ wrdata ring.txt {saved}
 .end
 """
     path, _ = deck.run("isf", text)
-    t, columns = read_wrdata(os.path.join(path, "ring.txt"), RING + ["vctl", "op0_b", "on0_b"])
+    t, columns = read_wrdata(os.path.join(path, "ring.txt"), quiet + kicked)
     steps = np.diff(t)
-    deck.bench.log(f"isf: {t.size} points, largest step {steps.max() * 1e12:.2f} ps, "
-                   f"{period / np.median(steps):.0f} steps a cycle (median)")
-    edges = crossings(t, columns["op0"] - columns["on0"], 0.0)
-    quiet = crossings(t, columns["op0_b"] - columns["on0_b"], 0.0)
-    shifts = budget.kick_shifts(edges, quiet, [start for _, _, start in schedule], ends, PREAMBLE, period)
-    return t, columns, schedule, shifts
+    deck.bench.log(f"isf: {len(names)} copies over {stop * 1e9:.2f} ns, {t.size} points, largest step "
+                   f"{steps.max() * 1e12:.2f} ps, {period / np.median(steps):.0f} steps a cycle (median)")
+    reference = crossings(t, columns["op0_q"] - columns["on0_q"], 0.0)
+    found = {}
+    for number, kicks in enumerate(schedule):
+        if not kicks:
+            continue
+        copy = names[number]
+        edges = crossings(t, columns[f"op0_{copy}"] - columns[f"on0_{copy}"], 0.0)
+        shifts = budget.kick_shifts(edges, reference, [start for *_, start in kicks], ends[number], preamble, period)
+        for (index, node, charge, start), shift in zip(kicks, shifts):
+            found[index] = ((node, charge, budget.kick_phase(edges, start)), float(shift))
+    if sorted(found) != list(range(len(kick_plan()))):
+        raise SystemExit("noise: the ISF run lost a kick")
+    ring = {node: columns[f"{node}_q"] for node in RING + ["vctl"]}
+    return t, ring, reference, [found[index] for index in sorted(found)]
 
 
 # Noise of held bias points
@@ -524,39 +598,56 @@ def ring_instants(t, data, edges, count, kick):
 
 
 def noise_run(deck, point, instants):
-    """Current noise into op0 at each instant and into vctl, prop idle and with UP and DN both on."""
+    """Current noise into op0 at each instant and into vctl, prop idle and with UP and DN both on.
+
+    With the ring nodes and vctl held, only the ICO and the restorer reach op0, and the restorer
+    does not reach vctl, so each sense has a deck of its own.
+    """
     levels = control_levels({"band": point["band"], "irange": point["irange"], "dac": point["code"], "kp": point["kp"],
                              "div_sel": 2, "tdc_trim": 0})
     levels.update({"up": 0, "upb": 1, "dn": 0, "dnb": 1})
+    first = instants[0]
+    holds = [f"vhold_{node} {node} 0 {first[node]:.6g}" for node in RING + ["vctl"]]
+    nodesets = " ".join(f"v({name})={value:.6g}" for name, value in sorted(deck.bias.items()))
+
+    # ring deck: ICO and restorer, pico held at the bias point
     lines, used = [], []
-    for cell, rename in (("bias", None), ("ico", None), ("dac", None), ("prop", None), ("restore", None)):
-        line, mapped = deck.instance(cell, rename)
+    for cell in ("ico", "restore"):
+        line, mapped = deck.instance(cell)
         lines.append(line)
         used += mapped
     lines += [line for line in deck.controls(used, levels, resistive=False) if line.startswith("v")]
-    lines += [line for line in deck.loads() if line.split()[1] not in RING + ["vctl"]]
-    first = instants[0]
-    for node in RING + ["vctl"]:
-        lines.append(f"vhold_{node} {node} 0 {first[node]:.6g}")
-    lines += ["hsense_op0 sense_op0 0 vhold_op0 1", "hsense_vctl sense_vctl 0 vhold_vctl 1", "vin in 0 dc 0 ac 1"]
-    nodesets = " ".join(f"v({name})={value:.6g}" for name, value in sorted(deck.bias.items()))
-
+    lines += [line for line in deck.loads() if set(line.split()[1:3]) & {"clk", "div1", "div2"}]
+    lines += holds + [f"vpico pico 0 {deck.bias['pico']:.6g}", "hsense_op0 sense_op0 0 vhold_op0 1",
+                      "vin in 0 dc 0 ac 1"]
     control, plot = [], 0
     for index, instant in enumerate(instants):
         for node in RING + ["vctl"]:
             control.append(f"alter vhold_{node} dc = {instant[node]:.6g}")
         plot += 2
         control += [f"noise v(sense_op0) vin {NOISE_SWEEP} 1", f"setplot noise{plot - 1}", f"write node{index}.raw"]
-    for node in RING + ["vctl"]:
-        control.append(f"alter vhold_{node} dc = {first[node]:.6g}")
+    text = deck.noise_deck("current noise into op0 at held ring points", lines, control)
+    path, _ = deck.run("noise_ring", text)
+    nodes = [budget.read_noise_raw(os.path.join(path, f"node{index}.raw")) for index in range(len(instants))]
+
+    # vctl deck: bias, ICO, DAC and prop
+    lines, used = [], []
+    for cell in ("bias", "ico", "dac", "prop"):
+        line, mapped = deck.instance(cell)
+        lines.append(line)
+        used += mapped
+    lines += [line for line in deck.controls(used, levels, resistive=False) if line.startswith("v")]
+    lines += [line for line in deck.loads()
+              if line.split()[1] not in RING + ["vctl"] and not set(line.split()[1:3]) & {"clk", "div1", "div2"}]
+    lines += holds + ["hsense_vctl sense_vctl 0 vhold_vctl 1", "vin in 0 dc 0 ac 1"]
+    control, plot = [], 0
     for name, up in (("idle", 0), ("on", 1)):
         control += [f"alter vup dc = {up * deck.bench.vdd}", f"alter vupb dc = {(1 - up) * deck.bench.vdd}",
                     f"alter vdn dc = {up * deck.bench.vdd}", f"alter vdnb dc = {(1 - up) * deck.bench.vdd}"]
         plot += 2
         control += [f"noise v(sense_vctl) vin {NOISE_SWEEP} 1", f"setplot noise{plot - 1}", f"write vctl_{name}.raw"]
-    text = deck.noise_deck("current noise at held bias points", lines, control, extra=f".nodeset {nodesets}\n")
-    path, _ = deck.run("noise", text)
-    nodes = [budget.read_noise_raw(os.path.join(path, f"node{index}.raw")) for index in range(len(instants))]
+    text = deck.noise_deck("current noise into vctl", lines, control, extra=f".nodeset {nodesets}\n")
+    path, _ = deck.run("noise_vctl", text)
     idle = budget.read_noise_raw(os.path.join(path, "vctl_idle.raw"))
     on = budget.read_noise_raw(os.path.join(path, "vctl_on.raw"))
     return nodes, idle, on
@@ -565,7 +656,7 @@ def noise_run(deck, point, instants):
 # Clock edges after the ring
 
 def clock_edges(deck, t, data, edges, kick):
-    """Restorer and output buffer driven by the quiet copy's op0 and on0 over settled cycles of the ISF run.
+    """Restorer and output buffer driven by the quiet copy's op0 and on0 over the last cycles of the ISF run.
 
     The ring's waveforms are replayed from the ISF run, so the restorer sees the ring's own
     swing and edge rate without a third oscillator copy.
@@ -579,7 +670,7 @@ def clock_edges(deck, t, data, edges, kick):
     keep = (t >= start) & (t <= end)
     waves = []
     for node in ("op0", "on0"):
-        values = data[f"{node}_b"][keep]
+        values = data[node][keep]
         points = " ".join(f"{(when - start) * 1e12:.3f}p {value:.6g}" for when, value in zip(t[keep], values))
         waves.append(f"v{node} {node} 0 pwl({points})")
     nodes = sorted({net for net in list(restore_map.values()) + list(outbuf_map.values()) if net not in ("vdd", "0")})
@@ -716,22 +807,22 @@ def main():
     t_on = float(np.mean(widths))
 
     # measure the ISF
-    t, data, schedule, shifts = isf_run(deck, point)
-    edges = crossings(t, data["op0"] - data["on0"], 0.0)
-    isf = budget.isf_table(schedule, shifts, edges, KICKS)
-    linear = budget.linearity(schedule, shifts, edges, isf, KICKS)
-    gamma_vctl = float(np.mean([shift / charge for (node, charge, _), shift in zip(schedule, shifts) if node == "vctl"]))
+    t, ring, edges, kicks = isf_run(deck, point)
+    swept = [kick for kick, _ in kicks[:KICKS]]
+    isf = budget.isf_table(swept, [shift for _, shift in kicks[:KICKS]])
+    doubles = [(kick, shift) for kick, shift in kicks[KICKS:] if kick[0] == "op0"]
+    linear = budget.linearity([kick for kick, _ in doubles], [shift for _, shift in doubles], isf)
+    gamma_vctl = float(np.mean([shift / charge for (node, charge, _), shift in kicks if node == "vctl"]))
     bench.log(f"isf: rms {isf['rms']:.4g} rad/fC, mean {isf['mean']:.4g} rad/fC over {KICKS} kicks; "
               f"vctl {gamma_vctl * 1e-15:.4g} rad/fC (2 pi Kico gives {2 * math.pi * point['kico'] * 1e-15:.4g})")
     bench.log(f"isf linearity: a double kick gives {linear:.3f} of the swept Gamma at its phase")
 
-    # measure the current noise at held bias points
-    instants = ring_instants(t, data, edges, INSTANTS, schedule[KICKS][2])
+    # measure the current noise at held bias points of the quiet copy's last cycle
+    instants = ring_instants(t, ring, edges, INSTANTS, t[-1])
     nodes, idle, on = noise_run(deck, point, instants)
 
     # measure the edge noise of the PFD, the restorer and the output buffer
-    quiet = crossings(t, data["op0_b"] - data["on0_b"], 0.0)
-    clock_instants = clock_edges(deck, t, data, quiet, schedule[KICKS][2])
+    clock_instants = clock_edges(deck, t, ring, edges, t[-1])
     pfd_stages = edge_noise_run(deck, "pfd_noise", ["pfd"], pfd_noise_extra(deck, point["vctl"]), pfd_instants)
     clock_stages = edge_noise_run(deck, "clock_noise", ["restore", "outbuf"], clock_loads(deck), clock_instants)
 
@@ -774,7 +865,7 @@ def main():
     print(f"alpha = {result['alpha']:.5f}")
     print(f"bandwidth_mhz = {result['bandwidth_hz'] / 1e6:.4f}")
     print(f"pfd_pulse_ps = {t_on * 1e12:.2f}")
-    print(f"noise_cpu_minutes = {bench.cpu / 60:.3f}")
+    print(f"bench_cpu_minutes = {bench.cpu / 60:.3f}")
 
 
 if __name__ == "__main__":

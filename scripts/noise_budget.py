@@ -97,17 +97,24 @@ def kick_shifts(edges, quiet, kick_times, window_ends, start, period):
     return np.array(shifts)
 
 
-def isf_table(schedule, shifts, edges, count):
-    """Gamma (rad/C) against phase (0 to 1 from the rising crossing) for the first `count` kicks."""
+def kick_phase(edges, start):
+    """Phase (0 to 1) of a kick after the last rising crossing of its own copy, in median periods."""
     edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise BudgetError("too few crossings to place a kick")
+    before = edges[edges <= start]
+    if before.size == 0:
+        raise BudgetError("a kick precedes every crossing")
     period = float(np.median(np.diff(edges)))
-    phases, gains = [], []
-    for (node, charge, start), shift in list(zip(schedule, shifts))[:count]:
-        before = edges[edges <= start]
-        if before.size == 0:
-            raise BudgetError("a kick precedes every crossing")
-        phases.append(((start - before[-1]) / period) % 1.0)
-        gains.append(shift / charge)
+    return ((start - before[-1]) / period) % 1.0
+
+
+def isf_table(kicks, shifts):
+    """Gamma (rad/C) against phase from kicks given as (node, charge, phase) and their shifts."""
+    if not kicks or len(kicks) != len(shifts):
+        raise BudgetError("every kick needs its shift")
+    phases = [phase for _, _, phase in kicks]
+    gains = [shift / charge for (_, charge, _), shift in zip(kicks, shifts)]
     order = np.argsort(phases)
     phase = np.array(phases)[order]
     gain = np.array(gains)[order]
@@ -122,16 +129,13 @@ def gamma_at(isf, phases):
     return np.interp(np.asarray(phases, dtype=float) % 1.0, phase, gamma)
 
 
-def linearity(schedule, shifts, edges, isf, count):
-    """Gamma of a double kick over the swept Gamma at the same phase, where the sweep is largest."""
-    edges = np.asarray(edges, dtype=float)
-    period = float(np.median(np.diff(edges)))
+def linearity(kicks, shifts, isf):
+    """Gamma of a double kick on op0 over the swept Gamma at the same phase, where the sweep is largest."""
     best = None
-    for (node, charge, start), shift in list(zip(schedule, shifts))[count:]:
-        before = edges[edges <= start]
-        if node != "op0" or before.size == 0:
+    for (node, charge, phase), shift in zip(kicks, shifts):
+        if node != "op0":
             continue
-        swept = float(gamma_at(isf, ((start - before[-1]) / period) % 1.0))
+        swept = float(gamma_at(isf, phase))
         if swept != 0 and (best is None or abs(swept) > abs(best[0])):
             best = (swept, shift / charge)
     if best is None:
@@ -329,7 +333,7 @@ def run_budget(spectra, loop, path=None):
 def write_sources(spectra, loop, path):
     with open(path, "w", newline="") as handle:
         for key in LOOP_KEYS:
-            handle.write(f"# {key} = {loop[key]!r}\n")
+            handle.write(f"# {key} = {float(loop[key])!r}\n")
         writer = csv.writer(handle)
         writer.writerow(["frequency_hz"] + list(SOURCES))
         for index, f in enumerate(spectra["frequency"]):

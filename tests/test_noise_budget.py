@@ -117,27 +117,38 @@ def test_early_kicks_read_up_to_the_next_kick():
         nb.kick_shifts(edges, quiet, kicks[::-1], ends, start, period)
 
 
-def test_isf_table_orders_phase_and_normalises_charge():
-    print("shifts over charge, sorted by the phase after the last crossing")
+def test_kick_phase_follows_its_own_copy():
+    print("a kick 75 ps after a crossing of a 100 ps ring is at phase 0.75; a copy 30 ps later puts it at 0.45")
     edges = np.arange(20) * 100e-12
-    schedule = [("op0", 1e-15, 1.75e-10), ("op0", 2e-15, 1.25e-10)]
-    table = nb.isf_table(schedule, [0.1, 0.4], edges, 2)
+    assert nb.kick_phase(edges, 1.75e-10) == pytest.approx(0.75)
+    assert nb.kick_phase(edges + 30e-12, 1.75e-10) == pytest.approx(0.45)
+    with pytest.raises(nb.BudgetError):
+        nb.kick_phase(edges + 1e-9, 1.75e-10)
+    with pytest.raises(nb.BudgetError):
+        nb.kick_phase([], 1.75e-10)
+
+
+def test_isf_table_orders_phase_and_normalises_charge():
+    print("shifts over charge, sorted by phase")
+    kicks = [("op0", 1e-15, 0.75), ("op0", 2e-15, 0.25)]
+    table = nb.isf_table(kicks, [0.1, 0.4])
     assert table["phase"] == pytest.approx([0.25, 0.75])
     assert table["gamma"] == pytest.approx([2e14, 1e14])
     assert nb.gamma_at(table, [0.5, 1.25])[1] == pytest.approx(2e14)
+    with pytest.raises(nb.BudgetError):
+        nb.isf_table(kicks, [0.1])
 
 
 def test_linearity_uses_the_larger_swept_gamma_in_both_orders():
     print("double kicks against the sweep, the one where Gamma is larger listed first or last")
-    edges = np.arange(20) * 100e-12
     isf = {"phase": np.array([0.0, 0.25, 0.5, 0.75]), "gamma": np.array([1e14, 4e14, 1e14, -1e14])}
-    small = ("op0", 2e-15, 1.0e-10)          # phase 0, Gamma 1e14
-    large = ("op0", 2e-15, 2.25e-10)         # phase 0.25, Gamma 4e14
+    small = ("op0", 2e-15, 0.0)              # Gamma 1e14
+    large = ("op0", 2e-15, 0.25)             # Gamma 4e14
     shifts = [0.9 * 2e-15 * 4e14, 0.5 * 2e-15 * 1e14]
-    assert nb.linearity([large, small], shifts, edges, isf, 0) == pytest.approx(0.9)
-    assert nb.linearity([small, large], shifts[::-1], edges, isf, 0) == pytest.approx(0.9)
+    assert nb.linearity([large, small], shifts, isf) == pytest.approx(0.9)
+    assert nb.linearity([small, large], shifts[::-1], isf) == pytest.approx(0.9)
     with pytest.raises(nb.BudgetError):
-        nb.linearity([("vctl", 2e-15, 1e-10)], [0.1], edges, isf, 0)
+        nb.linearity([("vctl", 2e-15, 0.0)], [0.1], isf)
 
 
 # Loop shaping
@@ -277,7 +288,8 @@ def test_sources_file_round_trip(tmp_path):
     f = np.geomspace(1e3, 1e10, 71)
     spectra = quiet_spectra(f, ring=1e-10 * (1e6 / f) ** 2)
     path = tmp_path / "sources.csv"
-    nb.write_sources(spectra, LOOP, path)
+    loop = dict(LOOP, alpha=np.float64(LOOP["alpha"]), dac_step=np.float64(LOOP["dac_step"]))
+    nb.write_sources(spectra, loop, path)
     again, loop = nb.read_sources(path)
     assert nb.run_budget(again, loop)["jitter_ps"] == pytest.approx(nb.run_budget(spectra, LOOP)["jitter_ps"], rel=1e-6)
 
