@@ -45,7 +45,7 @@ KICK_WIDTH = 2e-12
 VCTL_CHARGE = 2e-15
 WINDOW_CYCLES = 4
 VCTL_WINDOW_CYCLES = 8
-KICKED_COPIES = 5
+KICKED_COPIES = 4
 PREAMBLE_CYCLES = 3
 TMAX = "1.5p"
 
@@ -513,9 +513,9 @@ def kick_sources(schedule):
 
 
 def copy_lines(deck, point):
-    """The oscillator side as one subcircuit, so that a kicked and a quiet copy share every time step.
+    """The oscillator side as one subcircuit, so that the kicked copies and the quiet copy share every time step.
 
-    The bias block, its enable and its ptdc load stay outside the copies and feed both, so
+    The bias block, its enable and its ptdc load stay outside the copies and feed them all, so
     that the deck evaluates them once; pico, pbias and nbias carry only gates.
     """
     bias_line, _ = deck.instance("bias")
@@ -586,9 +586,9 @@ wrdata ring.txt {saved}
 
 # Noise of held bias points
 
-def ring_instants(t, data, edges, count, kick):
-    """Ring and vctl voltages at `count` instants of the settled cycle before a kick, phase from the op0 crossing."""
-    before = edges[edges < kick]
+def ring_instants(t, data, edges, count, until):
+    """Ring and vctl voltages at `count` instants of the last whole cycle before `until`, phase from the op0 crossing."""
+    before = edges[edges < until]
     start, end = before[-2], before[-1]
     instants = []
     for index in range(count):
@@ -655,17 +655,17 @@ def noise_run(deck, point, instants):
 
 # Clock edges after the ring
 
-def clock_edges(deck, t, data, edges, kick):
+def clock_edges(deck, t, data, edges, until):
     """Restorer and output buffer driven by the quiet copy's op0 and on0 over the last cycles of the ISF run.
 
     The ring's waveforms are replayed from the ISF run, so the restorer sees the ring's own
-    swing and edge rate without a third oscillator copy.
+    swing and edge rate without another oscillator copy.
     """
     restore_text, restore_line, restore_map, _ = opened(deck, "restore")
     outbuf_text, outbuf_line, outbuf_map, _ = opened(deck, "outbuf")
     # start three quarters into a cycle, where op0 is low and every latch of the path is driven;
     # started near a crossing, the restorer's operating point failed at ff
-    before = edges[edges < kick]
+    before = edges[edges < until]
     start, end = before[-4] + 0.75 * (before[-3] - before[-4]), before[-1]
     keep = (t >= start) & (t <= end)
     waves = []
