@@ -86,14 +86,19 @@ class Deck:
         mapped = [rename.get(port, {"vss": "0", "avss": "0", "avdd": "vdd"}.get(port, port)) for port in self.ports(cell)]
         return f"x{cell} {' '.join(mapped)} {cell}", mapped
 
-    def header(self, title, supply="vdd"):
-        """Title, includes and supply. Every operating point starts at gmin stepping, because the
-        plain Newton start fails on these decks and costs up to 40 % of an operating point."""
-        return f"* {title}\n" + self.bench.includes(CELLS) + f"vsup {supply} 0 {{vdd}}\n.options noopiter\n"
+    def header(self, title, supply="vdd", gmin_first=True):
+        """Title, includes and supply.
+
+        The frequency, prop and PFD decks start their operating point at gmin stepping, because
+        the plain Newton start fails there and costs up to 40 % of the operating point. The ISF
+        deck at ff converges only from the plain Newton start, so it and the noise decks keep it.
+        """
+        first = ".options noopiter\n" if gmin_first else ""
+        return f"* {title}\n" + self.bench.includes(CELLS) + f"vsup {supply} 0 {{vdd}}\n" + first
 
     def noise_deck(self, title, lines, control, extra=""):
         """A .noise deck on the default sparse solver, which KLU would break, writing ascii raw files."""
-        return self.header(title) + "\n".join(lines) + f"""
+        return self.header(title, gmin_first=False) + "\n".join(lines) + f"""
 {extra}.options sparse
 .control
 set filetype=ascii
@@ -552,7 +557,7 @@ def isf_run(deck, point):
     quiet = [f"{node}_q" for node in RING + ["vctl"]]
     kicked = [f"{node}_{copy}" for copy in names[:-1] for node in ("op0", "on0")]
     saved = " ".join(f"v({node})" for node in quiet + kicked)
-    text = deck.header("ISF from charge kicks", supply="avdd") + "\n".join(lines + conditions + kick_sources(pulses)) \
+    text = deck.header("ISF from charge kicks", supply="avdd", gmin_first=False) + "\n".join(lines + conditions + kick_sources(pulses)) \
         + f"""
 .save {saved}
 .options method=trap

@@ -7,16 +7,16 @@ The noise bench (benches/noise.py) estimates the integrated jitter of the locked
 You run the bench with `signoff sim signoff/lanclk.toml noise --corner ss`. It takes the following steps, one single-threaded ngspice run at a time.
 
 1. The bias operating point is solved alone, and its node voltages start every later run.
-2. Runs of 1.6 ns of bias, ICO, DAC, proportional path and restorer search irange, band and DAC code for 5.0 GHz, the way the loop bench does. The frequency is read from the op0 crossings after 0.5 ns, at a 2 ps maximum step. Each run starts from the operating point with the bias nodes, vctl and the ring nodes held (the ring mid-wave, every pair apart), so the DAC, ICO and prop nodes start settled. The code is corrected with the local slope until it lies within half a DAC step. The runs at the final code and 128 codes above it give the DAC step and Kico (frequency over DAC current, read through a 0 V meter).
+2. Runs of 1.0 ns of bias, ICO, DAC, proportional path and restorer search irange, band and DAC code for 5.0 GHz, the way the loop bench does. The frequency is read from the op0 crossings after 0.35 ns, at a 2 ps maximum step, and a run that holds fewer than three crossings there is repeated over 2 ns. Each run starts from the operating point with the bias nodes, vctl and the ring nodes held (the ring mid-wave, every pair apart), so the DAC, ICO and prop nodes start settled. irange and then band are found by bisection at DAC code 512. The first code comes from the planned DAC span (22 % of f over 1024 codes), and secants from code 512 then correct it until it lies within half a DAC step. The runs at the final code and 128 codes above it give the DAC step and Kico (frequency over DAC current, read through a 0 V meter).
 3. Operating points of prop alone, with vctl held at its 5.0 GHz level and pbias and nbias held at the bias point, give the UP and DN currents at every kp (64 points, under 0.1 CPU minutes). The trimmed kp is the one whose UP step Kico x Ip lies nearest 0.10 f_out, as prop_trim sets it.
-4. A PFD transient with ref and fb rising together through 50 ohm gives the width of the UP and DN reset pulses, which sets how long the proportional path's source and sink are connected to vctl in lock. The same run records every PFD node for the edge noise.
-5. The ISF transient holds two identical copies of the oscillator side in one deck, started from the operating point as in step 2. One bias block feeds both copies, because pico, pbias and nbias carry only gates. After 1 ns, copy A takes 20 kicks of 0.5 fC (2 ps current pulses from an independent source into op0), each early in a window of five cycles, then two kicks of 1.0 fC for linearity and one of 2 fC into vctl in a window of eight cycles. Copy B is never kicked. The phase shift of each kick is the change of the A-B edge difference from the last cycle and a half before the kick to the last cycle and a half of its window, at least 2.5 cycles after the kick, so that the ring and vctl have settled and the slow drift of both copies cancels. Kick phases step by the golden ratio of a cycle. The linearity figure is the double kick's Gamma over the swept Gamma at the same phase, taken where the sweep is larger. The maximum step is 1.5 ps (133 steps a cycle).
-6. .noise runs with the ring nodes and vctl held by voltage sources at 16 instants of one settled cycle, five points a decade from 10 kHz to 10 GHz. At each instant the current noise into op0 is split by device. The ring and latch pmos of op0 return through vctl and take Gamma(x) minus the vctl sensitivity. Every other device at op0 returns through vss and takes Gamma(x). The same deck then gives the current noise into vctl with prop idle and with UP and DN both on, split into the ICO's pico-controlled sources, the pico filter resistor, the rest of the bias, the DAC and prop.
-7. The restorer and the output buffer run for two and a quarter cycles, driven by copy B's op0 and on0 from the ISF run, starting where op0 is low. clk carries the output buffer, an inverter replica of the divider input and 1 fF of wire, and clk_out carries 20 fF.
+4. A PFD transient with ref and fb rising together through 50 ohm, 0.1 ns after the start from the armed operating point, gives the width of the UP and DN reset pulses, which sets how long the proportional path's source and sink are connected to vctl in lock. The run ends 0.3 ns after the edge and records every PFD node for the edge noise. Where the PFD has no operating point, the run starts with uic and measures the second edge, one reference period later.
+5. The ISF transient holds five identical copies of the oscillator side in one deck, started from the operating point as in step 2. One bias block feeds every copy, because pico, pbias and nbias carry only gates. Four copies take the kicks and the fifth is never kicked. The kicks are 20 of 0.5 fC (2 ps current pulses from an independent source into op0) at phases that step by the golden ratio of a cycle, two of 1.0 fC for linearity and one of 2 fC into vctl. A kick's window ends four cycles after it (eight for the vctl kick), and the next kick of that copy lands at its phase within half a cycle of that end. The vctl kick goes first, and after it the copy that comes free first takes the waiting kick that lands soonest. The first kicks land after three cycles. The phase shift of each kick is the change of its copy's edge difference to the quiet copy from the last cycle and a half before the kick to the last cycle and a half of its window, at least 2.5 cycles after an op0 kick and 6.5 after the vctl kick, so that the ring and vctl have settled and the slow drift of the copies cancels. The phase of a kick is read from its own copy's crossings. The linearity figure is the double kick's Gamma over the swept Gamma at the same phase, taken where the sweep is larger. The maximum step is 1.5 ps (133 steps a cycle).
+6. .noise runs with the ring nodes and vctl held by voltage sources at 16 instants of the quiet copy's last whole cycle, five points a decade from 10 kHz to 10 GHz. At each instant the current noise into op0 is split by device. The ring and latch pmos of op0 return through vctl and take Gamma(x) minus the vctl sensitivity. Every other device at op0 returns through vss and takes Gamma(x). With vctl held, the bias, the DAC and prop do not reach op0 (their share of the op0 noise was below 1e-13 in the deck that held them), so this deck holds the ICO and the restorer alone, with pico held at the bias point. A second deck of bias, ICO, DAC and prop gives the current noise into vctl with prop idle and with UP and DN both on, split into the ICO's pico-controlled sources, the pico filter resistor, the rest of the bias, the DAC and prop.
+7. The restorer and the output buffer run for two and a quarter cycles, driven by the quiet copy's op0 and on0 from the end of the ISF run, starting where op0 is low. clk carries the output buffer, an inverter replica of the divider input and 1 fF of wire, and clk_out carries 20 fF.
 8. .noise at the switching node of every stage of the UP, DN, restorer and output-buffer edges, with the block held at the instant that node crosses half supply (Edge noise below).
 9. The budget converts each source to phase noise at the output and shapes it in the loop.
 
-The pico filter's resistors are found in the bias netlist as the chain of resistors from the pico port up to the first device node, so the split follows the bias block as drawn. The bench stops when it finds none. The noise decks use the default sparse solver, because KLU breaks .noise.
+The pico filter's resistors are found in the bias netlist as the chain of resistors from the pico port up to the first device node, so the split follows the bias block as drawn. The bench stops when it finds none. The noise decks use the default sparse solver, because KLU breaks .noise. Every deck sets `.options noopiter`, so that each operating point starts at gmin stepping (see Run time).
 
 The bench prints the following figures.
 
@@ -30,7 +30,7 @@ The bench prints the following figures.
 | edge_rms_up_fs, edge_rms_dn_fs, edge_rms_restore_fs, edge_rms_outbuf_fs | rms timing error of one edge over every frequency, its stages added |
 | kico_mhz_per_ua, kp_trimmed, alpha, bandwidth_mhz, pfd_pulse_ps | oscillator gain, trimmed proportional code and gain, closed-loop -3 dB frequency, mean UP and DN pulse width |
 | isf_rms_rad_per_fc, isf_linearity | rms of the swept Gamma, double kick over single |
-| noise_cpu_minutes | CPU time of the bench's ngspice runs |
+| bench_cpu_minutes | CPU time of every ngspice run of the bench |
 
 ## Conversion to phase noise
 
