@@ -90,8 +90,9 @@ class Deck:
         """Title, includes and supply.
 
         The frequency, prop and PFD decks start their operating point at gmin stepping, because
-        the plain Newton start fails there and costs up to 40 % of the operating point. The ISF
-        deck at ff converges only from the plain Newton start, so it and the noise decks keep it.
+        the plain Newton start fails there and costs up to 40 % of the operating point. The ISF and
+        clock-edge decks at ff converge only from the plain Newton start, so they and the noise
+        decks keep it.
         """
         first = ".options noopiter\n" if gmin_first else ""
         return f"* {title}\n" + self.bench.includes(CELLS) + f"vsup {supply} 0 {{vdd}}\n" + first
@@ -679,7 +680,7 @@ def clock_edges(deck, t, data, edges, until):
         points = " ".join(f"{(when - start) * 1e12:.3f}p {value:.6g}" for when, value in zip(t[keep], values))
         waves.append(f"v{node} {node} 0 pwl({points})")
     nodes = sorted({net for net in list(restore_map.values()) + list(outbuf_map.values()) if net not in ("vdd", "0")})
-    text = deck.header("clock edges") + "\n".join(
+    text = deck.header("clock edges", gmin_first=False) + "\n".join(
         [restore_text, outbuf_text, restore_line, outbuf_line] + waves + clock_loads(deck)) + f"""
 .options method=trap
 .tran 0.5p {(end - start) * 1e9:.4f}n 0 0.5p
