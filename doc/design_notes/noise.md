@@ -16,7 +16,7 @@ You run the bench with `signoff sim signoff/lanclk.toml noise --corner ss`. It t
 8. .noise at the switching node of every stage of the UP, DN, restorer and output-buffer edges, with the block held at the instant that node crosses half supply (Edge noise below).
 9. The budget converts each source to phase noise at the output and shapes it in the loop.
 
-The pico filter's resistors are found in the bias netlist as the chain of resistors from the pico port up to the first device node, so the split follows the bias block as drawn. The bench stops when it finds none. The noise decks use the default sparse solver, because KLU breaks .noise. Every deck sets `.options noopiter`, so that each operating point starts at gmin stepping (see Run time).
+The pico filter's resistors are found in the bias netlist as the chain of resistors from the pico port up to the first device node, so the split follows the bias block as drawn. The bench stops when it finds none. The noise decks use the default sparse solver, because KLU breaks .noise. The frequency, prop and PFD decks set `.options noopiter`, so that their operating point starts at gmin stepping (see Run time).
 
 The bench prints the following figures.
 
@@ -83,6 +83,24 @@ The ASAP7 cards leave their noise section empty. Every BSIM-CMG noise parameter 
 
 ## Results
 
+The table below comes from the bias in this tree (commit 587ca42 and later). The first column is the bench as it stood at 587ca42, the others the bench of this note.
+
+| Figure | tt, 587ca42 | tt, b7ff550 | ss, c678e38 | ff, c666264 |
+|---|---|---|---|---|
+| jitter_ps (10 kHz to 100 MHz) | 2.941 | 2.985 | 2.588 | 3.650 |
+| ring devices, ps | 1.937 | 2.010 | 2.265 | 2.107 |
+| ICO current sources, ps | 1.031 | 1.029 | 0.807 | 1.304 |
+| bias (filter resistor), ps | 1.082 (1.082) | 1.082 (1.081) | 0.481 (0.478) | 1.808 (1.807) |
+| DAC, ps | 1.570 | 1.563 | 0.688 | 1.920 |
+| 5.0 GHz point: irange, band, DAC | 4, 9, 574 | 4, 9, 573 | 7, 10, 416 | 2, 9, 562 |
+| Kico, MHz/uA; trimmed kp | 10.563; 13 | 10.521; 13 | 7.875; 27 | 14.742; 7 |
+| ISF rms, rad/fC; linearity | 0.0534; 0.988 | 0.0542; 1.007 | 0.0521; 0.998 | 0.0690; 0.957 |
+| bench_cpu_minutes | 10.41 | 8.88 | 9.15 | 4.20 |
+
+Every figure is a model estimate from schematic simulations, one `signoff sim signoff/lanclk.toml noise --corner C --out build/sim_noise_C -j 1` run a corner on the commit named in the column. The tt run of b7ff550 had five kicked copies where the later commits have four, and the ss run of c678e38 started the ISF, clock-edge and noise decks at gmin stepping. No tt or ss run was made on c666264. The rows jitter and jitter_stretch at ss and jitter_tt_ff and jitter_stretch_tt_ff at tt and ff are met in these runs. The machine ran eight to ten other jobs on its eight cores throughout, so the CPU minutes of these runs are high (see Run time). No run of the bench of 587ca42 was made at ss or ff on this tree.
+
+### Earlier runs
+
 The figures in the first table come from the redesigned bias of commit 1adae45 (an 8 Mohm, 2 pF pico filter and a threshold-step core with a mirror amplifier), which is not in this tree (bias design notes, Redesign not kept). The bias in this tree is the first cut with its 500 kohm filter, whose figures are the 500 kohm column of the filter table below.
 
 | Figure | ss | tt | ff |
@@ -129,27 +147,34 @@ The 500 kohm column comes from the bias of commit fd8e8b3: at ss from the bench 
 
 ## Run time
 
-The bench took 15 to 21 CPU minutes a corner in CI with every bench running at once, and 7.5 to 7.8 CPU minutes of ngspice a corner on commit fd8e8b3 on a quiet machine. The profile below compares the two at ss on the same bias (commit fd8e8b3's), the new bench in a copy of the project with that bias.
+The bench must stay under 10 CPU minutes a corner in CI, where the machine is loaded and every run takes 20 to 30 % longer than on a quiet one. ngspice spends nearly all of its time evaluating devices, so a run costs its device count times its Newton iterations times its time points. The profile below is the tt run of each bench.
 
-| Step (ss, ngspice CPU minutes) | Before | After |
+| Step (tt, CPU minutes) | 587ca42 | b7ff550 |
 |---|---|---|
-| frequency search (short runs) | 0.80 | 1.08 |
-| runs of 4.5 ns at 1 ps for the final code and Kico | 1.38 | none |
-| prop operating points, PFD transient | 0.28 | 0.22 |
-| ISF transient | 4.87 | 3.08 |
-| .noise at 16 instants and at vctl | 0.32 | 0.50 |
-| clock transient and edge .noise | none | 0.04 |
-| whole bench, ngspice (whole bench) | 7.64 (8.07) | 4.91 (5.45) |
+| frequency search | 1.83 (10 runs of 1.6 ns) | 1.20 (9 runs of 1.0 ns) |
+| prop operating points | 0.05 | 0.01 |
+| PFD transient | 0.60 (8.8 ns) | 0.12 (0.4 ns) |
+| ISF transient | 6.58 (2 copies, 24.6 ns) | 7.41 (6 copies, 4.25 ns) |
+| .noise at 16 instants and at vctl | 1.31 | 0.11 |
+| clock transient and edge .noise | 0.04 | 0.02 |
 
-The run after was made on a machine with four to six cores busy, where the same steps take 15 to 30 % longer than on a quiet one (the ISF transient took 2.67 CPU minutes in a quieter run of commit e3a9e89). The redesigned bias adds about a quarter to every transient of the oscillator side, so the ISF copies share one bias block.
+The following choices make the difference.
 
-| Corner | jitter_ps before | jitter_ps after | Change |
-|---|---|---|---|
-| ss | 3.116 | 3.112 | -0.1 % |
-| tt | 4.597 | 4.506 | -2.0 % |
-| ff | 8.541 | 7.825 | -8.4 % |
+- Every operating point of the earlier bench began with 100 plain Newton iterations that failed and then went to gmin stepping. `.options noopiter` starts the frequency, prop and PFD decks at gmin stepping, which cut a frequency run's operating point from 3.5 to 2.2 s and the 65 prop operating points from 2.1 to 0.7 s, with the same solution (noise spectra within 1e-10). The ISF and clock-edge decks at ff converge only from the plain Newton start, so they and the noise decks keep it.
+- With the ring nodes and vctl held, the bias, the DAC and prop do not reach op0, so the 16 instants run on the ICO and the restorer alone (about 110 devices against 410).
+- The ISF copies share one quiet copy, and a kick's window is timed from the kick, so that each shift is still read at least 2.5 cycles after its kick but a window averages 3.6 cycles against 5. The copies run 26 cycles against 123.
+- The frequency runs read from 0.35 to 1.0 ns. They read up to 2e-4 above the 1.6 ns runs, which moves the final code by one or two DAC steps, and Kico by 0.3 %.
+- The PFD transient measures the first edge from the armed operating point, whose width is within 0.13 ps of the second and third edges of the old 8.8 ns run.
 
-Before is the bench of commit fd8e8b3, after the bench of commit 1168f49 at ss (run old_ss) and of commit e3a9e89 at tt and ff (runs new_tt and new_ff), all on the bias of commit fd8e8b3. At ss the estimate moved by 0.1 %. At tt the new search lands 33 codes lower (615 against 648) and at ff in band 10 rather than band 11, because the old runs, started with uic, had not settled. Band 10 at ff has a Kico of 16.4 MHz/uA against 18.1, and the vctl sources scale with Kico squared. The step changes were checked one at a time at ss on the same search point: a 1.5 ps step against 1 ps moved the jitter by +0.08 % and the ISF rms by +0.4 %, windows of four cycles against five moved it by +0.2 %, and one bias block for both ISF copies against one each moved it by +0.02 % and cut the ISF transient by a quarter. Five cycles keep the read at least 2.5 cycles after the kick, as the old windows did, because the ring takes two to three cycles to settle after a kick.
+The tt run of b7ff550 had five kicked copies. Its ISF transient took 135 ms of CPU a time point, against 65 ms for four kicked copies in a run an hour earlier (load near 8 against 9.3), which is more than the added copy explains, so four copies are kept. The CPU time of these runs rose with the machine's load: the same ISF deck of 3964 time points took 6.78 CPU minutes at ss (load near 10) and 3.08 at ff (commit b7c2d15, a quieter spell).
+
+The following reductions were checked and not taken, because each moved the estimate.
+
+- Eight instants instead of 16 changed the ring devices' spectrum by up to 35 % (offline, from the 16 .noise spectra of the tt run of 587ca42).
+- A 2 ps maximum step in the ISF transient moved the ring devices' integrated noise by +1.6 % and single Gammas by up to 30 % near the ISF's zeros.
+- Fewer .noise points: dropping every point between 100 MHz and 10 GHz except the top one moved the jitter by 0.000 % and every other point by +0.16 % (offline, from noise_sources.csv of the tt run of 587ca42), but the white level must come from 10 GHz (taken at 1 GHz it moved the jitter by -1.6 %), and a second .noise analysis for that one point costs an operating point, which costs more than the points saved. The sweeps keep five points a decade.
+
+The ISF itself moves by a few percent with where the 20 kicks land in the cycle, because Gamma changes sharply near 0.4 and 0.9 of the cycle. With the same .noise spectra, the kick positions of b7ff550 give the ring devices 2.7 % more integrated noise than those of 587ca42. This is the resolution of a 20-kick ISF, not a change of the circuit.
 
 ## Failures met while building
 
@@ -163,3 +188,4 @@ Before is the bench of commit fd8e8b3, after the bench of commit 1168f49 at ss (
 - With the redesigned bias in the prop operating-point deck, two of the 64 points (kp 2 and 6) did not converge at ff, and the trim fell to kp 5 (alpha 0.083). pbias and nbias carry only gates, so they are now held at the bias point, which gives the same currents (31.06 and 26.91 uA at kp 6 at ff on the first bias) and converges at every code.
 - The clock transient first started halfway between two rising ring crossings, which is where op0 and on0 cross. The restorer's latch then sat at its balance point and the operating point failed at ff on the redesigned bias. The replay now starts three quarters into a cycle, where op0 is low and every latch of the path is driven.
 - In the first deck of the restorer's latch node, the noise of the node held only through its inductor had not fallen far enough by 1 THz to integrate within the sweep (1.5 % of the noise lay above it). The 1/f^2 tail above the sweep is now added, and the bench stops if the spectrum falls slower than 1/f^1.5 over its top decade or if the tail exceeds a tenth of the total.
+- The ISF deck of five oscillator copies found no operating point at ff from gmin stepping (source stepping and the transient operating point failed too, on xbias.enb), while the plain Newton start converged. The clock-edge deck stopped the same way at ff. The ISF, clock-edge and noise decks therefore start with plain Newton.
