@@ -201,3 +201,18 @@ The 0.1 fF shunt does not slow the proportional path: tt and ss settled from the
 **TDC ring windows too short with doubled wire loads.** The first runs of `make wire-loads` (commit 14c606a, `signoff sim ... --at wire=2`, schematic) stopped the step bench at tt, ss and ff and the loop bench at ss before any loop run: the ring at range 0, trim 0 runs at about 97 ps a step at tt with doubled wires (59 ps with wire 1), so the model's 2.0 ns ring window and the loop bench's 2.6 ns window saw only two zero crossings. The ring decks of both benches now give range 0 below mid trim a 4 ns window, which holds three half periods up to about 110 ps a step. The other windows are unchanged.
 
 **Doubled wire loads.** The loop bench was run with `--at wire=2` by `make wire-loads` (tt and ff on commit 14c606a, ss on 51b63c0, schematic, 44 edges). At tt it locked with 1.58 ps. At ss it locked with 31.69 ps, over the 30 ps of the static phase error row: the TDC's sign turns later with the heavier wires (the model's sign deck at tt read the turn near +25 ps against 8 to 12 ps with wire 1), and at ss the TDC ran at its top code, range 3 and trim 31, at 21.2 ps. At ff it did not lock: the first feedback edge came 496 ps late, the error grew by 250 to 300 ps a cycle over the first five cycles as if the ICO ran about 8 % slow, one cycle slipped, and the DAC fell by 21 codes during the recovery, after which the error rose again to 127 ps with the DAC 20 codes below the code at which the pre-runs measured 5.0 GHz free running. The step bench at ff shows the same start. The cause of the slow first cycles is not found.
+
+## Run-time attempts not kept
+
+Two ways to cut the loop and step benches were built and run once at each corner, and neither is in this tree, because each lost a row that the present benches meet. The loop bench keeps one whole transistor run of 44 reference edges at every corner, and the step bench keeps its stepped and held runs.
+
+**Two-run form at ss and ff.** The settling run replaced the ring and its band capacitors by a current load and a frequency fitted on vctl from the bench's own oscillator-side runs at that corner, and the divider by fb edges placed from the ring's phase, held as a state variable. The bias, PFD, proportional path, TDC, DAC and the logic in d_cosim stayed as they are. Ten reference cycles of the whole transistor deck then started from the settled codes. The runs were `signoff sim signoff/lanclk.toml loop --corner ss` and `--corner ff` (schematic, loaded machine).
+
+| Corner | Settling run | Transistor run | Bench CPU minutes |
+|---|---|---|---|
+| ss | 8 ps maximum step after a stall at 12 ps; settled at cycle 57 (0.75 ps over 8 cycles, -29 ppm, DAC 513, 17.6 ps) | one feedback edge a period, error 35.7 to 24.4 ps, right sign | 31.7 (settling 20.7) |
+| ff | stalled at 8 and 6 ps, ran at 4 ps; settled at cycle 47 (-7.2 ps, DAC 617) | started about 7 % slow, the error grew from 273 to 1505 ps and a cycle slipped | 40.0 |
+
+The form saves little because about 1170 of the deck's 1330 devices stay on transistors (the TDC sampler alone has 702), and at ff every step above 4 ps stalled, so the settling run cost as much as the whole deck. At ss the error needed 57 cycles to settle, because kp sits at the top of its trim there. The slow start of the transistor run at ff is the same unexplained slow start that the doubled-wire ff run shows (Design failures).
+
+**Shorter preparation and one step run.** The search placed the band from a fit of the period over the band code (8 oscillator decks in place of 12), the oscillator side was settled once, pico's kick was read in a 0.6 ns run, and one whole-deck pre-run replaced three. That cut the preparation from about 10 to 4.2 to 5.3 CPU minutes. With it the tt loop run of 48 edges locked and ended settled (0.14 ps over the last 8 cycles, -5.3 ppm, -7.40 ps, DAC 634 preset and 635 final) at 36.2 CPU minutes for the bench on a loaded machine, of which the main run 30.9. The step bench ran one stepped run and took the start's relaxation out with a fit over the three cycles before the step. As run, its comparison read 23.88 % at tt and 22.68 % at ss, over the 20 % of model_agreement, and at ff the run was out of lock from its first edge (the deck slowed by several percent once the PFD was enabled), so it gave no figure. The step bench took about 22 CPU minutes a corner, against 37 for the two-run version. Solver tolerances were tried with it as well: reltol 1e-2 cut Newton iterations by 12 % but moved the free-running frequency by 37 ppm and the phase error by 1.3 ps in 12 cycles, as much as the settling criterion, so the defaults stay.
