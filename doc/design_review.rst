@@ -211,8 +211,7 @@ Review after the noise, spur and doubled-wire landing
 
 The built design was read again once the noise, spur, duty and offset benches and
 the doubled-wire table had landed, and the fixes were then worked through a
-per-cycle loop model. Every row below is *open*: the design does not carry its
-fix yet. Each names the bench, case or row that will cover it, and each stands
+per-cycle loop model. Rows marked *open* are not fixed yet. Each names the bench, case or row that covers it, and each open row stands
 on the pending list (``signoff/pending``) under the key given in the last column.
 
 .. list-table::
@@ -227,13 +226,13 @@ on the pending list (``signoff/pending``) under the key given in the last column
    * - V1
      - The beta-multiplier core's 2-fin devices spread the pico and ptdc currents with a sigma of 16 % at tt, 6 % at ss and 34 % at ff over 30 seeds, so the duty bench's seeds run the ICO from 2.85 to 6.27 GHz at fixed codes at ff.
      - serious
-     - *Open*: a core of long stacked devices on a threshold step with a mirror amplifier met 1.2 to 1.9 % (commit 1adae45) but was not kept, because it broke the reference spur (bias design notes, Redesign not kept).
-     - ``biasspread`` bench (20 seeds, every corner) with rows ``bias_spread_pico`` and ``bias_spread_ptdc``; the duty bench's rows ``ico_mismatch_spread_low`` and ``ico_mismatch_spread_high``. All four are built and unmet with the first-cut bias. Pending: ``lanclk:spec:bias_spread_pico``, ``lanclk:spec:bias_spread_ptdc``, ``lanclk:spec:ico_mismatch_spread_low``, ``lanclk:spec:ico_mismatch_spread_high``.
+     - Fixed: a threshold-step core of eight-device stacks of 512 fins with a mirror amplifier that holds the mirror's drain voltages equal, and the mirrors it feeds stacked alike (bias design notes). In the clean-clone CI run of commit 49c2c39 the pico sigma was 1.21, 1.28, 1.48 % and the ptdc sigma 1.51, 1.49, 1.86 % at tt, ss and ff, and the ICO's spread at fixed codes -1.83, -1.74, -3.99 % down and 1.33, 0.768, 3.59 % up (schematic).
+     - ``biasspread`` bench (20 seeds, every corner) with rows ``bias_spread_pico`` and ``bias_spread_ptdc``; the duty bench's rows ``ico_mismatch_spread_low`` and ``ico_mismatch_spread_high``, all met at every corner.
    * - V2
      - Supply pushing is 10.3 to 11.8 MHz/mV, two thirds of it from the core current.
      - serious
-     - *Open*: the redesigned core moved by 0.04 to 0.07 % per 10 mV but was not kept (see V1).
-     - The osc bench prints the pushing and its core and sources' parts; row ``pushing_core``, built and unmet with the first-cut bias. Pending: ``lanclk:spec:pushing_core``, ``osc_pushing``.
+     - Fixed with V1: the mirror amplifier holds the core's drain voltages equal. In the clean-clone CI run of commit 49c2c39 the core moved 0.0684, 0.0593, 0.0757 % per 10 mV and the whole 1.84, 3.71, 1.65 MHz/mV at tt, ss and ff (schematic).
+     - The osc bench prints the pushing and its core and sources' parts; rows ``pushing_core`` and ``osc_pushing``, met at every corner.
    * - V3
      - A band hop moves the DAC by a step in codes measured at the DAC's centre, so each hop leaves a frequency jump of 0.7 to 3.4 % and drops lock for 100 to 230 cycles. The logic bench's wide swing at ss drops lock for 8047 cycles and still passes, because the swing cases judge only the end.
      - serious
@@ -257,12 +256,12 @@ on the pending list (``signoff/pending``) under the key given in the last column
    * - V7
      - The jitter estimate is 3.1 ps at ss, 4.6 ps at tt and 8.5 ps at ff, mostly from the pico filter resistor at ff.
      - serious
-     - *Open*: an 8 Mohm pico filter with the same 2 pF gave 3.83 ps at ff with the redesigned bias, which was not kept (see V1).
-     - The noise bench runs at tt, ss and ff with the PFD, restorer and output-buffer edge noise in its budget; row ``jitter_tt_ff`` (at most 5 ps at tt and ff), built and unmet at ff with the first-cut filter. Pending: ``lanclk:spec:jitter_tt_ff``.
+     - Fixed: an 8 Mohm pico filter with 2 pF on the redesigned bias. In the clean-clone CI run of commit 49c2c39 the estimate was 2.98, 2.59 and 3.65 ps at tt, ss and ff (model).
+     - The noise bench runs at tt, ss and ff with the PFD, restorer and output-buffer edge noise in its budget; rows ``jitter`` (ss) and ``jitter_tt_ff`` (tt and ff), met, and the 4 ps stretch rows met at every corner.
    * - V8
      - The CI run takes 64 to 87 minutes wall and its benches sum to about 400 CPU-minutes, against the 30-minute aim.
      - serious
-     - *Open*: fewer transistor-loop runs, cheaper seed and sweep benches, a leaner sampler.
+     - *Partly fixed*: every bench's cost was cut without dropping a case (see X5); the transistor-loop runs and the sampler are unchanged.
      - CI run time and each bench's CPU minutes in the README. Pending: ``ci_run_time``, ``tdc_device_budget``.
    * - V9
      - The loop bench at N = 8 at ss (commit 8300899) did not lock within 44 edges, and the whole deck runs 1.2 to 6.4 % slower than the oscillator side's estimate.
@@ -287,10 +286,54 @@ on the pending list (``signoff/pending``) under the key given in the last column
    * - W4
      - 3 MHz/mV of pushing is out of reach by the core alone, because the stacked ICO sources still move 0.8 % per 10 mV with pico held.
      - serious
-     - *Open*: the redesigned core with its mirror amplifier met the core's 0.5 % per 10 mV, but the sources' drain term alone reached 5.47 MHz/mV at ss, and the redesign was not kept (see V1).
-     - The osc bench prints ``pushing_core_pct_per_10mv`` and ``pushing_sources_mhz_per_mv`` beside the whole; row ``pushing_core``. Pending: ``lanclk:spec:pushing_core``, ``osc_pushing``.
+     - Fixed with V1 and the ICO's source switches made as wide as their sources: in the clean-clone CI run of commit 49c2c39 the whole pushing was 1.84, 3.71, 1.65 MHz/mV at tt, ss and ff, against 5 (schematic).
+     - The osc bench prints ``pushing_core_pct_per_10mv`` and ``pushing_sources_mhz_per_mv`` beside the whole; rows ``pushing_core`` and ``osc_pushing``, met at every corner.
    * - W5
      - At N = 8 a target just beyond the end band's reach can rail the DAC and never lock, and error 3 stays set when the loop does not relock.
      - minor
      - *Open*: reachability judged against the span less both hop zones and one count, an acquisition time-out, and error 3 cleared when the reference returns.
      - Logic bench cases 1 %, 5 % and 8 % beyond each end and in a hop zone, and a loss with the target moved. Pending: ``review_v4_w5_reach``.
+
+Review after the bias redesign
+------------------------------
+
+The threshold-step bias was read again once it was in the tree, with the rest of
+the design as context, from DC operating points and start-up transients of the
+bias with its real loads, the analog area script, and the cycle-by-cycle records
+and timing of a clean-clone CI run. X1 to X3 are *open* and stand on the pending
+list under the keys given. X4 and X5 are partly covered, as each row says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - X1
+     - After the start-up bypass opens, gate leakage of about 220 pmos_slvt fins on pico puts pico 2.50 mV above picod through 9.6 Mohm at ss, and the pico current is 2.83 % above its loaded operating point when the bypass opens and 2.60 % above at 2 us. The biasstart bench judges settling against its own 1 us value and misses it.
+     - serious
+     - *Open*: settling judged against the loaded DC operating point, a filter whose leakage offset stays under about 0.3 mV or a counted bypass, and bias points taken with their loads.
+     - biasstart bench at every corner and both crossings. Pending: ``review_x1_bias_settling``.
+   * - X2
+     - en low for 70 to 88 ns at tt lets the bypass timer close and reopen around a collapsed picod, leaving pico 47 mV high and the ICO current 38 % low for about 50 us.
+     - serious
+     - *Open*: every enable starts a full bypass window.
+     - biasstart cases with en low for 0.5 to 1.2 times the timer's RC. Pending: ``review_x2_enable_toggle``.
+   * - X3
+     - The bias is 2021 of the 2730 um2 of analog area, the pico capacitor and filter resistor and the amplifier's compensation most of it.
+     - budget
+     - *Open*: compensation sized from an AC loop-gain check, the filter weighed against its noise, an area row.
+     - Area bench and row. Pending: ``review_x3_bias_area``.
+   * - X4
+     - The transistor loop at ss had not settled when its run ended (177 to 13.9 ps over 43 cycles, still falling, -273 ppm), with kp clipped at 31 at irange 7.
+     - serious
+     - *Open*: the trim's range is not widened yet. A shorter preparation gave a settled tt run (0.14 ps over its last 8 cycles, -5.3 ppm), and the specification's two-run form settled at ss at cycle 57. Both were run once and not kept, because as run the two-run form printed no lock at ss and slipped a cycle at ff, and the one-run step bench that came with the shorter preparation missed model_agreement at tt and ss and gave no figure at ff (loop design notes, Run-time attempts not kept).
+     - Loop bench at every corner. Pending: ``review_x4_prop_trim_range``, ``ci_run_time``.
+   * - X5
+     - A clean-clone CI run of 617c429 took 123 minutes wall on 8 cores (spec check 5507 s, faults 1496 s), past CI's 120-minute limit, with benches summing to about 600 CPU-minutes and about 95 for the faults.
+     - serious
+     - *Partly fixed*: every bench's cost was cut without dropping a case (saved vectors, repeated operating points, idle simulated time, the model's DC starts, the offset bench's two conversions a seed, the noise bench's shared ISF copies, the flow's pin access and routing layers, a layout fault caught after the floorplan). The clean-clone CI run of commit 49c2c39 took 79.2 minutes wall on 8 cores (spec check 4077 s, faults 428 s), and its spec benches sum to 452 CPU minutes and its faults to about 16. The whole transistor loops of the loop and step benches and the flow are 248 of those minutes, and the two-run form and the one-run step bench were not kept (X4), so a 2-core machine still could not land the run.
+     - README bench table from the clean-clone CI run. Pending: ``ci_run_time``.

@@ -72,14 +72,7 @@ def header(bench, title, cells):
 
 def code_sources(levels, wired=()):
     """Static code bits through 1 kohm, as a logic output drives them, with their wire load."""
-    lines = []
-    for name, level in sorted(levels.items()):
-        lines.append(f"v{name} {name}_src 0 {{{level}*vdd}}")
-        lines.append(f"r{name} {name}_src {name} {{1k*rscale}}")
-        lines.append(f"cw{name} {name} 0 {{1f*wire}}")
-    for name in wired:
-        lines.append(f"cw{name} {name} 0 {{1f*wire}}")
-    return "\n".join(lines) + "\n"
+    return stepped_sources([(0.0, levels)], wired)
 
 
 def oscillator_levels(irange, band, code, kp=16, up=0, dn=0, div_sel=2):

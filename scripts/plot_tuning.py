@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 import fit  # noqa: E402
 
-POINT = re.compile(r"^\[model\] ((?:ico|dac)_\w+): irange (\d+), band (\d+), DAC (\d+): "
+POINT = re.compile(r"^\[model\] ((?:ico|dac)_\w+): irange (\d+), band (\d+), DAC (\d+)(, kp \d+, (?:up|dn) [01])?: "
                    r"([0-9]+\.[0-9]+) GHz, vctl [-0-9.]+ V$")
 TARGETS_GHZ = (2.5, 3.75, 5.0)
 CODES = np.arange(0, 1024, 8)
@@ -30,9 +30,11 @@ def read_points(log):
         for number, text in enumerate(handle, start=1):
             text = text.strip()
             found = POINT.match(text)
+            # skip the proportional probes, whose UP current moves them off the tuning curve
             if found:
-                irange, band, code = (int(found.group(index)) for index in (2, 3, 4))
-                points.append((irange, band, code, float(found.group(5)) * 1e9))
+                if not found.group(5):
+                    irange, band, code = (int(found.group(index)) for index in (2, 3, 4))
+                    points.append((irange, band, code, float(found.group(6)) * 1e9))
             elif re.match(r"^\[model\] (ico|dac)_\w+: irange", text):
                 raise TuningError(f"{log}:{number}: cannot read {text!r}")
     if not points:

@@ -16,7 +16,7 @@ GARBLED = os.path.join(CASES, "tuning_garbled")
 
 
 def test_points_are_read_in_hertz_and_the_probe_is_left_out():
-    print("five oscillator points, the prop probe and the timing line skipped")
+    print("five oscillator points, both prop probes and the timing line skipped")
     points = plot_tuning.read_points(os.path.join(GOOD, "command.log"))
     assert points[0] == (4, 8, 512, pytest.approx(4.8125e9))
     assert points[1] == (4, 15, 0, pytest.approx(6.0e9))

@@ -16,72 +16,73 @@ The proportional path is analog. The PFD's UP and DN pulses steer a trimmed curr
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 7d3fcb8 on 2026-12-22 (`bash .ci/run` with an empty HOME and CI=true, `signoff run signoff/lanclk.toml` whole, 8 cores), which ended SIGNOFF OPEN: 51 of 57 spec items passed, the four planted faults were each caught (faults 4 of 4), and the six failing items are on the pending list. The table is the generated one of doc/datasheet_results.md (`make datasheet`). The Kind column says whether a row is judged on the schematic (hand-written SPICE on the ASAP7 models, estimated wire loads, no layout), on the model (real-number blocks fitted at that corner around the RTL, or the noise budget built from simulated sensitivities) or on the RTL alone. The limits are the specification's; tdc_step_slow_cold and the rows below it are the project's own. Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints. "no figure" means the bench printed nothing at that corner, and an empty cell means that the row does not bind there. How each row's margin moves with doubled wire loads is tabled in [doc/wire_loads.md](doc/wire_loads.md) and summarised under Doubled wire loads below.
+Every figure below comes from the clean-clone CI run of commit 49c2c39 on 2026-12-22 (`bash .ci/run` with an empty HOME and CI=true, `signoff run signoff/lanclk.toml` whole, 8 cores), which ended SIGNOFF PASS: 58 of 58 spec items passed and the four planted faults were each caught (faults 4 of 4). The table is the generated one of doc/datasheet_results.md (`make datasheet`). The Kind column says whether a row is judged on the schematic (hand-written SPICE on the ASAP7 models, estimated wire loads, no layout), on the model (real-number blocks fitted at that corner around the RTL, or the noise budget built from simulated sensitivities) or on the RTL alone. The limits are the specification's; tdc_glitch_spread and the rows below it are the project's own. Rows and parts that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints. An empty cell means that the row does not bind at that corner. How each row's margin moves with doubled wire loads is tabled in [doc/wire_loads.md](doc/wire_loads.md) and summarised under Doubled wire loads below.
 
 | Row | Limit | tt | ss | ff | Bench | Kind | Status |
 |---|---|---|---|---|---|---|---|
-| range_low | at most 2.5 GHz | 1.2592 | 0.86703 | 1.7616 | osc | schematic | met |
-| range_high | at least 5 GHz | 11.002 | 7.7655 | 14.406 | osc | schematic | met |
-| band_overlap | at least 15 % | 54.871 | 39.063 | 64.586 | osc | schematic | met |
-| duty_low | at least 45 % | 50.16 | 49.472 | 49.221 | duty | schematic | met |
-| duty_high | at most 55 % | 52.483 | 52.104 | 54.405 | duty | schematic | met |
-| tdc_step | at least 16 and at most 24 ps | 20.569 | 20.218 | 20.505 | tdc | schematic | met |
-| tdc_range | at least 3.2 ns | 3.6 | 3.6 | 3.6 | tdc | schematic | met |
-| divider_speed | at least 5.5 GHz | 18.182 | 18.182 | 18.182 | div | schematic | met |
-| jitter | at most 5 ps |  | 3.1124 |  | noise | model | met |
-| jitter_stretch | at most 4 ps (stretch) |  | 3.1124 |  | noise | model | met |
-| ref_spur | at most -32 dBc | -36.02 | -34.65 | -34.2 | spur | schematic | met |
-| bandwidth_n8 | at least 4 and at most 8 MHz | 5.817 | 6.416 | 6.061 | model | model | met |
-| bandwidth_n12 | at least 4 and at most 8 MHz | 5.985 | 6.031 | 5.522 | model | model | met |
-| bandwidth_n16 | at least 4 and at most 8 MHz | 5.73 | 5.561 | 6.13 | model | model | met |
-| peaking_n8 | at most 1.5 dB | 0.6684 | 0.7142 | 0.7777 | model | model | met |
-| peaking_n12 | at most 1.5 dB | 0.6007 | 0.7103 | 0.6681 | model | model | met |
-| peaking_n16 | at most 1.5 dB | 0.7185 | 0.5224 | 0.7559 | model | model | met |
-| lock_time_n8 | at most 3 us | 2.211 | 2.202 | 1.936 | model | model | met |
-| lock_time_n12 | at most 3 us | 1.456 | 2.266 | 2.451 | model | model | met |
-| lock_time_n16 | at most 3 us | 2.151 | 2.349 | 1.981 | model | model | met |
-| bringup | at most 0 | 0 | 0 | 0 | model | model | met |
-| model_agreement | at most 20 % | 4.407 | 2.27 | 2.05 | step | model and schematic | met |
-| lock_typical | at least 1 | 1 |  |  | loop | schematic | met |
-| lock_corners | at least 1 | 1 | 1 | 1 | loop | schematic | met |
-| static_phase_error | at most 30 ps | 5.61 | 12.48 | 10.16 | loop | schematic | met |
-| static_phase_error_mismatch | at most 30 ps | 13.835 | 17.77 | 10.351 | offset | schematic | met |
-| power | at most 30 mW | 2.676 |  |  | loop | schematic and synthesised logic | met |
-| power_stretch | at most 20 mW (stretch) | 2.676 |  |  | loop | schematic and synthesised logic | met |
 | logic_bench | at most 0 | 0 |  |  | logic | RTL | met |
 | logic_reset | at most 0 | 0 |  |  | reset | RTL | met |
-| logic_setup_slow | at least 0 ns | 0.0319 |  |  | flow | layout | met |
-| logic_hold_slow | at least 0 ns | 0.0444 |  |  | flow | layout | met |
-| logic_setup_fast | at least 0 ns | 0.1981 |  |  | flow | layout | met |
+| logic_setup_slow | at least 0 ns | 0.0264 |  |  | flow | layout | met |
+| logic_hold_slow | at least 0 ns | 0.0445 |  |  | flow | layout | met |
+| logic_setup_fast | at least 0 ns | 0.1975 |  |  | flow | layout | met |
 | logic_hold_fast | at least 0 ns | 0.0227 |  |  | flow | layout | met |
 | logic_unconstrained | at most 0 | 0 |  |  | flow | layout | met |
 | logic_route | at most 0 | 0 |  |  | flow | layout | met |
-| tdc_step_slow_cold | at least 16 and at most 24 ps |  | 20.441 (at temp=-40) |  | tdc | schematic | met |
-| tdc_step_fast_hot_low | at least 16 and at most 24 ps |  |  | 20.218 (at temp=125 vdd=0.665) | tdc | schematic | met |
-| band_hop_step | at most 920 codes | 328.13 | 561.21 | 286.58 | osc | schematic | met |
-| pushing_core | at most 0.5 % | 2.5293 | 2.0505 | 2.4115 | osc | schematic | missed |
-| dac_carry_monotonic | at least 0 LSB | 2.1293 | 1.6869 | 2.4602 | osc | schematic | met |
-| bias_start | at least 1 | 1 | 1 | 1 | biasstart | schematic | met |
-| bias_settle | at most 100 ns | 20.63 | 29.936 | 15.122 | biasstart | schematic | met |
-| bias_start_slow_cold | at least 1 |  | 1 (at temp=-40) |  | biasstart | schematic | met |
-| bias_settle_slow_cold | at most 100 ns |  | 32.069 (at temp=-40) |  | biasstart | schematic | met |
-| bias_spread_pico | at most 3 % | 11.36 | 5.598 | 19.688 | biasspread | not stated | missed |
-| bias_spread_ptdc | at most 3 % | 10.763 | 6.647 | 18.223 | biasspread | not stated | missed |
-| ref_spur_edges | at most -32 dBc | -36 | -34.72 | -34.32 | spur | schematic | met |
+| lock_typical | at least 1 | 1 |  |  | loop | schematic | met |
+| lock_corners | at least 1 | 1 | 1 | 1 | loop | schematic | met |
+| static_phase_error | at most 30 ps | 2.41 | 20.2 | 12.44 | loop | schematic | met |
+| power | at most 30 mW | 2.799 |  |  | loop | schematic and synthesised logic | met |
+| power_stretch | at most 20 mW (stretch) | 2.799 |  |  | loop | schematic and synthesised logic | met |
+| model_agreement | at most 20 % | 2.622 | 6.403 | 2.09 | step | model and schematic | met |
+| static_phase_error_mismatch | at most 30 ps | 12.57 | 18.643 | 9.395 | offset | schematic | met |
+| range_low | at most 2.5 GHz | 1.1606 | 0.97613 | 1.5341 | osc | schematic | met |
+| range_high | at least 5 GHz | 10.39 | 8.0769 | 13.267 | osc | schematic | met |
+| band_overlap | at least 15 % | 54.11 | 35.583 | 65.3 | osc | schematic | met |
+| duty_low | at least 45 % | 49.749 | 49.075 | 49.576 | duty | schematic | met |
+| duty_high | at most 55 % | 51.732 | 51.434 | 52.496 | duty | schematic | met |
+| tdc_step | at least 16 and at most 24 ps | 20.505 | 20.505 | 20.505 | tdc | schematic | met |
+| tdc_range | at least 3.2 ns | 3.6 | 3.6 | 3.6 | tdc | schematic | met |
+| divider_speed | at least 5.5 GHz | 18.182 | 18.182 | 18.182 | div | schematic | met |
+| jitter | at most 5 ps |  | 2.5881 |  | noise | model | met |
+| jitter_stretch | at most 4 ps (stretch) |  | 2.5881 |  | noise | model | met |
+| ref_spur | at most -32 dBc | -36.39 | -33.16 | -34.7 | spur | schematic | met |
+| bandwidth_n8 | at least 4 and at most 8 MHz | 6.255 | 6.666 | 6.092 | model | model | met |
+| bandwidth_n12 | at least 4 and at most 8 MHz | 5.952 | 5.821 | 5.916 | model | model | met |
+| bandwidth_n16 | at least 4 and at most 8 MHz | 5.885 | 5.831 | 5.84 | model | model | met |
+| peaking_n8 | at most 1.5 dB | 0.5528 | 0.4898 | 0.6997 | model | model | met |
+| peaking_n12 | at most 1.5 dB | 0.5804 | 0.6183 | 0.6614 | model | model | met |
+| peaking_n16 | at most 1.5 dB | 0.5808 | 0.6294 | 0.6552 | model | model | met |
+| lock_time_n8 | at most 3 us | 2.147 | 2.243 | 1.84 | model | model | met |
+| lock_time_n12 | at most 3 us | 2.08 | 1.735 | 2.045 | model | model | met |
+| lock_time_n16 | at most 3 us | 2.055 | 2.202 | 2.058 | model | model | met |
+| bringup | at most 0 | 0 | 0 | 0 | model | model | met |
+| tdc_glitch_spread | at most 2 codes | 1 | 1 | 1 | tdcglitch | schematic | met |
+| tdc_glitch_count | at least 64 conversions | 95 | 95 | 95 | tdcglitch | schematic | met |
+| tdc_glitch_coverage | at most 0.25 steps | 0.239 | 0.182 | 0.197 | tdcglitch | schematic | met |
+| jitter_tt_ff | at most 5 ps | 2.9795 |  | 3.6496 | noise | model | met |
+| jitter_stretch_tt_ff | at most 4 ps (stretch) | 2.9795 |  | 3.6496 | noise | model | met |
+| tdc_step_slow_cold | at least 16 and at most 24 ps |  | 20.8 (at temp=-40) |  | tdc | schematic | met |
+| tdc_step_fast_hot_low | at least 16 and at most 24 ps |  |  | 20.36 (at temp=125 vdd=0.665) | tdc | schematic | met |
 | pfd_dead_zone | at most 1 ps | 0 | 0 | 0 | pfd | schematic | met |
 | pfd_pulse_level | at least 90 % | 99.926 | 98.894 | 100.79 | pfd | schematic | met |
 | pfd_reset_width | at least 15 and at most 80 ps | 31.892 | 43.689 | 23.94 | pfd | schematic | met |
-| tdc_glitch_spread | at most 2 codes | 1 | 1 | 1 | tdcglitch | schematic | met |
-| tdc_glitch_count | at least 64 conversions | 95 | 95 | 95 | tdcglitch | schematic | met |
-| tdc_glitch_coverage | at most 0.25 steps | 0.243 | 0.205 | 0.228 | tdcglitch | schematic | met |
-| jitter_tt_ff | at most 5 ps | no figure |  | no figure | noise | model | no figure |
-| jitter_stretch_tt_ff | at most 4 ps (stretch) | no figure |  | no figure | noise | model | no figure |
-| ico_mismatch_spread_low | at least -10 % | -24.375 | -6.902 | -42.961 | duty | schematic | missed |
-| ico_mismatch_spread_high | at most 10 % | 11.813 | 4.749 | 25.433 | duty | schematic | missed |
+| bias_start | at least 1 | 1 | 1 | 1 | biasstart | schematic | met |
+| bias_settle | at most 100 ns | 17.605 | 16.558 | 15.851 | biasstart | schematic | met |
+| bias_start_slow_cold | at least 1 |  | 1 (at temp=-40) |  | biasstart | schematic | met |
+| bias_settle_slow_cold | at most 100 ns |  | 28.641 (at temp=-40) |  | biasstart | schematic | met |
+| bias_spread_pico | at most 3 % | 1.205 | 1.283 | 1.478 | biasspread | schematic | met |
+| bias_spread_ptdc | at most 3 % | 1.513 | 1.494 | 1.86 | biasspread | schematic | met |
+| band_hop_step | at most 920 codes | 335.78 | 440.03 | 322.62 | osc | schematic | met |
+| osc_pushing | at most 5 MHz/mV | 1.8389 | 3.7076 | 1.6462 | osc | schematic | met |
+| pushing_core | at most 0.5 % | 0.068427 | 0.059286 | 0.075677 | osc | schematic | met |
+| dac_carry_monotonic | at least 0 LSB | 2.1436 | 1.593 | 2.3761 | osc | schematic | met |
+| ref_spur_edges | at most -32 dBc | -36.41 | -33.12 | -34.73 | spur | schematic | met |
+| ico_mismatch_spread_low | at least -10 % | -1.827 | -1.744 | -3.992 | duty | schematic | met |
+| ico_mismatch_spread_high | at most 10 % | 1.332 | 0.768 | 3.591 | duty | schematic | met |
 | offset_seed_check | at least 1 | 1 | 1 | 1 | offset | schematic | met |
 | offset_missing_conversions | at most 0 | 0 | 0 | 0 | offset | schematic | met |
 
-Every row of the specification was met at every corner in that run, and so was every project row that an earlier run had met. The six items that fail are the rows that measure the bias against mismatch and supply, the ICO's spread at fixed codes and the jitter at tt and ff, which the first-cut bias in this tree does not meet: bias_spread_pico and bias_spread_ptdc (sigma 11.36, 5.60 and 19.69 % and 10.76, 6.65 and 18.22 % at tt, ss and ff against 3 %), pushing_core (2.53, 2.05 and 2.41 % per 10 mV against 0.5 %), ico_mismatch_spread_low and _high (-43.0 to +25.4 % at ff against +-10 %) and jitter_tt_ff (4.50 ps at tt, which signoff did not record because the ff run stopped in the noise bench's clock-edge transient). A redesigned bias met the first four at every corner and the jitter at 3.83 ps at ff, but it moved the reference spur to -29.26 dBc at tt, and it is not in this tree (bias design notes, Redesign not kept). The new rows bias_start_slow_cold and bias_settle_slow_cold hold the bias start at ss and -40 C (32.1 ns), where the first start-up deck found no operating point. The transistor loop reached and held lock from a 200 ps phase error at tt, ss and ff. The stretch rows power_stretch and jitter_stretch are met; jitter_stretch_tt_ff has no ff figure. The whole CI run took 65.3 minutes wall on 8 cores (01:39 to 02:44). The spec check took 46.3 minutes (2779 s) and the faults check 17.1 minutes (1024 s), the latter set by the layout fault, which runs the whole flow again. The benches sum to about 330 CPU minutes. That is above the 30-minute aim, and it is on the pending list (ci_run_time).
+Every row of the specification and every project row was met at every corner in that run. The threshold-step bias, with its mirror amplifier, eight-device stacks and 8 Mohm pico filter, holds the pico and ptdc currents to a sigma of 1.2 to 1.9 % over 20 mismatch seeds, the core's supply sensitivity to 0.06 to 0.08 % per 10 mV, the whole supply pushing to 1.6 to 3.7 MHz/mV and the ICO's spread at fixed codes to -4.0 to +3.6 %, and the jitter estimate is 2.98, 2.59 and 3.65 ps at tt, ss and ff. The transistor loop reached and held lock from a 200 ps phase error at tt, ss and ff. The stretch rows power_stretch, jitter_stretch and jitter_stretch_tt_ff are met. The whole CI run took 79.2 minutes wall on 8 cores. The spec check took 4077 s and the faults check 428 s, and the spec check's benches sum to 452 CPU minutes (the table under Benches). That is above the 240 CPU minutes and 45 minutes wall that a 2-core machine needs, and it stays on the pending list (ci_run_time).
 
 ## The step bench and model agreement
 
@@ -89,9 +90,9 @@ step_error_pct is the largest per-cycle difference between the model's and the t
 
 | Corner | step_error_pct | DAC move, model | DAC move, transistors | Worst cycle after the step |
 |---|---|---|---|---|
-| tt | 4.41 % | -1 | -1.00 | 5 |
-| ss | 2.27 % | -2 | -1.00 | 0 |
-| ff | 2.05 % | -1 | -1.00 | 0 |
+| tt | 2.62 % | -1 | -1.00 | 5 |
+| ss | 6.40 % | -2 | -1.00 | 6 |
+| ff | 2.09 % | -2 | -1.00 | 5 |
 
 These come from the CI run above (model and schematic).
 
@@ -101,29 +102,29 @@ These come from the CI run above (model and schematic).
 
 These four benches run at every corner in CI. Their figures in this section come from the CI run above.
 
-**Jitter (noise bench, model estimate).** ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter is estimated, never measured. The bench finds the 5.0 GHz codes with settled runs from a held operating point, measures Kico, the DAC step and the trimmed proportional step, and takes the impulse sensitivity function from 20 charge kicks of 0.5 fC spread over one cycle in one transient (with a second copy of the oscillator side that is never kicked, so the start-up drift cancels). .noise at 16 held instants of the cycle gives the ring devices' noise, and .noise into vctl gives the ICO's current sources, the bias (split into the pico filter resistor and the rest), the DAC and the proportional path. .noise at the switching instants of the PFD flip-flops, the restorer and the output buffer gives each edge's timing jitter as the node's noise voltage over its slew. scripts/noise_budget.py shapes each source with the per-cycle loop transfer of the model at that corner (oscillator-side sources and the restorer's edges through 1 - H, the PFD's edges through H, TDC quantisation of a 20 ps step through the integral path, the output buffer's edges unshaped) and integrates 10 kHz to 100 MHz. The reference and its buffer are taken as ideal. The ASAP7 cards leave their noise section empty, so every BSIM-CMG noise parameter is at its default (FNOIMOD 0, TNOIMOD 0, NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, EF 1.0, EM 4.1e7, NTNOI 1.0), which puts the flicker corner of a ring-sized device near a few MHz at tt. The estimate rests on those defaults. The specification's row binds at ss, and the project's row jitter_tt_ff holds tt and ff at 5 ps.
+**Jitter (noise bench, model estimate).** ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter is estimated, never measured. The bench finds the 5.0 GHz codes with settled runs from a held operating point, measures Kico, the DAC step and the trimmed proportional step, and takes the impulse sensitivity function from 20 charge kicks of 0.5 fC spread over one cycle, shared among four kicked copies of the oscillator side in one transient beside a fifth copy that is never kicked, so the start-up drift cancels. .noise at 16 held instants of the cycle, on the ICO and restorer alone, gives the ring devices' noise, and .noise into vctl gives the ICO's current sources, the bias (split into the pico filter resistor and the rest), the DAC and the proportional path. .noise at the switching instants of the PFD flip-flops, the restorer and the output buffer gives each edge's timing jitter as the node's noise voltage over its slew. scripts/noise_budget.py shapes each source with the per-cycle loop transfer of the model at that corner (oscillator-side sources and the restorer's edges through 1 - H, the PFD's edges through H, TDC quantisation of a 20 ps step through the integral path, the output buffer's edges unshaped) and integrates 10 kHz to 100 MHz. The reference and its buffer are taken as ideal. The ASAP7 cards leave their noise section empty, so every BSIM-CMG noise parameter is at its default (FNOIMOD 0, TNOIMOD 0, NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, EF 1.0, EM 4.1e7, NTNOI 1.0), which puts the flicker corner of a ring-sized device near a few MHz at tt. The estimate rests on those defaults. The specification's row binds at ss, and the project's row jitter_tt_ff holds tt and ff at 5 ps.
 
-| Figure (CI run above) | tt | ss |
-|---|---|---|
-| jitter_ps, 10 kHz to 100 MHz | 4.50 ps | 3.11 ps |
-| ring devices (ISF), ICO current sources | 1.80, 0.90 ps | 2.25, 0.75 ps |
-| bias: pico filter resistor, core and mirrors | 3.05, 2.10 ps | 1.45, 0.72 ps |
-| DAC, proportional path, TDC quantisation | 1.50, 0.10, 0.44 ps | 1.10, 0.19, 0.42 ps |
-| PFD, restorer and output buffer edges | 0.082, 0.043, 0.025 ps | 0.135, 0.054, 0.044 ps |
-| Kico, alpha, closed-loop bandwidth | 9.34 MHz/uA, 0.099, 5.74 MHz | 7.82 MHz/uA, 0.109, 6.27 MHz |
-| ISF rms, linearity (double kick over single) | 0.0480 rad/fC, 0.998 | 0.0521 rad/fC, 1.065 |
+| Figure (CI run above) | tt | ss | ff |
+|---|---|---|---|
+| jitter_ps, 10 kHz to 100 MHz | 2.98 ps | 2.59 ps | 3.65 ps |
+| ring devices (ISF), ICO current sources | 2.00, 1.03 ps | 2.26, 0.81 ps | 2.11, 1.30 ps |
+| bias: pico filter resistor, core and mirrors | 1.08, 0.03 ps | 0.48, 0.05 ps | 1.81, 0.05 ps |
+| DAC, proportional path, TDC quantisation | 1.56, 0.11, 0.42 ps | 0.69, 0.18, 0.40 ps | 1.92, 0.12, 0.45 ps |
+| PFD, restorer and output buffer edges | 0.081, 0.046, 0.025 ps | 0.136, 0.053, 0.044 ps | 0.053, 0.052, 0.015 ps |
+| Kico, alpha, closed-loop bandwidth | 10.52 MHz/uA, 0.097, 5.61 MHz | 7.87 MHz/uA, 0.110, 6.30 MHz | 14.74 MHz/uA, 0.094, 5.50 MHz |
+| ISF rms, linearity (double kick over single) | 0.0540 rad/fC, 0.982 | 0.0521 rad/fC, 0.998 | 0.0690 rad/fC, 0.957 |
 
-At ff the bench stopped in its clock-edge transient with a time step too small, so jitter_tt_ff has no ff figure in this run; a run of commit e3a9e89 gave 7.83 ps there, most of it from the pico filter resistor through the ICO's steep pico gain. The row is on the pending list. A redesigned bias with an 8 Mohm filter gave 3.83 ps at ff (noise and bias design notes), but it is not in this tree.
+Every corner meets its 5 ps row and the 4 ps stretch. The bias's share fell from 3.05 ps at tt with the first-cut 500 kohm pico filter to 1.08 ps with the 8 Mohm filter of the threshold-step bias, and at ff the DAC and the filter resistor are now the largest sources after the ring.
 
 ![Phase noise by corner, with the sources at ss](doc/phase_noise.png)
 
-The plot is drawn by scripts/plot_noise.py from the tt and ss runs' phase_noise.csv of the CI run above; `make plots` draws all three corners when the ff run has one.
+The plot is drawn by scripts/plot_noise.py (`make plots`) from the three corners' phase_noise.csv of the CI run above.
 
-**Reference spur (spur bench, schematic).** The PFD and proportional path drive vctl with ref and fb at fixed skews of 0 and +-30 ps through 50 ohm, the DAC at the code that the integral path would hold, kp from the same force_up trim as the logic's, and Kico measured in the bench. The spur is taken from the vctl ripple at 312.5 MHz through Kico (spur_dbc) and, as a check, from the phase modulation of the clock edges in the same runs (spur_edge_dbc). The static phase error row bounds the lock offset at 30 ps, so the worst of the three skews is the figure: -36.02, -34.65 and -34.20 dBc at tt, ss and ff, each at a 30 ps skew, against -61.8, -47.9 and -57.3 dBc at zero skew. Once, outside CI, the tt transistor loop of the clean-clone CI run of commit f306c49 was read over its 16 lock-held cycles: its clock edges show -52.8 dBc at a mean skew of -6.1 ps, where the spur bench gives -48.3 dBc, so the bench reads about 4 dB pessimistic (spur design notes).
+**Reference spur (spur bench, schematic).** The PFD and proportional path drive vctl with ref and fb at fixed skews of 0 and +-30 ps through 50 ohm, the DAC at the code that the integral path would hold, kp from the same force_up trim as the logic's, and Kico measured in the bench. The spur is taken from the vctl ripple at 312.5 MHz through Kico (spur_dbc) and, as a check, from the phase modulation of the clock edges in the same runs (spur_edge_dbc). The static phase error row bounds the lock offset at 30 ps, so the worst of the three skews is the figure: -36.39, -33.16 and -34.70 dBc at tt, ss and ff, each at a 30 ps skew, against -70.1, -45.3 and -57.0 dBc at zero skew. Once, outside CI, the tt transistor loop of the clean-clone CI run of commit f306c49 was read over its 16 lock-held cycles: its clock edges show -52.8 dBc at a mean skew of -6.1 ps, where the spur bench gives -48.3 dBc, so the bench reads about 4 dB pessimistic (spur design notes).
 
-**Duty cycle (duty bench, schematic).** ICO, restorer and output buffer into 20 fF run at 5.0 GHz over 20 fixed mismatch seeds (101 to 120), each device with its threshold offset of 10 mV over the square root of its fins. Each seed is retuned to within 0.2 % of 5.0 GHz by secant on the DAC code, with band hops as the logic makes them, and the duty of clk_out is read at half supply. Without mismatch the duty is 50.91, 50.39 and 51.05 % at tt, ss and ff; the thinnest margin is seed 115 at ff (54.41 %). Before each seed is retuned, its frequency at the mismatch-free seed's codes gives the ICO's spread at fixed codes, which the first-cut bias sets: -24.4 to +11.8 %, -6.9 to +4.7 % and -43.0 to +25.4 % at tt, ss and ff against the rows' +-10 % (ico_mismatch_spread_low and _high, on the pending list).
+**Duty cycle (duty bench, schematic).** ICO, restorer and output buffer into 20 fF run at 5.0 GHz over 20 fixed mismatch seeds (101 to 120), each device with its threshold offset of 10 mV over the square root of its fins. The mismatch-free point is tuned to within 0.2 % of 5.0 GHz and each seed to within 1 % by secant on the DAC code, inside the same transient where it needs a retune, with band hops as the logic makes them, and the duty of clk_out is read at half supply. Without mismatch the duty is 50.89, 50.40 and 50.89 % at tt, ss and ff, and over the seeds it stays within 49.08 and 52.50 %. Before each seed is retuned, its frequency at the mismatch-free seed's codes gives the ICO's spread at fixed codes: -1.8 to +1.3 %, -1.7 to +0.8 % and -4.0 to +3.6 % at tt, ss and ff against the rows' +-10 %.
 
-**Static phase error over mismatch (offset bench, schematic).** PFD, proportional path, TDC ring and sampler run over 20 fixed seeds (11 to 227, listed in the bench). For each seed the bench closes in on the skew at which the integral path's decoded input changes sign, by successive approximation within one transient, and decodes every conversion with the RTL's decoder. That zero is the static phase error the loop settles to. The TDC runs at the range and trim that a ring-only calibration at mismatch 0 picks, and the proportional path carries the kp that the loop bench set at that corner, pushing into vctl held at the oscillator's 5.0 GHz level; both are typed into the bench from the osc and loop benches of the clean-clone CI run of commit f306c49 rather than measured in it. The zero without mismatch is 10.39, 16.43 and 7.48 ps at tt, ss and ff, with a mean over the seeds of 11.47, 15.02 and 8.40 ps and a sigma of 1.06, 2.81 and 0.96 ps. Most of the offset is therefore systematic, and at ss it is above the 15 ps that the plan budgeted for it, though inside the 30 ps row.
+**Static phase error over mismatch (offset bench, schematic).** PFD, proportional path, TDC ring and sampler run over 20 fixed seeds (11 to 227, listed in the bench). The mismatch-free zero is found by successive approximation within one transient. Each seed then starts at that zero and takes two conversions 2 ps apart, with a further run 2 ps beyond while every sign agrees, and its zero is the middle between the latest skew read DN first and the earliest read UP first. Every conversion is decoded with the RTL's decoder. The sign depends on the arbiter's last decision over a band of about 1 ps (TDC design notes), so a finer search would not sharpen the zero. That zero is the static phase error the loop settles to. The TDC runs at the range and trim that a ring-only calibration at mismatch 0 picks, and the proportional path carries the kp that the loop bench set at that corner, pushing into vctl held at the oscillator's 5.0 GHz level; both are typed into the bench from the osc and loop benches of the clean-clone CI run of commit f306c49 rather than measured in it. The zero without mismatch is 10.39, 16.43 and 7.66 ps at tt, ss and ff, with a mean over the seeds of 10.89, 14.96 and 7.67 ps, a sigma of 1.25, 1.76 and 1.03 ps and a largest zero of 12.57, 18.64 and 9.40 ps. Most of the offset is therefore systematic, and at ss it is above the 15 ps that the plan budgeted for it, though inside the 30 ps row.
 
 Note that ngspice 45 keeps the first `.option seed` of a deck, and the signoff header sets one, so the seeded benches put their own seed ahead of the header.
 
@@ -151,25 +152,25 @@ Several make targets run outside CI and record their results: `make crossings` r
 
 | Bench | Kind | Blocks | Prints | CPU minutes a corner |
 |---|---|---|---|---|
-| osc | deck | bias, ico, dac, prop, restore, divider, outbuf | range, overlap, DAC span, DAC carry step, 5 GHz code cold and hot with codes held, band step in codes, pushing with its core part (pushing_core_pct_per_10mv) and sources' part (pushing_sources_mhz_per_mv) | about 3 minutes wall (the deck prints no CPU time) |
-| tdc | command | bias, tdcring, tdcsample | step, range, calibrated range and trim, cal_steps, steps around zero, 2.5 to 3.2 ns | 2.35, 2.39, 3.96 (tt, ss, ff; ngspice only) |
-| div | deck | divider | highest frequency at N = 8, 12, 16, count tap | 0.9 to 1.4 minutes wall |
-| biasstart | deck | bias | start from a cold supply, settling; also at ss and -40 C (rows bias_start_slow_cold, bias_settle_slow_cold) | under 0.3 minutes wall |
-| biasspread | command | bias | sigma and extremes of the pico and ptdc currents over 20 fixed seeds (DC operating points with the real loads), supply and temperature figures | 0.06, 0.04, 0.05 |
-| model | command | every block | bandwidth, peaking, lock time, codes per N, fit errors, equation check, failures of the C bring-up (doc/firmware.md) | 4.62, 4.27, 5.31 (tt, ss, ff), of which the bring-up 0.22 to 0.23 |
-| step | command | every block | step_error_pct, DAC movement | 21.97, 20.69, 24.11 (tt, ss, ff) |
-| loop | command | every block | locked, phase error, analog power by block, the logic's OpenSTA power and power_mw (tt), TDC code | 24.36, 21.58, 24.39 (tt, ss, ff); main run 19.51, 17.39, 19.75 |
-| pfd | deck | pfd, refbuf | dead zone over skews of -2 to +8 ps, pulse level, reset (both) width, path offset, force_up, disabled outputs | 1.8 to 2.1 minutes wall (the deck prints no CPU time) |
-| tdcglitch | command (`benches/tdc.py glitch`) | bias, tdcring, tdcsample | code spread over 95 starts swept across one ring cycle at a 0.5 ns interval, conversions, largest phase gap | 11.77, 11.16, 13.39 (tt, ss, ff; ngspice only) |
-| spur | command | bias, refbuf, pfd, prop, dac, ico, restore, divider, outbuf | spur at skews of 0 and +-30 ps from vctl and from the clock edges, Kico, trimmed kp | 3.49, 3.46, 3.79 |
-| noise | command | bias, ico, dac, prop, restore, pfd, outbuf | jitter, each source's share and jitter (pico filter and bias core apart, PFD, restorer and output-buffer edges), Kico, ISF rms and linearity, bandwidth | 4.82, 4.20 (tt, ss); ff stopped after 4.0 |
-| duty | command | bias, prop, dac, ico, restore, outbuf | duty over 20 seeds, duty without mismatch, codes, band hops, the ICO's spread at fixed codes over the seeds | 4.12, 3.55, 4.86 |
-| offset | command | bias, refbuf, pfd, prop, tdcring, tdcsample | zero over 20 seeds, mean, sigma, zero without mismatch, seed check | 13.20, 11.70, 15.61 |
-| logic | command, no corners | RTL around the model | failures, lock times, detection times | 0.8 |
-| reset | command, no corners | RTL in Icarus | unknown outputs after reset | under 0.1 |
-| flow | command, no corners | the logic (rtl/) | the stock OpenROAD flow on ASAP7 (flow/): setup and hold slack at the slow and the fast library, unconstrained endpoints, routing violations, cell area and count (doc/design_notes/flow.md) | 36.4 (21.8 minutes wall on 2 threads) |
+| osc | deck | bias, ico, dac, prop, restore, divider, outbuf | range, overlap, DAC span, DAC carry step, 5 GHz code cold and hot with codes held, band step in codes, pushing with its core part (pushing_core_pct_per_10mv) and sources' part (pushing_sources_mhz_per_mv) | 5.07 (tt), 4.42 (ss), 5.23 (ff) |
+| tdc | command | bias, tdcring, tdcsample | step, range, calibrated range and trim, cal_steps, steps around zero, 2.5 to 3.2 ns | 4.43 (tt), 4.30 (ss), 4.33 (ss temp -40), 8.21 (ff), 4.43 (ff temp 125 vdd 0.665) |
+| div | deck | divider | highest frequency at N = 8, 12, 16, count tap | 1.14 (tt), 1.10 (ss), 1.79 (ff) |
+| biasstart | deck | bias | start from a cold supply, settling; also at ss and -40 C (rows bias_start_slow_cold, bias_settle_slow_cold) | 0.45 (tt), 0.42 (ss), 0.43 (ss temp -40), 0.43 (ff) |
+| biasspread | command | bias | sigma and extremes of the pico and ptdc currents over 20 fixed seeds (DC operating points with the real loads), supply and temperature figures | 0.26 (tt), 0.17 (ss), 0.21 (ff) |
+| model | command | every block | bandwidth, peaking, lock time, codes per N, fit errors, equation check, failures of the C bring-up (doc/firmware.md) | 4.75 (tt), 5.16 (ss), 4.35 (ff) |
+| step | command | every block | step_error_pct, DAC movement | 30.92 (tt), 29.86 (ss), 32.82 (ff) |
+| loop | command | every block | locked, phase error, analog power by block, the logic's OpenSTA power and power_mw (tt), TDC code | 35.14 (tt), 33.24 (ss), 38.55 (ff) |
+| pfd | deck | pfd, refbuf | dead zone over skews of -2 to +8 ps, pulse level, reset (both) width, path offset, force_up, disabled outputs | 1.38 (tt), 1.28 (ss), 1.49 (ff) |
+| tdcglitch | command (`benches/tdc.py glitch`) | bias, tdcring, tdcsample | code spread over 95 starts swept across one ring cycle at a 0.5 ns interval, conversions, largest phase gap | 14.40 (tt), 16.31 (ss), 19.79 (ff) |
+| spur | command | bias, refbuf, pfd, prop, dac, ico, restore, divider, outbuf | spur at skews of 0 and +-30 ps from vctl and from the clock edges, Kico, trimmed kp | 4.91 (tt), 5.04 (ss), 5.95 (ff) |
+| noise | command | bias, ico, dac, prop, restore, pfd, outbuf | jitter, each source's share and jitter (pico filter and bias core apart, PFD, restorer and output-buffer edges), Kico, ISF rms and linearity, bandwidth | 5.44 (tt), 6.67 (ss), 5.99 (ff) |
+| duty | command | bias, prop, dac, ico, restore, outbuf | duty over 20 seeds, duty without mismatch, codes, band hops, the ICO's spread at fixed codes over the seeds | 3.31 (tt), 3.24 (ss), 4.10 (ff) |
+| offset | command | bias, refbuf, pfd, prop, tdcring, tdcsample | zero over 20 seeds, mean, sigma, zero without mismatch, seed check | 13.53 (tt), 16.90 (ss), 12.86 (ff) |
+| logic | command, no corners | RTL around the model | failures, lock times, detection times | under 1 (not printed) |
+| reset | command, no corners | RTL in Icarus | unknown outputs after reset | under 1 (not printed) |
+| flow | command, no corners | the logic (rtl/) | the stock OpenROAD flow on ASAP7 (flow/): setup and hold slack at the slow and the fast library, unconstrained endpoints, routing violations, cell area and count (doc/design_notes/flow.md) | 47.62 (tt) |
 
-The CPU minutes are from the CI run above, on a machine running every bench at once. The benches sum to about 430 CPU minutes, and the faults check adds about 50 (the model bench at three corners, the flow once more, biasstart and the logic bench). The step, loop and flow benches are above the 30 CPU minutes that a bench should take at any corner, and the sum is above the 300 that the 30-minute aim needs, which is on the pending list (ci_run_time). The loop benches' main runs (22.5 to 25.4) are within their budget of 30. The noise bench runs at ss only, because its rows bind there; `signoff sim signoff/lanclk.toml noise --corner tt` runs it elsewhere (4.60 ps at tt from a run of commit 6150ec9 and 8.54 ps at ff from a run of commit ee7e3c2, both outside CI, model).
+The CPU minutes are each bench's own `bench_cpu_minutes` in the CI run above, on a machine running eight benches at once, which costs 20 to 30 % more CPU than a quiet run. The deck benches print theirs through scripts/ngspice_cpu.py, called from their control block. The spec check's benches sum to 452 CPU minutes, against about 600 in the run of 617c429, and the faults check adds about 16 CPU minutes (the proportional fault reruns the model bench at three corners, 11.8; the bias fault the biasstart bench, 2.4; the layout fault stops the flow after its floorplan, 1.6; the logic fault the logic bench). The wall time is set by the benches that the locked rows start first: the flow (47.6 CPU minutes on two threads, 31 minutes wall), the loop (33 to 39 CPU minutes a corner) and the step bench (30 to 33), which hold seven of the eight cores for the first 33 to 42 minutes of the check. The glitch sweep (14 to 20 a corner), whose rows are the project's, therefore starts 47 minutes into the check and ends it at 68 minutes. The loop and step benches each run whole transistor loops (44 reference edges, and two runs of 16 edges) and the flow routes 8465 cells, and these three alone are 248 CPU minutes. The cuts that were tried for them and not kept are in the loop and flow design notes.
 
 ## Layout of the repository
 
@@ -203,7 +204,7 @@ The loop bench (`benches/loop.py` on `scripts/loopdeck.py`, bench `loop`) runs t
 | logic_power_mw, logic_cells, logic_area_um2 | OpenSTA power of the logic synthesised onto the typical LVT cells at 0.5 transitions per reference period, its cell count and area (tt only) |
 | power_mw | analog_power_mw plus logic_power_mw (tt only) |
 
-In the CI run above the bench chose kp 14, 20 and 6, ki 7, 9 and 6 and TDC range 1, 2 and 1 at tt, ss and ff. Every corner locked, with mean errors of 5.61, 12.48 and 10.16 ps over the last 16 cycles (worst 8.98, 25.22 and 12.12 ps), settled within 40 ps from cycles 16, 22 and 13, and the integral path moved the DAC by one to three codes. At tt the analog blocks drew 1.150 mW and the logic 1.526 mW (OpenSTA), so power_mw is 2.676 mW against 30 mW. The plot below is the tt run.
+In the CI run above the bench chose kp 17, 31 and 6, ki 7, 10 and 7 and TDC range 1 at tt, ss and ff. Every corner locked, with mean errors of 2.41, 20.20 and 12.44 ps over the last 16 cycles (worst 3.01, 27.49 and 17.68 ps), settled within 40 ps from cycles 12, 21 and 15, and the integral path moved the DAC by one to four codes (633 to 634, 511 to 515, 616 to 617). At ss kp sits at the top of its trim and the run had not settled when it ended (review case X4, on the pending list). At tt the analog blocks drew 1.273 mW and the logic 1.526 mW (OpenSTA), so power_mw is 2.799 mW against 30 mW. The plot below is the tt run.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -233,12 +234,12 @@ Four faults show that the sign-off catches a designer's slips. Each is a patch i
 
 | Patch | Slip | Row that catches it |
 |---|---|---|
-| prop_source_half | the proportional path's source mirror drawn at half its diode's fins, which the UP-only gain trim cannot see | bandwidth_n8 (model), 8.885 MHz at tt |
-| tdc_bias_cap | the ptdc filter capacitor entered as 2p instead of 200f | bias_settle (biasstart bench), 159 to 256 ns |
-| therm_off_by_one | the DAC's thermometer decode in integ_acc off by one | logic_bench (assertions), 82112 failures |
-| route_iterations | the detailed router left cut to one iteration in the flow's set-up | logic_route (flow bench), 215 violations |
+| prop_source_half | the proportional path's source mirror drawn at half its diode's fins, which the UP-only gain trim cannot see | bandwidth_n8 (model) |
+| bias_amp_swap | the bias core's mirror amplifier drawn with its inputs swapped | bias_settle (biasstart bench) |
+| therm_off_by_one | the DAC's thermometer decode in integ_acc off by one | logic_bench (assertions) |
+| done_clock_bit | the done clock put on raw[40] instead of raw[41] in the flow's constraints | logic_unconstrained (flow bench), 84 endpoints; the bench stops after the floorplan, so the fault costs about 2 CPU minutes instead of a whole flow |
 
-The figures with each fault are from the runs in doc/design_notes/faults.md and doc/design_notes/flow.md.
+The figures with each fault are in doc/design_notes/faults.md, doc/design_notes/model.md and doc/design_notes/flow.md.
 
 ## Design notes
 

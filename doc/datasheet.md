@@ -175,7 +175,7 @@ A restart (CTRL.restart) or a disable clears the error and clk_en and starts aga
 
 Every figure is in the generated tables, [lanclk results](datasheet_results.md), which `make datasheet` writes from a sign-off run's spec/values.csv and report.json, the limits and circuits/*.sp, with the run's commit and date given on the command line. The tables hold every row of the specification and the project's own rows, each with its limit and its worst figure at tt, ss and ff. Kind says whether a row is judged on the model (real-number blocks fitted at that corner around the RTL, or the noise budget), on the schematic (the kit's models and estimated wire loads) or on the logic's layout (the OpenROAD flow). The limits are the specification's.
 
-The tables committed now are generated from the clean-clone CI run of commit 7d3fcb8 on 2026-12-22, which ended SIGNOFF OPEN with 51 of 57 spec items passed and each of the four planted faults caught. Every row of the specification was met at every corner. The six items missed are the project's rows on the bias spread over mismatch (bias_spread_pico, bias_spread_ptdc), the bias core's supply sensitivity (pushing_core), the ICO's spread at fixed codes (ico_mismatch_spread_low and _high) and the jitter at tt and ff (jitter_tt_ff, 4.50 ps at tt in the noise bench's log and no figure at ff, where the bench stopped), which the first-cut bias does not meet. They are listed in the generated tables with their best figure and the reason that the pending list gives. A redesigned bias that met them is described in the bias design notes and is not in this design.
+The tables committed now are generated from the clean-clone CI run of commit 49c2c39 on 2026-12-22, which ended SIGNOFF PASS with 58 of 58 spec items passed and the four planted faults were each caught (faults 4 of 4). Every row of the specification and every project row was met at every corner, the bias spread, supply pushing, ICO spread and jitter rows of the threshold-step bias included.
 
 ### Doubled wire loads
 
@@ -193,22 +193,22 @@ Nothing analog is drawn, so every bench was also run at every corner with each w
 
 ### Power and area
 
-Power is given by block at tt and 5.0 GHz, from the transistor loop (schematic) with the logic's OpenSTA power (synthesised logic), in the generated tables. The logic's area comes from the flow bench (layout). The analog blocks' area is an estimate by scripts/analog_area.py from their devices in circuits/*.sp. Each fin counts one fin pitch (27 nm) by two gate pitches (54 nm), each device adds two fin pitches by two gate pitches, and the ideal capacitors and resistors count 2 fF/µm² and 25 kΩ/µm². The kit has no passive device, so both densities are assumed, and routing is not counted. The analog blocks come to about 1,940 µm², of which the bias, ICO, proportional path and DAC capacitors and the bias resistors are nearly all.
+Power is given by block at tt and 5.0 GHz, from the transistor loop (schematic) with the logic's OpenSTA power (synthesised logic), in the generated tables. The logic's area comes from the flow bench (layout). The analog blocks' area is an estimate by scripts/analog_area.py from their devices in circuits/*.sp. Each fin counts one fin pitch (27 nm) by two gate pitches (54 nm), each device adds two fin pitches by two gate pitches, and the ideal capacitors and resistors count 2 fF/µm² and 25 kΩ/µm². The kit has no passive device, so both densities are assumed, and routing is not counted. The analog blocks come to about 2,730 µm² (`python3 scripts/analog_area.py` on this tree), of which the bias is 2,021 µm² (its 3.1 pF of capacitors and 8.5 Mohm of resistors 1,890 µm², its fins 131 µm²), and the proportional path, ICO and DAC capacitors most of the rest. The bias's share is a known excess, on the pending list as review_x3_bias_area.
 
 ## Plots
 
 ![ICO tuning curves at tt](tuning_curves.png)
 
-The tuning curves show the ICO frequency against DAC code for every band at the training irange, and for every irange at the training band. The points are the oscillator runs that the model bench made on the schematic at tt, and the lines are the model's fitted law from the same run. They are drawn by scripts/plot_tuning.py from the model bench at tt of the clean-clone CI run of commit 7d3fcb8.
+The tuning curves show the ICO frequency against DAC code for every band at the training irange, and for every irange at the training band. The points are the oscillator runs that the model bench made on the schematic at tt, and the lines are the model's fitted law from the same run. They are drawn by scripts/plot_tuning.py from the model bench at tt of the clean-clone CI run of commit 49c2c39.
 
 ![Lock transient at tt](lock_transient.png)
 
-The lock transient is the transistor loop at tt (loop bench, schematic) of the clean-clone CI run of commit 7d3fcb8. The loop starts from preset codes with a 200 ps phase error and holds lock at 5.0 GHz.
+The lock transient is the transistor loop at tt (loop bench, schematic) of the clean-clone CI run of commit 49c2c39. The loop starts from preset codes with a 200 ps phase error and holds lock at 5.0 GHz.
 
 ![Phase noise by corner, with the sources at ss](phase_noise.png)
 
-The phase noise is the noise bench's estimate at 5.0 GHz (model) from the same CI run: the closed-loop totals at tt and ss and every source at ss, the edge noise of the PFD, restorer and output buffer included. The reference and its buffer are taken as ideal. At ff the bench stopped in its clock-edge transient in that run, so ff has no curve.
+The phase noise is the noise bench's estimate at 5.0 GHz (model) from the same CI run: the closed-loop totals at tt, ss and ff and every source at ss, the edge noise of the PFD, restorer and output buffer included. The reference and its buffer are taken as ideal.
 
 ![Logic layout](logic_layout.png)
 
-The logic's layout is drawn by scripts/plot_layout.py (`make layout-plot`) from the routed GDS of `signoff sim signoff/lanclk.toml flow` on commit d133e6e, whose flow files the CI run of 7d3fcb8 used unchanged.
+The logic's layout is drawn by scripts/plot_layout.py (`make layout-plot`) from the routed GDS of `signoff sim signoff/lanclk.toml flow` on commit e17d2fa, whose flow settings the CI run of 49c2c39 used unchanged (a later commit changed one comment in flow/config.mk).

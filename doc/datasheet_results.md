@@ -3,75 +3,76 @@
 
 # lanclk results
 
-These tables hold the figures of the clean-clone CI run (HOME empty, CI=true bash .ci/run, 8 cores) on commit 7d3fcb8 (2026-12-22), whose verdict was SIGNOFF OPEN. Each cell is the worst figure at that corner, with its conditions where they differ from the corner's. "no figure" means that the run gave no figure for a row that binds there, and an empty cell means that the row does not bind at that corner. Kind says whether the row is judged on the model, the schematic or the logic's layout.
+These tables hold the figures of the clean-clone CI run (HOME empty, CI=true bash .ci/run, 8 cores) on commit 49c2c39 (2026-12-22), whose verdict was SIGNOFF PASS. Each cell is the worst figure at that corner, with its conditions where they differ from the corner's. "no figure" means that the run gave no figure for a row that binds there, and an empty cell means that the row does not bind at that corner. Kind says whether the row is judged on the model, the schematic or the logic's layout.
 
 ## Specification rows
 
 | Row | Limit | tt | ss | ff | Bench | Kind | Status |
 |---|---|---|---|---|---|---|---|
-| range_low | at most 2.5 GHz | 1.2592 | 0.86703 | 1.7616 | osc | schematic | met |
-| range_high | at least 5 GHz | 11.002 | 7.7655 | 14.406 | osc | schematic | met |
-| band_overlap | at least 15 % | 54.871 | 39.063 | 64.586 | osc | schematic | met |
-| duty_low | at least 45 % | 50.16 | 49.472 | 49.221 | duty | schematic | met |
-| duty_high | at most 55 % | 52.483 | 52.104 | 54.405 | duty | schematic | met |
-| tdc_step | at least 16 and at most 24 ps | 20.569 | 20.218 | 20.505 | tdc | schematic | met |
-| tdc_range | at least 3.2 ns | 3.6 | 3.6 | 3.6 | tdc | schematic | met |
-| divider_speed | at least 5.5 GHz | 18.182 | 18.182 | 18.182 | div | schematic | met |
-| jitter | at most 5 ps |  | 3.1124 |  | noise | model | met |
-| jitter_stretch | at most 4 ps (stretch) |  | 3.1124 |  | noise | model | met |
-| ref_spur | at most -32 dBc | -36.02 | -34.65 | -34.2 | spur | schematic | met |
-| bandwidth_n8 | at least 4 and at most 8 MHz | 5.817 | 6.416 | 6.061 | model | model | met |
-| bandwidth_n12 | at least 4 and at most 8 MHz | 5.985 | 6.031 | 5.522 | model | model | met |
-| bandwidth_n16 | at least 4 and at most 8 MHz | 5.73 | 5.561 | 6.13 | model | model | met |
-| peaking_n8 | at most 1.5 dB | 0.6684 | 0.7142 | 0.7777 | model | model | met |
-| peaking_n12 | at most 1.5 dB | 0.6007 | 0.7103 | 0.6681 | model | model | met |
-| peaking_n16 | at most 1.5 dB | 0.7185 | 0.5224 | 0.7559 | model | model | met |
-| lock_time_n8 | at most 3 us | 2.211 | 2.202 | 1.936 | model | model | met |
-| lock_time_n12 | at most 3 us | 1.456 | 2.266 | 2.451 | model | model | met |
-| lock_time_n16 | at most 3 us | 2.151 | 2.349 | 1.981 | model | model | met |
-| bringup | at most 0 | 0 | 0 | 0 | model | model | met |
-| model_agreement | at most 20 % | 4.407 | 2.27 | 2.05 | step | model and schematic | met |
-| lock_typical | at least 1 | 1 |  |  | loop | schematic | met |
-| lock_corners | at least 1 | 1 | 1 | 1 | loop | schematic | met |
-| static_phase_error | at most 30 ps | 5.61 | 12.48 | 10.16 | loop | schematic | met |
-| static_phase_error_mismatch | at most 30 ps | 13.835 | 17.77 | 10.351 | offset | schematic | met |
-| power | at most 30 mW | 2.676 |  |  | loop | schematic and synthesised logic | met |
-| power_stretch | at most 20 mW (stretch) | 2.676 |  |  | loop | schematic and synthesised logic | met |
 | logic_bench | at most 0 | 0 |  |  | logic | RTL | met |
 | logic_reset | at most 0 | 0 |  |  | reset | RTL | met |
-| logic_setup_slow | at least 0 ns | 0.0319 |  |  | flow | layout | met |
-| logic_hold_slow | at least 0 ns | 0.0444 |  |  | flow | layout | met |
-| logic_setup_fast | at least 0 ns | 0.1981 |  |  | flow | layout | met |
+| logic_setup_slow | at least 0 ns | 0.0264 |  |  | flow | layout | met |
+| logic_hold_slow | at least 0 ns | 0.0445 |  |  | flow | layout | met |
+| logic_setup_fast | at least 0 ns | 0.1975 |  |  | flow | layout | met |
 | logic_hold_fast | at least 0 ns | 0.0227 |  |  | flow | layout | met |
 | logic_unconstrained | at most 0 | 0 |  |  | flow | layout | met |
 | logic_route | at most 0 | 0 |  |  | flow | layout | met |
+| lock_typical | at least 1 | 1 |  |  | loop | schematic | met |
+| lock_corners | at least 1 | 1 | 1 | 1 | loop | schematic | met |
+| static_phase_error | at most 30 ps | 2.41 | 20.2 | 12.44 | loop | schematic | met |
+| power | at most 30 mW | 2.799 |  |  | loop | schematic and synthesised logic | met |
+| power_stretch | at most 20 mW (stretch) | 2.799 |  |  | loop | schematic and synthesised logic | met |
+| model_agreement | at most 20 % | 2.622 | 6.403 | 2.09 | step | model and schematic | met |
+| static_phase_error_mismatch | at most 30 ps | 12.57 | 18.643 | 9.395 | offset | schematic | met |
+| range_low | at most 2.5 GHz | 1.1606 | 0.97613 | 1.5341 | osc | schematic | met |
+| range_high | at least 5 GHz | 10.39 | 8.0769 | 13.267 | osc | schematic | met |
+| band_overlap | at least 15 % | 54.11 | 35.583 | 65.3 | osc | schematic | met |
+| duty_low | at least 45 % | 49.749 | 49.075 | 49.576 | duty | schematic | met |
+| duty_high | at most 55 % | 51.732 | 51.434 | 52.496 | duty | schematic | met |
+| tdc_step | at least 16 and at most 24 ps | 20.505 | 20.505 | 20.505 | tdc | schematic | met |
+| tdc_range | at least 3.2 ns | 3.6 | 3.6 | 3.6 | tdc | schematic | met |
+| divider_speed | at least 5.5 GHz | 18.182 | 18.182 | 18.182 | div | schematic | met |
+| jitter | at most 5 ps |  | 2.5881 |  | noise | model | met |
+| jitter_stretch | at most 4 ps (stretch) |  | 2.5881 |  | noise | model | met |
+| ref_spur | at most -32 dBc | -36.39 | -33.16 | -34.7 | spur | schematic | met |
+| bandwidth_n8 | at least 4 and at most 8 MHz | 6.255 | 6.666 | 6.092 | model | model | met |
+| bandwidth_n12 | at least 4 and at most 8 MHz | 5.952 | 5.821 | 5.916 | model | model | met |
+| bandwidth_n16 | at least 4 and at most 8 MHz | 5.885 | 5.831 | 5.84 | model | model | met |
+| peaking_n8 | at most 1.5 dB | 0.5528 | 0.4898 | 0.6997 | model | model | met |
+| peaking_n12 | at most 1.5 dB | 0.5804 | 0.6183 | 0.6614 | model | model | met |
+| peaking_n16 | at most 1.5 dB | 0.5808 | 0.6294 | 0.6552 | model | model | met |
+| lock_time_n8 | at most 3 us | 2.147 | 2.243 | 1.84 | model | model | met |
+| lock_time_n12 | at most 3 us | 2.08 | 1.735 | 2.045 | model | model | met |
+| lock_time_n16 | at most 3 us | 2.055 | 2.202 | 2.058 | model | model | met |
+| bringup | at most 0 | 0 | 0 | 0 | model | model | met |
 
 ## Project rows
 
 | Row | Limit | tt | ss | ff | Bench | Kind | Status |
 |---|---|---|---|---|---|---|---|
-| tdc_step_slow_cold | at least 16 and at most 24 ps |  | 20.441 (at temp=-40) |  | tdc | schematic | met |
-| tdc_step_fast_hot_low | at least 16 and at most 24 ps |  |  | 20.218 (at temp=125 vdd=0.665) | tdc | schematic | met |
-| band_hop_step | at most 920 codes | 328.13 | 561.21 | 286.58 | osc | schematic | met |
-| pushing_core | at most 0.5 % | 2.5293 | 2.0505 | 2.4115 | osc | schematic | missed |
-| dac_carry_monotonic | at least 0 LSB | 2.1293 | 1.6869 | 2.4602 | osc | schematic | met |
-| bias_start | at least 1 | 1 | 1 | 1 | biasstart | schematic | met |
-| bias_settle | at most 100 ns | 20.63 | 29.936 | 15.122 | biasstart | schematic | met |
-| bias_start_slow_cold | at least 1 |  | 1 (at temp=-40) |  | biasstart | schematic | met |
-| bias_settle_slow_cold | at most 100 ns |  | 32.069 (at temp=-40) |  | biasstart | schematic | met |
-| bias_spread_pico | at most 3 % | 11.36 | 5.598 | 19.688 | biasspread | not stated | missed |
-| bias_spread_ptdc | at most 3 % | 10.763 | 6.647 | 18.223 | biasspread | not stated | missed |
-| ref_spur_edges | at most -32 dBc | -36 | -34.72 | -34.32 | spur | schematic | met |
+| tdc_glitch_spread | at most 2 codes | 1 | 1 | 1 | tdcglitch | schematic | met |
+| tdc_glitch_count | at least 64 conversions | 95 | 95 | 95 | tdcglitch | schematic | met |
+| tdc_glitch_coverage | at most 0.25 steps | 0.239 | 0.182 | 0.197 | tdcglitch | schematic | met |
+| jitter_tt_ff | at most 5 ps | 2.9795 |  | 3.6496 | noise | model | met |
+| jitter_stretch_tt_ff | at most 4 ps (stretch) | 2.9795 |  | 3.6496 | noise | model | met |
+| tdc_step_slow_cold | at least 16 and at most 24 ps |  | 20.8 (at temp=-40) |  | tdc | schematic | met |
+| tdc_step_fast_hot_low | at least 16 and at most 24 ps |  |  | 20.36 (at temp=125 vdd=0.665) | tdc | schematic | met |
 | pfd_dead_zone | at most 1 ps | 0 | 0 | 0 | pfd | schematic | met |
 | pfd_pulse_level | at least 90 % | 99.926 | 98.894 | 100.79 | pfd | schematic | met |
 | pfd_reset_width | at least 15 and at most 80 ps | 31.892 | 43.689 | 23.94 | pfd | schematic | met |
-| tdc_glitch_spread | at most 2 codes | 1 | 1 | 1 | tdcglitch | schematic | met |
-| tdc_glitch_count | at least 64 conversions | 95 | 95 | 95 | tdcglitch | schematic | met |
-| tdc_glitch_coverage | at most 0.25 steps | 0.243 | 0.205 | 0.228 | tdcglitch | schematic | met |
-| jitter_tt_ff | at most 5 ps | no figure |  | no figure | noise | model | no figure |
-| jitter_stretch_tt_ff | at most 4 ps (stretch) | no figure |  | no figure | noise | model | no figure |
-| ico_mismatch_spread_low | at least -10 % | -24.375 | -6.902 | -42.961 | duty | schematic | missed |
-| ico_mismatch_spread_high | at most 10 % | 11.813 | 4.749 | 25.433 | duty | schematic | missed |
+| bias_start | at least 1 | 1 | 1 | 1 | biasstart | schematic | met |
+| bias_settle | at most 100 ns | 17.605 | 16.558 | 15.851 | biasstart | schematic | met |
+| bias_start_slow_cold | at least 1 |  | 1 (at temp=-40) |  | biasstart | schematic | met |
+| bias_settle_slow_cold | at most 100 ns |  | 28.641 (at temp=-40) |  | biasstart | schematic | met |
+| bias_spread_pico | at most 3 % | 1.205 | 1.283 | 1.478 | biasspread | schematic | met |
+| bias_spread_ptdc | at most 3 % | 1.513 | 1.494 | 1.86 | biasspread | schematic | met |
+| band_hop_step | at most 920 codes | 335.78 | 440.03 | 322.62 | osc | schematic | met |
+| osc_pushing | at most 5 MHz/mV | 1.8389 | 3.7076 | 1.6462 | osc | schematic | met |
+| pushing_core | at most 0.5 % | 0.068427 | 0.059286 | 0.075677 | osc | schematic | met |
+| dac_carry_monotonic | at least 0 LSB | 2.1436 | 1.593 | 2.3761 | osc | schematic | met |
+| ref_spur_edges | at most -32 dBc | -36.41 | -33.12 | -34.73 | spur | schematic | met |
+| ico_mismatch_spread_low | at least -10 % | -1.827 | -1.744 | -3.992 | duty | schematic | met |
+| ico_mismatch_spread_high | at most 10 % | 1.332 | 0.768 | 3.591 | duty | schematic | met |
 | offset_seed_check | at least 1 | 1 | 1 | 1 | offset | schematic | met |
 | offset_missing_conversions | at most 0 | 0 | 0 | 0 | offset | schematic | met |
 
@@ -79,15 +80,7 @@ These tables hold the figures of the clean-clone CI run (HOME empty, CI=true bas
 
 Each row that was missed or gave no figure is listed with its best figure over the corners and the reason that the pending list gives.
 
-| Row | Best figure | Status | Reason |
-|---|---|---|---|
-| pushing_core | 2.0505 % | missed | the first-cut core moves the ICO and DAC source current by 2.53 % per 10 mV at tt (osc bench, schematic); the redesign met 0.04 to 0.07 % and is not in this tree |
-| bias_spread_pico | 5.598 % | missed | the first-cut core spreads the pico current by a sigma of 11.4, 5.6 and 19.7 % over 20 seeds at tt, ss and ff (biasspread bench, schematic); a redesigned core met 1.15 to 1.41 % (commit 1adae45) but broke the reference spur (-29.26 dBc at tt) because nbias is not held through the benches' uic starts, so it is not in this tree |
-| bias_spread_ptdc | 6.647 % | missed | the first-cut ptdc current spreads by a sigma of 10.8, 6.6 and 18.2 % (biasspread bench, schematic); the redesign met 1.49 to 1.86 % and is not in this tree for the reason above |
-| jitter_tt_ff | no figure | no figure | 7.83 ps at ff and 4.51 ps at tt with the first-cut 500 kohm pico filter (noise bench, model estimate), the filter resistor's thermal noise through the ICO's pico gain setting most of it at ff; the redesign's 8 Mohm filter gave 3.83 ps at ff and is not in this tree |
-| jitter_stretch_tt_ff | no figure | no figure | stretch row, which gates nothing |
-| ico_mismatch_spread_low | -6.902 % | missed | at fixed codes the duty bench's 20 seeds run the ICO down to -24.4 % of the mismatch-free frequency at tt (2.85 to 6.27 GHz at ff), set by the first-cut bias; the redesign gave -3.6 to +3.0 % and is not in this tree |
-| ico_mismatch_spread_high | 4.749 % | missed | up to +11.8 % at tt with the first-cut bias (duty bench, schematic); see ico_mismatch_spread_low |
+Every row is met.
 
 ## Power by block
 
@@ -95,18 +88,18 @@ Supply power of each block in the transistor loop at tt and 5.0 GHz (loop bench,
 
 | Block | Power at tt (mW) |
 |---|---|
-| bias | 0.2484 |
+| bias | 0.3851 |
 | refbuf | 0.0004 |
 | pfd | 0.0025 |
-| prop | 0.1002 |
-| tdc | 0.3832 |
-| dac | 0.1483 |
-| ico | 0.18 |
-| restore | 0.0213 |
+| prop | 0.1153 |
+| tdc | 0.3831 |
+| dac | 0.132 |
+| ico | 0.1672 |
+| restore | 0.0214 |
 | divider | 0.0087 |
 | outbuf | 0.057 |
 | logic (OpenSTA) | 1.526 |
-| total | 2.676 |
+| total | 2.799 |
 
 ## Area
 
@@ -116,14 +109,14 @@ The analog blocks are estimated from their devices in circuits/*.sp at 0.002916 
 |---|---|---|---|---|
 | refbuf | 4 | 10 | 0.1 | estimate |
 | pfd | 50 | 92 | 0.6 | estimate |
-| bias | 23 | 275 | 1229.1 | estimate |
+| bias | 83 | 44841 | 2021.4 | estimate |
 | prop | 35 | 210 | 250.8 | estimate |
 | tdcring | 78 | 363 | 2.3 | estimate |
 | tdcsample | 702 | 1039 | 9.4 | estimate |
 | dac | 184 | 351 | 202.1 | estimate |
-| ico | 99 | 1015 | 240.3 | estimate |
+| ico | 99 | 1060 | 240.5 | estimate |
 | restore | 8 | 32 | 1.6 | estimate |
 | divider | 71 | 86 | 0.7 | estimate |
 | outbuf | 12 | 59 | 0.2 | estimate |
-| analog total | | | 1937.2 | estimate |
-| logic | 8261 | | 1071.1 | flow, layout |
+| analog total | | | 2729.7 | estimate |
+| logic | 8465 | | 1094.2 | flow, layout |

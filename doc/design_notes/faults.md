@@ -84,3 +84,5 @@ The clean-clone CI run of commit bd178e7 (`bash .ci/run`, `signoff run signoff/l
 The layout fault sets the faults check's time, because it runs the whole flow again.
 
 The clean-clone CI run of commit 7d3fcb8 caught all four faults again (faults 4 of 4, 1024 s).
+
+The clean-clone CI run of commit 49c2c39 caught all four faults (faults 4 of 4, 428 s). The bias fault is now bias_amp_swap (the bias core's mirror amplifier with its inputs swapped, caught by bias_settle) and the layout fault done_clock_bit (the done clock on raw[40] instead of raw[41] in the flow's constraints, caught by logic_unconstrained after the floorplan, where the flow bench stops, 84 endpoints in the run of the flow design notes). Their reruns took about 16 CPU minutes in all: the model bench at three corners for prop_source_half 11.8, the biasstart bench for bias_amp_swap 2.4, the flow bench for done_clock_bit 1.6, and the logic bench for therm_off_by_one under 1.
