@@ -31,6 +31,12 @@ CROSS_ff_passives_high_CORNER := ff_passives_high
 CROSS_ff_passives_high_AT     :=
 CROSS_ff_passives_high_TEXT   := ff, 0.735 V, -40 C, passives 1.2
 
+# Blocks that stop working at a crossing, in words, as CROSS_<bench>_<crossing>_CASE
+# The Cases section prints them beside the runs' own figures, which may not show them.
+CROSS_osc_ff_passives_high_CASE := The oscillator fails here: the output clock stops at irange 0 with the DAC at low codes, because the ring's swing is too small for the restorer; irange 1 and above run. With the bias's core resistor 20 % high the ICO currents are lower, and at the lowest of them the ring's swing on vctl falls below what the restorer's input devices need at -40 C. The sequencer's irange search does not stop at irange 0 here, but a register write of irange 0 in manual mode reaches these codes. The osc bench's own run stops before it gives a figure (Runs).
+
+CROSS_CASE_LINES = $(foreach bench,$(CROSS_BENCHES),$(foreach name,$(CROSS_NAMES),$(if $(CROSS_$(bench)_$(name)_CASE),echo "| $(bench) | $(name) | $(CROSS_$(bench)_$(name)_CASE) |";)))
+
 .PHONY: crossings crossings-doc
 
 # Run one bench at one crossing, with its own folder and log
@@ -73,6 +79,14 @@ crossings-doc:
 	    $(foreach name,$(CROSS_NAMES),echo "| $(name) | $(CROSS_$(name)_TEXT) | \`$(strip signoff sim $(CROSS_$(name)_CONFIG) BENCH --corner $(CROSS_$(name)_CORNER) $(CROSS_$(name)_AT))\` |";) \
 	    echo; \
 	    echo "The passives crossings run as corners of $(CROSS_BUILD)/crossings.toml, a configuration that includes signoff/lanclk.toml and adds only those two corners, because signoff sim refuses \`--at rscale\` and \`--at cscale\` on a deck whose own text never names them, even where its blocks do."; \
+	    echo; \
+	    echo "## Cases"; \
+	    echo; \
+	    echo "Blocks that stop working at a crossing, written from mk/crossings.mk, where the rows and figures below do not show it."; \
+	    echo; \
+	    echo "| Bench | Crossing | Case |"; \
+	    echo "|---|---|---|"; \
+	    $(or $(strip $(CROSS_CASE_LINES)),echo "| | | none among the benches run |";) \
 	    echo; \
 	    echo "## Rows"; \
 	    echo; \

@@ -15,6 +15,14 @@ Benches run: div biasstart osc tdc. Not run this time: none.
 
 The passives crossings run as corners of build/crossings/crossings.toml, a configuration that includes signoff/lanclk.toml and adds only those two corners, because signoff sim refuses `--at rscale` and `--at cscale` on a deck whose own text never names them, even where its blocks do.
 
+## Cases
+
+Blocks that stop working at a crossing, written from mk/crossings.mk, where the rows and figures below do not show it.
+
+| Bench | Crossing | Case |
+|---|---|---|
+| osc | ff_passives_high | The oscillator fails here: the output clock stops at irange 0 with the DAC at low codes, because the ring's swing is too small for the restorer; irange 1 and above run. With the bias's core resistor 20 % high the ICO currents are lower, and at the lowest of them the ring's swing on vctl falls below what the restorer's input devices need at -40 C. The sequencer's irange search does not stop at irange 0 here, but a register write of irange 0 in manual mode reaches these codes. The osc bench's own run stops before it gives a figure (Runs). |
+
 ## Rows
 
 | Bench | Crossing | Row | Value | Limit | Status |
