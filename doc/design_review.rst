@@ -301,7 +301,7 @@ The threshold-step bias was read again once it was in the tree, with the rest of
 the design as context, from DC operating points and start-up transients of the
 bias with its real loads, the analog area script, and the cycle-by-cycle records
 and timing of a clean-clone CI run. X1 to X3 are *open* and stand on the pending
-list under the keys given. X4 and X5 are partly covered, as each row says.
+list under the keys given. X4 to X6 are partly covered, as each row says.
 
 .. list-table::
    :header-rows: 1
@@ -337,3 +337,8 @@ list under the keys given. X4 and X5 are partly covered, as each row says.
      - serious
      - *Partly fixed*: every bench's cost was cut without dropping a case (saved vectors, repeated operating points, idle simulated time, the model's DC starts, the noise bench's shared ISF copies, fitted code searches in the spur, duty and noise benches, the offset bench's one-conversion runs from the sampler's idle state, the glitch sweep's placed starts at a 0.3 ns interval, one step run from a settled start, 42 loop edges, fewer cells and sparser rail vias in the flow, a layout fault caught after the floorplan). The clean-clone CI run of commit f603466 took 63.8 minutes wall on 8 cores (spec check 3192 s, faults 471 s), and its spec benches sum to 380 CPU minutes and its faults to about 16, against 452 and 79.2 minutes for 49c2c39. The loop bench's three whole transistor runs are 111 of those minutes and set the wall time, so a 2-core machine still could not land the run.
      - README bench table from the clean-clone CI run. Pending: ``ci_run_time``.
+   * - X6
+     - Manual mode raises en with the supply, so on a slow ramp the start-up bypass ends before the bias starts, and pico then settles only through its filter resistor.
+     - minor
+     - *Partly fixed*: a usage rule, circuit unchanged.
+     - Datasheet, Start-up.

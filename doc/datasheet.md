@@ -126,7 +126,7 @@ The TDC step is also held at ss and −40 °C and at ff, 0.665 V and 125 °C.
 
 ### Start-up
 
-Hold rst_n low while the supply comes up, with the straps at the values you want after reset. In automatic mode (strap_manual low) en, pfd_en and clk_en are low during reset, so clk_out stays low. The internal reset is released on the second clk_ref edge after rst_n rises, and with CTRL.enable set the sequencer steps through the states below. You can follow it in STATUS.state. The typical times are those of the RTL testbench tb_sequence (`make test-logic`) with a behavioural loop at N = 16, as the Verification section of the logic guide, Loop logic, reports them.
+Hold rst_n low while the supply comes up, with the straps at the values you want after reset. In automatic mode (strap_manual low) en, pfd_en and clk_en are low during reset, so clk_out stays low. In manual mode en is high while the supply comes up, even with rst_n low, so on a slow supply ramp the bias's start-up bypass ends before the bias has started, and the ICO and DAC currents then settle only through the pico filter. Bring the supply up with strap_manual low and set CTRL.manual afterwards. The internal reset is released on the second clk_ref edge after rst_n rises, and with CTRL.enable set the sequencer steps through the states below. You can follow it in STATUS.state. The typical times are those of the RTL testbench tb_sequence (`make test-logic`) with a behavioural loop at N = 16, as the Verification section of the logic guide, Loop logic, reports them.
 
 | State | Name | What happens | Typical time |
 |---|---|---|---|
