@@ -301,7 +301,8 @@ The threshold-step bias was read again once it was in the tree, with the rest of
 the design as context, from DC operating points and start-up transients of the
 bias with its real loads, the analog area script, and the cycle-by-cycle records
 and timing of a clean-clone CI run. X1 to X3 are *open* and stand on the pending
-list under the keys given. X4 to X6 are partly covered, as each row says.
+list under the keys given. X4 and X5 are partly covered, as each row says, and
+X6 is closed by a usage rule.
 
 .. list-table::
    :header-rows: 1
@@ -340,5 +341,5 @@ list under the keys given. X4 to X6 are partly covered, as each row says.
    * - X6
      - Manual mode raises en with the supply, so on a slow ramp the start-up bypass ends before the bias starts, and pico then settles only through its filter resistor.
      - minor
-     - *Partly fixed*: a usage rule, circuit unchanged.
+     - Fixed by a usage rule; circuit unchanged.
      - Datasheet, Start-up.

@@ -31,11 +31,9 @@ CROSS_ff_passives_high_CORNER := ff_passives_high
 CROSS_ff_passives_high_AT     :=
 CROSS_ff_passives_high_TEXT   := ff, 0.735 V, -40 C, passives 1.2
 
-# Blocks that stop working at a crossing, in words, as CROSS_<bench>_<crossing>_CASE
-# The Cases section prints them beside the runs' own figures, which may not show them.
-CROSS_osc_ff_passives_high_CASE := The oscillator fails here: the output clock stops at irange 0 with the DAC at low codes, because the ring's swing is too small for the restorer; irange 1 and above run. With the bias's core resistor 20 % high the ICO currents are lower, and at the lowest of them the ring's swing on vctl falls below what the restorer's input devices need at -40 C. The sequencer's irange search does not stop at irange 0 here, but a register write of irange 0 in manual mode reaches these codes. The osc bench's own run stops before it gives a figure (Runs).
-
-CROSS_CASE_LINES = $(foreach bench,$(CROSS_BENCHES),$(foreach name,$(CROSS_NAMES),$(if $(CROSS_$(bench)_$(name)_CASE),echo "| $(bench) | $(name) | $(CROSS_$(bench)_$(name)_CASE) |";)))
+# Blocks that stop working at a crossing, in words, for the Cases section
+# They are printed whichever benches ran, because a run's own figures may not show them.
+CROSS_osc_ff_passives_high_CASE := The oscillator fails here (schematic: a transient of the top level's oscillator path, bias to output buffer placed by their instance lines, run outside the benches): the output clock stops at irange 0 with the DAC at low codes, because with the bias's core resistor 20 % high the lowest ICO currents leave the ring's swing on vctl too small for the restorer's input devices at -40 C; irange 1 and above run. The sequencer's irange search does not stop at irange 0 here, but a register write of irange 0 in manual mode reaches these codes. The osc bench's own run stops before it gives a figure (Runs).
 
 .PHONY: crossings crossings-doc
 
@@ -86,7 +84,7 @@ crossings-doc:
 	    echo; \
 	    echo "| Bench | Crossing | Case |"; \
 	    echo "|---|---|---|"; \
-	    $(or $(strip $(CROSS_CASE_LINES)),echo "| | | none among the benches run |";) \
+	    echo "| osc | ff_passives_high | $(CROSS_osc_ff_passives_high_CASE) |"; \
 	    echo; \
 	    echo "## Rows"; \
 	    echo; \

@@ -21,7 +21,7 @@ Blocks that stop working at a crossing, written from mk/crossings.mk, where the 
 
 | Bench | Crossing | Case |
 |---|---|---|
-| osc | ff_passives_high | The oscillator fails here: the output clock stops at irange 0 with the DAC at low codes, because the ring's swing is too small for the restorer; irange 1 and above run. With the bias's core resistor 20 % high the ICO currents are lower, and at the lowest of them the ring's swing on vctl falls below what the restorer's input devices need at -40 C. The sequencer's irange search does not stop at irange 0 here, but a register write of irange 0 in manual mode reaches these codes. The osc bench's own run stops before it gives a figure (Runs). |
+| osc | ff_passives_high | The oscillator fails here (schematic: a transient of the top level's oscillator path, bias to output buffer placed by their instance lines, run outside the benches): the output clock stops at irange 0 with the DAC at low codes, because with the bias's core resistor 20 % high the lowest ICO currents leave the ring's swing on vctl too small for the restorer's input devices at -40 C; irange 1 and above run. The sequencer's irange search does not stop at irange 0 here, but a register write of irange 0 in manual mode reaches these codes. The osc bench's own run stops before it gives a figure (Runs). |
 
 ## Rows
 
